@@ -1,0 +1,49 @@
+"""Command line: `python -m silink build [CELL ...]`, `python -m silink list`."""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import cells, pdk
+from .pdk import SilinkError
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="silink", description="silinktestchip cell library builder")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    b = sub.add_parser("build", help="build and verify cells (all when none named)")
+    b.add_argument("cells", nargs="*")
+    b.add_argument("--out", type=Path, default=Path("."), help="folder receiving lib/ and reports/")
+    b.add_argument("--build-dir", type=Path, default=None, help="run folder (default OUT/build)")
+    b.add_argument("--jobs", type=int, default=4)
+    sub.add_parser("list", help="list the cells")
+    sub.add_parser("env", help="check the kit and the tools")
+    args = ap.parse_args(argv)
+    try:
+        if args.cmd == "list":
+            for name, c in cells.CELLS.items():
+                print(f"{name:14s} {c.summary}")
+            return 0
+        if args.cmd == "env":
+            for line in pdk.check_environment():
+                print(line)
+            return 0
+        from . import output
+        pdk.check_environment()
+        t0 = time.monotonic()
+        failures = output.build_and_write(args.cells, args.out, args.build_dir or args.out / "build", args.jobs)
+        print(f"silink: built in {time.monotonic() - t0:.0f} s")
+        if failures:
+            print("silink: FAILED checks:\n  " + "\n  ".join(failures), file=sys.stderr)
+            return 1
+        print("silink: every check passed")
+        return 0
+    except SilinkError as e:
+        print(f"silink: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

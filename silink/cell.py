@@ -1,0 +1,69 @@
+"""What a cell is: typed parameters, a hand-written schematic, a layout recipe, a spec.
+
+A cell module defines one subclass of `Cell`. Everything else (LVS and ngspice netlists,
+device generation, GDS, LEF, table rows) is derived from these by the shared machinery.
+"""
+from __future__ import annotations
+
+import dataclasses
+from dataclasses import dataclass
+from typing import ClassVar
+
+import klayout.db as db
+
+from .layout import CellBuilder
+from .pdk import SilinkError
+
+PIN_KINDS = ("input", "output", "inout", "power", "ground")
+
+
+@dataclass(frozen=True)
+class Params:
+    """Base of every cell's parameter set. Subclasses add typed fields with defaults."""
+
+
+class Cell:
+    name: ClassVar[str]
+    summary: ClassVar[str]
+    Params: ClassVar[type] = Params
+    # pin name -> one of PIN_KINDS; must equal the schematic's ports and the layout's pins
+    pins: ClassVar[dict[str, str]]
+
+    def __init__(self, **overrides):
+        fields = {f.name: f for f in dataclasses.fields(self.Params)}
+        for key, val in overrides.items():
+            if key not in fields:
+                raise SilinkError(f"{self.name}: unknown parameter '{key}' "
+                                  f"(known: {', '.join(sorted(fields)) or 'none'})")
+            want = type(getattr(self.Params(), key))
+            if want is float and isinstance(val, int):
+                val = float(val)
+            if not isinstance(val, want):
+                raise SilinkError(f"{self.name}: parameter '{key}' must be {want.__name__}, got {val!r}")
+            overrides[key] = val
+        self.p = self.Params(**overrides)
+        self.check()
+
+    def check(self) -> None:
+        """Cell-level parameter checks beyond the kit's device limits (override)."""
+
+    # -- the three things a cell author writes ----------------------------------
+    def schematic(self) -> str:
+        """Hand-written SPICE subcircuit in device-letter form."""
+        raise NotImplementedError
+
+    def device_options(self) -> dict[str, dict]:
+        """Layout-only generator options per device instance (e.g. which side the gate contact is)."""
+        return {}
+
+    def draw(self, b: CellBuilder, dev: dict[str, db.Layout]) -> None:
+        """The layout recipe: place dev[...] in b, wire, ring, pin."""
+        raise NotImplementedError
+
+    # -- measurement --------------------------------------------------------------
+    # Cells whose extracted netlists this cell's bench also needs.
+    bench_uses: ClassVar[tuple[str, ...]] = ()
+
+    def measure(self, ctx) -> list[dict]:
+        """Simulate the extracted cell; return one table row (dict) per corner."""
+        raise NotImplementedError

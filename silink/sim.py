@@ -1,0 +1,70 @@
+"""ngspice: decks on the kit's models, run in batch, waveforms read back with numpy."""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import pdk
+from .pdk import SilinkError
+
+# corner name -> (.lib section of cornerMOSlv.lib, of cornerRES.lib); temperature 27 C, VDD 1.2 V
+CORNERS = {"tt": ("mos_tt", "res_typ"), "ss": ("mos_ss", "res_wcs"), "ff": ("mos_ff", "res_bcs")}
+VDD = 1.2
+
+
+def header(corner: str) -> str:
+    if corner not in CORNERS:
+        raise SilinkError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
+    mos, res = CORNERS[corner]
+    return f".lib cornerMOSlv.lib {mos}\n.lib cornerRES.lib {res}\n.temp 27\n"
+
+
+def subckt_ports(netlist: Path, name: str) -> list[str]:
+    """Port names of `.subckt name` in a netlist (extracted port order differs by tool)."""
+    text = netlist.read_text()
+    m = re.search(r"^\.subckt\s+%s\s+([^\n]*(?:\n\+[^\n]*)*)" % re.escape(name), text, re.M | re.I)
+    if not m:
+        raise SilinkError(f"{netlist}: no .subckt {name}")
+    return m.group(1).replace("\n+", " ").split()
+
+
+def instance(inst: str, netlist: Path, name: str, conns: dict[str, str]) -> str:
+    """An X line binding ports by name."""
+    ports = subckt_ports(netlist, name)
+    missing = [p for p in ports if p not in conns]
+    extra = [c for c in conns if c not in ports]
+    if missing or extra:
+        raise SilinkError(f"{name} in {netlist.name}: ports {ports}; unbound {missing}, unknown {extra}")
+    return f"X{inst} {' '.join(conns[p] for p in ports)} {name}"
+
+
+def run(deck: str, workdir: Path, tag: str, signals: list[str]) -> dict[str, np.ndarray]:
+    """Run one deck; `signals` are written with wrdata (after `linearize` for transients).
+
+    The deck's control section is generated here: `deck` holds the circuit and the analysis
+    line. Returns signal -> array, plus the scale column ('time' for a transient).
+    """
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(pdk.ngspice_dir() / ".spiceinit", workdir / ".spiceinit")
+    data = workdir / f"{tag}.dat"
+    if data.exists():
+        data.unlink()
+    is_tran = re.search(r"^\.tran\b", deck, re.M | re.I) is not None
+    ctrl = ["", ".control", "set wr_singlescale", "set wr_vecnames", "run"]
+    if is_tran:
+        ctrl.append("linearize " + " ".join(signals))
+    ctrl += [f"wrdata {data.name} {' '.join(signals)}", ".endc", ".end", ""]
+    (workdir / f"{tag}.sp").write_text(f"* {tag}\n" + deck + "\n".join(ctrl))
+    res = subprocess.run([pdk.tool("ngspice"), "-b", f"{tag}.sp"], cwd=workdir, env=pdk.tool_env(),
+                         capture_output=True, text=True, timeout=900)
+    (workdir / f"{tag}.log").write_text(res.stdout + res.stderr)
+    if not data.exists():
+        raise SilinkError(f"ngspice wrote no data for {tag}: see {workdir / (tag + '.log')}")
+    lines = data.read_text().splitlines()
+    names = lines[0].split()
+    arr = np.loadtxt(lines[1:], ndmin=2)
+    return {n: arr[:, i] for i, n in enumerate(names)}

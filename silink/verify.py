@@ -1,0 +1,90 @@
+"""Verification with the kit's own decks and tools: DRC, LVS, extraction.
+
+Exit codes of the kit scripts do not tell pass/fail reliably: DRC violations are counted
+from the report database, LVS is read from the log.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.rdb as rdb
+
+from . import pdk
+from .pdk import SilinkError
+
+
+@dataclass
+class DrcResult:
+    violations: int
+    by_rule: dict[str, int] = field(default_factory=dict)
+    first: list[str] = field(default_factory=list)   # a few locations, for the report
+
+
+def _kit_script(*parts: str) -> Path:
+    return pdk.kit_path("libs.tech", "klayout", "tech", *parts)
+
+
+def _run(cmd: list[str], log: Path, timeout: int = 1800) -> subprocess.CompletedProcess:
+    res = subprocess.run(cmd, env=pdk.tool_env(), capture_output=True, text=True, timeout=timeout)
+    log.write_text(res.stdout + res.stderr)
+    return res
+
+
+def drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
+    """Kit run_drc.py (no density) on `top` of one GDS; every item of the report database counts."""
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    res = _run([pdk.python_exe(), str(_kit_script("drc", "run_drc.py")), f"--path={gds}",
+                f"--topcell={top}", f"--run_dir={run_dir}", "--no_density"], run_dir / "run.log")
+    dbs = sorted(run_dir.glob("*.lyrdb"))
+    if not dbs:
+        raise SilinkError(f"kit DRC wrote no report for {top} (exit {res.returncode}): see {run_dir/'run.log'}")
+    out = DrcResult(0)
+    for path in dbs:
+        db = rdb.ReportDatabase("")
+        db.load(str(path))
+        for item in db.each_item():
+            rule = db.category_by_id(item.category_id()).name()
+            out.violations += 1
+            out.by_rule[rule] = out.by_rule.get(rule, 0) + 1
+            if len(out.first) < 10:
+                vals = [str(v) for v in item.each_value()]
+                out.first.append(f"{rule}: {vals[0] if vals else ''}")
+    return out
+
+
+def lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> tuple[bool, str]:
+    """Kit run_lvs.py; PASS only when the log says so. Returns (passed, outcome line)."""
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    res = _run([pdk.python_exe(), str(_kit_script("lvs", "run_lvs.py")), f"--layout={gds}",
+                f"--netlist={cdl}", f"--topcell={top}", f"--run_dir={run_dir}"], run_dir / "run.log")
+    m = re.search(r"Outcome\s*\|\s*(.*?)\s*\|", res.stdout + res.stderr)
+    outcome = m.group(1) if m else "no outcome in the LVS log"
+    return ("Comparison mode: PASS" in outcome), outcome
+
+
+def extract(gds: Path, top: str, run_dir: Path) -> Path:
+    """Magic extraction with parasitic capacitance (cthresh 0) into an ngspice subcircuit."""
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    out = run_dir / f"{top}_pex.spice"
+    script = run_dir / "extract.tcl"
+    script.write_text("\n".join([
+        "drc off", "crashbackups stop", f"gds read {gds}", f"load {top}", "select top cell",
+        "extract path .", "extract all", "ext2spice lvs", "ext2spice cthresh 0",
+        "ext2spice subcircuit top on", f"ext2spice -o {out.name}", "quit -noprompt", ""]))
+    res = subprocess.run([pdk.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()),
+                          str(script)], cwd=run_dir, env=pdk.tool_env(), capture_output=True, text=True,
+                         timeout=600)
+    (run_dir / "extract.log").write_text(res.stdout + res.stderr)
+    if not out.exists() or f".subckt {top}" not in out.read_text():
+        raise SilinkError(f"Magic extraction of {top} failed: see {run_dir / 'extract.log'}")
+    return out

@@ -1,0 +1,86 @@
+"""Views written from a built cell: abstract LEF, table rows, the cell's Markdown report."""
+from __future__ import annotations
+
+import csv
+import io
+
+import klayout.db as db
+
+from . import pdk
+from .layout import Box, CellBuilder
+
+LEF_LAYERS = ("Metal1", "Metal2", "Metal3")
+LEF_DIR = {"input": ("INPUT", "SIGNAL"), "output": ("OUTPUT", "SIGNAL"), "inout": ("INOUT", "SIGNAL"),
+           "power": ("INOUT", "POWER"), "ground": ("INOUT", "GROUND")}
+
+
+def _f(x: float) -> str:
+    return f"{x:.3f}"
+
+
+def lef(b: CellBuilder, pins: dict[str, str], lef_class: str = "BLOCK", site: str | None = None) -> str:
+    """Abstract LEF: SIZE from the prBoundary, pins on their real pin shapes, OBS on the rest of
+    each metal (merged metal minus the pin shapes), origin at the boundary's lower left."""
+    bb: Box = b.bbox
+    ox, oy = bb.x1, bb.y1
+    out = [f"MACRO {b.name}", f"  CLASS {lef_class} ;", "  ORIGIN 0 0 ;", "  FOREIGN {} 0 0 ;".format(b.name),
+           f"  SIZE {_f(bb.w)} BY {_f(bb.h)} ;", "  SYMMETRY X Y ;"]
+    if site:
+        out.append(f"  SITE {site} ;")
+    pin_region: dict[str, db.Region] = {}
+    for net in sorted(b.pins):
+        direction, use = LEF_DIR[pins[net]]
+        out += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
+        for layer, r in b.pins[net]:
+            out.append(f"      LAYER {layer} ;")
+            out.append(f"        RECT {_f(r.x1 - ox)} {_f(r.y1 - oy)} {_f(r.x2 - ox)} {_f(r.y2 - oy)} ;")
+            pin_region.setdefault(layer, db.Region()).insert(r.dbox())
+        out += ["    END", f"  END {net}"]
+    obs = []
+    for layer in LEF_LAYERS:
+        li = b.ly.find_layer(*pdk.layer(layer))
+        if li is None:
+            continue
+        reg = db.Region(b.top.begin_shapes_rec(li)).merged()
+        reg -= pin_region.get(layer, db.Region())
+        rects = sorted((Box.of(p.bbox()) for p in reg.decompose_trapezoids_to_region().each()),
+                       key=lambda r: (r.y1, r.x1, r.y2, r.x2))
+        if rects:
+            obs.append(f"    LAYER {layer} ;")
+            obs += [f"      RECT {_f(r.x1 - ox)} {_f(r.y1 - oy)} {_f(r.x2 - ox)} {_f(r.y2 - oy)} ;" for r in rects]
+    if obs:
+        out += ["  OBS"] + obs + ["  END"]
+    out.append(f"END {b.name}")
+    return "\n".join(out) + "\n"
+
+
+def lef_library(macros: list[str]) -> str:
+    return "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n" + "\n".join(macros) + "\nEND LIBRARY\n"
+
+
+CML_COLUMNS = ["cell", "corner", "swing_mv", "stated_swing_mv", "tail_ua", "delay_ps", "fmax_ghz",
+               "area_um2", "drc_violations", "lvs", "pex"]
+DC_COLUMNS = ["cell", "corner", "quantity", "value", "low", "high", "pass"]
+
+# printed precision per column: measured numbers are rounded to what the bench resolves
+_PREC = {"swing_mv": 1, "stated_swing_mv": 0, "tail_ua": 1, "delay_ps": 2, "fmax_ghz": 2, "area_um2": 2,
+         "value": 3, "low": 3, "high": 3}
+
+
+def fmt(col: str, v) -> str:
+    if v is None or v == "":
+        return ""
+    if isinstance(v, bool):
+        return "yes" if v else "no"
+    if isinstance(v, float):
+        return f"{v:.{_PREC.get(col, 3)}f}"
+    return str(v)
+
+
+def csv_text(columns: list[str], rows: list[dict]) -> str:
+    buf = io.StringIO()
+    w = csv.writer(buf, lineterminator="\n")
+    w.writerow(columns)
+    for r in rows:
+        w.writerow([fmt(c, r.get(c)) for c in columns])
+    return buf.getvalue()
