@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, pdk
+from . import pdk
 from .pdk import SilinkError
 
 
@@ -22,6 +22,8 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_parser("env", help="check the kit and the tools")
     args = ap.parse_args(argv)
     try:
+        pdk.pdk_root()               # the kit first: the cell modules read their rules from it
+        from . import cells, output
         if args.cmd == "list":
             for name, c in cells.CELLS.items():
                 print(f"{name:14s} {c.summary}")
@@ -30,10 +32,9 @@ def main(argv: list[str] | None = None) -> int:
             for line in pdk.check_environment():
                 print(line)
             return 0
-        from . import output
         pdk.check_environment()
         t0 = time.monotonic()
-        failures = output.build_and_write(args.cells, args.out, args.build_dir or args.out / "build", args.jobs)
+        failures = output.build_and_write(args.cells, args.out, args.build_dir or args.out / "build", args.jobs).failures()
         print(f"silink: built in {time.monotonic() - t0:.0f} s")
         if failures:
             print("silink: FAILED checks:\n  " + "\n  ".join(failures), file=sys.stderr)

@@ -173,6 +173,13 @@ def max_toggle_ghz(pp_at, target_mv: float, lo: float = 0.5e9, hi: float = 200e9
     return lo / 1e9
 
 
+def swing_check(cell, corner: str, dc: dict) -> Check:
+    """The stated swing: at least stated_swing_mv and at most swing_max_mv single-ended."""
+    lo, hi = cell.stated_swing_mv, cell.swing_max_mv
+    return Check(f"swing {corner}", lo <= dc["swing_mv"] <= hi,
+                 f"{dc['swing_mv']:.1f} mV single-ended; stated {lo:.0f} mV minimum, {hi:.0f} mV maximum")
+
+
 def cml_buffer(ctx: Context, cell) -> Measured:
     m = Measured()
     stated = cell.stated_swing_mv
@@ -182,12 +189,10 @@ def cml_buffer(ctx: Context, cell) -> Measured:
         fmax = max_toggle_ghz(lambda f: buffer_pp_at(ctx, cell, corner, f), 0.9 * stated)
         m.rows.append({"corner": corner, "swing_mv": dc["swing_mv"], "stated_swing_mv": stated,
                        "tail_ua": dc["tail_ua"], "delay_ps": delay, "fmax_ghz": fmax})
-        lo, hi = stated, cell.swing_max_mv
-        ok = lo <= dc["swing_mv"] <= hi
+        lo, hi = 2 * stated, 2 * cell.swing_max_mv
         m.dc.append({"corner": corner, "quantity": "diff_swing_pp_mv", "value": dc["diff_pp_mv"],
-                     "low": 2 * lo, "high": 2 * hi, "pass": 2 * lo <= dc["diff_pp_mv"] <= 2 * hi})
-        m.checks.append(Check(f"swing {corner}", ok, f"{dc['swing_mv']:.1f} mV single-ended; stated "
-                              f"{lo:.0f} mV minimum, {hi:.0f} mV maximum"))
+                     "low": lo, "high": hi, "pass": lo <= dc["diff_pp_mv"] <= hi})
+        m.checks.append(swing_check(cell, corner, dc))
         m.checks.append(Check(f"polarity {corner}", dc["polarity_ok"], "INP high gives OUTP high"))
     return m
 

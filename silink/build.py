@@ -62,6 +62,7 @@ def device_requests(cell: Cell) -> tuple[schematic.Subckt, dict[str, devices.Dev
 def layout(cell: Cell, workdir: Path) -> Physical:
     """Generate devices and draw the cell; writes <workdir>/<cell>.gds and .cdl."""
     sch, reqs = device_requests(cell)
+    workdir = workdir.resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     devs = devices.generate(reqs, workdir / "devices")
     b = CellBuilder(cell.name)
@@ -125,6 +126,7 @@ def resolve(names: list[str] | None) -> list[Cell]:
 
 def run(cells: list[Cell], build_dir: Path, corners=("tt", "ss", "ff"), jobs: int = 4) -> Result:
     """Physical stage for every cell in parallel, then every cell's bench in parallel."""
+    build_dir = build_dir.resolve()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         phys = dict(zip([c.name for c in cells],
                         pool.map(lambda c: physical(c, build_dir / c.name), cells)))

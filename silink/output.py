@@ -61,7 +61,7 @@ def cell_report(ph: build.Physical, m) -> str:
     return "\n".join(lines) + "\n"
 
 
-def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4) -> list[str]:
+def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4) -> build.Result:
     todo = build.resolve(names)
     res = build.run(todo, build_dir, jobs=jobs)
     stage = build_dir / "_stage"
@@ -83,4 +83,4 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
             dest = out / f.relative_to(stage)
             dest.parent.mkdir(parents=True, exist_ok=True)
             os.replace(f, dest)
-    return res.failures()
+    return res

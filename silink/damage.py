@@ -1,0 +1,69 @@
+"""Planted faults, made by code on a copy of a built layout, for tests that prove a check can fail."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as db
+
+from . import pdk
+from .layout import Box
+from .pdk import SilinkError
+
+
+def _load(gds: Path) -> tuple[db.Layout, db.Cell]:
+    ly = db.Layout()
+    ly.read(str(gds))
+    return ly, ly.top_cell()
+
+
+def _save(ly: db.Layout, out: Path) -> Path:
+    opt = db.SaveLayoutOptions()
+    opt.gds2_write_timestamps = False
+    ly.write(str(out), opt)
+    return out
+
+
+def cut_spacing(gds: Path, out: Path, layer: str = "Metal1", gap: float = 0.10) -> Box:
+    """Narrow the first facing pair of `layer` shapes found (gap between the rule and rule + 0.1 um)
+    down to `gap` um by widening one of them. Returns the added rectangle."""
+    ly, top = _load(gds)
+    li = ly.find_layer(*pdk.layer(layer))
+    rule = pdk.rule({"Metal1": "M1_b"}.get(layer, "Mn_b"))
+    reg = db.Region(top.begin_shapes_rec(li)).merged()
+    for ep in reg.space_check(pdk.um(rule + 0.1), False, db.Metrics.Projection).each():
+        a, b = ep.first, ep.second
+        if a.dx() == 0 and b.dx() == 0:            # two vertical edges facing each other in x
+            y1, y2 = max(min(a.p1.y, a.p2.y), min(b.p1.y, b.p2.y)), min(max(a.p1.y, a.p2.y), max(b.p1.y, b.p2.y))
+            d = b.p1.x - a.p1.x
+            if y2 - y1 < pdk.um(0.2) or abs(d) <= pdk.um(gap):
+                continue
+            grow = (abs(d) - pdk.um(gap)) * (1 if d > 0 else -1)
+            box = db.Box(min(a.p1.x, a.p1.x + grow), y1, max(a.p1.x, a.p1.x + grow), y2)
+        elif a.dy() == 0 and b.dy() == 0:          # two horizontal edges facing each other in y
+            x1, x2 = max(min(a.p1.x, a.p2.x), min(b.p1.x, b.p2.x)), min(max(a.p1.x, a.p2.x), max(b.p1.x, b.p2.x))
+            d = b.p1.y - a.p1.y
+            if x2 - x1 < pdk.um(0.2) or abs(d) <= pdk.um(gap):
+                continue
+            grow = (abs(d) - pdk.um(gap)) * (1 if d > 0 else -1)
+            box = db.Box(x1, min(a.p1.y, a.p1.y + grow), x2, max(a.p1.y, a.p1.y + grow))
+        else:
+            continue
+        top.shapes(li).insert(box)
+        _save(ly, out)
+        return Box.of(box)
+    raise SilinkError(f"{gds.name}: no facing {layer} shapes within {rule + 0.1:.2f} um to narrow")
+
+
+def remove_contacts(gds: Path, out: Path, inside: Box, count: int = 1) -> int:
+    """Delete the first `count` Cont shapes lying inside `inside` (um). Returns how many were removed."""
+    ly, top = _load(gds)
+    li = ly.find_layer(*pdk.layer("Cont"))
+    region = inside.dbox()
+    hits = sorted((s for s in top.shapes(li).each() if s.bbox().inside(region)),
+                  key=lambda s: (s.bbox().left, s.bbox().bottom))[:count]
+    if not hits:
+        raise SilinkError(f"{gds.name}: no contact inside {inside}")
+    for s in hits:
+        top.shapes(li).erase(s)
+    _save(ly, out)
+    return len(hits)

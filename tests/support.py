@@ -1,0 +1,28 @@
+"""One full build of the library per test run, shared by the test modules (nothing is cached
+between runs: it lives in a temporary folder)."""
+from __future__ import annotations
+
+import atexit
+import shutil
+import tempfile
+from pathlib import Path
+
+from silink import build, output
+
+ROOT = Path(__file__).resolve().parent.parent
+_state: dict = {}
+
+
+def workdir() -> Path:
+    if "tmp" not in _state:
+        _state["tmp"] = Path(tempfile.mkdtemp(prefix="silink-test-"))
+        atexit.register(shutil.rmtree, _state["tmp"], True)
+    return _state["tmp"]
+
+
+def library() -> tuple[Path, build.Result]:
+    """Build, verify and measure every cell into a fresh folder, as `make` does."""
+    if "lib" not in _state:
+        out = workdir() / "out"
+        _state["lib"] = (out, output.build_and_write([], out, out / "build", jobs=8))
+    return _state["lib"]

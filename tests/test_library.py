@@ -1,0 +1,91 @@
+"""The library as `make` builds it: every check passes, committed views equal regenerated ones,
+and each check is shown to fail on a damaged copy."""
+from __future__ import annotations
+
+import unittest
+
+from silink import bench, build, damage, verify
+from silink.cells import CmlBuf
+
+from .support import ROOT, library, workdir
+
+
+class Library(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.out, cls.res = library()
+
+    def test_every_check_passes(self):
+        self.assertEqual(self.res.failures(), [])
+        for name, ph in self.res.phys.items():
+            self.assertEqual(ph.drc.violations, 0, name)
+            self.assertTrue(ph.lvs_pass, name)
+
+    def test_committed_views_equal_regenerated(self):
+        names = ["reports/cml.csv", "reports/cml_dc.csv"]
+        for cell in self.res.phys:
+            names += [f"lib/{cell}.lef", f"reports/cells/{cell}.md"]
+        for rel in names:
+            with self.subTest(rel):
+                committed = ROOT / rel
+                self.assertTrue(committed.exists(), f"{rel} is not committed")
+                self.assertEqual((self.out / rel).read_text(), committed.read_text(),
+                                 f"{rel} differs from the regenerated one: run make and commit")
+
+    def test_table_has_measured_rows_at_tt_and_ss(self):
+        rows = (self.out / "reports/cml.csv").read_text().splitlines()
+        for cell in ("cml_buf", "cml_bias", "cml_term100"):
+            for corner in ("tt", "ss"):
+                self.assertTrue(any(r.startswith(f"{cell},{corner},") for r in rows), (cell, corner))
+        buf = [r.split(",") for r in rows if r.startswith("cml_buf,")]
+        for r in buf:
+            self.assertTrue(all(r[i] for i in range(2, 11)), f"empty measured column in {r}")
+
+    def test_lef_pins_sit_on_layout_pin_shapes(self):
+        for name, ph in self.res.phys.items():
+            lef = (self.out / f"lib/{name}.lef").read_text()
+            ox, oy = ph.builder.bbox.x1, ph.builder.bbox.y1
+            for net, shapes in ph.builder.pins.items():
+                for layer, b in shapes:
+                    rect = f"RECT {b.x1 - ox:.3f} {b.y1 - oy:.3f} {b.x2 - ox:.3f} {b.y2 - oy:.3f} ;"
+                    self.assertIn(rect, lef, f"{name} pin {net}")
+
+
+class PlantedFaults(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.out, cls.res = library()
+        cls.buf = cls.res.phys["cml_buf"]
+        cls.dir = workdir() / "faults"
+        cls.dir.mkdir(exist_ok=True)
+
+    def test_drc_catches_metal1_spacing_cut(self):
+        bad = self.dir / "cml_buf_m1space.gds"
+        added = damage.cut_spacing(self.buf.gds, bad, "Metal1", 0.10)
+        r = verify.drc(bad, "cml_buf", self.dir / "drc_m1")
+        self.assertGreater(r.by_rule.get("M1.b", 0), 0, f"M1.b not reported after adding {added}: {r.by_rule}")
+
+    def test_lvs_catches_removed_contact(self):
+        # each finger of the pair's gate reaches its Metal1 strap through one contact
+        gate = self.buf.builder.devices["M1"].term("G")
+        bad = self.dir / "cml_buf_nocont.gds"
+        self.assertEqual(damage.remove_contacts(self.buf.gds, bad, gate.grow(0.05), 1), 1)
+        ok, outcome = verify.lvs(bad, self.buf.cdl, "cml_buf", self.dir / "lvs_cont")
+        self.assertFalse(ok, outcome)
+        self.assertIn("FAIL", outcome)
+
+    def test_swing_check_fails_with_halved_tail(self):
+        good, half = CmlBuf(), CmlBuf(tail_units=CmlBuf().p.tail_units // 2)
+        pex = {n: p.pex for n, p in self.res.phys.items()}
+        ph = build.layout(half, self.dir / "half")
+        half_pex = dict(pex, cml_buf=verify.extract(ph.gds, "cml_buf", self.dir / "half" / "pex"))
+        for corner in ("tt", "ss"):
+            ok = bench.swing_check(good, corner, bench.buffer_swing(
+                bench.Context(pex, self.dir / "good"), good, corner))
+            self.assertTrue(ok.passed, ok.detail)
+            bad = bench.swing_check(half, corner, bench.buffer_swing(
+                bench.Context(half_pex, self.dir / "half" / "sim"), half, corner))
+            self.assertFalse(bad.passed, bad.detail)
+
+if __name__ == "__main__":
+    unittest.main()

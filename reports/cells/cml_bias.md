@@ -1,0 +1,38 @@
+# cml_bias
+
+CML tail-bias reference: rppd into a diode-connected nmos unit.
+
+Regenerate: `make` (all cells) or `python -m silink build cml_bias`.
+
+## Parameters
+
+- w_unit = 1.5
+- l_unit = 0.3
+- w_res = 1.0
+- l_seg = 9.0
+- segments = 3
+
+## Devices and their generators
+
+| device | model | generator |
+|---|---|---|
+| RB1 | rppd | klayout PCell SG13_dev/rppd (Magic rppd has no EXTBlock; the kit LVS does not see it) |
+| RB2 | rppd | klayout PCell SG13_dev/rppd (Magic rppd has no EXTBlock; the kit LVS does not see it) |
+| RB3 | rppd | klayout PCell SG13_dev/rppd (Magic rppd has no EXTBlock; the kit LVS does not see it) |
+| MB | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| guard ring | ptap (Activ, pSD, Cont, Metal1) | drawn by silink.layout |
+
+## Verification
+
+- size 7.32 x 15.09 um, area 110.46 um2
+- kit DRC (run_drc.py --no_density): 0 violations
+- kit LVS (run_lvs.py): Comparison mode: PASS (netlists match).
+- extraction: Magic, parasitic C (`ext2spice cthresh 0`); simulated with ngspice
+
+## Checks
+
+| check | result | detail |
+|---|---|---|
+| iref tt | pass | 76.8 uA, stated 75 uA +/-20% |
+| iref ss | pass | 65.8 uA, stated 75 uA +/-20% |
+| iref ff | pass | 89.6 uA, stated 75 uA +/-20% |

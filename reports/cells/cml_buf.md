@@ -1,0 +1,45 @@
+# cml_buf
+
+CML buffer: nmos pair, rppd loads, mirrored tail.
+
+Regenerate: `make` (all cells) or `python -m silink build cml_buf`.
+
+## Parameters
+
+- w_pair = 8.0
+- ng_pair = 2
+- l_pair = 0.13
+- w_unit = 1.5
+- l_tail = 0.3
+- tail_units = 6
+- w_load = 1.5
+- l_load = 4.6
+
+## Devices and their generators
+
+| device | model | generator |
+|---|---|---|
+| RL1 | rppd | klayout PCell SG13_dev/rppd (Magic rppd has no EXTBlock; the kit LVS does not see it) |
+| RL2 | rppd | klayout PCell SG13_dev/rppd (Magic rppd has no EXTBlock; the kit LVS does not see it) |
+| M1 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| M2 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| M3 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| guard ring | ptap (Activ, pSD, Cont, Metal1) | drawn by silink.layout |
+
+## Verification
+
+- size 9.22 x 15.76 um, area 145.31 um2
+- kit DRC (run_drc.py --no_density): 0 violations
+- kit LVS (run_lvs.py): Comparison mode: PASS (netlists match).
+- extraction: Magic, parasitic C (`ext2spice cthresh 0`); simulated with ngspice
+
+## Checks
+
+| check | result | detail |
+|---|---|---|
+| swing tt | pass | 348.3 mV single-ended; stated 300 mV minimum, 400 mV maximum |
+| polarity tt | pass | INP high gives OUTP high |
+| swing ss | pass | 323.4 mV single-ended; stated 300 mV minimum, 400 mV maximum |
+| polarity ss | pass | INP high gives OUTP high |
+| swing ff | pass | 373.6 mV single-ended; stated 300 mV minimum, 400 mV maximum |
+| polarity ff | pass | INP high gives OUTP high |
