@@ -6,7 +6,7 @@ MACRO cml_buf
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cml_buf 0 0 ;
-  SIZE 9.220 BY 15.760 ;
+  SIZE 8.200 BY 15.760 ;
   SYMMETRY X Y ;
   PIN INN
     DIRECTION INPUT ;
@@ -21,7 +21,7 @@ MACRO cml_buf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.275 7.600 2.565 8.345 ;
+        RECT 1.255 7.600 1.545 8.345 ;
     END
   END INP
   PIN OUTN
@@ -37,7 +37,7 @@ MACRO cml_buf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 7.165 7.575 7.455 9.010 ;
+        RECT 6.145 7.575 6.435 9.010 ;
     END
   END OUTP
   PIN VBN
@@ -45,7 +45,7 @@ MACRO cml_buf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.875 0.965 2.165 1.710 ;
+        RECT 1.365 0.965 1.655 1.710 ;
     END
   END VBN
   PIN VDD
@@ -53,7 +53,7 @@ MACRO cml_buf
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 14.325 9.220 15.760 ;
+        RECT 0.000 14.325 8.200 15.760 ;
     END
   END VDD
   PIN VSS
@@ -61,53 +61,51 @@ MACRO cml_buf
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 0.000 9.220 0.360 ;
+        RECT 0.000 0.000 8.200 0.360 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 9.220 0.360 ;
+      RECT 0.000 0.000 8.200 0.360 ;
       RECT 0.000 0.360 0.360 15.400 ;
-      RECT 8.860 0.360 9.220 15.400 ;
-      RECT 1.875 0.965 2.165 1.030 ;
-      RECT 1.875 1.030 6.650 1.190 ;
-      RECT 1.875 1.190 2.165 1.255 ;
-      RECT 2.440 1.400 2.700 2.940 ;
-      RECT 3.120 1.400 3.380 2.760 ;
-      RECT 3.800 1.400 4.060 2.940 ;
-      RECT 4.480 1.400 4.740 2.760 ;
-      RECT 5.160 1.400 5.420 2.940 ;
-      RECT 5.840 1.400 6.100 2.760 ;
-      RECT 6.520 1.400 6.780 2.940 ;
-      RECT 2.420 2.940 6.800 3.085 ;
-      RECT 2.290 3.085 6.930 3.230 ;
+      RECT 7.840 0.360 8.200 15.400 ;
+      RECT 1.365 0.965 1.655 1.030 ;
+      RECT 1.365 1.030 6.140 1.190 ;
+      RECT 1.365 1.190 1.655 1.255 ;
+      RECT 1.930 1.400 2.190 2.760 ;
+      RECT 2.610 1.400 2.870 2.940 ;
+      RECT 3.290 1.400 3.550 2.760 ;
+      RECT 3.970 1.400 4.230 2.940 ;
+      RECT 4.650 1.400 4.910 2.760 ;
+      RECT 5.330 1.400 5.590 2.940 ;
+      RECT 6.010 1.400 6.270 2.760 ;
+      RECT 1.250 2.940 6.950 3.230 ;
+      RECT 1.270 3.230 1.530 7.420 ;
       RECT 2.290 3.230 2.550 7.420 ;
+      RECT 5.650 3.230 5.910 7.420 ;
       RECT 6.670 3.230 6.930 7.420 ;
       RECT 1.780 3.560 2.040 7.420 ;
-      RECT 2.800 3.560 3.060 7.420 ;
       RECT 6.160 3.560 6.420 7.420 ;
-      RECT 7.180 3.560 7.440 7.420 ;
-      RECT 2.275 7.600 2.565 7.630 ;
+      RECT 1.255 7.600 1.545 7.630 ;
       RECT 6.655 7.600 6.945 7.630 ;
-      RECT 1.910 7.630 2.930 7.790 ;
-      RECT 6.290 7.630 7.310 7.790 ;
-      RECT 2.275 7.790 2.565 7.890 ;
+      RECT 1.255 7.630 2.420 7.790 ;
+      RECT 5.780 7.630 6.945 7.790 ;
+      RECT 1.255 7.790 1.545 7.890 ;
       RECT 6.655 7.790 6.945 7.890 ;
       RECT 1.180 9.160 2.640 9.460 ;
-      RECT 6.580 9.160 8.040 9.460 ;
+      RECT 5.560 9.160 7.020 9.460 ;
       RECT 1.180 14.320 2.640 14.620 ;
-      RECT 6.580 14.320 8.040 14.620 ;
-      RECT 0.000 15.400 9.220 15.760 ;
+      RECT 5.560 14.320 7.020 14.620 ;
+      RECT 0.000 15.400 8.200 15.760 ;
     LAYER Metal2 ;
-      RECT 3.105 0.360 3.395 1.690 ;
-      RECT 4.465 0.360 4.755 1.690 ;
-      RECT 5.825 0.360 6.115 1.690 ;
-      RECT 1.765 7.175 3.075 7.375 ;
-      RECT 6.145 7.175 7.455 7.375 ;
-      RECT 1.765 7.375 2.055 7.575 ;
-      RECT 7.165 7.375 7.455 7.575 ;
+      RECT 1.915 0.360 2.205 1.690 ;
+      RECT 3.275 0.360 3.565 1.690 ;
+      RECT 4.635 0.360 4.925 1.690 ;
+      RECT 5.995 0.360 6.285 1.690 ;
+      RECT 1.765 7.175 2.055 7.575 ;
+      RECT 6.145 7.175 6.435 7.575 ;
       RECT 1.765 9.010 2.055 9.455 ;
-      RECT 7.165 9.010 7.455 9.455 ;
+      RECT 6.145 9.010 6.435 9.455 ;
   END
 END cml_buf
 

@@ -61,40 +61,44 @@ M3 TAIL VBN VSS VSS sg13_lv_nmos w={p.w_unit * p.tail_units:g}u l={p.l_tail}u ng
         return {"M1": up, "M2": up, "M3": down}
 
     def draw(self, b: CellBuilder, dev) -> None:
-        # tail at the bottom, gate contact below it; its drains reach up to a Metal1 TAIL strap
+        # Column roles. Magic numbers the columns D0 S1 D2 ...; a MOS is symmetric, so the recipe
+        # gives the inner ("S") columns to the fast nodes (the outputs, the tail node) and the
+        # outer ("D") columns, one more of them, to TAIL on the pair and VSS on the tail device.
         m3 = b.place("M3", dev["M3"], 0, 0)
+        tail_cols, vss_cols = m3.terms["S"], m3.terms["D"]
         strap_w = PAD
-        top_cols = max(c.y2 for c in m3.terms["S"] + m3.terms["D"])
+        top_cols = max(c.y2 for c in tail_cols + vss_cols)
         strap_y = snap(top_cols + b.M1_S + strap_w / 2)
-        # switching pair above, sources reaching down to the strap; poly kept clear of the tail's
+        # switching pair above, its outer columns reaching down to a Metal1 TAIL strap
         pair, pair_m1 = extent(dev["M1"]), extent(dev["M1"], "Metal1")
         yp = snap(max(strap_y + strap_w / 2 + b.M1_S - pair_m1.y1, m3.bbox.y2 + 0.3 - pair.y1))
         xa = snap(max(m3.bbox.w / 2, pair.x2 + 0.6))
         m1 = b.place("M1", dev["M1"], -xa, yp)
         m2 = b.place("M2", dev["M2"], xa, yp)
-        b.hwire("Metal1", -xa, xa, strap_y, strap_w)
-        for c in m3.terms["D"]:
+        b.hwire("Metal1", -xa - pair.x2, xa + pair.x2, strap_y, strap_w)
+        for c in tail_cols:
             b.rect("Metal1", Box(c.x1, c.y2 - 0.01, c.x2, strap_y))
         for m in (m1, m2):
-            for c in m.terms["S"]:
+            for c in m.terms["D"]:
                 b.rect("Metal1", Box(c.x1, strap_y, c.x2, c.y1 + 0.01))
-        # drains: Via1 near the top of each drain column, Metal2 strap, riser to the load
+        # outputs: Via1 near the top of the inner columns (a Metal2 strap if several), riser to the load
         risers = {}
-        for m, out, inp, outer in ((m1, "OUTN", "INP", 0), (m2, "OUTP", "INN", -1)):
-            ds = m.terms["D"]
-            vy = snap(ds[0].y2 - 0.05 - b.V1 / 2)
-            for c in ds:
+        for m, out, inp, side in ((m1, "OUTN", "INP", 0), (m2, "OUTP", "INN", -1)):
+            outs = m.terms["S"]
+            vy = snap(outs[0].y2 - 0.05 - b.V1 / 2)
+            for c in outs:
                 b.via1(c.cx, vy, m1=(c.w, PAD), m2=(PAD, b.M2_W))
-            b.hwire("Metal2", ds[0].cx, ds[-1].cx, vy, b.M2_W)
-            risers[out] = (ds[outer].cx, vy)
-            # gate: pad above the top gate strap, clear of the drain columns
+            if len(outs) > 1:
+                b.hwire("Metal2", outs[0].cx, outs[-1].cx, vy, b.M2_W)
+            risers[out] = (outs[len(outs) // 2].cx, vy)
+            # gate: via above the top gate strap, over the outermost column, pin going up
             g = m.term("G")
-            gy = snap(max(c.y2 for c in ds) + b.M1_S + PAD / 2)
-            b.rect("Metal1", Box(m.bbox.cx - PAD / 2, g.y1, m.bbox.cx + PAD / 2, gy + PAD / 2))
-            b.via1(m.bbox.cx, gy)
-            b.pin(inp, "Metal2", b.rect("Metal2", Box(m.bbox.cx - PAD / 2, gy - PAD / 2,
-                                                       m.bbox.cx + PAD / 2, gy + 0.6)))
-        # loads above the pair, one over each outer drain column
+            gx = m.terms["D"][side].cx
+            gy = snap(max(c.y2 for c in m.terms["D"] + outs) + b.M1_S + PAD / 2)
+            b.rect("Metal1", Box(gx - PAD / 2, g.y1, gx + PAD / 2, gy + PAD / 2))
+            b.via1(gx, gy)
+            b.pin(inp, "Metal2", b.rect("Metal2", Box(gx - PAD / 2, gy - PAD / 2, gx + PAD / 2, gy + 0.6)))
+        # loads above the pair, one over each output riser
         yr = snap(max(m1.bbox.y2, m1.term("G").y2 + PAD) + 0.9 - extent(dev["RL1"]).y1)
         tops = []
         for name, out in (("RL1", "OUTN"), ("RL2", "OUTP")):
@@ -120,7 +124,7 @@ M3 TAIL VBN VSS VSS sg13_lv_nmos w={p.w_unit * p.tail_units:g}u l={p.l_tail}u ng
         b.pin("VDD", "Metal2", vdd)
         vss = b.rect("Metal2", Box(outer.x1, outer.y1, outer.x2, outer.y1 + RING))
         b.via1_row(outer.x1 + RING, outer.x2 - RING, outer.y1 + RING / 2)
-        for c in m3.terms["S"]:
+        for c in vss_cols:
             vy = snap(c.y1 + 0.05 + b.V1 / 2)
             b.via1(c.cx, vy, m1=(c.w, PAD))
             b.vwire("Metal2", c.cx, outer.y1 + RING / 2, vy, PAD)
