@@ -32,22 +32,18 @@ def cut_spacing(gds: Path, out: Path, layer: str = "Metal1", gap: float = 0.10) 
     reg = db.Region(top.begin_shapes_rec(li)).merged()
     for ep in reg.space_check(pdk.um(rule + 0.1), False, db.Metrics.Projection).each():
         a, b = ep.first, ep.second
-        if a.dx() == 0 and b.dx() == 0:            # two vertical edges facing each other in x
-            y1, y2 = max(min(a.p1.y, a.p2.y), min(b.p1.y, b.p2.y)), min(max(a.p1.y, a.p2.y), max(b.p1.y, b.p2.y))
-            d = b.p1.x - a.p1.x
-            if y2 - y1 < pdk.um(0.2) or abs(d) <= pdk.um(gap):
-                continue
-            grow = (abs(d) - pdk.um(gap)) * (1 if d > 0 else -1)
-            box = db.Box(min(a.p1.x, a.p1.x + grow), y1, max(a.p1.x, a.p1.x + grow), y2)
-        elif a.dy() == 0 and b.dy() == 0:          # two horizontal edges facing each other in y
-            x1, x2 = max(min(a.p1.x, a.p2.x), min(b.p1.x, b.p2.x)), min(max(a.p1.x, a.p2.x), max(b.p1.x, b.p2.x))
-            d = b.p1.y - a.p1.y
-            if x2 - x1 < pdk.um(0.2) or abs(d) <= pdk.um(gap):
-                continue
-            grow = (abs(d) - pdk.um(gap)) * (1 if d > 0 else -1)
-            box = db.Box(x1, min(a.p1.y, a.p1.y + grow), x2, max(a.p1.y, a.p1.y + grow))
-        else:
+        vertical = a.dx() == 0 and b.dx() == 0
+        if not vertical and not (a.dy() == 0 and b.dy() == 0):
+            continue                                  # corner to corner: not a facing pair
+        across = (lambda p: p.x) if vertical else (lambda p: p.y)
+        along = (lambda p: p.y) if vertical else (lambda p: p.x)
+        v1 = max(min(along(a.p1), along(a.p2)), min(along(b.p1), along(b.p2)))
+        v2 = min(max(along(a.p1), along(a.p2)), max(along(b.p1), along(b.p2)))
+        d = across(b.p1) - across(a.p1)
+        if v2 - v1 < pdk.um(0.2) or abs(d) <= pdk.um(gap):
             continue
+        u1, u2 = sorted((across(a.p1), across(a.p1) + d - (pdk.um(gap) if d > 0 else -pdk.um(gap))))
+        box = db.Box(u1, v1, u2, v2) if vertical else db.Box(v1, u1, v2, u2)
         top.shapes(li).insert(box)
         _save(ly, out)
         return Box.of(box)
