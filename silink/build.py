@@ -41,7 +41,7 @@ class Physical:
 
 def device_requests(cell: Cell) -> tuple[schematic.Subckt, dict[str, devices.DeviceRequest]]:
     """Parse the schematic, bind layout options, check every device against the kit limits."""
-    sch = schematic.parse(cell.schematic())
+    sch = cell.sch
     if sch.name != cell.name:
         raise SilinkError(f"{cell.name}: schematic subcircuit is named {sch.name}")
     if set(sch.ports) != set(cell.pins):

@@ -6,11 +6,13 @@ device generation, GDS, LEF, table rows) is derived from these by the shared mac
 from __future__ import annotations
 
 import dataclasses
+import functools
 from dataclasses import dataclass
 from typing import ClassVar
 
 import klayout.db as db
 
+from . import schematic
 from .layout import CellBuilder
 from .pdk import SilinkError
 
@@ -46,6 +48,11 @@ class Cell:
 
     def check(self) -> None:
         """Cell-level parameter checks beyond the kit's device limits (override)."""
+
+    @functools.cached_property
+    def sch(self) -> schematic.Subckt:
+        """The parsed hand-written schematic."""
+        return schematic.parse(self.schematic())
 
     # -- the three things a cell author writes ----------------------------------
     def schematic(self) -> str:

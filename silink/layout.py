@@ -80,6 +80,7 @@ V1_SPACE = rule("V1_b")
 M1_W, M1_S = rule("M1_a"), rule("M1_b")
 M2_W, M2_S, M2_AREA = rule("Mn_a"), rule("Mn_b"), rule("Mn_d")
 CNT, CNT_S = rule("Cnt_a"), rule("Cnt_b")
+V2 = rule("Vn_a")
 PAD = snap(V1 + 2 * rule("V1_c1"))        # a square pad encloses Via1 by the end-of-line value on all sides
 
 
@@ -129,13 +130,12 @@ class CellBuilder:
         self.rect("Metal1", Box(x - m1[0] / 2, y - m1[1] / 2, x + m1[0] / 2, y + m1[1] / 2))
         return self.rect("Metal2", Box(x - m2[0] / 2, y - m2[1] / 2, x + m2[0] / 2, y + m2[1] / 2))
 
-    def via1_column(self, x: float, y1: float, y2: float, m1w: float = PAD, m2w: float = PAD) -> None:
-        """As many Via1 as fit between y1 and y2 (via centres), at the kit's via pitch."""
-        pitch = V1 + V1_SPACE
-        n = max(1, int((y2 - y1) / pitch + 1e-9) + 1)
-        y0 = (y1 + y2) / 2 - (n - 1) * pitch / 2
-        for i in range(n):
-            self.via1(x, snap(y0 + i * pitch), (m1w, PAD), (m2w, PAD))
+    def via2(self, x: float, y: float, m2: tuple[float, float] = (M2_W, PAD),
+             m3: tuple[float, float] = (PAD, M2_W)) -> None:
+        """Via2 with its Metal2 and Metal3 pads (default: a vertical Metal2 end, a horizontal Metal3 track)."""
+        self.rect("Via2", Box(x - V2 / 2, y - V2 / 2, x + V2 / 2, y + V2 / 2))
+        self.rect("Metal2", Box(x - m2[0] / 2, y - m2[1] / 2, x + m2[0] / 2, y + m2[1] / 2))
+        self.rect("Metal3", Box(x - m3[0] / 2, y - m3[1] / 2, x + m3[0] / 2, y + m3[1] / 2))
 
     def pin(self, net: str, layer: str, b: Box) -> None:
         """Pin purpose shape plus a text label on the kit's text purpose of the same metal."""

@@ -1,0 +1,277 @@
+"""Rows-and-channels layout for current-mode stacks, derived from the schematic.
+
+A recipe names its devices row by row, bottom (tail) to top (loads). Everything else follows
+from the schematic's nets:
+
+- every MOS is drawn with its gate contact on top; its drain takes Magic's inner ("S")
+  columns, its source the outer ("D") columns, so the fast node has the least junction;
+- gate and drain terminals rise into the channel above their row, sources drop into the
+  channel below (bottom row: VSS sources run on Metal1 straight into the tap ring);
+- resistors stand upright: first net at the top end, second at the bottom end; a top end on
+  VDD in the top row lands on the VDD rail;
+- a channel holds one horizontal Metal3 track per net that reaches it; risers are Metal2 with
+  Via1 at the device and Via2 at the track; a net in several channels is joined by a Metal2
+  jumper at the cell's left edge;
+- port nets are pinned on their Metal3 track; VDD and VSS are Metal2 rails along the top and
+  bottom edges over the ptap ring.
+
+Crossing risers of different nets are refused with an error naming both, so a recipe that
+cannot be routed this way says so instead of shorting.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from . import pdk
+from .layout import M2_S, M2_W, PAD, V1, V2, Box, CellBuilder, extent, snap
+from .pdk import SilinkError, rule
+from .schematic import Subckt
+
+TRACK_W = M2_W                      # Metal3 track width (= Metal2 minimum)
+TRACK_PITCH = snap(TRACK_W + rule("Mn_b") + 0.01)
+RISER_W = M2_W
+ROW_GAP = 0.6                       # between device bounding boxes in a row
+CHANNEL_MARGIN = 0.45               # from a row's top pads / bottom pads to the first track
+RING, MARGIN = 0.36, 0.6
+RAIL_NETS = ("VDD", "VSS")
+MOS_OPTS = {"topc": 1, "botc": 0}
+
+
+def device_options(rows: list[list[str]], sch: Subckt) -> dict[str, dict]:
+    """Generator options the stack needs: every MOS with its gate contact on top."""
+    return {n: dict(MOS_OPTS) for row in rows for n in row if sch.device(n).letter == "M"}
+
+
+@dataclass
+class Term:
+    """One connection point of a device: a via at (x, y) whose net leaves up or down."""
+    net: str
+    x: float
+    y: float
+    up: bool
+    kind: str            # "gate", "col", "res"
+    box: Box             # the Metal1 shape it sits on (column, gate strap, resistor end)
+
+
+@dataclass
+class Channel:
+    index: int
+    from_below: dict[str, list[Term]] = field(default_factory=dict)
+    from_above: dict[str, list[Term]] = field(default_factory=dict)
+    order: list[str | None] = field(default_factory=list)     # top to bottom; None = spare track
+    bottom: float = 0.0
+    tracks: dict[str, float] = field(default_factory=dict)    # net -> y
+
+    def height(self) -> float:
+        n = len(self.order)
+        return max(2 * CHANNEL_MARGIN + TRACK_W + max(n - 1, 0) * TRACK_PITCH, 2 * CHANNEL_MARGIN)
+
+
+def draw(b: CellBuilder, sch: Subckt, dev: dict, rows: list[list[str]], ports: dict[str, str]) -> None:
+    """Place, wire, ring and pin a stack. `ports` maps pin name -> kind (the cell's pins)."""
+    if not rows:
+        raise SilinkError(f"{sch.name}: a stack needs at least one row")
+    xs = _row_x(dev, rows)
+    # terminals with every row's bottom at y = 0, from a scratch placement
+    scratch = CellBuilder("_scratch")
+    rel, tops = [], []
+    for r, row in enumerate(xs):
+        terms, top = [], 0.0
+        for name, x in row:
+            p = scratch.place(name, dev[name], x, -extent(dev[name]).y1)
+            t = _device_terms(sch, sch.device(name), p)
+            terms += t
+            top = max([top, p.bbox.y2] + [u.y + PAD / 2 for u in t if u.kind == "gate"])
+        rel.append(terms)
+        tops.append(top)
+    channels = _plan_channels(sch, rel, len(rows))
+    # rows and channels bottom to top
+    ys, y = [], 0.0
+    for r in range(len(rows)):
+        ys.append(y)
+        ch = channels[r]
+        ch.bottom = y + tops[r]
+        if r < len(rows) - 1 or ch.order:
+            y = snap(ch.bottom + ch.height())
+    for r, row in enumerate(xs):
+        for name, x in row:
+            b.place(name, dev[name], x, snap(ys[r] - extent(dev[name]).y1))
+    for ch in channels:
+        _assign_tracks(ch)
+    # terminals: vias and pads at the devices; risers to the tracks
+    vdd_tops, vss_drops = [], []
+    risers: list[tuple[int, str, float, float, float]] = []      # channel, net, x, y1, y2
+    for r, terms in enumerate(rel):
+        for t in terms:
+            t = _moved(t, ys[r])
+            if not t.up and r == 0:
+                if t.net != "VSS" or t.kind != "col":
+                    raise SilinkError(f"{sch.name}: net {t.net} leaves the bottom row downwards")
+                vss_drops.append(t.box)
+                continue
+            if t.up and r == len(rows) - 1 and t.net == "VDD":
+                vdd_tops.append(t.box)
+                continue
+            if t.net in RAIL_NETS:
+                raise SilinkError(f"{sch.name}: {t.net} inside the stack (row {r}) is not routed by it")
+            ch = channels[r] if t.up else channels[r - 1]
+            _draw_term_via(b, t)
+            y1, y2 = sorted((t.y, ch.tracks[t.net]))
+            risers.append((ch.index, t.net, t.x, y1, y2))
+    _check_risers(sch, risers)
+    vias: dict[tuple[int, str], list[float]] = {}
+    for c, net, x, y1, y2 in risers:
+        b.rect("Metal2", Box(x - RISER_W / 2, y1, x + RISER_W / 2, y2))
+        done = vias.setdefault((c, net), [])
+        if all(abs(x - v) >= V2 + pdk.rule("Vn_b") for v in done):
+            b.via2(x, channels[c].tracks[net])
+            done.append(x)
+    _fill_close_risers(b, risers)
+    _tracks_and_jumpers(b, sch, channels, risers, ports)
+    outer = b.ring(MARGIN, RING)
+    for c in vss_drops:
+        b.rect("Metal1", Box(c.x1, outer.y1 + RING - 0.01, c.x2, c.y1 + 0.01))
+    b.pin("VSS", "Metal2", b.rect("Metal2", Box(outer.x1, outer.y1, outer.x2, outer.y1 + RING)))
+    b.via1_row(outer.x1 + RING, outer.x2 - RING, outer.y1 + RING / 2)
+    if vdd_tops:
+        for t in vdd_tops:
+            b.via1(t.cx, t.cy)
+        low = min(t.cy for t in vdd_tops) - PAD / 2
+        b.pin("VDD", "Metal2", b.rect("Metal2", Box(outer.x1, low, outer.x2, outer.y2)))
+    b.boundary(outer)
+
+
+# ---------------------------------------------------------------------------------------------
+def _row_x(dev, rows):
+    """Devices left to right, each row centred on x = 0."""
+    out = []
+    for row in rows:
+        widths = [extent(dev[n]).w for n in row]
+        x = -(sum(widths) + ROW_GAP * (len(row) - 1)) / 2
+        line = []
+        for n, w in zip(row, widths):
+            line.append((n, snap(x + w / 2)))
+            x += w + ROW_GAP
+        out.append(line)
+    return out
+
+
+def _device_terms(sch: Subckt, d, p) -> list[Term]:
+    if d.letter == "M":
+        drain, gate, source = d.nets[0], d.nets[1], d.nets[2]
+        cols_d, cols_s = p.terms["S"], p.terms["D"]       # Magic's inner columns carry the drain
+        g = p.term("G")
+        x0 = cols_s[0]
+        gy = snap(max(c.y2 for c in cols_d + cols_s) + pdk.rule("M1_b") + PAD / 2)
+        out = [Term(gate, x0.cx, gy, True, "gate", g)]
+        out += [Term(drain, c.cx, snap(c.y2 - 0.05 - V1 / 2), True, "col", c) for c in cols_d]
+        out += [Term(source, c.cx, snap(c.y1 + 0.05 + V1 / 2), False, "col", c) for c in cols_s]
+        return out
+    if d.letter == "R":
+        top, bottom = p.term("B"), p.term("A")
+        return [Term(d.nets[0], top.cx, top.cy, True, "res", top),
+                Term(d.nets[1], bottom.cx, bottom.cy, False, "res", bottom)]
+    raise SilinkError(f"{sch.name}: device {d.name} ({d.model}) has no place in a stack")
+
+
+def _moved(t: Term, dy: float) -> Term:
+    return Term(t.net, t.x, snap(t.y + dy), t.up, t.kind, t.box.moved(0, dy))
+
+
+def _plan_channels(sch: Subckt, rel: list[list[Term]], nrows: int) -> list[Channel]:
+    chans = [Channel(i) for i in range(nrows)]
+    for r, terms in enumerate(rel):
+        for t in terms:
+            if t.net in RAIL_NETS:
+                continue
+            if t.up:
+                chans[r].from_below.setdefault(t.net, []).append(t)
+            elif r > 0:
+                chans[r - 1].from_above.setdefault(t.net, []).append(t)
+    for ch in chans:
+        above = sorted(set(ch.from_above) - set(ch.from_below))
+        both = sorted(set(ch.from_above) & set(ch.from_below))
+        below = sorted(set(ch.from_below) - set(ch.from_above))
+        order: list[str | None] = []
+        for group in (above, both, below):
+            if group and order:
+                order.append(None)          # a spare track: risers from both sides end apart
+            order += group
+        ch.order = order
+    return chans
+
+
+def _assign_tracks(ch: Channel) -> None:
+    y = ch.bottom + ch.height() - CHANNEL_MARGIN - TRACK_W / 2
+    for net in ch.order:
+        if net is not None:
+            ch.tracks[net] = snap(y)
+        y -= TRACK_PITCH
+
+
+def _draw_term_via(b: CellBuilder, t: Term) -> None:
+    if t.kind == "gate":
+        b.rect("Metal1", Box(t.x - PAD / 2, t.box.y1, t.x + PAD / 2, t.y + PAD / 2))
+        b.via1(t.x, t.y, m2=(RISER_W, PAD))
+    elif t.kind == "col":
+        b.via1(t.x, t.y, m1=(t.box.w, PAD), m2=(RISER_W, PAD))
+    else:
+        b.via1(t.x, t.y, m1=(PAD, t.box.h), m2=(RISER_W, PAD))
+
+
+def _overlap(a1, b1, a2, b2, gap):
+    return a1 < b2 + gap and a2 < b1 + gap
+
+
+def _check_risers(sch: Subckt, risers) -> None:
+    """Two Metal2 risers of different nets closer than the Metal2 rules allow is a short: refuse."""
+    for i, (c1, n1, x1, a1, b1) in enumerate(risers):
+        for c2, n2, x2, a2, b2 in risers[i + 1:]:
+            if n1 != n2 and abs(x1 - x2) < RISER_W + M2_S - 1e-9 and \
+                    _overlap(a1 - PAD / 2, b1 + PAD / 2, a2 - PAD / 2, b2 + PAD / 2, M2_S):
+                raise SilinkError(f"{sch.name}: risers of {n1} and {n2} collide near x={x1:.3f}; "
+                                  "move a device in the recipe's rows")
+
+
+def _fill_close_risers(b: CellBuilder, risers) -> None:
+    """Risers of one net closer than the Metal2 spacing: fill the gap where they run side by side
+    (a gap narrower than the rule is a DRC error even within a net)."""
+    for i, (c1, n1, x1, a1, b1) in enumerate(risers):
+        for c2, n2, x2, a2, b2 in risers[i + 1:]:
+            y1, y2 = max(a1, a2) - PAD / 2, min(b1, b2) + PAD / 2
+            if n1 == n2 and 0 < abs(x1 - x2) < RISER_W + M2_S and y2 > y1:
+                lo, hi = sorted((x1, x2))
+                b.rect("Metal2", Box(lo - RISER_W / 2, y1, hi + RISER_W / 2, y2))
+
+
+def _tracks_and_jumpers(b: CellBuilder, sch: Subckt, channels, risers, ports) -> None:
+    spans: dict[tuple[int, str], list[float]] = {}
+    for c, net, x, _, _ in risers:
+        spans.setdefault((c, net), []).append(x)
+    nets_channels: dict[str, list[int]] = {}
+    for (c, net) in spans:
+        nets_channels.setdefault(net, []).append(c)
+    left = min(x for xs in spans.values() for x in xs) - 1.0
+    jumper_x: dict[str, float] = {}
+    for net in sorted(n for n, cs in nets_channels.items() if len(cs) > 1):
+        jumper_x[net] = snap(left - len(jumper_x) * TRACK_PITCH)
+    pinned: set[str] = set()
+    for (c, net), xs in sorted(spans.items()):
+        y = channels[c].tracks[net]
+        lo, hi = min(xs), max(xs)
+        if net in jumper_x:
+            lo = min(lo, jumper_x[net])
+        if hi - lo < 0.75:
+            hi = lo + 0.75
+        track = b.rect("Metal3", Box(lo - PAD / 2, y - TRACK_W / 2, hi + PAD / 2, y + TRACK_W / 2))
+        if net in ports and net not in pinned:
+            b.pin(net, "Metal3", track)
+            pinned.add(net)
+    for net, x in jumper_x.items():
+        ys = [channels[c].tracks[net] for c in nets_channels[net]]
+        b.rect("Metal2", Box(x - RISER_W / 2, min(ys) - PAD / 2, x + RISER_W / 2, max(ys) + PAD / 2))
+        for y in ys:
+            b.via2(x, y)
+    missing = [n for n in ports if n not in RAIL_NETS and n not in pinned]
+    if missing:
+        raise SilinkError(f"{sch.name}: ports {missing} reach no channel of the stack")
