@@ -7,12 +7,13 @@ biases them. The DUT has its own supply source, so its supply current is its tai
 """
 from __future__ import annotations
 
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import sim
+from . import cml, sim
 from .pdk import SilinkError
 
 
@@ -49,6 +50,19 @@ class Measured:
     rows: list[dict] = field(default_factory=list)      # reports/cml.csv rows
     dc: list[dict] = field(default_factory=list)        # reports/cml_dc.csv rows
     checks: list[Check] = field(default_factory=list)
+
+
+def over_corners(ctx: Context, one_corner) -> Measured:
+    """Run `one_corner(corner) -> Measured` for every corner in parallel (each is independent
+    ngspice work); merge the results in corner order."""
+    with ThreadPoolExecutor(max_workers=len(ctx.corners)) as pool:
+        parts = list(pool.map(one_corner, ctx.corners))
+    m = Measured()
+    for part in parts:
+        m.rows += part.rows
+        m.dc += part.dc
+        m.checks += part.checks
+    return m
 
 
 def _includes(ctx: Context, cells: list[str]) -> str:
@@ -155,18 +169,16 @@ def buffer_pp_at(ctx: Context, cell, corner: str, f: float, periods: int = 10, m
     return float(v.max() - v.min()) * 1000
 
 
-def max_toggle_ghz(pp_at, target_mv: float, lo: float = 0.5e9, hi: float = 200e9, rel: float = 0.005) -> float:
-    """Highest frequency with output p-p >= target, by bisection on a log scale.
-
-    `pp_at(f)` gives the p-p output at f. The answer is the low end of the final bracket.
-    """
-    if pp_at(lo) < target_mv:
+def max_rate_ghz(ok_at, lo: float = 0.5e9, hi: float = 200e9, rel: float = 0.005) -> float:
+    """Highest frequency (GHz) at which ok_at(f) holds, by bisection on a log scale: the low end of
+    the final bracket; 0 when even `lo` fails. ok_at must be monotonic (true below, false above)."""
+    if not ok_at(lo):
         return 0.0
-    if pp_at(hi) >= target_mv:
+    if ok_at(hi):
         return hi / 1e9
     while hi / lo > 1 + rel:
         mid = float(np.sqrt(lo * hi))
-        if pp_at(mid) >= target_mv:
+        if ok_at(mid):
             lo = mid
         else:
             hi = mid
@@ -181,12 +193,13 @@ def swing_check(cell, corner: str, dc: dict) -> Check:
 
 
 def cml_buffer(ctx: Context, cell) -> Measured:
-    m = Measured()
     stated = cell.stated_swing_mv
-    for corner in ctx.corners:
+
+    def one(corner: str) -> Measured:
+        m = Measured()
         dc = buffer_swing(ctx, cell, corner)
         delay = buffer_delay(ctx, cell, corner)
-        fmax = max_toggle_ghz(lambda f: buffer_pp_at(ctx, cell, corner, f), 0.9 * stated)
+        fmax = max_rate_ghz(lambda f: buffer_pp_at(ctx, cell, corner, f) >= cml.SETTLE_FRACTION * stated)
         m.rows.append({"corner": corner, "swing_mv": dc["swing_mv"], "stated_swing_mv": stated,
                        "tail_ua": dc["tail_ua"], "delay_ps": delay, "fmax_ghz": fmax})
         lo, hi = 2 * stated, 2 * cell.swing_max_mv
@@ -194,7 +207,8 @@ def cml_buffer(ctx: Context, cell) -> Measured:
                      "low": lo, "high": hi, "pass": lo <= dc["diff_pp_mv"] <= hi})
         m.checks.append(swing_check(cell, corner, dc))
         m.checks.append(Check(f"polarity {corner}", dc["polarity_ok"], "INP high gives OUTP high"))
-    return m
+        return m
+    return over_corners(ctx, one)
 
 
 def cml_bias(ctx: Context, cell) -> Measured:

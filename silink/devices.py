@@ -140,7 +140,7 @@ def generate(reqs: dict[str, DeviceRequest], workdir: Path) -> dict[str, db.Layo
 
 
 def _run(cmd: list[str], cwd: Path, log: str) -> None:
-    res = subprocess.run(cmd, cwd=cwd, env=pdk.tool_env(), capture_output=True, text=True, timeout=600)
+    res = subprocess.run(cmd, cwd=cwd, env=pdk.tool_env(cwd / "tmp"), capture_output=True, text=True, timeout=600)
     (cwd / log).write_text(res.stdout + res.stderr)
     if res.returncode != 0:
         raise SilinkError(f"{Path(cmd[0]).name} failed (exit {res.returncode}): see {cwd / log}")

@@ -39,9 +39,17 @@ def kit_path(*parts: str) -> Path:
     return p
 
 
-def tool_env() -> dict:
-    """Environment for every tool call: the shell may say PDK=sky130A."""
+def tool_env(tmpdir: Path | None = None) -> dict:
+    """Environment for every tool call: the shell may say PDK=sky130A.
+
+    `tmpdir` gives the call a temporary folder of its own: the kit's PCell library writes
+    preprocessed modules to fixed names in the temporary folder, so parallel KLayout runs
+    sharing one would remove each other's files.
+    """
     env = dict(os.environ)
+    if tmpdir is not None:
+        tmpdir.mkdir(parents=True, exist_ok=True)
+        env["TMPDIR"] = str(tmpdir)
     env["PDK"] = PDK_NAME
     env["PDK_ROOT"] = str(pdk_root().parent)
     env["KLAYOUT_PATH"] = str(kit_path("libs.tech", "klayout"))

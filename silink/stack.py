@@ -189,16 +189,64 @@ def _plan_channels(sch: Subckt, rel: list[list[Term]], nrows: int) -> list[Chann
             elif r > 0:
                 chans[r - 1].from_above.setdefault(t.net, []).append(t)
     for ch in chans:
-        above = sorted(set(ch.from_above) - set(ch.from_below))
-        both = sorted(set(ch.from_above) & set(ch.from_below))
-        below = sorted(set(ch.from_below) - set(ch.from_above))
-        order: list[str | None] = []
-        for group in (above, both, below):
-            if group and order:
-                order.append(None)          # a spare track: risers from both sides end apart
-            order += group
-        ch.order = order
+        _slide_resistor_risers(ch)
+        ch.order = _order_tracks(sch, ch)
     return chans
+
+
+def _slide_resistor_risers(ch: Channel) -> None:
+    """A resistor end is wide: put its riser where it is farthest from other nets' risers that
+    come from the other side of the channel (ties: nearest the end's centre)."""
+    for mine, other in ((ch.from_above, ch.from_below), (ch.from_below, ch.from_above)):
+        for net, terms in mine.items():
+            for t in terms:
+                if t.kind != "res":
+                    continue
+                xs = [x for n, ts in other.items() if n != net for x in (u.x for u in ts)]
+                lo, hi = t.box.x1 + PAD / 2, t.box.x2 - PAD / 2
+                cands = [snap(lo + i * 0.05) for i in range(int((hi - lo) / 0.05 + 1e-9) + 1)] or [t.box.cx]
+                t.x = max(cands, key=lambda x: (min([abs(x - u) for u in xs] + [9.9]), -abs(x - t.box.cx)))
+
+
+def _order_tracks(sch: Subckt, ch: Channel) -> list[str | None]:
+    """Track order, top to bottom, so that no two risers of different nets at the same x meet.
+
+    A riser from above to track a and one from below to track b, closer in x than the Metal2
+    rules allow, need b at least two tracks under a (adjacent tracks' via pads would be too close).
+    Nets are placed in topological order of these constraints (from-above-only nets first, then
+    nets reached from both sides, then from-below-only), each on the first track that satisfies
+    them; skipped tracks stay empty. Risers of different nets at the same x arriving from the same
+    side cannot be separated by any order: that is an error for the recipe to fix.
+    """
+    close = RISER_W + M2_S - 1e-9
+    above = [(n, t.x) for n, ts in ch.from_above.items() for t in ts]
+    below = [(n, t.x) for n, ts in ch.from_below.items() for t in ts]
+    for side in (above, below):
+        for i, (n1, x1) in enumerate(side):
+            for n2, x2 in side[i + 1:]:
+                if n1 != n2 and abs(x1 - x2) < close:
+                    raise SilinkError(f"{sch.name}: {n1} and {n2} rise side by side at x={x1:.3f}/{x2:.3f} "
+                                      f"into channel {ch.index}; move a device in the recipe's rows")
+    after: dict[str, set[str]] = {n: set() for n in set(ch.from_above) | set(ch.from_below)}
+    for na, xa in above:
+        for nb, xb in below:
+            if na != nb and abs(xa - xb) < close:
+                after[nb].add(na)
+    rank = {n: (0 if n not in ch.from_below else 2 if n not in ch.from_above else 1, n) for n in after}
+    placed: dict[str, int] = {}
+    todo = set(after)
+    while todo:
+        ready = sorted((n for n in todo if after[n] <= set(placed)), key=rank.get)
+        if not ready:
+            raise SilinkError(f"{sch.name}: channel {ch.index} cannot order the tracks of {sorted(todo)} "
+                              "(risers cross both ways); move a device in the recipe's rows")
+        n = ready[0]
+        placed[n] = max([max(placed.values(), default=-1) + 1] + [placed[a] + 2 for a in after[n]])
+        todo.remove(n)
+    order: list[str | None] = [None] * (max(placed.values(), default=-1) + 1)
+    for n, i in placed.items():
+        order[i] = n
+    return order
 
 
 def _assign_tracks(ch: Channel) -> None:

@@ -29,7 +29,8 @@ def _kit_script(*parts: str) -> Path:
 
 
 def _run(cmd: list[str], log: Path, timeout: int = 1800) -> subprocess.CompletedProcess:
-    res = subprocess.run(cmd, env=pdk.tool_env(), capture_output=True, text=True, timeout=timeout)
+    res = subprocess.run(cmd, env=pdk.tool_env(log.parent / "tmp"), capture_output=True, text=True,
+                         timeout=timeout)
     log.write_text(res.stdout + res.stderr)
     return res
 

@@ -86,9 +86,9 @@ class Determinism(unittest.TestCase):
 
 class ToggleSearch(unittest.TestCase):
     def test_bisection_finds_the_corner_frequency(self):
-        f = bench.max_toggle_ghz(lambda f: 300.0 if f < 7.3e9 else 100.0, 270.0)
+        f = bench.max_rate_ghz(lambda f: f < 7.3e9)
         self.assertTrue(7.2 < f <= 7.3, f)
-        self.assertEqual(bench.max_toggle_ghz(lambda f: 100.0, 270.0), 0.0)
+        self.assertEqual(bench.max_rate_ghz(lambda f: False), 0.0)
 
 
 if __name__ == "__main__":

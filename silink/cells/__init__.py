@@ -4,9 +4,10 @@ from __future__ import annotations
 from ..pdk import SilinkError
 from .cml_bias import CmlBias
 from .cml_buf import CmlBuf
+from .cml_latch import CmlLatch
 from .cml_term100 import CmlTerm100
 
-CELLS = {c.name: c for c in (CmlBuf, CmlBias, CmlTerm100)}
+CELLS = {c.name: c for c in (CmlBuf, CmlBias, CmlTerm100, CmlLatch)}
 
 
 def names() -> list[str]:

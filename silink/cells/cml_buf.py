@@ -9,7 +9,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .. import bench, stack
-from ..cell import Cell, Params
+from ..cell import Params
+from ..cml import CmlCell
 from ..layout import CellBuilder
 
 
@@ -25,17 +26,12 @@ class CmlBufParams(Params):
     l_load: float = 4.6
 
 
-class CmlBuf(Cell):
+class CmlBuf(CmlCell):
     name = "cml_buf"
     summary = "CML buffer: nmos pair, rppd loads, mirrored tail"
     Params = CmlBufParams
     pins = {"INP": "input", "INN": "input", "OUTP": "output", "OUTN": "output",
             "VBN": "input", "VDD": "power", "VSS": "ground"}
-    # stated performance (the swing check and the toggle-rate search use these):
-    # single-ended swing of at least stated_swing_mv at every corner, at most swing_max_mv
-    stated_swing_mv = 300.0
-    swing_max_mv = 400.0
-    wire_cap_ff = 5.0        # per output, beside a fan-out of one identical buffer
     bench_uses = ("cml_bias",)
 
     def schematic(self) -> str:

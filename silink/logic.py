@@ -1,0 +1,248 @@
+"""Function benches for CML logic cells, checked sample by sample against a Verilog model.
+
+A cell names its differential ports (`Port`) and gives a stimulus: for each logical input the
+times at which it takes each value. The same events drive
+  - ngspice: ideal differential PWL sources at the port's CML level into the extracted cell,
+    every output loaded by one extracted cml_buf plus the stated wire capacitance, the cell
+    on its own supply so its current is measured, one extracted cml_bias for VBN;
+  - Icarus Verilog: the cell's behavioural model `<cell>.v` (module named as the cell, ports
+    named as the logical ports).
+Outputs are compared at the end of every stable interval, i.e. just before each input event
+(and at the end of the run), skipping samples where the model still says x.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import cml, pdk, sim
+from .pdk import SilinkError
+
+PS = 1e-12
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str           # logical name, as in the Verilog model
+    p: str              # pin carrying the true signal
+    n: str              # pin carrying its complement
+    level: int = 1
+
+
+@dataclass
+class Stimulus:
+    events: dict[str, list[tuple[float, int]]]     # logical input -> [(time, value)], one at t = 0
+    stop: float
+    period: float                                   # the pattern's unit interval (for reporting)
+    skip: float = 0.0                               # no comparison before this time
+
+
+@dataclass
+class Run:
+    sample_t: np.ndarray
+    expected: dict[str, list[str]]                  # output -> '0'/'1'/'x' per sample
+    vdiff: dict[str, np.ndarray]                    # output -> differential voltage at each sample
+    supply_ua: float
+    delays_ps: dict[str, float] = field(default_factory=dict)   # input -> mean delay to an output change
+    waves: dict[str, np.ndarray] = field(default_factory=dict)
+
+    def errors(self) -> list[str]:
+        out = []
+        for o, exp in self.expected.items():
+            for t, e, v in zip(self.sample_t, exp, self.vdiff[o]):
+                if e in "01" and (v > 0) != (e == "1"):
+                    out.append(f"{o} at {t / PS:.1f} ps: model {e}, circuit {v * 1000:+.0f} mV")
+        return out
+
+    def worst_eye_mv(self) -> float:
+        vals = [abs(v) for o, exp in self.expected.items()
+                for e, v in zip(exp, self.vdiff[o]) if e in "01"]
+        return float(min(vals)) * 1000 if vals else 0.0
+
+    def compared(self) -> int:
+        return sum(e in "01" for exp in self.expected.values() for e in exp)
+
+
+# --------------------------------------------------------------------------- stimulus helpers
+def prbs7(n: int, seed: int = 0x5A) -> list[int]:
+    """The first n bits of x^7 + x^6 + 1 from `seed`: a fixed, reproducible data pattern."""
+    s, out = seed & 0x7F or 1, []
+    for _ in range(n):
+        b = ((s >> 6) ^ (s >> 5)) & 1
+        s = ((s << 1) | b) & 0x7F
+        out.append(b)
+    return out
+
+
+def clock(period: float, cycles: int, start_high: bool = False) -> list[tuple[float, int]]:
+    """A clock of `cycles` periods: rising edges at k * period (k >= 1), falling half a period later."""
+    ev = [(0.0, 1 if start_high else 0)]
+    for k in range(1, cycles + 1):
+        ev += [(k * period, 1), (k * period + period / 2, 0)]
+    return ev
+
+
+def bits(period: float, phase: float, seq: list[int]) -> list[tuple[float, int]]:
+    """Bit k of seq applied from (k + phase) * period; bit 0 from t = 0."""
+    return [(0.0 if k == 0 else (k + phase) * period, b) for k, b in enumerate(seq)]
+
+
+# --------------------------------------------------------------------------- the two simulators
+def _pwl(events: list[tuple[float, int]], hi: float, lo: float, edge: float, invert: bool) -> str:
+    pts = []
+    for i, (t, v) in enumerate(events):
+        level = (lo if v else hi) if invert else (hi if v else lo)
+        if i == 0:
+            pts.append((0.0, level))
+            continue
+        prev = (lo if events[i - 1][1] else hi) if invert else (hi if events[i - 1][1] else lo)
+        pts += [(t, prev), (t + edge, level)]
+    return "PWL(" + " ".join(f"{t:.6g} {v:.4f}" for t, v in pts) + ")"
+
+
+def sample_times(stim: Stimulus) -> np.ndarray:
+    ts = sorted({t for ev in stim.events.values() for t, _ in ev if t > stim.skip} | {stim.stop})
+    return np.array(ts)
+
+
+def verilog_expect(cell, stim: Stimulus, samples: np.ndarray, workdir: Path) -> dict[str, list[str]]:
+    """Run the cell's Verilog model on the same events; the model's outputs 1 ps before each sample."""
+    model = cell.verilog_path()
+    workdir.mkdir(parents=True, exist_ok=True)
+    acts: list[tuple[int, int, str]] = []           # time ps, order, statement
+    for name, ev in stim.events.items():
+        for t, v in ev:
+            acts.append((round(t / PS), 1, f"{name} = 1'b{v};"))
+    outs = [p.name for p in cell.outputs]
+    fmt = " ".join(["%0t"] + ["%b"] * len(outs))
+    for t in samples:
+        acts.append((round(t / PS) - 1, 0, f'$display("{fmt}", $time, {", ".join(outs)});'))
+    acts.sort()
+    body, now = [], 0
+    for t, _, stmt in acts:
+        if t > now:
+            body.append(f"    #{t - now};")
+            now = t
+        body.append("    " + stmt)
+    ins = [p.name for p in cell.inputs]
+    tb = "\n".join([
+        "`timescale 1ps/1fs", "module tb;",
+        f"  reg {', '.join(ins)};", f"  wire {', '.join(outs)};",
+        f"  {cell.name} dut ({', '.join(f'.{n}({n})' for n in ins + outs)});",
+        "  initial begin", *body, "    $finish;", "  end", "endmodule", ""])
+    (workdir / "tb.v").write_text(tb)
+    exe = workdir / "tb.vvp"
+    r = subprocess.run([pdk.tool("iverilog"), "-g2012", "-o", str(exe), str(model), str(workdir / "tb.v")],
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        raise SilinkError(f"iverilog failed on {model.name}: {r.stderr.strip()[:400]}")
+    r = subprocess.run([pdk.tool("vvp"), "-n", str(exe)], capture_output=True, text=True, timeout=300)
+    rows = [l.split() for l in r.stdout.splitlines() if re.match(r"^\d+ ", l)]
+    if len(rows) != len(samples):
+        raise SilinkError(f"Verilog model {model.name} gave {len(rows)} samples, expected {len(samples)}")
+    return {o: [row[1 + i].lower() for row in rows] for i, o in enumerate(outs)}
+
+
+def deck(ctx, cell, corner: str, stim: Stimulus, edge: float) -> tuple[str, dict]:
+    pex = ctx.netlist(cell.name)
+    buf = ctx.netlist("cml_buf")
+    conns = {"VBN": "vbn", "VDD": "vdut", "VSS": "0", **cell.bench_pins}
+    lines = [sim.header(corner).rstrip()] + [f".include {ctx.netlist(c)}" for c in
+                                               sorted({cell.name, "cml_buf", "cml_bias"})]
+    lines += [f"Vdd vdd 0 {sim.VDD}", f"Vdut vdut 0 {sim.VDD}",
+              sim.instance("bias", ctx.netlist("cml_bias"), "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"})]
+    for port in cell.inputs:
+        hi, lo = cml.levels(port.level)
+        ev = stim.events[port.name]
+        lines.append(f"V{port.p} i_{port.p} 0 {_pwl(ev, hi, lo, edge, False)}")
+        lines.append(f"V{port.n} i_{port.n} 0 {_pwl(ev, hi, lo, edge, True)}")
+        conns[port.p], conns[port.n] = f"i_{port.p}", f"i_{port.n}"
+    signals = []
+    for k, port in enumerate(cell.outputs):
+        conns[port.p], conns[port.n] = f"o_{port.p}", f"o_{port.n}"
+        lines.append(sim.instance(f"load{k}", buf, "cml_buf", {
+            "INP": f"o_{port.p}", "INN": f"o_{port.n}", "OUTP": f"l{k}p", "OUTN": f"l{k}n",
+            "VBN": "vbn", "VDD": "vdd", "VSS": "0"}))
+        lines += [f"Cw{k}p o_{port.p} 0 {cml.WIRE_CAP_FF}f", f"Cw{k}n o_{port.n} 0 {cml.WIRE_CAP_FF}f"]
+        signals += [f"v(o_{port.p})", f"v(o_{port.n})"]
+    lines.append(sim.instance("dut", pex, cell.name, conns))
+    step = min(stim.period / 100, 1 * PS)
+    lines.append(f".tran {step:.4g} {stim.stop:.6g}")
+    for port in cell.inputs:
+        signals += [f"v(i_{port.p})", f"v(i_{port.n})"]
+    return "\n".join(lines) + "\n", {"signals": signals + ["i(vdut)"]}
+
+
+def run(ctx, cell, corner: str, stim: Stimulus, tag: str) -> Run:
+    edge = cml.EDGE_PS * PS
+    text, meta = deck(ctx, cell, corner, stim, edge)
+    wd = ctx.workdir / corner
+    o = sim.run(text, wd, tag, meta["signals"])
+    t = o["time"]
+    samples = sample_times(stim)
+    expected = verilog_expect(cell, stim, samples, wd / f"{tag}_v")
+    vd = {p.name: o[f"v(o_{p.p})"] - o[f"v(o_{p.n})"] for p in cell.outputs}
+    at = {n: np.interp(samples, t, v) for n, v in vd.items()}
+    res = Run(samples, expected, at, -float(np.mean(o["i(vdut)"])) * 1e6,
+              waves={"time": t, **{f"out_{n}": v for n, v in vd.items()}})
+    res.delays_ps = _delays(t, vd, stim, edge)
+    return res
+
+
+def _delays(t, vd, stim: Stimulus, edge: float) -> dict[str, float]:
+    """For each output zero crossing after the skip time, the input event just before it is its
+    cause; delay = crossing - (event + edge / 2). Mean per input."""
+    events = sorted((te + edge / 2, name) for name, ev in stim.events.items() for te, _ in ev[1:])
+    times = np.array([e[0] for e in events])
+    per: dict[str, list[float]] = {}
+    for v in vd.values():
+        s = np.sign(v)
+        idx = np.where(s[:-1] * s[1:] < 0)[0]
+        for i in idx:
+            tc = t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+            if tc < stim.skip:
+                continue
+            k = np.searchsorted(times, tc) - 1
+            if k >= 0 and tc - times[k] < stim.period:
+                per.setdefault(events[k][1], []).append(tc - times[k])
+    return {k: float(np.mean(v)) / PS for k, v in per.items()}
+
+
+# --------------------------------------------------------------------------- the standard measurement
+SLOW_PERIOD = 1e-9       # function and swing are checked at this unit interval
+
+
+def measure(ctx, cell):
+    """Function (Verilog model), swing, supply current and delays at a slow rate; then the
+    highest rate at which the outputs are still right with an eye of 90 % of the stated swing."""
+    from .bench import Check, Measured, max_rate_ghz, over_corners
+    stated, top = cell.stated_swing_mv, cell.swing_max_mv
+
+    def one(corner: str) -> Measured:
+        m = Measured()
+        slow = run(ctx, cell, corner, cell.stimulus(SLOW_PERIOD), "slow")
+        errs = slow.errors()
+        m.checks.append(Check(f"function {corner}", not errs and slow.compared() > 0,
+                              f"{slow.compared()} samples against {cell.verilog_path().name}"
+                              + (f"; first mismatch: {errs[0]}" if errs else "")))
+        eye = slow.worst_eye_mv()
+        peak = max(float(np.max(np.abs(v))) for v in slow.vdiff.values()) * 1000
+        m.checks.append(Check(f"swing {corner}", stated <= eye and peak <= top,
+                              f"{eye:.1f} mV single-ended at the samples (worst), {peak:.1f} mV at most; "
+                              f"stated {stated:.0f} mV minimum, {top:.0f} mV maximum"))
+
+        def ok_at(f: float) -> bool:
+            r = run(ctx, cell, corner, cell.stimulus(cell.rate_to_period(f)), "rate")
+            return not r.errors() and r.worst_eye_mv() >= cml.SETTLE_FRACTION * stated
+        fmax = max_rate_ghz(ok_at, lo=0.25e9, hi=50e9, rel=0.01)
+        m.rows.append({"corner": corner, "swing_mv": eye, "stated_swing_mv": stated, "tail_ua": slow.supply_ua,
+                       "delay_ps": slow.delays_ps.get(cell.delay_from), "fmax_ghz": fmax})
+        for name, d in sorted(slow.delays_ps.items()):
+            m.dc.append({"corner": corner, "quantity": f"delay_{name}_ps", "value": d,
+                         "low": None, "high": None, "pass": None})
+        return m
+    return over_corners(ctx, one)

@@ -28,7 +28,7 @@ Regenerate: `make` (all cells) or `python -m silink build cml_buf`.
 
 ## Verification
 
-- size 6.32 x 19.12 um, area 120.84 um2
+- size 6.32 x 18.28 um, area 115.53 um2
 - kit DRC (run_drc.py --no_density): 0 violations
 - kit LVS (run_lvs.py): Comparison mode: PASS (netlists match).
 - extraction: Magic, parasitic C (`ext2spice cthresh 0`); simulated with ngspice
