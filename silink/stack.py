@@ -58,12 +58,17 @@ class Channel:
     index: int
     from_below: dict[str, list[Term]] = field(default_factory=dict)
     from_above: dict[str, list[Term]] = field(default_factory=dict)
-    order: list[str | None] = field(default_factory=list)     # top to bottom; None = spare track
+    row: dict[str, int] = field(default_factory=dict)        # net -> track row, 0 = top
+    span: dict[str, tuple[float, float]] = field(default_factory=dict)   # net -> track x extent
     bottom: float = 0.0
     tracks: dict[str, float] = field(default_factory=dict)    # net -> y
 
+    @property
+    def nrows(self) -> int:
+        return max(self.row.values(), default=-1) + 1
+
     def height(self) -> float:
-        n = len(self.order)
+        n = self.nrows
         return max(2 * CHANNEL_MARGIN + TRACK_W + max(n - 1, 0) * TRACK_PITCH, 2 * CHANNEL_MARGIN)
 
 
@@ -84,14 +89,14 @@ def draw(b: CellBuilder, sch: Subckt, dev: dict, rows: list[list[str]], ports: d
             top = max([top, p.bbox.y2] + [u.y + PAD / 2 for u in t if u.kind == "gate"])
         rel.append(terms)
         tops.append(top)
-    channels = _plan_channels(sch, rel, len(rows))
+    channels, jumper = _plan_channels(sch, rel, len(rows))
     # rows and channels bottom to top
     ys, y = [], 0.0
     for r in range(len(rows)):
         ys.append(y)
         ch = channels[r]
         ch.bottom = y + tops[r]
-        if r < len(rows) - 1 or ch.order:
+        if r < len(rows) - 1 or ch.row:
             y = snap(ch.bottom + ch.height())
     for r, row in enumerate(xs):
         for name, x in row:
@@ -127,7 +132,7 @@ def draw(b: CellBuilder, sch: Subckt, dev: dict, rows: list[list[str]], ports: d
             b.via2(x, channels[c].tracks[net])
             done.append(x)
     _fill_close_risers(b, risers)
-    _tracks_and_jumpers(b, sch, channels, risers, ports)
+    _tracks_and_jumpers(b, sch, channels, jumper, ports)
     outer = b.ring(MARGIN, RING)
     for c in vss_drops:
         b.rect("Metal1", Box(c.x1, outer.y1 + RING - 0.01, c.x2, c.y1 + 0.01))
@@ -178,7 +183,9 @@ def _moved(t: Term, dy: float) -> Term:
     return Term(t.net, t.x, snap(t.y + dy), t.up, t.kind, t.box.moved(0, dy))
 
 
-def _plan_channels(sch: Subckt, rel: list[list[Term]], nrows: int) -> list[Channel]:
+def _plan_channels(sch: Subckt, rel: list[list[Term]], nrows: int) -> tuple[list[Channel], dict[str, float]]:
+    """Which nets enter which channel, the left-edge jumpers of nets in several channels, and the
+    track rows. Returns the channels and net -> jumper x."""
     chans = [Channel(i) for i in range(nrows)]
     for r, terms in enumerate(rel):
         for t in terms:
@@ -190,8 +197,23 @@ def _plan_channels(sch: Subckt, rel: list[list[Term]], nrows: int) -> list[Chann
                 chans[r - 1].from_above.setdefault(t.net, []).append(t)
     for ch in chans:
         _slide_resistor_risers(ch)
-        ch.order = _order_tracks(sch, ch)
-    return chans
+    where: dict[str, list[int]] = {}
+    for ch in chans:
+        for net in set(ch.from_above) | set(ch.from_below):
+            where.setdefault(net, []).append(ch.index)
+    xs = [t.x for terms in rel for t in terms]
+    left = (min(xs) if xs else 0.0) - 1.0
+    jumper = {net: snap(left - i * TRACK_PITCH)
+              for i, net in enumerate(sorted(n for n, cs in where.items() if len(cs) > 1))}
+    for ch in chans:
+        for net in set(ch.from_above) | set(ch.from_below):
+            px = [t.x for t in ch.from_above.get(net, []) + ch.from_below.get(net, [])]
+            if net in jumper:
+                px.append(jumper[net])
+            lo, hi = min(px) - PAD / 2, max(px) + PAD / 2
+            ch.span[net] = (lo, max(hi, lo + 0.75 + PAD))       # Metal3 minimum area
+        ch.row = _pack_tracks(sch, ch)
+    return chans, jumper
 
 
 def _slide_resistor_risers(ch: Channel) -> None:
@@ -208,15 +230,13 @@ def _slide_resistor_risers(ch: Channel) -> None:
                 t.x = max(cands, key=lambda x: (min([abs(x - u) for u in xs] + [9.9]), -abs(x - t.box.cx)))
 
 
-def _order_tracks(sch: Subckt, ch: Channel) -> list[str | None]:
-    """Track order, top to bottom, so that no two risers of different nets at the same x meet.
+def _pack_tracks(sch: Subckt, ch: Channel) -> dict[str, int]:
+    """Track rows (0 = top) by the left-edge algorithm with vertical constraints.
 
-    A riser from above to track a and one from below to track b, closer in x than the Metal2
-    rules allow, need b at least two tracks under a (adjacent tracks' via pads would be too close).
-    Nets are placed in topological order of these constraints (from-above-only nets first, then
-    nets reached from both sides, then from-below-only), each on the first track that satisfies
-    them; skipped tracks stay empty. Risers of different nets at the same x arriving from the same
-    side cannot be separated by any order: that is an error for the recipe to fix.
+    Nets whose tracks do not overlap in x share a row. A riser from above to net a and one from
+    below to net b, closer in x than the Metal2 rules allow, need b at least two rows under a
+    (on adjacent rows the two via pads would be too close). Risers of different nets at the same x
+    from the same side cannot be separated by any order: that is an error for the recipe to fix.
     """
     close = RISER_W + M2_S - 1e-9
     above = [(n, t.x) for n, ts in ch.from_above.items() for t in ts]
@@ -227,34 +247,34 @@ def _order_tracks(sch: Subckt, ch: Channel) -> list[str | None]:
                 if n1 != n2 and abs(x1 - x2) < close:
                     raise SilinkError(f"{sch.name}: {n1} and {n2} rise side by side at x={x1:.3f}/{x2:.3f} "
                                       f"into channel {ch.index}; move a device in the recipe's rows")
-    after: dict[str, set[str]] = {n: set() for n in set(ch.from_above) | set(ch.from_below)}
+    preds: dict[str, set[str]] = {n: set() for n in ch.span}
     for na, xa in above:
         for nb, xb in below:
             if na != nb and abs(xa - xb) < close:
-                after[nb].add(na)
-    rank = {n: (0 if n not in ch.from_below else 2 if n not in ch.from_above else 1, n) for n in after}
-    placed: dict[str, int] = {}
-    todo = set(after)
-    while todo:
-        ready = sorted((n for n in todo if after[n] <= set(placed)), key=rank.get)
-        if not ready:
-            raise SilinkError(f"{sch.name}: channel {ch.index} cannot order the tracks of {sorted(todo)} "
-                              "(risers cross both ways); move a device in the recipe's rows")
-        n = ready[0]
-        placed[n] = max([max(placed.values(), default=-1) + 1] + [placed[a] + 2 for a in after[n]])
-        todo.remove(n)
-    order: list[str | None] = [None] * (max(placed.values(), default=-1) + 1)
-    for n, i in placed.items():
-        order[i] = n
-    return order
+                preds[nb].add(na)
+    # from-above-only nets prefer high rows, from-below-only low rows (shorter risers)
+    rank = {n: 0 if n not in ch.from_below else 2 if n not in ch.from_above else 1 for n in ch.span}
+    row: dict[str, int] = {}
+    r = 0
+    while len(row) < len(ch.span):
+        ready = [n for n in ch.span if n not in row and all(p in row and row[p] + 2 <= r for p in preds[n])]
+        if not ready and all(any(p not in row for p in preds[n]) for n in ch.span if n not in row):
+            raise SilinkError(f"{sch.name}: channel {ch.index} cannot order the tracks of "
+                              f"{sorted(n for n in ch.span if n not in row)} (risers cross both ways); "
+                              "move a device in the recipe's rows")
+        edge = -1e9
+        for n in sorted(ready, key=lambda n: (rank[n] > min(rank[m] for m in ready), ch.span[n][0], n)):
+            lo, hi = ch.span[n]
+            if lo >= edge + pdk.rule("Mn_b"):
+                row[n] = r
+                edge = hi
+        r += 1
+    return row
 
 
 def _assign_tracks(ch: Channel) -> None:
-    y = ch.bottom + ch.height() - CHANNEL_MARGIN - TRACK_W / 2
-    for net in ch.order:
-        if net is not None:
-            ch.tracks[net] = snap(y)
-        y -= TRACK_PITCH
+    top = ch.bottom + ch.height() - CHANNEL_MARGIN - TRACK_W / 2
+    ch.tracks = {net: snap(top - r * TRACK_PITCH) for net, r in ch.row.items()}
 
 
 def _draw_term_via(b: CellBuilder, t: Term) -> None:
@@ -292,31 +312,19 @@ def _fill_close_risers(b: CellBuilder, risers) -> None:
                 b.rect("Metal2", Box(lo - RISER_W / 2, y1, hi + RISER_W / 2, y2))
 
 
-def _tracks_and_jumpers(b: CellBuilder, sch: Subckt, channels, risers, ports) -> None:
-    spans: dict[tuple[int, str], list[float]] = {}
-    for c, net, x, _, _ in risers:
-        spans.setdefault((c, net), []).append(x)
-    nets_channels: dict[str, list[int]] = {}
-    for (c, net) in spans:
-        nets_channels.setdefault(net, []).append(c)
-    left = min(x for xs in spans.values() for x in xs) - 1.0
-    jumper_x: dict[str, float] = {}
-    for net in sorted(n for n, cs in nets_channels.items() if len(cs) > 1):
-        jumper_x[net] = snap(left - len(jumper_x) * TRACK_PITCH)
+def _tracks_and_jumpers(b: CellBuilder, sch: Subckt, channels: list[Channel], jumper: dict[str, float],
+                        ports) -> None:
     pinned: set[str] = set()
-    for (c, net), xs in sorted(spans.items()):
-        y = channels[c].tracks[net]
-        lo, hi = min(xs), max(xs)
-        if net in jumper_x:
-            lo = min(lo, jumper_x[net])
-        if hi - lo < 0.75:
-            hi = lo + 0.75
-        track = b.rect("Metal3", Box(lo - PAD / 2, y - TRACK_W / 2, hi + PAD / 2, y + TRACK_W / 2))
-        if net in ports and net not in pinned:
-            b.pin(net, "Metal3", track)
-            pinned.add(net)
-    for net, x in jumper_x.items():
-        ys = [channels[c].tracks[net] for c in nets_channels[net]]
+    for ch in channels:
+        for net in sorted(ch.span):
+            lo, hi = ch.span[net]
+            y = ch.tracks[net]
+            track = b.rect("Metal3", Box(lo, y - TRACK_W / 2, hi, y + TRACK_W / 2))
+            if net in ports and net not in pinned:
+                b.pin(net, "Metal3", track)
+                pinned.add(net)
+    for net, x in jumper.items():
+        ys = [ch.tracks[net] for ch in channels if net in ch.tracks]
         b.rect("Metal2", Box(x - RISER_W / 2, min(ys) - PAD / 2, x + RISER_W / 2, max(ys) + PAD / 2))
         for y in ys:
             b.via2(x, y)

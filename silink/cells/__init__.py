@@ -4,10 +4,11 @@ from __future__ import annotations
 from ..pdk import SilinkError
 from .cml_bias import CmlBias
 from .cml_buf import CmlBuf
+from .cml_dff import CmlDff
 from .cml_latch import CmlLatch
 from .cml_term100 import CmlTerm100
 
-CELLS = {c.name: c for c in (CmlBuf, CmlBias, CmlTerm100, CmlLatch)}
+CELLS = {c.name: c for c in (CmlBuf, CmlBias, CmlTerm100, CmlLatch, CmlDff)}
 
 
 def names() -> list[str]:

@@ -28,6 +28,32 @@ class CmlLatchParams(Params):
     l_load: float = 5.2      # a little above cml_buf's: the hold state loses ~10 % to D feed-through
 
 
+def core(p: CmlLatchParams, sfx: str, dp: str, dn: str, ck_read: str, ck_hold: str, qp: str, qn: str) -> str:
+    """The latch's devices, for cml_latch and the cells built of latches: reads while `ck_read`
+    is high, holds while `ck_hold` is high. `sfx` keeps device and internal net names apart."""
+    mos = f"l={p.l}u ng={p.ng}"
+    return f"""\
+RL1{sfx} VDD {qn} VSS rppd w={p.w_load}u l={p.l_load}u b=0
+RL2{sfx} VDD {qp} VSS rppd w={p.w_load}u l={p.l_load}u b=0
+* read pair
+M1{sfx} {qn} {dp} NR{sfx} VSS sg13_lv_nmos w={p.w_read}u {mos}
+M2{sfx} {qp} {dn} NR{sfx} VSS sg13_lv_nmos w={p.w_read}u {mos}
+* latch pair, cross-coupled
+M3{sfx} {qn} {qp} NL{sfx} VSS sg13_lv_nmos w={p.w_latch}u {mos}
+M4{sfx} {qp} {qn} NL{sfx} VSS sg13_lv_nmos w={p.w_latch}u {mos}
+* clock pair (level-2 inputs)
+M5{sfx} NR{sfx} {ck_read} TAIL{sfx} VSS sg13_lv_nmos w={p.w_clock}u {mos}
+M6{sfx} NL{sfx} {ck_hold} TAIL{sfx} VSS sg13_lv_nmos w={p.w_clock}u {mos}
+* tail: tail_units fingers of the cml_bias unit
+M7{sfx} TAIL{sfx} VBN VSS VSS sg13_lv_nmos w={p.w_unit * p.tail_units:g}u l={p.l_tail}u ng={p.tail_units}"""
+
+
+def rows(sfx: str) -> list[list[str]]:
+    """The latch's stack rows (tail, clock pair, read and latch pairs, loads) for suffix sfx."""
+    return [[f"M7{sfx}"], [f"M5{sfx}", f"M6{sfx}"], [f"M1{sfx}", f"M2{sfx}", f"M3{sfx}", f"M4{sfx}"],
+            [f"RL1{sfx}", f"RL2{sfx}"]]
+
+
 class CmlLatch(CmlCell):
     name = "cml_latch"
     summary = "CML D latch (read pair + latch pair on a clocked tail), transparent while CK high"
@@ -38,27 +64,13 @@ class CmlLatch(CmlCell):
     outputs = (Port("Q", "QP", "QN"),)
     bench_uses = ("cml_bias", "cml_buf")
     delay_from = "CK"
-    rows = [["M7"], ["M5", "M6"], ["M1", "M2", "M3", "M4"], ["RL1", "RL2"]]
+    rows = rows("")
 
     def schematic(self) -> str:
-        p = self.p
-        mos = f"l={p.l}u ng={p.ng}"
         return f"""\
 * CML latch: transparent while CK high (QP follows DP), holds while CK low.
 .SUBCKT cml_latch DP DN CKP CKN QP QN VBN VDD VSS
-RL1 VDD QN VSS rppd w={p.w_load}u l={p.l_load}u b=0
-RL2 VDD QP VSS rppd w={p.w_load}u l={p.l_load}u b=0
-* read pair
-M1 QN DP NR VSS sg13_lv_nmos w={p.w_read}u {mos}
-M2 QP DN NR VSS sg13_lv_nmos w={p.w_read}u {mos}
-* latch pair, cross-coupled
-M3 QN QP NL VSS sg13_lv_nmos w={p.w_latch}u {mos}
-M4 QP QN NL VSS sg13_lv_nmos w={p.w_latch}u {mos}
-* clock pair (level-2 inputs)
-M5 NR CKP TAIL VSS sg13_lv_nmos w={p.w_clock}u {mos}
-M6 NL CKN TAIL VSS sg13_lv_nmos w={p.w_clock}u {mos}
-* tail: tail_units fingers of the cml_bias unit
-M7 TAIL VBN VSS VSS sg13_lv_nmos w={p.w_unit * p.tail_units:g}u l={p.l_tail}u ng={p.tail_units}
+{core(self.p, "", "DP", "DN", "CKP", "CKN", "QP", "QN")}
 .ENDS cml_latch
 """
 
