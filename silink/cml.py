@@ -7,10 +7,13 @@ down by LEVEL2_SHIFT, so that the lower pair keeps drain-source headroom at VDD 
 """
 from __future__ import annotations
 
+from dataclasses import dataclass
 from pathlib import Path
 from typing import ClassVar
 
-from .cell import Cell
+from . import logic, stack
+from .cell import Cell, Params
+from .layout import CellBuilder
 from .pdk import SilinkError
 from .sim import VDD
 
@@ -30,6 +33,30 @@ def levels(level: int, swing_v: float = STATED_SWING_MV / 1000) -> tuple[float, 
     return VDD - shift, VDD - swing_v - shift
 
 
+@dataclass(frozen=True)
+class CmlParams(Params):
+    """What every current-mode stage of the library shares: switching devices, tail, loads."""
+    ng: int = 2              # fingers of each switching device
+    l: float = 0.13
+    w_unit: float = 1.5      # the cml_bias mirror unit: tails are tail_units fingers of it
+    l_tail: float = 0.3
+    tail_units: int = 6
+    w_load: float = 1.5      # rppd loads
+    l_load: float = 5.2
+
+
+def loads(p: CmlParams, sfx: str, top: str, qp: str, qn: str) -> str:
+    """The load pair of a stage: RL1 to the inverting output, RL2 to the true one."""
+    r = f"VSS rppd w={p.w_load}u l={p.l_load}u b=0"
+    return f"RL1{sfx} {top} {qn} {r}\nRL2{sfx} {top} {qp} {r}"
+
+
+def tail(p: CmlParams, sfx: str, node: str) -> str:
+    """The tail: tail_units fingers of the cml_bias unit, mirroring its reference current."""
+    return (f"M7{sfx} {node} VBN VSS VSS sg13_lv_nmos w={p.w_unit * p.tail_units:g}u l={p.l_tail}u "
+            f"ng={p.tail_units}")
+
+
 class CmlCell(Cell):
     """A cell of the CML library: its stated swing and load are the library's unless it says otherwise.
 
@@ -42,6 +69,23 @@ class CmlCell(Cell):
     inputs: ClassVar[tuple] = ()
     outputs: ClassVar[tuple] = ()
     bench_pins: ClassVar[dict[str, str]] = {}      # extra pin -> bench net (beyond VBN, VDD, VSS)
+    bench_uses: ClassVar[tuple[str, ...]] = ("cml_bias", "cml_buf")
+    # the layout: stack rows, bottom (tails) to top (loads), of the schematic's device names
+    rows: ClassVar[list[list[str]]] = []
+
+    def device_options(self) -> dict[str, dict]:
+        return stack.device_options(self.rows, self.sch)
+
+    def draw(self, b: CellBuilder, dev) -> None:
+        stack.draw(b, self.sch, dev, self.rows, self.pins)
+
+    @staticmethod
+    def rate_to_period(f: float) -> float:
+        """The stimulus period that toggles the cell at rate f (clock frequency by default)."""
+        return 1 / f
+
+    def measure(self, ctx):
+        return logic.measure(ctx, self)
 
     def verilog_path(self) -> Path:
         path = Path(__file__).parent / "cells" / f"{self.name}.v"

@@ -39,6 +39,7 @@ class Stimulus:
     stop: float
     period: float                                   # the pattern's unit interval (for reporting)
     skip: float = 0.0                               # no comparison before this time
+    samples: list[float] | None = None              # when to compare; default: before every event
 
 
 @dataclass
@@ -105,6 +106,8 @@ def _pwl(events: list[tuple[float, int]], hi: float, lo: float, edge: float, inv
 
 
 def sample_times(stim: Stimulus) -> np.ndarray:
+    if stim.samples is not None:
+        return np.array(sorted(t for t in stim.samples if t > stim.skip))
     ts = sorted({t for ev in stim.events.values() for t, _ in ev if t > stim.skip} | {stim.stop})
     return np.array(ts)
 
@@ -246,3 +249,22 @@ def measure(ctx, cell):
                          "low": None, "high": None, "pass": None})
         return m
     return over_corners(ctx, one)
+
+
+def alternating(period: float, names: list[str], n: int = 12) -> Stimulus:
+    """Combinational stimulus: input i takes a new PRBS bit every period, at phase i / len(names),
+    so each output change has one cause (and a delay per input); compared before every event."""
+    events = {name: bits(period, i / len(names), prbs7(n + 1, seed=0x5A + 17 * i))
+              for i, name in enumerate(names)}
+    return Stimulus(events, stop=(n + 0.95) * period, period=period, skip=period)
+
+
+def serializer(period: float, sel: str, first: str, second: str, n: int = 12) -> Stimulus:
+    """A 2:1 selector as it serves in a multiplexer: `sel` is a clock of `period`; `first` (taken
+    while sel is high) changes while sel is low and `second` while sel is high. Output bits last
+    half a period; they are compared at their ends, i.e. just before each edge of sel."""
+    events = {sel: clock(period, n),
+              first: bits(period, 0.75, prbs7(n + 1, seed=0x5A)),
+              second: bits(period, 0.25, prbs7(n + 1, seed=0x33))}
+    edges = [t for t, _ in events[sel][1:]] + [(n + 1) * period]
+    return Stimulus(events, stop=(n + 1) * period + 1e-12, period=period, skip=2 * period, samples=edges)

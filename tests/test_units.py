@@ -63,7 +63,7 @@ class BadInput(unittest.TestCase):
     def test_parameter_below_kit_limit(self):
         with tempfile.TemporaryDirectory() as d:
             with self.assertRaisesRegex(SilinkError, r"M1: sg13_lv_nmos length 0.1 um is below the kit minimum 0.13"):
-                build.layout(cells.get("cml_buf")(l_pair=0.1), Path(d) / "x")
+                build.layout(cells.get("cml_buf")(l=0.1), Path(d) / "x")
             self.assertFalse((Path(d) / "x").exists(), "nothing may be written for a refused parameter")
         with self.assertRaisesRegex(SilinkError, r"R1: rsil w 0.2 um is below the kit minimum 0.5"):
             build.device_requests(cells.get("cml_term100")(w=0.2))

@@ -6,9 +6,11 @@ from .cml_bias import CmlBias
 from .cml_buf import CmlBuf
 from .cml_dff import CmlDff
 from .cml_latch import CmlLatch
+from .cml_mux2 import CmlMux2
 from .cml_term100 import CmlTerm100
+from .cml_xor2 import CmlXor2
 
-CELLS = {c.name: c for c in (CmlBuf, CmlBias, CmlTerm100, CmlLatch, CmlDff)}
+CELLS = {c.name: c for c in (CmlBuf, CmlBias, CmlTerm100, CmlLatch, CmlDff, CmlMux2, CmlXor2)}
 
 
 def names() -> list[str]:

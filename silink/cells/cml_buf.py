@@ -8,22 +8,14 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .. import bench, stack
-from ..cell import Params
-from ..cml import CmlCell
-from ..layout import CellBuilder
+from .. import bench
+from ..cml import CmlCell, CmlParams, loads, tail
 
 
 @dataclass(frozen=True)
-class CmlBufParams(Params):
+class CmlBufParams(CmlParams):
     w_pair: float = 8.0      # um, total, per side
-    ng_pair: int = 2
-    l_pair: float = 0.13
-    w_unit: float = 1.5      # um, one finger of the bias mirror (equal to cml_bias's diode)
-    l_tail: float = 0.3
-    tail_units: int = 6      # tail current = tail_units x the bias reference current
-    w_load: float = 1.5
-    l_load: float = 4.6
+    l_load: float = 4.6      # one stage, no latch or select pair under it: a little less load
 
 
 class CmlBuf(CmlCell):
@@ -40,23 +32,15 @@ class CmlBuf(CmlCell):
 * CML buffer. INP high pulls OUTN low.
 .SUBCKT cml_buf INP INN OUTP OUTN VBN VDD VSS
 * loads: swing = I_tail x R_load
-RL1 VDD OUTN VSS rppd w={p.w_load}u l={p.l_load}u b=0
-RL2 VDD OUTP VSS rppd w={p.w_load}u l={p.l_load}u b=0
+{loads(p, "", "VDD", "OUTP", "OUTN")}
 * switching pair
-M1 OUTN INP TAIL VSS sg13_lv_nmos w={p.w_pair}u l={p.l_pair}u ng={p.ng_pair}
-M2 OUTP INN TAIL VSS sg13_lv_nmos w={p.w_pair}u l={p.l_pair}u ng={p.ng_pair}
-* tail: tail_units fingers of the cml_bias unit device
-M3 TAIL VBN VSS VSS sg13_lv_nmos w={p.w_unit * p.tail_units:g}u l={p.l_tail}u ng={p.tail_units}
+M1 OUTN INP TAIL VSS sg13_lv_nmos w={p.w_pair}u l={p.l}u ng={p.ng}
+M2 OUTP INN TAIL VSS sg13_lv_nmos w={p.w_pair}u l={p.l}u ng={p.ng}
+{tail(p, "", "TAIL")}
 .ENDS cml_buf
 """
 
-    rows = [["M3"], ["M1", "M2"], ["RL1", "RL2"]]     # tail, pair, loads
-
-    def device_options(self) -> dict[str, dict]:
-        return stack.device_options(self.rows, self.sch)
-
-    def draw(self, b: CellBuilder, dev) -> None:
-        stack.draw(b, self.sch, dev, self.rows, self.pins)
+    rows = [["M7"], ["M1", "M2"], ["RL1", "RL2"]]     # tail, pair, loads
 
     def measure(self, ctx) -> list[dict]:
         return bench.cml_buffer(ctx, self)

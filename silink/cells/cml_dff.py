@@ -5,9 +5,8 @@ the slave while CK is high, so Q takes D at the rising edge of CK.
 """
 from __future__ import annotations
 
-from .. import logic, stack
+from .. import logic
 from ..cml import CmlCell
-from ..layout import CellBuilder
 from ..logic import Port
 from . import cml_latch
 from .cml_latch import CmlLatchParams
@@ -21,7 +20,6 @@ class CmlDff(CmlCell):
             "VBN": "input", "VDD": "power", "VSS": "ground"}
     inputs = (Port("D", "DP", "DN"), Port("CK", "CKP", "CKN", level=2))
     outputs = (Port("Q", "QP", "QN"),)
-    bench_uses = ("cml_bias", "cml_buf")
     delay_from = "CK"
     rows = [a + b for a, b in zip(cml_latch.rows("M"), cml_latch.rows("S"))]
 
@@ -36,22 +34,9 @@ class CmlDff(CmlCell):
 .ENDS cml_dff
 """
 
-    def device_options(self) -> dict[str, dict]:
-        return stack.device_options(self.rows, self.sch)
-
-    def draw(self, b: CellBuilder, dev) -> None:
-        stack.draw(b, self.sch, dev, self.rows, self.pins)
-
-    @staticmethod
-    def rate_to_period(f: float) -> float:
-        return 1 / f
-
     @staticmethod
     def stimulus(period: float) -> logic.Stimulus:
         """Rising clock edges at k T; D changes at the falling edges, (k + 1/2) T."""
         n = 12
         return logic.Stimulus({"CK": logic.clock(period, n), "D": logic.bits(period, 0.5, logic.prbs7(n + 1))},
                                stop=(n + 0.95) * period, period=period, skip=2 * period)
-
-    def measure(self, ctx):
-        return logic.measure(ctx, self)
