@@ -6,14 +6,14 @@ MACRO cml_buf
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cml_buf 0 0 ;
-  SIZE 6.320 BY 18.280 ;
+  SIZE 6.320 BY 17.440 ;
   SYMMETRY X Y ;
   PIN INN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 3.465 10.010 4.505 10.210 ;
+        RECT 3.465 9.590 4.505 9.790 ;
     END
   END INN
   PIN INP
@@ -29,7 +29,7 @@ MACRO cml_buf
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 2.055 10.850 3.095 11.050 ;
+        RECT 2.055 10.010 3.095 10.210 ;
     END
   END OUTN
   PIN OUTP
@@ -37,7 +37,7 @@ MACRO cml_buf
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 3.975 10.430 5.120 10.630 ;
+        RECT 3.975 10.010 5.120 10.210 ;
     END
   END OUTP
   PIN VBN
@@ -53,7 +53,7 @@ MACRO cml_buf
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 16.845 6.320 18.280 ;
+        RECT 0.000 16.005 6.320 17.440 ;
     END
   END VDD
   PIN VSS
@@ -67,12 +67,12 @@ MACRO cml_buf
   OBS
     LAYER Metal1 ;
       RECT 0.000 0.000 6.320 0.360 ;
-      RECT 0.000 0.360 0.360 17.920 ;
+      RECT 0.000 0.360 0.360 17.080 ;
       RECT 0.990 0.360 1.250 2.570 ;
       RECT 2.350 0.360 2.610 2.570 ;
       RECT 3.710 0.360 3.970 2.570 ;
       RECT 5.070 0.360 5.330 2.570 ;
-      RECT 5.960 0.360 6.320 17.920 ;
+      RECT 5.960 0.360 6.320 17.080 ;
       RECT 1.670 1.210 1.930 2.570 ;
       RECT 3.030 1.210 3.290 2.570 ;
       RECT 4.390 1.210 4.650 2.570 ;
@@ -91,11 +91,11 @@ MACRO cml_buf
       RECT 3.465 8.880 4.630 9.040 ;
       RECT 1.545 9.040 1.835 9.140 ;
       RECT 3.465 9.040 3.755 9.140 ;
-      RECT 1.180 11.680 2.640 11.980 ;
-      RECT 3.680 11.680 5.140 11.980 ;
-      RECT 1.180 16.840 2.640 17.140 ;
-      RECT 3.680 16.840 5.140 17.140 ;
-      RECT 0.000 17.920 6.320 18.280 ;
+      RECT 1.180 10.840 2.640 11.140 ;
+      RECT 3.680 10.840 5.140 11.140 ;
+      RECT 1.180 16.000 2.640 16.300 ;
+      RECT 3.680 16.000 5.140 16.300 ;
+      RECT 0.000 17.080 6.320 17.440 ;
     LAYER Metal2 ;
       RECT 1.700 2.280 1.900 3.865 ;
       RECT 3.060 2.280 3.260 4.155 ;
@@ -107,13 +107,13 @@ MACRO cml_buf
       RECT 4.420 3.865 4.730 4.155 ;
       RECT 1.590 4.155 1.790 5.100 ;
       RECT 4.530 4.155 4.730 5.100 ;
-      RECT 2.100 8.380 2.300 10.805 ;
-      RECT 4.020 8.380 4.220 10.675 ;
+      RECT 2.100 8.380 2.300 9.965 ;
+      RECT 4.020 8.380 4.220 10.255 ;
       RECT 1.590 8.850 1.790 9.835 ;
-      RECT 3.510 8.850 3.710 10.255 ;
-      RECT 4.875 10.385 5.075 11.975 ;
-      RECT 2.100 10.805 2.575 11.095 ;
-      RECT 2.375 11.095 2.575 11.975 ;
+      RECT 3.510 8.850 3.710 9.835 ;
+      RECT 2.100 9.965 2.575 10.255 ;
+      RECT 4.875 9.965 5.075 11.135 ;
+      RECT 2.375 10.255 2.575 11.135 ;
     LAYER Metal3 ;
       RECT 1.545 3.910 4.775 4.110 ;
   END

@@ -13,7 +13,7 @@ MACRO cml_term100
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.995 14.695 5.245 14.985 ;
+        RECT 1.160 14.695 6.080 14.985 ;
     END
   END CM
   PIN N

@@ -228,15 +228,17 @@ def cml_bias(ctx: Context, cell) -> Measured:
     return m
 
 
-def _term_ohms(ctx: Context, netlist: Path, name: str, corner: str, tag: str) -> dict[str, float]:
-    """Differential P-N resistance and each leg to CM, by forcing 0.1 V (DC operating points)."""
-    out = {}
+def _term_ohms(ctx: Context, cell, netlist: Path, corner: str, tag: str) -> dict[str, float]:
+    """The cell's stated resistances, each by forcing 0.1 V across it (DC operating points):
+    differential P-N with CM open, each leg to CM with the other leg open."""
     probes = {"r_diff_ohm": {"P": "a", "N": "0", "CM": "cm"},
               "r_leg_p_ohm": {"P": "a", "N": "n", "CM": "0"},
               "r_leg_n_ohm": {"P": "p", "N": "a", "CM": "0"}}
-    for q, conns in probes.items():
+    out = {}
+    for q in cell.stated_ohm:
+        conns = {k: v for k, v in probes[q].items() if k in cell.pins}
         deck = (sim.header(corner) + f".include {netlist}\nVa a 0 0.1\n"
-                + sim.instance("t", netlist, name, {**conns, "VSS": "0"}) + "\n.op\n")
+                + sim.instance("t", netlist, cell.name, {**conns, "VSS": "0"}) + "\n.op\n")
         o = sim.run(deck, ctx.workdir / corner, f"{tag}_{q}", ["i(va)"])
         out[q] = 0.1 / -float(o["i(va)"][0])
     return out
@@ -249,9 +251,9 @@ def termination(ctx: Context, cell) -> Measured:
     spread and within 5 % of the stated value."""
     m = Measured()
     sch_nl = ctx.schematic(cell.name)
-    sch = {c: _term_ohms(ctx, sch_nl, cell.name, c, "sch") for c in sorted(set(ctx.corners) | {"ff", "ss"})}
+    sch = {c: _term_ohms(ctx, cell, sch_nl, c, "sch") for c in sorted(set(ctx.corners) | {"ff", "ss"})}
     for corner in ctx.corners:
-        ext = _term_ohms(ctx, ctx.netlist(cell.name), cell.name, corner, "pex")
+        ext = _term_ohms(ctx, cell, ctx.netlist(cell.name), corner, "pex")
         m.rows.append({"corner": corner})
         for q, v in ext.items():
             lo, hi = sch["ff"][q], sch["ss"][q]

@@ -98,6 +98,8 @@ def physical(cell: Cell, workdir: Path) -> Physical:
 class Result:
     phys: dict[str, Physical]
     measured: dict[str, bench.Measured]
+    references: dict[str, bench.Measured] = field(default_factory=dict)   # kit cells, measured only
+    other: list[str] = field(default_factory=list)     # failures of library-wide checks
 
     def failures(self) -> list[str]:
         out = []
@@ -106,9 +108,9 @@ class Result:
                 out.append(f"{name}: {ph.drc.violations} DRC violations {ph.drc.by_rule}")
             if not ph.lvs_pass:
                 out.append(f"{name}: LVS {ph.lvs_outcome}")
-        for name, m in self.measured.items():
+        for name, m in {**self.measured, **self.references}.items():
             out += [f"{name}: {c.name} failed: {c.detail}" for c in m.checks if not c.passed]
-        return out
+        return out + self.other
 
 
 def resolve(names: list[str] | None) -> list[Cell]:

@@ -87,8 +87,19 @@ class CmlCell(Cell):
     def measure(self, ctx):
         return logic.measure(ctx, self)
 
+    def output_load(self, k: int, port, ctx):
+        """What output `port` drives in the benches (see logic.standard_load)."""
+        return logic.standard_load(k, port, ctx)
+
+    # the behavioural model: module `model` in cells/<model>.v (cells of one function share one)
+    model: ClassVar[str | None] = None
+
+    @property
+    def model_name(self) -> str:
+        return self.model or self.name
+
     def verilog_path(self) -> Path:
-        path = Path(__file__).parent / "cells" / f"{self.name}.v"
+        path = Path(__file__).parent / "cells" / f"{self.model_name}.v"
         if not path.exists():
             raise SilinkError(f"{self.name}: no Verilog model {path.name}")
         return path

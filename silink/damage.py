@@ -63,3 +63,17 @@ def remove_contacts(gds: Path, out: Path, inside: Box, count: int = 1) -> int:
         top.shapes(li).erase(s)
     _save(ly, out)
     return len(hits)
+
+
+def swap_ports(netlist: Path, out: Path, cell: str, swaps: dict[str, str]) -> Path:
+    """A copy of an extracted netlist whose subcircuit `cell` has the named ports exchanged
+    (e.g. {"SP": "AP", "SN": "AN"}): what a wiring mistake between two inputs would be."""
+    lines = netlist.read_text().splitlines()
+    for i, line in enumerate(lines):
+        if line.lower().startswith(f".subckt {cell.lower()} "):
+            toks = line.split()
+            both = {**swaps, **{v: k for k, v in swaps.items()}}
+            lines[i] = " ".join(toks[:2] + [both.get(t, t) for t in toks[2:]])
+            out.write_text("\n".join(lines) + "\n")
+            return out
+    raise SilinkError(f"{netlist.name}: no .subckt {cell}")

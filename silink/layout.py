@@ -261,28 +261,43 @@ class CellBuilder:
 def _terminals(name: str, m1: list[db.Box], labels: list[tuple[str, db.Point]]) -> dict[str, list[Box]]:
     """Name the Metal1 shapes of a generated device from the generator's own labels.
 
-    MOS: labelled gate straps -> G; diffusion columns, left to right, alternate D, S, D ...
-    (Magic labels D0 S1 D2 ... and leaves the last column of an even finger count bare).
-    Two-terminal devices without labels (PCell resistors): A is the lower (or left) end, B the other.
+    Shapes are merged first (a guard ring is drawn as four boxes). MOS: labelled gate straps -> G;
+    diffusion columns, left to right, alternate D, S, D ... (Magic labels D0 S1 D2 ... and leaves
+    the last column of an even finger count bare); a guard ring, labelled B, -> B as its four
+    sides, bottom, top, left, right. Two-terminal devices without labels (PCell resistors): A is
+    the lower (or left) end, B the other.
     """
     if not labels and len(m1) == 2:
         a, b = sorted(m1, key=lambda b: (b.center().y, b.center().x))
         return {"A": [Box.of(a)], "B": [Box.of(b)]}
-    named: dict[str, list[db.Box]] = {}
-    bare: list[db.Box] = []
+    region = db.Region()
     for b in m1:
-        hits = [s for s, p in labels if b.contains(p)]
+        region.insert(b)
+    named: dict[str, list[db.Polygon]] = {}
+    bare: list[db.Box] = []
+    for poly in region.merged().each():
+        hits = [s for s, p in labels if poly.inside(p) or poly.bbox().contains(p) and poly.is_box()]
         if hits:
             base = hits[0].rstrip("0123456789") if hits[0] not in ("R1", "R2") else hits[0]
-            named.setdefault(base, []).append(b)
+            named.setdefault(base, []).append(poly)
         else:
-            bare.append(b)
+            bare.append(poly.bbox())
     if "D" in named or "S" in named:
-        cols = sorted(named.get("D", []) + named.get("S", []) + bare, key=lambda b: b.center().x)
-        out = {"G": [Box.of(b) for b in sorted(named.get("G", []), key=lambda b: b.center().y)],
+        boxes = {k: [p.bbox() for p in v] for k, v in named.items() if k != "B"}
+        # an unlabelled strap (the generator labels one gate strap only) lies across the columns
+        boxes.setdefault("G", []).extend(b for b in bare if b.width() > b.height())
+        bare = [b for b in bare if b.width() <= b.height()]
+        cols = sorted(boxes.get("D", []) + boxes.get("S", []) + bare, key=lambda b: b.center().x)
+        out = {"G": [Box.of(b) for b in sorted(boxes.get("G", []), key=lambda b: b.center().y)],
                "D": [Box.of(b) for b in cols[0::2]], "S": [Box.of(b) for b in cols[1::2]]}
-        for b in named.get("D", []):
+        for b in boxes.get("D", []):
             if Box.of(b) not in out["D"]:
                 raise SilinkError(f"device {name}: drain/source columns do not alternate as expected")
+        if "B" in named:
+            ring = named["B"][0]
+            bb = Box.of(ring.bbox())
+            hole = Box.of(db.Polygon(list(ring.each_point_hole(0))).bbox()) if ring.holes() else bb
+            out["B"] = [Box(bb.x1, bb.y1, bb.x2, hole.y1), Box(bb.x1, hole.y2, bb.x2, bb.y2),
+                        Box(bb.x1, bb.y1, hole.x1, bb.y2), Box(hole.x2, bb.y1, bb.x2, bb.y2)]
         return out
-    return {k: [Box.of(b) for b in v] for k, v in named.items()}
+    return {k: [Box.of(p.bbox()) for p in v] for k, v in named.items()}

@@ -29,8 +29,11 @@ PS = 1e-12
 class Port:
     name: str           # logical name, as in the Verilog model
     p: str              # pin carrying the true signal
-    n: str              # pin carrying its complement
+    n: str              # pin carrying its complement; "" for a single-ended CMOS output
     level: int = 1
+
+
+CMOS_FANOUT = 4         # a CMOS output drives this many of the kit's sg13g2_inv_1 (read-only reference)
 
 
 @dataclass
@@ -135,7 +138,7 @@ def verilog_expect(cell, stim: Stimulus, samples: np.ndarray, workdir: Path) -> 
     tb = "\n".join([
         "`timescale 1ps/1fs", "module tb;",
         f"  reg {', '.join(ins)};", f"  wire {', '.join(outs)};",
-        f"  {cell.name} dut ({', '.join(f'.{n}({n})' for n in ins + outs)});",
+        f"  {cell.model_name} dut ({', '.join(f'.{n}({n})' for n in ins + outs)});",
         "  initial begin", *body, "    $finish;", "  end", "endmodule", ""])
     (workdir / "tb.v").write_text(tb)
     exe = workdir / "tb.vvp"
@@ -150,48 +153,79 @@ def verilog_expect(cell, stim: Stimulus, samples: np.ndarray, workdir: Path) -> 
     return {o: [row[1 + i].lower() for row in rows] for i, o in enumerate(outs)}
 
 
+def kit_stdcell_spice() -> str:
+    return str(pdk.kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice"))
+
+
+def standard_load(k: int, port: Port, ctx) -> tuple[set[str], list[str]]:
+    """The library's output load: a differential output drives one extracted cml_buf, a CMOS output
+    CMOS_FANOUT of the kit's sg13g2_inv_1; both plus the stated wire capacitance per line.
+    Returns the files to include and the netlist lines (output nets o_<pin>)."""
+    if not port.n:
+        return ({kit_stdcell_spice()},
+                [f"Xinv{k}_{i} l{k}_{i} o_{port.p} vdd 0 sg13g2_inv_1" for i in range(CMOS_FANOUT)]
+                + [f"Cw{k}p o_{port.p} 0 {cml.WIRE_CAP_FF}f"])
+    buf = ctx.netlist("cml_buf")
+    return ({str(buf)},
+            [sim.instance(f"load{k}", buf, "cml_buf", {"INP": f"o_{port.p}", "INN": f"o_{port.n}",
+                                                       "OUTP": f"l{k}p", "OUTN": f"l{k}n", "VBN": "vbn",
+                                                       "VDD": "vdd", "VSS": "0"}),
+             f"Cw{k}p o_{port.p} 0 {cml.WIRE_CAP_FF}f", f"Cw{k}n o_{port.n} 0 {cml.WIRE_CAP_FF}f"])
+
+
 def deck(ctx, cell, corner: str, stim: Stimulus, edge: float) -> tuple[str, dict]:
     pex = ctx.netlist(cell.name)
-    buf = ctx.netlist("cml_buf")
-    conns = {"VBN": "vbn", "VDD": "vdut", "VSS": "0", **cell.bench_pins}
-    lines = [sim.header(corner).rstrip()] + [f".include {ctx.netlist(c)}" for c in
-                                               sorted({cell.name, "cml_buf", "cml_bias"})]
-    lines += [f"Vdd vdd 0 {sim.VDD}", f"Vdut vdut 0 {sim.VDD}",
-              sim.instance("bias", ctx.netlist("cml_bias"), "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"})]
-    for port in cell.inputs:
-        hi, lo = cml.levels(port.level)
-        ev = stim.events[port.name]
-        lines.append(f"V{port.p} i_{port.p} 0 {_pwl(ev, hi, lo, edge, False)}")
-        lines.append(f"V{port.n} i_{port.n} 0 {_pwl(ev, hi, lo, edge, True)}")
-        conns[port.p], conns[port.n] = f"i_{port.p}", f"i_{port.n}"
+    ports = sim.subckt_ports(pex, cell.name)
+    conns = {k: v for k, v in {"VBN": "vbn", "VDD": "vdut", "VSS": "0"}.items() if k in ports}
+    conns.update(cell.bench_pins)
+    includes = {str(pex), str(ctx.netlist("cml_bias"))}
+    lines = [f"Vdd vdd 0 {sim.VDD}", f"Vdut vdut 0 {sim.VDD}",
+             sim.instance("bias", ctx.netlist("cml_bias"), "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"})]
     signals = []
-    for k, port in enumerate(cell.outputs):
-        conns[port.p], conns[port.n] = f"o_{port.p}", f"o_{port.n}"
-        lines.append(sim.instance(f"load{k}", buf, "cml_buf", {
-            "INP": f"o_{port.p}", "INN": f"o_{port.n}", "OUTP": f"l{k}p", "OUTN": f"l{k}n",
-            "VBN": "vbn", "VDD": "vdd", "VSS": "0"}))
-        lines += [f"Cw{k}p o_{port.p} 0 {cml.WIRE_CAP_FF}f", f"Cw{k}n o_{port.n} 0 {cml.WIRE_CAP_FF}f"]
-        signals += [f"v(o_{port.p})", f"v(o_{port.n})"]
-    lines.append(sim.instance("dut", pex, cell.name, conns))
-    step = min(stim.period / 100, 1 * PS)
-    lines.append(f".tran {step:.4g} {stim.stop:.6g}")
     for port in cell.inputs:
-        signals += [f"v(i_{port.p})", f"v(i_{port.n})"]
-    return "\n".join(lines) + "\n", {"signals": signals + ["i(vdut)"]}
+        ev = stim.events[port.name]
+        hi, lo = cml.levels(port.level) if port.n else (sim.VDD, 0.0)      # CML or CMOS levels
+        lines.append(f"V{port.p} i_{port.p} 0 {_pwl(ev, hi, lo, edge, False)}")
+        conns[port.p] = f"i_{port.p}"
+        signals.append(f"v(i_{port.p})")
+        if port.n:
+            lines.append(f"V{port.n} i_{port.n} 0 {_pwl(ev, hi, lo, edge, True)}")
+            conns[port.n] = f"i_{port.n}"
+            signals.append(f"v(i_{port.n})")
+    outs = []
+    for k, port in enumerate(cell.outputs):
+        inc, load = cell.output_load(k, port, ctx)
+        includes |= inc
+        lines += load
+        conns[port.p] = f"o_{port.p}"
+        outs.append(f"v(o_{port.p})")
+        if port.n:
+            conns[port.n] = f"o_{port.n}"
+            outs.append(f"v(o_{port.n})")
+    lines.append(sim.instance("dut", pex, cell.name, conns))
+    step = stim.period / 100           # the largest step; ngspice refines at every edge
+    lines.append(f".tran {step:.4g} {stim.stop:.6g}")
+    head = [sim.header(corner).rstrip()] + [f".include {f}" for f in sorted(includes)]
+    return "\n".join(head + lines) + "\n", {"signals": outs + signals + ["i(vdut)"]}
 
 
-def run(ctx, cell, corner: str, stim: Stimulus, tag: str) -> Run:
+def run(ctx, cell, corner: str, stim: Stimulus, tag: str, extra: tuple[str, ...] = ()) -> Run:
+    """Simulate and compare. `extra` names more vectors to keep (e.g. v(xdut.net), @n.xdut...[ids]);
+    they come back in Run.waves."""
     edge = cml.EDGE_PS * PS
     text, meta = deck(ctx, cell, corner, stim, edge)
     wd = ctx.workdir / corner
-    o = sim.run(text, wd, tag, meta["signals"])
+    o = sim.run(text, wd, tag, meta["signals"] + list(extra))
     t = o["time"]
     samples = sample_times(stim)
     expected = verilog_expect(cell, stim, samples, wd / f"{tag}_v")
-    vd = {p.name: o[f"v(o_{p.p})"] - o[f"v(o_{p.n})"] for p in cell.outputs}
+    # differential outputs: v(p) - v(n); CMOS outputs: 2 (v - VDD/2), so a full-rail output reads
+    # +-VDD like a differential one of VDD swing
+    vd = {p.name: o[f"v(o_{p.p})"] - o[f"v(o_{p.n})"] if p.n else 2 * (o[f"v(o_{p.p})"] - sim.VDD / 2)
+          for p in cell.outputs}
     at = {n: np.interp(samples, t, v) for n, v in vd.items()}
     res = Run(samples, expected, at, -float(np.mean(o["i(vdut)"])) * 1e6,
-              waves={"time": t, **{f"out_{n}": v for n, v in vd.items()}})
+              waves={"time": t, **{f"out_{n}": v for n, v in vd.items()}, **{x: o[x] for x in extra}})
     res.delays_ps = _delays(t, vd, stim, edge)
     return res
 
@@ -217,6 +251,10 @@ def _delays(t, vd, stim: Stimulus, edge: float) -> dict[str, float]:
 
 # --------------------------------------------------------------------------- the standard measurement
 SLOW_PERIOD = 1e-9       # function and swing are checked at this unit interval
+HOLD_PERIOD = 4e-9       # and again at this one: a static cell must hold its state
+CYCLES = 12              # periods of a function run
+RATE_CYCLES = 8          # periods of each run of the toggle-rate search
+RATE_CORNERS = ("tt", "ss")   # the toggle-rate search runs at these (ff is checked for function and swing)
 
 
 def measure(ctx, cell):
@@ -228,20 +266,22 @@ def measure(ctx, cell):
     def one(corner: str) -> Measured:
         m = Measured()
         slow = run(ctx, cell, corner, cell.stimulus(SLOW_PERIOD), "slow")
-        errs = slow.errors()
+        hold = run(ctx, cell, corner, cell.stimulus(HOLD_PERIOD), "hold")
+        errs = slow.errors() + hold.errors()
         m.checks.append(Check(f"function {corner}", not errs and slow.compared() > 0,
-                              f"{slow.compared()} samples against {cell.verilog_path().name}"
+                              f"{slow.compared() + hold.compared()} samples against {cell.verilog_path().name} "
+                              f"at {SLOW_PERIOD / PS:.0f} and {HOLD_PERIOD / PS:.0f} ps"
                               + (f"; first mismatch: {errs[0]}" if errs else "")))
-        eye = slow.worst_eye_mv()
-        peak = max(float(np.max(np.abs(v))) for v in slow.vdiff.values()) * 1000
+        eye = min(slow.worst_eye_mv(), hold.worst_eye_mv())
+        peak = max(float(np.max(np.abs(v))) for r in (slow, hold) for v in r.vdiff.values()) * 1000
         m.checks.append(Check(f"swing {corner}", stated <= eye and peak <= top,
                               f"{eye:.1f} mV single-ended at the samples (worst), {peak:.1f} mV at most; "
                               f"stated {stated:.0f} mV minimum, {top:.0f} mV maximum"))
 
         def ok_at(f: float) -> bool:
-            r = run(ctx, cell, corner, cell.stimulus(cell.rate_to_period(f)), "rate")
+            r = run(ctx, cell, corner, cell.stimulus(cell.rate_to_period(f), RATE_CYCLES), "rate")
             return not r.errors() and r.worst_eye_mv() >= cml.SETTLE_FRACTION * stated
-        fmax = max_rate_ghz(ok_at, lo=0.25e9, hi=50e9, rel=0.01)
+        fmax = max_rate_ghz(ok_at, lo=0.25e9, hi=50e9, rel=0.01) if corner in RATE_CORNERS else None
         m.rows.append({"corner": corner, "swing_mv": eye, "stated_swing_mv": stated, "tail_ua": slow.supply_ua,
                        "delay_ps": slow.delays_ps.get(cell.delay_from), "fmax_ghz": fmax})
         for name, d in sorted(slow.delays_ps.items()):
@@ -249,6 +289,12 @@ def measure(ctx, cell):
                          "low": None, "high": None, "pass": None})
         return m
     return over_corners(ctx, one)
+
+
+def clocked(period: float, n: int, phase: float, skip: int = 2) -> Stimulus:
+    """A clock CK (rising at k T) and PRBS data D changing at (k + phase) T."""
+    return Stimulus({"CK": clock(period, n), "D": bits(period, phase, prbs7(n + 1))},
+                    stop=(n + 0.95) * period, period=period, skip=skip * period)
 
 
 def alternating(period: float, names: list[str], n: int = 12) -> Stimulus:

@@ -10,7 +10,7 @@ import os
 import shutil
 from pathlib import Path
 
-from . import build, cells, views
+from . import build, cells, independence, reference, views
 from .sim import CORNERS
 
 PEX = "magic-C"   # what the pex column says: Magic extraction, parasitic C (cthresh 0)
@@ -30,7 +30,7 @@ def table_rows(res: build.Result) -> tuple[list[dict], list[dict]]:
 def _order(rows: list[dict]) -> list[dict]:
     cell_ix = {n: i for i, n in enumerate(cells.names())}
     corner_ix = {c: i for i, c in enumerate(CORNERS)}
-    return sorted(rows, key=lambda r: (cell_ix.get(r["cell"], 99), corner_ix.get(r["corner"], 9)))
+    return sorted(rows, key=lambda r: (cell_ix.get(r["cell"], 99), corner_ix.get(r.get("corner", ""), 9)))
 
 
 def _merge(path: Path, columns: list[str], new: list[dict], rebuilt: set[str]) -> str:
@@ -61,9 +61,60 @@ def cell_report(ph: build.Physical, m) -> str:
     return "\n".join(lines) + "\n"
 
 
+COMPARE_COLUMNS = ["cell", "reference", "corner", "area_um2", "ref_area_um2", "delay_ps", "ref_delay_ps",
+                   "fmax_ghz", "ref_fmax_ghz", "supply_ua_at_1ghz", "ref_supply_ua_at_1ghz"]
+VARIANT_COLUMNS = ["cell", "conventional", "corner", "fmax_ratio", "swing_mv", "conventional_swing_mv",
+                   "tail_ua", "conventional_tail_ua", "tail_ratio"]
+VARIANTS = {"cml_dffm": "cml_dff", "cml_mux2fb": "cml_mux2"}
+
+
+def compare_rows(rows: list[dict], refs: dict, ref_areas: dict) -> list[dict]:
+    """CML cell beside its kit reference, per corner both were measured at."""
+    out = []
+    by = {(r["cell"], r["corner"]): r for r in rows}
+    for cell, ref in reference.PAIRS.items():
+        if ref not in refs:
+            continue
+        for rr in refs[ref].rows:
+            r = by.get((cell, rr["corner"]))
+            if r is None:
+                continue
+            out.append({"cell": cell, "reference": ref, "corner": rr["corner"], "area_um2": r["area_um2"],
+                        "ref_area_um2": ref_areas[ref], "delay_ps": r["delay_ps"], "ref_delay_ps": rr["delay_ps"],
+                        "fmax_ghz": r["fmax_ghz"], "ref_fmax_ghz": rr["fmax_ghz"],
+                        "supply_ua_at_1ghz": r["tail_ua"], "ref_supply_ua_at_1ghz": rr["supply_ua"]})
+    return out
+
+
+def variant_rows(rows: list[dict]) -> list[dict]:
+    """The papers' circuits beside their conventional versions: toggle rate, swing, current."""
+    by = {(r["cell"], r["corner"]): r for r in rows}
+    out = []
+    for cell, conv in VARIANTS.items():
+        for corner in ("tt", "ss", "ff"):
+            a, b = by.get((cell, corner)), by.get((conv, corner))
+            if not a or not b:
+                continue
+            ratio = a["fmax_ghz"] / b["fmax_ghz"] if a.get("fmax_ghz") and b.get("fmax_ghz") else None
+            out.append({"cell": cell, "conventional": conv, "corner": corner, "fmax_ratio": ratio,
+                        "swing_mv": a["swing_mv"], "conventional_swing_mv": b["swing_mv"],
+                        "tail_ua": a["tail_ua"], "conventional_tail_ua": b["tail_ua"],
+                        "tail_ratio": a["tail_ua"] / b["tail_ua"]})
+    return out
+
+
 def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4) -> build.Result:
     todo = build.resolve(names)
     res = build.run(todo, build_dir, jobs=jobs)
+    refs, ref_areas = reference.run_all(list(res.phys), {n: p.pex for n, p in res.phys.items()},
+                                        build_dir.resolve())
+    res.references = refs
+    # views checked against the layout they describe, and the library checked against the kit's
+    for name, ph in res.phys.items():
+        res.other += views.lef_pin_errors(views.lef_library([ph.lef]), ph.gds, name)
+    matches = independence.closest({n: ph.gds for n, ph in res.phys.items()})
+    res.other += [f"{m.cell}: its Activ/GatPoly/Metal1 equal kit cell {m.closest}" for m in matches
+                  if m.xor_fraction <= independence.SAME]
     stage = build_dir / "_stage"
     if stage.exists():
         shutil.rmtree(stage)
@@ -78,6 +129,15 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
     (stage / "reports" / "cml.csv").write_text(_merge(out / "reports" / "cml.csv", views.CML_COLUMNS, rows, rebuilt))
     (stage / "reports" / "cml_dc.csv").write_text(
         _merge(out / "reports" / "cml_dc.csv", views.DC_COLUMNS, dc, rebuilt))
+    if refs:
+        (stage / "reports" / "compare.csv").write_text(
+            _merge(out / "reports" / "compare.csv", COMPARE_COLUMNS, compare_rows(rows, refs, ref_areas), rebuilt))
+    (stage / "reports" / "independence.csv").write_text(_merge(
+        out / "reports" / "independence.csv", independence.COLUMNS,
+        [{"cell": m.cell, "closest_kit_cell": m.closest, "xor_fraction": m.xor_fraction} for m in matches],
+        rebuilt))
+    (stage / "reports" / "cml_variants.csv").write_text(
+        _merge(out / "reports" / "cml_variants.csv", VARIANT_COLUMNS, variant_rows(rows), rebuilt))
     for f in sorted(stage.rglob("*")):
         if f.is_file():
             dest = out / f.relative_to(stage)

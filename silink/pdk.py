@@ -144,7 +144,7 @@ def um(x: float) -> int:
     return int(round(x / DBU))
 
 
-REQUIRED_TOOLS = ("magic", "klayout", "ngspice")
+REQUIRED_TOOLS = ("magic", "klayout", "ngspice", "iverilog", "vvp")
 
 
 def check_environment() -> list[str]:

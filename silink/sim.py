@@ -20,7 +20,9 @@ def header(corner: str) -> str:
     if corner not in CORNERS:
         raise SilinkError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
     mos, res = CORNERS[corner]
-    return f".lib cornerMOSlv.lib {mos}\n.lib cornerRES.lib {res}\n.temp 27\n"
+    # rshunt: 1e15 ohm from every node to ground (1 fA at 1 V) lets the initial operating point of
+    # the larger extracted netlists converge (without it some start in NaN); it changes no result
+    return f".lib cornerMOSlv.lib {mos}\n.lib cornerRES.lib {res}\n.temp 27\n.option rshunt=1e15\n"
 
 
 def subckt_ports(netlist: Path, name: str) -> list[str]:
@@ -43,7 +45,7 @@ def instance(inst: str, netlist: Path, name: str, conns: dict[str, str]) -> str:
 
 
 def run(deck: str, workdir: Path, tag: str, signals: list[str]) -> dict[str, np.ndarray]:
-    """Run one deck; `signals` are written with wrdata (after `linearize` for transients).
+    """Run one deck; `signals` are written with wrdata at the simulator's own time points.
 
     The deck's control section is generated here: `deck` holds the circuit and the analysis
     line. Returns signal -> array, plus the scale column ('time' for a transient).
@@ -53,10 +55,11 @@ def run(deck: str, workdir: Path, tag: str, signals: list[str]) -> dict[str, np.
     data = workdir / f"{tag}.dat"
     if data.exists():
         data.unlink()
-    is_tran = re.search(r"^\.tran\b", deck, re.M | re.I) is not None
-    ctrl = ["", ".control", "set wr_singlescale", "set wr_vecnames", "run"]
-    if is_tran:
-        ctrl.append("linearize " + " ".join(signals))
+    ctrl = ["", ".control", "set wr_singlescale", "set wr_vecnames"]
+    params = [x for x in signals if x.startswith("@")]     # device quantities are kept only on request
+    if params:
+        ctrl.append("save all " + " ".join(params))
+    ctrl.append("run")
     ctrl += [f"wrdata {data.name} {' '.join(signals)}", ".endc", ".end", ""]
     (workdir / f"{tag}.sp").write_text(f"* {tag}\n" + deck + "\n".join(ctrl))
     res = subprocess.run([pdk.tool("ngspice"), "-b", f"{tag}.sp"], cwd=workdir, env=pdk.tool_env(),

@@ -23,7 +23,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from . import pdk
-from .layout import M2_S, M2_W, PAD, V1, V2, Box, CellBuilder, extent, snap
+from .layout import GRID, M2_S, M2_W, PAD, V1, V2, Box, CellBuilder, extent, snap
 from .pdk import SilinkError, rule
 from .schematic import Subckt
 
@@ -34,12 +34,22 @@ ROW_GAP = 0.6                       # between device bounding boxes in a row
 CHANNEL_MARGIN = 0.45               # from a row's top pads / bottom pads to the first track
 RING, MARGIN = 0.36, 0.6
 RAIL_NETS = ("VDD", "VSS")
-MOS_OPTS = {"topc": 1, "botc": 0}
+NMOS_OPTS = {"topc": 1, "botc": 0}
+PMOS_OPTS = {"topc": 1, "botc": 1, "guard": 1}    # in its own n-tap guard ring (to its bulk); gate
+# contacts at both ends (with the bottom one only, the generator's pSD misses the gate enclosure, pSD.i)
+SLIM = snap(V1 + 2 * pdk.rule("V1_c"))             # a Metal1 pad that encloses Via1 by the side minimum
 
 
 def device_options(rows: list[list[str]], sch: Subckt) -> dict[str, dict]:
-    """Generator options the stack needs: every MOS with its gate contact on top."""
-    return {n: dict(MOS_OPTS) for row in rows for n in row if sch.device(n).letter == "M"}
+    """Generator options the stack needs: nmos with the gate contact on top; pmos flipped (gate
+    contact at the bottom, sources up to VDD) inside a guard ring that ties the well to its bulk."""
+    out = {}
+    for row in rows:
+        for n in row:
+            d = sch.device(n)
+            if d.letter == "M":
+                out[n] = dict(PMOS_OPTS if d.model.endswith("pmos") else NMOS_OPTS)
+    return out
 
 
 @dataclass
@@ -76,20 +86,21 @@ def draw(b: CellBuilder, sch: Subckt, dev: dict, rows: list[list[str]], ports: d
     """Place, wire, ring and pin a stack. `ports` maps pin name -> kind (the cell's pins)."""
     if not rows:
         raise SilinkError(f"{sch.name}: a stack needs at least one row")
-    xs = _row_x(dev, rows)
-    # terminals with every row's bottom at y = 0, from a scratch placement
-    scratch = CellBuilder("_scratch")
-    rel, tops = [], []
-    for r, row in enumerate(xs):
-        terms, top = [], 0.0
-        for name, x in row:
-            p = scratch.place(name, dev[name], x, -extent(dev[name]).y1)
-            t = _device_terms(sch, sch.device(name), p)
-            terms += t
-            top = max([top, p.bbox.y2] + [u.y + PAD / 2 for u in t if u.kind == "gate"])
-        rel.append(terms)
-        tops.append(top)
-    channels, jumper = _plan_channels(sch, rel, len(rows))
+    # Plan; where a channel's tracks cannot be ordered, slide the row above it sideways and retry.
+    shift = [0.0] * len(rows)
+    tries = {r: iter(SLIDES) for r in range(len(rows))}
+    while True:
+        xs = _row_x(dev, rows, shift)
+        rel, tops = _relative_terms(sch, dev, xs)
+        try:
+            channels, jumper = _plan_channels(sch, rel, len(rows))
+            break
+        except Unordered as e:
+            r = e.channel + 1 if e.channel + 1 < len(rows) else e.channel
+            nxt = next(tries[r], None)
+            if nxt is None:
+                raise SilinkError(str(e) + f" (row {r} slid by up to {SLIDES[-1]} um)") from None
+            shift[r] = nxt
     # rows and channels bottom to top
     ys, y = [], 0.0
     for r in range(len(rows)):
@@ -99,11 +110,27 @@ def draw(b: CellBuilder, sch: Subckt, dev: dict, rows: list[list[str]], ports: d
         if r < len(rows) - 1 or ch.row:
             y = snap(ch.bottom + ch.height())
     for r, row in enumerate(xs):
+        wells = []
         for name, x in row:
-            b.place(name, dev[name], x, snap(ys[r] - extent(dev[name]).y1))
+            y = snap(ys[r] - extent(dev[name]).y1)
+            placed = b.place(name, dev[name], x, y)
+            for g in placed.terms.get("G", []):         # a one-finger strap is below the M1 area rule
+                if g.w * g.h < pdk.rule("M1_d"):
+                    grow = snap((pdk.rule("M1_d") / g.h - g.w) / 2 + GRID)
+                    b.rect("Metal1", g.grow(grow, 0))
+            if sch.device(name).model.endswith("pmos"):
+                wells.append(extent(dev[name], "NWell").moved(x, y))
+        if len(wells) > 1:                              # one well for the row (all at VDD)
+            if any(sch.device(n).nets[3] != "VDD" for n, _ in row if sch.device(n).model.endswith("pmos")):
+                raise SilinkError(f"{sch.name}: pmos of row {r} with bulks other than VDD need wells apart")
+            b.rect("NWell", Box(min(w.x1 for w in wells), min(w.y1 for w in wells),
+                                max(w.x2 for w in wells), max(w.y2 for w in wells)))
     for ch in channels:
         _assign_tracks(ch)
-    # terminals: vias and pads at the devices; risers to the tracks
+    # terminals: vias and pads at the devices; risers to the tracks. When nets leave the top row
+    # upwards (a channel above it), VDD rises through that channel to a rail above it.
+    top_ch = channels[-1]
+    rail_low = top_ch.bottom + top_ch.height() if top_ch.row else None
     vdd_tops, vss_drops = [], []
     risers: list[tuple[int, str, float, float, float]] = []      # channel, net, x, y1, y2
     for r, terms in enumerate(rel):
@@ -115,9 +142,12 @@ def draw(b: CellBuilder, sch: Subckt, dev: dict, rows: list[list[str]], ports: d
                 vss_drops.append(t.box)
                 continue
             if t.up and r == len(rows) - 1 and t.net == "VDD":
-                vdd_tops.append(t.box)
+                vdd_tops.append(t)
+                _draw_term_via(b, t)
+                if rail_low is not None:
+                    risers.append((top_ch.index, "VDD", t.x, t.y, rail_low + PAD / 2))
                 continue
-            if t.net in RAIL_NETS:
+            if t.net in RAIL_NETS and not _vss_down(t, r):
                 raise SilinkError(f"{sch.name}: {t.net} inside the stack (row {r}) is not routed by it")
             ch = channels[r] if t.up else channels[r - 1]
             _draw_term_via(b, t)
@@ -127,6 +157,8 @@ def draw(b: CellBuilder, sch: Subckt, dev: dict, rows: list[list[str]], ports: d
     vias: dict[tuple[int, str], list[float]] = {}
     for c, net, x, y1, y2 in risers:
         b.rect("Metal2", Box(x - RISER_W / 2, y1, x + RISER_W / 2, y2))
+        if net == "VDD":
+            continue                                    # it ends in the VDD rail
         done = vias.setdefault((c, net), [])
         if all(abs(x - v) >= V2 + pdk.rule("Vn_b") for v in done):
             b.via2(x, channels[c].tracks[net])
@@ -136,23 +168,36 @@ def draw(b: CellBuilder, sch: Subckt, dev: dict, rows: list[list[str]], ports: d
     outer = b.ring(MARGIN, RING)
     for c in vss_drops:
         b.rect("Metal1", Box(c.x1, outer.y1 + RING - 0.01, c.x2, c.y1 + 0.01))
+    if "VSS" in jumper:                                 # VSS tracks reach the rail on their jumper
+        ys = [ch.tracks["VSS"] for ch in channels if "VSS" in ch.tracks]
+        x = jumper["VSS"]
+        b.rect("Metal2", Box(x - RISER_W / 2, outer.y1 + RING / 2, x + RISER_W / 2, max(ys) + PAD / 2))
     b.pin("VSS", "Metal2", b.rect("Metal2", Box(outer.x1, outer.y1, outer.x2, outer.y1 + RING)))
     b.via1_row(outer.x1 + RING, outer.x2 - RING, outer.y1 + RING / 2)
     if vdd_tops:
-        for t in vdd_tops:
-            b.via1(t.cx, t.cy)
-        low = min(t.cy for t in vdd_tops) - PAD / 2
-        b.pin("VDD", "Metal2", b.rect("Metal2", Box(outer.x1, low, outer.x2, outer.y2)))
+        if rail_low is None:                            # the rail lies over the top row's VDD ends
+            rail_low = min(t.y for t in vdd_tops) - PAD / 2
+        b.pin("VDD", "Metal2", b.rect("Metal2", Box(outer.x1, rail_low, outer.x2, outer.y2)))
     b.boundary(outer)
 
 
 # ---------------------------------------------------------------------------------------------
-def _row_x(dev, rows):
-    """Devices left to right, each row centred on x = 0."""
+class Unordered(SilinkError):
+    """A channel whose tracks no order can serve with the rows where they are."""
+    def __init__(self, msg: str, channel: int):
+        super().__init__(msg)
+        self.channel = channel
+
+
+SLIDES = (0.25, -0.25, 0.5, -0.5, 0.75, -0.75, 1.0, -1.0)
+
+
+def _row_x(dev, rows, shift):
+    """Devices left to right, each row centred on x = shift[row]."""
     out = []
-    for row in rows:
+    for row, dx in zip(rows, shift):
         widths = [extent(dev[n]).w for n in row]
-        x = -(sum(widths) + ROW_GAP * (len(row) - 1)) / 2
+        x = dx - (sum(widths) + ROW_GAP * (len(row) - 1)) / 2
         line = []
         for n, w in zip(row, widths):
             line.append((n, snap(x + w / 2)))
@@ -161,17 +206,40 @@ def _row_x(dev, rows):
     return out
 
 
+def _relative_terms(sch: Subckt, dev, xs):
+    """Every device's terminals with its row's bottom at y = 0 (a scratch placement), and each
+    row's top (device tops and gate pads)."""
+    scratch = CellBuilder("_scratch")
+    rel, tops = [], []
+    for row in xs:
+        terms, top = [], 0.0
+        for name, x in row:
+            p = scratch.place(name, dev[name], x, -extent(dev[name]).y1)
+            t = _device_terms(sch, sch.device(name), p)
+            terms += t
+            top = max([top, p.bbox.y2] + [u.y + PAD / 2 for u in t if u.kind == "gate"])
+        rel.append(terms)
+        tops.append(top)
+    return rel, tops
+
+
 def _device_terms(sch: Subckt, d, p) -> list[Term]:
     if d.letter == "M":
-        drain, gate, source = d.nets[0], d.nets[1], d.nets[2]
+        drain, gate, source, bulk = d.nets
         cols_d, cols_s = p.terms["S"], p.terms["D"]       # Magic's inner columns carry the drain
         g = p.term("G")
         x0 = cols_s[0]
+        top = [lambda c: snap(c.y2 - 0.05 - V1 / 2), lambda c: snap(c.y1 + 0.05 + V1 / 2)]
+        if d.model.endswith("pmos"):                    # flipped: gate (bottom strap) and drain down, source up
+            ring = p.terms["B"][1]                      # the guard ring's top side
+            return ([Term(gate, x0.cx, g.cy, False, "strap", g)]
+                    + [Term(drain, c.cx, top[1](c), False, "col", c) for c in cols_d]
+                    + [Term(source, c.cx, top[0](c), True, "col", c) for c in cols_s]
+                    + [Term(bulk, ring.cx, ring.cy, True, "ring", ring)])
         gy = snap(max(c.y2 for c in cols_d + cols_s) + pdk.rule("M1_b") + PAD / 2)
-        out = [Term(gate, x0.cx, gy, True, "gate", g)]
-        out += [Term(drain, c.cx, snap(c.y2 - 0.05 - V1 / 2), True, "col", c) for c in cols_d]
-        out += [Term(source, c.cx, snap(c.y1 + 0.05 + V1 / 2), False, "col", c) for c in cols_s]
-        return out
+        return ([Term(gate, x0.cx, gy, True, "gate", g)]
+                + [Term(drain, c.cx, top[0](c), True, "col", c) for c in cols_d]
+                + [Term(source, c.cx, top[1](c), False, "col", c) for c in cols_s])
     if d.letter == "R":
         top, bottom = p.term("B"), p.term("A")
         return [Term(d.nets[0], top.cx, top.cy, True, "res", top),
@@ -189,7 +257,7 @@ def _plan_channels(sch: Subckt, rel: list[list[Term]], nrows: int) -> tuple[list
     chans = [Channel(i) for i in range(nrows)]
     for r, terms in enumerate(rel):
         for t in terms:
-            if t.net in RAIL_NETS:
+            if t.net in RAIL_NETS and not _vss_down(t, r):
                 continue
             if t.up:
                 chans[r].from_below.setdefault(t.net, []).append(t)
@@ -203,8 +271,9 @@ def _plan_channels(sch: Subckt, rel: list[list[Term]], nrows: int) -> tuple[list
             where.setdefault(net, []).append(ch.index)
     xs = [t.x for terms in rel for t in terms]
     left = (min(xs) if xs else 0.0) - 1.0
+    # a net in several channels gets a jumper; VSS in a channel always does (down to the rail)
     jumper = {net: snap(left - i * TRACK_PITCH)
-              for i, net in enumerate(sorted(n for n, cs in where.items() if len(cs) > 1))}
+              for i, net in enumerate(sorted(n for n, cs in where.items() if len(cs) > 1 or n == "VSS"))}
     for ch in chans:
         for net in set(ch.from_above) | set(ch.from_below):
             px = [t.x for t in ch.from_above.get(net, []) + ch.from_below.get(net, [])]
@@ -214,6 +283,12 @@ def _plan_channels(sch: Subckt, rel: list[list[Term]], nrows: int) -> tuple[list
             ch.span[net] = (lo, max(hi, lo + 0.75 + PAD))       # Metal3 minimum area
         ch.row = _pack_tracks(sch, ch)
     return chans, jumper
+
+
+def _vss_down(t: Term, row: int) -> bool:
+    """A VSS source above the bottom row: it drops into the channel below and rides a VSS track
+    and the left-edge jumper down to the rail."""
+    return t.net == "VSS" and not t.up and row > 0
 
 
 def _slide_resistor_risers(ch: Channel) -> None:
@@ -245,8 +320,8 @@ def _pack_tracks(sch: Subckt, ch: Channel) -> dict[str, int]:
         for i, (n1, x1) in enumerate(side):
             for n2, x2 in side[i + 1:]:
                 if n1 != n2 and abs(x1 - x2) < close:
-                    raise SilinkError(f"{sch.name}: {n1} and {n2} rise side by side at x={x1:.3f}/{x2:.3f} "
-                                      f"into channel {ch.index}; move a device in the recipe's rows")
+                    raise Unordered(f"{sch.name}: {n1} and {n2} rise side by side at x={x1:.3f}/{x2:.3f} "
+                                    f"into channel {ch.index}", ch.index)
     preds: dict[str, set[str]] = {n: set() for n in ch.span}
     for na, xa in above:
         for nb, xb in below:
@@ -259,9 +334,8 @@ def _pack_tracks(sch: Subckt, ch: Channel) -> dict[str, int]:
     while len(row) < len(ch.span):
         ready = [n for n in ch.span if n not in row and all(p in row and row[p] + 2 <= r for p in preds[n])]
         if not ready and all(any(p not in row for p in preds[n]) for n in ch.span if n not in row):
-            raise SilinkError(f"{sch.name}: channel {ch.index} cannot order the tracks of "
-                              f"{sorted(n for n in ch.span if n not in row)} (risers cross both ways); "
-                              "move a device in the recipe's rows")
+            raise Unordered(f"{sch.name}: channel {ch.index} cannot order the tracks of "
+                            f"{sorted(n for n in ch.span if n not in row)} (risers cross both ways)", ch.index)
         edge = -1e9
         for n in sorted(ready, key=lambda n: (rank[n] > min(rank[m] for m in ready), ch.span[n][0], n)):
             lo, hi = ch.span[n]
@@ -281,6 +355,8 @@ def _draw_term_via(b: CellBuilder, t: Term) -> None:
     if t.kind == "gate":
         b.rect("Metal1", Box(t.x - PAD / 2, t.box.y1, t.x + PAD / 2, t.y + PAD / 2))
         b.via1(t.x, t.y, m2=(RISER_W, PAD))
+    elif t.kind in ("strap", "ring"):                 # on a 0.16 um strap: a slim pad across it
+        b.via1(t.x, t.y, m1=(PAD, max(SLIM, t.box.h)), m2=(RISER_W, PAD))
     elif t.kind == "col":
         b.via1(t.x, t.y, m1=(t.box.w, PAD), m2=(RISER_W, PAD))
     else:

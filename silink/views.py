@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import csv
 import io
+from pathlib import Path
 
 import klayout.db as db
 
@@ -64,7 +65,9 @@ DC_COLUMNS = ["cell", "corner", "quantity", "value", "low", "high", "pass"]
 
 # printed precision per column: measured numbers are rounded to what the bench resolves
 _PREC = {"swing_mv": 1, "stated_swing_mv": 0, "tail_ua": 1, "delay_ps": 2, "fmax_ghz": 2, "area_um2": 2,
-         "value": 3, "low": 3, "high": 3}
+         "value": 3, "low": 3, "high": 3, "ref_area_um2": 2, "ref_delay_ps": 2, "ref_fmax_ghz": 2,
+         "supply_ua_at_1ghz": 1, "ref_supply_ua_at_1ghz": 1, "fmax_ratio": 3, "tail_ratio": 3,
+         "conventional_swing_mv": 1, "conventional_tail_ua": 1, "xor_fraction": 4}
 
 
 def fmt(col: str, v) -> str:
@@ -84,3 +87,34 @@ def csv_text(columns: list[str], rows: list[dict]) -> str:
     for r in rows:
         w.writerow([fmt(c, r.get(c)) for c in columns])
     return buf.getvalue()
+
+
+def lef_pin_errors(lef_text: str, gds: Path, cell: str) -> list[str]:
+    """Every LEF pin rectangle must be a pin-purpose shape of the layout on the same metal, under a
+    label of the same net (LEF coordinates are relative to the prBoundary's lower left)."""
+    import re
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    bnd = ly.find_layer(*pdk.layer("prBoundary.boundary"))
+    origin = top.bbox_per_layer(bnd).p1 if bnd is not None else top.bbox().p1
+    errors = []
+    for pin, body in re.findall(r"PIN (\S+)\n(.*?)END \1", lef_text, re.S):
+        layer = None
+        for line in body.splitlines():
+            line = line.strip()
+            if line.startswith("LAYER"):
+                layer = line.split()[1]
+            elif line.startswith("RECT") and layer:
+                x1, y1, x2, y2 = (float(v) for v in line.split()[1:5])
+                want = db.Box(pdk.um(x1), pdk.um(y1), pdk.um(x2), pdk.um(y2)).moved(origin.x, origin.y)
+                li = ly.find_layer(*pdk.layer(f"{layer}.pin"))
+                ti = ly.find_layer(*pdk.layer(f"{layer}.text"))
+                shapes = [s.bbox() for s in top.shapes(li).each()] if li is not None else []
+                texts = [(s.text_string, db.Point(s.text.x, s.text.y)) for s in top.shapes(ti).each()
+                         if s.is_text()] if ti is not None else []
+                if want not in shapes:
+                    errors.append(f"{cell} pin {pin}: LEF RECT {x1} {y1} {x2} {y2} on {layer} is no pin shape")
+                elif not any(t == pin and want.contains(p) for t, p in texts):
+                    errors.append(f"{cell} pin {pin}: the pin shape on {layer} carries no {pin} label")
+    return errors

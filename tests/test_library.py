@@ -2,9 +2,12 @@
 and each check is shown to fail on a damaged copy."""
 from __future__ import annotations
 
+import re
 import unittest
 
-from silink import bench, build, damage, verify
+import klayout.db
+
+from silink import bench, build, damage, independence, verify, views
 from silink.cells import CmlBuf
 
 from .support import ROOT, library, workdir
@@ -22,7 +25,8 @@ class Library(unittest.TestCase):
             self.assertTrue(ph.lvs_pass, name)
 
     def test_committed_views_equal_regenerated(self):
-        names = ["reports/cml.csv", "reports/cml_dc.csv"]
+        names = ["reports/cml.csv", "reports/cml_dc.csv", "reports/compare.csv", "reports/cml_variants.csv",
+                 "reports/independence.csv"]
         for cell in self.res.phys:
             names += [f"lib/{cell}.lef", f"reports/cells/{cell}.md"]
         for rel in names:
@@ -34,7 +38,7 @@ class Library(unittest.TestCase):
 
     def test_table_has_measured_rows_at_tt_and_ss(self):
         rows = (self.out / "reports/cml.csv").read_text().splitlines()
-        for cell in ("cml_buf", "cml_bias", "cml_term100"):
+        for cell in self.res.phys:
             for corner in ("tt", "ss"):
                 self.assertTrue(any(r.startswith(f"{cell},{corner},") for r in rows), (cell, corner))
         buf = [r.split(",") for r in rows if r.startswith("cml_buf,")]
@@ -73,6 +77,27 @@ class PlantedFaults(unittest.TestCase):
         ok, outcome = verify.lvs(bad, self.buf.cdl, "cml_buf", self.dir / "lvs_cont")
         self.assertFalse(ok, outcome)
         self.assertIn("FAIL", outcome)
+
+    def test_lef_pin_check_catches_a_moved_pin(self):
+        lef = (self.out / "lib/cml_buf.lef").read_text()
+        self.assertEqual(views.lef_pin_errors(lef, self.buf.gds, "cml_buf"), [])
+        first = re.search(r"RECT ([0-9.]+) ", lef)
+        moved = lef[:first.start(1)] + f"{float(first.group(1)) + 1.0:.3f}" + lef[first.end(1):]
+        self.assertTrue(views.lef_pin_errors(moved, self.buf.gds, "cml_buf"))
+
+    def test_independence_check_catches_a_kit_copy(self):
+        ly, kit = independence.kit_cells()
+        src = next(c for c in kit if c.name == "sg13g2_inv_1")
+        copy = klayout.db.Layout()
+        copy.dbu = ly.dbu
+        copy.create_cell("cml_copy").copy_tree(src)
+        path = self.dir / "cml_copy.gds"
+        copy.write(str(path))
+        m = independence.closest({"cml_copy": path, "cml_buf": self.buf.gds})
+        got = {x.cell: x for x in m}
+        self.assertEqual(got["cml_copy"].closest, "sg13g2_inv_1")
+        self.assertLessEqual(got["cml_copy"].xor_fraction, independence.SAME)
+        self.assertGreater(got["cml_buf"].xor_fraction, independence.SAME)
 
     def test_swing_check_fails_with_halved_tail(self):
         good, half = CmlBuf(), CmlBuf(tail_units=CmlBuf().p.tail_units // 2)

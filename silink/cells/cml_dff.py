@@ -35,8 +35,6 @@ class CmlDff(CmlCell):
 """
 
     @staticmethod
-    def stimulus(period: float) -> logic.Stimulus:
+    def stimulus(period: float, n: int = logic.CYCLES) -> logic.Stimulus:
         """Rising clock edges at k T; D changes at the falling edges, (k + 1/2) T."""
-        n = 12
-        return logic.Stimulus({"CK": logic.clock(period, n), "D": logic.bits(period, 0.5, logic.prbs7(n + 1))},
-                               stop=(n + 0.95) * period, period=period, skip=2 * period)
+        return logic.clocked(period, n, 0.5)

@@ -19,12 +19,14 @@ class CmlLatchParams(CmlParams):
     w_clock: float = 8.0
 
 
-def core(p: CmlLatchParams, sfx: str, dp: str, dn: str, ck_read: str, ck_hold: str, qp: str, qn: str) -> str:
+def core(p: CmlLatchParams, sfx: str, dp: str, dn: str, ck_read: str, ck_hold: str, qp: str, qn: str,
+         top: str = "VDD") -> str:
     """The latch's devices, for cml_latch and the cells built of latches: reads while `ck_read`
-    is high, holds while `ck_hold` is high. `sfx` keeps device and internal net names apart."""
+    is high, holds while `ck_hold` is high. `sfx` keeps device and internal net names apart;
+    `top` is where the loads hang (VDD, or a level-shift node for level-2 outputs)."""
     mos = f"l={p.l}u ng={p.ng}"
     return f"""\
-{loads(p, sfx, "VDD", qp, qn)}
+{loads(p, sfx, top, qp, qn)}
 * read pair
 M1{sfx} {qn} {dp} NR{sfx} VSS sg13_lv_nmos w={p.w_read}u {mos}
 M2{sfx} {qp} {dn} NR{sfx} VSS sg13_lv_nmos w={p.w_read}u {mos}
@@ -63,8 +65,6 @@ class CmlLatch(CmlCell):
 """
 
     @staticmethod
-    def stimulus(period: float) -> logic.Stimulus:
+    def stimulus(period: float, n: int = logic.CYCLES) -> logic.Stimulus:
         """Clock from t = 0 (rising at k T); D changes at (k + 3/4) T, while the latch holds."""
-        n = 12
-        return logic.Stimulus({"CK": logic.clock(period, n), "D": logic.bits(period, 0.75, logic.prbs7(n + 1))},
-                               stop=(n + 0.95) * period, period=period, skip=2 * period)
+        return logic.clocked(period, n, 0.75)

@@ -57,6 +57,6 @@ class CmlMux2(CmlCell):
 """
 
     @staticmethod
-    def stimulus(period: float) -> logic.Stimulus:
+    def stimulus(period: float, n: int = logic.CYCLES) -> logic.Stimulus:
         """As in a 2:1 multiplexer: S is the clock, the output carries two bits per period."""
-        return logic.serializer(period, "S", "A", "B")
+        return logic.serializer(period, "S", "A", "B", n)

@@ -21,6 +21,8 @@ class CmlTermParams(Params):
 
 
 class CmlTerm100(Cell):
+    """Resistor legs R1, R2, ... from the leg pins to a common CM, side by side."""
+    legs = ("P", "N")
     name = "cml_term100"
     summary = "100 ohm differential termination (2 x 50 ohm rsil, centre tap)"
     Params = CmlTermParams
@@ -39,13 +41,12 @@ R2 N CM VSS rsil w={p.w}u l={p.l}u b=0
 
     def draw(self, b: CellBuilder, dev) -> None:
         pitch = snap(extent(dev["R1"]).w + 0.6)
-        r1 = b.place("R1", dev["R1"], 0, 0)
-        r2 = b.place("R2", dev["R2"], pitch, 0)
-        t1, t2 = r1.term("B"), r2.term("B")
+        rs = [b.place(f"R{i + 1}", dev[f"R{i + 1}"], i * pitch, 0) for i in range(len(self.legs))]
+        t1, t2 = rs[0].term("B"), rs[-1].term("B")
         b.rect("Metal1", Box(t1.x1, t1.y1, t2.x2, t1.y2))
         b.via1_row(t1.cx, t2.cx, t1.cy, m1h=t1.h)
-        b.pin("CM", "Metal2", b.rect("Metal2", Box(t1.cx - PAD / 2, t1.cy - PAD / 2, t2.cx + PAD / 2, t1.cy + PAD / 2)))
-        for r, net in ((r1, "P"), (r2, "N")):
+        b.pin("CM", "Metal2", b.rect("Metal2", Box(t1.x1, t1.cy - PAD / 2, t2.x2, t1.cy + PAD / 2)))
+        for r, net in zip(rs, self.legs):
             a = r.term("A")
             b.via1_row(a.x1 + PAD / 2, a.x2 - PAD / 2, a.cy, m1h=a.h)
             b.pin(net, "Metal2", b.rect("Metal2", Box(a.x1, a.cy - PAD / 2, a.x2, a.cy + PAD / 2)))
@@ -56,3 +57,22 @@ R2 N CM VSS rsil w={p.w}u l={p.l}u b=0
 
     def measure(self, ctx) -> bench.Measured:
         return bench.termination(ctx, self)
+
+
+class CmlTerm50(CmlTerm100):
+    """One 50 ohm rsil leg from P to CM: a single-ended 50 ohm termination (or one side of a
+    differential line terminated per side)."""
+    legs = ("P",)
+    name = "cml_term50"
+    summary = "50 ohm single-ended termination (one rsil leg, P to CM)"
+    pins = {"P": "inout", "CM": "inout", "VSS": "ground"}
+    stated_ohm = {"r_leg_p_ohm": 50.0}
+
+    def schematic(self) -> str:
+        p = self.p
+        return f"""\
+* 50 ohm termination, single-ended (P to CM)
+.SUBCKT cml_term50 P CM VSS
+R1 P CM VSS rsil w={p.w}u l={p.l}u b=0
+.ENDS cml_term50
+"""

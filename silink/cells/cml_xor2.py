@@ -30,6 +30,6 @@ class CmlXor2(CmlMux2):
 """
 
     @staticmethod
-    def stimulus(period: float) -> logic.Stimulus:
+    def stimulus(period: float, n: int = logic.CYCLES) -> logic.Stimulus:
         """A and B take new bits half a period apart: the output may toggle every half period."""
-        return logic.alternating(period, ["A", "B"])
+        return logic.alternating(period, ["A", "B"], n)

@@ -13,9 +13,10 @@ make          # build and verify every cell (the main job)
 make test     # run the test suite (what CI runs: .ci/run)
 ```
 
-Both need `PDK_ROOT` (the folder holding `ihp-sg13g2`) and `magic`, `klayout` and `ngspice` on
-`PATH`; they stop with one clear message naming what is missing. They use `python3` when it has
-`klayout` and `numpy`; otherwise they make a local `.venv` and install those two packages into it.
+Both need `PDK_ROOT` (the folder holding `ihp-sg13g2`) and `magic`, `klayout`, `ngspice`,
+`iverilog` and `vvp` on `PATH`; they stop with one clear message naming what is missing. They use
+`python3` when it has `klayout` and `numpy`; otherwise they make a local `.venv` and install those
+two packages into it. `make JOBS=8` runs eight cells at a time (default 4).
 
 `make` writes:
 
@@ -24,50 +25,102 @@ Both need `PDK_ROOT` (the folder holding `ihp-sg13g2`) and `magic`, `klayout` an
 | `lib/<cell>.lef` | abstract LEF: SIZE from the prBoundary, CLASS BLOCK, pins on their pin shapes, OBS | yes |
 | `lib/<cell>.gds` | the generated layout | no (ignored) |
 | `reports/cml.csv` | one row per cell and corner: `cell,corner,swing_mv,stated_swing_mv,tail_ua,delay_ps,fmax_ghz,area_um2,drc_violations,lvs,pex` | yes |
-| `reports/cml_dc.csv` | DC tests and their windows (differential swing, bias current, termination resistance) | yes |
+| `reports/cml_dc.csv` | further measured quantities and their windows: differential swing, bias current, termination resistance, delays per input, DCO frequencies, merged-DFF branch currents, the R_F sweep, duty cycle | yes |
+| `reports/compare.csv` | each CML logic cell beside the kit cell doing the same job (area, delay, toggle rate, supply current at 1 GHz) | yes |
+| `reports/cml_variants.csv` | the papers' circuits beside their conventional versions (toggle-rate ratio, swing, current) | yes |
 | `reports/cells/<cell>.md` | per cell: parameters, which generator drew each device, DRC/LVS outcome, every check | yes |
-| `build/` | run folders: devices, DRC/LVS runs, extraction, ngspice decks and data | no |
+| `build/` | run folders: devices, DRC/LVS runs, extraction, ngspice decks and data, Verilog benches | no |
 
-`make` exits non-zero when any check fails (DRC violation, LVS mismatch, a stated swing, bias
-current or resistance not met); the reports still say which. `make test` rebuilds everything from
-source into a temporary folder (nothing is cached between runs), checks that the committed LEF and
-reports equal the regenerated ones, and proves each check can fail on a damaged copy (a Metal1
-spacing cut to 0.10 um must give M1.b; a removed gate contact must fail LVS; a buffer with half its
-tail must fail the swing check). `python -m silink build CELL ...` builds single cells;
-`python -m silink list` lists them.
+`make` exits non-zero when any check fails (a DRC violation, an LVS mismatch, a stated swing,
+current, resistance, function or duty cycle not met); the reports still say which.
+`make test` rebuilds everything from source into a temporary folder (nothing is cached between
+runs), checks that the committed LEF and reports equal the regenerated ones, and proves each check
+can fail on a damaged copy. `python -m silink build CELL ...` builds single cells (rows of other
+cells are kept in the tables); `python -m silink list` lists them. A full build took 15 minutes of
+wall time on the 8-core machine (about 115 CPU-minutes).
 
-## Cells
+## Cells (CML library, sg13_lv devices, VDD 1.2 V)
 
 | cell | what | stated |
 |---|---|---|
-| `cml_buf` | CML buffer: sg13_lv_nmos pair (8 um, L 0.13), rppd loads (1.5 x 4.6 um), tail = 6 fingers of the bias unit | single-ended swing >= 300 mV and <= 400 mV at tt, ss, ff; load = fan-out of one cml_buf + 5 fF per output |
-| `cml_bias` | tail-bias reference: rppd (3 x 9 um in series) into a diode-connected nmos unit (1.5/0.3 um) | I_ref 75 uA +-20 % over corners; the CML tails mirror it |
-| `cml_term100` | 100 ohm differential termination: two 50 ohm rsil legs (2 x 13.15 um) to a centre tap CM | 100 ohm (+-5 % at tt) and inside the kit's rsil corner spread |
+| `cml_buf` | buffer: nmos pair, rppd loads, mirrored tail | single-ended swing 300..400 mV |
+| `cml_bias` | tail-bias reference: rppd (3 x 9 um) into a diode-connected unit (1.5/0.3 um); every tail mirrors it | I_ref 75 uA +-20 % |
+| `cml_latch` | D latch, transparent while CK high | 300..400 mV |
+| `cml_dff` | master-slave D flip-flop of two latches (separate clock pairs), rising edge | 300..400 mV |
+| `cml_dffm` | merged-clock DFF after Sano et al. (refs, paper 000, Fig. 5): MR+SL and ML+SR share sources, one clock pair; level-shift element: a resistor RLS from VDD to the slave's loads, which lowers the SL gates below the MR gates, so I1 > I3 = I4 > I2 | slave (Q) >= 150 mV; I3 = I4 within 10 %; slave hold swing <= 80 % of the master's |
+| `cml_mux2` | 2:1 selector, Z = S ? A : B | 300..400 mV |
+| `cml_mux2fb` | selector with parallel feedback on the select path (see below) | 300..400 mV; R_F at the DC-gain optimum |
+| `cml_xor2` | XOR, Z = A ^ B (B on the lower pair) | 300..400 mV |
+| `cml_bbpd` | Alexander bang-bang phase detector: 4 flip-flops, 2 XORs; EARLY/LATE | 300..400 mV; only LATE for data edges before the edge sample, only EARLY after |
+| `cml_dco4` | 4-stage ring of CML delay cells; control current ICTL into the latch-pair tails (20, 40, 60 uA = min, mid, max) | oscillates and slows as ICTL rises; swing >= 200 mV |
+| `cml_c2c` | CML-to-CMOS: pair with pmos mirror, two inverters; drives 4 x sg13g2_inv_1 | output within 5 % of the rails; duty cycle 50 +-5 % at 1 GHz |
+| `cml_term100` | 100 ohm differential termination: two 50 ohm rsil legs to a centre tap | 100 ohm +-5 % at tt, inside the kit's rsil spread |
+| `cml_term50` | 50 ohm single-ended termination (one rsil leg, P to CM) | 50 ohm +-5 % at tt, inside the kit's spread |
 
-How each column is measured (all on the Magic-extracted netlist, parasitic C):
-- Corners: tt = mos_tt/res_typ, ss = mos_ss/res_wcs, ff = mos_ff/res_bcs; 27 C; VDD 1.2 V.
-- Buffer bench: an ideal differential sine drives a driver cml_buf, which drives the buffer under
-  test, which drives one cml_buf plus 5 fF per output; one extracted cml_bias biases all three.
-- `swing_mv`: single-ended, OUTP high level minus its low level, input held each way (DC).
-- `tail_ua`: the buffer's own supply current (its tail). For `cml_bias` it is the reference current I_ref.
-- `delay_ps`: input differential zero crossing to output differential zero crossing, mean of rise
-  and fall, 1 GHz input with 20 ps edges into the driver.
-- `fmax_ghz`: the highest input frequency at which the buffer's single-ended output still reaches
-  90 % of the stated swing (270 mV p-p), found by bisection (0.5 % resolution).
+Signal levels (`silink/cml.py`): level 1 (upper inputs and all outputs) is VDD high and
+VDD - 300 mV low; level 2 (clock, select and the XOR's B, the lower pair of a two-level stack) is
+level 1 shifted down by 0.2 V so that the lower pair keeps drain-source headroom at 1.2 V. Inside
+`cml_bbpd` the flip-flop that feeds both XORs' B inputs hangs its slave loads from a level-shift
+resistor (about 0.13 V).
+
+`cml_mux2fb`, stated interpretation of the paper's "parallel feedback circuit" (its ref. [5]): a
+cross-coupled pair across the outputs, in parallel with the select pair on the same tail node,
+its sources reaching the tail through R_F (RF1 + RF2). It raises the DC gain of the
+select-to-output path; R_F is swept (schematic netlists, tt/ss/ff, `reports/cml_dc.csv`
+`select_dc_gain_*`) and the drawn R_F is the one with the highest DC gain free of hysteresis at all
+three corners; a check holds the drawn value to the sweep. No inductors are used. Measured after
+extraction, the gain comes at the cost of speed: see `reports/cml_variants.csv`.
+
+## How each number is measured
+
+All on the Magic-extracted netlists (parasitic C, `ext2spice cthresh 0`), at the corners tt
+(mos_tt/res_typ), ss (mos_ss/res_wcs) and ff (mos_ff/res_bcs), 27 C, VDD 1.2 V. Every cell's tail
+mirrors one extracted `cml_bias`. Each CML output drives one extracted `cml_buf` plus 5 fF per
+line; a CMOS output drives four of the kit's `sg13g2_inv_1` plus 5 fF.
+
+- Logic cells: ideal differential PWL sources (15 ps edges) at the port's level drive the cell; the
+  same events drive the cell's Verilog model (`silink/cells/<model>.v`) in Icarus Verilog, and the
+  outputs are compared sample by sample just before every input event (the phase detector and the
+  selector: at the end of every output bit), at 1 ns and again at 4 ns unit intervals (a static
+  cell must hold). `swing_mv` is the worst |V(p) - V(n)| at those samples (= single-ended swing);
+  `tail_ua` the cell's supply current; `delay_ps` from the named input's 50 % point to the output's
+  differential zero crossing (clock-to-Q for flip-flops, select path for selectors).
+- `fmax_ghz`: the highest rate found by bisection (1 % resolution) at which the outputs still match
+  the model with an eye of at least 90 % of the stated swing at every sample: the clock frequency
+  for latches and flip-flops, the select clock for selectors (the output then carries two bits per
+  period), the toggle rate for the XOR and the converter. Searched at tt and ss (ff: function and
+  swing only).
+- `cml_buf`: an ideal differential sine drives a driver buffer, which drives the buffer under test;
+  swing by DC operating points, delay at 1 GHz with 20 ps edges, `fmax_ghz` the sine frequency where
+  the output still swings 90 % of the stated swing peak to peak.
+- `cml_dco4`: frequency from the output's zero crossings in the second half of 8 ns, at each
+  control current; `fmax_ghz` is the frequency at the lowest control current, `delay_ps` the stage
+  delay at the middle one.
+- Terminations: DC operating points; the kit's spread comes from the hand-written schematic
+  simulated at res_bcs and res_wcs.
+- Kit references (`reports/compare.csv`): `sg13g2_mux2_1`, `sg13g2_xor2_1`, `sg13g2_dfrbp_1` are
+  copied out of the kit GDS into the run folder (read only, never placed in the library), extracted
+  the same way, driven at CMOS levels by the same stimuli, compared to the same Verilog models,
+  loaded by one identical cell plus 5 fF; toggle rate by the same criterion (eye 90 % of 95 % of the
+  rails); supply current averaged over a run at a 1 GHz toggle rate.
 
 ## Layout of the code
 
 `silink/` is one package: `pdk` (kit paths, layers from the kit's `sg13g2.lyp`, rules from the DRC
 deck's `sg13g2_tech_default.json`, device limits from the Magic generators), `schematic` (the
 hand-written CDL, and its ngspice X form), `devices` (one batch Magic session per cell calling
-`sg13g2::<device>_draw`; the kit's SG13_dev PCells under `klayout -zz` where Magic's output is not
-accepted by the kit decks, e.g. rppd without EXTBlock), `layout` (klayout.db placement, wiring,
-tap rings, pins, prBoundary), `cells/` (one module per cell: parameters, schematic, recipe, spec),
-`verify` (kit DRC, kit LVS, Magic extraction), `sim` and `bench` (ngspice), `views` (LEF, tables),
+`sg13g2::<device>_draw`; the kit's SG13_dev PCells under `klayout -zz` for rppd and rsil, whose
+Magic output has no EXTBlock for the kit LVS), `layout` (klayout.db placement, vias, tap rings,
+pins, prBoundary), `stack` (rows of devices with Metal3 track channels between them, routed from
+the schematic's nets), `cml` (the library's levels, shared stage parameters, the CML cell base),
+`cells/` (one module per cell: parameters, schematic, rows or recipe, spec, Verilog model),
+`verify` (kit DRC, kit LVS, Magic extraction), `sim`, `bench` and `logic` (ngspice benches and the
+Verilog comparison), `reference` (kit cells as measured references), `views` (LEF, tables),
 `build` and `output` (the pipeline), `damage` (planted faults for the tests).
 
 ## Checked with
 
-magic 8.3.629, KLayout 0.30.8 (Python module klayout 0.30.12), ngspice-45, Python 3.11,
-the ihp-sg13g2 kit 0.3.0 in `/opt/pdk`. The kit's PCells are used for rppd and rsil because its
-Magic generators for them draw no EXTBlock, which the kit's KLayout LVS needs to see a resistor.
+magic 8.3.629, KLayout 0.30.8 (Python module klayout 0.30.12), ngspice-45, Icarus Verilog 13.0,
+Python 3.11, the ihp-sg13g2 kit 0.3.0 in `/opt/pdk`. ngspice runs with `.option rshunt=1e15`
+(1 fA at 1 V): without it the initial operating point of some larger extracted netlists came out
+NaN; it changes no result.

@@ -33,6 +33,6 @@ Regenerate: `make` (all cells) or `python -m silink build cml_bias`.
 
 | check | result | detail |
 |---|---|---|
-| iref tt | pass | 76.8 uA, stated 75 uA +/-20% |
-| iref ss | pass | 65.8 uA, stated 75 uA +/-20% |
-| iref ff | pass | 89.6 uA, stated 75 uA +/-20% |
+| iref tt | pass | 76.7 uA, stated 75 uA +/-20% |
+| iref ss | pass | 65.7 uA, stated 75 uA +/-20% |
+| iref ff | pass | 89.5 uA, stated 75 uA +/-20% |

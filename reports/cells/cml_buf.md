@@ -6,14 +6,14 @@ Regenerate: `make` (all cells) or `python -m silink build cml_buf`.
 
 ## Parameters
 
-- w_pair = 8.0
-- ng_pair = 2
-- l_pair = 0.13
+- ng = 2
+- l = 0.13
 - w_unit = 1.5
 - l_tail = 0.3
 - tail_units = 6
 - w_load = 1.5
 - l_load = 4.6
+- w_pair = 8.0
 
 ## Devices and their generators
 
@@ -23,12 +23,12 @@ Regenerate: `make` (all cells) or `python -m silink build cml_buf`.
 | RL2 | rppd | klayout PCell SG13_dev/rppd (Magic rppd has no EXTBlock; the kit LVS does not see it) |
 | M1 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
 | M2 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
-| M3 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| M7 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
 | guard ring | ptap (Activ, pSD, Cont, Metal1) | drawn by silink.layout |
 
 ## Verification
 
-- size 6.32 x 18.28 um, area 115.53 um2
+- size 6.32 x 17.44 um, area 110.22 um2
 - kit DRC (run_drc.py --no_density): 0 violations
 - kit LVS (run_lvs.py): Comparison mode: PASS (netlists match).
 - extraction: Magic, parasitic C (`ext2spice cthresh 0`); simulated with ngspice
@@ -37,9 +37,9 @@ Regenerate: `make` (all cells) or `python -m silink build cml_buf`.
 
 | check | result | detail |
 |---|---|---|
-| swing tt | pass | 348.3 mV single-ended; stated 300 mV minimum, 400 mV maximum |
+| swing tt | pass | 348.1 mV single-ended; stated 300 mV minimum, 400 mV maximum |
 | polarity tt | pass | INP high gives OUTP high |
-| swing ss | pass | 323.4 mV single-ended; stated 300 mV minimum, 400 mV maximum |
+| swing ss | pass | 323.3 mV single-ended; stated 300 mV minimum, 400 mV maximum |
 | polarity ss | pass | INP high gives OUTP high |
-| swing ff | pass | 373.6 mV single-ended; stated 300 mV minimum, 400 mV maximum |
+| swing ff | pass | 373.3 mV single-ended; stated 300 mV minimum, 400 mV maximum |
 | polarity ff | pass | INP high gives OUTP high |

@@ -6,9 +6,6 @@ Regenerate: `make` (all cells) or `python -m silink build cml_latch`.
 
 ## Parameters
 
-- w_read = 6.0
-- w_latch = 8.0
-- w_clock = 8.0
 - ng = 2
 - l = 0.13
 - w_unit = 1.5
@@ -16,6 +13,9 @@ Regenerate: `make` (all cells) or `python -m silink build cml_latch`.
 - tail_units = 6
 - w_load = 1.5
 - l_load = 5.2
+- w_read = 6.0
+- w_latch = 8.0
+- w_clock = 8.0
 
 ## Devices and their generators
 
@@ -34,7 +34,7 @@ Regenerate: `make` (all cells) or `python -m silink build cml_latch`.
 
 ## Verification
 
-- size 9.00 x 25.82 um, area 232.38 um2
+- size 9.00 x 24.98 um, area 224.82 um2
 - kit DRC (run_drc.py --no_density): 0 violations
 - kit LVS (run_lvs.py): Comparison mode: PASS (netlists match).
 - extraction: Magic, parasitic C (`ext2spice cthresh 0`); simulated with ngspice
@@ -43,9 +43,9 @@ Regenerate: `make` (all cells) or `python -m silink build cml_latch`.
 
 | check | result | detail |
 |---|---|---|
-| function tt | pass | 33 samples against cml_latch.v |
-| swing tt | pass | 328.7 mV single-ended at the samples (worst), 360.5 mV at most; stated 300 mV minimum, 400 mV maximum |
-| function ss | pass | 33 samples against cml_latch.v |
-| swing ss | pass | 310.3 mV single-ended at the samples (worst), 329.8 mV at most; stated 300 mV minimum, 400 mV maximum |
-| function ff | pass | 33 samples against cml_latch.v |
+| function tt | pass | 66 samples against cml_latch.v at 1000 and 4000 ps |
+| swing tt | pass | 328.7 mV single-ended at the samples (worst), 360.4 mV at most; stated 300 mV minimum, 400 mV maximum |
+| function ss | pass | 66 samples against cml_latch.v at 1000 and 4000 ps |
+| swing ss | pass | 310.1 mV single-ended at the samples (worst), 329.8 mV at most; stated 300 mV minimum, 400 mV maximum |
+| function ff | pass | 66 samples against cml_latch.v at 1000 and 4000 ps |
 | swing ff | pass | 347.6 mV single-ended at the samples (worst), 391.8 mV at most; stated 300 mV minimum, 400 mV maximum |

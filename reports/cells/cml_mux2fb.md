@@ -1,0 +1,58 @@
+# cml_mux2fb
+
+CML 2:1 selector with parallel feedback (R_F-degenerated cross-coupled pair), Sano et al..
+
+Regenerate: `make` (all cells) or `python -m silink build cml_mux2fb`.
+
+## Parameters
+
+- ng = 2
+- l = 0.13
+- w_unit = 1.5
+- l_tail = 0.3
+- tail_units = 6
+- w_load = 1.5
+- l_load = 5.1
+- w_data = 8.0
+- w_sel = 8.0
+- w_fb = 4.0
+- rf_w = 1.0
+- rf_l = 0.5
+
+## Devices and their generators
+
+| device | model | generator |
+|---|---|---|
+| RL1 | rppd | klayout PCell SG13_dev/rppd (Magic rppd has no EXTBlock; the kit LVS does not see it) |
+| RL2 | rppd | klayout PCell SG13_dev/rppd (Magic rppd has no EXTBlock; the kit LVS does not see it) |
+| M1 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| M2 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| M3 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| M4 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| M5 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| M6 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| M7 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| MF1 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| MF2 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| RF1 | rppd | klayout PCell SG13_dev/rppd (Magic rppd has no EXTBlock; the kit LVS does not see it) |
+| RF2 | rppd | klayout PCell SG13_dev/rppd (Magic rppd has no EXTBlock; the kit LVS does not see it) |
+| guard ring | ptap (Activ, pSD, Cont, Metal1) | drawn by silink.layout |
+
+## Verification
+
+- size 12.84 x 24.88 um, area 319.46 um2
+- kit DRC (run_drc.py --no_density): 0 violations
+- kit LVS (run_lvs.py): Comparison mode: PASS (netlists match).
+- extraction: Magic, parasitic C (`ext2spice cthresh 0`); simulated with ngspice
+
+## Checks
+
+| check | result | detail |
+|---|---|---|
+| function tt | pass | 44 samples against cml_mux2.v at 1000 and 4000 ps |
+| swing tt | pass | 351.5 mV single-ended at the samples (worst), 359.8 mV at most; stated 300 mV minimum, 400 mV maximum |
+| function ss | pass | 44 samples against cml_mux2.v at 1000 and 4000 ps |
+| swing ss | pass | 313.5 mV single-ended at the samples (worst), 328.8 mV at most; stated 300 mV minimum, 400 mV maximum |
+| function ff | pass | 44 samples against cml_mux2.v at 1000 and 4000 ps |
+| swing ff | pass | 382.0 mV single-ended at the samples (worst), 391.2 mV at most; stated 300 mV minimum, 400 mV maximum |
+| R_F at the DC-gain optimum | pass | sweep optimum 0.5 um per half (no hysteresis at tt, ss, ff); drawn 0.5 um |

@@ -1,0 +1,50 @@
+# cml_xor2
+
+CML XOR, Z = A ^ B (B is the lower-level input).
+
+Regenerate: `make` (all cells) or `python -m silink build cml_xor2`.
+
+## Parameters
+
+- ng = 2
+- l = 0.13
+- w_unit = 1.5
+- l_tail = 0.3
+- tail_units = 6
+- w_load = 1.5
+- l_load = 5.2
+- w_data = 8.0
+- w_sel = 8.0
+
+## Devices and their generators
+
+| device | model | generator |
+|---|---|---|
+| RL1 | rppd | klayout PCell SG13_dev/rppd (Magic rppd has no EXTBlock; the kit LVS does not see it) |
+| RL2 | rppd | klayout PCell SG13_dev/rppd (Magic rppd has no EXTBlock; the kit LVS does not see it) |
+| M1 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| M2 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| M3 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| M4 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| M5 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| M6 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| M7 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
+| guard ring | ptap (Activ, pSD, Cont, Metal1) | drawn by silink.layout |
+
+## Verification
+
+- size 9.00 x 25.40 um, area 228.60 um2
+- kit DRC (run_drc.py --no_density): 0 violations
+- kit LVS (run_lvs.py): Comparison mode: PASS (netlists match).
+- extraction: Magic, parasitic C (`ext2spice cthresh 0`); simulated with ngspice
+
+## Checks
+
+| check | result | detail |
+|---|---|---|
+| function tt | pass | 48 samples against cml_xor2.v at 1000 and 4000 ps |
+| swing tt | pass | 322.2 mV single-ended at the samples (worst), 322.4 mV at most; stated 300 mV minimum, 400 mV maximum |
+| function ss | pass | 48 samples against cml_xor2.v at 1000 and 4000 ps |
+| swing ss | pass | 309.6 mV single-ended at the samples (worst), 310.0 mV at most; stated 300 mV minimum, 400 mV maximum |
+| function ff | pass | 48 samples against cml_xor2.v at 1000 and 4000 ps |
+| swing ff | pass | 333.3 mV single-ended at the samples (worst), 333.5 mV at most; stated 300 mV minimum, 400 mV maximum |
