@@ -1,5 +1,5 @@
 # silinktestchip: `make` builds and verifies every cell, `make test` runs the test suite.
-# Both need PDK_ROOT (holding ihp-sg13g2), magic, klayout and ngspice on PATH.
+# Both need PDK_ROOT (holding ihp-sg13g2), magic, klayout, ngspice, iverilog and vvp on PATH.
 # Python: the system python3 when it has klayout and numpy, else a local venv made here.
 
 SYS_PY := python3
@@ -14,7 +14,8 @@ build: env
 	$(PY) -m silink build --jobs $(JOBS)
 
 test: env
-	$(PY) -m unittest discover -s tests -t . -v
+	@$(PY) -m unittest discover -s tests -t . -v; status=$$?; \
+	  if [ -f reports/ci_time.md ]; then cat reports/ci_time.md; fi; exit $$status
 
 env: $(if $(filter .venv/bin/python,$(PY)),.venv/bin/python)
 	@$(PY) -m silink env

@@ -85,7 +85,7 @@ MACRO cml_bbpd
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 35.200 79.955 36.305 ;
+        RECT 0.110 35.200 79.845 36.305 ;
     END
   END VDD
   PIN VSS

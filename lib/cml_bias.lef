@@ -21,7 +21,7 @@ MACRO cml_bias
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 13.655 7.320 15.090 ;
+        RECT 0.110 13.655 7.210 15.090 ;
     END
   END VDD
   PIN VSS

@@ -53,7 +53,7 @@ MACRO cml_buf
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 16.005 6.320 17.440 ;
+        RECT 0.110 16.005 6.210 17.440 ;
     END
   END VDD
   PIN VSS

@@ -45,7 +45,7 @@ MACRO cml_c2c
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 13.450 15.225 15.820 ;
+        RECT 0.110 13.450 15.115 15.820 ;
     END
   END VDD
   PIN VSS

@@ -45,7 +45,7 @@ MACRO cml_dco4
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 20.765 32.040 22.200 ;
+        RECT 0.110 20.765 31.930 22.200 ;
     END
   END VDD
   PIN VSS

@@ -69,7 +69,7 @@ MACRO cml_dff
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 24.805 16.680 26.240 ;
+        RECT 0.110 24.805 16.570 26.240 ;
     END
   END VDD
   PIN VSS

@@ -69,7 +69,7 @@ MACRO cml_dffm
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 32.180 17.675 33.285 ;
+        RECT 0.110 32.180 17.565 33.285 ;
     END
   END VDD
   PIN VSS

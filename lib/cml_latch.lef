@@ -69,7 +69,7 @@ MACRO cml_latch
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 23.545 9.000 24.980 ;
+        RECT 0.110 23.545 8.890 24.980 ;
     END
   END VDD
   PIN VSS

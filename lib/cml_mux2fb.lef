@@ -69,7 +69,7 @@ MACRO cml_mux2fb
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 23.445 12.840 24.880 ;
+        RECT 0.110 23.445 12.730 24.880 ;
     END
   END VDD
   PIN VSS

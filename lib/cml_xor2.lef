@@ -53,7 +53,7 @@ MACRO cml_xor2
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 23.965 9.000 25.400 ;
+        RECT 0.110 23.965 8.890 25.400 ;
     END
   END VDD
   PIN VSS

@@ -5,7 +5,6 @@ requested cell got through, so a bad input leaves nothing half-written there.
 """
 from __future__ import annotations
 
-import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -100,6 +99,19 @@ class Result:
     measured: dict[str, bench.Measured]
     references: dict[str, bench.Measured] = field(default_factory=dict)   # kit cells, measured only
     other: list[str] = field(default_factory=list)     # failures of library-wide checks
+    seconds: dict[str, float] = field(default_factory=dict)   # wall time of the library-wide stages
+    abutment: verify.DrcResult | None = None           # kit DRC of every cell abutted to its neighbours
+
+    def timing_md(self) -> str:
+        """Per stage: seconds summed over the cells (they run in parallel) and the slowest cell."""
+        stages = ["layout", "drc", "lvs", "pex", "measure"]
+        lines = ["| stage | sum over cells (s) | slowest cell |", "|---|---|---|"]
+        for st in stages:
+            per = {n: ph.seconds.get(st, 0.0) for n, ph in self.phys.items()}
+            slow = max(per, key=per.get)
+            lines.append(f"| {st} | {sum(per.values()):.0f} | {slow} ({per[slow]:.0f} s) |")
+        lines += [f"| {k} (wall) | {v:.0f} | |" for k, v in self.seconds.items()]
+        return "\n".join(lines) + "\n"
 
     def failures(self) -> list[str]:
         out = []
@@ -136,6 +148,11 @@ def run(cells: list[Cell], build_dir: Path, corners=("tt", "ss", "ff"), jobs: in
         sch = {n: ph.workdir / f"{n}.sp" for n, ph in phys.items()}
 
         def measure(c: Cell) -> bench.Measured:
-            return c.measure(bench.Context(pex, build_dir / c.name / "sim", tuple(corners), sch))
-        measured = dict(zip([c.name for c in cells], pool.map(measure, cells)))
-    return Result(phys, measured)
+            t0 = time.monotonic()
+            m = c.measure(bench.Context(pex, build_dir / c.name / "sim", tuple(corners), sch))
+            phys[c.name].seconds["measure"] = time.monotonic() - t0
+            return m
+        # the largest benches first: the longest job then starts at once rather than last
+        order = sorted(cells, key=lambda c: -len(c.sch.devices))
+        measured = dict(zip([c.name for c in order], pool.map(measure, order)))
+    return Result(phys, {c.name: measured[c.name] for c in cells})

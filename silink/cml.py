@@ -87,6 +87,11 @@ class CmlCell(Cell):
     def measure(self, ctx):
         return logic.measure(ctx, self)
 
+    def corner_extras(self, ctx, corner: str):
+        """Cell-specific measurements and checks at one corner, beside the standard ones."""
+        from .bench import Measured
+        return Measured()
+
     def output_load(self, k: int, port, ctx):
         """What output `port` drives in the benches (see logic.standard_load)."""
         return logic.standard_load(k, port, ctx)

@@ -246,6 +246,15 @@ class CellBuilder:
         for i in range(n):
             self.via1(snap(x0 + i * pitch), y, (PAD, m1h), (PAD, m2h))
 
+    def vdd_rail(self, outer: Box, low: float) -> Box:
+        """The VDD rail: Metal2 from `low` to the top edge, held back from the side edges by half the
+        Metal2 spacing, so that abutting cells of other heights never join rails of two widths
+        (the VSS rail along the bottom edge has one height in every cell and does abut)."""
+        inset = snap(M2_S / 2 + GRID)
+        rail = self.rect("Metal2", Box(outer.x1 + inset, low, outer.x2 - inset, outer.y2))
+        self.pin("VDD", "Metal2", rail)
+        return rail
+
     def boundary(self, b: Box) -> None:
         self.rect("prBoundary.boundary", b)
         self.bbox = b

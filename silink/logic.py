@@ -287,6 +287,9 @@ def measure(ctx, cell):
         for name, d in sorted(slow.delays_ps.items()):
             m.dc.append({"corner": corner, "quantity": f"delay_{name}_ps", "value": d,
                          "low": None, "high": None, "pass": None})
+        extra = cell.corner_extras(ctx, corner)
+        m.dc += extra.dc
+        m.checks += extra.checks
         return m
     return over_corners(ctx, one)
 

@@ -8,9 +8,10 @@ from __future__ import annotations
 import csv
 import os
 import shutil
+import time
 from pathlib import Path
 
-from . import build, cells, independence, reference, views
+from . import array, build, cells, independence, reference, verify, views
 from .sim import CORNERS
 
 PEX = "magic-C"   # what the pex column says: Magic extraction, parasitic C (cthresh 0)
@@ -104,17 +105,27 @@ def variant_rows(rows: list[dict]) -> list[dict]:
 
 
 def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4) -> build.Result:
+    t0 = time.monotonic()
     todo = build.resolve(names)
     res = build.run(todo, build_dir, jobs=jobs)
+    t1 = time.monotonic()
     refs, ref_areas = reference.run_all(list(res.phys), {n: p.pex for n, p in res.phys.items()},
                                         build_dir.resolve())
     res.references = refs
+    res.seconds = {"cells, physical and measured": t1 - t0, "kit references": time.monotonic() - t1}
     # views checked against the layout they describe, and the library checked against the kit's
     for name, ph in res.phys.items():
         res.other += views.lef_pin_errors(views.lef_library([ph.lef]), ph.gds, name)
     matches = independence.closest({n: ph.gds for n, ph in res.phys.items()})
     res.other += [f"{m.cell}: its Activ/GatPoly/Metal1 equal kit cell {m.closest}" for m in matches
                   if m.xor_fraction <= independence.SAME]
+    if len(res.phys) > 1:                               # the cells abutted, as drawn and mirrored
+        t2 = time.monotonic()
+        gds = array.abutment({n: ph.gds for n, ph in res.phys.items()}, build_dir / "abut_array.gds")
+        res.abutment = verify.drc(gds, "abut_array", build_dir / "abut_drc")
+        res.seconds["abutment array DRC"] = time.monotonic() - t2
+        if res.abutment.violations:
+            res.other.append(f"abutment array: {res.abutment.violations} DRC violations {res.abutment.by_rule}")
     stage = build_dir / "_stage"
     if stage.exists():
         shutil.rmtree(stage)
@@ -143,4 +154,6 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
             dest = out / f.relative_to(stage)
             dest.parent.mkdir(parents=True, exist_ok=True)
             os.replace(f, dest)
+    res.seconds["total"] = time.monotonic() - t0
+    (build_dir / "timing.md").write_text(res.timing_md())        # run-dependent: not a report
     return res

@@ -177,7 +177,7 @@ def draw(b: CellBuilder, sch: Subckt, dev: dict, rows: list[list[str]], ports: d
     if vdd_tops:
         if rail_low is None:                            # the rail lies over the top row's VDD ends
             rail_low = min(t.y for t in vdd_tops) - PAD / 2
-        b.pin("VDD", "Metal2", b.rect("Metal2", Box(outer.x1, rail_low, outer.x2, outer.y2)))
+        b.vdd_rail(outer, rail_low)
     b.boundary(outer)
 
 

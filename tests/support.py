@@ -3,6 +3,7 @@ between runs: it lives in a temporary folder)."""
 from __future__ import annotations
 
 import atexit
+import os
 import shutil
 import tempfile
 from pathlib import Path
@@ -21,8 +22,12 @@ def workdir() -> Path:
 
 
 def library() -> tuple[Path, build.Result]:
-    """Build, verify and measure every cell into a fresh folder, as `make` does."""
+    """Build, verify and measure every cell into a fresh folder, as `make` does. The stage timing
+    of that build is kept in reports/ci_time.md (run-dependent, so not compared)."""
     if "lib" not in _state:
         out = workdir() / "out"
-        _state["lib"] = (out, output.build_and_write([], out, out / "build", jobs=8))
+        res = output.build_and_write([], out, out / "build", jobs=os.cpu_count() or 4)
+        (ROOT / "reports" / "ci_time.md").write_text(
+            f"# CI build timing\n\nThe test suite's full build, {os.cpu_count()} cores.\n\n" + res.timing_md())
+        _state["lib"] = (out, res)
     return _state["lib"]

@@ -97,7 +97,7 @@ class DamagedCopies(unittest.TestCase):
         cut = CmlDffm(level_shift=False)
         ph = build.layout(cut, self.dir / "dffm_cut")
         pex = dict(self.pex, cml_dffm=verify.extract(ph.gds, "cml_dffm", self.dir / "dffm_cut" / "pex"))
-        m = cut._branches(bench.Context(pex, self.dir / "dffm_cut" / "sim"), "tt")
+        m = cut.corner_extras(bench.Context(pex, self.dir / "dffm_cut" / "sim"), "tt")
         got = {c.name: c for c in m.checks}
         self.assertFalse(got["swing ratio tt"].passed, got["swing ratio tt"].detail)
         self.assertFalse(got["currents tt"].passed, got["currents tt"].detail)

@@ -24,6 +24,10 @@ class Library(unittest.TestCase):
             self.assertEqual(ph.drc.violations, 0, name)
             self.assertTrue(ph.lvs_pass, name)
 
+    def test_abutment_array_is_drc_clean(self):
+        self.assertIsNotNone(self.res.abutment)
+        self.assertEqual(self.res.abutment.violations, 0, self.res.abutment.by_rule)
+
     def test_committed_views_equal_regenerated(self):
         names = ["reports/cml.csv", "reports/cml_dc.csv", "reports/compare.csv", "reports/cml_variants.csv",
                  "reports/independence.csv"]

@@ -12,7 +12,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .. import logic
-from ..bench import Check, Measured, over_corners
+from ..bench import Check, Measured
 from ..cml import CmlCell, tail
 from ..logic import Port
 from . import cml_latch, cml_mux2
@@ -88,14 +88,7 @@ RLS VDD VSL VSS rppd w={p.w_ls}u l={p.l_ls}u b=0
         stim.samples = [t for t, v in stim.events["CK"] if v == 1] + [stim.stop]
         return stim
 
-    def measure(self, ctx):
-        m = logic.measure(ctx, self)
-        extra = over_corners(ctx, lambda corner: self._signs(ctx, corner))
-        m.checks += extra.checks
-        m.dc += extra.dc
-        return m
-
-    def _signs(self, ctx, corner: str) -> Measured:
+    def corner_extras(self, ctx, corner: str) -> Measured:
         """Data edges shifted early and late against the clock's edge sample: only LATE pulses when
         D changes before the falling edge, only EARLY pulses when it changes after it."""
         m = Measured()

@@ -87,7 +87,7 @@ MB VBN VBN VSS VSS sg13_lv_nmos w={p.w_unit}u l={p.l_unit}u ng=1
         b.rect("Metal1", Box(scol.x1, outer.y1 + RING - 0.01, scol.x2, scol.y1 + 0.01))
         top = rs[0].term("B")
         b.via1(top.cx, top.cy)
-        b.pin("VDD", "Metal2", b.rect("Metal2", Box(outer.x1, top.cy - PAD / 2, outer.x2, outer.y2)))
+        b.vdd_rail(outer, top.cy - PAD / 2)
         b.pin("VSS", "Metal2", b.rect("Metal2", Box(outer.x1, outer.y1, outer.x2, outer.y1 + RING)))
         b.via1_row(outer.x1 + RING, outer.x2 - RING, outer.y1 + RING / 2)
         b.boundary(outer)

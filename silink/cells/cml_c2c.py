@@ -13,7 +13,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .. import logic
-from ..bench import Check, Measured, over_corners
+from ..bench import Check, Measured
 from ..cml import CmlCell, CmlParams, tail
 from ..logic import Port
 
@@ -73,14 +73,7 @@ MP4 OUT Y VDD VDD sg13_lv_pmos w={p.wp2}u l={p.l}u ng=2
     def rate_to_period(f: float) -> float:
         return 1 / (2 * f)           # toggle rate f: bits of half a period
 
-    def measure(self, ctx):
-        m = logic.measure(ctx, self)
-        extra = over_corners(ctx, lambda corner: self._duty(ctx, corner))
-        m.dc += extra.dc
-        m.checks += extra.checks
-        return m
-
-    def _duty(self, ctx, corner: str) -> Measured:
+    def corner_extras(self, ctx, corner: str) -> Measured:
         """Duty cycle of OUT for a 50 % CML clock at duty_ghz, from its VDD/2 crossings."""
         m = Measured()
         per = 1 / (self.duty_ghz * 1e9)

@@ -6,21 +6,14 @@ the slave while CK is high, so Q takes D at the rising edge of CK.
 from __future__ import annotations
 
 from .. import logic
-from ..cml import CmlCell
-from ..logic import Port
 from . import cml_latch
-from .cml_latch import CmlLatchParams
+from .cml_latch import CmlLatch
 
 
-class CmlDff(CmlCell):
+class CmlDff(CmlLatch):
+    """The latch's pins, ports and parameters; two latch cores."""
     name = "cml_dff"
     summary = "CML master-slave D flip-flop (two latches, separate clock pairs), rising edge"
-    Params = CmlLatchParams
-    pins = {"DP": "input", "DN": "input", "CKP": "input", "CKN": "input", "QP": "output", "QN": "output",
-            "VBN": "input", "VDD": "power", "VSS": "ground"}
-    inputs = (Port("D", "DP", "DN"), Port("CK", "CKP", "CKN", level=2))
-    outputs = (Port("Q", "QP", "QN"),)
-    delay_from = "CK"
     rows = [a + b for a, b in zip(cml_latch.rows("M"), cml_latch.rows("S"))]
 
     def schematic(self) -> str:

@@ -16,9 +16,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from .. import logic
-from ..bench import Check, Measured, over_corners
-from ..cml import CmlCell, CmlParams, loads, tail
-from ..logic import Port
+from ..bench import Check, Measured
+from ..cml import CmlParams, loads, tail
 from .cml_dff import CmlDff
 
 
@@ -38,15 +37,11 @@ class CmlDffmParams(CmlParams):
     l_load: float = 7.0
 
 
-class CmlDffm(CmlCell):
+class CmlDffm(CmlDff):
+    """The conventional flip-flop's pins, ports and stimulus; its own circuit."""
     name = "cml_dffm"
     summary = "merged-clock CML D flip-flop (Sano et al.): MR+SL and ML+SR share sources, one clock pair"
     Params = CmlDffmParams
-    pins = {"DP": "input", "DN": "input", "CKP": "input", "CKN": "input", "QP": "output", "QN": "output",
-            "VBN": "input", "VDD": "power", "VSS": "ground"}
-    inputs = (Port("D", "DP", "DN"), Port("CK", "CKP", "CKN", level=2))
-    outputs = (Port("Q", "QP", "QN"),)
-    delay_from = "CK"
     model = "cml_dff"        # the same function as the conventional flip-flop
     # the slave's output swing is what shrinks: its stated minimum is the held (I2) swing;
     # follow cml_dffm with a cml_buf where a full-swing level-1 signal is needed
@@ -89,16 +84,8 @@ MB B CKP TAIL VSS sg13_lv_nmos w={p.w_clock}u l={p.l_clock}u ng={p.ng}
 .ENDS cml_dffm
 """
 
-    stimulus = staticmethod(CmlDff.stimulus)
 
-    def measure(self, ctx):
-        m = logic.measure(ctx, self)
-        extra = over_corners(ctx, lambda corner: self._branches(ctx, corner))
-        m.dc += extra.dc
-        m.checks += extra.checks
-        return m
-
-    # -- branch currents and the master/slave swings, DC in each clock phase -------------------
+    # -- branch currents and the master/slave swings at the end of each clock phase -------------
     def branch_devices(self, netlist) -> tuple[dict[str, list[str]], tuple[str, str]]:
         """Classify the extracted devices into MR, SL, ML, SR by their nets; return the instance
         names per pair and the two master-output nets."""
@@ -125,7 +112,7 @@ MB B CKP TAIL VSS sg13_lv_nmos w={p.w_clock}u l={p.l_clock}u ng={p.ng}
             raise ValueError(f"{self.name}: cannot find the four pairs in {netlist.name}")
         return {"MR": mr, "SL": sl, "ML": ml, "SR": sr}, (master[0], master[1])
 
-    def _branches(self, ctx, corner: str) -> Measured:
+    def corner_extras(self, ctx, corner: str) -> Measured:
         """Branch currents and swings from the slow function run, at the end of each clock phase:
         just before a rising edge (CK low: MR carries I1, SL I2) and just before a falling edge
         (CK high: ML carries I3, SR I4). Means over the compared cycles."""

@@ -28,14 +28,21 @@ two packages into it. `make JOBS=8` runs eight cells at a time (default 4).
 | `reports/cml_dc.csv` | further measured quantities and their windows: differential swing, bias current, termination resistance, delays per input, DCO frequencies, merged-DFF branch currents, the R_F sweep, duty cycle | yes |
 | `reports/compare.csv` | each CML logic cell beside the kit cell doing the same job (area, delay, toggle rate, supply current at 1 GHz) | yes |
 | `reports/cml_variants.csv` | the papers' circuits beside their conventional versions (toggle-rate ratio, swing, current) | yes |
+| `reports/independence.csv` | for each cell the closest kit standard cell by an XOR of Activ, GatPoly and Metal1 (origins aligned) and the XOR area as a fraction of the union; 0 would be a copy | yes |
 | `reports/cells/<cell>.md` | per cell: parameters, which generator drew each device, DRC/LVS outcome, every check | yes |
+| `reports/ci_time.md` | written by `make test`: seconds per stage of its full build (run-dependent, not compared) | yes |
 | `build/` | run folders: devices, DRC/LVS runs, extraction, ngspice decks and data, Verilog benches | no |
 
 `make` exits non-zero when any check fails (a DRC violation, an LVS mismatch, a stated swing,
-current, resistance, function or duty cycle not met); the reports still say which.
+current, resistance, function or duty cycle not met, a LEF pin that is not a pin shape of the
+layout, a cell equal to a kit cell, a DRC violation in the abutment array of all cells, as drawn
+and mirrored); the reports still say which.
 `make test` rebuilds everything from source into a temporary folder (nothing is cached between
 runs), checks that the committed LEF and reports equal the regenerated ones, and proves each check
-can fail on a damaged copy. `python -m silink build CELL ...` builds single cells (rows of other
+can fail on a damaged copy: a Metal1 spacing cut to 0.10 um (M1.b), a removed gate contact (LVS),
+a buffer with half its tail (swing), `cml_dffm` without its level shift (swing ratio and currents),
+a selector with select and data swapped (function), a LEF pin moved off its shape (pin check), a
+kit cell copied under our name (independence). `python -m silink build CELL ...` builds single cells (rows of other
 cells are kept in the tables); `python -m silink list` lists them. A full build took 15 minutes of
 wall time on the 8-core machine (about 115 CPU-minutes).
 
