@@ -68,6 +68,14 @@ class CmlCell(Cell):
     wire_cap_ff: ClassVar[float] = WIRE_CAP_FF
     inputs: ClassVar[tuple] = ()
     outputs: ClassVar[tuple] = ()
+    extra_pins: ClassVar[dict[str, str]] = {}
+
+    @property
+    def pins(self) -> dict[str, str]:
+        """A logic cell's pins follow from its ports: both pins of each port, the bias, the supplies."""
+        out = {pin: "input" for port in self.inputs for pin in (port.p, port.n) if pin}
+        out.update({pin: "output" for port in self.outputs for pin in (port.p, port.n) if pin})
+        return {**out, "VBN": "input", **self.extra_pins, "VDD": "power", "VSS": "ground"}
     bench_pins: ClassVar[dict[str, str]] = {}      # extra pin -> bench net (beyond VBN, VDD, VSS)
     bench_uses: ClassVar[tuple[str, ...]] = ("cml_bias", "cml_buf")
     # the layout: stack rows, bottom (tails) to top (loads), of the schematic's device names
@@ -78,6 +86,11 @@ class CmlCell(Cell):
 
     def draw(self, b: CellBuilder, dev) -> None:
         stack.draw(b, self.sch, dev, self.rows, self.pins)
+
+    def function_stimulus(self, period: float):
+        """The stimulus of the function check; by default the cell's `stimulus`. A cell whose
+        toggle-rate pattern leaves input combinations out checks its function with another."""
+        return self.stimulus(period)
 
     @staticmethod
     def rate_to_period(f: float) -> float:

@@ -50,15 +50,16 @@ def cut_spacing(gds: Path, out: Path, layer: str = "Metal1", gap: float = 0.10) 
     raise SilinkError(f"{gds.name}: no facing {layer} shapes within {rule + 0.1:.2f} um to narrow")
 
 
-def remove_contacts(gds: Path, out: Path, inside: Box, count: int = 1) -> int:
-    """Delete the first `count` Cont shapes lying inside `inside` (um). Returns how many were removed."""
+def remove_shapes(gds: Path, out: Path, layer: str, inside: list[Box], count: int | None = None) -> int:
+    """Delete the shapes of `layer` lying inside any of the boxes (um), the first `count` of them
+    (all when None), left to right. Returns how many were removed."""
     ly, top = _load(gds)
-    li = ly.find_layer(*pdk.layer("Cont"))
-    region = inside.dbox()
-    hits = sorted((s for s in top.shapes(li).each() if s.bbox().inside(region)),
+    li = ly.find_layer(*pdk.layer(layer))
+    regions = [b.dbox() for b in inside]
+    hits = sorted((s for s in top.shapes(li).each() if any(s.bbox().inside(r) for r in regions)),
                   key=lambda s: (s.bbox().left, s.bbox().bottom))[:count]
     if not hits:
-        raise SilinkError(f"{gds.name}: no contact inside {inside}")
+        raise SilinkError(f"{gds.name}: no {layer} inside {inside}")
     for s in hits:
         top.shapes(li).erase(s)
     _save(ly, out)
@@ -66,14 +67,22 @@ def remove_contacts(gds: Path, out: Path, inside: Box, count: int = 1) -> int:
 
 
 def swap_ports(netlist: Path, out: Path, cell: str, swaps: dict[str, str]) -> Path:
-    """A copy of an extracted netlist whose subcircuit `cell` has the named ports exchanged
-    (e.g. {"SP": "AP", "SN": "AN"}): what a wiring mistake between two inputs would be."""
+    """A copy of an extracted netlist in which the named inputs of subcircuit `cell` are exchanged
+    inside it (e.g. {"SP": "AP", "SN": "AN"}): every device that was on SP is now on AP and the
+    other way round, while the ports keep their names. What a wiring mistake between two inputs is."""
+    both = {**swaps, **{v: k for k, v in swaps.items()}}
     lines = netlist.read_text().splitlines()
+    inside, found = False, False
     for i, line in enumerate(lines):
-        if line.lower().startswith(f".subckt {cell.lower()} "):
-            toks = line.split()
-            both = {**swaps, **{v: k for k, v in swaps.items()}}
-            lines[i] = " ".join(toks[:2] + [both.get(t, t) for t in toks[2:]])
-            out.write_text("\n".join(lines) + "\n")
-            return out
-    raise SilinkError(f"{netlist.name}: no .subckt {cell}")
+        low = line.lower()
+        if low.startswith(f".subckt {cell.lower()} "):
+            inside = found = True
+            continue
+        if inside and low.startswith(".ends"):
+            inside = False
+        if inside and line and not line.startswith("*"):
+            lines[i] = " ".join(both.get(t, t) for t in line.split())
+    if not found:
+        raise SilinkError(f"{netlist.name}: no .subckt {cell}")
+    out.write_text("\n".join(lines) + "\n")
+    return out

@@ -265,18 +265,20 @@ def measure(ctx, cell):
 
     def one(corner: str) -> Measured:
         m = Measured()
-        slow = run(ctx, cell, corner, cell.stimulus(SLOW_PERIOD), "slow")
-        hold = run(ctx, cell, corner, cell.stimulus(HOLD_PERIOD), "hold")
+        slow = run(ctx, cell, corner, cell.function_stimulus(SLOW_PERIOD), "slow")
+        hold = run(ctx, cell, corner, cell.function_stimulus(HOLD_PERIOD), "hold")
         errs = slow.errors() + hold.errors()
         m.checks.append(Check(f"function {corner}", not errs and slow.compared() > 0,
                               f"{slow.compared() + hold.compared()} samples against {cell.verilog_path().name} "
                               f"at {SLOW_PERIOD / PS:.0f} and {HOLD_PERIOD / PS:.0f} ps"
                               + (f"; first mismatch: {errs[0]}" if errs else "")))
-        eye = min(slow.worst_eye_mv(), hold.worst_eye_mv())
+        # the stated swing is a settled swing: read it where the outputs have settled, in the run at
+        # the long unit interval (the short one checks the function; the toggle-rate search the eye)
+        eye = hold.worst_eye_mv()
         peak = max(float(np.max(np.abs(v))) for r in (slow, hold) for v in r.vdiff.values()) * 1000
         m.checks.append(Check(f"swing {corner}", stated <= eye and peak <= top,
-                              f"{eye:.1f} mV single-ended at the samples (worst), {peak:.1f} mV at most; "
-                              f"stated {stated:.0f} mV minimum, {top:.0f} mV maximum"))
+                              f"{eye:.1f} mV single-ended at the samples (worst) at {HOLD_PERIOD / PS:.0f} ps, "
+                              f"{peak:.1f} mV at most; stated {stated:.0f} mV minimum, {top:.0f} mV maximum"))
 
         def ok_at(f: float) -> bool:
             r = run(ctx, cell, corner, cell.stimulus(cell.rate_to_period(f), RATE_CYCLES), "rate")

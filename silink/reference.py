@@ -29,6 +29,7 @@ class KitRef:
     outputs: tuple
     model: str                               # the Verilog model (one of ours, the same function)
     stimulus: Callable
+    function_stimulus: Callable
     delay_from: str
     bench_pins: dict = field(default_factory=dict)
     stated_swing_mv: float = STATED_SWING_MV
@@ -68,11 +69,11 @@ def references() -> dict[str, KitRef]:
     from .cells import CmlDff, CmlMux2, CmlXor2
     return {
         "sg13g2_mux2_1": KitRef("sg13g2_mux2_1", _cmos(("A", "A1"), ("B", "A0"), ("S", "S")),
-                                _cmos(("Z", "X")), "cml_mux2", CmlMux2.stimulus, "S"),
+                                _cmos(("Z", "X")), "cml_mux2", CmlMux2.stimulus, CmlMux2.function_stimulus, "S"),
         "sg13g2_xor2_1": KitRef("sg13g2_xor2_1", _cmos(("A", "A"), ("B", "B")), _cmos(("Z", "X")),
-                                "cml_xor2", CmlXor2.stimulus, "A"),
+                                "cml_xor2", CmlXor2.stimulus, CmlXor2.stimulus, "A"),
         "sg13g2_dfrbp_1": KitRef("sg13g2_dfrbp_1", _cmos(("D", "D"), ("CK", "CLK")), _cmos(("Q", "Q")),
-                                 "cml_dff", CmlDff.stimulus, "CK",
+                                 "cml_dff", CmlDff.stimulus, CmlDff.stimulus, "CK",
                                  bench_pins={"RESET_B": "vdd", "Q_N": "qn_open"}),
     }
 
@@ -125,7 +126,7 @@ def measure(ref: KitRef, ctx: Context) -> Measured:
 
     def one(corner: str) -> Measured:
         m = Measured()
-        slow = logic.run(ctx, ref, corner, ref.stimulus(logic.SLOW_PERIOD), "slow")
+        slow = logic.run(ctx, ref, corner, ref.function_stimulus(logic.SLOW_PERIOD), "slow")
         errs = slow.errors()
         m.checks.append(Check(f"function {corner}", not errs, f"{slow.compared()} samples against "
                               f"{ref.model}.v" + (f"; first mismatch: {errs[0]}" if errs else "")))

@@ -107,10 +107,10 @@ class DamagedCopies(unittest.TestCase):
         bad = damage.swap_ports(self.pex["cml_mux2"], self.dir.parent / "mux2_swapped.spice", "cml_mux2",
                                 {"SP": "AP", "SN": "AN"})
         ctx = bench.Context(dict(self.pex, cml_mux2=bad), self.dir / "mux_swap")
-        r = logic.run(ctx, mux, "tt", mux.stimulus(logic.SLOW_PERIOD), "swapped")
+        r = logic.run(ctx, mux, "tt", mux.function_stimulus(logic.SLOW_PERIOD), "swapped")
         self.assertTrue(r.errors(), "the swapped selector still matched its model")
         good = logic.run(bench.Context(self.pex, self.dir / "mux_good"), mux, "tt",
-                         mux.stimulus(logic.SLOW_PERIOD), "good")
+                         mux.function_stimulus(logic.SLOW_PERIOD), "good")
         self.assertEqual(good.errors(), [])
 
 

@@ -77,8 +77,17 @@ class PlantedFaults(unittest.TestCase):
         # each finger of the pair's gate reaches its Metal1 strap through one contact
         gate = self.buf.builder.devices["M1"].term("G")
         bad = self.dir / "cml_buf_nocont.gds"
-        self.assertEqual(damage.remove_contacts(self.buf.gds, bad, gate.grow(0.05), 1), 1)
+        self.assertEqual(damage.remove_shapes(self.buf.gds, bad, "Cont", [gate.grow(0.05)], 1), 1)
         ok, outcome = verify.lvs(bad, self.buf.cdl, "cml_buf", self.dir / "lvs_cont")
+        self.assertFalse(ok, outcome)
+        self.assertIn("FAIL", outcome)
+
+    def test_lvs_catches_an_inner_node_cut(self):
+        # the tail node: the tail device's drain columns lose their vias up to the TAIL track
+        cols = self.buf.builder.devices["M7"].terms["S"]
+        bad = self.dir / "cml_buf_tailcut.gds"
+        self.assertGreater(damage.remove_shapes(self.buf.gds, bad, "Via1", [c.grow(0.1) for c in cols]), 0)
+        ok, outcome = verify.lvs(bad, self.buf.cdl, "cml_buf", self.dir / "lvs_tail")
         self.assertFalse(ok, outcome)
         self.assertIn("FAIL", outcome)
 

@@ -33,8 +33,6 @@ class CmlBbpd(CmlCell):
     name = "cml_bbpd"
     summary = "Alexander bang-bang phase detector: 4 CML flip-flops, 2 CML XORs, EARLY/LATE outputs"
     Params = CmlBbpdParams
-    pins = {"DP": "input", "DN": "input", "CKP": "input", "CKN": "input", "EP": "output", "EN": "output",
-            "LP": "output", "LN": "output", "VBN": "input", "VDD": "power", "VSS": "ground"}
     inputs = (Port("D", "DP", "DN"), Port("CK", "CKP", "CKN", level=2))
     outputs = (Port("EARLY", "EP", "EN"), Port("LATE", "LP", "LN"))
     delay_from = "CK"

@@ -34,7 +34,6 @@ class CmlC2c(CmlCell):
     name = "cml_c2c"
     summary = "CML-to-CMOS converter: pair with pmos mirror load, two CMOS inverters, rail-to-rail output"
     Params = CmlC2cParams
-    pins = {"INP": "input", "INN": "input", "OUT": "output", "VBN": "input", "VDD": "power", "VSS": "ground"}
     inputs = (Port("IN", "INP", "INN"),)
     outputs = (Port("OUT", "OUT", ""),)
     delay_from = "IN"

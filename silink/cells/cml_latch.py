@@ -49,8 +49,6 @@ class CmlLatch(CmlCell):
     name = "cml_latch"
     summary = "CML D latch (read pair + latch pair on a clocked tail), transparent while CK high"
     Params = CmlLatchParams
-    pins = {"DP": "input", "DN": "input", "CKP": "input", "CKN": "input", "QP": "output", "QN": "output",
-            "VBN": "input", "VDD": "power", "VSS": "ground"}
     inputs = (Port("D", "DP", "DN"), Port("CK", "CKP", "CKN", level=2))
     outputs = (Port("Q", "QP", "QN"),)
     delay_from = "CK"

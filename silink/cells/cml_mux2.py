@@ -40,8 +40,6 @@ class CmlMux2(CmlCell):
     name = "cml_mux2"
     summary = "CML 2:1 selector, conventional source-coupled, Z = S ? A : B"
     Params = CmlMux2Params
-    pins = {"AP": "input", "AN": "input", "BP": "input", "BN": "input", "SP": "input", "SN": "input",
-            "ZP": "output", "ZN": "output", "VBN": "input", "VDD": "power", "VSS": "ground"}
     inputs = (Port("A", "AP", "AN"), Port("B", "BP", "BN"), Port("S", "SP", "SN", level=2))
     outputs = (Port("Z", "ZP", "ZN"),)
     delay_from = "S"
@@ -58,5 +56,12 @@ class CmlMux2(CmlCell):
 
     @staticmethod
     def stimulus(period: float, n: int = logic.CYCLES) -> logic.Stimulus:
-        """As in a 2:1 multiplexer: S is the clock, the output carries two bits per period."""
+        """The toggle rate is measured as a 2:1 multiplexer works: S is the clock, the output carries
+        two bits per period."""
         return logic.serializer(period, "S", "A", "B", n)
+
+    @staticmethod
+    def function_stimulus(period: float, n: int = logic.CYCLES) -> logic.Stimulus:
+        """The function is checked with every input changing on its own (every combination occurs,
+        every event is compared): in the serializer pattern a select-data swap can go unseen."""
+        return logic.alternating(period, ["A", "B", "S"], n)

@@ -14,8 +14,6 @@ from ..logic import Port
 class CmlXor2(CmlMux2):
     name = "cml_xor2"
     summary = "CML XOR, Z = A ^ B (B is the lower-level input)"
-    pins = {"AP": "input", "AN": "input", "BP": "input", "BN": "input",
-            "ZP": "output", "ZN": "output", "VBN": "input", "VDD": "power", "VSS": "ground"}
     inputs = (Port("A", "AP", "AN"), Port("B", "BP", "BN", level=2))
     delay_from = "A"
 
@@ -33,3 +31,5 @@ class CmlXor2(CmlMux2):
     def stimulus(period: float, n: int = logic.CYCLES) -> logic.Stimulus:
         """A and B take new bits half a period apart: the output may toggle every half period."""
         return logic.alternating(period, ["A", "B"], n)
+
+    function_stimulus = stimulus          # every combination occurs in it already

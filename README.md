@@ -87,11 +87,13 @@ line; a CMOS output drives four of the kit's `sg13g2_inv_1` plus 5 fF.
 
 - Logic cells: ideal differential PWL sources (15 ps edges) at the port's level drive the cell; the
   same events drive the cell's Verilog model (`silink/cells/<model>.v`) in Icarus Verilog, and the
-  outputs are compared sample by sample just before every input event (the phase detector and the
-  selector: at the end of every output bit), at 1 ns and again at 4 ns unit intervals (a static
-  cell must hold). `swing_mv` is the worst |V(p) - V(n)| at those samples (= single-ended swing);
-  `tail_ua` the cell's supply current; `delay_ps` from the named input's 50 % point to the output's
-  differential zero crossing (clock-to-Q for flip-flops, select path for selectors).
+  outputs are compared sample by sample just before every input event (the phase detector: at the
+  end of every period), at 1 ns and again at 4 ns unit intervals (a static cell must hold). The
+  selectors' function check changes A, B and S one at a time so that every combination occurs.
+  `swing_mv` is the worst |V(p) - V(n)| at the samples of the 4 ns run, where the outputs have
+  settled (= single-ended swing); `tail_ua` the cell's supply current; `delay_ps` from the named
+  input's 50 % point to the output's differential zero crossing (clock-to-Q for flip-flops, select
+  path for selectors), at 1 ns.
 - `fmax_ghz`: the highest rate found by bisection (1 % resolution) at which the outputs still match
   the model with an eye of at least 90 % of the stated swing at every sample: the clock frequency
   for latches and flip-flops, the select clock for selectors (the output then carries two bits per
@@ -104,7 +106,8 @@ line; a CMOS output drives four of the kit's `sg13g2_inv_1` plus 5 fF.
   control current; `fmax_ghz` is the frequency at the lowest control current, `delay_ps` the stage
   delay at the middle one.
 - Terminations: DC operating points; the kit's spread comes from the hand-written schematic
-  simulated at res_bcs and res_wcs.
+  simulated at res_bcs and res_wcs. `cml_bias`: DC operating point; its `tail_ua` is the reference
+  current of one mirror unit (the tails are multiples of it).
 - Kit references (`reports/compare.csv`): `sg13g2_mux2_1`, `sg13g2_xor2_1`, `sg13g2_dfrbp_1` are
   copied out of the kit GDS into the run folder (read only, never placed in the library), extracted
   the same way, driven at CMOS levels by the same stimuli, compared to the same Verilog models,

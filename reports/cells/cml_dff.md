@@ -53,8 +53,8 @@ Regenerate: `make` (all cells) or `python -m silink build cml_dff`.
 | check | result | detail |
 |---|---|---|
 | function tt | pass | 48 samples against cml_dff.v at 1000 and 4000 ps |
-| swing tt | pass | 329.8 mV single-ended at the samples (worst), 356.9 mV at most; stated 300 mV minimum, 400 mV maximum |
+| swing tt | pass | 330.4 mV single-ended at the samples (worst) at 4000 ps, 356.9 mV at most; stated 300 mV minimum, 400 mV maximum |
 | function ss | pass | 48 samples against cml_dff.v at 1000 and 4000 ps |
-| swing ss | pass | 310.5 mV single-ended at the samples (worst), 325.6 mV at most; stated 300 mV minimum, 400 mV maximum |
+| swing ss | pass | 311.9 mV single-ended at the samples (worst) at 4000 ps, 325.6 mV at most; stated 300 mV minimum, 400 mV maximum |
 | function ff | pass | 48 samples against cml_dff.v at 1000 and 4000 ps |
-| swing ff | pass | 348.5 mV single-ended at the samples (worst), 389.1 mV at most; stated 300 mV minimum, 400 mV maximum |
+| swing ff | pass | 348.8 mV single-ended at the samples (worst) at 4000 ps, 389.1 mV at most; stated 300 mV minimum, 400 mV maximum |

@@ -44,8 +44,8 @@ Regenerate: `make` (all cells) or `python -m silink build cml_latch`.
 | check | result | detail |
 |---|---|---|
 | function tt | pass | 66 samples against cml_latch.v at 1000 and 4000 ps |
-| swing tt | pass | 328.7 mV single-ended at the samples (worst), 360.4 mV at most; stated 300 mV minimum, 400 mV maximum |
+| swing tt | pass | 328.9 mV single-ended at the samples (worst) at 4000 ps, 360.4 mV at most; stated 300 mV minimum, 400 mV maximum |
 | function ss | pass | 66 samples against cml_latch.v at 1000 and 4000 ps |
-| swing ss | pass | 310.1 mV single-ended at the samples (worst), 329.8 mV at most; stated 300 mV minimum, 400 mV maximum |
+| swing ss | pass | 310.1 mV single-ended at the samples (worst) at 4000 ps, 329.8 mV at most; stated 300 mV minimum, 400 mV maximum |
 | function ff | pass | 66 samples against cml_latch.v at 1000 and 4000 ps |
-| swing ff | pass | 347.6 mV single-ended at the samples (worst), 391.8 mV at most; stated 300 mV minimum, 400 mV maximum |
+| swing ff | pass | 347.8 mV single-ended at the samples (worst) at 4000 ps, 391.8 mV at most; stated 300 mV minimum, 400 mV maximum |

@@ -42,9 +42,9 @@ Regenerate: `make` (all cells) or `python -m silink build cml_mux2`.
 
 | check | result | detail |
 |---|---|---|
-| function tt | pass | 44 samples against cml_mux2.v at 1000 and 4000 ps |
-| swing tt | pass | 321.1 mV single-ended at the samples (worst), 343.3 mV at most; stated 300 mV minimum, 400 mV maximum |
-| function ss | pass | 44 samples against cml_mux2.v at 1000 and 4000 ps |
-| swing ss | pass | 307.9 mV single-ended at the samples (worst), 321.1 mV at most; stated 300 mV minimum, 400 mV maximum |
-| function ff | pass | 44 samples against cml_mux2.v at 1000 and 4000 ps |
-| swing ff | pass | 332.6 mV single-ended at the samples (worst), 364.9 mV at most; stated 300 mV minimum, 400 mV maximum |
+| function tt | pass | 72 samples against cml_mux2.v at 1000 and 4000 ps |
+| swing tt | pass | 322.2 mV single-ended at the samples (worst) at 4000 ps, 343.8 mV at most; stated 300 mV minimum, 400 mV maximum |
+| function ss | pass | 72 samples against cml_mux2.v at 1000 and 4000 ps |
+| swing ss | pass | 309.7 mV single-ended at the samples (worst) at 4000 ps, 322.3 mV at most; stated 300 mV minimum, 400 mV maximum |
+| function ff | pass | 72 samples against cml_mux2.v at 1000 and 4000 ps |
+| swing ff | pass | 333.3 mV single-ended at the samples (worst) at 4000 ps, 365.1 mV at most; stated 300 mV minimum, 400 mV maximum |

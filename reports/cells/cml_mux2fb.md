@@ -49,10 +49,10 @@ Regenerate: `make` (all cells) or `python -m silink build cml_mux2fb`.
 
 | check | result | detail |
 |---|---|---|
-| function tt | pass | 44 samples against cml_mux2.v at 1000 and 4000 ps |
-| swing tt | pass | 351.5 mV single-ended at the samples (worst), 359.8 mV at most; stated 300 mV minimum, 400 mV maximum |
-| function ss | pass | 44 samples against cml_mux2.v at 1000 and 4000 ps |
-| swing ss | pass | 313.5 mV single-ended at the samples (worst), 328.8 mV at most; stated 300 mV minimum, 400 mV maximum |
-| function ff | pass | 44 samples against cml_mux2.v at 1000 and 4000 ps |
-| swing ff | pass | 382.0 mV single-ended at the samples (worst), 391.2 mV at most; stated 300 mV minimum, 400 mV maximum |
+| function tt | pass | 72 samples against cml_mux2.v at 1000 and 4000 ps |
+| swing tt | pass | 354.2 mV single-ended at the samples (worst) at 4000 ps, 360.9 mV at most; stated 300 mV minimum, 400 mV maximum |
+| function ss | pass | 72 samples against cml_mux2.v at 1000 and 4000 ps |
+| swing ss | pass | 323.3 mV single-ended at the samples (worst) at 4000 ps, 328.0 mV at most; stated 300 mV minimum, 400 mV maximum |
+| function ff | pass | 72 samples against cml_mux2.v at 1000 and 4000 ps |
+| swing ff | pass | 385.0 mV single-ended at the samples (worst) at 4000 ps, 392.2 mV at most; stated 300 mV minimum, 400 mV maximum |
 | R_F at the DC-gain optimum | pass | sweep optimum 0.5 um per half (no hysteresis at tt, ss, ff); drawn 0.5 um |

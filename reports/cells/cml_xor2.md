@@ -43,8 +43,8 @@ Regenerate: `make` (all cells) or `python -m silink build cml_xor2`.
 | check | result | detail |
 |---|---|---|
 | function tt | pass | 48 samples against cml_xor2.v at 1000 and 4000 ps |
-| swing tt | pass | 322.2 mV single-ended at the samples (worst), 322.4 mV at most; stated 300 mV minimum, 400 mV maximum |
+| swing tt | pass | 322.2 mV single-ended at the samples (worst) at 4000 ps, 322.4 mV at most; stated 300 mV minimum, 400 mV maximum |
 | function ss | pass | 48 samples against cml_xor2.v at 1000 and 4000 ps |
-| swing ss | pass | 309.6 mV single-ended at the samples (worst), 310.0 mV at most; stated 300 mV minimum, 400 mV maximum |
+| swing ss | pass | 309.7 mV single-ended at the samples (worst) at 4000 ps, 310.0 mV at most; stated 300 mV minimum, 400 mV maximum |
 | function ff | pass | 48 samples against cml_xor2.v at 1000 and 4000 ps |
-| swing ff | pass | 333.3 mV single-ended at the samples (worst), 333.5 mV at most; stated 300 mV minimum, 400 mV maximum |
+| swing ff | pass | 333.3 mV single-ended at the samples (worst) at 4000 ps, 333.5 mV at most; stated 300 mV minimum, 400 mV maximum |
