@@ -70,12 +70,12 @@ def _includes(ctx: Context, cells: list[str]) -> str:
 
 
 # --------------------------------------------------------------------------- bias
-def bias_point(ctx: Context, corner: str, extra: str = "") -> dict[str, float]:
+def bias_point(ctx: Context, corner: str) -> dict[str, float]:
     """Extracted cml_bias alone: VBN and its reference current."""
     pex = ctx.netlist("cml_bias")
     deck = (sim.header(corner) + _includes(ctx, ["cml_bias"]) +
             f"Vdd vdd 0 {sim.VDD}\n" + sim.instance("b", pex, "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"})
-            + "\n" + extra + ".op\n")
+            + "\n.op\n")
     o = sim.run(deck, ctx.workdir / corner, "bias_op", ["v(vbn)", "i(vdd)"])
     return {"vbn": float(o["v(vbn)"][0]), "iref_ua": float(-o["i(vdd)"][0] * 1e6)}
 
@@ -116,15 +116,6 @@ def _diff_source(swing: float, kind: str, f: float = 0.0) -> str:
     raise ValueError(kind)
 
 
-def _crossings(t: np.ndarray, v: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-    """Times of rising and falling zero crossings, linearly interpolated."""
-    s = np.sign(v)
-    idx = np.where(s[:-1] * s[1:] < 0)[0]
-    tc = t[idx] - v[idx] * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
-    rising = v[idx + 1] > v[idx]
-    return tc[rising], tc[~rising]
-
-
 def buffer_swing(ctx: Context, cell, corner: str) -> dict[str, float]:
     """DC, input held high then low: DUT single-ended swing (OUTP high level minus its low level),
     differential peak-to-peak swing, tail current (DUT supply current) and polarity."""
@@ -149,8 +140,8 @@ def buffer_delay(ctx: Context, cell, corner: str, f: float = 1e9) -> float:
     t = o["time"]
     keep = t > per            # skip the first period (start-up)
     t = t[keep]
-    ri, fi = _crossings(t, (o["v(ap)"] - o["v(an)"])[keep])
-    ro, fo = _crossings(t, (o["v(bp)"] - o["v(bn)"])[keep])
+    ri, fi = sim.crossings(t, (o["v(ap)"] - o["v(an)"])[keep])
+    ro, fo = sim.crossings(t, (o["v(bp)"] - o["v(bn)"])[keep])
     d = [ro[np.searchsorted(ro, x)] - x for x in ri if np.searchsorted(ro, x) < len(ro)]
     d += [fo[np.searchsorted(fo, x)] - x for x in fi if np.searchsorted(fo, x) < len(fo)]
     if not d:

@@ -237,10 +237,7 @@ def _delays(t, vd, stim: Stimulus, edge: float) -> dict[str, float]:
     times = np.array([e[0] for e in events])
     per: dict[str, list[float]] = {}
     for v in vd.values():
-        s = np.sign(v)
-        idx = np.where(s[:-1] * s[1:] < 0)[0]
-        for i in idx:
-            tc = t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+        for tc in sorted(np.concatenate(sim.crossings(t, v))):
             if tc < stim.skip:
                 continue
             k = np.searchsorted(times, tc) - 1

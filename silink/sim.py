@@ -25,6 +25,15 @@ def header(corner: str) -> str:
     return f".lib cornerMOSlv.lib {mos}\n.lib cornerRES.lib {res}\n.temp 27\n.option rshunt=1e15\n"
 
 
+def crossings(t: np.ndarray, v: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Times of the rising and of the falling zero crossings of v(t), linearly interpolated."""
+    s = np.sign(v)
+    idx = np.where(s[:-1] * s[1:] < 0)[0]
+    tc = t[idx] - v[idx] * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+    rising = v[idx + 1] > v[idx]
+    return tc[rising], tc[~rising]
+
+
 def subckt_ports(netlist: Path, name: str) -> list[str]:
     """Port names of `.subckt name` in a netlist (extracted port order differs by tool)."""
     text = netlist.read_text()

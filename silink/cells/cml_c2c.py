@@ -12,7 +12,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .. import logic
+from .. import logic, sim
 from ..bench import Check, Measured
 from ..cml import CmlCell, CmlParams, tail
 from ..logic import Port
@@ -81,12 +81,7 @@ MP4 OUT Y VDD VDD sg13_lv_pmos w={p.wp2}u l={p.l}u ng=2
         r = logic.run(ctx, self, corner, stim, "duty")
         t, v = r.waves["time"], r.waves["out_OUT"]
         keep = t > stim.skip
-        t, v = t[keep], v[keep]
-        s = np.sign(v)
-        idx = np.where(s[:-1] * s[1:] < 0)[0]
-        tc = t[idx] - v[idx] * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
-        rising = v[idx + 1] > v[idx]
-        ups, downs = tc[rising], tc[~rising]
+        ups, downs = sim.crossings(t[keep], v[keep])
         highs = [d - u for u in ups for d in downs[downs > u][:1]]
         duty = float(np.mean(highs)) / per if highs else 0.0
         err = abs(duty - 0.5)
