@@ -23,6 +23,7 @@ LEVEL2_SHIFT = 0.2          # V
 WIRE_CAP_FF = 5.0           # per output, beside a fan-out of one cml_buf
 EDGE_PS = 15.0              # 0-100 % transition time of ideal stimulus sources
 SETTLE_FRACTION = 0.9       # toggle-rate criterion: eye at the sample >= 90 % of the stated swing
+CMOS_SWING_MV = 0.95 * VDD * 1000   # a CMOS output's stated swing: within 5 % of the rails
 
 
 def levels(level: int, swing_v: float = STATED_SWING_MV / 1000) -> tuple[float, float]:

@@ -257,7 +257,7 @@ RATE_CORNERS = ("tt", "ss")   # the toggle-rate search runs at these (ff is chec
 def measure(ctx, cell):
     """Function (Verilog model), swing, supply current and delays at a slow rate; then the
     highest rate at which the outputs are still right with an eye of 90 % of the stated swing."""
-    from .bench import Check, Measured, max_rate_ghz, over_corners
+    from .bench import Check, Measured, over_corners
     stated, top = cell.stated_swing_mv, cell.swing_max_mv
 
     def one(corner: str) -> Measured:
@@ -277,10 +277,7 @@ def measure(ctx, cell):
                               f"{eye:.1f} mV single-ended at the samples (worst) at {HOLD_PERIOD / PS:.0f} ps, "
                               f"{peak:.1f} mV at most; stated {stated:.0f} mV minimum, {top:.0f} mV maximum"))
 
-        def ok_at(f: float) -> bool:
-            r = run(ctx, cell, corner, cell.stimulus(cell.rate_to_period(f), RATE_CYCLES), "rate")
-            return not r.errors() and r.worst_eye_mv() >= cml.SETTLE_FRACTION * stated
-        fmax = max_rate_ghz(ok_at, lo=0.25e9, hi=50e9, rel=0.01) if corner in RATE_CORNERS else None
+        fmax = toggle_rate_ghz(ctx, cell, corner) if corner in RATE_CORNERS else None
         m.rows.append({"corner": corner, "swing_mv": eye, "stated_swing_mv": stated, "tail_ua": slow.supply_ua,
                        "delay_ps": slow.delays_ps.get(cell.delay_from), "fmax_ghz": fmax})
         for name, d in sorted(slow.delays_ps.items()):
@@ -291,6 +288,17 @@ def measure(ctx, cell):
         m.checks += extra.checks
         return m
     return over_corners(ctx, one)
+
+
+def toggle_rate_ghz(ctx, cell, corner: str) -> float:
+    """The highest rate at which the outputs still match the model with an eye of SETTLE_FRACTION of
+    the stated swing at every sample (bisection, 1 %), on the cell's toggle-rate stimulus."""
+    from .bench import max_rate_ghz
+
+    def ok_at(f: float) -> bool:
+        r = run(ctx, cell, corner, cell.stimulus(cell.rate_to_period(f), RATE_CYCLES), "rate")
+        return not r.errors() and r.worst_eye_mv() >= cml.SETTLE_FRACTION * cell.stated_swing_mv
+    return max_rate_ghz(ok_at, lo=0.25e9, hi=50e9, rel=0.01)
 
 
 def clocked(period: float, n: int, phase: float, skip: int = 2) -> Stimulus:

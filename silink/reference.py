@@ -14,10 +14,9 @@ from typing import Callable
 import klayout.db as db
 
 from . import cml, logic, pdk, sim, verify
-from .bench import Context, Measured, max_rate_ghz, over_corners
+from .bench import Check, Context, Measured, over_corners
 from .logic import Port
 
-STATED_SWING_MV = 1140.0        # CMOS outputs: 95 % of rail to rail, as cml_c2c
 SUPPLY_RATE_GHZ = 1.0           # the supply current is averaged over a run at this toggle rate
 
 
@@ -32,7 +31,7 @@ class KitRef:
     function_stimulus: Callable
     delay_from: str
     bench_pins: dict = field(default_factory=dict)
-    stated_swing_mv: float = STATED_SWING_MV
+    stated_swing_mv: float = cml.CMOS_SWING_MV
 
     @staticmethod
     def rate_to_period(f: float) -> float:
@@ -96,8 +95,8 @@ def extract_kit_cell(name: str, workdir: Path) -> tuple[Path, float]:
     ly.create_cell("ref_" + name).copy_tree(cell)
     gds = workdir / f"ref_{name}.gds"
     ly.write(str(gds))
-    box = cell.dbbox_per_layer(src.find_layer(*pdk.layer("prBoundary.boundary"))) \
-        if src.find_layer(*pdk.layer("prBoundary.boundary")) is not None else cell.dbbox()
+    bnd = src.find_layer(*pdk.layer("prBoundary.boundary"))
+    box = cell.dbbox_per_layer(bnd) if bnd is not None else cell.dbbox()
     return verify.extract(gds, "ref_" + name, workdir / "pex"), box.width() * box.height()
 
 
@@ -122,7 +121,6 @@ def run_all(cells_built: list[str], pex: dict[str, Path], build_dir: Path,
 def measure(ref: KitRef, ctx: Context) -> Measured:
     """Function, delay, toggle rate (same criterion as the CML cells: outputs right with an eye of
     90 % of the stated swing) and the supply current averaged over a run at SUPPLY_RATE_GHZ."""
-    from .bench import Check
 
     def one(corner: str) -> Measured:
         m = Measured()
@@ -131,10 +129,7 @@ def measure(ref: KitRef, ctx: Context) -> Measured:
         m.checks.append(Check(f"function {corner}", not errs, f"{slow.compared()} samples against "
                               f"{ref.model}.v" + (f"; first mismatch: {errs[0]}" if errs else "")))
 
-        def ok_at(f: float) -> bool:
-            r = logic.run(ctx, ref, corner, ref.stimulus(ref.rate_to_period(f), logic.RATE_CYCLES), "rate")
-            return not r.errors() and r.worst_eye_mv() >= cml.SETTLE_FRACTION * ref.stated_swing_mv
-        fmax = max_rate_ghz(ok_at, lo=0.25e9, hi=50e9, rel=0.01)
+        fmax = logic.toggle_rate_ghz(ctx, ref, corner)
         at = logic.run(ctx, ref, corner, ref.stimulus(ref.rate_to_period(SUPPLY_RATE_GHZ * 1e9)), "supply")
         m.rows.append({"corner": corner, "delay_ps": slow.delays_ps.get(ref.delay_from), "fmax_ghz": fmax,
                        "supply_ua": at.supply_ua})

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .. import logic, sim
+from .. import cml, logic, sim
 from ..bench import Check, Measured
 from ..cml import CmlCell, CmlParams, tail
 from ..logic import Port
@@ -37,7 +37,7 @@ class CmlC2c(CmlCell):
     inputs = (Port("IN", "INP", "INN"),)
     outputs = (Port("OUT", "OUT", ""),)
     delay_from = "IN"
-    stated_swing_mv = 1140.0         # 95 % of rail to rail (the bench reads a CMOS output as 2 (v - VDD/2))
+    stated_swing_mv = cml.CMOS_SWING_MV   # the bench reads a CMOS output as 2 (v - VDD/2)
     swing_max_mv = 1300.0
     duty_ghz = 1.0                   # duty-cycle error is measured on a clock of this frequency
     duty_tol = 0.05                  # stated: |high time / period - 1/2| at most 5 %
