@@ -5,7 +5,7 @@
 
 SYS_PY := python3
 PY := $(shell $(SYS_PY) -c 'import klayout.db, numpy' >/dev/null 2>&1 && echo $(SYS_PY) || echo .venv/bin/python)
-JOBS ?= 4
+JOBS ?= $(shell nproc)
 
 .PHONY: all build test env clean
 

@@ -17,7 +17,7 @@ def main(argv: list[str] | None = None) -> int:
     b.add_argument("cells", nargs="*")
     b.add_argument("--out", type=Path, default=Path("."), help="folder receiving lib/ and reports/")
     b.add_argument("--build-dir", type=Path, default=None, help="run folder (default OUT/build)")
-    b.add_argument("--jobs", type=int, default=4)
+    b.add_argument("--jobs", type=int, default=None, help="cells at a time (default: the cores this may use)")
     sub.add_parser("list", help="list the cells")
     sub.add_parser("env", help="check the kit and the tools")
     args = ap.parse_args(argv)
@@ -37,7 +37,8 @@ def main(argv: list[str] | None = None) -> int:
         if not args.cells or any(cells.get(n).library == "silink_tall" for n in args.cells):
             pdk.tool("openroad")
         t0 = time.monotonic()
-        res = output.build_and_write(args.cells, args.out, args.build_dir or args.out / "build", args.jobs)
+        res = output.build_and_write(args.cells, args.out, args.build_dir or args.out / "build",
+                                       args.jobs or pdk.cores())
         failures = res.failures()
         print(f"silink: built in {time.monotonic() - t0:.0f} s")
         for note in res.notes:

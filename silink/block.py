@@ -980,7 +980,7 @@ def run(build_dir: Path, lef_files: list[Path], lib_files: list[Path], cell_gds:
     tcl = build_dir / "flow.tcl"
     dco = next(i.name for i in design.insts if i.cell == "tall_dco_cs")
     tcl.write_text(flow_tcl(fp, tech_lef(), lef_files, lib_files, v, s, build_dir,
-                            threads=threads or os.cpu_count() or 4, dco_name=dco))
+                            threads=threads or pdk.cores(), dco_name=dco))
     res = BlockResult(build_dir, design, pins, fp, v, s, tcl, build_dir / "openroad.log")
     res.period_ns = period_ns
     res.seconds["prepare"] = time.monotonic() - t0
@@ -1023,7 +1023,8 @@ def verify_block(res: BlockResult, lvs_run_mode: str = "deep") -> BlockResult:
     if res.gds is None or res.cdl is None:
         raise SilinkError("verify_block needs a result made with cell_gds and cell_cdl")
     t0 = time.monotonic()
-    res.drc = verify.drc(res.gds, TOP, res.build_dir / "drc")
+    # nothing else runs at this point of the build: the deck's tables on every core
+    res.drc = verify.drc(res.gds, TOP, res.build_dir / "drc", mp=pdk.cores())
     t1 = time.monotonic()
     res.lvs_pass, res.lvs_outcome = verify.lvs(res.gds, res.cdl, TOP, res.build_dir / "lvs", run_mode=lvs_run_mode)
     res.seconds.update({"drc": t1 - t0, "lvs": time.monotonic() - t1})

@@ -115,25 +115,62 @@ def wrapper_lvs(ph: Physical, workdir: Path) -> None:
                      f"{WRAP_INV}, supply labels only on {ph.cell.name}, against the two inverters' schematic")
 
 
-def physical(cell: Cell, workdir: Path) -> Physical:
+def drawn(cell: Cell, workdir: Path) -> Physical:
+    """The layout and its abstract view (LEF)."""
     t0 = time.monotonic()
     ph = layout(cell, workdir)
-    t1 = time.monotonic()
-    ph.drc = verify.drc(ph.gds, cell.name, workdir / "drc")
-    t2 = time.monotonic()
+    ph.lef = views.lef(ph.builder, cell.pins, lef_class(cell, ph.builder), cell.lef_site)
+    ph.seconds["layout"] = time.monotonic() - t0
+    return ph
+
+
+def checked(ph: Physical) -> Physical:
+    """Kit LVS, extraction and (tall cells) guard-ring QA of a drawn cell; its kit DRC runs with the
+    library's (library_drc)."""
+    cell, workdir = ph.cell, ph.workdir
+    t0 = time.monotonic()
     if is_tall(cell) and not cell.sch.devices:
         wrapper_lvs(ph, workdir / "lvs_wrap")
     else:
         ph.lvs_pass, ph.lvs_outcome = verify.lvs(ph.gds, ph.cdl, cell.name, workdir / "lvs")
-    t3 = time.monotonic()
+    t1 = time.monotonic()
     ph.pex = verify.extract(ph.gds, cell.name, workdir / "pex", canonical=is_tall(cell))
-    t4 = time.monotonic()
-    ph.lef = views.lef(ph.builder, cell.pins, lef_class(cell, ph.builder), cell.lef_site)
+    t2 = time.monotonic()
     if is_tall(cell):
         ph.ring = ringqa.ring_breaks(ph.gds, cell.name)
-    ph.seconds = {"layout": t1 - t0, "drc": t2 - t1, "lvs": t3 - t2, "pex": t4 - t3,
-                  "ring": time.monotonic() - t4}
+    ph.seconds.update({"lvs": t1 - t0, "pex": t2 - t1, "ring": time.monotonic() - t2})
     return ph
+
+
+CML_ARRAY, TALL_ARRAY = "abut_array", "tall_abut_array"
+
+
+def abutment_arrays(phys: dict[str, Physical], build_dir: Path) -> tuple[dict[str, tuple[Path, str]], int]:
+    """The abutment arrays of the cells drawn: the CML cells as drawn and mirrored (array.abutment);
+    the tall cells as OpenROAD places them (array.tall_abutment), starting on a cell that carries
+    its rings. Returns name -> (GDS, top cell) and the tall array's cells per row."""
+    out, per_row = {}, 0
+    cml = {n: ph.gds for n, ph in phys.items() if not is_tall(ph.cell)}
+    if len(cml) > 1:
+        out[CML_ARRAY] = (array.abutment(cml, build_dir / f"{CML_ARRAY}.gds", CML_ARRAY), CML_ARRAY)
+    names = [n for n in registry.names(row.LIBRARY) if n in phys]
+    if len(names) > 1:
+        taps = {n for n in names if "SPACER" not in phys[n].lef.splitlines()[1]}     # all but the fills
+        order = sorted(names, key=lambda n: (n not in taps, names.index(n)))
+        gds, seq = array.tall_abutment({n: phys[n].gds for n in names}, order, build_dir / f"{TALL_ARRAY}.gds",
+                                       row.HEIGHT, TALL_ARRAY, tap_cells=taps)
+        out[TALL_ARRAY], per_row = (gds, TALL_ARRAY), len(seq)
+    return out, per_row
+
+
+def library_drc(phys: dict[str, Physical], build_dir: Path) -> tuple[dict[str, verify.DrcResult], int]:
+    """One kit DRC run (verify.drc_batch) over every cell drawn and the abutment arrays: sets each
+    cell's `drc`; returns the arrays' results and the tall array's cells per row."""
+    arrays, per_row = abutment_arrays(phys, build_dir)
+    res = verify.drc_batch({**{n: (ph.gds, n) for n, ph in phys.items()}, **arrays}, build_dir / "drc_batch")
+    for n, ph in phys.items():
+        ph.drc = res[n]
+    return {n: res[n] for n in arrays}, per_row
 
 
 @dataclass
@@ -190,11 +227,19 @@ def resolve(names: list[str] | None) -> list[Cell]:
 
 
 def run(cells: list[Cell], build_dir: Path, corners=("tt", "ss", "ff"), jobs: int = 4) -> Result:
-    """Physical stage for every cell in parallel, then every cell's bench in parallel."""
+    """Every cell drawn in parallel; then one kit DRC of them all and their abutment arrays, beside
+    the cells' LVS, extraction and benches, all in parallel."""
     build_dir = build_dir.resolve()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        phys = dict(zip([c.name for c in cells],
-                        pool.map(lambda c: physical(c, build_dir / c.name), cells)))
+        t0 = time.monotonic()
+        phys = dict(zip([c.name for c in cells], pool.map(lambda c: drawn(c, build_dir / c.name), cells)))
+
+        def drc_all():
+            t = time.monotonic()
+            got = library_drc(phys, build_dir)
+            return got, time.monotonic() - t
+        drc_job = pool.submit(drc_all)
+        list(pool.map(checked, phys.values()))
         pex = {n: ph.pex for n, ph in phys.items()}
         sch = {n: ph.workdir / f"{n}.sp" for n, ph in phys.items()}
 
@@ -208,4 +253,12 @@ def run(cells: list[Cell], build_dir: Path, corners=("tt", "ss", "ff"), jobs: in
         # the largest benches first: the longest job then starts at once rather than last
         order = sorted(cells, key=lambda c: -len(c.sch.devices))
         measured = dict(zip([c.name for c in order], pool.map(measure, order)))
-    return Result(phys, {c.name: measured[c.name] for c in cells})
+        (arrays, per_row), drc_s = drc_job.result()
+    res = Result(phys, {c.name: measured[c.name] for c in cells},
+                 abutment=arrays.get(CML_ARRAY), tall_abutment=arrays.get(TALL_ARRAY), tall_abutment_cells=per_row)
+    res.seconds = {"cells, physical and measured": time.monotonic() - t0,
+                   "kit DRC of every cell and the abutment arrays, one run": drc_s}
+    for name, label in ((CML_ARRAY, "abutment array"), (TALL_ARRAY, "tall abutment array")):
+        if name in arrays and arrays[name].violations:
+            res.other.append(f"{label}: {arrays[name].violations} DRC violations {arrays[name].by_rule}")
+    return res

@@ -14,7 +14,7 @@ import shutil
 import time
 from pathlib import Path
 
-from . import array, block, build, cells, cmos_bench, independence, liberty, reference, row, verify, views
+from . import block, build, cells, cmos_bench, independence, liberty, reference, row, views
 from .pdk import SilinkError
 from .sim import CORNERS
 
@@ -118,7 +118,7 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
     refs, ref_areas = reference.run_all(list(res.phys), {n: p.pex for n, p in res.phys.items()},
                                         build_dir.resolve())
     res.references = refs
-    res.seconds = {"cells, physical and measured": t1 - t0, "kit references": time.monotonic() - t1}
+    res.seconds["kit references"] = time.monotonic() - t1
     # views checked against the layout they describe, and the library checked against the kit's
     for name, ph in res.phys.items():
         res.other += views.lef_pin_errors(views.lef_library([ph.lef]), ph.gds, name)
@@ -126,13 +126,6 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
     res.other += [f"{m.cell}: its Activ/GatPoly/Metal1 equal kit cell {m.closest}" for m in matches
                   if m.xor_fraction <= independence.SAME]
     cml = {n: ph for n, ph in res.phys.items() if not build.is_tall(ph.cell)}
-    if len(cml) > 1:                                    # the CML cells abutted, as drawn and mirrored
-        t2 = time.monotonic()
-        gds = array.abutment({n: ph.gds for n, ph in cml.items()}, build_dir / "abut_array.gds")
-        res.abutment = verify.drc(gds, "abut_array", build_dir / "abut_drc")
-        res.seconds["abutment array DRC"] = time.monotonic() - t2
-        if res.abutment.violations:
-            res.other.append(f"abutment array: {res.abutment.violations} DRC violations {res.abutment.by_rule}")
     stage = build_dir / "_stage"
     if stage.exists():
         shutil.rmtree(stage)
@@ -303,24 +296,6 @@ def tall_cell_report(ph: build.Physical, m) -> str:
     return "\n".join(lines) + "\n"
 
 
-def tall_array(res: build.Result, build_dir: Path) -> None:
-    """Kit DRC of the tall abutment array (array.tall_abutment): every tall cell built in this run."""
-    names = _tall_names(res)
-    if len(names) < 2:
-        return
-    t0 = time.monotonic()
-    taps = {n for n in names if "SPACER" not in res.phys[n].lef.splitlines()[1]}     # all but the fills
-    order = sorted(names, key=lambda n: (n not in taps, names.index(n)))    # start on a tap-carrying cell
-    gds, seq = array.tall_abutment({n: res.phys[n].gds for n in names}, order, build_dir / "tall_abut_array.gds",
-                                   row.HEIGHT, tap_cells=taps)
-    res.tall_abutment = verify.drc(gds, "tall_abut_array", build_dir / "tall_abut_drc")
-    res.tall_abutment_cells = len(seq)
-    res.seconds["tall abutment array DRC"] = time.monotonic() - t0
-    if res.tall_abutment.violations:
-        res.other.append(f"tall abutment array: {res.tall_abutment.violations} DRC violations "
-                         f"{res.tall_abutment.by_rule}")
-
-
 def tall_block(res: build.Result, build_dir: Path, lef: Path, lib: Path) -> str | None:
     """The OpenROAD TDC block on the built library, then its kit DRC and LVS. Returns the report
     text, or None when the block was not run (cells of it not built in this run)."""
@@ -400,7 +375,6 @@ def write_tall(res: build.Result, out: Path, stage: Path, build_dir: Path) -> No
     (stage / "reports" / "tall.csv").write_text(_merge(out / "reports" / "tall.csv", views.TALL_COLUMNS, rows, rebuilt))
     (stage / "reports" / "tall_dc.csv").write_text(
         _merge(out / "reports" / "tall_dc.csv", views.DC_COLUMNS, dc, rebuilt))
-    tall_array(res, build_dir)
     report = tall_block(res, build_dir, lef, stage / "lib" / TALL_LIB["tt"])
     if report is not None:
         (stage / "reports" / "tall_block.md").write_text(report)

@@ -63,6 +63,12 @@ def tool(name: str) -> str:
     return path
 
 
+def cores() -> int:
+    """Cores this process may run on (its affinity: under `taskset -c 0,1` that is 2, where
+    os.cpu_count() still says every core of the machine)."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def python_exe() -> str:
     """The Python that runs the kit's run_drc.py / run_lvs.py (needs klayout.db, docopt)."""
     exe = os.environ.get("PYTHON_EXE") or shutil.which("python3")

@@ -67,7 +67,10 @@ def run(deck: str, workdir: Path, tag: str, signals: list[str]) -> dict[str, np.
     data = workdir / f"{tag}.dat"
     if data.exists():
         data.unlink()
-    ctrl = ["", ".control", "set wr_singlescale", "set wr_vecnames"]
+    # one thread: ngspice's OpenMP default (2 threads) gains nothing on cells this small and, with
+    # many decks running at once, its threads spin-wait: 24 parallel decks took 14 times the CPU
+    # time of single-threaded ones (README, "Run time")
+    ctrl = ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     params = [x for x in signals if x.startswith("@")]     # device quantities are kept only on request
     if params:
         ctrl.append("save all " + " ".join(params))

@@ -192,8 +192,8 @@ class StubFlow(unittest.TestCase):
         self.assertRegex(text, r"\nXdco one code0 code1 zero dco VDD VSS VBN VDDQ tall_dco_cs\n")
 
     def test_merged_gds_is_kit_drc_clean(self):
-        from silink import verify
-        drc = verify.drc(self.res.gds, block.TOP, self.res.build_dir / "drc")
+        from silink import pdk, verify
+        drc = verify.drc(self.res.gds, block.TOP, self.res.build_dir / "drc", mp=pdk.cores())
         self.assertEqual(drc.violations, 0, drc.by_rule)
 
 

@@ -4,7 +4,6 @@ fault "a Liberty delay halved", and setup/hold of a flip-flop."""
 from __future__ import annotations
 
 import math
-import os
 import re
 import shutil
 import tempfile
@@ -13,11 +12,11 @@ import unittest
 from pathlib import Path
 
 from silink import liberty as lb
-from silink import schematic
+from silink import pdk, schematic
 from silink.pdk import SilinkError
 
 CASES = Path(__file__).parent / "cases"
-JOBS = os.cpu_count() or 4
+JOBS = pdk.cores()
 
 INV = lb.CharSpec("tinv", ["A"], ["Y"], {"Y": "!A"}, [lb.Timing("A", "Y", "negative_unate")], area=1.44)
 NAND2 = lb.CharSpec("tnand2", ["A", "B"], ["Y"], {"Y": "!(A&B)"},
