@@ -7,6 +7,7 @@ biases them. The DUT has its own supply source, so its supply current is its tai
 """
 from __future__ import annotations
 
+import csv
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -256,3 +257,23 @@ def termination(ctx: Context, cell) -> Measured:
             m.dc.append({"corner": corner, "quantity": q, "value": v, "low": lo, "high": hi, "pass": ok})
             m.checks.append(Check(f"{q} {corner}", ok, detail))
     return m
+
+
+def table_delay(table_csv: str, cell: str, corner: str) -> float | None:
+    """delay_ps of (cell, corner) in the text of a reports/cml.csv; None when the cell has none."""
+    for r in csv.DictReader(table_csv.splitlines()):
+        if r["cell"] == cell and r["corner"] == corner:
+            return float(r["delay_ps"]) if r["delay_ps"] else None
+    raise SilinkError(f"no row for {cell} at {corner} in the table")
+
+
+def resim_check(table_csv: str, ctx: Context, cell, corner: str = "tt") -> Check:
+    """The table's delay of `cell` against a fresh simulation off its measuring point
+    (cell.resim_delay_ps): within logic.RESIM_TOL."""
+    from .logic import RESIM_TOL
+    table = table_delay(table_csv, cell.name, corner)
+    got = cell.resim_delay_ps(ctx, corner)
+    ok = table is not None and got is not None and abs(got / table - 1) <= RESIM_TOL
+    return Check(f"delay re-simulated {corner}", ok,
+                 f"table {table} ps, re-simulated {got if got is None else round(got, 2)} ps "
+                 f"(within {RESIM_TOL:.0%})")

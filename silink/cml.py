@@ -101,6 +101,12 @@ class CmlCell(Cell):
     def measure(self, ctx):
         return logic.measure(ctx, self)
 
+    def resim_delay_ps(self, ctx, corner: str) -> float | None:
+        """The table's delay arc (delay_ps) simulated afresh at another unit interval
+        (logic.RESIM_PERIOD): what the table says must hold off the point it was measured at."""
+        run = logic.run(ctx, self, corner, self.function_stimulus(logic.RESIM_PERIOD), "resim")
+        return run.delays_ps.get(self.delay_from)
+
     def corner_extras(self, ctx, corner: str):
         """Cell-specific measurements and checks at one corner, beside the standard ones."""
         from .bench import Measured

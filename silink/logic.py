@@ -117,16 +117,22 @@ def sample_times(stim: Stimulus) -> np.ndarray:
 
 def verilog_expect(cell, stim: Stimulus, samples: np.ndarray, workdir: Path) -> dict[str, list[str]]:
     """Run the cell's Verilog model on the same events; the model's outputs 1 ps before each sample."""
-    model = cell.verilog_path()
+    return model_samples(cell.verilog_path(), cell.model_name, [p.name for p in cell.inputs],
+                         [p.name for p in cell.outputs], stim.events, samples, workdir)
+
+
+def model_samples(model: Path, module: str, ins: list[str], outs: list[str], events: dict, samples,
+                  workdir: Path, params: str = "") -> dict[str, list[str]]:
+    """Icarus Verilog: `module` of file `model` (instance parameters `params`, e.g. "#(.INIT(1'b0))"),
+    inputs driven by `events` (input -> [(time s, value)]); its outputs 1 ps before each sample."""
     workdir.mkdir(parents=True, exist_ok=True)
     acts: list[tuple[int, int, str]] = []           # time ps, order, statement
-    for name, ev in stim.events.items():
+    for name, ev in events.items():
         for t, v in ev:
             acts.append((round(t / PS), 1, f"{name} = 1'b{v};"))
-    outs = [p.name for p in cell.outputs]
     fmt = " ".join(["%0t"] + ["%b"] * len(outs))
     for t in samples:
-        acts.append((round(t / PS) - 1, 0, f'$display("{fmt}", $time, {", ".join(outs)});'))
+        acts.append((max(0, round(t / PS) - 1), 0, f'$display("{fmt}", $time, {", ".join(outs)});'))
     acts.sort()
     body, now = [], 0
     for t, _, stmt in acts:
@@ -134,13 +140,13 @@ def verilog_expect(cell, stim: Stimulus, samples: np.ndarray, workdir: Path) -> 
             body.append(f"    #{t - now};")
             now = t
         body.append("    " + stmt)
-    ins = [p.name for p in cell.inputs]
-    tb = "\n".join([
-        "`timescale 1ps/1fs", "module tb;",
-        f"  reg {', '.join(ins)};", f"  wire {', '.join(outs)};",
-        f"  {cell.model_name} dut ({', '.join(f'.{n}({n})' for n in ins + outs)});",
-        "  initial begin", *body, "    $finish;", "  end", "endmodule", ""])
-    (workdir / "tb.v").write_text(tb)
+    tb = ["`timescale 1ps/1fs", "module tb;"]
+    if ins:
+        tb.append(f"  reg {', '.join(ins)};")
+    tb += [f"  wire {', '.join(outs)};",
+           f"  {module}{params} dut ({', '.join(f'.{n}({n})' for n in ins + outs)});",
+           "  initial begin", *body, "    $finish;", "  end", "endmodule", ""]
+    (workdir / "tb.v").write_text("\n".join(tb))
     exe = workdir / "tb.vvp"
     r = subprocess.run([pdk.tool("iverilog"), "-g2012", "-o", str(exe), str(model), str(workdir / "tb.v")],
                        capture_output=True, text=True)
@@ -249,6 +255,8 @@ def _delays(t, vd, stim: Stimulus, edge: float) -> dict[str, float]:
 # --------------------------------------------------------------------------- the standard measurement
 SLOW_PERIOD = 1e-9       # function and swing are checked at this unit interval
 HOLD_PERIOD = 4e-9       # and again at this one: a static cell must hold its state
+RESIM_PERIOD = 1.25e-9   # the table's delay re-simulated at this unit interval (CmlCell.resim_delay_ps)
+RESIM_TOL = 0.10         # ... and within this fraction of the table's value
 CYCLES = 12              # periods of a function run
 RATE_CYCLES = 8          # periods of each run of the toggle-rate search
 RATE_CORNERS = ("tt", "ss")   # the toggle-rate search runs at these (ff is checked for function and swing)

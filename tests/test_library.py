@@ -4,13 +4,14 @@ from __future__ import annotations
 
 import re
 import unittest
+from concurrent.futures import ThreadPoolExecutor
 
 import klayout.db
 
-from silink import bench, build, damage, independence, row, verify, views
+from silink import bench, build, damage, independence, pdk, row, verify, views
 from silink.cells import CmlBuf
 
-from .support import ROOT, library, workdir
+from .support import assert_committed_equal, library, workdir
 
 
 def cml(res) -> dict:
@@ -38,12 +39,7 @@ class Library(unittest.TestCase):
                  "reports/independence.csv"]
         for cell in cml(self.res):
             names += [f"lib/{cell}.lef", f"reports/cells/{cell}.md"]
-        for rel in names:
-            with self.subTest(rel):
-                committed = ROOT / rel
-                self.assertTrue(committed.exists(), f"{rel} is not committed")
-                self.assertEqual((self.out / rel).read_text(), committed.read_text(),
-                                 f"{rel} differs from the regenerated one: run make and commit")
+        assert_committed_equal(self, self.out, names)
 
     def test_table_has_measured_rows_at_tt_and_ss(self):
         rows = (self.out / "reports/cml.csv").read_text().splitlines()
@@ -53,6 +49,19 @@ class Library(unittest.TestCase):
         buf = [r.split(",") for r in rows if r.startswith("cml_buf,")]
         for r in buf:
             self.assertTrue(all(r[i] for i in range(2, 11)), f"empty measured column in {r}")
+
+    def test_one_delay_per_cell_resimulated_within_10_percent(self):
+        table = (self.out / "reports/cml.csv").read_text()
+        timed = [ph.cell for n, ph in cml(self.res).items() if bench.table_delay(table, n, "tt") is not None]
+        self.assertGreaterEqual(len(timed), 10)
+        pex = {n: p.pex for n, p in self.res.phys.items()}
+
+        def one(cell):          # a run folder per cell: the decks of one bench share their names
+            return bench.resim_check(table, bench.Context(pex, workdir() / "resim" / cell.name, ("tt",)), cell)
+        with ThreadPoolExecutor(max_workers=pdk.cores()) as pool:
+            for cell, check in zip(timed, pool.map(one, timed)):
+                with self.subTest(cell.name):
+                    self.assertTrue(check.passed, check.detail)
 
     def test_lef_pins_sit_on_layout_pin_shapes(self):
         tall_lef = (self.out / f"lib/{row.LIBRARY}.lef").read_text()
@@ -77,8 +86,10 @@ class PlantedFaults(unittest.TestCase):
     def test_drc_catches_metal1_spacing_cut(self):
         bad = self.dir / "cml_buf_m1space.gds"
         added = damage.cut_spacing(self.buf.gds, bad, "Metal1", 0.10)
-        r = verify.drc(bad, "cml_buf", self.dir / "drc_m1")
-        self.assertGreater(r.by_rule.get("M1.b", 0), 0, f"M1.b not reported after adding {added}: {r.by_rule}")
+        # one batch run, as the build checks the library: the fault is the damaged copy's alone
+        got = verify.drc_batch({"good": (self.buf.gds, "cml_buf"), "bad": (bad, "cml_buf")}, self.dir / "drc_m1")
+        self.assertGreater(got["bad"].by_rule.get("M1.b", 0), 0, f"M1.b not reported after adding {added}: {got}")
+        self.assertEqual(got["good"].violations, 0, got["good"].by_rule)
 
     def test_lvs_catches_removed_contact(self):
         # each finger of the pair's gate reaches its Metal1 strap through one contact
@@ -97,6 +108,18 @@ class PlantedFaults(unittest.TestCase):
         ok, outcome = verify.lvs(bad, self.buf.cdl, "cml_buf", self.dir / "lvs_tail")
         self.assertFalse(ok, outcome)
         self.assertIn("FAIL", outcome)
+
+    def test_resim_check_catches_a_halved_table_delay(self):
+        table = (self.out / "reports/cml.csv").read_text()
+        row = next(l for l in table.splitlines() if l.startswith("cml_buf,tt,"))
+        cols = row.split(",")
+        i = views.CML_COLUMNS.index("delay_ps")
+        cols[i] = f"{float(cols[i]) / 2:.2f}"
+        bad = table.replace(row, ",".join(cols))
+        ctx = bench.Context({n: p.pex for n, p in self.res.phys.items()}, self.dir / "resim_halved", ("tt",))
+        check = bench.resim_check(bad, ctx, self.buf.cell)
+        self.assertFalse(check.passed, check.detail)
+        self.assertTrue(bench.resim_check(table, ctx, self.buf.cell).passed)
 
     def test_lef_pin_check_catches_a_moved_pin(self):
         lef = (self.out / "lib/cml_buf.lef").read_text()

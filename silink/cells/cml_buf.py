@@ -8,7 +8,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .. import bench
+from .. import bench, logic
 from ..cml import CmlCell, CmlParams, loads, tail
 
 
@@ -44,3 +44,6 @@ M2 OUTP INN TAIL VSS sg13_lv_nmos w={p.w_pair}u l={p.l}u ng={p.ng}
 
     def measure(self, ctx) -> list[dict]:
         return bench.cml_buffer(ctx, self)
+
+    def resim_delay_ps(self, ctx, corner: str) -> float:
+        return bench.buffer_delay(ctx, self, corner, f=1 / logic.RESIM_PERIOD)

@@ -101,6 +101,13 @@ MC ICTL ICTL VSS VSS sg13_lv_nmos w={p.w_unit}u l={p.l_tail}u ng=1
         return {"freq_ghz": freq / 1e9, "swing_mv": float(np.ptp(o["v(outp)"][keep])) * 1000,
                 "supply_ua": -float(np.mean(o["i(vdut)"][keep])) * 1e6}
 
+    def stage_delay_ps(self, freq_ghz: float) -> float | None:
+        return 1e3 / (2 * STAGES * freq_ghz) if freq_ghz else None
+
+    def resim_delay_ps(self, ctx, corner: str) -> float | None:
+        """The stage delay at the middle control current from a longer run (12 ns, not 8 ns)."""
+        return self.stage_delay_ps(self.oscillate(ctx, corner, self.control_ua[1], "resim", stop=12e-9)["freq_ghz"])
+
     def measure(self, ctx):
         def one(corner: str) -> Measured:
             m = Measured()
@@ -121,7 +128,7 @@ MC ICTL ICTL VSS VSS sg13_lv_nmos w={p.w_unit}u l={p.l_tail}u ng=1
             mid = res[1]
             m.rows.append({"corner": corner, "swing_mv": mid["swing_mv"], "stated_swing_mv": self.stated_swing_mv,
                            "tail_ua": mid["supply_ua"],
-                           "delay_ps": 1e3 / (2 * STAGES * mid["freq_ghz"]) if mid["freq_ghz"] else None,
+                           "delay_ps": self.stage_delay_ps(mid["freq_ghz"]),
                            "fmax_ghz": f[0]})
             return m
         return over_corners(ctx, one)
