@@ -35,7 +35,6 @@ IQ/IQN gets a rising_edge arc from the clock; every input of next_state gets set
 from __future__ import annotations
 
 import itertools
-import os
 import re
 import subprocess
 import threading
@@ -62,7 +61,7 @@ CHAR_JOBS = 4                  # parallel decks per corner of one cell's charact
 # characterizations running at once across the build: CHAR_JOBS decks each, about one per core.
 # (Unbounded, every cell and corner at once, the decks ran 50-80 times slower than alone and met
 # sim.run's timeout.)
-_CHAR_SLOTS = threading.BoundedSemaphore(max(1, (os.cpu_count() or 4) // CHAR_JOBS))
+_CHAR_SLOTS = threading.BoundedSemaphore(max(1, pdk.cores() // CHAR_JOBS))
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -166,40 +165,8 @@ def _has_init(model: Path) -> bool:
 def verilog_expect(cell, ins: list[str], outs: list[str], stim: logic.Stimulus | None, samples: list[float],
                    workdir: Path, init: int | None = None) -> dict[str, list[str]]:
     """The model's outputs 1 ps before each sample (Icarus), the inputs driven by `stim`'s events."""
-    model = verilog_path(cell)
-    workdir.mkdir(parents=True, exist_ok=True)
-    acts: list[tuple[int, int, str]] = []
-    for name, ev in (stim.events.items() if stim else []):
-        for t, v in ev:
-            acts.append((round(t / PS), 1, f"{name} = 1'b{v};"))
-    fmt = " ".join(["%0t"] + ["%b"] * len(outs))
-    for t in samples:
-        acts.append((max(0, round(t / PS) - 1), 0, f'$display("{fmt}", $time, {", ".join(outs)});'))
-    acts.sort()
-    body, now = [], 0
-    for t, _, stmt in acts:
-        if t > now:
-            body.append(f"    #{t - now};")
-            now = t
-        body.append("    " + stmt)
-    param = f" #(.INIT(1'b{init}))" if init is not None else ""
-    tb = ["`timescale 1ps/1fs", "module tb;"]
-    if ins:
-        tb.append(f"  reg {', '.join(ins)};")
-    tb += [f"  wire {', '.join(outs)};",
-           f"  {cell.name}{param} dut ({', '.join(f'.{n}({n})' for n in ins + outs)});",
-           "  initial begin", *body, "    $finish;", "  end", "endmodule", ""]
-    (workdir / "tb.v").write_text("\n".join(tb))
-    exe = workdir / "tb.vvp"
-    r = subprocess.run([pdk.tool("iverilog"), "-g2012", "-o", str(exe), str(model), str(workdir / "tb.v")],
-                       capture_output=True, text=True)
-    if r.returncode != 0:
-        raise SilinkError(f"iverilog failed on {model.name}: {r.stderr.strip()[:400]}")
-    r = subprocess.run([pdk.tool("vvp"), "-n", str(exe)], capture_output=True, text=True, timeout=300)
-    rows = [l.split() for l in r.stdout.splitlines() if re.match(r"^\d+ ", l)]
-    if len(rows) != len(samples):
-        raise SilinkError(f"Verilog model {model.name} gave {len(rows)} samples, expected {len(samples)}")
-    return {o: [row_[1 + i].lower() for row_ in rows] for i, o in enumerate(outs)}
+    return logic.model_samples(verilog_path(cell), cell.name, ins, outs, stim.events if stim else {}, samples,
+                               workdir, f" #(.INIT(1'b{init}))" if init is not None else "")
 
 
 # --------------------------------------------------------------------------- function benches

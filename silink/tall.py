@@ -28,7 +28,7 @@ from typing import ClassVar
 
 import klayout.db as db
 
-from . import pdk, row, stack
+from . import cmos, pdk, row, stack
 from .cell import Cell
 from .layout import GRID, M2_S, M2_W, PAD, V1, V2, Box, CellBuilder, extent, snap
 from .pdk import SilinkError, rule
@@ -91,6 +91,23 @@ class TallCell(Cell):
 
     def draw(self, b: CellBuilder, dev) -> None:
         draw(b, self.sch, dev, self.columns, self.pins, self.min_sites, self.caps)
+
+
+class TallBlockCell(TallCell):
+    """A tall cell built from silink.cmos blocks: it writes `net()`, its device lines and their
+    (nmos, pmos) columns, and `note`, its schematic's comment; the columns and the schematic
+    (ports in pin order) follow from them."""
+    note: ClassVar[str] = ""
+
+    def net(self) -> tuple[list[str], list]:
+        raise NotImplementedError
+
+    @property
+    def columns(self):
+        return self.net()[1]
+
+    def schematic(self) -> str:
+        return cmos.subckt(self.name, list(self.pins), self.net()[0], self.note)
 
 
 # ---------------------------------------------------------------------------------------------

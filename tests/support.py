@@ -3,12 +3,11 @@ between runs: it lives in a temporary folder)."""
 from __future__ import annotations
 
 import atexit
-import os
 import shutil
 import tempfile
 from pathlib import Path
 
-from silink import build, output
+from silink import build, output, pdk
 
 ROOT = Path(__file__).resolve().parent.parent
 _state: dict = {}
@@ -26,8 +25,18 @@ def library() -> tuple[Path, build.Result]:
     of that build is kept in reports/ci_time.md (run-dependent, so not compared)."""
     if "lib" not in _state:
         out = workdir() / "out"
-        res = output.build_and_write([], out, out / "build", jobs=os.cpu_count() or 4)
+        res = output.build_and_write([], out, out / "build", jobs=pdk.cores())
         (ROOT / "reports" / "ci_time.md").write_text(
-            f"# CI build timing\n\nThe test suite's full build, {os.cpu_count()} cores.\n\n" + res.timing_md())
+            f"# CI build timing\n\nThe test suite's full build, {pdk.cores()} cores.\n\n" + res.timing_md())
         _state["lib"] = (out, res)
     return _state["lib"]
+
+
+def assert_committed_equal(test, out: Path, names: list[str]) -> None:
+    """Each committed file (path relative to the repository) equals its regenerated copy under `out`."""
+    for rel in names:
+        with test.subTest(rel):
+            committed = ROOT / rel
+            test.assertTrue(committed.exists(), f"{rel} is not committed")
+            test.assertEqual((out / rel).read_text(), committed.read_text(),
+                             f"{rel} differs from the regenerated one: run make and commit")

@@ -8,11 +8,11 @@ import re
 import unittest
 from concurrent.futures import ThreadPoolExecutor
 
-from silink import array, block, build, cells, cmos_bench, damage, liberty, ringqa, row, verify
+from silink import array, block, build, cells, cmos_bench, damage, liberty, pdk, ringqa, row, verify
 from silink.bench import Context
 from silink.layout import Box
 
-from .support import ROOT, library, workdir
+from .support import assert_committed_equal, library, workdir
 
 TALL_FILES = ["lib/silink_tall.lef", "lib/silink_tall_typ_1p20V_25C.lib", "lib/silink_tall_slow_1p08V_125C.lib",
               "reports/tall.csv", "reports/tall_dc.csv"]
@@ -47,12 +47,7 @@ class TallLibrary(unittest.TestCase):
 
     def test_committed_files_equal_regenerated(self):
         names = TALL_FILES + [f"reports/cells/{n}.md" for n in self.names]
-        for rel in names:
-            with self.subTest(rel):
-                committed = ROOT / rel
-                self.assertTrue(committed.exists(), f"{rel} is not committed")
-                self.assertEqual((self.out / rel).read_text(), committed.read_text(),
-                                 f"{rel} differs from the regenerated one: run make and commit")
+        assert_committed_equal(self, self.out, names)
 
     def test_every_cell_drc_lvs_ring_function(self):
         for n in self.names:
@@ -98,7 +93,7 @@ class TallLibrary(unittest.TestCase):
             spec = self.res.measured[n].spec
             return n, liberty.check_arc(text, spec, self.res.phys[n].pex, n, "typical", self.dir / "resim",
                                         spec.arcs[0], "cell_fall", *cmos_bench.RESIM_POINT)
-        with ThreadPoolExecutor(max_workers=8) as pool:
+        with ThreadPoolExecutor(max_workers=pdk.cores()) as pool:
             for n, (ok, lib, got) in pool.map(one, todo):
                 with self.subTest(n):
                     self.assertTrue(ok, f"{n}: library {lib * 1000:.1f} ps, simulated {got * 1000:.1f} ps")

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 from .. import cmos
 from ..cell import Params
-from ..tall import TallCell
+from ..tall import TallBlockCell
 
 
 @dataclass(frozen=True)
@@ -19,7 +19,7 @@ class ArbParams(Params):
     wp: float = 0.74
 
 
-class TallArb(TallCell):
+class TallArb(TallBlockCell):
     name = "tall_arb"
     summary = "sense-amplifier arbiter: StrongARM latch fired by A, NAND latch; Q = B came first"
     Params = ArbParams
@@ -27,13 +27,7 @@ class TallArb(TallCell):
     function = {"Q": "IQ", "QB": "IQN"}
     ff = {"clocked_on": "A", "next_state": "B"}
 
-    def _net(self):
+    note = "sense-amplifier arbiter: A fires the StrongARM latch, B is compared"
+
+    def net(self):
         return cmos.saff("", "B", "A", "Q", "QB", cmos.Size(self.p.wn, self.p.wp))
-
-    @property
-    def columns(self):
-        return self._net()[1]
-
-    def schematic(self) -> str:
-        return cmos.subckt(self.name, ["A", "B", "Q", "QB", "VDD", "VSS"], self._net()[0],
-                           "sense-amplifier arbiter: A fires the StrongARM latch, B is compared")

@@ -13,7 +13,7 @@ from dataclasses import dataclass
 
 from .. import cmos
 from ..cell import Params
-from ..tall import TallCell
+from ..tall import TallBlockCell
 
 BITS = 3
 STATE_PERIODS = 6               # function check: unit intervals per EN state
@@ -29,7 +29,7 @@ class DcoParams(Params):
     ls: float = 0.5           # starving devices' length: a current source, not a switch
 
 
-class TallDcoCs(TallCell):
+class TallDcoCs(TallBlockCell):
     name = "tall_dco_cs"
     summary = "current-starved 5-stage ring DCO, VBN-tuned, 3-bit cap_cmim bank on n2, enable"
     Params = DcoParams
@@ -37,7 +37,9 @@ class TallDcoCs(TallCell):
             "VBN": "input", "VDDQ": "power", "VDD": "power", "VSS": "ground"}
     caps = [f"C{k}b" for k in range(BITS)]
 
-    def _net(self):
+    note = "current-starved ring DCO: EN NAND + 4 starved inverters, cap bank on n2"
+
+    def net(self):
         p = self.p
         sz = cmos.Size(p.wn, p.wp)
         lines = [f"MNref VBP VBN VSS VSS sg13_lv_nmos w={p.wns:g}u l={p.ls:g}u ng=1",
@@ -59,14 +61,6 @@ class TallDcoCs(TallCell):
             cols.append((f"MNc{k}", None))
         lo, co = cmos.inv("o", "n4", "OUT", sz)
         return lines + lo, cols + co
-
-    @property
-    def columns(self):
-        return self._net()[1]
-
-    def schematic(self) -> str:
-        return cmos.subckt(self.name, ["EN"] + [f"C{k}" for k in range(BITS)] + ["OUT", "VBN", "VDDQ", "VDD", "VSS"],
-                           self._net()[0], "current-starved ring DCO: EN NAND + 4 starved inverters, cap bank on n2")
 
     # the tail bias of the characterization and of the code sweep; the VBN sweep's three points
     vbn_nom: float = 0.7

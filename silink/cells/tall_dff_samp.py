@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from .. import cmos
 from ..cell import Params
-from ..tall import TallCell
+from ..tall import TallBlockCell
 
 
 @dataclass(frozen=True)
@@ -14,7 +14,7 @@ class DffParams(Params):
     wp: float = 0.74
 
 
-class TallDffSamp(TallCell):
+class TallDffSamp(TallBlockCell):
     name = "tall_dff_samp"
     summary = "sampling DFF: positive edge, C2MOS master-slave, local clock buffers"
     Params = DffParams
@@ -22,13 +22,7 @@ class TallDffSamp(TallCell):
     function = {"Q": "IQ"}
     ff = {"clocked_on": "CLK", "next_state": "D"}
 
-    def _net(self):
+    note = "positive-edge DFF: master = !D while CLK = 0, slave follows on CLK rising"
+
+    def net(self):
         return cmos.dff("", "D", "CLK", "Q", sz=cmos.Size(self.p.wn, self.p.wp))
-
-    @property
-    def columns(self):
-        return self._net()[1]
-
-    def schematic(self) -> str:
-        return cmos.subckt(self.name, ["D", "CLK", "Q", "VDD", "VSS"], self._net()[0],
-                           "positive-edge DFF: master = !D while CLK = 0, slave follows on CLK rising")

@@ -11,10 +11,8 @@ class TallDiv2(TallDffSamp):
     pins = {"CLK": "input", "Q": "output", "VDD": "power", "VSS": "ground"}
     ff = {"clocked_on": "CLK", "next_state": "!IQ"}
 
-    def _net(self):
+    note = "divide by two: master input = QB = !Q"
+
+    def net(self):
         # the slave's inverted state (QB, = !Q) is the master's input
         return cmos.dff("", "QB", "CLK", "Q", qb="QB", sz=cmos.Size(self.p.wn, self.p.wp))
-
-    def schematic(self) -> str:
-        return cmos.subckt(self.name, ["CLK", "Q", "VDD", "VSS"], self._net()[0],
-                           "divide by two: master input = QB = !Q")

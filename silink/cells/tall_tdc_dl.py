@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from .. import cmos
 from ..cell import Params
-from ..tall import TallCell
+from ..tall import TallBlockCell
 
 
 @dataclass(frozen=True)
@@ -15,7 +15,7 @@ class DlParams(Params):
     wp: float = 0.74
 
 
-class TallTdcDl(TallCell):
+class TallTdcDl(TallBlockCell):
     name = "tall_tdc_dl"
     summary = "delay-line TDC stage: buffer IN -> OUT (the LSB), DFF samples OUT on CLK rising"
     Params = DlParams
@@ -23,18 +23,12 @@ class TallTdcDl(TallCell):
     function = {"OUT": "IN", "Q": "IQ"}
     ff = {"clocked_on": "CLK", "next_state": "IN"}
 
-    def _net(self):
+    note = "delay-line TDC stage: OUT = IN delayed by two inverters; Q = OUT at CLK rising"
+
+    def net(self):
         sz = cmos.Size(self.p.wn, self.p.wp)
         return cmos.join(cmos.inv("d1", "IN", "dm", sz), cmos.inv("d2", "dm", "OUT", sz),
                          cmos.dff("f", "OUT", "CLK", "Q", sz=sz))
-
-    @property
-    def columns(self):
-        return self._net()[1]
-
-    def schematic(self) -> str:
-        return cmos.subckt(self.name, ["IN", "CLK", "OUT", "Q", "VDD", "VSS"], self._net()[0],
-                           "delay-line TDC stage: OUT = IN delayed by two inverters; Q = OUT at CLK rising")
 
     def extra_measure(self, ctx):
         """The stage's LSB: its IN -> OUT delay in a chain of three (tall_bench)."""

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 from .. import cmos
 from ..cell import Params
-from ..tall import TallCell
+from ..tall import TallBlockCell
 
 
 @dataclass(frozen=True)
@@ -18,7 +18,7 @@ class VnParams(Params):
     l_slow: float = 0.18        # the slow line's gate length: its extra delay is the LSB
 
 
-class TallTdcVn(TallCell):
+class TallTdcVn(TallBlockCell):
     name = "tall_tdc_vn"
     summary = "vernier TDC stage: slow and fast buffers, sense-amplifier arbiter (Q = start still ahead)"
     Params = VnParams
@@ -32,7 +32,9 @@ class TallTdcVn(TallCell):
             from ..pdk import SilinkError
             raise SilinkError(f"{self.name}: l_slow={self.p.l_slow} um must exceed the fast line's 0.13 um")
 
-    def _net(self):
+    note = "vernier TDC stage: slow line (long gates), fast line; the arbiter, fired by a copy of the fast line, samples a copy of the slow one"
+
+    def net(self):
         sz = cmos.Size(self.p.wn, self.p.wp)
         # each line's middle node drives its output and, through an inverter of its own, the
         # arbiter: both lines see the same load (the arbiter's clock input is the heavier one)
@@ -41,14 +43,6 @@ class TallTdcVn(TallCell):
                          cmos.inv("f1", "INF", "fm", sz), cmos.inv("f2", "fm", "OUTF", sz),
                          cmos.inv("f3", "fm", "fk", sz),
                          cmos.saff("a", "sd", "fk", "Q", "aqb", sz))
-
-    @property
-    def columns(self):
-        return self._net()[1]
-
-    def schematic(self) -> str:
-        return cmos.subckt(self.name, ["INS", "INF", "OUTS", "OUTF", "Q", "VDD", "VSS"], self._net()[0],
-                           "vernier TDC stage: slow line (long gates), fast line; the arbiter, fired by a copy of the fast line, samples a copy of the slow one")
 
     def extra_measure(self, ctx):
         """The stage's LSB: slow-line minus fast-line delay, in a chain of three (tall_bench)."""
