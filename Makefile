@@ -15,8 +15,7 @@ build: env
 	$(PY) -m silink build --jobs $(JOBS)
 
 test: env
-	@$(PY) -m unittest discover -s tests -t . -v; status=$$?; \
-	  if [ -f reports/ci_time.md ]; then cat reports/ci_time.md; fi; exit $$status
+	$(PY) -m tests.run
 
 env: $(if $(filter .venv/bin/python,$(PY)),.venv/bin/python)
 	@$(PY) -m silink env

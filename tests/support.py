@@ -21,15 +21,18 @@ def workdir() -> Path:
 
 
 def library() -> tuple[Path, build.Result]:
-    """Build, verify and measure every cell into a fresh folder, as `make` does. The stage timing
-    of that build is kept in reports/ci_time.md (run-dependent, so not compared)."""
+    """Build, verify and measure every cell into a fresh folder, as `make` does (its stage timing
+    goes into reports/ci_time.md: tests/run.py)."""
     if "lib" not in _state:
         out = workdir() / "out"
         res = output.build_and_write([], out, out / "build", jobs=pdk.cores())
-        (ROOT / "reports" / "ci_time.md").write_text(
-            f"# CI build timing\n\nThe test suite's full build, {pdk.cores()} cores.\n\n" + res.timing_md())
         _state["lib"] = (out, res)
     return _state["lib"]
+
+
+def built() -> build.Result | None:
+    """The shared build's result, when a test has asked for it."""
+    return _state["lib"][1] if "lib" in _state else None
 
 
 def assert_committed_equal(test, out: Path, names: list[str]) -> None:

@@ -6,12 +6,13 @@ import subprocess
 import sys
 import tempfile
 import unittest
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from silink import bench, build, cells, schematic
+from silink import bench, build, cells, pdk, schematic
 from silink.pdk import SilinkError
 
-from .support import ROOT
+from .support import ROOT, library
 
 CASES = Path(__file__).parent / "cases"
 
@@ -77,11 +78,12 @@ class BadInput(unittest.TestCase):
 
 class Determinism(unittest.TestCase):
     def test_two_builds_give_identical_gds(self):
-        with tempfile.TemporaryDirectory() as d:
-            for name in cells.names():
-                a = build.layout(cells.get(name)(), Path(d) / "a" / name).gds.read_bytes()
-                b = build.layout(cells.get(name)(), Path(d) / "b" / name).gds.read_bytes()
-                self.assertEqual(a, b, name)
+        """Each cell drawn again gives the shared build's GDS byte for byte."""
+        _, res = library()
+        with tempfile.TemporaryDirectory() as d, ThreadPoolExecutor(max_workers=pdk.cores()) as pool:
+            again = pool.map(lambda n: build.layout(cells.get(n)(), Path(d) / n).gds.read_bytes(), cells.names())
+            for name, gds in zip(cells.names(), again):
+                self.assertEqual(gds, res.phys[name].gds.read_bytes(), name)
 
 
 class ToggleSearch(unittest.TestCase):

@@ -1,0 +1,62 @@
+"""The test command (`make test`, which .ci/run calls): every test under tests/, then a timing
+summary per stage, printed and kept in reports/ci_time.md (run-dependent, never compared): the
+shared build's stages (tests/support.py) and each test class's wall time, setUpClass included."""
+from __future__ import annotations
+
+import resource
+import sys
+import time
+import unittest
+
+from silink import pdk
+
+from . import support
+
+
+class TimedResult(unittest.TextTestResult):
+    """Charges the wall time since the previous test ended (fixtures included) to each test's class."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.per_class: dict[str, float] = {}
+        self._last = time.monotonic()
+
+    def stopTest(self, test):
+        super().stopTest(test)
+        now = time.monotonic()
+        key = f"{type(test).__module__}.{type(test).__qualname__}"
+        self.per_class[key] = self.per_class.get(key, 0.0) + now - self._last
+        self._last = now
+
+
+def cpu_seconds() -> float:
+    """User and system time of this process and of every child it waited for."""
+    me, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return me.ru_utime + me.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+def timing_md(result: TimedResult, wall: float) -> str:
+    lines = ["# CI timing", "", f"`make test` on {pdk.cores()} cores: {wall:.0f} s wall, "
+             f"{cpu_seconds() / 60:.0f} CPU-minutes (user and system, children included).", ""]
+    res = support.built()
+    if res is not None:
+        lines += ["## The shared full build (tests/support.py)", "", res.timing_md().rstrip(), ""]
+    lines += ["## Test classes (wall, fixtures included)", "", "| class | s |", "|---|---|"]
+    lines += [f"| {k} | {v:.0f} |" for k, v in sorted(result.per_class.items(), key=lambda kv: -kv[1])]
+    return "\n".join(lines) + "\n"
+
+
+def main() -> int:
+    t0 = time.monotonic()
+    suite = unittest.defaultTestLoader.discover("tests", top_level_dir=".")
+    result = unittest.TextTestRunner(verbosity=2, resultclass=TimedResult).run(suite)
+    text = timing_md(result, time.monotonic() - t0)
+    (support.ROOT / "reports" / "ci_time.md").write_text(text)
+    print("\n" + text)
+    bad = len(result.failures) + len(result.errors) + len(result.unexpectedSuccesses)
+    print(f"{result.testsRun - bad - len(result.skipped)} passed, {bad} failed, {len(result.skipped)} skipped")
+    return 0 if result.wasSuccessful() and result.testsRun > 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
