@@ -16,7 +16,8 @@ make test     # run the test suite (what CI runs: .ci/run)
 Both need `PDK_ROOT` (the folder holding `ihp-sg13g2`) and `magic`, `klayout`, `ngspice`,
 `iverilog` and `vvp` on `PATH` (and `openroad` for the tall library's TDC block); they stop with one clear message naming what is missing. They use
 `python3` when it has `klayout` and `numpy`; otherwise they make a local `.venv` and install those
-two packages into it. `make JOBS=8` runs eight cells at a time (default 4).
+two packages into it. `make JOBS=8` runs eight cells at a time (default: the cores the shell may
+use, `nproc`).
 
 `make` writes:
 
@@ -35,7 +36,7 @@ two packages into it. `make JOBS=8` runs eight cells at a time (default 4).
 | `reports/tall.csv` | one row per tall cell and corner: `cell,corner,vdd_v,temp_c,area_um2,delay_arc,delay_ps,energy_fj,leakage_nw,drc_violations,lvs,ringqa,function` | yes |
 | `reports/tall_dc.csv` | further quantities of the tall cells (same columns as `cml_dc.csv`): setup/hold, input capacitances, and each cell's own measurements (the DCO's frequency per code and per VBN, the TDC stages' LSB) | yes |
 | `reports/tall_block.md` | the TDC block placed and routed on the tall library by OpenROAD: instances, area, OpenSTA slack, DRC, LVS, run time (the run time is run-dependent) | yes |
-| `reports/ci_time.md` | written by `make test`: seconds per stage of its full build (run-dependent, not compared) | yes |
+| `reports/ci_time.md` | written by `make test` (`tests/run.py`): its wall and CPU time, seconds per stage of its full build, seconds per test class (run-dependent, not compared) | yes |
 | `build/` | run folders: devices, DRC/LVS runs, extraction, ngspice decks and data, Verilog benches | no |
 
 `make` exits non-zero when any check fails (a DRC violation, an LVS mismatch, a stated swing,
@@ -48,17 +49,53 @@ a staging folder and moved into place only when the build got through (no tool e
 check does not hold the files back (the reports carry the FAIL).
 `make test` rebuilds everything from source into a temporary folder (nothing is cached between
 runs), checks that the committed LEF and reports equal the regenerated ones, and proves each check
-can fail on a damaged copy: a Metal1 spacing cut to 0.10 um (M1.b), a removed gate contact (LVS),
-a buffer with half its tail (swing), `cml_dffm` without its level shift (swing ratio and currents),
+can fail on a damaged copy: a Metal1 spacing cut to 0.10 um (M1.b; checked in one batched DRC run
+beside the intact cell, which stays clean), a removed gate contact (LVS), a cut tail node (LVS), a
+buffer with half its tail (swing), `cml_dffm` without its level shift (swing ratio and currents),
 a selector with select and data swapped (function), a LEF pin moved off its shape (pin check), a
-kit cell copied under our name (independence); for the tall library (`tests/test_tall.py`): a
-ring gap (guard-ring QA), a Liberty delay halved (re-simulation, 10 %), `tall_dff_samp` with D and
-CLK swapped inside the extracted netlist (function), a fill with its VDD rail cut (wrapper LVS). `python -m silink build CELL ...` builds single cells (rows of other
-cells are kept in the tables); `python -m silink list` lists them. A full build of the CML library took 15
-minutes of wall time on the 8-core machine (about 115 CPU-minutes); with the tall library `make`
-took 25 minutes (1501 s wall, 176 CPU-minutes; the tall cells about 11 minutes of it, mostly
-Liberty characterization; the TDC block under a minute: OpenROAD 13 s, kit DRC and LVS of the
-merged block about 40 s). `reports/ci_time.md` holds the last `make test`'s stage times.
+kit cell copied under our name (independence), `cml_buf`'s delay halved in a copy of
+`reports/cml.csv` (re-simulation); for the tall library (`tests/test_tall.py`): a ring gap
+(guard-ring QA), a Liberty delay halved (re-simulation, 10 %), `tall_dff_samp` with D and CLK
+swapped inside the extracted netlist (function), a fill with its VDD rail cut (wrapper LVS).
+Re-simulation: every timed cell has one arc simulated afresh off the point its table was measured
+at and compared within 10 %: a tall cell's first Liberty arc at 0.05 ns / 0.02 pF (off the 3 x 3
+grid), a CML cell's `delay_ps` at tt with a 1.25 ns unit interval instead of 1 ns (the buffer: a
+0.8 GHz pulse; the DCO: a 12 ns rather than 8 ns run). `python -m silink build CELL ...` builds
+single cells (rows of other cells are kept in the tables); `python -m silink list` lists them.
+
+## Run time
+
+`make test` (what `.ci/run` calls) is `python -m tests.run`: one full build shared by every test
+module, then the tests, then a timing summary printed and kept in `reports/ci_time.md`. Job counts
+follow the cores the process may use (its affinity, so `taskset -c 0,1` means 2). Two things set
+the cost, both measured here:
+
+- **ngspice runs single-threaded** (`set num_threads=1` in every deck, `silink/sim.py`). The
+  ngspice build here uses OpenMP with 2 threads by default; on cells this small the second thread
+  gains little, and with many decks running at once its threads spin-wait. 24 copies of one
+  function deck (`tall_div2`, 2742 time points) run at once took 81 s wall and 497 CPU-seconds
+  with the default, 5.7 s and 37 CPU-seconds single-threaded; alone, one copy took 2.05 and 1.37
+  CPU-seconds. No reported number changed (every committed table regenerated identically). This
+  alone took a full `make` on 8 cores from 1903 s wall and 176 CPU-minutes to 711 s and 45.
+- **One kit DRC run for the whole library** (`verify.drc_batch`): every cell and both abutment
+  arrays copied into one GDS, 50 um apart (beyond every rule's reach; latch-up LU.a/b is 20 um),
+  one `run_drc.py --no_density --mp=1` (all tables in one KLayout process); the deck reports each
+  item in the cell it was found in, and the item counts for every layout holding that cell. The
+  kit's start-up costs about 15 CPU-seconds a run: 27 cells alone took about 405 s, the batch of
+  them 41 s. The merged TDC block, with nothing else running beside it, is checked with the deck's
+  tables on every core (`--mp` = cores).
+
+Measured (77 tests passed, 1 skipped, in each):
+
+| machine | command | wall | CPU |
+|---|---|---|---|
+| 8 cores (this machine) | `make test` in the work tree | 494 s (8 min 14 s) | 40 CPU-minutes |
+| 2 cores (cores 0 and 1 of this machine, one thread each) | `taskset -c 0,1 bash .ci/run` on a fresh clone | 1333 s (22 min 13 s) | 42 CPU-minutes |
+
+On 2 cores the shared build took 1130 s of it (cells 976 s, the batched DRC 150 s beside them,
+kit references 47 s, block 103 s), the stub-library block flow 76 s.
+
+The stage times of the last run are in `reports/ci_time.md`.
 
 ## Cells (CML library, sg13_lv devices, VDD 1.2 V)
 
@@ -218,7 +255,7 @@ Magic output has no EXTBlock for the kit LVS), `layout` (klayout.db placement, v
 pins, prBoundary), `stack` (rows of devices with Metal3 track channels between them, routed from
 the schematic's nets), `cml` (the library's levels, shared stage parameters, the CML cell base),
 `cells/` (one module per cell: parameters, schematic, rows or recipe, spec, Verilog model),
-`verify` (kit DRC, kit LVS, Magic extraction), `sim`, `bench` and `logic` (ngspice benches and the
+`verify` (kit DRC, also batched: many layouts in one run; kit LVS, Magic extraction), `sim`, `bench` and `logic` (ngspice benches and the
 Verilog comparison), `reference` (kit cells as measured references), `views` (LEF, tables),
 `build` and `output` (the pipeline), `damage` (planted faults for the tests). The tall library:
 `row` (row template), `tall` (layout generator, `TallCell`), `cmos` (schematic blocks),
