@@ -91,14 +91,14 @@ library (silink_tall_slow_1p08V_125C) {
       timing () {
         related_pin : "A";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.14815"); }
-        fall_constraint (scalar) { values ("0"); }
+        rise_constraint (scalar) { values ("-0.16296"); }
+        fall_constraint (scalar) { values ("-0.022222"); }
       }
       timing () {
         related_pin : "A";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.8"); }
-        fall_constraint (scalar) { values ("0.27654"); }
+        rise_constraint (scalar) { values ("0.42222"); }
+        fall_constraint (scalar) { values ("0.27407"); }
       }
     }
     pin (Q) {
@@ -416,14 +416,14 @@ library (silink_tall_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("0.20247"); }
-        fall_constraint (scalar) { values ("0.13333"); }
+        rise_constraint (scalar) { values ("0.21975"); }
+        fall_constraint (scalar) { values ("0.088889"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("-0.11111"); }
-        fall_constraint (scalar) { values ("-0.022222"); }
+        rise_constraint (scalar) { values ("-0.20247"); }
+        fall_constraint (scalar) { values ("-0.061728"); }
       }
     }
     pin (CLK) {
@@ -691,14 +691,14 @@ library (silink_tall_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("0.5037"); }
+        rise_constraint (scalar) { values ("0.50617"); }
         fall_constraint (scalar) { values ("0.35802"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("-0.4"); }
-        fall_constraint (scalar) { values ("-0.26667"); }
+        rise_constraint (scalar) { values ("-0.43704"); }
+        fall_constraint (scalar) { values ("-0.32593"); }
       }
     }
     pin (CLK) {
@@ -853,8 +853,8 @@ library (silink_tall_slow_1p08V_125C) {
       timing () {
         related_pin : "INF";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.15556"); }
-        fall_constraint (scalar) { values ("0"); }
+        rise_constraint (scalar) { values ("-0.20988"); }
+        fall_constraint (scalar) { values ("-0.2"); }
       }
       timing () {
         related_pin : "INF";

@@ -92,12 +92,12 @@ library (silink_tall_typ_1p20V_25C) {
         related_pin : "A";
         timing_type : setup_rising;
         rise_constraint (scalar) { values ("-0.11852"); }
-        fall_constraint (scalar) { values ("-0.12593"); }
+        fall_constraint (scalar) { values ("-0.1284"); }
       }
       timing () {
         related_pin : "A";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.19506"); }
+        rise_constraint (scalar) { values ("0.19753"); }
         fall_constraint (scalar) { values ("0.17284"); }
       }
     }
@@ -416,14 +416,14 @@ library (silink_tall_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("0.1284"); }
+        rise_constraint (scalar) { values ("0.13086"); }
         fall_constraint (scalar) { values ("0.05679"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("-0.11358"); }
-        fall_constraint (scalar) { values ("-0.039506"); }
+        rise_constraint (scalar) { values ("-0.12593"); }
+        fall_constraint (scalar) { values ("-0.041975"); }
       }
     }
     pin (CLK) {
@@ -697,8 +697,8 @@ library (silink_tall_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("-0.29383"); }
-        fall_constraint (scalar) { values ("-0.20741"); }
+        rise_constraint (scalar) { values ("-0.30617"); }
+        fall_constraint (scalar) { values ("-0.20988"); }
       }
     }
     pin (CLK) {
@@ -854,13 +854,13 @@ library (silink_tall_typ_1p20V_25C) {
         related_pin : "INF";
         timing_type : setup_rising;
         rise_constraint (scalar) { values ("-0.14568"); }
-        fall_constraint (scalar) { values ("-0.17284"); }
+        fall_constraint (scalar) { values ("-0.17531"); }
       }
       timing () {
         related_pin : "INF";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.17284"); }
-        fall_constraint (scalar) { values ("0.24444"); }
+        rise_constraint (scalar) { values ("0.17531"); }
+        fall_constraint (scalar) { values ("0.22716"); }
       }
     }
     pin (INF) {

@@ -611,15 +611,21 @@ def _constraint_round(spec, net, subckt, c: Corner, data_pin: str, kind: str, ri
     captured = evaluate(nxt, {**others, data_pin: new if kind == "setup" else 1 - new, "IQ": 0, "IQN": 1})
     prior = 1 - captured
     full_c = full_d = SLEW_MID_NS * RAMP_FULL
-    # edge 1 captures `prior`; edge 2 (at tr2) is the one tested. The deck spans only the data
-    # edges of this round's trial times.
+    # edge 1 captures `prior`; edge 2 (at tr2) is the one tested. tr2 is placed for the whole search
+    # interval, the same in every round: what the circuit went through before it (time since the
+    # first edge; for hold, the data's move to the old value) must not depend on the bracket. (Placed
+    # for the bracket, a late bracket left the old value too little setup time before the edge: then
+    # every trial failed, and the search fell back to a first-round point, 0.8 ns for tall_arb at ss.)
+    lo_x, hi_x = CONSTRAINT_RANGE_NS
+    if not lo_x <= min(xs) <= max(xs) <= hi_x:
+        raise SilinkError(f"{spec.cell}: {kind} trial times {xs} leave the search interval {CONSTRAINT_RANGE_NS}")
     tr1 = 0.5 + full_c
     tf1 = tr1 + SETTLE_NS
     t_free = tf1 + full_c / 2 + 0.3                   # data may move from here on
     if kind == "setup":
-        tr2 = max(t_free + full_d / 2 + max(xs), tf1 + full_c + 0.3)
+        tr2 = max(t_free + full_d / 2 + hi_x, tf1 + full_c + 0.3)
     else:
-        tr2 = max(t_free + 1.5 * full_d + 0.3 - min(xs), tf1 + full_c + 0.3)
+        tr2 = max(t_free + 1.5 * full_d + 0.3 - lo_x, tf1 + full_c + 0.3)
     last_data = tr2 - min(xs) if kind == "setup" else tr2 + max(xs)
     tend = max(tr2, last_data) + full_d + SETTLE_NS
     b = _Bench(spec, net, subckt, c)
@@ -827,6 +833,20 @@ def resimulate_arc(spec: CharSpec, netlist: Path, subckt: str, corner: str, work
             r = _comb_deck(spec, net, subckt, c, arc, state, slew_ns, (load_pf,), workdir, f"check{n}")
             vals.append(r[0][edge][idx])
     return max(vals)
+
+
+def confirm_constraint(spec: CharSpec, netlist: Path, subckt: str, corner: str, workdir: Path, data_pin: str,
+                       kind: str, rising: bool, value_ns: float, margin_ns: float = 0.05) -> list:
+    """A setup or hold figure against a fresh deck: the data edge `margin_ns` inside it must fail
+    and `margin_ns` outside it pass. Returns [(trial ns, passed)], the inside trial left out where it
+    would leave the search interval (a figure clamped at its lower end)."""
+    c = corner_of(corner)
+    workdir = Path(workdir) / f"{spec.cell}_{c.key}_confirm"
+    net = prepare_netlist(Path(netlist), subckt, workdir)
+    xs = [x for x in (value_ns - margin_ns, value_ns + margin_ns) if x >= CONSTRAINT_RANGE_NS[0]]
+    flags = _constraint_round(spec, net, subckt, c, data_pin, kind, rising, xs, workdir,
+                              f"{kind}_{data_pin.lower()}_{'r' if rising else 'f'}")
+    return list(zip(xs, map(bool, flags)))
 
 
 def check_arc(text: str, spec: CharSpec, netlist: Path, subckt: str, corner: str, workdir: Path, arc: Timing,

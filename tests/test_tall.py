@@ -98,6 +98,26 @@ class TallLibrary(unittest.TestCase):
                 with self.subTest(n):
                     self.assertTrue(ok, f"{n}: library {lib * 1000:.1f} ps, simulated {got * 1000:.1f} ps")
 
+    def test_setup_and_hold_confirmed_by_fresh_decks(self):
+        """Every flip-flop's setup and hold at both corners: 50 ps inside the figure the data edge
+        fails, 50 ps outside it passes (a search that fell back to a far point fails here)."""
+        todo = [(n, corner, d, kind, edge, v) for n in self.names if self.res.measured[n].spec
+                for corner, lr in self.res.measured[n].liberty.items()
+                for (d, _), vals in lr["constraints"].items() for (kind, edge), v in vals.items()]
+        self.assertTrue(todo)
+
+        def one(t):
+            n, corner, d, kind, edge, v = t
+            return liberty.confirm_constraint(self.res.measured[n].spec, self.res.phys[n].pex, n,
+                                              cmos_bench.LIB_CORNER[corner],
+                                              self.dir / "confirm" / f"{corner}_{kind}_{edge}_{d}", d,
+                                              kind, edge == "rise", v)
+        with ThreadPoolExecutor(max_workers=pdk.cores()) as pool:
+            for t, got in zip(todo, pool.map(one, todo)):
+                with self.subTest(str(t[:5])):
+                    want = [x > t[5] for x, _ in got]
+                    self.assertEqual([ok for _, ok in got], want, f"{t}: {got}")
+
     def test_planted_halved_delay_is_caught(self):
         text = (self.out / "lib/silink_tall_typ_1p20V_25C.lib").read_text()
         spec = self.res.measured["tall_inv_1"].spec

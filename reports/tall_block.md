@@ -30,7 +30,7 @@ Placed and routed by `silink.block` (plain OpenROAD Tcl) on the library as built
 ## Timing (OpenSTA in OpenROAD after global routing, typical Liberty)
 
 - worst setup slack -0.260 ns
-- worst hold slack -0.820 ns
+- worst hold slack -0.800 ns
 - DCO clock period constraint 4.182 ns (the DCO's measured period at code 0, tt)
 
 ## Checks
@@ -59,10 +59,10 @@ Placed and routed by `silink.block` (plain OpenROAD Tcl) on the library as built
 | fill | 0 |
 | grt | 0 |
 | sta | 0 |
-| drt | 14 |
+| drt | 10 |
 | write | 0 |
-| openroad_total | 14 |
+| openroad_total | 10 |
 | merge_gds | 0 |
 | connectivity | 0 |
-| drc | 46 |
-| lvs | 8 |
+| drc | 23 |
+| lvs | 5 |
