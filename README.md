@@ -176,7 +176,10 @@ Each tall cell, in every build (`silink/build.py`, `silink/cmos_bench.py`, `sili
   leakage per state, input capacitance, setup/hold of flip-flops) at typical and slow, from the
   cell's CharSpec: derived from `function` (output -> Liberty function) and `ff`, or the cell's
   own `char_spec()`; then one arc re-simulated off the table grid (0.05 ns, 0.02 pF) and compared
-  with the written table: within 10 %. Ties have no input to time: no tables, leakage measured;
+  with the written table: within 10 %. Ties have no input to time: no tables, leakage measured.
+  Setup and hold come from a parallel bisection in which the tested clock edge stands at the same
+  time in every round; `make test` confirms every figure with a fresh deck (the data edge 50 ps
+  inside it fails, 50 ps outside it passes);
 - the cell's `extra_measure` if it has one (the DCO's frequency per code and per VBN at tt and ss,
   the TDC stages' LSB and its spread), into `reports/tall_dc.csv` and the cell's report.
 
