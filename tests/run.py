@@ -53,8 +53,11 @@ def main() -> int:
     text = timing_md(result, time.monotonic() - t0)
     (support.ROOT / "reports" / "ci_time.md").write_text(text)
     print("\n" + text)
-    bad = len(result.failures) + len(result.errors) + len(result.unexpectedSuccesses)
-    print(f"{result.testsRun - bad - len(result.skipped)} passed, {bad} failed, {len(result.skipped)} skipped")
+    # a test with failing subtests has one entry per subtest: count each test once
+    bad = {getattr(t, "test_case", t).id() for t, _ in result.failures + result.errors}
+    bad |= {t.id() for t in result.unexpectedSuccesses}
+    print(f"{result.testsRun - len(bad) - len(result.skipped)} passed, {len(bad)} failed, "
+          f"{len(result.skipped)} skipped")
     return 0 if result.wasSuccessful() and result.testsRun > 0 else 1
 
 
