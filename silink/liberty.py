@@ -65,7 +65,9 @@ SETTLE_NS = 1.5                     # wait after an edge (doubled while an outpu
 DATA_LEAD_NS = 0.5                  # data settles this long before a clock edge of a clock-to-Q deck
 CON_MAXSTEP_NS = 0.02               # time step of the pass/fail constraint decks
 SETTLE_RETRIES = 3
-CONSTRAINT_POINTS = 10              # instances per bisection round (resolution 1.8 ns / 9^3 = 2.5 ps)
+CONSTRAINT_POINTS = 10              # instances per bisection round (bracket 1.8 ns / 9^3 = 2.5 ps; a trial
+                                    # within about one CON_MAXSTEP_NS of the boundary may pass in one deck
+                                    # and fail in another: the conservative answer is kept, see _constraint)
 CONSTRAINT_ROUNDS = 3
 CONSTRAINT_RANGE_NS = (-0.6, 1.2)   # search interval of setup and hold times
 CORRECT_TOL = 0.2                   # an output is right within this fraction of VDD of its rail
