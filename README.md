@@ -81,21 +81,23 @@ the cost, both measured here:
   arrays copied into one GDS, 50 um apart (beyond every rule's reach; latch-up LU.a/b is 20 um),
   one `run_drc.py --no_density --mp=1` (all tables in one KLayout process); the deck reports each
   item in the cell it was found in, and the item counts for every layout holding that cell. The
-  kit's start-up costs about 15 CPU-seconds a run: 27 cells alone took about 405 s, the batch of
-  them 41 s. The merged TDC block, with nothing else running beside it, is checked with the deck's
+  kit's start-up costs about 15 CPU-seconds a run: 27 cells one by one took about 405 CPU-seconds,
+  the batch of them 41 (47 with system time), measured alone on an idle machine. The merged TDC block, with nothing else running beside it, is checked with the deck's
   tables on every core (`--mp` = cores).
 
-Measured (77 tests passed, 1 skipped, in each):
+Measured, `.ci/run` on fresh clones of main (78 tests passed, 1 skipped, in each):
 
 | machine | command | wall | CPU |
 |---|---|---|---|
-| 8 cores (this machine) | `make test` in the work tree | 494 s (8 min 14 s) | 40 CPU-minutes |
-| 2 cores (cores 0 and 1 of this machine, one thread each) | `taskset -c 0,1 bash .ci/run` on a fresh clone | 1333 s (22 min 13 s) | 42 CPU-minutes |
+| 8 cores (this machine) | `bash .ci/run` | 415 s (6 min 55 s) | 37 CPU-minutes |
+| 2 cores (cores 0 and 1 of this machine, one thread each) | `taskset -c 0,1 bash .ci/run` | 1268 s (21 min 8 s) | 40 CPU-minutes |
 
-On 2 cores the shared build took 1130 s of it (cells 976 s, the batched DRC 150 s beside them,
-kit references 47 s, block 103 s), the stub-library block flow 76 s.
+On 2 cores the shared build took 1081 s of it (cells 941 s, the batched DRC 134 s beside them,
+kit references 45 s, block 91 s). Before these two changes the 8-core run took 30 min 17 s and
+185 CPU-minutes, which no 2-core machine could have finished within 90 minutes.
 
-The stage times of the last run are in `reports/ci_time.md`.
+`make` alone (the build, 8 cores) took 288 s wall and 30 CPU-minutes. The stage times of the last
+`.ci/run` are in `reports/ci_time.md`.
 
 ## Cells (CML library, sg13_lv devices, VDD 1.2 V)
 
