@@ -188,7 +188,7 @@ class Result:
 
     def timing_md(self) -> str:
         """Per stage: seconds summed over the cells (they run in parallel) and the slowest cell."""
-        stages = ["layout", "drc", "lvs", "pex", "ring", "measure"]
+        stages = ["layout", "lvs", "pex", "ring", "measure"]
         lines = ["| stage | sum over cells (s) | slowest cell |", "|---|---|---|"]
         for st in stages:
             per = {n: ph.seconds.get(st, 0.0) for n, ph in self.phys.items()}
