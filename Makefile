@@ -1,13 +1,18 @@
 # silinktestchip: `make` builds and verifies every cell, `make test` runs the test suite.
 # Both need PDK_ROOT (holding ihp-sg13g2), magic, klayout, ngspice, iverilog and vvp on PATH, and
 # openroad for the tall library's TDC block.
-# Python: the system python3 when it has klayout and numpy, else a local venv made here.
+# Python (the project's, which also runs the kit's run_drc.py / run_lvs.py): the project's .venv when
+# it exists, else the system python3 when it has klayout and numpy, else a .venv made here from the
+# pinned requirements.txt.
 
 SYS_PY := python3
-PY := $(shell $(SYS_PY) -c 'import klayout.db, numpy' >/dev/null 2>&1 && echo $(SYS_PY) || echo .venv/bin/python)
+VENV_PY := .venv/bin/python
+PY := $(shell if [ -x $(VENV_PY) ]; then echo $(VENV_PY); \
+	elif $(SYS_PY) -c 'import klayout.db, numpy' >/dev/null 2>&1; then echo $(SYS_PY); \
+	else echo $(VENV_PY); fi)
 JOBS ?= $(shell nproc)
 
-.PHONY: all build test env clean
+.PHONY: all build test release env venv clean
 
 all: build
 
@@ -17,12 +22,19 @@ build: env
 test: env
 	$(PY) -m tests.run
 
-env: $(if $(filter .venv/bin/python,$(PY)),.venv/bin/python)
+# cuts a release only while reports/unmet.csv holds no row (it names the rows and refuses otherwise)
+release: env
+	$(PY) -m silink release
+
+env: $(if $(filter $(VENV_PY),$(PY)),$(VENV_PY))
 	@$(PY) -m silink env
 
-.venv/bin/python:
+venv: $(VENV_PY)
+
+$(VENV_PY): requirements.txt
 	$(SYS_PY) -m venv .venv
-	.venv/bin/python -m pip install --quiet klayout numpy
+	$(VENV_PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $(VENV_PY)
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""Command line: `python -m silink build [CELL ...]`, `python -m silink list`."""
+"""Command line: `python -m silink build [CELL ...]`, `list`, `env`, `unmet`, `release`."""
 from __future__ import annotations
 
 import argparse
@@ -8,6 +8,8 @@ from pathlib import Path
 
 from . import pdk
 from .pdk import SilinkError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -20,13 +22,22 @@ def main(argv: list[str] | None = None) -> int:
     b.add_argument("--jobs", type=int, default=None, help="cells at a time (default: the cores this may use)")
     sub.add_parser("list", help="list the cells")
     sub.add_parser("env", help="check the kit and the tools")
+    sub.add_parser("unmet", help="print reports/unmet.csv, the figures not yet met")
+    r = sub.add_parser("release", help="cut a release of HEAD (refused while its reports/unmet.csv holds a row)")
+    r.add_argument("--out", type=Path, default=Path("build") / "release", help="folder receiving the archive")
     args = ap.parse_args(argv)
     try:
         pdk.pdk_root()               # the kit first: the cell modules read their rules from it
-        from . import cells, output
+        from . import cells, output, release, targets
         if args.cmd == "list":
             for name, c in cells.CELLS.items():
                 print(f"{name:14s} {c.library:12s} {c.summary}")
+            return 0
+        if args.cmd == "unmet":
+            print(targets.table_text(targets.read(ROOT / "reports" / "unmet.csv")), end="")
+            return 0
+        if args.cmd == "release":
+            print(f"silink: release written: {release.cut(ROOT, args.out)}")
             return 0
         if args.cmd == "env":
             for line in pdk.check_environment():

@@ -1003,22 +1003,8 @@ def run(build_dir: Path, lef_files: list[Path], lib_files: list[Path], cell_gds:
     return res
 
 
-def library_files(folder: Path, patterns: tuple[str, ...] = ("tall_*", f"{row.LIBRARY}*")
-                  ) -> tuple[list[Path], list[Path], list[Path], list[Path]]:
-    """(lef, lib, gds, cdl) files of the tall library in a folder (per-cell `tall_*` files and/or
-    library-wide `silink_tall*` ones), for `run`: e.g. lib/ once the real cells exist."""
-    folder = Path(folder)
-    out = []
-    for ext in ("lef", "lib", "gds", "cdl"):
-        files = sorted({p for pat in patterns for p in folder.glob(f"{pat}.{ext}")})
-        if not files:
-            raise SilinkError(f"no {' or '.join(patterns)} .{ext} file in {folder}")
-        out.append(files)
-    return tuple(out)
-
-
 def verify_block(res: BlockResult, lvs_run_mode: str = "deep") -> BlockResult:
-    """Kit DRC and kit LVS of the merged block (the lead's hook once the real cells exist)."""
+    """Kit DRC and kit LVS of the merged block."""
     from . import verify
     if res.gds is None or res.cdl is None:
         raise SilinkError("verify_block needs a result made with cell_gds and cell_cdl")

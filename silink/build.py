@@ -184,6 +184,7 @@ class Result:
     tall_abutment: verify.DrcResult | None = None      # kit DRC of the tall cells' abutment array
     tall_abutment_cells: int = 0                       # cells per row of that array
     block: object | None = None                        # block.BlockResult of the TDC block, when run
+    block_ran: bool = False                            # the block stage ran in this build (passed or not)
     notes: list[str] = field(default_factory=list)     # stages not run in a partial build (not failures)
 
     def timing_md(self) -> str:

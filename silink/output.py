@@ -14,7 +14,7 @@ import shutil
 import time
 from pathlib import Path
 
-from . import block, build, cells, cmos_bench, independence, liberty, reference, row, views
+from . import block, build, cells, cmos_bench, independence, liberty, reference, row, targets, views
 from .pdk import SilinkError
 from .sim import CORNERS
 
@@ -151,6 +151,7 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
         rebuilt))
     (stage / "reports" / "cml_variants.csv").write_text(
         _merge(out / "reports" / "cml_variants.csv", VARIANT_COLUMNS, variant_rows(rows), rebuilt))
+    (stage / "reports" / "unmet.csv").write_text(unmet_text(res, stage, out, rebuilt))
     for f in sorted(stage.rglob("*")):
         if f.is_file():
             dest = out / f.relative_to(stage)
@@ -159,6 +160,16 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
     res.seconds["total"] = time.monotonic() - t0
     (build_dir / "timing.md").write_text(res.timing_md())        # run-dependent: not a report
     return res
+
+
+def unmet_text(res: build.Result, stage: Path, out: Path, rebuilt: set[str]) -> str:
+    """reports/unmet.csv: the targets not met (read from the staged tables) and the failed checks."""
+    def rows(name: str) -> list[dict]:
+        with (stage / "reports" / name).open() as f:
+            return list(csv.DictReader(f))
+    tables = targets.Tables(rows("cml.csv"), rows("cml_variants.csv"), res.block, res.block_ran)
+    got = targets.unmet_rows(tables, res.failures(), targets.read(out / "reports" / "unmet.csv", missing_ok=True), rebuilt)
+    return views.csv_text(targets.COLUMNS, got)
 
 
 # =========================================================================== the tall CMOS library
@@ -308,6 +319,7 @@ def tall_block(res: build.Result, build_dir: Path, lef: Path, lib: Path) -> str 
         res.notes.append(f"block: not run (cells not built in this run: {', '.join(unbuilt)})")
         return None
     t0 = time.monotonic()
+    res.block_ran = True
     try:
         # the clock constraint: the DCO's own measured period at its fastest code, typical corner
         f = [r["value"] for r in res.measured["tall_dco_cs"].dc
@@ -353,9 +365,10 @@ def tall_block(res: build.Result, build_dir: Path, lef: Path, lib: Path) -> str 
               "", "## Checks", "",
               "| check | result | detail |", "|---|---|---|"]
     lines += [f"| {n} | {'pass' if ok else 'FAIL'} | {d} |" for n, ok, d in checks]
-    lines += ["", "## Run time (run-dependent)", "", "| step | seconds |", "|---|---|"]
-    lines += [f"| {k} | {v:.0f} |" for k, v in b.seconds.items()]
-    return "\n".join(lines) + "\n"
+    lines += ["", f"Run times of the steps (run-dependent, not committed): `build/block/timing.md` after `make`.", ""]
+    (b.build_dir / "timing.md").write_text("\n".join(["| step | seconds |", "|---|---|"]
+                                                     + [f"| {k} | {v:.0f} |" for k, v in b.seconds.items()]) + "\n")
+    return "\n".join(lines)
 
 
 def write_tall(res: build.Result, out: Path, stage: Path, build_dir: Path) -> None:

@@ -7,6 +7,7 @@ properties (sg13g2.lyp), rules from the DRC deck's rule table
 from __future__ import annotations
 
 import functools
+import importlib.util
 import json
 import os
 import re
@@ -70,11 +71,12 @@ def cores() -> int:
 
 
 def python_exe() -> str:
-    """The Python that runs the kit's run_drc.py / run_lvs.py (needs klayout.db, docopt)."""
-    exe = os.environ.get("PYTHON_EXE") or shutil.which("python3")
-    if not exe:
-        raise SilinkError("no Python for the kit's DRC/LVS scripts: set PYTHON_EXE")
-    return exe
+    """The Python that runs the kit's run_drc.py / run_lvs.py: the project's own (the one running
+    this code), which has klayout by construction on both of the Makefile's paths (a system python3
+    with klayout and numpy, or the project's venv). $PYTHON_EXE is not used: the venv path would
+    otherwise run the kit scripts on another Python than the one checked by `make env`."""
+    import sys
+    return sys.executable
 
 
 @functools.lru_cache(maxsize=None)
@@ -164,5 +166,9 @@ def check_environment() -> list[str]:
     lines = [f"kit: {kit}"]
     for t in REQUIRED_TOOLS:
         lines.append(f"{t}: {tool(t)}")
-    lines.append(f"python for kit scripts: {python_exe()}")
+    missing = [m for m in ("klayout.db", "numpy") if importlib.util.find_spec(m.split(".")[0]) is None]
+    if missing:
+        raise SilinkError(f"the project's Python {python_exe()} lacks {', '.join(missing)}: "
+                          "run `make` (it makes .venv with the pinned packages of requirements.txt)")
+    lines.append(f"python (the project's and the kit scripts'): {python_exe()}")
     return lines

@@ -1,6 +1,9 @@
 """The test command (`make test`, which .ci/run calls): every test under tests/, then a timing
-summary per stage, printed and kept in reports/ci_time.md (run-dependent, never compared): the
-shared build's stages (tests/support.py) and each test class's wall time, setUpClass included."""
+summary per stage (run-dependent, never committed: printed and kept in build/ci_time.md), then the
+list of figures not yet met (reports/unmet.csv as this run regenerated it), last, every run.
+
+A run fails when any test failed or erred, when any test was skipped or expected to fail (nothing
+may be skipped), or when no test ran."""
 from __future__ import annotations
 
 import resource
@@ -8,7 +11,7 @@ import sys
 import time
 import unittest
 
-from silink import pdk
+from silink import pdk, targets
 
 from . import support
 
@@ -46,19 +49,42 @@ def timing_md(result: TimedResult, wall: float) -> str:
     return "\n".join(lines) + "\n"
 
 
+def unmet_section() -> str:
+    """The regenerated list when this run built the library, else the committed one."""
+    got = support.built()
+    path = (support.library()[0] if got is not None else support.ROOT) / "reports" / "unmet.csv"
+    rows = targets.read(path)
+    return (f"## Figures not yet met ({len(rows)}: reports/unmet.csv; `make release` refuses while any "
+            f"remains)\n\n" + targets.table_text(rows))
+
+
+def verdict(result: unittest.TestResult) -> tuple[bool, str]:
+    # a test with failing subtests has one entry per subtest: count each test once
+    bad = {getattr(t, "test_case", t).id() for t, _ in result.failures + result.errors}
+    bad |= {t.id() for t in result.unexpectedSuccesses}
+    skipped = [f"{t.id()}: {why}" for t, why in result.skipped]
+    expected = [t.id() for t, _ in result.expectedFailures]
+    line = (f"{result.testsRun - len(bad) - len(skipped)} passed, {len(bad)} failed, {len(skipped)} skipped, "
+            f"{len(expected)} expected failures")
+    if skipped or expected:
+        line += "\nnothing may be skipped or expected to fail:\n  " + "\n  ".join(skipped + expected)
+    ok = result.wasSuccessful() and result.testsRun > 0 and not skipped and not expected
+    return ok, line
+
+
 def main() -> int:
     t0 = time.monotonic()
     suite = unittest.defaultTestLoader.discover("tests", top_level_dir=".")
     result = unittest.TextTestRunner(verbosity=2, resultclass=TimedResult).run(suite)
     text = timing_md(result, time.monotonic() - t0)
-    (support.ROOT / "reports" / "ci_time.md").write_text(text)
+    out = support.ROOT / "build"
+    out.mkdir(exist_ok=True)
+    (out / "ci_time.md").write_text(text)
     print("\n" + text)
-    # a test with failing subtests has one entry per subtest: count each test once
-    bad = {getattr(t, "test_case", t).id() for t, _ in result.failures + result.errors}
-    bad |= {t.id() for t in result.unexpectedSuccesses}
-    print(f"{result.testsRun - len(bad) - len(result.skipped)} passed, {len(bad)} failed, "
-          f"{len(result.skipped)} skipped")
-    return 0 if result.wasSuccessful() and result.testsRun > 0 else 1
+    ok, line = verdict(result)
+    print(line + "\n")
+    print(unmet_section())
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 """The TDC block flow (silink.block) on the provisional stub library: netlist, OpenROAD place and
-route, GDS merge, metal connectivity and kit DRC. The kit DRC/LVS of the block on the real tall
-cells is `real_library_check`, run when SILINK_TALL_LIB names a folder holding their views."""
+route, GDS merge, metal connectivity and kit DRC; and the block the shared build made on the real
+tall cells (`RealLibrary`: kit DRC and kit LVS of the merged block, as `make` runs them)."""
 from __future__ import annotations
 
 import os
@@ -13,14 +13,9 @@ from pathlib import Path
 from silink import block, row
 from silink.pdk import SilinkError
 
+from .support import library
+
 LOGIC_CELLS = [c for c in block.CELLS if c != block.TAP and c not in block.FILLERS]
-
-
-def real_library_check(folder: Path, build_dir: Path) -> block.BlockResult:
-    """The hook for the real cells: the whole flow on the library views in `folder` (tall_*.lef with
-    the SITE, .lib, .gds, .cdl; see block.library_files), then kit DRC and kit LVS of the block."""
-    res = block.run(build_dir, *block.library_files(folder))
-    return block.verify_block(res)
 
 
 class _Stub:
@@ -197,15 +192,29 @@ class StubFlow(unittest.TestCase):
         self.assertEqual(drc.violations, 0, drc.by_rule)
 
 
-@unittest.skipUnless(os.environ.get("SILINK_TALL_LIB"), "set SILINK_TALL_LIB to the folder of the real tall cells")
 class RealLibrary(unittest.TestCase):
-    def test_block_drc_and_lvs(self):
-        with tempfile.TemporaryDirectory(prefix="silink-block-real-") as d:
-            res = real_library_check(Path(os.environ["SILINK_TALL_LIB"]), Path(d) / "run")
-            self.assertEqual(res.route_violations, 0)
-            self.assertEqual(res.connectivity_errors, [])
-            self.assertEqual(res.drc.violations, 0, res.drc.by_rule)
-            self.assertTrue(res.lvs_pass, res.lvs_outcome)
+    """The block of the shared build (tests/support.library(): the library as `make` builds it)."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.out, cls.res = library()
+
+    def test_block_ran_and_is_clean(self):
+        b = self.res.block
+        self.assertTrue(self.res.block_ran)
+        self.assertIsNotNone(b, [f for f in self.res.failures() if f.startswith("block")])
+        self.assertEqual(b.route_violations, 0)
+        self.assertEqual(b.unplaced, [])
+        self.assertEqual(b.connectivity_errors, [])
+        self.assertEqual(b.drc.violations, 0, b.drc.by_rule)
+        self.assertTrue(b.lvs_pass, b.lvs_outcome)
+        self.assertEqual(b.masters(), set(block.CELLS))
+
+    def test_report_says_what_was_found(self):
+        text = (self.out / "reports" / "tall_block.md").read_text()
+        self.assertIn(f"worst setup slack {self.res.block.slack_max:.3f} ns", text)
+        self.assertIn(f"worst hold slack {self.res.block.slack_min:.3f} ns", text)
+        self.assertNotIn("seconds", text)          # run times are run-dependent: build/block/timing.md
 
 
 if __name__ == "__main__":

@@ -36,7 +36,7 @@ class Library(unittest.TestCase):
 
     def test_committed_views_equal_regenerated(self):
         names = ["reports/cml.csv", "reports/cml_dc.csv", "reports/compare.csv", "reports/cml_variants.csv",
-                 "reports/independence.csv"]
+                 "reports/independence.csv", "reports/unmet.csv"]
         for cell in cml(self.res):
             names += [f"lib/{cell}.lef", f"reports/cells/{cell}.md"]
         assert_committed_equal(self, self.out, names)

@@ -15,7 +15,7 @@ from silink.layout import Box
 from .support import assert_committed_equal, library, workdir
 
 TALL_FILES = ["lib/silink_tall.lef", "lib/silink_tall_typ_1p20V_25C.lib", "lib/silink_tall_slow_1p08V_125C.lib",
-              "reports/tall.csv", "reports/tall_dc.csv"]
+              "reports/tall.csv", "reports/tall_dc.csv", "reports/tall_block.md"]
 
 
 def tall(res) -> list[str]:

@@ -1,0 +1,195 @@
+"""The figures the README or an issue states as targets, and the one list of those not met.
+
+`reports/unmet.csv` (written by every build, printed last by `make test`, refused by `make release`
+while it holds a row) holds:
+  - every target below that the build measures and misses;
+  - every target that no bench measures yet ("not measured"): it is not met until it is measured;
+  - every check of the build that failed (cell and check, its detail), beside the targets.
+A figure leaves the list only by being met. Targets are facts of the specification, never measured
+values; what is measured comes from the build's own tables and results.
+"""
+from __future__ import annotations
+
+import csv
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+from .pdk import SilinkError
+
+COLUMNS = ["figure", "target", "measured", "unit", "where"]
+NOT_MEASURED = "not measured"
+
+
+@dataclass
+class Tables:
+    """What a target reads: the final tables of the build (rows of cells not rebuilt included), and
+    the block's result when the block ran in this build."""
+    cml: list[dict]                 # reports/cml.csv rows
+    variants: list[dict]            # reports/cml_variants.csv rows
+    block: object | None = None     # block.BlockResult
+    block_ran: bool = False
+
+    def cml_value(self, cell: str, corner: str, column: str) -> float | None:
+        for r in self.cml:
+            if r["cell"] == cell and r["corner"] == corner:
+                v = r.get(column)
+                return float(v) if v not in (None, "") else None
+        raise LookupError(f"no {cell} row at {corner} in reports/cml.csv")
+
+    def ratio(self, cell: str, corner: str) -> float | None:
+        for r in self.variants:
+            if r["cell"] == cell and r["corner"] == corner:
+                v = r.get("fmax_ratio")
+                return float(v) if v not in (None, "") else None
+        raise LookupError(f"no {cell} row at {corner} in reports/cml_variants.csv")
+
+    def block_slack(self, kind: str) -> float | None:
+        if not self.block_ran:
+            raise LookupError("the block did not run in this build")
+        return None if self.block is None else getattr(self.block, kind)
+
+
+@dataclass(frozen=True)
+class Target:
+    figure: str
+    op: str                          # ">=" or "<=": the figure meets the target when value op limit
+    limit: float
+    unit: str
+    source: str                      # who states the target
+    where: str                       # where the figure is (or will be) reported
+    read: Callable[[Tables], float | None] | None = None     # None: no bench measures it yet
+
+    def met(self, value: float) -> bool:
+        if self.op == ">=":
+            return value >= self.limit
+        if self.op == "<=":
+            return value <= self.limit
+        raise SilinkError(f"target {self.figure}: unknown comparison {self.op}")
+
+    @property
+    def target_text(self) -> str:
+        return f"{self.op} {self.limit:g}"
+
+
+def _cml_swing_cells() -> list[type]:
+    """CML cells with a stated swing (issue #12: each reaches it at the typical and slow corners)."""
+    from . import cells
+    from .cml import CmlCell
+    return [c for c in cells.CELLS.values() if issubclass(c, CmlCell)]
+
+
+def targets() -> list[Target]:
+    slack = "reports/tall_block.md"
+    out = [
+        Target("tdc_block worst setup slack at the DCO's period (typical Liberty)", ">=", 0.0, "ns",
+               "issue #10 (README: the TDC block)", slack, lambda t: t.block_slack("slack_max")),
+        Target("tdc_block worst hold slack at the DCO's period (typical Liberty)", ">=", 0.0, "ns",
+               "issue #10 (README: the TDC block)", slack, lambda t: t.block_slack("slack_min")),
+        Target("tdc_block worst setup slack at slow_1p08V_125C with max RC", ">=", 0.0, "ns", "issue #14", slack),
+        Target("tdc_block worst hold slack at fast_1p32V_m40C with min RC", ">=", 0.0, "ns", "issue #14", slack),
+    ]
+    for corner in ("tt", "ss"):
+        out += [
+            Target(f"cml_dffm / cml_dff toggle-rate ratio at {corner}", ">=", 1.0, "",
+                   "issue #13 (paper 000 claims 1.10)", "reports/cml_variants.csv",
+                   lambda t, c=corner: t.ratio("cml_dffm", c)),
+            Target(f"cml_mux2fb / cml_mux2 toggle-rate ratio at {corner}", ">=", 1.10, "",
+                   "paper 000 (new selector >10 % faster), issue #10", "reports/cml_variants.csv",
+                   lambda t, c=corner: t.ratio("cml_mux2fb", c)),
+        ]
+    out += [
+        Target("cml_dff area", "<=", 200.0, "um2", "issue #13", "reports/cml.csv",
+               lambda t: t.cml_value("cml_dff", "tt", "area_um2")),
+        Target("cml_buf delay at tt", "<=", 20.0, "ps", "issue #13", "reports/cml.csv",
+               lambda t: t.cml_value("cml_buf", "tt", "delay_ps")),
+        Target("cml_buf delay at slow_1p08V_125C", "<=", 23.0, "ps", "issue #13", "reports/cml.csv"),
+        Target("cml_dff divide-by-two toggle rate at typ", ">=", 4.7, "GHz", "issue #13 (definition: #11)",
+               "reports/cml.csv"),
+        Target("cml_dff divide-by-two toggle rate at slow_1p08V_125C", ">=", 3.7, "GHz",
+               "issue #13 (definition: #11)", "reports/cml.csv"),
+        # the selector's toggle-rate search clocks S: its output carries two bits per select period
+        Target("cml_mux2 output data rate at tt (2 x the select clock of fmax_ghz)", ">=", 8.0, "Gb/s",
+               "issue #13", "reports/cml.csv", lambda t: _times(t.cml_value("cml_mux2", "tt", "fmax_ghz"), 2)),
+        # the XOR's search gives each input a new bit every period
+        Target("cml_xor2 input data rate at tt (fmax_ghz: a new bit per input per period)", ">=", 8.0, "Gb/s",
+               "issue #13", "reports/cml.csv", lambda t: t.cml_value("cml_xor2", "tt", "fmax_ghz")),
+    ]
+    for cell in _cml_swing_cells():
+        out.append(Target(f"{cell.name} single-ended swing at slow_1p08V_125C (its stated minimum)", ">=",
+                          cell.stated_swing_mv, "mV", "issue #12", "reports/cml.csv"))
+    return out
+
+
+def _times(v: float | None, k: float) -> float | None:
+    return None if v is None else v * k
+
+
+def _fmt(v: float) -> str:
+    return f"{v:.3f}".rstrip("0").rstrip(".") if abs(v) < 1000 else f"{v:.0f}"
+
+
+def target_rows(tables: Tables) -> tuple[list[dict], set[str]]:
+    """(rows of the targets not met, figures this build could not evaluate: their old rows are kept)."""
+    rows, unknown = [], set()
+    for t in targets():
+        base = {"figure": t.figure, "target": t.target_text, "unit": t.unit, "where": f"{t.where}; target: {t.source}"}
+        if t.read is None:
+            rows.append({**base, "measured": NOT_MEASURED})
+            continue
+        try:
+            v = t.read(tables)
+        except LookupError:
+            unknown.add(t.figure)
+            continue
+        if v is None:
+            rows.append({**base, "measured": NOT_MEASURED + " (no value in this build)"})
+        elif not t.met(v):
+            rows.append({**base, "measured": _fmt(v)})
+    return rows, unknown
+
+
+def check_rows(failures: list[str]) -> list[dict]:
+    """A failed check of the build ("cell: check failed: detail", or a library-wide one)."""
+    return [{"figure": f, "target": "pass", "measured": "FAIL", "unit": "", "where": "make (the build's checks)"}
+            for f in failures]
+
+
+def unmet_rows(tables: Tables, failures: list[str], old: list[dict], rebuilt: set[str]) -> list[dict]:
+    """The list: targets not met, then failed checks. Rows of the old list are kept for targets this
+    build could not evaluate and for failed checks of cells it did not rebuild."""
+    rows, unknown = target_rows(tables)
+    figures = {t.figure for t in targets()}
+    kept = [r for r in old if (r["figure"] in unknown)
+            or (r["figure"] not in figures and r["where"].startswith("make")
+                and r["figure"].split(":")[0] not in rebuilt and r["figure"].split(":")[0] in _cell_names())]
+    order = {t.figure: i for i, t in enumerate(targets())}
+    rows = sorted(rows + [r for r in kept if r["figure"] in figures], key=lambda r: order[r["figure"]])
+    return rows + [r for r in kept if r["figure"] not in figures] + check_rows(failures)
+
+
+def _cell_names() -> set[str]:
+    from . import cells
+    return set(cells.CELLS)
+
+
+def read(path: Path, missing_ok: bool = False) -> list[dict]:
+    if not path.exists():
+        if missing_ok:
+            return []
+        raise SilinkError(f"no {path}: run `make` to write it")
+    with path.open() as f:
+        rows = list(csv.DictReader(f))
+    if rows and list(rows[0]) != COLUMNS:
+        raise SilinkError(f"{path}: columns {list(rows[0])}, expected {COLUMNS}")
+    return rows
+
+
+def table_text(rows: list[dict]) -> str:
+    """The list for a terminal: one line per row."""
+    if not rows:
+        return "(none: every stated figure is met)\n"
+    w = max(len(r["figure"]) for r in rows)
+    lines = [f"{r['figure']:<{w}}  target {r['target']} {r['unit']}".rstrip() + f"  measured {r['measured']}"
+             + f"  ({r['where']})" for r in rows]
+    return "\n".join(lines) + "\n"
