@@ -14,10 +14,38 @@ make test     # run the test suite (what CI runs: .ci/run)
 ```
 
 Both need `PDK_ROOT` (the folder holding `ihp-sg13g2`) and `magic`, `klayout`, `ngspice`,
-`iverilog` and `vvp` on `PATH` (and `openroad` for the tall library's TDC block); they stop with one clear message naming what is missing. They use
-`python3` when it has `klayout` and `numpy`; otherwise they make a local `.venv` and install those
-two packages into it. `make JOBS=8` runs eight cells at a time (default: the cores the shell may
-use, `nproc`).
+`iverilog` and `vvp` on `PATH` (and `openroad` for the tall library's TDC block); they stop with one
+clear message naming what is missing. The project's Python, which also runs the kit's `run_drc.py`
+and `run_lvs.py` (`pdk.python_exe()` is the running interpreter, so both always have `klayout`), is
+the project's `.venv` when it exists, else `python3` when it has `klayout` and `numpy`, else a
+`.venv` that `make` makes and fills from `requirements.txt` (pinned: `klayout==0.30.12`,
+`numpy==2.4.6`, the two packages the project imports). `make JOBS=8` runs eight cells at a time
+(default: the cores the shell may use, `nproc`).
+
+```
+make release  # cut a release of HEAD: refused, naming every row, while its reports/unmet.csv holds one
+```
+
+**Set-up on a fresh machine (`.ci/run`).** It installs what the project uses beyond this machine
+kind's base image, then runs `make test`: a tool missing from `PATH` among `make git magic klayout
+ngspice iverilog vvp python3` is installed with `apt-get install -y` from Debian's packages (the
+nearest version Debian serves; the base image has all of them, so nothing is installed here, and
+`openroad`, which Debian does not serve, stops the run with a message); the Python packages go,
+pinned, into the project's `.venv` (`make venv`, with the machine's `python3` resolved before `HOME`
+changes). `make test` then runs with `HOME` set to a new empty folder and `KLAYOUT_HOME` to one in
+the run folder (`mktemp -d`). `make` and `make test` leave `git status` clean: nothing run-dependent
+is committed (run times go to `build/`).
+
+**Figures not yet met.** `reports/unmet.csv` (`figure,target,measured,unit,where`) is the one list of
+figures not yet met, written by every build from `silink/targets.py` (the targets the README and the
+issues state, each with its source) and the build's own results: every target the build measures
+and misses (the TDC block's setup and hold slack at the DCO's period, the papers' toggle-rate
+ratios, `cml_dff`'s area, `cml_buf`'s delay, the selector's and XOR's data rates), every target no
+bench measures yet (`not measured`: the kit's slow corner, divide-by-two toggle rates, the block at
+slow and fast), and every failed check of the build. A figure leaves it only by being met. `make
+test` prints it last, under its own heading, on every run; `python -m silink unmet` prints the
+committed one; `make release` refuses while the committed list holds a row (tests/test_unmet.py
+proves the refusal with `make release` itself and on a scratch repository).
 
 `make` writes:
 
@@ -35,8 +63,9 @@ use, `nproc`).
 | `lib/silink_tall_typ_1p20V_25C.lib`, `lib/silink_tall_slow_1p08V_125C.lib` | NLDM Liberty of every tall cell with devices, typical (mos_tt, 1.2 V, 25 C) and slow (mos_ss/res_wcs, 1.08 V, 125 C), written by code from ngspice runs on the extracted netlists | yes |
 | `reports/tall.csv` | one row per tall cell and corner: `cell,corner,vdd_v,temp_c,area_um2,delay_arc,delay_ps,energy_fj,leakage_nw,drc_violations,lvs,ringqa,function` | yes |
 | `reports/tall_dc.csv` | further quantities of the tall cells (same columns as `cml_dc.csv`): setup/hold, input capacitances, and each cell's own measurements (the DCO's frequency per code and per VBN, the TDC stages' LSB) | yes |
-| `reports/tall_block.md` | the TDC block placed and routed on the tall library by OpenROAD: instances, area, OpenSTA slack, DRC, LVS, run time (the run time is run-dependent) | yes |
-| `reports/ci_time.md` | written by `make test` (`tests/run.py`): its wall and CPU time, seconds per stage of its full build, seconds per test class (run-dependent, not compared) | yes |
+| `reports/tall_block.md` | the TDC block placed and routed on the tall library by OpenROAD: instances, area, OpenSTA slack, DRC, LVS (its step run times: `build/block/timing.md`, not committed) | yes |
+| `reports/unmet.csv` | the figures not yet met: targets missed or not yet measured, failed checks (see above) | yes |
+| `build/ci_time.md` | written by `make test` (`tests/run.py`): its wall and CPU time, seconds per stage of its full build, seconds per test class (run-dependent, not committed) | no |
 | `build/` | run folders: devices, DRC/LVS runs, extraction, ngspice decks and data, Verilog benches | no |
 
 `make` exits non-zero when any check fails (a DRC violation, an LVS mismatch, a stated swing,
@@ -66,7 +95,8 @@ single cells (rows of other cells are kept in the tables); `python -m silink lis
 ## Run time
 
 `make test` (what `.ci/run` calls) is `python -m tests.run`: one full build shared by every test
-module, then the tests, then a timing summary printed and kept in `reports/ci_time.md`. Job counts
+module, then the tests, then a timing summary printed and kept in `build/ci_time.md`, then the
+list of figures not yet met. A run fails when a test fails or when any test is skipped. Job counts
 follow the cores the process may use (its affinity, so `taskset -c 0,1` means 2). Two things set
 the cost, both measured here:
 
@@ -97,7 +127,7 @@ kit references 45 s, block 91 s). Before these two changes the 8-core run took 3
 185 CPU-minutes, which no 2-core machine could have finished within 90 minutes.
 
 `make` alone (the build, 8 cores) took 288 s wall and 30 CPU-minutes. The stage times of the last
-`.ci/run` are in `reports/ci_time.md`.
+`.ci/run` are in `build/ci_time.md` of its clone.
 
 ## Cells (CML library, sg13_lv devices, VDD 1.2 V)
 
