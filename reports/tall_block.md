@@ -43,26 +43,4 @@ Placed and routed by `silink.block` (plain OpenROAD Tcl) on the library as built
 | kit DRC | pass | 0 violations |
 | kit LVS | pass | Comparison mode: PASS (netlists match). |
 
-## Run time (run-dependent)
-
-| step | seconds |
-|---|---|
-| prepare | 0 |
-| read | 0 |
-| floorplan | 0 |
-| taps | 0 |
-| pdn | 0 |
-| io | 0 |
-| gpl | 0 |
-| dpl | 0 |
-| cut | 0 |
-| fill | 0 |
-| grt | 0 |
-| sta | 0 |
-| drt | 10 |
-| write | 0 |
-| openroad_total | 10 |
-| merge_gds | 0 |
-| connectivity | 0 |
-| drc | 23 |
-| lvs | 5 |
+Run times of the steps (run-dependent, not committed): `build/block/timing.md` after `make`.
