@@ -1,4 +1,4 @@
-"""Command line: `python -m silink build [CELL ...]`, `python -m silink list`."""
+"""Command line: `python -m silink build [CELL ...]`, `python -m silink list`, `python -m silink gates`."""
 from __future__ import annotations
 
 import argparse
@@ -19,6 +19,7 @@ def main(argv: list[str] | None = None) -> int:
     b.add_argument("--build-dir", type=Path, default=None, help="run folder (default OUT/build)")
     b.add_argument("--jobs", type=int, default=None, help="cells at a time (default: the cores this may use)")
     sub.add_parser("list", help="list the cells")
+    sub.add_parser("gates", help="print every pass/fail gate as a Markdown table")
     sub.add_parser("env", help="check the kit and the tools")
     args = ap.parse_args(argv)
     try:
@@ -27,6 +28,10 @@ def main(argv: list[str] | None = None) -> int:
         if args.cmd == "list":
             for name, c in cells.CELLS.items():
                 print(f"{name:14s} {c.library:12s} {c.summary}")
+            return 0
+        if args.cmd == "gates":
+            from . import gates
+            print(gates.table_md(), end="")
             return 0
         if args.cmd == "env":
             for line in pdk.check_environment():

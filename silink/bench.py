@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cml, sim
+from .gates import Check
 from .pdk import SilinkError
 
 
@@ -37,13 +38,6 @@ class Context:
             return self.pex[cell]
         except KeyError:
             raise SilinkError(f"bench needs the extracted netlist of {cell}, which was not built") from None
-
-
-@dataclass
-class Check:
-    name: str
-    passed: bool
-    detail: str
 
 
 @dataclass

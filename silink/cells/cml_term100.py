@@ -28,6 +28,7 @@ class CmlTerm100(Cell):
     Params = CmlTermParams
     pins = {"P": "inout", "N": "inout", "CM": "inout", "VSS": "ground"}
     stated_ohm = {"r_diff_ohm": 100.0, "r_leg_p_ohm": 50.0, "r_leg_n_ohm": 50.0}
+    ohm_tol = 0.05           # stated: each resistance within 5 % at tt
 
     def schematic(self) -> str:
         p = self.p

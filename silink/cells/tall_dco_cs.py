@@ -65,6 +65,7 @@ class TallDcoCs(TallBlockCell):
     # the tail bias of the characterization and of the code sweep; the VBN sweep's three points
     vbn_nom: float = 0.7
     vbn_sweep: tuple = (0.55, 0.7, 0.9)
+    codes = 2 ** BITS
     function = {}                # an oscillator: no Boolean function (the model stops it with EN)
 
     def function_stimulus(self, period: float):
