@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cml, sim
+from . import cml, gates, sim
 from .gates import Check
 from .pdk import SilinkError
 
@@ -123,7 +123,8 @@ def buffer_swing(ctx: Context, cell, corner: str) -> dict[str, float]:
     return {"swing_mv": (hi["v(bp)"] - lo["v(bp)"]) * 1000,
             "diff_pp_mv": ((hi["v(bp)"] - hi["v(bn)"]) - (lo["v(bp)"] - lo["v(bn)"])) * 1000,
             "tail_ua": -(hi["i(vdut)"] + lo["i(vdut)"]) / 2 * 1e6,
-            "polarity_ok": hi["v(bp)"] > hi["v(bn)"] and lo["v(bp)"] < lo["v(bn)"]}
+            # the differential output in the input's direction, the smaller of the two states
+            "polarity_mv": min(hi["v(bp)"] - hi["v(bn)"], lo["v(bn)"] - lo["v(bp)"]) * 1000}
 
 
 def buffer_delay(ctx: Context, cell, corner: str, f: float = 1e9) -> float:
@@ -171,11 +172,20 @@ def max_rate_ghz(ok_at, lo: float = 0.5e9, hi: float = 200e9, rel: float = 0.005
     return lo / 1e9
 
 
-def swing_check(cell, corner: str, dc: dict) -> Check:
-    """The stated swing: at least stated_swing_mv and at most swing_max_mv single-ended."""
-    lo, hi = cell.stated_swing_mv, cell.swing_max_mv
-    return Check(f"swing {corner}", lo <= dc["swing_mv"] <= hi,
-                 f"{dc['swing_mv']:.1f} mV single-ended; stated {lo:.0f} mV minimum, {hi:.0f} mV maximum")
+def swing_check(cell, corner: str, smallest: float, largest: float | None = None, measured: str = "") -> Check:
+    """The stated swing (gates.swing): every swing from `smallest` to `largest` (default: the one
+    value `smallest`) at least stated_swing_mv and at most swing_max_mv single-ended. `measured`
+    says what was measured (default: the value, single-ended)."""
+    g = gates.swing(cell)
+    largest = smallest if largest is None else largest
+    measured = measured or f"{smallest:.1f} mV single-ended"
+    return Check(f"swing {corner}", g.span(smallest, largest),
+                 f"{measured}; stated {g.low:.0f} mV minimum, {g.high:.0f} mV maximum", (g.name,))
+
+
+def polarity_check(corner: str, polarity_mv: float) -> Check:
+    """INP high gives OUTP high and INP low OUTP low (gates.POLARITY on the smaller margin)."""
+    return gates.POLARITY.check(f"polarity {corner}", "INP high gives OUTP high", polarity_mv)
 
 
 def cml_buffer(ctx: Context, cell) -> Measured:
@@ -188,29 +198,35 @@ def cml_buffer(ctx: Context, cell) -> Measured:
         fmax = max_rate_ghz(lambda f: buffer_pp_at(ctx, cell, corner, f) >= cml.SETTLE_FRACTION * stated)
         m.rows.append({"corner": corner, "swing_mv": dc["swing_mv"], "stated_swing_mv": stated,
                        "tail_ua": dc["tail_ua"], "delay_ps": delay, "fmax_ghz": fmax})
-        lo, hi = 2 * stated, 2 * cell.swing_max_mv
+        # differential peak to peak: twice the single-ended swing, held to the same gate
+        g = gates.swing(cell)
         m.dc.append({"corner": corner, "quantity": "diff_swing_pp_mv", "value": dc["diff_pp_mv"],
-                     "low": lo, "high": hi, "pass": lo <= dc["diff_pp_mv"] <= hi})
-        m.checks.append(swing_check(cell, corner, dc))
-        m.checks.append(Check(f"polarity {corner}", dc["polarity_ok"], "INP high gives OUTP high"))
+                     "low": 2 * g.low, "high": 2 * g.high, "pass": g.passes(dc["diff_pp_mv"] / 2)})
+        m.checks.append(swing_check(cell, corner, dc["swing_mv"]))
+        m.checks.append(polarity_check(corner, dc["polarity_mv"]))
         return m
     return over_corners(ctx, one)
+
+
+def iref_check(cell, corner: str, iref_ua: float) -> Check:
+    """The reference current against the stated I_ref (gates.iref)."""
+    return gates.iref(cell).check(f"iref {corner}", f"{iref_ua:.1f} uA, stated {cell.stated_iref_ua:.0f} uA "
+                                  f"+/-{cell.iref_tol:.0%}", iref_ua)
 
 
 def cml_bias(ctx: Context, cell) -> Measured:
     """DC test of the extracted reference alone: I_ref and VBN per corner against the stated I_ref."""
     m = Measured()
-    lo, hi = (1 - cell.iref_tol) * cell.stated_iref_ua, (1 + cell.iref_tol) * cell.stated_iref_ua
+    g = gates.iref(cell)
     for corner in ctx.corners:
         op = bias_point(ctx, corner)
-        ok = lo <= op["iref_ua"] <= hi
+        check = iref_check(cell, corner, op["iref_ua"])
         m.rows.append({"corner": corner, "tail_ua": op["iref_ua"]})
-        m.dc.append({"corner": corner, "quantity": "iref_ua", "value": op["iref_ua"], "low": lo, "high": hi,
-                     "pass": ok})
+        m.dc.append({"corner": corner, "quantity": "iref_ua", "value": op["iref_ua"], "low": g.low, "high": g.high,
+                     "pass": check.passed})
         m.dc.append({"corner": corner, "quantity": "vbn_v", "value": op["vbn"], "low": None, "high": None,
                      "pass": None})
-        m.checks.append(Check(f"iref {corner}", ok, f"{op['iref_ua']:.1f} uA, stated "
-                              f"{cell.stated_iref_ua:.0f} uA +/-{cell.iref_tol:.0%}"))
+        m.checks.append(check)
     return m
 
 
@@ -230,11 +246,22 @@ def _term_ohms(ctx: Context, cell, netlist: Path, corner: str, tag: str) -> dict
     return out
 
 
+def termination_check(cell, corner: str, q: str, v: float, schematic: float, spread: tuple[float, float]) -> Check:
+    """One resistance `q` of a termination: at every corner the extracted value `v` equals the
+    schematic's within gates.TERM_SCHEMATIC (the layout draws the stated resistor); at tt it lies
+    inside the kit spread (gates.TERM_SPREAD) and within the stated tolerance (gates.ohms)."""
+    lo, hi = spread
+    asked = [(gates.TERM_SCHEMATIC, (v, schematic))]
+    detail = f"{v:.2f} ohm, schematic {schematic:.2f} ohm ({gates.TERM_SCHEMATIC.tol * 100:g} %)"
+    if corner == "tt":
+        asked += [(gates.TERM_SPREAD, (v, lo, hi)), (gates.ohms(cell, q), (v,))]
+        detail += f"; kit spread {lo:.2f}..{hi:.2f}; stated {cell.stated_ohm[q]:.0f} ohm +/-{cell.ohm_tol * 100:g} %"
+    return gates.check_all(f"{q} {corner}", detail, *asked)
+
+
 def termination(ctx: Context, cell) -> Measured:
     """DC test. The kit's corner spread of each resistance is taken from the hand-written schematic
-    simulated at res_bcs (ff) and res_wcs (ss). Checks: at every corner the extracted value equals
-    the schematic's within 1 % (the layout draws the stated resistor); at tt it lies inside the kit
-    spread and within 5 % of the stated value."""
+    simulated at res_bcs (ff) and res_wcs (ss); termination_check decides."""
     m = Measured()
     sch_nl = ctx.schematic(cell.name)
     sch = {c: _term_ohms(ctx, cell, sch_nl, c, "sch") for c in sorted(set(ctx.corners) | {"ff", "ss"})}
@@ -243,13 +270,9 @@ def termination(ctx: Context, cell) -> Measured:
         m.rows.append({"corner": corner})
         for q, v in ext.items():
             lo, hi = sch["ff"][q], sch["ss"][q]
-            ok = abs(v / sch[corner][q] - 1) <= 0.01
-            detail = f"{v:.2f} ohm, schematic {sch[corner][q]:.2f} ohm (1 %)"
-            if corner == "tt":
-                ok = ok and lo <= v <= hi and abs(v / cell.stated_ohm[q] - 1) <= 0.05
-                detail += f"; kit spread {lo:.2f}..{hi:.2f}; stated {cell.stated_ohm[q]:.0f} ohm +/-5 %"
-            m.dc.append({"corner": corner, "quantity": q, "value": v, "low": lo, "high": hi, "pass": ok})
-            m.checks.append(Check(f"{q} {corner}", ok, detail))
+            check = termination_check(cell, corner, q, v, sch[corner][q], (lo, hi))
+            m.dc.append({"corner": corner, "quantity": q, "value": v, "low": lo, "high": hi, "pass": check.passed})
+            m.checks.append(check)
     return m
 
 
@@ -261,13 +284,14 @@ def table_delay(table_csv: str, cell: str, corner: str) -> float | None:
     raise SilinkError(f"no row for {cell} at {corner} in the table")
 
 
+def resim_verdict(table: float | None, got: float | None, corner: str = "tt") -> Check:
+    """A table delay against its re-simulated value (gates.CML_RESIM: within 10 % of the table)."""
+    g = gates.CML_RESIM
+    return g.check(f"delay re-simulated {corner}", f"table {table} ps, re-simulated "
+                   f"{got if got is None else round(got, 2)} ps (within {g.tol:.0%})", got, table)
+
+
 def resim_check(table_csv: str, ctx: Context, cell, corner: str = "tt") -> Check:
     """The table's delay of `cell` against a fresh simulation off its measuring point
-    (cell.resim_delay_ps): within logic.RESIM_TOL."""
-    from .logic import RESIM_TOL
-    table = table_delay(table_csv, cell.name, corner)
-    got = cell.resim_delay_ps(ctx, corner)
-    ok = table is not None and got is not None and abs(got / table - 1) <= RESIM_TOL
-    return Check(f"delay re-simulated {corner}", ok,
-                 f"table {table} ps, re-simulated {got if got is None else round(got, 2)} ps "
-                 f"(within {RESIM_TOL:.0%})")
+    (cell.resim_delay_ps): resim_verdict."""
+    return resim_verdict(table_delay(table_csv, cell.name, corner), cell.resim_delay_ps(ctx, corner), corner)

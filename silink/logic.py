@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cml, pdk, sim
+from . import cml, gates, pdk, sim
 from .pdk import SilinkError
 
 PS = 1e-12
@@ -55,10 +55,12 @@ class Run:
     waves: dict[str, np.ndarray] = field(default_factory=dict)
 
     def errors(self) -> list[str]:
+        """Every compared sample whose differential output is not on the model's side of zero
+        (gates.CML_LEVEL)."""
         out = []
         for o, exp in self.expected.items():
             for t, e, v in zip(self.sample_t, exp, self.vdiff[o]):
-                if e in "01" and (v > 0) != (e == "1"):
+                if e in "01" and not gates.CML_LEVEL.passes((v if e == "1" else -v) * 1000):
                     out.append(f"{o} at {t / PS:.1f} ps: model {e}, circuit {v * 1000:+.0f} mV")
         return out
 
@@ -255,35 +257,42 @@ def _delays(t, vd, stim: Stimulus, edge: float) -> dict[str, float]:
 # --------------------------------------------------------------------------- the standard measurement
 SLOW_PERIOD = 1e-9       # function and swing are checked at this unit interval
 HOLD_PERIOD = 4e-9       # and again at this one: a static cell must hold its state
-RESIM_PERIOD = 1.25e-9   # the table's delay re-simulated at this unit interval (CmlCell.resim_delay_ps)
-RESIM_TOL = 0.10         # ... and within this fraction of the table's value
+RESIM_PERIOD = 1.25e-9   # the table's delay re-simulated at this unit interval (CmlCell.resim_delay_ps);
+                         # compared within gates.CML_RESIM
 CYCLES = 12              # periods of a function run
 RATE_CYCLES = 8          # periods of each run of the toggle-rate search
 RATE_CORNERS = ("tt", "ss")   # the toggle-rate search runs at these (ff is checked for function and swing)
 
 
+def function_check(cell, corner: str, compared: list[int], errs: list[str]):
+    """The function at one corner: no sample against the model wrong (gates.MISMATCHES, each sample
+    by gates.CML_LEVEL), and every run (`compared`: samples per run) compared at least one
+    (gates.SAMPLES)."""
+    return gates.check_all(f"function {corner}", f"{sum(compared)} samples against {cell.verilog_path().name} "
+                           f"at {SLOW_PERIOD / PS:.0f} and {HOLD_PERIOD / PS:.0f} ps"
+                           + (f"; first mismatch: {errs[0]}" if errs else ""),
+                           (gates.MISMATCHES, (len(errs),)), (gates.SAMPLES, (min(compared),)), also=(gates.CML_LEVEL,))
+
+
 def measure(ctx, cell):
     """Function (Verilog model), swing, supply current and delays at a slow rate; then the
     highest rate at which the outputs are still right with an eye of 90 % of the stated swing."""
-    from .bench import Check, Measured, over_corners
-    stated, top = cell.stated_swing_mv, cell.swing_max_mv
+    from .bench import Measured, over_corners, swing_check
+    stated = cell.stated_swing_mv
 
     def one(corner: str) -> Measured:
         m = Measured()
         slow = run(ctx, cell, corner, cell.function_stimulus(SLOW_PERIOD), "slow")
         hold = run(ctx, cell, corner, cell.function_stimulus(HOLD_PERIOD), "hold")
-        errs = slow.errors() + hold.errors()
-        m.checks.append(Check(f"function {corner}", not errs and slow.compared() > 0,
-                              f"{slow.compared() + hold.compared()} samples against {cell.verilog_path().name} "
-                              f"at {SLOW_PERIOD / PS:.0f} and {HOLD_PERIOD / PS:.0f} ps"
-                              + (f"; first mismatch: {errs[0]}" if errs else "")))
+        m.checks.append(function_check(cell, corner, [slow.compared(), hold.compared()],
+                                       slow.errors() + hold.errors()))
         # the stated swing is a settled swing: read it where the outputs have settled, in the run at
         # the long unit interval (the short one checks the function; the toggle-rate search the eye)
         eye = hold.worst_eye_mv()
         peak = max(float(np.max(np.abs(v))) for r in (slow, hold) for v in r.vdiff.values()) * 1000
-        m.checks.append(Check(f"swing {corner}", stated <= eye and peak <= top,
-                              f"{eye:.1f} mV single-ended at the samples (worst) at {HOLD_PERIOD / PS:.0f} ps, "
-                              f"{peak:.1f} mV at most; stated {stated:.0f} mV minimum, {top:.0f} mV maximum"))
+        m.checks.append(swing_check(cell, corner, eye, peak,
+                                    f"{eye:.1f} mV single-ended at the samples (worst) at {HOLD_PERIOD / PS:.0f} ps, "
+                                    f"{peak:.1f} mV at most"))
 
         fmax = toggle_rate_ghz(ctx, cell, corner) if corner in RATE_CORNERS else None
         m.rows.append({"corner": corner, "swing_mv": eye, "stated_swing_mv": stated, "tail_ua": slow.supply_ua,

@@ -13,8 +13,8 @@ from typing import Callable
 
 import klayout.db as db
 
-from . import cml, logic, pdk, sim, verify
-from .bench import Check, Context, Measured, over_corners
+from . import cml, gates, logic, pdk, sim, verify
+from .bench import Context, Measured, over_corners
 from .logic import Port
 
 SUPPLY_RATE_GHZ = 1.0           # the supply current is averaged over a run at this toggle rate
@@ -126,8 +126,9 @@ def measure(ref: KitRef, ctx: Context) -> Measured:
         m = Measured()
         slow = logic.run(ctx, ref, corner, ref.function_stimulus(logic.SLOW_PERIOD), "slow")
         errs = slow.errors()
-        m.checks.append(Check(f"function {corner}", not errs, f"{slow.compared()} samples against "
-                              f"{ref.model}.v" + (f"; first mismatch: {errs[0]}" if errs else "")))
+        m.checks.append(gates.check_all(f"function {corner}", f"{slow.compared()} samples against {ref.model}.v"
+                                        + (f"; first mismatch: {errs[0]}" if errs else ""),
+                                        (gates.MISMATCHES, (len(errs),)), also=(gates.CML_LEVEL,)))
 
         fmax = logic.toggle_rate_ghz(ctx, ref, corner)
         at = logic.run(ctx, ref, corner, ref.stimulus(ref.rate_to_period(SUPPLY_RATE_GHZ * 1e9)), "supply")

@@ -148,10 +148,10 @@ class PlantedFaults(unittest.TestCase):
         half_pex = dict(pex, cml_buf=verify.extract(ph.gds, "cml_buf", self.dir / "half" / "pex"))
         for corner in ("tt", "ss"):
             ok = bench.swing_check(good, corner, bench.buffer_swing(
-                bench.Context(pex, self.dir / "good"), good, corner))
+                bench.Context(pex, self.dir / "good"), good, corner)["swing_mv"])
             self.assertTrue(ok.passed, ok.detail)
             bad = bench.swing_check(half, corner, bench.buffer_swing(
-                bench.Context(half_pex, self.dir / "half" / "sim"), half, corner))
+                bench.Context(half_pex, self.dir / "half" / "sim"), half, corner)["swing_mv"])
             self.assertFalse(bad.passed, bad.detail)
 
 if __name__ == "__main__":

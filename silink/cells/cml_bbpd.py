@@ -11,7 +11,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .. import logic
+from .. import gates, logic
 from ..bench import Check, Measured
 from ..cml import CmlCell, tail
 from ..logic import Port
@@ -86,18 +86,24 @@ RLS VDD VSL VSS rppd w={p.w_ls}u l={p.l_ls}u b=0
         stim.samples = [t for t, v in stim.events["CK"] if v == 1] + [stim.stop]
         return stim
 
+    @staticmethod
+    def sign_check(label: str, corner: str, phase: float, want: str, count: dict[str, int], errors: list[str]) -> Check:
+        """Only `want` pulses (high at one sample at least, gates.BBPD_WANTED), the other output at
+        none (gates.BBPD_OTHER), and the function right throughout (gates.MISMATCHES)."""
+        other = "EARLY" if want == "LATE" else "LATE"
+        return gates.check_all(f"sign {label} {corner}", f"D edges at {phase:.2f} T: {want} high at {count[want]} "
+                               f"samples, {other} at {count[other]}",
+                               (gates.BBPD_WANTED, (count[want],)), (gates.BBPD_OTHER, (count[other],)),
+                               (gates.MISMATCHES, (len(errors),)), also=(gates.CML_LEVEL,))
+
     def corner_extras(self, ctx, corner: str) -> Measured:
         """Data edges shifted early and late against the clock's edge sample: only LATE pulses when
         D changes before the falling edge, only EARLY pulses when it changes after it."""
         m = Measured()
         for label, phase, want in (("data_early", 0.35, "LATE"), ("data_late", 0.65, "EARLY")):
             r = logic.run(ctx, self, corner, self.stimulus(logic.SLOW_PERIOD, phase=phase), label)
-            count = {o: int(sum(v > 0 for v in r.vdiff[o])) for o in ("EARLY", "LATE")}
-            other = "EARLY" if want == "LATE" else "LATE"
-            ok = count[want] > 0 and count[other] == 0 and not r.errors()
-            m.checks.append(Check(f"sign {label} {corner}", ok,
-                                  f"D edges at {phase:.2f} T: {want} high at {count[want]} samples, "
-                                  f"{other} at {count[other]}"))
+            count = {o: int(sum(gates.CML_LEVEL.passes(v * 1000) for v in r.vdiff[o])) for o in ("EARLY", "LATE")}
+            m.checks.append(self.sign_check(label, corner, phase, want, count, r.errors()))
             for o in ("EARLY", "LATE"):
                 m.dc.append({"corner": corner, "quantity": f"{label}_{o.lower()}_pulses", "value": float(count[o]),
                              "low": None, "high": None, "pass": None})

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .. import cml, logic, sim
+from .. import cml, gates, logic, sim
 from ..bench import Check, Measured
 from ..cml import CmlCell, CmlParams, tail
 from ..logic import Port
@@ -84,10 +84,14 @@ MP4 OUT Y VDD VDD sg13_lv_pmos w={p.wp2}u l={p.l}u ng=2
         ups, downs = sim.crossings(t[keep], v[keep])
         highs = [d - u for u in ups for d in downs[downs > u][:1]]
         duty = float(np.mean(highs)) / per if highs else 0.0
-        err = abs(duty - 0.5)
+        check = self.duty_check(corner, duty)
+        g = gates.duty(self)
         m.dc.append({"corner": corner, "quantity": f"duty_cycle_at_{self.duty_ghz:g}ghz", "value": duty,
-                     "low": 0.5 - self.duty_tol, "high": 0.5 + self.duty_tol, "pass": err <= self.duty_tol})
-        m.checks.append(Check(f"duty cycle {corner}", err <= self.duty_tol,
-                              f"{duty:.3f} of the period high at {self.duty_ghz:g} GHz; stated error at most "
-                              f"{self.duty_tol:.0%}"))
+                     "low": g.low, "high": g.high, "pass": check.passed})
+        m.checks.append(check)
         return m
+
+    def duty_check(self, corner: str, duty: float) -> Check:
+        """High time over the period within 0.5 +/- duty_tol (gates.duty)."""
+        return gates.duty(self).check(f"duty cycle {corner}", f"{duty:.3f} of the period high at {self.duty_ghz:g} "
+                                      f"GHz; stated error at most {self.duty_tol:.0%}", duty)

@@ -13,7 +13,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .. import sim
+from .. import bench, gates, sim
 from ..bench import Check, Measured, over_corners
 from ..cml import CmlCell, CmlParams, loads, tail
 
@@ -108,6 +108,21 @@ MC ICTL ICTL VSS VSS sg13_lv_nmos w={p.w_unit}u l={p.l_tail}u ng=1
         """The stage delay at the middle control current from a longer run (12 ns, not 8 ns)."""
         return self.stage_delay_ps(self.oscillate(ctx, corner, self.control_ua[1], "resim", stop=12e-9)["freq_ghz"])
 
+    def oscillation_check(self, corner: str, freqs_ghz: list[float]) -> Check:
+        """It oscillates at every control current (gates.OSCILLATES, in MHz)."""
+        return gates.OSCILLATES.check(f"oscillates {corner}", "frequencies " + ", ".join(f"{x:.2f}" for x in freqs_ghz)
+                                      + " GHz at ICTL " + ", ".join(f"{i:g}" for i in self.control_ua) + " uA",
+                                      min(freqs_ghz) * 1000)
+
+    def tuning_check(self, corner: str, freqs_ghz: list[float]) -> Check:
+        """The frequency falls as ICTL rises (gates.control_tuning)."""
+        return gates.control_tuning(self).check(f"tuning {corner}", "frequency falls as ICTL rises", freqs_ghz)
+
+    def swing_check(self, corner: str, swings_mv: list[float]) -> Check:
+        """The swing at the weakest setting inside the stated window (gates.swing)."""
+        worst = min(swings_mv)
+        return bench.swing_check(self, corner, worst, worst, f"{worst:.1f} mV p-p single-ended at the weakest setting")
+
     def measure(self, ctx):
         def one(corner: str) -> Measured:
             m = Measured()
@@ -117,14 +132,9 @@ MC ICTL ICTL VSS VSS sg13_lv_nmos w={p.w_unit}u l={p.l_tail}u ng=1
                     m.dc.append({"corner": corner, "quantity": f"{q}_ctl_{label}_{i:g}ua", "value": r[q],
                                  "low": None, "high": None, "pass": None})
             f = [r["freq_ghz"] for r in res]
-            m.checks.append(Check(f"oscillates {corner}", all(x > 0 for x in f),
-                                  "frequencies " + ", ".join(f"{x:.2f}" for x in f) + " GHz at ICTL "
-                                  + ", ".join(f"{i:g}" for i in self.control_ua) + " uA"))
-            m.checks.append(Check(f"tuning {corner}", f[0] > f[1] > f[2], "frequency falls as ICTL rises"))
-            worst = min(r["swing_mv"] for r in res)
-            m.checks.append(Check(f"swing {corner}", self.stated_swing_mv <= worst <= self.swing_max_mv,
-                                  f"{worst:.1f} mV p-p single-ended at the weakest setting; stated "
-                                  f"{self.stated_swing_mv:.0f} mV minimum, {self.swing_max_mv:.0f} mV maximum"))
+            m.checks.append(self.oscillation_check(corner, f))
+            m.checks.append(self.tuning_check(corner, f))
+            m.checks.append(self.swing_check(corner, [r["swing_mv"] for r in res]))
             mid = res[1]
             m.rows.append({"corner": corner, "swing_mv": mid["swing_mv"], "stated_swing_mv": self.stated_swing_mv,
                            "tail_ua": mid["supply_ua"],

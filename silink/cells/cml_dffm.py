@@ -11,11 +11,12 @@ With `level_shift=False` the slave loads go straight to VDD (the raised bias cut
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
 
-from .. import logic
+from .. import gates, logic
 from ..bench import Check, Measured
 from ..cml import CmlParams, loads, tail
 from .cml_dff import CmlDff
@@ -141,11 +142,19 @@ MB B CKP TAIL VSS sg13_lv_nmos w={p.w_clock}u l={p.l_clock}u ng={p.ng}
         for name, v in (("I1_MR_ua", i1), ("I2_SL_ua", i2), ("I3_ML_ua", i3), ("I4_SR_ua", i4),
                         ("master_swing_mv", master), ("slave_hold_swing_mv", slave), ("slave_read_swing_mv", sread)):
             m.dc.append({"corner": corner, "quantity": name, "value": v, "low": None, "high": None, "pass": None})
-        order = i1 > i3 and abs(i3 - i4) <= self.current_tol * max(i3, i4) and min(i3, i4) > i2
-        m.checks.append(Check(f"currents {corner}", order,
-                              f"I1 {i1:.1f} > I3 {i3:.1f} = I4 {i4:.1f} (within {self.current_tol:.0%}) "
-                              f"> I2 {i2:.1f} uA"))
-        m.checks.append(Check(f"swing ratio {corner}", slave <= self.slave_ratio_max * master,
-                              f"slave holds {slave:.1f} mV, master at least {master:.1f} mV "
-                              f"(at most {self.slave_ratio_max:.0%} of it)"))
+        m.checks.append(self.current_check(corner, i1, i2, i3, i4))
+        m.checks.append(self.ratio_check(corner, slave, master))
         return m
+
+    def current_check(self, corner: str, i1: float, i2: float, i3: float, i4: float) -> Check:
+        """I1 > I3 = I4 (within current_tol) > I2 (gates.dffm_currents)."""
+        above, equal, below = gates.dffm_currents(self)
+        return gates.check_all(f"currents {corner}", f"I1 {i1:.1f} > I3 {i3:.1f} = I4 {i4:.1f} (within "
+                               f"{self.current_tol:.0%}) > I2 {i2:.1f} uA",
+                               (above, ((i1, i3),)), (equal, (i3, i4)), (below, ((min(i3, i4), i2),)))
+
+    def ratio_check(self, corner: str, slave: float, master: float) -> Check:
+        """The slave's hold swing at most slave_ratio_max of the master's (gates.slave_ratio)."""
+        return gates.slave_ratio(self).check(f"swing ratio {corner}", f"slave holds {slave:.1f} mV, master at least "
+                                             f"{master:.1f} mV (at most {self.slave_ratio_max:.0%} of it)",
+                                             slave / master if master > 0 else math.inf)

@@ -16,7 +16,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .. import cml, schematic, sim
+from .. import cml, gates, schematic, sim
 from ..cml import tail
 from .cml_mux2 import CmlMux2, CmlMux2Params, core
 
@@ -53,18 +53,19 @@ MF2 ZP ZN {"SF2" if p.rf_l else "TAIL"} VSS sg13_lv_nmos w={p.w_fb}u l={p.l}u ng
 
 
     def measure(self, ctx):
-        from ..bench import Check
         m = super().measure(ctx)
         rows = rf_sweep(self, ctx.workdir / "rf_sweep", ctx.netlist("cml_bias"), ctx.corners)
         for r in rows:
             label = "conventional" if r["rf_l_um"] is None else f"rf_{r['rf_l_um']:g}um"
             m.dc.append({"corner": r["corner"], "quantity": f"select_dc_gain_{label}", "value": r["gain"],
-                         "low": None, "high": None, "pass": r["hysteresis_mv"] < HYSTERESIS_MV})
-        best = best_rf(rows)
-        m.checks.append(Check("R_F at the DC-gain optimum", best == self.p.rf_l,
-                              f"sweep optimum {best} um per half (no hysteresis at {', '.join(ctx.corners)}); "
-                              f"drawn {self.p.rf_l} um"))
+                         "low": None, "high": None, "pass": gates.HYSTERESIS.passes(r["hysteresis_mv"])})
+        m.checks.append(self.rf_check(best_rf(rows), ctx.corners))
         return m
+
+    def rf_check(self, best: float | None, corners) -> "gates.Check":
+        """The drawn R_F is the sweep's optimum (gates.RF_OPTIMUM)."""
+        return gates.RF_OPTIMUM.check("R_F at the DC-gain optimum", f"sweep optimum {best} um per half (no "
+                                      f"hysteresis at {', '.join(corners)}); drawn {self.p.rf_l} um", best, self.p.rf_l)
 
     def _rf(self) -> str:
         p = self.p
@@ -130,13 +131,10 @@ def rppd_ohm(w: float, l: float, corner: str, workdir) -> float:
     return 0.1 / -float(o["i(vt)"][0])
 
 
-HYSTERESIS_MV = 5.0      # an up/down difference of the DC transfer above this is hysteresis
-
-
 def best_rf(rows: list[dict]) -> float | None:
-    """The R_F length with the highest DC gain at tt among the lengths free of hysteresis at every
-    corner swept."""
+    """The R_F length with the highest DC gain at tt among the lengths free of hysteresis
+    (gates.HYSTERESIS) at every corner swept."""
     lengths = {r["rf_l_um"] for r in rows if r["rf_l_um"] is not None}
-    clean = [l for l in lengths if all(r["hysteresis_mv"] < HYSTERESIS_MV for r in rows if r["rf_l_um"] == l)]
+    clean = [l for l in lengths if all(gates.HYSTERESIS.passes(r["hysteresis_mv"]) for r in rows if r["rf_l_um"] == l)]
     tt = {r["rf_l_um"]: r["gain"] for r in rows if r["corner"] == "tt"}
     return max(clean, key=lambda l: tt[l]) if clean else None
