@@ -119,9 +119,11 @@ MC ICTL ICTL VSS VSS sg13_lv_nmos w={p.w_unit}u l={p.l_tail}u ng=1
         return gates.control_tuning(self).check(f"tuning {corner}", "frequency falls as ICTL rises", freqs_ghz)
 
     def swing_check(self, corner: str, swings_mv: list[float]) -> Check:
-        """The swing at the weakest setting inside the stated window (gates.swing)."""
-        worst = min(swings_mv)
-        return bench.swing_check(self, corner, worst, worst, f"{worst:.1f} mV p-p single-ended at the weakest setting")
+        """Every control current's swing inside the stated window (gates.swing): the smallest at
+        least the stated minimum, the largest at most the maximum."""
+        lo, hi = min(swings_mv), max(swings_mv)
+        return bench.swing_check(self, corner, lo, hi, f"{lo:.1f} .. {hi:.1f} mV p-p single-ended over the "
+                                 "control currents (smallest, largest)")
 
     def measure(self, ctx):
         def one(corner: str) -> Measured:
