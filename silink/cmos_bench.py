@@ -6,8 +6,8 @@ ss = mos_ss/res_wcs at 1.08 V, 125 C; the PVT of the typical and the slow Libert
 - function: ngspice on the Magic-extracted netlist, full-swing CMOS PWL sources (EDGE_PS from
   rail to rail) on the inputs, every output loaded by LOAD_PF; the same events drive the cell's
   Verilog model `silink/cells/<name>.v` in Icarus Verilog, and every output is compared just
-  before each input event (and at the end): it must sit within LEVEL_TOL of VDD of the model's
-  rail (x samples of the model are skipped). Run at two unit intervals (PERIODS_NS): the long one
+  before each input event (and at the end): it must sit within gates.TALL_LEVEL (a fraction of
+  VDD) of the model's rail (x samples of the model are skipped). Run at two unit intervals (PERIODS_NS): the long one
   shows that the cell holds its state. A model with a parameter INIT (a cell without reset, e.g.
   the divider) is given the state the circuit powered up in, read from its first output before
   the first input event; it must be a rail, and every later sample is compared.
@@ -15,7 +15,7 @@ ss = mos_ss/res_wcs at 1.08 V, 125 C; the PVT of the typical and the slow Libert
   flip-flop (`cell.ff`) gets a clock on `clocked_on` and PRBS data changing half a period after
   each rising edge, a combinational cell a PRBS per input (inputs changing one at a time).
 - constant cells (ties: outputs but no inputs): DC operating point, each output against the
-  model's constant (within LEVEL_TOL of VDD).
+  model's constant (within gates.TALL_LEVEL of VDD).
 - device-less cells (tap, fills): nothing to simulate. Recorded check: the extracted netlist
   holds no device and VDD and VSS are separate nets in it. (Their LVS is run on a wrapper, see
   `array.lvs_wrapper`.)
@@ -44,7 +44,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import liberty, logic, pdk, row, sim
+from . import gates, liberty, logic, pdk, row, sim
 from .bench import Check, Context, Measured
 from .pdk import SilinkError
 
@@ -53,7 +53,6 @@ CORNERS = {"tt": liberty.CORNERS["typical"], "ss": liberty.CORNERS["slow"]}
 LIB_CORNER = {"tt": "typical", "ss": "slow"}
 EDGE_PS = 50.0                 # input edge, rail to rail
 LOAD_PF = liberty.LOAD_MID_PF  # every output's load in the function benches
-LEVEL_TOL = 0.10               # an output sample is right within this fraction of VDD of its rail
 PERIODS_NS = (3.0, 12.0)       # unit intervals of the function runs (half of the first exceeds clock-to-Q at ss)
 CYCLES = 12                    # periods per run
 RESIM_POINT = (0.05, 0.02)     # (ns, pF): off the table grid, interpolation is part of the check
@@ -211,6 +210,11 @@ def _deck(cell, spec, netlist: Path, corner: str, stim: logic.Stimulus | None, a
     return TallContext.header(corner) + f".include {netlist}\n" + "\n".join(lines) + "\n", signals
 
 
+def level_ok(v: float, bit: int, vdd: float) -> bool:
+    """An output sample `v` is at the rail of `bit` (gates.TALL_LEVEL: within a fraction of VDD)."""
+    return gates.TALL_LEVEL.passes(abs(v - bit * vdd), vdd)
+
+
 def function_run(ctx: Context, cell, spec, corner: str, period: float, tag: str,
                  netlist: Path | None = None) -> tuple[int, list[str]]:
     """One transient against the model: (samples compared, mismatches)."""
@@ -226,9 +230,9 @@ def function_run(ctx: Context, cell, spec, corner: str, period: float, tag: str,
     if _has_init(verilog_path(cell)):
         t0 = min(te for ev in stim.events.values() for te, _ in ev if te > 0)
         v0 = float(np.interp(0.9 * t0, t, o[f"v(o_{spec.outputs[0].lower()})"]))
-        if abs(v0 - vdd) <= LEVEL_TOL * vdd:
+        if level_ok(v0, 1, vdd):
             init = 1
-        elif abs(v0) <= LEVEL_TOL * vdd:
+        elif level_ok(v0, 0, vdd):
             init = 0
         else:
             return 0, [f"{spec.outputs[0]} powers up at {v0 * 1000:.0f} mV, not at a rail"]
@@ -240,9 +244,20 @@ def function_run(ctx: Context, cell, spec, corner: str, period: float, tag: str,
             if e not in "01":
                 continue
             n += 1
-            if abs(x - int(e) * vdd) > LEVEL_TOL * vdd:
+            if not level_ok(x, int(e), vdd):
                 errs.append(f"{out} at {ts / PS:.0f} ps: model {e}, circuit {x * 1000:.0f} mV")
     return n, errs
+
+
+def function_verdict(cell, corner: str, total: int, errs: list[str]) -> Check:
+    """No sample wrong (gates.MISMATCHES, each by gates.TALL_LEVEL) and at least one compared
+    (gates.SAMPLES)."""
+    c = CORNERS[corner]
+    return gates.check_all(f"function {corner}", f"{total} samples against {cell.name}.v at "
+                           f"{', '.join(f'{p:g}' for p in PERIODS_NS)} ns unit intervals, {c.vdd:g} V {c.temp:g} C, "
+                           f"within {gates.TALL_LEVEL.high:.0%} of VDD"
+                           + (f"; {len(errs)} mismatches, first: {errs[0]}" if errs else ""),
+                           (gates.MISMATCHES, (len(errs),)), (gates.SAMPLES, (total,)), also=(gates.TALL_LEVEL,))
 
 
 def function_check(ctx: Context, cell, spec, corner: str, netlist: Path | None = None) -> Check:
@@ -251,28 +266,35 @@ def function_check(ctx: Context, cell, spec, corner: str, netlist: Path | None =
         n, e = function_run(ctx, cell, spec, corner, per * 1e-9, f"func_{per:g}ns", netlist)
         total += n
         errs += e
+    return function_verdict(cell, corner, total, errs)
+
+
+def constant_verdict(corner: str, outputs: dict[str, tuple[float, str]]) -> Check:
+    """A tie's outputs, name -> (volts, the model's value): each at the model's rail (gates.TALL_LEVEL);
+    an output the model leaves undefined is a mismatch (gates.MISMATCHES)."""
     c = CORNERS[corner]
-    return Check(f"function {corner}", total > 0 and not errs,
-                 f"{total} samples against {cell.name}.v at {', '.join(f'{p:g}' for p in PERIODS_NS)} ns unit "
-                 f"intervals, {c.vdd:g} V {c.temp:g} C, within {LEVEL_TOL:.0%} of VDD"
-                 + (f"; {len(errs)} mismatches, first: {errs[0]}" if errs else ""))
+    bad = [o for o, (v, e) in outputs.items() if e not in "01" or not level_ok(v, int(e), c.vdd)]
+    got = [f"{o} = {v * 1000:.1f} mV (model {e})" for o, (v, e) in outputs.items()]
+    return gates.check_all(f"function {corner}", f"DC operating point at {c.vdd:g} V {c.temp:g} C: {', '.join(got)}; "
+                           f"within {gates.TALL_LEVEL.high:.0%} of VDD", (gates.MISMATCHES, (len(bad),)),
+                           also=(gates.TALL_LEVEL,))
 
 
 def constant_check(ctx: Context, cell, spec, corner: str) -> Check:
     """A tie: DC operating point, each output against the model's constant."""
-    c = CORNERS[corner]
     text, signals = _deck(cell, spec, ctx.netlist(cell.name), corner, None, ".op")
     o = sim.run(text, ctx.workdir / corner, "const_op", signals)
     exp = verilog_expect(cell, [], list(spec.outputs), None, [2e-12], ctx.workdir / corner / "const_v")
-    bad, got = [], []
-    for out in spec.outputs:
-        v = float(o[f"v(o_{out.lower()})"][0])
-        e = exp[out][0]
-        got.append(f"{out} = {v * 1000:.1f} mV (model {e})")
-        if e not in "01" or abs(v - int(e) * c.vdd) > LEVEL_TOL * c.vdd:
-            bad.append(out)
-    return Check(f"function {corner}", not bad,
-                 f"DC operating point at {c.vdd:g} V {c.temp:g} C: {', '.join(got)}; within {LEVEL_TOL:.0%} of VDD")
+    return constant_verdict(corner, {out: (float(o[f"v(o_{out.lower()})"][0]), exp[out][0]) for out in spec.outputs})
+
+
+def deviceless_verdict(devices: int, ports: list[str]) -> Check:
+    """No device in the extraction (gates.DEVICELESS) and VDD and VSS both ports of it, i.e. apart
+    (gates.SUPPLIES_APART)."""
+    missing = len({"VDD", "VSS"} - set(ports))
+    return gates.check_all("no devices, supplies apart", f"extracted netlist: {devices} devices, ports "
+                           f"{' '.join(ports)} (a VDD-VSS short would merge the two); no logic to compare, no Liberty",
+                           (gates.DEVICELESS, (devices,)), (gates.SUPPLIES_APART, (missing,)))
 
 
 def deviceless_check(ctx: Context, cell) -> Check:
@@ -282,11 +304,7 @@ def deviceless_check(ctx: Context, cell) -> Check:
     m = re.search(r"^\.subckt\s+%s\b(.*?)^\.ends" % re.escape(cell.name), text, re.S | re.M | re.I)
     body = m.group(1).splitlines()[1:] if m else []
     devices = [l for l in body if l[:1].upper() in "XMRQD"]
-    ports = sim.subckt_ports(net, cell.name)
-    ok = not devices and {"VDD", "VSS"} <= set(ports)
-    return Check("no devices, supplies apart", ok,
-                 f"extracted netlist: {len(devices)} devices, ports {' '.join(ports)} "
-                 "(a VDD-VSS short would merge the two); no logic to compare, no Liberty")
+    return deviceless_verdict(len(devices), sim.subckt_ports(net, cell.name))
 
 
 # --------------------------------------------------------------------------- Liberty
@@ -309,21 +327,27 @@ def mid(arc_res: dict, table: str) -> float:
     return arc_res[table][1][1]
 
 
+def resim_verdict(corner: str, arc: str, values: dict[str, tuple[float, float]]) -> Check:
+    """Each table's (written, fresh) value at RESIM_POINT within gates.LIBERTY_RESIM of the fresh one."""
+    g = gates.LIBERTY_RESIM
+    return gates.check_all(f"liberty resim {corner}", f"{arc} at {RESIM_POINT[0]:g} ns, {RESIM_POINT[1]:g} pF: "
+                           + "; ".join(f"{t} {lib * 1000:.1f} ps (table) vs {got * 1000:.1f} ps (fresh)"
+                                       for t, (lib, got) in values.items()) + f" ({g.tol * 100:g} %)",
+                           *[(g, (lib, got)) for lib, got in values.values()])
+
+
 def resim_check(cell, spec, res: dict, netlist: Path, corner: str, workdir: Path) -> Check:
     """The first arc's cell_rise and cell_fall, read from this cell's written Liberty at RESIM_POINT,
-    against a fresh simulation of the extracted netlist (liberty.check_arc, 10 %)."""
+    against a fresh simulation of the extracted netlist (liberty.check_arc): resim_verdict."""
     lc = LIB_CORNER[corner]
     c = liberty.corner_of(lc)
     text = liberty.liberty_text(liberty.library_name(lc), c.opcond, lc, [(spec, res)])
     arc = spec.arcs[0]
-    parts, ok = [], True
+    values = {}
     for table in ("cell_rise", "cell_fall"):
-        good, lib, got = liberty.check_arc(text, spec, netlist, cell.name, lc, workdir, arc, table, *RESIM_POINT)
-        ok = ok and good
-        parts.append(f"{table} {lib * 1000:.1f} ps (table) vs {got * 1000:.1f} ps (fresh)")
-    return Check(f"liberty resim {corner}", ok,
-                 f"{arc.related}->{arc.pin} at {RESIM_POINT[0]:g} ns, {RESIM_POINT[1]:g} pF: " + "; ".join(parts)
-                 + " (10 %)")
+        _, lib, got = liberty.check_arc(text, spec, netlist, cell.name, lc, workdir, arc, table, *RESIM_POINT)
+        values[table] = (lib, got)
+    return resim_verdict(corner, f"{arc.related}->{arc.pin}", values)
 
 
 # --------------------------------------------------------------------------- the measurement
@@ -341,7 +365,7 @@ def measure(ctx: Context, cell, area: float = 0.0) -> TallMeasured:
         spec = char_spec(cell, area)
         verilog_path(cell)
     except SilinkError as e:
-        m.checks.append(Check("measure", False, str(e)))
+        m.checks.append(gates.RAN.check("measure", str(e), False))
         for corner in corners:
             m.function[corner] = "FAIL"
             m.rows.append({"corner": corner, "function": "FAIL"})
@@ -360,7 +384,7 @@ def measure(ctx: Context, cell, area: float = 0.0) -> TallMeasured:
             parts = dict(zip(corners, pool.map(one, corners)))
     except (SilinkError, subprocess.TimeoutExpired) as e:   # a cell that cannot be simulated fails its
         #                                                 measurement, not the whole build
-        m.checks.append(Check("measure", False, str(e)))
+        m.checks.append(gates.RAN.check("measure", str(e), False))
         for corner in corners:
             m.function[corner] = "FAIL"
             m.rows.append({"corner": corner, "function": "FAIL"})
@@ -388,7 +412,7 @@ def measure(ctx: Context, cell, area: float = 0.0) -> TallMeasured:
         try:
             x = extra(tctx)
         except (SilinkError, subprocess.TimeoutExpired) as e:
-            m.checks.append(Check("extra_measure", False, str(e)))
+            m.checks.append(gates.RAN.check("extra_measure", str(e), False))
             return m
         m.dc += x.dc
         m.checks += x.checks

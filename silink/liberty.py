@@ -52,7 +52,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import sim
+from . import gates, sim
 from .pdk import SilinkError
 
 SLEWS_NS = (0.02, 0.1, 0.4)        # input transition, 20-80 %
@@ -838,25 +838,38 @@ def resimulate_arc(spec: CharSpec, netlist: Path, subckt: str, corner: str, work
 
 
 def confirm_constraint(spec: CharSpec, netlist: Path, subckt: str, corner: str, workdir: Path, data_pin: str,
-                       kind: str, rising: bool, value_ns: float, margin_ns: float = 0.05) -> list:
-    """A setup or hold figure against a fresh deck: the data edge `margin_ns` inside it must fail
-    and `margin_ns` outside it pass. Returns [(trial ns, passed)], the inside trial left out where it
-    would leave the search interval (a figure clamped at its lower end)."""
+                       kind: str, rising: bool, value_ns: float) -> list:
+    """A setup or hold figure against a fresh deck, at the trial times of gates.SETUP_HOLD (its
+    margin inside the figure and outside it). Returns [(trial ns, passed)], the inside trial left
+    out where it would leave the search interval (a figure clamped at its lower end);
+    confirmation_check judges them."""
     c = corner_of(corner)
     workdir = Path(workdir) / f"{spec.cell}_{c.key}_confirm"
     net = prepare_netlist(Path(netlist), subckt, workdir)
-    xs = [x for x in (value_ns - margin_ns, value_ns + margin_ns) if x >= CONSTRAINT_RANGE_NS[0]]
+    xs = [x for x in gates.SETUP_HOLD.trial_times(value_ns) if x >= CONSTRAINT_RANGE_NS[0]]
     flags = _constraint_round(spec, net, subckt, c, data_pin, kind, rising, xs, workdir,
                               f"{kind}_{data_pin.lower()}_{'r' if rising else 'f'}")
     return list(zip(xs, map(bool, flags)))
 
 
+def confirmation_check(label: str, value_ns: float, trials: list) -> gates.Check:
+    """A setup/hold figure and its fresh trials (confirm_constraint): the trial inside the figure
+    fails, the one outside passes (gates.SETUP_HOLD)."""
+    return gates.SETUP_HOLD.check(f"{label} confirmed", f"{value_ns:g} ns: " + ", ".join(
+        f"{x:g} ns {'passes' if ok else 'fails'}" for x, ok in trials), value_ns, trials)
+
+
+def arc_within(lib: float, got: float) -> bool:
+    """A written table value against a fresh simulation (gates.LIBERTY_RESIM)."""
+    return gates.LIBERTY_RESIM.passes(lib, got)
+
+
 def check_arc(text: str, spec: CharSpec, netlist: Path, subckt: str, corner: str, workdir: Path, arc: Timing,
-              table: str, slew_ns: float, load_pf: float, tol: float = 0.10) -> tuple:
-    """A written table against a fresh simulation: (within tol, table value, simulated value)."""
+              table: str, slew_ns: float, load_pf: float) -> tuple:
+    """A written table against a fresh simulation: (arc_within, table value, simulated value)."""
     lib = read_liberty_delay(text, spec.cell, arc.pin, arc.related, table, slew_ns, load_pf)
     got = resimulate_arc(spec, netlist, subckt, corner, workdir, arc, slew_ns, load_pf, table)
-    return abs(lib - got) <= tol * abs(got), lib, got
+    return arc_within(lib, got), lib, got
 
 
 # ---------------------------------------------------------------- writer

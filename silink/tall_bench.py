@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import liberty, sim
+from . import gates, liberty, sim
 from .bench import Check, Context, Measured
 from .pdk import SilinkError
 
@@ -114,13 +114,19 @@ def over(ctx: Context, fn) -> list:
         return list(pool.map(fn, corners))
 
 
+def lsb_check(corner: str, lsb_ps: float) -> Check:
+    """A TDC stage's LSB is positive (gates.LSB)."""
+    return gates.LSB.check(f"LSB positive ({corner})", f"{lsb_ps:.2f} ps", lsb_ps)
+
+
 def lsb_measured(ctx: Context, cell: str, lsb_of) -> Measured:
     """Rows of a TDC stage's LSB per corner, its spread ss/tt, and the check that it is positive."""
     m = Measured()
     vals = dict(zip(("tt", "ss"), over(ctx, lambda c: lsb_of(c))))
     for c, v in vals.items():
-        m.dc.append({"corner": c, "quantity": "lsb_ps", "value": v, "low": 0.0, "high": "", "pass": v > 0})
-        m.checks.append(Check(f"LSB positive ({c})", v > 0, f"{v:.2f} ps"))
+        check = lsb_check(c, v)
+        m.dc.append({"corner": c, "quantity": "lsb_ps", "value": v, "low": 0.0, "high": "", "pass": check.passed})
+        m.checks.append(check)
     spread = vals["ss"] / vals["tt"] if vals["tt"] > 0 else float("nan")
     m.dc.append({"corner": "ss/tt", "quantity": "lsb_ratio", "value": spread, "low": "", "high": "", "pass": ""})
     return m

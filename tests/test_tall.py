@@ -115,8 +115,8 @@ class TallLibrary(unittest.TestCase):
         with ThreadPoolExecutor(max_workers=pdk.cores()) as pool:
             for t, got in zip(todo, pool.map(one, todo)):
                 with self.subTest(str(t[:5])):
-                    want = [x > t[5] for x, _ in got]
-                    self.assertEqual([ok for _, ok in got], want, f"{t}: {got}")
+                    c = liberty.confirmation_check(f"{t[3]} {t[2]} {t[4]} {t[1]}", t[5], got)
+                    self.assertTrue(c.passed, f"{t[0]}: {c.detail}")
 
     def test_planted_halved_delay_is_caught(self):
         text = (self.out / "lib/silink_tall_typ_1p20V_25C.lib").read_text()

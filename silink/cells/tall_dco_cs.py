@@ -11,7 +11,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .. import cmos
+from .. import cmos, gates
 from ..cell import Params
 from ..tall import TallBlockCell
 
@@ -87,13 +87,24 @@ class TallDcoCs(TallBlockCell):
                                 power_pins=("VDD", "VDDQ", "VSS"), bias={"VBN": self.vbn_nom},
                                 side_inputs={"leakage": {"EN": 0}})
 
+    def tuning_checks(self, corner: str, per_code: list[float], per_vbn: list[float]) -> list:
+        """It oscillates at every code (gates.OSCILLATES), its frequency falls with the code
+        (gates.code_tuning) and rises with VBN (gates.vbn_tuning). Frequencies in MHz."""
+        c = corner
+        return [gates.OSCILLATES.check(f"oscillates at every code ({c})", f"{min(per_code):.0f}..{max(per_code):.0f} MHz",
+                                       min(per_code)),
+                gates.code_tuning(self).check(f"frequency falls with the code ({c})",
+                                              " > ".join(f"{v:.0f}" for v in per_code) + " MHz", per_code),
+                gates.vbn_tuning(self).check(f"frequency rises with VBN ({c})",
+                                             " < ".join(f"{v:.0f}" for v in per_vbn) + " MHz", per_vbn)]
+
     def extra_measure(self, ctx):
         """Frequency per code (VBN nominal) and per VBN (code 0), at tt and ss; checks: it
         oscillates at every code and falls monotonically as the code rises."""
         from .. import tall_bench
-        from ..bench import Check, Measured
+        from ..bench import Measured
         m = Measured()
-        jobs = [(c, code, self.vbn_nom) for c in ("tt", "ss") for code in range(2 ** BITS)]
+        jobs = [(c, code, self.vbn_nom) for c in ("tt", "ss") for code in range(self.codes)]
         jobs += [(c, 0, v) for c in ("tt", "ss") for v in self.vbn_sweep if v != self.vbn_nom]
         from concurrent.futures import ThreadPoolExecutor
         with ThreadPoolExecutor(max_workers=8) as pool:
@@ -101,19 +112,12 @@ class TallDcoCs(TallBlockCell):
                 ctx, self.name, j[0], j[1], BITS, j[2], f"f_{j[1]}_{j[2]:g}"), jobs))
         res = dict(zip(jobs, f))
         for c in ("tt", "ss"):
-            per_code = [res[(c, k, self.vbn_nom)] for k in range(2 ** BITS)]
+            per_code = [res[(c, k, self.vbn_nom)] for k in range(self.codes)]
             for k, v in enumerate(per_code):
                 m.dc.append({"corner": c, "quantity": f"f_code{k}_mhz", "value": v, "low": "", "high": "",
-                             "pass": v > 0})
+                             "pass": gates.OSCILLATES.passes(v)})
             for v in self.vbn_sweep:
                 m.dc.append({"corner": c, "quantity": f"f_vbn{v:g}_mhz", "value": res[(c, 0, v)], "low": "",
-                             "high": "", "pass": res[(c, 0, v)] > 0})
-            m.checks.append(Check(f"oscillates at every code ({c})", min(per_code) > 0,
-                                  f"{min(per_code):.0f}..{max(per_code):.0f} MHz"))
-            mono = all(a > b for a, b in zip(per_code, per_code[1:]))
-            m.checks.append(Check(f"frequency falls with the code ({c})", mono,
-                                  " > ".join(f"{v:.0f}" for v in per_code) + " MHz"))
-            tune = [res[(c, 0, v)] for v in self.vbn_sweep]
-            m.checks.append(Check(f"frequency rises with VBN ({c})", all(a < b for a, b in zip(tune, tune[1:])),
-                                  " < ".join(f"{v:.0f}" for v in tune) + " MHz"))
+                             "high": "", "pass": gates.OSCILLATES.passes(res[(c, 0, v)])})
+            m.checks += self.tuning_checks(c, per_code, [res[(c, 0, v)] for v in self.vbn_sweep])
         return m
