@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bench, cmos_bench, devices, pdk, ringqa, row, schematic, views
+from . import bench, cmos_bench, devices, gates, pdk, ringqa, row, schematic, views
 from .cell import PIN_KINDS, Cell
 from . import cells as registry
 from .layout import CellBuilder
@@ -40,6 +40,25 @@ class Physical:
     @property
     def area_um2(self) -> float:
         return self.builder.bbox.w * self.builder.bbox.h
+
+    def checks(self) -> list[gates.Check]:
+        return physical_checks(self.drc, self.lvs_pass, self.lvs_outcome, self.ring)
+
+
+def physical_checks(drc: verify.DrcResult, lvs_pass: bool, lvs_outcome: str, ring: list | None) -> list[gates.Check]:
+    """A cell's kit DRC (gates.DRC), kit LVS (gates.LVS) and, for a tall cell (`ring` not None),
+    guard-ring QA (gates.RING)."""
+    out = [gates.DRC.check("kit DRC", f"{drc.violations} DRC violations {drc.by_rule}", drc.violations),
+           gates.LVS.check("kit LVS", f"LVS {lvs_outcome}", lvs_pass)]
+    if ring is not None:
+        out.append(gates.RING.check("guard-ring QA", f"{len(ring)} guard-ring breaks: {'; '.join(map(str, ring[:3]))}",
+                                    len(ring)))
+    return out
+
+
+def array_check(label: str, drc: verify.DrcResult) -> gates.Check:
+    """An abutment array's kit DRC (gates.DRC)."""
+    return gates.DRC.check(label, f"{drc.violations} DRC violations {drc.by_rule}", drc.violations)
 
 
 def device_requests(cell: Cell) -> tuple[schematic.Subckt, dict[str, devices.DeviceRequest]]:
@@ -184,6 +203,7 @@ class Result:
     tall_abutment: verify.DrcResult | None = None      # kit DRC of the tall cells' abutment array
     tall_abutment_cells: int = 0                       # cells per row of that array
     block: object | None = None                        # block.BlockResult of the TDC block, when run
+    block_checks: list = field(default_factory=list)   # its checks (output.block_checks)
     notes: list[str] = field(default_factory=list)     # stages not run in a partial build (not failures)
 
     def timing_md(self) -> str:
@@ -202,12 +222,7 @@ class Result:
     def failures(self) -> list[str]:
         out = []
         for name, ph in self.phys.items():
-            if ph.drc.violations:
-                out.append(f"{name}: {ph.drc.violations} DRC violations {ph.drc.by_rule}")
-            if not ph.lvs_pass:
-                out.append(f"{name}: LVS {ph.lvs_outcome}")
-            if ph.ring:
-                out.append(f"{name}: {len(ph.ring)} guard-ring breaks: {'; '.join(map(str, ph.ring[:3]))}")
+            out += [f"{name}: {c.detail}" for c in ph.checks() if not c.passed]
         for name, m in {**self.measured, **self.references}.items():
             out += [f"{name}: {c.name} failed: {c.detail}" for c in m.checks if not c.passed]
         return out + self.other
@@ -259,6 +274,7 @@ def run(cells: list[Cell], build_dir: Path, corners=("tt", "ss", "ff"), jobs: in
     res.seconds = {"cells, physical and measured": time.monotonic() - t0,
                    "kit DRC of every cell and the abutment arrays, one run": drc_s}
     for name, label in ((CML_ARRAY, "abutment array"), (TALL_ARRAY, "tall abutment array")):
-        if name in arrays and arrays[name].violations:
-            res.other.append(f"{label}: {arrays[name].violations} DRC violations {arrays[name].by_rule}")
+        if name in arrays:
+            c = array_check(label, arrays[name])
+            res.other += [] if c.passed else [f"{label}: {c.detail}"]
     return res

@@ -3,7 +3,8 @@ every cell of the kit's sg13g2_stdcell library and, where sizes allow (both side
 SIZE_FACTOR of ours), of its sg13g2_io library, origins aligned at the lower-left corners.
 
 For each of our cells the closest kit cell is reported with the XOR area as a fraction of the
-union area of the three layers; 0 means the same drawing (a copy), which is an error.
+union area of the three layers; 0 means the same drawing (a copy), which is an error: a fraction
+must exceed gates.INDEPENDENT's minimum.
 """
 from __future__ import annotations
 
@@ -12,10 +13,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import pdk
+from . import gates, pdk
 
 LAYERS = ("Activ", "GatPoly", "Metal1")
-SAME = 1e-6             # an XOR fraction at or below this is the same drawing
 SIZE_FACTOR = 2.0       # an IO cell is compared when its width and height are within this of ours
 KIT_LIBS = ("sg13g2_stdcell", "sg13g2_io")
 COLUMNS = ["cell", "closest_kit_cell", "xor_fraction"]
@@ -82,3 +82,9 @@ def closest(gds: dict[str, Path]) -> list[Match]:
         best = min(cands, key=lambda x: (x[0], x[1]))
         out.append(Match(name, best[1], best[0]))
     return out
+
+
+def copies(matches: list[Match]) -> list[str]:
+    """Failures: each cell whose XOR fraction does not pass gates.INDEPENDENT."""
+    return [f"{m.cell}: its Activ/GatPoly/Metal1 equal kit cell {m.closest}" for m in matches
+            if not gates.INDEPENDENT.passes(m.xor_fraction)]

@@ -14,7 +14,7 @@ import shutil
 import time
 from pathlib import Path
 
-from . import block, build, cells, cmos_bench, independence, liberty, reference, row, views
+from . import block, build, cells, cmos_bench, gates, independence, liberty, reference, row, views
 from .pdk import SilinkError
 from .sim import CORNERS
 
@@ -28,7 +28,7 @@ def table_rows(res: build.Result) -> tuple[list[dict], list[dict]]:
             continue
         m = res.measured[name]
         common = {"cell": name, "area_um2": ph.area_um2, "drc_violations": ph.drc.violations,
-                  "lvs": "pass" if ph.lvs_pass else "fail", "pex": PEX}
+                  "lvs": "pass" if gates.LVS.passes(ph.lvs_pass) else "fail", "pex": PEX}
         rows += [{**common, **r} for r in m.rows]
         dc += [{"cell": name, **r} for r in m.dc]
     return rows, dc
@@ -121,10 +121,9 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
     res.seconds["kit references"] = time.monotonic() - t1
     # views checked against the layout they describe, and the library checked against the kit's
     for name, ph in res.phys.items():
-        res.other += views.lef_pin_errors(views.lef_library([ph.lef]), ph.gds, name)
+        res.other += views.lef_pin_failures(views.lef_pin_errors(views.lef_library([ph.lef]), ph.gds, name))
     matches = independence.closest({n: ph.gds for n, ph in res.phys.items()})
-    res.other += [f"{m.cell}: its Activ/GatPoly/Metal1 equal kit cell {m.closest}" for m in matches
-                  if m.xor_fraction <= independence.SAME]
+    res.other += independence.copies(matches)
     cml = {n: ph for n, ph in res.phys.items() if not build.is_tall(ph.cell)}
     stage = build_dir / "_stage"
     if stage.exists():
@@ -222,8 +221,8 @@ def tall_rows(res: build.Result) -> tuple[list[dict], list[dict]]:
     rows, dc = [], []
     for name in _tall_names(res):
         ph, m = res.phys[name], res.measured[name]
-        lvs = ("pass" if ph.lvs_pass else "fail") + (" (wrapper)" if not ph.cell.sch.devices else "")
-        ring = "clean" if not ph.ring else f"{len(ph.ring)} breaks"
+        lvs = ("pass" if gates.LVS.passes(ph.lvs_pass) else "fail") + (" (wrapper)" if not ph.cell.sch.devices else "")
+        ring = "clean" if gates.RING.passes(len(ph.ring)) else f"{len(ph.ring)} breaks"
         common = {"cell": name, "area_um2": ph.area_um2, "drc_violations": ph.drc.violations, "lvs": lvs,
                   "ringqa": ring}
         rows += [{**common, **r} for r in m.rows]
@@ -296,6 +295,19 @@ def tall_cell_report(ph: build.Physical, m) -> str:
     return "\n".join(lines) + "\n"
 
 
+def block_checks(b) -> list[gates.Check]:
+    """The TDC block's checks (a block.BlockResult): no routing violation, every instance placed,
+    metal connectivity, kit DRC, kit LVS."""
+    conn = b.connectivity_errors or []
+    return [gates.ROUTE.check("detailed-route violations", str(b.route_violations), b.route_violations),
+            gates.UNPLACED.check("unplaced instances", ", ".join(b.unplaced) or "none", len(b.unplaced)),
+            gates.CONNECTIVITY.check("metal connectivity of the merged GDS", "; ".join(conn[:3]) or "no error",
+                                     len(conn)),
+            gates.DRC.check("kit DRC", f"{b.drc.violations} violations"
+                            + (f" {b.drc.by_rule}" if b.drc.violations else ""), b.drc.violations),
+            gates.LVS.check("kit LVS", b.lvs_outcome, b.lvs_pass)]
+
+
 def tall_block(res: build.Result, build_dir: Path, lef: Path, lib: Path) -> str | None:
     """The OpenROAD TDC block on the built library, then its kit DRC and LVS. Returns the report
     text, or None when the block was not run (cells of it not built in this run)."""
@@ -312,25 +324,20 @@ def tall_block(res: build.Result, build_dir: Path, lef: Path, lib: Path) -> str 
         # the clock constraint: the DCO's own measured period at its fastest code, typical corner
         f = [r["value"] for r in res.measured["tall_dco_cs"].dc
              if r.get("quantity") == "f_code0_mhz" and r.get("corner") == "tt"]
-        if not f or not f[0] > 0:
+        if not f or not gates.OSCILLATES.passes(f[0]):
             raise SilinkError("the DCO's frequency at code 0 (tt) was not measured: no clock for the block")
         b = block.run(build_dir / "block", [lef], [lib], [res.phys[c].gds for c in block.CELLS],
                       [res.phys[c].cdl for c in block.CELLS], period_ns=round(1e3 / f[0], 3))
         block.verify_block(b)
     except SilinkError as e:
+        res.block_checks = [gates.RAN.check("block", str(e), False)]
         res.other.append(f"block: {e}")
         res.seconds["block"] = time.monotonic() - t0
         return f"# {block.TOP}\n\nFAILED: {e}\n"
     res.block = b
     res.seconds["block"] = time.monotonic() - t0
-    checks = [("detailed-route violations", b.route_violations == 0, str(b.route_violations)),
-              ("unplaced instances", not b.unplaced, ", ".join(b.unplaced) or "none"),
-              ("metal connectivity of the merged GDS", not b.connectivity_errors,
-               "; ".join((b.connectivity_errors or [])[:3]) or "no error"),
-              ("kit DRC", b.drc.violations == 0, f"{b.drc.violations} violations"
-               + (f" {b.drc.by_rule}" if b.drc.violations else "")),
-              ("kit LVS", bool(b.lvs_pass), b.lvs_outcome)]
-    res.other += [f"block: {n} failed: {d}" for n, ok, d in checks if not ok]
+    res.block_checks = checks = block_checks(b)
+    res.other += [f"block: {c.name} failed: {c.detail}" for c in checks if not c.passed]
     counts: dict[str, int] = {}
     for master in b.components.values():
         counts[master] = counts.get(master, 0) + 1
@@ -352,7 +359,7 @@ def tall_block(res: build.Result, build_dir: Path, lef: Path, lib: Path) -> str 
               f"- DCO clock period constraint {b.period_ns:g} ns (the DCO's measured period at code 0, tt)",
               "", "## Checks", "",
               "| check | result | detail |", "|---|---|---|"]
-    lines += [f"| {n} | {'pass' if ok else 'FAIL'} | {d} |" for n, ok, d in checks]
+    lines += [f"| {c.name} | {'pass' if c.passed else 'FAIL'} | {c.detail} |" for c in checks]
     lines += ["", "## Run time (run-dependent)", "", "| step | seconds |", "|---|---|"]
     lines += [f"| {k} | {v:.0f} |" for k, v in b.seconds.items()]
     return "\n".join(lines) + "\n"

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import pdk
+from . import gates, pdk
 from .layout import Box, CellBuilder
 
 LEF_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
@@ -123,3 +123,8 @@ def lef_pin_errors(lef_text: str, gds: Path, cell: str) -> list[str]:
                 elif not any(t == pin and want.contains(p) for t, p in texts):
                     errors.append(f"{cell} pin {pin}: the pin shape on {layer} carries no {pin} label")
     return errors
+
+
+def lef_pin_failures(errors: list[str]) -> list[str]:
+    """The failures of one LEF's pin check (lef_pin_errors): none when gates.LEF_PINS passes."""
+    return [] if gates.LEF_PINS.passes(len(errors)) else errors

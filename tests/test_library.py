@@ -138,8 +138,9 @@ class PlantedFaults(unittest.TestCase):
         m = independence.closest({"cml_copy": path, "cml_buf": self.buf.gds})
         got = {x.cell: x for x in m}
         self.assertEqual(got["cml_copy"].closest, "sg13g2_inv_1")
-        self.assertLessEqual(got["cml_copy"].xor_fraction, independence.SAME)
-        self.assertGreater(got["cml_buf"].xor_fraction, independence.SAME)
+        self.assertEqual(independence.copies([got["cml_copy"]]),
+                         ["cml_copy: its Activ/GatPoly/Metal1 equal kit cell sg13g2_inv_1"])
+        self.assertEqual(independence.copies([got["cml_buf"]]), [])
 
     def test_swing_check_fails_with_halved_tail(self):
         good, half = CmlBuf(), CmlBuf(tail_units=CmlBuf().p.tail_units // 2)
