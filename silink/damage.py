@@ -24,8 +24,10 @@ def _save(ly: db.Layout, out: Path) -> Path:
 
 
 def cut_spacing(gds: Path, out: Path, layer: str = "Metal1", gap: float = 0.10) -> Box:
-    """Narrow the first facing pair of `layer` shapes found (gap between the rule and rule + 0.1 um)
-    down to `gap` um by widening one of them. Returns the added rectangle."""
+    """Narrow the first facing pair of `layer` shapes found spaced more than the rule (and less than
+    rule + 0.1 um) down to `gap` um by widening one of them; for every gap up to the rule it is the
+    same pair, so a gap just below the rule and one at it differ in nothing else. Returns the added
+    rectangle."""
     ly, top = _load(gds)
     li = ly.find_layer(*pdk.layer(layer))
     rule = pdk.rule({"Metal1": "M1_b"}.get(layer, "Mn_b"))
@@ -40,7 +42,7 @@ def cut_spacing(gds: Path, out: Path, layer: str = "Metal1", gap: float = 0.10) 
         v1 = max(min(along(a.p1), along(a.p2)), min(along(b.p1), along(b.p2)))
         v2 = min(max(along(a.p1), along(a.p2)), max(along(b.p1), along(b.p2)))
         d = across(b.p1) - across(a.p1)
-        if v2 - v1 < pdk.um(0.2) or abs(d) <= pdk.um(gap):
+        if v2 - v1 < pdk.um(0.2) or abs(d) <= pdk.um(max(gap, rule)):
             continue
         u1, u2 = sorted((across(a.p1), across(a.p1) + d - (pdk.um(gap) if d > 0 else -pdk.um(gap))))
         box = db.Box(u1, v1, u2, v2) if vertical else db.Box(v1, u1, v2, u2)

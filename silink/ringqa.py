@@ -250,9 +250,10 @@ PLANT_WHERE = {   # ring, frame side, position along the side (0..1)
 def plant_ring_gap(src_gds: Path, cell: str, dst_gds: Path, where: str = "ptap_side",
                    gap: float = 0.5) -> tuple[float, float]:
     """Copy `cell` of `src_gds` to `dst_gds` (flattened) with a `gap` um cut across one ring strip
-    (Activ, the strip's implant, Metal1 and Cont). `where` is one of PLANT_WHERE: the strip is
-    found on the clean layout's frame; the cut sits at the middle of the strip (on the side's
-    inner span). Returns the gap's centre (x, y) in um."""
+    (Activ, the strip's implant, Metal1 and Cont; `gap` on the kit grid, down to one grid step).
+    `where` is one of PLANT_WHERE: the strip is found on the clean layout's frame; the cut sits at
+    the middle of the strip (on the side's inner span), its edges on the grid. Returns the gap's
+    centre (x, y) in um."""
     if where not in PLANT_WHERE:
         raise SilinkError(f"unknown ring place '{where}': one of {sorted(PLANT_WHERE)}")
     ring, side, pos = PLANT_WHERE[where]
@@ -268,12 +269,14 @@ def plant_ring_gap(src_gds: Path, cell: str, dst_gds: Path, where: str = "ptap_s
     g = pdk.um(gap)
     margin = pdk.um(pdk.rule("pSD_c1")) + 10     # the implant's enclosure of the strip, and a little
     i = fr.inner
+    grid = pdk.um(pdk.rule("grid"))
+    on_grid = lambda v: grid * int(round(v / grid))     # the cut's first edge, on the kit grid
     if side in ("left", "right"):
-        yc = int(round(i.bottom + pos * (i.top - i.bottom)))
-        cut = db.Box(box.left - margin, yc - g // 2, box.right + margin, yc + g // 2)
+        y1 = on_grid(i.bottom + pos * (i.top - i.bottom) - g / 2)
+        cut = db.Box(box.left - margin, y1, box.right + margin, y1 + g)
     else:
-        xc = int(round(i.left + pos * (i.right - i.left)))
-        cut = db.Box(xc - g // 2, box.bottom - margin, xc + g // 2, box.top + margin)
+        x1 = on_grid(i.left + pos * (i.right - i.left) - g / 2)
+        cut = db.Box(x1, box.bottom - margin, x1 + g, box.top + margin)
     ly = db.Layout()
     ly.read(str(src_gds))
     top = ly.cell(cell)

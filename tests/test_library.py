@@ -83,13 +83,34 @@ class PlantedFaults(unittest.TestCase):
         cls.dir = workdir() / "faults"
         cls.dir.mkdir(exist_ok=True)
 
-    def test_drc_catches_metal1_spacing_cut(self):
-        bad = self.dir / "cml_buf_m1space.gds"
-        added = damage.cut_spacing(self.buf.gds, bad, "Metal1", 0.10)
-        # one batch run, as the build checks the library: the fault is the damaged copy's alone
-        got = verify.drc_batch({"good": (self.buf.gds, "cml_buf"), "bad": (bad, "cml_buf")}, self.dir / "drc_m1")
-        self.assertGreater(got["bad"].by_rule.get("M1.b", 0), 0, f"M1.b not reported after adding {added}: {got}")
+    def test_drc_metal1_spacing_just_below_and_at_the_rule(self):
+        """M1.b (Metal1 spacing, 0.18 um in the kit): one pair of cml_buf's Metal1 shapes narrowed
+        to one grid step below the rule must fail, the same pair narrowed to the rule must pass, both
+        in one batched kit DRC run beside the intact cell (as the build checks the library)."""
+        rule, step = pdk.rule("M1_b"), pdk.rule("grid")
+        copies = {"below": rule - step, "at": rule}
+        added = {k: damage.cut_spacing(self.buf.gds, self.dir / f"cml_buf_m1_{k}.gds", "Metal1", gap)
+                 for k, gap in copies.items()}
+        # the same pair both times: the two added rectangles differ in one edge, by one grid step
+        a, b = ((r.x1, r.y1, r.x2, r.y2) for r in (added["below"], added["at"]))
+        self.assertEqual(sorted(round(abs(p - q), 6) for p, q in zip(a, b)), [0, 0, 0, step], added)
+        for k, gap in copies.items():
+            ly = klayout.db.Layout()
+            ly.read(str(self.dir / f"cml_buf_m1_{k}.gds"))
+            m1 = klayout.db.Region(ly.top_cell().begin_shapes_rec(ly.find_layer(*pdk.layer("Metal1")))).merged()
+            narrow = m1.space_check(pdk.um(rule), False, klayout.db.Metrics.Projection)
+            self.assertEqual(narrow.count() > 0, k == "below", k)
+            self.assertEqual(m1.space_check(pdk.um(gap), False, klayout.db.Metrics.Projection).count(), 0, k)
+        got = verify.drc_batch({"good": (self.buf.gds, "cml_buf"),
+                                **{k: (self.dir / f"cml_buf_m1_{k}.gds", "cml_buf") for k in copies}},
+                               self.dir / "drc_m1")
         self.assertEqual(got["good"].violations, 0, got["good"].by_rule)
+        self.assertGreater(got["below"].by_rule.get("M1.b", 0), 0, f"M1.b not reported at {copies['below']} um: {got}")
+        self.assertEqual(got["below"].violations, got["below"].by_rule["M1.b"], got["below"].by_rule)
+        self.assertEqual(got["at"].violations, 0, f"the rule itself ({rule} um) failed: {got['at'].by_rule}")
+        for k, r in got.items():
+            self.assertEqual([c.passed for c in build.physical_checks(r, True, "PASS", None)][:1],
+                             [k != "below"], k)
 
     def test_lvs_catches_removed_contact(self):
         # each finger of the pair's gate reaches its Metal1 strap through one contact
@@ -121,12 +142,20 @@ class PlantedFaults(unittest.TestCase):
         self.assertFalse(check.passed, check.detail)
         self.assertTrue(bench.resim_check(table, ctx, self.buf.cell).passed)
 
-    def test_lef_pin_check_catches_a_moved_pin(self):
+    def test_lef_pin_check_catches_a_pin_moved_by_one_grid_step(self):
         lef = (self.out / "lib/cml_buf.lef").read_text()
-        self.assertEqual(views.lef_pin_errors(lef, self.buf.gds, "cml_buf"), [])
-        first = re.search(r"RECT ([0-9.]+) ", lef)
-        moved = lef[:first.start(1)] + f"{float(first.group(1)) + 1.0:.3f}" + lef[first.end(1):]
-        self.assertTrue(views.lef_pin_errors(moved, self.buf.gds, "cml_buf"))
+        self.assertEqual(views.lef_pin_failures(views.lef_pin_errors(lef, self.buf.gds, "cml_buf")), [])
+        step = pdk.rule("grid")
+        first = re.search(r"RECT ([0-9.]+) ([0-9.]+) ([0-9.]+) ([0-9.]+) ;", lef)
+        for axis in (0, 1):                  # the rectangle moved along x, then along y
+            for sign in (1, -1):
+                with self.subTest(axis="xy"[axis], by=sign * step):
+                    v = [float(x) for x in first.groups()]
+                    v[axis] += sign * step
+                    v[axis + 2] += sign * step
+                    moved = lef[:first.start()] + "RECT " + " ".join(f"{x:.3f}" for x in v) + " ;" + lef[first.end():]
+                    self.assertNotEqual(moved, lef)
+                    self.assertTrue(views.lef_pin_failures(views.lef_pin_errors(moved, self.buf.gds, "cml_buf")))
 
     def test_independence_check_catches_a_kit_copy(self):
         ly, src = next((ly, c) for _, ly, c in independence.kit_cells() if c.name == "sg13g2_inv_1")

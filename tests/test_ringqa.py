@@ -59,6 +59,23 @@ class RingQA(unittest.TestCase):
                     self.assertLessEqual(abs(b.x - x), 0.5)
                     self.assertLessEqual(abs(b.y - y), 0.5)
 
+    def test_gap_of_one_grid_step_is_reported(self):
+        """The smallest gap a layout can hold: one grid step (0.005 um), every cell and place."""
+        step = pdk.rule("grid")
+        for name, gds in self.gds.items():
+            for where in PLACES:
+                with self.subTest(cell=name, where=where):
+                    out = self.tmp / f"{name}_{where}_step.gds"
+                    x, y = ringqa.plant_ring_gap(gds, name, out, where, gap=step)
+                    self.assertTrue(_activ_at(gds, name, x, y))
+                    self.assertFalse(_activ_at(out, name, x, y))
+                    breaks = ringqa.ring_breaks(out, name)
+                    self.assertEqual([(b.ring, b.kind) for b in breaks], [(where.split("_")[0], "gap")],
+                                     [str(b) for b in breaks])
+                    self.assertLessEqual(abs(breaks[0].x - x), 0.5)
+                    self.assertLessEqual(abs(breaks[0].y - y), 0.5)
+                    self.assertIn(f"{step:.3f}", breaks[0].detail)        # the gap's width, as planted
+
     def test_unstrapped_side_is_a_break(self):
         name = "tall_inv_1"
         gds = self.gds[name]

@@ -128,12 +128,15 @@ class TallLibrary(unittest.TestCase):
                                          self.dir / "halved", arc, "cell_rise", *cmos_bench.RESIM_POINT)
         self.assertFalse(ok, f"halved table {lib * 1000:.1f} ps passed against {got * 1000:.1f} ps")
 
-    def test_planted_ring_gap_is_caught(self):
+    def test_planted_ring_gap_of_one_grid_step_is_caught(self):
         for n in ("tall_inv_1", "tall_dff_samp", "tall_tap"):
             with self.subTest(n):
                 bad = self.dir / f"{n}_gap.gds"
-                ringqa.plant_ring_gap(self.res.phys[n].gds, n, bad, "ptap_side")
-                self.assertTrue(any(b.kind == "gap" for b in ringqa.ring_breaks(bad, n)))
+                ringqa.plant_ring_gap(self.res.phys[n].gds, n, bad, "ptap_side", gap=pdk.rule("grid"))
+                breaks = ringqa.ring_breaks(bad, n)
+                self.assertTrue(any(b.kind == "gap" for b in breaks))
+                ring = build.physical_checks(self.res.phys[n].drc, True, "PASS", breaks)[2]
+                self.assertFalse(ring.passed, ring.detail)
 
     def test_function_check_fails_with_swapped_inputs(self):
         n = "tall_dff_samp"
