@@ -1,0 +1,220 @@
+"""Every gate (silink.gates) just past its limit, both sides: each gate's boundary cases run through
+the check functions the benches call (a check that ignored its gate, or decided on the wrong side of
+it, fails here); the README states the registry's count; and every check of the shared build was
+made by a registered gate."""
+from __future__ import annotations
+
+import re
+import subprocess
+import sys
+import unittest
+
+import numpy as np
+
+from silink import bench, build, cells, cmos_bench, gates, independence, liberty, logic, output, tall_bench, views
+from silink.verify import DrcResult
+
+from .support import ROOT, library
+
+TERM = "r_diff_ohm"          # a 100 ohm quantity of cml_term100: the kit-spread gate's example sits around it
+
+
+def _cell(name: str):
+    return cells.get(name)()
+
+
+def _block(**kw):
+    """A block result with every check passing, except what `kw` sets."""
+    class B:
+        route_violations, unplaced, connectivity_errors, lvs_pass, lvs_outcome = 0, [], [], True, "PASS"
+        drc = DrcResult(0)
+    b = B()
+    for k, v in kw.items():
+        setattr(b, k, v)
+    return b
+
+
+def _named(checks, name):
+    return next(c for c in checks if c.name == name)
+
+
+def _drc(n):
+    return DrcResult(n, {"M1.b": n} if n else {})
+
+
+def _run(expected: str, volts: float) -> logic.Run:
+    """One compared sample of a CML output."""
+    return logic.Run(np.array([1e-9]), {"Z": [expected]}, {"Z": np.array([volts])}, 0.0)
+
+
+def _currents(order: str, a, b):
+    """cml_dffm's (i1, i2, i3, i4) putting the pair (a, b) of one current gate under test, the other two
+    gates comfortably passing."""
+    hi, lo = 2 * max(a, b), 0.5 * min(a, b)
+    return {"I1 > I3": (a, lo, b, b), "I3 = I4": (hi, lo, a, b), "I3, I4 > I2": (hi, b, a, a)}[order]
+
+
+# gate key -> f(gate, *case args) -> the outcomes of its check functions (Check, or bool where the
+# function answers yes/no)
+SITES = {
+    "kit DRC": lambda g, n: [build.physical_checks(_drc(n), True, "PASS", None)[0], build.array_check("array", _drc(n)),
+                             _named(output.block_checks(_block(drc=_drc(n))), "kit DRC")],
+    "kit LVS": lambda g, ok: [build.physical_checks(_drc(0), ok, "x", None)[1],
+                              _named(output.block_checks(_block(lvs_pass=ok)), "kit LVS")],
+    "guard-ring breaks": lambda g, n: [build.physical_checks(_drc(0), True, "PASS", ["break"] * n)[2]],
+    "LEF pins": lambda g, n: [views.lef_pin_failures(["pin error"] * n) == []],
+    "independence": lambda g, v: [independence.copies([independence.Match("c", "sg13g2_inv_1", v)]) == []],
+    "CML logic level": lambda g, mv: [_run("1", mv / 1000).errors() == [], _run("0", -mv / 1000).errors() == []],
+    "tall logic level": lambda g, f: [cmos_bench.level_ok(f * vdd, 0, vdd) for vdd in (1.2, 1.08)]
+                                     + [cmos_bench.level_ok(vdd * (1 - f), 1, vdd) for vdd in (1.2, 1.08)],
+    "function mismatches": lambda g, n: [
+        logic.function_check(_cell("cml_latch"), "tt", [10, 10], ["mismatch"] * n),
+        cmos_bench.function_verdict(_cell("tall_inv_1"), "tt", 10, ["mismatch"] * n),
+        cmos_bench.constant_verdict("tt", {"Y": (1.2, "1"), **{f"Z{k}": (0.6, "1") for k in range(n)}}),
+        cells.get("cml_bbpd").sign_check("data_early", "tt", 0.35, "LATE", {"LATE": 3, "EARLY": 0}, ["x"] * n)],
+    "function samples": lambda g, n: [logic.function_check(_cell("cml_latch"), "tt", [n, n], []),
+                                      cmos_bench.function_verdict(_cell("tall_inv_1"), "tt", n, [])],
+    "buffer polarity": lambda g, mv: [bench.polarity_check("tt", mv)],
+    "bbpd wanted pulses": lambda g, n: [cells.get("cml_bbpd").sign_check("data_early", "tt", 0.35, "LATE",
+                                                                         {"LATE": n, "EARLY": 0}, [])],
+    "bbpd other pulses": lambda g, n: [cells.get("cml_bbpd").sign_check("data_late", "tt", 0.65, "EARLY",
+                                                                        {"EARLY": 3, "LATE": n}, [])],
+    "CML delay re-simulated": lambda g, got, table: [bench.resim_verdict(table, got)],
+    "Liberty arc re-simulated": lambda g, lib, got: [
+        liberty.arc_within(lib, got),
+        cmos_bench.resim_verdict("tt", "A->Y", {"cell_rise": (lib, got), "cell_fall": (got, got)}),
+        cmos_bench.resim_verdict("tt", "A->Y", {"cell_rise": (got, got), "cell_fall": (lib, got)})],
+    "setup/hold confirmed": lambda g, v, trials: [liberty.confirmation_check("setup D rise", v, list(trials))],
+    "termination to schematic": lambda g, v, sch: [bench.termination_check(_cell("cml_term100"), "ss", TERM, v, sch,
+                                                                           (0.0, 1e9))],
+    "termination kit spread": lambda g, v, lo, hi: [bench.termination_check(_cell("cml_term100"), "tt", TERM, v, v,
+                                                                           (lo, hi))],
+    "termination stated": lambda g, v: [bench.termination_check(_cell(g.subject.split(".")[0]), "tt",
+                                                                g.subject.split(".")[1], v, v, (0.0, 1e9))],
+    "oscillates": lambda g, mhz: [_cell("cml_dco4").oscillation_check("tt", [mhz / 1000] * 3),
+                                  _cell("tall_dco_cs").tuning_checks("tt", [mhz] * 8, [1.0, 2.0, 3.0])[0]],
+    "select-path hysteresis": lambda g, mv: [
+        cells.cml_mux2fb.best_rf([{"corner": "tt", "rf_l_um": 0.5, "gain": 2.0, "hysteresis_mv": mv}]) == 0.5],
+    "R_F at the sweep optimum": lambda g, best, drawn: [cells.get("cml_mux2fb")(rf_l=drawn).rf_check(best, ("tt",))],
+    "TDC LSB": lambda g, ps: [tall_bench.lsb_check("tt", ps)],
+    "device-less: devices": lambda g, n: [cmos_bench.deviceless_verdict(n, ["VDD", "VSS"])],
+    "device-less: supplies": lambda g, n: [cmos_bench.deviceless_verdict(0, ["VDD", "VSS"][n:])],
+    "ran": lambda g, ok: [g.check("measure", "a bench", ok)],
+    "route violations": lambda g, n: [_named(output.block_checks(_block(route_violations=n)),
+                                             "detailed-route violations")],
+    "unplaced instances": lambda g, n: [_named(output.block_checks(_block(unplaced=["i"] * n)), "unplaced instances")],
+    "block connectivity": lambda g, n: [_named(output.block_checks(_block(connectivity_errors=["e"] * n)),
+                                               "metal connectivity of the merged GDS")],
+    "swing": lambda g, mv: [bench.swing_check(_cell(g.subject), "tt", mv)]
+                           + ([_cell(g.subject).swing_check("tt", [mv] * 3)] if g.subject == "cml_dco4" else []),
+    "I_ref": lambda g, ua: [bench.iref_check(_cell(g.subject), "tt", ua)],
+    "I1 > I3": lambda g, pair: [_cell(g.subject).current_check("tt", *_currents("I1 > I3", *pair))],
+    "I3 = I4": lambda g, a, b: [_cell(g.subject).current_check("tt", *_currents("I3 = I4", a, b))],
+    "I3, I4 > I2": lambda g, pair: [_cell(g.subject).current_check("tt", *_currents("I3, I4 > I2", *pair))],
+    "slave/master swing": lambda g, r: [_cell(g.subject).ratio_check("tt", 100.0 * r, 100.0)],
+    "tuning": lambda g, f: [_cell(g.subject).tuning_check("tt", list(f))],
+    "duty cycle": lambda g, d: [_cell(g.subject).duty_check("tt", d)],
+    "frequency falls with the code": lambda g, f: [_cell(g.subject).tuning_checks("tt", list(f), [1.0, 2.0, 3.0])[1]],
+    "frequency rises with VBN": lambda g, f: [_cell(g.subject).tuning_checks("tt", list(range(8, 0, -1)), list(f))[2]],
+}
+
+
+class BoundaryCases(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.gates = gates.registry()
+
+    def test_every_gate_has_its_check_functions_here(self):
+        self.assertEqual(sorted({g.key for g in self.gates.values()} - set(SITES)), [])
+
+    def test_each_finite_side_has_a_case_past_it_and_one_inside(self):
+        for name, g in self.gates.items():
+            with self.subTest(name):
+                cases = g.cases()
+                self.assertTrue(any(c.passes for c in cases) and any(not c.passes for c in cases))
+                if isinstance(g, gates.Limit):
+                    for side, lim in (("minimum", g.low), ("maximum", g.high)):
+                        if lim is not None:
+                            mine = [c for c in cases if f"the {side} " in c.what]
+                            self.assertTrue(any(c.passes for c in mine) and any(not c.passes for c in mine), side)
+                if isinstance(g, gates.Relative):       # both directions fail just past, pass just inside
+                    self.assertEqual(sorted(c.passes for c in cases), [False, False, True, True])
+
+    def test_every_case_through_the_check_functions(self):
+        for name, g in self.gates.items():
+            for case in g.cases():
+                with self.subTest(gate=name, case=case.what):
+                    self.assertEqual(g.passes(*case.args), case.passes, case.args)
+                    outcomes = SITES[g.key](g, *case.args)
+                    self.assertTrue(outcomes)
+                    for got in outcomes:
+                        if isinstance(got, gates.Check):
+                            self.assertEqual(got.passed, case.passes, f"{case.args}: {got.detail}")
+                            self.assertIn(name, got.gates, got.name)
+                        else:
+                            self.assertEqual(got, case.passes, case.args)
+
+    def test_relative_tolerances_fail_10_1_percent_both_ways(self):
+        g = gates.CML_RESIM
+        for f, ok in ((1.101, False), (0.899, False), (1.099, True), (0.901, True)):
+            self.assertEqual(bench.resim_verdict(100.0, 100.0 * f).passed, ok, f)
+        self.assertFalse(bench.resim_verdict(None, 100.0).passed)       # a cell without a table delay
+        self.assertEqual(g.tol, gates.LIBERTY_RESIM.tol)
+
+    def test_dco4_swing_holds_every_control_current(self):
+        """All three swings inside [stated minimum, maximum]: the largest is held to the maximum (it
+        used to be the smallest), the smallest to the minimum; the detail names both."""
+        dco = _cell("cml_dco4")
+        lo, hi = dco.stated_swing_mv, dco.swing_max_mv
+        self.assertFalse(dco.swing_check("tt", [250.0, 300.0, hi * 1.001]).passed)
+        self.assertFalse(dco.swing_check("tt", [lo * 0.999, 300.0, 350.0]).passed)
+        ok = dco.swing_check("tt", [lo * 1.001, 300.0, hi * 0.999])
+        self.assertTrue(ok.passed, ok.detail)
+        self.assertIn(f"{lo * 1.001:.1f} .. {hi * 0.999:.1f} mV", ok.detail)
+
+    def test_gate_names_are_unique_and_per_cell_gates_cover_every_cml_cell_kind(self):
+        names = [g.name for g in self.gates.values()]
+        self.assertEqual(len(names), len(set(names)))
+        from silink.cml import CmlCell
+        for n, c in cells.CELLS.items():
+            if issubclass(c, CmlCell):
+                self.assertIn(f"swing[{n}]", self.gates)
+
+
+class Table(unittest.TestCase):
+    def test_readme_states_the_count_and_the_command(self):
+        text = (ROOT / "README.md").read_text()
+        m = re.search(r"^## Gates\n(.*?)^## ", text, re.S | re.M)
+        self.assertIsNotNone(m, "README has no section '## Gates'")
+        counts = {int(x) for x in re.findall(r"\b(\d+) gates\b", m.group(1))}
+        self.assertEqual(counts, {len(gates.registry())})
+        self.assertIn("python -m silink gates", m.group(1))
+
+    def test_cli_prints_every_gate(self):
+        r = subprocess.run([sys.executable, "-m", "silink", "gates"], cwd=ROOT, capture_output=True, text=True)
+        self.assertEqual(r.returncode, 0, r.stderr)
+        reg = gates.registry()
+        self.assertTrue(r.stdout.startswith(f"{len(reg)} gates"))
+        rows = [l for l in r.stdout.splitlines() if l.startswith("| ") and not l.startswith("| gate ")]
+        self.assertEqual([l.split(" | ")[0][2:].replace("\\|", "|") for l in rows], list(reg))
+
+
+class BuildChecks(unittest.TestCase):
+    """Over the shared build: every check of every cell, kit reference and the block names the
+    registered gates that made it."""
+
+    def test_every_check_was_made_by_registered_gates(self):
+        _, res = library()
+        reg = gates.registry()
+        checks = [(n, c) for n, m in {**res.measured, **res.references}.items() for c in m.checks]
+        checks += [(n, c) for n, ph in res.phys.items() for c in ph.checks()]
+        checks += [("block", c) for c in res.block_checks]
+        self.assertTrue(res.block_checks)
+        for n, c in checks:
+            with self.subTest(cell=n, check=c.name):
+                self.assertTrue(c.gates, "no gate")
+                self.assertEqual([g for g in c.gates if g not in reg], [])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -49,19 +49,49 @@ a staging folder and moved into place only when the build got through (no tool e
 check does not hold the files back (the reports carry the FAIL).
 `make test` rebuilds everything from source into a temporary folder (nothing is cached between
 runs), checks that the committed LEF and reports equal the regenerated ones, and proves each check
-can fail on a damaged copy: a Metal1 spacing cut to 0.10 um (M1.b; checked in one batched DRC run
-beside the intact cell, which stays clean), a removed gate contact (LVS), a cut tail node (LVS), a
+can fail on a damaged copy: a Metal1 spacing cut to one grid step below the rule, 0.175 um (M1.b
+is 0.18), while the same pair cut to 0.180 um passes (both checked in one batched DRC run beside
+the intact cell, which stays clean), a removed gate contact (LVS), a cut tail node (LVS), a
 buffer with half its tail (swing), `cml_dffm` without its level shift (swing ratio and currents),
-a selector with select and data swapped (function), a LEF pin moved off its shape (pin check), a
-kit cell copied under our name (independence), `cml_buf`'s delay halved in a copy of
-`reports/cml.csv` (re-simulation); for the tall library (`tests/test_tall.py`): a ring gap
-(guard-ring QA), a Liberty delay halved (re-simulation, 10 %), `tall_dff_samp` with D and CLK
-swapped inside the extracted netlist (function), a fill with its VDD rail cut (wrapper LVS).
+a selector with select and data swapped (function), a LEF pin moved by one grid step, 0.005 um
+(pin check), a kit cell copied under our name (independence), `cml_buf`'s delay halved in a copy of
+`reports/cml.csv` (re-simulation); for the tall library (`tests/test_tall.py`): a ring gap of one
+grid step (guard-ring QA), a Liberty delay halved (re-simulation, 10 %), `tall_dff_samp` with D and CLK
+swapped inside the extracted netlist (function), a fill with its VDD rail cut (wrapper LVS). Every
+gate is also tried just past and just inside its limit (see Gates below).
 Re-simulation: every timed cell has one arc simulated afresh off the point its table was measured
 at and compared within 10 %: a tall cell's first Liberty arc at 0.05 ns / 0.02 pF (off the 3 x 3
 grid), a CML cell's `delay_ps` at tt with a 1.25 ns unit interval instead of 1 ns (the buffer: a
 0.8 GHz pulse; the DCO: a 12 ns rather than 8 ns run). `python -m silink build CELL ...` builds
 single cells (rows of other cells are kept in the tables); `python -m silink list` lists them.
+
+## Gates
+
+Every pass/fail decision of a check is made by a gate registered in `silink/gates.py`: what it
+judges, its limit(s) and side(s) (each inclusive or strict), its unit and the check functions that
+ask it; every check records the gates that made it. (Criteria inside a measurement, such as the
+toggle-rate search's 90 % eye or the Liberty characterizer's settling levels, define measured
+figures; they are not gates.) There are 50 gates: the static ones (kit DRC,
+LVS and guard-ring counts, LEF pins, independence, function levels and mismatches, re-simulation,
+setup/hold confirmation, terminations against schematic and kit spread, DCO oscillation, hysteresis,
+TDC LSB, the block's routing, placement and connectivity, ...) and one per limit a cell states (the
+swing window of every CML cell kind, I_ref, each termination resistance, the duty cycle,
+`cml_dffm`'s currents and swing ratio, the DCOs' tuning orderings). The table:
+
+```
+python -m silink gates       # name, kind, what it judges, limit(s), side(s), unit, where used (Markdown)
+```
+
+Each gate has its boundary tests, and `tests/test_gates.py` runs them through the check functions the
+benches call: on each finite side of a limit a value 0.1 % past it fails and one 0.1 % inside passes
+(a zero or a count limit: one unit of resolution, and the limit itself, as inclusive or strict); a
+relative tolerance fails 1 % of itself past in both directions and passes 1 % inside (10.1 % high
+and 10.1 % low fail, 9.9 % both ways pass, for the 10 % re-simulation); an ordering fails with an
+equal or a swapped neighbour pair and passes 0.1 % apart; the setup/hold confirmation passes only
+"inside fails, outside passes" (the inside trial may be left out at the search interval's end). The geometric gates are tried on real geometry of the
+shared build too (above). Over the shared build a test checks that every check of every cell, kit
+reference and the block names registered gates, and another that the count stated here is the
+registry's.
 
 ## Run time
 
@@ -262,7 +292,8 @@ the schematic's nets), `cml` (the library's levels, shared stage parameters, the
 `cells/` (one module per cell: parameters, schematic, rows or recipe, spec, Verilog model),
 `verify` (kit DRC, also batched: many layouts in one run; kit LVS, Magic extraction), `sim`, `bench` and `logic` (ngspice benches and the
 Verilog comparison), `reference` (kit cells as measured references), `views` (LEF, tables),
-`build` and `output` (the pipeline), `damage` (planted faults for the tests). The tall library:
+`build` and `output` (the pipeline), `gates` (every pass/fail limit, see Gates), `damage` (planted
+faults for the tests). The tall library:
 `row` (row template), `tall` (layout generator, `TallCell`), `cmos` (schematic blocks),
 `cmos_bench` (function check, CharSpec, Liberty per cell), `tall_bench` (DCO and TDC benches),
 `liberty` (NLDM characterizer and writer), `ringqa` (guard-ring QA), `block` (OpenROAD TDC block),
