@@ -1,4 +1,4 @@
-"""Command line: `python -m silink build [CELL ...]`, `list`, `env`, `unmet`, `release`."""
+"""Command line: `python -m silink build [CELL ...]`, `list`, `env`, `gates`, `unmet`, `release`."""
 from __future__ import annotations
 
 import argparse
@@ -21,6 +21,7 @@ def main(argv: list[str] | None = None) -> int:
     b.add_argument("--build-dir", type=Path, default=None, help="run folder (default OUT/build)")
     b.add_argument("--jobs", type=int, default=None, help="cells at a time (default: the cores this may use)")
     sub.add_parser("list", help="list the cells")
+    sub.add_parser("gates", help="print every pass/fail gate as a Markdown table")
     sub.add_parser("env", help="check the kit and the tools")
     sub.add_parser("unmet", help="print reports/unmet.csv, the figures not yet met")
     r = sub.add_parser("release", help="cut a release of HEAD (refused while its reports/unmet.csv holds a row)")
@@ -38,6 +39,10 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         if args.cmd == "release":
             print(f"silink: release written: {release.cut(ROOT, args.out)}")
+            return 0
+        if args.cmd == "gates":
+            from . import gates
+            print(gates.table_md(), end="")
             return 0
         if args.cmd == "env":
             for line in pdk.check_environment():

@@ -15,6 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
+from . import gates
 from .pdk import SilinkError
 
 COLUMNS = ["figure", "target", "measured", "unit", "where"]
@@ -59,13 +60,20 @@ class Target:
     source: str                      # who states the target
     where: str                       # where the figure is (or will be) reported
     read: Callable[[Tables], float | None] | None = None     # None: no bench measures it yet
+    decided_by: gates.Limit | None = None    # a registered gate deciding it (else one made from op and limit)
+
+    @property
+    def gate(self) -> gates.Limit:
+        if self.decided_by is not None:
+            return self.decided_by
+        if self.op not in (">=", "<="):
+            raise SilinkError(f"target {self.figure}: unknown comparison {self.op}")
+        side = {"low": self.limit} if self.op == ">=" else {"high": self.limit}
+        return gates.Limit(key="target", subject=self.figure, judges=self.figure, unit=self.unit,
+                           where="targets.Target.met", **side)
 
     def met(self, value: float) -> bool:
-        if self.op == ">=":
-            return value >= self.limit
-        if self.op == "<=":
-            return value <= self.limit
-        raise SilinkError(f"target {self.figure}: unknown comparison {self.op}")
+        return self.gate.passes(value)
 
     @property
     def target_text(self) -> str:
@@ -83,11 +91,13 @@ def targets() -> list[Target]:
     slack = "reports/tall_block.md"
     out = [
         Target("tdc_block worst setup slack at the DCO's period (typical Liberty)", ">=", 0.0, "ns",
-               "issue #10 (README: the TDC block)", slack, lambda t: t.block_slack("slack_max")),
+               "issue #10 (README: the TDC block)", slack, lambda t: t.block_slack("slack_max"), gates.SLACK),
         Target("tdc_block worst hold slack at the DCO's period (typical Liberty)", ">=", 0.0, "ns",
-               "issue #10 (README: the TDC block)", slack, lambda t: t.block_slack("slack_min")),
-        Target("tdc_block worst setup slack at slow_1p08V_125C with max RC", ">=", 0.0, "ns", "issue #14", slack),
-        Target("tdc_block worst hold slack at fast_1p32V_m40C with min RC", ">=", 0.0, "ns", "issue #14", slack),
+               "issue #10 (README: the TDC block)", slack, lambda t: t.block_slack("slack_min"), gates.SLACK),
+        Target("tdc_block worst setup slack at slow_1p08V_125C with max RC", ">=", 0.0, "ns", "issue #14", slack,
+               decided_by=gates.SLACK),
+        Target("tdc_block worst hold slack at fast_1p32V_m40C with min RC", ">=", 0.0, "ns", "issue #14", slack,
+               decided_by=gates.SLACK),
     ]
     for corner in ("tt", "ss"):
         out += [
