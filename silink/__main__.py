@@ -1,4 +1,5 @@
-"""Command line: `python -m silink build [CELL ...]`, `python -m silink list`."""
+"""Command line: `python -m silink build [CELL ...]`, `python -m silink list`, `python -m silink env`,
+`python -m silink kit-drc-categories` (re-makes silink/data/kit_drc_categories.txt)."""
 from __future__ import annotations
 
 import argparse
@@ -20,6 +21,10 @@ def main(argv: list[str] | None = None) -> int:
     b.add_argument("--jobs", type=int, default=None, help="cells at a time (default: the cores this may use)")
     sub.add_parser("list", help="list the cells")
     sub.add_parser("env", help="check the kit and the tools")
+    k = sub.add_parser("kit-drc-categories", help="re-make the list of rule categories every kit DRC run must "
+                       "report, from a reference run on a known layout")
+    k.add_argument("--out", type=Path, default=None, help="file to write (default: the package's list)")
+    k.add_argument("--run-dir", type=Path, default=Path("build") / "kit_drc_categories", help="run folder")
     args = ap.parse_args(argv)
     try:
         pdk.pdk_root()               # the kit first: the cell modules read their rules from it
@@ -32,6 +37,15 @@ def main(argv: list[str] | None = None) -> int:
             for line in pdk.check_environment():
                 print(line)
             print(f"openroad (the tall library's block): {pdk.tool('openroad')}")
+            return 0
+        if args.cmd == "kit-drc-categories":
+            from . import verify
+            pdk.check_environment()
+            cats = verify.reference_drc_categories(args.run_dir.resolve())
+            out = args.out or verify.DRC_CATEGORIES
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(verify.drc_categories_text(cats))
+            print(f"silink: {len(cats)} kit DRC rule categories written to {out}")
             return 0
         pdk.check_environment()
         if not args.cells or any(cells.get(n).library == "silink_tall" for n in args.cells):

@@ -641,6 +641,7 @@ class BlockResult:
     drc: object | None = None            # verify.DrcResult
     lvs_pass: bool | None = None
     lvs_outcome: str = ""
+    notes: list[str] = field(default_factory=list)  # a kit DRC / LVS run that took a retry (not in the report)
 
     def masters(self) -> set[str]:
         return set(self.components.values())
@@ -1018,7 +1019,8 @@ def library_files(folder: Path, patterns: tuple[str, ...] = ("tall_*", f"{row.LI
 
 
 def verify_block(res: BlockResult, lvs_run_mode: str = "deep") -> BlockResult:
-    """Kit DRC and kit LVS of the merged block (the lead's hook once the real cells exist)."""
+    """Kit DRC and kit LVS of the merged block (the lead's hook once the real cells exist), both
+    through verify (judged complete, retried once; a retry is noted in `res.notes`)."""
     from . import verify
     if res.gds is None or res.cdl is None:
         raise SilinkError("verify_block needs a result made with cell_gds and cell_cdl")
@@ -1026,7 +1028,9 @@ def verify_block(res: BlockResult, lvs_run_mode: str = "deep") -> BlockResult:
     # nothing else runs at this point of the build: the deck's tables on every core
     res.drc = verify.drc(res.gds, TOP, res.build_dir / "drc", mp=pdk.cores())
     t1 = time.monotonic()
-    res.lvs_pass, res.lvs_outcome = verify.lvs(res.gds, res.cdl, TOP, res.build_dir / "lvs", run_mode=lvs_run_mode)
+    lvs = verify.lvs(res.gds, res.cdl, TOP, res.build_dir / "lvs", run_mode=lvs_run_mode)
+    res.lvs_pass, res.lvs_outcome = lvs.passed, lvs.outcome
+    res.notes += [n for n in (res.drc.retried, lvs.retried) if n]
     res.seconds.update({"drc": t1 - t0, "lvs": time.monotonic() - t1})
     return res
 

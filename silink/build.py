@@ -35,6 +35,7 @@ class Physical:
     lef: str = ""
     lvs_method: str = "kit LVS (run_lvs.py) of the cell against its schematic"
     ring: list | None = None        # tall cells: guard-ring QA breaks (ringqa.ring_breaks)
+    notes: list[str] = field(default_factory=list)   # a kit LVS run that took a retry (printed, not reported)
     seconds: dict[str, float] = field(default_factory=dict)
 
     @property
@@ -109,8 +110,9 @@ def wrapper_lvs(ph: Physical, workdir: Path) -> None:
     inv = registry.get(WRAP_INV)()
     iph = layout(inv, workdir / "inv")
     gds, cdl, top = array.lvs_wrapper(ph.gds, ph.cell.name, iph.gds, inv.name, inv.sch.text, workdir)
-    ph.lvs_pass, outcome = verify.lvs(gds, cdl, top, workdir / "lvs")
-    ph.lvs_outcome = f"wrapper {WRAP_INV} | {ph.cell.name} | {WRAP_INV}: {outcome}"
+    lvs = verify.lvs(gds, cdl, top, workdir / "lvs")
+    ph.lvs_pass, ph.notes = lvs.passed, ph.notes + ([lvs.retried] if lvs.retried else [])
+    ph.lvs_outcome = f"wrapper {WRAP_INV} | {ph.cell.name} | {WRAP_INV}: {lvs.outcome}"
     ph.lvs_method = (f"no devices: kit LVS (run_lvs.py) of a wrapper, {ph.cell.name} abutted between two "
                      f"{WRAP_INV}, supply labels only on {ph.cell.name}, against the two inverters' schematic")
 
@@ -132,7 +134,10 @@ def checked(ph: Physical) -> Physical:
     if is_tall(cell) and not cell.sch.devices:
         wrapper_lvs(ph, workdir / "lvs_wrap")
     else:
-        ph.lvs_pass, ph.lvs_outcome = verify.lvs(ph.gds, ph.cdl, cell.name, workdir / "lvs")
+        lvs = verify.lvs(ph.gds, ph.cdl, cell.name, workdir / "lvs")
+        ph.lvs_pass, ph.lvs_outcome = lvs.passed, lvs.outcome
+        if lvs.retried:
+            ph.notes.append(lvs.retried)
     t1 = time.monotonic()
     ph.pex = verify.extract(ph.gds, cell.name, workdir / "pex", canonical=is_tall(cell))
     t2 = time.monotonic()
@@ -184,7 +189,8 @@ class Result:
     tall_abutment: verify.DrcResult | None = None      # kit DRC of the tall cells' abutment array
     tall_abutment_cells: int = 0                       # cells per row of that array
     block: object | None = None                        # block.BlockResult of the TDC block, when run
-    notes: list[str] = field(default_factory=list)     # stages not run in a partial build (not failures)
+    notes: list[str] = field(default_factory=list)     # stages not run in a partial build, tool runs that
+    #                                                    took a retry (not failures; not in the reports)
 
     def timing_md(self) -> str:
         """Per stage: seconds summed over the cells (they run in parallel) and the slowest cell."""
@@ -258,6 +264,9 @@ def run(cells: list[Cell], build_dir: Path, corners=("tt", "ss", "ff"), jobs: in
                  abutment=arrays.get(CML_ARRAY), tall_abutment=arrays.get(TALL_ARRAY), tall_abutment_cells=per_row)
     res.seconds = {"cells, physical and measured": time.monotonic() - t0,
                    "kit DRC of every cell and the abutment arrays, one run": drc_s}
+    # kit DRC / LVS runs that completed only on their retry: said by the build, kept out of the reports
+    res.notes += [n for ph in phys.values() for n in ph.notes]
+    res.notes += sorted({r.retried for r in [*(ph.drc for ph in phys.values()), *arrays.values()] if r.retried})
     for name, label in ((CML_ARRAY, "abutment array"), (TALL_ARRAY, "tall abutment array")):
         if name in arrays and arrays[name].violations:
             res.other.append(f"{label}: {arrays[name].violations} DRC violations {arrays[name].by_rule}")

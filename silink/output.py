@@ -16,6 +16,7 @@ from pathlib import Path
 
 from . import block, build, cells, cmos_bench, independence, liberty, reference, row, views
 from .pdk import SilinkError
+from .verify import ToolError
 from .sim import CORNERS
 
 PEX = "magic-C"   # what the pex column says: Magic extraction, parasitic C (cthresh 0)
@@ -317,11 +318,14 @@ def tall_block(res: build.Result, build_dir: Path, lef: Path, lib: Path) -> str 
         b = block.run(build_dir / "block", [lef], [lib], [res.phys[c].gds for c in block.CELLS],
                       [res.phys[c].cdl for c in block.CELLS], period_ns=round(1e3 / f[0], 3))
         block.verify_block(b)
+    except ToolError:
+        raise                   # a tool run that did not complete stops the build: nothing is written
     except SilinkError as e:
         res.other.append(f"block: {e}")
         res.seconds["block"] = time.monotonic() - t0
         return f"# {block.TOP}\n\nFAILED: {e}\n"
     res.block = b
+    res.notes += b.notes
     res.seconds["block"] = time.monotonic() - t0
     checks = [("detailed-route violations", b.route_violations == 0, str(b.route_violations)),
               ("unplaced instances", not b.unplaced, ", ".join(b.unplaced) or "none"),
