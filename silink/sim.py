@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import pdk
+from . import pdk, verify
 from .pdk import SilinkError
 
 # corner name -> (.lib section of cornerMOSlv.lib, of cornerRES.lib); temperature 27 C, VDD 1.2 V
@@ -60,7 +60,8 @@ def run(deck: str, workdir: Path, tag: str, signals: list[str]) -> dict[str, np.
     """Run one deck; `signals` are written with wrdata at the simulator's own time points.
 
     The deck's control section is generated here: `deck` holds the circuit and the analysis
-    line. Returns signal -> array, plus the scale column ('time' for a transient).
+    line (one .tran or .op). Returns signal -> array, plus the scale column ('time' for a
+    transient), only from a run that finished (verify.check_ngspice_run; else verify.ToolError).
     """
     workdir.mkdir(parents=True, exist_ok=True)
     shutil.copy(pdk.ngspice_dir() / ".spiceinit", workdir / ".spiceinit")
@@ -77,12 +78,13 @@ def run(deck: str, workdir: Path, tag: str, signals: list[str]) -> dict[str, np.
     ctrl.append("run")
     ctrl += [f"wrdata {data.name} {' '.join(signals)}", ".endc", ".end", ""]
     (workdir / f"{tag}.sp").write_text(f"* {tag}\n" + deck + "\n".join(ctrl))
-    res = subprocess.run([pdk.tool("ngspice"), "-b", f"{tag}.sp"], cwd=workdir, env=pdk.tool_env(),
-                         capture_output=True, text=True, timeout=900)
+    try:
+        res = subprocess.run([pdk.tool("ngspice"), "-b", f"{tag}.sp"], cwd=workdir, env=pdk.tool_env(),
+                             capture_output=True, text=True, timeout=900, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired as e:
+        out = e.stdout.decode(errors="replace") if isinstance(e.stdout, bytes) else (e.stdout or "")
+        (workdir / f"{tag}.log").write_text(out)
+        raise verify.ToolError(f"ngspice deck {tag} did not finish in 900 s (run folder {workdir})") from None
     (workdir / f"{tag}.log").write_text(res.stdout + res.stderr)
-    if not data.exists():
-        raise SilinkError(f"ngspice wrote no data for {tag}: see {workdir / (tag + '.log')}")
-    lines = data.read_text().splitlines()
-    names = lines[0].split()
-    arr = np.loadtxt(lines[1:], ndmin=2)
-    return {n: arr[:, i] for i, n in enumerate(names)}
+    # judged complete (exit code, failure lines, every vector, the whole analysis) before any use
+    return verify.check_ngspice_run(workdir, tag, deck, res.returncode, res.stdout + res.stderr, data, signals)

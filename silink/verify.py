@@ -1,5 +1,5 @@
 """Verification with the kit's own decks and tools: DRC, LVS, extraction; and the one place that
-decides whether a tool run completed (kit DRC, kit LVS, Magic extraction).
+decides whether a tool run completed (kit DRC, kit LVS, Magic extraction, ngspice).
 
 A tool run counts only when it finished: its exit code, its logs and its outputs all say so. A run
 that crashed, stopped early or wrote an error line raises `ToolError` (naming the run folder and
@@ -550,6 +550,114 @@ def extract(gds: Path, top: str, run_dir: Path, canonical: bool = False) -> Path
     check_extraction(run_dir, top, res.returncode, log, out)
     if canonical:
         out.write_text(_sort_caps(out.read_text()))
+    return out
+
+
+# =========================================================================== ngspice
+# What ngspice-45 prints when an analysis did not finish (seen on decks made to fail: a transient
+# whose tolerances no step can meet, an operating point that does not converge):
+#   doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1.58507e-32: trouble with node "b"
+#   doAnalyses: OP:  Timestep too small; trouble with node "b"
+#   Error: Transient op failed, timestep too small
+#   Error: The operating point could not be simulated successfully.
+#   Transient solution failed - / DC solution failed -
+#   run simulation(s) aborted
+#   Error: no such vector v(a)          (wrdata asked for a vector the run did not make)
+# and it then exits 1. wrdata still writes what the run reached.
+NGSPICE_FATAL = re.compile(r"[Tt]imestep too small|^doAnalyses:|simulation\(s\) aborted|solution failed|"
+                           r"could not be simulated|[Nn]o convergence|op failed|no such vector|"
+                           r"^Error|[Ss]egmentation|[Ss]ignal \d", re.M)
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(tok: str) -> float:
+    """A SPICE number: '8n', '1.2e-08', '10ps', '2meg'."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", tok.strip().lower())
+    if not m:
+        raise SilinkError(f"not a SPICE number: '{tok}'")
+    return float(m.group(1)) * _SCALE.get(m.group(2) or "", 1.0)
+
+
+def deck_analysis(deck: str) -> tuple[str, tuple[float, ...]]:
+    """The deck's one analysis: ('tran', (stop time s,)), ('dc', (start, stop, step)) of a sweep of
+    one source, or ('op', ())."""
+    found = []
+    for line in deck.splitlines():
+        tok = line.split()
+        kind = tok[0].lower() if tok else ""
+        if kind == ".tran":
+            if len(tok) < 3:
+                raise SilinkError(f"a .tran line without a stop time: '{line}'")
+            found.append(("tran", (spice_number(tok[2]),)))
+        elif kind == ".op":
+            found.append(("op", ()))
+        elif kind == ".dc":
+            if len(tok) != 5:
+                raise SilinkError(f"sim.run judges a .dc sweep of one source only, not '{line}'")
+            found.append(("dc", tuple(spice_number(t) for t in tok[2:5])))
+        elif kind in (".ac", ".noise", ".tf", ".pz", ".sens", ".disto", ".pss", ".sp"):
+            raise SilinkError(f"sim.run judges .tran, .dc and .op decks only, not '{tok[0]}'")
+    if len(found) != 1:
+        raise SilinkError(f"a deck for sim.run holds one .tran, .dc or .op line, this one {len(found)}")
+    return found[0]
+
+
+def check_ngspice_run(workdir: Path, tag: str, deck: str, returncode: int, log_text: str, data: Path,
+                      signals: list[str]) -> dict[str, "np.ndarray"]:
+    """Did ngspice finish the deck's analysis? Exit code 0; its log holds no failure line
+    (NGSPICE_FATAL); the wrdata file exists, its header names every requested vector, it ends with
+    a whole line, every row holds one finite number per column, and the data covers the whole
+    analysis: a transient reaches its stop time (to 1 ppm), a .dc sweep runs from its start to its
+    stop value (to half a step), an operating point is one row. Returns vector -> array (with the
+    scale column); raises ToolError."""
+    import numpy as np
+    problems = []
+    if returncode != 0:
+        problems.append(f"exit code {returncode}")
+    problems += _fatal_lines(NGSPICE_FATAL, {f"{tag}.log": log_text})
+    kind, args = deck_analysis(deck)
+    out: dict = {}
+    if not data.exists():
+        problems.append(f"no data file {data.name}")
+    else:
+        raw = data.read_text(errors="replace")
+        lines = raw.splitlines()
+        names = lines[0].split() if lines else []
+        if raw and not raw.endswith("\n"):
+            problems.append(f"{data.name} ends inside a line (cut)")
+        missing = [s for s in signals if s not in names]
+        if not names:
+            problems.append(f"{data.name} is empty")
+        elif missing:
+            problems.append(f"{data.name} lacks the vectors {missing}")
+        bad = [(i, l) for i, l in enumerate(lines[1:], 2) if len(l.split()) != len(names)]
+        if names and bad:
+            problems.append(f"{data.name} line {bad[0][0]} holds {len(bad[0][1].split())} fields, "
+                            f"not {len(names)}: '{bad[0][1][:80]}'")
+        if names and not problems:
+            try:
+                arr = np.loadtxt(lines[1:], ndmin=2) if len(lines) > 1 else np.zeros((0, len(names)))
+            except ValueError as e:
+                arr = None
+                problems.append(f"{data.name} does not read as numbers: {e}")
+            if arr is None:
+                pass
+            elif len(arr) == 0:
+                problems.append(f"{data.name} holds no data row")
+            elif not np.all(np.isfinite(arr)):
+                problems.append(f"{data.name} holds values that are not finite (nan/inf)")
+            elif kind == "op" and len(arr) != 1:
+                problems.append(f"{data.name} holds {len(arr)} rows for an operating point, not 1")
+            elif kind == "tran" and arr[-1, 0] < args[0] * (1 - 1e-6):
+                problems.append(f"{data.name} ends at {arr[-1, 0]:.6g} s, before the stop time {args[0]:.6g} s")
+            elif kind == "dc" and (abs(arr[0, 0] - args[0]) > abs(args[2]) / 2
+                                   or abs(arr[-1, 0] - args[1]) > abs(args[2]) / 2):
+                problems.append(f"{data.name} sweeps {arr[0, 0]:.6g} .. {arr[-1, 0]:.6g}, "
+                                f"not {args[0]:.6g} .. {args[1]:.6g}")
+            else:
+                out = {n: arr[:, i] for i, n in enumerate(names)}
+    _problems(f"ngspice deck {tag}", workdir, problems)
     return out
 
 
