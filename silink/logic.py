@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cml, pdk, sim
+from . import cml, pdk, sim, verify
 from .pdk import SilinkError
 
 PS = 1e-12
@@ -149,13 +149,16 @@ def model_samples(model: Path, module: str, ins: list[str], outs: list[str], eve
     (workdir / "tb.v").write_text("\n".join(tb))
     exe = workdir / "tb.vvp"
     r = subprocess.run([pdk.tool("iverilog"), "-g2012", "-o", str(exe), str(model), str(workdir / "tb.v")],
-                       capture_output=True, text=True)
-    if r.returncode != 0:
-        raise SilinkError(f"iverilog failed on {model.name}: {r.stderr.strip()[:400]}")
-    r = subprocess.run([pdk.tool("vvp"), "-n", str(exe)], capture_output=True, text=True, timeout=300)
+                       env=pdk.tool_env(), capture_output=True, text=True, timeout=300,
+                       stdin=subprocess.DEVNULL)
+    (workdir / "iverilog.log").write_text(r.stdout + r.stderr)
+    verify.check_iverilog(workdir, model.name, r.returncode, r.stdout + r.stderr)
+    r = subprocess.run([pdk.tool("vvp"), "-n", str(exe)], env=pdk.tool_env(), capture_output=True,
+                       text=True, timeout=300, stdin=subprocess.DEVNULL)
+    (workdir / "vvp.log").write_text(r.stdout + r.stderr)
     rows = [l.split() for l in r.stdout.splitlines() if re.match(r"^\d+ ", l)]
-    if len(rows) != len(samples):
-        raise SilinkError(f"Verilog model {model.name} gave {len(rows)} samples, expected {len(samples)}")
+    # judged complete: exit code, the bench's $finish reached, no FATAL/ERROR line, every sample
+    verify.check_vvp(workdir, model.name, r.returncode, r.stdout + r.stderr, len(rows), len(samples))
     return {o: [row[1 + i].lower() for row in rows] for i, o in enumerate(outs)}
 
 

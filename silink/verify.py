@@ -1,5 +1,5 @@
 """Verification with the kit's own decks and tools: DRC, LVS, extraction; and the one place that
-decides whether a tool run completed (kit DRC, kit LVS, Magic extraction, ngspice).
+decides whether a tool run completed (kit DRC, kit LVS, Magic extraction, ngspice, iverilog/vvp).
 
 A tool run counts only when it finished: its exit code, its logs and its outputs all say so. A run
 that crashed, stopped early or wrote an error line raises `ToolError` (naming the run folder and
@@ -659,6 +659,29 @@ def check_ngspice_run(workdir: Path, tag: str, deck: str, returncode: int, log_t
                 out = {n: arr[:, i] for i, n in enumerate(names)}
     _problems(f"ngspice deck {tag}", workdir, problems)
     return out
+
+
+# =========================================================================== Icarus Verilog
+VVP_FATAL = re.compile(r"^(FATAL|ERROR|Error|VVP error|internal error)|[Ss]egmentation", re.M)
+VVP_DONE = re.compile(r"\$finish called at", re.M)
+
+
+def check_iverilog(workdir: Path, model: str, returncode: int, log_text: str) -> None:
+    """iverilog compiled the bench: exit code 0 (it writes no file on an error)."""
+    _problems(f"iverilog on {model}", workdir,
+              [f"exit code {returncode}: {log_text.strip()[:300]}"] if returncode != 0 else [])
+
+
+def check_vvp(workdir: Path, model: str, returncode: int, log_text: str, rows: int, expected: int) -> None:
+    """vvp ran the bench to its end: exit code 0, its '$finish called at' line (the bench ends with
+    $finish after the last sample), no FATAL/ERROR line, and one sample row per requested sample."""
+    problems = [f"exit code {returncode}"] if returncode != 0 else []
+    if not VVP_DONE.search(log_text):
+        problems.append("no '$finish called at' line: the bench did not reach its end")
+    problems += _fatal_lines(VVP_FATAL, {"vvp.log": log_text})
+    if rows != expected:
+        problems.append(f"{rows} samples, expected {expected}")
+    _problems(f"vvp on the bench of {model}", workdir, problems)
 
 
 def _sort_caps(text: str) -> str:
