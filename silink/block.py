@@ -652,30 +652,37 @@ def tech_lef() -> Path:
 
 
 def run_openroad(tcl: Path, log: Path, timeout: int = 1800) -> dict[str, float]:
-    """openroad -exit on the script; seconds per step (from the SILINK-STEP marks); errors raised."""
+    """openroad -exit on the script; seconds per step (from the SILINK-STEP marks). A run that did
+    not complete (exit code, '[ERROR', 'Error:', no final 'SILINK-STEP done' mark) raises
+    verify.ToolError (verify.check_openroad); the flow's own design checks (a Verilog pin the cell
+    lacks, LEF and Liberty disagreeing on a signal pin) raise SilinkError."""
+    from . import verify
     exe = pdk.tool("openroad")
     t0 = time.monotonic()
     try:
         res = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(tcl)], cwd=tcl.parent, env=pdk.tool_env(),
-                             capture_output=True, text=True, timeout=timeout)
+                             capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired as e:
         log.write_text((e.stdout or b"").decode() if isinstance(e.stdout, bytes) else (e.stdout or ""))
-        raise SilinkError(f"OpenROAD did not finish in {timeout} s: see {log}") from None
+        raise verify.ToolError(f"OpenROAD did not finish in {timeout} s (run folder {log.parent})") from None
     text = res.stdout + res.stderr
     log.write_text(text)
     marks = [(m.group(1), int(m.group(2))) for m in re.finditer(r"^SILINK-STEP (\S+) (\d+)", text, re.M)]
     seconds = {a[0]: (b[1] - a[1]) / 1000 for a, b in zip(marks, marks[1:])}
     seconds["openroad_total"] = time.monotonic() - t0
-    errors = re.findall(r"^\[ERROR [^\]]+\].*$|^Error: .*$|^SILINK: .*$", text, re.M)
+    last = marks[-1][0] if marks else "start"
+    try:
+        verify.check_openroad(log.parent, res.returncode, text, re.compile(r"^SILINK-STEP done \d+", re.M))
+    except verify.ToolError as e:
+        raise verify.ToolError(f"{e} (last step reached: '{last}'; see {log})") from None
+    errors = re.findall(r"^SILINK: .*$", text, re.M)
     # a Verilog connection to a port the cell does not have is only a warning: an error here
     errors += re.findall(r"^\[WARNING STA-0201\].*$", text, re.M)
     # LEF and Liberty disagreeing on a signal pin (supply-like pins may be missing from the Liberty)
     errors += [m.group(0) for m in re.finditer(r"^\[WARNING ORD-200[12]\] .*? pin (\S+) missing from .*$", text, re.M)
                if m.group(1) not in SUPPLY_PINS]
-    if res.returncode != 0 or errors or not marks or marks[-1][0] != "done":
-        last = marks[-1][0] if marks else "start"
-        raise SilinkError(f"OpenROAD failed after step '{last}' (exit {res.returncode}): "
-                          f"{'; '.join(errors[:5]) or text.strip().splitlines()[-1:]} — see {log}")
+    if errors:
+        raise SilinkError(f"OpenROAD flow failed after step '{last}': {'; '.join(errors[:5])} — see {log}")
     return seconds
 
 

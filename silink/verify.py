@@ -1,5 +1,6 @@
 """Verification with the kit's own decks and tools: DRC, LVS, extraction; and the one place that
-decides whether a tool run completed (kit DRC, kit LVS, Magic extraction, ngspice, iverilog/vvp).
+decides whether a tool run completed (kit DRC, kit LVS, Magic extraction, ngspice, iverilog/vvp,
+OpenROAD).
 
 A tool run counts only when it finished: its exit code, its logs and its outputs all say so. A run
 that crashed, stopped early or wrote an error line raises `ToolError` (naming the run folder and
@@ -682,6 +683,22 @@ def check_vvp(workdir: Path, model: str, returncode: int, log_text: str, rows: i
     if rows != expected:
         problems.append(f"{rows} samples, expected {expected}")
     _problems(f"vvp on the bench of {model}", workdir, problems)
+
+
+# =========================================================================== OpenROAD
+OPENROAD_FATAL = re.compile(r"\[ERROR|^Error: ", re.M)
+
+
+def check_openroad(run_dir: Path, returncode: int, log_text: str, done: re.Pattern) -> None:
+    """OpenROAD ran its script to the end: exit code 0, no '[ERROR ...]' and no Tcl 'Error: ' line
+    (OpenROAD 26Q2 prints e.g. '[ERROR ORD-0001] x.lef does not exist.' then
+    'Error: flow.tcl, 2 ORD-0001' and exits 1), and the script's own last line (`done`)."""
+    problems = [f"exit code {returncode}"] if returncode != 0 else []
+    problems += [f"openroad.log says '{l.strip()[:160]}'" for l in log_text.splitlines()
+                 if OPENROAD_FATAL.search(l)][:5]
+    if not done.search(log_text):
+        problems.append(f"openroad.log lacks the script's last line (/{done.pattern}/)")
+    _problems("OpenROAD", run_dir, problems)
 
 
 def _sort_caps(text: str) -> str:
