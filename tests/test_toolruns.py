@@ -1,0 +1,285 @@
+"""Tool runs that must finish (issue #10): a kit DRC or LVS run, an ngspice deck that crashed or
+stopped early is a tool error (verify.ToolError, naming its run folder), never a count or an outcome.
+
+Crashes are made by stand-ins first on PATH (tests/cases/standin): `klayout` runs the real one and
+kills itself for one chosen deck run (SILINK_CRASH_*), or cuts that run's report (SILINK_TRUNCATE_DECK);
+`ngspice` runs the real one and cuts its data file (SILINK_NGSPICE_CUT). Each crashed DRC case uses a
+layout whose only violation the crashed deck run finds, so a count taken from what the run left would
+be 0 (or would lack that rule). The SEGV cases kill after the real run: the deck's log, its
+completion line and its report are on disk, and only the exit status tells (what run_drc.py makes of
+it: a traceback with --mp=1, "<table> generated an exception" with --mp > 1). The KILL cases kill before
+it: nothing of the deck run is written (as when a run is killed early). Every case crashes again on
+the retry, so each must end in the error naming both run folders.
+
+Cost (kept modest for CI on 2 cores): one intact --mp=1 run shared by the judge tests, seven more
+--mp=1 runs of which four stop at once, two --mp=2 pairs stopped at their first fatal line (verify
+stops run_drc.py there rather than running the other tables), seven short LVS runs, five tiny decks.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import tempfile
+import unittest
+from pathlib import Path
+from unittest import mock
+
+import klayout.db as kdb
+
+from silink import pdk, sim, verify
+from silink.verify import ToolError
+
+STANDIN = Path(__file__).resolve().parent / "cases" / "standin"
+SWITCHES = ("SILINK_CRASH_DECK", "SILINK_CRASH_SIGNAL", "SILINK_CRASH_WHEN", "SILINK_CRASH_ONCE",
+            "SILINK_TRUNCATE_DECK", "SILINK_NGSPICE_CUT")
+
+
+def standin_env() -> mock._patch_dict:
+    """os.environ with the stand-ins first on PATH and no crash switch set (restored on stop)."""
+    p = mock.patch.dict(os.environ, {"PATH": f"{STANDIN}{os.pathsep}{os.environ['PATH']}"})
+    p.start()
+    for k in SWITCHES:
+        os.environ.pop(k, None)
+    return p
+
+
+class StandInCase(unittest.TestCase):
+    def setUp(self):
+        self.dir = Path(tempfile.mkdtemp(prefix="silink-toolruns-"))
+        self.addCleanup(shutil.rmtree, self.dir, True)
+        self.addCleanup(standin_env().stop)
+
+    def switch(self, **kw: str) -> None:
+        os.environ.update({f"SILINK_{k.upper()}": v for k, v in kw.items()})
+
+    def probe(self, *violations: str) -> Path:
+        return verify.probe_layout(self.dir / f"probe_{'_'.join(v.replace('.', '') for v in violations)}.gds",
+                                   violations)
+
+    def assert_failed_twice(self, run, run_dir: Path) -> str:
+        """`run()` raises the ToolError of a run whose retry failed too, naming both folders."""
+        with self.assertRaises(ToolError) as cm:
+            got = run()
+            self.fail(f"a crashed run returned {got}")
+        msg = str(cm.exception)
+        self.assertIn("failed twice", msg)
+        self.assertIn(f"(run folder {run_dir})", msg)
+        self.assertIn(f"(run folder {verify.retry_dir(run_dir)})", msg)
+        return msg
+
+
+class KitDrcCrashes(StandInCase):
+    """Kit DRC through the crashing stand-in: --mp=1 and --mp=2, SIGSEGV and SIGKILL."""
+
+    def test_stand_in_in_front(self):
+        self.assertEqual(shutil.which("klayout"), str(STANDIN / "klayout"))
+        self.assertEqual(shutil.which("ngspice"), str(STANDIN / "ngspice"))
+
+    def test_mp1_maximal_segv(self):
+        gds = self.probe("M1.d")                     # only sg13g2_maximal finds it
+        self.switch(crash_deck="sg13g2_maximal", crash_signal="SEGV", crash_when="after")
+        run_dir = self.dir / "drc"
+        msg = self.assert_failed_twice(lambda: verify.drc(gds, "probe", run_dir, mp=1), run_dir)
+        self.assertRegex(msg, r"Traceback|exit code|lacks")
+
+    def test_mp1_main_kill(self):
+        gds = self.probe("M1.b")                     # only the main deck (table metal1) finds it
+        self.switch(crash_deck="main", crash_signal="KILL", crash_when="before")
+        run_dir = self.dir / "drc"
+        msg = self.assert_failed_twice(lambda: verify.drc(gds, "probe", run_dir, mp=1), run_dir)
+        self.assertIn("_main.log", msg)
+
+    def test_mp1_main_kill_once_is_retried(self):
+        gds = self.probe("M1.b")
+        self.switch(crash_deck="main", crash_signal="KILL", crash_when="before", crash_once=str(self.dir / "once"))
+        run_dir = self.dir / "drc"
+        res = verify.drc(gds, "probe", run_dir, mp=1)
+        self.assertEqual(res.by_rule, {"M1.b": 1})
+        self.assertIn(f"the retry in {verify.retry_dir(run_dir)} did", res.retried)
+        self.assertIn(f"(run folder {run_dir})", res.retried)
+
+    def test_mp2_metal1_segv(self):
+        gds = self.probe("M1.b")                     # only the table metal1 finds it
+        self.switch(crash_deck="metal1", crash_signal="SEGV", crash_when="after")
+        run_dir = self.dir / "drc"
+        msg = self.assert_failed_twice(lambda: verify.drc(gds, "probe", run_dir, mp=2), run_dir)
+        self.assertIn("metal1 generated an exception", msg)
+
+    def test_mp2_maximal_kill(self):
+        gds = self.probe("M1.d")
+        self.switch(crash_deck="sg13g2_maximal", crash_signal="KILL", crash_when="before")
+        run_dir = self.dir / "drc"
+        msg = self.assert_failed_twice(lambda: verify.drc(gds, "probe", run_dir, mp=2), run_dir)
+        self.assertIn("sg13g2_maximal generated an exception", msg)
+
+    def test_truncated_report(self):
+        # the maximal deck's report cut in half, the stand-in exits 0: run_drc.py merges without it
+        # ("Error parsing ... Skipping.") and exits 0
+        gds = self.probe("M1.d")
+        self.switch(truncate_deck="sg13g2_maximal")
+        run_dir = self.dir / "drc"
+        msg = self.assert_failed_twice(lambda: verify.drc(gds, "probe", run_dir, mp=1), run_dir)
+        self.assertIn("Error parsing", msg)
+
+
+class KitDrcJudge(unittest.TestCase):
+    """One intact kit DRC run (through the stand-in, no crash) of the probe layout: it re-makes the
+    committed category list; the judge accepts it and counts its two items; copies of it with one
+    thing missing are tool errors."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.dir = Path(tempfile.mkdtemp(prefix="silink-toolruns-"))
+        cls.addClassCleanup(shutil.rmtree, cls.dir, True)
+        cls.addClassCleanup(standin_env().stop)
+        cls.categories = verify.reference_drc_categories(cls.dir / "ref")
+        cls.run_dir = cls.dir / "ref" / "drc"
+        cls.gds = cls.dir / "ref" / "probe.gds"
+        cls.output = (cls.run_dir / "run.log").read_text()
+
+    def judge(self, run_dir: Path, returncode: int = 1, output: str | None = None):
+        return verify.check_drc_run(run_dir, self.gds, "probe", 1, returncode,
+                                    self.output if output is None else output, verify.expected_drc_categories())
+
+    def copy(self, name: str) -> Path:
+        dest = self.dir / name
+        shutil.copytree(self.run_dir, dest)
+        return dest
+
+    def test_reference_list_is_committed(self):
+        self.assertEqual(verify.drc_categories_text(self.categories), verify.DRC_CATEGORIES.read_text(),
+                         "the kit's DRC categories changed: re-make the list (python -m silink kit-drc-categories)")
+        self.assertEqual(len(self.categories), 862)
+
+    def test_intact_run_counts(self):
+        _, items = self.judge(self.run_dir)
+        self.assertEqual(sorted(rule for rule, _, _ in items), ["M1.b", "M1.d"])
+
+    def test_exit_code(self):
+        with self.assertRaisesRegex(ToolError, "exit code 2"):
+            self.judge(self.run_dir, returncode=2)
+
+    def test_fatal_line_in_output(self):
+        with self.assertRaisesRegex(ToolError, "Signal number"):
+            self.judge(self.run_dir, output=self.output + "Signal number: 11\n")
+
+    def test_deck_log_without_completion(self):
+        d = self.copy("no_completion")
+        log = d / "probe_probe_sg13g2_maximal.log"
+        log.write_text("".join(l for l in log.read_text().splitlines(True) if "completed in" not in l))
+        with self.assertRaisesRegex(ToolError, "lacks its completion line"):
+            self.judge(d)
+
+    def test_report_lacking_a_category(self):
+        d = self.copy("lost_category")
+        rep = d / "probe_probe_full.lyrdb"
+        text, n = re.subn(r"<category>\s*<name>'?NW\.a'?</name>.*?</category>\s*", "", rep.read_text(), count=1,
+                          flags=re.S)
+        self.assertEqual(n, 1)
+        rep.write_text(text)
+        with self.assertRaisesRegex(ToolError, r"lacks 1 of the kit's 862 rule categories \(NW\.a\)"):
+            self.judge(d)
+
+    def test_stray_part_report(self):
+        d = self.copy("stray_report")
+        shutil.copy(d / "probe_probe_full.lyrdb", d / "probe_probe_main.lyrdb")
+        with self.assertRaisesRegex(ToolError, "expected only the merged"):
+            self.judge(d)
+
+
+class KitLvsRuns(StandInCase):
+    """Kit LVS of the kit's own sg13g2_inv_1 (copied out of the kit GDS, its CDL subcircuit)."""
+
+    def setUp(self):
+        super().setUp()
+        src = kdb.Layout()
+        src.read(str(pdk.kit_path("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")))
+        ly = kdb.Layout()
+        ly.dbu = src.dbu
+        ly.create_cell("sg13g2_inv_1").copy_tree(src.cell("sg13g2_inv_1"))
+        self.gds, self.cdl = self.dir / "inv.gds", self.dir / "inv.cdl"
+        ly.write(str(self.gds))
+        cdl = pdk.kit_path("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl").read_text()
+        self.cdl.write_text(re.search(r"^\.SUBCKT sg13g2_inv_1 .*?^\.ENDS", cdl, re.S | re.M).group(0) + "\n")
+
+    def lvs(self, run_dir: Path) -> verify.LvsResult:
+        return verify.lvs(self.gds, self.cdl, "sg13g2_inv_1", run_dir)
+
+    def test_intact_and_cut_logs(self):
+        run_dir = self.dir / "lvs"
+        res = self.lvs(run_dir)
+        self.assertEqual((res.passed, res.outcome, res.retried), (True, "Comparison mode: PASS (netlists match).", ""))
+        output = (run_dir / "run.log").read_text()
+        self.assertTrue(verify.check_lvs_run(run_dir, self.gds, 0, output).passed)
+        # run_lvs.py's log cut before its outcome line
+        cut = self.dir / "cut_outcome"
+        shutil.copytree(run_dir, cut)
+        log = next(cut.glob("lvs_run_*.log"))
+        text = log.read_text()
+        log.write_text(text[:text.index("| Outcome")])
+        with self.assertRaisesRegex(ToolError, "holds no outcome line"):
+            verify.check_lvs_run(cut, self.gds, 0, output)
+        # the deck's log cut before its last line
+        cut = self.dir / "cut_deck"
+        shutil.copytree(run_dir, cut)
+        text = (cut / "inv.log").read_text()
+        (cut / "inv.log").write_text(text[:text.index(verify.LVS_DONE)])
+        with self.assertRaisesRegex(ToolError, "lacks the deck's last line"):
+            verify.check_lvs_run(cut, self.gds, 0, output)
+
+    def test_mismatch_is_an_outcome(self):
+        # a completed run whose netlists differ is a FAIL outcome, not a tool error
+        self.cdl.write_text(self.cdl.read_text().replace("w=740.00n", "w=1.5u"))
+        res = self.lvs(self.dir / "lvs")
+        self.assertEqual((res.passed, res.outcome), (False, "Comparison mode: FAIL (netlists do not match)."))
+
+    def test_crash_after_the_deck_finished(self):
+        # the deck matched and logged it, then KLayout died: run_lvs.py still prints the outcome
+        # PASS (read from the deck's log), with a non-zero exit code
+        self.switch(crash_deck="sg13g2", crash_signal="SEGV", crash_when="after")
+        run_dir = self.dir / "lvs"
+        self.assert_failed_twice(lambda: self.lvs(run_dir), run_dir)
+        self.assertRegex(next(run_dir.glob("lvs_run_*.log")).read_text(), r"Outcome\s*\|\s*Comparison mode: PASS")
+
+    def test_crash_once_is_retried(self):
+        self.switch(crash_deck="sg13g2", crash_signal="KILL", crash_when="before", crash_once=str(self.dir / "once"))
+        run_dir = self.dir / "lvs"
+        res = self.lvs(run_dir)
+        self.assertTrue(res.passed)
+        self.assertIn(f"the retry in {verify.retry_dir(run_dir)} did", res.retried)
+
+
+RC_DECK = "V1 a 0 PULSE(0 1 1n 10p 10p 1n 2n)\nR1 a b 1k\nC1 b 0 10f\n.tran 1p 5n\n"
+# tolerances no time step can meet: ngspice stops at the first edge with "Timestep too small"
+STUCK_DECK = ("V1 a 0 PULSE(0 1 1n 10p 10p 1n 2n)\nR1 a b 1k\nD1 b 0 DX\nC1 b 0 10f\n.model DX D(IS=1e-14)\n"
+              ".option reltol=1e-14 abstol=1e-30 vntol=1e-30 chgtol=1e-40 trtol=1e-6\n.tran 1p 5n\n")
+
+
+class NgspiceRuns(StandInCase):
+    def test_intact(self):
+        o = sim.run(RC_DECK, self.dir / "ok", "rc", ["v(a)", "v(b)"])
+        self.assertAlmostEqual(float(o["time"][-1]), 5e-9, delta=1e-15)
+        self.assertGreater(float(o["v(b)"].max()), 0.99)
+
+    def test_cut_rows(self):
+        self.switch(ngspice_cut="rows")
+        with self.assertRaisesRegex(ToolError, r"ngspice deck rc did not complete .*before the stop time 5e-09"):
+            sim.run(RC_DECK, self.dir / "rows", "rc", ["v(a)", "v(b)"])
+
+    def test_cut_inside_a_line(self):
+        self.switch(ngspice_cut="bytes")
+        with self.assertRaisesRegex(ToolError, "ends inside a line"):
+            sim.run(RC_DECK, self.dir / "bytes", "rc", ["v(a)", "v(b)"])
+
+    def test_timestep_too_small(self):
+        with self.assertRaisesRegex(ToolError, "Timestep too small"):
+            sim.run(STUCK_DECK, self.dir / "stuck", "stuck", ["v(a)", "v(b)"])
+
+    def test_missing_vector(self):
+        with self.assertRaisesRegex(ToolError, r"no such vector|lacks the vectors"):
+            sim.run(RC_DECK, self.dir / "novec", "rc", ["v(a)", "v(nosuch)"])
+
+
+if __name__ == "__main__":
+    unittest.main()
