@@ -63,6 +63,58 @@ grid), a CML cell's `delay_ps` at tt with a 1.25 ns unit interval instead of 1 n
 0.8 GHz pulse; the DCO: a 12 ns rather than 8 ns run). `python -m silink build CELL ...` builds
 single cells (rows of other cells are kept in the tables); `python -m silink list` lists them.
 
+### Tool runs that must finish
+
+A tool run counts only when it finished, and one place decides that: `silink/verify.py`. A run that
+crashed, stopped early or wrote an error line is a tool error (`verify.ToolError`, naming its run
+folder and what was missing), never a count of violations, an LVS outcome or a waveform; it stops
+the build (exit 2, nothing written), except inside a tall cell's measurement (`cmos_bench`), where
+it fails that cell's `measure` check with the error's text (the build exits 1). Judged for each
+tool, from the exit code, the logs and the outputs:
+
+- **kit DRC** (`check_drc_run`): exit code 0 or 1; every KLayout run `run_drc.py` was to start
+  (derived from the kit's deck folders as `run_drc.py` derives them: `--mp=1`, the main deck with
+  table `main` and `sg13g2_maximal`; `--mp` > 1, one run per rule table and `sg13g2_maximal`) left
+  its log with its completion line (`KLayout DRC run for tables '<t>' completed in`, `KLayout DRC run
+  for maximum ruleSet completed in`); `run_drc.py`'s own log ends with `Total DRC Run time:`; no log
+  and not its output holds `exception`, `Traceback`, `Error parsing` or `Signal number`; the only
+  report left is the merged `<layout>_<top>_full.lyrdb`, it loads, and it holds exactly the rule
+  categories of `silink/data/kit_drc_categories.txt` (862 with `--no_density`). That list comes from
+  a reference run, never from the run being judged: `python -m silink kit-drc-categories` runs
+  `run_drc.py --no_density --mp=1` on a known Metal1 layout (`verify.probe_layout`), which must find
+  exactly its one M1.b (main deck) and one M1.d (`sg13g2_maximal`), and writes the categories of
+  its report; a test re-makes it and compares (a kit change is caught). With `--mp` > 1 a crashed
+  table is only logged by `run_drc.py` (`<table> generated an exception`, exit 0): verify stops the
+  run at the first such line rather than waiting for the other tables.
+- **kit LVS** (`check_lvs_run`): exit code 0; `run_lvs.py`'s log holds its outcome line and the
+  outcome is `Comparison mode: PASS (netlists match).` or `... FAIL (netlists do not match).`; the
+  deck's log holds its last line (`LVS Total Run time`) and the verdict the outcome was read from;
+  the `.lvsdb` and the extracted netlist exist; no fatal line as for DRC. (`run_lvs.py` reads its
+  outcome from the deck's log even when KLayout died after writing it.)
+- **Magic extraction** (`check_extraction`): exit code 0 (Magic exits 0 even when it could not read
+  the GDS); `Extracting <top> into <top>.ext:` and `exttospice finished.` in its log, no error line
+  (`Cannot open`, `couldn't be read`, `Creating new cell`, `nothing here to extract`, any `error`);
+  the netlist holds `.subckt <top>` and its `.ends`.
+- **ngspice** (`check_ngspice_run`, every `sim.run`): exit code 0; no `Timestep too small`,
+  `doAnalyses:`, `simulation(s) aborted`, `solution failed`, `could not be simulated`, `no
+  convergence`, `op failed`, `no such vector` or `Error` line (what ngspice-45 prints when a
+  transient or an operating point fails; it still writes the data it reached); the `wrdata` file
+  holds every requested vector, whole lines of finite numbers, and covers the whole analysis (a
+  `.tran` reaches its stop time, a `.dc` sweep its stop value, an `.op` is one row).
+- **iverilog / vvp** (`check_iverilog`, `check_vvp`, in `logic.model_samples`): exit codes 0, the
+  bench's `$finish called at` line, no `FATAL`/`ERROR` line, one sample per requested sample.
+- **OpenROAD** (`check_openroad`, in `block.run_openroad`): exit code 0, no `[ERROR` and no Tcl
+  `Error:` line, the flow's last mark (`SILINK-STEP done`).
+
+A kit DRC or LVS run that did not complete (KLayout 0.30.8 sometimes dies inside `sg13g2_maximal`)
+is run once more in a fresh folder (`<run folder>.retry`); a retry that completes is printed as a
+`silink: note:` by the build (never written into a report, which stays the same run to run), a
+second failure is the tool error naming both folders. `tests/test_toolruns.py` proves it with
+stand-ins first on `PATH` (`tests/cases/standin/`): a `klayout` that kills itself with SIGSEGV or
+SIGKILL for one chosen deck run (the main deck, the table `metal1`, `sg13g2_maximal`, the LVS deck),
+with `--mp=1` and `--mp=2`, on a layout whose only violation that run finds; one that cuts a report
+in half; an `ngspice` that exits 0 with its data cut; an LVS log cut before its outcome.
+
 ## Run time
 
 `make test` (what `.ci/run` calls) is `python -m tests.run`: one full build shared by every test
@@ -260,7 +312,8 @@ Magic output has no EXTBlock for the kit LVS), `layout` (klayout.db placement, v
 pins, prBoundary), `stack` (rows of devices with Metal3 track channels between them, routed from
 the schematic's nets), `cml` (the library's levels, shared stage parameters, the CML cell base),
 `cells/` (one module per cell: parameters, schematic, rows or recipe, spec, Verilog model),
-`verify` (kit DRC, also batched: many layouts in one run; kit LVS, Magic extraction), `sim`, `bench` and `logic` (ngspice benches and the
+`verify` (kit DRC, also batched: many layouts in one run; kit LVS, Magic extraction; the judges of
+every tool run), `sim`, `bench` and `logic` (ngspice benches and the
 Verilog comparison), `reference` (kit cells as measured references), `views` (LEF, tables),
 `build` and `output` (the pipeline), `damage` (planted faults for the tests). The tall library:
 `row` (row template), `tall` (layout generator, `TallCell`), `cmos` (schematic blocks),
