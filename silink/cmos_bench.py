@@ -47,6 +47,7 @@ import numpy as np
 from . import gates, liberty, logic, pdk, row, sim
 from .bench import Check, Context, Measured
 from .pdk import SilinkError
+from .verify import ToolError
 
 PS = 1e-12
 CORNERS = {"tt": liberty.CORNERS["typical"], "ss": liberty.CORNERS["slow"]}
@@ -382,6 +383,8 @@ def measure(ctx: Context, cell, area: float = 0.0) -> TallMeasured:
     try:
         with ThreadPoolExecutor(max_workers=len(corners)) as pool:
             parts = dict(zip(corners, pool.map(one, corners)))
+    except ToolError:
+        raise                   # a tool run that did not complete stops the build, as everywhere
     except (SilinkError, subprocess.TimeoutExpired) as e:   # a cell that cannot be simulated fails its
         #                                                 measurement, not the whole build
         m.checks.append(gates.RAN.check("measure", str(e), False))
@@ -411,6 +414,8 @@ def measure(ctx: Context, cell, area: float = 0.0) -> TallMeasured:
         tctx = TallContext(ctx.pex, ctx.workdir / "extra", corners, ctx.schematics, spec, dict(m.liberty))
         try:
             x = extra(tctx)
+        except ToolError:
+            raise
         except (SilinkError, subprocess.TimeoutExpired) as e:
             m.checks.append(gates.RAN.check("extra_measure", str(e), False))
             return m
