@@ -198,19 +198,22 @@ the cost, both measured here:
   the batch of them 41 (47 with system time), measured alone on an idle machine. The merged TDC block, with nothing else running beside it, is checked with the deck's
   tables on every core (`--mp` = cores).
 
-Measured, `.ci/run` on fresh clones of main (78 tests passed, 1 skipped, in each):
+Measured, `.ci/run` on two fresh clones of main run at the same time on this 8-core machine, one
+pinned to cores 0 and 1, the other to cores 2 to 7 (122 tests passed, 0 skipped, in each; the
+figures are `/usr/bin/time` of the whole `.ci/run`, set-up of the venv included):
 
 | machine | command | wall | CPU |
 |---|---|---|---|
-| 8 cores (this machine) | `bash .ci/run` | 415 s (6 min 55 s) | 37 CPU-minutes |
-| 2 cores (cores 0 and 1 of this machine, one thread each) | `taskset -c 0,1 bash .ci/run` | 1268 s (21 min 8 s) | 40 CPU-minutes |
+| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1673 s (27 min 53 s) | 45 CPU-minutes |
+| 6 cores (cores 2 to 7) | `taskset -c 2-7 bash .ci/run` | 791 s (13 min 11 s) | 44 CPU-minutes |
 
-On 2 cores the shared build took 1081 s of it (cells 941 s, the batched DRC 134 s beside them,
-kit references 45 s, block 91 s). Before these two changes the 8-core run took 30 min 17 s and
-185 CPU-minutes, which no 2-core machine could have finished within 90 minutes.
+On 2 cores the shared build took 1209 s of it (cells 1017 s, the batched DRC 161 s beside them,
+kit references 51 s, block 136 s); the crash stand-in tests (`tests.test_toolruns.KitDrcCrashes`,
+two of them with `--mp=2`) 141 s. The earlier measurement, before the completion checks, the gates'
+boundary tests and the stand-in tests: 2 cores 1268 s, 8 cores 415 s (78 tests, 1 skipped).
 
-`make` alone (the build, 8 cores) took 288 s wall and 30 CPU-minutes. The stage times of the last
-`.ci/run` are in `build/ci_time.md` of its clone.
+`make` alone (the build, 6 cores, in the clone after its `.ci/run`) took 476 s and left `git status`
+clean. The stage times of the last `.ci/run` are in `build/ci_time.md` of its clone.
 
 ## Cells (CML library, sg13_lv devices, VDD 1.2 V)
 
