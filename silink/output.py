@@ -8,6 +8,7 @@ and measured; rows of cells not rebuilt are kept in the tables.
 from __future__ import annotations
 
 import csv
+import io
 import os
 import re
 import shutil
@@ -139,7 +140,8 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
     write_tall(res, out, stage, build_dir)
     rows, dc = table_rows(res)
     rebuilt = set(res.phys)
-    (stage / "reports" / "cml.csv").write_text(_merge(out / "reports" / "cml.csv", views.CML_COLUMNS, rows, rebuilt))
+    cml_text = _merge(out / "reports" / "cml.csv", views.CML_COLUMNS, rows, rebuilt)
+    (stage / "reports" / "cml.csv").write_text(cml_text)
     (stage / "reports" / "cml_dc.csv").write_text(
         _merge(out / "reports" / "cml_dc.csv", views.DC_COLUMNS, dc, rebuilt))
     if refs:
@@ -149,9 +151,9 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
         out / "reports" / "independence.csv", independence.COLUMNS,
         [{"cell": m.cell, "closest_kit_cell": m.closest, "xor_fraction": m.xor_fraction} for m in matches],
         rebuilt))
-    (stage / "reports" / "cml_variants.csv").write_text(
-        _merge(out / "reports" / "cml_variants.csv", VARIANT_COLUMNS, variant_rows(rows), rebuilt))
-    (stage / "reports" / "unmet.csv").write_text(unmet_text(res, stage, out, rebuilt))
+    variants_text = _merge(out / "reports" / "cml_variants.csv", VARIANT_COLUMNS, variant_rows(rows), rebuilt)
+    (stage / "reports" / "cml_variants.csv").write_text(variants_text)
+    (stage / "reports" / "unmet.csv").write_text(unmet_text(res, cml_text, variants_text, out, rebuilt))
     for f in sorted(stage.rglob("*")):
         if f.is_file():
             dest = out / f.relative_to(stage)
@@ -162,12 +164,11 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
     return res
 
 
-def unmet_text(res: build.Result, stage: Path, out: Path, rebuilt: set[str]) -> str:
-    """reports/unmet.csv: the targets not met (read from the staged tables) and the failed checks."""
-    def rows(name: str) -> list[dict]:
-        with (stage / "reports" / name).open() as f:
-            return list(csv.DictReader(f))
-    tables = targets.Tables(rows("cml.csv"), rows("cml_variants.csv"), res.block, res.block_ran)
+def unmet_text(res: build.Result, cml_text: str, variants_text: str, out: Path, rebuilt: set[str]) -> str:
+    """reports/unmet.csv: the targets not met (read from the final tables) and the failed checks."""
+    def rows(text: str) -> list[dict]:
+        return list(csv.DictReader(io.StringIO(text)))
+    tables = targets.Tables(rows(cml_text), rows(variants_text), res.block, res.block_ran)
     got = targets.unmet_rows(tables, res.failures(), targets.read(out / "reports" / "unmet.csv", missing_ok=True), rebuilt)
     return views.csv_text(targets.COLUMNS, got)
 

@@ -6,8 +6,6 @@ holds a row, the release is refused and every row is named.
 """
 from __future__ import annotations
 
-import csv
-import io
 import subprocess
 from pathlib import Path
 
@@ -30,10 +28,7 @@ def committed_unmet(root: Path, rev: str = "HEAD") -> list[dict]:
         text = _git(root, "show", f"{rev}:{UNMET}")
     except SilinkError as e:
         raise SilinkError(f"{rev} has no {UNMET}: build (`make`) and commit it first ({e})") from None
-    rows = list(csv.DictReader(io.StringIO(text)))
-    if rows and list(rows[0]) != targets.COLUMNS:
-        raise SilinkError(f"{UNMET} at {rev}: columns {list(rows[0])}, expected {targets.COLUMNS}")
-    return rows
+    return targets.parse(text, f"{UNMET} at {rev}")
 
 
 def refusal(rows: list[dict]) -> str | None:

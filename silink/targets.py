@@ -11,6 +11,7 @@ values; what is measured comes from the build's own tables and results.
 from __future__ import annotations
 
 import csv
+import io
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
@@ -32,23 +33,24 @@ class Tables:
     block_ran: bool = False
 
     def cml_value(self, cell: str, corner: str, column: str) -> float | None:
-        for r in self.cml:
-            if r["cell"] == cell and r["corner"] == corner:
-                v = r.get(column)
-                return float(v) if v not in (None, "") else None
-        raise LookupError(f"no {cell} row at {corner} in reports/cml.csv")
+        return _value(self.cml, "reports/cml.csv", cell, corner, column)
 
     def ratio(self, cell: str, corner: str) -> float | None:
-        for r in self.variants:
-            if r["cell"] == cell and r["corner"] == corner:
-                v = r.get("fmax_ratio")
-                return float(v) if v not in (None, "") else None
-        raise LookupError(f"no {cell} row at {corner} in reports/cml_variants.csv")
+        return _value(self.variants, "reports/cml_variants.csv", cell, corner, "fmax_ratio")
 
     def block_slack(self, kind: str) -> float | None:
         if not self.block_ran:
             raise LookupError("the block did not run in this build")
         return None if self.block is None else getattr(self.block, kind)
+
+
+def _value(rows: list[dict], table: str, cell: str, corner: str, column: str) -> float | None:
+    """`column` of the (cell, corner) row of a table; None when empty; LookupError without the row."""
+    for r in rows:
+        if r["cell"] == cell and r["corner"] == corner:
+            v = r.get(column)
+            return float(v) if v not in (None, "") else None
+    raise LookupError(f"no {cell} row at {corner} in {table}")
 
 
 @dataclass(frozen=True)
@@ -159,28 +161,35 @@ def target_rows(tables: Tables) -> tuple[list[dict], set[str]]:
     return rows, unknown
 
 
+CHECK_WHERE = "make (the build's checks)"      # the `where` of a failed check's row
+
+
 def check_rows(failures: list[str]) -> list[dict]:
     """A failed check of the build ("cell: check failed: detail", or a library-wide one)."""
-    return [{"figure": f, "target": "pass", "measured": "FAIL", "unit": "", "where": "make (the build's checks)"}
-            for f in failures]
+    return [{"figure": f, "target": "pass", "measured": "FAIL", "unit": "", "where": CHECK_WHERE} for f in failures]
 
 
 def unmet_rows(tables: Tables, failures: list[str], old: list[dict], rebuilt: set[str]) -> list[dict]:
-    """The list: targets not met, then failed checks. Rows of the old list are kept for targets this
-    build could not evaluate and for failed checks of cells it did not rebuild."""
-    rows, unknown = target_rows(tables)
-    figures = {t.figure for t in targets()}
-    kept = [r for r in old if (r["figure"] in unknown)
-            or (r["figure"] not in figures and r["where"].startswith("make")
-                and r["figure"].split(":")[0] not in rebuilt and r["figure"].split(":")[0] in _cell_names())]
-    order = {t.figure: i for i, t in enumerate(targets())}
-    rows = sorted(rows + [r for r in kept if r["figure"] in figures], key=lambda r: order[r["figure"]])
-    return rows + [r for r in kept if r["figure"] not in figures] + check_rows(failures)
-
-
-def _cell_names() -> set[str]:
+    """The list: targets not met (in the order of targets()), then failed checks. Rows of the old
+    list are kept for targets this build could not evaluate and for failed checks of cells it did
+    not rebuild."""
     from . import cells
-    return set(cells.CELLS)
+    rows, unknown = target_rows(tables)
+
+    def stale_check(r: dict) -> bool:           # a failed check of a registered cell not rebuilt
+        cell = r["figure"].split(":")[0]
+        return r["where"] == CHECK_WHERE and cell in cells.CELLS and cell not in rebuilt
+    order = {t.figure: i for i, t in enumerate(targets())}
+    rows = sorted(rows + [r for r in old if r["figure"] in unknown], key=lambda r: order[r["figure"]])
+    return rows + [r for r in old if stale_check(r)] + check_rows(failures)
+
+
+def parse(text: str, source: str) -> list[dict]:
+    """The rows of an unmet list's CSV text (from `source`, for the error), its columns checked."""
+    rows = list(csv.DictReader(io.StringIO(text)))
+    if rows and list(rows[0]) != COLUMNS:
+        raise SilinkError(f"{source}: columns {list(rows[0])}, expected {COLUMNS}")
+    return rows
 
 
 def read(path: Path, missing_ok: bool = False) -> list[dict]:
@@ -188,11 +197,7 @@ def read(path: Path, missing_ok: bool = False) -> list[dict]:
         if missing_ok:
             return []
         raise SilinkError(f"no {path}: run `make` to write it")
-    with path.open() as f:
-        rows = list(csv.DictReader(f))
-    if rows and list(rows[0]) != COLUMNS:
-        raise SilinkError(f"{path}: columns {list(rows[0])}, expected {COLUMNS}")
-    return rows
+    return parse(path.read_text(), str(path))
 
 
 def table_text(rows: list[dict]) -> str:
