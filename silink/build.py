@@ -49,16 +49,15 @@ class Physical:
 def physical_checks(drc: verify.DrcResult, lvs_pass: bool, lvs_outcome: str, ring: list | None) -> list[gates.Check]:
     """A cell's kit DRC (gates.DRC), kit LVS (gates.LVS) and, for a tall cell (`ring` not None),
     guard-ring QA (gates.RING)."""
-    out = [gates.DRC.check("kit DRC", f"{drc.violations} DRC violations {drc.by_rule}", drc.violations),
-           gates.LVS.check("kit LVS", f"LVS {lvs_outcome}", lvs_pass)]
+    out = [drc_check("kit DRC", drc), gates.LVS.check("kit LVS", f"LVS {lvs_outcome}", lvs_pass)]
     if ring is not None:
         out.append(gates.RING.check("guard-ring QA", f"{len(ring)} guard-ring breaks: {'; '.join(map(str, ring[:3]))}",
                                     len(ring)))
     return out
 
 
-def array_check(label: str, drc: verify.DrcResult) -> gates.Check:
-    """An abutment array's kit DRC (gates.DRC)."""
+def drc_check(label: str, drc: verify.DrcResult) -> gates.Check:
+    """A kit DRC result (a cell's, an abutment array's) against gates.DRC."""
     return gates.DRC.check(label, f"{drc.violations} DRC violations {drc.by_rule}", drc.violations)
 
 
@@ -130,8 +129,8 @@ def wrapper_lvs(ph: Physical, workdir: Path) -> None:
     iph = layout(inv, workdir / "inv")
     gds, cdl, top = array.lvs_wrapper(ph.gds, ph.cell.name, iph.gds, inv.name, inv.sch.text, workdir)
     lvs = verify.lvs(gds, cdl, top, workdir / "lvs")
-    ph.lvs_pass, ph.notes = lvs.passed, ph.notes + ([lvs.retried] if lvs.retried else [])
-    ph.lvs_outcome = f"wrapper {WRAP_INV} | {ph.cell.name} | {WRAP_INV}: {lvs.outcome}"
+    ph.lvs_pass, ph.lvs_outcome = lvs.passed, f"wrapper {WRAP_INV} | {ph.cell.name} | {WRAP_INV}: {lvs.outcome}"
+    ph.notes += [lvs.retried] if lvs.retried else []
     ph.lvs_method = (f"no devices: kit LVS (run_lvs.py) of a wrapper, {ph.cell.name} abutted between two "
                      f"{WRAP_INV}, supply labels only on {ph.cell.name}, against the two inverters' schematic")
 
@@ -155,8 +154,7 @@ def checked(ph: Physical) -> Physical:
     else:
         lvs = verify.lvs(ph.gds, ph.cdl, cell.name, workdir / "lvs")
         ph.lvs_pass, ph.lvs_outcome = lvs.passed, lvs.outcome
-        if lvs.retried:
-            ph.notes.append(lvs.retried)
+        ph.notes += [lvs.retried] if lvs.retried else []
     t1 = time.monotonic()
     ph.pex = verify.extract(ph.gds, cell.name, workdir / "pex", canonical=is_tall(cell))
     t2 = time.monotonic()
@@ -285,6 +283,6 @@ def run(cells: list[Cell], build_dir: Path, corners=("tt", "ss", "ff"), jobs: in
     res.notes += sorted({r.retried for r in [*(ph.drc for ph in phys.values()), *arrays.values()] if r.retried})
     for name, label in ((CML_ARRAY, "abutment array"), (TALL_ARRAY, "tall abutment array")):
         if name in arrays:
-            c = array_check(label, arrays[name])
+            c = drc_check(label, arrays[name])
             res.other += [] if c.passed else [f"{label}: {c.detail}"]
     return res

@@ -342,7 +342,7 @@ class Verdict(Gate):
 # =========================================================================== static gates
 # ---- physical, every cell and array
 DRC = none_allowed("kit DRC", "violations of the kit DRC (run_drc.py --no_density, both decks)",
-                   "build.physical_checks, build.array_check (both abutment arrays), output.block_checks",
+                   "build.physical_checks, build.drc_check (both abutment arrays), output.block_checks",
                    boundary="a Metal1 spacing cut to 0.175 um fails (M1.b), 0.180 um passes, in one batched "
                             "run beside the intact cell (tests/test_library.py)")
 LVS = Verdict(key="kit LVS", judges="the kit LVS (run_lvs.py) says the layout matches its schematic",

@@ -12,6 +12,7 @@ import json
 import os
 import re
 import shutil
+import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
@@ -75,7 +76,6 @@ def python_exe() -> str:
     this code), which has klayout by construction on both of the Makefile's paths (a system python3
     with klayout and numpy, or the project's venv). $PYTHON_EXE is not used: the venv path would
     otherwise run the kit scripts on another Python than the one checked by `make env`."""
-    import sys
     return sys.executable
 
 

@@ -60,7 +60,7 @@ def run(deck: str, workdir: Path, tag: str, signals: list[str]) -> dict[str, np.
     """Run one deck; `signals` are written with wrdata at the simulator's own time points.
 
     The deck's control section is generated here: `deck` holds the circuit and the analysis
-    line (one .tran or .op). Returns signal -> array, plus the scale column ('time' for a
+    line (one .tran, .dc or .op). Returns signal -> array, plus the scale column ('time' for a
     transient), only from a run that finished (verify.check_ngspice_run; else verify.ToolError).
     """
     workdir.mkdir(parents=True, exist_ok=True)

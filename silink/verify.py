@@ -169,7 +169,7 @@ KLAYOUT_FATAL = re.compile(r"exception|Exception|Traceback|Error parsing|Signal 
 DRC_EXITS = (0, 1)                  # run_drc.py: 0 clean, 1 violations; anything else: did not complete
 DRC_DONE = "Total DRC Run time:"    # run_drc.py's own last log line
 DRC_CATEGORIES = Path(__file__).resolve().parent / "data" / "kit_drc_categories.txt"
-DRC_REFERENCE_OPTIONS = ("--no_density", "--mp=1")
+REFERENCE_MP = 1                    # the reference run that makes DRC_CATEGORIES: --mp=1
 
 
 @dataclass(frozen=True)
@@ -252,7 +252,8 @@ def check_drc_run(run_dir: Path, gds: Path, top: str, mp: int, returncode: int, 
     stem = f"{Path(gds).resolve().stem}_{top}"
     texts = {"run_drc.py's output": output}
     no_log, unfinished = [], []
-    for d in drc_deck_runs(mp):
+    decks = drc_deck_runs(mp)
+    for d in decks:
         log = run_dir / f"{stem}_{d.name}.log"
         if not log.exists():
             no_log.append(d.name)
@@ -266,7 +267,7 @@ def check_drc_run(run_dir: Path, gds: Path, top: str, mp: int, returncode: int, 
         texts[log.name] = log.read_text(errors="replace")
     problems += _fatal_lines(KLAYOUT_FATAL, texts, "\n".join(problems))
     if no_log:
-        problems.append(f"no log of {len(no_log)} of the {len(drc_deck_runs(mp))} deck runs "
+        problems.append(f"no log of {len(no_log)} of the {len(decks)} deck runs "
                         f"({', '.join(no_log[:5])}{' ...' if len(no_log) > 5 else ''}; e.g. {stem}_{no_log[0]}.log)")
     for name in unfinished:
         problems.append(f"{name} lacks its completion line")
@@ -300,12 +301,13 @@ def check_drc_run(run_dir: Path, gds: Path, top: str, mp: int, returncode: int, 
 
 
 def _kit_drc_once(gds: Path, top: str, run_dir: Path, mp: int,
-                  expected: frozenset[str] | None) -> list[tuple[str, str, str]]:
-    """One run_drc.py --no_density run into the (fresh) `run_dir`, judged by check_drc_run."""
+                  expected: frozenset[str] | None) -> tuple[Path, list[tuple[str, str, str]]]:
+    """One run_drc.py --no_density run into the (fresh) `run_dir`, judged by check_drc_run: its
+    report and items."""
     rc, out = _run_tool([pdk.python_exe(), str(_kit_script("drc", "run_drc.py")), f"--path={gds}",
                          f"--topcell={top}", f"--run_dir={run_dir}", "--no_density", f"--mp={mp}"],
                         run_dir, fatal=KLAYOUT_FATAL)
-    return check_drc_run(run_dir, gds, top, mp, rc, out, expected)[1]
+    return check_drc_run(run_dir, gds, top, mp, rc, out, expected)
 
 
 def _kit_drc(gds: Path, top: str, run_dir: Path, mp: int) -> tuple[list[tuple[str, str, str]], str]:
@@ -313,7 +315,7 @@ def _kit_drc(gds: Path, top: str, run_dir: Path, mp: int) -> tuple[list[tuple[st
     (retried once in a fresh folder if not). Returns every item of its report as (rule, cell it was
     found in, first value), and the retry note ("" without a retry)."""
     expected = expected_drc_categories()
-    return with_retry(f"kit DRC of {top}", run_dir, lambda d: _kit_drc_once(gds, top, d, mp, expected))
+    return with_retry(f"kit DRC of {top}", run_dir, lambda d: _kit_drc_once(gds, top, d, mp, expected)[1])
 
 
 def drc(gds: Path, top: str, run_dir: Path, mp: int = 1) -> DrcResult:
@@ -405,10 +407,7 @@ def reference_drc_categories(run_dir: Path) -> list[str]:
     _fresh(run_dir)
     gds = probe_layout(run_dir / "probe.gds")
     drc_dir = _fresh(run_dir / "drc")
-    rc, out = _run_tool([pdk.python_exe(), str(_kit_script("drc", "run_drc.py")), f"--path={gds}",
-                         "--topcell=probe", f"--run_dir={drc_dir}", *DRC_REFERENCE_OPTIONS], drc_dir,
-                        fatal=KLAYOUT_FATAL)
-    report, items = check_drc_run(drc_dir, gds, "probe", 1, rc, out, None)
+    report, items = _kit_drc_once(gds, "probe", drc_dir, REFERENCE_MP, None)
     found = sorted(rule for rule, _, _ in items)
     if found != ["M1.b", "M1.d"]:
         raise ToolError(f"the reference DRC run in {drc_dir} found {found} on the probe layout, "
@@ -419,8 +418,8 @@ def reference_drc_categories(run_dir: Path) -> list[str]:
 def drc_categories_text(categories: list[str]) -> str:
     """The committed list (DRC_CATEGORIES): a header saying how it was made, one category a line."""
     return "\n".join([
-        "# Rule categories of a complete kit DRC run: run_drc.py " + " ".join(DRC_REFERENCE_OPTIONS)
-        + " on silink.verify.probe_layout()",
+        f"# Rule categories of a complete kit DRC run: run_drc.py --no_density --mp={REFERENCE_MP}"
+        " on silink.verify.probe_layout()",
         "# (Metal1 only; the run must find exactly its M1.b and its M1.d). Made by",
         "# `python -m silink kit-drc-categories` (verify.reference_drc_categories); every kit DRC run of",
         "# the build must report exactly these categories (verify.check_drc_run). Sorted, one a line.",
@@ -640,26 +639,29 @@ def check_ngspice_run(workdir: Path, tag: str, deck: str, returncode: int, log_t
             try:
                 arr = np.loadtxt(lines[1:], ndmin=2) if len(lines) > 1 else np.zeros((0, len(names)))
             except ValueError as e:
-                arr = None
                 problems.append(f"{data.name} does not read as numbers: {e}")
-            if arr is None:
-                pass
-            elif len(arr) == 0:
-                problems.append(f"{data.name} holds no data row")
-            elif not np.all(np.isfinite(arr)):
-                problems.append(f"{data.name} holds values that are not finite (nan/inf)")
-            elif kind == "op" and len(arr) != 1:
-                problems.append(f"{data.name} holds {len(arr)} rows for an operating point, not 1")
-            elif kind == "tran" and arr[-1, 0] < args[0] * (1 - 1e-6):
-                problems.append(f"{data.name} ends at {arr[-1, 0]:.6g} s, before the stop time {args[0]:.6g} s")
-            elif kind == "dc" and (abs(arr[0, 0] - args[0]) > abs(args[2]) / 2
-                                   or abs(arr[-1, 0] - args[1]) > abs(args[2]) / 2):
-                problems.append(f"{data.name} sweeps {arr[0, 0]:.6g} .. {arr[-1, 0]:.6g}, "
-                                f"not {args[0]:.6g} .. {args[1]:.6g}")
             else:
-                out = {n: arr[:, i] for i, n in enumerate(names)}
+                problems += _coverage(data.name, arr, kind, args)
+                if not problems:
+                    out = {n: arr[:, i] for i, n in enumerate(names)}
     _problems(f"ngspice deck {tag}", workdir, problems)
     return out
+
+
+def _coverage(name: str, arr, kind: str, args: tuple[float, ...]) -> list[str]:
+    """What a wrdata table (rows x columns, scale first) lacks to cover the analysis `kind`."""
+    import numpy as np
+    if len(arr) == 0:
+        return [f"{name} holds no data row"]
+    if not np.all(np.isfinite(arr)):
+        return [f"{name} holds values that are not finite (nan/inf)"]
+    if kind == "op" and len(arr) != 1:
+        return [f"{name} holds {len(arr)} rows for an operating point, not 1"]
+    if kind == "tran" and arr[-1, 0] < args[0] * (1 - 1e-6):
+        return [f"{name} ends at {arr[-1, 0]:.6g} s, before the stop time {args[0]:.6g} s"]
+    if kind == "dc" and (abs(arr[0, 0] - args[0]) > abs(args[2]) / 2 or abs(arr[-1, 0] - args[1]) > abs(args[2]) / 2):
+        return [f"{name} sweeps {arr[0, 0]:.6g} .. {arr[-1, 0]:.6g}, not {args[0]:.6g} .. {args[1]:.6g}"]
+    return []
 
 
 # =========================================================================== Icarus Verilog

@@ -65,7 +65,7 @@ def _slack_met(ns: float, which: str) -> bool:
 # gate key -> f(gate, *case args) -> the outcomes of its check functions (Check, or bool where the
 # function answers yes/no)
 SITES = {
-    "kit DRC": lambda g, n: [build.physical_checks(_drc(n), True, "PASS", None)[0], build.array_check("array", _drc(n)),
+    "kit DRC": lambda g, n: [build.physical_checks(_drc(n), True, "PASS", None)[0], build.drc_check("array", _drc(n)),
                              _named(output.block_checks(_block(drc=_drc(n))), "kit DRC")],
     "kit LVS": lambda g, ok: [build.physical_checks(_drc(0), ok, "x", None)[1],
                               _named(output.block_checks(_block(lvs_pass=ok)), "kit LVS")],
