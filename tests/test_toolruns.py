@@ -76,18 +76,22 @@ class KitDrcCrashes(StandInCase):
         self.assertEqual(shutil.which("klayout"), str(STANDIN / "klayout"))
         self.assertEqual(shutil.which("ngspice"), str(STANDIN / "ngspice"))
 
-    def test_mp1_maximal_segv(self):
-        gds = self.probe("M1.d")                     # only sg13g2_maximal finds it
-        self.switch(crash_deck="sg13g2_maximal", crash_signal="SEGV", crash_when="after")
+    def crashed(self, rule: str, mp: int, **switch) -> str:
+        """verify.drc at `mp` on a probe holding only `rule`, the stand-in switched as given: the
+        error after the retry also crashed (assert_failed_twice)."""
+        gds = self.probe(rule)
+        self.switch(**switch)
         run_dir = self.dir / "drc"
-        msg = self.assert_failed_twice(lambda: verify.drc(gds, "probe", run_dir, mp=1), run_dir)
+        return self.assert_failed_twice(lambda: verify.drc(gds, "probe", run_dir, mp=mp), run_dir)
+
+    def test_mp1_maximal_segv(self):
+        # M1.d: only sg13g2_maximal finds it
+        msg = self.crashed("M1.d", 1, crash_deck="sg13g2_maximal", crash_signal="SEGV", crash_when="after")
         self.assertRegex(msg, r"Traceback|exit code|lacks")
 
     def test_mp1_main_kill(self):
-        gds = self.probe("M1.b")                     # only the main deck (table metal1) finds it
-        self.switch(crash_deck="main", crash_signal="KILL", crash_when="before")
-        run_dir = self.dir / "drc"
-        msg = self.assert_failed_twice(lambda: verify.drc(gds, "probe", run_dir, mp=1), run_dir)
+        # M1.b: only the main deck (table metal1) finds it
+        msg = self.crashed("M1.b", 1, crash_deck="main", crash_signal="KILL", crash_when="before")
         self.assertIn("_main.log", msg)
 
     def test_mp1_main_kill_once_is_retried(self):
@@ -100,26 +104,18 @@ class KitDrcCrashes(StandInCase):
         self.assertIn(f"(run folder {run_dir})", res.retried)
 
     def test_mp2_metal1_segv(self):
-        gds = self.probe("M1.b")                     # only the table metal1 finds it
-        self.switch(crash_deck="metal1", crash_signal="SEGV", crash_when="after")
-        run_dir = self.dir / "drc"
-        msg = self.assert_failed_twice(lambda: verify.drc(gds, "probe", run_dir, mp=2), run_dir)
+        # M1.b: only the table metal1 finds it
+        msg = self.crashed("M1.b", 2, crash_deck="metal1", crash_signal="SEGV", crash_when="after")
         self.assertIn("metal1 generated an exception", msg)
 
     def test_mp2_maximal_kill(self):
-        gds = self.probe("M1.d")
-        self.switch(crash_deck="sg13g2_maximal", crash_signal="KILL", crash_when="before")
-        run_dir = self.dir / "drc"
-        msg = self.assert_failed_twice(lambda: verify.drc(gds, "probe", run_dir, mp=2), run_dir)
+        msg = self.crashed("M1.d", 2, crash_deck="sg13g2_maximal", crash_signal="KILL", crash_when="before")
         self.assertIn("sg13g2_maximal generated an exception", msg)
 
     def test_truncated_report(self):
         # the maximal deck's report cut in half, the stand-in exits 0: run_drc.py merges without it
         # ("Error parsing ... Skipping.") and exits 0
-        gds = self.probe("M1.d")
-        self.switch(truncate_deck="sg13g2_maximal")
-        run_dir = self.dir / "drc"
-        msg = self.assert_failed_twice(lambda: verify.drc(gds, "probe", run_dir, mp=1), run_dir)
+        msg = self.crashed("M1.d", 1, truncate_deck="sg13g2_maximal")
         self.assertIn("Error parsing", msg)
 
 
