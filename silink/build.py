@@ -10,8 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bench, cmos_bench, devices, gates, pdk, ringqa, row, schematic, views
-from .cell import PIN_KINDS, Cell
+from . import bench, cmos_bench, devices, gates, pdk, ringqa, row, schematic, targets, views
+from .cell import CML_LIBRARY, PIN_KINDS, Cell
 from . import cells as registry
 from .layout import CellBuilder
 from .pdk import SilinkError
@@ -165,6 +165,9 @@ def checked(ph: Physical) -> Physical:
 
 
 CML_ARRAY, TALL_ARRAY = "abut_array", "tall_abut_array"
+# each abutment array: the subject its checks are reported under, the library it must hold whole
+ARRAYS = {CML_ARRAY: ("abutment array", CML_LIBRARY), TALL_ARRAY: ("tall abutment array", row.LIBRARY)}
+BLOCK = "block"             # the subject of the TDC block's checks
 
 
 def abutment_arrays(phys: dict[str, Physical], build_dir: Path) -> tuple[dict[str, tuple[Path, str]], int]:
@@ -200,7 +203,8 @@ class Result:
     phys: dict[str, Physical]
     measured: dict[str, bench.Measured]
     references: dict[str, bench.Measured] = field(default_factory=dict)   # kit cells, measured only
-    other: list[str] = field(default_factory=list)     # failures of library-wide checks
+    more_checks: dict[str, list[gates.Check]] = field(default_factory=dict)   # subject -> checks beside the
+    #                                                    cells' own: LEF pins, independence, the abutment arrays
     seconds: dict[str, float] = field(default_factory=dict)   # wall time of the library-wide stages
     abutment: verify.DrcResult | None = None           # kit DRC of every cell abutted to its neighbours
     tall_abutment: verify.DrcResult | None = None      # kit DRC of the tall cells' abutment array
@@ -224,13 +228,36 @@ class Result:
         lines += [f"| {k} (wall) | {v:.0f} | |" for k, v in self.seconds.items()]
         return "\n".join(lines) + "\n"
 
-    def failures(self) -> list[str]:
-        out = []
+    def add(self, subject: str, *checks: gates.Check) -> None:
+        self.more_checks.setdefault(subject, []).extend(checks)
+
+    def checks(self) -> dict[str, list[gates.Check]]:
+        """Every check of this build by subject: each cell (physical, measured, LEF pins,
+        independence), each kit reference, each abutment array, the block."""
+        out: dict[str, list[gates.Check]] = {}
         for name, ph in self.phys.items():
-            out += [f"{name}: {c.detail}" for c in ph.checks() if not c.passed]
+            out.setdefault(name, []).extend(ph.checks())
         for name, m in {**self.measured, **self.references}.items():
-            out += [f"{name}: {c.name} failed: {c.detail}" for c in m.checks if not c.passed]
-        return out + self.other
+            out.setdefault(name, []).extend(m.checks)
+        for subject, cs in self.more_checks.items():
+            out.setdefault(subject, []).extend(cs)
+        if self.block_checks:
+            out.setdefault(BLOCK, []).extend(self.block_checks)
+        return out
+
+    def failures(self) -> list[str]:
+        return [targets.check_text(s, c) for s, cs in self.checks().items() for c in cs if not c.passed]
+
+    def judged(self) -> set[str]:
+        """The subjects all of whose checks ran in this build: the cells built, the kit references
+        measured, an abutment array holding every cell of its library, the block when it ran."""
+        out = set(self.phys) | set(self.references)
+        for label, lib in ARRAYS.values():
+            if label in self.more_checks and set(registry.names(lib)) <= set(self.phys):
+                out.add(label)
+        if self.block_checks:
+            out.add(BLOCK)
+        return out
 
 
 def resolve(names: list[str] | None) -> list[Cell]:
@@ -281,8 +308,7 @@ def run(cells: list[Cell], build_dir: Path, corners=("tt", "ss", "ff"), jobs: in
     # kit DRC / LVS runs that completed only on their retry: said by the build, kept out of the reports
     res.notes += [n for ph in phys.values() for n in ph.notes]
     res.notes += sorted({r.retried for r in [*(ph.drc for ph in phys.values()), *arrays.values()] if r.retried})
-    for name, label in ((CML_ARRAY, "abutment array"), (TALL_ARRAY, "tall abutment array")):
+    for name, (label, _) in ARRAYS.items():
         if name in arrays:
-            c = drc_check(label, arrays[name])
-            res.other += [] if c.passed else [f"{label}: {c.detail}"]
+            res.add(label, drc_check("kit DRC", arrays[name]))
     return res

@@ -23,6 +23,8 @@ PIN_KINDS = ("input", "output", "inout", "power", "ground")
 class Params:
     """Base of every cell's parameter set. Subclasses add typed fields with defaults."""
 
+CML_LIBRARY = "silink_cml"      # the library of a cell that names no other (the tall one: row.LIBRARY)
+
 
 class Cell:
     name: ClassVar[str]
@@ -31,7 +33,7 @@ class Cell:
     # pin name -> one of PIN_KINDS; must equal the schematic's ports and the layout's pins
     pins: ClassVar[dict[str, str]]
     # the library the cell belongs to, and its LEF class and site
-    library: ClassVar[str] = "silink_cml"
+    library: ClassVar[str] = CML_LIBRARY
     lef_class: ClassVar[str] = "BLOCK"
     lef_site: ClassVar[str | None] = None
 

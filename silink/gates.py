@@ -352,11 +352,11 @@ RING = none_allowed("guard-ring breaks", "breaks of a tall cell's ptap/ntap ring
                     "build.physical_checks, the ringqa column of reports/tall.csv",
                     boundary="a ring gap of one grid step (0.005 um) is reported (tests/test_ringqa.py)")
 LEF_PINS = none_allowed("LEF pins", "LEF pin rectangles that are not a labelled pin shape of the layout "
-                        "(views.lef_pin_errors)", "views.lef_pin_failures (output.build_and_write)",
+                        "(views.lef_pin_errors)", "views.lef_pin_check (output.build_and_write)",
                         boundary="a LEF pin moved by one grid step (0.005 um) fails (tests/test_library.py)")
 INDEPENDENT = Limit(key="independence", judges="XOR area of Activ/GatPoly/Metal1 against the closest kit cell, "
                     "as a fraction of the union (0: a copy)", unit="fraction", low=1e-6, low_strict=True,
-                    where="independence.copies (output.build_and_write)")
+                    where="independence.check (output.build_and_write)")
 # ---- logic function
 CML_LEVEL = Limit(key="CML logic level", judges="a compared sample's differential output (CMOS: 2 (v - VDD/2)) "
                   "in the direction of the model's bit", unit="mV", low=0, low_strict=True, resolution=0.1,

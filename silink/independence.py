@@ -84,7 +84,9 @@ def closest(gds: dict[str, Path]) -> list[Match]:
     return out
 
 
-def copies(matches: list[Match]) -> list[str]:
-    """Failures: each cell whose XOR fraction does not pass gates.INDEPENDENT."""
-    return [f"{m.cell}: its Activ/GatPoly/Metal1 equal kit cell {m.closest}" for m in matches
-            if not gates.INDEPENDENT.passes(m.xor_fraction)]
+def check(m: Match) -> gates.Check:
+    """A cell's independence check: its XOR fraction against the closest kit cell, by gates.INDEPENDENT."""
+    ok = gates.INDEPENDENT.passes(m.xor_fraction)
+    return gates.INDEPENDENT.check("independence", f"closest kit cell {m.closest}, XOR fraction {m.xor_fraction:.4g}"
+                                   + ("" if ok else f": its Activ/GatPoly/Metal1 equal kit cell {m.closest}"),
+                                   m.xor_fraction)

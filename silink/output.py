@@ -123,9 +123,10 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
     res.seconds["kit references"] = time.monotonic() - t1
     # views checked against the layout they describe, and the library checked against the kit's
     for name, ph in res.phys.items():
-        res.other += views.lef_pin_failures(views.lef_pin_errors(views.lef_library([ph.lef]), ph.gds, name))
+        res.add(name, views.lef_pin_check(views.lef_pin_errors(views.lef_library([ph.lef]), ph.gds, name)))
     matches = independence.closest({n: ph.gds for n, ph in res.phys.items()})
-    res.other += independence.copies(matches)
+    for m in matches:
+        res.add(m.cell, independence.check(m))
     cml = {n: ph for n, ph in res.phys.items() if not build.is_tall(ph.cell)}
     stage = build_dir / "_stage"
     if stage.exists():
@@ -140,8 +141,7 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
     write_tall(res, out, stage, build_dir)
     rows, dc = table_rows(res)
     rebuilt = set(res.phys)
-    cml_text = _merge(out / "reports" / "cml.csv", views.CML_COLUMNS, rows, rebuilt)
-    (stage / "reports" / "cml.csv").write_text(cml_text)
+    (stage / "reports" / "cml.csv").write_text(_merge(out / "reports" / "cml.csv", views.CML_COLUMNS, rows, rebuilt))
     (stage / "reports" / "cml_dc.csv").write_text(
         _merge(out / "reports" / "cml_dc.csv", views.DC_COLUMNS, dc, rebuilt))
     if refs:
@@ -151,9 +151,10 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
         out / "reports" / "independence.csv", independence.COLUMNS,
         [{"cell": m.cell, "closest_kit_cell": m.closest, "xor_fraction": m.xor_fraction} for m in matches],
         rebuilt))
-    variants_text = _merge(out / "reports" / "cml_variants.csv", VARIANT_COLUMNS, variant_rows(rows), rebuilt)
-    (stage / "reports" / "cml_variants.csv").write_text(variants_text)
-    (stage / "reports" / "unmet.csv").write_text(unmet_text(res, cml_text, variants_text, out, rebuilt))
+    (stage / "reports" / "cml_variants.csv").write_text(
+        _merge(out / "reports" / "cml_variants.csv", VARIANT_COLUMNS, variant_rows(rows), rebuilt))
+    # the list, judged on the output as this build leaves it: staged files over those already there
+    (stage / "reports" / "unmet.csv").write_text(unmet_text(res, _overlay(stage, out), out))
     for f in sorted(stage.rglob("*")):
         if f.is_file():
             dest = out / f.relative_to(stage)
@@ -164,12 +165,37 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
     return res
 
 
-def unmet_text(res: build.Result, cml_text: str, variants_text: str, out: Path, rebuilt: set[str]) -> str:
-    """reports/unmet.csv: the targets not met (read from the final tables) and the failed checks."""
-    def rows(text: str) -> list[dict]:
-        return list(csv.DictReader(io.StringIO(text)))
-    tables = targets.Tables(rows(cml_text), rows(variants_text), res.block, res.block_ran)
-    got = targets.unmet_rows(tables, res.failures(), targets.read(out / "reports" / "unmet.csv", missing_ok=True), rebuilt)
+def _overlay(stage: Path, out: Path):
+    """A file of the output as the build will leave it: the staged copy, else the one in place."""
+    def text(rel: str) -> str | None:
+        for base in (stage, out):
+            if (base / rel).is_file():
+                return (base / rel).read_text()
+        return None
+    return text
+
+
+def subjects() -> set[str]:
+    """Every subject a check of a build can have: the registered cells, the kit references they are
+    paired with, the abutment arrays, the block."""
+    return (set(cells.CELLS) | set(reference.PAIRS.values()) | {label for label, _ in build.ARRAYS.values()}
+            | {build.BLOCK})
+
+
+def facts(res: build.Result, file) -> targets.Build:
+    """A build as the unmet list judges it; `file(rel)`: the text of an output file, or None."""
+    def rows(rel: str) -> list[dict]:
+        text = file(rel)
+        return list(csv.DictReader(io.StringIO(text))) if text is not None else []
+    tables = targets.Tables(rows("reports/cml.csv"), rows("reports/cml_variants.csv"), res.block, res.block_ran)
+    return targets.Build(tables, res.checks(), res.judged(), file, subjects())
+
+
+def unmet_text(res: build.Result, file, out: Path) -> str:
+    """reports/unmet.csv: targets not met, parts not built, failed checks (silink.targets), judged on
+    the output as this build leaves it; rows of the list in `out` that this build did not re-judge kept."""
+    got, notes = targets.unmet_rows(facts(res, file), targets.read(out / targets.UNMET, missing_ok=True))
+    res.notes += notes
     return views.csv_text(targets.COLUMNS, got)
 
 
@@ -326,7 +352,7 @@ def tall_block(res: build.Result, build_dir: Path, lef: Path, lib: Path) -> str 
     text, or None when the block was not run (cells of it not built in this run)."""
     missing = [c for c in block.CELLS if c not in cells.CELLS]
     if missing:
-        res.other.append(f"block: skipped, missing cells {missing}")
+        res.block_checks = [gates.RAN.check("block", f"not built: the library lacks cells {missing}", False)]
         return (f"# {block.TOP}\n\nNot built: the library lacks cells the block needs: {', '.join(missing)}.\n")
     unbuilt = [c for c in block.CELLS if c not in res.phys]
     if unbuilt:
@@ -347,14 +373,12 @@ def tall_block(res: build.Result, build_dir: Path, lef: Path, lib: Path) -> str 
         raise                   # a tool run that did not complete stops the build: nothing is written
     except SilinkError as e:
         res.block_checks = [gates.RAN.check("block", str(e), False)]
-        res.other.append(f"block: {e}")
         res.seconds["block"] = time.monotonic() - t0
         return f"# {block.TOP}\n\nFAILED: {e}\n"
     res.block = b
     res.notes += b.notes
     res.seconds["block"] = time.monotonic() - t0
     res.block_checks = checks = block_checks(b)
-    res.other += [f"block: {c.name} failed: {c.detail}" for c in checks if not c.passed]
     counts: dict[str, int] = {}
     for master in b.components.values():
         counts[master] = counts.get(master, 0) + 1

@@ -125,6 +125,6 @@ def lef_pin_errors(lef_text: str, gds: Path, cell: str) -> list[str]:
     return errors
 
 
-def lef_pin_failures(errors: list[str]) -> list[str]:
-    """The failures of one LEF's pin check (lef_pin_errors): none when gates.LEF_PINS passes."""
-    return [] if gates.LEF_PINS.passes(len(errors)) else errors
+def lef_pin_check(errors: list[str]) -> gates.Check:
+    """One cell's LEF pin check (its lef_pin_errors), decided by gates.LEF_PINS."""
+    return gates.LEF_PINS.check("LEF pins", "; ".join(errors) or "every LEF pin on a labelled pin shape", len(errors))

@@ -58,7 +58,7 @@ def _slack_met(ns: float, which: str) -> bool:
     """The block's setup or hold slack target met (no row in the unmet list) at a slack of `ns`."""
     class Block:
         slack_max = slack_min = ns
-    rows, _ = targets.target_rows(targets.Tables([], [], Block(), True))
+    rows = targets.target_rows(targets.Tables([], [], Block(), True))
     return not any(f"worst {which} slack at the DCO" in r["figure"] for r in rows)
 
 
@@ -70,8 +70,8 @@ SITES = {
     "kit LVS": lambda g, ok: [build.physical_checks(_drc(0), ok, "x", None)[1],
                               _named(output.block_checks(_block(lvs_pass=ok)), "kit LVS")],
     "guard-ring breaks": lambda g, n: [build.physical_checks(_drc(0), True, "PASS", ["break"] * n)[2]],
-    "LEF pins": lambda g, n: [views.lef_pin_failures(["pin error"] * n) == []],
-    "independence": lambda g, v: [independence.copies([independence.Match("c", "sg13g2_inv_1", v)]) == []],
+    "LEF pins": lambda g, n: [views.lef_pin_check(["pin error"] * n)],
+    "independence": lambda g, v: [independence.check(independence.Match("c", "sg13g2_inv_1", v))],
     "CML logic level": lambda g, mv: [_run("1", mv / 1000).errors() == [], _run("0", -mv / 1000).errors() == []],
     "tall logic level": lambda g, f: [cmos_bench.level_ok(f * vdd, 0, vdd) for vdd in (1.2, 1.08)]
                                      + [cmos_bench.level_ok(vdd * (1 - f), 1, vdd) for vdd in (1.2, 1.08)],
@@ -215,10 +215,9 @@ class BuildChecks(unittest.TestCase):
     def test_every_check_was_made_by_registered_gates(self):
         _, res = library()
         reg = gates.registry()
-        checks = [(n, c) for n, m in {**res.measured, **res.references}.items() for c in m.checks]
-        checks += [(n, c) for n, ph in res.phys.items() for c in ph.checks()]
-        checks += [("block", c) for c in res.block_checks]
+        checks = [(n, c) for n, cs in res.checks().items() for c in cs]
         self.assertTrue(res.block_checks)
+        self.assertEqual(set(res.checks()), res.judged())       # a full build: every subject judged
         for n, c in checks:
             with self.subTest(cell=n, check=c.name):
                 self.assertTrue(c.gates, "no gate")

@@ -144,7 +144,7 @@ class PlantedFaults(unittest.TestCase):
 
     def test_lef_pin_check_catches_a_pin_moved_by_one_grid_step(self):
         lef = (self.out / "lib/cml_buf.lef").read_text()
-        self.assertEqual(views.lef_pin_failures(views.lef_pin_errors(lef, self.buf.gds, "cml_buf")), [])
+        self.assertTrue(views.lef_pin_check(views.lef_pin_errors(lef, self.buf.gds, "cml_buf")).passed)
         step = pdk.rule("grid")
         first = re.search(r"RECT ([0-9.]+) ([0-9.]+) ([0-9.]+) ([0-9.]+) ;", lef)
         for axis in (0, 1):                  # the rectangle moved along x, then along y
@@ -155,7 +155,7 @@ class PlantedFaults(unittest.TestCase):
                     v[axis + 2] += sign * step
                     moved = lef[:first.start()] + "RECT " + " ".join(f"{x:.3f}" for x in v) + " ;" + lef[first.end():]
                     self.assertNotEqual(moved, lef)
-                    self.assertTrue(views.lef_pin_failures(views.lef_pin_errors(moved, self.buf.gds, "cml_buf")))
+                    self.assertFalse(views.lef_pin_check(views.lef_pin_errors(moved, self.buf.gds, "cml_buf")).passed)
 
     def test_independence_check_catches_a_kit_copy(self):
         ly, src = next((ly, c) for _, ly, c in independence.kit_cells() if c.name == "sg13g2_inv_1")
@@ -167,9 +167,10 @@ class PlantedFaults(unittest.TestCase):
         m = independence.closest({"cml_copy": path, "cml_buf": self.buf.gds})
         got = {x.cell: x for x in m}
         self.assertEqual(got["cml_copy"].closest, "sg13g2_inv_1")
-        self.assertEqual(independence.copies([got["cml_copy"]]),
-                         ["cml_copy: its Activ/GatPoly/Metal1 equal kit cell sg13g2_inv_1"])
-        self.assertEqual(independence.copies([got["cml_buf"]]), [])
+        copy_check = independence.check(got["cml_copy"])
+        self.assertFalse(copy_check.passed)
+        self.assertIn("equal kit cell sg13g2_inv_1", copy_check.detail)
+        self.assertTrue(independence.check(got["cml_buf"]).passed)
 
     def test_swing_check_fails_with_halved_tail(self):
         good, half = CmlBuf(), CmlBuf(tail_units=CmlBuf().p.tail_units // 2)

@@ -173,7 +173,7 @@ class TallLibrary(unittest.TestCase):
 
     def test_block_is_drc_and_lvs_clean(self):
         b = self.res.block
-        self.assertIsNotNone(b, [f for f in self.res.other if f.startswith("block")])
+        self.assertIsNotNone(b, [f for f in self.res.failures() if f.startswith("block")])
         self.assertEqual(b.drc.violations, 0, b.drc.by_rule)
         self.assertTrue(b.lvs_pass, b.lvs_outcome)
         self.assertEqual(b.route_violations, 0)
