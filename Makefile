@@ -22,9 +22,10 @@ build: env
 test: env
 	$(PY) -m tests.run
 
-# cuts a release only while reports/unmet.csv holds no row (it names the rows and refuses otherwise)
+# cuts a release of HEAD only when its reports/unmet.csv is empty and equal to the list a full build of a
+# clean export of HEAD regenerates (it names the rows, or what differs, and refuses otherwise)
 release: env
-	$(PY) -m silink release
+	$(PY) -m silink release --jobs $(JOBS)
 
 env: $(if $(filter $(VENV_PY),$(PY)),$(VENV_PY))
 	@$(PY) -m silink env

@@ -24,9 +24,12 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_parser("list", help="list the cells")
     sub.add_parser("gates", help="print every pass/fail gate as a Markdown table")
     sub.add_parser("env", help="check the kit and the tools")
-    sub.add_parser("unmet", help="print reports/unmet.csv, the figures not yet met")
-    r = sub.add_parser("release", help="cut a release of HEAD (refused while its reports/unmet.csv holds a row)")
+    sub.add_parser("unmet", help="print reports/unmet.csv as committed at HEAD: figures not met, parts not built, "
+                   "failed checks")
+    r = sub.add_parser("release", help="cut a release of HEAD: refused while its reports/unmet.csv holds a row or "
+                       "differs from the one a full build of a clean export of HEAD regenerates")
     r.add_argument("--out", type=Path, default=Path("build") / "release", help="folder receiving the archive")
+    r.add_argument("--jobs", type=int, default=None, help="cells at a time in the fresh build")
     k = sub.add_parser("kit-drc-categories", help="re-make the list of rule categories every kit DRC run must "
                        "report, from a reference run on a known layout")
     k.add_argument("--out", type=Path, default=None, help="file to write (default: the package's list)")
@@ -40,10 +43,10 @@ def main(argv: list[str] | None = None) -> int:
                 print(f"{name:14s} {c.library:12s} {c.summary}")
             return 0
         if args.cmd == "unmet":
-            print(targets.table_text(targets.read(ROOT / "reports" / "unmet.csv")), end="")
+            print(targets.table_text(release.committed_unmet(ROOT)), end="")
             return 0
         if args.cmd == "release":
-            print(f"silink: release written: {release.cut(ROOT, args.out)}")
+            print(f"silink: release written: {release.cut(ROOT, args.out.resolve(), jobs=args.jobs)}")
             return 0
         if args.cmd == "gates":
             from . import gates
