@@ -1,32 +1,65 @@
-"""The one list of figures not yet met (reports/unmet.csv, silink.targets) and `make release`, which
-refuses while the list holds a row."""
+"""The one list of what is not met (reports/unmet.csv, silink.targets): targets, parts of the product
+not yet built and failed checks; no build drops a row it did not re-judge; `make release` cuts a
+commit only when its list is empty and equal to the one a fresh full build of it regenerates."""
 from __future__ import annotations
 
-import csv
-import io
+import os
+import re
+import shutil
 import subprocess
 import sys
-import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
-from silink import release, targets, views
+from silink import gates, output, release, targets, views
 from silink.pdk import SilinkError
 
-from .support import ROOT
+from .support import ROOT, library, workdir
+
+HEADER = ",".join(targets.COLUMNS) + "\n"
 
 
 def tables(**over) -> targets.Tables:
-    """Tables holding nothing unless given: targets reading a missing table are not judged."""
+    """Tables holding nothing unless given."""
     t = targets.Tables(cml=[], variants=[], block=None, block_ran=False)
     for k, v in over.items():
         setattr(t, k, v)
     return t
 
 
+def facts(files: dict[str, str] | None = None, checks: dict | None = None, judged: set | None = None,
+          subjects: set | None = None, tabs: targets.Tables | None = None) -> targets.Build:
+    """A build as the list judges it, from what a test gives: the files of its output, its checks by
+    subject (judged: all of them unless given), the subjects there are (output.subjects() unless given)."""
+    files, checks = files or {}, checks or {}
+    return targets.Build(tabs or tables(), checks, set(checks) if judged is None else judged, files.get,
+                         output.subjects() if subjects is None else subjects)
+
+
+def ok(name: str) -> gates.Check:
+    return gates.Check(name, True, "fine", ("x",))
+
+
+def bad(name: str) -> gates.Check:
+    return gates.Check(name, False, "250 mV, stated 300", ("x",))
+
+
+def check_row(subject: str, name: str) -> dict:
+    return targets.check_row(subject, bad(name))
+
+
 class Block:
     def __init__(self, setup, hold):
         self.slack_max, self.slack_min = setup, hold
+
+
+def by_figure(rows: list[dict]) -> dict[str, dict]:
+    return {r["figure"]: r for r in rows}
+
+
+SETUP = "tdc_block worst setup slack at the DCO's period (typical Liberty)"
+BUF_DELAY = "cml_buf delay at tt"
 
 
 class Targets(unittest.TestCase):
@@ -40,98 +73,366 @@ class Targets(unittest.TestCase):
                 self.assertTrue(t.met(t.limit))
 
     def test_block_slack_rows(self):
-        rows, unknown = targets.target_rows(tables(block=Block(-0.001, 0.001), block_ran=True,
-                                                   cml=[], variants=[]))
-        figures = {r["figure"]: r for r in rows}
-        setup = next(f for f in figures if "setup slack at the DCO" in f)
-        self.assertEqual(figures[setup]["measured"], "-0.001")
-        self.assertFalse(any("hold slack at the DCO" in f for f in figures))
-        # targets reading tables this build did not have are not judged: their old rows stay
-        self.assertTrue(any("toggle-rate ratio" in f for f in unknown))
+        rows = by_figure(targets.target_rows(tables(block=Block(-0.001, 0.001), block_ran=True)))
+        self.assertEqual(rows[SETUP]["measured"], "-0.001")
+        self.assertFalse(any("hold slack at the DCO" in f for f in rows))
+
+    def test_a_target_not_evaluated_keeps_its_old_row_and_only_that(self):
+        old = [targets.targets()[0].row("-0.26")]
+        self.assertEqual(old[0]["figure"], SETUP)
+        got = by_figure(targets.target_rows(tables(), old))          # the block did not run
+        self.assertEqual(got[SETUP]["measured"], "-0.26")
+        self.assertFalse(any("hold slack at the DCO's" in f for f in got))    # not in the old list: it was met
+        fresh = by_figure(targets.target_rows(tables(), None))      # no old list: nothing to keep
+        self.assertTrue(fresh[SETUP]["measured"].startswith(targets.NOT_MEASURED + " (not evaluated"))
+
+    def test_a_figure_missing_from_the_tables_is_not_measured_never_a_stale_number(self):
+        row = {"cell": "cml_buf", "corner": "tt", "delay_ps": "25.64"}
+        old = [next(t for t in targets.targets() if t.figure == BUF_DELAY).row("25.64")]
+        self.assertEqual(by_figure(targets.target_rows(tables(cml=[row]), old))[BUF_DELAY]["measured"], "25.64")
+        for cml in ([], [{**row, "delay_ps": ""}]):                 # the row deleted; its value emptied
+            for prev in (old, [], None):
+                with self.subTest(rows=len(cml), old=prev):
+                    got = by_figure(targets.target_rows(tables(cml=cml), prev))
+                    self.assertEqual(got[BUF_DELAY]["measured"], targets.NO_VALUE)
 
     def test_not_measured_targets_are_listed(self):
-        rows, _ = targets.target_rows(tables())
-        nm = [r for r in rows if r["measured"] == targets.NOT_MEASURED]
+        nm = [r for r in targets.target_rows(tables()) if r["measured"] == targets.NOT_MEASURED]
         self.assertTrue(any("slow_1p08V_125C" in r["figure"] for r in nm))
         for r in nm:
             self.assertIsNone(next(t for t in targets.targets() if t.figure == r["figure"]).read)
 
-    def test_old_rows_kept_only_for_what_was_not_evaluated(self):
-        old = [{"figure": "tdc_block worst setup slack at the DCO's period (typical Liberty)", "target": ">= 0",
-                "measured": "-0.26", "unit": "ns", "where": "x"},
-               {"figure": "cml_buf: swing tt failed: 250 mV", "target": "pass", "measured": "FAIL", "unit": "",
-                "where": "make (the build's checks)"},
-               {"figure": "cml_dff: swing tt failed: 250 mV", "target": "pass", "measured": "FAIL", "unit": "",
-                "where": "make (the build's checks)"}]
-        got = [r["figure"] for r in targets.unmet_rows(tables(), [], old, rebuilt={"cml_buf"})]
-        self.assertIn(old[0]["figure"], got)            # block not run: its row stays
-        self.assertNotIn(old[1]["figure"], got)         # cml_buf rebuilt and passing: gone
-        self.assertIn(old[2]["figure"], got)            # cml_dff not rebuilt: stays
 
-    def test_failed_checks_are_rows(self):
-        rows = targets.unmet_rows(tables(), ["cml_buf: swing tt failed: 290.0 mV, stated 300"], [], set())
-        self.assertEqual(rows[-1]["figure"], "cml_buf: swing tt failed: 290.0 mV, stated 300")
-        text = views.csv_text(targets.COLUMNS, rows)
-        self.assertEqual(list(csv.DictReader(io.StringIO(text)))[-1]["figure"], rows[-1]["figure"])
+class Sources(unittest.TestCase):
+    def test_every_row_names_its_source_by_title_and_only_open_issue_numbers(self):
+        open_numbers = {i.number for i in targets.ISSUES if i.open}
+        titles = [i.title for i in targets.ISSUES] + ["paper 000", targets.ECL]
+        rows = [t.row("x") for t in targets.targets()] + [p.row("x") for p in targets.parts()]
+        for r in rows:
+            with self.subTest(r["figure"]):
+                self.assertTrue(any(t in r["where"] for t in titles), r["where"])
+                self.assertLessEqual({int(n) for n in re.findall(r"\(#(\d+)\)", r["where"])}, open_numbers)
+                self.assertNotRegex(r["where"], r"issue #\d")     # a number alone: gone when the issue ends
+
+    def test_parts_are_declared_with_evidence_written_and_checks_passed(self):
+        names = [p.name for p in targets.parts()]
+        self.assertEqual(len(names), len(set(names)))
+        self.assertFalse(set(names) & {t.figure for t in targets.targets()})
+        for p in targets.parts():
+            with self.subTest(p.name):
+                self.assertTrue(any(isinstance(e, (targets.File, targets.Row)) for e in p.evidence), "no file")
+                self.assertTrue(any(isinstance(e, targets.Passed) for e in p.evidence), "no check")
+
+    def test_the_parts_the_product_lacks_are_declared(self):
+        text = "\n".join(p.name for p in targets.parts())
+        for c in ("cml_dco4 ring", "tall_dco_cs ring", "8 cml_dff", "8 cml_dffm", "8 tall_dff_samp"):
+            self.assertEqual(len(re.findall(rf"supply noise: .*{c}\b", text)), 2, c)    # ripple and tap current
+        for want in ("sg13g2_io pads", "seal ring", "chain of cml_dff", "chain of cml_dffm", "chain of tall_dff_samp",
+                     "TDC stages", "Alexander detector", "both decks", "antenna", "density", "kit LVS",
+                     "cml_dco4 ring frequency extracted from the chip GDS at typ",
+                     "tall_dco_cs ring frequency extracted from the chip GDS at slow",
+                     "ECL latch", "ECL master-slave DFF", "offset diode", "Cherry-Hooper", "headroom of every stack",
+                     "cml_dff input sensitivity", "cml_dffm clock phase margin", "cml_buf Monte-Carlo",
+                     "cml_latch Monte-Carlo", "cml_dff Monte-Carlo", "fast_1p32V_m40C (mos_ff",
+                     "tall_inv_2", "tall_inv_4", "tall_buf_2", "tall_buf_4", "hold-fixing", "clock buffer",
+                     "silink_tall.cdl", "silink_tall.spice", "silink_tall.v", "silink_cml.cdl", "silink_cml.spice",
+                     "silink_cml.v"):
+            self.assertIn(want, text)
 
 
-def git(repo: Path, *args: str) -> None:
-    subprocess.run(["git", "-C", str(repo), "-c", "user.name=t", "-c", "user.email=t@t", *args], check=True,
-                   capture_output=True)
+PART = targets.Part("a part", "a source", (targets.File("reports/p.md"), targets.Passed("cml_buf")))
+
+
+class Parts(unittest.TestCase):
+    def rows(self, b: targets.Build, old=None) -> list[dict]:
+        with mock.patch.object(targets, "parts", lambda: [PART]):
+            return targets.part_rows(b, old)
+
+    def test_a_part_declared_built_whose_report_is_missing_stays_not_built(self):
+        got = self.rows(facts({}, {"cml_buf": [ok("swing tt")]}))
+        self.assertEqual([r["measured"] for r in got], [targets.NOT_BUILT])
+        self.assertIn("reports/p.md", got[0]["where"])
+
+    def test_a_part_whose_check_fails_stays_in(self):
+        got = self.rows(facts({"reports/p.md": "x"}, {"cml_buf": [ok("function tt"), bad("swing tt")]}))
+        self.assertEqual(len(got), 1)
+        self.assertEqual(got[0]["measured"], "not built (failed: cml_buf: swing tt failed: 250 mV, stated 300)")
+
+    def test_a_part_with_its_evidence_and_passing_checks_leaves(self):
+        self.assertEqual(self.rows(facts({"reports/p.md": "x"}, {"cml_buf": [ok("swing tt")]})), [])
+
+    def test_a_part_whose_checks_did_not_run_keeps_its_old_state(self):
+        b = facts({"reports/p.md": "x"}, {"cml_buf": [ok("swing tt")]}, judged=set())
+        self.assertEqual(self.rows(b, [PART.row(targets.NOT_BUILT)])[0]["measured"], targets.NOT_BUILT)
+        self.assertEqual(self.rows(b, []), [])                                  # it was built
+        self.assertTrue(self.rows(b, None)[0]["measured"].startswith(targets.NOT_BUILT + " (not judged"))
+
+    def test_a_check_nothing_makes_and_a_check_of_no_such_name_are_missing(self):
+        nothing = targets.Part("p", "s", (targets.File("reports/p.md"), targets.Passed("chip")))
+        with mock.patch.object(targets, "parts", lambda: [nothing]):
+            self.assertEqual(targets.part_rows(facts({"reports/p.md": "x"}), [])[0]["measured"], targets.NOT_BUILT)
+        named = targets.Passed("cml_buf", "fast")
+        self.assertEqual(named.judge(facts({}, {"cml_buf": [ok("swing tt")]}))[0], targets.MISSING)
+        self.assertEqual(named.judge(facts({}, {"cml_buf": [ok("swing fast")]}))[0], targets.BUILT)
+
+    def test_row_and_file_evidence(self):
+        row = targets.Row("t.csv", (("cell", "a"), ("corner", "typ")), ("v",))
+        for text, state in (("cell,corner,v\na,typ,1\n", targets.BUILT), ("cell,corner,v\na,typ,\n", targets.MISSING),
+                            ("cell,corner,v\na,slow,1\n", targets.MISSING), ("cell,corner\na,typ\n", targets.MISSING)):
+            with self.subTest(text=text):
+                self.assertEqual(row.judge(facts({"t.csv": text}))[0], state)
+        self.assertEqual(row.judge(facts({}))[0], targets.MISSING)
+        f = targets.File("lib/x.lef", r"^MACRO tall_inv_2$")
+        self.assertEqual(f.judge(facts({"lib/x.lef": "MACRO tall_inv_2\n"}))[0], targets.BUILT)
+        self.assertEqual(f.judge(facts({"lib/x.lef": "MACRO tall_inv_20\n"}))[0], targets.MISSING)
+
+
+class FailedChecks(unittest.TestCase):
+    SEEDED = [check_row("abutment array", "kit DRC"), check_row("tall abutment array", "kit DRC"),
+              check_row("block", "kit LVS"), check_row("sg13g2_mux2_1", "function tt"),
+              check_row("cml_dff", "LEF pins")]
+
+    def test_rows_of_subjects_not_judged_stay_and_judged_ones_are_replaced(self):
+        old = self.SEEDED + [check_row("cml_term50", "kit DRC"), check_row("cml_buf", "swing tt")]
+        b = facts({}, {"cml_term50": [ok("kit DRC")], "cml_buf": [bad("swing ss")]})
+        rows, _ = targets.unmet_rows(b, old)
+        got = [r["figure"] for r in rows if r["target"] == "pass"]
+        self.assertEqual(got, [r["figure"] for r in self.SEEDED] + ["cml_buf: swing ss failed: 250 mV, stated 300"])
+
+    def test_rows_nothing_makes_stay_in_a_partial_build_and_leave_a_full_one(self):
+        stale = [{"figure": "cml_gone: swing tt failed", "target": "pass", "measured": "FAIL", "unit": "",
+                  "where": "make (check of cml_gone)"},
+                 {"figure": "an old target", "target": ">= 1", "measured": "0.5", "unit": "", "where": "w"}]
+        partial = facts({}, {"cml_buf": [ok("swing tt")]})
+        rows, notes = targets.unmet_rows(partial, stale)
+        self.assertEqual([r for r in rows if r in stale], stale)
+        full = facts({}, {s: [ok("x")] for s in output.subjects()})
+        rows, notes = targets.unmet_rows(full, stale)
+        self.assertFalse([r for r in rows if r in stale])
+        self.assertEqual(len(notes), 2)
+
+    def test_the_subject_is_read_back_from_where(self):
+        r = check_row("tall abutment array", "kit DRC")
+        self.assertEqual(targets.check_subject(r), "tall abutment array")
+        self.assertEqual(targets.parse(views.csv_text(targets.COLUMNS, [r]), "x"), [r])
+
+
+class Parse(unittest.TestCase):
+    def test_the_header_is_required_even_without_rows(self):
+        self.assertEqual(targets.parse(HEADER, "x"), [])
+        for text, why in (("", "is empty"), ("\n", "is empty"), ("cml_dff area is met\n", "is not the header"),
+                          ("figure,target,measured\n", "is not the header"),
+                          (HEADER + "a,b,c\n", "has 3 fields")):
+            with self.subTest(text=text):
+                with self.assertRaisesRegex(SilinkError, why):
+                    targets.parse(text, "x")
+
+
+def git(repo: Path, *args: str) -> str:
+    r = subprocess.run(["git", "-C", str(repo), "-c", "user.name=t", "-c", "user.email=t@t", *args],
+                       capture_output=True, text=True)
+    if r.returncode:
+        raise AssertionError(f"git {args}: {r.stderr}")
+    return r.stdout
+
+
+def clone(name: str) -> Path:
+    """A scratch clone of this repository's HEAD."""
+    d = workdir() / "unmet" / name
+    if d.exists():
+        shutil.rmtree(d)
+    d.parent.mkdir(parents=True, exist_ok=True)
+    git(ROOT, "clone", "-q", str(ROOT), str(d))
+    return d
+
+
+def commit(repo: Path, files: dict[str, str]) -> None:
+    for rel, text in files.items():
+        (repo / rel).parent.mkdir(parents=True, exist_ok=True)
+        (repo / rel).write_text(text)
+    git(repo, "add", "-A")
+    git(repo, "commit", "-q", "-m", "doctored")
+
+
+def make_release(repo: Path) -> subprocess.CompletedProcess:
+    return subprocess.run(["make", "-s", "release", f"PY={sys.executable}", "JOBS=1"], cwd=repo,
+                          capture_output=True, text=True)
+
+
+def archives(repo: Path) -> list[Path]:
+    return list((repo / "build" / "release").glob("*.tar.gz"))
+
+
+# a stand-in project for the fresh build: its `python -m silink build --out OUT` writes OUT's list
+STUB = '''import sys
+from pathlib import Path
+out = Path(sys.argv[sys.argv.index("--out") + 1]) / "reports"
+out.mkdir(parents=True)
+(out / "unmet.csv").write_text(Path("stub_list.csv").read_text())
+'''
 
 
 class Release(unittest.TestCase):
     def test_refusal_names_every_row(self):
         rows = [{"figure": "a figure", "target": ">= 1", "measured": "0.5", "unit": "", "where": "w"},
-                {"figure": "another", "target": "<= 2", "measured": "3", "unit": "ps", "where": "w"}]
+                {"figure": "another", "target": "built", "measured": "not built", "unit": "", "where": "w"}]
         why = release.refusal(rows)
-        self.assertIn("2 unmet figures", why)
+        self.assertIn("holds 2 rows", why)
         for r in rows:
             self.assertIn(r["figure"], why)
         self.assertIsNone(release.refusal([]))
 
-    def _repo(self, d: Path, rows: list[dict]) -> Path:
-        (d / "reports").mkdir(parents=True)
-        (d / "reports" / "unmet.csv").write_text(views.csv_text(targets.COLUMNS, rows))
+    def test_doctored_lists_are_refused(self):
+        """Empty, one line of text, header only: the first two for their form (by `make release`), the
+        third for differing from the shared full build's list of HEAD."""
+        for name, text, why in (("empty", "", "is empty"), ("oneline", "nothing is unmet\n", "is not the header")):
+            with self.subTest(name):
+                repo = clone(name)
+                commit(repo, {"reports/unmet.csv": text})
+                r = make_release(repo)
+                self.assertNotEqual(r.returncode, 0, r.stdout)
+                self.assertIn(why, r.stderr)
+                self.assertEqual(archives(repo), [])
+        repo = clone("header")
+        commit(repo, {"reports/unmet.csv": HEADER})
+        regenerated = (library()[0] / targets.UNMET).read_text()
+        with self.assertRaises(SilinkError) as e:
+            release.cut(repo, repo / "build" / "release", fresh=lambda: regenerated)
+        self.assertIn("differs from the list a full build", str(e.exception))
+        for r in targets.parse(regenerated, "shared")[:5]:
+            self.assertIn(r["figure"], str(e.exception))
+        self.assertEqual(archives(repo), [])
+
+    def _stub(self, name: str, committed: str, regenerated: str) -> Path:
+        d = workdir() / "unmet" / name
+        if d.exists():
+            shutil.rmtree(d)
+        d.mkdir(parents=True)
         git(d, "init", "-q")
-        git(d, "add", ".")
-        git(d, "commit", "-q", "-m", "r")
+        commit(d, {"reports/unmet.csv": committed, "stub_list.csv": regenerated, "silink/__init__.py": "",
+                   "silink/__main__.py": STUB})
         return d
 
-    def test_cut_refuses_with_a_row_and_releases_without(self):
-        with tempfile.TemporaryDirectory() as d:
-            d = Path(d)
-            row = {"figure": "tdc_block worst hold slack", "target": ">= 0", "measured": "-0.8", "unit": "ns",
-                   "where": "w"}
-            repo = self._repo(d / "one", [row])
-            with self.assertRaisesRegex(SilinkError, "(?s)release refused: .*tdc_block worst hold slack"):
-                release.cut(repo, d / "out1")
-            self.assertFalse((d / "out1").exists() and any((d / "out1").iterdir()))
-            # an uncommitted edit does not unblock it: the commit's list counts
-            (repo / "reports" / "unmet.csv").write_text(views.csv_text(targets.COLUMNS, []))
-            with self.assertRaises(SilinkError):
-                release.cut(repo, d / "out1")
-            empty = self._repo(d / "none", [])
-            self.assertTrue(release.cut(empty, d / "out2").exists())
+    def test_the_fresh_build_is_of_a_clean_export(self):
+        """The regenerated list comes from the commit's own code and files, never the working tree."""
+        repo = self._stub("stub_ok", HEADER, HEADER)
+        row = HEADER + "a figure,>= 1,0.5,,w\n"
+        (repo / "stub_list.csv").write_text(row)          # uncommitted: the export does not see it
+        path = release.cut(repo, repo / "build" / "release")
+        self.assertTrue(path.is_file())
+        self.assertEqual(release.export(repo, "HEAD", workdir() / "unmet" / "export")
+                         .joinpath("stub_list.csv").read_text(), HEADER)
+        bad = self._stub("stub_rows", HEADER, row)
+        with self.assertRaisesRegex(SilinkError, "(?s)only in the regenerated list.*a figure"):
+            release.cut(bad, bad / "build" / "release")
+        self.assertEqual(archives(bad), [])
+
+    def test_a_fresh_build_that_stops_is_refused(self):
+        repo = self._stub("stub_stops", HEADER, HEADER)
+        commit(repo, {"silink/__main__.py": "raise SystemExit(2)\n"})
+        with self.assertRaisesRegex(SilinkError, "stopped"):
+            release.cut(repo, repo / "build" / "release")
 
     def test_make_release_on_this_commit(self):
-        """`make release` itself: refused, naming every row, while HEAD's list holds one."""
+        """`make release` itself: refused, naming every row, while HEAD's list holds one (it equals the
+        shared full build's list: tests/test_library.py); released only from an empty list equal to it."""
         rows = release.committed_unmet(ROOT)
-        r = subprocess.run(["make", "-s", "release", f"PY={sys.executable}", "JOBS=1"], cwd=ROOT,
-                           capture_output=True, text=True)
+        regenerated = (library()[0] / targets.UNMET).read_text()
+        self.assertEqual(rows, targets.parse(regenerated, "shared"))
         if rows:
+            r = make_release(ROOT)
             self.assertNotEqual(r.returncode, 0, r.stdout)
             for row in rows:
-                self.assertIn(row["figure"], r.stdout + r.stderr)
+                self.assertIn(row["figure"], r.stderr)
         else:
-            self.assertEqual(r.returncode, 0, r.stdout + r.stderr)
+            out = workdir() / "unmet" / "release_head"
+            self.assertTrue(release.cut(ROOT, out, fresh=lambda: regenerated).is_file())
 
 
 class CommittedList(unittest.TestCase):
-    def test_columns(self):
-        self.assertEqual(targets.read(ROOT / "reports" / "unmet.csv", missing_ok=True)[:0], [])
-        with (ROOT / "reports" / "unmet.csv").open() as f:
-            self.assertEqual(next(csv.reader(f)), targets.COLUMNS)
+    def test_header_and_rows(self):
+        text = (ROOT / targets.UNMET).read_text()
+        self.assertTrue(text.startswith(HEADER))
+        rows = targets.parse(text, targets.UNMET)
+        not_built = [r for r in rows if r["measured"].startswith(targets.NOT_BUILT)]
+        self.assertEqual(len(not_built), len([p for p in targets.parts() if p.name in {r["figure"] for r in rows}]))
+
+    def test_cli_prints_the_list_committed_at_head(self):
+        repo = clone("cli")
+        (repo / targets.UNMET).write_text(HEADER)            # the working tree's copy emptied, not committed
+        r = subprocess.run([sys.executable, "-m", "silink", "unmet"], cwd=repo, capture_output=True, text=True,
+                           env={**os.environ, "PDK": "ihp-sg13g2"})
+        self.assertEqual(r.returncode, 0, r.stderr)
+        self.assertEqual(r.stdout, targets.table_text(release.committed_unmet(ROOT)))
+
+
+class SharedBuild(unittest.TestCase):
+    """The list of the suite's shared full build: every part not built is a row; a part's evidence is
+    judged on the build's real output and checks."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.out, cls.res = library()
+        cls.b = output.facts(cls.res, lambda rel: (cls.out / rel).read_text() if (cls.out / rel).is_file() else None)
+        cls.rows = targets.read(cls.out / targets.UNMET)
+
+    def test_every_part_not_built_is_a_row_and_no_built_one(self):
+        listed = by_figure(self.rows)
+        for p in targets.parts():
+            with self.subTest(p.name):
+                state, _ = p.judge(self.b)
+                self.assertNotEqual(state, targets.UNJUDGED)            # a full build judges every part
+                self.assertEqual(p.name in listed, state != targets.BUILT)
+                if p.name in listed:
+                    self.assertTrue(listed[p.name]["measured"].startswith(targets.NOT_BUILT))
+
+    def test_parts_on_the_real_build(self):
+        built = targets.Part("p", "s", (targets.File("reports/cells/cml_buf.md"), targets.Passed("cml_buf")))
+        self.assertEqual(built.judge(self.b), (targets.BUILT, ""))
+        no_report = targets.Part("p", "s", (targets.File("reports/cells/cml_none.md"), targets.Passed("cml_buf")))
+        self.assertEqual(no_report.judge(self.b)[0], targets.MISSING)
+        failing = targets.Build(self.b.tables, {**self.b.checks, "cml_buf": self.b.checks["cml_buf"] + [bad("swing tt")]},
+                                self.b.judged, self.b.file, self.b.subjects)
+        self.assertEqual(built.judge(failing)[0], targets.FAILED)
+
+    def test_a_table_row_deleted_turns_its_target_into_not_measured(self):
+        cml = (self.out / "reports/cml.csv").read_text()
+        self.assertIn("\ncml_buf,tt,", cml)
+        cut = "".join(l for l in cml.splitlines(keepends=True) if not l.startswith("cml_buf,tt,"))
+        files = {"reports/cml.csv": cut}
+        b = output.facts(self.res, lambda rel: files.get(rel) or self.b.file(rel))
+        rows, _ = targets.unmet_rows(b, self.rows)
+        self.assertEqual(by_figure(rows)[BUF_DELAY]["measured"], targets.NO_VALUE)
+
+
+class OneCellBuild(unittest.TestCase):
+    """`python -m silink build cml_term50` into a copy of the committed output whose list holds failed
+    checks of the library-wide checks and of cells it does not rebuild, and whose cml.csv lost a row."""
+
+    def test_rows_it_did_not_rejudge_survive(self):
+        out = workdir() / "unmet" / "one_cell"
+        if out.exists():
+            shutil.rmtree(out)
+        for d in ("lib", "reports"):
+            shutil.copytree(ROOT / d, out / d)
+        committed = targets.read(ROOT / targets.UNMET)
+        seeded = FailedChecks.SEEDED
+        term = check_row("cml_term50", "kit DRC")           # re-judged by this build, and passing: it leaves
+        (out / targets.UNMET).write_text(views.csv_text(targets.COLUMNS, committed + seeded + [term]))
+        cml = (out / "reports/cml.csv").read_text()
+        (out / "reports/cml.csv").write_text("".join(l for l in cml.splitlines(keepends=True)
+                                                     if not l.startswith("cml_buf,tt,")))
+        r = subprocess.run([sys.executable, "-m", "silink", "build", "cml_term50", "--out", str(out), "--jobs", "2"],
+                           cwd=ROOT, capture_output=True, text=True, env={**os.environ, "PDK": "ihp-sg13g2"})
+        self.assertEqual(r.returncode, 0, r.stdout + r.stderr)
+        rows = targets.read(out / targets.UNMET)
+        got = by_figure(rows)
+        for s in seeded:
+            self.assertEqual(got.get(s["figure"]), s)
+        self.assertNotIn(term["figure"], got)
+        self.assertEqual(got[BUF_DELAY]["measured"], targets.NO_VALUE)
+        parts = [r["figure"] for r in committed if r["measured"].startswith(targets.NOT_BUILT)]
+        self.assertEqual([f for f in parts if f not in got], [])
 
 
 if __name__ == "__main__":
