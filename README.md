@@ -23,7 +23,7 @@ the project's `.venv` when it exists, else `python3` when it has `klayout` and `
 (default: the cores the shell may use, `nproc`).
 
 ```
-make release  # cut a release of HEAD: refused, naming every row, while its reports/unmet.csv holds one
+make release  # cut a release of HEAD: only when its reports/unmet.csv is empty and a fresh full build agrees
 ```
 
 **Set-up on a fresh machine (`.ci/run`).** It installs what the project uses beyond this machine
@@ -36,16 +36,55 @@ changes). `make test` then runs with `HOME` set to a new empty folder and `KLAYO
 the run folder (`mktemp -d`). `make` and `make test` leave `git status` clean: nothing run-dependent
 is committed (run times go to `build/`).
 
-**Figures not yet met.** `reports/unmet.csv` (`figure,target,measured,unit,where`) is the one list of
-figures not yet met, written by every build from `silink/targets.py` (the targets the README and the
-issues state, each with its source) and the build's own results: every target the build measures
-and misses (the TDC block's setup and hold slack at the DCO's period, the papers' toggle-rate
-ratios, `cml_dff`'s area, `cml_buf`'s delay, the selector's and XOR's data rates), every target no
-bench measures yet (`not measured`: the kit's slow corner, divide-by-two toggle rates, the block at
-slow and fast), and every failed check of the build. A figure leaves it only by being met. `make
-test` prints it last, under its own heading, on every run; `python -m silink unmet` prints the
-committed one; `make release` refuses while the committed list holds a row (tests/test_unmet.py
-proves the refusal with `make release` itself and on a scratch repository).
+**What is not met: one list.** `reports/unmet.csv` (`figure,target,measured,unit,where`) is the one
+list of what stands between the project and a release, written by every build from
+`silink/targets.py`, where the targets and the parts of the product are declared, each with its
+source (an issue by its title, with its number while it is open; a paper; the product), and from
+the build's own results. Its rows, in this order:
+
+- **Targets** (`targets()`): a figure with its limit. A row when the build measures it and misses
+  (the block's slack at the DCO's period, the papers' toggle-rate ratios, areas, `cml_buf`'s delay,
+  the selector's and XOR's data rates); `not measured` when no bench measures it yet (the kit's slow
+  corner, divide-by-two toggle rates, the block at slow and fast); `not measured (no value in this
+  build)` when its row or value is missing from this build's tables, never an older number. A
+  target leaves only by being met.
+- **Parts of the product not yet built** (`parts()`), `measured` = `not built`: supply-noise
+  evidence, the test chip, the ECL release, the decision-circuit figures, the tall library's
+  missing cells, corner and views, the CML corners, bias and headroom, the independent bench, the
+  compact layouts' table. Each part names its evidence: the reports, table rows and views the
+  build writes (`File`, `Row`: a path, a pattern, a row with its values) and the checks of the
+  build that must have run and passed (`Passed`: a subject such as a cell, `chip` or `supply
+  noise`, and a check name). **A part leaves the list only when every file and row it names is in
+  the build's output and every check it names ran in that build and passed**; a missing file or
+  row, or a check that nothing makes yet, keeps it `not built`, a failing check keeps it `not built
+  (failed: ...)`. So a new part of the product is built by writing what its evidence names and the
+  checks behind it, and declared there if it is not yet.
+- **Failed checks** of the build: `<subject>: <check> failed: <detail>`, with `make (check of
+  <subject>)` in `where` (a cell, a kit reference, `abutment array`, `tall abutment array`,
+  `block`).
+
+No build drops a row it did not re-judge. A build of some cells (`python -m silink build CELL`)
+keeps the rows of the list it starts from for what it did not evaluate: a failed check of a cell it
+did not rebuild, of a kit reference it did not re-measure, of an abutment array that did not hold
+its whole library, of the block when the block did not run; a target it could not evaluate (the
+block's slack); a part whose checks did not run. A row that no target, part or check makes any
+more is dropped only by a full build (which says so). A build into a folder without a list judges
+what it could not evaluate as `not measured` / `not built`.
+
+`make test` prints the list last, under its own heading, on every run; `python -m silink unmet`
+prints the list as committed at HEAD. **A release is cut only from a fresh build**: `make release`
+refuses, naming why, when HEAD's list is missing, empty (not even its header), does not start with
+its header line, holds a row (each named), or differs from the list that a full build of a clean
+export of HEAD (`git archive`, never the working tree; into `build/release/fresh-<commit>/`, from
+no earlier list) regenerates (the rows only in each are named); only an empty committed list equal
+to the regenerated one gives `build/release/silinktestchip-<version>.tar.gz`. tests/test_unmet.py
+proves each: doctored commits (an empty file, one line of text, only the header) refused, the
+first two by `make release` itself, the third against the suite's shared full build; the fresh
+build run on a stand-in project's clean export (an uncommitted change is not seen; a build that
+stops is refused); five seeded failed-check rows (both abutment arrays, the block, a kit
+reference, a LEF pin) surviving a real `python -m silink build cml_term50` while that cell's own
+old row leaves; a `reports/cml.csv` row deleted turning its target into `not measured (no value in
+this build)`; a part whose report is missing staying `not built`, one whose check fails staying in.
 
 `make` writes:
 
@@ -64,7 +103,7 @@ proves the refusal with `make release` itself and on a scratch repository).
 | `reports/tall.csv` | one row per tall cell and corner: `cell,corner,vdd_v,temp_c,area_um2,delay_arc,delay_ps,energy_fj,leakage_nw,drc_violations,lvs,ringqa,function` | yes |
 | `reports/tall_dc.csv` | further quantities of the tall cells (same columns as `cml_dc.csv`): setup/hold, input capacitances, and each cell's own measurements (the DCO's frequency per code and per VBN, the TDC stages' LSB) | yes |
 | `reports/tall_block.md` | the TDC block placed and routed on the tall library by OpenROAD: instances, area, OpenSTA slack, DRC, LVS (its step run times: `build/block/timing.md`, not committed) | yes |
-| `reports/unmet.csv` | the figures not yet met: targets missed or not yet measured, failed checks (see above) | yes |
+| `reports/unmet.csv` | what is not met: targets missed or not yet measured, parts of the product not built, failed checks (see above) | yes |
 | `build/ci_time.md` | written by `make test` (`tests/run.py`): its wall and CPU time, seconds per stage of its full build, seconds per test class (run-dependent, not committed) | no |
 | `build/` | run folders: devices, DRC/LVS runs, extraction, ngspice decks and data, Verilog benches | no |
 
@@ -379,8 +418,9 @@ the schematic's nets), `cml` (the library's levels, shared stage parameters, the
 `verify` (kit DRC, also batched: many layouts in one run; kit LVS, Magic extraction; the judges of
 every tool run), `sim`, `bench` and `logic` (ngspice benches and the
 Verilog comparison), `reference` (kit cells as measured references), `views` (LEF, tables),
-`build` and `output` (the pipeline), `gates` (every pass/fail limit, see Gates), `damage` (planted
-faults for the tests). The tall library:
+`build` and `output` (the pipeline), `gates` (every pass/fail limit, see Gates), `targets` (the
+targets and the parts of the product with their evidence, and the one list of what is not met),
+`release` (`make release`), `damage` (planted faults for the tests). The tall library:
 `row` (row template), `tall` (layout generator, `TallCell`), `cmos` (schematic blocks),
 `cmos_bench` (function check, CharSpec, Liberty per cell), `tall_bench` (DCO and TDC benches),
 `liberty` (NLDM characterizer and writer), `ringqa` (guard-ring QA), `block` (OpenROAD TDC block),
