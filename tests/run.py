@@ -1,6 +1,6 @@
 """The test command (`make test`, which .ci/run calls): every test under tests/, then a timing
 summary per stage (run-dependent, never committed: printed and kept in build/ci_time.md), then the
-list of figures not yet met (reports/unmet.csv as this run regenerated it), last, every run.
+list of what is not met (reports/unmet.csv as this run regenerated it), last, every run.
 
 A run fails when any test failed or erred, when any test was skipped or expected to fail (nothing
 may be skipped), or when no test ran."""
@@ -54,8 +54,10 @@ def unmet_section() -> str:
     got = support.built()
     path = (support.library()[0] if got is not None else support.ROOT) / "reports" / "unmet.csv"
     rows = targets.read(path)
-    return (f"## Figures not yet met ({len(rows)}: reports/unmet.csv; `make release` refuses while any "
-            f"remains)\n\n" + targets.table_text(rows))
+    parts = sum(r["measured"].startswith(targets.NOT_BUILT) for r in rows)
+    checks = sum(targets.check_subject(r) is not None for r in rows)
+    return (f"## What is not met (reports/unmet.csv: {len(rows)} rows, {parts} of them parts not built, {checks} "
+            f"failed checks; `make release` refuses while any remains)\n\n" + targets.table_text(rows))
 
 
 def verdict(result: unittest.TestResult) -> tuple[bool, str]:
