@@ -237,19 +237,21 @@ the cost, both measured here:
   the batch of them 41 (47 with system time), measured alone on an idle machine. The merged TDC block, with nothing else running beside it, is checked with the deck's
   tables on every core (`--mp` = cores).
 
-Measured, `.ci/run` on two fresh clones of main run at the same time on this 8-core machine, one
-pinned to cores 0 and 1, the other to cores 2 to 7 (122 tests passed, 0 skipped, in each; the
-figures are `/usr/bin/time` of the whole `.ci/run`, set-up of the venv included):
+Measured, `.ci/run` on fresh clones of main run side by side on this 8-core machine, one pinned to
+cores 0 and 1, the other to cores 2 to 7 (142 tests passed, 0 skipped, in each; the figures are
+bash's `time` of the whole `.ci/run`, set-up of the venv included; CPU is user plus system):
 
 | machine | command | wall | CPU |
 |---|---|---|---|
-| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1673 s (27 min 53 s) | 45 CPU-minutes |
-| 6 cores (cores 2 to 7) | `taskset -c 2-7 bash .ci/run` | 791 s (13 min 11 s) | 44 CPU-minutes |
+| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 980 s (16 min 20 s) | 28 CPU-minutes |
+| 6 cores (cores 2 to 7) | `taskset -c 2-7 bash .ci/run` | 473 s (7 min 53 s) | 27 CPU-minutes |
 
-On 2 cores the shared build took 1209 s of it (cells 1017 s, the batched DRC 161 s beside them,
-kit references 51 s, block 136 s); the crash stand-in tests (`tests.test_toolruns.KitDrcCrashes`,
-two of them with `--mp=2`) 141 s. The earlier measurement, before the completion checks, the gates'
-boundary tests and the stand-in tests: 2 cores 1268 s, 8 cores 415 s (78 tests, 1 skipped).
+On 2 cores the shared build took 696 s of it (cells 593 s, the batched DRC 86 s beside them, kit
+references 31 s, block 69 s); the crash stand-in tests (`tests.test_toolruns.KitDrcCrashes`) 86 s,
+the unmet list's one-cell build (`tests.test_unmet.OneCellBuild`) 13 s. The previous measurement
+(at a177a56, 122 tests) was 1673 s and 45 CPU-minutes on 2 cores, 791 s on 6, with the same
+commands, on the same shared-build code: the cause of the difference was not found (run-to-run
+and machine load are the suspects; both figures are as measured).
 
 `make` alone (the build, 6 cores, in the clone after its `.ci/run`) took 476 s and left `git status`
 clean. The stage times of the last `.ci/run` are in `build/ci_time.md` of its clone.
