@@ -8,6 +8,7 @@ and measured; rows of cells not rebuilt are kept in the tables.
 from __future__ import annotations
 
 import csv
+import functools
 import io
 import os
 import re
@@ -166,7 +167,9 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
 
 
 def _overlay(stage: Path, out: Path):
-    """A file of the output as the build will leave it: the staged copy, else the one in place."""
+    """A file of the output as the build will leave it: the staged copy, else the one in place (each
+    read once: the parts' evidence asks for the same tables many times)."""
+    @functools.cache
     def text(rel: str) -> str | None:
         for base in (stage, out):
             if (base / rel).is_file():

@@ -512,7 +512,7 @@ def parts() -> list[Part]:
 
 
 # =========================================================================== the list
-CHECK_WHERE = re.compile(r"make \(check of (.+)\)")
+CHECK_WHERE = ("make (check of ", ")")      # a failed check's `where`, its subject between the two
 
 
 def check_text(subject: str, c: gates.Check) -> str:
@@ -522,30 +522,39 @@ def check_text(subject: str, c: gates.Check) -> str:
 def check_row(subject: str, c: gates.Check) -> dict:
     """A failed check of the build, its subject in `where`."""
     return {"figure": check_text(subject, c), "target": "pass", "measured": "FAIL", "unit": "",
-            "where": f"make (check of {subject})"}
+            "where": subject.join(CHECK_WHERE)}
 
 
 def check_subject(r: dict) -> str | None:
-    m = CHECK_WHERE.fullmatch(r["where"])
-    return m.group(1) if m and r["target"] == "pass" and r["measured"] == "FAIL" else None
+    """The subject of a failed-check row (None: not such a row)."""
+    head, tail = CHECK_WHERE
+    w = r["where"]
+    if r["target"] == "pass" and r["measured"] == "FAIL" and w.startswith(head) and w.endswith(tail):
+        return w[len(head):len(w) - len(tail)] or None
+    return None
 
 
-def target_rows(tables: Tables, old: list[dict] | None = None) -> list[dict]:
-    """The targets not met, in the order of targets(). A target this build could not evaluate keeps
-    its row of `old` (none: it was met); without an old list it is `not measured`."""
+def _not_judged(name: str, row: Callable[[str], dict], old: list[dict] | None, prev: dict, fresh: str) -> list[dict]:
+    """The row of a target or part this build could not judge: its state in the old list (none when
+    the old list lacks it: it was met or built); `fresh` when there is no old list."""
+    if old is None:
+        return [row(fresh)]
+    return [row(prev[name]["measured"])] if name in prev else []
+
+
+def target_rows(tables: Tables, old: list[dict] | None = None, declared: list[Target] | None = None) -> list[dict]:
+    """The targets not met, in the order of `declared` (default targets()). A target this build could
+    not evaluate keeps its row of `old` (none: it was met); without an old list it is `not measured`."""
     prev = {r["figure"]: r for r in old or []}
     rows = []
-    for t in targets():
+    for t in targets() if declared is None else declared:
         if t.read is None:
             rows.append(t.row(NOT_MEASURED))
             continue
         try:
             v = t.read(tables)
         except NotJudged as e:
-            if old is None:
-                rows.append(t.row(f"{NOT_MEASURED} (not evaluated in this build: {e})"))
-            elif t.figure in prev:
-                rows.append(t.row(prev[t.figure]["measured"]))
+            rows += _not_judged(t.figure, t.row, old, prev, f"{NOT_MEASURED} (not evaluated in this build: {e})")
             continue
         if v is None:
             rows.append(t.row(NO_VALUE))
@@ -554,20 +563,17 @@ def target_rows(tables: Tables, old: list[dict] | None = None) -> list[dict]:
     return rows
 
 
-def part_rows(b: Build, old: list[dict] | None = None) -> list[dict]:
-    """The parts not built, in the order of parts(). A part whose checks this build did not judge
-    keeps its row of `old` (none: it was built); without an old list it is `not built`."""
+def part_rows(b: Build, old: list[dict] | None = None, declared: list[Part] | None = None) -> list[dict]:
+    """The parts not built, in the order of `declared` (default parts()). A part whose checks this
+    build did not judge keeps its row of `old` (none: it was built); without an old list it is `not built`."""
     prev = {r["figure"]: r for r in old or []}
     rows = []
-    for p in parts():
+    for p in parts() if declared is None else declared:
         state, why = p.judge(b)
         if state == BUILT:
             continue
         if state == UNJUDGED:
-            if old is None:
-                rows.append(p.row(f"{NOT_BUILT} (not judged in this build)"))
-            elif p.name in prev:
-                rows.append(p.row(prev[p.name]["measured"]))
+            rows += _not_judged(p.name, p.row, old, prev, f"{NOT_BUILT} (not judged in this build)")
             continue
         rows.append(p.row(NOT_BUILT if state == MISSING else f"{NOT_BUILT} (failed: {why})"))
     return rows
@@ -576,7 +582,8 @@ def part_rows(b: Build, old: list[dict] | None = None) -> list[dict]:
 def unmet_rows(b: Build, old: list[dict] | None) -> tuple[list[dict], list[str]]:
     """The list (targets, parts, failed checks) and notes on old rows it dropped. `old`: the list the
     build starts from (None: there is none)."""
-    declared = {t.figure for t in targets()} | {p.name for p in parts()}
+    ts, ps = targets(), parts()
+    declared = {t.figure for t in ts} | {p.name for p in ps}
     kept, notes = [], []
     for r in old or []:
         if r["figure"] in declared:
@@ -591,23 +598,22 @@ def unmet_rows(b: Build, old: list[dict] | None) -> tuple[list[dict], list[str]]
         kept.append(r)                  # a row this build did not re-judge
     new = [check_row(s, c) for s, cs in b.checks.items() for c in cs if not c.passed]
     checks = list({r["figure"]: r for r in kept + new}.values())
-    return target_rows(b.tables, old) + part_rows(b, old) + checks, notes
+    return target_rows(b.tables, old, ts) + part_rows(b, old, ps) + checks, notes
 
 
 def parse(text: str, source: str) -> list[dict]:
     """The rows of an unmet list's CSV text (from `source`, for the error): its header line must be
     exactly the columns, every row must fill them."""
-    lines = text.splitlines()
     if not text.strip():
         raise SilinkError(f"{source} is empty: it has no header line ({','.join(COLUMNS)})")
-    head = next(csv.reader([lines[0]]))
+    head, *records = list(csv.reader(io.StringIO(text)))
     if head != COLUMNS:
-        raise SilinkError(f"{source}: its first line {lines[0]!r} is not the header {','.join(COLUMNS)}")
+        raise SilinkError(f"{source}: its first line {text.splitlines()[0]!r} is not the header {','.join(COLUMNS)}")
     rows = []
-    for i, r in enumerate(csv.reader(io.StringIO(text))):
-        if i and r:
+    for i, r in enumerate(records, start=2):
+        if r:
             if len(r) != len(COLUMNS):
-                raise SilinkError(f"{source}: row {i + 1} has {len(r)} fields, expected {len(COLUMNS)}: {r}")
+                raise SilinkError(f"{source}: row {i} has {len(r)} fields, expected {len(COLUMNS)}: {r}")
             rows.append(dict(zip(COLUMNS, r)))
     return rows
 
