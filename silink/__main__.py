@@ -1,5 +1,5 @@
 """Command line: `python -m silink build [CELL ...]`, `list`, `env`, `gates`, `unmet`, `release`,
-`kit-drc-categories` (re-makes silink/data/kit_drc_categories.txt)."""
+`kit-drc-categories` (re-makes silink/signoff/data/kit_drc_categories.txt)."""
 from __future__ import annotations
 
 import argparse
@@ -7,8 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import pdk
-from .pdk import SilinkError
+from silink.errors import SilinkError
+from silink.kit import tech
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -36,42 +36,43 @@ def main(argv: list[str] | None = None) -> int:
     k.add_argument("--run-dir", type=Path, default=Path("build") / "kit_drc_categories", help="run folder")
     args = ap.parse_args(argv)
     try:
-        pdk.pdk_root()               # the kit first: the cell modules read their rules from it
-        from . import cells, output, release, targets
+        tech.pdk_root()               # the kit first: the cell modules read their rules from it
+        from silink import libraries
+        from silink.acceptance import gate_table, unmet
+        from silink.flow import output, release
+        from silink.signoff import kitdrc
         if args.cmd == "list":
-            for name, c in cells.CELLS.items():
+            for name, c in libraries.CELLS.items():
                 print(f"{name:14s} {c.library:12s} {c.summary}")
             return 0
         if args.cmd == "unmet":
-            print(targets.table_text(release.committed_unmet(ROOT)), end="")
+            print(unmet.table_text(release.committed_unmet(ROOT)), end="")
             return 0
         if args.cmd == "release":
             print(f"silink: release written: {release.cut(ROOT, args.out.resolve(), jobs=args.jobs)}")
             return 0
         if args.cmd == "gates":
-            from . import gates
-            print(gates.table_md(), end="")
+            print(gate_table.table_md(), end="")
             return 0
         if args.cmd == "env":
-            for line in pdk.check_environment():
+            for line in tech.check_environment():
                 print(line)
-            print(f"openroad (the tall library's block): {pdk.tool('openroad')}")
+            print(f"openroad (the tall library's block): {tech.tool('openroad')}")
             return 0
         if args.cmd == "kit-drc-categories":
-            from . import verify
-            pdk.check_environment()
-            cats = verify.reference_drc_categories(args.run_dir.resolve())
-            out = args.out or verify.DRC_CATEGORIES
+            tech.check_environment()
+            cats = kitdrc.reference_drc_categories(args.run_dir.resolve())
+            out = args.out or kitdrc.DRC_CATEGORIES
             out.parent.mkdir(parents=True, exist_ok=True)
-            out.write_text(verify.drc_categories_text(cats))
+            out.write_text(kitdrc.drc_categories_text(cats))
             print(f"silink: {len(cats)} kit DRC rule categories written to {out}")
             return 0
-        pdk.check_environment()
-        if not args.cells or any(cells.get(n).library == "silink_tall" for n in args.cells):
-            pdk.tool("openroad")
+        tech.check_environment()
+        if not args.cells or any(libraries.get(n).library == "silink_tall" for n in args.cells):
+            tech.tool("openroad")
         t0 = time.monotonic()
         res = output.build_and_write(args.cells, args.out, args.build_dir or args.out / "build",
-                                       args.jobs or pdk.cores())
+                                       args.jobs or tech.cores())
         failures = res.failures()
         print(f"silink: built in {time.monotonic() - t0:.0f} s")
         for note in res.notes:

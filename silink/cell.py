@@ -7,14 +7,16 @@ from __future__ import annotations
 
 import dataclasses
 import functools
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 from typing import ClassVar
 
 import klayout.db as db
 
-from . import schematic
-from .layout import CellBuilder
-from .pdk import SilinkError
+from silink.errors import SilinkError
+from silink.kit import netlist
+from silink.layout.builder import CellBuilder
 
 PIN_KINDS = ("input", "output", "inout", "power", "ground")
 
@@ -56,9 +58,9 @@ class Cell:
         """Cell-level parameter checks beyond the kit's device limits (override)."""
 
     @functools.cached_property
-    def sch(self) -> schematic.Subckt:
+    def sch(self) -> netlist.Subckt:
         """The parsed hand-written schematic."""
-        return schematic.parse(self.schematic())
+        return netlist.parse(self.schematic())
 
     # -- the three things a cell author writes ----------------------------------
     def schematic(self) -> str:
@@ -80,3 +82,17 @@ class Cell:
     def measure(self, ctx) -> list[dict]:
         """Simulate the extracted cell; return one table row (dict) per corner."""
         raise NotImplementedError
+
+    # the behavioural model: module `model` in <model>.v beside the cell's module (cells of one
+    # function share one)
+    model: ClassVar[str | None] = None
+
+    @property
+    def model_name(self) -> str:
+        return self.model or self.name
+
+    def verilog_path(self) -> Path:
+        path = Path(sys.modules[type(self).__module__].__file__).parent / f"{self.model_name}.v"
+        if not path.exists():
+            raise SilinkError(f"{self.name}: no Verilog model {path.name}")
+        return path

@@ -11,7 +11,8 @@ import sys
 import time
 import unittest
 
-from silink import pdk, targets
+from silink.acceptance import product, targets, unmet
+from silink.kit import tech
 
 from . import support
 
@@ -39,7 +40,7 @@ def cpu_seconds() -> float:
 
 
 def timing_md(result: TimedResult, wall: float) -> str:
-    lines = ["# CI timing", "", f"`make test` on {pdk.cores()} cores: {wall:.0f} s wall, "
+    lines = ["# CI timing", "", f"`make test` on {tech.cores()} cores: {wall:.0f} s wall, "
              f"{cpu_seconds() / 60:.0f} CPU-minutes (user and system, children included).", ""]
     res = support.built()
     if res is not None:
@@ -53,11 +54,11 @@ def unmet_section() -> str:
     """The regenerated list when this run built the library, else the committed one."""
     got = support.built()
     path = (support.library()[0] if got is not None else support.ROOT) / "reports" / "unmet.csv"
-    rows = targets.read(path)
+    rows = unmet.read(path)
     parts = sum(r["measured"].startswith(targets.NOT_BUILT) for r in rows)
-    checks = sum(targets.check_subject(r) is not None for r in rows)
+    checks = sum(product.check_subject(r) is not None for r in rows)
     return (f"## What is not met (reports/unmet.csv: {len(rows)} rows, {parts} of them parts not built, {checks} "
-            f"failed checks; `make release` refuses while any remains)\n\n" + targets.table_text(rows))
+            f"failed checks; `make release` refuses while any remains)\n\n" + unmet.table_text(rows))
 
 
 def verdict(result: unittest.TestResult) -> tuple[bool, str]:

@@ -7,7 +7,8 @@ import shutil
 import tempfile
 from pathlib import Path
 
-from silink import build, output, pdk
+from silink.flow import build, output
+from silink.kit import tech
 
 ROOT = Path(__file__).resolve().parent.parent
 _state: dict = {}
@@ -25,7 +26,7 @@ def library() -> tuple[Path, build.Result]:
     goes into reports/ci_time.md: tests/run.py)."""
     if "lib" not in _state:
         out = workdir() / "out"
-        res = output.build_and_write([], out, out / "build", jobs=pdk.cores())
+        res = output.build_and_write([], out, out / "build", jobs=tech.cores())
         _state["lib"] = (out, res)
     return _state["lib"]
 

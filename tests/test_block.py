@@ -1,4 +1,4 @@
-"""The TDC block flow (silink.block) on the provisional stub library: netlist, OpenROAD place and
+"""The TDC block flow (silink.blocks.tdc_flow) on the provisional stub library: netlist, OpenROAD place and
 route, GDS merge, metal connectivity and kit DRC; and the block the shared build made on the real
 tall cells (`RealLibrary`: kit DRC and kit LVS of the merged block, as `make` runs them)."""
 from __future__ import annotations
@@ -10,12 +10,13 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from silink import block, row
-from silink.pdk import SilinkError
+from silink.blocks import lef_read, merged, stub, tdc, tdc_flow
+from silink.errors import SilinkError
+from silink.tall import row
 
 from .support import library
 
-LOGIC_CELLS = [c for c in block.CELLS if c != block.TAP and c not in block.FILLERS]
+LOGIC_CELLS = [c for c in tdc.CELLS if c != tdc.TAP and c not in tdc.FILLERS]
 
 
 class _Stub:
@@ -26,13 +27,13 @@ class _Stub:
         if "files" not in cls._state:
             tmp = Path(tempfile.mkdtemp(prefix="silink-block-"))
             cls._state["tmp"] = tmp
-            cls._state["files"] = block.stub_library(tmp / "stub")
+            cls._state["files"] = stub.stub_library(tmp / "stub")
         return cls._state["files"]
 
     @classmethod
-    def flow(cls) -> block.BlockResult:
+    def flow(cls) -> tdc.BlockResult:
         if "flow" not in cls._state:
-            cls._state["flow"] = block.run(cls._state_tmp() / "run", *cls.files())
+            cls._state["flow"] = tdc_flow.run(cls._state_tmp() / "run", *cls.files())
         return cls._state["flow"]
 
     @classmethod
@@ -50,21 +51,21 @@ def tearDownModule():
 class Netlist(unittest.TestCase):
     def setUp(self):
         self.lef = _Stub.files()[0]
-        self.macros, self.sites = block.read_lef(self.lef)
+        self.macros, self.sites = lef_read.read_lef(self.lef)
 
     def test_verilog_instantiates_every_library_cell(self):
-        pins = block.resolve_pins(self.macros)
-        text = block.verilog(block.tdc_design(), pins)
+        pins = lef_read.resolve_pins(self.macros)
+        text = tdc.verilog(tdc.tdc_design(), pins)
         used = set(re.findall(r"^\s+(tall_\w+)\s+\w+\s*\(", text, re.M))
         self.assertEqual(used, set(LOGIC_CELLS))
         # tap and fill cells are the flow's: explicit tap columns, filler_placement
-        self.assertEqual(set(block.CELLS) - used, {block.TAP, *block.FILLERS})
+        self.assertEqual(set(tdc.CELLS) - used, {tdc.TAP, *tdc.FILLERS})
         # the DCO's code bits: two from the block's ports, the largest cap's tied low
         for pin, net in (("C0", "code0"), ("C1", "code1"), ("C2", "zero")):
             self.assertIn(f".{pin}({net})", text)
 
     def test_every_net_has_one_driver(self):
-        design = block.tdc_design()
+        design = tdc.tdc_design()
         outs = {"out", "q", "qb", "outs", "outf"}
         drivers: dict[str, list[str]] = {n: ["port"] for n in design.inputs}
         for i in design.insts:
@@ -82,13 +83,13 @@ class Netlist(unittest.TestCase):
         with tempfile.TemporaryDirectory() as d:
             p = Path(d) / "renamed.lef"
             p.write_text(text)
-            macros, _ = block.read_lef([p])
-        pins = block.resolve_pins(macros)
+            macros, _ = lef_read.read_lef([p])
+        pins = lef_read.resolve_pins(macros)
         self.assertEqual(pins["tall_buf_1"]["out"], "Z")
-        self.assertIn("tall_buf_1 buf_start (.A(ref), .Z(start));", block.verilog(block.tdc_design(), pins))
+        self.assertIn("tall_buf_1 buf_start (.A(ref), .Z(start));", tdc.verilog(tdc.tdc_design(), pins))
         del macros["tall_arb"].pins["QB"]
         with self.assertRaisesRegex(SilinkError, r"tall_arb: no pin for role 'qb'"):
-            block.resolve_pins(macros)
+            lef_read.resolve_pins(macros)
 
     def test_mixed_library_prefers_real_views(self):
         stub_lef, _, stub_gds, _ = _Stub.files()
@@ -99,19 +100,19 @@ class Netlist(unittest.TestCase):
             real_lef.write_text(buf.replace("PIN X\n", "PIN Y\n").replace("END X\n", "END Y\n"))
             real_cdl = d / "tall_buf_1.cdl"
             real_cdl.write_text(".SUBCKT tall_buf_1 A Y VDD VSS\n.ENDS tall_buf_1\n")
-            lef, lib, gds, cdl = block.mixed_library(d / "mixed", [real_lef], stub_gds, [real_cdl])
-            macros, sites = block.read_lef(lef)
+            lef, lib, gds, cdl = tdc_flow.mixed_library(d / "mixed", [real_lef], stub_gds, [real_cdl])
+            macros, sites = lef_read.read_lef(lef)
             self.assertIn(row.SITE, sites)
-            self.assertEqual(set(block.CELLS) - set(macros), set())
+            self.assertEqual(set(tdc.CELLS) - set(macros), set())
             self.assertEqual(sorted(macros["tall_buf_1"].signal_pins), ["A", "Y"])
             self.assertEqual(sum(t.count("MACRO tall_buf_1\n") for t in (p.read_text() for p in lef)), 1)
             buf_lib = lib[0].read_text().split("cell (tall_buf_1)")[1].split("cell (")[0]
             self.assertIn("pin (Y)", buf_lib)
-            self.assertEqual(block.parse_subckts(cdl)["tall_buf_1"][0], ["A", "Y", "VDD", "VSS"])
+            self.assertEqual(merged.parse_subckts(cdl)["tall_buf_1"][0], ["A", "Y", "VDD", "VSS"])
 
     def test_site_and_floorplan_grid(self):
         self.assertEqual(self.sites[row.SITE], (row.SITE_W, row.HEIGHT))
-        fp = block.floorplan(block.tdc_design(), self.macros)
+        fp = tdc.floorplan(tdc.tdc_design(), self.macros)
         for v in (fp.core[0], fp.core[2], *fp.tap_columns):
             self.assertAlmostEqual(v / row.SITE_W, round(v / row.SITE_W), places=6)
         for v in (fp.core[1], fp.core[3]):
@@ -132,7 +133,7 @@ class StubFlow(unittest.TestCase):
         self.assertEqual(n, len(self.res.components))
         for inst in self.res.design.insts:
             self.assertIn(inst.name, self.res.components)
-        self.assertEqual(self.res.masters(), set(block.CELLS))
+        self.assertEqual(self.res.masters(), set(tdc.CELLS))
 
     def test_zero_routing_violations(self):
         self.assertEqual(self.res.route_violations, 0)
@@ -175,20 +176,21 @@ class StubFlow(unittest.TestCase):
         bad = self.res.build_dir / "swapped.v"
         bad.write_text(text.replace(".D(dlq_0)", ".D(TMPNET)").replace(".D(dlq_1)", ".D(dlq_0)")
                        .replace(".D(TMPNET)", ".D(dlq_1)"))
-        errors = block.connectivity(self.res.gds, self.res.def_file, bad, _Stub.files()[0])
+        errors = merged.connectivity(self.res.gds, self.res.def_file, bad, _Stub.files()[0])
         self.assertTrue(any("short" in e for e in errors), errors)
 
     def test_block_cdl(self):
-        subckts = block.parse_subckts([self.res.cdl])
-        ports, _ = subckts[block.TOP]
+        subckts = merged.parse_subckts([self.res.cdl])
+        ports, _ = subckts[tdc.TOP]
         for p in ("VDD", "VSS", "VBN", "VDDQ", "ref", "ovf"):
             self.assertEqual(ports.count(p), 1, p)
         text = self.res.cdl.read_text()
         self.assertRegex(text, r"\nXdco one code0 code1 zero dco VDD VSS VBN VDDQ tall_dco_cs\n")
 
     def test_merged_gds_is_kit_drc_clean(self):
-        from silink import pdk, verify
-        drc = verify.drc(self.res.gds, block.TOP, self.res.build_dir / "drc", mp=pdk.cores())
+        from silink.kit import tech
+        from silink.signoff import kitdrc
+        drc = kitdrc.drc(self.res.gds, tdc.TOP, self.res.build_dir / "drc", mp=tech.cores())
         self.assertEqual(drc.violations, 0, drc.by_rule)
 
 
@@ -208,7 +210,7 @@ class RealLibrary(unittest.TestCase):
         self.assertEqual(b.connectivity_errors, [])
         self.assertEqual(b.drc.violations, 0, b.drc.by_rule)
         self.assertTrue(b.lvs_pass, b.lvs_outcome)
-        self.assertEqual(b.masters(), set(block.CELLS))
+        self.assertEqual(b.masters(), set(tdc.CELLS))
 
     def test_report_says_what_was_found(self):
         text = (self.out / "reports" / "tall_block.md").read_text()

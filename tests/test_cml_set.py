@@ -3,8 +3,11 @@ from __future__ import annotations
 
 import unittest
 
-from silink import bench, build, damage, logic, verify
-from silink.cells import CmlDffm, CmlMux2
+from silink.characterize import bench, cml_function
+from silink.cml.cells.cml_dffm import CmlDffm
+from silink.cml.cells.cml_mux2 import CmlMux2
+from silink.flow import build
+from silink.signoff import damage, extraction
 
 from .support import library, workdir
 
@@ -98,7 +101,7 @@ class DamagedCopies(unittest.TestCase):
     def test_dffm_without_its_raised_bias_fails_the_swing_check(self):
         cut = CmlDffm(level_shift=False)
         ph = build.layout(cut, self.dir / "dffm_cut")
-        pex = dict(self.pex, cml_dffm=verify.extract(ph.gds, "cml_dffm", self.dir / "dffm_cut" / "pex"))
+        pex = dict(self.pex, cml_dffm=extraction.extract(ph.gds, "cml_dffm", self.dir / "dffm_cut" / "pex"))
         m = cut.corner_extras(bench.Context(pex, self.dir / "dffm_cut" / "sim"), "tt")
         got = {c.name: c for c in m.checks}
         self.assertFalse(got["swing ratio tt"].passed, got["swing ratio tt"].detail)
@@ -109,10 +112,10 @@ class DamagedCopies(unittest.TestCase):
         bad = damage.swap_ports(self.pex["cml_mux2"], self.dir.parent / "mux2_swapped.spice", "cml_mux2",
                                 {"SP": "AP", "SN": "AN"})
         ctx = bench.Context(dict(self.pex, cml_mux2=bad), self.dir / "mux_swap")
-        r = logic.run(ctx, mux, "tt", mux.function_stimulus(logic.SLOW_PERIOD), "swapped")
+        r = cml_function.run(ctx, mux, "tt", mux.function_stimulus(cml_function.SLOW_PERIOD), "swapped")
         self.assertTrue(r.errors(), "the swapped selector still matched its model")
-        good = logic.run(bench.Context(self.pex, self.dir / "mux_good"), mux, "tt",
-                         mux.function_stimulus(logic.SLOW_PERIOD), "good")
+        good = cml_function.run(bench.Context(self.pex, self.dir / "mux_good"), mux, "tt",
+                                mux.function_stimulus(cml_function.SLOW_PERIOD), "good")
         self.assertEqual(good.errors(), [])
 
 

@@ -1,4 +1,4 @@
-"""Every gate (silink.gates) just past its limit, both sides: each gate's boundary cases run through
+"""Every gate (silink.limits.gates) just past its limit, both sides: each gate's boundary cases run through
 the check functions the benches call (a check that ignored its gate, or decided on the wrong side of
 it, fails here); the README states the registry's count; and every check of the shared build was
 made by a registered gate."""
@@ -11,8 +11,15 @@ import unittest
 
 import numpy as np
 
-from silink import bench, build, cells, cmos_bench, gates, independence, liberty, logic, output, tall_bench, targets, views
-from silink.verify import DrcResult
+from silink import libraries
+from silink.acceptance import gate_table, targets, unmet
+from silink.characterize import cml_bench, cml_function, nldm, tall_function, tall_timing
+from silink.cml.cells import cml_mux2fb
+from silink.flow import build, output
+from silink.limits import gate, gates
+from silink.signoff import independence
+from silink.signoff.kitdrc import DrcResult
+from silink.views import abstract
 
 from .support import ROOT, library
 
@@ -20,7 +27,7 @@ TERM = "r_diff_ohm"          # a 100 ohm quantity of cml_term100: the kit-spread
 
 
 def _cell(name: str):
-    return cells.get(name)()
+    return libraries.get(name)()
 
 
 def _block(**kw):
@@ -42,9 +49,9 @@ def _drc(n):
     return DrcResult(n, {"M1.b": n} if n else {})
 
 
-def _run(expected: str, volts: float) -> logic.Run:
+def _run(expected: str, volts: float) -> cml_function.Run:
     """One compared sample of a CML output."""
-    return logic.Run(np.array([1e-9]), {"Z": [expected]}, {"Z": np.array([volts])}, 0.0)
+    return cml_function.Run(np.array([1e-9]), {"Z": [expected]}, {"Z": np.array([volts])}, 0.0)
 
 
 def _currents(order: str, a, b):
@@ -58,7 +65,7 @@ def _slack_met(ns: float, which: str) -> bool:
     """The block's setup or hold slack target met (no row in the unmet list) at a slack of `ns`."""
     class Block:
         slack_max = slack_min = ns
-    rows = targets.target_rows(targets.Tables([], [], Block(), True))
+    rows = unmet.target_rows(targets.Tables([], [], Block(), True))
     return not any(f"worst {which} slack at the DCO" in r["figure"] for r in rows)
 
 
@@ -70,43 +77,43 @@ SITES = {
     "kit LVS": lambda g, ok: [build.physical_checks(_drc(0), ok, "x", None)[1],
                               _named(output.block_checks(_block(lvs_pass=ok)), "kit LVS")],
     "guard-ring breaks": lambda g, n: [build.physical_checks(_drc(0), True, "PASS", ["break"] * n)[2]],
-    "LEF pins": lambda g, n: [views.lef_pin_check(["pin error"] * n)],
+    "LEF pins": lambda g, n: [abstract.lef_pin_check(["pin error"] * n)],
     "independence": lambda g, v: [independence.check(independence.Match("c", "sg13g2_inv_1", v))],
     "CML logic level": lambda g, mv: [_run("1", mv / 1000).errors() == [], _run("0", -mv / 1000).errors() == []],
-    "tall logic level": lambda g, f: [cmos_bench.level_ok(f * vdd, 0, vdd) for vdd in (1.2, 1.08)]
-                                     + [cmos_bench.level_ok(vdd * (1 - f), 1, vdd) for vdd in (1.2, 1.08)],
+    "tall logic level": lambda g, f: [tall_function.level_ok(f * vdd, 0, vdd) for vdd in (1.2, 1.08)]
+                                     + [tall_function.level_ok(vdd * (1 - f), 1, vdd) for vdd in (1.2, 1.08)],
     "function mismatches": lambda g, n: [
-        logic.function_check(_cell("cml_latch"), "tt", [10, 10], ["mismatch"] * n),
-        cmos_bench.function_verdict(_cell("tall_inv_1"), "tt", 10, ["mismatch"] * n),
-        cmos_bench.constant_verdict("tt", {"Y": (1.2, "1"), **{f"Z{k}": (0.6, "1") for k in range(n)}}),
-        cells.get("cml_bbpd").sign_check("data_early", "tt", 0.35, "LATE", {"LATE": 3, "EARLY": 0}, ["x"] * n)],
-    "function samples": lambda g, n: [logic.function_check(_cell("cml_latch"), "tt", [n, n], []),
-                                      cmos_bench.function_verdict(_cell("tall_inv_1"), "tt", n, [])],
-    "buffer polarity": lambda g, mv: [bench.polarity_check("tt", mv)],
-    "bbpd wanted pulses": lambda g, n: [cells.get("cml_bbpd").sign_check("data_early", "tt", 0.35, "LATE",
-                                                                         {"LATE": n, "EARLY": 0}, [])],
-    "bbpd other pulses": lambda g, n: [cells.get("cml_bbpd").sign_check("data_late", "tt", 0.65, "EARLY",
-                                                                        {"EARLY": 3, "LATE": n}, [])],
-    "CML delay re-simulated": lambda g, got, table: [bench.resim_verdict(table, got)],
+        cml_function.function_check(_cell("cml_latch"), "tt", [10, 10], ["mismatch"] * n),
+        tall_function.function_verdict(_cell("tall_inv_1"), "tt", 10, ["mismatch"] * n),
+        tall_function.constant_verdict("tt", {"Y": (1.2, "1"), **{f"Z{k}": (0.6, "1") for k in range(n)}}),
+        libraries.get("cml_bbpd").sign_check("data_early", "tt", 0.35, "LATE", {"LATE": 3, "EARLY": 0}, ["x"] * n)],
+    "function samples": lambda g, n: [cml_function.function_check(_cell("cml_latch"), "tt", [n, n], []),
+                                      tall_function.function_verdict(_cell("tall_inv_1"), "tt", n, [])],
+    "buffer polarity": lambda g, mv: [cml_bench.polarity_check("tt", mv)],
+    "bbpd wanted pulses": lambda g, n: [libraries.get("cml_bbpd").sign_check("data_early", "tt", 0.35, "LATE",
+                                                                             {"LATE": n, "EARLY": 0}, [])],
+    "bbpd other pulses": lambda g, n: [libraries.get("cml_bbpd").sign_check("data_late", "tt", 0.65, "EARLY",
+                                                                            {"EARLY": 3, "LATE": n}, [])],
+    "CML delay re-simulated": lambda g, got, table: [cml_bench.resim_verdict(table, got)],
     "Liberty arc re-simulated": lambda g, lib, got: [
-        liberty.arc_within(lib, got),
-        cmos_bench.resim_verdict("tt", "A->Y", {"cell_rise": (lib, got), "cell_fall": (got, got)}),
-        cmos_bench.resim_verdict("tt", "A->Y", {"cell_rise": (got, got), "cell_fall": (lib, got)})],
-    "setup/hold confirmed": lambda g, v, trials: [liberty.confirmation_check("setup D rise", v, list(trials))],
-    "termination to schematic": lambda g, v, sch: [bench.termination_check(_cell("cml_term100"), "ss", TERM, v, sch,
-                                                                           (0.0, 1e9))],
-    "termination kit spread": lambda g, v, lo, hi: [bench.termination_check(_cell("cml_term100"), "tt", TERM, v, v,
+        nldm.arc_within(lib, got),
+        tall_function.resim_verdict("tt", "A->Y", {"cell_rise": (lib, got), "cell_fall": (got, got)}),
+        tall_function.resim_verdict("tt", "A->Y", {"cell_rise": (got, got), "cell_fall": (lib, got)})],
+    "setup/hold confirmed": lambda g, v, trials: [nldm.confirmation_check("setup D rise", v, list(trials))],
+    "termination to schematic": lambda g, v, sch: [cml_bench.termination_check(_cell("cml_term100"), "ss", TERM, v, sch,
+                                                                               (0.0, 1e9))],
+    "termination kit spread": lambda g, v, lo, hi: [cml_bench.termination_check(_cell("cml_term100"), "tt", TERM, v, v,
                                                                            (lo, hi))],
-    "termination stated": lambda g, v: [bench.termination_check(_cell(g.subject.split(".")[0]), "tt",
-                                                                g.subject.split(".")[1], v, v, (0.0, 1e9))],
+    "termination stated": lambda g, v: [cml_bench.termination_check(_cell(g.subject.split(".")[0]), "tt",
+                                                                    g.subject.split(".")[1], v, v, (0.0, 1e9))],
     "oscillates": lambda g, mhz: [_cell("cml_dco4").oscillation_check("tt", [mhz / 1000] * 3),
                                   _cell("tall_dco_cs").tuning_checks("tt", [mhz] * 8, [1.0, 2.0, 3.0])[0]],
     "select-path hysteresis": lambda g, mv: [
-        cells.cml_mux2fb.best_rf([{"corner": "tt", "rf_l_um": 0.5, "gain": 2.0, "hysteresis_mv": mv}]) == 0.5],
-    "R_F at the sweep optimum": lambda g, best, drawn: [cells.get("cml_mux2fb")(rf_l=drawn).rf_check(best, ("tt",))],
-    "TDC LSB": lambda g, ps: [tall_bench.lsb_check("tt", ps)],
-    "device-less: devices": lambda g, n: [cmos_bench.deviceless_verdict(n, ["VDD", "VSS"])],
-    "device-less: supplies": lambda g, n: [cmos_bench.deviceless_verdict(0, ["VDD", "VSS"][n:])],
+        cml_mux2fb.best_rf([{"corner": "tt", "rf_l_um": 0.5, "gain": 2.0, "hysteresis_mv": mv}]) == 0.5],
+    "R_F at the sweep optimum": lambda g, best, drawn: [libraries.get("cml_mux2fb")(rf_l=drawn).rf_check(best, ("tt",))],
+    "TDC LSB": lambda g, ps: [tall_timing.lsb_check("tt", ps)],
+    "device-less: devices": lambda g, n: [tall_function.deviceless_verdict(n, ["VDD", "VSS"])],
+    "device-less: supplies": lambda g, n: [tall_function.deviceless_verdict(0, ["VDD", "VSS"][n:])],
     "ran": lambda g, ok: [g.check("measure", "a bench", ok)],
     "route violations": lambda g, n: [_named(output.block_checks(_block(route_violations=n)),
                                              "detailed-route violations")],
@@ -114,9 +121,9 @@ SITES = {
     "block connectivity": lambda g, n: [_named(output.block_checks(_block(connectivity_errors=["e"] * n)),
                                                "metal connectivity of the merged GDS")],
     "block slack": lambda g, ns: [_slack_met(ns, "setup"), _slack_met(ns, "hold")],
-    "swing": lambda g, mv: [bench.swing_check(_cell(g.subject), "tt", mv)]
+    "swing": lambda g, mv: [cml_bench.swing_check(_cell(g.subject), "tt", mv)]
                            + ([_cell(g.subject).swing_check("tt", [mv] * 3)] if g.subject == "cml_dco4" else []),
-    "I_ref": lambda g, ua: [bench.iref_check(_cell(g.subject), "tt", ua)],
+    "I_ref": lambda g, ua: [cml_bench.iref_check(_cell(g.subject), "tt", ua)],
     "I1 > I3": lambda g, pair: [_cell(g.subject).current_check("tt", *_currents("I1 > I3", *pair))],
     "I3 = I4": lambda g, a, b: [_cell(g.subject).current_check("tt", *_currents("I3 = I4", a, b))],
     "I3, I4 > I2": lambda g, pair: [_cell(g.subject).current_check("tt", *_currents("I3, I4 > I2", *pair))],
@@ -131,7 +138,7 @@ SITES = {
 class BoundaryCases(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        cls.gates = gates.registry()
+        cls.gates = gate_table.registry()
 
     def test_every_gate_has_its_check_functions_here(self):
         self.assertEqual(sorted({g.key for g in self.gates.values()} - set(SITES)), [])
@@ -141,12 +148,12 @@ class BoundaryCases(unittest.TestCase):
             with self.subTest(name):
                 cases = g.cases()
                 self.assertTrue(any(c.passes for c in cases) and any(not c.passes for c in cases))
-                if isinstance(g, gates.Limit):
+                if isinstance(g, gate.Limit):
                     for side, lim in (("minimum", g.low), ("maximum", g.high)):
                         if lim is not None:
                             mine = [c for c in cases if f"the {side} " in c.what]
                             self.assertTrue(any(c.passes for c in mine) and any(not c.passes for c in mine), side)
-                if isinstance(g, gates.Relative):       # both directions fail just past, pass just inside
+                if isinstance(g, gate.Relative):       # both directions fail just past, pass just inside
                     self.assertEqual(sorted(c.passes for c in cases), [False, False, True, True])
 
     def test_every_case_through_the_check_functions(self):
@@ -157,7 +164,7 @@ class BoundaryCases(unittest.TestCase):
                     outcomes = SITES[g.key](g, *case.args)
                     self.assertTrue(outcomes)
                     for got in outcomes:
-                        if isinstance(got, gates.Check):
+                        if isinstance(got, gate.Check):
                             self.assertEqual(got.passed, case.passes, f"{case.args}: {got.detail}")
                             self.assertIn(name, got.gates, got.name)
                         else:
@@ -166,8 +173,8 @@ class BoundaryCases(unittest.TestCase):
     def test_relative_tolerances_fail_10_1_percent_both_ways(self):
         g = gates.CML_RESIM
         for f, ok in ((1.101, False), (0.899, False), (1.099, True), (0.901, True)):
-            self.assertEqual(bench.resim_verdict(100.0, 100.0 * f).passed, ok, f)
-        self.assertFalse(bench.resim_verdict(None, 100.0).passed)       # a cell without a table delay
+            self.assertEqual(cml_bench.resim_verdict(100.0, 100.0 * f).passed, ok, f)
+        self.assertFalse(cml_bench.resim_verdict(None, 100.0).passed)       # a cell without a table delay
         self.assertEqual(g.tol, gates.LIBERTY_RESIM.tol)
 
     def test_dco4_swing_holds_every_control_current(self):
@@ -184,8 +191,8 @@ class BoundaryCases(unittest.TestCase):
     def test_gate_names_are_unique_and_per_cell_gates_cover_every_cml_cell_kind(self):
         names = [g.name for g in self.gates.values()]
         self.assertEqual(len(names), len(set(names)))
-        from silink.cml import CmlCell
-        for n, c in cells.CELLS.items():
+        from silink.cml.cell import CmlCell
+        for n, c in libraries.CELLS.items():
             if issubclass(c, CmlCell):
                 self.assertIn(f"swing[{n}]", self.gates)
 
@@ -196,13 +203,13 @@ class Table(unittest.TestCase):
         m = re.search(r"^## Gates\n(.*?)^## ", text, re.S | re.M)
         self.assertIsNotNone(m, "README has no section '## Gates'")
         counts = {int(x) for x in re.findall(r"\b(\d+) gates\b", m.group(1))}
-        self.assertEqual(counts, {len(gates.registry())})
+        self.assertEqual(counts, {len(gate_table.registry())})
         self.assertIn("python -m silink gates", m.group(1))
 
     def test_cli_prints_every_gate(self):
         r = subprocess.run([sys.executable, "-m", "silink", "gates"], cwd=ROOT, capture_output=True, text=True)
         self.assertEqual(r.returncode, 0, r.stderr)
-        reg = gates.registry()
+        reg = gate_table.registry()
         self.assertTrue(r.stdout.startswith(f"{len(reg)} gates"))
         rows = [l for l in r.stdout.splitlines() if l.startswith("| ") and not l.startswith("| gate ")]
         self.assertEqual([l.split(" | ")[0][2:].replace("\\|", "|") for l in rows], list(reg))
@@ -214,7 +221,7 @@ class BuildChecks(unittest.TestCase):
 
     def test_every_check_was_made_by_registered_gates(self):
         _, res = library()
-        reg = gates.registry()
+        reg = gate_table.registry()
         checks = [(n, c) for n, cs in res.checks().items() for c in cs]
         self.assertTrue(res.block_checks)
         self.assertEqual(set(res.checks()), res.judged())       # a full build: every subject judged

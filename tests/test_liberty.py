@@ -11,23 +11,24 @@ import time
 import unittest
 from pathlib import Path
 
-from silink import liberty as lb
-from silink import pdk, schematic
-from silink.pdk import SilinkError
+from silink.characterize import boolean, nldm, nldm_decks, nldm_method
+from silink.errors import SilinkError
+from silink.kit import corners, netlist, tech
+from silink.views import liberty
 
 CASES = Path(__file__).parent / "cases"
-JOBS = pdk.cores()
+JOBS = tech.cores()
 
-INV = lb.CharSpec("tinv", ["A"], ["Y"], {"Y": "!A"}, [lb.Timing("A", "Y", "negative_unate")], area=1.44)
-NAND2 = lb.CharSpec("tnand2", ["A", "B"], ["Y"], {"Y": "!(A&B)"},
-                    [lb.Timing("A", "Y", "negative_unate"), lb.Timing("B", "Y", "negative_unate")], area=2.0)
-DFF = lb.CharSpec("tdff", ["CLK", "D"], ["Q"], {"Q": "IQ"},
-                  [lb.Timing("CLK", "Q", "non_unate", "rising_edge")],
-                  ff={"clocked_on": "CLK", "next_state": "D"}, constraints=(("D", "CLK"),), area=10.0)
-DIV2 = lb.CharSpec("tdiv2", ["CLK"], ["Q"], {"Q": "IQ"}, [lb.Timing("CLK", "Q", "non_unate", "rising_edge")],
-                   ff={"clocked_on": "CLK", "next_state": "!IQ"}, area=10.0)
-INVQ = lb.CharSpec("tinvq", ["A"], ["Y"], {"Y": "!A"}, [lb.Timing("A", "Y", "negative_unate")],
-                   bias={"VDDQ": 1.2, "VBN": 0.9})
+INV = nldm_method.CharSpec("tinv", ["A"], ["Y"], {"Y": "!A"}, [nldm_method.Timing("A", "Y", "negative_unate")], area=1.44)
+NAND2 = nldm_method.CharSpec("tnand2", ["A", "B"], ["Y"], {"Y": "!(A&B)"},
+                             [nldm_method.Timing("A", "Y", "negative_unate"), nldm_method.Timing("B", "Y", "negative_unate")], area=2.0)
+DFF = nldm_method.CharSpec("tdff", ["CLK", "D"], ["Q"], {"Q": "IQ"},
+                           [nldm_method.Timing("CLK", "Q", "non_unate", "rising_edge")],
+                           ff={"clocked_on": "CLK", "next_state": "D"}, constraints=(("D", "CLK"),), area=10.0)
+DIV2 = nldm_method.CharSpec("tdiv2", ["CLK"], ["Q"], {"Q": "IQ"}, [nldm_method.Timing("CLK", "Q", "non_unate", "rising_edge")],
+                            ff={"clocked_on": "CLK", "next_state": "!IQ"}, area=10.0)
+INVQ = nldm_method.CharSpec("tinvq", ["A"], ["Y"], {"Y": "!A"}, [nldm_method.Timing("A", "Y", "negative_unate")],
+                            bias={"VDDQ": 1.2, "VBN": 0.9})
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CHECK_POINT = (0.05, 0.02)       # off the table grid: interpolation is part of the check
 _state: dict = {}
@@ -36,7 +37,7 @@ _state: dict = {}
 def ngspice_netlist(name: str, tmp: Path) -> Path:
     """The hand CDL converted to X form, as the pre-layout simulation netlist."""
     p = tmp / f"{name}.spice"
-    p.write_text(schematic.to_ngspice(schematic.parse((CASES / f"{name}.cdl").read_text())))
+    p.write_text(netlist.to_ngspice(netlist.parse((CASES / f"{name}.cdl").read_text())))
     return p
 
 
@@ -49,14 +50,14 @@ def setUpModule():
     _state["nets"] = nets
     res = {}
     for corner in ("typical", "slow"):
-        res[("tinv", corner)] = lb.characterize(INV, nets["tinv"], "tinv", corner, tmp / "char", JOBS)
+        res[("tinv", corner)] = nldm.characterize(INV, nets["tinv"], "tinv", corner, tmp / "char", JOBS)
     for spec in (NAND2, DFF, DIV2, INVQ):
-        res[(spec.cell, "typical")] = lb.characterize(spec, nets[spec.cell], spec.cell, "typical", tmp / "char", JOBS)
+        res[(spec.cell, "typical")] = nldm.characterize(spec, nets[spec.cell], spec.cell, "typical", tmp / "char", JOBS)
     _state["res"] = res
-    _state["typ"] = lb.liberty_text(lb.library_name("typical"), lb.corner_of("typical").opcond, "typical",
-                                    [(s, res[(s.cell, "typical")]) for s in (INV, NAND2, DFF, DIV2, INVQ)])
-    _state["slow"] = lb.liberty_text(lb.library_name("slow"), lb.corner_of("slow").opcond, "slow",
-                                     [(INV, res[("tinv", "slow")])])
+    _state["typ"] = liberty.liberty_text(corners.library_name("typical"), corners.corner_of("typical").opcond, "typical",
+                                         [(s, res[(s.cell, "typical")]) for s in (INV, NAND2, DFF, DIV2, INVQ)])
+    _state["slow"] = liberty.liberty_text(corners.library_name("slow"), corners.corner_of("slow").opcond, "slow",
+                                          [(INV, res[("tinv", "slow")])])
     _state["char_s"] = time.time() - t0
 
 
@@ -70,7 +71,7 @@ def arc_of(res: dict, related: str, pin: str) -> dict:
 
 class Functions(unittest.TestCase):
     def test_liberty_boolean_syntax(self):
-        f = lb.evaluate
+        f = boolean.evaluate
         self.assertEqual(f("!(A&B)", {"A": 1, "B": 1}), 0)
         self.assertEqual(f("A B + C", {"A": 1, "B": 0, "C": 1}), 1)      # juxtaposition is AND
         self.assertEqual(f("A'", {"A": 0}), 1)
@@ -80,22 +81,22 @@ class Functions(unittest.TestCase):
             f("A &", {"A": 1})
 
     def test_side_inputs_from_function(self):
-        states = lb._side_states(NAND2, NAND2.arcs[0])
+        states = nldm_decks.side_states(NAND2, NAND2.arcs[0])
         self.assertEqual(states, [("negative_unate", {"B": 1})])
         with self.assertRaisesRegex(SilinkError, "no input state"):
-            lb._side_states(NAND2, lb.Timing("A", "Y", "positive_unate"))
+            nldm_decks.side_states(NAND2, nldm_method.Timing("A", "Y", "positive_unate"))
 
     def test_library_names(self):
-        self.assertEqual(lb.library_name("typical"), "silink_tall_typ_1p20V_25C")
-        self.assertEqual(lb.library_name("slow"), "silink_tall_slow_1p08V_125C")
+        self.assertEqual(corners.library_name("typical"), "silink_tall_typ_1p20V_25C")
+        self.assertEqual(corners.library_name("slow"), "silink_tall_slow_1p08V_125C")
 
 
 class Structure(unittest.TestCase):
     def test_library_parses_with_header(self):
         for key, corner in (("typ", "typical"), ("slow", "slow")):
-            c = lb.corner_of(corner)
-            lib = lb.parse_liberty(_state[key])
-            self.assertEqual(lib.args, [lb.library_name(corner)])
+            c = corners.corner_of(corner)
+            lib = liberty.parse_liberty(_state[key])
+            self.assertEqual(lib.args, [corners.library_name(corner)])
             a = lib.attrs
             self.assertEqual(a["time_unit"], "1ns")
             self.assertEqual(a["capacitive_load_unit"], ["1", "pf"])
@@ -115,7 +116,7 @@ class Structure(unittest.TestCase):
             self.assertIn("voltage_map (VSS, 0);", text)
 
     def test_every_arc_has_full_tables(self):
-        lib = lb.parse_liberty(_state["typ"])
+        lib = liberty.parse_liberty(_state["typ"])
         for spec in (INV, NAND2, DFF, DIV2, INVQ):
             cell = lib.find("cell", spec.cell)[0]
             self.assertEqual({g.args[0] for g in cell.find("pg_pin")},
@@ -128,7 +129,7 @@ class Structure(unittest.TestCase):
                 self.assertEqual(len(timing), 1)
                 self.assertEqual(timing[0].attrs["timing_type"], arc.kind)
                 for t in TABLES:
-                    vals = lb._floats(timing[0].find(t)[0].attrs["values"])
+                    vals = liberty._floats(timing[0].find(t)[0].attrs["values"])
                     self.assertEqual([len(r) for r in vals], [3, 3, 3], t)
                     self.assertTrue(all(v > 0 for r in vals for v in r), t)
                 power = [g for g in pin.find("internal_power") if g.attrs["related_pin"] == arc.related]
@@ -146,7 +147,7 @@ class Structure(unittest.TestCase):
 
     def test_bad_structure_is_refused(self):
         with self.assertRaises(SilinkError):
-            lb.parse_liberty(_state["typ"].replace("cell (tinv) {", "cell (tinv) ", 1))
+            liberty.parse_liberty(_state["typ"].replace("cell (tinv) {", "cell (tinv) ", 1))
 
 
 class Trends(unittest.TestCase):
@@ -184,8 +185,8 @@ class Trends(unittest.TestCase):
 
 class AgainstSimulation(unittest.TestCase):
     def check(self, text, spec, arc, table, corner="typical"):
-        return lb.check_arc(text, spec, _state["nets"][spec.cell], spec.cell, corner, _state["tmp"] / "check",
-                            arc, table, *CHECK_POINT)
+        return nldm.check_arc(text, spec, _state["nets"][spec.cell], spec.cell, corner, _state["tmp"] / "check",
+                              arc, table, *CHECK_POINT)
 
     def test_tables_match_a_fresh_simulation(self):
         for text, spec, corner in ((_state["typ"], INV, "typical"), (_state["slow"], INV, "slow"),
@@ -204,8 +205,8 @@ class AgainstSimulation(unittest.TestCase):
         bad = text[:vstart] + halved + text[vend:]
         self.assertNotEqual(bad, text)
         self.assertAlmostEqual(
-            lb.read_liberty_delay(bad, "tinv", "Y", "A", "cell_rise", *CHECK_POINT),
-            lb.read_liberty_delay(text, "tinv", "Y", "A", "cell_rise", *CHECK_POINT) / 2, places=4)
+            liberty.read_liberty_delay(bad, "tinv", "Y", "A", "cell_rise", *CHECK_POINT),
+            liberty.read_liberty_delay(text, "tinv", "Y", "A", "cell_rise", *CHECK_POINT) / 2, places=4)
         ok, lib, got = self.check(bad, INV, INV.arcs[0], "cell_rise")
         self.assertFalse(ok, f"halved cell_rise passed: library {lib:.4f} ns, simulated {got:.4f} ns")
         ok, _, _ = self.check(bad, INV, INV.arcs[0], "cell_fall")       # the other table is untouched
@@ -216,7 +217,7 @@ class Sequential(unittest.TestCase):
     def test_setup_hold_measured(self):
         res = _state["res"][("tdff", "typical")]
         cons = res["constraints"][("D", "CLK")]
-        lo, hi = lb.CONSTRAINT_RANGE_NS
+        lo, hi = nldm_method.CONSTRAINT_RANGE_NS
         for kind in ("setup", "hold"):
             for edge in ("rise", "fall"):
                 v = cons[(kind, edge)]
@@ -224,11 +225,11 @@ class Sequential(unittest.TestCase):
         # a fresh deck confirms each figure: 20 ps less fails, 20 ps more passes (setup + hold
         # may sum below zero: they are read at the data's 50 % point, the latch switches elsewhere)
         for (kind, edge), v in cons.items():
-            flags = lb._constraint_round(DFF, _state["nets"]["tdff"], "tdff", lb.corner_of("typical"), "D", kind,
-                                         edge == "rise", [v - 0.02, v + 0.02], _state["tmp"] / "confirm",
-                                         f"{kind}_{edge}")
+            flags = nldm._constraint_round(DFF, _state["nets"]["tdff"], "tdff", corners.corner_of("typical"), "D", kind,
+                                           edge == "rise", [v - 0.02, v + 0.02], _state["tmp"] / "confirm",
+                                           f"{kind}_{edge}")
             self.assertEqual([bool(f) for f in flags], [False, True], f"{kind} {edge} = {v:.4f} ns")
-        lib = lb.parse_liberty(_state["typ"])
+        lib = liberty.parse_liberty(_state["typ"])
         d = lib.find("cell", "tdff")[0].find("pin", "D")[0]
         kinds = sorted(g.attrs["timing_type"] for g in d.find("timing"))
         self.assertEqual(kinds, ["hold_rising", "setup_rising"])

@@ -8,8 +8,13 @@ from concurrent.futures import ThreadPoolExecutor
 
 import klayout.db
 
-from silink import bench, build, damage, independence, pdk, row, verify, views
-from silink.cells import CmlBuf
+from silink.characterize import bench, cml_bench
+from silink.cml.cells.cml_buf import CmlBuf
+from silink.flow import build
+from silink.kit import tech
+from silink.signoff import damage, extraction, independence, kitdrc, kitlvs
+from silink.tall import row
+from silink.views import abstract, csv_tables
 
 from .support import assert_committed_equal, library, workdir
 
@@ -52,13 +57,13 @@ class Library(unittest.TestCase):
 
     def test_one_delay_per_cell_resimulated_within_10_percent(self):
         table = (self.out / "reports/cml.csv").read_text()
-        timed = [ph.cell for n, ph in cml(self.res).items() if bench.table_delay(table, n, "tt") is not None]
+        timed = [ph.cell for n, ph in cml(self.res).items() if cml_bench.table_delay(table, n, "tt") is not None]
         self.assertGreaterEqual(len(timed), 10)
         pex = {n: p.pex for n, p in self.res.phys.items()}
 
         def one(cell):          # a run folder per cell: the decks of one bench share their names
-            return bench.resim_check(table, bench.Context(pex, workdir() / "resim" / cell.name, ("tt",)), cell)
-        with ThreadPoolExecutor(max_workers=pdk.cores()) as pool:
+            return cml_bench.resim_check(table, bench.Context(pex, workdir() / "resim" / cell.name, ("tt",)), cell)
+        with ThreadPoolExecutor(max_workers=tech.cores()) as pool:
             for cell, check in zip(timed, pool.map(one, timed)):
                 with self.subTest(cell.name):
                     self.assertTrue(check.passed, check.detail)
@@ -87,7 +92,7 @@ class PlantedFaults(unittest.TestCase):
         """M1.b (Metal1 spacing, 0.18 um in the kit): one pair of cml_buf's Metal1 shapes narrowed
         to one grid step below the rule must fail, the same pair narrowed to the rule must pass, both
         in one batched kit DRC run beside the intact cell (as the build checks the library)."""
-        rule, step = pdk.rule("M1_b"), pdk.rule("grid")
+        rule, step = tech.rule("M1_b"), tech.rule("grid")
         copies = {"below": rule - step, "at": rule}
         added = {k: damage.cut_spacing(self.buf.gds, self.dir / f"cml_buf_m1_{k}.gds", "Metal1", gap)
                  for k, gap in copies.items()}
@@ -97,11 +102,11 @@ class PlantedFaults(unittest.TestCase):
         for k, gap in copies.items():
             ly = klayout.db.Layout()
             ly.read(str(self.dir / f"cml_buf_m1_{k}.gds"))
-            m1 = klayout.db.Region(ly.top_cell().begin_shapes_rec(ly.find_layer(*pdk.layer("Metal1")))).merged()
-            narrow = m1.space_check(pdk.um(rule), False, klayout.db.Metrics.Projection)
+            m1 = klayout.db.Region(ly.top_cell().begin_shapes_rec(ly.find_layer(*tech.layer("Metal1")))).merged()
+            narrow = m1.space_check(tech.um(rule), False, klayout.db.Metrics.Projection)
             self.assertEqual(narrow.count() > 0, k == "below", k)
-            self.assertEqual(m1.space_check(pdk.um(gap), False, klayout.db.Metrics.Projection).count(), 0, k)
-        got = verify.drc_batch({"good": (self.buf.gds, "cml_buf"),
+            self.assertEqual(m1.space_check(tech.um(gap), False, klayout.db.Metrics.Projection).count(), 0, k)
+        got = kitdrc.drc_batch({"good": (self.buf.gds, "cml_buf"),
                                 **{k: (self.dir / f"cml_buf_m1_{k}.gds", "cml_buf") for k in copies}},
                                self.dir / "drc_m1")
         self.assertEqual(got["good"].violations, 0, got["good"].by_rule)
@@ -117,7 +122,7 @@ class PlantedFaults(unittest.TestCase):
         gate = self.buf.builder.devices["M1"].term("G")
         bad = self.dir / "cml_buf_nocont.gds"
         self.assertEqual(damage.remove_shapes(self.buf.gds, bad, "Cont", [gate.grow(0.05)], 1), 1)
-        ok, outcome = verify.lvs(bad, self.buf.cdl, "cml_buf", self.dir / "lvs_cont")
+        ok, outcome = kitlvs.lvs(bad, self.buf.cdl, "cml_buf", self.dir / "lvs_cont")
         self.assertFalse(ok, outcome)
         self.assertIn("FAIL", outcome)
 
@@ -126,7 +131,7 @@ class PlantedFaults(unittest.TestCase):
         cols = self.buf.builder.devices["M7"].terms["S"]
         bad = self.dir / "cml_buf_tailcut.gds"
         self.assertGreater(damage.remove_shapes(self.buf.gds, bad, "Via1", [c.grow(0.1) for c in cols]), 0)
-        ok, outcome = verify.lvs(bad, self.buf.cdl, "cml_buf", self.dir / "lvs_tail")
+        ok, outcome = kitlvs.lvs(bad, self.buf.cdl, "cml_buf", self.dir / "lvs_tail")
         self.assertFalse(ok, outcome)
         self.assertIn("FAIL", outcome)
 
@@ -134,18 +139,18 @@ class PlantedFaults(unittest.TestCase):
         table = (self.out / "reports/cml.csv").read_text()
         row = next(l for l in table.splitlines() if l.startswith("cml_buf,tt,"))
         cols = row.split(",")
-        i = views.CML_COLUMNS.index("delay_ps")
+        i = csv_tables.CML_COLUMNS.index("delay_ps")
         cols[i] = f"{float(cols[i]) / 2:.2f}"
         bad = table.replace(row, ",".join(cols))
         ctx = bench.Context({n: p.pex for n, p in self.res.phys.items()}, self.dir / "resim_halved", ("tt",))
-        check = bench.resim_check(bad, ctx, self.buf.cell)
+        check = cml_bench.resim_check(bad, ctx, self.buf.cell)
         self.assertFalse(check.passed, check.detail)
-        self.assertTrue(bench.resim_check(table, ctx, self.buf.cell).passed)
+        self.assertTrue(cml_bench.resim_check(table, ctx, self.buf.cell).passed)
 
     def test_lef_pin_check_catches_a_pin_moved_by_one_grid_step(self):
         lef = (self.out / "lib/cml_buf.lef").read_text()
-        self.assertTrue(views.lef_pin_check(views.lef_pin_errors(lef, self.buf.gds, "cml_buf")).passed)
-        step = pdk.rule("grid")
+        self.assertTrue(abstract.lef_pin_check(abstract.lef_pin_errors(lef, self.buf.gds, "cml_buf")).passed)
+        step = tech.rule("grid")
         first = re.search(r"RECT ([0-9.]+) ([0-9.]+) ([0-9.]+) ([0-9.]+) ;", lef)
         for axis in (0, 1):                  # the rectangle moved along x, then along y
             for sign in (1, -1):
@@ -155,7 +160,7 @@ class PlantedFaults(unittest.TestCase):
                     v[axis + 2] += sign * step
                     moved = lef[:first.start()] + "RECT " + " ".join(f"{x:.3f}" for x in v) + " ;" + lef[first.end():]
                     self.assertNotEqual(moved, lef)
-                    self.assertFalse(views.lef_pin_check(views.lef_pin_errors(moved, self.buf.gds, "cml_buf")).passed)
+                    self.assertFalse(abstract.lef_pin_check(abstract.lef_pin_errors(moved, self.buf.gds, "cml_buf")).passed)
 
     def test_independence_check_catches_a_kit_copy(self):
         ly, src = next((ly, c) for _, ly, c in independence.kit_cells() if c.name == "sg13g2_inv_1")
@@ -176,12 +181,12 @@ class PlantedFaults(unittest.TestCase):
         good, half = CmlBuf(), CmlBuf(tail_units=CmlBuf().p.tail_units // 2)
         pex = {n: p.pex for n, p in self.res.phys.items()}
         ph = build.layout(half, self.dir / "half")
-        half_pex = dict(pex, cml_buf=verify.extract(ph.gds, "cml_buf", self.dir / "half" / "pex"))
+        half_pex = dict(pex, cml_buf=extraction.extract(ph.gds, "cml_buf", self.dir / "half" / "pex"))
         for corner in ("tt", "ss"):
-            ok = bench.swing_check(good, corner, bench.buffer_swing(
+            ok = cml_bench.swing_check(good, corner, cml_bench.buffer_swing(
                 bench.Context(pex, self.dir / "good"), good, corner)["swing_mv"])
             self.assertTrue(ok.passed, ok.detail)
-            bad = bench.swing_check(half, corner, bench.buffer_swing(
+            bad = cml_bench.swing_check(half, corner, cml_bench.buffer_swing(
                 bench.Context(half_pex, self.dir / "half" / "sim"), half, corner)["swing_mv"])
             self.assertFalse(bad.passed, bad.detail)
 

@@ -1,4 +1,4 @@
-"""Guard-ring QA (silink.ringqa): clean tall cells have closed, strapped rings; planted gaps and an
+"""Guard-ring QA (silink.signoff.ringqa): clean tall cells have closed, strapped rings; planted gaps and an
 unstrapped side are found where they were made."""
 from __future__ import annotations
 
@@ -11,9 +11,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from silink import build, pdk, ringqa
-from silink.cells.tall_inv import TallBuf1, TallInv1
-from silink.cells.tall_phys import TallTap
+from silink.flow import build
+from silink.kit import tech
+from silink.signoff import ringqa
+from silink.tall.cells.tall_inv import TallBuf1, TallInv1
+from silink.tall.cells.tall_phys import TallTap
 
 CELLS = (TallInv1, TallBuf1, TallTap)
 PLACES = ("ptap_side", "ntap_top", "ptap_mid")
@@ -23,8 +25,8 @@ ROOT = Path(__file__).resolve().parent.parent
 def _activ_at(gds: Path, cell: str, x: float, y: float) -> bool:
     ly = db.Layout()
     ly.read(str(gds))
-    reg = db.Region(ly.cell(cell).begin_shapes_rec(ly.find_layer(*pdk.layer("Activ"))))
-    p = db.Box(pdk.um(x) - 1, pdk.um(y) - 1, pdk.um(x) + 1, pdk.um(y) + 1)
+    reg = db.Region(ly.cell(cell).begin_shapes_rec(ly.find_layer(*tech.layer("Activ"))))
+    p = db.Box(tech.um(x) - 1, tech.um(y) - 1, tech.um(x) + 1, tech.um(y) + 1)
     return not (reg & db.Region(p)).is_empty()
 
 
@@ -61,7 +63,7 @@ class RingQA(unittest.TestCase):
 
     def test_gap_of_one_grid_step_is_reported(self):
         """The smallest gap a layout can hold: one grid step (0.005 um), every cell and place."""
-        step = pdk.rule("grid")
+        step = tech.rule("grid")
         for name, gds in self.gds.items():
             for where in PLACES:
                 with self.subTest(cell=name, where=where):
@@ -84,7 +86,7 @@ class RingQA(unittest.TestCase):
                 ly = db.Layout()
                 ly.read(str(gds))
                 top = ly.cell(name)
-                li = ly.find_layer(*pdk.layer(layer))
+                li = ly.find_layer(*tech.layer(layer))
                 # the left side of the ptap ring, between the rail and the middle strip
                 keep = db.Region(top.shapes(li)) - db.Region(db.Box(-100, 200, 400, 1950))
                 top.shapes(li).clear()
@@ -98,12 +100,12 @@ class RingQA(unittest.TestCase):
 
     def test_cli_exit_status(self):
         name = "tall_inv_1"
-        ok = subprocess.run([sys.executable, "-m", "silink.ringqa", str(self.gds[name]), name],
+        ok = subprocess.run([sys.executable, "-m", "silink.signoff.ringqa", str(self.gds[name]), name],
                             cwd=ROOT, capture_output=True, text=True)
         self.assertEqual(ok.returncode, 0, ok.stdout + ok.stderr)
         bad_gds = self.tmp / "cli_gap.gds"
         ringqa.plant_ring_gap(self.gds[name], name, bad_gds, "ntap_top")
-        bad = subprocess.run([sys.executable, "-m", "silink.ringqa", str(bad_gds), name],
+        bad = subprocess.run([sys.executable, "-m", "silink.signoff.ringqa", str(bad_gds), name],
                              cwd=ROOT, capture_output=True, text=True)
         self.assertEqual(bad.returncode, 1, bad.stdout + bad.stderr)
         self.assertIn("ntap ring: gap", bad.stdout)

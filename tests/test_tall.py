@@ -8,9 +8,17 @@ import re
 import unittest
 from concurrent.futures import ThreadPoolExecutor
 
-from silink import array, block, build, cells, cmos_bench, damage, liberty, pdk, ringqa, row, verify
-from silink.bench import Context
-from silink.layout import Box
+from silink import libraries
+from silink.blocks import lef_read
+from silink.characterize import nldm, tall_function
+from silink.characterize.bench import Context
+from silink.flow import build
+from silink.kit import corners, tech
+from silink.layout import array
+from silink.layout.builder import Box
+from silink.signoff import damage, kitlvs, ringqa
+from silink.tall import row
+from silink.views import liberty
 
 from .support import assert_committed_equal, library, workdir
 
@@ -19,7 +27,7 @@ TALL_FILES = ["lib/silink_tall.lef", "lib/silink_tall_typ_1p20V_25C.lib", "lib/s
 
 
 def tall(res) -> list[str]:
-    return [n for n in cells.names(row.LIBRARY) if n in res.phys]
+    return [n for n in libraries.names(row.LIBRARY) if n in res.phys]
 
 
 def halve_table(text: str, cell: str, pin: str, table: str) -> str:
@@ -42,7 +50,7 @@ class TallLibrary(unittest.TestCase):
         cls.dir.mkdir(exist_ok=True)
 
     def test_every_registered_tall_cell_was_built(self):
-        self.assertEqual(self.names, cells.names(row.LIBRARY))
+        self.assertEqual(self.names, libraries.names(row.LIBRARY))
         self.assertGreaterEqual(len(self.names), 10)
 
     def test_committed_files_equal_regenerated(self):
@@ -66,7 +74,7 @@ class TallLibrary(unittest.TestCase):
                     self.assertIn("no devices, supplies apart", names)
 
     def test_lef_is_one_library_with_the_site(self):
-        macros, sites = block.read_lef([self.out / "lib/silink_tall.lef"])
+        macros, sites = lef_read.read_lef([self.out / "lib/silink_tall.lef"])
         self.assertEqual(sites, {row.SITE: (row.SITE_W, row.HEIGHT)})
         self.assertEqual(sorted(macros), sorted(self.names))
         for n, mac in macros.items():
@@ -79,7 +87,7 @@ class TallLibrary(unittest.TestCase):
         for rel, corner in (("lib/silink_tall_typ_1p20V_25C.lib", "typical"),
                             ("lib/silink_tall_slow_1p08V_125C.lib", "slow")):
             lib = liberty.parse_liberty((self.out / rel).read_text())
-            self.assertEqual(lib.args, [liberty.library_name(corner)])
+            self.assertEqual(lib.args, [corners.library_name(corner)])
             got = [g.args[0] for g in lib.find("cell")]
             want = [n for n in self.names if self.res.phys[n].cell.sch.devices]
             self.assertEqual(got, want)
@@ -91,9 +99,9 @@ class TallLibrary(unittest.TestCase):
 
         def one(n):
             spec = self.res.measured[n].spec
-            return n, liberty.check_arc(text, spec, self.res.phys[n].pex, n, "typical", self.dir / "resim",
-                                        spec.arcs[0], "cell_fall", *cmos_bench.RESIM_POINT)
-        with ThreadPoolExecutor(max_workers=pdk.cores()) as pool:
+            return n, nldm.check_arc(text, spec, self.res.phys[n].pex, n, "typical", self.dir / "resim",
+                                     spec.arcs[0], "cell_fall", *tall_function.RESIM_POINT)
+        with ThreadPoolExecutor(max_workers=tech.cores()) as pool:
             for n, (ok, lib, got) in pool.map(one, todo):
                 with self.subTest(n):
                     self.assertTrue(ok, f"{n}: library {lib * 1000:.1f} ps, simulated {got * 1000:.1f} ps")
@@ -108,14 +116,14 @@ class TallLibrary(unittest.TestCase):
 
         def one(t):
             n, corner, d, kind, edge, v = t
-            return liberty.confirm_constraint(self.res.measured[n].spec, self.res.phys[n].pex, n,
-                                              cmos_bench.LIB_CORNER[corner],
-                                              self.dir / "confirm" / f"{corner}_{kind}_{edge}_{d}", d,
-                                              kind, edge == "rise", v)
-        with ThreadPoolExecutor(max_workers=pdk.cores()) as pool:
+            return nldm.confirm_constraint(self.res.measured[n].spec, self.res.phys[n].pex, n,
+                                           tall_function.LIB_CORNER[corner],
+                                           self.dir / "confirm" / f"{corner}_{kind}_{edge}_{d}", d,
+                                           kind, edge == "rise", v)
+        with ThreadPoolExecutor(max_workers=tech.cores()) as pool:
             for t, got in zip(todo, pool.map(one, todo)):
                 with self.subTest(str(t[:5])):
-                    c = liberty.confirmation_check(f"{t[3]} {t[2]} {t[4]} {t[1]}", t[5], got)
+                    c = nldm.confirmation_check(f"{t[3]} {t[2]} {t[4]} {t[1]}", t[5], got)
                     self.assertTrue(c.passed, f"{t[0]}: {c.detail}")
 
     def test_planted_halved_delay_is_caught(self):
@@ -124,15 +132,15 @@ class TallLibrary(unittest.TestCase):
         arc = spec.arcs[0]
         bad = halve_table(text, "tall_inv_1", arc.pin, "cell_rise")
         self.assertNotEqual(bad, text)
-        ok, lib, got = liberty.check_arc(bad, spec, self.res.phys["tall_inv_1"].pex, "tall_inv_1", "typical",
-                                         self.dir / "halved", arc, "cell_rise", *cmos_bench.RESIM_POINT)
+        ok, lib, got = nldm.check_arc(bad, spec, self.res.phys["tall_inv_1"].pex, "tall_inv_1", "typical",
+                                      self.dir / "halved", arc, "cell_rise", *tall_function.RESIM_POINT)
         self.assertFalse(ok, f"halved table {lib * 1000:.1f} ps passed against {got * 1000:.1f} ps")
 
     def test_planted_ring_gap_of_one_grid_step_is_caught(self):
         for n in ("tall_inv_1", "tall_dff_samp", "tall_tap"):
             with self.subTest(n):
                 bad = self.dir / f"{n}_gap.gds"
-                ringqa.plant_ring_gap(self.res.phys[n].gds, n, bad, "ptap_side", gap=pdk.rule("grid"))
+                ringqa.plant_ring_gap(self.res.phys[n].gds, n, bad, "ptap_side", gap=tech.rule("grid"))
                 breaks = ringqa.ring_breaks(bad, n)
                 self.assertTrue(any(b.kind == "gap" for b in breaks))
                 ring = build.physical_checks(self.res.phys[n].drc, True, "PASS", breaks)[2]
@@ -143,7 +151,7 @@ class TallLibrary(unittest.TestCase):
         ph, m = self.res.phys[n], self.res.measured[n]
         bad = damage.swap_ports(ph.pex, self.dir / f"{n}_swapped.spice", n, {"D": "CLK"})
         ctx = Context({n: ph.pex}, self.dir / "swapped_sim")
-        r = cmos_bench.function_check(ctx, ph.cell, m.spec, "tt", netlist=bad)
+        r = tall_function.function_check(ctx, ph.cell, m.spec, "tt", netlist=bad)
         self.assertFalse(r.passed, r.detail)
         self.assertIn("mismatches", r.detail)
 
@@ -156,7 +164,7 @@ class TallLibrary(unittest.TestCase):
                                               [Box(-0.1, row.HEIGHT - 0.3, ph.builder.bbox.w + 0.1, row.HEIGHT + 0.3)]), 1)
         inv = self.res.phys[build.WRAP_INV]
         gds, cdl, top = array.lvs_wrapper(bad, n, inv.gds, inv.cell.name, inv.cell.sch.text, self.dir / "wrap_cut")
-        ok, outcome = verify.lvs(gds, cdl, top, self.dir / "wrap_cut" / "lvs")
+        ok, outcome = kitlvs.lvs(gds, cdl, top, self.dir / "wrap_cut" / "lvs")
         self.assertFalse(ok, outcome)
 
     def test_abutment_array_is_drc_clean(self):

@@ -1,5 +1,5 @@
 """Tool runs that must finish (issue #10): a kit DRC or LVS run, an ngspice deck that crashed or
-stopped early is a tool error (verify.ToolError, naming its run folder), never a count or an outcome.
+stopped early is a tool error (toolrun.ToolError, naming its run folder), never a count or an outcome.
 
 Crashes are made by stand-ins first on PATH (tests/cases/standin): `klayout` runs the real one and
 kills itself for one chosen deck run (SILINK_CRASH_*), or cuts that run's report (SILINK_TRUNCATE_DECK);
@@ -27,8 +27,10 @@ from unittest import mock
 
 import klayout.db as kdb
 
-from silink import pdk, sim, verify
-from silink.verify import ToolError
+from silink.characterize import sim
+from silink.kit import tech
+from silink.signoff import kitdrc, kitlvs, toolrun
+from silink.signoff.toolrun import ToolError
 
 STANDIN = Path(__file__).resolve().parent / "cases" / "standin"
 SWITCHES = ("SILINK_CRASH_DECK", "SILINK_CRASH_SIGNAL", "SILINK_CRASH_WHEN", "SILINK_CRASH_ONCE",
@@ -54,7 +56,7 @@ class StandInCase(unittest.TestCase):
         os.environ.update({f"SILINK_{k.upper()}": v for k, v in kw.items()})
 
     def probe(self, *violations: str) -> Path:
-        return verify.probe_layout(self.dir / f"probe_{'_'.join(v.replace('.', '') for v in violations)}.gds",
+        return kitdrc.probe_layout(self.dir / f"probe_{'_'.join(v.replace('.', '') for v in violations)}.gds",
                                    violations)
 
     def assert_failed_twice(self, run, run_dir: Path) -> str:
@@ -65,7 +67,7 @@ class StandInCase(unittest.TestCase):
         msg = str(cm.exception)
         self.assertIn("failed twice", msg)
         self.assertIn(f"(run folder {run_dir})", msg)
-        self.assertIn(f"(run folder {verify.retry_dir(run_dir)})", msg)
+        self.assertIn(f"(run folder {toolrun.retry_dir(run_dir)})", msg)
         return msg
 
 
@@ -77,12 +79,12 @@ class KitDrcCrashes(StandInCase):
         self.assertEqual(shutil.which("ngspice"), str(STANDIN / "ngspice"))
 
     def crashed(self, rule: str, mp: int, **switch) -> str:
-        """verify.drc at `mp` on a probe holding only `rule`, the stand-in switched as given: the
+        """kitdrc.drc at `mp` on a probe holding only `rule`, the stand-in switched as given: the
         error after the retry also crashed (assert_failed_twice)."""
         gds = self.probe(rule)
         self.switch(**switch)
         run_dir = self.dir / "drc"
-        return self.assert_failed_twice(lambda: verify.drc(gds, "probe", run_dir, mp=mp), run_dir)
+        return self.assert_failed_twice(lambda: kitdrc.drc(gds, "probe", run_dir, mp=mp), run_dir)
 
     def test_mp1_maximal_segv(self):
         # M1.d: only sg13g2_maximal finds it
@@ -98,9 +100,9 @@ class KitDrcCrashes(StandInCase):
         gds = self.probe("M1.b")
         self.switch(crash_deck="main", crash_signal="KILL", crash_when="before", crash_once=str(self.dir / "once"))
         run_dir = self.dir / "drc"
-        res = verify.drc(gds, "probe", run_dir, mp=1)
+        res = kitdrc.drc(gds, "probe", run_dir, mp=1)
         self.assertEqual(res.by_rule, {"M1.b": 1})
-        self.assertIn(f"the retry in {verify.retry_dir(run_dir)} did", res.retried)
+        self.assertIn(f"the retry in {toolrun.retry_dir(run_dir)} did", res.retried)
         self.assertIn(f"(run folder {run_dir})", res.retried)
 
     def test_mp2_metal1_segv(self):
@@ -129,14 +131,14 @@ class KitDrcJudge(unittest.TestCase):
         cls.dir = Path(tempfile.mkdtemp(prefix="silink-toolruns-"))
         cls.addClassCleanup(shutil.rmtree, cls.dir, True)
         cls.addClassCleanup(standin_env().stop)
-        cls.categories = verify.reference_drc_categories(cls.dir / "ref")
+        cls.categories = kitdrc.reference_drc_categories(cls.dir / "ref")
         cls.run_dir = cls.dir / "ref" / "drc"
         cls.gds = cls.dir / "ref" / "probe.gds"
         cls.output = (cls.run_dir / "run.log").read_text()
 
     def judge(self, run_dir: Path, returncode: int = 1, output: str | None = None):
-        return verify.check_drc_run(run_dir, self.gds, "probe", 1, returncode,
-                                    self.output if output is None else output, verify.expected_drc_categories())
+        return kitdrc.check_drc_run(run_dir, self.gds, "probe", 1, returncode,
+                                    self.output if output is None else output, kitdrc.expected_drc_categories())
 
     def copy(self, name: str) -> Path:
         dest = self.dir / name
@@ -144,7 +146,7 @@ class KitDrcJudge(unittest.TestCase):
         return dest
 
     def test_reference_list_is_committed(self):
-        self.assertEqual(verify.drc_categories_text(self.categories), verify.DRC_CATEGORIES.read_text(),
+        self.assertEqual(kitdrc.drc_categories_text(self.categories), kitdrc.DRC_CATEGORIES.read_text(),
                          "the kit's DRC categories changed: re-make the list (python -m silink kit-drc-categories)")
         self.assertEqual(len(self.categories), 862)
 
@@ -190,24 +192,24 @@ class KitLvsRuns(StandInCase):
     def setUp(self):
         super().setUp()
         src = kdb.Layout()
-        src.read(str(pdk.kit_path("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")))
+        src.read(str(tech.kit_path("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")))
         ly = kdb.Layout()
         ly.dbu = src.dbu
         ly.create_cell("sg13g2_inv_1").copy_tree(src.cell("sg13g2_inv_1"))
         self.gds, self.cdl = self.dir / "inv.gds", self.dir / "inv.cdl"
         ly.write(str(self.gds))
-        cdl = pdk.kit_path("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl").read_text()
+        cdl = tech.kit_path("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl").read_text()
         self.cdl.write_text(re.search(r"^\.SUBCKT sg13g2_inv_1 .*?^\.ENDS", cdl, re.S | re.M).group(0) + "\n")
 
-    def lvs(self, run_dir: Path) -> verify.LvsResult:
-        return verify.lvs(self.gds, self.cdl, "sg13g2_inv_1", run_dir)
+    def lvs(self, run_dir: Path) -> kitlvs.LvsResult:
+        return kitlvs.lvs(self.gds, self.cdl, "sg13g2_inv_1", run_dir)
 
     def test_intact_and_cut_logs(self):
         run_dir = self.dir / "lvs"
         res = self.lvs(run_dir)
         self.assertEqual((res.passed, res.outcome, res.retried), (True, "Comparison mode: PASS (netlists match).", ""))
         output = (run_dir / "run.log").read_text()
-        self.assertTrue(verify.check_lvs_run(run_dir, self.gds, 0, output).passed)
+        self.assertTrue(kitlvs.check_lvs_run(run_dir, self.gds, 0, output).passed)
         # run_lvs.py's log cut before its outcome line
         cut = self.dir / "cut_outcome"
         shutil.copytree(run_dir, cut)
@@ -215,14 +217,14 @@ class KitLvsRuns(StandInCase):
         text = log.read_text()
         log.write_text(text[:text.index("| Outcome")])
         with self.assertRaisesRegex(ToolError, "holds no outcome line"):
-            verify.check_lvs_run(cut, self.gds, 0, output)
+            kitlvs.check_lvs_run(cut, self.gds, 0, output)
         # the deck's log cut before its last line
         cut = self.dir / "cut_deck"
         shutil.copytree(run_dir, cut)
         text = (cut / "inv.log").read_text()
-        (cut / "inv.log").write_text(text[:text.index(verify.LVS_DONE)])
+        (cut / "inv.log").write_text(text[:text.index(kitlvs.LVS_DONE)])
         with self.assertRaisesRegex(ToolError, "lacks the deck's last line"):
-            verify.check_lvs_run(cut, self.gds, 0, output)
+            kitlvs.check_lvs_run(cut, self.gds, 0, output)
 
     def test_mismatch_is_an_outcome(self):
         # a completed run whose netlists differ is a FAIL outcome, not a tool error
@@ -243,7 +245,7 @@ class KitLvsRuns(StandInCase):
         run_dir = self.dir / "lvs"
         res = self.lvs(run_dir)
         self.assertTrue(res.passed)
-        self.assertIn(f"the retry in {verify.retry_dir(run_dir)} did", res.retried)
+        self.assertIn(f"the retry in {toolrun.retry_dir(run_dir)} did", res.retried)
 
 
 RC_DECK = "V1 a 0 PULSE(0 1 1n 10p 10p 1n 2n)\nR1 a b 1k\nC1 b 0 10f\n.tran 1p 5n\n"

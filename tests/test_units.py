@@ -9,8 +9,11 @@ import unittest
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from silink import bench, build, cells, pdk, schematic
-from silink.pdk import SilinkError
+from silink import libraries
+from silink.characterize import bench
+from silink.errors import SilinkError
+from silink.flow import build
+from silink.kit import netlist, tech
 
 from .support import ROOT, library
 
@@ -19,17 +22,17 @@ CASES = Path(__file__).parent / "cases"
 
 class Schematic(unittest.TestCase):
     def test_letters_become_x_instances(self):
-        sub = schematic.parse((CASES / "two_devices.cdl").read_text())
+        sub = netlist.parse((CASES / "two_devices.cdl").read_text())
         self.assertEqual(sub.ports, ["A", "B", "VSS"])
         self.assertEqual([d.name for d in sub.devices], ["M1", "R1"])
         self.assertAlmostEqual(sub.device("M1").um("w"), 2.0)
-        ng = schematic.to_ngspice(sub)
+        ng = netlist.to_ngspice(sub)
         self.assertIn("XM1 A B VSS VSS sg13_lv_nmos w=2e-06 l=1.3e-07 ng=2", ng)
         self.assertIn("XR1 A B VSS rppd w=1e-06 l=4e-06 b=0", ng)
 
     def test_device_without_letter_is_refused(self):
         with self.assertRaisesRegex(SilinkError, "no LVS letter"):
-            schematic.parse(".SUBCKT x a b\nXM1 a b a a sg13_lv_nmos w=1u l=0.13u\n.ENDS\n")
+            netlist.parse(".SUBCKT x a b\nXM1 a b a a sg13_lv_nmos w=1u l=0.13u\n.ENDS\n")
 
 
 class BadInput(unittest.TestCase):
@@ -64,25 +67,25 @@ class BadInput(unittest.TestCase):
     def test_parameter_below_kit_limit(self):
         with tempfile.TemporaryDirectory() as d:
             with self.assertRaisesRegex(SilinkError, r"M1: sg13_lv_nmos length 0.1 um is below the kit minimum 0.13"):
-                build.layout(cells.get("cml_buf")(l=0.1), Path(d) / "x")
+                build.layout(libraries.get("cml_buf")(l=0.1), Path(d) / "x")
             self.assertFalse((Path(d) / "x").exists(), "nothing may be written for a refused parameter")
         with self.assertRaisesRegex(SilinkError, r"R1: rsil w 0.2 um is below the kit minimum 0.5"):
-            build.device_requests(cells.get("cml_term100")(w=0.2))
+            build.device_requests(libraries.get("cml_term100")(w=0.2))
 
     def test_unknown_and_mistyped_parameters(self):
         with self.assertRaisesRegex(SilinkError, "unknown parameter 'wpair'"):
-            cells.get("cml_buf")(wpair=3.0)
+            libraries.get("cml_buf")(wpair=3.0)
         with self.assertRaisesRegex(SilinkError, "must be int"):
-            cells.get("cml_buf")(tail_units=2.5)
+            libraries.get("cml_buf")(tail_units=2.5)
 
 
 class Determinism(unittest.TestCase):
     def test_two_builds_give_identical_gds(self):
         """Each cell drawn again gives the shared build's GDS byte for byte."""
         _, res = library()
-        with tempfile.TemporaryDirectory() as d, ThreadPoolExecutor(max_workers=pdk.cores()) as pool:
-            again = pool.map(lambda n: build.layout(cells.get(n)(), Path(d) / n).gds.read_bytes(), cells.names())
-            for name, gds in zip(cells.names(), again):
+        with tempfile.TemporaryDirectory() as d, ThreadPoolExecutor(max_workers=tech.cores()) as pool:
+            again = pool.map(lambda n: build.layout(libraries.get(n)(), Path(d) / n).gds.read_bytes(), libraries.names())
+            for name, gds in zip(libraries.names(), again):
                 self.assertEqual(gds, res.phys[name].gds.read_bytes(), name)
 
 

@@ -1,4 +1,4 @@
-"""The one list of what is not met (reports/unmet.csv, silink.targets): targets, parts of the product
+"""The one list of what is not met (reports/unmet.csv, silink.acceptance.targets): targets, parts of the product
 not yet built and failed checks; no build drops a row it did not re-judge; `make release` cuts a
 commit only when its list is empty and equal to the one a fresh full build of it regenerates."""
 from __future__ import annotations
@@ -12,8 +12,11 @@ import unittest
 from pathlib import Path
 from unittest import mock
 
-from silink import gates, output, release, targets, views
-from silink.pdk import SilinkError
+from silink.acceptance import product, targets, unmet
+from silink.errors import SilinkError
+from silink.flow import output, release
+from silink.limits import gate
+from silink.views import csv_tables
 
 from .support import ROOT, library, workdir
 
@@ -37,16 +40,16 @@ def facts(files: dict[str, str] | None = None, checks: dict | None = None, judge
                          output.subjects() if subjects is None else subjects)
 
 
-def ok(name: str) -> gates.Check:
-    return gates.Check(name, True, "fine", ("x",))
+def ok(name: str) -> gate.Check:
+    return gate.Check(name, True, "fine", ("x",))
 
 
-def bad(name: str) -> gates.Check:
-    return gates.Check(name, False, "250 mV, stated 300", ("x",))
+def bad(name: str) -> gate.Check:
+    return gate.Check(name, False, "250 mV, stated 300", ("x",))
 
 
 def check_row(subject: str, name: str) -> dict:
-    return targets.check_row(subject, bad(name))
+    return product.check_row(subject, bad(name))
 
 
 class Block:
@@ -73,31 +76,31 @@ class Targets(unittest.TestCase):
                 self.assertTrue(t.met(t.limit))
 
     def test_block_slack_rows(self):
-        rows = by_figure(targets.target_rows(tables(block=Block(-0.001, 0.001), block_ran=True)))
+        rows = by_figure(unmet.target_rows(tables(block=Block(-0.001, 0.001), block_ran=True)))
         self.assertEqual(rows[SETUP]["measured"], "-0.001")
         self.assertFalse(any("hold slack at the DCO" in f for f in rows))
 
     def test_a_target_not_evaluated_keeps_its_old_row_and_only_that(self):
         old = [targets.targets()[0].row("-0.26")]
         self.assertEqual(old[0]["figure"], SETUP)
-        got = by_figure(targets.target_rows(tables(), old))          # the block did not run
+        got = by_figure(unmet.target_rows(tables(), old))          # the block did not run
         self.assertEqual(got[SETUP]["measured"], "-0.26")
         self.assertFalse(any("hold slack at the DCO's" in f for f in got))    # not in the old list: it was met
-        fresh = by_figure(targets.target_rows(tables(), None))      # no old list: nothing to keep
+        fresh = by_figure(unmet.target_rows(tables(), None))      # no old list: nothing to keep
         self.assertTrue(fresh[SETUP]["measured"].startswith(targets.NOT_MEASURED + " (not evaluated"))
 
     def test_a_figure_missing_from_the_tables_is_not_measured_never_a_stale_number(self):
         row = {"cell": "cml_buf", "corner": "tt", "delay_ps": "25.64"}
         old = [next(t for t in targets.targets() if t.figure == BUF_DELAY).row("25.64")]
-        self.assertEqual(by_figure(targets.target_rows(tables(cml=[row]), old))[BUF_DELAY]["measured"], "25.64")
+        self.assertEqual(by_figure(unmet.target_rows(tables(cml=[row]), old))[BUF_DELAY]["measured"], "25.64")
         for cml in ([], [{**row, "delay_ps": ""}]):                 # the row deleted; its value emptied
             for prev in (old, [], None):
                 with self.subTest(rows=len(cml), old=prev):
-                    got = by_figure(targets.target_rows(tables(cml=cml), prev))
+                    got = by_figure(unmet.target_rows(tables(cml=cml), prev))
                     self.assertEqual(got[BUF_DELAY]["measured"], targets.NO_VALUE)
 
     def test_not_measured_targets_are_listed(self):
-        nm = [r for r in targets.target_rows(tables()) if r["measured"] == targets.NOT_MEASURED]
+        nm = [r for r in unmet.target_rows(tables()) if r["measured"] == targets.NOT_MEASURED]
         self.assertTrue(any("slow_1p08V_125C" in r["figure"] for r in nm))
         for r in nm:
             self.assertIsNone(next(t for t in targets.targets() if t.figure == r["figure"]).read)
@@ -107,7 +110,7 @@ class Sources(unittest.TestCase):
     def test_every_row_names_its_source_by_title_and_only_open_issue_numbers(self):
         open_numbers = {i.number for i in targets.ISSUES if i.open}
         titles = [i.title for i in targets.ISSUES] + ["paper 000", targets.ECL]
-        rows = [t.row("x") for t in targets.targets()] + [p.row("x") for p in targets.parts()]
+        rows = [t.row("x") for t in targets.targets()] + [p.row("x") for p in product.parts()]
         for r in rows:
             with self.subTest(r["figure"]):
                 self.assertTrue(any(t in r["where"] for t in titles), r["where"])
@@ -115,16 +118,16 @@ class Sources(unittest.TestCase):
                 self.assertNotRegex(r["where"], r"issue #\d")     # a number alone: gone when the issue ends
 
     def test_parts_are_declared_with_evidence_written_and_checks_passed(self):
-        names = [p.name for p in targets.parts()]
+        names = [p.name for p in product.parts()]
         self.assertEqual(len(names), len(set(names)))
         self.assertFalse(set(names) & {t.figure for t in targets.targets()})
-        for p in targets.parts():
+        for p in product.parts():
             with self.subTest(p.name):
-                self.assertTrue(any(isinstance(e, (targets.File, targets.Row)) for e in p.evidence), "no file")
-                self.assertTrue(any(isinstance(e, targets.Passed) for e in p.evidence), "no check")
+                self.assertTrue(any(isinstance(e, (product.File, product.Row)) for e in p.evidence), "no file")
+                self.assertTrue(any(isinstance(e, product.Passed) for e in p.evidence), "no check")
 
     def test_the_parts_the_product_lacks_are_declared(self):
-        text = "\n".join(p.name for p in targets.parts())
+        text = "\n".join(p.name for p in product.parts())
         for c in ("cml_dco4 ring", "tall_dco_cs ring", "8 cml_dff", "8 cml_dffm", "8 tall_dff_samp"):
             self.assertEqual(len(re.findall(rf"supply noise: .*{c}\b", text)), 2, c)    # ripple and tap current
         for want in ("sg13g2_io pads", "seal ring", "chain of cml_dff", "chain of cml_dffm", "chain of tall_dff_samp",
@@ -140,13 +143,13 @@ class Sources(unittest.TestCase):
             self.assertIn(want, text)
 
 
-PART = targets.Part("a part", "a source", (targets.File("reports/p.md"), targets.Passed("cml_buf")))
+PART = product.Part("a part", "a source", (product.File("reports/p.md"), product.Passed("cml_buf")))
 
 
 class Parts(unittest.TestCase):
     def rows(self, b: targets.Build, old=None) -> list[dict]:
-        with mock.patch.object(targets, "parts", lambda: [PART]):
-            return targets.part_rows(b, old)
+        with mock.patch.object(unmet, "parts", lambda: [PART]):
+            return unmet.part_rows(b, old)
 
     def test_a_part_declared_built_whose_report_is_missing_stays_not_built(self):
         got = self.rows(facts({}, {"cml_buf": [ok("swing tt")]}))
@@ -168,23 +171,23 @@ class Parts(unittest.TestCase):
         self.assertTrue(self.rows(b, None)[0]["measured"].startswith(targets.NOT_BUILT + " (not judged"))
 
     def test_a_check_nothing_makes_and_a_check_of_no_such_name_are_missing(self):
-        nothing = targets.Part("p", "s", (targets.File("reports/p.md"), targets.Passed("chip")))
-        with mock.patch.object(targets, "parts", lambda: [nothing]):
-            self.assertEqual(targets.part_rows(facts({"reports/p.md": "x"}), [])[0]["measured"], targets.NOT_BUILT)
-        named = targets.Passed("cml_buf", "fast")
-        self.assertEqual(named.judge(facts({}, {"cml_buf": [ok("swing tt")]}))[0], targets.MISSING)
-        self.assertEqual(named.judge(facts({}, {"cml_buf": [ok("swing fast")]}))[0], targets.BUILT)
+        nothing = product.Part("p", "s", (product.File("reports/p.md"), product.Passed("chip")))
+        with mock.patch.object(unmet, "parts", lambda: [nothing]):
+            self.assertEqual(unmet.part_rows(facts({"reports/p.md": "x"}), [])[0]["measured"], targets.NOT_BUILT)
+        named = product.Passed("cml_buf", "fast")
+        self.assertEqual(named.judge(facts({}, {"cml_buf": [ok("swing tt")]}))[0], product.MISSING)
+        self.assertEqual(named.judge(facts({}, {"cml_buf": [ok("swing fast")]}))[0], product.BUILT)
 
     def test_row_and_file_evidence(self):
-        row = targets.Row("t.csv", (("cell", "a"), ("corner", "typ")), ("v",))
-        for text, state in (("cell,corner,v\na,typ,1\n", targets.BUILT), ("cell,corner,v\na,typ,\n", targets.MISSING),
-                            ("cell,corner,v\na,slow,1\n", targets.MISSING), ("cell,corner\na,typ\n", targets.MISSING)):
+        row = product.Row("t.csv", (("cell", "a"), ("corner", "typ")), ("v",))
+        for text, state in (("cell,corner,v\na,typ,1\n", product.BUILT), ("cell,corner,v\na,typ,\n", product.MISSING),
+                            ("cell,corner,v\na,slow,1\n", product.MISSING), ("cell,corner\na,typ\n", product.MISSING)):
             with self.subTest(text=text):
                 self.assertEqual(row.judge(facts({"t.csv": text}))[0], state)
-        self.assertEqual(row.judge(facts({}))[0], targets.MISSING)
-        f = targets.File("lib/x.lef", r"^MACRO tall_inv_2$")
-        self.assertEqual(f.judge(facts({"lib/x.lef": "MACRO tall_inv_2\n"}))[0], targets.BUILT)
-        self.assertEqual(f.judge(facts({"lib/x.lef": "MACRO tall_inv_20\n"}))[0], targets.MISSING)
+        self.assertEqual(row.judge(facts({}))[0], product.MISSING)
+        f = product.File("lib/x.lef", r"^MACRO tall_inv_2$")
+        self.assertEqual(f.judge(facts({"lib/x.lef": "MACRO tall_inv_2\n"}))[0], product.BUILT)
+        self.assertEqual(f.judge(facts({"lib/x.lef": "MACRO tall_inv_20\n"}))[0], product.MISSING)
 
 
 class FailedChecks(unittest.TestCase):
@@ -195,7 +198,7 @@ class FailedChecks(unittest.TestCase):
     def test_rows_of_subjects_not_judged_stay_and_judged_ones_are_replaced(self):
         old = self.SEEDED + [check_row("cml_term50", "kit DRC"), check_row("cml_buf", "swing tt")]
         b = facts({}, {"cml_term50": [ok("kit DRC")], "cml_buf": [bad("swing ss")]})
-        rows, _ = targets.unmet_rows(b, old)
+        rows, _ = unmet.unmet_rows(b, old)
         got = [r["figure"] for r in rows if r["target"] == "pass"]
         self.assertEqual(got, [r["figure"] for r in self.SEEDED] + ["cml_buf: swing ss failed: 250 mV, stated 300"])
 
@@ -204,28 +207,28 @@ class FailedChecks(unittest.TestCase):
                   "where": "make (check of cml_gone)"},
                  {"figure": "an old target", "target": ">= 1", "measured": "0.5", "unit": "", "where": "w"}]
         partial = facts({}, {"cml_buf": [ok("swing tt")]})
-        rows, notes = targets.unmet_rows(partial, stale)
+        rows, notes = unmet.unmet_rows(partial, stale)
         self.assertEqual([r for r in rows if r in stale], stale)
         full = facts({}, {s: [ok("x")] for s in output.subjects()})
-        rows, notes = targets.unmet_rows(full, stale)
+        rows, notes = unmet.unmet_rows(full, stale)
         self.assertFalse([r for r in rows if r in stale])
         self.assertEqual(len(notes), 2)
 
     def test_the_subject_is_read_back_from_where(self):
         r = check_row("tall abutment array", "kit DRC")
-        self.assertEqual(targets.check_subject(r), "tall abutment array")
-        self.assertEqual(targets.parse(views.csv_text(targets.COLUMNS, [r]), "x"), [r])
+        self.assertEqual(product.check_subject(r), "tall abutment array")
+        self.assertEqual(unmet.parse(csv_tables.csv_text(targets.COLUMNS, [r]), "x"), [r])
 
 
 class Parse(unittest.TestCase):
     def test_the_header_is_required_even_without_rows(self):
-        self.assertEqual(targets.parse(HEADER, "x"), [])
+        self.assertEqual(unmet.parse(HEADER, "x"), [])
         for text, why in (("", "is empty"), ("\n", "is empty"), ("cml_dff area is met\n", "is not the header"),
                           ("figure,target,measured\n", "is not the header"),
                           (HEADER + "a,b,c\n", "has 3 fields")):
             with self.subTest(text=text):
                 with self.assertRaisesRegex(SilinkError, why):
-                    targets.parse(text, "x")
+                    unmet.parse(text, "x")
 
 
 def git(repo: Path, *args: str) -> str:
@@ -299,7 +302,7 @@ class Release(unittest.TestCase):
         with self.assertRaises(SilinkError) as e:
             release.cut(repo, repo / "build" / "release", fresh=lambda: regenerated)
         self.assertIn("differs from the list a full build", str(e.exception))
-        for r in targets.parse(regenerated, "shared")[:5]:
+        for r in unmet.parse(regenerated, "shared")[:5]:
             self.assertIn(r["figure"], str(e.exception))
         self.assertEqual(archives(repo), [])
 
@@ -338,7 +341,7 @@ class Release(unittest.TestCase):
         shared full build's list: tests/test_library.py); released only from an empty list equal to it."""
         rows = release.committed_unmet(ROOT)
         regenerated = (library()[0] / targets.UNMET).read_text()
-        self.assertEqual(rows, targets.parse(regenerated, "shared"))
+        self.assertEqual(rows, unmet.parse(regenerated, "shared"))
         if rows:
             r = make_release(ROOT)
             self.assertNotEqual(r.returncode, 0, r.stdout)
@@ -353,9 +356,9 @@ class CommittedList(unittest.TestCase):
     def test_header_and_rows(self):
         text = (ROOT / targets.UNMET).read_text()
         self.assertTrue(text.startswith(HEADER))
-        rows = targets.parse(text, targets.UNMET)
+        rows = unmet.parse(text, targets.UNMET)
         not_built = [r for r in rows if r["measured"].startswith(targets.NOT_BUILT)]
-        self.assertEqual(len(not_built), len([p for p in targets.parts() if p.name in {r["figure"] for r in rows}]))
+        self.assertEqual(len(not_built), len([p for p in product.parts() if p.name in {r["figure"] for r in rows}]))
 
     def test_cli_prints_the_list_committed_at_head(self):
         repo = clone("cli")
@@ -363,7 +366,7 @@ class CommittedList(unittest.TestCase):
         r = subprocess.run([sys.executable, "-m", "silink", "unmet"], cwd=repo, capture_output=True, text=True,
                            env={**os.environ, "PDK": "ihp-sg13g2"})
         self.assertEqual(r.returncode, 0, r.stderr)
-        self.assertEqual(r.stdout, targets.table_text(release.committed_unmet(ROOT)))
+        self.assertEqual(r.stdout, unmet.table_text(release.committed_unmet(ROOT)))
 
 
 class SharedBuild(unittest.TestCase):
@@ -374,26 +377,26 @@ class SharedBuild(unittest.TestCase):
     def setUpClass(cls):
         cls.out, cls.res = library()
         cls.b = output.facts(cls.res, lambda rel: (cls.out / rel).read_text() if (cls.out / rel).is_file() else None)
-        cls.rows = targets.read(cls.out / targets.UNMET)
+        cls.rows = unmet.read(cls.out / targets.UNMET)
 
     def test_every_part_not_built_is_a_row_and_no_built_one(self):
         listed = by_figure(self.rows)
-        for p in targets.parts():
+        for p in product.parts():
             with self.subTest(p.name):
                 state, _ = p.judge(self.b)
-                self.assertNotEqual(state, targets.UNJUDGED)            # a full build judges every part
-                self.assertEqual(p.name in listed, state != targets.BUILT)
+                self.assertNotEqual(state, product.UNJUDGED)            # a full build judges every part
+                self.assertEqual(p.name in listed, state != product.BUILT)
                 if p.name in listed:
                     self.assertTrue(listed[p.name]["measured"].startswith(targets.NOT_BUILT))
 
     def test_parts_on_the_real_build(self):
-        built = targets.Part("p", "s", (targets.File("reports/cells/cml_buf.md"), targets.Passed("cml_buf")))
-        self.assertEqual(built.judge(self.b), (targets.BUILT, ""))
-        no_report = targets.Part("p", "s", (targets.File("reports/cells/cml_none.md"), targets.Passed("cml_buf")))
-        self.assertEqual(no_report.judge(self.b)[0], targets.MISSING)
+        built = product.Part("p", "s", (product.File("reports/cells/cml_buf.md"), product.Passed("cml_buf")))
+        self.assertEqual(built.judge(self.b), (product.BUILT, ""))
+        no_report = product.Part("p", "s", (product.File("reports/cells/cml_none.md"), product.Passed("cml_buf")))
+        self.assertEqual(no_report.judge(self.b)[0], product.MISSING)
         failing = targets.Build(self.b.tables, {**self.b.checks, "cml_buf": self.b.checks["cml_buf"] + [bad("swing tt")]},
                                 self.b.judged, self.b.file, self.b.subjects)
-        self.assertEqual(built.judge(failing)[0], targets.FAILED)
+        self.assertEqual(built.judge(failing)[0], product.FAILED)
 
     def test_a_table_row_deleted_turns_its_target_into_not_measured(self):
         cml = (self.out / "reports/cml.csv").read_text()
@@ -401,7 +404,7 @@ class SharedBuild(unittest.TestCase):
         cut = "".join(l for l in cml.splitlines(keepends=True) if not l.startswith("cml_buf,tt,"))
         files = {"reports/cml.csv": cut}
         b = output.facts(self.res, lambda rel: files.get(rel) or self.b.file(rel))
-        rows, _ = targets.unmet_rows(b, self.rows)
+        rows, _ = unmet.unmet_rows(b, self.rows)
         self.assertEqual(by_figure(rows)[BUF_DELAY]["measured"], targets.NO_VALUE)
 
 
@@ -415,17 +418,17 @@ class OneCellBuild(unittest.TestCase):
             shutil.rmtree(out)
         for d in ("lib", "reports"):
             shutil.copytree(ROOT / d, out / d)
-        committed = targets.read(ROOT / targets.UNMET)
+        committed = unmet.read(ROOT / targets.UNMET)
         seeded = FailedChecks.SEEDED
         term = check_row("cml_term50", "kit DRC")           # re-judged by this build, and passing: it leaves
-        (out / targets.UNMET).write_text(views.csv_text(targets.COLUMNS, committed + seeded + [term]))
+        (out / targets.UNMET).write_text(csv_tables.csv_text(targets.COLUMNS, committed + seeded + [term]))
         cml = (out / "reports/cml.csv").read_text()
         (out / "reports/cml.csv").write_text("".join(l for l in cml.splitlines(keepends=True)
                                                      if not l.startswith("cml_buf,tt,")))
         r = subprocess.run([sys.executable, "-m", "silink", "build", "cml_term50", "--out", str(out), "--jobs", "2"],
                            cwd=ROOT, capture_output=True, text=True, env={**os.environ, "PDK": "ihp-sg13g2"})
         self.assertEqual(r.returncode, 0, r.stdout + r.stderr)
-        rows = targets.read(out / targets.UNMET)
+        rows = unmet.read(out / targets.UNMET)
         got = by_figure(rows)
         for s in seeded:
             self.assertEqual(got.get(s["figure"]), s)

@@ -1,0 +1,269 @@
+"""Sign-off of the placed and routed block: the merged GDS and its kit DRC and LVS.
+
+`merge_gds()`: KLayout reads the kit tech LEF, the library LEF and the routed DEF with the kit's
+layer map, and takes every cell from its generated GDS (never the LEF abstract); `connectivity()`
+checks the metal-only nets of the merged GDS against the DEF; `block_cdl()` expands the routed
+Verilog netlist with the cells' CDL subcircuits; `verify_block()` runs the kit DRC (zero
+violations) and the kit LVS of the merged GDS against it.
+"""
+from __future__ import annotations
+
+import re
+import time
+from pathlib import Path
+
+from silink.blocks.lef_read import SUPPLY_PINS, read_lef
+from silink.blocks.openroad import def_components, tech_lef
+from silink.blocks.tdc import BlockResult, TOP
+from silink.errors import SilinkError
+from silink.kit import tech
+from silink.signoff import kitdrc, kitlvs
+
+
+# ---------------------------------------------------------------------------------------------
+# GDS merge: DEF + real cell layouts
+
+def _cell_sources(cell_gds: list[Path], wanted: set[str]):
+    """name -> (Layout, Cell) of each wanted cell, from whichever GDS holds it (first wins)."""
+    import klayout.db as db
+    found = {}
+    for path in cell_gds:
+        ly = db.Layout()
+        ly.read(str(path))
+        for name in wanted - set(found):
+            c = ly.cell(name)
+            if c is not None:
+                found[name] = (ly, c)
+    missing = wanted - set(found)
+    if missing:
+        raise SilinkError(f"no GDS layout for cells {sorted(missing)} in {[str(p) for p in cell_gds]}")
+    return found
+
+
+def merge_gds(def_file: Path, lef_files: list[Path], cell_gds: list[Path], out: Path) -> Path:
+    """KLayout LEF/DEF reader with the kit's layer map; each macro taken from its GDS (macro
+    resolution 'always GDS'); checked afterwards: every placed cell equals its source layout."""
+    import klayout.db as db
+    masters = set(def_components(def_file)[0].values())
+    src = _cell_sources(cell_gds, masters)
+    macro_ly = db.Layout()
+    macro_ly.dbu = tech.DBU
+    # every macro cell created first: a macro also used inside another cell's GDS then keeps its name
+    targets = {name: macro_ly.create_cell(name) for name in sorted(src)}
+    for name, (ly, c) in sorted(src.items()):
+        if abs(ly.dbu - tech.DBU) > 1e-12:
+            raise SilinkError(f"{name}: GDS database unit {ly.dbu} differs from {tech.DBU}")
+        targets[name].copy_tree(c)
+    cfg = db.LEFDEFReaderConfiguration()
+    cfg.map_file = str(tech.kit_path("libs.tech", "klayout", "tech", "sg13g2.map"))
+    cfg.lef_files = [str(tech_lef())] + [str(p) for p in lef_files]
+    cfg.read_lef_with_def = False
+    cfg.macro_resolution_mode = 2            # always GDS: the LEF abstract is never drawn
+    cfg.macro_layouts = [macro_ly]
+    cfg.produce_cell_outlines = False
+    cfg.dbu = tech.DBU
+    opts = db.LoadLayoutOptions()
+    opts.lefdef_config = cfg
+    ly = db.Layout()
+    ly.read(str(def_file), opts)
+    top = ly.cell(TOP)
+    if top is None:
+        raise SilinkError(f"the DEF {def_file} gave no cell {TOP}")
+    # every instantiated cell must be the real layout: same bounding box and same shape count per layer
+    for name, (sly, sc) in src.items():
+        mc = ly.cell(name)
+        if mc is None:
+            raise SilinkError(f"merged layout has no cell {name}")
+        for li in sly.layer_indexes():
+            info = sly.get_info(li)
+            ti = ly.find_layer(info.layer, info.datatype)
+            n_src = sum(1 for _ in sc.begin_shapes_rec(li).each())
+            n_dst = sum(1 for _ in mc.begin_shapes_rec(ti).each()) if ti is not None else 0
+            if n_src != n_dst:
+                raise SilinkError(f"merged cell {name} differs from its GDS on {info}: {n_dst} shapes, not {n_src}")
+    for c in ly.top_cells():
+        if c.name != TOP:
+            c.delete()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+def def_placements(def_file: Path) -> dict[str, tuple[str, float, float, str]]:
+    """DEF COMPONENTS: instance -> (master, x, y, orient), um."""
+    text = def_file.read_text()
+    units = float(re.search(r"^UNITS DISTANCE MICRONS (\d+)", text, re.M).group(1))
+    out = {}
+    for name, master, x, y, orient in re.findall(
+            r"^\s*- (\S+) (\S+) .*?\+ (?:PLACED|FIXED|FIRM|COVER) \( (-?\d+) (-?\d+) \) (\w+)", text, re.M):
+        out[name] = (master, int(x) / units, int(y) / units, orient)
+    return out
+
+
+def _place(orient: str, w: float, h: float, x: float, y: float, px: float, py: float) -> tuple[float, float]:
+    """A macro point (px, py) in the die frame for a DEF placement (x, y = lower left of the placed bbox)."""
+    if orient == "N":
+        return x + px, y + py
+    if orient == "FS":
+        return x + px, y + h - py
+    if orient == "FN":
+        return x + w - px, y + py
+    if orient == "S":
+        return x + w - px, y + h - py
+    raise SilinkError(f"placement orientation {orient} is not handled")
+
+
+def connectivity(gds: Path, def_file: Path, routed_verilog: Path, lef_files: list[Path]) -> list[str]:
+    """Metal-only LVS of the merged GDS: KLayout extracts the nets of Metal1..Metal5 (flat, through the
+    kit's via layers), every instance pin is probed at the centre of its first LEF pin rectangle, and
+    the partition of pins into nets must equal the routed netlist's (each supply pin on its own
+    block-wide net). Independent of devices: it checks the routing and the merge on the stub cells."""
+    import klayout.db as db
+    macros, _ = read_lef(lef_files)
+    _, insts = parse_verilog_netlist(routed_verilog.read_text())
+    places = def_placements(def_file)
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(TOP)
+    top.flatten(-1, True)               # one circuit: every probe answers with a net of the block
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+    metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    vias = ["Via1", "Via2", "Via3", "Via4"]
+    reg = {n: l2n.make_layer(ly.layer(*tech.layer(n)), n) for n in metals + vias}
+    for n in metals:
+        l2n.connect(reg[n])
+    for k, v in enumerate(vias):
+        l2n.connect(reg[metals[k]], reg[v])
+        l2n.connect(reg[v], reg[metals[k + 1]])
+    l2n.extract_netlist()
+    expected: dict[tuple[str, str], str] = {}
+    for name, (cell, pins) in insts.items():
+        for pin in macros[cell].pins:
+            net = _norm(pin) if _norm(pin) in SUPPLY_PINS else pins.get(pin)
+            if net:
+                expected[(name, pin)] = net
+    errors = []
+    got: dict[tuple[str, str], object] = {}
+    for (name, pin), net in expected.items():
+        master, x, y, orient = places[name]
+        mac = macros[master]
+        layer, x1, y1, x2, y2 = mac.pins[pin].shapes[0]
+        px, py = _place(orient, mac.width, mac.height, x, y, (x1 + x2) / 2, (y1 + y2) / 2)
+        n = l2n.probe_net(reg[layer], db.DPoint(px, py))
+        if n is None:
+            errors.append(f"{name}/{pin}: no {layer} at ({px:.3f}, {py:.3f})")
+        else:
+            got[(name, pin)] = (n.circuit().name, n.cluster_id)
+    by_net: dict[str, set] = {}
+    by_id: dict[object, set] = {}
+    for term, cid in got.items():
+        by_net.setdefault(expected[term], set()).add(cid)
+        by_id.setdefault(cid, set()).add(expected[term])
+    errors += [f"net {n} is open: {len(c)} pieces" for n, c in sorted(by_net.items()) if len(c) > 1]
+    errors += [f"short between nets {sorted(n)}" for n in by_id.values() if len(n) > 1]
+    return errors
+
+
+# ---------------------------------------------------------------------------------------------
+# CDL of the block
+
+def parse_subckts(cdl_files: list[Path]) -> dict[str, tuple[list[str], str]]:
+    """subcircuit name -> (ports, text), continuation lines joined."""
+    out = {}
+    for path in cdl_files:
+        lines = []
+        for line in Path(path).read_text().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        cur = None
+        for line in lines:
+            tok = line.split()
+            if tok and tok[0].upper() == ".SUBCKT":
+                cur = (tok[1], [t for t in tok[2:] if "=" not in t], [line])
+            elif cur is not None:
+                cur[2].append(line)
+                if tok and tok[0].upper() == ".ENDS":
+                    out.setdefault(cur[0], (cur[1], "\n".join(cur[2])))
+                    cur = None
+    return out
+
+
+def _norm(pin: str) -> str:
+    return pin.replace("<", "[").replace(">", "]")
+
+
+def parse_verilog_netlist(text: str) -> tuple[list[str], dict[str, tuple[str, dict[str, str]]]]:
+    """A flat structural netlist (as OpenROAD writes it): ports, inst -> (cell, LEF pin -> net)."""
+    text = re.sub(r"//.*|/\*.*?\*/", "", text, flags=re.S)
+    m = re.search(r"module\s+\S+\s*\((.*?)\);(.*?)endmodule", text, re.S)
+    if not m:
+        raise SilinkError("no module in the routed Verilog")
+    ports = [p.strip() for p in m.group(1).split(",") if p.strip()]
+    body = m.group(2)
+    insts = {}
+    for cell, name, conns in re.findall(r"^\s*(\w+)\s+(\\\S+|\w+)\s*\((.*?)\)\s*;", body, re.S | re.M):
+        if cell in ("input", "output", "wire", "inout", "assign"):
+            continue
+        pins = {}
+        for pin, net in re.findall(r"\.(\\\S+|\w+)\s*\((.*?)\)\s*(?=,|$)", conns.strip(), re.S):
+            net = net.strip()
+            pin = pin.lstrip("\\")
+            if net.startswith("{"):
+                bits = [b.strip().lstrip("\\").strip() for b in net.strip("{}").split(",")]
+                for i, b in enumerate(reversed(bits)):
+                    if b:
+                        pins[f"{pin}[{i}]"] = b
+            elif net:
+                pins[pin] = net.lstrip("\\").strip()
+        insts[name.lstrip("\\")] = (cell, pins)
+    return ports, insts
+
+
+def block_cdl(routed_verilog: Path, def_file: Path, cell_cdl: list[Path], out: Path) -> Path:
+    """The block's CDL: the routed netlist's instances (physical-only ones from the DEF) as X lines
+    bound to the cells' subcircuit ports by name; supply pins on the nets of the same name."""
+    ports, insts = parse_verilog_netlist(routed_verilog.read_text())
+    comps, _ = def_components(def_file)
+    for name, master in comps.items():
+        insts.setdefault(name, (master, {}))
+    subckts = parse_subckts(cell_cdl)
+    missing = {c for c, _ in insts.values()} - set(subckts)
+    if missing:
+        raise SilinkError(f"no CDL subcircuit for cells {sorted(missing)}")
+    lines = [f"* {TOP}: generated by silink.blocks.tdc_flow from {routed_verilog.name} and {def_file.name}"]
+    for cell in sorted({c for c, _ in insts.values()}):
+        lines += [subckts[cell][1], ""]
+    supplies = [s for s in SUPPLY_PINS if s not in ports
+                and any(s in [_norm(p) for p in subckts[c][0]] for c, _ in insts.values())]
+    lines.append(f".SUBCKT {TOP} {' '.join(ports + supplies)}")
+    for name in sorted(insts):
+        cell, pins = insts[name]
+        nets = []
+        for p in subckts[cell][0]:
+            q = _norm(p)
+            if q in SUPPLY_PINS:
+                nets.append(q)
+            else:
+                nets.append(pins.get(q) or pins.get(p) or f"nc_{name}_{re.sub(r'[^A-Za-z0-9_]', '_', q)}")
+        lines.append(f"X{name} {' '.join(nets)} {cell}")
+    lines += [f".ENDS {TOP}", ""]
+    out.write_text("\n".join(lines))
+    return out
+
+
+def verify_block(res: BlockResult, lvs_run_mode: str = "deep") -> BlockResult:
+    """Kit DRC and kit LVS of the merged block, both through verify (judged complete, retried once;
+    a retry is noted in `res.notes`)."""
+    if res.gds is None or res.cdl is None:
+        raise SilinkError("verify_block needs a result made with cell_gds and cell_cdl")
+    t0 = time.monotonic()
+    # nothing else runs at this point of the build: the deck's tables on every core
+    res.drc = kitdrc.drc(res.gds, TOP, res.build_dir / "drc", mp=tech.cores())
+    t1 = time.monotonic()
+    lvs = kitlvs.lvs(res.gds, res.cdl, TOP, res.build_dir / "lvs", run_mode=lvs_run_mode)
+    res.lvs_pass, res.lvs_outcome = lvs.passed, lvs.outcome
+    res.notes += [n for n in (res.drc.retried, lvs.retried) if n]
+    res.seconds.update({"drc": t1 - t0, "lvs": time.monotonic() - t1})
+    return res

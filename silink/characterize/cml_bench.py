@@ -1,0 +1,241 @@
+"""Measurement benches on extracted netlists: what each table column means is defined here.
+
+CML buffer bench: an ideal differential sine drives a driver buffer (DRV), which drives the
+device under test (DUT), which drives one identical buffer (fan-out 1) plus a stated wire
+capacitance on each output. All three are the extracted cml_buf; one extracted cml_bias
+biases them. The DUT has its own supply source, so its supply current is its tail current.
+"""
+from __future__ import annotations
+
+import csv
+from pathlib import Path
+
+import numpy as np
+
+from silink.characterize import sim
+from silink.characterize.bench import Context, Measured, max_rate_ghz, over_corners
+from silink.cml import levels
+from silink.errors import SilinkError
+from silink.limits import gate, gates
+from silink.limits.gate import Check
+
+
+def _includes(ctx: Context, cells: list[str]) -> str:
+    return "".join(f".include {ctx.netlist(c)}\n" for c in cells)
+
+
+# --------------------------------------------------------------------------- bias
+def bias_point(ctx: Context, corner: str) -> dict[str, float]:
+    """Extracted cml_bias alone: VBN and its reference current."""
+    pex = ctx.netlist("cml_bias")
+    deck = (sim.header(corner) + _includes(ctx, ["cml_bias"]) +
+            f"Vdd vdd 0 {sim.VDD}\n" + sim.instance("b", pex, "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"})
+            + "\n.op\n")
+    o = sim.run(deck, ctx.workdir / corner, "bias_op", ["v(vbn)", "i(vdd)"])
+    return {"vbn": float(o["v(vbn)"][0]), "iref_ua": float(-o["i(vdd)"][0] * 1e6)}
+
+
+# --------------------------------------------------------------------------- buffer
+def _buffer_deck(ctx: Context, cell, corner: str, source: str, analysis: str) -> str:
+    pex = ctx.netlist(cell.name)
+    bias = ctx.netlist("cml_bias")
+
+    def buf(inst, i, o, vdd):
+        return sim.instance(inst, pex, cell.name, {"INP": f"{i}p", "INN": f"{i}n", "OUTP": f"{o}p",
+                                                    "OUTN": f"{o}n", "VBN": "vbn", "VDD": vdd, "VSS": "0"})
+    return "\n".join([
+        sim.header(corner) + _includes(ctx, [cell.name, "cml_bias"]).rstrip(),
+        f"Vdd vdd 0 {sim.VDD}", f"Vdut vdut 0 {sim.VDD}",
+        sim.instance("bias", bias, "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"}),
+        source,
+        buf("drv", "in", "a", "vdd"), buf("dut", "a", "b", "vdut"), buf("load", "b", "c", "vdd"),
+        f"Cwp bp 0 {cell.wire_cap_ff}f", f"Cwn bn 0 {cell.wire_cap_ff}f",
+        analysis, ""])
+
+
+def _diff_source(swing: float, kind: str, f: float = 0.0) -> str:
+    """Differential CML-level input: high = VDD, low = VDD - swing."""
+    hi, lo = sim.VDD, sim.VDD - swing
+    cm, amp = (hi + lo) / 2, swing / 2
+    if kind == "high":
+        return f"Vip inp 0 {hi}\nVin inn 0 {lo}"
+    if kind == "low":
+        return f"Vip inp 0 {lo}\nVin inn 0 {hi}"
+    if kind == "sine":
+        return f"Vip inp 0 SIN({cm} {amp} {f})\nVin inn 0 SIN({cm} {-amp} {f})"
+    if kind == "pulse":
+        per, tr = 1 / f, 20e-12
+        pw = per / 2 - tr
+        return (f"Vip inp 0 PULSE({lo} {hi} 0 {tr} {tr} {pw} {per})\n"
+                f"Vin inn 0 PULSE({hi} {lo} 0 {tr} {tr} {pw} {per})")
+    raise ValueError(kind)
+
+
+def buffer_swing(ctx: Context, cell, corner: str) -> dict[str, float]:
+    """DC, input held high then low: DUT single-ended swing (OUTP high level minus its low level),
+    differential peak-to-peak swing, tail current (DUT supply current) and polarity."""
+    st = {}
+    for state in ("high", "low"):
+        deck = _buffer_deck(ctx, cell, corner, _diff_source(cell.stated_swing_mv / 1000, state), ".op")
+        o = sim.run(deck, ctx.workdir / corner, f"buf_dc_{state}", ["v(bp)", "v(bn)", "i(vdut)"])
+        st[state] = {k: float(v[0]) for k, v in o.items()}
+    hi, lo = st["high"], st["low"]
+    return {"swing_mv": (hi["v(bp)"] - lo["v(bp)"]) * 1000,
+            "diff_pp_mv": ((hi["v(bp)"] - hi["v(bn)"]) - (lo["v(bp)"] - lo["v(bn)"])) * 1000,
+            "tail_ua": -(hi["i(vdut)"] + lo["i(vdut)"]) / 2 * 1e6,
+            # the differential output in the input's direction, the smaller of the two states
+            "polarity_mv": min(hi["v(bp)"] - hi["v(bn)"], lo["v(bn)"] - lo["v(bp)"]) * 1000}
+
+
+def buffer_delay(ctx: Context, cell, corner: str, f: float = 1e9) -> float:
+    """Mean of rising and falling delay, DUT differential input to differential output zero crossing."""
+    per = 1 / f
+    deck = _buffer_deck(ctx, cell, corner, _diff_source(cell.stated_swing_mv / 1000, "pulse", f),
+                        f".tran {per / 1000:.4g} {3 * per:.4g}")
+    o = sim.run(deck, ctx.workdir / corner, "buf_delay", ["v(ap)", "v(an)", "v(bp)", "v(bn)"])
+    t = o["time"]
+    keep = t > per            # skip the first period (start-up)
+    t = t[keep]
+    ri, fi = sim.crossings(t, (o["v(ap)"] - o["v(an)"])[keep])
+    ro, fo = sim.crossings(t, (o["v(bp)"] - o["v(bn)"])[keep])
+    d = [ro[np.searchsorted(ro, x)] - x for x in ri if np.searchsorted(ro, x) < len(ro)]
+    d += [fo[np.searchsorted(fo, x)] - x for x in fi if np.searchsorted(fo, x) < len(fo)]
+    if not d:
+        raise SilinkError(f"{cell.name} {corner}: no output transitions in the delay bench")
+    return float(np.mean(d)) * 1e12
+
+
+def buffer_pp_at(ctx: Context, cell, corner: str, f: float, periods: int = 10, measure: int = 4) -> float:
+    """Single-ended peak-to-peak of the DUT output (mV) in steady state under a sine at f."""
+    per = 1 / f
+    deck = _buffer_deck(ctx, cell, corner, _diff_source(cell.stated_swing_mv / 1000, "sine", f),
+                        f".tran {per / 200:.4g} {periods * per:.4g}")
+    o = sim.run(deck, ctx.workdir / corner, "buf_ac", ["v(bp)"])
+    t, v = o["time"], o["v(bp)"]
+    v = v[t >= (periods - measure) * per]
+    return float(v.max() - v.min()) * 1000
+
+
+def swing_check(cell, corner: str, smallest: float, largest: float | None = None, measured: str = "") -> Check:
+    """The stated swing (gates.swing): every swing from `smallest` to `largest` (default: the one
+    value `smallest`) at least stated_swing_mv and at most swing_max_mv single-ended. `measured`
+    says what was measured (default: the value, single-ended)."""
+    g = gates.swing(cell)
+    largest = smallest if largest is None else largest
+    measured = measured or f"{smallest:.1f} mV single-ended"
+    return Check(f"swing {corner}", g.span(smallest, largest),
+                 f"{measured}; stated {g.low:.0f} mV minimum, {g.high:.0f} mV maximum", (g.name,))
+
+
+def polarity_check(corner: str, polarity_mv: float) -> Check:
+    """INP high gives OUTP high and INP low OUTP low (gates.POLARITY on the smaller margin)."""
+    return gates.POLARITY.check(f"polarity {corner}", "INP high gives OUTP high", polarity_mv)
+
+
+def cml_buffer(ctx: Context, cell) -> Measured:
+    stated = cell.stated_swing_mv
+
+    def one(corner: str) -> Measured:
+        m = Measured()
+        dc = buffer_swing(ctx, cell, corner)
+        delay = buffer_delay(ctx, cell, corner)
+        fmax = max_rate_ghz(lambda f: buffer_pp_at(ctx, cell, corner, f) >= levels.SETTLE_FRACTION * stated)
+        m.rows.append({"corner": corner, "swing_mv": dc["swing_mv"], "stated_swing_mv": stated,
+                       "tail_ua": dc["tail_ua"], "delay_ps": delay, "fmax_ghz": fmax})
+        # differential peak to peak: twice the single-ended swing, held to the same gate
+        g = gates.swing(cell)
+        m.dc.append({"corner": corner, "quantity": "diff_swing_pp_mv", "value": dc["diff_pp_mv"],
+                     "low": 2 * g.low, "high": 2 * g.high, "pass": g.passes(dc["diff_pp_mv"] / 2)})
+        m.checks.append(swing_check(cell, corner, dc["swing_mv"]))
+        m.checks.append(polarity_check(corner, dc["polarity_mv"]))
+        return m
+    return over_corners(ctx, one)
+
+
+def iref_check(cell, corner: str, iref_ua: float) -> Check:
+    """The reference current against the stated I_ref (gates.iref)."""
+    return gates.iref(cell).check(f"iref {corner}", f"{iref_ua:.1f} uA, stated {cell.stated_iref_ua:.0f} uA "
+                                  f"+/-{cell.iref_tol:.0%}", iref_ua)
+
+
+def cml_bias(ctx: Context, cell) -> Measured:
+    """DC test of the extracted reference alone: I_ref and VBN per corner against the stated I_ref."""
+    m = Measured()
+    g = gates.iref(cell)
+    for corner in ctx.corners:
+        op = bias_point(ctx, corner)
+        check = iref_check(cell, corner, op["iref_ua"])
+        m.rows.append({"corner": corner, "tail_ua": op["iref_ua"]})
+        m.dc.append({"corner": corner, "quantity": "iref_ua", "value": op["iref_ua"], "low": g.low, "high": g.high,
+                     "pass": check.passed})
+        m.dc.append({"corner": corner, "quantity": "vbn_v", "value": op["vbn"], "low": None, "high": None,
+                     "pass": None})
+        m.checks.append(check)
+    return m
+
+
+def _term_ohms(ctx: Context, cell, netlist: Path, corner: str, tag: str) -> dict[str, float]:
+    """The cell's stated resistances, each by forcing 0.1 V across it (DC operating points):
+    differential P-N with CM open, each leg to CM with the other leg open."""
+    probes = {"r_diff_ohm": {"P": "a", "N": "0", "CM": "cm"},
+              "r_leg_p_ohm": {"P": "a", "N": "n", "CM": "0"},
+              "r_leg_n_ohm": {"P": "p", "N": "a", "CM": "0"}}
+    out = {}
+    for q in cell.stated_ohm:
+        conns = {k: v for k, v in probes[q].items() if k in cell.pins}
+        deck = (sim.header(corner) + f".include {netlist}\nVa a 0 0.1\n"
+                + sim.instance("t", netlist, cell.name, {**conns, "VSS": "0"}) + "\n.op\n")
+        o = sim.run(deck, ctx.workdir / corner, f"{tag}_{q}", ["i(va)"])
+        out[q] = 0.1 / -float(o["i(va)"][0])
+    return out
+
+
+def termination_check(cell, corner: str, q: str, v: float, schematic: float, spread: tuple[float, float]) -> Check:
+    """One resistance `q` of a termination: at every corner the extracted value `v` equals the
+    schematic's within gates.TERM_SCHEMATIC (the layout draws the stated resistor); at tt it lies
+    inside the kit spread (gates.TERM_SPREAD) and within the stated tolerance (gates.ohms)."""
+    lo, hi = spread
+    asked = [(gates.TERM_SCHEMATIC, (v, schematic))]
+    detail = f"{v:.2f} ohm, schematic {schematic:.2f} ohm ({gates.TERM_SCHEMATIC.tol * 100:g} %)"
+    if corner == "tt":
+        asked += [(gates.TERM_SPREAD, (v, lo, hi)), (gates.ohms(cell, q), (v,))]
+        detail += f"; kit spread {lo:.2f}..{hi:.2f}; stated {cell.stated_ohm[q]:.0f} ohm +/-{cell.ohm_tol * 100:g} %"
+    return gate.check_all(f"{q} {corner}", detail, *asked)
+
+
+def termination(ctx: Context, cell) -> Measured:
+    """DC test. The kit's corner spread of each resistance is taken from the hand-written schematic
+    simulated at res_bcs (ff) and res_wcs (ss); termination_check decides."""
+    m = Measured()
+    sch_nl = ctx.schematic(cell.name)
+    sch = {c: _term_ohms(ctx, cell, sch_nl, c, "sch") for c in sorted(set(ctx.corners) | {"ff", "ss"})}
+    for corner in ctx.corners:
+        ext = _term_ohms(ctx, cell, ctx.netlist(cell.name), corner, "pex")
+        m.rows.append({"corner": corner})
+        for q, v in ext.items():
+            lo, hi = sch["ff"][q], sch["ss"][q]
+            check = termination_check(cell, corner, q, v, sch[corner][q], (lo, hi))
+            m.dc.append({"corner": corner, "quantity": q, "value": v, "low": lo, "high": hi, "pass": check.passed})
+            m.checks.append(check)
+    return m
+
+
+def table_delay(table_csv: str, cell: str, corner: str) -> float | None:
+    """delay_ps of (cell, corner) in the text of a reports/cml.csv; None when the cell has none."""
+    for r in csv.DictReader(table_csv.splitlines()):
+        if r["cell"] == cell and r["corner"] == corner:
+            return float(r["delay_ps"]) if r["delay_ps"] else None
+    raise SilinkError(f"no row for {cell} at {corner} in the table")
+
+
+def resim_verdict(table: float | None, got: float | None, corner: str = "tt") -> Check:
+    """A table delay against its re-simulated value (gates.CML_RESIM: within 10 % of the table)."""
+    g = gates.CML_RESIM
+    return g.check(f"delay re-simulated {corner}", f"table {table} ps, re-simulated "
+                   f"{got if got is None else round(got, 2)} ps (within {g.tol:.0%})", got, table)
+
+
+def resim_check(table_csv: str, ctx: Context, cell, corner: str = "tt") -> Check:
+    """The table's delay of `cell` against a fresh simulation off its measuring point
+    (cell.resim_delay_ps): resim_verdict."""
+    return resim_verdict(table_delay(table_csv, cell.name, corner), cell.resim_delay_ps(ctx, corner), corner)

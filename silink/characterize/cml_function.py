@@ -1,0 +1,226 @@
+"""Function benches for CML logic cells, checked sample by sample against a Verilog model.
+
+A cell names its differential ports (`Port`) and gives a stimulus: for each logical input the
+times at which it takes each value. The same events drive
+  - ngspice: ideal differential PWL sources at the port's CML level into the extracted cell,
+    every output loaded by one extracted cml_buf plus the stated wire capacitance, the cell
+    on its own supply so its current is measured, one extracted cml_bias for VBN;
+  - Icarus Verilog: the cell's behavioural model `<cell>.v` (module named as the cell, ports
+    named as the logical ports).
+Outputs are compared at the end of every stable interval, i.e. just before each input event
+(and at the end of the run), skipping samples where the model still says x.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from silink.characterize import sim
+from silink.characterize.bench import Measured, max_rate_ghz, over_corners
+from silink.characterize.cml_bench import swing_check
+from silink.characterize.stimuli import PS, Stimulus, model_samples, pwl, sample_times
+from silink.cml import levels
+from silink.kit import tech
+from silink.limits import gate, gates
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str           # logical name, as in the Verilog model
+    p: str              # pin carrying the true signal
+    n: str              # pin carrying its complement; "" for a single-ended CMOS output
+    level: int = 1
+
+
+CMOS_FANOUT = 4         # a CMOS output drives this many of the kit's sg13g2_inv_1 (read-only reference)
+
+
+@dataclass
+class Run:
+    sample_t: np.ndarray
+    expected: dict[str, list[str]]                  # output -> '0'/'1'/'x' per sample
+    vdiff: dict[str, np.ndarray]                    # output -> differential voltage at each sample
+    supply_ua: float
+    delays_ps: dict[str, float] = field(default_factory=dict)   # input -> mean delay to an output change
+    waves: dict[str, np.ndarray] = field(default_factory=dict)
+
+    def errors(self) -> list[str]:
+        """Every compared sample whose differential output is not on the model's side of zero
+        (gates.CML_LEVEL)."""
+        out = []
+        for o, exp in self.expected.items():
+            for t, e, v in zip(self.sample_t, exp, self.vdiff[o]):
+                if e in "01" and not gates.CML_LEVEL.passes((v if e == "1" else -v) * 1000):
+                    out.append(f"{o} at {t / PS:.1f} ps: model {e}, circuit {v * 1000:+.0f} mV")
+        return out
+
+    def worst_eye_mv(self) -> float:
+        vals = [abs(v) for o, exp in self.expected.items()
+                for e, v in zip(exp, self.vdiff[o]) if e in "01"]
+        return float(min(vals)) * 1000 if vals else 0.0
+
+    def compared(self) -> int:
+        return sum(e in "01" for exp in self.expected.values() for e in exp)
+
+
+def verilog_expect(cell, stim: Stimulus, samples: np.ndarray, workdir: Path) -> dict[str, list[str]]:
+    """Run the cell's Verilog model on the same events; the model's outputs 1 ps before each sample."""
+    return model_samples(cell.verilog_path(), cell.model_name, [p.name for p in cell.inputs],
+                         [p.name for p in cell.outputs], stim.events, samples, workdir)
+
+
+def kit_stdcell_spice() -> str:
+    return str(tech.kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice"))
+
+
+def standard_load(k: int, port: Port, ctx) -> tuple[set[str], list[str]]:
+    """The library's output load: a differential output drives one extracted cml_buf, a CMOS output
+    CMOS_FANOUT of the kit's sg13g2_inv_1; both plus the stated wire capacitance per line.
+    Returns the files to include and the netlist lines (output nets o_<pin>)."""
+    if not port.n:
+        return ({kit_stdcell_spice()},
+                [f"Xinv{k}_{i} l{k}_{i} o_{port.p} vdd 0 sg13g2_inv_1" for i in range(CMOS_FANOUT)]
+                + [f"Cw{k}p o_{port.p} 0 {levels.WIRE_CAP_FF}f"])
+    buf = ctx.netlist("cml_buf")
+    return ({str(buf)},
+            [sim.instance(f"load{k}", buf, "cml_buf", {"INP": f"o_{port.p}", "INN": f"o_{port.n}",
+                                                       "OUTP": f"l{k}p", "OUTN": f"l{k}n", "VBN": "vbn",
+                                                       "VDD": "vdd", "VSS": "0"}),
+             f"Cw{k}p o_{port.p} 0 {levels.WIRE_CAP_FF}f", f"Cw{k}n o_{port.n} 0 {levels.WIRE_CAP_FF}f"])
+
+
+def deck(ctx, cell, corner: str, stim: Stimulus, edge: float) -> tuple[str, dict]:
+    pex = ctx.netlist(cell.name)
+    ports = sim.subckt_ports(pex, cell.name)
+    conns = {k: v for k, v in {"VBN": "vbn", "VDD": "vdut", "VSS": "0"}.items() if k in ports}
+    conns.update(cell.bench_pins)
+    includes = {str(pex), str(ctx.netlist("cml_bias"))}
+    lines = [f"Vdd vdd 0 {sim.VDD}", f"Vdut vdut 0 {sim.VDD}",
+             sim.instance("bias", ctx.netlist("cml_bias"), "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"})]
+    signals = []
+    for port in cell.inputs:
+        ev = stim.events[port.name]
+        hi, lo = levels.levels(port.level) if port.n else (sim.VDD, 0.0)      # CML or CMOS levels
+        lines.append(f"V{port.p} i_{port.p} 0 {pwl(ev, hi, lo, edge, False)}")
+        conns[port.p] = f"i_{port.p}"
+        signals.append(f"v(i_{port.p})")
+        if port.n:
+            lines.append(f"V{port.n} i_{port.n} 0 {pwl(ev, hi, lo, edge, True)}")
+            conns[port.n] = f"i_{port.n}"
+            signals.append(f"v(i_{port.n})")
+    outs = []
+    for k, port in enumerate(cell.outputs):
+        inc, load = cell.output_load(k, port, ctx)
+        includes |= inc
+        lines += load
+        conns[port.p] = f"o_{port.p}"
+        outs.append(f"v(o_{port.p})")
+        if port.n:
+            conns[port.n] = f"o_{port.n}"
+            outs.append(f"v(o_{port.n})")
+    lines.append(sim.instance("dut", pex, cell.name, conns))
+    step = stim.period / 100           # the largest step; ngspice refines at every edge
+    lines.append(f".tran {step:.4g} {stim.stop:.6g}")
+    head = [sim.header(corner).rstrip()] + [f".include {f}" for f in sorted(includes)]
+    return "\n".join(head + lines) + "\n", {"signals": outs + signals + ["i(vdut)"]}
+
+
+def run(ctx, cell, corner: str, stim: Stimulus, tag: str, extra: tuple[str, ...] = ()) -> Run:
+    """Simulate and compare. `extra` names more vectors to keep (e.g. v(xdut.net), @n.xdut...[ids]);
+    they come back in Run.waves."""
+    edge = levels.EDGE_PS * PS
+    text, meta = deck(ctx, cell, corner, stim, edge)
+    wd = ctx.workdir / corner
+    o = sim.run(text, wd, tag, meta["signals"] + list(extra))
+    t = o["time"]
+    samples = sample_times(stim)
+    expected = verilog_expect(cell, stim, samples, wd / f"{tag}_v")
+    # differential outputs: v(p) - v(n); CMOS outputs: 2 (v - VDD/2), so a full-rail output reads
+    # +-VDD like a differential one of VDD swing
+    vd = {p.name: o[f"v(o_{p.p})"] - o[f"v(o_{p.n})"] if p.n else 2 * (o[f"v(o_{p.p})"] - sim.VDD / 2)
+          for p in cell.outputs}
+    at = {n: np.interp(samples, t, v) for n, v in vd.items()}
+    res = Run(samples, expected, at, -float(np.mean(o["i(vdut)"])) * 1e6,
+              waves={"time": t, **{f"out_{n}": v for n, v in vd.items()}, **{x: o[x] for x in extra}})
+    res.delays_ps = _delays(t, vd, stim, edge)
+    return res
+
+
+def _delays(t, vd, stim: Stimulus, edge: float) -> dict[str, float]:
+    """For each output zero crossing after the skip time, the input event just before it is its
+    cause; delay = crossing - (event + edge / 2). Mean per input."""
+    events = sorted((te + edge / 2, name) for name, ev in stim.events.items() for te, _ in ev[1:])
+    times = np.array([e[0] for e in events])
+    per: dict[str, list[float]] = {}
+    for v in vd.values():
+        for tc in sorted(np.concatenate(sim.crossings(t, v))):
+            if tc < stim.skip:
+                continue
+            k = np.searchsorted(times, tc) - 1
+            if k >= 0 and tc - times[k] < stim.period:
+                per.setdefault(events[k][1], []).append(tc - times[k])
+    return {k: float(np.mean(v)) / PS for k, v in per.items()}
+
+
+# --------------------------------------------------------------------------- the standard measurement
+SLOW_PERIOD = 1e-9       # function and swing are checked at this unit interval
+HOLD_PERIOD = 4e-9       # and again at this one: a static cell must hold its state
+RESIM_PERIOD = 1.25e-9   # the table's delay re-simulated at this unit interval (CmlCell.resim_delay_ps);
+                         # compared within gates.CML_RESIM
+CYCLES = 12              # periods of a function run
+RATE_CYCLES = 8          # periods of each run of the toggle-rate search
+RATE_CORNERS = ("tt", "ss")   # the toggle-rate search runs at these (ff is checked for function and swing)
+
+
+def function_check(cell, corner: str, compared: list[int], errs: list[str]):
+    """The function at one corner: no sample against the model wrong (gates.MISMATCHES, each sample
+    by gates.CML_LEVEL), and every run (`compared`: samples per run) compared at least one
+    (gates.SAMPLES)."""
+    return gate.check_all(f"function {corner}", f"{sum(compared)} samples against {cell.verilog_path().name} "
+                          f"at {SLOW_PERIOD / PS:.0f} and {HOLD_PERIOD / PS:.0f} ps"
+                          + (f"; first mismatch: {errs[0]}" if errs else ""),
+                          (gates.MISMATCHES, (len(errs),)), (gates.SAMPLES, (min(compared),)), also=(gates.CML_LEVEL,))
+
+
+def measure(ctx, cell):
+    """Function (Verilog model), swing, supply current and delays at a slow rate; then the
+    highest rate at which the outputs are still right with an eye of 90 % of the stated swing."""
+    stated = cell.stated_swing_mv
+
+    def one(corner: str) -> Measured:
+        m = Measured()
+        slow = run(ctx, cell, corner, cell.function_stimulus(SLOW_PERIOD), "slow")
+        hold = run(ctx, cell, corner, cell.function_stimulus(HOLD_PERIOD), "hold")
+        m.checks.append(function_check(cell, corner, [slow.compared(), hold.compared()],
+                                       slow.errors() + hold.errors()))
+        # the stated swing is a settled swing: read it where the outputs have settled, in the run at
+        # the long unit interval (the short one checks the function; the toggle-rate search the eye)
+        eye = hold.worst_eye_mv()
+        peak = max(float(np.max(np.abs(v))) for r in (slow, hold) for v in r.vdiff.values()) * 1000
+        m.checks.append(swing_check(cell, corner, eye, peak,
+                                    f"{eye:.1f} mV single-ended at the samples (worst) at {HOLD_PERIOD / PS:.0f} ps, "
+                                    f"{peak:.1f} mV at most"))
+
+        fmax = toggle_rate_ghz(ctx, cell, corner) if corner in RATE_CORNERS else None
+        m.rows.append({"corner": corner, "swing_mv": eye, "stated_swing_mv": stated, "tail_ua": slow.supply_ua,
+                       "delay_ps": slow.delays_ps.get(cell.delay_from), "fmax_ghz": fmax})
+        for name, d in sorted(slow.delays_ps.items()):
+            m.dc.append({"corner": corner, "quantity": f"delay_{name}_ps", "value": d,
+                         "low": None, "high": None, "pass": None})
+        extra = cell.corner_extras(ctx, corner)
+        m.dc += extra.dc
+        m.checks += extra.checks
+        return m
+    return over_corners(ctx, one)
+
+
+def toggle_rate_ghz(ctx, cell, corner: str) -> float:
+    """The highest rate at which the outputs still match the model with an eye of SETTLE_FRACTION of
+    the stated swing at every sample (bisection, 1 %), on the cell's toggle-rate stimulus."""
+
+    def ok_at(f: float) -> bool:
+        r = run(ctx, cell, corner, cell.stimulus(cell.rate_to_period(f), RATE_CYCLES), "rate")
+        return not r.errors() and r.worst_eye_mv() >= levels.SETTLE_FRACTION * cell.stated_swing_mv
+    return max_rate_ghz(ok_at, lo=0.25e9, hi=50e9, rel=0.01)

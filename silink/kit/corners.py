@@ -1,0 +1,49 @@
+"""The process corners as the kit's Liberty files name them: models, supply and temperature.
+
+`CORNERS` holds the two PVT points of the tall library's Liberty files and benches (typical:
+mos_tt/res_typ at 1.2 V, 25 C; slow: mos_ss/res_wcs at 1.08 V, 125 C); `library_name` names a
+Liberty library after its corner (`silink_tall_typ_1p20V_25C`). The ngspice model sections of a
+corner name are in `silink.characterize.sim`.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from silink.errors import SilinkError
+
+
+@dataclass(frozen=True)
+class Corner:
+    key: str          # short name used in library names
+    models: str       # sim.CORNERS key
+    vdd: float
+    temp: float
+
+    @property
+    def library(self) -> str:
+        return library_name(self)
+
+    @property
+    def opcond(self) -> str:
+        return f"{self.key}_{_volt(self.vdd)}V_{self.temp:g}C"
+
+
+def _volt(v: float) -> str:
+    return f"{v:.2f}".replace(".", "p")
+
+
+CORNERS = {"typical": Corner("typ", "tt", 1.2, 25.0), "slow": Corner("slow", "ss", 1.08, 125.0)}
+CORNERS["typ"] = CORNERS["typical"]
+
+
+def corner_of(corner: str | Corner) -> Corner:
+    if isinstance(corner, Corner):
+        return corner
+    if corner not in CORNERS:
+        raise SilinkError(f"unknown Liberty corner '{corner}' (known: {', '.join(CORNERS)})")
+    return CORNERS[corner]
+
+
+def library_name(corner: str | Corner, family: str = "silink_tall") -> str:
+    c = corner_of(corner)
+    return f"{family}_{c.opcond}"

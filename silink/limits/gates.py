@@ -1,0 +1,188 @@
+"""Every pass/fail decision of the project, made in one place: the gates (their kinds:
+limits.gate).
+
+A gate is a limit with a side, a unit and a subject. Each check site (a bench, the build, the block
+report) asks its gate and records which gate decided (`Check.gates`), so that a test over a full
+build can show that every check was made by a registered gate (acceptance.gate_table).
+
+Per-cell limits come from the cell (its stated swing, reference current, resistances, duty cycle,
+branch-current tolerance, ...): `swing(cell)` and the like make the cell's gate; `cell_gates(cell)`
+says which of them a cell has.
+"""
+from __future__ import annotations
+
+from silink.limits.gate import (Between, Confirmation, Equal, Gate, Limit, Ordering, Relative, Verdict,
+                                none_allowed)
+
+
+# =========================================================================== static gates
+# ---- physical, every cell and array
+DRC = none_allowed("kit DRC", "violations of the kit DRC (run_drc.py --no_density, both decks)",
+                   "build.physical_checks, build.drc_check (both abutment arrays), output.block_checks",
+                   boundary="a Metal1 spacing cut to 0.175 um fails (M1.b), 0.180 um passes, in one batched "
+                            "run beside the intact cell (tests/test_library.py)")
+LVS = Verdict(key="kit LVS", judges="the kit LVS (run_lvs.py) says the layout matches its schematic",
+              unit="-", where="build.physical_checks (cells, device-less cells' wrapper), output.block_checks, the lvs "
+                    "column of reports/cml.csv and tall.csv")
+RING = none_allowed("guard-ring breaks", "breaks of a tall cell's ptap/ntap rings (ringqa.ring_breaks)",
+                    "build.physical_checks, the ringqa column of reports/tall.csv",
+                    boundary="a ring gap of one grid step (0.005 um) is reported (tests/test_ringqa.py)")
+LEF_PINS = none_allowed("LEF pins", "LEF pin rectangles that are not a labelled pin shape of the layout "
+                        "(abstract.lef_pin_errors)", "abstract.lef_pin_check (output.build_and_write)",
+                        boundary="a LEF pin moved by one grid step (0.005 um) fails (tests/test_library.py)")
+INDEPENDENT = Limit(key="independence", judges="XOR area of Activ/GatPoly/Metal1 against the closest kit cell, "
+                    "as a fraction of the union (0: a copy)", unit="fraction", low=1e-6, low_strict=True,
+                    where="independence.check (output.build_and_write)")
+# ---- logic function
+CML_LEVEL = Limit(key="CML logic level", judges="a compared sample's differential output (CMOS: 2 (v - VDD/2)) "
+                  "in the direction of the model's bit", unit="mV", low=0, low_strict=True, resolution=0.1,
+                  where="cml_function.Run.errors (cml_function.measure, kit_reference.measure, cml_bbpd sign)")
+TALL_LEVEL = Limit(key="tall logic level", judges="a compared sample's distance from the model's rail "
+                   "(tall cells, ties)", unit="x VDD", high=0.10,
+                   where="tall_function.level_ok (function_check, constant_check, the divider's power-up state)")
+MISMATCHES = none_allowed("function mismatches", "samples where the circuit disagrees with its Verilog model",
+                          "cml_function.function_check, kit_reference.measure, cml_bbpd sign_check, "
+                          "tall_function.function_verdict, tall_function.constant_verdict")
+SAMPLES = Limit(key="function samples", judges="samples compared with the Verilog model", unit="count", low=1,
+                resolution=1, floor=0, where="cml_function.function_check, tall_function.function_verdict")
+POLARITY = Limit(key="buffer polarity", judges="cml_buf's differential output in the direction of its input "
+                 "(the smaller of the two DC states)", unit="mV", low=0, low_strict=True, resolution=0.1,
+                 where="cml_bench.polarity_check (cml_bench.cml_buffer)")
+BBPD_WANTED = Limit(key="bbpd wanted pulses", judges="samples at which the expected phase-detector output "
+                    "(LATE for early data, EARLY for late data) is high", unit="count", low=1, resolution=1,
+                    floor=0, where="cml_bbpd.sign_check")
+BBPD_OTHER = none_allowed("bbpd other pulses", "samples at which the other phase-detector output is high",
+                          "cml_bbpd.sign_check")
+# ---- re-simulation
+RESIM_TOL = 0.10
+CML_RESIM = Relative(key="CML delay re-simulated", judges="a CML cell's delay_ps (reports/cml.csv, the reference) "
+                     "against a fresh simulation off its measuring point", unit="ps", tol=RESIM_TOL,
+                     where="cml_bench.resim_verdict (cml_bench.resim_check, tests/test_library.py)")
+LIBERTY_RESIM = Relative(key="Liberty arc re-simulated", judges="a written Liberty table value against a fresh "
+                         "simulation (the reference) at 0.05 ns / 0.02 pF", unit="ns", tol=RESIM_TOL,
+                         where="nldm.arc_within (nldm.check_arc, tall_function.resim_verdict)")
+SETUP_HOLD = Confirmation(key="setup/hold confirmed", judges="a Liberty setup or hold figure against fresh decks "
+                          "(nldm.confirm_constraint)", unit="ns", margin=0.05,
+                          where="nldm.confirmation_check (tests/test_tall.py)")
+# ---- cell measurements with a project-wide limit
+TERM_SCHEMATIC = Relative(key="termination to schematic", judges="a termination's extracted resistance against "
+                          "its schematic's at the same corner", unit="ohm", tol=0.01,
+                          where="cml_bench.termination_check")
+TERM_SPREAD = Between(key="termination kit spread", judges="a termination's extracted resistance at tt inside the "
+                      "kit's spread (its schematic at res_bcs .. res_wcs)", unit="ohm", example=(97.0, 103.0),
+                      where="cml_bench.termination_check")
+OSCILLATES = Limit(key="oscillates", judges="a DCO's frequency at each setting (cml_dco4: each control current; "
+                   "tall_dco_cs: each code and VBN)", unit="MHz", low=0, low_strict=True, resolution=0.001, floor=0,
+                   where="cml_dco4.oscillation_check, tall_dco_cs.tuning_checks and its dc rows, output.tall_block (the "
+                         "block's clock)")
+HYSTERESIS = Limit(key="select-path hysteresis", judges="largest up/down difference of a selector's DC transfer "
+                   "(R_F sweep)", unit="mV", high=5.0, high_strict=True,
+                   where="cml_mux2fb.best_rf, cml_mux2fb dc rows")
+RF_OPTIMUM = Equal(key="R_F at the sweep optimum", judges="cml_mux2fb's drawn R_F length against the sweep's "
+                   "highest-gain length free of hysteresis", unit="um", resolution=0.1, example=0.5,
+                   where="cml_mux2fb.rf_check")
+LSB = Limit(key="TDC LSB", judges="a TDC stage's LSB (delay-line stage delay; vernier slow minus fast)", unit="ps",
+            low=0, low_strict=True, resolution=0.01, where="tall_timing.lsb_check")
+DEVICELESS = none_allowed("device-less: devices", "devices in the extraction of a tap or fill cell",
+                          "tall_function.deviceless_verdict")
+SUPPLIES_APART = none_allowed("device-less: supplies", "of VDD and VSS, ports missing from a device-less "
+                              "cell's extraction (a short merges them)", "tall_function.deviceless_verdict")
+RAN = Verdict(key="ran", judges="a bench or flow ran to its end (an error in it fails the check)", unit="-",
+              where="tall_function.measure, output.tall_block")
+# ---- the TDC block
+ROUTE = none_allowed("route violations", "the detailed router's violations (OpenROAD)", "output.block_checks")
+UNPLACED = none_allowed("unplaced instances", "block instances not placed", "output.block_checks")
+CONNECTIVITY = none_allowed("block connectivity", "metal-only net errors of the merged block GDS",
+                            "output.block_checks")
+
+# a target, not a check: a miss is a row of reports/unmet.csv (make release refuses), not a failed build
+SLACK = Limit(key="block slack", judges="the TDC block's worst setup and hold slack at its stated clock (a target: "
+              "a miss is a row of reports/unmet.csv)", unit="ns", low=0, resolution=0.001,
+              where="targets.Target.met (the block's slack targets)")
+
+STATIC = (DRC, LVS, RING, LEF_PINS, INDEPENDENT, CML_LEVEL, TALL_LEVEL, MISMATCHES, SAMPLES, POLARITY,
+          BBPD_WANTED, BBPD_OTHER, CML_RESIM, LIBERTY_RESIM, SETUP_HOLD, TERM_SCHEMATIC, TERM_SPREAD, OSCILLATES,
+          HYSTERESIS, RF_OPTIMUM, LSB, DEVICELESS, SUPPLIES_APART, RAN, ROUTE, UNPLACED, CONNECTIVITY, SLACK)
+
+
+# =========================================================================== per-cell gates
+def swing(cell) -> Limit:
+    """The cell's stated single-ended swing: at least stated_swing_mv, at most swing_max_mv."""
+    return Limit(key="swing", subject=cell.name, judges="single-ended output swing (settled minimum, peak maximum)",
+                 unit="mV", low=cell.stated_swing_mv, high=cell.swing_max_mv,
+                 where="cml_bench.swing_check (cml_buf: DC states, and its diff_swing_pp_mv row; logic cells: "
+                       "cml_function.measure; cml_dco4: each control current)")
+
+
+def iref(cell) -> Limit:
+    lo, hi = (1 - cell.iref_tol) * cell.stated_iref_ua, (1 + cell.iref_tol) * cell.stated_iref_ua
+    return Limit(key="I_ref", subject=cell.name, judges=f"reference current, stated {cell.stated_iref_ua:g} uA "
+                 f"+/-{cell.iref_tol:.0%}", unit="uA", low=lo, high=hi, where="cml_bench.iref_check (cml_bench.cml_bias)")
+
+
+def ohms(cell, quantity: str) -> Limit:
+    s, tol = cell.stated_ohm[quantity], cell.ohm_tol
+    return Limit(key="termination stated", subject=f"{cell.name}.{quantity}", judges=f"extracted resistance at tt, "
+                 f"stated {s:g} ohm +/-{tol:.0%}", unit="ohm", low=s * (1 - tol), high=s * (1 + tol),
+                 where="cml_bench.termination_check")
+
+
+def duty(cell) -> Limit:
+    return Limit(key="duty cycle", subject=cell.name, judges=f"high time / period of OUT for a 50 % clock at "
+                 f"{cell.duty_ghz:g} GHz", unit="fraction", low=0.5 - cell.duty_tol, high=0.5 + cell.duty_tol,
+                 where="cml_c2c.duty_check")
+
+
+def dffm_currents(cell) -> tuple[Ordering, Relative, Ordering]:
+    """I1 > I3, I3 = I4 within current_tol (of the larger), min(I3, I4) > I2."""
+    w = "cml_dffm.current_check"
+    return (Ordering(key="I1 > I3", subject=cell.name, judges="master-read current I1 above master-latch I3",
+                     unit="uA", direction="decreasing", where=w),
+            Relative(key="I3 = I4", subject=cell.name, judges="master-latch I3 and slave-read I4 equal", unit="uA",
+                     tol=cell.current_tol, scale="larger", where=w),
+            Ordering(key="I3, I4 > I2", subject=cell.name, judges="the smaller of I3, I4 above slave-latch I2",
+                     unit="uA", direction="decreasing", where=w))
+
+
+def slave_ratio(cell) -> Limit:
+    return Limit(key="slave/master swing", subject=cell.name, judges="slave hold swing over the master's swing",
+                 unit="ratio", high=cell.slave_ratio_max, where="cml_dffm.ratio_check")
+
+
+def control_tuning(cell) -> Ordering:
+    return Ordering(key="tuning", subject=cell.name, judges="frequency at control currents "
+                    + ", ".join(f"{i:g}" for i in cell.control_ua) + " uA", unit="GHz", direction="decreasing",
+                    points=len(cell.control_ua), where="cml_dco4.tuning_check")
+
+
+def code_tuning(cell) -> Ordering:
+    return Ordering(key="frequency falls with the code", subject=cell.name, judges=f"frequency at codes 0.."
+                    f"{cell.codes - 1}, VBN {cell.vbn_nom:g} V", unit="MHz", direction="decreasing",
+                    points=cell.codes, where="tall_dco_cs.tuning_checks")
+
+
+def vbn_tuning(cell) -> Ordering:
+    return Ordering(key="frequency rises with VBN", subject=cell.name, judges="frequency at code 0, VBN "
+                    + ", ".join(f"{v:g}" for v in cell.vbn_sweep) + " V", unit="MHz", direction="increasing",
+                    points=len(cell.vbn_sweep), where="tall_dco_cs.tuning_checks")
+
+
+def cell_gates(cell) -> list[Gate]:
+    """The per-cell gates a cell has: one for every limit it states."""
+    out: list[Gate] = []
+    if hasattr(cell, "swing_max_mv"):
+        out.append(swing(cell))
+    if hasattr(cell, "stated_iref_ua"):
+        out.append(iref(cell))
+    out += [ohms(cell, q) for q in getattr(cell, "stated_ohm", {})]
+    if hasattr(cell, "duty_tol"):
+        out.append(duty(cell))
+    if hasattr(cell, "current_tol"):
+        out += dffm_currents(cell)
+    if hasattr(cell, "slave_ratio_max"):
+        out.append(slave_ratio(cell))
+    if hasattr(cell, "control_ua"):
+        out.append(control_tuning(cell))
+    if hasattr(cell, "vbn_sweep"):
+        out += [code_tuning(cell), vbn_tuning(cell)]
+    return out

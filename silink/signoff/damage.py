@@ -1,0 +1,90 @@
+"""Planted faults, made by code on a copy of a built layout, for tests that prove a check can fail."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as db
+
+from silink.errors import SilinkError
+from silink.kit import tech
+from silink.layout.builder import Box
+
+
+def _load(gds: Path) -> tuple[db.Layout, db.Cell]:
+    ly = db.Layout()
+    ly.read(str(gds))
+    return ly, ly.top_cell()
+
+
+def _save(ly: db.Layout, out: Path) -> Path:
+    opt = db.SaveLayoutOptions()
+    opt.gds2_write_timestamps = False
+    ly.write(str(out), opt)
+    return out
+
+
+def cut_spacing(gds: Path, out: Path, layer: str = "Metal1", gap: float = 0.10) -> Box:
+    """Narrow the first facing pair of `layer` shapes found spaced more than the rule (and less than
+    rule + 0.1 um) down to `gap` um by widening one of them; for every gap up to the rule it is the
+    same pair, so a gap just below the rule and one at it differ in nothing else. Returns the added
+    rectangle."""
+    ly, top = _load(gds)
+    li = ly.find_layer(*tech.layer(layer))
+    rule = tech.rule({"Metal1": "M1_b"}.get(layer, "Mn_b"))
+    reg = db.Region(top.begin_shapes_rec(li)).merged()
+    for ep in reg.space_check(tech.um(rule + 0.1), False, db.Metrics.Projection).each():
+        a, b = ep.first, ep.second
+        vertical = a.dx() == 0 and b.dx() == 0
+        if not vertical and not (a.dy() == 0 and b.dy() == 0):
+            continue                                  # corner to corner: not a facing pair
+        across = (lambda p: p.x) if vertical else (lambda p: p.y)
+        along = (lambda p: p.y) if vertical else (lambda p: p.x)
+        v1 = max(min(along(a.p1), along(a.p2)), min(along(b.p1), along(b.p2)))
+        v2 = min(max(along(a.p1), along(a.p2)), max(along(b.p1), along(b.p2)))
+        d = across(b.p1) - across(a.p1)
+        if v2 - v1 < tech.um(0.2) or abs(d) <= tech.um(max(gap, rule)):
+            continue
+        u1, u2 = sorted((across(a.p1), across(a.p1) + d - (tech.um(gap) if d > 0 else -tech.um(gap))))
+        box = db.Box(u1, v1, u2, v2) if vertical else db.Box(v1, u1, v2, u2)
+        top.shapes(li).insert(box)
+        _save(ly, out)
+        return Box.of(box)
+    raise SilinkError(f"{gds.name}: no facing {layer} shapes within {rule + 0.1:.2f} um to narrow")
+
+
+def remove_shapes(gds: Path, out: Path, layer: str, inside: list[Box], count: int | None = None) -> int:
+    """Delete the shapes of `layer` lying inside any of the boxes (um), the first `count` of them
+    (all when None), left to right. Returns how many were removed."""
+    ly, top = _load(gds)
+    li = ly.find_layer(*tech.layer(layer))
+    regions = [b.dbox() for b in inside]
+    hits = sorted((s for s in top.shapes(li).each() if any(s.bbox().inside(r) for r in regions)),
+                  key=lambda s: (s.bbox().left, s.bbox().bottom))[:count]
+    if not hits:
+        raise SilinkError(f"{gds.name}: no {layer} inside {inside}")
+    for s in hits:
+        top.shapes(li).erase(s)
+    _save(ly, out)
+    return len(hits)
+
+
+def swap_ports(netlist: Path, out: Path, cell: str, swaps: dict[str, str]) -> Path:
+    """A copy of an extracted netlist in which the named inputs of subcircuit `cell` are exchanged
+    inside it (e.g. {"SP": "AP", "SN": "AN"}): every device that was on SP is now on AP and the
+    other way round, while the ports keep their names. What a wiring mistake between two inputs is."""
+    both = {**swaps, **{v: k for k, v in swaps.items()}}
+    lines = netlist.read_text().splitlines()
+    inside, found = False, False
+    for i, line in enumerate(lines):
+        low = line.lower()
+        if low.startswith(f".subckt {cell.lower()} "):
+            inside = found = True
+            continue
+        if inside and low.startswith(".ends"):
+            inside = False
+        if inside and line and not line.startswith("*"):
+            lines[i] = " ".join(both.get(t, t) for t in line.split())
+    if not found:
+        raise SilinkError(f"{netlist.name}: no .subckt {cell}")
+    out.write_text("\n".join(lines) + "\n")
+    return out

@@ -1,6 +1,6 @@
 # tdc_block: the TDC block on `silink_tall`
 
-Placed and routed by `silink.block` (plain OpenROAD Tcl) on the library as built (`lib/silink_tall.lef`, `lib/silink_tall_typ_1p20V_25C.lib`), the cells' own GDS merged by KLayout, then kit DRC and kit LVS of the merged GDS against the routed netlist expanded with the cells' schematics.
+Placed and routed by `silink.blocks.tdc_flow` (plain OpenROAD Tcl) on the library as built (`lib/silink_tall.lef`, `lib/silink_tall_typ_1p20V_25C.lib`), the cells' own GDS merged by KLayout, then kit DRC and kit LVS of the merged GDS against the routed netlist expanded with the cells' schematics.
 
 ## Instances
 

@@ -20,7 +20,7 @@ Regenerate: `make` (all cells) or `python -m silink build cml_bias`.
 | RB2 | rppd | klayout PCell SG13_dev/rppd (Magic rppd has no EXTBlock; the kit LVS does not see it) |
 | RB3 | rppd | klayout PCell SG13_dev/rppd (Magic rppd has no EXTBlock; the kit LVS does not see it) |
 | MB | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
-| guard ring | ptap (Activ, pSD, Cont, Metal1) | drawn by silink.layout |
+| guard ring | ptap (Activ, pSD, Cont, Metal1) | drawn by silink.layout.builder |
 
 ## Verification
 

@@ -34,7 +34,7 @@ Regenerate: `make` (all cells) or `python -m silink build cml_c2c`.
 | MP3 | sg13_lv_pmos | magic sg13g2::sg13_lv_pmos_draw |
 | MN4 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
 | MP4 | sg13_lv_pmos | magic sg13g2::sg13_lv_pmos_draw |
-| guard ring | ptap (Activ, pSD, Cont, Metal1) | drawn by silink.layout |
+| guard ring | ptap (Activ, pSD, Cont, Metal1) | drawn by silink.layout.builder |
 
 ## Verification
 

@@ -54,7 +54,7 @@ Regenerate: `make` (all cells) or `python -m silink build cml_dco4`.
 | M4_4 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
 | M7_4 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
 | M8_4 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
-| guard ring | ptap (Activ, pSD, Cont, Metal1) | drawn by silink.layout |
+| guard ring | ptap (Activ, pSD, Cont, Metal1) | drawn by silink.layout.builder |
 
 ## Verification
 

@@ -36,7 +36,7 @@ Regenerate: `make` (all cells) or `python -m silink build cml_mux2fb`.
 | MF2 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
 | RF1 | rppd | klayout PCell SG13_dev/rppd (Magic rppd has no EXTBlock; the kit LVS does not see it) |
 | RF2 | rppd | klayout PCell SG13_dev/rppd (Magic rppd has no EXTBlock; the kit LVS does not see it) |
-| guard ring | ptap (Activ, pSD, Cont, Metal1) | drawn by silink.layout |
+| guard ring | ptap (Activ, pSD, Cont, Metal1) | drawn by silink.layout.builder |
 
 ## Verification
 

@@ -15,7 +15,7 @@ Regenerate: `make` (all cells) or `python -m silink build cml_term100`.
 |---|---|---|
 | R1 | rsil | klayout PCell SG13_dev/rsil (Magic rsil output kept to one resistor method with rppd) |
 | R2 | rsil | klayout PCell SG13_dev/rsil (Magic rsil output kept to one resistor method with rppd) |
-| guard ring | ptap (Activ, pSD, Cont, Metal1) | drawn by silink.layout |
+| guard ring | ptap (Activ, pSD, Cont, Metal1) | drawn by silink.layout.builder |
 
 ## Verification
 

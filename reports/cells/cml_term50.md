@@ -14,7 +14,7 @@ Regenerate: `make` (all cells) or `python -m silink build cml_term50`.
 | device | model | generator |
 |---|---|---|
 | R1 | rsil | klayout PCell SG13_dev/rsil (Magic rsil output kept to one resistor method with rppd) |
-| guard ring | ptap (Activ, pSD, Cont, Metal1) | drawn by silink.layout |
+| guard ring | ptap (Activ, pSD, Cont, Metal1) | drawn by silink.layout.builder |
 
 ## Verification
 

@@ -29,7 +29,7 @@ Regenerate: `make` (all cells) or `python -m silink build cml_xor2`.
 | M5 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
 | M6 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
 | M7 | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
-| guard ring | ptap (Activ, pSD, Cont, Metal1) | drawn by silink.layout |
+| guard ring | ptap (Activ, pSD, Cont, Metal1) | drawn by silink.layout.builder |
 
 ## Verification
 

@@ -18,14 +18,14 @@ Library `silink_tall` (tall CMOS row, 0.48 x 6.30 um site `silink_tall_site`). R
 | MN | sg13_lv_nmos | magic sg13g2::sg13_lv_nmos_draw |
 | MP | sg13_lv_pmos | magic sg13g2::sg13_lv_pmos_draw |
 
-Rails, NWell, reserved Metal3 tracks (and, in cells that carry them, the tap rings): the row template (`silink.row`), drawn by `silink.tall`.
+Rails, NWell, reserved Metal3 tracks (and, in cells that carry them, the tap rings): the row template (`silink.tall.row`), drawn by `silink.tall.frame`.
 
 ## Verification
 
 - size 2.40 x 6.30 um (5 sites), area 15.12 um2; LEF CLASS CORE TIEHIGH
 - kit DRC (run_drc.py --no_density): 0 violations
 - LVS: kit LVS (run_lvs.py) of the cell against its schematic: Comparison mode: PASS (netlists match).
-- guard-ring QA (silink.ringqa): no breaks
+- guard-ring QA (silink.signoff.ringqa): no breaks
 - extraction: Magic, parasitic C (`ext2spice cthresh 0`), capacitors sorted; simulated with ngspice
 
 ## Liberty (NLDM, extracted netlist)
