@@ -16,7 +16,7 @@ make test     # run the test suite (what CI runs: .ci/run)
 Both need `PDK_ROOT` (the folder holding `ihp-sg13g2`) and `magic`, `klayout`, `ngspice`,
 `iverilog` and `vvp` on `PATH` (and `openroad` for the tall library's TDC block); they stop with one
 clear message naming what is missing. The project's Python, which also runs the kit's `run_drc.py`
-and `run_lvs.py` (`pdk.python_exe()` is the running interpreter, so both always have `klayout`), is
+and `run_lvs.py` (`tech.python_exe()` is the running interpreter, so both always have `klayout`), is
 the project's `.venv` when it exists, else `python3` when it has `klayout` and `numpy`, else a
 `.venv` that `make` makes and fills from `requirements.txt` (pinned: `klayout==0.30.12`,
 `numpy==2.4.6`, the two packages the project imports). `make JOBS=8` runs eight cells at a time
@@ -38,8 +38,8 @@ is committed (run times go to `build/`).
 
 **What is not met: one list.** `reports/unmet.csv` (`figure,target,measured,unit,where`) is the one
 list of what stands between the project and a release, written by every build from
-`silink/targets.py`, where the targets and the parts of the product are declared, each with its
-source (an issue by its title, with its number while it is open; a paper; the product), and from
+`silink/acceptance/targets.py` and `silink/acceptance/product.py`, where the targets and the parts
+of the product are declared, each with its source (an issue by its title, with its number while it is open; a paper; the product), and from
 the build's own results. Its rows, in this order:
 
 - **Targets** (`targets()`): a figure with its limit. A row when the build measures it and misses
@@ -135,7 +135,7 @@ single cells (rows of other cells are kept in the tables); `python -m silink lis
 
 ## Gates
 
-Every pass/fail decision of a check is made by a gate registered in `silink/gates.py`: what it
+Every pass/fail decision of a check is made by a gate registered in `silink/limits/gates.py`: what it
 judges, its limit(s) and side(s) (each inclusive or strict), its unit and the check functions that
 ask it; every check records the gates that made it. (Criteria inside a measurement, such as the
 toggle-rate search's 90 % eye or the Liberty characterizer's settling levels, define measured
@@ -164,8 +164,8 @@ registry's.
 
 ## Tool runs that must finish
 
-A tool run counts only when it finished, and one place decides that: `silink/verify.py`. A run that
-crashed, stopped early or wrote an error line is a tool error (`verify.ToolError`, naming its run
+A tool run counts only when it finished, and one place decides that: `silink/signoff/toolrun.py`. A run that
+crashed, stopped early or wrote an error line is a tool error (`toolrun.ToolError`, naming its run
 folder and what was missing), never a count of violations, an LVS outcome or a waveform; it stops
 the build (exit 2, nothing written), wherever it happens (a cell's layout, checks or benches, the
 kit references, the block). Judged for each
@@ -178,9 +178,9 @@ tool, from the exit code, the logs and the outputs:
   for maximum ruleSet completed in`); `run_drc.py`'s own log ends with `Total DRC Run time:`; no log
   and not its output holds `exception`, `Traceback`, `Error parsing` or `Signal number`; the only
   report left is the merged `<layout>_<top>_full.lyrdb`, it loads, and it holds exactly the rule
-  categories of `silink/data/kit_drc_categories.txt` (862 with `--no_density`). That list comes from
+  categories of `silink/signoff/data/kit_drc_categories.txt` (862 with `--no_density`). That list comes from
   a reference run, never from the run being judged: `python -m silink kit-drc-categories` runs
-  `run_drc.py --no_density --mp=1` on a known Metal1 layout (`verify.probe_layout`), which must find
+  `run_drc.py --no_density --mp=1` on a known Metal1 layout (`kitdrc.probe_layout`), which must find
   exactly its one M1.b (main deck) and one M1.d (`sg13g2_maximal`), and writes the categories of
   its report; a test re-makes it and compares (a kit change is caught). With `--mp` > 1 a crashed
   table is only logged by `run_drc.py` (`<table> generated an exception`, exit 0): verify stops the
@@ -200,9 +200,9 @@ tool, from the exit code, the logs and the outputs:
   transient or an operating point fails; it still writes the data it reached); the `wrdata` file
   holds every requested vector, whole lines of finite numbers, and covers the whole analysis (a
   `.tran` reaches its stop time, a `.dc` sweep its stop value, an `.op` is one row).
-- **iverilog / vvp** (`check_iverilog`, `check_vvp`, in `logic.model_samples`): exit codes 0, the
+- **iverilog / vvp** (`check_iverilog`, `check_vvp`, in `stimuli.model_samples`): exit codes 0, the
   bench's `$finish called at` line, no `FATAL`/`ERROR` line, one sample per requested sample.
-- **OpenROAD** (`check_openroad`, in `block.run_openroad`): exit code 0, no `[ERROR` and no Tcl
+- **OpenROAD** (`check_openroad`, in `openroad.run_openroad`): exit code 0, no `[ERROR` and no Tcl
   `Error:` line, the flow's last mark (`SILINK-STEP done`).
 
 A kit DRC or LVS run that did not complete (KLayout 0.30.8 sometimes dies inside `sg13g2_maximal`)
@@ -222,14 +222,14 @@ list of figures not yet met. A run fails when a test fails or when any test is s
 follow the cores the process may use (its affinity, so `taskset -c 0,1` means 2). Two things set
 the cost, both measured here:
 
-- **ngspice runs single-threaded** (`set num_threads=1` in every deck, `silink/sim.py`). The
+- **ngspice runs single-threaded** (`set num_threads=1` in every deck, `silink/characterize/sim.py`). The
   ngspice build here uses OpenMP with 2 threads by default; on cells this small the second thread
   gains little, and with many decks running at once its threads spin-wait. 24 copies of one
   function deck (`tall_div2`, 2742 time points) run at once took 81 s wall and 497 CPU-seconds
   with the default, 5.7 s and 37 CPU-seconds single-threaded; alone, one copy took 2.05 and 1.37
   CPU-seconds. No reported number changed (every committed table regenerated identically). This
   alone took a full `make` on 8 cores from 1903 s wall and 176 CPU-minutes to 711 s and 45.
-- **One kit DRC run for the whole library** (`verify.drc_batch`): every cell and both abutment
+- **One kit DRC run for the whole library** (`kitdrc.drc_batch`): every cell and both abutment
   arrays copied into one GDS, 50 um apart (beyond every rule's reach; latch-up LU.a/b is 20 um),
   one `run_drc.py --no_density --mp=1` (all tables in one KLayout process); the deck reports each
   item in the cell it was found in, and the item counts for every layout holding that cell. The
@@ -274,7 +274,7 @@ clean. The stage times of the last `.ci/run` are in `build/ci_time.md` of its cl
 | `cml_term100` | 100 ohm differential termination: two 50 ohm rsil legs to a centre tap | 100 ohm +-5 % at tt, inside the kit's rsil spread |
 | `cml_term50` | 50 ohm single-ended termination (one rsil leg, P to CM) | 50 ohm +-5 % at tt, inside the kit's spread |
 
-Signal levels (`silink/cml.py`): level 1 (upper inputs and all outputs) is VDD high and
+Signal levels (`silink/cml/levels.py`): level 1 (upper inputs and all outputs) is VDD high and
 VDD - 300 mV low; level 2 (clock, select and the XOR's B, the lower pair of a two-level stack) is
 level 1 shifted down by 0.2 V so that the lower pair keeps drain-source headroom at 1.2 V. Inside
 `cml_bbpd` the flip-flop that feeds both XORs' B inputs hangs its slave loads from a level-shift
@@ -291,12 +291,12 @@ extraction, the gain comes at the cost of speed: see `reports/cml_variants.csv`.
 ## The tall CMOS library `silink_tall`
 
 A second library for the TDC and its DCO, in a tall CMOS row: site `silink_tall_site`, 0.48 x
-6.30 um (15 Metal1/Metal3 tracks of 0.42 um). The row template (`silink/row.py`) fixes every
+6.30 um (15 Metal1/Metal3 tracks of 0.42 um). The row template (`silink/tall/row.py`) fixes every
 number of the row: VSS rail (a ptap strip) on the bottom edge, VDD rail (an ntap strip) on the top
 edge, both shared with flipped neighbour rows; the nmos region closed by a ptap ring, the pmos
 region (in an NWell running past the top edge) by an ntap ring; two row-wide Metal3 tracks
 reserved for `VBN` (over VSS) and `VDDQ` (over VDD) that join by abutment; signal pins on Metal2 on
-the 0.48 um grid. `silink/tall.py` draws a cell from its schematic and a list of (nmos, pmos)
+the 0.48 um grid. `silink/tall/layout.py` draws a cell from its schematic and a list of (nmos, pmos)
 columns: devices from the kit's Magic generators, one routing channel between the rows.
 
 | cell | what |
@@ -312,26 +312,26 @@ columns: devices from the kit's Magic generators, one routing channel between th
 | `tall_tdc_vn` | vernier TDC stage: slow and fast lines and an arbiter |
 | `tall_dco_cs` | current-starved ring DCO with a 3-bit capacitor bank, VBN-tuned, enable |
 
-Registration: every `TallCell` subclass with a `name` in a `silink/cells/tall_*.py` module is a
-cell of the library (`silink/cells/__init__.py` scans the package; order: cell name).
+Registration: every `TallCell` subclass with a `name` in a `silink/tall/cells/tall_*.py` module is a
+cell of the library (`silink/tall/cells/__init__.py` scans the package; order: cell name).
 
-Each tall cell, in every build (`silink/build.py`, `silink/cmos_bench.py`, `silink/output.py`):
+Each tall cell, in every build (`silink/flow/build.py`, `silink/characterize/tall_function.py`, `silink/flow/output.py`):
 
 - generated layout, kit DRC (zero violations), kit LVS against the hand-written schematic, Magic
   extraction (parasitic C; the capacitor lines sorted, because Magic writes them in a different
   order from run to run and the simulator's sums then move in the 10th digit);
-- guard-ring QA (`silink/ringqa.py`): every break of a ptap/ntap ring (gap, unstrapped side, device
+- guard-ring QA (`silink/signoff/ringqa.py`): every break of a ptap/ntap ring (gap, unstrapped side, device
   outside its ring); zero required;
 - function at tt (mos_tt/res_typ, 1.2 V, 25 C) and ss (mos_ss/res_wcs, 1.08 V, 125 C), the PVT of
   the two Liberty files: ngspice on the extracted netlist, full-swing PWL inputs (50 ps edges),
-  every output loaded by 10 fF, against the cell's Verilog model `silink/cells/<cell>.v` in
+  every output loaded by 10 fF, against the cell's Verilog model `silink/tall/cells/<cell>.v` in
   Icarus on the same events; each output compared just before every input event, within 10 % of
   VDD of the model's rail, at unit intervals of 3 ns and 12 ns (a flip-flop's data changes half a
   period after the clock edge, clock-to-Q at ss is under 1 ns). The divider has no reset: its
   model takes the state the circuit powered up in (read before the first clock edge), every
   later sample is compared. Ties: DC operating point against the model's constant. The DCO's
   model says only "OUT low while EN is low"; its frequencies are its own bench's;
-- Liberty (NLDM, `silink/liberty.py`, 3 x 3 tables of input transition and load, internal energy,
+- Liberty (NLDM, `silink/characterize/nldm.py`, 3 x 3 tables of input transition and load, internal energy,
   leakage per state, input capacitance, setup/hold of flip-flops) at typical and slow, from the
   cell's CharSpec: derived from `function` (output -> Liberty function) and `ff`, or the cell's
   own `char_spec()`; then one arc re-simulated off the table grid (0.05 ns, 0.02 pF) and compared
@@ -360,7 +360,7 @@ VSS are separate nets in it. They are physical-only cells: not in the Liberty fi
 a sequence in which every cell stands beside every cell (itself included) once, in four rows as
 OpenROAD places them, sharing rails: R0, MX (flipped onto the first row's VDD), MY (mirrored), and
 R180; the sequence starts and ends with cells that carry their rings, so fills stand between them;
-kit DRC zero. Then the TDC block (`silink/block.py`, plain OpenROAD Tcl: floorplan on the tall
+kit DRC zero. Then the TDC block (`silink/blocks/tdc_flow.py`, plain OpenROAD Tcl: floorplan on the tall
 site, tap columns, power grid, placement, fillers, routing, OpenSTA with the typical Liberty) on
 the library LEF, the typical Liberty and the cells' GDS and schematics, then kit DRC and kit LVS
 of the merged block: `reports/tall_block.md`. The clock constraint is the DCO's own measured period
@@ -379,7 +379,7 @@ mirrors one extracted `cml_bias`. Each CML output drives one extracted `cml_buf`
 line; a CMOS output drives four of the kit's `sg13g2_inv_1` plus 5 fF.
 
 - Logic cells: ideal differential PWL sources (15 ps edges) at the port's level drive the cell; the
-  same events drive the cell's Verilog model (`silink/cells/<model>.v`) in Icarus Verilog, and the
+  same events drive the cell's Verilog model (`<model>.v` beside the cell's module) in Icarus Verilog, and the
   outputs are compared sample by sample just before every input event (the phase detector: at the
   end of every period), at 1 ns and again at 4 ns unit intervals (a static cell must hold). The
   selectors' function check changes A, B and S one at a time so that every combination occurs.
@@ -409,24 +409,50 @@ line; a CMOS output drives four of the kit's `sg13g2_inv_1` plus 5 fF.
 
 ## Layout of the code
 
-`silink/` is one package: `pdk` (kit paths, layers from the kit's `sg13g2.lyp`, rules from the DRC
-deck's `sg13g2_tech_default.json`, device limits from the Magic generators), `schematic` (the
-hand-written CDL, and its ngspice X form), `devices` (one batch Magic session per cell calling
-`sg13g2::<device>_draw`; the kit's SG13_dev PCells under `klayout -zz` for rppd and rsil, whose
-Magic output has no EXTBlock for the kit LVS), `layout` (klayout.db placement, vias, tap rings,
-pins, prBoundary), `stack` (rows of devices with Metal3 track channels between them, routed from
-the schematic's nets), `cml` (the library's levels, shared stage parameters, the CML cell base),
-`cells/` (one module per cell: parameters, schematic, rows or recipe, spec, Verilog model),
-`verify` (kit DRC, also batched: many layouts in one run; kit LVS, Magic extraction; the judges of
-every tool run), `sim`, `bench` and `logic` (ngspice benches and the
-Verilog comparison), `reference` (kit cells as measured references), `views` (LEF, tables),
-`build` and `output` (the pipeline), `gates` (every pass/fail limit, see Gates), `targets` (the
-targets and the parts of the product with their evidence, and the one list of what is not met),
-`release` (`make release`), `damage` (planted faults for the tests). The tall library:
-`row` (row template), `tall` (layout generator, `TallCell`), `cmos` (schematic blocks),
-`cmos_bench` (function check, CharSpec, Liberty per cell), `tall_bench` (DCO and TDC benches),
-`liberty` (NLDM characterizer and writer), `ringqa` (guard-ring QA), `block` (OpenROAD TDC block),
-`array` (abutment arrays, the device-less cells' LVS wrapper).
+`silink/` holds one folder (or module) for each part of the design, in this table lowest first. A
+part imports only from the parts above it, with two stated exceptions: the benches read a
+library's conventions (`cml/levels.py`, `tall/row.py`), never its cells, and the Liberty
+characterizer's checks re-read the Liberty view it writes. No module imports another in a
+circle, and `kit`, `layout` and `cell` never import a library (`tests/test_structure.py` fails on
+either).
+
+| part | what is inside |
+|---|---|
+| `errors.py` | `SilinkError`, the one error type |
+| `kit/` | the kit: `tech` (paths, layers from `sg13g2.lyp`, rules from the DRC deck's `sg13g2_tech_default.json`, tools), `corners` (the Liberty PVT corners), `netlist` (the hand-written CDL with the kit's device names, and its ngspice X form), `devices` (the kit's device generators: one batch Magic session per cell calling `sg13g2::<device>_draw`; the SG13_dev PCells under `klayout -zz` for rppd and rsil) |
+| `layout/` | shared layout: `builder` (klayout.db placement, vias, tap rings, pins, prBoundary), `stack` (rows of devices with Metal3 track channels, routed from the schematic's nets), `array` (abutment arrays, the device-less cells' LVS wrapper) |
+| `cell.py` | what a cell is: typed parameters, a hand-written schematic, a layout recipe, a spec, its Verilog model beside its module |
+| `limits/` | every pass/fail limit: `gate` (the kinds of gate and the `Check` they make), `gates` (every gate; see Gates) |
+| `signoff/` | the kit's decks and the judging of every tool run: `toolrun` (the one place that says a run completed), `kitdrc` (also batched), `kitlvs`, `extraction` (Magic), `ringqa` (guard-ring QA; `python -m silink.signoff.ringqa GDS CELL`), `independence` (XOR against the kit's cells), `damage` (planted faults for the tests), `data/` (the kit's DRC categories) |
+| `characterize/` | simulation and benches: `sim` (ngspice), `bench` (what every bench shares), `stimuli` (stimuli and the Verilog models' samples), `cml_bench` (buffer, bias, termination), `cml_function` (function and toggle rate of CML logic cells), `tall_function` (function checks and Liberty per tall cell), `tall_timing` (DCO and TDC benches), `nldm_method`, `nldm_decks`, `waves`, `nldm` (Liberty characterization), `boolean` (Liberty functions) |
+| `views/` | `abstract` (LEF), `liberty` (Liberty writer and reader), `csv_tables` (the measured tables' columns) |
+| `cml/` | the CML library `silink_cml`: `levels` (its signal levels and bench conventions), `cell` (`CmlCell`, the shared stage), `cells/` (one module per cell, Verilog models beside them; `__init__` lists them), `kit_reference` (the kit's cells measured beside ours) |
+| `tall/` | the tall CMOS library `silink_tall`: `row` (the row template's numbers), `frame` (the template drawn), `circuits` (schematic blocks), `cell` (`TallCell`), `columns`, `route`, `layout` (the layout generator), `cells/` (one module per cell, found by scanning) |
+| `libraries.py` | every cell of every library by name (a next library, `ecl/`, is a folder beside `cml/` and `tall/` and one more entry here) |
+| `blocks/` | the TDC block: `tdc` (netlist and floorplan), `lef_read`, `openroad` (the script and its results), `merged` (sign-off of the merged GDS), `stub` (a stub library), `tdc_flow` (the whole flow) |
+| `acceptance/` | `targets`, `product` (the parts and their evidence), `unmet` (the one list of what is not met), `gate_table` (every gate with each cell's own) |
+| `flow/` | `build` (schematic -> devices -> layout -> DRC, LVS, extraction -> LEF -> benches), `output` (writing a build's results), `release` (`make release`) |
+| `__main__.py` | the command line |
+
+## Adding a cell
+
+A cell is its recipe and its spec; everything else is derived. The steps, followed for one cell of
+each library by `tests/test_structure.py` (built as far as its schematic and layout):
+
+- **A CML cell**: write `silink/cml/cells/cml_<name>.py` with its typed parameters (a frozen
+  dataclass of `CmlParams`), and a `CmlCell` subclass with `name`, `summary`, its pins (`pins`, or
+  the `inputs`/`outputs` ports of a logic cell), `schematic()` (hand-written, device letters; the
+  shared stage parts `loads()` and `tail()`), `rows` (the layout recipe: device rows from the tail
+  up), its spec where it is not the library's (`stated_swing_mv`, ...) and its bench (`measure`;
+  a logic cell keeps the function bench and puts its Verilog model `<model>.v` beside the module).
+  Register it: import it in `silink/cml/cells/__init__.py` and add it to `CML_CELLS` (the tables'
+  order).
+- **A tall cell**: write `silink/tall/cells/tall_<name>.py` with its parameters and a `TallCell`
+  subclass with `name`, `summary`, `pins`, `columns` (the layout recipe: (nmos, pmos) pairs, left to
+  right), `schematic()` (or a `TallBlockCell` whose `net()` joins blocks of `silink/tall/circuits.py`)
+  and `function` (for its Liberty), and its Verilog model `<name>.v` beside the module. No
+  registry to edit: the package is scanned.
+- Then `python -m silink build <name>` builds it alone, `make` the whole library with its rows.
 
 ## Checked with
 
