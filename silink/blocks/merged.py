@@ -254,7 +254,7 @@ def block_cdl(routed_verilog: Path, def_file: Path, cell_cdl: list[Path], out: P
 
 
 def verify_block(res: BlockResult, lvs_run_mode: str = "deep") -> BlockResult:
-    """Kit DRC and kit LVS of the merged block, both through verify (judged complete, retried once;
+    """Kit DRC and kit LVS of the merged block, both through signoff (judged complete, retried once;
     a retry is noted in `res.notes`)."""
     if res.gds is None or res.cdl is None:
         raise SilinkError("verify_block needs a result made with cell_gds and cell_cdl")

@@ -183,7 +183,7 @@ tool, from the exit code, the logs and the outputs:
   `run_drc.py --no_density --mp=1` on a known Metal1 layout (`kitdrc.probe_layout`), which must find
   exactly its one M1.b (main deck) and one M1.d (`sg13g2_maximal`), and writes the categories of
   its report; a test re-makes it and compares (a kit change is caught). With `--mp` > 1 a crashed
-  table is only logged by `run_drc.py` (`<table> generated an exception`, exit 0): verify stops the
+  table is only logged by `run_drc.py` (`<table> generated an exception`, exit 0): `kitdrc` stops the
   run at the first such line rather than waiting for the other tables.
 - **kit LVS** (`check_lvs_run`): exit code 0; `run_lvs.py`'s log holds its outcome line and the
   outcome is `Comparison mode: PASS (netlists match).` or `... FAIL (netlists do not match).`; the
