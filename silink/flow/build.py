@@ -299,7 +299,7 @@ def run(cells: list[Cell], build_dir: Path, corners=("tt", "ss", "ff"), jobs: in
         def measure(c: Cell) -> bench.Measured:
             t0 = time.monotonic()
             ctx = bench.Context(pex, build_dir / c.name / "sim", tuple(corners), sch)
-            # a tall cell is measured by the library's bench (cmos_bench), a CML cell by its own
+            # a tall cell is measured by the library's bench (characterize.tall_function), a CML cell by its own
             m = tall_function.measure(ctx, c, phys[c.name].area_um2) if is_tall(c) else c.measure(ctx)
             phys[c.name].seconds["measure"] = time.monotonic() - t0
             return m

@@ -32,6 +32,6 @@ class TallTdcDl(TallBlockCell):
                              circuits.dff("f", "OUT", "CLK", "Q", sz=sz))
 
     def extra_measure(self, ctx):
-        """The stage's LSB: its IN -> OUT delay in a chain of three (tall_bench)."""
+        """The stage's LSB: its IN -> OUT delay in a chain of three (characterize.tall_timing)."""
         return tall_timing.lsb_measured(ctx, self.name, lambda c: tall_timing.tdc_stage_delays(
             ctx, self.name, c, [("IN", "OUT")], "CLK", "lsb")["IN"])

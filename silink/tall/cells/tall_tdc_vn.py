@@ -46,7 +46,7 @@ class TallTdcVn(TallBlockCell):
                              circuits.saff("a", "sd", "fk", "Q", "aqb", sz))
 
     def extra_measure(self, ctx):
-        """The stage's LSB: slow-line minus fast-line delay, in a chain of three (tall_bench)."""
+        """The stage's LSB: slow-line minus fast-line delay, in a chain of three (characterize.tall_timing)."""
 
         def lsb(c):
             d = tall_timing.tdc_stage_delays(ctx, self.name, c, [("INS", "OUTS"), ("INF", "OUTF")], None, "lsb")
