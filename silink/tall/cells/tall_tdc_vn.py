@@ -39,7 +39,8 @@ class TallTdcVn(TallBlockCell):
         sz = circuits.Size(self.p.wn, self.p.wp)
         # each line's middle node drives its output and, through an inverter of its own, the
         # arbiter: both lines see the same load (the arbiter's clock input is the heavier one)
-        return circuits.join(circuits.inv("s1", "INS", "sm", sz, self.p.l_slow), circuits.inv("s2", "sm", "OUTS", sz, self.p.l_slow),
+        return circuits.join(circuits.inv("s1", "INS", "sm", sz, self.p.l_slow),
+                             circuits.inv("s2", "sm", "OUTS", sz, self.p.l_slow),
                              circuits.inv("s3", "sm", "sd", sz),
                              circuits.inv("f1", "INF", "fm", sz), circuits.inv("f2", "fm", "OUTF", sz),
                              circuits.inv("f3", "fm", "fk", sz),
