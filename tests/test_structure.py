@@ -21,11 +21,14 @@ PACKAGE = "silink"
 ORDER = ("silink.errors", "silink.kit", "silink.layout", "silink.cell", "silink.limits", "silink.signoff",
          "silink.characterize", "silink.views", "silink.cml", "silink.tall", "silink.libraries", "silink.blocks",
          "silink.acceptance", "silink.flow", "silink.__main__")
-# the benches read a library's conventions, never its cells; the Liberty characterizer's checks
-# re-read the Liberty view it writes
+# module -> the modules of later parts it may import: the benches read a library's conventions,
+# never its cells; the Liberty characterizer's checks re-read the Liberty view it writes
+UPWARD = {"silink.characterize.cml_bench": ("silink.cml.levels",),
+          "silink.characterize.cml_function": ("silink.cml.levels",),
+          "silink.characterize.tall_function": ("silink.tall.row", "silink.views.liberty"),
+          "silink.characterize.nldm": ("silink.views.liberty",)}
 # no module over about 500 lines (issue "Folders that show the design...")
 MAX_LINES = 500
-UPWARD = {"silink.characterize": ("silink.cml.levels", "silink.tall.row", "silink.views.liberty")}
 
 
 def _within(name: str, prefixes: tuple[str, ...]) -> bool:
@@ -110,7 +113,7 @@ def layer_breaches(graph: dict[str, set[str]]) -> list[str]:
     for mod, deps in sorted(graph.items()):
         for d in sorted(deps - {PACKAGE}):
             a, b = part(mod), part(d)
-            if ORDER.index(b) > ORDER.index(a) and d not in UPWARD.get(a, ()):
+            if ORDER.index(b) > ORDER.index(a) and d not in UPWARD.get(mod, ()):
                 out.append(f"{mod} imports {d}, of the later part {b}")
     return out
 
@@ -150,8 +153,12 @@ class Imports(unittest.TestCase):
         graph["silink.layout.stack"] = graph["silink.layout.stack"] | {"silink.cml.levels"}
         graph["silink.characterize.sim"] = graph["silink.characterize.sim"] | {"silink.tall.cells.tall_inv"}
         graph["silink.kit.tech"] = graph["silink.kit.tech"] | {"silink.limits.gates"}
+        graph["silink.characterize.sim"] |= {"silink.cml.levels"}           # stated for the benches, not for sim
+        graph["silink.characterize.cml_bench"] |= {"silink.cml.cell"}      # a bench importing a cell base
         self.assertEqual(layer_breaches(graph),
-                         ["silink.characterize.sim imports silink.tall.cells.tall_inv, of the later part silink.tall",
+                         ["silink.characterize.cml_bench imports silink.cml.cell, of the later part silink.cml",
+                          "silink.characterize.sim imports silink.cml.levels, of the later part silink.cml",
+                          "silink.characterize.sim imports silink.tall.cells.tall_inv, of the later part silink.tall",
                           "silink.kit.tech imports silink.limits.gates, of the later part silink.limits",
                           "silink.layout.stack imports silink.cml.levels, of the later part silink.cml"])
 
