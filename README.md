@@ -237,21 +237,25 @@ the cost, both measured here:
   the batch of them 41 (47 with system time), measured alone on an idle machine. The merged TDC block, with nothing else running beside it, is checked with the deck's
   tables on every core (`--mp` = cores).
 
-Measured, `.ci/run` on fresh clones of main run side by side on this 8-core machine, one pinned to
-cores 0 and 1, the other to cores 2 to 7 (142 tests passed, 0 skipped, in each; the figures are
-bash's `time` of the whole `.ci/run`, set-up of the venv included; CPU is user plus system):
+Measured, `.ci/run` on fresh clones of main (at 87c7bf0) run side by side on this 8-core machine,
+one pinned to cores 0 and 1, the other to cores 2 to 7 (151 tests passed, 0 skipped, in each; wall
+is the whole `.ci/run`, set-up of the venv included; CPU is `make test`'s own count, user plus
+system, children included, from `build/ci_time.md`):
 
 | machine | command | wall | CPU |
 |---|---|---|---|
-| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 980 s (16 min 20 s) | 28 CPU-minutes |
-| 6 cores (cores 2 to 7) | `taskset -c 2-7 bash .ci/run` | 473 s (7 min 53 s) | 27 CPU-minutes |
+| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 992 s (16 min 32 s) | 28 CPU-minutes |
+| 6 cores (cores 2 to 7) | `taskset -c 2-7 bash .ci/run` | 526 s (8 min 46 s) | 29 CPU-minutes |
 
-On 2 cores the shared build took 696 s of it (cells 593 s, the batched DRC 86 s beside them, kit
-references 31 s, block 69 s); the crash stand-in tests (`tests.test_toolruns.KitDrcCrashes`) 86 s,
-the unmet list's one-cell build (`tests.test_unmet.OneCellBuild`) 13 s. The previous measurement
-(at a177a56, 122 tests) was 1673 s and 45 CPU-minutes on 2 cores, 791 s on 6, with the same
-commands, on the same shared-build code: the cause of the difference was not found (run-to-run
-and machine load are the suspects; both figures are as measured).
+On 2 cores the shared build took 686 s of it (cells 580 s, the batched DRC 91 s beside them, kit
+references 30 s, block 74 s); the crash stand-in tests (`tests.test_toolruns.KitDrcCrashes`) 91 s,
+the unmet list's one-cell build (`tests.test_unmet.OneCellBuild`) 13 s, the package's structure
+(`tests.test_structure`: imports, sizes, adding a cell) 4 s. A run alone on cores 0 and 1 (at
+2f0a9d5) took 1034 s; the one before the restructuring (at 652fdc0, 142 tests) 980 s on 2 cores and
+473 s on 6. The previous measurement (at a177a56, 122 tests) was 1673 s and 45 CPU-minutes on 2
+cores, 791 s on 6, with the same commands, on the same shared-build code: the cause of the
+difference was not found (run-to-run and machine load are the suspects; both figures are as
+measured).
 
 `make` alone (the build, 6 cores, in the clone after its `.ci/run`) took 476 s and left `git status`
 clean. The stage times of the last `.ci/run` are in `build/ci_time.md` of its clone.
