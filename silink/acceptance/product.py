@@ -17,7 +17,6 @@ from silink.acceptance.targets import (Build, CHIP1, CHIP2, CORNERS, ECL, FAST, 
 from silink.cell import CML_LIBRARY
 from silink.limits import gate
 from silink.tall import row
-from silink.tall.row import LIBRARY
 
 
 # =========================================================================== parts and their evidence
@@ -235,7 +234,7 @@ def _tall_parts() -> list[Part]:
     out.append(Part("tall library: fast-corner Liberty fast_1p32V_m40C (mos_ff, res_bcs, cap_bcs, 1.32 V, -40 C)",
                     str(TALL), (File(TALL_FAST, r"^  cell \(tall_dff_samp\)"),)
                     + tuple(Passed(c, FAST) for c in _tall_cells_with_devices())))
-    for lib, cell in ((LIBRARY, "tall_inv_1"), (CML_LIBRARY, "cml_buf")):
+    for lib, cell in ((row.LIBRARY, "tall_inv_1"), (CML_LIBRARY, "cml_buf")):
         for ext, pattern, what in (("cdl", rf"(?i)^\.subckt {cell}\b", "CDL (the kit's form, for LVS)"),
                                    ("spice", rf"(?i)^\.subckt {cell}\b", "SPICE (for ngspice)"),
                                    ("v", rf"^module {cell}\b", "Verilog (functional, with specify delays)")):

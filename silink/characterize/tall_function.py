@@ -46,6 +46,7 @@ import numpy as np
 
 from silink.characterize import boolean, nldm, nldm_decks, nldm_method, sim, stimuli
 from silink.characterize.bench import Context, Measured
+from silink.characterize.stimuli import PS
 from silink.errors import SilinkError
 from silink.kit import corners as kit_corners, tech
 from silink.limits import gate, gates
@@ -54,9 +55,8 @@ from silink.signoff.toolrun import ToolError
 from silink.tall import row
 from silink.views import liberty
 
-PS = 1e-12
-CORNERS = {"tt": kit_corners.CORNERS["typical"], "ss": kit_corners.CORNERS["slow"]}
-LIB_CORNER = {"tt": "typical", "ss": "slow"}
+LIB_CORNER = {"tt": "typical", "ss": "slow"}        # bench corner -> the Liberty corner it measures
+CORNERS = {c: kit_corners.CORNERS[lc] for c, lc in LIB_CORNER.items()}
 EDGE_PS = 50.0                 # input edge, rail to rail
 LOAD_PF = nldm_method.LOAD_MID_PF  # every output's load in the function benches
 PERIODS_NS = (3.0, 12.0)       # unit intervals of the function runs (half of the first exceeds clock-to-Q at ss)

@@ -1,6 +1,6 @@
 """Benches of the tall library's timing cells on their extracted netlists: the DCO's frequency
 per code and per tail bias, the TDC stages' LSB. Corners as the Liberty files: tt = mos_tt at
-1.2 V, 25 C; ss = mos_ss/res_wcs at 1.08 V, 125 C (corners.CORNERS).
+1.2 V, 25 C; ss = mos_ss/res_wcs at 1.08 V, 125 C (tall_function.CORNERS).
 
 - DCO: EN low for EN_LOW_NS, then high (a defined start); OUT loaded by DCO_LOAD_FF; the
   frequency is counted over the rising crossings of VDD/2 after SETTLE_NS.
@@ -17,13 +17,12 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from silink.characterize import sim
+from silink.characterize.tall_function import CORNERS
 from silink.characterize.bench import Context, Measured
 from silink.errors import SilinkError
-from silink.kit import corners as kit_corners
 from silink.limits import gates
 from silink.limits.gate import Check
 
-TALL_CORNERS = {"tt": kit_corners.CORNERS["typical"], "ss": kit_corners.CORNERS["slow"]}
 EN_LOW_NS = 1.0
 SETTLE_NS = 5.0
 RUN_NS = 30.0
@@ -33,7 +32,7 @@ EDGE_PS = 50.0
 
 
 def _header(corner: str) -> tuple[str, float]:
-    c = TALL_CORNERS[corner]
+    c = CORNERS[corner]
     return sim.header(c.models, c.temp), c.vdd
 
 
@@ -112,7 +111,7 @@ def tdc_stage_delays(ctx: Context, cell: str, corner: str, lines: list[tuple[str
 
 
 def over(ctx: Context, fn) -> list:
-    corners = [c for c in ("tt", "ss") if c in TALL_CORNERS]
+    corners = list(CORNERS)
     with ThreadPoolExecutor(max_workers=len(corners)) as pool:
         return list(pool.map(fn, corners))
 

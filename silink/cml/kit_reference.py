@@ -13,7 +13,6 @@ from typing import Callable
 
 import klayout.db as db
 
-from silink import errors
 from silink.characterize import cml_function, sim
 from silink.characterize.bench import Context, Measured, over_corners
 from silink.characterize.cml_function import Port
@@ -21,6 +20,7 @@ from silink.cml import levels
 from silink.cml.cells.cml_dff import CmlDff
 from silink.cml.cells.cml_mux2 import CmlMux2
 from silink.cml.cells.cml_xor2 import CmlXor2
+from silink.errors import SilinkError
 from silink.kit import tech
 from silink.limits import gate, gates
 from silink.signoff import extraction
@@ -96,7 +96,7 @@ def extract_kit_cell(name: str, workdir: Path) -> tuple[Path, float]:
     src.read(str(tech.kit_path("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")))
     cell = src.cell(name)
     if cell is None:
-        raise errors.SilinkError(f"the kit has no cell {name}")
+        raise SilinkError(f"the kit has no cell {name}")
     ly = db.Layout()
     ly.dbu = src.dbu
     ly.create_cell("ref_" + name).copy_tree(cell)

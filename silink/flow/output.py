@@ -205,7 +205,7 @@ def facts(res: build.Result, file) -> targets.Build:
 
 
 def unmet_text(res: build.Result, file, out: Path) -> str:
-    """reports/unmet.csv: targets not met, parts not built, failed checks (silink.acceptance.targets), judged on
+    """reports/unmet.csv: targets not met, parts not built, failed checks (silink.acceptance.unmet), judged on
     the output as this build leaves it; rows of the list in `out` that this build did not re-judge kept."""
     got, notes = unmet.unmet_rows(facts(res, file), unmet.read(out / targets.UNMET, missing_ok=True))
     res.notes += notes

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from silink import errors
+from silink.errors import SilinkError
 from silink.kit import tech
 from silink.limits import gate, gates
 
@@ -72,12 +72,12 @@ def closest(gds: dict[str, Path]) -> list[Match]:
         ly.read(str(path))
         cell = ly.cell(name)
         if cell is None:
-            raise errors.SilinkError(f"{path.name}: no cell {name}")
+            raise SilinkError(f"{path.name}: no cell {name}")
         cands = []
         mine = _regions(ly, cell)
         for lib, kn, kbox, kreg, kdbu in kit:
             if abs(ly.dbu - kdbu) > 1e-12:
-                raise errors.SilinkError(f"{path.name}: database unit {ly.dbu} differs from the kit's {kdbu}")
+                raise SilinkError(f"{path.name}: database unit {ly.dbu} differs from the kit's {kdbu}")
             if lib == "sg13g2_io" and not _comparable(cell.bbox(), kbox):
                 continue
             cands.append((_fraction(mine, kreg), kn))
