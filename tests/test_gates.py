@@ -15,6 +15,7 @@ from silink import libraries
 from silink.acceptance import gate_table, targets, unmet
 from silink.characterize import cml_bench, cml_function, nldm, tall_function, tall_timing
 from silink.cml.cells import cml_mux2fb
+from silink.crosscheck import compare
 from silink.flow import build, output
 from silink.limits import gate, gates
 from silink.signoff import independence
@@ -132,6 +133,11 @@ SITES = {
     "duty cycle": lambda g, d: [_cell(g.subject).duty_check("tt", d)],
     "frequency falls with the code": lambda g, f: [_cell(g.subject).tuning_checks("tt", list(f), [1.0, 2.0, 3.0])[1]],
     "frequency rises with VBN": lambda g, f: [_cell(g.subject).tuning_checks("tt", list(range(8, 0, -1)), list(f))[2]],
+    **{g.key: (lambda g, v, ref: [compare.agree(g, "entry", v, ref)]) for g in gates.CROSSCHECK
+       if isinstance(g, gate.Relative)},
+    "independent: rate": lambda g, below, above: [compare.agree(g, "fmax_ghz", 4.0, (below, above))],
+    "independent: agrees": lambda g, same: [compare.agree(g, "timing_sense", "positive_unate",
+                                                          "positive_unate" if same else "negative_unate")],
 }
 
 
@@ -154,7 +160,8 @@ class BoundaryCases(unittest.TestCase):
                             mine = [c for c in cases if f"the {side} " in c.what]
                             self.assertTrue(any(c.passes for c in mine) and any(not c.passes for c in mine), side)
                 if isinstance(g, gate.Relative):       # both directions fail just past, pass just inside
-                    self.assertEqual(sorted(c.passes for c in cases), [False, False, True, True])
+                    n = 4 if g.floor else 2                # (and about a zero reference, where a floor holds)
+                    self.assertEqual(sorted(c.passes for c in cases), [False] * n + [True] * n)
 
     def test_every_case_through_the_check_functions(self):
         for name, g in self.gates.items():

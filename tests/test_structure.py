@@ -19,6 +19,7 @@ PACKAGE = "silink"
 # The parts of the package, lowest first (README, "Layout of the code"): a part imports only from
 # the parts before it, and from a later part only where stated below.
 ORDER = ("silink.errors", "silink.kit", "silink.layout", "silink.cell", "silink.limits", "silink.signoff",
+         "silink.crosscheck",
          "silink.characterize", "silink.views", "silink.cml", "silink.tall", "silink.libraries", "silink.blocks",
          "silink.acceptance", "silink.flow", "silink.__main__")
 # module -> the modules of later parts it may import: the benches read a library's conventions,

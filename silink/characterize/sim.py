@@ -9,12 +9,11 @@ from pathlib import Path
 import numpy as np
 
 from silink.errors import SilinkError
-from silink.kit import tech
+from silink.kit import corners, tech
 from silink.signoff import toolrun
 
-# corner name -> (.lib section of cornerMOSlv.lib, of cornerRES.lib); temperature 27 C, VDD 1.2 V
-CORNERS = {"tt": ("mos_tt", "res_typ"), "ss": ("mos_ss", "res_wcs"), "ff": ("mos_ff", "res_bcs")}
-CAP_CORNERS = {"tt": "cap_typ", "ss": "cap_wcs", "ff": "cap_bcs"}     # cap_cmim (cornerCAP.lib)
+# the CML benches' corners: the kit's model sections (kit.corners.SECTIONS) at VDD and 27 C
+CORNERS = corners.SECTIONS
 VDD = 1.2
 
 
@@ -22,10 +21,10 @@ def header(corner: str, temp: float = 27) -> str:
     """Model sections of `corner` at `temp` degrees C (27 unless asked: the CML benches' temperature)."""
     if corner not in CORNERS:
         raise SilinkError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
-    mos, res = CORNERS[corner]
+    mos, res, cap = CORNERS[corner]
     # rshunt: 1e15 ohm from every node to ground (1 fA at 1 V) lets the initial operating point of
     # the larger extracted netlists converge (without it some start in NaN); it changes no result
-    return (f".lib cornerMOSlv.lib {mos}\n.lib cornerRES.lib {res}\n.lib cornerCAP.lib {CAP_CORNERS[corner]}\n"
+    return (f".lib cornerMOSlv.lib {mos}\n.lib cornerRES.lib {res}\n.lib cornerCAP.lib {cap}\n"
             f".temp {temp:g}\n.option rshunt=1e15\n")
 
 

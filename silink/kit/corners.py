@@ -1,9 +1,9 @@
 """The process corners as the kit's Liberty files name them: models, supply and temperature.
 
-`CORNERS` holds the two PVT points of the tall library's Liberty files and benches (typical:
-mos_tt/res_typ at 1.2 V, 25 C; slow: mos_ss/res_wcs at 1.08 V, 125 C); `library_name` names a
-Liberty library after its corner (`silink_tall_typ_1p20V_25C`). The ngspice model sections of a
-corner name are in `silink.characterize.sim`.
+`SECTIONS` holds the kit's ngspice model sections of each model corner (`tt`, `ss`, `ff`: the
+sections of cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib); `CORNERS` the two PVT points of the
+tall library's Liberty files and benches (typical: tt at 1.2 V, 25 C; slow: ss at 1.08 V, 125 C);
+`library_name` names a Liberty library after its corner (`silink_tall_typ_1p20V_25C`).
 """
 from __future__ import annotations
 
@@ -12,10 +12,15 @@ from dataclasses import dataclass
 from silink.errors import SilinkError
 
 
+# model corner -> (.lib section of cornerMOSlv.lib, of cornerRES.lib, of cornerCAP.lib)
+SECTIONS = {"tt": ("mos_tt", "res_typ", "cap_typ"), "ss": ("mos_ss", "res_wcs", "cap_wcs"),
+            "ff": ("mos_ff", "res_bcs", "cap_bcs")}
+
+
 @dataclass(frozen=True)
 class Corner:
     key: str          # short name used in library names
-    models: str       # sim.CORNERS key
+    models: str       # SECTIONS key
     vdd: float
     temp: float
 

@@ -2,9 +2,12 @@
 
 - `Limit`: one value against a minimum, a maximum or both, each side inclusive or strict;
 - `Between`: one value inside limits that are themselves measured (the kit's spread of a resistor);
-- `Relative`: a value against a reference within a tolerance (re-simulation, schematic vs layout);
+- `Relative`: a value against a reference within a tolerance, with an absolute floor where the
+  reference may be near zero (re-simulation, schematic vs layout, the independent bench);
 - `Ordering`: a sequence strictly decreasing or increasing (a DCO's tuning, branch currents);
 - `Confirmation`: a figure confirmed by fresh trials on both sides of it (setup/hold);
+- `Bracket`: a highest rate confirmed by a criterion holding a tolerance below it and failing a
+  tolerance above it (the independent bench's toggle and data rates);
 - `Equal`: a drawn value equal to the one a sweep chose;
 - `Verdict`: a tool's own yes/no (the kit LVS), or a run that raised an error.
 
@@ -187,18 +190,21 @@ class Between(Gate):
 @dataclass(frozen=True, kw_only=True)
 class Relative(Gate):
     """|value - reference| <= tol x |reference| (`scale` "reference"), or |a - b| <= tol x the
-    larger of the two (`scale` "larger": two values that should be equal). Inclusive."""
+    larger of the two (`scale` "larger": two values that should be equal), or <= `floor` (in the
+    gate's unit) where that is larger: a figure near zero (a setup time, a leakage of pW) is
+    compared to a stated absolute resolution. Inclusive."""
     tol: float
     scale: str = "reference"
     example: float = 100.0
+    floor: float = 0.0
     kind: ClassVar[str] = "relative"
 
     def passes(self, value, reference) -> bool:
         if value is None or reference is None:
             return False
         if self.scale == "larger":
-            return abs(value - reference) <= self.tol * max(abs(value), abs(reference))
-        return abs(value - reference) <= self.tol * abs(reference)
+            return abs(value - reference) <= max(self.tol * max(abs(value), abs(reference)), self.floor)
+        return abs(value - reference) <= max(self.tol * abs(reference), self.floor)
 
     def cases(self) -> list[Case]:
         r, out = self.example, []
@@ -211,10 +217,15 @@ class Relative(Gate):
             else:
                 out += [Case((r * (1 + d), r), ok, f"{pct} high ({word} {self.tol:.0%})"),
                         Case((r * (1 - d), r), ok, f"{pct} low ({word} {self.tol:.0%})")]
+            if self.floor:         # at a zero reference only the floor holds
+                a = self.floor * f
+                out += [Case((a, 0.0), ok, f"{_num(a)} {self.unit} above a zero reference ({word} the floor)"),
+                        Case((-a, 0.0), ok, f"{_num(a)} {self.unit} below a zero reference ({word} the floor)")]
         return out
 
     def limits(self) -> str:
-        return f"within {self.tol:.0%} of " + ("the larger" if self.scale == "larger" else "the reference")
+        return (f"within {self.tol * 100:g} % of " + ("the larger" if self.scale == "larger" else "the reference")
+                + (f" or {_num(self.floor)} {self.unit}" if self.floor else ""))
 
     def sides(self) -> str:
         return "both"
@@ -285,6 +296,33 @@ class Confirmation(Gate):
 
     def limits(self) -> str:
         return f"{_num(self.margin)} inside fails, {_num(self.margin)} outside passes"
+
+    def sides(self) -> str:
+        return "both"
+
+
+@dataclass(frozen=True, kw_only=True)
+class Bracket(Gate):
+    """A highest rate (a toggle or data rate) confirmed by two fresh runs of its criterion: it holds
+    at the figure / (1 + tol) and fails at the figure x (1 + tol). Given (holds below, holds above);
+    `trial_rates(figure)` gives the two rates."""
+    tol: float
+    kind: ClassVar[str] = "bracket"
+
+    def trial_rates(self, figure: float) -> tuple[float, float]:
+        return figure / (1 + self.tol), figure * (1 + self.tol)
+
+    def passes(self, holds_below, holds_above) -> bool:
+        return holds_below is True and holds_above is False
+
+    def cases(self) -> list[Case]:
+        return [Case((True, False), True, f"holds {self.tol:.0%} below, fails {self.tol:.0%} above"),
+                Case((False, False), False, "fails below too: the figure is optimistic"),
+                Case((True, True), False, "holds above too: the figure is pessimistic"),
+                Case((False, True), False, "fails below, holds above: not a boundary")]
+
+    def limits(self) -> str:
+        return f"holds at 1/(1 + {self.tol:g}), fails at (1 + {self.tol:g}) x the figure"
 
     def sides(self) -> str:
         return "both"

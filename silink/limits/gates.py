@@ -11,7 +11,7 @@ says which of them a cell has.
 """
 from __future__ import annotations
 
-from silink.limits.gate import (Between, Confirmation, Equal, Gate, Limit, Ordering, Relative, Verdict,
+from silink.limits.gate import (Between, Bracket, Confirmation, Equal, Gate, Limit, Ordering, Relative, Verdict,
                                 none_allowed)
 
 
@@ -95,6 +95,48 @@ UNPLACED = none_allowed("unplaced instances", "block instances not placed", "out
 CONNECTIVITY = none_allowed("block connectivity", "metal-only net errors of the merged block GDS",
                             "output.block_checks")
 
+# ---- the independent bench (silink.crosscheck): a reported figure or Liberty entry against the same quantity
+# measured afresh by decks written apart from the characterizer. Each tolerance catches a factor of 2,
+# a rise/fall swap (rise and fall differ by more than it in every cell timed) and a min written for a max;
+# each is wider than the two benches' own disagreement (time steps, interpolation off the table grid)
+_XC = "crosscheck.compare.agree (crosscheck.cml_figures, crosscheck.tall_figures, crosscheck.liberty_entries)"
+XC_DELAY = Relative(key="independent: delay", judges="a delay (cell_rise/cell_fall, delay_ps, a TDC LSB) against "
+                    "the independent bench's; the worse of rise and fall where one number is reported", unit="ps",
+                    tol=0.10, floor=1.0, where=_XC)
+XC_TRANSITION = Relative(key="independent: transition", judges="a 20-80 % output transition against the "
+                         "independent bench's (15 %: a transition is read between two slow-moving points)",
+                         unit="ps", tol=0.15, floor=2.0, where=_XC)
+XC_CONSTRAINT = Relative(key="independent: setup/hold", judges="a setup or hold time (10 % clock-to-Q push-out) "
+                         "against the independent bench's, rise and fall constraint apart (15 %, or 10 ps near "
+                         "zero: the push-out is a flat function of the data time near the boundary)", unit="ps",
+                         tol=0.15, floor=10.0, where=_XC)
+XC_ENERGY = Relative(key="independent: energy", judges="an internal energy (rise_power/fall_power, energy_fj) "
+                     "against the independent bench's (25 %: a small difference of two supply integrals)",
+                     unit="fJ", tol=0.25, floor=0.5, where=_XC)
+XC_CAPACITANCE = Relative(key="independent: capacitance", judges="an input pin capacitance against the "
+                          "independent bench's", unit="fF", tol=0.10, floor=0.1, where=_XC)
+XC_LEAKAGE = Relative(key="independent: leakage", judges="a settled leakage power (per state, their mean) "
+                      "against the independent bench's (25 %, or 5 pW: the solver's current resolution)",
+                      unit="nW", tol=0.25, floor=0.005, where=_XC)
+XC_LEVEL = Relative(key="independent: level", judges="a swing or DC voltage against the independent bench's",
+                    unit="mV", tol=0.05, floor=1.0, where=_XC)
+XC_CURRENT = Relative(key="independent: current", judges="a tail, supply, reference or branch current against "
+                      "the independent bench's", unit="uA", tol=0.05, floor=0.5, where=_XC)
+XC_RESISTANCE = Relative(key="independent: resistance", judges="a termination resistance against the "
+                         "independent bench's", unit="ohm", tol=0.02, where=_XC)
+XC_FREQUENCY = Relative(key="independent: frequency", judges="an oscillation frequency against the independent "
+                        "bench's", unit="MHz", tol=0.05, where=_XC)
+XC_RATIO = Relative(key="independent: ratio", judges="a dimensionless figure (DC gain, duty cycle, a ratio of "
+                    "figures) against the independent bench's", unit="-", tol=0.05, floor=0.01, where=_XC)
+XC_AREA = Relative(key="independent: area", judges="a cell area against its prBoundary read from the GDS",
+                   unit="um2", tol=0.001, where=_XC)
+XC_RATE = Bracket(key="independent: rate", judges="a toggle or data rate (fmax_ghz): its criterion holds 10 % "
+                  "below the figure and fails 10 % above it", unit="GHz", tol=0.10, where=_XC)
+XC_AGREES = Verdict(key="independent: agrees", judges="a stated kind (timing_sense, timing_type, function, the sign "
+                    "of a phase detector's output) as the independent bench observes it", unit="-", where=_XC)
+CROSSCHECK = (XC_DELAY, XC_TRANSITION, XC_CONSTRAINT, XC_ENERGY, XC_CAPACITANCE, XC_LEAKAGE, XC_LEVEL, XC_CURRENT,
+              XC_RESISTANCE, XC_FREQUENCY, XC_RATIO, XC_AREA, XC_RATE, XC_AGREES)
+
 # a target, not a check: a miss is a row of reports/unmet.csv (make release refuses), not a failed build
 SLACK = Limit(key="block slack", judges="the TDC block's worst setup and hold slack at its stated clock (a target: "
               "a miss is a row of reports/unmet.csv)", unit="ns", low=0, resolution=0.001,
@@ -102,7 +144,7 @@ SLACK = Limit(key="block slack", judges="the TDC block's worst setup and hold sl
 
 STATIC = (DRC, LVS, RING, LEF_PINS, INDEPENDENT, CML_LEVEL, TALL_LEVEL, MISMATCHES, SAMPLES, POLARITY,
           BBPD_WANTED, BBPD_OTHER, CML_RESIM, LIBERTY_RESIM, SETUP_HOLD, TERM_SCHEMATIC, TERM_SPREAD, OSCILLATES,
-          HYSTERESIS, RF_OPTIMUM, LSB, DEVICELESS, SUPPLIES_APART, RAN, ROUTE, UNPLACED, CONNECTIVITY, SLACK)
+          HYSTERESIS, RF_OPTIMUM, LSB, DEVICELESS, SUPPLIES_APART, RAN, ROUTE, UNPLACED, CONNECTIVITY, SLACK) + CROSSCHECK
 
 
 # =========================================================================== per-cell gates
