@@ -4,12 +4,15 @@ A deck is its circuit, one analysis line and its `.meas` lines; nothing else is 
 model sections (`header`). Each run has a folder of its own, one thread (a `.spiceinit` that
 sources the kit's and sets num_threads=1), and counts only when it finished: exit code 0, no
 failure line (toolrun.NGSPICE_FATAL), and a value for every `.meas` the deck names (a `.meas`
-that found no crossing is an error, never a figure).
+that found no crossing is an error, never a figure). A deck whose text was run before in this
+process is not run again.
 """
 from __future__ import annotations
 
+import hashlib
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 from silink.errors import SilinkError
@@ -19,6 +22,10 @@ from silink.signoff import toolrun
 _MEAS = re.compile(r"^\s*\.meas(?:ure)?\s+(?:tran|dc|ac|op)\s+(\S+)", re.I | re.M)
 _VALUE = re.compile(r"^(\S+)\s+=\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.M)
 TIMEOUT_S = 900
+# deck text -> results: a deck run once in a process is not run again (a comparison against a damaged
+# copy of a table re-uses every deck whose text it does not change)
+_DONE: dict[str, dict[str, float]] = {}
+_LOCK = threading.Lock()
 
 
 def header(model_corner: str, temp: float) -> str:
@@ -40,6 +47,10 @@ def run(deck: str, workdir: Path, tag: str) -> dict[str, float]:
     names = measure_names(deck)
     if not names:
         raise SilinkError(f"deck {tag} holds no .meas line")
+    key = hashlib.sha256(deck.encode()).hexdigest()
+    with _LOCK:
+        if key in _DONE:
+            return dict(_DONE[key])
     workdir.mkdir(parents=True, exist_ok=True)
     kit_init = tech.ngspice_dir() / ".spiceinit"
     (workdir / ".spiceinit").write_text(kit_init.read_text() + "\nset num_threads=1\n")
@@ -58,4 +69,7 @@ def run(deck: str, workdir: Path, tag: str) -> dict[str, float]:
     if missing:
         problems.append(f".meas without a value: {', '.join(missing[:5])}" + (" ..." if len(missing) > 5 else ""))
     toolrun.raise_problems(f"ngspice deck {tag}", workdir, problems)
-    return {n: got[n] for n in names}
+    out = {n: got[n] for n in names}
+    with _LOCK:
+        _DONE[key] = out
+    return dict(out)
