@@ -90,10 +90,19 @@ class Determinism(unittest.TestCase):
 
 
 class ToggleSearch(unittest.TestCase):
-    def test_bisection_finds_the_corner_frequency(self):
-        f = bench.max_rate_ghz(lambda f: f < 7.3e9)
-        self.assertTrue(7.2 < f <= 7.3, f)
+    def test_bisection_finds_the_corner_frequency_in_a_count_of_steps(self):
+        asked = []
+
+        def ok(f: float) -> bool:
+            asked.append(f)
+            return f < 7.3e9
+        f = bench.max_rate_ghz(ok)
+        lo, hi = bench.RATE_RANGE_HZ
+        resolution = (hi / lo) ** (1 / 2 ** bench.RATE_STEPS)        # 0.7 %
+        self.assertTrue(7.3 / resolution <= f < 7.3, f)
+        self.assertEqual(len(asked), 2 + bench.RATE_STEPS)          # both ends, then the steps: a count
         self.assertEqual(bench.max_rate_ghz(lambda f: False), 0.0)
+        self.assertEqual(bench.max_rate_ghz(lambda f: True), hi / 1e9)
 
 
 if __name__ == "__main__":

@@ -56,14 +56,22 @@ def over_corners(ctx: Context, one_corner) -> Measured:
     return m
 
 
-def max_rate_ghz(ok_at, lo: float = 0.5e9, hi: float = 200e9, rel: float = 0.005) -> float:
-    """Highest frequency (GHz) at which ok_at(f) holds, by bisection on a log scale: the low end of
-    the final bracket; 0 when even `lo` fails. ok_at must be monotonic (true below, false above)."""
+# the rate searches (toggle rates, data rates): bisection on a log scale over RATE_RANGE_HZ, a count of
+# RATE_STEPS steps (resolution (16 / 0.5) ** (1 / 2 ** 9) - 1 = 0.7 %)
+RATE_RANGE_HZ = (0.5e9, 16e9)
+RATE_STEPS = 9
+RATE_CORNERS = ("tt", "ss")     # the rate searches run at these (ff is checked for function and swing)
+
+
+def max_rate_ghz(ok_at, lo: float = RATE_RANGE_HZ[0], hi: float = RATE_RANGE_HZ[1], steps: int = RATE_STEPS) -> float:
+    """Highest frequency (GHz) at which ok_at(f) holds, by `steps` bisections of [lo, hi] on a log
+    scale: the low end of the final bracket; 0 when even `lo` fails, `hi` when `hi` holds. ok_at must
+    be monotonic (true below, false above)."""
     if not ok_at(lo):
         return 0.0
     if ok_at(hi):
         return hi / 1e9
-    while hi / lo > 1 + rel:
+    for _ in range(steps):
         mid = float(np.sqrt(lo * hi))
         if ok_at(mid):
             lo = mid

@@ -12,8 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from silink.characterize import sim
-from silink.characterize.bench import Context, Measured, max_rate_ghz, over_corners
+from silink.characterize import sim, stimuli
+from silink.characterize.bench import RATE_CORNERS, Context, Measured, max_rate_ghz, over_corners
 from silink.cml import levels
 from silink.errors import SilinkError
 from silink.limits import gate, gates
@@ -87,8 +87,9 @@ def buffer_swing(ctx: Context, cell, corner: str) -> dict[str, float]:
             "polarity_mv": min(hi["v(bp)"] - hi["v(bn)"], lo["v(bn)"] - lo["v(bp)"]) * 1000}
 
 
-def buffer_delay(ctx: Context, cell, corner: str, f: float = 1e9) -> float:
-    """Mean of rising and falling delay, DUT differential input to differential output zero crossing."""
+def buffer_delay(ctx: Context, cell, corner: str, f: float = 1e9) -> dict[str, float]:
+    """Rising and falling delay (ps), DUT differential input to differential output zero crossing,
+    each the mean over the run after its first period; "rise" is the output's upward crossing."""
     per = 1 / f
     deck = _buffer_deck(ctx, cell, corner, _diff_source(cell.stated_swing_mv / 1000, "pulse", f),
                         f".tran {per / 1000:.4g} {3 * per:.4g}")
@@ -96,24 +97,32 @@ def buffer_delay(ctx: Context, cell, corner: str, f: float = 1e9) -> float:
     t = o["time"]
     keep = t > per            # skip the first period (start-up)
     t = t[keep]
-    ri, fi = sim.crossings(t, (o["v(ap)"] - o["v(an)"])[keep])
-    ro, fo = sim.crossings(t, (o["v(bp)"] - o["v(bn)"])[keep])
-    d = [ro[np.searchsorted(ro, x)] - x for x in ri if np.searchsorted(ro, x) < len(ro)]
-    d += [fo[np.searchsorted(fo, x)] - x for x in fi if np.searchsorted(fo, x) < len(fo)]
-    if not d:
-        raise SilinkError(f"{cell.name} {corner}: no output transitions in the delay bench")
-    return float(np.mean(d)) * 1e12
+    ins = sim.crossings(t, (o["v(ap)"] - o["v(an)"])[keep])
+    outs = sim.crossings(t, (o["v(bp)"] - o["v(bn)"])[keep])
+    out = {}
+    for name, i, q in zip(("rise", "fall"), ins, outs):
+        d = [q[np.searchsorted(q, x)] - x for x in i if np.searchsorted(q, x) < len(q)]
+        if not d:
+            raise SilinkError(f"{cell.name} {corner}: no output {name} in the delay bench")
+        out[name] = float(np.mean(d)) * 1e12
+    return out
 
 
-def buffer_pp_at(ctx: Context, cell, corner: str, f: float, periods: int = 10, measure: int = 4) -> float:
-    """Single-ended peak-to-peak of the DUT output (mV) in steady state under a sine at f."""
-    per = 1 / f
-    deck = _buffer_deck(ctx, cell, corner, _diff_source(cell.stated_swing_mv / 1000, "sine", f),
-                        f".tran {per / 200:.4g} {periods * per:.4g}")
-    o = sim.run(deck, ctx.workdir / corner, "buf_ac", ["v(bp)"])
-    t, v = o["time"], o["v(bp)"]
-    v = v[t >= (periods - measure) * per]
-    return float(v.max() - v.min()) * 1000
+def buffer_eye_ok(ctx: Context, cell, corner: str, f: float, bits: int = 10) -> bool:
+    """PRBS7 data at a bit rate f into the driver: the DUT's differential output at the end of every
+    bit after the first two has the sign of that bit and at least SETTLE_FRACTION of the stated swing."""
+    per, edge = 1 / f, levels.EDGE_PS * 1e-12
+    seq = stimuli.prbs7(bits)
+    ev = stimuli.bits(per, 0.0, seq)
+    hi, lo = levels.levels(1, cell.stated_swing_mv / 1000)
+    src = (f"Vip inp 0 {stimuli.pwl(ev, hi, lo, edge, False)}\n"
+           f"Vin inn 0 {stimuli.pwl(ev, hi, lo, edge, True)}")
+    deck = _buffer_deck(ctx, cell, corner, src, f".tran {per / 100:.4g} {bits * per:.6g}")
+    o = sim.run(deck, ctx.workdir / corner, "buf_rate", ["v(bp)", "v(bn)"])
+    at = [(k + 1) * per for k in range(2, bits)]
+    v = np.interp(at, o["time"], o["v(bp)"] - o["v(bn)"]) * 1000
+    signed = np.array([x if b else -x for x, b in zip(v, seq[2:])])
+    return bool(np.all(signed >= levels.SETTLE_FRACTION * cell.stated_swing_mv))
 
 
 def swing_check(cell, corner: str, smallest: float, largest: float | None = None, measured: str = "") -> Check:
@@ -139,9 +148,11 @@ def cml_buffer(ctx: Context, cell) -> Measured:
         m = Measured()
         dc = buffer_swing(ctx, cell, corner)
         delay = buffer_delay(ctx, cell, corner)
-        fmax = max_rate_ghz(lambda f: buffer_pp_at(ctx, cell, corner, f) >= levels.SETTLE_FRACTION * stated)
+        fmax = max_rate_ghz(lambda f: buffer_eye_ok(ctx, cell, corner, f)) if corner in RATE_CORNERS else None
         m.rows.append({"corner": corner, "swing_mv": dc["swing_mv"], "stated_swing_mv": stated,
-                       "tail_ua": dc["tail_ua"], "delay_ps": delay, "fmax_ghz": fmax})
+                       "tail_ua": dc["tail_ua"], "delay_ps": max(delay.values()), "fmax_ghz": fmax})
+        m.dc += [{"corner": corner, "quantity": f"delay_IN_{d}_ps", "value": v, "low": None, "high": None,
+                  "pass": None} for d, v in delay.items()]
         # differential peak to peak: twice the single-ended swing, held to the same gate
         g = gates.swing(cell)
         m.dc.append({"corner": corner, "quantity": "diff_swing_pp_mv", "value": dc["diff_pp_mv"],

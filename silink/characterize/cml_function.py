@@ -17,8 +17,8 @@ from pathlib import Path
 
 import numpy as np
 
-from silink.characterize import sim
-from silink.characterize.bench import Measured, max_rate_ghz, over_corners
+from silink.characterize import sim, stimuli
+from silink.characterize.bench import RATE_CORNERS, Measured, max_rate_ghz, over_corners
 from silink.characterize.cml_bench import swing_check
 from silink.characterize.stimuli import PS, Stimulus, model_samples, pwl, sample_times
 from silink.cml import levels
@@ -43,8 +43,14 @@ class Run:
     expected: dict[str, list[str]]                  # output -> '0'/'1'/'x' per sample
     vdiff: dict[str, np.ndarray]                    # output -> differential voltage at each sample
     supply_ua: float
-    delays_ps: dict[str, float] = field(default_factory=dict)   # input -> mean delay to an output change
+    # input -> {"rise": ps, "fall": ps}: mean delay to an output rising / falling (differential zero crossing)
+    edges_ps: dict[str, dict[str, float]] = field(default_factory=dict)
     waves: dict[str, np.ndarray] = field(default_factory=dict)
+
+    @property
+    def delays_ps(self) -> dict[str, float]:
+        """input -> the worse (larger) of its rise and fall delay."""
+        return {k: max(v.values()) for k, v in self.edges_ps.items()}
 
     def errors(self) -> list[str]:
         """Every compared sample whose differential output is not on the model's side of zero
@@ -91,16 +97,22 @@ def standard_load(k: int, port: Port, ctx) -> tuple[set[str], list[str]]:
              f"Cw{k}p o_{port.p} 0 {levels.WIRE_CAP_FF}f", f"Cw{k}n o_{port.n} 0 {levels.WIRE_CAP_FF}f"])
 
 
-def deck(ctx, cell, corner: str, stim: Stimulus, edge: float) -> tuple[str, dict]:
+def deck(ctx, cell, corner: str, stim: Stimulus, edge: float, fed: dict[str, str] | None = None) -> tuple[str, dict]:
+    """The function deck; `fed` (pin -> net) connects pins to nets of the deck instead of sources
+    (the divide-by-two bench: D to QN); an input port whose pins are fed has no source."""
     pex = ctx.netlist(cell.name)
     ports = sim.subckt_ports(pex, cell.name)
     conns = {k: v for k, v in {"VBN": "vbn", "VDD": "vdut", "VSS": "0"}.items() if k in ports}
     conns.update(cell.bench_pins)
+    fed = fed or {}
+    conns.update(fed)
     includes = {str(pex), str(ctx.netlist("cml_bias"))}
     lines = [f"Vdd vdd 0 {sim.VDD}", f"Vdut vdut 0 {sim.VDD}",
              sim.instance("bias", ctx.netlist("cml_bias"), "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"})]
     signals = []
     for port in cell.inputs:
+        if port.p in fed:
+            continue
         ev = stim.events[port.name]
         hi, lo = levels.levels(port.level) if port.n else (sim.VDD, 0.0)      # CML or CMOS levels
         lines.append(f"V{port.p} i_{port.p} 0 {pwl(ev, hi, lo, edge, False)}")
@@ -144,24 +156,26 @@ def run(ctx, cell, corner: str, stim: Stimulus, tag: str, extra: tuple[str, ...]
     at = {n: np.interp(samples, t, v) for n, v in vd.items()}
     res = Run(samples, expected, at, -float(np.mean(o["i(vdut)"])) * 1e6,
               waves={"time": t, **{f"out_{n}": v for n, v in vd.items()}, **{x: o[x] for x in extra}})
-    res.delays_ps = _delays(t, vd, stim, edge)
+    res.edges_ps = _delays(t, vd, stim, edge)
     return res
 
 
-def _delays(t, vd, stim: Stimulus, edge: float) -> dict[str, float]:
+def _delays(t, vd, stim: Stimulus, edge: float) -> dict[str, dict[str, float]]:
     """For each output zero crossing after the skip time, the input event just before it is its
-    cause; delay = crossing - (event + edge / 2). Mean per input."""
+    cause; delay = crossing - (event + edge / 2). Mean per input and output direction (an upward
+    crossing of the differential output: rise)."""
     events = sorted((te + edge / 2, name) for name, ev in stim.events.items() for te, _ in ev[1:])
     times = np.array([e[0] for e in events])
-    per: dict[str, list[float]] = {}
+    per: dict[str, dict[str, list[float]]] = {}
     for v in vd.values():
-        for tc in sorted(np.concatenate(sim.crossings(t, v))):
-            if tc < stim.skip:
-                continue
-            k = np.searchsorted(times, tc) - 1
-            if k >= 0 and tc - times[k] < stim.period:
-                per.setdefault(events[k][1], []).append(tc - times[k])
-    return {k: float(np.mean(v)) / PS for k, v in per.items()}
+        for direction, cross in zip(("rise", "fall"), sim.crossings(t, v)):
+            for tc in cross:
+                if tc < stim.skip:
+                    continue
+                k = np.searchsorted(times, tc) - 1
+                if k >= 0 and tc - times[k] < stim.period:
+                    per.setdefault(events[k][1], {}).setdefault(direction, []).append(tc - times[k])
+    return {k: {d: float(np.mean(x)) / PS for d, x in v.items()} for k, v in per.items()}
 
 
 # --------------------------------------------------------------------------- the standard measurement
@@ -170,8 +184,9 @@ HOLD_PERIOD = 4e-9       # and again at this one: a static cell must hold its st
 RESIM_PERIOD = 1.25e-9   # the table's delay re-simulated at this unit interval (CmlCell.resim_delay_ps);
                          # compared within gates.CML_RESIM
 CYCLES = 12              # periods of a function run
-RATE_CYCLES = 8          # periods of each run of the toggle-rate search
-RATE_CORNERS = ("tt", "ss")   # the toggle-rate search runs at these (ff is checked for function and swing)
+RATE_CYCLES = 8          # periods of each run of the data-rate search (after a skip of 2)
+DIVIDE_PERIODS = 16      # clock periods of each run of the divide-by-two search
+DIVIDE_SKIP = 6          # of which the first are not judged (the flip-flop starts from its operating point)
 
 
 def function_check(cell, corner: str, compared: list[int], errs: list[str]):
@@ -206,9 +221,7 @@ def measure(ctx, cell):
         fmax = toggle_rate_ghz(ctx, cell, corner) if corner in RATE_CORNERS else None
         m.rows.append({"corner": corner, "swing_mv": eye, "stated_swing_mv": stated, "tail_ua": slow.supply_ua,
                        "delay_ps": slow.delays_ps.get(cell.delay_from), "fmax_ghz": fmax})
-        for name, d in sorted(slow.delays_ps.items()):
-            m.dc.append({"corner": corner, "quantity": f"delay_{name}_ps", "value": d,
-                         "low": None, "high": None, "pass": None})
+        m.dc += delay_rows(corner, slow)
         extra = cell.corner_extras(ctx, corner)
         m.dc += extra.dc
         m.checks += extra.checks
@@ -216,11 +229,48 @@ def measure(ctx, cell):
     return over_corners(ctx, one)
 
 
+def delay_rows(corner: str, r: Run) -> list[dict]:
+    """cml_dc.csv rows: every input's delay to an output rising and to an output falling."""
+    return [{"corner": corner, "quantity": f"delay_{name}_{d}_ps", "value": v, "low": None, "high": None, "pass": None}
+            for name, rf in sorted(r.edges_ps.items()) for d, v in sorted(rf.items(), key=lambda kv: kv[0] != "rise")]
+
+
 def toggle_rate_ghz(ctx, cell, corner: str) -> float:
-    """The highest rate at which the outputs still match the model with an eye of SETTLE_FRACTION of
-    the stated swing at every sample (bisection, 1 %), on the cell's toggle-rate stimulus."""
+    """fmax_ghz: a flip-flop's divide-by-two toggle rate (`divide_ok_at`) when the cell has
+    `divide_fed`; else the highest rate of its rate stimulus at which every sample matches the model
+    with an eye of SETTLE_FRACTION of the stated swing. Bisection by count (bench.max_rate_ghz)."""
+    if getattr(cell, "divide_fed", None):
+        return max_rate_ghz(lambda f: divide_ok_at(ctx, cell, corner, f))
 
     def ok_at(f: float) -> bool:
         r = run(ctx, cell, corner, cell.stimulus(cell.rate_to_period(f), RATE_CYCLES), "rate")
         return not r.errors() and r.worst_eye_mv() >= levels.SETTLE_FRACTION * cell.stated_swing_mv
-    return max_rate_ghz(ok_at, lo=0.25e9, hi=50e9, rel=0.01)
+    return max_rate_ghz(ok_at)
+
+
+def divide_samples(ctx, cell, corner: str, f: float, tag: str = "divide") -> np.ndarray:
+    """Divide-by-two: the flip-flop's D fed from its inverted output (`cell.divide_fed`: pin -> net),
+    Q loaded as in every bench, a square clock at f (the library's edges) for DIVIDE_PERIODS periods.
+    Q's differential (CMOS: 2 (v - VDD/2)) at every rising clock edge's 50 % point from the
+    (DIVIDE_SKIP + 1)-th on, in V."""
+    per, edge = 1 / f, levels.EDGE_PS * PS
+    clock = next(p for p in cell.inputs if p.p not in cell.divide_fed)
+    q = next(iter(cell.outputs))
+    stim = Stimulus({clock.name: stimuli.clock(per, DIVIDE_PERIODS)}, stop=(DIVIDE_PERIODS + 0.5) * per, period=per)
+    text, meta = deck(ctx, cell, corner, stim, edge, fed=cell.divide_fed)
+    o = sim.run(text, ctx.workdir / corner, tag, meta["signals"])
+    v = o[f"v(o_{q.p})"] - o[f"v(o_{q.n})"] if q.n else 2 * (o[f"v(o_{q.p})"] - sim.VDD / 2)
+    at = [(k * per) + edge / 2 for k in range(DIVIDE_SKIP + 1, DIVIDE_PERIODS + 1)]
+    return np.interp(at, o["time"], v)
+
+
+def divides(samples: np.ndarray, stated_mv: float) -> bool:
+    """Q divides: consecutive samples alternate in sign, every one at least SETTLE_FRACTION of the
+    stated swing."""
+    s = np.asarray(samples) * 1000
+    return bool(len(s) > 1 and np.all(np.abs(s) >= levels.SETTLE_FRACTION * stated_mv)
+                and np.all(np.sign(s[1:]) == -np.sign(s[:-1])))
+
+
+def divide_ok_at(ctx, cell, corner: str, f: float) -> bool:
+    return divides(divide_samples(ctx, cell, corner, f), cell.stated_swing_mv)

@@ -19,9 +19,10 @@ from silink.characterize.boolean import evaluate
 from silink.characterize.nldm_decks import (Bench, comb_deck, ff_assign, maxstep, prepare_netlist, seq_deck,
                                             side_states, state_out)
 from silink.characterize.nldm_method import (CONSTRAINT_POINTS, CONSTRAINT_RANGE_NS, CONSTRAINT_ROUNDS,
-                                             CON_MAXSTEP_NS, CORRECT_TOL, CharSpec, LOADS_PF, RAMP_FULL,
-                                             SETTLE_NS, SLEWS_NS, SLEW_MID_NS, Timing, node)
-from silink.characterize.waves import integral_of, value_at
+                                             CON_MAXSTEP_NS, CORRECT_TOL, DELAY_TH, LEAK_DOUBLINGS, LEAK_RUN_NS,
+                                             LEAK_SETTLED, LEAK_SETTLED_FLOOR_NW, PUSHOUT, PUSHOUT_REF_NS, CharSpec,
+                                             LOADS_PF, RAMP_FULL, SETTLE_NS, SLEWS_NS, SLEW_MID_NS, Timing, node)
+from silink.characterize.waves import integral_of, last_crossing, value_at
 from silink.errors import SilinkError
 from silink.kit.corners import Corner, corner_of
 from silink.limits import gate, gates
@@ -70,7 +71,8 @@ def _constraint_round(spec, net, subckt, c: Corner, data_pin: str, kind: str, ri
     tend = max(tr2, last_data) + full_d + SETTLE_NS
     b = Bench(spec, net, subckt, c)
     ks = []
-    for x in xs:
+    # the last instance is the reference: its data PUSHOUT_REF_NS away from the edge
+    for x in list(xs) + [PUSHOUT_REF_NS]:
         if kind == "setup":      # the first edge captures `prior` from the old data value
             d0, edges = 1 - new, [(tr2 - x, new, SLEW_MID_NS)]
         else:                    # the first edge captures `prior` from `new`
@@ -81,15 +83,21 @@ def _constraint_round(spec, net, subckt, c: Corner, data_pin: str, kind: str, ri
         ks.append(b.add(ins, {}))
     o = b.run(workdir, tag, tend, CON_MAXSTEP_NS)
     t = o["t"]
-    flags = []
+    want = evaluate(spec.functions[out], {"IQ": captured, "IQN": 1 - captured})
+    delays = []
     for k in ks:
         v = o[f"v({node(out, k)})"]
         before = value_at(t, v, tr2 - full_c)
         if abs(before - evaluate(spec.functions[out], {"IQ": prior, "IQN": 1 - prior}) * c.vdd) > CORRECT_TOL * c.vdd:
             raise SilinkError(f"{spec.cell}: the first edge did not set {out} ({tag})")
-        want = evaluate(spec.functions[out], {"IQ": captured, "IQN": 1 - captured})
-        flags.append(abs(v[-1] - want * c.vdd) < CORRECT_TOL * c.vdd)
-    return flags
+        right = abs(v[-1] - want * c.vdd) < CORRECT_TOL * c.vdd
+        # clock-to-Q: clock 50 % to the output's last 50 % crossing towards the captured value
+        last = last_crossing(t, v, DELAY_TH * c.vdd, tr2 - full_c / 2, t[-1], want == 1)
+        delays.append(last - tr2 if right and math.isfinite(last) else math.inf)
+    ref = delays.pop()
+    if not math.isfinite(ref):
+        raise SilinkError(f"{spec.cell}: {kind} reference ({PUSHOUT_REF_NS} ns from the edge) did not capture ({tag})")
+    return [d <= PUSHOUT * ref for d in delays]
 
 
 def _constraint(spec, net, subckt, c, data_pin, kind, rising, workdir, tag) -> float:
@@ -147,7 +155,8 @@ def _input_caps(spec, net, subckt, c, workdir, tag) -> dict:
 
 
 def _leakage(spec, net, subckt, c, workdir, tag) -> list:
-    """[(state dict, nW)] over every input state (flops: after capturing 0 and after capturing 1)."""
+    """[(state dict, nW)] over every input state (flops: after capturing 0 and after capturing 1):
+    the settled static power (`_settled_power`)."""
     b = Bench(spec, net, subckt, c)
     full = SLEW_MID_NS * RAMP_FULL
     items = []
@@ -155,7 +164,6 @@ def _leakage(spec, net, subckt, c, workdir, tag) -> list:
     # a cell may hold inputs for leakage (side_inputs["leakage"]): an oscillator's enable low
     held = spec.side_inputs.get("leakage", {})
     states = [st for st in states if all(st[p] == v for p, v in held.items())]
-    tend = 6.0
     for st in states:
         if spec.ff:
             clk = spec.clock
@@ -166,16 +174,31 @@ def _leakage(spec, net, subckt, c, workdir, tag) -> list:
                 items.append((st, b.add(ins, {})))
         else:
             items.append((st, b.add({p: (st[p], []) for p in spec.inputs}, {})))
-    # gear integration: the trapezoidal rule rings in the supply currents of a static circuit
-    # (+-1 uA around a leakage of nA)
-    o = b.run(workdir, tag, tend, 0.01, "method=gear")
-    t = o["t"]
-    out = []
-    for st, k in items:
-        p = b.power(o, k)
-        m = t >= tend - 1.0
-        out.append((st, float(np.mean(p[m])) * 1e9))
-    return out
+    return _settled_power(b, items, workdir, tag)
+
+
+def _settled_power(b, items: list, workdir: Path, tag: str) -> list:
+    """The static power of every instance once settled: a run of LEAK_RUN_NS (the last input edge is
+    at 3 ns), doubled up to LEAK_DOUBLINGS times until, for every instance, the mean power over the
+    last fifth of the run is within LEAK_SETTLED (or LEAK_SETTLED_FLOOR_NW) of the mean over the fifth
+    before it. Gear integration: the trapezoidal rule rings in the supply currents of a static
+    circuit (+-1 uA around a leakage of nA)."""
+    tend = LEAK_RUN_NS
+    for attempt in range(LEAK_DOUBLINGS + 1):
+        o = b.run(workdir, f"{tag}_{attempt}", tend, tend / 200, "method=gear")
+        t = o["t"]
+        out, moving = [], []
+        for st, k in items:
+            p = b.power(o, k)
+            last = integral_of(t, p, 0.8 * tend, tend) / (0.2 * tend * 1e-9) * 1e9
+            before = integral_of(t, p, 0.6 * tend, 0.8 * tend) / (0.2 * tend * 1e-9) * 1e9
+            if abs(last - before) > max(LEAK_SETTLED * abs(last), LEAK_SETTLED_FLOOR_NW):
+                moving.append(f"{st}: {before:.4g} -> {last:.4g} nW")
+            out.append((st, last))
+        if not moving:
+            return out
+        tend *= 2
+    raise SilinkError(f"{b.subckt}: leakage not settled after {tend / 2:g} ns ({tag}): {'; '.join(moving[:3])}")
 
 
 # ---------------------------------------------------------------- driver

@@ -26,17 +26,22 @@ Method, stated once (the library header repeats the thresholds):
   The clock pin carries the energy of the clock's fall (no output change) as fall_power.
 - Input pin capacitance = charge the input source delivers during a rail-to-rail ramp
   (LOAD_MID_PF on the outputs, SLEW_MID_NS) / VDD; rise and fall separately, capacitance = mean.
-- Leakage: static supply power at the end of a long transient for every input state (for
-  flip-flops every input state after capturing 0 and after capturing 1); cell_leakage_power
-  is the plain average over them.
+- Leakage: the settled static supply power for every input state (for flip-flops every input
+  state after capturing 0 and after capturing 1): settled = the mean over the last fifth of a run
+  of LEAK_RUN_NS within LEAK_SETTLED (or LEAK_SETTLED_FLOOR_NW) of the mean over the fifth before it,
+  the run doubled until it is (at most LEAK_DOUBLINGS times, then an error). (Read 2-3 ns after an
+  edge, a flip-flop's supply current is still a decaying transient: 21 nW for tall_dff_samp at typ
+  where it settles at a fraction of a nW.) cell_leakage_power is the plain average over them.
 - setup_rising / hold_rising: scalar values (clock and data transitions SLEW_MID_NS, output
-  load LOAD_MID_PF), found by a parallel bisection: each of CONSTRAINT_ROUNDS rounds is one deck
-  of CONSTRAINT_POINTS instances with data edges spread over the current bracket; the pass
-  criterion is that the output settles to the right value (within CORRECT_TOL of the rail)
-  after the clock edge, and the answer is the smallest time above which every trial passed.
-  Setup is data 50 % before clock 50 %, hold is data 50 % after clock 50 %; rise_constraint is
-  the data rising, fall_constraint the data falling. Setup + hold may sum below zero by a few
-  ps: both are read at the data's 50 % point, the latch switches at its own threshold.
+  load LOAD_MID_PF) at a clock-to-Q push-out of PUSHOUT: setup is the smallest data-to-clock time
+  (data 50 % before clock 50 %) at which the output settles to the captured value (within
+  CORRECT_TOL of the rail) with a clock-to-Q (clock 50 % to the output's last 50 % crossing towards
+  that value) at most PUSHOUT times the clock-to-Q of a reference instance in the same deck whose
+  data moves PUSHOUT_REF_NS before the edge; hold the smallest clock-to-data time (data 50 % after
+  clock 50 %) at which the old value is captured so. Found by a parallel bisection: each of
+  CONSTRAINT_ROUNDS rounds is one deck of CONSTRAINT_POINTS instances (and the reference) with data
+  edges spread over the current bracket; the answer is the smallest time above which every trial
+  passed. rise_constraint is the data rising, fall_constraint the data falling.
 - Time step: at most a tenth of the input transition within [2 ps, 10 ps] (maxstep); leakage
   decks use gear integration (the trapezoidal rule rings in a static circuit's supply current).
 """
@@ -60,6 +65,12 @@ CONSTRAINT_POINTS = 10              # instances per bisection round (bracket 1.8
 CONSTRAINT_ROUNDS = 3
 CONSTRAINT_RANGE_NS = (-0.6, 1.2)   # search interval of setup and hold times
 CORRECT_TOL = 0.2                   # an output is right within this fraction of VDD of its rail
+PUSHOUT = 1.10                      # setup/hold: clock-to-Q at most this times its value with the data
+PUSHOUT_REF_NS = CONSTRAINT_RANGE_NS[1]   # this far from the clock edge (the search interval's far end)
+LEAK_RUN_NS = 2000.0                # leakage: run this long, the mean power over its last fifth
+LEAK_SETTLED = 0.01                 # within this fraction of the mean over the fifth before it
+LEAK_SETTLED_FLOOR_NW = 0.001       # or within this (1 pW)
+LEAK_DOUBLINGS = 3                  # else the run is doubled, this many times at most, then an error
 
 
 @dataclass(frozen=True)

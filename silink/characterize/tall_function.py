@@ -404,7 +404,7 @@ def measure(ctx: Context, cell, area: float = 0.0) -> TallMeasured:
         if res["arcs"]:
             a = res["arcs"][0]
             r["delay_arc"] = f"{a['arc'].related}->{a['arc'].pin}"
-            r["delay_ps"] = (mid(a, "cell_rise") + mid(a, "cell_fall")) / 2 * 1000
+            r["delay_ps"] = max(mid(a, "cell_rise"), mid(a, "cell_fall")) * 1000      # the worse of the two
             r["energy_fj"] = (mid(a, "rise_power") + mid(a, "fall_power")) / 2 * 1000
         m.rows.append(r)
     extra = getattr(cell, "extra_measure", None)

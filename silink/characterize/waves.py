@@ -39,6 +39,11 @@ def _cross(t: np.ndarray, v: np.ndarray, level: float, a: float, b: float, risin
     return float(tt[i] - vv[i] * (tt[i + 1] - tt[i]) / (vv[i + 1] - vv[i]))
 
 
+def last_crossing(t: np.ndarray, v: np.ndarray, level: float, a: float, b: float, rising: bool) -> float:
+    """Time (ns) of the last crossing of `level` in direction `rising` within [a, b] (nan if none)."""
+    return _cross(t, v, level, a, b, rising)
+
+
 def edge_timing(t, v, vdd, a, b, rising, t_in50):
     """Delay (from t_in50) and 20-80 transition of an output edge in [a, b]."""
     t50 = _cross(t, v, DELAY_TH * vdd, a, b, rising)

@@ -59,6 +59,9 @@ class CmlCell(Cell):
         out.update({pin: "output" for port in self.outputs for pin in (port.p, port.n) if pin})
         return {**out, "VBN": "input", **self.extra_pins, "VDD": "power", "VSS": "ground"}
     bench_pins: ClassVar[dict[str, str]] = {}      # extra pin -> bench net (beyond VBN, VDD, VSS)
+    # a flip-flop's toggle rate is its divide-by-two: D's pins -> the bench nets of its inverted output
+    # (cml_function.toggle_rate_ghz); empty: a data rate on the cell's rate stimulus
+    divide_fed: ClassVar[dict[str, str]] = {}
     bench_uses: ClassVar[tuple[str, ...]] = ("cml_bias", "cml_buf")
     # the layout: stack rows, bottom (tails) to top (loads), of the schematic's device names
     rows: ClassVar[list[list[str]]] = []

@@ -39,6 +39,7 @@ class KitRef:
     function_stimulus: Callable
     delay_from: str
     bench_pins: dict = field(default_factory=dict)
+    divide_fed: dict = field(default_factory=dict)      # as CmlCell.divide_fed: a flip-flop divides by two
     stated_swing_mv: float = levels.CMOS_SWING_MV
 
     @staticmethod
@@ -80,7 +81,7 @@ def references() -> dict[str, KitRef]:
                                 "cml_xor2", CmlXor2.stimulus, CmlXor2.stimulus, "A"),
         "sg13g2_dfrbp_1": KitRef("sg13g2_dfrbp_1", _cmos(("D", "D"), ("CK", "CLK")), _cmos(("Q", "Q")),
                                  "cml_dff", CmlDff.stimulus, CmlDff.stimulus, "CK",
-                                 bench_pins={"RESET_B": "vdd", "Q_N": "qn_open"}),
+                                 bench_pins={"RESET_B": "vdd", "Q_N": "qn_open"}, divide_fed={"D": "qn", "Q_N": "qn"}),
     }
 
 
@@ -126,8 +127,9 @@ def run_all(cells_built: list[str], pex: dict[str, Path], build_dir: Path,
 
 
 def measure(ref: KitRef, ctx: Context) -> Measured:
-    """Function, delay, toggle rate (same criterion as the CML cells: outputs right with an eye of
-    90 % of the stated swing) and the supply current averaged over a run at SUPPLY_RATE_GHZ."""
+    """Function, delay (the worse of rise and fall), toggle rate (the same definition as its CML
+    counterpart: the flip-flop's divide-by-two, the others' data rate with an eye of 90 % of the
+    stated swing) and the supply current averaged over a run at SUPPLY_RATE_GHZ."""
 
     def one(corner: str) -> Measured:
         m = Measured()

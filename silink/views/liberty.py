@@ -9,8 +9,9 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from silink.characterize.nldm_method import (CORRECT_TOL, CharSpec, DELAY_TH, LOADS_PF, SLEWS_NS, SLEW_HI,
-                                             SLEW_LO, SLEW_MID_NS)
+from silink.characterize.nldm_method import (CORRECT_TOL, CharSpec, DELAY_TH, LEAK_RUN_NS, LEAK_SETTLED,
+                                             LOADS_PF, PUSHOUT, PUSHOUT_REF_NS, SLEWS_NS, SLEW_HI, SLEW_LO,
+                                             SLEW_MID_NS)
 from silink.characterize.waves import is_ground
 from silink.errors import SilinkError
 from silink.kit.corners import Corner, corner_of
@@ -56,7 +57,10 @@ def liberty_text(library: str, corner_name: str, corner: str, cells: list) -> st
          f"   Delay 50 % in to 50 % out; transition 20 %-80 %; ramps are PWL rail to rail over slew / 0.6.",
          f"   internal_power: supply energy of the transition window minus static power and minus",
          f"   C_load * VDD^2 on output rise. setup/hold: scalar at {SLEW_MID_NS:g} ns clock and data",
-         f"   transition, output right within {CORRECT_TOL:.0%} of VDD. */",
+         f"   transition, the data-to-clock time at a {PUSHOUT - 1:.0%} clock-to-Q push-out (clock-to-Q at most",
+         f"   {PUSHOUT:g} x its value with the data {PUSHOUT_REF_NS:g} ns away, output right within {CORRECT_TOL:.0%} of VDD).",
+         f"   leakage: the static power settled (a run of {LEAK_RUN_NS:g} ns, its last fifth within {LEAK_SETTLED:.0%}",
+         f"   of the fifth before) per state; cell_leakage_power their mean. */",
          f"library ({library}) {{",
          "  delay_model : table_lookup;",
          "  in_place_swap_mode : match_footprint;",

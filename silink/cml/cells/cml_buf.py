@@ -46,4 +46,4 @@ M2 OUTP INN TAIL VSS sg13_lv_nmos w={p.w_pair}u l={p.l}u ng={p.ng}
         return cml_bench.cml_buffer(ctx, self)
 
     def resim_delay_ps(self, ctx, corner: str) -> float:
-        return cml_bench.buffer_delay(ctx, self, corner, f=1 / cml_function.RESIM_PERIOD)
+        return max(cml_bench.buffer_delay(ctx, self, corner, f=1 / cml_function.RESIM_PERIOD).values())

@@ -68,12 +68,8 @@ MP4 OUT Y VDD VDD sg13_lv_pmos w={p.wp2}u l={p.l}u ng=2
 
     @staticmethod
     def stimulus(period: float, n: int = cml_function.CYCLES) -> stimuli.Stimulus:
-        """A PRBS on IN, one bit per period; compared at the end of every bit."""
+        """A PRBS on IN, one bit per period (its rate is the bit rate); compared at the end of every bit."""
         return stimuli.alternating(period, ["IN"], n)
-
-    @staticmethod
-    def rate_to_period(f: float) -> float:
-        return 1 / (2 * f)           # toggle rate f: bits of half a period
 
     def corner_extras(self, ctx, corner: str) -> Measured:
         """Duty cycle of OUT for a 50 % CML clock at duty_ghz, from its VDD/2 crossings."""

@@ -15,6 +15,7 @@ class CmlDff(CmlLatch):
     name = "cml_dff"
     summary = "CML master-slave D flip-flop (two latches, separate clock pairs), rising edge"
     rows = [a + b for a, b in zip(cml_latch.rows("M"), cml_latch.rows("S"))]
+    divide_fed = {"DP": "o_QN", "DN": "o_QP"}     # toggle rate: divide-by-two, D fed from QN
 
     def schematic(self) -> str:
         return f"""\

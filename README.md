@@ -340,14 +340,16 @@ Each tall cell, in every build (`silink/flow/build.py`, `silink/characterize/tal
   cell's CharSpec: derived from `function` (output -> Liberty function) and `ff`, or the cell's
   own `char_spec()`; then one arc re-simulated off the table grid (0.05 ns, 0.02 pF) and compared
   with the written table: within 10 %. Ties have no input to time: no tables, leakage measured.
-  Setup and hold come from a parallel bisection in which the tested clock edge stands at the same
-  time in every round; `make test` confirms every figure with a fresh deck (the data edge 50 ps
-  inside it fails, 50 ps outside it passes);
+  Setup and hold (at a 10 % clock-to-Q push-out, see the definitions) come from a parallel
+  bisection in which the tested clock edge stands at the same time in every round; `make test`
+  confirms every figure with a fresh deck (the data edge 50 ps inside it fails, 50 ps outside it
+  passes);
 - the cell's `extra_measure` if it has one (the DCO's frequency per code and per VBN at tt and ss,
   the TDC stages' LSB and its spread), into `reports/tall_dc.csv` and the cell's report.
 
 `reports/tall.csv`: `delay_ps` and `energy_fj` are the named arc's (`delay_arc`: the first arc,
-clock-to-Q for flip-flops) mean of rise and fall at the table centre (0.1 ns transition, 10 fF),
+clock-to-Q for flip-flops) worse of rise and fall delay and mean of rise and fall energy at the
+table centre (0.1 ns transition, 10 fF),
 `leakage_nw` the Liberty `cell_leakage_power`, `lvs` "pass (wrapper)" for device-less cells,
 `ringqa` "clean" or the number of breaks, `function` pass / FAIL / n/a (no devices).
 
@@ -375,41 +377,50 @@ Metal4 VBN/VDDQ straps shorted through its plates). The block runs only when eve
 registered, else the build fails with "block: skipped, missing cells [...]"; a build of some
 cells only (`python -m silink build tall_inv_1 ...`) does not run it and says so.
 
-## How each number is measured
+## How each number is measured: the definitions
 
-All on the Magic-extracted netlists (parasitic C, `ext2spice cthresh 0`), at the corners tt
-(mos_tt/res_typ), ss (mos_ss/res_wcs) and ff (mos_ff/res_bcs), 27 C, VDD 1.2 V. Every cell's tail
-mirrors one extracted `cml_bias`. Each CML output drives one extracted `cml_buf` plus 5 fF per
-line; a CMOS output drives four of the kit's `sg13g2_inv_1` plus 5 fF.
+One definition per figure, used by every bench, ours and the kit references alike, and by the
+independent bench that re-measures them (`silink/crosscheck/`, below). All on the Magic-extracted
+netlists (parasitic C, `ext2spice cthresh 0`). CML corners: tt (mos_tt/res_typ/cap_typ), ss
+(mos_ss/res_wcs/cap_wcs), ff (mos_ff/res_bcs/cap_bcs), 27 C, VDD 1.2 V (`silink/kit/corners.py`,
+`SECTIONS`). Tall corners: the Liberty files' typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C).
+Every CML tail mirrors one extracted `cml_bias`; the cell under test has its own supply source (its
+current is the cell's). A CML level-1 signal is VDD / VDD - 300 mV, level 2 (clock, select, the
+XOR's B) 0.2 V lower; ideal sources have 15 ps edges (0-100 %).
 
-- Logic cells: ideal differential PWL sources (15 ps edges) at the port's level drive the cell; the
-  same events drive the cell's Verilog model (`<model>.v` beside the cell's module) in Icarus Verilog, and the
-  outputs are compared sample by sample just before every input event (the phase detector: at the
-  end of every period), at 1 ns and again at 4 ns unit intervals (a static cell must hold). The
-  selectors' function check changes A, B and S one at a time so that every combination occurs.
-  `swing_mv` is the worst |V(p) - V(n)| at the samples of the 4 ns run, where the outputs have
-  settled (= single-ended swing); `tail_ua` the cell's supply current; `delay_ps` from the named
-  input's 50 % point to the output's differential zero crossing (clock-to-Q for flip-flops, select
-  path for selectors), at 1 ns.
-- `fmax_ghz`: the highest rate found by bisection (1 % resolution) at which the outputs still match
-  the model with an eye of at least 90 % of the stated swing at every sample: the clock frequency
-  for latches and flip-flops, the select clock for selectors (the output then carries two bits per
-  period), the toggle rate for the XOR and the converter. Searched at tt and ss (ff: function and
-  swing only).
-- `cml_buf`: an ideal differential sine drives a driver buffer, which drives the buffer under test;
-  swing by DC operating points, delay at 1 GHz with 20 ps edges, `fmax_ghz` the sine frequency where
-  the output still swings 90 % of the stated swing peak to peak.
-- `cml_dco4`: frequency from the output's zero crossings in the second half of 8 ns, at each
-  control current; `fmax_ghz` is the frequency at the lowest control current, `delay_ps` the stage
-  delay at the middle one.
-- Terminations: DC operating points; the kit's spread comes from the hand-written schematic
-  simulated at res_bcs and res_wcs. `cml_bias`: DC operating point; its `tail_ua` is the reference
-  current of one mirror unit (the tails are multiples of it).
-- Kit references (`reports/compare.csv`): `sg13g2_mux2_1`, `sg13g2_xor2_1`, `sg13g2_dfrbp_1` are
-  copied out of the kit GDS into the run folder (read only, never placed in the library), extracted
-  the same way, driven at CMOS levels by the same stimuli, compared to the same Verilog models,
-  loaded by one identical cell plus 5 fF; toggle rate by the same criterion (eye 90 % of 95 % of the
-  rails); supply current averaged over a run at a 1 GHz toggle rate.
+| figure | definition | stimulus | load | threshold |
+|---|---|---|---|---|
+| `swing_mv` (CML) | smallest \|V(p) - V(n)\| of the outputs at the end of every unit interval (settled = single-ended swing); buffer: OUTP high minus low in DC; DCO: single-ended p-p at its middle control | the cell's function pattern at a 4 ns unit interval (buffer: input held high, then low) | one extracted `cml_buf` + 5 fF per line (CMOS output: 4 x `sg13g2_inv_1` + 5 fF) | - |
+| `tail_ua` (CML) | mean supply current of the cell over the run | function pattern at 1 ns (buffer: mean of the two DC states) | as above | - |
+| delays (CML, kit references: `delay_ps`, `ref_delay_ps`, `delay_<in>_rise_ps` / `_fall_ps`) | input 50 % (event + 7.5 ps) to the output's differential zero crossing (CMOS output: VDD/2), the input event just before each crossing its cause; rise (output going up) and fall apart, each the mean over the run; **`delay_ps` is the worse of the two** (flip-flops: clock-to-Q; selectors: S; XOR: A; phase detector: CK) | function pattern at 1 ns (buffer: a driver `cml_buf` from a 1 GHz pulse) | as above | 50 % / zero crossing |
+| `fmax_ghz`, flip-flops (`cml_dff`, `cml_dffm`, kit `sg13g2_dfrbp_1`) | **divide-by-two toggle rate**: the highest clock frequency at which Q divides correctly | D fed from QN (CML: DP from QN, DN from QP); a square clock (15 ps edges) for 16 periods; Q sampled at every rising clock edge's 50 % point from the 7th on | Q: as above (dfrbp: one identical dfrbp + 5 fF) | consecutive samples alternate in sign, each >= 90 % of the stated swing (CMOS: of 95 % of VDD) |
+| `fmax_ghz`, latch, selectors, XOR, buffer, `cml_c2c`, phase detector | **maximum data rate**: the highest rate at which the output is right at every sample with an eye of 90 % | PRBS7 (x^7 + x^6 + 1, seed 0x5A): latch: a clock at f, one data bit per period; selectors: the select clock at f (the select rate; the output carries two bits per period, sampled before each S edge); XOR: each input a new bit every period; buffer and `cml_c2c`: a bit rate of f (Gb/s); phase detector: clock at f; 8 periods after a skip of 2, sampled at the end of every unit interval | as above | every sample on the model's side, \|sample\| >= 90 % of the stated swing |
+| rate search (all of the above) | bisection on a log scale over 0.5 .. 16 GHz, **9 steps** (resolution 0.7 %): the low end of the last bracket (0: fails at 0.5 GHz) | at tt and ss (ff: function and swing) | | |
+| `cml_dco4` `fmax_ghz` | the oscillation frequency at the smallest control current (its highest); `delay_ps` the stage delay 1 / (8 f) at the middle one | zero crossings in the second half of an 8 ns run | the ring's own stages | - |
+| terminations, `cml_bias` | DC: 0.1 V across each stated resistance (differential with CM open, each leg to CM); I_ref of one mirror unit | operating points | - | kit spread: the schematic at res_bcs .. res_wcs |
+| `compare.csv` (kit references) | the same benches and definitions as the CML counterpart at CMOS levels (0 / 1.2 V, same edges); supply current the mean over a run of the rate pattern at 1 GHz | as the counterpart's | one identical kit cell + 5 fF | as above |
+| Liberty delay, transition (tall) | input 50 % to output 50 %; output 20 %-80 % | PWL ramps rail to rail over slew / 0.6; 3 x 3 tables (0.02, 0.1, 0.4 ns; 2, 10, 40 fF) | the table's load | 50 %, 20 %, 80 % |
+| setup / hold (Liberty `setup_rising` / `hold_rising`, `tall_dc.csv`) | the data-to-clock time at a **10 % clock-to-Q push-out**: setup the smallest data-before-clock time (50 % to 50 %) at which Q takes the new value with a clock-to-Q (clock 50 % to Q's last 50 % crossing) at most 1.10 x its value with the data 1.2 ns away; hold the smallest clock-to-data time at which the old value is captured so; `rise_constraint` the data rising, `fall_constraint` falling | clock and data transitions 0.1 ns; a parallel bisection (3 rounds of 10 trials) | 10 fF | 1.10 x; output within 20 % of VDD of its rail |
+| leakage (Liberty `leakage_power` per `when`, `cell_leakage_power`, `leakage_nw`) | the **settled** static supply power in each static state (flip-flops: each input state after capturing 0 and 1); settled = the mean over the last fifth of a 2 us run within 1 % (or 1 pW) of the fifth before it, the run doubled (3 times at most) until it is; `cell_leakage_power` the mean | inputs held (flip-flops: clocked into the state, last edge at 3 ns) | 10 fF | 1 %, 1 pW |
+| internal power (Liberty `rise_power` / `fall_power`, `energy_fj`) | energy drawn from every supply over the transition window minus the static power over it, minus C_load x VDD^2 for an output that rises (the load's share, which the tools count as switching power) | the arc's ramp | the table's load | - |
+| input capacitance | charge the input source delivers during a rail-to-rail ramp / VDD; rise and fall apart, `capacitance` their mean | 0.1 ns ramp | outputs at 10 fF | - |
+| `tall.csv` `delay_ps`, `energy_fj` | the first arc's (clock-to-Q for flip-flops) worse of cell_rise and cell_fall, and mean of rise and fall energy, at 0.1 ns / 10 fF | | | |
+| DCO frequency, TDC LSB (`tall_dc.csv`) | rising VDD/2 crossings after 5 ns of a 30 ns run (EN low for 1 ns); the middle stage of three in a chain, rising and falling averaged (vernier: slow line minus fast line) | codes 0..7 at VBN 0.7 V, VBN 0.55 / 0.7 / 0.9 V at code 0; 50 ps edges | 10 fF; the neighbouring stages | VDD/2 |
+
+Further, per cell: the function checks (Verilog models in Icarus on the same events, samples just
+before every input event, at 1 ns and 4 ns unit intervals for CML cells; the selectors' function
+pattern changes A, B and S one at a time), the phase detector's sign (data edges at 0.35 T and
+0.65 T), the merged DFF's branch currents, the R_F sweep of `cml_mux2fb` (schematic netlists) and
+`cml_c2c`'s duty cycle at 1 GHz, in `reports/cml_dc.csv`. Kit references are copied out of the kit
+GDS into the run folder (read only, never placed in the library) and extracted the same way.
+
+Toggle rates by these definitions, `reports/cml.csv` and `reports/compare.csv` (`make`):
+
+TOGGLE_TABLE
+
+### The independent bench
+
+INDEPENDENT_TEXT
 
 ## Layout of the code
 
