@@ -177,7 +177,9 @@ def targets() -> list[Target]:
         Target("cml_buf delay at tt", "<=", 18.0, "ps", str(SPEED), cml,
                lambda t: t.cml_value("cml_buf", "tt", "delay_ps")),
         Target("cml_buf delay at slow_1p08V_125C", "<=", 21.0, "ps", str(SPEED), cml),
-        Target("cml_dff divide-by-two toggle rate at typ", ">=", 5.5, "GHz", f"{SPEED}; definition: {FIGURES}", cml),
+        # fmax_ghz of a flip-flop is its divide-by-two toggle rate (README, the definitions)
+        Target("cml_dff divide-by-two toggle rate at typ", ">=", 5.5, "GHz", f"{SPEED}; definition: {FIGURES}", cml,
+               lambda t: t.cml_value("cml_dff", "tt", "fmax_ghz")),
         Target("cml_dff divide-by-two toggle rate at slow_1p08V_125C", ">=", 4.3, "GHz",
                f"{SPEED}; definition: {FIGURES}", cml),
         Target("cml_dff supply current at tt (its divide-by-two figure at no more than 1.3 mA)", "<=", 1300.0, "uA",

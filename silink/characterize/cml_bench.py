@@ -36,7 +36,9 @@ def bias_point(ctx: Context, corner: str) -> dict[str, float]:
 
 
 # --------------------------------------------------------------------------- buffer
-def _buffer_deck(ctx: Context, cell, corner: str, source: str, analysis: str) -> str:
+def _buffer_deck(ctx: Context, cell, corner: str, source: str, analysis: str, driver: bool = True) -> str:
+    """`source` drives nets inp/inn: into a driver buffer whose output (ap/an) is the DUT's input, or
+    (driver False) into the DUT directly, like every other cell's ideal sources."""
     pex = ctx.netlist(cell.name)
     bias = ctx.netlist("cml_bias")
 
@@ -47,8 +49,8 @@ def _buffer_deck(ctx: Context, cell, corner: str, source: str, analysis: str) ->
         sim.header(corner) + _includes(ctx, [cell.name, "cml_bias"]).rstrip(),
         f"Vdd vdd 0 {sim.VDD}", f"Vdut vdut 0 {sim.VDD}",
         sim.instance("bias", bias, "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"}),
-        source,
-        buf("drv", "in", "a", "vdd"), buf("dut", "a", "b", "vdut"), buf("load", "b", "c", "vdd"),
+        source if driver else source.replace(" inp ", " ap ").replace(" inn ", " an "),
+        buf("drv", "in", "a", "vdd") if driver else "", buf("dut", "a", "b", "vdut"), buf("load", "b", "c", "vdd"),
         f"Cwp bp 0 {cell.wire_cap_ff}f", f"Cwn bn 0 {cell.wire_cap_ff}f",
         analysis, ""])
 
@@ -72,11 +74,12 @@ def _diff_source(swing: float, kind: str, f: float = 0.0) -> str:
 
 
 def buffer_swing(ctx: Context, cell, corner: str) -> dict[str, float]:
-    """DC, input held high then low: DUT single-ended swing (OUTP high level minus its low level),
-    differential peak-to-peak swing, tail current (DUT supply current) and polarity."""
+    """DC, input held high then low at the library's level (ideal sources on the DUT): single-ended
+    swing (OUTP high level minus its low level), differential peak-to-peak swing, tail current (DUT
+    supply current) and polarity."""
     st = {}
     for state in ("high", "low"):
-        deck = _buffer_deck(ctx, cell, corner, _diff_source(cell.stated_swing_mv / 1000, state), ".op")
+        deck = _buffer_deck(ctx, cell, corner, _diff_source(cell.stated_swing_mv / 1000, state), ".op", driver=False)
         o = sim.run(deck, ctx.workdir / corner, f"buf_dc_{state}", ["v(bp)", "v(bn)", "i(vdut)"])
         st[state] = {k: float(v[0]) for k, v in o.items()}
     hi, lo = st["high"], st["low"]
@@ -109,15 +112,16 @@ def buffer_delay(ctx: Context, cell, corner: str, f: float = 1e9) -> dict[str, f
 
 
 def buffer_eye_ok(ctx: Context, cell, corner: str, f: float, bits: int = 10) -> bool:
-    """PRBS7 data at a bit rate f into the driver: the DUT's differential output at the end of every
-    bit after the first two has the sign of that bit and at least SETTLE_FRACTION of the stated swing."""
+    """PRBS7 data at a bit rate f from ideal sources into the DUT: its differential output at the end
+    of every bit after the first two has the sign of that bit and at least SETTLE_FRACTION of the
+    stated swing."""
     per, edge = 1 / f, levels.EDGE_PS * 1e-12
     seq = stimuli.prbs7(bits)
     ev = stimuli.bits(per, 0.0, seq)
     hi, lo = levels.levels(1, cell.stated_swing_mv / 1000)
     src = (f"Vip inp 0 {stimuli.pwl(ev, hi, lo, edge, False)}\n"
            f"Vin inn 0 {stimuli.pwl(ev, hi, lo, edge, True)}")
-    deck = _buffer_deck(ctx, cell, corner, src, f".tran {per / 100:.4g} {bits * per:.6g}")
+    deck = _buffer_deck(ctx, cell, corner, src, f".tran {per / 100:.4g} {bits * per:.6g}", driver=False)
     o = sim.run(deck, ctx.workdir / corner, "buf_rate", ["v(bp)", "v(bn)"])
     at = [(k + 1) * per for k in range(2, bits)]
     v = np.interp(at, o["time"], o["v(bp)"] - o["v(bn)"]) * 1000

@@ -154,7 +154,7 @@ def run(ctx, cell, corner: str, stim: Stimulus, tag: str, extra: tuple[str, ...]
     vd = {p.name: o[f"v(o_{p.p})"] - o[f"v(o_{p.n})"] if p.n else 2 * (o[f"v(o_{p.p})"] - sim.VDD / 2)
           for p in cell.outputs}
     at = {n: np.interp(samples, t, v) for n, v in vd.items()}
-    res = Run(samples, expected, at, -float(np.mean(o["i(vdut)"])) * 1e6,
+    res = Run(samples, expected, at, -sim.time_average(t, o["i(vdut)"]) * 1e6,
               waves={"time": t, **{f"out_{n}": v for n, v in vd.items()}, **{x: o[x] for x in extra}})
     res.edges_ps = _delays(t, vd, stim, edge)
     return res

@@ -19,7 +19,7 @@ from silink.characterize.boolean import evaluate
 from silink.characterize.nldm_decks import (Bench, comb_deck, ff_assign, maxstep, prepare_netlist, seq_deck,
                                             side_states, state_out)
 from silink.characterize.nldm_method import (CONSTRAINT_POINTS, CONSTRAINT_RANGE_NS, CONSTRAINT_ROUNDS,
-                                             CON_MAXSTEP_NS, CORRECT_TOL, DELAY_TH, LEAK_DOUBLINGS, LEAK_RUN_NS,
+                                             CLOCK_LOW_NS, CON_MAXSTEP_NS, CORRECT_TOL, DELAY_TH, LEAK_DOUBLINGS, LEAK_RUN_NS,
                                              LEAK_SETTLED, LEAK_SETTLED_FLOOR_NW, PUSHOUT, PUSHOUT_REF_NS, CharSpec,
                                              LOADS_PF, RAMP_FULL, SETTLE_NS, SLEWS_NS, SLEW_MID_NS, Timing, node)
 from silink.characterize.waves import integral_of, last_crossing, value_at
@@ -64,9 +64,9 @@ def _constraint_round(spec, net, subckt, c: Corner, data_pin: str, kind: str, ri
     tf1 = tr1 + SETTLE_NS
     t_free = tf1 + full_c / 2 + 0.3                   # data may move from here on
     if kind == "setup":
-        tr2 = max(t_free + full_d / 2 + hi_x, tf1 + full_c + 0.3)
+        tr2 = max(t_free + full_d / 2 + hi_x, tf1 + CLOCK_LOW_NS)   # clock low (50 % to 50 %) CLOCK_LOW_NS at least
     else:
-        tr2 = max(t_free + 1.5 * full_d + 0.3 - lo_x, tf1 + full_c + 0.3)
+        tr2 = max(t_free + 1.5 * full_d + 0.3 - lo_x, tf1 + CLOCK_LOW_NS)   # clock low (50 % to 50 %) CLOCK_LOW_NS at least
     last_data = tr2 - min(xs) if kind == "setup" else tr2 + max(xs)
     tend = max(tr2, last_data) + full_d + SETTLE_NS
     b = Bench(spec, net, subckt, c)

@@ -15,7 +15,7 @@ import numpy as np
 from silink.characterize import sim
 from silink.characterize.boolean import evaluate, function_vars
 from silink.characterize.nldm_method import (CharSpec, DATA_LEAD_NS, LOAD_MID_PF, RAMP_FULL, SETTLE_NS,
-                                             SETTLE_RETRIES, SLEW_MID_NS, Timing, node)
+                                             SETTLE_RETRIES, SLEW_MID_NS, WARMUP_NS, Timing, node)
 from silink.characterize.waves import (dynamic_energy, edge_timing, internal_energy, is_ground, settled,
                                        value_at)
 from silink.errors import SilinkError
@@ -155,8 +155,11 @@ def comb_deck(spec, net, subckt, c: Corner, arc: Timing, state: dict, slew: floa
     f = spec.functions[arc.pin]
     full = slew * RAMP_FULL
     settle = SETTLE_NS
+    # a cell with a state (a vernier stage's arbiter) is clocked once first: from its DC solution
+    # a latch may sit mid-rail and resolve inside a measured window
+    warm = WARMUP_NS if spec.ff else 0.0
     for attempt in range(SETTLE_RETRIES + 1):
-        t1 = 0.5 + full / 2                     # 50 % of the rising input
+        t1 = 0.5 + warm + full / 2              # 50 % of the rising input
         seg = full + settle
         t2 = t1 + seg                           # 50 % of the falling input
         tend = t2 + seg
@@ -165,6 +168,11 @@ def comb_deck(spec, net, subckt, c: Corner, arc: Timing, state: dict, slew: floa
         for load in loads:
             ins = {p: (state[p], []) for p in spec.inputs if p != arc.related}
             ins[arc.related] = (0, [(t1, 1, slew), (t2, 0, slew)])
+            if warm:
+                clk = spec.clock
+                v0, edges = ins[clk]
+                pulse = [(0.3, 1, SLEW_MID_NS)] + ([(1.0, 0, SLEW_MID_NS)] if v0 == 0 or clk == arc.related else [])
+                ins[clk] = (0, pulse + edges)
             ks.append(b.add(ins, {arc.pin: load}))
         o = b.run(workdir, tag, tend, maxstep(slew))
         t = o["t"]

@@ -9,6 +9,9 @@ Method, stated once (the library header repeats the thresholds):
   the cell per load, each on its own supply sources (so the supply current is per instance), and
   drives the related input rising and then falling, so one deck gives both output edges.
   Decks run in parallel threads. An output that is not measured is loaded with LOAD_MID_PF.
+- A combinational arc of a cell that also has a state (a vernier stage's arbiter) starts with one
+  clock pulse (WARMUP_NS): from its DC solution a latch may sit mid-rail and resolve inside a
+  measured window (15 fJ on tall_tdc_vn's INS -> OUTS rise).
 - Combinational side inputs come from the function (the first state that sensitizes the arc with
   the stated sense; for a non_unate arc one state of each sense, the table being the worst of
   them), unless `CharSpec.side_inputs` gives them.
@@ -41,7 +44,8 @@ Method, stated once (the library header repeats the thresholds):
   clock 50 %) at which the old value is captured so. Found by a parallel bisection: each of
   CONSTRAINT_ROUNDS rounds is one deck of CONSTRAINT_POINTS instances (and the reference) with data
   edges spread over the current bracket; the answer is the smallest time above which every trial
-  passed. rise_constraint is the data rising, fall_constraint the data falling.
+  passed. rise_constraint is the data rising, fall_constraint the data falling. The clock is low
+  at least CLOCK_LOW_NS before the tested edge.
 - Time step: at most a tenth of the input transition within [2 ps, 10 ps] (maxstep); leakage
   decks use gear integration (the trapezoidal rule rings in a static circuit's supply current).
 """
@@ -56,9 +60,12 @@ LOAD_MID_PF = LOADS_PF[1]
 SLEW_LO, SLEW_HI, DELAY_TH = 0.2, 0.8, 0.5
 RAMP_FULL = 1.0 / (SLEW_HI - SLEW_LO)     # full-swing time of a ramp per unit of 20-80 % transition
 SETTLE_NS = 1.5                     # wait after an edge (doubled while an output has not settled)
-DATA_LEAD_NS = 0.5                  # data settles this long before a clock edge of a clock-to-Q deck
+DATA_LEAD_NS = 1.5                  # data settles this long before a clock edge of a clock-to-Q deck (beyond
+                                    # every setup time: at 0.5 ns tall_tdc_dl's slow clock-to-Q was pushed out)
 CON_MAXSTEP_NS = 0.02               # time step of the pass/fail constraint decks
 SETTLE_RETRIES = 3
+WARMUP_NS = 2.0                     # a combinational arc of a cell with a state: its clock pulsed once (rising at
+                                    # 0.3 ns, back to its held value at 1 ns) this long before the measured edges
 CONSTRAINT_POINTS = 10              # instances per bisection round (bracket 1.8 ns / 9^3 = 2.5 ps; a trial
                                     # within about one CON_MAXSTEP_NS of the boundary may pass in one deck
                                     # and fail in another: the conservative answer is kept, see _constraint)
@@ -67,6 +74,8 @@ CONSTRAINT_RANGE_NS = (-0.6, 1.2)   # search interval of setup and hold times
 CORRECT_TOL = 0.2                   # an output is right within this fraction of VDD of its rail
 PUSHOUT = 1.10                      # setup/hold: clock-to-Q at most this times its value with the data
 PUSHOUT_REF_NS = CONSTRAINT_RANGE_NS[1]   # this far from the clock edge (the search interval's far end)
+CLOCK_LOW_NS = 2.0                  # the clock is low at least this long before the tested edge (a shorter low
+                                    # time leaves the master's nodes unsettled: hold moves by up to 100 ps)
 LEAK_RUN_NS = 2000.0                # leakage: run this long, the mean power over its last fifth
 LEAK_SETTLED = 0.01                 # within this fraction of the mean over the fifth before it
 LEAK_SETTLED_FLOOR_NW = 0.001       # or within this (1 pW)

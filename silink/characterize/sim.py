@@ -37,6 +37,14 @@ def crossings(t: np.ndarray, v: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     return tc[rising], tc[~rising]
 
 
+def time_average(t: np.ndarray, y: np.ndarray) -> float:
+    """The mean of y over the span of t, weighted by time (ngspice's time points bunch at the edges:
+    a plain mean of the samples over-weights them)."""
+    if len(t) < 2 or t[-1] <= t[0]:
+        raise SilinkError("a time average needs a run of more than one time point")
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+
+
 def subckt_ports(netlist: Path, name: str) -> list[str]:
     """Port names of `.subckt name` in a netlist (extracted port order differs by tool)."""
     text = netlist.read_text()

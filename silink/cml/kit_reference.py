@@ -109,21 +109,22 @@ def extract_kit_cell(name: str, workdir: Path) -> tuple[Path, float]:
 
 
 def run_all(cells_built: list[str], pex: dict[str, Path], build_dir: Path,
-            corners: tuple[str, ...] = cml_function.RATE_CORNERS) -> tuple[dict[str, Measured], dict[str, float]]:
-    """Extract and measure every kit reference that a built CML cell is paired with."""
+            corners: tuple[str, ...] = cml_function.RATE_CORNERS) -> tuple[dict[str, Measured], dict[str, float], dict[str, Path]]:
+    """Extract and measure every kit reference that a built CML cell is paired with: the
+    measurements, areas and extracted netlists (by the copy's name, ref_<kit cell>)."""
     from concurrent.futures import ThreadPoolExecutor
     refs = references()
     wanted = sorted({PAIRS[c] for c in cells_built if c in PAIRS})
-    areas, measured = {}, {}
+    areas, measured, netlists = {}, {}, {}
 
     def one(name: str):
         netlist, area = extract_kit_cell(name, build_dir / "ref" / name)
         ctx = Context({**pex, refs[name].name: netlist}, build_dir / "ref" / name / "sim", corners)
-        return name, measure(refs[name], ctx), area
+        return name, measure(refs[name], ctx), area, netlist
     with ThreadPoolExecutor(max_workers=max(1, len(wanted))) as pool:
-        for name, m, area in pool.map(one, wanted):
-            measured[name], areas[name] = m, area
-    return measured, areas
+        for name, m, area, netlist in pool.map(one, wanted):
+            measured[name], areas[name], netlists[refs[name].name] = m, area, netlist
+    return measured, areas, netlists
 
 
 def measure(ref: KitRef, ctx: Context) -> Measured:

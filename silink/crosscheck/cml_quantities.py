@@ -1,24 +1,13 @@
-"""The independent bench for reports/cml_dc.csv: every row at tt and ss measured again by decks
-written here (their own stimuli, loads and `.meas` lines) and compared with the file's value.
+"""The independent bench of reports/cml_dc.csv: every row at tt and ss measured again by decks
+written here (own stimuli, loads, `.meas` lines) and compared with the file's value.
 
-The bench of the CML library (DEFINITIONS, "CML library"): the extracted cell on its own 1.2 V
-source `Vdut`, VBN from one extracted cml_bias, ideal differential PWL inputs (level 1: 1.2 / 0.9 V,
-level 2: 1.0 / 0.7 V, 15 ps edges 0-100 %), every differential output loaded by one extracted
-cml_buf and 5 fF per line, a CMOS output by 4 x the kit's sg13g2_inv_1 and 5 fF. A differential
-output is read through an E-source (vP - vN); a CMOS output at VDD / 2.
-
-- delays: each expected output change (the cell's function, written here) is timed from the zero
-  crossing of its causing input to the output's zero crossing (`.meas TRIG/TARG`, both searched from
-  the event); rise and fall apart, each their mean. A row of the old definition (delay_<in>_ps, one
-  mean) is compared with the mean of the two.
-- cml_dffm branch currents: the extracted netlist is rewritten with the sources of each pair's
-  devices (MR: gates D, SL: gates Q, ML / SR: gates on the master outputs, drains on the master
-  outputs / on Q) joined on a net of their own, reached from the pair's common source node through a
-  0 V probe source: I = |i(probe)|, 2 ps before each clock edge (CK low: MR, SL; CK high: ML, SR).
-- cml_mux2fb select gain: the largest 2 mV finite difference of Zdiff against Sdiff (A high, B low,
-  S swept upwards): two copies of the selector, one with S 2 mV ahead. The conventional row on the
-  extracted cml_mux2, the drawn R_F on the extracted cml_mux2fb, every other R_F length on the
-  cell's hand schematic (build/<cell>/<cell>.sp) with the R_F devices' length changed (0: shorted).
+The CML bench (DEFINITIONS, "CML library"): the extracted cell on its own 1.2 V source `Vdut`, VBN
+from one extracted cml_bias, ideal differential PWL inputs (level 1: 1.2 / 0.9 V, level 2: 1.0 /
+0.7 V, 15 ps edges), a differential output loaded by one extracted cml_buf + 5 fF per line, a CMOS
+output by 4 kit sg13g2_inv_1 + 5 fF; vP - vN read through an E-source, a CMOS output at VDD / 2.
+Delays (delay_meas): from the zero crossing of the input that caused an expected output change to
+the output's, rise and fall apart; the old delay_<in>_ps is compared with their mean. cml_dffm's
+branch currents through probes (dffm_probed); cml_mux2fb's R_F sweep: gain_deck.
 """
 from __future__ import annotations
 
@@ -37,25 +26,27 @@ from silink.limits import gates
 
 SOURCE = "reports/cml_dc.csv"
 VDD, TEMP, SWING, SHIFT, EDGE, WIRE_F, T = 1.2, 27.0, 0.3, 0.2, 15e-12, 5e-15, 1e-9
+STEP, SIGN_STEP = 10e-12, 25e-12        # largest time step: timed runs, sign runs (read at settled samples)
 CMOS_LOADS = 4
 BBPD_PHASE = {"data_early": 0.35, "data_late": 0.65}      # D changes at this fraction of the period
-DCO_STOP, DCO_FROM = 8e-9, 4e-9                             # DCO run, and the settled window's start
+DCO_STOP, DCO_FROM = 8e-9, 4e-9                             # DCO run, and the start of its read window
 
 # cell -> inputs (name, P pin, N pin, level), outputs (name, P pin, N pin or "" for CMOS)
-PORTS = {
-    "cml_latch": ([("D", "DP", "DN", 1), ("CK", "CKP", "CKN", 2)], [("Q", "QP", "QN")]),
-    "cml_mux2": ([("A", "AP", "AN", 1), ("B", "BP", "BN", 1), ("S", "SP", "SN", 2)], [("Z", "ZP", "ZN")]),
-    "cml_xor2": ([("A", "AP", "AN", 1), ("B", "BP", "BN", 2)], [("Z", "ZP", "ZN")]),
-    "cml_bbpd": ([("D", "DP", "DN", 1), ("CK", "CKP", "CKN", 2)], [("EARLY", "EP", "EN"), ("LATE", "LP", "LN")]),
-    "cml_c2c": ([("IN", "INP", "INN", 1)], [("OUT", "OUT", "")]),
-}
-PORTS["cml_dff"] = PORTS["cml_dffm"] = PORTS["cml_latch"]
-PORTS["cml_mux2fb"] = PORTS["cml_mux2"]
+_LATCH = ([("D", "DP", "DN", 1), ("CK", "CKP", "CKN", 2)], [("Q", "QP", "QN")])
+_MUX = ([("A", "AP", "AN", 1), ("B", "BP", "BN", 1), ("S", "SP", "SN", 2)], [("Z", "ZP", "ZN")])
+PORTS = {"cml_latch": _LATCH, "cml_dff": _LATCH, "cml_dffm": _LATCH, "cml_mux2": _MUX, "cml_mux2fb": _MUX,
+         "cml_xor2": ([("A", "AP", "AN", 1), ("B", "BP", "BN", 2)], [("Z", "ZP", "ZN")]),
+         "cml_bbpd": (_LATCH[0], [("EARLY", "EP", "EN"), ("LATE", "LP", "LN")]),
+         "cml_c2c": ([("IN", "INP", "INN", 1)], [("OUT", "OUT", "")])}
+# clocked cells: D's phase in the period, periods, periods skipped
 CLOCKED = {"cml_latch": (0.75, 12, 2), "cml_dff": (0.5, 12, 2), "cml_dffm": (0.5, 12, 2), "cml_bbpd": (0.25, 14, 3)}
+SIGN = {(1, 0): "EARLY only", (0, 1): "LATE only", (1, 1): "EARLY and LATE", (0, 0): "neither"}   # (EARLY, LATE)
+TERM = {"r_diff_ohm": ("P", "N", "CM"), "r_leg_p_ohm": ("P", "CM", "N"), "r_leg_n_ohm": ("N", "CM", "P")}
 
 
 # --------------------------------------------------------------------------- stimuli and the function
 def prbs7(n: int, seed: int = 0x5A) -> list[int]:
+    """x^7 + x^6 + 1: bit = ((s >> 6) ^ (s >> 5)) & 1, s = ((s << 1) | bit) & 0x7F."""
     s, out = seed & 0x7F or 1, []
     for _ in range(n):
         b = ((s >> 6) ^ (s >> 5)) & 1
@@ -68,61 +59,46 @@ def _clock(n: int, per: float = T) -> list[tuple[float, int]]:
     return [(0.0, 0)] + [e for k in range(1, n + 1) for e in ((k * per, 1), ((k + 0.5) * per, 0))]
 
 
-def _data(phase: float, seq: list[int]) -> list[tuple[float, int]]:
-    return [(0.0 if k == 0 else (k + phase) * T, b) for k, b in enumerate(seq)]
-
-
 def stimulus(cell: str, phase: float | None = None) -> tuple[dict, float, float]:
     """The function pattern at a 1 ns unit interval: (input -> [(t, bit)], stop, skip). Clocked cells:
     CK rising at k T, D a PRBS7 bit per period at (k + phase) T; combinational: input i a PRBS7 bit
     (seed 0x5A + 17 i) per period at phase i / inputs."""
+    data = lambda ph, seq: [(0.0 if k == 0 else (k + ph) * T, b) for k, b in enumerate(seq)]
     if cell in CLOCKED:
         ph, n, skip = CLOCKED[cell]
-        ph = ph if phase is None else phase
-        return {"CK": _clock(n), "D": _data(ph, prbs7(n + 1))}, (n + 0.95) * T, skip * T
+        return {"CK": _clock(n), "D": data(ph if phase is None else phase, prbs7(n + 1))}, (n + 0.95) * T, skip * T
     names = [i[0] for i in PORTS[cell][0]]
-    ev = {nm: _data(i / len(names), prbs7(13, 0x5A + 17 * i)) for i, nm in enumerate(names)}
-    return ev, 12.95 * T, T
+    return {nm: data(i / len(names), prbs7(13, 0x5A + 17 * i)) for i, nm in enumerate(names)}, 12.95 * T, T
 
 
 def _function(cell: str, prev: dict, cur: dict, st: dict) -> dict:
     """Outputs after one group of simultaneous input events (None: not yet defined)."""
-    rise = prev.get("CK") == 0 and cur.get("CK") == 1
-    fall = prev.get("CK") == 1 and cur.get("CK") == 0
-    if cell == "cml_latch":
-        if cur["CK"] == 1:
-            st["Q"] = cur["D"]
-        return {"Q": st.get("Q")}
-    if cell in ("cml_dff", "cml_dffm"):
-        if rise:
-            st["Q"] = prev["D"]
+    rise, fall = (prev.get("CK"), cur.get("CK")) == (0, 1), (prev.get("CK"), cur.get("CK")) == (1, 0)
+    if cell in ("cml_latch", "cml_dff", "cml_dffm"):          # transparent while CK high; rising edge
+        if (cur["CK"] == 1) if cell == "cml_latch" else rise:
+            st["Q"] = cur["D"] if cell == "cml_latch" else prev["D"]
         return {"Q": st.get("Q")}
     if cell == "cml_bbpd":
-        if rise:
-            st["q1"], st["q3"], st["q4"] = prev["D"], st.get("q1"), st.get("q2")
-        if fall:
-            st["q2"] = prev["D"]
+        if rise or fall:            # q1, q3, q4 at the rising edge, q2 (the edge sample) at the falling one
+            st.update({"q1": prev["D"], "q3": st.get("q1"), "q4": st.get("q2")} if rise else {"q2": prev["D"]})
         x = lambda a, b: None if a is None or b is None else a ^ b
         return {"EARLY": x(st.get("q4"), st.get("q1")), "LATE": x(st.get("q3"), st.get("q4"))}
     if cell in ("cml_mux2", "cml_mux2fb"):
         return {"Z": cur["A"] if cur["S"] else cur["B"]}
-    if cell == "cml_xor2":
-        return {"Z": cur["A"] ^ cur["B"]}
-    return {"OUT": cur["IN"]}
+    return {"Z": cur["A"] ^ cur["B"]} if cell == "cml_xor2" else {"OUT": cur["IN"]}
 
 
 def expected_changes(cell: str, events: dict, skip: float) -> list[tuple[float, str, int, str, int]]:
     """(time, cause input, its new bit, output, the output's new bit) for every output change from
-    `skip` on; the cause is CK where it moved, else the one input that moved."""
-    times = sorted({t for ev in events.values() for t, _ in ev})
+    `skip` on; the cause is CK where it moved, else the (first) input that moved."""
     cur, st, out, res = {}, {}, {}, []
-    for t in times:
+    for t in sorted({t for ev in events.values() for t, _ in ev}):
         prev = dict(cur)
         cur.update({nm: b for nm, ev in events.items() for te, b in ev if te == t})
         new = _function(cell, prev, cur, st) if len(cur) == len(events) else {}
         moved = [nm for nm in cur if prev.get(nm) is not None and prev[nm] != cur[nm]]
         for o, v in new.items():
-            if t >= skip and v is not None and out.get(o) is not None and v != out[o] and moved:
+            if t >= skip and moved and None not in (v, out.get(o)) and v != out[o]:
                 cause = "CK" if "CK" in moved else moved[0]
                 res.append((t, cause, cur[cause], o, v))
         out.update(new)
@@ -130,26 +106,19 @@ def expected_changes(cell: str, events: dict, skip: float) -> list[tuple[float, 
 
 
 # --------------------------------------------------------------------------- netlists
-def _lines(path: Path) -> list[str]:
-    out: list[str] = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and out:
-            out[-1] += " " + raw[1:]
-        else:
-            out.append(raw)
-    return out
-
-
 def subckt(path: Path, name: str) -> tuple[list[str], list[str]]:
-    """(ports, the lines from .subckt to .ends) of subcircuit `name` in `path`."""
-    lines = _lines(path)
-    head = [i for i, l in enumerate(lines) if l.split()[:2] and [w.lower() for w in l.split()[:2]] == [".subckt", name.lower()]]
-    if not head:
-        raise SilinkError(f"{name}: no .subckt {name} in {path}")
-    end = next((j for j in range(head[0], len(lines)) if lines[j].split()[:1] and lines[j].split()[0].lower() == ".ends"), None)
-    if end is None:
-        raise SilinkError(f"{name}: .subckt {name} in {path} has no .ends")
-    return [p for p in lines[head[0]].split()[2:] if "=" not in p], lines[head[0]:end + 1]
+    """(ports, the lines from .subckt to .ends, continuations joined) of subcircuit `name` in `path`."""
+    if not path.is_file():
+        raise SilinkError(f"{name}: netlist {path} is missing")
+    lines: list[str] = []
+    for raw in path.read_text().splitlines():
+        lines[-1:] = [lines[-1] + " " + raw[1:]] if raw.startswith("+") and lines else lines[-1:] + [raw]
+    key = lambda l: [w.lower() for w in l.split()[:2]]
+    head = next((i for i, l in enumerate(lines) if key(l) == [".subckt", name.lower()]), None)
+    end = next((j for j in range(head or 0, len(lines)) if key(lines[j])[:1] == [".ends"]), None)
+    if head is None or end is None:
+        raise SilinkError(f"{name}: no complete .subckt {name} in {path}")
+    return [p for p in lines[head].split()[2:] if "=" not in p], lines[head:end + 1]
 
 
 def _device(line: str) -> tuple[str, list[str], str, dict] | None:
@@ -158,100 +127,76 @@ def _device(line: str) -> tuple[str, list[str], str, dict] | None:
     if not t or not t[0].upper().startswith("X"):
         return None
     pos = [w for w in t[1:] if "=" not in w]
-    return t[0], pos[:-1], pos[-1].lower(), dict(w.lower().split("=", 1) for w in t if "=" in w)
+    return t[0], [n.upper() for n in pos[:-1]], pos[-1].lower(), dict(w.lower().split("=", 1) for w in t if "=" in w)
 
 
-def _si(s: str) -> float:
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?", s.lower())
-    if not m:
-        raise SilinkError(f"cannot read the number '{s}'")
-    return float(m.group(1)) * {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-                                None: 1.0}[m.group(2)]
-
-
-def inst(name: str, ports: list[str], cell: str, conns: dict, corner: str = "") -> str:
-    missing = [p for p in ports if p.upper() not in conns]
+def inst(name: str, ports: list[str], cell: str, conns: dict, corner: str = "", need=()) -> str:
+    """An instance line by pin name; every port needs a net and every pin of `need` must be a port."""
+    missing = [p for p in ports if p.upper() not in conns] + sorted(set(need) - {p.upper() for p in ports})
     if missing:
-        raise SilinkError(f"{cell} {corner}: the bench has no net for its pin(s) {', '.join(missing)}")
+        raise SilinkError(f"{cell} {corner}: pin(s) {', '.join(missing)} missing from the bench or the netlist")
     return f"X{name} " + " ".join(conns[p.upper()] for p in ports) + f" {cell}"
-
-
-def _need_pins(cell: str, corner: str, ports: list[str], pins) -> None:
-    missing = sorted(set(p.upper() for p in pins) - set(p.upper() for p in ports))
-    if missing:
-        raise SilinkError(f"{cell} {corner}: its extracted netlist has no pin {', '.join(missing)}")
 
 
 # --------------------------------------------------------------------------- the common bench
 class Bench:
-    """Supplies, bias, DUT, stimuli and loads of one deck; `lines` collects the circuit."""
+    """Supplies, bias, stimuli and loads of one deck; `lines` collects the circuit."""
 
-    def __init__(self, inp: Inputs, cell: str, corner: str, dut_lines: list[str] | None = None):
-        self.inp, self.cell, self.corner = inp, cell, corner
-        self.bias = inp.netlist("cml_bias")
-        self.files = {self.bias}
+    def __init__(self, inp: Inputs, cell: str, corner: str):
+        self.inp, self.cell, self.corner, self.files, self.k, self.dut = inp, cell, corner, set(), 0, []
         self.lines = [f"Vdd vdd 0 {VDD}", f"Vdut vdut 0 {VDD}",
-                      inst("bias", subckt(self.bias, "cml_bias")[0], "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"})]
-        self.dut_lines = dut_lines or []
-        self.k = 0
+                      inst("bias", self.include("cml_bias"), "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"})]
 
     def include(self, cell: str) -> list[str]:
-        p = self.inp.netlist(cell)
+        """Include the extracted `cell`; its ports."""
+        ports = subckt(p := self.inp.netlist(cell), cell)[0]
         self.files.add(p)
-        return subckt(p, cell)[0]
+        return ports
 
     def pwl(self, node: str, events: list[tuple[float, int]], hi: float, lo: float) -> None:
         lv = lambda b: hi if b else lo
         pts = [(0.0, lv(events[0][1]))]
-        for (t0, b0), (t, b) in zip(events, events[1:]):
-            if b != b0:
-                pts += [(t, lv(b0)), (t + EDGE, lv(b))]
+        for (_, b0), (t, b) in zip(events, events[1:]):
+            pts += [(t, lv(b0)), (t + EDGE, lv(b))] if b != b0 else []
         self.lines.append(f"V{node} {node} 0 PWL(" + " ".join(f"{t:.6g} {v:.4f}" for t, v in pts) + ")")
 
-    def diff_input(self, p: str, n: str, level: int, events) -> None:
-        hi = VDD - (SHIFT if level == 2 else 0.0)
-        self.pwl(f"i_{p}", events, hi, hi - SWING)
-        self.pwl(f"i_{n}", [(t, 1 - b) for t, b in events], hi, hi - SWING)
-        self.diff(f"i_{p}", f"i_{n}")
-
-    def diff(self, p: str, n: str) -> str:
+    def diff(self, p: str, n: str) -> None:
         """An E-source reading vP - vN on node d_<p>."""
         self.lines.append(f"Ed_{p} d_{p} 0 {p} {n} 1")
-        return f"d_{p}"
 
     def load(self, p: str, n: str = "") -> None:
+        """A differential output's cml_buf, or a CMOS output's inverters; 5 fF per line."""
         self.k += 1
         if n:
-            ports = self.include("cml_buf")
-            self.lines += [inst(f"load{self.k}", ports, "cml_buf", {"INP": p, "INN": n, "OUTP": f"lp{self.k}",
-                                                                     "OUTN": f"ln{self.k}", "VBN": "vbn", "VDD": "vdd",
-                                                                     "VSS": "0"}),
-                           f"Cw{self.k}n {n} 0 {WIRE_F:g}"]
+            self.lines += [inst(f"load{self.k}", self.include("cml_buf"), "cml_buf",
+                                {"INP": p, "INN": n, "OUTP": f"lp{self.k}", "OUTN": f"ln{self.k}", "VBN": "vbn",
+                                 "VDD": "vdd", "VSS": "0"}), f"Cw{self.k}n {n} 0 {WIRE_F:g}"]
         else:
             lib = tech.kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
             self.files.add(lib)
             ports = subckt(lib, "sg13g2_inv_1")[0]
-            self.lines += [inst(f"inv{self.k}_{i}", ports, "sg13g2_inv_1", {"A": p, "Y": f"y{self.k}_{i}",
-                                                                            "VDD": "vdd", "VSS": "0"})
-                           for i in range(CMOS_LOADS)]
+            self.lines += [inst(f"inv{self.k}_{i}", ports, "sg13g2_inv_1", {"A": p, "Y": f"y{self.k}_{i}", "VDD": "vdd",
+                                                                            "VSS": "0"}) for i in range(CMOS_LOADS)]
         self.lines.append(f"Cw{self.k}p {p} 0 {WIRE_F:g}")
 
     def text(self, analysis: str, meas: list[str]) -> str:
-        inc = [f".include {f}" for f in sorted(map(str, self.files))]
-        return "\n".join([spice.header(self.corner, TEMP).rstrip(), *inc, *self.dut_lines, *self.lines, analysis,
-                          *meas]) + "\n"
+        head = [spice.header(self.corner, TEMP).rstrip()] + [f".include {f}" for f in sorted(map(str, self.files))]
+        return "\n".join([*head, *self.dut, *self.lines, analysis, *meas]) + "\n"
 
 
-def logic_bench(inp: Inputs, cell: str, corner: str, events: dict, dut: tuple[str, list[str], dict] | None = None) -> Bench:
-    """The function bench of a logic cell; `dut` = (subckt name, its lines, extra pin -> net) replaces
-    the extracted netlist (cml_dffm's probed copy)."""
-    b = Bench(inp, cell, corner, dut[1] if dut else None)
-    ports = subckt(b.dut_path(cell), cell)[0] if not dut else subckt_ports(dut[1])
+def logic_bench(inp: Inputs, cell: str, corner: str, events: dict, dut=None) -> Bench:
+    """The function bench of a logic cell; `dut` = (subckt name, its ports, its lines, extra pin -> net)
+    replaces the extracted netlist (cml_dffm's probed copy)."""
+    b = Bench(inp, cell, corner)
+    name, ports = (dut[0], dut[1]) if dut else (cell, b.include(cell))
+    b.dut = dut[2] if dut else []
     ins, outs = PORTS[cell]
-    conns = {"VBN": "vbn", "VDD": "vdut", "VSS": "0", **({k.upper(): v for k, v in dut[2].items()} if dut else {})}
-    _need_pins(cell, corner, ports, [x for i in ins for x in i[1:3]] + [x for o in outs for x in o[1:] if x])
+    conns = {"VBN": "vbn", "VDD": "vdut", "VSS": "0", **(dut[3] if dut else {})}
     for nm, p, n, lv in ins:
-        b.diff_input(p, n, lv, events[nm])
+        hi = VDD - (SHIFT if lv == 2 else 0.0)
+        b.pwl(f"i_{p}", events[nm], hi, hi - SWING)
+        b.pwl(f"i_{n}", [(t, 1 - v) for t, v in events[nm]], hi, hi - SWING)
+        b.diff(f"i_{p}", f"i_{n}")
         conns[p], conns[n] = f"i_{p}", f"i_{n}"
     for nm, p, n in outs:
         conns[p] = f"o_{p}"
@@ -259,244 +204,174 @@ def logic_bench(inp: Inputs, cell: str, corner: str, events: dict, dut: tuple[st
             conns[n] = f"o_{n}"
             b.diff(f"o_{p}", f"o_{n}")
         b.load(f"o_{p}", f"o_{n}" if n else "")
-    b.lines.append(inst("dut", ports, dut[0] if dut else cell, conns, corner))
+    pins = [x for i in ins for x in i[1:3]] + [x for o in outs for x in o[1:] if x]
+    b.lines.append(inst("dut", ports, name, conns, corner, need=pins))
     return b
 
 
-def _dut_path(self: Bench, cell: str) -> Path:
-    p = self.inp.netlist(cell)
-    self.files.add(p)
-    return p
-
-
-Bench.dut_path = _dut_path
-
-
-def subckt_ports(lines: list[str]) -> list[str]:
-    return [p for p in lines[0].split()[2:] if "=" not in p]
-
-
-def _out_node(cell: str, out: str) -> tuple[str, float]:
-    """The node and threshold read for output `out` (a CMOS output at VDD / 2)."""
-    _, p, n = next(o for o in PORTS[cell][1] if o[0] == out)
-    return (f"d_o_{p}", 0.0) if n else (f"o_{p}", VDD / 2)
-
-
-def delay_meas(cell: str, changes) -> tuple[list[str], list[tuple[str, str, str]]]:
-    ins = {i[0]: i for i in PORTS[cell][0]}
+def delay_meas(cell: str, changes):
+    """A TRIG/TARG `.meas` per expected output change, and the reader of their results:
+    delay_<in>_rise_ps, delay_<in>_fall_ps (means) and delay_<in>_ps (the mean of the two)."""
+    ins, outs = {i[0]: i[1] for i in PORTS[cell][0]}, {o[0]: o for o in PORTS[cell][1]}
     meas, keys = [], []
     for j, (t, cause, cbit, out, obit) in enumerate(changes):
-        node, th = _out_node(cell, out)
-        meas.append(f".meas tran dl{j} TRIG v(d_i_{ins[cause][1]}) VAL=0 TD={t:.6g} {'RISE' if cbit else 'FALL'}=1 "
+        _, p, n = outs[out]
+        node, th = (f"d_o_{p}", 0.0) if n else (f"o_{p}", VDD / 2)
+        meas.append(f".meas tran dl{j} TRIG v(d_i_{ins[cause]}) VAL=0 TD={t:.6g} {'RISE' if cbit else 'FALL'}=1 "
                     f"TARG v({node}) VAL={th:g} TD={t:.6g} {'RISE' if obit else 'FALL'}=1")
-        keys.append((f"dl{j}", cause, "rise" if obit else "fall"))
-    return meas, keys
+        keys.append((f"dl{j}", f"delay_{cause}", "rise" if obit else "fall"))
+
+    def read(res: dict) -> dict[str, float]:
+        per: dict[str, list[float]] = {}
+        for name, d, way in keys:
+            per.setdefault(f"{d}_{way}_ps", []).append(res[name] * 1e12)
+        out = {k: float(np.mean(v)) for k, v in per.items()}
+        both = [d for d in {k[1] for k in keys} if f"{d}_rise_ps" in out and f"{d}_fall_ps" in out]
+        return {**out, **{f"{d}_ps": (out[f"{d}_rise_ps"] + out[f"{d}_fall_ps"]) / 2 for d in both}}
+    return meas, read
 
 
-def delays_of(res: dict, keys) -> dict[str, float]:
-    """delay_<in>_rise_ps / _fall_ps: means; delay_<in>_ps: the mean of the two."""
-    per: dict[str, list[float]] = {}
-    for name, cause, way in keys:
-        per.setdefault(f"delay_{cause}_{way}_ps", []).append(res[name] * 1e12)
-    out = {k: float(np.mean(v)) for k, v in per.items()}
-    for cause in {k[1] for k in keys}:
-        r, f = out.get(f"delay_{cause}_rise_ps"), out.get(f"delay_{cause}_fall_ps")
-        if r is not None and f is not None:
-            out[f"delay_{cause}_ps"] = (r + f) / 2
-    return out
-
-
-# --------------------------------------------------------------------------- cml_dffm: probed pairs
-def dffm_probed(path: Path, cell: str = "cml_dffm") -> tuple[str, list[str], dict, list[str], tuple[str, str]]:
-    """A copy of the extracted flip-flop whose pairs' sources reach their common node through probes:
-    (subckt name, its lines, extra pin -> net, top-level probe lines, the master output nets)."""
+def dffm_probed(path: Path, cell: str = "cml_dffm"):
+    """A copy of the extracted flip-flop with the source terminals of each pair (MR: gates on D, SL: on
+    Q, ML / SR: on the master outputs, drains on them / on Q) on a net of their own, joined to the pair's
+    common source by a 0 V probe outside the cell: (subckt name, ports, lines, extra pin -> net, probes)."""
     ports, body = subckt(path, cell)
     devs = [d for d in map(_device, body[1:-1]) if d and "nmos" in d[2] and len(d[1]) >= 3]
-    up = lambda s: s.upper()
-    q, d_in = {"QP", "QN"}, {"DP", "DN"}
-    mr = [d for d in devs if up(d[1][1]) in d_in]
-    master = sorted({up(n) for d in mr for n in (d[1][0], d[1][2])} - _common(mr))
-    pairs = {"MR": mr,
-             "SL": [d for d in devs if up(d[1][1]) in q],
-             "ML": [d for d in devs if up(d[1][1]) in master and {up(d[1][0]), up(d[1][2])} & set(master)],
-             "SR": [d for d in devs if up(d[1][1]) in master and {up(d[1][0]), up(d[1][2])} & q]}
-    if len(master) != 2 or not all(pairs.values()):
-        raise SilinkError(f"{cell}: cannot find its MR, SL, ML and SR pairs in {path}")
-    src = {k: _common(v) for k, v in pairs.items()}
-    if any(len(s) != 1 for s in src.values()):
-        raise SilinkError(f"{cell}: a pair without one common source node in {path}")
+    ends = lambda d: {d[1][0], d[1][2]}
+    common = lambda ds: set.intersection(*[ends(d) for d in ds]) if ds else set()
+    q, mr = {"QP", "QN"}, [d for d in devs if d[1][1] in ("DP", "DN")]
+    master = sorted({n for d in mr for n in ends(d)} - common(mr))
+    pairs = {"MR": mr, "SL": [d for d in devs if d[1][1] in q],
+             "ML": [d for d in devs if d[1][1] in master and ends(d) & set(master)],
+             "SR": [d for d in devs if d[1][1] in master and ends(d) & q]}
+    src = {k: common(v) for k, v in pairs.items()}
+    if len(master) != 2 or any(len(s) != 1 for s in src.values()) or src["SL"] != src["MR"] or src["SR"] != src["ML"]:
+        raise SilinkError(f"{cell}: cannot find its MR, SL (sharing a source) and ML, SR (sharing another) in {path}")
     src = {k: next(iter(s)) for k, s in src.items()}
-    names = {d[0]: k for k, v in pairs.items() for d in v}
-    lines = []
+    names, lines = {d[0]: k for k, v in pairs.items() for d in v}, []
     for line in body[1:-1]:
         d = _device(line)
         if d and d[0] in names:
-            k = names[d[0]]
-            t = line.split()
-            t[1:4] = [f"PS_{k}" if up(n) == src[k] else n for n in t[1:4]]
+            t, k = line.split(), names[d[0]]
+            t[1:4] = [f"PS_{k}" if n.upper() == src[k] else n for n in t[1:4]]
             line = " ".join(t)
         lines.append(line)
-    nodes = {**{f"PS_{k}": f"ps_{k.lower()}" for k in pairs}, **{src[k]: f"pn_{k.lower()}" for k in ("MR", "ML")},
-             master[0]: "m1", master[1]: "m2"}
-    head = f".subckt {cell}_probed " + " ".join(ports + list(nodes))
-    probes = [f"Vpr_{k.lower()} ps_{k.lower()} pn_{'mr' if src[k] == src['MR'] else 'ml'} 0" for k in pairs]
-    if src["SL"] != src["MR"] or src["SR"] != src["ML"]:
-        raise SilinkError(f"{cell}: MR and SL (or ML and SR) do not share a source node in {path}")
-    return f"{cell}_probed", [head, *lines, f".ends {cell}_probed"], nodes, probes, ("m1", "m2")
-
-
-def _common(devs) -> set[str]:
-    sets = [{n.upper() for n in (d[1][0], d[1][2])} for d in devs]
-    return set.intersection(*sets) if sets else set()
+    nodes = {**{f"PS_{k}": f"ps_{k}" for k in pairs}, src["MR"]: "pn_a", src["ML"]: "pn_b", master[0]: "m1",
+             master[1]: "m2"}
+    probes = [f"Vpr_{k} ps_{k} pn_{'a' if k in ('MR', 'SL') else 'b'} 0" for k in pairs]
+    ports += list(nodes)
+    return f"{cell}_probed", ports, [f".subckt {cell}_probed " + " ".join(ports), *lines, ".ends"], nodes, probes
 
 
 # --------------------------------------------------------------------------- the decks
-def logic_deck(inp: Inputs, cell: str, corner: str) -> tuple[str, object]:
-    """The function run: delays per input (rise, fall); cml_dffm also its branch currents and swings."""
-    events, stop, skip = stimulus(cell)
-    changes = expected_changes(cell, events, skip)
-    meas, keys = delay_meas(cell, changes)
+def logic_deck(inp: Inputs, cell: str, corner: str, label: str = ""):
+    """The function run: delays per input (rise, fall); cml_dffm also its branch currents and swings.
+    cml_bbpd's sign run `label` (D moved early or late): which of EARLY / LATE is high at a sample
+    (every rising clock edge after 3 periods, and the end)."""
+    events, stop, skip = stimulus(cell, BBPD_PHASE.get(label))
+    if label:
+        ts = [t for t, v in events["CK"][1:] if v == 1 and t > skip] + [stop - 1e-12]
+        meas = [f".meas tran s{o}{j} FIND v(d_o_{o}P) AT={t:.6g}" for j, t in enumerate(ts) for o in "EL"]
+        return (logic_bench(inp, cell, corner, events).text(f".tran 1p {stop:.6g} 0 {SIGN_STEP:g}", meas),
+                lambda r: {f"{label}_sign": SIGN[tuple(any(r[f"s{o}{j}"] > 0 for j in range(len(ts))) for o in "el")]})
+    meas, delays = delay_meas(cell, expected_changes(cell, events, skip))
+    tran = f".tran 1p {stop:.6g} 0 {STEP:g}"
     if cell != "cml_dffm":
-        b = logic_bench(inp, cell, corner, events)
-        return b.text(f".tran 1p {stop:.6g} 0 4p", meas), lambda r: delays_of(r, keys)
-    name, lines, nodes, probes, (m1, m2) = dffm_probed(inp.netlist(cell), cell)
-    b = logic_bench(inp, cell, corner, events, (name, lines, nodes))
-    b.lines += probes + [f"Ed_m d_m 0 {m1} {m2} 1"]
-    rises = [t for t, v in events["CK"][1:] if v == 1 and t > skip]
-    falls = [t for t, v in events["CK"][1:] if v == 0 and t > skip]
-    for way, ts in (("r", rises), ("f", falls)):
-        for j, t in enumerate(ts):
-            at = f"AT={t - 2e-12:.6g}"
-            meas += [f".meas tran {x}{way}{j} FIND {v} {at}" for x, v in
-                     (("imr", "i(vpr_mr)"), ("isl", "i(vpr_sl)"), ("iml", "i(vpr_ml)"), ("isr", "i(vpr_sr)"),
-                      ("vm", "v(d_m)"), ("vq", "v(d_o_QP)"))]
+        return logic_bench(inp, cell, corner, events).text(tran, meas), delays
+    name, ports, lines, nodes, probes = dffm_probed(inp.netlist(cell), cell)
+    b = logic_bench(inp, cell, corner, events, (name, ports, lines, nodes))
+    b.lines += probes + ["Ed_m d_m 0 m1 m2 1"]
+    edges = {w: [t for t, v in events["CK"][1:] if v == (w == "r") and t > skip] for w in "rf"}
+    probe = [(f"i{k}", f"i(vpr_{k})") for k in ("mr", "sl", "ml", "sr")] + [("vm", "v(d_m)"), ("vq", "v(d_o_QP)")]
+    meas += [f".meas tran {x}{w}{j} FIND {v} AT={t - 2e-12:.6g}" for w, ts in edges.items() for j, t in enumerate(ts)
+             for x, v in probe]
 
     def post(r):
-        out = delays_of(r, keys)
-        mean = lambda x, w, n: float(np.mean([abs(r[f"{x}{w}{j}"]) for j in range(n)]))
-        least = lambda x, w, n: min(abs(r[f"{x}{w}{j}"]) for j in range(n)) * 1e3
-        nr, nf = len(rises), len(falls)
-        out.update({"I1_MR_ua": mean("imr", "r", nr) * 1e6, "I2_SL_ua": mean("isl", "r", nr) * 1e6,
-                    "I3_ML_ua": mean("iml", "f", nf) * 1e6, "I4_SR_ua": mean("isr", "f", nf) * 1e6,
-                    "master_swing_mv": min(least("vm", "r", nr), least("vm", "f", nf)),
-                    "slave_hold_swing_mv": least("vq", "r", nr), "slave_read_swing_mv": least("vq", "f", nf)})
-        return out
-    return b.text(f".tran 1p {stop:.6g} 0 4p", meas), post
+        at = lambda x, w: [abs(r[f"{x}{w}{j}"]) for j in range(len(edges[w]))]
+        return {**delays(r), "I1_MR_ua": np.mean(at("imr", "r")) * 1e6, "I2_SL_ua": np.mean(at("isl", "r")) * 1e6,
+                "I3_ML_ua": np.mean(at("iml", "f")) * 1e6, "I4_SR_ua": np.mean(at("isr", "f")) * 1e6,
+                "master_swing_mv": min(at("vm", "r") + at("vm", "f")) * 1e3,
+                "slave_hold_swing_mv": min(at("vq", "r")) * 1e3, "slave_read_swing_mv": min(at("vq", "f")) * 1e3}
+    return b.text(tran, meas), post
 
 
-def bbpd_sign_deck(inp: Inputs, corner: str, label: str) -> tuple[str, object]:
-    """EARLY and LATE sampled at every rising clock edge after 3 periods (and at the end)."""
-    events, stop, skip = stimulus("cml_bbpd", BBPD_PHASE[label])
-    b = logic_bench(inp, "cml_bbpd", corner, events)
-    ts = [t for t, v in events["CK"][1:] if v == 1 and t > skip] + [stop]
-    meas = [f".meas tran s{o}{j} FIND v(d_o_{pin}) AT={t:.6g}" for j, t in enumerate(ts) for o, pin in
-            (("e", "EP"), ("l", "LP"))]
-
-    def post(r):
-        n = {o: sum(r[f"s{o}{j}"] > 0 for j in range(len(ts))) for o in "el"}
-        return {f"{label}_sign": sign_text(n["e"], n["l"])}
-    return b.text(f".tran 1p {stop:.6g} 0 4p", meas), post
-
-
-def sign_text(early: float, late: float) -> str:
-    return {(True, False): "EARLY only", (False, True): "LATE only", (True, True): "EARLY and LATE"}.get(
-        (early > 0, late > 0), "neither")
-
-
-def duty_deck(inp: Inputs, corner: str, ghz: float) -> tuple[str, object]:
+def duty_deck(inp: Inputs, corner: str, ghz: float):
     """cml_c2c: high time of OUT (VDD / 2 crossings) over the period for a 50 % clock on IN, 10
-    periods, from the 3rd rising edge on."""
+    periods, the highs that start at the 3rd rising edge and later."""
     per, n = 1e-9 / ghz, 10
-    b = logic_bench(inp, "cml_c2c", corner, {"IN": _clock(n, per)})
-    ks = range(3, n + 1)
-    meas = [f".meas tran h{k} TRIG v(o_OUT) VAL={VDD / 2:g} TD={k * per:.6g} RISE=1 TARG v(o_OUT) VAL={VDD / 2:g} "
+    ks, th = range(3, n + 1), f"{VDD / 2:g}"
+    meas = [f".meas tran h{k} TRIG v(o_OUT) VAL={th} TD={k * per:.6g} RISE=1 TARG v(o_OUT) VAL={th} "
             f"TD={(k + 0.5) * per:.6g} FALL=1" for k in ks]
-    return (b.text(f".tran 1p {(n + 0.9) * per:.6g} 0 {per / 250:.4g}", meas),
-            lambda r: {f"duty_cycle_at_{ghz:g}ghz": float(np.mean([r[f"h{k}"] for k in ks])) / per})
+    return (logic_bench(inp, "cml_c2c", corner, {"IN": _clock(n, per)}).text(
+        f".tran 1p {(n + 0.9) * per:.6g} 0 {min(STEP, per / 100):.4g}", meas),
+        lambda r: {f"duty_cycle_at_{ghz:g}ghz": float(np.mean([r[f"h{k}"] for k in ks])) / per})
 
 
-def dco_deck(inp: Inputs, corner: str, ua: float, label: str) -> tuple[str, object]:
-    """cml_dco4 at a control current: started from unequal outputs (.ic), read from DCO_FROM to the end:
-    frequency from its rising differential zero crossings, single-ended OUTP peak-to-peak, mean supply."""
+def dco_deck(inp: Inputs, corner: str, ua: float, label: str):
+    """cml_dco4 at a control current, started from unequal outputs (.ic), read from DCO_FROM to the
+    end: frequency from its rising differential zero crossings, OUTP peak-to-peak, mean supply."""
     b = Bench(inp, "cml_dco4", corner)
-    ports = subckt(b.dut_path("cml_dco4"), "cml_dco4")[0]
-    _need_pins("cml_dco4", corner, ports, ["OUTP", "OUTN", "ICTL"])
     b.lines += [f"Ictl vdd ictl DC {ua:g}u",
-                inst("dut", ports, "cml_dco4", {"OUTP": "o_p", "OUTN": "o_n", "ICTL": "ictl", "VBN": "vbn",
-                                                "VDD": "vdut", "VSS": "0"}, corner),
-                ".ic v(o_p)=1.2 v(o_n)=0.95"]
+                inst("dut", b.include("cml_dco4"), "cml_dco4", {"OUTP": "o_p", "OUTN": "o_n", "ICTL": "ictl",
+                                                                "VBN": "vbn", "VDD": "vdut", "VSS": "0"}, corner),
+                f".ic v(o_p)={VDD:g} v(o_n)={VDD - SWING / 2:g}"]
     b.diff("o_p", "o_n")
     b.load("o_p", "o_n")
-    w = f"FROM={DCO_FROM:.6g} TO={DCO_STOP:.6g}"
-    meas = [f".meas tran t1 WHEN v(d_o_p)=0 TD={DCO_FROM:.6g} RISE=1",
-            f".meas tran t2 WHEN v(d_o_p)=0 TD={DCO_FROM:.6g} RISE=2",
-            ".meas tran tl WHEN v(d_o_p)=0 RISE=LAST",
-            f".meas tran vmax MAX v(o_p) {w}", f".meas tran vmin MIN v(o_p) {w}", f".meas tran idd AVG i(vdut) {w}"]
+    w, td = f"FROM={DCO_FROM:.6g} TO={DCO_STOP:.6g}", f"TD={DCO_FROM:.6g}"
+    meas = [f".meas tran t1 WHEN v(d_o_p)=0 {td} RISE=1", f".meas tran t2 WHEN v(d_o_p)=0 {td} RISE=2",
+            ".meas tran tl WHEN v(d_o_p)=0 RISE=LAST", f".meas tran vmax MAX v(o_p) {w}",
+            f".meas tran vmin MIN v(o_p) {w}", f".meas tran idd AVG i(vdut) {w}"]
 
     def post(r):
-        cycles = round((r["tl"] - r["t1"]) / (r["t2"] - r["t1"]))
-        return {f"freq_ghz_{label}": cycles / (r["tl"] - r["t1"]) / 1e9, f"swing_mv_{label}": (r["vmax"] - r["vmin"]) * 1e3,
-                f"supply_ua_{label}": -r["idd"] * 1e6}
-    return b.text(f".tran 1p {DCO_STOP:.6g} 0 2p", meas), post
+        span = r["tl"] - r["t1"]
+        return {f"freq_ghz_{label}": round(span / (r["t2"] - r["t1"])) / span / 1e9,
+                f"swing_mv_{label}": (r["vmax"] - r["vmin"]) * 1e3, f"supply_ua_{label}": -r["idd"] * 1e6}
+    return b.text(f".tran 1p {DCO_STOP:.6g} 0 {STEP:g}", meas), post
 
 
-def buf_deck(inp: Inputs, corner: str) -> tuple[str, object]:
-    """DC: a first cml_buf (DRV) from an ideal source at level 1, input high then low; the DUT's
-    differential output high minus low; its own load buffer and wire capacitance."""
+def buf_deck(inp: Inputs, corner: str):
+    """DC: a first cml_buf (DRV) from an ideal level-1 source, held high then low; the DUT's
+    differential output, high minus low; its load buffer and wire capacitance."""
     b = Bench(inp, "cml_buf", corner)
-    ports = subckt(b.dut_path("cml_buf"), "cml_buf")[0]
-    cm = VDD - SWING / 2
-    b.lines += [f"Vd sd 0 0", f"Vcm cm 0 {cm:g}", "Eip in_p cm sd 0 0.5", "Ein in_n cm sd 0 -0.5"]
+    ports = b.include("cml_buf")
+    b.lines += ["Vd sd 0 0", f"Vcm cm 0 {VDD - SWING / 2:g}", "Eip in_p cm sd 0 0.5", "Ein in_n cm sd 0 -0.5"]
     for name, i, o, vdd in (("drv", "in", "a", "vdd"), ("dut", "a", "o", "vdut")):
         b.lines.append(inst(name, ports, "cml_buf", {"INP": f"{i}_p", "INN": f"{i}_n", "OUTP": f"{o}_p",
                                                      "OUTN": f"{o}_n", "VBN": "vbn", "VDD": vdd, "VSS": "0"}, corner))
     b.diff("o_p", "o_n")
     b.load("o_p", "o_n")
     meas = [f".meas dc hi FIND v(d_o_p) AT={SWING:g}", f".meas dc lo FIND v(d_o_p) AT={-SWING:g}"]
-    return b.text(f".dc Vd {-SWING:g} {SWING:g} {SWING:g}", meas), lambda r: {"diff_swing_pp_mv": (r["hi"] - r["lo"]) * 1e3}
+    return (b.text(f".dc Vd {-SWING:g} {SWING:g} {SWING:g}", meas),
+            lambda r: {"diff_swing_pp_mv": (r["hi"] - r["lo"]) * 1e3})
 
 
-def bias_deck(inp: Inputs, corner: str) -> tuple[str, object]:
+def bias_deck(inp: Inputs, corner: str):
+    """The extracted cml_bias alone on VDD: its current and VBN (in mV)."""
     b = Bench(inp, "cml_bias", corner)
     b.lines.append("Vsw sw 0 0")
     return (b.text(".dc Vsw 0 1 1", [".meas dc vbn FIND v(vbn) AT=0", ".meas dc idd FIND i(vdd) AT=0"]),
             lambda r: {"iref_ua": -r["idd"] * 1e6, "vbn_v": r["vbn"] * 1e3})
 
 
-TERM = {"r_diff_ohm": ("P", "N", "CM"), "r_leg_p_ohm": ("P", "CM", "N"), "r_leg_n_ohm": ("N", "CM", "P")}
-
-
-def term_deck(inp: Inputs, cell: str, corner: str, q: str) -> tuple[str, object]:
-    """0.1 V forced from one pin to ground at the other, the third pin open."""
+def term_deck(inp: Inputs, cell: str, corner: str, q: str):
+    """0.1 V forced from one pin to the other (at ground), the third pin open; VSS at ground."""
     path = inp.netlist(cell)
-    ports = subckt(path, cell)[0]
     hi, lo, opened = TERM[q]
-    _need_pins(cell, corner, ports, [hi, lo])
-    conns = {"VSS": "0", hi: "a", lo: "0", opened: "open"}
-    deck = "\n".join([spice.header(corner, TEMP).rstrip(), f".include {path}", "Va a 0 0.1",
-                      inst("t", ports, cell, conns, corner), ".dc Va 0.1 0.2 0.1", ".meas dc ia FIND i(va) AT=0.1"])
-    return deck + "\n", lambda r: {q: 0.1 / abs(r["ia"])}
+    line = inst("t", subckt(path, cell)[0], cell, {"VSS": "0", hi: "a", lo: "0", opened: "open"}, corner, (hi, lo))
+    deck = [spice.header(corner, TEMP).rstrip(), f".include {path}", "Va a 0 0.1", line, ".dc Va 0.1 0.2 0.1",
+            ".meas dc ia FIND i(va) AT=0.1"]
+    return "\n".join(deck) + "\n", lambda r: {q: 0.1 / abs(r["ia"])}
 
 
 # --------------------------------------------------------------------------- cml_mux2fb: select gain
-def _rf_devices(devs) -> tuple[list, list[str]]:
-    """The R_F resistors (rppd on the feedback pair's sources) and those source nets; the feedback
-    pair: devices gated by ZP / ZN."""
-    fb = [d for d in devs if "nmos" in d[2] and d[1][1].upper() in ("ZP", "ZN")]
-    srcs = {n.upper() for d in fb for n in (d[1][0], d[1][2])} - {"ZP", "ZN"}
-    return [d for d in devs if d[2] == "rppd" and {n.upper() for n in d[1][:2]} & srcs], sorted(srcs)
+def _rf_devices(devs) -> tuple[list, set[str]]:
+    """The R_F resistors (rppd on the sources of the feedback pair: gated by ZP / ZN), those sources."""
+    srcs = {n for d in devs if "nmos" in d[2] and d[1][1] in ("ZP", "ZN") for n in (d[1][0], d[1][2])} - {"ZP", "ZN"}
+    return [d for d in devs if d[2] == "rppd" and set(d[1][:2]) & srcs], srcs
 
 
-def drawn_rf_um(path: Path, cell: str = "cml_mux2fb") -> float:
-    devs = [d for d in map(_device, subckt(path, cell)[1]) if d]
-    rf, srcs = _rf_devices(devs)
-    if not srcs:
-        raise SilinkError(f"{cell}: no feedback pair (devices gated by ZP / ZN) in {path}")
-    return round(_si(rf[0][3]["l"]) * 1e6, 3) if rf else 0.0
-
-
-def rf_variant(path: Path, l_um: float, cell: str = "cml_mux2fb") -> tuple[str, list[str]]:
-    """The hand schematic with each R_F device `l_um` long (0: shorted), renamed."""
+def rf_variant(path: Path, l_um: float, cell: str = "cml_mux2fb") -> tuple[str, list[str], list[str]]:
+    """The hand schematic with each R_F device `l_um` long (0: shorted), renamed: (name, ports, lines)."""
     ports, body = subckt(path, cell)
     rf, _ = _rf_devices([d for d in map(_device, body) if d])
     if not rf:
@@ -505,47 +380,121 @@ def rf_variant(path: Path, l_um: float, cell: str = "cml_mux2fb") -> tuple[str, 
     for line in body[1:-1]:
         d = _device(line)
         if d and d[0] in names:
-            line = (f"V{d[0]} {d[1][0]} {d[1][1]} 0" if l_um == 0 else
-                    re.sub(r"\bl=\S+", f"l={l_um:g}u", line, flags=re.I))
+            line = f"V{d[0]} {d[1][0]} {d[1][1]} 0" if l_um == 0 else re.sub(r"(?i)\bl=\S+", f"l={l_um:g}u", line)
         out.append(line)
-    return name, [f".subckt {name} " + " ".join(ports), *out, f".ends {name}"]
+    return name, ports, [f".subckt {name} " + " ".join(ports), *out, f".ends {name}"]
 
 
-def gain_deck(inp: Inputs, corner: str, rows: list[str]) -> tuple[str, object]:
-    """One DC sweep for every gain row: A high, B low (level 1), S = 0.85 V +- Sdiff / 2 (level 2) from
-    -0.15 to +0.15 V; each selector twice, the second copy's Sdiff 2 mV ahead."""
+def gain_deck(inp: Inputs, corner: str, rows: list[str]):
+    """One DC sweep for every gain row: A high, B low (level 1), S = 0.85 V +- Sdiff / 2 (level 2),
+    Sdiff from -0.15 V up in 1 mV steps; gain: the largest 2 mV finite difference of Zdiff over Sdiff,
+    from two copies of each selector, the second's Sdiff 2 mV ahead. The conventional row on the
+    extracted cml_mux2, the drawn R_F on the extracted cml_mux2fb, other R_F lengths (not in the built
+    cell) on its hand schematic (build/<cell>/<cell>.sp) with the R_F devices' length changed."""
     b = Bench(inp, "cml_mux2fb", corner)
-    drawn = drawn_rf_um(b.dut_path("cml_mux2fb"))
-    cm, hi, lo = VDD - SHIFT - SWING / 2, VDD, VDD - SWING
-    b.lines += [f"Vs sd 0 0", f"Vcm scm 0 {cm:g}", f"Vah ah 0 {hi:g}", f"Val al 0 {lo:g}"]
+    rf, srcs = _rf_devices([d for d in map(_device, subckt(inp.netlist("cml_mux2fb"), "cml_mux2fb")[1]) if d])
+    if not srcs:
+        raise SilinkError(f"cml_mux2fb {corner}: no feedback pair (devices gated by ZP / ZN) in its netlist")
+    ln = rf[0][3]["l"] if rf else "0"                     # '0.5u' (extracted)
+    drawn = float(ln[:-1]) if ln.endswith("u") else float(ln) * 1e6
     sch = inp.netlist("cml_mux2fb").parent.parent / "cml_mux2fb.sp"
-    for q in rows:
-        if q == "select_dc_gain_conventional":
-            name, ports = "cml_mux2", subckt(b.dut_path("cml_mux2"), "cml_mux2")[0]
+    b.lines += ["Vs sd 0 0", f"Vcm scm 0 {VDD - SHIFT - SWING / 2:g}", f"Vah ah 0 {VDD:g}", f"Val al 0 {VDD - SWING:g}"]
+    tags = {q: re.sub(r"\W", "", q.replace("select_dc_gain_", "")).lower() for q in rows}
+    for q, tag in tags.items():
+        m = re.fullmatch(r"select_dc_gain_rf_([\d.]+)um", q)
+        if q == "select_dc_gain_conventional" or (m and abs(float(m.group(1)) - drawn) < 1e-6):
+            name = "cml_mux2" if not m else "cml_mux2fb"
+            ports = b.include(name)
+        elif m and sch.is_file():
+            name, ports, lines = rf_variant(sch, float(m.group(1)))
+            b.dut += lines
         else:
-            m = re.fullmatch(r"select_dc_gain_rf_([\d.]+)um", q)
-            l_um = float(m.group(1))
-            if abs(l_um - drawn) < 1e-6:
-                name, ports = "cml_mux2fb", subckt(b.dut_path("cml_mux2fb"), "cml_mux2fb")[0]
-            else:
-                if not sch.is_file():
-                    raise SilinkError(f"cml_mux2fb {corner}: {q} needs the hand schematic {sch} (R_F {l_um:g} um is "
-                                      f"not the drawn {drawn:g} um)")
-                name, lines = rf_variant(sch, l_um)
-                b.dut_lines += lines
-                ports = subckt_ports(lines)
-        tag = re.sub(r"\W", "", q.replace("select_dc_gain_", "")).lower()
+            raise SilinkError(f"cml_mux2fb {corner}: {q} is neither the conventional selector nor the drawn R_F "
+                              f"({drawn:g} um) and needs the hand schematic {sch}")
         for c, ahead in ((1, 0.0), (2, 0.002)):
             s = f"{tag}{c}"
-            b.lines += [f"Esp_{s} sp_{s} scm sd 0 0.5", f"Esn_{s} sn_{s} scm sd 0 -0.5"]
-            if ahead:
-                b.lines += [f"Vah_{s} sq_{s} sd {ahead:g}", f"Esp_{s}b spb_{s} scm sq_{s} 0 0.5",
-                            f"Esn_{s}b snb_{s} scm sq_{s} 0 -0.5"]
-            sp, sn = (f"spb_{s}", f"snb_{s}") if ahead else (f"sp_{s}", f"sn_{s}")
-            b.lines.append(inst(s, ports, name, {"AP": "ah", "AN": "al", "BP": "al", "BN": "ah", "SP": sp, "SN": sn,
-                                                 "ZP": f"zp_{s}", "ZN": f"zn_{s}", "VBN": "vbn", "VDD": "vdd",
-                                                 "VSS": "0"}, corner))
+            b.lines += [f"Vq_{s} sq_{s} sd {ahead:g}", f"Esp_{s} sp_{s} scm sq_{s} 0 0.5",
+                        f"Esn_{s} sn_{s} scm sq_{s} 0 -0.5",
+                        inst(s, ports, name, {"AP": "ah", "AN": "al", "BP": "al", "BN": "ah", "SP": f"sp_{s}",
+                                              "SN": f"sn_{s}", "ZP": f"zp_{s}", "ZN": f"zn_{s}", "VBN": "vbn",
+                                              "VDD": "vdd", "VSS": "0"}, corner)]
         b.lines.append(f"Bg_{tag} g_{tag} 0 V=(v(zp_{tag}2)-v(zn_{tag}2)-v(zp_{tag}1)+v(zn_{tag}1))/0.002")
-    tags = {q: re.sub(r"\W", "", q.replace("select_dc_gain_", "")).lower() for q in rows}
     meas = [f".meas dc g_{t} MAX v(g_{t})" for t in tags.values()]
     return b.text(".dc Vs -0.15 0.148 0.001", meas), lambda r: {q: r[f"g_{t}"] for q, t in tags.items()}
+
+
+# --------------------------------------------------------------------------- the comparisons
+GATES = ((r"delay_\w+_ps", gates.XC_DELAY), (r"iref_ua|I\d_\w+_ua|supply_ua_\w+", gates.XC_CURRENT),
+         (r"vbn_v|\w*swing\w*_mv\w*", gates.XC_LEVEL), (r"r_\w+_ohm", gates.XC_RESISTANCE),
+         (r"freq_ghz_\w+", gates.XC_FREQUENCY), (r"select_dc_gain_[\w.]+|duty_cycle_at_[\d.]+ghz", gates.XC_RATIO),
+         (r"data_(early|late)_(early|late)_pulses", gates.XC_AGREES))
+
+
+def gate_of(cell: str, corner: str, q: str):
+    g = next((g for pat, g in GATES if re.fullmatch(pat, q)), None)
+    if g:
+        return g
+    raise SilinkError(f"{cell} {corner}: the independent bench has no measurement of {SOURCE}'s quantity '{q}'")
+
+
+def plan(inp: Inputs, cell: str, corner: str, qs: list[str]) -> list[tuple]:
+    """(tag, deck, reader of its results) of every run the quantities `qs` of one cell and corner need."""
+    out = [("buf_dc", *buf_deck(inp, corner))] if cell == "cml_buf" else []
+    out += [("bias_op", *bias_deck(inp, corner))] if cell == "cml_bias" else []
+    out += [(f"term_{q}", *term_deck(inp, cell, corner, q)) for q in qs if q in TERM]
+    if cell in PORTS and any(q.startswith("delay_") or re.match(r"I\d_|\w+swing_mv$", q) for q in qs):
+        out.append(("function", *logic_deck(inp, cell, corner)))
+    labels = [lb for lb in BBPD_PHASE if cell == "cml_bbpd" and any(q.startswith(lb) for q in qs)]
+    out += [(f"sign_{lb}", *logic_deck(inp, cell, corner, lb)) for lb in labels]
+    ghz = [m.group(1) for q in qs if (m := re.fullmatch(r"duty_cycle_at_([\d.]+)ghz", q))]
+    out += [(f"duty_{f}", *duty_deck(inp, corner, float(f))) for f in ghz]
+    ctl = sorted({m.groups() for q in qs if (m := re.fullmatch(r"\w+?_(ctl_\w+?_([\d.]+)ua)", q))})
+    out += [(f"dco_{lb}", *dco_deck(inp, corner, float(ua), lb)) for lb, ua in ctl]
+    gains = [q for q in qs if q.startswith("select_dc_gain_")]
+    out += [("select_gain", *gain_deck(inp, corner, gains))] if gains else []
+    return out
+
+
+def _values(cell: str, corner: str, q: str, value: str, table: dict, got: dict) -> tuple:
+    """(the file's value, the bench's) in the gate's unit; a phase detector's row: the sign of its pair."""
+    m, k = re.fullmatch(r"(data_early|data_late)_\w+_pulses", q), 1000 if q == "vbn_v" or q.startswith("freq_") else 1
+    try:
+        if m:
+            n = [float(table[(cell, corner, f"{m.group(1)}_{o}_pulses")]) > 0 for o in ("early", "late")]
+            return SIGN[tuple(n)], got.get(f"{m.group(1)}_sign")
+        v = got.get(q)
+        return float(value) * k, None if v is None else float(v) * (1 if q == "vbn_v" else k)
+    except (KeyError, ValueError):
+        raise SilinkError(f"{cell} {corner}: {SOURCE} has no number for {q} (or its pair)") from None
+
+
+def comparisons(inp: Inputs, corners=("tt", "ss")) -> list[Comparison]:
+    """One Comparison per row of reports/cml_dc.csv at `corners`: the file's value against the
+    independent bench's, in the gate's unit (an entry whose run failed is none: it fails)."""
+    rows = [r for r in inp.rows(SOURCE) if r.get("corner") in corners]
+    if not rows:
+        raise SilinkError(f"{SOURCE} holds no row at {', '.join(corners)}")
+    table = {(r["cell"], r["corner"], r["quantity"]): r["value"] for r in rows}
+    wanted: dict[tuple[str, str], list[str]] = {}
+    for r in rows:
+        gate_of(r["cell"], r["corner"], r["quantity"])
+        wanted.setdefault((r["cell"], r["corner"]), []).append(r["quantity"])
+    jobs = []
+    for (cell, corner), qs in wanted.items():
+        try:
+            jobs += [(cell, corner, *job) for job in plan(inp, cell, corner, qs)]
+        except SilinkError as e:           # name the cell and corner of what is missing
+            raise SilinkError(str(e) if str(e).startswith(f"{cell} {corner}") else f"{cell} {corner}: {e}") from None
+
+    def one(job):
+        cell, corner, tag, deck, post = job
+        try:
+            return (cell, corner), post(spice.run(deck, inp.workdir / f"{cell}_{corner}_{tag}", tag))
+        except SilinkError:        # the run failed (toolrun.ToolError, its log in the run folder)
+            return (cell, corner), {}
+    got: dict[tuple[str, str], dict] = {}
+    with ThreadPoolExecutor(max_workers=max(1, inp.jobs)) as ex:
+        for key, res in ex.map(one, sorted(jobs, key=lambda j: -len(j[3]))):
+            got.setdefault(key, {}).update(res)
+    return [Comparison(SOURCE, c, k, q, *_values(c, k, q, v, table, got.get((c, k), {})), gate_of(c, k, q))
+            for c, k, q, v in ((r["cell"], r["corner"], r["quantity"], r["value"]) for r in rows)]

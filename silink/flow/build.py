@@ -14,6 +14,7 @@ from silink import libraries
 from silink.acceptance import product
 from silink.cell import CML_LIBRARY, Cell, PIN_KINDS
 from silink.characterize import bench, tall_function
+from silink.crosscheck import compare
 from silink.errors import SilinkError
 from silink.kit import devices, netlist, tech
 from silink.layout import array
@@ -263,6 +264,8 @@ class Result:
                 out.add(label)
         if self.block_checks:
             out.add(BLOCK)
+        if compare.SUBJECT in self.more_checks:      # the independent bench ran (a full build)
+            out.add(compare.SUBJECT)
         return out
 
 

@@ -22,6 +22,8 @@ from silink.blocks import merged, tdc, tdc_flow
 from silink.characterize import nldm_method, tall_function
 from silink.characterize.sim import CORNERS
 from silink.cml import kit_reference
+from silink.crosscheck import compare, run as crosscheck
+from silink.crosscheck.inputs import Inputs
 from silink.errors import SilinkError
 from silink.flow import build
 from silink.kit import corners, netlist
@@ -128,8 +130,8 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
     todo = build.resolve(names)
     res = build.run(todo, build_dir, jobs=jobs)
     t1 = time.monotonic()
-    refs, ref_areas = kit_reference.run_all(list(res.phys), {n: p.pex for n, p in res.phys.items()},
-                                            build_dir.resolve())
+    refs, ref_areas, ref_netlists = kit_reference.run_all(list(res.phys), {n: p.pex for n, p in res.phys.items()},
+                                                          build_dir.resolve())
     res.references = refs
     res.seconds["kit references"] = time.monotonic() - t1
     # views checked against the layout they describe, and the library checked against the kit's
@@ -164,6 +166,8 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
         rebuilt))
     (stage / "reports" / "cml_variants.csv").write_text(
         _merge(out / "reports" / "cml_variants.csv", VARIANT_COLUMNS, variant_rows(rows), rebuilt))
+    if set(res.phys) == set(libraries.CELLS):      # a full build: every table and Liberty file is staged
+        independent(res, stage, ref_netlists, build_dir, jobs)
     # the list, judged on the output as this build leaves it: staged files over those already there
     (stage / "reports" / "unmet.csv").write_text(unmet_text(res, _overlay(stage, out), out))
     for f in sorted(stage.rglob("*")):
@@ -174,6 +178,18 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
     res.seconds["total"] = time.monotonic() - t0
     (build_dir / "timing.md").write_text(res.timing_md())        # run-dependent: not a report
     return res
+
+
+def independent(res: build.Result, stage: Path, ref_netlists: dict[str, Path], build_dir: Path, jobs: int) -> None:
+    """The independent bench (silink.crosscheck) over the staged tables and Liberty files:
+    reports/independent.csv, and its checks under the subject crosscheck SUBJECT."""
+    t0 = time.monotonic()
+    inp = Inputs(stage, {**{n: ph.pex for n, ph in res.phys.items()}, **ref_netlists},
+                 {n: ph.gds for n, ph in res.phys.items()}, build_dir.resolve() / "independent", jobs)
+    comps = crosscheck.comparisons(inp)
+    (stage / "reports" / "independent.csv").write_text(crosscheck.table_text(comps))
+    res.add(compare.SUBJECT, *compare.summary(comps))
+    res.seconds["independent bench"] = time.monotonic() - t0
 
 
 def _overlay(stage: Path, out: Path):
@@ -192,7 +208,7 @@ def subjects() -> set[str]:
     """Every subject a check of a build can have: the registered cells, the kit references they are
     paired with, the abutment arrays, the block."""
     return (set(libraries.CELLS) | set(kit_reference.PAIRS.values()) | {label for label, _ in build.ARRAYS.values()}
-            | {build.BLOCK})
+            | {build.BLOCK, compare.SUBJECT})
 
 
 def facts(res: build.Result, file) -> targets.Build:

@@ -96,9 +96,11 @@ CONNECTIVITY = none_allowed("block connectivity", "metal-only net errors of the 
                             "output.block_checks")
 
 # ---- the independent bench (silink.crosscheck): a reported figure or Liberty entry against the same quantity
-# measured afresh by decks written apart from the characterizer. Each tolerance catches a factor of 2,
-# a rise/fall swap (rise and fall differ by more than it in every cell timed) and a min written for a max;
-# each is wider than the two benches' own disagreement (time steps, interpolation off the table grid)
+# measured afresh by decks written apart from the characterizer. Each tolerance catches a factor of 2, a
+# min written for a max, and a rise/fall swap wherever rise and fall differ by more than it (the tall
+# cells' tables; a CML stage's differential rise and fall lie within a few % of each other, where a swap
+# changes no figure); each is wider than the two benches' own disagreement (time steps, interpolation
+# off the table grid, a mean over a run's crossings)
 _XC = "crosscheck.compare.agree (crosscheck.cml_figures, crosscheck.tall_figures, crosscheck.liberty_entries)"
 XC_DELAY = Relative(key="independent: delay", judges="a delay (cell_rise/cell_fall, delay_ps, a TDC LSB) against "
                     "the independent bench's; the worse of rise and fall where one number is reported", unit="ps",

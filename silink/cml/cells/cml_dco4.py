@@ -101,7 +101,7 @@ MC ICTL ICTL VSS VSS sg13_lv_nmos w={p.w_unit}u l={p.l_tail}u ng=1
         rises = tk[1:][(s[:-1] < 0) & (s[1:] > 0)]
         freq = (len(rises) - 1) / (rises[-1] - rises[0]) if len(rises) > 2 else 0.0
         return {"freq_ghz": freq / 1e9, "swing_mv": float(np.ptp(o["v(outp)"][keep])) * 1000,
-                "supply_ua": -float(np.mean(o["i(vdut)"][keep])) * 1e6}
+                "supply_ua": -sim.time_average(o["time"][keep], o["i(vdut)"][keep]) * 1e6}
 
     def stage_delay_ps(self, freq_ghz: float) -> float | None:
         return 1e3 / (2 * STAGES * freq_ghz) if freq_ghz else None

@@ -44,8 +44,8 @@ the build's own results. Its rows, in this order:
 
 - **Targets** (`targets()`): a figure with its limit. A row when the build measures it and misses
   (the block's slack at the DCO's period, the papers' toggle-rate ratios, areas, `cml_buf`'s delay,
-  the selector's and XOR's data rates); `not measured` when no bench measures it yet (the kit's slow
-  corner, divide-by-two toggle rates, the block at slow and fast); `not measured (no value in this
+  `cml_dff`'s divide-by-two toggle rate, the selector's and XOR's data rates); `not measured` when no
+  bench measures it yet (the kit's slow corner, the block at slow and fast); `not measured (no value in this
   build)` when its row or value is missing from this build's tables, never an older number. A
   target leaves only by being met.
 - **Parts of the product not yet built** (`parts()`), `measured` = `not built`: supply-noise
@@ -390,7 +390,7 @@ XOR's B) 0.2 V lower; ideal sources have 15 ps edges (0-100 %).
 
 | figure | definition | stimulus | load | threshold |
 |---|---|---|---|---|
-| `swing_mv` (CML) | smallest \|V(p) - V(n)\| of the outputs at the end of every unit interval (settled = single-ended swing); buffer: OUTP high minus low in DC; DCO: single-ended p-p at its middle control | the cell's function pattern at a 4 ns unit interval (buffer: input held high, then low) | one extracted `cml_buf` + 5 fF per line (CMOS output: 4 x `sg13g2_inv_1` + 5 fF) | - |
+| `swing_mv` (CML) | smallest \|V(p) - V(n)\| of the outputs at the end of every unit interval (settled = single-ended swing); buffer: OUTP high minus low in DC; DCO: single-ended p-p at its middle control | the cell's function pattern at a 4 ns unit interval (buffer: input held high, then low); ideal sources at the library's level on the cell itself, as in every bench but the buffer's delay | one extracted `cml_buf` + 5 fF per line (CMOS output: 4 x `sg13g2_inv_1` + 5 fF) | - |
 | `tail_ua` (CML) | mean supply current of the cell over the run | function pattern at 1 ns (buffer: mean of the two DC states) | as above | - |
 | delays (CML, kit references: `delay_ps`, `ref_delay_ps`, `delay_<in>_rise_ps` / `_fall_ps`) | input 50 % (event + 7.5 ps) to the output's differential zero crossing (CMOS output: VDD/2), the input event just before each crossing its cause; rise (output going up) and fall apart, each the mean over the run; **`delay_ps` is the worse of the two** (flip-flops: clock-to-Q; selectors: S; XOR: A; phase detector: CK) | function pattern at 1 ns (buffer: a driver `cml_buf` from a 1 GHz pulse) | as above | 50 % / zero crossing |
 | `fmax_ghz`, flip-flops (`cml_dff`, `cml_dffm`, kit `sg13g2_dfrbp_1`) | **divide-by-two toggle rate**: the highest clock frequency at which Q divides correctly | D fed from QN (CML: DP from QN, DN from QP); a square clock (15 ps edges) for 16 periods; Q sampled at every rising clock edge's 50 % point from the 7th on | Q: as above (dfrbp: one identical dfrbp + 5 fF) | consecutive samples alternate in sign, each >= 90 % of the stated swing (CMOS: of 95 % of VDD) |
@@ -400,7 +400,7 @@ XOR's B) 0.2 V lower; ideal sources have 15 ps edges (0-100 %).
 | terminations, `cml_bias` | DC: 0.1 V across each stated resistance (differential with CM open, each leg to CM); I_ref of one mirror unit | operating points | - | kit spread: the schematic at res_bcs .. res_wcs |
 | `compare.csv` (kit references) | the same benches and definitions as the CML counterpart at CMOS levels (0 / 1.2 V, same edges); supply current the mean over a run of the rate pattern at 1 GHz | as the counterpart's | one identical kit cell + 5 fF | as above |
 | Liberty delay, transition (tall) | input 50 % to output 50 %; output 20 %-80 % | PWL ramps rail to rail over slew / 0.6; 3 x 3 tables (0.02, 0.1, 0.4 ns; 2, 10, 40 fF) | the table's load | 50 %, 20 %, 80 % |
-| setup / hold (Liberty `setup_rising` / `hold_rising`, `tall_dc.csv`) | the data-to-clock time at a **10 % clock-to-Q push-out**: setup the smallest data-before-clock time (50 % to 50 %) at which Q takes the new value with a clock-to-Q (clock 50 % to Q's last 50 % crossing) at most 1.10 x its value with the data 1.2 ns away; hold the smallest clock-to-data time at which the old value is captured so; `rise_constraint` the data rising, `fall_constraint` falling | clock and data transitions 0.1 ns; a parallel bisection (3 rounds of 10 trials) | 10 fF | 1.10 x; output within 20 % of VDD of its rail |
+| setup / hold (Liberty `setup_rising` / `hold_rising`, `tall_dc.csv`) | the data-to-clock time at a **10 % clock-to-Q push-out**: setup the smallest data-before-clock time (50 % to 50 %) at which Q takes the new value with a clock-to-Q (clock 50 % to Q's last 50 % crossing) at most 1.10 x its value with the data 1.2 ns away; hold the smallest clock-to-data time at which the old value is captured so; `rise_constraint` the data rising, `fall_constraint` falling | clock and data transitions 0.1 ns; the clock low 2 ns before the tested edge; a parallel bisection (3 rounds of 10 trials) | 10 fF | 1.10 x; output within 20 % of VDD of its rail |
 | leakage (Liberty `leakage_power` per `when`, `cell_leakage_power`, `leakage_nw`) | the **settled** static supply power in each static state (flip-flops: each input state after capturing 0 and 1); settled = the mean over the last fifth of a 2 us run within 1 % (or 1 pW) of the fifth before it, the run doubled (3 times at most) until it is; `cell_leakage_power` the mean | inputs held (flip-flops: clocked into the state, last edge at 3 ns) | 10 fF | 1 %, 1 pW |
 | internal power (Liberty `rise_power` / `fall_power`, `energy_fj`) | energy drawn from every supply over the transition window minus the static power over it, minus C_load x VDD^2 for an output that rises (the load's share, which the tools count as switching power) | the arc's ramp | the table's load | - |
 | input capacitance | charge the input source delivers during a rail-to-rail ramp / VDD; rise and fall apart, `capacitance` their mean | 0.1 ns ramp | outputs at 10 fF | - |
@@ -434,11 +434,12 @@ either).
 | part | what is inside |
 |---|---|
 | `errors.py` | `SilinkError`, the one error type |
-| `kit/` | the kit: `tech` (paths, layers from `sg13g2.lyp`, rules from the DRC deck's `sg13g2_tech_default.json`, tools), `corners` (the Liberty PVT corners), `netlist` (the hand-written CDL with the kit's device names, and its ngspice X form), `devices` (the kit's device generators: one batch Magic session per cell calling `sg13g2::<device>_draw`; the SG13_dev PCells under `klayout -zz` for rppd and rsil) |
+| `kit/` | the kit: `tech` (paths, layers from `sg13g2.lyp`, rules from the DRC deck's `sg13g2_tech_default.json`, tools), `corners` (the kit's model sections per corner and the Liberty PVT corners), `netlist` (the hand-written CDL with the kit's device names, and its ngspice X form), `devices` (the kit's device generators: one batch Magic session per cell calling `sg13g2::<device>_draw`; the SG13_dev PCells under `klayout -zz` for rppd and rsil) |
 | `layout/` | shared layout: `builder` (klayout.db placement, vias, tap rings, pins, prBoundary), `stack` (rows of devices with Metal3 track channels, routed from the schematic's nets), `array` (abutment arrays, the device-less cells' LVS wrapper) |
 | `cell.py` | what a cell is: typed parameters, a hand-written schematic, a layout recipe, a spec, its Verilog model beside its module |
 | `limits/` | every pass/fail limit: `gate` (the kinds of gate and the `Check` they make), `gates` (every gate; see Gates) |
 | `signoff/` | the kit's decks and the judging of every tool run: `toolrun` (the one place that says a run completed), `kitdrc` (also batched), `kitlvs`, `extraction` (Magic), `ringqa` (guard-ring QA; `python -m silink.signoff.ringqa GDS CELL`), `independence` (XOR against the kit's cells), `damage` (planted faults for the tests), `data/` (the kit's DRC categories) |
+| `crosscheck/` | the independent bench (below the characterizer, so it cannot import it): `spice` (its own ngspice runs, `.meas` results), `liberty_text` (its own Liberty reader), `inputs`, `compare` (a reported figure against its re-measurement, judged by the gates), `cml_figures`, `cml_quantities`, `liberty_timing`, `tall_figures` (the four parts), `run` (all of them, `reports/independent.csv`) |
 | `characterize/` | simulation and benches: `sim` (ngspice), `bench` (what every bench shares), `stimuli` (stimuli and the Verilog models' samples), `cml_bench` (buffer, bias, termination), `cml_function` (function and toggle rate of CML logic cells), `tall_function` (function checks and Liberty per tall cell), `tall_timing` (DCO and TDC benches), `nldm_method`, `nldm_decks`, `waves`, `nldm` (Liberty characterization), `boolean` (Liberty functions) |
 | `views/` | `abstract` (LEF), `liberty` (Liberty writer and reader), `csv_tables` (the measured tables' columns) |
 | `cml/` | the CML library `silink_cml`: `levels` (its signal levels and bench conventions), `cell` (`CmlCell`, the shared stage), `cells/` (one module per cell, Verilog models beside them; `__init__` lists them), `kit_reference` (the kit's cells measured beside ours) |
