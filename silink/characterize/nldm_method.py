@@ -19,8 +19,8 @@ Method, stated once (the library header repeats the thresholds):
   a divider just toggles); the first cycle is a warm-up, the clock-to-Q rise and fall are read
   on the later rising clock edges.
 - internal_power (energy, pJ with 1 pF and 1 V units) = integral of the power drawn from every
-  supply source over the transition window, minus the static power over that window (mean of
-  the static power over STATIC_WINDOW_NS before its start and before its end), minus
+  supply source over the transition window, minus the static power over that window (the lower
+  of the mean powers over STATIC_WINDOW_NS before its start and before its end), minus
   C_load * VDD^2 for every output that rises in the window (the energy the load takes from the
   supply, counted by the tool as switching power). When several outputs switch in one window
   the remainder is shared equally between them. An output fall may show a small negative

@@ -63,8 +63,11 @@ def _static_power(t: np.ndarray, p: np.ndarray, end: float) -> float:
 
 
 def dynamic_energy(t: np.ndarray, p: np.ndarray, a: float, e: float) -> float:
-    """Supply energy over [a, e] ns minus the static power (mean of before and after) over it, J."""
-    static = 0.5 * (_static_power(t, p, a) + _static_power(t, p, e))
+    """Supply energy over [a, e] ns minus the static power over it, J. The static power is the lower of
+    the two quiet windows' (before the start, before the end): a static CMOS cell's is its leakage, and
+    the higher one still carries the tail of an earlier edge (at slow, 1.5 ns after a clock edge into
+    40 fF the output is still moving: taken as static, it halved a divider's clock-fall energy)."""
+    static = min(_static_power(t, p, a), _static_power(t, p, e))
     return integral_of(t, p, a, e) - static * (e - a) * 1e-9
 
 

@@ -7,8 +7,8 @@ Runs per cell and corner (DEFINITIONS.md, "CML library"):
   slow   the function pattern at a 4 ns unit interval, 2 + 4 periods: swing_mv (smallest |output| at
          the samples after the skip)
   fast   the function pattern at 1 ns, 13 periods (12 clock edges after the first period): tail_ua
-         (time average of the supply over the whole run; a kit reference's ref_supply_ua_at_1ghz, its
-         rate pattern at 1 GHz being the same pattern), delay_ps (every output crossing after the skip,
+         (time average of the supply over the whole run; a kit reference's ref_supply_ua_at_1ghz: the
+         same run, the pattern at 1 GHz, as its CML counterpart's tail_ua), delay_ps (every output crossing after the skip,
          the input edge just before it its cause; the worse of the mean rise and the mean fall delay
          from the cell's `delay_from` input)
   rate   the rate criterion at the two trial rates of gates.XC_RATE (flip-flops: divide-by-two)
@@ -43,8 +43,7 @@ SLOW_T, SLOW_N = 4e-9, 6         # swing: 2 skipped periods + 4
 FAST_T, FAST_N = 1e-9, 13        # tail and delay (12 clock periods after the first)
 RATE_N = SKIP + 8                # rate criterion: 8 periods after the skip
 STEPS = 50                       # maximum time step: a period / STEPS
-DIV_N, DIV_FIRST = 16, 5         # divide-by-two: 16 clock periods, sampled from the 5th rising edge
-SUPPLY_GHZ = 1.0                 # ref_supply_ua_at_1ghz
+DIV_N, DIV_FIRST = 16, 7         # divide-by-two: 16 clock periods, sampled from the 7th rising edge
 DCO_CTL_UA = {"min": 20.0, "mid": 40.0}      # cml_dco4's stated control range: 20 (fastest) .. 60 uA
 DCO_STAGES = 4
 DCO_RUN, DCO_FROM, DCO_PERIODS, DCO_STEP = 6.5e-9, 1.5e-9, 6, 5e-12   # settled by 1 ns
@@ -96,7 +95,7 @@ def rate_job(inp: Inputs, cell: str, kind: Kind, corner: str, f_ghz: float) -> J
     """The rate criterion at f: 8 periods after the skip, every sample on the model's side with an
     |output| of at least SETTLE x the stated swing (divide-by-two for a flip-flop)."""
     if kind.divider:
-        return divider_job(inp, cell, kind, corner, f_ghz, "rate")
+        return divider_job(inp, cell, kind, corner, f_ghz)
     T = 1e-9 / f_ghz
     pat = pattern(kind, T, RATE_N)
     d = Deck(inp, cell, corner)
@@ -110,10 +109,9 @@ def rate_job(inp: Inputs, cell: str, kind: Kind, corner: str, f_ghz: float) -> J
     return Job(cell, corner, f"rate_{f_ghz:.4g}".replace(".", "p"), d.text(T / STEPS, pat.stop), read)
 
 
-def divider_job(inp: Inputs, cell: str, kind: Kind, corner: str, f_ghz: float, what: str) -> Job:
+def divider_job(inp: Inputs, cell: str, kind: Kind, corner: str, f_ghz: float) -> Job:
     """QN fed back to D, the clock at f for DIV_N periods; Q sampled at each rising clock edge's 50 %
-    point from the DIV_FIRST-th: alternating signs, every |sample| >= SETTLE x the stated swing. Also the
-    mean supply over the run (ref_supply_ua_at_1ghz of a flip-flop: its rate pattern at 1 GHz)."""
+    point from the DIV_FIRST-th: alternating signs, every |sample| >= SETTLE x the stated swing."""
     T = 1e-9 / f_ghz
     d = Deck(inp, cell, corner)
     fed = {"DP": "o_qn", "DN": "o_qp"} if kind.cml else {"D": "o_q_n"}
@@ -124,13 +122,11 @@ def divider_job(inp: Inputs, cell: str, kind: Kind, corner: str, f_ghz: float, w
         names.append(f"q_{k}")
         d.meas.append(f".meas tran q_{k} FIND {vout(q)} AT={k * T + EDGE / 2:.6g}")
     stop = (DIV_N + 0.25) * T
-    d.meas.append(f".meas tran iavg AVG i(vdut) FROM=0 TO={stop:.6g}")
 
-    def read(r: dict):
+    def read(r: dict) -> bool:
         v = [level(q, r[n]) for n in names]
-        ok = all(a * b < 0 for a, b in zip(v, v[1:])) and min(map(abs, v)) >= SETTLE * kind.stated_mv / 1000
-        return ok if what == "rate" else -r["iavg"] * 1e6
-    return Job(cell, corner, f"{what}_{f_ghz:.4g}".replace(".", "p"), d.text(T / STEPS, stop), read)
+        return all(a * b < 0 for a, b in zip(v, v[1:])) and min(map(abs, v)) >= SETTLE * kind.stated_mv / 1000
+    return Job(cell, corner, f"rate_{f_ghz:.4g}".replace(".", "p"), d.text(T / STEPS, stop), read)
 
 
 def fast_job(inp: Inputs, cell: str, kind: Kind, corner: str) -> Job:
@@ -214,13 +210,12 @@ def buf_delay_job(inp: Inputs, corner: str) -> Job:
             d.meas.append(f".meas tran {names[-1][1]} TRIG v(d_m) VAL=0 TD={td:g} {edge}={k} "
                           f"TARG v(d_outp) VAL=0 TD={td:g} {edge}={k}")
 
-    def read(r: dict) -> float:
+    def read(r: dict) -> dict:
         bad = [n for _, n in names if not 0 < r[n] < T / 2]
         if bad:
             raise SilinkError(f"cml_buf {corner}: delay {bad[0]} = {r[bad[0]] / PS:.1f} ps is not an output edge "
                               "following its input's")
-        mean = lambda e: sum(r[n] for x, n in names if x == e) / 4
-        return max(mean("RISE"), mean("FALL")) / PS
+        return {e.lower(): sum(r[n] for x, n in names if x == e) / 4 / PS for e in ("RISE", "FALL")}
     return Job("cml_buf", corner, "delay", d.text(T / STEPS, 7 * T), read)
 
 
@@ -379,12 +374,9 @@ def _plan(inp: Inputs, w: tuple, need) -> Callable[[dict], object]:
         return lambda res: res[k][0 if col == "swing_mv" else 1]
     if cell == "cml_buf" and col == "delay_ps":
         k = need((cell, corner, "delay"), lambda: buf_delay_job(inp, corner))
-        return lambda res: res[k]
+        return lambda res: max(res[k].values())
     if col == "swing_mv":
         k = need((cell, corner, "slow"), lambda: swing_job(inp, cell, kind, corner))
-        return lambda res: res[k]
-    if col == "ref_supply_ua_at_1ghz" and kind.divider:
-        k = need((cell, corner, "supply"), lambda: divider_job(inp, cell, kind, corner, SUPPLY_GHZ, "supply"))
         return lambda res: res[k]
     k = need((cell, corner, "fast"), lambda: fast_job(inp, cell, kind, corner))
     return lambda res: res[k][1 if col in ("delay_ps", "ref_delay_ps") else 0]

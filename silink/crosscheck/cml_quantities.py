@@ -5,9 +5,8 @@ The CML bench (DEFINITIONS, "CML library"): the extracted cell on its own 1.2 V 
 from one extracted cml_bias, ideal differential PWL inputs (level 1: 1.2 / 0.9 V, level 2: 1.0 /
 0.7 V, 15 ps edges), a differential output loaded by one extracted cml_buf + 5 fF per line, a CMOS
 output by 4 kit sg13g2_inv_1 + 5 fF; vP - vN read through an E-source, a CMOS output at VDD / 2.
-Delays (delay_meas): from the zero crossing of the input that caused an expected output change to
-the output's, rise and fall apart; the old delay_<in>_ps is compared with their mean. cml_dffm's
-branch currents through probes (dffm_probed); cml_mux2fb's R_F sweep: gain_deck.
+Delays (delay_meas): input zero crossing (the cause of an expected output change) to the output's,
+rise and fall apart (the buffer's: cml_figures' run); probed dffm currents; R_F sweep: gain_deck.
 """
 from __future__ import annotations
 
@@ -17,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from silink.crosscheck import spice
+from silink.crosscheck import cml_figures, spice
 from silink.crosscheck.compare import Comparison
 from silink.crosscheck.inputs import Inputs
 from silink.errors import SilinkError
@@ -211,7 +210,7 @@ def logic_bench(inp: Inputs, cell: str, corner: str, events: dict, dut=None) -> 
 
 def delay_meas(cell: str, changes):
     """A TRIG/TARG `.meas` per expected output change, and the reader of their results:
-    delay_<in>_rise_ps, delay_<in>_fall_ps (means) and delay_<in>_ps (the mean of the two)."""
+    delay_<in>_rise_ps and delay_<in>_fall_ps (means)."""
     ins, outs = {i[0]: i[1] for i in PORTS[cell][0]}, {o[0]: o for o in PORTS[cell][1]}
     meas, keys = [], []
     for j, (t, cause, cbit, out, obit) in enumerate(changes):
@@ -225,9 +224,7 @@ def delay_meas(cell: str, changes):
         per: dict[str, list[float]] = {}
         for name, d, way in keys:
             per.setdefault(f"{d}_{way}_ps", []).append(res[name] * 1e12)
-        out = {k: float(np.mean(v)) for k, v in per.items()}
-        both = [d for d in {k[1] for k in keys} if f"{d}_rise_ps" in out and f"{d}_fall_ps" in out]
-        return {**out, **{f"{d}_ps": (out[f"{d}_rise_ps"] + out[f"{d}_fall_ps"]) / 2 for d in both}}
+        return {k: float(np.mean(v)) for k, v in per.items()}
     return meas, read
 
 
@@ -330,14 +327,13 @@ def dco_deck(inp: Inputs, corner: str, ua: float, label: str):
 
 
 def buf_deck(inp: Inputs, corner: str):
-    """DC: a first cml_buf (DRV) from an ideal level-1 source, held high then low; the DUT's
-    differential output, high minus low; its load buffer and wire capacitance."""
+    """DC: an ideal level-1 source on the DUT, held high then low; the DUT's differential output,
+    high minus low; its load buffer and wire capacitance."""
     b = Bench(inp, "cml_buf", corner)
     ports = b.include("cml_buf")
     b.lines += ["Vd sd 0 0", f"Vcm cm 0 {VDD - SWING / 2:g}", "Eip in_p cm sd 0 0.5", "Ein in_n cm sd 0 -0.5"]
-    for name, i, o, vdd in (("drv", "in", "a", "vdd"), ("dut", "a", "o", "vdut")):
-        b.lines.append(inst(name, ports, "cml_buf", {"INP": f"{i}_p", "INN": f"{i}_n", "OUTP": f"{o}_p",
-                                                     "OUTN": f"{o}_n", "VBN": "vbn", "VDD": vdd, "VSS": "0"}, corner))
+    b.lines.append(inst("dut", ports, "cml_buf", {"INP": "in_p", "INN": "in_n", "OUTP": "o_p", "OUTN": "o_n",
+                                                  "VBN": "vbn", "VDD": "vdut", "VSS": "0"}, corner))
     b.diff("o_p", "o_n")
     b.load("o_p", "o_n")
     meas = [f".meas dc hi FIND v(d_o_p) AT={SWING:g}", f".meas dc lo FIND v(d_o_p) AT={-SWING:g}"]
@@ -440,6 +436,9 @@ def gate_of(cell: str, corner: str, q: str):
 def plan(inp: Inputs, cell: str, corner: str, qs: list[str]) -> list[tuple]:
     """(tag, deck, reader of its results) of every run the quantities `qs` of one cell and corner need."""
     out = [("buf_dc", *buf_deck(inp, corner))] if cell == "cml_buf" else []
+    if cell == "cml_buf" and any(q.startswith("delay_IN_") for q in qs):    # cml_figures' buffer delay run
+        j = cml_figures.buf_delay_job(inp, corner)
+        out.append(("buf_delay", j.deck, lambda r, j=j: {f"delay_IN_{e}_ps": v for e, v in j.read(r).items()}))
     out += [("bias_op", *bias_deck(inp, corner))] if cell == "cml_bias" else []
     out += [(f"term_{q}", *term_deck(inp, cell, corner, q)) for q in qs if q in TERM]
     if cell in PORTS and any(q.startswith("delay_") or re.match(r"I\d_|\w+swing_mv$", q) for q in qs):

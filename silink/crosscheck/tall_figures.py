@@ -285,8 +285,8 @@ def _flop_run(inp: Inputs, c: Cell, pvt: Pvt, early: bool = False) -> list:
     out = []
     for (st, q, k), (ws, qm) in zip(items, reads):
         held = [int(r[x] > pvt.vdd / 2) ^ (c.functions[qout] == "IQN") for x in qm]
-        q = q if _capture_inputs(c, q) is not None else held[0]
-        q = _truth(c.ff[1], {**st, "IQ": q, "IQN": 1 - q}) if st[clk] else q     # captured at the last edge
+        q = (_truth(c.ff[1], {**st, "IQ": q, "IQN": 1 - q}) if st[clk] else q) if _capture_inputs(c, q) is not None \
+            else held[0]            # captured again at a last edge; a divider: the state it was left in
         p = [-sum(v * r[n] for v, n in w) * 1e9 for w in ws]
         val = p[0] if early else next((b for a, b, g in zip(p[::2], p[1::2], held)
                                        if g == q and abs(b - a) <= max(SETTLE_REL * abs(b), SETTLE_ABS_NW)), None)

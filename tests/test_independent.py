@@ -1,0 +1,260 @@
+"""The independent bench (silink.crosscheck) over the shared build: it ran, every entry agrees, every
+figure of the tables and every Liberty entry type of every cell that has it is compared at tt and the
+slow corner; and the planted faults of the issue "Figures a library user would measure..." (#11),
+each on a damaged copy of the build's output, are caught (a deck whose text a damage does not change is
+not run again: the comparisons re-use the shared build's runs)."""
+from __future__ import annotations
+
+import csv
+import io
+import re
+import shutil
+import unittest
+from pathlib import Path
+
+from silink.crosscheck import cml_figures, compare, liberty_text, liberty_timing, tall_figures
+from silink.crosscheck.inputs import Inputs
+from silink.kit import tech
+
+from .support import ROOT, assert_committed_equal, library, workdir
+
+TYP, SLOW = "lib/silink_tall_typ_1p20V_25C.lib", "lib/silink_tall_slow_1p08V_125C.lib"
+CORNERS = ("tt", "ss")          # the bench's corners in the tables; typ and slow in the Liberty files
+
+
+def _rows(text: str) -> list[dict]:
+    return list(csv.DictReader(io.StringIO(text)))
+
+
+def inputs(root: Path, tag: str) -> Inputs:
+    """The shared build's netlists and layouts (the kit references' extractions too) over `root`."""
+    out, res = library()
+    nets = {n: ph.pex for n, ph in res.phys.items()}
+    nets.update({"ref_" + p.parent.parent.name: p
+                 for p in (out / "build" / "ref").glob("*/pex/ref_*_pex.spice")})
+    return Inputs(root, nets, {n: ph.gds for n, ph in res.phys.items()}, workdir() / "independent" / tag,
+                  tech.cores())
+
+
+def damaged(tag: str, edits: dict) -> Path:
+    """A copy of the build's reports/ and lib/ with `edits` (path -> text -> text) applied; each edit
+    must change its file."""
+    out, _ = library()
+    root = workdir() / "damaged" / tag
+    if root.exists():
+        shutil.rmtree(root)
+    for part in ("reports", "lib"):
+        shutil.copytree(out / part, root / part)
+    for rel, fn in edits.items():
+        before = (root / rel).read_text()
+        after = fn(before)
+        assert after != before, f"the damage of {rel} changed nothing"
+        (root / rel).write_text(after)
+    return root
+
+
+def failing(comps: list) -> list:
+    return [c for c in comps if not c.passed]
+
+
+def cell_block(text: str, cell: str) -> tuple[int, int]:
+    m = re.search(r"^  cell \(%s\) \{\n.*?^  \}\n" % re.escape(cell), text, re.S | re.M)
+    assert m, cell
+    return m.start(), m.end()
+
+
+def in_cell(cell: str, fn):
+    """An edit of one cell's group of a Liberty text."""
+    def edit(text: str) -> str:
+        a, b = cell_block(text, cell)
+        return text[:a] + fn(text[a:b]) + text[b:]
+    return edit
+
+
+def table_body(block: str, name: str) -> tuple[int, int]:
+    m = re.search(r"^ +%s \(\w+\) \{\n.*?^ +\}\n" % name, block, re.S | re.M)
+    assert m, name
+    return m.start(), m.end()
+
+
+def scale_table(name: str, k: float):
+    def fn(block: str) -> str:
+        a, b = table_body(block, name)
+        body = re.sub(r'values \((.*?)\);', lambda m: "values (" + re.sub(
+            r"-?\d+\.?\d*(?:e-?\d+)?", lambda x: f"{float(x.group()) * k:.6g}", m.group(1)) + ");", block[a:b], flags=re.S)
+        return block[:a] + body + block[b:]
+    return fn
+
+
+def swap_tables(x: str, y: str):
+    def fn(block: str) -> str:
+        a1, b1 = table_body(block, x)
+        a2, b2 = table_body(block, y)
+        tx, ty = block[a1:b1], block[a2:b2]
+        tx2, ty2 = ty.replace(f" {y} (", f" {x} ("), tx.replace(f" {x} (", f" {y} (")
+        if a1 < a2:
+            return block[:a1] + tx2 + block[b1:a2] + ty2 + block[b2:]
+        return block[:a2] + ty2 + block[b2:a1] + tx2 + block[b1:]
+    return fn
+
+
+class Agreement(unittest.TestCase):
+    """The build ran the bench over its own output and every entry agrees; reports/independent.csv is
+    committed as regenerated; every figure and every Liberty entry type is compared."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.out, cls.res = library()
+        cls.rows = _rows((cls.out / "reports" / "independent.csv").read_text())
+
+    def test_the_build_ran_it_and_every_entry_agrees(self):
+        checks = self.res.checks().get(compare.SUBJECT, [])
+        self.assertTrue(checks, "the build did not run the independent bench")
+        self.assertIn(compare.SUBJECT, self.res.judged())
+        self.assertEqual([c.detail for c in checks if not c.passed], [])
+        self.assertGreater(len(self.rows), 500)
+        self.assertEqual([r for r in self.rows if r["pass"] != "yes"], [])
+        assert_committed_equal(self, self.out, ["reports/independent.csv"])
+
+    def compared(self, source: str, subject: str, corner: str, entry) -> bool:
+        return any(r["source"] == source and r["subject"] == subject and r["corner"] == corner and entry(r["entry"])
+                   for r in self.rows)
+
+    def test_every_table_figure_at_tt_and_the_slow_corner(self):
+        figures = {"reports/cml.csv": ("swing_mv", "tail_ua", "delay_ps", "fmax_ghz", "area_um2"),
+                   "reports/tall.csv": ("area_um2", "delay_ps", "energy_fj", "leakage_nw"),
+                   "reports/compare.csv": ("ref_area_um2", "ref_delay_ps", "ref_fmax_ghz", "ref_supply_ua_at_1ghz")}
+        for source, cols in figures.items():
+            for row in _rows((self.out / source).read_text()):
+                if row["corner"] not in CORNERS:
+                    continue
+                subject = row.get("reference") or row["cell"]
+                for col in cols:
+                    if row[col]:
+                        with self.subTest(source=source, cell=subject, corner=row["corner"], column=col):
+                            self.assertTrue(self.compared(source, subject, row["corner"],
+                                                          lambda e, col=col: e.split(" ")[0] == col))
+        for source in ("reports/cml_dc.csv", "reports/tall_dc.csv"):
+            for row in _rows((self.out / source).read_text()):
+                if row["corner"] in CORNERS or row["corner"] == "ss/tt":
+                    with self.subTest(source=source, cell=row["cell"], quantity=row["quantity"]):
+                        self.assertTrue(any(r["source"] == source and r["subject"] == row["cell"]
+                                            and r["entry"] == row["quantity"] for r in self.rows))
+
+    def test_every_liberty_entry_type_of_every_cell(self):
+        for source in (TYP, SLOW):
+            lib = liberty_text.library((self.out / source).read_text())
+            corner = "typ" if "_typ_" in source else "slow"
+            for cell in lib.all("cell"):
+                name = cell.args[0]
+                kinds = set()
+                if "cell_leakage_power" in cell.attrs:
+                    kinds.add("cell_leakage_power")
+                if any("when" in g.attrs for g in cell.all("leakage_power")):
+                    kinds.add("leakage_power")
+                for pin in cell.all("pin"):
+                    kinds |= {a for a in ("capacitance", "rise_capacitance", "fall_capacitance") if a in pin.attrs}
+                    if "function" in pin.attrs:
+                        kinds.add("function")
+                    for t in pin.all("timing"):
+                        kinds |= {"timing_type"} | ({"timing_sense"} if "timing_sense" in t.attrs else set())
+                        for g in t.groups:
+                            kinds.add(f"{t.attrs['timing_type'].split('_')[0]} {g.name}"
+                                      if g.name.endswith("constraint") else g.name)
+                    for p in pin.all("internal_power"):
+                        kinds |= {g.name for g in p.groups}
+                for kind in sorted(kinds):
+                    with self.subTest(source=source, cell=name, entry=kind):
+                        self.assertTrue(self.compared(source, name, corner, lambda e, k=kind: re.search(
+                            r"(^|\s)%s(\s|$)" % re.escape(k), e) is not None))
+
+
+class PlantedFaults(unittest.TestCase):
+    """Each fault of the issue on a damaged copy of the build's output: the entry it damages fails,
+    and nothing else does."""
+
+    def assert_caught(self, comps: list, subject: str, entry_has: str, others_pass: bool = True):
+        bad = failing(comps)
+        self.assertTrue(any(c.subject == subject and entry_has in c.entry for c in bad),
+                        f"not caught: {subject} {entry_has}")
+        if others_pass:
+            self.assertEqual([f"{c.subject} {c.corner} {c.entry}" for c in bad
+                              if not (c.subject == subject and entry_has in c.entry)], [])
+
+    def test_liberty_cell_rise_and_cell_fall_swapped(self):
+        root = damaged("swap", {TYP: in_cell("tall_inv_1", swap_tables("cell_rise", "cell_fall"))})
+        comps = [c for c in liberty_timing.comparisons(inputs(root, "swap")) if c.source == TYP]
+        self.assert_caught(comps, "tall_inv_1", "cell_")
+
+    def test_liberty_timing_sense_flipped(self):
+        root = damaged("sense", {TYP: in_cell("tall_inv_1", lambda b: b.replace(
+            "timing_sense : negative_unate;", "timing_sense : positive_unate;"))})
+        comps = [c for c in liberty_timing.comparisons(inputs(root, "sense")) if c.source == TYP]
+        self.assert_caught(comps, "tall_inv_1", "timing_sense")
+
+    def test_liberty_rise_transition_halved(self):
+        root = damaged("transition", {TYP: in_cell("tall_dff_samp", scale_table("rise_transition", 0.5))})
+        comps = [c for c in liberty_timing.comparisons(inputs(root, "transition")) if c.source == TYP]
+        self.assert_caught(comps, "tall_dff_samp", "rise_transition")
+
+    def test_liberty_setup_the_minimum_where_the_maximum_belongs(self):
+        """tall_dff_samp's setup with the minimum of its two edges' values (the data falling) written
+        for the data rising: a minimum over the states where their maximum belongs."""
+        def fn(block: str) -> str:
+            m = re.search(r"timing_type : setup_rising;\n(.*?)\n      \}\n", block, re.S)
+            vals = {k: float(v) for k, v in re.findall(r"(rise|fall)_constraint \(scalar\) \{\s*values \(\"([-\d.e]+)\"\)",
+                                                         m.group(1))}
+            low = min(vals.values())
+            self.assertLess(low, vals["rise"])
+            seg = re.sub(r"(rise_constraint \(scalar\) \{\s*values \(\")[-\d.e]+", rf"\g<1>{low:g}", m.group(1))
+            return block[:m.start(1)] + seg + block[m.end(1):]
+        root = damaged("setup", {TYP: in_cell("tall_dff_samp", fn)})
+        comps = [c for c in liberty_timing.comparisons(inputs(root, "setup")) if c.source == TYP]
+        self.assert_caught(comps, "tall_dff_samp", "setup rise_constraint")
+
+    def test_liberty_pin_capacitance_doubled(self):
+        root = damaged("cap", {TYP: in_cell("tall_inv_1", lambda b: re.sub(
+            r"(\n      capacitance : )([\d.e-]+);", lambda m: f"{m.group(1)}{float(m.group(2)) * 2:g};", b, count=1))})
+        comps = [c for c in tall_figures.comparisons(inputs(root, "cap")) if c.source == TYP]
+        self.assert_caught(comps, "tall_inv_1", "A capacitance")
+
+    def test_leakage_read_from_an_unsettled_transient(self):
+        """tall_dff_samp's cell_leakage_power replaced by the old method's reading (the supply power
+        2-3 ns after the last clock edge, measured here by the bench's own early reading)."""
+        out, _ = library()
+        early, _ = tall_figures.settled_leakage_nw(inputs(out, "early"), "tall_dff_samp", "typ", early=True)
+        settled, _ = tall_figures.settled_leakage_nw(inputs(out, "early"), "tall_dff_samp", "typ")
+        self.assertGreater(early, 4 * settled)              # the transient, not the leakage
+        root = damaged("leak", {TYP: in_cell("tall_dff_samp", lambda b: re.sub(
+            r"cell_leakage_power : [\d.e-]+;", f"cell_leakage_power : {early:.5g};", b))})
+        comps = [c for c in tall_figures.comparisons(inputs(root, "leak")) if c.source == TYP]
+        self.assert_caught(comps, "tall_dff_samp", "cell_leakage_power")
+
+    def _cml(self, tag: str, rel: str, cell: str, corner: str, col: str, k: float) -> list:
+        def fn(text: str) -> str:
+            rows = _rows(text)
+            for r in rows:
+                if r["cell"] == cell and r["corner"] == corner:
+                    r[col] = f"{float(r[col]) * k:.2f}"
+            buf = io.StringIO()
+            w = csv.DictWriter(buf, fieldnames=list(rows[0]), lineterminator="\n")
+            w.writeheader()
+            w.writerows(rows)
+            return buf.getvalue()
+        return cml_figures.comparisons(inputs(damaged(tag, {rel: fn}), tag))
+
+    def test_cml_swing_doubled(self):
+        self.assert_caught(self._cml("swing", "reports/cml.csv", "cml_latch", "tt", "swing_mv", 2.0),
+                           "cml_latch", "swing_mv")
+
+    def test_cml_fmax_halved(self):
+        self.assert_caught(self._cml("fmax", "reports/cml.csv", "cml_dff", "ss", "fmax_ghz", 0.5),
+                           "cml_dff", "fmax_ghz")
+
+    def test_kit_reference_delay_halved(self):
+        self.assert_caught(self._cml("refdelay", "reports/compare.csv", "cml_xor2", "tt", "ref_delay_ps", 0.5),
+                           "sg13g2_xor2_1", "ref_delay_ps")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -420,7 +420,54 @@ TOGGLE_TABLE
 
 ### The independent bench
 
-INDEPENDENT_TEXT
+`silink/crosscheck/` re-measures every reported figure and every Liberty entry type with ngspice
+decks of its own, written from the definitions above and apart from the characterizer: it sits
+below `characterize/` in the package (it cannot import it, nor a library's cells; the structure
+test fails on either), reads the tables and the Liberty text (its own reader,
+`crosscheck/liberty_text.py`), the extracted netlists and the layouts, and takes every result from
+a `.meas` line (`crosscheck/spice.py`: one thread, its own run folder, a `.meas` without a value is
+a tool error). Every full build runs it over its own staged output, at tt and the slow corner
+(the Liberty files' typ and slow), and writes `reports/independent.csv`
+(`source,subject,corner,entry,reported,independent,unit,gate,pass`); a disagreement is a failed
+check of the subject `independent bench` (a row of `reports/unmet.csv`). Four parts:
+
+- `cml_figures`: `reports/cml.csv` (swing, tail current, delay, toggle or data rate, area from the
+  GDS prBoundary) and `reports/compare.csv` (the kit references' delay, rate, supply current, area);
+- `cml_quantities`: every row of `reports/cml_dc.csv` (differential swing, I_ref and VBN,
+  termination resistances, delays per input rise and fall, the DCO's frequency, swing and supply
+  per control current, the merged DFF's branch currents (each pair's sources moved onto a 0 V
+  probe) and swings, the R_F sweep's DC gains, the converter's duty cycle, the phase detector's
+  sign);
+- `liberty_timing`: for every cell and arc of both Liberty files, `cell_rise`, `cell_fall`,
+  `rise_transition`, `fall_transition` at 0.05 ns / 20 fF (not a grid point; the table
+  interpolated), `timing_sense` and `timing_type` as observed, every pin list and `function`
+  (every input state; a flip-flop's `next_state` at its rising edge), setup and hold (a deck of
+  instances at spread data times and a reference, the 10 % push-out interpolated), and the
+  setup/hold rows of `reports/tall_dc.csv`;
+- `tall_figures`: every input pin's `capacitance`, `rise_capacitance`, `fall_capacitance`, every
+  `leakage_power` and `cell_leakage_power` (settled: a 16 us run read at 2, 4, 8 and 16 us), the
+  `rise_power` / `fall_power` of every arc and a clock pin's fall energy at 0.05 ns / 20 fF,
+  `reports/tall.csv` (area, delay, energy, leakage) and the rest of `reports/tall_dc.csv` (pin
+  capacitances, the DCO's frequencies, the TDC stages' LSB and its spread).
+
+A rate is confirmed by two runs of its criterion, 10 % below the figure (must hold) and 10 % above
+it (must fail), not searched again. Tolerances, one gate per kind (`python -m silink gates`, the
+`independent:` rows), each catching a factor of 2 and a minimum written for a maximum: delays 10 %
+(or 1 ps), transitions 15 % (or 2 ps: read between two slow-moving points), setup/hold 15 % (or
+10 ps: the push-out is flat near the boundary), energies 25 % (or 0.5 fJ: a difference of two
+supply integrals), capacitance 10 %, leakage 25 % (or 5 pW), levels and currents 5 %, resistance
+2 %, frequency 5 %, ratios 5 %, area 0.1 %; a stated kind (sense, type, function, pins, sign) must
+be the one observed. A rise/fall swap is caught where rise and fall differ by more than the delay
+tolerance (the inverter, the flip-flops, the divider, the arbiter); a CML stage's differential
+rise and fall, and the buffer's and delay lines' edges, lie within a few % of each other.
+`tests/test_independent.py` checks that every figure and entry type is compared, and plants the
+faults it must catch, each on a damaged copy of the build's output: `cell_rise` and `cell_fall`
+swapped (`tall_inv_1`), `timing_sense` flipped, a `rise_transition` table halved
+(`tall_dff_samp`), a pin capacitance doubled, the setup of the data rising replaced by the smaller
+value of the data falling (a minimum where the maximum belongs: our constraints have no side
+inputs beyond the data's own edge), `tall_dff_samp`'s leakage read 2-3 ns after its last edge (the
+old method), a swing doubled and an `fmax_ghz` halved in `reports/cml.csv`, a kit reference's delay
+halved in `reports/compare.csv`.
 
 ## Layout of the code
 
