@@ -2,7 +2,10 @@
    Delay 50 % in to 50 % out; transition 20 %-80 %; ramps are PWL rail to rail over slew / 0.6.
    internal_power: supply energy of the transition window minus static power and minus
    C_load * VDD^2 on output rise. setup/hold: scalar at 0.1 ns clock and data
-   transition, output right within 20% of VDD. */
+   transition, the data-to-clock time at a 10% clock-to-Q push-out (clock-to-Q at most
+   1.1 x its value with the data 1.2 ns away, output right within 20% of VDD).
+   leakage: the static power settled (a run of 2000 ns, its last fifth within 1%
+   of the fifth before) per state; cell_leakage_power their mean. */
 library (silink_tall_slow_1p08V_125C) {
   delay_model : table_lookup;
   in_place_swap_mode : match_footprint;
@@ -56,7 +59,7 @@ library (silink_tall_slow_1p08V_125C) {
   }
   cell (tall_arb) {
     area : 154.22;
-    cell_leakage_power : 20.425;
+    cell_leakage_power : 1.4602;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -78,7 +81,7 @@ library (silink_tall_slow_1p08V_125C) {
       fall_capacitance : 0.018342;
       clock : true;
       internal_power () {
-        fall_power (scalar) { values ("0.026468"); }
+        fall_power (scalar) { values ("0.026562"); }
       }
     }
     pin (B) {
@@ -91,14 +94,14 @@ library (silink_tall_slow_1p08V_125C) {
       timing () {
         related_pin : "A";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.16296"); }
-        fall_constraint (scalar) { values ("-0.022222"); }
+        rise_constraint (scalar) { values ("-0.017284"); }
+        fall_constraint (scalar) { values ("0.093827"); }
       }
       timing () {
         related_pin : "A";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.42222"); }
-        fall_constraint (scalar) { values ("0.27407"); }
+        rise_constraint (scalar) { values ("0.60741"); }
+        fall_constraint (scalar) { values ("0.34321"); }
       }
     }
     pin (Q) {
@@ -114,30 +117,30 @@ library (silink_tall_slow_1p08V_125C) {
         cell_rise (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.51163, 0.58465, 0.80326", \
-            "0.54827, 0.62212, 0.84171", \
-            "0.65987, 0.73481, 0.95575");
+          values ("0.51194, 0.58495, 0.80356", \
+            "0.54871, 0.62256, 0.84215", \
+            "0.66047, 0.73541, 0.95635");
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
           values ("0.15797, 0.22936, 0.49452", \
-            "0.16122, 0.23202, 0.4958", \
-            "0.16557, 0.23596, 0.49762");
+            "0.1612, 0.23203, 0.4958", \
+            "0.1656, 0.23595, 0.49761");
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("1.0537, 1.154, 1.4852", \
-            "1.0924, 1.1927, 1.5239", \
-            "1.1929, 1.2932, 1.6245");
+          values ("1.054, 1.1543, 1.4855", \
+            "1.0927, 1.193, 1.5243", \
+            "1.1934, 1.2937, 1.625");
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.17602, 0.27788, 0.682", \
-            "0.17636, 0.27803, 0.68204", \
-            "0.17654, 0.27814, 0.68207");
+          values ("0.17602, 0.27787, 0.682", \
+            "0.17636, 0.27802, 0.68204", \
+            "0.17653, 0.27816, 0.68207");
         }
       }
       internal_power () {
@@ -145,16 +148,16 @@ library (silink_tall_slow_1p08V_125C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.0084541, 0.008433, 0.0083138", \
-            "0.0080567, 0.0080331, 0.0079165", \
-            "0.0078, 0.0077665, 0.0076468");
+          values ("0.0085027, 0.008481, 0.0083763", \
+            "0.008106, 0.0080818, 0.0079804", \
+            "0.0078499, 0.0078157, 0.0077138");
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.011683, 0.011897, 0.012121", \
-            "0.011155, 0.011368, 0.011601", \
-            "0.01065, 0.010863, 0.011131");
+          values ("0.011732, 0.011933, 0.012177", \
+            "0.011202, 0.011401, 0.011649", \
+            "0.010696, 0.010894, 0.011138");
         }
       }
     }
@@ -171,30 +174,30 @@ library (silink_tall_slow_1p08V_125C) {
         cell_rise (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.69791, 0.7742, 0.99762", \
-            "0.73518, 0.8123, 1.0366", \
-            "0.83457, 0.91232, 1.1375");
+          values ("0.69818, 0.77446, 0.99777", \
+            "0.73555, 0.81268, 1.0369", \
+            "0.83507, 0.91282, 1.138");
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.20817, 0.27452, 0.53021", \
-            "0.21213, 0.27752, 0.53146", \
-            "0.21604, 0.28077, 0.53279");
+          values ("0.20816, 0.27451, 0.53024", \
+            "0.21213, 0.27753, 0.53148", \
+            "0.21605, 0.28079, 0.53278");
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.88178, 0.97755, 1.3052", \
-            "0.91987, 1.0157, 1.3433", \
-            "1.0334, 1.1292, 1.4571");
+          values ("0.88208, 0.97785, 1.3054", \
+            "0.9203, 1.0161, 1.3437", \
+            "1.034, 1.1298, 1.4577");
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
           values ("0.19969, 0.30437, 0.71281", \
-            "0.20004, 0.30456, 0.71277", \
-            "0.20015, 0.30468, 0.7128");
+            "0.20004, 0.30455, 0.71277", \
+            "0.20013, 0.30469, 0.7128");
         }
       }
       internal_power () {
@@ -202,16 +205,16 @@ library (silink_tall_slow_1p08V_125C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.011888, 0.011897, 0.01186", \
-            "0.011358, 0.011368, 0.01134", \
-            "0.010861, 0.010863, 0.01084");
+          values ("0.011942, 0.011933, 0.011865", \
+            "0.01141, 0.011401, 0.011342", \
+            "0.010914, 0.010894, 0.010839");
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.0082326, 0.0084332, 0.0088399", \
-            "0.0078332, 0.0080333, 0.0084537", \
-            "0.0075671, 0.0077665, 0.0082387");
+          values ("0.0082909, 0.0084812, 0.0086785", \
+            "0.0078924, 0.0080818, 0.0082784", \
+            "0.0076286, 0.0078157, 0.0080326");
         }
       }
     }
@@ -287,16 +290,16 @@ library (silink_tall_slow_1p08V_125C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.0048947, 0.0052179, 0.005393", \
-            "0.0045348, 0.0047943, 0.0050188", \
-            "0.0042851, 0.0044541, 0.0047088");
+          values ("0.0048948, 0.005218, 0.0054111", \
+            "0.0045348, 0.0047944, 0.0050335", \
+            "0.0042852, 0.0044543, 0.0047145");
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.010147, 0.010484, 0.010644", \
-            "0.0098054, 0.010097, 0.010307", \
-            "0.0095699, 0.0097687, 0.010052");
+          values ("0.010148, 0.010484, 0.010662", \
+            "0.0098054, 0.010097, 0.010323", \
+            "0.0095701, 0.0097688, 0.010058");
         }
       }
     }
@@ -393,7 +396,7 @@ library (silink_tall_slow_1p08V_125C) {
   }
   cell (tall_dff_samp) {
     area : 105.84;
-    cell_leakage_power : 29.934;
+    cell_leakage_power : 1.6411;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -416,14 +419,14 @@ library (silink_tall_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("0.21975"); }
-        fall_constraint (scalar) { values ("0.088889"); }
+        rise_constraint (scalar) { values ("0.34321"); }
+        fall_constraint (scalar) { values ("0.14568"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("-0.20247"); }
-        fall_constraint (scalar) { values ("-0.061728"); }
+        rise_constraint (scalar) { values ("-0.19259"); }
+        fall_constraint (scalar) { values ("0.098765"); }
       }
     }
     pin (CLK) {
@@ -435,7 +438,7 @@ library (silink_tall_slow_1p08V_125C) {
       fall_capacitance : 0.0053368;
       clock : true;
       internal_power () {
-        fall_power (scalar) { values ("0.021965"); }
+        fall_power (scalar) { values ("0.023257"); }
       }
     }
     pin (Q) {
@@ -451,30 +454,30 @@ library (silink_tall_slow_1p08V_125C) {
         cell_rise (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.60666, 0.66902, 0.86793", \
-            "0.64105, 0.70345, 0.90232", \
-            "0.78044, 0.84284, 1.0417");
+          values ("0.60466, 0.66701, 0.86592", \
+            "0.64064, 0.70304, 0.90191", \
+            "0.78033, 0.84274, 1.0416");
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.066641, 0.13008, 0.39989", \
-            "0.067236, 0.13037, 0.3999", \
-            "0.067313, 0.13037, 0.39991");
+          values ("0.066618, 0.13005, 0.39988", \
+            "0.067278, 0.13036, 0.39991", \
+            "0.067348, 0.13038, 0.39991");
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.79426, 0.85297, 1.0283", \
-            "0.83067, 0.8894, 1.0647", \
-            "0.96751, 1.0262, 1.2015");
+          values ("0.79418, 0.8529, 1.0282", \
+            "0.82987, 0.8886, 1.0639", \
+            "0.96714, 1.0259, 1.2012");
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.060562, 0.11497, 0.3333", \
-            "0.060976, 0.11515, 0.33336", \
-            "0.061064, 0.11521, 0.33335");
+          values ("0.06062, 0.11498, 0.3333", \
+            "0.060927, 0.11519, 0.33336", \
+            "0.06114, 0.11522, 0.33335");
         }
       }
       internal_power () {
@@ -482,23 +485,23 @@ library (silink_tall_slow_1p08V_125C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.012846, 0.013029, 0.00305", \
-            "0.010634, 0.010817, 0.0019", \
-            "0.0027459, 0.0029294, -0.0028853");
+          values ("0.03464, 0.034825, 0.034225", \
+            "0.034392, 0.034577, 0.034121", \
+            "0.033784, 0.033968, 0.033855");
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.012756, 0.012988, 0.012211", \
-            "0.010414, 0.010646, 0.0099993", \
-            "0.0016213, 0.0018543, 0.0016408");
+          values ("0.035886, 0.036121, 0.036298", \
+            "0.035627, 0.035862, 0.036048", \
+            "0.035078, 0.035313, 0.035517");
         }
       }
     }
   }
   cell (tall_div2) {
     area : 105.84;
-    cell_leakage_power : 39.104;
+    cell_leakage_power : 1.9376;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -520,7 +523,7 @@ library (silink_tall_slow_1p08V_125C) {
       fall_capacitance : 0.0049446;
       clock : true;
       internal_power () {
-        fall_power (scalar) { values ("0.023452"); }
+        fall_power (scalar) { values ("0.033296"); }
       }
     }
     pin (Q) {
@@ -536,30 +539,30 @@ library (silink_tall_slow_1p08V_125C) {
         cell_rise (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.70638, 0.77716, 0.9803", \
-            "0.74227, 0.81314, 1.0163", \
-            "0.88151, 0.95239, 1.1555");
+          values ("0.70632, 0.77713, 0.98027", \
+            "0.74219, 0.81308, 1.0162", \
+            "0.8814, 0.95229, 1.1554");
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.078341, 0.13987, 0.40189", \
-            "0.078772, 0.14017, 0.40194", \
-            "0.078729, 0.14022, 0.40194");
+          values ("0.078438, 0.13989, 0.40189", \
+            "0.078851, 0.1402, 0.40194", \
+            "0.078799, 0.14024, 0.40194");
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.87077, 0.93979, 1.1239", \
-            "0.90639, 0.97545, 1.1596", \
-            "1.0436, 1.1127, 1.2969");
+          values ("0.87092, 0.93997, 1.1241", \
+            "0.90649, 0.97558, 1.1597", \
+            "1.0437, 1.1128, 1.297");
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.074418, 0.12916, 0.33984", \
-            "0.07492, 0.12933, 0.33989", \
-            "0.074879, 0.12941, 0.33988");
+          values ("0.074547, 0.1292, 0.33985", \
+            "0.07504, 0.12938, 0.3399", \
+            "0.074965, 0.12943, 0.33988");
         }
       }
       internal_power () {
@@ -567,16 +570,16 @@ library (silink_tall_slow_1p08V_125C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.040966, 0.041125, 0.022452", \
-            "0.040717, 0.040877, 0.023742", \
-            "0.040089, 0.040251, 0.028562");
+          values ("0.041057, 0.04122, 0.039789", \
+            "0.040804, 0.040967, 0.039826", \
+            "0.040169, 0.040331, 0.039884");
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.039242, 0.039416, 0.037855", \
-            "0.039098, 0.039281, 0.037844", \
-            "0.038821, 0.039017, 0.038206");
+          values ("0.03992, 0.04012, 0.040249", \
+            "0.039663, 0.039863, 0.040018", \
+            "0.03913, 0.03933, 0.039536");
         }
       }
     }
@@ -652,23 +655,23 @@ library (silink_tall_slow_1p08V_125C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.0060494, 0.0062865, 0.0064004", \
-            "0.0057115, 0.0059451, 0.0062355", \
-            "0.0058077, 0.0058111, 0.0059739");
+          values ("0.0060496, 0.0062867, 0.0064076", \
+            "0.0057118, 0.0059454, 0.0062386", \
+            "0.0058081, 0.0058115, 0.0059742");
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("-0.00079928, -0.00057238, -0.00046608", \
-            "-0.0011916, -0.00091208, -0.00061601", \
-            "-0.0011218, -0.0010977, -0.00088073");
+          values ("-0.00079902, -0.00057212, -0.00046582", \
+            "-0.0011913, -0.00091179, -0.00061572", \
+            "-0.0011214, -0.0010973, -0.00088037");
         }
       }
     }
   }
   cell (tall_tdc_dl) {
     area : 120.96;
-    cell_leakage_power : 31.31;
+    cell_leakage_power : 2.0226;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -691,14 +694,14 @@ library (silink_tall_slow_1p08V_125C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("0.50617"); }
-        fall_constraint (scalar) { values ("0.35802"); }
+        rise_constraint (scalar) { values ("0.62963"); }
+        fall_constraint (scalar) { values ("0.41235"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("-0.43704"); }
-        fall_constraint (scalar) { values ("-0.32593"); }
+        rise_constraint (scalar) { values ("-0.47654"); }
+        fall_constraint (scalar) { values ("-0.17284"); }
       }
     }
     pin (CLK) {
@@ -710,7 +713,7 @@ library (silink_tall_slow_1p08V_125C) {
       fall_capacitance : 0.0055969;
       clock : true;
       internal_power () {
-        fall_power (scalar) { values ("0.022202"); }
+        fall_power (scalar) { values ("0.023857"); }
       }
     }
     pin (OUT) {
@@ -727,15 +730,15 @@ library (silink_tall_slow_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
           values ("0.15659, 0.21046, 0.40644", \
-            "0.19106, 0.24502, 0.44151", \
+            "0.19107, 0.24502, 0.44151", \
             "0.3072, 0.36135, 0.55798");
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.096933, 0.1712, 0.45133", \
-            "0.09699, 0.17131, 0.45136", \
-            "0.10165, 0.17314, 0.45138");
+          values ("0.096923, 0.17119, 0.45132", \
+            "0.09698, 0.17131, 0.45135", \
+            "0.10164, 0.17313, 0.45138");
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
@@ -747,9 +750,9 @@ library (silink_tall_slow_1p08V_125C) {
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.083885, 0.14393, 0.37212", \
+          values ("0.083884, 0.14392, 0.37212", \
             "0.084176, 0.14408, 0.37216", \
-            "0.090836, 0.14752, 0.37245");
+            "0.090835, 0.14752, 0.37245");
         }
       }
       internal_power () {
@@ -757,16 +760,16 @@ library (silink_tall_slow_1p08V_125C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.023313, 0.023318, 0.021316", \
-            "0.022873, 0.022898, 0.021189", \
-            "0.02257, 0.022607, 0.021695");
+          values ("0.022825, 0.02284, 0.022544", \
+            "0.02238, 0.022414, 0.0222", \
+            "0.022059, 0.022102, 0.022031");
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.028073, 0.028039, 0.025449", \
-            "0.027708, 0.027721, 0.025775", \
-            "0.02746, 0.027526, 0.026616");
+          values ("0.028893, 0.028891, 0.026876", \
+            "0.028502, 0.028527, 0.027616", \
+            "0.028276, 0.028344, 0.028369");
         }
       }
     }
@@ -783,30 +786,30 @@ library (silink_tall_slow_1p08V_125C) {
         cell_rise (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.76361, 0.8257, 1.0244", \
-            "0.67891, 0.74131, 0.94017", \
-            "0.7819, 0.84426, 1.0431");
+          values ("0.60637, 0.66867, 0.86756", \
+            "0.64237, 0.70474, 0.90359", \
+            "0.78248, 0.84486, 1.0437");
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.066542, 0.13009, 0.39999", \
-            "0.067914, 0.1307, 0.4001", \
-            "0.067284, 0.13049, 0.40004");
+          values ("0.066691, 0.13016, 0.40002", \
+            "0.067197, 0.13045, 0.40004", \
+            "0.067239, 0.13047, 0.40004");
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.81116, 0.86984, 1.0452", \
-            "0.84037, 0.89906, 1.0743", \
-            "0.97601, 1.0347, 1.21");
+          values ("0.80019, 0.85886, 1.0342", \
+            "0.83585, 0.89456, 1.0698", \
+            "0.97327, 1.032, 1.2073");
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.060707, 0.11511, 0.33343", \
-            "0.061048, 0.11527, 0.33346", \
-            "0.061284, 0.1153, 0.33346");
+          values ("0.06073, 0.1151, 0.33342", \
+            "0.061318, 0.11531, 0.33344", \
+            "0.06136, 0.11536, 0.33346");
         }
       }
       internal_power () {
@@ -814,23 +817,23 @@ library (silink_tall_slow_1p08V_125C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.016014, 0.016179, -0.0071699", \
-            "0.013024, 0.013198, 0.0020361", \
-            "0.0031824, 0.0033663, -0.0025079");
+          values ("0.034295, 0.03448, 0.033869", \
+            "0.03404, 0.034225, 0.033761", \
+            "0.03343, 0.033614, 0.033486");
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.028663, 0.028895, 0.027994", \
-            "0.026503, 0.026737, 0.026023", \
-            "0.019737, 0.019972, 0.019723");
+          values ("0.03619, 0.036419, 0.036546", \
+            "0.035936, 0.036166, 0.036284", \
+            "0.035403, 0.035636, 0.035707");
         }
       }
     }
   }
   cell (tall_tdc_vn) {
     area : 193.54;
-    cell_leakage_power : 21.74;
+    cell_leakage_power : 2.7945;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -853,14 +856,14 @@ library (silink_tall_slow_1p08V_125C) {
       timing () {
         related_pin : "INF";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.20988"); }
-        fall_constraint (scalar) { values ("-0.2"); }
+        rise_constraint (scalar) { values ("-0.10617"); }
+        fall_constraint (scalar) { values ("-0.079012"); }
       }
       timing () {
         related_pin : "INF";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.33333"); }
-        fall_constraint (scalar) { values ("0.42222"); }
+        rise_constraint (scalar) { values ("0.40988"); }
+        fall_constraint (scalar) { values ("0.48889"); }
       }
     }
     pin (INF) {
@@ -872,7 +875,7 @@ library (silink_tall_slow_1p08V_125C) {
       fall_capacitance : 0.0054402;
       clock : true;
       internal_power () {
-        fall_power (scalar) { values ("0.03808"); }
+        fall_power (scalar) { values ("0.038184"); }
       }
     }
     pin (OUTS) {
@@ -888,30 +891,30 @@ library (silink_tall_slow_1p08V_125C) {
         cell_rise (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.19791, 0.28564, 0.5684", \
+          values ("0.19791, 0.28563, 0.5684", \
             "0.23037, 0.31753, 0.60078", \
             "0.34825, 0.4343, 0.71836");
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.078765, 0.18059, 0.5575", \
-            "0.079173, 0.18071, 0.55754", \
-            "0.084298, 0.18203, 0.55758");
+          values ("0.078764, 0.18059, 0.5575", \
+            "0.079171, 0.18071, 0.55754", \
+            "0.084297, 0.18203, 0.55758");
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.23128, 0.30053, 0.49155", \
+          values ("0.23127, 0.30052, 0.49156", \
             "0.26314, 0.33223, 0.5253", \
-            "0.39426, 0.46281, 0.65883");
+            "0.39425, 0.46281, 0.65883");
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.072649, 0.1393, 0.3695", \
-            "0.072997, 0.13953, 0.36927", \
-            "0.075411, 0.14074, 0.36917");
+          values ("0.072647, 0.13929, 0.36951", \
+            "0.072994, 0.13953, 0.36927", \
+            "0.075409, 0.14074, 0.36917");
         }
       }
       internal_power () {
@@ -919,16 +922,16 @@ library (silink_tall_slow_1p08V_125C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.023838, 0.024221, 0.01948", \
-            "0.022935, 0.023252, 0.018907", \
-            "0.015594, 0.015493, 0.012483");
+          values ("0.024958, 0.025393, 0.024946", \
+            "0.024643, 0.025042, 0.024717", \
+            "0.024172, 0.024458, 0.024411");
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.026449, 0.026683, 0.02275", \
-            "0.023823, 0.023983, 0.020279", \
-            "0.0060441, 0.0055382, 0.0025459");
+          values ("0.024353, 0.02476, 0.025209", \
+            "0.024023, 0.024414, 0.025002", \
+            "0.023666, 0.023964, 0.024593");
         }
       }
     }
@@ -945,29 +948,29 @@ library (silink_tall_slow_1p08V_125C) {
         cell_rise (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.17611, 0.23497, 0.43639", \
-            "0.21124, 0.26977, 0.47157", \
-            "0.34284, 0.40112, 0.60325");
+          values ("0.17611, 0.23496, 0.43643", \
+            "0.21124, 0.26978, 0.47162", \
+            "0.34284, 0.40111, 0.60329");
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.072459, 0.14611, 0.42242", \
-            "0.072806, 0.14627, 0.42241", \
-            "0.077807, 0.14772, 0.42246");
+          values ("0.072457, 0.14609, 0.42244", \
+            "0.072804, 0.14625, 0.42243", \
+            "0.077805, 0.1477, 0.42248");
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.1919, 0.24819, 0.42802", \
-            "0.22581, 0.28204, 0.46236", \
+          values ("0.1919, 0.24819, 0.42803", \
+            "0.22581, 0.28204, 0.46237", \
             "0.35476, 0.41125, 0.59261");
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
           values ("0.071749, 0.13325, 0.35721", \
-            "0.072187, 0.13344, 0.35723", \
+            "0.072186, 0.13344, 0.35723", \
             "0.077002, 0.13533, 0.35733");
         }
       }
@@ -976,16 +979,16 @@ library (silink_tall_slow_1p08V_125C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.021335, 0.021488, 0.021105", \
-            "0.021436, 0.021569, 0.021249", \
-            "0.022044, 0.022132, 0.021984");
+          values ("0.036664, 0.036956, 0.037041", \
+            "0.036275, 0.036541, 0.036682", \
+            "0.035703, 0.035915, 0.03615");
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.034272, 0.034641, 0.034024", \
-            "0.034166, 0.034516, 0.033993", \
-            "0.034314, 0.034592, 0.034362");
+          values ("0.035614, 0.035917, 0.036106", \
+            "0.035243, 0.035539, 0.03578", \
+            "0.034702, 0.034953, 0.035277");
         }
       }
     }
@@ -1002,30 +1005,30 @@ library (silink_tall_slow_1p08V_125C) {
         cell_rise (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.81445, 0.8903, 1.1099", \
-            "0.85, 0.92587, 1.1455", \
-            "0.9834, 1.0593, 1.279");
+          values ("0.81702, 0.89292, 1.1126", \
+            "0.85205, 0.92799, 1.1476", \
+            "0.98488, 1.0609, 1.2806");
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.15764, 0.23018, 0.50339", \
-            "0.15791, 0.23046, 0.50342", \
-            "0.15825, 0.23047, 0.5035");
+          values ("0.15784, 0.23034, 0.50345", \
+            "0.15814, 0.2305, 0.50348", \
+            "0.15841, 0.23066, 0.50354");
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("1.1431, 1.2386, 1.5651", \
-            "1.1789, 1.2744, 1.6009", \
-            "1.3113, 1.4068, 1.7333");
+          values ("1.1443, 1.2398, 1.5663", \
+            "1.1795, 1.2749, 1.6014", \
+            "1.3116, 1.4071, 1.7336");
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.15148, 0.2579, 0.66922", \
-            "0.15158, 0.25801, 0.66926", \
-            "0.15166, 0.25802, 0.66927");
+          values ("0.1515, 0.25791, 0.66922", \
+            "0.1516, 0.25802, 0.66926", \
+            "0.15167, 0.25801, 0.66928");
         }
       }
       internal_power () {
@@ -1033,16 +1036,16 @@ library (silink_tall_slow_1p08V_125C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("-0.028875, -0.028922, -0.028981", \
-            "-0.031294, -0.031342, -0.031403", \
-            "-0.039929, -0.03998, -0.040045");
+          values ("0.021635, 0.021608, 0.021584", \
+            "0.021429, 0.021402, 0.021377", \
+            "0.021135, 0.021108, 0.021084");
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("-0.0049754, -0.0047556, -0.004613", \
-            "-0.0064988, -0.0062787, -0.0061275", \
-            "-0.011749, -0.011527, -0.01135");
+          values ("0.024922, 0.025131, 0.025355", \
+            "0.024715, 0.024923, 0.025148", \
+            "0.024409, 0.024617, 0.024843");
         }
       }
     }

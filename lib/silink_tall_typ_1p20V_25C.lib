@@ -2,7 +2,10 @@
    Delay 50 % in to 50 % out; transition 20 %-80 %; ramps are PWL rail to rail over slew / 0.6.
    internal_power: supply energy of the transition window minus static power and minus
    C_load * VDD^2 on output rise. setup/hold: scalar at 0.1 ns clock and data
-   transition, output right within 20% of VDD. */
+   transition, the data-to-clock time at a 10% clock-to-Q push-out (clock-to-Q at most
+   1.1 x its value with the data 1.2 ns away, output right within 20% of VDD).
+   leakage: the static power settled (a run of 2000 ns, its last fifth within 1%
+   of the fifth before) per state; cell_leakage_power their mean. */
 library (silink_tall_typ_1p20V_25C) {
   delay_model : table_lookup;
   in_place_swap_mode : match_footprint;
@@ -56,7 +59,7 @@ library (silink_tall_typ_1p20V_25C) {
   }
   cell (tall_arb) {
     area : 154.22;
-    cell_leakage_power : 17.338;
+    cell_leakage_power : 0.29428;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -78,7 +81,7 @@ library (silink_tall_typ_1p20V_25C) {
       fall_capacitance : 0.018768;
       clock : true;
       internal_power () {
-        fall_power (scalar) { values ("0.032781"); }
+        fall_power (scalar) { values ("0.033008"); }
       }
     }
     pin (B) {
@@ -91,14 +94,14 @@ library (silink_tall_typ_1p20V_25C) {
       timing () {
         related_pin : "A";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.11852"); }
-        fall_constraint (scalar) { values ("-0.1284"); }
+        rise_constraint (scalar) { values ("-0.0098765"); }
+        fall_constraint (scalar) { values ("0.066667"); }
       }
       timing () {
         related_pin : "A";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.19753"); }
-        fall_constraint (scalar) { values ("0.17284"); }
+        rise_constraint (scalar) { values ("0.34568"); }
+        fall_constraint (scalar) { values ("0.23704"); }
       }
     }
     pin (Q) {
@@ -114,30 +117,30 @@ library (silink_tall_typ_1p20V_25C) {
         cell_rise (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.30972, 0.35583, 0.49512", \
-            "0.34139, 0.38811, 0.52816", \
-            "0.43482, 0.48221, 0.62314");
+          values ("0.30996, 0.35607, 0.49536", \
+            "0.34175, 0.38848, 0.52852", \
+            "0.43527, 0.48266, 0.62359");
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
           values ("0.10111, 0.14764, 0.32098", \
-            "0.10373, 0.14991, 0.32203", \
-            "0.10714, 0.15259, 0.32328");
+            "0.10375, 0.1499, 0.32202", \
+            "0.10712, 0.15259, 0.32329");
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.63383, 0.69504, 0.8935", \
-            "0.66455, 0.72576, 0.92428", \
-            "0.7466, 0.8078, 1.0064");
+          values ("0.63407, 0.69528, 0.89374", \
+            "0.6649, 0.72611, 0.92463", \
+            "0.74698, 0.80818, 1.0068");
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
           values ("0.10901, 0.16969, 0.41044", \
-            "0.1094, 0.16996, 0.41051", \
-            "0.10958, 0.16999, 0.41051");
+            "0.10942, 0.16995, 0.41051", \
+            "0.10959, 0.16997, 0.4105");
         }
       }
       internal_power () {
@@ -145,16 +148,16 @@ library (silink_tall_typ_1p20V_25C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.010291, 0.010258, 0.010042", \
-            "0.0097696, 0.0097305, 0.009543", \
-            "0.0095957, 0.00954, 0.0093994");
+          values ("0.010353, 0.010318, 0.010138", \
+            "0.0098339, 0.0097933, 0.0096102", \
+            "0.009664, 0.0096068, 0.0094605");
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.014293, 0.014549, 0.013655", \
-            "0.013533, 0.013788, 0.013073", \
-            "0.013005, 0.013258, 0.013198");
+          values ("0.014341, 0.014594, 0.014876", \
+            "0.013581, 0.013833, 0.014133", \
+            "0.013053, 0.013304, 0.01364");
         }
       }
     }
@@ -171,30 +174,30 @@ library (silink_tall_typ_1p20V_25C) {
         cell_rise (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.4165, 0.46436, 0.6064", \
-            "0.44627, 0.4947, 0.63741", \
-            "0.52789, 0.57648, 0.71977");
+          values ("0.41674, 0.4646, 0.60663", \
+            "0.44662, 0.49505, 0.63776", \
+            "0.52828, 0.57687, 0.72017");
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.13148, 0.17538, 0.34373", \
-            "0.13435, 0.1777, 0.34467", \
-            "0.13674, 0.17961, 0.34545");
+          values ("0.13149, 0.17538, 0.34373", \
+            "0.13436, 0.17769, 0.34466", \
+            "0.13674, 0.17959, 0.34545");
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.53641, 0.59442, 0.79033", \
-            "0.56918, 0.62723, 0.82317", \
-            "0.66381, 0.7219, 0.91816");
+          values ("0.53665, 0.59467, 0.79056", \
+            "0.56955, 0.6276, 0.82352", \
+            "0.66426, 0.72235, 0.91861");
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
           values ("0.12269, 0.18492, 0.42852", \
-            "0.12309, 0.18516, 0.4285", \
-            "0.12314, 0.18524, 0.42851");
+            "0.12309, 0.18516, 0.42849", \
+            "0.12311, 0.18525, 0.42852");
         }
       }
       internal_power () {
@@ -202,16 +205,16 @@ library (silink_tall_typ_1p20V_25C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.01457, 0.014549, 0.014155", \
-            "0.013811, 0.013788, 0.013512", \
-            "0.013301, 0.013258, 0.013182");
+          values ("0.014618, 0.014594, 0.014462", \
+            "0.013859, 0.013833, 0.013709", \
+            "0.01335, 0.013304, 0.01318");
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.010013, 0.010258, 0.0099289", \
-            "0.009486, 0.0097305, 0.0095032", \
-            "0.0092965, 0.00954, 0.0096987");
+          values ("0.010077, 0.010319, 0.010574", \
+            "0.0095519, 0.0097933, 0.010056", \
+            "0.0093666, 0.0096068, 0.0098973");
         }
       }
     }
@@ -287,7 +290,7 @@ library (silink_tall_typ_1p20V_25C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.0059396, 0.0063526, 0.0066238", \
+          values ("0.0059397, 0.0063526, 0.0066238", \
             "0.0054239, 0.0057165, 0.0060595", \
             "0.0055201, 0.0056619, 0.0059673");
         }
@@ -393,7 +396,7 @@ library (silink_tall_typ_1p20V_25C) {
   }
   cell (tall_dff_samp) {
     area : 105.84;
-    cell_leakage_power : 21.015;
+    cell_leakage_power : 0.32516;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -416,14 +419,14 @@ library (silink_tall_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("0.13086"); }
-        fall_constraint (scalar) { values ("0.05679"); }
+        rise_constraint (scalar) { values ("0.19753"); }
+        fall_constraint (scalar) { values ("0.091358"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("-0.12593"); }
-        fall_constraint (scalar) { values ("-0.041975"); }
+        rise_constraint (scalar) { values ("-0.11605"); }
+        fall_constraint (scalar) { values ("0.054321"); }
       }
     }
     pin (CLK) {
@@ -435,7 +438,7 @@ library (silink_tall_typ_1p20V_25C) {
       fall_capacitance : 0.0054657;
       clock : true;
       internal_power () {
-        fall_power (scalar) { values ("0.029152"); }
+        fall_power (scalar) { values ("0.029221"); }
       }
     }
     pin (Q) {
@@ -451,30 +454,30 @@ library (silink_tall_typ_1p20V_25C) {
         cell_rise (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.37022, 0.41013, 0.53736", \
-            "0.40563, 0.44564, 0.57281", \
-            "0.53004, 0.57001, 0.69716");
+          values ("0.37016, 0.41007, 0.5373", \
+            "0.40556, 0.44557, 0.57274", \
+            "0.53002, 0.57, 0.69715");
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.042582, 0.083618, 0.25816", \
-            "0.04347, 0.084, 0.2582", \
-            "0.043481, 0.084088, 0.25825");
+          values ("0.042599, 0.083619, 0.25816", \
+            "0.04349, 0.084002, 0.2582", \
+            "0.0435, 0.08409, 0.25825");
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.48771, 0.52391, 0.62897", \
-            "0.52258, 0.55885, 0.66388", \
-            "0.64621, 0.68249, 0.78749");
+          values ("0.48769, 0.5239, 0.62895", \
+            "0.52253, 0.5588, 0.66383", \
+            "0.64618, 0.68246, 0.78747");
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.038021, 0.070392, 0.20004", \
-            "0.03902, 0.070886, 0.20015", \
-            "0.038936, 0.070575, 0.20013");
+          values ("0.03802, 0.070391, 0.20004", \
+            "0.039015, 0.070888, 0.20015", \
+            "0.038939, 0.070574, 0.20013");
         }
       }
       internal_power () {
@@ -482,23 +485,23 @@ library (silink_tall_typ_1p20V_25C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.03935, 0.039574, 0.039679", \
-            "0.038575, 0.038798, 0.03894", \
-            "0.036699, 0.03692, 0.037156");
+          values ("0.042942, 0.043166, 0.043465", \
+            "0.042487, 0.042711, 0.043009", \
+            "0.041795, 0.042017, 0.042316");
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.027596, 0.027891, 0.028164", \
-            "0.025632, 0.025925, 0.026197", \
-            "0.019408, 0.019701, 0.019973");
+          values ("0.044611, 0.044905, 0.04518", \
+            "0.044144, 0.044437, 0.044709", \
+            "0.043548, 0.043841, 0.044113");
         }
       }
     }
   }
   cell (tall_div2) {
     area : 105.84;
-    cell_leakage_power : 30.316;
+    cell_leakage_power : 0.36516;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -520,7 +523,7 @@ library (silink_tall_typ_1p20V_25C) {
       fall_capacitance : 0.0050735;
       clock : true;
       internal_power () {
-        fall_power (scalar) { values ("0.044553"); }
+        fall_power (scalar) { values ("0.048279"); }
       }
     }
     pin (Q) {
@@ -536,30 +539,30 @@ library (silink_tall_typ_1p20V_25C) {
         cell_rise (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.43206, 0.47724, 0.60716", \
+          values ("0.43206, 0.47725, 0.60717", \
             "0.46737, 0.51264, 0.64253", \
-            "0.59127, 0.63655, 0.76644");
+            "0.59125, 0.63654, 0.76642");
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.049858, 0.089878, 0.25947", \
-            "0.050774, 0.090196, 0.25951", \
-            "0.050858, 0.090447, 0.25957");
+          values ("0.049902, 0.089887, 0.25947", \
+            "0.050813, 0.090204, 0.25951", \
+            "0.050894, 0.090455, 0.25957");
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.53511, 0.57796, 0.68953", \
-            "0.56993, 0.61283, 0.7244", \
-            "0.69335, 0.73631, 0.84787");
+          values ("0.53519, 0.57806, 0.68963", \
+            "0.56998, 0.61289, 0.72446", \
+            "0.69341, 0.73637, 0.84794");
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.046417, 0.07977, 0.20518", \
-            "0.047322, 0.080268, 0.20529", \
-            "0.047033, 0.080224, 0.20528");
+          values ("0.046475, 0.079788, 0.20518", \
+            "0.047375, 0.080287, 0.20529", \
+            "0.04707, 0.080234, 0.20528");
         }
       }
       internal_power () {
@@ -567,16 +570,16 @@ library (silink_tall_typ_1p20V_25C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.050847, 0.051033, 0.050982", \
-            "0.050377, 0.050562, 0.050583", \
-            "0.049618, 0.049801, 0.050003");
+          values ("0.050903, 0.051089, 0.051408", \
+            "0.050433, 0.050618, 0.050938", \
+            "0.049671, 0.049855, 0.050178");
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.049442, 0.049682, 0.049977", \
-            "0.04898, 0.049219, 0.049513", \
-            "0.048399, 0.048639, 0.048934");
+          values ("0.049516, 0.049757, 0.050054", \
+            "0.049052, 0.049292, 0.049588", \
+            "0.048469, 0.048708, 0.049004");
         }
       }
     }
@@ -659,8 +662,8 @@ library (silink_tall_typ_1p20V_25C) {
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("-0.0013184, -0.00095729, -0.00075523", \
-            "-0.0017049, -0.0014387, -0.0010221", \
+          values ("-0.0013184, -0.00095727, -0.00075522", \
+            "-0.0017049, -0.0014386, -0.0010221", \
             "-0.0010886, -0.0012644, -0.0012449");
         }
       }
@@ -668,7 +671,7 @@ library (silink_tall_typ_1p20V_25C) {
   }
   cell (tall_tdc_dl) {
     area : 120.96;
-    cell_leakage_power : 21.798;
+    cell_leakage_power : 0.40275;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -691,14 +694,14 @@ library (silink_tall_typ_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("0.31358"); }
-        fall_constraint (scalar) { values ("0.22469"); }
+        rise_constraint (scalar) { values ("0.38025"); }
+        fall_constraint (scalar) { values ("0.25679"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("-0.30617"); }
-        fall_constraint (scalar) { values ("-0.20988"); }
+        rise_constraint (scalar) { values ("-0.2963"); }
+        fall_constraint (scalar) { values ("-0.11358"); }
       }
     }
     pin (CLK) {
@@ -710,7 +713,7 @@ library (silink_tall_typ_1p20V_25C) {
       fall_capacitance : 0.0057258;
       clock : true;
       internal_power () {
-        fall_power (scalar) { values ("0.029926"); }
+        fall_power (scalar) { values ("0.029994"); }
       }
     }
     pin (OUT) {
@@ -733,23 +736,23 @@ library (silink_tall_typ_1p20V_25C) {
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.063398, 0.11141, 0.29309", \
-            "0.063697, 0.1116, 0.29316", \
-            "0.070528, 0.11504, 0.29421");
+          values ("0.06339, 0.11141, 0.29308", \
+            "0.063689, 0.1116, 0.29316", \
+            "0.070521, 0.11503, 0.29421");
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.10421, 0.13271, 0.23402", \
-            "0.13712, 0.16574, 0.26734", \
+          values ("0.10422, 0.13271, 0.23402", \
+            "0.13712, 0.16575, 0.26734", \
             "0.22132, 0.25137, 0.35463");
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.051612, 0.087292, 0.22351", \
-            "0.05218, 0.087574, 0.22358", \
-            "0.061402, 0.093904, 0.22603");
+          values ("0.051611, 0.087289, 0.2235", \
+            "0.052179, 0.087571, 0.22358", \
+            "0.061401, 0.093901, 0.22603");
         }
       }
       internal_power () {
@@ -757,16 +760,16 @@ library (silink_tall_typ_1p20V_25C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.028948, 0.028981, 0.028777", \
-            "0.028324, 0.028383, 0.028295", \
-            "0.028297, 0.028351, 0.028363");
+          values ("0.028392, 0.028428, 0.028291", \
+            "0.027766, 0.027828, 0.027798", \
+            "0.02773, 0.027785, 0.027825");
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.035111, 0.035144, 0.034968", \
-            "0.034589, 0.034663, 0.034581", \
-            "0.034613, 0.034706, 0.034762");
+          values ("0.036098, 0.036132, 0.036012", \
+            "0.035579, 0.035654, 0.035625", \
+            "0.035611, 0.035706, 0.035788");
         }
       }
     }
@@ -783,30 +786,30 @@ library (silink_tall_typ_1p20V_25C) {
         cell_rise (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.37165, 0.41153, 0.53876", \
-            "0.40678, 0.44674, 0.57391", \
-            "0.532, 0.57198, 0.6991");
+          values ("0.37126, 0.41114, 0.53836", \
+            "0.40672, 0.44668, 0.57385", \
+            "0.53198, 0.57196, 0.69909");
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.042641, 0.083705, 0.25825", \
-            "0.043356, 0.084042, 0.25831", \
-            "0.043693, 0.084079, 0.25832");
+          values ("0.042633, 0.083697, 0.25825", \
+            "0.043373, 0.084042, 0.25831", \
+            "0.043706, 0.084081, 0.25832");
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.49142, 0.5276, 0.63265", \
-            "0.52648, 0.56273, 0.66773", \
-            "0.65046, 0.68667, 0.79169");
+          values ("0.49124, 0.52742, 0.63247", \
+            "0.52609, 0.56234, 0.66734", \
+            "0.65038, 0.68659, 0.79161");
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.038096, 0.070464, 0.20011", \
-            "0.038964, 0.070656, 0.20018", \
-            "0.038708, 0.070966, 0.20018");
+          values ("0.038102, 0.070466, 0.20011", \
+            "0.039014, 0.070653, 0.20019", \
+            "0.038685, 0.070963, 0.20018");
         }
       }
       internal_power () {
@@ -814,23 +817,23 @@ library (silink_tall_typ_1p20V_25C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("-0.0027822, -0.0025573, -0.0024556", \
-            "-0.0071821, -0.0069583, -0.0068189", \
-            "-0.022778, -0.022556, -0.022322");
+          values ("0.042526, 0.042751, 0.043049", \
+            "0.04207, 0.042294, 0.042592", \
+            "0.041366, 0.041588, 0.041887");
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.0038412, 0.0041332, 0.0044058", \
-            "-0.00029987, -9.9507e-06, 0.00026144", \
-            "-0.01496, -0.014671, -0.014399");
+          values ("0.045092, 0.045386, 0.04566", \
+            "0.044629, 0.044921, 0.045194", \
+            "0.044023, 0.044315, 0.044588");
         }
       }
     }
   }
   cell (tall_tdc_vn) {
     area : 193.54;
-    cell_leakage_power : 16.563;
+    cell_leakage_power : 0.55069;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -853,14 +856,14 @@ library (silink_tall_typ_1p20V_25C) {
       timing () {
         related_pin : "INF";
         timing_type : setup_rising;
-        rise_constraint (scalar) { values ("-0.14568"); }
-        fall_constraint (scalar) { values ("-0.17531"); }
+        rise_constraint (scalar) { values ("-0.069136"); }
+        fall_constraint (scalar) { values ("-0.034568"); }
       }
       timing () {
         related_pin : "INF";
         timing_type : hold_rising;
-        rise_constraint (scalar) { values ("0.17531"); }
-        fall_constraint (scalar) { values ("0.22716"); }
+        rise_constraint (scalar) { values ("0.24198"); }
+        fall_constraint (scalar) { values ("0.28642"); }
       }
     }
     pin (INF) {
@@ -872,7 +875,7 @@ library (silink_tall_typ_1p20V_25C) {
       fall_capacitance : 0.0055692;
       clock : true;
       internal_power () {
-        fall_power (scalar) { values ("0.047153"); }
+        fall_power (scalar) { values ("0.047448"); }
       }
     }
     pin (OUTS) {
@@ -888,30 +891,30 @@ library (silink_tall_typ_1p20V_25C) {
         cell_rise (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.12502, 0.18202, 0.36716", \
+          values ("0.12501, 0.18202, 0.36716", \
             "0.15674, 0.21295, 0.39858", \
             "0.24814, 0.30585, 0.49184");
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.050603, 0.11779, 0.36808", \
-            "0.051216, 0.1179, 0.36814", \
-            "0.060866, 0.12278, 0.36854");
+          values ("0.050602, 0.11779, 0.36808", \
+            "0.051215, 0.1179, 0.36814", \
+            "0.060864, 0.12278, 0.36855");
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.15028, 0.19321, 0.31115", \
-            "0.18226, 0.22493, 0.34303", \
+          values ("0.15028, 0.1932, 0.31115", \
+            "0.18225, 0.22492, 0.34303", \
             "0.30043, 0.34558, 0.46504");
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.045376, 0.085232, 0.22071", \
-            "0.045974, 0.085543, 0.22079", \
-            "0.054966, 0.091439, 0.22195");
+          values ("0.045374, 0.085229, 0.22072", \
+            "0.045972, 0.085541, 0.22079", \
+            "0.054965, 0.091437, 0.22196");
         }
       }
       internal_power () {
@@ -919,16 +922,16 @@ library (silink_tall_typ_1p20V_25C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.04563, 0.046123, 0.046048", \
-            "0.045623, 0.046022, 0.046078", \
-            "0.045752, 0.045989, 0.046261");
+          values ("0.030883, 0.031443, 0.031757", \
+            "0.030337, 0.030802, 0.031183", \
+            "0.030039, 0.030328, 0.030703");
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.030205, 0.030717, 0.030669", \
-            "0.029729, 0.030191, 0.030219", \
-            "0.029612, 0.029901, 0.030155");
+          values ("0.030278, 0.030787, 0.031142", \
+            "0.029783, 0.030243, 0.030632", \
+            "0.029656, 0.029945, 0.030383");
         }
       }
     }
@@ -945,30 +948,30 @@ library (silink_tall_typ_1p20V_25C) {
         cell_rise (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.11058, 0.14814, 0.27669", \
-            "0.14533, 0.18251, 0.31138", \
-            "0.25116, 0.29006, 0.41933");
+          values ("0.11058, 0.14814, 0.27671", \
+            "0.14534, 0.18251, 0.31141", \
+            "0.25116, 0.29006, 0.41936");
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.046103, 0.093542, 0.27231", \
-            "0.046784, 0.093783, 0.27236", \
-            "0.056867, 0.099244, 0.27324");
+          values ("0.046102, 0.093523, 0.27232", \
+            "0.046782, 0.093766, 0.27238", \
+            "0.056865, 0.099228, 0.27326");
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
           values ("0.12268, 0.15708, 0.26516", \
-            "0.15569, 0.18996, 0.29828", \
-            "0.25965, 0.29682, 0.40705");
+            "0.15569, 0.18996, 0.29829", \
+            "0.25965, 0.29681, 0.40705");
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.0443, 0.081039, 0.21458", \
-            "0.044793, 0.081425, 0.21467", \
-            "0.055637, 0.08894, 0.21664");
+          values ("0.0443, 0.081038, 0.21458", \
+            "0.044793, 0.081424, 0.21467", \
+            "0.055637, 0.088939, 0.21664");
         }
       }
       internal_power () {
@@ -976,16 +979,16 @@ library (silink_tall_typ_1p20V_25C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.024674, 0.024817, 0.024877", \
-            "0.024677, 0.02479, 0.024891", \
-            "0.025721, 0.025757, 0.025862");
+          values ("0.045896, 0.046269, 0.046457", \
+            "0.045238, 0.045552, 0.04583", \
+            "0.04484, 0.045061, 0.045405");
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.044612, 0.045004, 0.045217", \
-            "0.044013, 0.044375, 0.04466", \
-            "0.043639, 0.043912, 0.044291");
+          values ("0.044601, 0.044994, 0.04518", \
+            "0.044005, 0.044367, 0.04463", \
+            "0.04363, 0.043905, 0.044275");
         }
       }
     }
@@ -1002,30 +1005,30 @@ library (silink_tall_typ_1p20V_25C) {
         cell_rise (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.49721, 0.545, 0.68495", \
-            "0.53202, 0.57983, 0.71978", \
-            "0.64195, 0.68983, 0.82984");
+          values ("0.49851, 0.54632, 0.6863", \
+            "0.53313, 0.58098, 0.72096", \
+            "0.64278, 0.69068, 0.83071");
         }
         rise_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.10167, 0.14967, 0.32792", \
-            "0.1023, 0.1499, 0.32791", \
-            "0.10251, 0.15008, 0.32798");
+          values ("0.10175, 0.14974, 0.32795", \
+            "0.10238, 0.15006, 0.32793", \
+            "0.10257, 0.1502, 0.328");
         }
         cell_fall (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.68855, 0.74606, 0.94085", \
-            "0.7233, 0.78078, 0.97556", \
-            "0.83233, 0.88981, 1.0846");
+          values ("0.68878, 0.74629, 0.94109", \
+            "0.72351, 0.78099, 0.97577", \
+            "0.83249, 0.88998, 1.0848");
         }
         fall_transition (delay_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.092632, 0.15606, 0.40211", \
-            "0.092914, 0.15621, 0.40217", \
-            "0.092897, 0.15623, 0.40217");
+          values ("0.092636, 0.15606, 0.40211", \
+            "0.092918, 0.15621, 0.40217", \
+            "0.092904, 0.15623, 0.40217");
         }
       }
       internal_power () {
@@ -1033,16 +1036,16 @@ library (silink_tall_typ_1p20V_25C) {
         rise_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.022972, 0.022949, 0.022867", \
-            "0.022279, 0.022256, 0.022204", \
-            "0.020796, 0.020777, 0.020777");
+          values ("0.026962, 0.026927, 0.026842", \
+            "0.026599, 0.026564, 0.026472", \
+            "0.026363, 0.026328, 0.026302");
         }
         fall_power (energy_3x3) {
           index_1 ("0.02, 0.1, 0.4");
           index_2 ("0.002, 0.01, 0.04");
-          values ("0.028195, 0.028477, 0.027481", \
-            "0.027589, 0.027873, 0.027035", \
-            "0.026423, 0.02671, 0.026488");
+          values ("0.031011, 0.031281, 0.031507", \
+            "0.030651, 0.030921, 0.031164", \
+            "0.030395, 0.030667, 0.030953");
         }
       }
     }

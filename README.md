@@ -50,7 +50,7 @@ the build's own results. Its rows, in this order:
   target leaves only by being met.
 - **Parts of the product not yet built** (`parts()`), `measured` = `not built`: supply-noise
   evidence, the test chip, the ECL release, the decision-circuit figures, the tall library's
-  missing cells, corner and views, the CML corners, bias and headroom, the independent bench, the
+  missing cells, corner and views, the CML corners, bias and headroom, the
   compact layouts' table. Each part names its evidence: the reports, table rows and views the
   build writes (`File`, `Row`: a path, a pattern, a row with its values) and the checks of the
   build that must have run and passed (`Passed`: a subject such as a cell, `chip` or `supply
@@ -416,7 +416,17 @@ GDS into the run folder (read only, never placed in the library) and extracted t
 
 Toggle rates by these definitions, `reports/cml.csv` and `reports/compare.csv` (`make`):
 
-TOGGLE_TABLE
+| flip-flop | divide-by-two toggle rate, tt | ss (mos_ss/res_wcs, 1.2 V, 27 C) | the search's criterion |
+|---|---|---|---|
+| `cml_dff` | 4.33 GHz | 3.49 GHz | Q >= 270 mV (90 % of 300 mV) |
+| `cml_dffm` | 3.33 GHz | 3.09 GHz | Q >= 135 mV (90 % of its own stated 150 mV; the library's 300 mV it does not reach: its settled swing is 265 mV) |
+| `sg13g2_dfrbp_1` (kit) | 2.68 GHz | 2.10 GHz | 2 \|Q - VDD/2\| >= 1026 mV (90 % of 95 % of VDD): Q within 87 mV of its rail |
+
+Under the old definition (Q settled within half a clock period with PRBS data on D) the same
+cells gave 3.17 / 2.63, 2.62 / 2.31 and 1.88 / 1.54 GHz: it penalised the CMOS flip-flop more
+than the CML ones. The ss column is the CML library's model corner at the nominal supply; the kit's
+slow corner (1.08 V, 125 C) is the issue "The CML set at the kit's own corners..." (a row of
+`reports/unmet.csv`).
 
 ### The independent bench
 

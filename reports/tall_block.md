@@ -29,8 +29,8 @@ Placed and routed by `silink.blocks.tdc_flow` (plain OpenROAD Tcl) on the librar
 
 ## Timing (OpenSTA in OpenROAD after global routing, typical Liberty)
 
-- worst setup slack -0.260 ns
-- worst hold slack -0.800 ns
+- worst setup slack -0.300 ns
+- worst hold slack -0.860 ns
 - DCO clock period constraint 4.182 ns (the DCO's measured period at code 0, tt)
 
 ## Checks

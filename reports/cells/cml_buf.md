@@ -37,9 +37,9 @@ Regenerate: `make` (all cells) or `python -m silink build cml_buf`.
 
 | check | result | detail |
 |---|---|---|
-| swing tt | pass | 348.1 mV single-ended; stated 300 mV minimum, 400 mV maximum |
+| swing tt | pass | 336.4 mV single-ended; stated 300 mV minimum, 400 mV maximum |
 | polarity tt | pass | INP high gives OUTP high |
-| swing ss | pass | 323.3 mV single-ended; stated 300 mV minimum, 400 mV maximum |
+| swing ss | pass | 319.1 mV single-ended; stated 300 mV minimum, 400 mV maximum |
 | polarity ss | pass | INP high gives OUTP high |
-| swing ff | pass | 373.3 mV single-ended; stated 300 mV minimum, 400 mV maximum |
+| swing ff | pass | 352.6 mV single-ended; stated 300 mV minimum, 400 mV maximum |
 | polarity ff | pass | INP high gives OUTP high |

@@ -54,21 +54,21 @@ At the grid centre (0.1 ns input transition, 0.01 pF load).
 
 | corner | arc | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | energy rise/fall (fJ) |
 |---|---|---|---|---|---|---|
-| tt (1.2 V, 25 C) | A -> Q (rising_edge) | 388.1 | 725.8 | 149.9 | 170.0 | 9.73 / 13.79 |
-| tt (1.2 V, 25 C) | A -> QB (rising_edge) | 494.7 | 627.2 | 177.7 | 185.2 | 13.79 / 9.73 |
-| ss (1.08 V, 125 C) | A -> Q (rising_edge) | 622.1 | 1192.7 | 232.0 | 278.0 | 8.03 / 11.37 |
-| ss (1.08 V, 125 C) | A -> QB (rising_edge) | 812.3 | 1015.7 | 277.5 | 304.6 | 11.37 / 8.03 |
+| tt (1.2 V, 25 C) | A -> Q (rising_edge) | 388.5 | 726.1 | 149.9 | 170.0 | 9.79 / 13.83 |
+| tt (1.2 V, 25 C) | A -> QB (rising_edge) | 495.1 | 627.6 | 177.7 | 185.2 | 13.83 / 9.79 |
+| ss (1.08 V, 125 C) | A -> Q (rising_edge) | 622.6 | 1193.0 | 232.0 | 278.0 | 8.08 / 11.40 |
+| ss (1.08 V, 125 C) | A -> QB (rising_edge) | 812.7 | 1016.1 | 277.5 | 304.6 | 11.40 / 8.08 |
 
 | corner | leakage (nW) | input capacitance (fF) |
 |---|---|---|
-| tt | 17.3381 | A 18.71, B 18.19 |
-| ss | 20.4253 | A 18.29, B 18.05 |
+| tt | 0.2943 | A 18.71, B 18.19 |
+| ss | 1.4602 | A 18.29, B 18.05 |
 
 ## Checks
 
 | check | result | detail |
 |---|---|---|
 | function tt | pass | 96 samples against tall_arb.v at 3, 12 ns unit intervals, 1.2 V 25 C, within 10% of VDD |
-| liberty resim tt | pass | A->Q at 0.05 ns, 0.02 pF: cell_rise 414.5 ps (table) vs 418.7 ps (fresh); cell_fall 772.7 ps (table) vs 776.9 ps (fresh) (10 %) |
+| liberty resim tt | pass | A->Q at 0.05 ns, 0.02 pF: cell_rise 414.7 ps (table) vs 419.0 ps (fresh); cell_fall 773.0 ps (table) vs 777.2 ps (fresh) (10 %) |
 | function ss | pass | 96 samples against tall_arb.v at 3, 12 ns unit intervals, 1.08 V 125 C, within 10% of VDD |
-| liberty resim ss | pass | A->Q at 0.05 ns, 0.02 pF: cell_rise 671.7 ps (table) vs 677.3 ps (fresh); cell_fall 1278.9 ps (table) vs 1283.8 ps (fresh) (10 %) |
+| liberty resim ss | pass | A->Q at 0.05 ns, 0.02 pF: cell_rise 672.0 ps (table) vs 677.6 ps (fresh); cell_fall 1279.2 ps (table) vs 1284.1 ps (fresh) (10 %) |

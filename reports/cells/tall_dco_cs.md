@@ -66,7 +66,7 @@ At the grid centre (0.1 ns input transition, 0.01 pF load).
 
 | corner | leakage (nW) | input capacitance (fF) |
 |---|---|---|
-| tt | 25903.3549 | EN 5.81, C0 3.66, C1 2.13, C2 2.30 |
+| tt | 25903.3548 | EN 5.81, C0 3.66, C1 2.13, C2 2.30 |
 | ss | 13720.8627 | EN 5.74, C0 3.60, C1 2.08, C2 2.24 |
 
 ## Checks

@@ -58,19 +58,19 @@ At the grid centre (0.1 ns input transition, 0.01 pF load).
 
 | corner | arc | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | energy rise/fall (fJ) |
 |---|---|---|---|---|---|---|
-| tt (1.2 V, 25 C) | CLK -> Q (rising_edge) | 445.6 | 558.9 | 84.0 | 70.9 | 38.80 / 25.93 |
-| ss (1.08 V, 125 C) | CLK -> Q (rising_edge) | 703.5 | 889.4 | 130.4 | 115.1 | 10.82 / 10.65 |
+| tt (1.2 V, 25 C) | CLK -> Q (rising_edge) | 445.6 | 558.8 | 84.0 | 70.9 | 42.71 / 44.44 |
+| ss (1.08 V, 125 C) | CLK -> Q (rising_edge) | 703.0 | 888.6 | 130.4 | 115.2 | 34.58 / 35.86 |
 
 | corner | leakage (nW) | input capacitance (fF) |
 |---|---|---|
-| tt | 21.0149 | D 5.91, CLK 5.47 |
-| ss | 29.9340 | D 5.78, CLK 5.34 |
+| tt | 0.3252 | D 5.91, CLK 5.47 |
+| ss | 1.6411 | D 5.78, CLK 5.34 |
 
 ## Checks
 
 | check | result | detail |
 |---|---|---|
 | function tt | pass | 48 samples against tall_dff_samp.v at 3, 12 ns unit intervals, 1.2 V 25 C, within 10% of VDD |
-| liberty resim tt | pass | CLK->Q at 0.05 ns, 0.02 pF: cell_rise 465.8 ps (table) vs 466.5 ps (fresh); cell_fall 572.0 ps (table) vs 573.5 ps (fresh) (10 %) |
+| liberty resim tt | pass | CLK->Q at 0.05 ns, 0.02 pF: cell_rise 465.8 ps (table) vs 466.4 ps (fresh); cell_fall 572.0 ps (table) vs 573.5 ps (fresh) (10 %) |
 | function ss | pass | 48 samples against tall_dff_samp.v at 3, 12 ns unit intervals, 1.08 V 125 C, within 10% of VDD |
-| liberty resim ss | pass | CLK->Q at 0.05 ns, 0.02 pF: cell_rise 748.2 ps (table) vs 749.0 ps (fresh); cell_fall 925.1 ps (table) vs 927.3 ps (fresh) (10 %) |
+| liberty resim ss | pass | CLK->Q at 0.05 ns, 0.02 pF: cell_rise 746.8 ps (table) vs 747.9 ps (fresh); cell_fall 924.7 ps (table) vs 926.9 ps (fresh) (10 %) |

@@ -58,19 +58,19 @@ At the grid centre (0.1 ns input transition, 0.01 pF load).
 
 | corner | arc | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | energy rise/fall (fJ) |
 |---|---|---|---|---|---|---|
-| tt (1.2 V, 25 C) | CLK -> Q (rising_edge) | 512.6 | 612.8 | 90.2 | 80.3 | 50.56 / 49.22 |
-| ss (1.08 V, 125 C) | CLK -> Q (rising_edge) | 813.1 | 975.5 | 140.2 | 129.3 | 40.88 / 39.28 |
+| tt (1.2 V, 25 C) | CLK -> Q (rising_edge) | 512.6 | 612.9 | 90.2 | 80.3 | 50.62 / 49.29 |
+| ss (1.08 V, 125 C) | CLK -> Q (rising_edge) | 813.1 | 975.6 | 140.2 | 129.4 | 40.97 / 39.86 |
 
 | corner | leakage (nW) | input capacitance (fF) |
 |---|---|---|
-| tt | 30.3157 | CLK 5.08 |
-| ss | 39.1044 | CLK 4.95 |
+| tt | 0.3652 | CLK 5.08 |
+| ss | 1.9376 | CLK 4.95 |
 
 ## Checks
 
 | check | result | detail |
 |---|---|---|
 | function tt | pass | 48 samples against tall_div2.v at 3, 12 ns unit intervals, 1.2 V 25 C, within 10% of VDD |
-| liberty resim tt | pass | CLK->Q at 0.05 ns, 0.02 pF: cell_rise 533.8 ps (table) vs 535.4 ps (fresh); cell_fall 628.2 ps (table) vs 631.3 ps (fresh) (10 %) |
+| liberty resim tt | pass | CLK->Q at 0.05 ns, 0.02 pF: cell_rise 533.8 ps (table) vs 535.4 ps (fresh); cell_fall 628.3 ps (table) vs 631.4 ps (fresh) (10 %) |
 | function ss | pass | 48 samples against tall_div2.v at 3, 12 ns unit intervals, 1.08 V 125 C, within 10% of VDD |
-| liberty resim ss | pass | CLK->Q at 0.05 ns, 0.02 pF: cell_rise 858.4 ps (table) vs 861.1 ps (fresh); cell_fall 1014.5 ps (table) vs 1019.1 ps (fresh) (10 %) |
+| liberty resim ss | pass | CLK->Q at 0.05 ns, 0.02 pF: cell_rise 858.3 ps (table) vs 861.0 ps (fresh); cell_fall 1014.7 ps (table) vs 1019.3 ps (fresh) (10 %) |

@@ -62,15 +62,15 @@ At the grid centre (0.1 ns input transition, 0.01 pF load).
 
 | corner | arc | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | energy rise/fall (fJ) |
 |---|---|---|---|---|---|---|
-| tt (1.2 V, 25 C) | IN -> OUT (combinational) | 168.2 | 165.7 | 111.6 | 87.6 | 28.38 / 34.66 |
-| tt (1.2 V, 25 C) | CLK -> Q (rising_edge) | 446.7 | 562.7 | 84.0 | 70.7 | -6.96 / -0.01 |
-| ss (1.08 V, 125 C) | IN -> OUT (combinational) | 245.0 | 244.6 | 171.3 | 144.1 | 22.90 / 27.72 |
-| ss (1.08 V, 125 C) | CLK -> Q (rising_edge) | 741.3 | 899.1 | 130.7 | 115.3 | 13.20 / 26.74 |
+| tt (1.2 V, 25 C) | IN -> OUT (combinational) | 168.2 | 165.7 | 111.6 | 87.6 | 27.83 / 35.65 |
+| tt (1.2 V, 25 C) | CLK -> Q (rising_edge) | 446.7 | 562.3 | 84.0 | 70.7 | 42.29 / 44.92 |
+| ss (1.08 V, 125 C) | IN -> OUT (combinational) | 245.0 | 244.6 | 171.3 | 144.1 | 22.41 / 28.53 |
+| ss (1.08 V, 125 C) | CLK -> Q (rising_edge) | 704.7 | 894.6 | 130.5 | 115.3 | 34.23 / 36.17 |
 
 | corner | leakage (nW) | input capacitance (fF) |
 |---|---|---|
-| tt | 21.7982 | IN 5.01, CLK 5.73 |
-| ss | 31.3099 | IN 4.88, CLK 5.60 |
+| tt | 0.4027 | IN 5.01, CLK 5.73 |
+| ss | 2.0226 | IN 4.88, CLK 5.60 |
 
 ## Checks
 

@@ -67,24 +67,24 @@ At the grid centre (0.1 ns input transition, 0.01 pF load).
 
 | corner | arc | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | energy rise/fall (fJ) |
 |---|---|---|---|---|---|---|
-| tt (1.2 V, 25 C) | INS -> OUTS (combinational) | 213.0 | 224.9 | 117.9 | 85.5 | 46.02 / 30.19 |
-| tt (1.2 V, 25 C) | INF -> OUTF (combinational) | 182.5 | 190.0 | 93.8 | 81.4 | 24.79 / 44.38 |
-| tt (1.2 V, 25 C) | INF -> Q (rising_edge) | 579.8 | 780.8 | 149.9 | 156.2 | 22.26 / 27.87 |
-| ss (1.08 V, 125 C) | INS -> OUTS (combinational) | 317.5 | 332.2 | 180.7 | 139.5 | 23.25 / 23.98 |
-| ss (1.08 V, 125 C) | INF -> OUTF (combinational) | 269.8 | 282.0 | 146.3 | 133.4 | 21.57 / 34.52 |
-| ss (1.08 V, 125 C) | INF -> Q (rising_edge) | 925.9 | 1274.4 | 230.5 | 258.0 | -31.34 / -6.28 |
+| tt (1.2 V, 25 C) | INS -> OUTS (combinational) | 213.0 | 224.9 | 117.9 | 85.5 | 30.80 / 30.24 |
+| tt (1.2 V, 25 C) | INF -> OUTF (combinational) | 182.5 | 190.0 | 93.8 | 81.4 | 45.55 / 44.37 |
+| tt (1.2 V, 25 C) | INF -> Q (rising_edge) | 581.0 | 781.0 | 150.1 | 156.2 | 26.56 / 30.92 |
+| ss (1.08 V, 125 C) | INS -> OUTS (combinational) | 317.5 | 332.2 | 180.7 | 139.5 | 25.04 / 24.41 |
+| ss (1.08 V, 125 C) | INF -> OUTF (combinational) | 269.8 | 282.0 | 146.2 | 133.4 | 36.54 / 35.54 |
+| ss (1.08 V, 125 C) | INF -> Q (rising_edge) | 928.0 | 1274.9 | 230.5 | 258.0 | 21.40 / 24.92 |
 
 | corner | leakage (nW) | input capacitance (fF) |
 |---|---|---|
-| tt | 16.5629 | INS 5.67, INF 5.57 |
-| ss | 21.7404 | INS 5.50, INF 5.44 |
+| tt | 0.5507 | INS 5.67, INF 5.57 |
+| ss | 2.7945 | INS 5.50, INF 5.44 |
 
 ## Checks
 
 | check | result | detail |
 |---|---|---|
 | function tt | pass | 144 samples against tall_tdc_vn.v at 3, 12 ns unit intervals, 1.2 V 25 C, within 10% of VDD |
-| liberty resim tt | pass | INS->OUTS at 0.05 ns, 0.02 pF: cell_rise 255.4 ps (table) vs 257.0 ps (fresh); cell_fall 244.4 ps (table) vs 247.5 ps (fresh) (10 %) |
+| liberty resim tt | pass | INS->OUTS at 0.05 ns, 0.02 pF: cell_rise 255.4 ps (table) vs 257.0 ps (fresh); cell_fall 244.4 ps (table) vs 247.4 ps (fresh) (10 %) |
 | function ss | pass | 144 samples against tall_tdc_vn.v at 3, 12 ns unit intervals, 1.08 V 125 C, within 10% of VDD |
 | liberty resim ss | pass | INS->OUTS at 0.05 ns, 0.02 pF: cell_rise 391.9 ps (table) vs 394.7 ps (fresh); cell_fall 376.3 ps (table) vs 382.5 ps (fresh) (10 %) |
 | LSB positive (tt) | pass | 31.51 ps |
