@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from silink.crosscheck import cml_figures, spice
+from silink.crosscheck.cml_decks import prbs7
 from silink.crosscheck.compare import Comparison
 from silink.crosscheck.inputs import Inputs
 from silink.errors import SilinkError
@@ -44,16 +45,6 @@ TERM = {"r_diff_ohm": ("P", "N", "CM"), "r_leg_p_ohm": ("P", "CM", "N"), "r_leg_
 
 
 # --------------------------------------------------------------------------- stimuli and the function
-def prbs7(n: int, seed: int = 0x5A) -> list[int]:
-    """x^7 + x^6 + 1: bit = ((s >> 6) ^ (s >> 5)) & 1, s = ((s << 1) | bit) & 0x7F."""
-    s, out = seed & 0x7F or 1, []
-    for _ in range(n):
-        b = ((s >> 6) ^ (s >> 5)) & 1
-        s = ((s << 1) | b) & 0x7F
-        out.append(b)
-    return out
-
-
 def _clock(n: int, per: float = T) -> list[tuple[float, int]]:
     return [(0.0, 0)] + [e for k in range(1, n + 1) for e in ((k * per, 1), ((k + 0.5) * per, 0))]
 
