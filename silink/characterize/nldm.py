@@ -155,8 +155,10 @@ def _input_caps(spec, net, subckt, c, workdir, tag) -> dict:
 
 
 def _leakage(spec, net, subckt, c, workdir, tag) -> list:
-    """[(state dict, nW)] over every input state (flops: after capturing 0 and after capturing 1):
-    the settled static power (`_settled_power`)."""
+    """[(state dict, nW)] over every static state: each input state, a flip-flop's after capturing 0
+    and after capturing 1 (the clock's edge last: with the clock high it captures the data), its
+    state output's level read at the end of the run and part of the state (the `when` of the
+    Liberty names it); the settled static power (`_settled_power`), states met twice averaged."""
     b = Bench(spec, net, subckt, c)
     full = SLEW_MID_NS * RAMP_FULL
     items = []
@@ -174,15 +176,19 @@ def _leakage(spec, net, subckt, c, workdir, tag) -> list:
                 items.append((st, b.add(ins, {})))
         else:
             items.append((st, b.add({p: (st[p], []) for p in spec.inputs}, {})))
-    return _settled_power(b, items, workdir, tag)
+    got = _settled_power(b, items, workdir, tag, state_out(spec) if spec.ff else None)
+    by: dict = {}
+    for st, nw in got:
+        by.setdefault(tuple(st.items()), []).append(nw)
+    return [(dict(k), float(np.mean(v))) for k, v in by.items()]
 
 
-def _settled_power(b, items: list, workdir: Path, tag: str) -> list:
+def _settled_power(b, items: list, workdir: Path, tag: str, out_pin: str | None = None) -> list:
     """The static power of every instance once settled: a run of LEAK_RUN_NS (the last input edge is
     at 3 ns), doubled up to LEAK_DOUBLINGS times until, for every instance, the mean power over the
     last fifth of the run is within LEAK_SETTLED (or LEAK_SETTLED_FLOOR_NW) of the mean over the fifth
     before it. Gear integration: the trapezoidal rule rings in the supply currents of a static
-    circuit (+-1 uA around a leakage of nA)."""
+    circuit (+-1 uA around a leakage of nA). `out_pin`: its level at the end joins each state."""
     tend = LEAK_RUN_NS
     for attempt in range(LEAK_DOUBLINGS + 1):
         o = b.run(workdir, f"{tag}_{attempt}", tend, tend / 200, "method=gear")
@@ -194,6 +200,8 @@ def _settled_power(b, items: list, workdir: Path, tag: str) -> list:
             before = integral_of(t, p, 0.6 * tend, 0.8 * tend) / (0.2 * tend * 1e-9) * 1e9
             if abs(last - before) > max(LEAK_SETTLED * abs(last), LEAK_SETTLED_FLOOR_NW):
                 moving.append(f"{st}: {before:.4g} -> {last:.4g} nW")
+            if out_pin:
+                st = {**st, out_pin: int(o[f"v({node(out_pin, k)})"][-1] > b.c.vdd / 2)}
             out.append((st, last))
         if not moving:
             return out

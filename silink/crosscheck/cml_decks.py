@@ -1,4 +1,4 @@
-"""Decks of the independent CML bench (crosscheck.cml_figures), written from DEFINITIONS.md ("CML
+"""Decks of the independent CML bench (crosscheck.cml_figures), written from the README's definitions ("CML
 library"): the cells' ports and Verilog models' logic, the stimulus patterns, the bench (own
 supply Vdut, one extracted cml_bias, ideal differential PWL inputs, the standard loads) and the
 `.meas` lines that read samples, crossings and currents. No code comes from the characterizer: the
@@ -27,7 +27,7 @@ WIRE = "5f"                     # wire capacitance per output line
 CMOS_STATED_MV = 0.95 * VDD * 1000
 SETTLE = 0.9                    # rate criterion: every |sample| >= SETTLE x the stated swing
 SKIP = 2                        # periods skipped before any sample
-# DEFINITIONS.md names no seed for a second data input nor the flip-flops' data phase: the bench takes
+# the README's definitions names no seed for a second data input nor the flip-flops' data phase: the bench takes
 # the build's (selector B: 0x33, XOR B: 0x5A + 17; flip-flop data changing with the falling clock edge),
 # since a rate criterion over 8 periods and a CMOS supply current depend on the data
 SEED_B = {"serial": 0x33, "pair": 0x6B}    # the second data input's PRBS7 seed (A's: 0x5A)
@@ -116,7 +116,7 @@ class Pattern:
 
 
 def pattern(kind: Kind, T: float, n: int) -> Pattern:
-    """The cell's function / rate pattern over n periods of T (DEFINITIONS: latch and flip-flops: clock
+    """The cell's function / rate pattern over n periods of T (the README's definitions: latch and flip-flops: clock
     at f, PRBS7 data changing at the given phase; selectors: S a clock, A changes at 3/4 T, B at 1/4 T;
     XOR: A at 0, B at T/2; buffer, c2c: one bit per T)."""
     p = kind.pattern

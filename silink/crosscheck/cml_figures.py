@@ -3,12 +3,12 @@ tail_ua, delay_ps, fmax_ghz, area_um2) and the kit references' of reports/compar
 (ref_delay_ps, ref_fmax_ghz, ref_supply_ua_at_1ghz, ref_area_um2) measured again by decks of
 crosscheck.cml_decks, at tt and ss, and compared by the gates of the independent bench.
 
-Runs per cell and corner (DEFINITIONS.md, "CML library"):
+Runs per cell and corner (the README's definitions, "CML library"):
   slow   the function pattern at a 4 ns unit interval, 2 + 4 periods: swing_mv (smallest |output| at
          the samples after the skip)
   fast   the function pattern at 1 ns, 13 periods (12 clock edges after the first period): tail_ua
          (time average of the supply over the whole run; a kit reference's ref_supply_ua_at_1ghz: the
-         same run, the pattern at 1 GHz, as its CML counterpart's tail_ua), delay_ps (every output crossing after the skip,
+         same run as its CML counterpart's tail_ua), delay_ps (every output crossing after the skip,
          the input edge just before it its cause; the worse of the mean rise and the mean fall delay
          from the cell's `delay_from` input)
   rate   the rate criterion at the two trial rates of gates.XC_RATE (flip-flops: divide-by-two)

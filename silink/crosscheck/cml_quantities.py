@@ -1,7 +1,7 @@
 """The independent bench of reports/cml_dc.csv: every row at tt and ss measured again by decks
 written here (own stimuli, loads, `.meas` lines) and compared with the file's value.
 
-The CML bench (DEFINITIONS, "CML library"): the extracted cell on its own 1.2 V source `Vdut`, VBN
+The CML bench (the README's definitions, "CML library"): the extracted cell on its own 1.2 V source `Vdut`, VBN
 from one extracted cml_bias, ideal differential PWL inputs (level 1: 1.2 / 0.9 V, level 2: 1.0 /
 0.7 V, 15 ps edges), a differential output loaded by one extracted cml_buf + 5 fF per line, a CMOS
 output by 4 kit sg13g2_inv_1 + 5 fF; vP - vN read through an E-source, a CMOS output at VDD / 2.

@@ -1,5 +1,5 @@
 """Decks of the independent Liberty timing bench (crosscheck.liberty_timing), written from
-DEFINITIONS.md ("Tall library"): a Boolean evaluator of Liberty expressions, a cell as its Liberty
+the README's definitions ("Tall library"): a Boolean evaluator of Liberty expressions, a cell as its Liberty
 groups and its extracted netlist's .subckt line name it, and the two kinds of deck: a timing deck per
 cell (combinational arcs driven rising then falling, clock-to-Q arcs clocked through three cycles,
 the combinational outputs walked through every input state) and a constraint deck (setup and hold

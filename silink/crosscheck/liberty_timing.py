@@ -1,5 +1,5 @@
 """The independent bench of the tall library's Liberty timing entries (lib/silink_tall_*.lib) and of
-the setup/hold rows of reports/tall_dc.csv, after DEFINITIONS.md ("Tall library").
+the setup/hold rows of reports/tall_dc.csv, after the README's definitions ("Tall library").
 
 For each Liberty file (its corner read from the file: nom_voltage, nom_temperature, and the library
 name's typ/slow giving the model corner of kit.corners) and every cell and arc in it:

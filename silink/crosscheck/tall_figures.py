@@ -1,14 +1,13 @@
 """The independent bench of the tall library's static and power entries: pin capacitance, leakage and
 internal power of lib/silink_tall_*.lib, reports/tall.csv and reports/tall_dc.csv but its setup_/hold_
-rows, by decks written here from DEFINITIONS.md ("Tall library"), each result a `.meas`. Choices left open
+rows, by decks written here from the README's definitions ("Tall library"), each result a `.meas`. Choices left open
 there: a corner's models from its library name (typ -> tt, slow -> ss), supply and temperature from the
 file; a flip-flop's (maybe metastable) DC state set by a clock pulse (WARM) first; capacitance counted
 over the ramp and the CAP_HOLD_NS after it; internal energy over [ramp start, next event], less the
 static power, less C_load VDD^2 per rising output, shared among the outputs that switch (tall_arb's Q
 and QB), data moved DATA_AFTER after the clock falls; a flip-flop's leakage per input state x captured
-0/1: captured with the clock low, the inputs moved to the state, the clock's edge last (a clock high
-captures the state's data), from one run read as its 2, 4, 8 and 16 us prefixes: the first settled
-with the state still held counts; none: Unsettled (NOTES).
+0/1 (the clock's edge last: a clock high captures the state's data), from one 16 us run read at 2,
+4, 8 and 16 us: the first settled with the state still held counts; none: Unsettled (NOTES).
 """
 from __future__ import annotations
 
@@ -297,8 +296,7 @@ def _flop_run(inp: Inputs, c: Cell, pvt: Pvt, early: bool = False) -> list:
 
 
 def _leakage(inp: Inputs, c: Cell, pvt: Pvt, whens: tuple, early: bool = False) -> tuple:
-    """([nW per `when`: the mean over the states it holds in], cell_leakage_power: their mean, or the
-    mean over every state where there are none, [(input state, captured | None, nW | None)])."""
+    """([nW per `when`: mean over its states], cell_leakage_power, [(input state, captured, nW)])."""
     res = _static_comb(inp, c, pvt) if c.ff is None else _flop_run(inp, c, pvt, early)
 
     def mean(sel: list) -> float:
@@ -307,7 +305,9 @@ def _leakage(inp: Inputs, c: Cell, pvt: Pvt, whens: tuple, early: bool = False) 
             why = f"supply power not settled within {LEAK_RUN_NS * 2 ** LEAK_DOUBLINGS:g} ns (or the state lost) in "
             raise Unsettled(f"{c.name} at {pvt.models}: " + (why + "; ".join(bad) if bad else "no state"))
         return sum(v for *_, v in sel) / len(sel)
-    per = [mean([x for x in res if _truth(w, {**x[0], "IQ": x[1] or 0, "IQN": 1 - (x[1] or 0)})]) for w in whens]
+    env = [{**st, "IQ": q or 0, "IQN": 1 - (q or 0)} for st, q, _ in res]     # a `when` may name an output (Q)
+    env = [{**e, **{o: _truth(c.functions[o], e) for o in c.outputs if c.functions.get(o)}} for e in env]
+    per = [mean([x for x, e in zip(res, env) if _truth(w, e)]) for w in whens]
     return per, (sum(per) / len(per) if per else mean(res)), res
 
 

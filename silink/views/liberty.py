@@ -101,9 +101,8 @@ def _cell_text(spec: CharSpec, res: dict, c: Corner) -> list:
     gnd = next((p for p in spec.power_pins if is_ground(p)), spec.power_pins[-1])
     L = [f"  cell ({spec.cell}) {{", f"    area : {_fmt(spec.area)};",
          f"    cell_leakage_power : {_fmt(res['leakage_avg'])};"]
-    if not spec.ff:
-        for st, nw in res["leakage"]:
-            L += ["    leakage_power () {", f'      when : "{_when(st)}";', f"      value : {_fmt(nw)};", "    }"]
+    for st, nw in res["leakage"]:      # a flip-flop's states name its state output's level
+        L += ["    leakage_power () {", f'      when : "{_when(st)}";', f"      value : {_fmt(nw)};", "    }"]
     for p in list(spec.power_pins) + [b for b in spec.bias if b not in spec.power_pins]:
         L += [f"    pg_pin ({p}) {{", f"      voltage_name : {p};", f"      pg_type : {_pg_type(p)};", "    }"]
     if spec.ff:

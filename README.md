@@ -96,6 +96,7 @@ this build)`; a part whose report is missing staying `not built`, one whose chec
 | `reports/cml_dc.csv` | further measured quantities and their windows: differential swing, bias current, termination resistance, delays per input, DCO frequencies, merged-DFF branch currents, the R_F sweep, duty cycle | yes |
 | `reports/compare.csv` | each CML logic cell beside the kit cell doing the same job (area, delay, toggle rate, supply current at 1 GHz) | yes |
 | `reports/cml_variants.csv` | the papers' circuits beside their conventional versions (toggle-rate ratio, swing, current) | yes |
+| `reports/independent.csv` | the independent bench (`silink/crosscheck/`): every figure of the tables and every Liberty entry type re-measured by its own decks at tt and the slow corner: `source,subject,corner,entry,reported,independent,unit,gate,pass` (a full build only) | yes |
 | `reports/independence.csv` | for each cell the closest kit standard cell by an XOR of Activ, GatPoly and Metal1 (origins aligned) and the XOR area as a fraction of the union; 0 would be a copy | yes |
 | `reports/cells/<cell>.md` | per cell: parameters, which generator drew each device, DRC/LVS outcome, every check | yes |
 | `lib/silink_tall.lef` | the tall library's LEF: header, `SITE silink_tall_site` (0.48 x 6.30 um, CLASS CORE), every `tall_*` macro (CLASS CORE; tap WELLTAP, fills SPACER, ties TIEHIGH/TIELOW), pins on their pin shapes, OBS | yes |
@@ -200,6 +201,9 @@ tool, from the exit code, the logs and the outputs:
   transient or an operating point fails; it still writes the data it reached); the `wrdata` file
   holds every requested vector, whole lines of finite numbers, and covers the whole analysis (a
   `.tran` reaches its stop time, a `.dc` sweep its stop value, an `.op` is one row).
+- **ngspice for the independent bench** (`crosscheck/spice.py`): exit code 0, no failure line (the
+  same list), and a value for every `.meas` the deck names (a `.meas` that found no crossing is a
+  tool error, never a figure).
 - **iverilog / vvp** (`check_iverilog`, `check_vvp`, in `stimuli.model_samples`): exit codes 0, the
   bench's `$finish called at` line, no `FATAL`/`ERROR` line, one sample per requested sample.
 - **OpenROAD** (`check_openroad`, in `openroad.run_openroad`): exit code 0, no `[ERROR` and no Tcl
@@ -401,7 +405,7 @@ XOR's B) 0.2 V lower; ideal sources have 15 ps edges (0-100 %).
 | `compare.csv` (kit references) | the same benches and definitions as the CML counterpart at CMOS levels (0 / 1.2 V, same edges); supply current the mean over a run of the rate pattern at 1 GHz | as the counterpart's | one identical kit cell + 5 fF | as above |
 | Liberty delay, transition (tall) | input 50 % to output 50 %; output 20 %-80 % | PWL ramps rail to rail over slew / 0.6; 3 x 3 tables (0.02, 0.1, 0.4 ns; 2, 10, 40 fF) | the table's load | 50 %, 20 %, 80 % |
 | setup / hold (Liberty `setup_rising` / `hold_rising`, `tall_dc.csv`) | the data-to-clock time at a **10 % clock-to-Q push-out**: setup the smallest data-before-clock time (50 % to 50 %) at which Q takes the new value with a clock-to-Q (clock 50 % to Q's last 50 % crossing) at most 1.10 x its value with the data 1.2 ns away; hold the smallest clock-to-data time at which the old value is captured so; `rise_constraint` the data rising, `fall_constraint` falling | clock and data transitions 0.1 ns; the clock low 2 ns before the tested edge; a parallel bisection (3 rounds of 10 trials) | 10 fF | 1.10 x; output within 20 % of VDD of its rail |
-| leakage (Liberty `leakage_power` per `when`, `cell_leakage_power`, `leakage_nw`) | the **settled** static supply power in each static state (flip-flops: each input state after capturing 0 and 1); settled = the mean over the last fifth of a 2 us run within 1 % (or 1 pW) of the fifth before it, the run doubled (3 times at most) until it is; `cell_leakage_power` the mean | inputs held (flip-flops: clocked into the state, last edge at 3 ns) | 10 fF | 1 %, 1 pW |
+| leakage (Liberty `leakage_power` per `when`, `cell_leakage_power`, `leakage_nw`) | the **settled** static supply power in each static state (flip-flops: each input state after capturing 0 and 1, the clock's edge last, so that a clock high captures the data; the state output's level is part of the state and of its `when`, e.g. `!D&!CLK&Q`; a state met twice averaged); settled = the mean over the last fifth of a 2 us run within 1 % (or 1 pW) of the fifth before it, the run doubled (3 times at most) until it is; `cell_leakage_power` the mean over the states | inputs held (flip-flops: clocked into the state, last edge at 3 ns) | 10 fF | 1 %, 1 pW |
 | internal power (Liberty `rise_power` / `fall_power`, `energy_fj`) | energy drawn from every supply over the transition window minus the static power over it, minus C_load x VDD^2 for an output that rises (the load's share, which the tools count as switching power) | the arc's ramp | the table's load | - |
 | input capacitance | charge the input source delivers during a rail-to-rail ramp / VDD; rise and fall apart, `capacitance` their mean | 0.1 ns ramp | outputs at 10 fF | - |
 | `tall.csv` `delay_ps`, `energy_fj` | the first arc's (clock-to-Q for flip-flops) worse of cell_rise and cell_fall, and mean of rise and fall energy, at 0.1 ns / 10 fF | | | |
