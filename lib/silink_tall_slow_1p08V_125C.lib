@@ -59,7 +59,31 @@ library (silink_tall_slow_1p08V_125C) {
   }
   cell (tall_arb) {
     area : 154.22;
-    cell_leakage_power : 1.4602;
+    cell_leakage_power : 1.3255;
+    leakage_power () {
+      when : "!A&!B&!Q";
+      value : 0.93887;
+    }
+    leakage_power () {
+      when : "!A&!B&Q";
+      value : 0.93959;
+    }
+    leakage_power () {
+      when : "!A&B&!Q";
+      value : 1.1723;
+    }
+    leakage_power () {
+      when : "!A&B&Q";
+      value : 1.173;
+    }
+    leakage_power () {
+      when : "A&!B&!Q";
+      value : 1.7281;
+    }
+    leakage_power () {
+      when : "A&B&Q";
+      value : 2.0009;
+    }
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -396,7 +420,31 @@ library (silink_tall_slow_1p08V_125C) {
   }
   cell (tall_dff_samp) {
     area : 105.84;
-    cell_leakage_power : 1.6411;
+    cell_leakage_power : 1.6501;
+    leakage_power () {
+      when : "!D&!CLK&!Q";
+      value : 1.6854;
+    }
+    leakage_power () {
+      when : "!D&!CLK&Q";
+      value : 1.3684;
+    }
+    leakage_power () {
+      when : "!D&CLK&!Q";
+      value : 1.7233;
+    }
+    leakage_power () {
+      when : "D&!CLK&!Q";
+      value : 2.168;
+    }
+    leakage_power () {
+      when : "D&!CLK&Q";
+      value : 1.4501;
+    }
+    leakage_power () {
+      when : "D&CLK&Q";
+      value : 1.5053;
+    }
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -502,6 +550,14 @@ library (silink_tall_slow_1p08V_125C) {
   cell (tall_div2) {
     area : 105.84;
     cell_leakage_power : 1.9376;
+    leakage_power () {
+      when : "!CLK&!Q";
+      value : 2.1707;
+    }
+    leakage_power () {
+      when : "CLK&Q";
+      value : 1.7044;
+    }
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -671,7 +727,31 @@ library (silink_tall_slow_1p08V_125C) {
   }
   cell (tall_tdc_dl) {
     area : 120.96;
-    cell_leakage_power : 2.0226;
+    cell_leakage_power : 2.0349;
+    leakage_power () {
+      when : "!IN&!CLK&!Q";
+      value : 2.0769;
+    }
+    leakage_power () {
+      when : "!IN&!CLK&Q";
+      value : 1.76;
+    }
+    leakage_power () {
+      when : "!IN&CLK&!Q";
+      value : 2.1148;
+    }
+    leakage_power () {
+      when : "IN&!CLK&!Q";
+      value : 2.5595;
+    }
+    leakage_power () {
+      when : "IN&!CLK&Q";
+      value : 1.8416;
+    }
+    leakage_power () {
+      when : "IN&CLK&Q";
+      value : 1.8566;
+    }
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -833,7 +913,31 @@ library (silink_tall_slow_1p08V_125C) {
   }
   cell (tall_tdc_vn) {
     area : 193.54;
-    cell_leakage_power : 2.7945;
+    cell_leakage_power : 2.7017;
+    leakage_power () {
+      when : "!INS&!INF&!Q";
+      value : 2.5188;
+    }
+    leakage_power () {
+      when : "!INS&!INF&Q";
+      value : 2.5188;
+    }
+    leakage_power () {
+      when : "!INS&INF&!Q";
+      value : 3.0552;
+    }
+    leakage_power () {
+      when : "INS&!INF&!Q";
+      value : 2.5131;
+    }
+    leakage_power () {
+      when : "INS&!INF&Q";
+      value : 2.5131;
+    }
+    leakage_power () {
+      when : "INS&INF&Q";
+      value : 3.091;
+    }
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;

@@ -59,7 +59,31 @@ library (silink_tall_typ_1p20V_25C) {
   }
   cell (tall_arb) {
     area : 154.22;
-    cell_leakage_power : 0.29428;
+    cell_leakage_power : 0.28152;
+    leakage_power () {
+      when : "!A&!B&!Q";
+      value : 0.2488;
+    }
+    leakage_power () {
+      when : "!A&!B&Q";
+      value : 0.24915;
+    }
+    leakage_power () {
+      when : "!A&B&!Q";
+      value : 0.26282;
+    }
+    leakage_power () {
+      when : "!A&B&Q";
+      value : 0.26317;
+    }
+    leakage_power () {
+      when : "A&!B&!Q";
+      value : 0.32909;
+    }
+    leakage_power () {
+      when : "A&B&Q";
+      value : 0.33608;
+    }
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -396,7 +420,31 @@ library (silink_tall_typ_1p20V_25C) {
   }
   cell (tall_dff_samp) {
     area : 105.84;
-    cell_leakage_power : 0.32516;
+    cell_leakage_power : 0.32902;
+    leakage_power () {
+      when : "!D&!CLK&!Q";
+      value : 0.34169;
+    }
+    leakage_power () {
+      when : "!D&!CLK&Q";
+      value : 0.33422;
+    }
+    leakage_power () {
+      when : "!D&CLK&!Q";
+      value : 0.33397;
+    }
+    leakage_power () {
+      when : "D&!CLK&!Q";
+      value : 0.37324;
+    }
+    leakage_power () {
+      when : "D&!CLK&Q";
+      value : 0.29779;
+    }
+    leakage_power () {
+      when : "D&CLK&Q";
+      value : 0.2932;
+    }
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -502,6 +550,14 @@ library (silink_tall_typ_1p20V_25C) {
   cell (tall_div2) {
     area : 105.84;
     cell_leakage_power : 0.36516;
+    leakage_power () {
+      when : "!CLK&!Q";
+      value : 0.38816;
+    }
+    leakage_power () {
+      when : "CLK&Q";
+      value : 0.34216;
+    }
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -671,7 +727,31 @@ library (silink_tall_typ_1p20V_25C) {
   }
   cell (tall_tdc_dl) {
     area : 120.96;
-    cell_leakage_power : 0.40275;
+    cell_leakage_power : 0.40704;
+    leakage_power () {
+      when : "!IN&!CLK&!Q";
+      value : 0.42071;
+    }
+    leakage_power () {
+      when : "!IN&!CLK&Q";
+      value : 0.41312;
+    }
+    leakage_power () {
+      when : "!IN&CLK&!Q";
+      value : 0.41299;
+    }
+    leakage_power () {
+      when : "IN&!CLK&!Q";
+      value : 0.45212;
+    }
+    leakage_power () {
+      when : "IN&!CLK&Q";
+      value : 0.37659;
+    }
+    leakage_power () {
+      when : "IN&CLK&Q";
+      value : 0.36674;
+    }
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -833,7 +913,31 @@ library (silink_tall_typ_1p20V_25C) {
   }
   cell (tall_tdc_vn) {
     area : 193.54;
-    cell_leakage_power : 0.55069;
+    cell_leakage_power : 0.53975;
+    leakage_power () {
+      when : "!INS&!INF&!Q";
+      value : 0.53692;
+    }
+    leakage_power () {
+      when : "!INS&!INF&Q";
+      value : 0.53693;
+    }
+    leakage_power () {
+      when : "!INS&INF&!Q";
+      value : 0.60078;
+    }
+    leakage_power () {
+      when : "INS&!INF&!Q";
+      value : 0.4988;
+    }
+    leakage_power () {
+      when : "INS&!INF&Q";
+      value : 0.49881;
+    }
+    leakage_power () {
+      when : "INS&INF&Q";
+      value : 0.56623;
+    }
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;

@@ -61,8 +61,8 @@ At the grid centre (0.1 ns input transition, 0.01 pF load).
 
 | corner | leakage (nW) | input capacitance (fF) |
 |---|---|---|
-| tt | 0.2943 | A 18.71, B 18.19 |
-| ss | 1.4602 | A 18.29, B 18.05 |
+| tt | 0.2815 | A 18.71, B 18.19 |
+| ss | 1.3255 | A 18.29, B 18.05 |
 
 ## Checks
 

@@ -63,8 +63,8 @@ At the grid centre (0.1 ns input transition, 0.01 pF load).
 
 | corner | leakage (nW) | input capacitance (fF) |
 |---|---|---|
-| tt | 0.3252 | D 5.91, CLK 5.47 |
-| ss | 1.6411 | D 5.78, CLK 5.34 |
+| tt | 0.3290 | D 5.91, CLK 5.47 |
+| ss | 1.6501 | D 5.78, CLK 5.34 |
 
 ## Checks
 

@@ -69,8 +69,8 @@ At the grid centre (0.1 ns input transition, 0.01 pF load).
 
 | corner | leakage (nW) | input capacitance (fF) |
 |---|---|---|
-| tt | 0.4027 | IN 5.01, CLK 5.73 |
-| ss | 2.0226 | IN 4.88, CLK 5.60 |
+| tt | 0.4070 | IN 5.01, CLK 5.73 |
+| ss | 2.0349 | IN 4.88, CLK 5.60 |
 
 ## Checks
 

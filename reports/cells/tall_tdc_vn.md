@@ -76,8 +76,8 @@ At the grid centre (0.1 ns input transition, 0.01 pF load).
 
 | corner | leakage (nW) | input capacitance (fF) |
 |---|---|---|
-| tt | 0.5507 | INS 5.67, INF 5.57 |
-| ss | 2.7945 | INS 5.50, INF 5.44 |
+| tt | 0.5397 | INS 5.67, INF 5.57 |
+| ss | 2.7017 | INS 5.50, INF 5.44 |
 
 ## Checks
 
