@@ -52,8 +52,10 @@ class Library(unittest.TestCase):
             for corner in ("tt", "ss"):
                 self.assertTrue(any(r.startswith(f"{cell},{corner},") for r in rows), (cell, corner))
         buf = [r.split(",") for r in rows if r.startswith("cml_buf,")]
-        for r in buf:
-            self.assertTrue(all(r[i] for i in range(2, 11)), f"empty measured column in {r}")
+        for r in buf:       # the rate is searched at the rate corners only (fmax_ghz, column 6, empty at ff)
+            self.assertTrue(all(r[i] for i in range(2, 11) if i != 6 or r[1] in bench.RATE_CORNERS),
+                            f"empty measured column in {r}")
+            self.assertEqual(bool(r[6]), r[1] in bench.RATE_CORNERS, r)
 
     def test_one_delay_per_cell_resimulated_within_10_percent(self):
         table = (self.out / "reports/cml.csv").read_text()
