@@ -241,28 +241,27 @@ the cost, both measured here:
   the batch of them 41 (47 with system time), measured alone on an idle machine. The merged TDC block, with nothing else running beside it, is checked with the deck's
   tables on every core (`--mp` = cores).
 
-Measured, `.ci/run` on fresh clones of main (at 87c7bf0) run side by side on this 8-core machine,
-one pinned to cores 0 and 1, the other to cores 2 to 7 (151 tests passed, 0 skipped, in each; wall
-is the whole `.ci/run`, set-up of the venv included; CPU is `make test`'s own count, user plus
-system, children included, from `build/ci_time.md`):
+Measured, `.ci/run` on a fresh clone of main (at 94a4a2b), pinned to cores 0 and 1 with nothing
+else running on the machine (163 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
+venv included; CPU is `make test`'s own count, user plus system, children included, from
+`build/ci_time.md`):
 
 | machine | command | wall | CPU |
 |---|---|---|---|
-| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 992 s (16 min 32 s) | 28 CPU-minutes |
-| 6 cores (cores 2 to 7) | `taskset -c 2-7 bash .ci/run` | 526 s (8 min 46 s) | 29 CPU-minutes |
+| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1989 s (33 min 9 s) | 58 CPU-minutes |
 
-On 2 cores the shared build took 686 s of it (cells 580 s, the batched DRC 91 s beside them, kit
-references 30 s, block 74 s); the crash stand-in tests (`tests.test_toolruns.KitDrcCrashes`) 91 s,
-the unmet list's one-cell build (`tests.test_unmet.OneCellBuild`) 13 s, the package's structure
-(`tests.test_structure`: imports, sizes, adding a cell) 4 s. A run alone on cores 0 and 1 (at
-2f0a9d5) took 1034 s; the one before the restructuring (at 652fdc0, 142 tests) 980 s on 2 cores and
-473 s on 6. The previous measurement (at a177a56, 122 tests) was 1673 s and 45 CPU-minutes on 2
-cores, 791 s on 6, with the same commands, on the same shared-build code: the cause of the
-difference was not found (run-to-run and machine load are the suspects; both figures are as
-measured).
+Of it the shared build took 1466 s (cells 1014 s, the slowest `cml_bbpd` at 391 s; the batched DRC
+139 s beside them; kit references 58 s; block 119 s; the independent bench 270 s), the crash
+stand-in tests (`tests.test_toolruns.KitDrcCrashes`) 149 s, the stub block flow 95 s, the planted
+faults of the independent bench 8 s (their decks are the build's, run once per process). The same
+`.ci/run` at 87c7bf0 took 992 s on 2 cores; this machine is slower than it was then: the build of
+main before the issue "Figures a library user would measure..." (at 02de59d) took 1056 s wall and
+51 CPU-minutes with `python -m silink build --jobs 3` on cores 2 to 4 while the build at 94a4a2b
+took 1287 s and 61 CPU-minutes beside it on cores 5 to 7 (+20 % CPU: the independent bench, the
+longer clock-to-Q and setup/hold decks, the divide-by-two searches).
 
-`make` alone (the build, 6 cores, in the clone after its `.ci/run`) took 476 s and left `git status`
-clean. The stage times of the last `.ci/run` are in `build/ci_time.md` of its clone.
+`make` and `make test` leave `git status` clean (checked on both clones). The stage times of the last
+`.ci/run` are in `build/ci_time.md` of its clone.
 
 ## Cells (CML library, sg13_lv devices, VDD 1.2 V)
 
