@@ -8,7 +8,6 @@ leave open are the build's: see SEED_B).
 from __future__ import annotations
 
 import functools
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -199,14 +198,6 @@ def edges(events: dict) -> list[tuple[float, str, int]]:
 
 # =========================================================================== netlists and the bench
 @functools.lru_cache(maxsize=None)
-def subckt_ports(path: str, name: str) -> tuple[str, ...]:
-    text = Path(path).read_text()
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+((?:[^\n]*)(?:\n\+[^\n]*)*)", text, re.I | re.M)
-    if not m:
-        raise SilinkError(f"{path} holds no .subckt {name}")
-    return tuple(m.group(1).replace("\n+", " ").split())
-
-
 def kit_spice() -> Path:
     return tech.kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 
@@ -235,7 +226,7 @@ class Deck:
         path = path or self.netlist(subckt)
         if str(path) not in self.includes:
             self.includes.append(str(path))
-        ports = subckt_ports(str(path), subckt)
+        ports = spice.subckt_ports(path, subckt)
         missing = [p for p in conns if p not in ports]
         if missing:
             raise SilinkError(f"{self.cell} {self.corner}: {subckt} in {path} has no pin {', '.join(missing)} "

@@ -25,13 +25,11 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-import klayout.db as kdb
-
 from silink.crosscheck import spice
 from silink.crosscheck.cml_decks import (EDGE, KINDS, PS, SETTLE, SKIP, WIRE, Deck, Kind, Port, clock, edges,
                                          expected, level, pattern, vout, zero)
 from silink.crosscheck.compare import Comparison
-from silink.crosscheck.inputs import Inputs
+from silink.crosscheck.inputs import Inputs, layout_area_um2
 from silink.errors import SilinkError
 from silink.kit import tech
 from silink.limits import gates
@@ -246,22 +244,6 @@ def bias_job(inp: Inputs, corner: str) -> Job:
 
 # =========================================================================== areas
 @functools.lru_cache(maxsize=None)
-def area_um2(gds: Path, cell: str) -> float:
-    """width x height of the cell's prBoundary in its GDS."""
-    if not Path(gds).is_file():
-        raise SilinkError(f"{cell}: layout {gds} is missing")
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    c = ly.cell(cell)
-    if c is None:
-        raise SilinkError(f"{cell}: {gds} holds no cell {cell}")
-    li = ly.find_layer(*tech.layer("prBoundary.boundary"))
-    box = c.dbbox_per_layer(li) if li is not None else kdb.DBox()
-    if box.empty():
-        raise SilinkError(f"{cell}: no prBoundary shape in {gds}")
-    return box.width() * box.height()
-
-
 # =========================================================================== the comparisons
 def _number(text: str, what: str) -> float | None:
     if text is None or text.strip() == "":
@@ -345,7 +327,7 @@ def _plan(inp: Inputs, w: tuple, need) -> Callable[[dict], object]:
             inp.layouts.get(cell)
         if gds is None:
             raise SilinkError(f"{cell}: the independent bench needs its layout (GDS), which the inputs do not name")
-        a = area_um2(Path(gds), cell)
+        a = layout_area_um2(Path(gds), cell)
         return lambda res: a
     if cell in ("cml_term100", "cml_term50") or (cell == "cml_bias" and col != "tail_ua"):
         raise SilinkError(f"{CML} {cell} {corner}: {col} is filled, but the cell has no such figure")

@@ -7,7 +7,10 @@ import io
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as kdb
+
 from silink.errors import SilinkError
+from silink.kit import tech
 
 
 @dataclass
@@ -33,3 +36,19 @@ class Inputs:
             return self.netlists[cell]
         except KeyError:
             raise SilinkError(f"the independent bench needs the extracted netlist of {cell}") from None
+
+
+def layout_area_um2(gds: Path, cell: str) -> float:
+    """Width x height of the cell's prBoundary in its GDS."""
+    if not Path(gds).is_file():
+        raise SilinkError(f"{cell}: layout {gds} is missing")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    if c is None:
+        raise SilinkError(f"{cell}: {gds} holds no cell {cell}")
+    li = ly.find_layer(*tech.layer("prBoundary.boundary"))
+    box = c.dbbox_per_layer(li) if li is not None else kdb.DBox()
+    if box.empty():
+        raise SilinkError(f"{cell}: no prBoundary shape in {gds}")
+    return box.width() * box.height()

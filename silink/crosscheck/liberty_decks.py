@@ -143,20 +143,6 @@ class Cell:
         return next((o for o in self.outputs if variables(self.functions.get(o, "")) & {"IQ", "IQN"}), None)
 
 
-def subckt_ports(path: Path, name: str) -> list[str]:
-    lines = Path(path).read_text().splitlines()
-    for i, line in enumerate(lines):
-        toks = line.split()
-        if len(toks) >= 2 and toks[0].lower() == ".subckt" and toks[1] == name:
-            ports = toks[2:]
-            for nxt in lines[i + 1:]:
-                if not nxt.startswith("+"):
-                    break
-                ports += nxt[1:].split()
-            return [p for p in ports if "=" not in p]
-    raise SilinkError(f"{path} holds no .subckt {name}")
-
-
 def solve(expr: str, want: int, q: int | None, free: list[str], fixed: dict | None = None) -> dict | None:
     """Values of `free` (inputs) for which `expr` gives `want` at state q (at both states when q is
     None); None where there are none."""

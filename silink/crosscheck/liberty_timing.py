@@ -95,7 +95,7 @@ class Lib:
             vname = pg.attrs.get("voltage_name", pg.args[0])
             ground = pg.attrs.get("pg_type", "").endswith("ground")
             supplies[pg.args[0]] = 0.0 if ground else self.vmap.get(vname, self.vdd)
-        return ld.Cell(cname, net, ld.subckt_ports(net, cname), ins, outs, funcs, ff, arcs, cons, supplies,
+        return ld.Cell(cname, net, spice.subckt_ports(net, cname), ins, outs, funcs, ff, arcs, cons, supplies,
                        [pg.args[0] for pg in g.all("pg_pin")])
 
 

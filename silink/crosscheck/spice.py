@@ -37,6 +37,21 @@ def header(model_corner: str, temp: float) -> str:
             f".option rshunt=1e15\n")
 
 
+def subckt_ports(path: Path, name: str) -> list[str]:
+    """The ports of `.subckt name` in a netlist (continuation lines joined, parameters left out)."""
+    lines = Path(path).read_text().splitlines()
+    for i, line in enumerate(lines):
+        toks = line.split()
+        if len(toks) >= 2 and toks[0].lower() == ".subckt" and toks[1] == name:
+            ports = toks[2:]
+            for nxt in lines[i + 1:]:
+                if not nxt.startswith("+"):
+                    break
+                ports += nxt[1:].split()
+            return [p for p in ports if "=" not in p]
+    raise SilinkError(f"{path} holds no .subckt {name}")
+
+
 def measure_names(deck: str) -> list[str]:
     return [m.group(1).lower() for m in _MEAS.finditer(deck)]
 

@@ -18,12 +18,11 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
-import klayout.db as kdb
-
 from silink.crosscheck import liberty_text as lt
 from silink.crosscheck import spice
 from silink.crosscheck.compare import Comparison
-from silink.crosscheck.inputs import Inputs
+from silink.crosscheck.inputs import Inputs, layout_area_um2
+from silink.crosscheck.liberty_decks import evaluate
 from silink.errors import SilinkError
 from silink.kit import corners
 from silink.limits import gates
@@ -62,16 +61,6 @@ class Cell:
     supplies: dict             # pg pin -> volts (0: ground)
 
 
-def _truth(expr: str, env: dict) -> int:
-    """A Liberty function (! & * | + parentheses, 0/1) of 0/1 values."""
-    if not re.fullmatch(r"[\w\s!&*|+()]*", expr):
-        raise SilinkError(f"tall_figures: cannot read the function '{expr}'")
-    py = re.sub(r"[A-Za-z_]\w*", lambda m: f"_v[{m.group(0)!r}]", expr)
-    for a, b in (("!", " not "), ("&", " and "), ("*", " and "), ("|", " or "), ("+", " or ")):
-        py = py.replace(a, b)
-    return int(bool(eval(py, {"__builtins__": {}}, {"_v": {k: bool(v) for k, v in env.items()}})))
-
-
 def _cell(inp: Inputs, text: str, g: lt.Group, nom: float) -> Cell:
     vmap = {n: float(v) for n, v in re.findall(r"voltage_map\s*\(\s*(\w+)\s*,\s*([-+\d.eE]+)\s*\)", text)}
     sup = {pg.args[0]: 0.0 if "ground" in pg.attrs.get("pg_type", "") else
@@ -80,9 +69,7 @@ def _cell(inp: Inputs, text: str, g: lt.Group, nom: float) -> Cell:
     ins = [n for n, p in pins.items() if p.attrs.get("direction") == "input"]
     outs = [n for n, p in pins.items() if p.attrs.get("direction") == "output"]
     net = inp.netlist(g.args[0])
-    m = re.search(rf"^\s*\.subckt\s+{re.escape(g.args[0])}\s+([^\n]*)", re.sub(r"\n\+", " ", net.read_text()),
-                  re.I | re.M)
-    ports = [p for p in m.group(1).split() if "=" not in p] if m else []
+    ports = spice.subckt_ports(net, g.args[0])
     if not ports or set(ports) - set(ins + outs) - set(sup):
         raise SilinkError(f"tall_figures: {g.args[0]}: ports {ports} of {net} are not the Liberty's pins")
     ff = g.find("ff")
@@ -107,7 +94,7 @@ def _states(pins: list) -> list:
 def _capture_inputs(c: Cell, q: int) -> dict | None:
     """Non-clock inputs that make next_state == q whatever the state (None: a divider)."""
     return next((st for st in _states([p for p in c.inputs if p != c.ff[0]])
-                 if all(_truth(c.ff[1], {**st, "IQ": s, "IQN": 1 - s}) == q for s in (0, 1))), None)
+                 if all(evaluate(c.ff[1], {**st, "IQ": s, "IQN": 1 - s}) == q for s in (0, 1))), None)
 
 
 class Deck:
@@ -221,7 +208,7 @@ def dynamic(inp: Inputs, c: Cell, pvt: Pvt, rel: str | None, out: str | None, cl
                   for i in (1, 2)]
         else:
             st = next((s for s in _states([p for p in c.inputs if p != rel])
-                       if len({_truth(c.functions[out], {**s, rel: x}) for x in (0, 1)}) == 2), None)
+                       if len({evaluate(c.functions[out], {**s, rel: x}) for x in (0, 1)}) == 2), None)
             if st is None:
                 raise SilinkError(f"tall_figures: {c.name}: no side state sensitizes {rel} -> {out}")
             k = d.add(c, _warm(c, {**{p: (v, []) for p, v in st.items()},
@@ -284,7 +271,7 @@ def _flop_run(inp: Inputs, c: Cell, pvt: Pvt, early: bool = False) -> list:
     out = []
     for (st, q, k), (ws, qm) in zip(items, reads):
         held = [int(r[x] > pvt.vdd / 2) ^ (c.functions[qout] == "IQN") for x in qm]
-        q = (_truth(c.ff[1], {**st, "IQ": q, "IQN": 1 - q}) if st[clk] else q) if _capture_inputs(c, q) is not None \
+        q = (evaluate(c.ff[1], {**st, "IQ": q, "IQN": 1 - q}) if st[clk] else q) if _capture_inputs(c, q) is not None \
             else held[0]            # captured again at a last edge; a divider: the state it was left in
         p = [-sum(v * r[n] for v, n in w) * 1e9 for w in ws]
         val = p[0] if early else next((b for a, b, g in zip(p[::2], p[1::2], held)
@@ -306,8 +293,8 @@ def _leakage(inp: Inputs, c: Cell, pvt: Pvt, whens: tuple, early: bool = False) 
             raise Unsettled(f"{c.name} at {pvt.models}: " + (why + "; ".join(bad) if bad else "no state"))
         return sum(v for *_, v in sel) / len(sel)
     env = [{**st, "IQ": q or 0, "IQN": 1 - (q or 0)} for st, q, _ in res]     # a `when` may name an output (Q)
-    env = [{**e, **{o: _truth(c.functions[o], e) for o in c.outputs if c.functions.get(o)}} for e in env]
-    per = [mean([x for x, e in zip(res, env) if _truth(w, e)]) for w in whens]
+    env = [{**e, **{o: evaluate(c.functions[o], e) for o in c.outputs if c.functions.get(o)}} for e in env]
+    per = [mean([x for x, e in zip(res, env) if evaluate(w, e)]) for w in whens]
     return per, (sum(per) / len(per) if per else mean(res)), res
 
 
@@ -357,16 +344,6 @@ def tdc_lsb_ps(inp: Inputs, c: Cell, pvt: Pvt) -> float:
     r = d.run(inp, f"{c.name}_tdc", TDC_T1 + 5.0, TDC_MAXSTEP)
     dl = [sum(r[x] for x in ms[pin]) / 2 * 1e12 for pin, _ in lines]
     return dl[0] - sum(dl[1:])
-
-
-def area_um2(gds: Path) -> float:
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    li = ly.find_layer(189, 4)
-    if li is None:
-        raise SilinkError(f"tall_figures: {gds} has no prBoundary (189/4)")
-    box = ly.top_cell().dbbox_per_layer(li)
-    return box.width() * box.height()
 
 
 def _arc(g: lt.Group) -> tuple | None:
@@ -453,7 +430,7 @@ def comparisons(inp: Inputs) -> list[Comparison]:
         if row.get("area_um2"):
             if name not in inp.layouts:
                 raise SilinkError(f"tall_figures: no layout of {name}")
-            add(src, name, corner, "area_um2", row["area_um2"], gates.XC_AREA, pool.submit(area_um2, inp.layouts[name]),
+            add(src, name, corner, "area_um2", row["area_um2"], gates.XC_AREA, pool.submit(layout_area_um2, inp.layouts[name], name),
                 lambda r, n=len(row["area_um2"].partition(".")[2]): round(r, n))     # at the file's precision
         if any(row.get(k) for k in ("delay_ps", "energy_fj", "leakage_nw")):
             c, g = cell_at(name, corner)
