@@ -37,8 +37,9 @@ def bias_point(ctx: Context, corner: str) -> dict[str, float]:
 
 # --------------------------------------------------------------------------- buffer
 def _buffer_deck(ctx: Context, cell, corner: str, source: str, analysis: str, driver: bool = True) -> str:
-    """`source` drives nets inp/inn: into a driver buffer whose output (ap/an) is the DUT's input, or
-    (driver False) into the DUT directly, like every other cell's ideal sources."""
+    """The buffer under test (DUT, input nets ap/an) on its own supply, loaded by one buffer and the
+    wire capacitance. `driver`: a driver buffer from nets inp/inn drives the DUT; else `source` drives
+    the DUT's input nets itself, like every other cell's ideal sources (`_diff_source`'s `net`)."""
     pex = ctx.netlist(cell.name)
     bias = ctx.netlist("cml_bias")
 
@@ -49,27 +50,25 @@ def _buffer_deck(ctx: Context, cell, corner: str, source: str, analysis: str, dr
         sim.header(corner) + _includes(ctx, [cell.name, "cml_bias"]).rstrip(),
         f"Vdd vdd 0 {sim.VDD}", f"Vdut vdut 0 {sim.VDD}",
         sim.instance("bias", bias, "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"}),
-        source if driver else source.replace(" inp ", " ap ").replace(" inn ", " an "),
+        source,
         buf("drv", "in", "a", "vdd") if driver else "", buf("dut", "a", "b", "vdut"), buf("load", "b", "c", "vdd"),
         f"Cwp bp 0 {cell.wire_cap_ff}f", f"Cwn bn 0 {cell.wire_cap_ff}f",
         analysis, ""])
 
 
-def _diff_source(swing: float, kind: str, f: float = 0.0) -> str:
-    """Differential CML-level input: high = VDD, low = VDD - swing."""
+def _diff_source(swing: float, kind: str, f: float = 0.0, net: str = "in") -> str:
+    """Differential CML-level input on nets <net>p / <net>n: high = VDD, low = VDD - swing."""
     hi, lo = sim.VDD, sim.VDD - swing
-    cm, amp = (hi + lo) / 2, swing / 2
+    p, n = f"{net}p", f"{net}n"
     if kind == "high":
-        return f"Vip inp 0 {hi}\nVin inn 0 {lo}"
+        return f"Vip {p} 0 {hi}\nVin {n} 0 {lo}"
     if kind == "low":
-        return f"Vip inp 0 {lo}\nVin inn 0 {hi}"
-    if kind == "sine":
-        return f"Vip inp 0 SIN({cm} {amp} {f})\nVin inn 0 SIN({cm} {-amp} {f})"
+        return f"Vip {p} 0 {lo}\nVin {n} 0 {hi}"
     if kind == "pulse":
         per, tr = 1 / f, 20e-12
         pw = per / 2 - tr
-        return (f"Vip inp 0 PULSE({lo} {hi} 0 {tr} {tr} {pw} {per})\n"
-                f"Vin inn 0 PULSE({hi} {lo} 0 {tr} {tr} {pw} {per})")
+        return (f"Vip {p} 0 PULSE({lo} {hi} 0 {tr} {tr} {pw} {per})\n"
+                f"Vin {n} 0 PULSE({hi} {lo} 0 {tr} {tr} {pw} {per})")
     raise ValueError(kind)
 
 
@@ -79,7 +78,8 @@ def buffer_swing(ctx: Context, cell, corner: str) -> dict[str, float]:
     supply current) and polarity."""
     st = {}
     for state in ("high", "low"):
-        deck = _buffer_deck(ctx, cell, corner, _diff_source(cell.stated_swing_mv / 1000, state), ".op", driver=False)
+        deck = _buffer_deck(ctx, cell, corner, _diff_source(cell.stated_swing_mv / 1000, state, net="a"), ".op",
+                            driver=False)
         o = sim.run(deck, ctx.workdir / corner, f"buf_dc_{state}", ["v(bp)", "v(bn)", "i(vdut)"])
         st[state] = {k: float(v[0]) for k, v in o.items()}
     hi, lo = st["high"], st["low"]
@@ -119,8 +119,8 @@ def buffer_eye_ok(ctx: Context, cell, corner: str, f: float, bits: int = 10) -> 
     seq = stimuli.prbs7(bits)
     ev = stimuli.bits(per, 0.0, seq)
     hi, lo = levels.levels(1, cell.stated_swing_mv / 1000)
-    src = (f"Vip inp 0 {stimuli.pwl(ev, hi, lo, edge, False)}\n"
-           f"Vin inn 0 {stimuli.pwl(ev, hi, lo, edge, True)}")
+    src = (f"Vip ap 0 {stimuli.pwl(ev, hi, lo, edge, False)}\n"
+           f"Vin an 0 {stimuli.pwl(ev, hi, lo, edge, True)}")
     deck = _buffer_deck(ctx, cell, corner, src, f".tran {per / 100:.4g} {bits * per:.6g}", driver=False)
     o = sim.run(deck, ctx.workdir / corner, "buf_rate", ["v(bp)", "v(bn)"])
     at = [(k + 1) * per for k in range(2, bits)]

@@ -239,7 +239,7 @@ def toggle_rate_ghz(ctx, cell, corner: str) -> float:
     """fmax_ghz: a flip-flop's divide-by-two toggle rate (`divide_ok_at`) when the cell has
     `divide_fed`; else the highest rate of its rate stimulus at which every sample matches the model
     with an eye of SETTLE_FRACTION of the stated swing. Bisection by count (bench.max_rate_ghz)."""
-    if getattr(cell, "divide_fed", None):
+    if cell.divide_fed:
         return max_rate_ghz(lambda f: divide_ok_at(ctx, cell, corner, f))
 
     def ok_at(f: float) -> bool:

@@ -22,7 +22,7 @@ from silink.characterize.nldm_method import (CONSTRAINT_POINTS, CONSTRAINT_RANGE
                                              CLOCK_LOW_NS, CON_MAXSTEP_NS, CORRECT_TOL, DELAY_TH, LEAK_DOUBLINGS, LEAK_RUN_NS,
                                              LEAK_SETTLED, LEAK_SETTLED_FLOOR_NW, PUSHOUT, PUSHOUT_REF_NS, CharSpec,
                                              LOADS_PF, RAMP_FULL, SETTLE_NS, SLEWS_NS, SLEW_MID_NS, Timing, node)
-from silink.characterize.waves import integral_of, last_crossing, value_at
+from silink.characterize.waves import integral_of, last_crossing, mean_power, value_at
 from silink.errors import SilinkError
 from silink.kit.corners import Corner, corner_of
 from silink.limits import gate, gates
@@ -196,8 +196,8 @@ def _settled_power(b, items: list, workdir: Path, tag: str, out_pin: str | None 
         out, moving = [], []
         for st, k in items:
             p = b.power(o, k)
-            last = integral_of(t, p, 0.8 * tend, tend) / (0.2 * tend * 1e-9) * 1e9
-            before = integral_of(t, p, 0.6 * tend, 0.8 * tend) / (0.2 * tend * 1e-9) * 1e9
+            last = mean_power(t, p, 0.8 * tend, tend) * 1e9
+            before = mean_power(t, p, 0.6 * tend, 0.8 * tend) * 1e9
             if abs(last - before) > max(LEAK_SETTLED * abs(last), LEAK_SETTLED_FLOOR_NW):
                 moving.append(f"{st}: {before:.4g} -> {last:.4g} nW")
             if out_pin:

@@ -27,7 +27,7 @@ def integral_of(t_ns: np.ndarray, y: np.ndarray, a: float, b: float) -> float:
 _trapezoid = getattr(np, "trapezoid", None) or np.trapz      # numpy 2 renamed it
 
 
-def _cross(t: np.ndarray, v: np.ndarray, level: float, a: float, b: float, rising: bool) -> float:
+def last_crossing(t: np.ndarray, v: np.ndarray, level: float, a: float, b: float, rising: bool) -> float:
     """Last crossing of `level` in direction `rising` within [a, b] ns (nan if none)."""
     m = (t >= a) & (t <= b)
     tt, vv = t[m], v[m] - level
@@ -39,27 +39,26 @@ def _cross(t: np.ndarray, v: np.ndarray, level: float, a: float, b: float, risin
     return float(tt[i] - vv[i] * (tt[i + 1] - tt[i]) / (vv[i + 1] - vv[i]))
 
 
-def last_crossing(t: np.ndarray, v: np.ndarray, level: float, a: float, b: float, rising: bool) -> float:
-    """Time (ns) of the last crossing of `level` in direction `rising` within [a, b] (nan if none)."""
-    return _cross(t, v, level, a, b, rising)
-
-
 def edge_timing(t, v, vdd, a, b, rising, t_in50):
     """Delay (from t_in50) and 20-80 transition of an output edge in [a, b]."""
-    t50 = _cross(t, v, DELAY_TH * vdd, a, b, rising)
-    tl = _cross(t, v, SLEW_LO * vdd, a, b, rising)
-    th = _cross(t, v, SLEW_HI * vdd, a, b, rising)
+    t50 = last_crossing(t, v, DELAY_TH * vdd, a, b, rising)
+    tl = last_crossing(t, v, SLEW_LO * vdd, a, b, rising)
+    th = last_crossing(t, v, SLEW_HI * vdd, a, b, rising)
     return t50 - t_in50, abs(th - tl)
 
 
 STATIC_WINDOW_NS = 0.25     # static power is the mean over this long before a window's ends
 
 
+def mean_power(t: np.ndarray, p: np.ndarray, a: float, b: float) -> float:
+    """Mean of the power p over [a, b] ns, W."""
+    return integral_of(t, p, a, b) / ((b - a) * 1e-9)
+
+
 def _static_power(t: np.ndarray, p: np.ndarray, end: float) -> float:
     """Mean power over [end - STATIC_WINDOW_NS, end - 0.01 ns]: quiet before an edge. A sample at
     the edge itself is no good: a ramp's start is a breakpoint where the current steps."""
-    a, b = end - STATIC_WINDOW_NS, end - 0.01
-    return integral_of(t, p, a, b) / ((b - a) * 1e-9)
+    return mean_power(t, p, end - STATIC_WINDOW_NS, end - 0.01)
 
 
 def dynamic_energy(t: np.ndarray, p: np.ndarray, a: float, e: float) -> float:

@@ -14,7 +14,7 @@ from typing import Callable
 import klayout.db as db
 
 from silink.characterize import cml_function, sim
-from silink.characterize.bench import Context, Measured, over_corners
+from silink.characterize.bench import RATE_CORNERS, Context, Measured, over_corners
 from silink.characterize.cml_function import Port
 from silink.cml import levels
 from silink.cml.cells.cml_dff import CmlDff
@@ -109,7 +109,7 @@ def extract_kit_cell(name: str, workdir: Path) -> tuple[Path, float]:
 
 
 def run_all(cells_built: list[str], pex: dict[str, Path], build_dir: Path,
-            corners: tuple[str, ...] = cml_function.RATE_CORNERS) -> tuple[dict[str, Measured], dict[str, float], dict[str, Path]]:
+            corners: tuple[str, ...] = RATE_CORNERS) -> tuple[dict[str, Measured], dict[str, float], dict[str, Path]]:
     """Extract and measure every kit reference that a built CML cell is paired with: the
     measurements, areas and extracted netlists (by the copy's name, ref_<kit cell>)."""
     from concurrent.futures import ThreadPoolExecutor
