@@ -104,7 +104,7 @@ class Netlist(unittest.TestCase):
             macros, sites = lef_read.read_lef(lef)
             self.assertIn(row.SITE, sites)
             self.assertEqual(set(tdc.CELLS) - set(macros), set())
-            self.assertEqual(sorted(macros["tall_buf_1"].signal_pins), ["A", "Y"])
+            self.assertEqual(sorted(lef_read.signal_pins(macros["tall_buf_1"])), ["A", "Y"])
             self.assertEqual(sum(t.count("MACRO tall_buf_1\n") for t in (p.read_text() for p in lef)), 1)
             buf_lib = lib[0].read_text().split("cell (tall_buf_1)")[1].split("cell (")[0]
             self.assertIn("pin (Y)", buf_lib)

@@ -1,79 +1,19 @@
-"""LEF reading for the block flow: macros, their pins and sites, and the pin *roles* of the
-library's cells (`PIN_ROLES`, the one table of accepted pin names; `SUPPLY_PINS`, the block's
-supply nets).
+"""The library's LEF as the block flow reads it (through views.lef_text, the one LEF reader): the
+pin *roles* of the library's cells (`PIN_ROLES`, the one table of accepted pin names) and the
+block's supply nets (`SUPPLY_PINS`).
 """
 from __future__ import annotations
 
-import re
-from dataclasses import dataclass, field
-from pathlib import Path
-
 from silink.errors import SilinkError
+from silink.views.lef_text import LefMacro, LefPin, read_lef  # noqa: F401 (read_lef: the block flow's reader)
 
 
 SUPPLY_PINS = {"VDD": "power", "VSS": "ground", "VBN": "power", "VDDQ": "power"}   # pin name = block net
 
 
-# ---------------------------------------------------------------------------------------------
-# LEF reading
-
-@dataclass
-class LefPin:
-    name: str
-    direction: str = "INPUT"
-    use: str = "SIGNAL"
-    shapes: list[tuple[str, float, float, float, float]] = field(default_factory=list)
-
-
-@dataclass
-class LefMacro:
-    name: str
-    cls: str = ""
-    width: float = 0.0
-    height: float = 0.0
-    site: str = ""
-    pins: dict[str, LefPin] = field(default_factory=dict)
-
-    @property
-    def signal_pins(self) -> dict[str, LefPin]:
-        return {n: p for n, p in self.pins.items() if p.use not in ("POWER", "GROUND") and n not in SUPPLY_PINS}
-
-
-def read_lef(paths: list[Path]) -> tuple[dict[str, LefMacro], dict[str, tuple[float, float]]]:
-    """Macros and sites of LEF files (only what the flow needs: class, size, site, pins)."""
-    macros: dict[str, LefMacro] = {}
-    sites: dict[str, tuple[float, float]] = {}
-    for path in paths:
-        text = re.sub(r"#.*", "", Path(path).read_text())
-        for name, body in re.findall(r"^\s*SITE\s+(\S+)\s*\n(.*?)^\s*END\s+\1(?=\s)", text, re.S | re.M):
-            m = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", body)
-            if m:
-                sites[name] = (float(m.group(1)), float(m.group(2)))
-        for name, body in re.findall(r"^\s*MACRO\s+(\S+)\s*\n(.*?)^\s*END\s+\1(?=\s)", text, re.S | re.M):
-            mac = LefMacro(name)
-            head = re.split(r"^\s*(?:PIN|OBS)\b", body, maxsplit=1, flags=re.M)[0]
-            if m := re.search(r"CLASS\s+([^;]+);", head):
-                mac.cls = " ".join(m.group(1).split())
-            if m := re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", head):
-                mac.width, mac.height = float(m.group(1)), float(m.group(2))
-            if m := re.search(r"^\s*SITE\s+(\S+)", head, re.M):
-                mac.site = m.group(1)
-            for pname, pbody in re.findall(r"^\s*PIN\s+(\S+)\s*\n(.*?)^\s*END\s+\1(?=\s)", body, re.S | re.M):
-                pin = LefPin(pname)
-                if m := re.search(r"DIRECTION\s+(\w+)", pbody):
-                    pin.direction = m.group(1).upper()
-                if m := re.search(r"USE\s+(\w+)", pbody):
-                    pin.use = m.group(1).upper()
-                layer = None
-                for line in pbody.splitlines():
-                    tok = line.replace(";", " ").split()
-                    if tok and tok[0] == "LAYER":
-                        layer = tok[1]
-                    elif tok and tok[0] == "RECT" and layer:
-                        pin.shapes.append((layer, *map(float, tok[1:5])))
-                mac.pins[pname] = pin
-            macros[name] = mac
-    return macros, sites
+def signal_pins(mac: LefMacro) -> dict[str, LefPin]:
+    """A macro's signal pins: neither USE POWER / GROUND nor one of the block's supply nets."""
+    return {n: p for n, p in mac.pins.items() if p.use not in ("POWER", "GROUND") and n not in SUPPLY_PINS}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -111,7 +51,7 @@ def resolve_pins(macros: dict[str, LefMacro], cells: list[str] | None = None) ->
         if mac is None:
             errors.append(f"{cell}: not in the library LEF")
             continue
-        sig = mac.signal_pins
+        sig = signal_pins(mac)
         out[cell] = {}
         for role, names in roles.items():
             pin = next((n for n in names if n in sig), None)
