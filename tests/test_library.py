@@ -71,14 +71,21 @@ class Library(unittest.TestCase):
                     self.assertTrue(check.passed, check.detail)
 
     def test_lef_pins_sit_on_layout_pin_shapes(self):
+        """In the layout's own frame, nothing subtracted: the LEF's ORIGIN 0 0 and FOREIGN <cell> 0 0
+        put the GDS origin on the macro's lower left, so the prBoundary must start there."""
         tall_lef = (self.out / f"lib/{row.LIBRARY}.lef").read_text()
         for name, ph in self.res.phys.items():
             lef = (self.out / f"lib/{name}.lef").read_text() if name in cml(self.res) else \
                 re.search(rf"^MACRO {name}\n.*?^END {name}\n", tall_lef, re.S | re.M).group(0)
-            ox, oy = ph.builder.bbox.x1, ph.builder.bbox.y1
+            self.assertIn(f"  ORIGIN 0 0 ;\n  FOREIGN {name} 0 0 ;\n", lef, name)
+            ly = klayout.db.Layout()
+            ly.read(str(self.out / f"lib/{name}.gds"))
+            bnd = ly.cell(name).dbbox_per_layer(ly.find_layer(*tech.layer("prBoundary.boundary")))
+            self.assertEqual((bnd.left, bnd.bottom), (0, 0), f"{name}: prBoundary {bnd}")
+            self.assertIn(f"SIZE {bnd.width():.3f} BY {bnd.height():.3f} ;", lef, name)
             for net, shapes in ph.builder.pins.items():
                 for layer, b in shapes:
-                    rect = f"RECT {b.x1 - ox:.3f} {b.y1 - oy:.3f} {b.x2 - ox:.3f} {b.y2 - oy:.3f} ;"
+                    rect = f"RECT {b.x1:.3f} {b.y1:.3f} {b.x2:.3f} {b.y2:.3f} ;"
                     self.assertIn(rect, lef, f"{name} pin {net}")
 
 

@@ -101,6 +101,7 @@ def layout(cell: Cell, workdir: Path) -> Physical:
     missing = set(cell.pins) - set(b.pins)
     if missing:
         raise SilinkError(f"{cell.name}: the recipe drew no pin for {sorted(missing)}")
+    b.to_origin()       # the GDS origin is the prBoundary's lower left, where the LEF and DEF put it
     gds, cdl = workdir / f"{cell.name}.gds", workdir / f"{cell.name}.cdl"
     b.write(gds)
     cdl.write_text(sch.text)

@@ -260,6 +260,22 @@ class CellBuilder:
         self.rect("prBoundary.boundary", b)
         self.bbox = b
 
+    def to_origin(self) -> None:
+        """Move the whole drawing (every shape and label, the pins, the placed devices and the
+        boundary) so that the prBoundary's lower left is the cell's origin: the frame in which a
+        LEF macro (ORIGIN 0 0, FOREIGN <cell> 0 0) and a DEF placement put the layout."""
+        dx, dy = -self.bbox.x1, -self.bbox.y1
+        if (dx, dy) == (0, 0):
+            return
+        if abs(snap(dx) - dx) > 1e-9 or abs(snap(dy) - dy) > 1e-9:
+            raise SilinkError(f"{self.name}: prBoundary corner ({-dx}, {-dy}) is off the {GRID} um grid")
+        self.top.transform(db.Trans(db.Vector(um(dx), um(dy))))
+        self.bbox = self.bbox.moved(dx, dy)
+        self.pins = {n: [(layer, b.moved(dx, dy)) for layer, b in shapes] for n, shapes in self.pins.items()}
+        for p in self.devices.values():
+            p.bbox = p.bbox.moved(dx, dy)
+            p.terms = {k: [b.moved(dx, dy) for b in v] for k, v in p.terms.items()}
+
     # -- output -------------------------------------------------------------
     def write(self, path: Path) -> None:
         opt = db.SaveLayoutOptions()

@@ -5,9 +5,11 @@ from pathlib import Path
 
 import klayout.db as db
 
+from silink.errors import SilinkError
 from silink.kit import tech
 from silink.layout.builder import Box, CellBuilder
 from silink.limits import gate, gates
+from silink.views import lef_text
 
 LEF_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 LEF_DIR = {"input": ("INPUT", "SIGNAL"), "output": ("OUTPUT", "SIGNAL"), "inout": ("INOUT", "SIGNAL"),
@@ -20,9 +22,13 @@ def _f(x: float) -> str:
 
 def lef(b: CellBuilder, pins: dict[str, str], lef_class: str = "BLOCK", site: str | None = None) -> str:
     """Abstract LEF: SIZE from the prBoundary, pins on their real pin shapes, OBS on the rest of
-    each metal (merged metal minus the pin shapes), origin at the boundary's lower left."""
+    each metal (merged metal minus the pin shapes). Every coordinate is the layout's own: the
+    layout's origin must be the prBoundary's lower left (build.layout puts it there), the frame in
+    which ORIGIN 0 0 and FOREIGN <cell> 0 0 place the GDS cell where the macro is placed."""
     bb: Box = b.bbox
-    ox, oy = bb.x1, bb.y1
+    if (bb.x1, bb.y1) != (0, 0):
+        raise SilinkError(f"{b.name}: the prBoundary's lower left is at ({bb.x1}, {bb.y1}), not at the layout's "
+                          "origin: a LEF with FOREIGN 0 0 would place the layout off its abstract")
     out = [f"MACRO {b.name}", f"  CLASS {lef_class} ;", "  ORIGIN 0 0 ;", "  FOREIGN {} 0 0 ;".format(b.name),
            f"  SIZE {_f(bb.w)} BY {_f(bb.h)} ;", "  SYMMETRY X Y ;"]
     if site:
@@ -33,7 +39,7 @@ def lef(b: CellBuilder, pins: dict[str, str], lef_class: str = "BLOCK", site: st
         out += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
         for layer, r in b.pins[net]:
             out.append(f"      LAYER {layer} ;")
-            out.append(f"        RECT {_f(r.x1 - ox)} {_f(r.y1 - oy)} {_f(r.x2 - ox)} {_f(r.y2 - oy)} ;")
+            out.append(f"        RECT {_f(r.x1)} {_f(r.y1)} {_f(r.x2)} {_f(r.y2)} ;")
             pin_region.setdefault(layer, db.Region()).insert(r.dbox())
         out += ["    END", f"  END {net}"]
     obs = []
@@ -47,7 +53,7 @@ def lef(b: CellBuilder, pins: dict[str, str], lef_class: str = "BLOCK", site: st
                        key=lambda r: (r.y1, r.x1, r.y2, r.x2))
         if rects:
             obs.append(f"    LAYER {layer} ;")
-            obs += [f"      RECT {_f(r.x1 - ox)} {_f(r.y1 - oy)} {_f(r.x2 - ox)} {_f(r.y2 - oy)} ;" for r in rects]
+            obs += [f"      RECT {_f(r.x1)} {_f(r.y1)} {_f(r.x2)} {_f(r.y2)} ;" for r in rects]
     if obs:
         out += ["  OBS"] + obs + ["  END"]
     out.append(f"END {b.name}")
@@ -60,37 +66,62 @@ def lef_library(macros: list[str], sites: tuple[str, ...] = ()) -> str:
     return head + "".join(s + "\n" for s in sites) + "\n".join(macros) + "\nEND LIBRARY\n"
 
 
-def lef_pin_errors(lef_text: str, gds: Path, cell: str) -> list[str]:
-    """Every LEF pin rectangle must be a pin-purpose shape of the layout on the same metal, under a
-    label of the same net (LEF coordinates are relative to the prBoundary's lower left)."""
-    import re
+def lef_pin_errors(text: str, gds: Path, cell: str) -> list[str]:
+    """The LEF macro `cell` read as a placement tool reads it, against the layout in `gds`.
+
+    A placement puts the GDS cell named by FOREIGN with its origin at the macro's origin (LEF/DEF:
+    a DEF location is the lower left of the placed SIZE box; ORIGIN and FOREIGN offsets move the
+    geometry and the GDS cell from there). Our LEF gives both as 0 0 (an offset is an error here: the
+    tools differ on its sign), so the macro's frame is the GDS cell's own, and with nothing
+    subtracted: the SIZE box must be the prBoundary, and every pin rectangle a pin-purpose shape of
+    the layout on the same metal under a label of the same net."""
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(cell)
-    bnd = ly.find_layer(*tech.layer("prBoundary.boundary"))
-    origin = top.bbox_per_layer(bnd).p1 if bnd is not None else top.bbox().p1
+    if top is None:
+        return [f"{cell}: no cell {cell} in {gds}"]
+    macros, _ = lef_text.read_lef_text(text)
+    mac = macros.get(cell)
+    if mac is None:
+        return [f"{cell}: the LEF has no MACRO {cell}"]
     errors = []
-    for pin, body in re.findall(r"PIN (\S+)\n(.*?)END \1", lef_text, re.S):
-        layer = None
-        for line in body.splitlines():
-            line = line.strip()
-            if line.startswith("LAYER"):
-                layer = line.split()[1]
-            elif line.startswith("RECT") and layer:
-                x1, y1, x2, y2 = (float(v) for v in line.split()[1:5])
-                want = db.Box(tech.um(x1), tech.um(y1), tech.um(x2), tech.um(y2)).moved(origin.x, origin.y)
-                li = ly.find_layer(*tech.layer(f"{layer}.pin"))
-                ti = ly.find_layer(*tech.layer(f"{layer}.text"))
-                shapes = [s.bbox() for s in top.shapes(li).each()] if li is not None else []
-                texts = [(s.text_string, db.Point(s.text.x, s.text.y)) for s in top.shapes(ti).each()
-                         if s.is_text()] if ti is not None else []
-                if want not in shapes:
-                    errors.append(f"{cell} pin {pin}: LEF RECT {x1} {y1} {x2} {y2} on {layer} is no pin shape")
-                elif not any(t == pin and want.contains(p) for t, p in texts):
-                    errors.append(f"{cell} pin {pin}: the pin shape on {layer} carries no {pin} label")
+    if mac.origin not in (None, (0.0, 0.0)):
+        errors.append(f"{cell}: ORIGIN {mac.origin[0]} {mac.origin[1]}, not 0 0")
+    if mac.foreign is None:
+        errors.append(f"{cell}: no FOREIGN statement (no layout cell named for the macro)")
+    elif mac.foreign[0] != cell or mac.foreign[1:] != (0.0, 0.0):
+        errors.append(f"{cell}: FOREIGN {' '.join(map(str, mac.foreign))}, not {cell} 0 0")
+    bnd = ly.find_layer(*tech.layer("prBoundary.boundary"))
+    pr = top.bbox_per_layer(bnd) if bnd is not None else db.Box()
+    size = db.Box(0, 0, tech.um(mac.width), tech.um(mac.height))
+    if not mac.size_given:
+        errors.append(f"{cell}: no SIZE statement")
+    elif pr.empty() or pr != size:
+        got = "none" if pr.empty() else str(pr.to_dtype(ly.dbu))
+        errors.append(f"{cell}: SIZE box (0,0;{mac.width},{mac.height}) is not the layout's prBoundary ({got})")
+    for pin in mac.pins.values():
+        for layer, x1, y1, x2, y2 in pin.shapes:
+            want = db.Box(tech.um(x1), tech.um(y1), tech.um(x2), tech.um(y2))
+            li = ly.find_layer(*tech.layer(f"{layer}.pin"))
+            ti = ly.find_layer(*tech.layer(f"{layer}.text"))
+            shapes = [s.bbox() for s in top.shapes(li).each()] if li is not None else []
+            texts = [(s.text_string, db.Point(s.text.x, s.text.y)) for s in top.shapes(ti).each()
+                     if s.is_text()] if ti is not None else []
+            if want not in shapes:
+                errors.append(f"{cell} pin {pin.name}: LEF RECT {x1} {y1} {x2} {y2} on {layer} is no pin shape")
+            elif not any(t == pin.name and want.contains(p) for t, p in texts):
+                errors.append(f"{cell} pin {pin.name}: the pin shape on {layer} carries no {pin.name} label")
     return errors
 
 
 def lef_pin_check(errors: list[str]) -> gate.Check:
     """One cell's LEF pin check (its lef_pin_errors), decided by gates.LEF_PINS."""
     return gates.LEF_PINS.check("LEF pins", "; ".join(errors) or "every LEF pin on a labelled pin shape", len(errors))
+
+
+def lef_placed_check(errors: list[str]) -> gate.Check:
+    """One cell's LEF as a user's flow places it (signoff.placement.placed_errors: OpenROAD, then
+    OpenROAD-flow-scripts' GDS merge, four orientations), decided by gates.LEF_PINS."""
+    shown = "; ".join(errors[:6]) + (f"; ... {len(errors)} in all" if len(errors) > 6 else "")
+    return gates.LEF_PINS.check("LEF placed", shown or "every placed LEF pin on a labelled pin shape of the merged "
+                                "layout and the box on its prBoundary, in N, FS, FN and S", len(errors))
