@@ -57,7 +57,6 @@ def main(argv: list[str] | None = None) -> int:
         if args.cmd == "env":
             for line in tech.check_environment():
                 print(line)
-            print(f"openroad (the tall library's block): {tech.tool('openroad')}")
             return 0
         if args.cmd == "kit-drc-categories":
             tech.check_environment()
@@ -67,9 +66,7 @@ def main(argv: list[str] | None = None) -> int:
             out.write_text(kitdrc.drc_categories_text(cats))
             print(f"silink: {len(cats)} kit DRC rule categories written to {out}")
             return 0
-        tech.check_environment()
-        if not args.cells or any(libraries.get(n).library == "silink_tall" for n in args.cells):
-            tech.tool("openroad")
+        tech.check_environment()      # openroad and OpenROAD-flow-scripts too: every LEF is placed and merged
         t0 = time.monotonic()
         res = output.build_and_write(args.cells, args.out, args.build_dir or args.out / "build",
                                        args.jobs or tech.cores())

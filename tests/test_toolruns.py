@@ -29,7 +29,7 @@ import klayout.db as kdb
 
 from silink.characterize import sim
 from silink.kit import tech
-from silink.signoff import kitdrc, kitlvs, toolrun
+from silink.signoff import kitdrc, kitlvs, placement, toolrun
 from silink.signoff.toolrun import ToolError
 
 STANDIN = Path(__file__).resolve().parent / "cases" / "standin"
@@ -44,6 +44,17 @@ def standin_env() -> mock._patch_dict:
     for k in SWITCHES:
         os.environ.pop(k, None)
     return p
+
+
+def kit_inv(path: Path) -> Path:
+    """The kit's sg13g2_inv_1 copied out of the kit GDS into a layout of its own."""
+    src = kdb.Layout()
+    src.read(str(tech.kit_path("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")))
+    ly = kdb.Layout()
+    ly.dbu = src.dbu
+    ly.create_cell("sg13g2_inv_1").copy_tree(src.cell("sg13g2_inv_1"))
+    ly.write(str(path))
+    return path
 
 
 class StandInCase(unittest.TestCase):
@@ -191,13 +202,7 @@ class KitLvsRuns(StandInCase):
 
     def setUp(self):
         super().setUp()
-        src = kdb.Layout()
-        src.read(str(tech.kit_path("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")))
-        ly = kdb.Layout()
-        ly.dbu = src.dbu
-        ly.create_cell("sg13g2_inv_1").copy_tree(src.cell("sg13g2_inv_1"))
-        self.gds, self.cdl = self.dir / "inv.gds", self.dir / "inv.cdl"
-        ly.write(str(self.gds))
+        self.gds, self.cdl = kit_inv(self.dir / "inv.gds"), self.dir / "inv.cdl"
         cdl = tech.kit_path("libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl").read_text()
         self.cdl.write_text(re.search(r"^\.SUBCKT sg13g2_inv_1 .*?^\.ENDS", cdl, re.S | re.M).group(0) + "\n")
 
@@ -246,6 +251,43 @@ class KitLvsRuns(StandInCase):
         res = self.lvs(run_dir)
         self.assertTrue(res.passed)
         self.assertIn(f"the retry in {toolrun.retry_dir(run_dir)} did", res.retried)
+
+
+class GdsMergeRuns(StandInCase):
+    """OpenROAD-flow-scripts' GDS merge (def2stream.py, run by signoff.placement) through the crashing
+    stand-in: killed after it wrote the merged layout (only the exit status tells) and before it
+    started; and its log judged (toolrun.check_gds_merge)."""
+
+    def setUp(self):
+        super().setUp()
+        self.gds = {"sg13g2_inv_1": kit_inv(self.dir / "inv.gds")}
+        self.lef = [tech.kit_path("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")]
+
+    def test_crash_after_the_merge_wrote(self):
+        self.switch(crash_deck="def2stream", crash_signal="SEGV", crash_when="after")
+        with self.assertRaisesRegex(ToolError, r"GDS merge \(def2stream.py\) did not complete .*signal 11"):
+            placement.placed_errors(self.lef, self.gds, self.dir / "placed")
+        self.assertTrue((self.dir / "placed" / "merged.gds").is_file())     # it had written it
+
+    def test_killed_before_it_started(self):
+        self.switch(crash_deck="def2stream", crash_signal="KILL", crash_when="before")
+        with self.assertRaisesRegex(ToolError, r"signal 9.*lacks def2stream's first line"):
+            placement.placed_errors(self.lef, self.gds, self.dir / "placed")
+
+    def test_judge(self):
+        out = self.dir / "merged.gds"
+        out.write_bytes(b"")
+        start = toolrun.MERGE_START + " ...\n"
+        fault = "[ERROR] LEF Cell 'x' has no matching GDS/OAS cell. Cell will be empty.\n"
+        self.assertEqual(toolrun.check_gds_merge(self.dir, 1, start + fault, out), [fault.strip()])
+        for code, log, said in [(0, start + fault, "exit code 0 for 1"), (0, "[INFO] x\n", "first line"),
+                                (0, start + "Traceback (most recent call last):\n", "Traceback"),
+                                (2, start + fault, "exit code 2 for 1")]:
+            with self.subTest(said):
+                with self.assertRaisesRegex(ToolError, said):
+                    toolrun.check_gds_merge(self.dir, code, log, out)
+        with self.assertRaisesRegex(ToolError, "no merged GDS"):
+            toolrun.check_gds_merge(self.dir, 0, start, self.dir / "none.gds")
 
 
 RC_DECK = "V1 a 0 PULSE(0 1 1n 10p 10p 1n 2n)\nR1 a b 1k\nC1 b 0 10f\n.tran 1p 5n\n"

@@ -64,6 +64,15 @@ class BadInput(unittest.TestCase):
         self.assertIn("required tool 'magic' is not on PATH", r.stderr)
         self.assertEqual(left, [])
 
+    def test_missing_openroad_flow_scripts(self):
+        """Every build places its LEF views with OpenROAD and merges them with OpenROAD-flow-scripts."""
+        for value, said in (("", "FLOW_HOME is not set"), ("/nonexistent/orfs", "OpenROAD-flow-scripts file missing")):
+            with self.subTest(FLOW_HOME=value):
+                r, left = self.run_cli("cml_term100", env=dict(os.environ, FLOW_HOME=value))
+                self.assertEqual(r.returncode, 2)
+                self.assertIn(said, r.stderr)
+                self.assertEqual(left, [])
+
     def test_parameter_below_kit_limit(self):
         with tempfile.TemporaryDirectory() as d:
             with self.assertRaisesRegex(SilinkError, r"M1: sg13_lv_nmos length 0.1 um is below the kit minimum 0.13"):

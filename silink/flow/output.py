@@ -28,7 +28,7 @@ from silink.errors import SilinkError
 from silink.flow import build
 from silink.kit import corners, netlist
 from silink.limits import gate, gates
-from silink.signoff import independence
+from silink.signoff import independence, placement
 from silink.signoff.toolrun import ToolError
 from silink.tall import row
 from silink.views import abstract, csv_tables, liberty
@@ -152,6 +152,7 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
             (stage / "lib" / f"{name}.lef").write_text(abstract.lef_library([ph.lef]))
             (stage / "reports" / "cells" / f"{name}.md").write_text(cell_report(ph, res.measured[name]))
     write_tall(res, out, stage, build_dir)
+    placed(res, stage, build_dir)
     rows, dc = table_rows(res)
     rebuilt = set(res.phys)
     (stage / "reports" / "cml.csv").write_text(_merge(out / "reports" / "cml.csv", csv_tables.CML_COLUMNS, rows, rebuilt))
@@ -178,6 +179,18 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
     res.seconds["total"] = time.monotonic() - t0
     (build_dir / "timing.md").write_text(res.timing_md())        # run-dependent: not a report
     return res
+
+
+def placed(res: build.Result, stage: Path, build_dir: Path) -> None:
+    """Every cell built, placed from the LEF files as staged (its own, or the tall library's) by
+    OpenROAD in the four orientations and merged by OpenROAD-flow-scripts (signoff.placement): a
+    check per cell."""
+    t0 = time.monotonic()
+    lefs = sorted(p for p in (stage / "lib").glob("*.lef"))
+    errors = placement.placed_errors(lefs, {n: ph.gds for n, ph in res.phys.items()}, build_dir / "lef_placed")
+    for name, errs in errors.items():
+        res.add(name, abstract.lef_placed_check(errs))
+    res.seconds["LEF placed by OpenROAD, merged by ORFS"] = time.monotonic() - t0
 
 
 def independent(res: build.Result, stage: Path, ref_netlists: dict[str, Path], build_dir: Path, jobs: int) -> None:

@@ -152,6 +152,27 @@ def um(x: float) -> int:
 
 REQUIRED_TOOLS = ("magic", "klayout", "ngspice", "iverilog", "vvp")
 
+# OpenROAD-flow-scripts, as a user of the library runs it: its ihp-sg13g2 platform (technology LEF,
+# KLayout technology and layer map) and its GDS merge (util/def2stream.py)
+ORFS_PLATFORM = "ihp-sg13g2"
+ORFS_FILES = {"tech_lef": ("platforms", ORFS_PLATFORM, "lef", "sg13g2_tech.lef"),
+              "lyt": ("platforms", ORFS_PLATFORM, "sg13g2.lyt"),
+              "map": ("platforms", ORFS_PLATFORM, "sg13g2.map"),
+              "def2stream": ("util", "def2stream.py"),
+              "generate_lyt": ("util", "generate_klayout_tech.py")}
+
+
+def orfs_file(key: str) -> Path:
+    """A file of OpenROAD-flow-scripts' flow folder ($FLOW_HOME), by its key in ORFS_FILES."""
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise SilinkError("FLOW_HOME is not set: point it at OpenROAD-flow-scripts' flow folder (the LEF views "
+                          "are checked in its ihp-sg13g2 platform and GDS merge)")
+    p = Path(home).joinpath(*ORFS_FILES[key])
+    if not p.is_file():
+        raise SilinkError(f"OpenROAD-flow-scripts file missing: {p} (FLOW_HOME={home})")
+    return p
+
 
 def check_environment() -> list[str]:
     """Fail with one clear message if the kit or a tool is missing; else describe what was found."""
@@ -169,4 +190,7 @@ def check_environment() -> list[str]:
         raise SilinkError(f"the project's Python {python_exe()} lacks {', '.join(missing)}: "
                           "run `make` (it makes .venv with the pinned packages of requirements.txt)")
     lines.append(f"python (the project's and the kit scripts'): {python_exe()}")
+    lines.append(f"openroad: {tool('openroad')}")
+    lines.append(f"OpenROAD-flow-scripts: {orfs_file('def2stream').parent.parent} (platform {ORFS_PLATFORM}: "
+                 + ", ".join(orfs_file(k).name for k in ORFS_FILES) + ")")
     return lines

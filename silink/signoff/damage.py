@@ -88,3 +88,12 @@ def swap_ports(netlist: Path, out: Path, cell: str, swaps: dict[str, str]) -> Pa
         raise SilinkError(f"{netlist.name}: no .subckt {cell}")
     out.write_text("\n".join(lines) + "\n")
     return out
+
+
+def move_layout(gds: Path, out: Path, dx: float, dy: float) -> Path:
+    """A copy of a layout with everything in it (shapes, labels, prBoundary) moved by (dx, dy) um:
+    the cell's origin is then off its prBoundary's lower left (dx = -3.16, dy = -0.96 gives cml_buf
+    as 9e49d17 drew it, its prBoundary's corner at (-3.16, -0.96))."""
+    ly, top = _load(gds)
+    top.transform(db.Trans(db.Vector(tech.um(dx), tech.um(dy))))
+    return _save(ly, out)

@@ -1,5 +1,6 @@
 """The one place that decides whether a tool run completed: kit DRC and LVS (signoff.kitdrc,
-signoff.kitlvs), Magic extraction (signoff.extraction), ngspice, iverilog/vvp and OpenROAD.
+signoff.kitlvs), Magic extraction (signoff.extraction), ngspice, iverilog/vvp, OpenROAD and
+OpenROAD-flow-scripts' GDS merge (signoff.placement).
 
 A tool run counts only when it finished: its exit code, its logs and its outputs all say so. A run
 that crashed, stopped early or wrote an error line raises `ToolError` (naming the run folder and
@@ -279,3 +280,27 @@ def check_openroad(run_dir: Path, returncode: int, log_text: str, done: re.Patte
     if not done.search(log_text):
         problems.append(f"openroad.log lacks the script's last line (/{done.pattern}/)")
     raise_problems("OpenROAD", run_dir, problems)
+
+
+# =========================================================================== OpenROAD-flow-scripts' GDS merge
+MERGE_FATAL = re.compile(r"Traceback|ERROR:|Error:|Signal number")
+MERGE_START = "[INFO] Reporting cells prior to loading DEF"
+MERGE_FAULT = re.compile(r"^\[ERROR\] .*$", re.M)
+
+
+def check_gds_merge(run_dir: Path, returncode: int, log_text: str, out: Path) -> list[str]:
+    """ORFS's util/def2stream.py ran to the end: not killed, its first line, no Python or KLayout
+    error line, the merged GDS written, and an exit code equal to its count of '[ERROR] ' lines (it
+    exits with that count). Returns those lines (a LEF macro without a GDS cell, an orphan cell):
+    faults of the merged library, judged by the caller, not of the run."""
+    faults = MERGE_FAULT.findall(log_text)
+    problems = [f"klayout died of signal {-returncode}"] if returncode < 0 else []
+    if returncode >= 0 and returncode != len(faults):
+        problems.append(f"exit code {returncode} for {len(faults)} '[ERROR]' lines")
+    problems += [f"merge.log says '{l.strip()[:160]}'" for l in log_text.splitlines() if MERGE_FATAL.search(l)][:5]
+    if MERGE_START not in log_text:
+        problems.append(f"merge.log lacks def2stream's first line ('{MERGE_START}')")
+    if not out.is_file():
+        problems.append(f"no merged GDS {out.name} written")
+    raise_problems("OpenROAD-flow-scripts' GDS merge (def2stream.py)", run_dir, problems)
+    return faults

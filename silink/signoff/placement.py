@@ -1,0 +1,231 @@
+"""The library's LEF and GDS as a user's flow takes them: placed by OpenROAD, merged by
+OpenROAD-flow-scripts.
+
+`placed_errors()` runs OpenROAD on the technology LEF of OpenROAD-flow-scripts' ihp-sg13g2 platform
+and the given LEF files, places one instance of every macro asked for in each DEF orientation N, FS,
+FN and S (`place_inst -location`: the lower left of the placed SIZE box) and writes the DEF; OpenROAD
+itself reports where each placed pin rectangle and bounding box lies. ORFS's own GDS merge
+(`util/def2stream.py`, with a KLayout technology made from the platform's `sg13g2.lyt` by ORFS's
+`util/generate_klayout_tech.py`, the LEF list and the platform's `sg13g2.map`) then loads each
+macro's GDS into the placement. In the merged layout every placed pin rectangle must be a
+pin-purpose shape of the same metal under a label of the same net, and every placed bounding box
+an instance's prBoundary. Nothing of the LEF is read here: where the pins and boxes are is what
+OpenROAD says, where the layout is what the merge made (the build's own pin check is
+views.abstract.lef_pin_errors).
+
+`merged_errors()` is the second half alone, for a DEF placed elsewhere (OpenROAD reads it).
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import klayout.db as db
+
+from silink.errors import SilinkError
+from silink.kit import tech
+from silink.signoff import toolrun
+
+ORIENTS = {"N": "R0", "FS": "MX", "FN": "MY", "S": "R180"}      # DEF name -> OpenROAD's
+GAP_UM = 10.0            # between placed instances: no shape of one instance can meet another's
+TOP = "lef_placement"
+DONE = re.compile(r"^SILINK-STEP done$", re.M)
+
+
+def _tcl_report() -> list[str]:
+    """Tcl printing every instance (master, orientation, bounding box) and placed pin rectangle, um."""
+    return [
+        "set block [ord::get_db_block]",
+        "set u [expr {double([$block getDefUnits])}]",
+        "proc um {v} { global u; return [format %.4f [expr {$v / $u}]] }",
+        "foreach inst [$block getInsts] {",
+        "  set b [$inst getBBox]",
+        "  puts \"SILINK-INST [$inst getName] [[$inst getMaster] getName] [$inst getOrient] "
+        "[um [$b xMin]] [um [$b yMin]] [um [$b xMax]] [um [$b yMax]]\"",
+        "  foreach it [$inst getITerms] {",
+        "    foreach lr [$it getGeometries] {",
+        "      lassign $lr l r",
+        "      puts \"SILINK-PIN [$inst getName] [[$it getMTerm] getName] [$l getName] "
+        "[um [$r xMin]] [um [$r yMin]] [um [$r xMax]] [um [$r yMax]]\"",
+        "    }",
+        "  }",
+        "}",
+        "puts \"SILINK-STEP done\"",
+    ]
+
+
+def _openroad(tcl: list[str], run_dir: Path) -> tuple[dict, dict]:
+    """Run the script; (instance -> (master, orient, box), instance -> [(pin, layer, box)])."""
+    script = run_dir / "place.tcl"
+    script.write_text("\n".join(tcl) + "\n")
+    try:
+        res = subprocess.run([tech.tool("openroad"), "-no_init", "-no_splash", "-exit", str(script)], cwd=run_dir,
+                             env=tech.tool_env(run_dir / "tmp"), capture_output=True, text=True, timeout=600,
+                             stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise toolrun.ToolError(f"OpenROAD placing the LEF macros did not finish in 600 s (run folder {run_dir})")
+    text = res.stdout + res.stderr
+    (run_dir / "openroad.log").write_text(text)
+    toolrun.check_openroad(run_dir, res.returncode, text, DONE)
+    return report(run_dir)
+
+
+def report(run_dir: Path) -> tuple[dict, dict]:
+    """What the OpenROAD run in `run_dir` reported: instance -> (master, orientation, box), and
+    instance -> [(pin, layer, box)]; boxes (x1, y1, x2, y2) in um."""
+    text = (run_dir / "openroad.log").read_text()
+    insts, pins = {}, defaultdict(list)
+    for m in re.finditer(r"^SILINK-INST (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$", text, re.M):
+        insts[m.group(1)] = (m.group(2), m.group(3), tuple(float(v) for v in m.groups()[3:]))
+    for m in re.finditer(r"^SILINK-PIN (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$", text, re.M):
+        pins[m.group(1)].append((m.group(2), m.group(3), tuple(float(v) for v in m.groups()[3:])))
+    return insts, dict(pins)
+
+
+def _merge(def_file: Path, top: str, lef_files: list[Path], gds_files: list[Path], run_dir: Path) -> tuple[Path, list[str]]:
+    """ORFS's GDS merge of the DEF with the GDS files; returns the merged GDS and the merge's own
+    [ERROR] lines (a LEF macro without a GDS cell, an orphan cell): faults of the library, not of the run."""
+    lyt = run_dir / "klayout.lyt"
+    gen = subprocess.run([sys.executable, str(tech.orfs_file("generate_lyt")), "--template", str(tech.orfs_file("lyt")),
+                          "--output", str(lyt), "--lef-files", str(tech.orfs_file("tech_lef")), *map(str, lef_files),
+                          "--reference-dir", str(def_file.parent), "--map-files", str(tech.orfs_file("map"))],
+                         capture_output=True, text=True)
+    if gen.returncode != 0 or not lyt.is_file():
+        raise toolrun.ToolError(f"ORFS's generate_klayout_tech.py failed (run folder {run_dir}): {gen.stderr[-300:]}")
+    out = run_dir / "merged.gds"
+    env = tech.tool_env(run_dir / "tmp")
+    env["KLAYOUT_HOME"] = str(run_dir / "klayout_home")
+    env.pop("GDS_ALLOW_EMPTY", None)           # no macro may be empty
+    (run_dir / "klayout_home").mkdir(parents=True, exist_ok=True)
+    cmd = [tech.tool("klayout"), "-zz", "-rd", f"design_name={top}", "-rd", f"in_def={def_file}",
+           "-rd", "in_files=" + " ".join(dict.fromkeys(map(str, gds_files))), "-rd", "seal_file=", "-rd", f"out_file={out}",
+           "-rd", f"tech_file={lyt}", "-rd", "layer_map=", "-r", str(tech.orfs_file("def2stream"))]
+    try:
+        res = subprocess.run(cmd, cwd=run_dir, env=env, capture_output=True, text=True, timeout=600,
+                             stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise toolrun.ToolError(f"ORFS's GDS merge did not finish in 600 s (run folder {run_dir})")
+    text = res.stdout + res.stderr
+    (run_dir / "merge.log").write_text(text)
+    return out, toolrun.check_gds_merge(run_dir, res.returncode, text, out)
+
+
+def _shapes(gds: Path, top: str, layers: set[str]) -> tuple[dict[str, set], dict[str, list], set]:
+    """The merged layout, flat: pin boxes and labels per metal (names as in the LEF), prBoundary boxes."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise SilinkError(f"the merged GDS {gds} has no cell {top}")
+
+    def boxes(name: str) -> list:
+        li = ly.find_layer(*tech.layer(name))
+        if li is None:
+            return []
+        out = []
+        it = cell.begin_shapes_rec(li)
+        while not it.at_end():
+            sh = it.shape()
+            if sh.is_text():
+                t = it.trans() * sh.text
+                out.append((sh.text_string, (round(t.x * ly.dbu, 4), round(t.y * ly.dbu, 4))))
+            elif sh.is_box() or sh.is_polygon() or sh.is_path():
+                b = (it.trans() * sh.bbox()).to_dtype(ly.dbu)
+                out.append(tuple(round(v, 4) for v in (b.left, b.bottom, b.right, b.top)))
+            it.next()
+        return out
+    pins = {l: set(boxes(f"{l}.pin")) for l in layers}
+    labels = {l: boxes(f"{l}.text") for l in layers}
+    return pins, labels, set(boxes("prBoundary.boundary"))
+
+
+def _judge(insts: dict, pins: dict, merged: Path, top: str) -> dict[str, list[str]]:
+    """master -> its errors over every placed instance."""
+    layers = {layer for ps in pins.values() for _, layer, _ in ps}
+    shapes, labels, bounds = _shapes(merged, top, layers)
+    errors: dict[str, list[str]] = {master: [] for master, _, _ in insts.values()}
+    for inst, (master, orient, box) in sorted(insts.items()):
+        where = f"{master} placed {orient} ({inst})"
+        if box not in bounds:
+            errors[master].append(f"{where}: no prBoundary of the merged layout on its box {box}")
+        for pin, layer, r in pins.get(inst, []):
+            if r not in shapes[layer]:
+                errors[master].append(f"{where} pin {pin}: no {layer} pin shape of the merged layout at {r}")
+            elif not any(t == pin and r[0] <= x <= r[2] and r[1] <= y <= r[3] for t, (x, y) in labels[layer]):
+                errors[master].append(f"{where} pin {pin}: the {layer} pin shape at {r} carries no {pin} label")
+        if not pins.get(inst):
+            errors[master].append(f"{where}: OpenROAD placed no pin of it")
+    return errors
+
+
+def _with_faults(errors: dict[str, list[str]], faults: list[str]) -> dict[str, list[str]]:
+    """The merge's own [ERROR] lines go to the macro they name, else to every macro."""
+    for line in faults:
+        named = [m for m in errors if f"'{m}'" in line]
+        for m in named or errors:
+            errors[m].append(f"ORFS's GDS merge: {line}")
+    return errors
+
+
+def placed_errors(lef_files: list[Path], gds: dict[str, Path], run_dir: Path) -> dict[str, list[str]]:
+    """Every macro of `gds` (name -> its GDS file), defined in `lef_files`, placed by OpenROAD in the
+    orientations N, FS, FN, S and merged by ORFS: macro -> its errors (empty: every placed pin on its
+    labelled pin shape and the box on the prBoundary, in every orientation). A run that did not
+    complete raises toolrun.ToolError."""
+    run_dir = toolrun.fresh_dir(run_dir.resolve())
+    names = sorted(gds)
+    no_gds = [n for n in names if not Path(gds[n]).is_file()]
+    if no_gds:
+        raise SilinkError(f"no GDS file for {no_gds}: {[str(gds[n]) for n in no_gds]}")
+    verilog = run_dir / "top.v"
+    verilog.write_text(f"module {TOP} ();\nendmodule\n")
+    tcl = [f"read_lef {{{tech.orfs_file('tech_lef')}}}", *[f"read_lef {{{Path(f).resolve()}}}" for f in lef_files],
+           f"read_verilog {{{verilog}}}", f"link_design {TOP}",
+           "set db [ord::get_db]", "set block [ord::get_db_block]", "set u [$block getDefUnits]",
+           "set x0 0", "set ymax 0",
+           # one column per macro, its four orientations stacked, GAP_UM between every two boxes
+           "foreach m {" + " ".join(names) + "} {",
+           "  set mm [$db findMaster $m]",
+           "  if {$mm eq \"NULL\"} { puts \"SILINK-MISSING $m\"; continue }",
+           "  set w [expr {[$mm getWidth] / double($u)}]; set h [expr {[$mm getHeight] / double($u)}]",
+           "  set y 0",
+           "  foreach {d o} {" + " ".join(f"{d} {o}" for d, o in ORIENTS.items()) + "} {",
+           "    odb::dbInst_create $block $mm ${m}__$d",
+           f"    place_inst -name ${{m}}__$d -location [list [expr {{$x0 + {GAP_UM}}}] [expr {{$y + {GAP_UM}}}]] "
+           "-orientation $o -status FIRM",
+           f"    set y [expr {{$y + $h + {GAP_UM}}}]",
+           "  }",
+           f"  set x0 [expr {{$x0 + $w + {GAP_UM}}}]",
+           "  if {$y > $ymax} { set ymax $y }",
+           "}",
+           f"$block setDieArea [odb::Rect die_area 0 0 [expr {{int(($x0 + {GAP_UM}) * $u)}}] "
+           f"[expr {{int(($ymax + {GAP_UM}) * $u)}}]]",
+           f"write_def {{{run_dir / 'placed.def'}}}"]
+    insts, pins = _openroad(tcl + _tcl_report(), run_dir)
+    missing = re.findall(r"^SILINK-MISSING (\S+)$", (run_dir / "openroad.log").read_text(), re.M)
+    merged, faults = _merge(run_dir / "placed.def", TOP, lef_files, [gds[n] for n in names if n not in missing], run_dir)
+    errors = _judge(insts, pins, merged, TOP)
+    for n in names:
+        if n in missing:
+            errors[n] = [f"{n}: the LEF files define no macro {n}"]
+        errors.setdefault(n, [f"{n}: OpenROAD placed no instance of it"])
+    return _with_faults(errors, faults)
+
+
+def merged_errors(def_file: Path, top: str, lef_files: list[Path], gds_files: list[Path],
+                  run_dir: Path) -> dict[str, list[str]]:
+    """A DEF placed elsewhere: OpenROAD reads it with the LEF files and reports its placed pins and
+    boxes; ORFS merges it with the GDS files; master -> its errors, as placed_errors."""
+    run_dir = toolrun.fresh_dir(run_dir.resolve())
+    local = run_dir / def_file.name
+    local.write_text(def_file.read_text())
+    tcl = [f"read_lef {{{tech.orfs_file('tech_lef')}}}", *[f"read_lef {{{Path(f).resolve()}}}" for f in lef_files],
+           f"read_def {{{local}}}"]
+    insts, pins = _openroad(tcl + _tcl_report(), run_dir)
+    if not insts:
+        raise SilinkError(f"the DEF {def_file} places no instance")
+    merged, faults = _merge(local, top, lef_files, gds_files, run_dir)
+    return _with_faults(_judge(insts, pins, merged, top), faults)
