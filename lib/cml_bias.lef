@@ -34,8 +34,8 @@ MACRO cml_bias
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT -0.000 0.000 7.320 0.360 ;
-      RECT -0.000 0.360 0.360 14.730 ;
+      RECT 0.000 0.000 7.320 0.360 ;
+      RECT 0.000 0.360 0.360 14.730 ;
       RECT 5.870 0.360 6.130 2.570 ;
       RECT 6.960 0.360 7.320 14.730 ;
       RECT 5.190 1.210 5.450 2.570 ;
@@ -46,7 +46,7 @@ MACRO cml_bias
       RECT 5.180 4.090 6.140 4.390 ;
       RECT 1.180 13.650 2.140 13.950 ;
       RECT 3.180 13.650 6.140 13.950 ;
-      RECT -0.000 14.730 7.320 15.090 ;
+      RECT 0.000 14.730 7.320 15.090 ;
     LAYER Metal2 ;
       RECT 5.175 2.280 5.805 2.895 ;
       RECT 5.175 2.895 5.515 3.040 ;
