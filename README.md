@@ -13,9 +13,11 @@ make          # build and verify every cell (the main job)
 make test     # run the test suite (what CI runs: .ci/run)
 ```
 
-Both need `PDK_ROOT` (the folder holding `ihp-sg13g2`) and `magic`, `klayout`, `ngspice`,
-`iverilog` and `vvp` on `PATH` (and `openroad` for the tall library's TDC block); they stop with one
-clear message naming what is missing. The project's Python, which also runs the kit's `run_drc.py`
+Both need `PDK_ROOT` (the folder holding `ihp-sg13g2`), `magic`, `klayout`, `ngspice`, `iverilog`,
+`vvp` and `openroad` on `PATH`, and `FLOW_HOME` pointing at OpenROAD-flow-scripts' `flow` folder
+(every build places its LEF views with OpenROAD and merges them with the GDS the way
+OpenROAD-flow-scripts does, in its `ihp-sg13g2` platform; the tall library's TDC block is routed by
+OpenROAD); they stop with one clear message naming what is missing. The project's Python, which also runs the kit's `run_drc.py`
 and `run_lvs.py` (`tech.python_exe()` is the running interpreter, so both always have `klayout`), is
 the project's `.venv` when it exists, else `python3` when it has `klayout` and `numpy`, else a
 `.venv` that `make` makes and fills from `requirements.txt` (pinned: `klayout==0.30.12`,
@@ -30,7 +32,8 @@ make release  # cut a release of HEAD: only when its reports/unmet.csv is empty 
 kind's base image, then runs `make test`: a tool missing from `PATH` among `make git magic klayout
 ngspice iverilog vvp python3` is installed with `apt-get install -y` from Debian's packages (the
 nearest version Debian serves; the base image has all of them, so nothing is installed here, and
-`openroad`, which Debian does not serve, stops the run with a message); the Python packages go,
+`openroad` and OpenROAD-flow-scripts (`$FLOW_HOME/util/def2stream.py`), which Debian does not
+serve, stop the run with a message); the Python packages go,
 pinned, into the project's `.venv` (`make venv`, with the machine's `python3` resolved before `HOME`
 changes). `make test` then runs with `HOME` set to a new empty folder and `KLAYOUT_HOME` to one in
 the run folder (`mktemp -d`). `make` and `make test` leave `git status` clean: nothing run-dependent
@@ -90,7 +93,7 @@ this build)`; a part whose report is missing staying `not built`, one whose chec
 
 | path | what | committed |
 |---|---|---|
-| `lib/<cell>.lef` | abstract LEF: SIZE from the prBoundary, CLASS BLOCK, pins on their pin shapes, OBS | yes |
+| `lib/<cell>.lef` | abstract LEF: SIZE from the prBoundary, CLASS BLOCK, pins on their pin shapes, OBS; `ORIGIN 0 0`, `FOREIGN <cell> 0 0`, every coordinate the layout's own (each layout's origin is its prBoundary's lower left), so that a placed macro's GDS lands on its abstract | yes |
 | `lib/<cell>.gds` | the generated layout | no (ignored) |
 | `reports/cml.csv` | one row per cell and corner: `cell,corner,swing_mv,stated_swing_mv,tail_ua,delay_ps,fmax_ghz,area_um2,drc_violations,lvs,pex` | yes |
 | `reports/cml_dc.csv` | further measured quantities and their windows: differential swing, bias current, termination resistance, delays per input, DCO frequencies, merged-DFF branch currents, the R_F sweep, duty cycle | yes |
@@ -110,7 +113,8 @@ this build)`; a part whose report is missing staying `not built`, one whose chec
 
 `make` exits non-zero when any check fails (a DRC violation, an LVS mismatch, a stated swing,
 current, resistance, function or duty cycle not met, a LEF pin that is not a pin shape of the
-layout, a cell equal to a kit cell, a DRC violation in the abutment array of all cells, as drawn
+layout or a SIZE box that is not its prBoundary, both read in the layout's own frame and again as a
+user's flow places them (below), a cell equal to a kit cell, a DRC violation in the abutment array of all cells, as drawn
 and mirrored; for the tall library also a guard-ring break, a function mismatch, a Liberty table
 more than 10 % off a fresh simulation, a DRC violation in the tall abutment array, a block that is
 not DRC/LVS clean or could not be built); the reports still say which. Every file is written into
@@ -123,7 +127,7 @@ is 0.18), while the same pair cut to 0.180 um passes (both checked in one batche
 the intact cell, which stays clean), a removed gate contact (LVS), a cut tail node (LVS), a
 buffer with half its tail (swing), `cml_dffm` without its level shift (swing ratio and currents),
 a selector with select and data swapped (function), a LEF pin moved by one grid step, 0.005 um
-(pin check), a kit cell copied under our name (independence), `cml_buf`'s delay halved in a copy of
+(pin check), layouts moved off their origin by one grid step (both LEF checks, below), a kit cell copied under our name (independence), `cml_buf`'s delay halved in a copy of
 `reports/cml.csv` (re-simulation); for the tall library (`tests/test_tall.py`): a ring gap of one
 grid step (guard-ring QA), a Liberty delay halved (re-simulation, 10 %), `tall_dff_samp` with D and CLK
 swapped inside the extracted netlist (function), a fill with its VDD rail cut (wrapper LVS). Every
@@ -133,6 +137,45 @@ at and compared within 10 %: a tall cell's first Liberty arc at 0.05 ns / 0.02 p
 grid), a CML cell's `delay_ps` at tt with a 1.25 ns unit interval instead of 1 ns (the buffer: a
 0.8 GHz pulse; the DCO: a 12 ns rather than 8 ns run). `python -m silink build CELL ...` builds
 single cells (rows of other cells are kept in the tables); `python -m silink list` lists them.
+
+### The LEF views in a user's flow
+
+Each layout's origin is its prBoundary's lower left (`build.layout` moves the drawing there,
+`CellBuilder.to_origin`), and each LEF macro says `ORIGIN 0 0 ;` and `FOREIGN <cell> 0 0 ;` with
+every coordinate the layout's own: the frame in which a DEF placement puts the GDS cell. (Until the
+issue "CML LEF abstracts put every layout off its abstract: FOREIGN 0 0, pins measured from the
+prBoundary corner" every CML layout had its prBoundary corner elsewhere, cml_buf's at (-3.16,
+-0.96) um, while the LEF measured the pins from that corner: placed, every CML layout lay off its
+abstract by minus that corner. The tall cells were drawn at the origin.) Two checks of every build
+look at it, both decided by the `LEF pins` gate:
+
+- **`LEF pins`** (`abstract.lef_pin_errors`): the macro read as a placement tool reads it, in the
+  layout's frame with nothing subtracted: ORIGIN and FOREIGN must be 0 0 (an offset is refused:
+  the tools differ on its sign), FOREIGN must name the cell, the SIZE box must be the prBoundary and
+  every pin rectangle a pin-purpose shape on the same metal under a label of the same net.
+- **`LEF placed`** (`signoff.placement.placed_errors`, `output.placed`): the LEF files as staged
+  (each CML cell's, the tall library's) read by OpenROAD with the technology LEF of
+  OpenROAD-flow-scripts' `ihp-sg13g2` platform; one instance of every cell built placed with
+  `place_inst -location` in each orientation N, FS, FN and S, 10 um apart; the DEF merged with the
+  built GDS files by OpenROAD-flow-scripts' own `util/def2stream.py`, with a KLayout technology made
+  from the platform's `sg13g2.lyt` by its `util/generate_klayout_tech.py` (the LEF list) and its
+  `sg13g2.map`, as the flow's `make gds` does. Where each placed pin rectangle and bounding box
+  lies is what OpenROAD reports (the check reads no LEF); in the merged layout each must be a
+  labelled pin shape of the same net and metal, each box an instance's prBoundary. A macro missing
+  from the LEF, or a GDS without the macro's cell (the merge's own `[ERROR]` line), fails that cell.
+  It costs one OpenROAD run and one KLayout run, about 4 s for the whole library.
+
+`tests/test_views.py` runs the shared case `c-lef-origin` (`tests/fixtures/c-lef-origin/top.def`:
+one `cml_buf` FIXED at (20, 20) um, N; OpenROAD reports INP at (21.545, 29.590)-(22.585, 29.790)
+and the box (20, 20)-(26.32, 37.44), and the merged layout has INP's pin shape there; with the
+layout moved back to where 9e49d17 drew it, every pin and the box fail) and plants layouts off their
+origin (`damage.move_layout`, on copies): in one run beside every other macro as built, `cml_buf`
+as 9e49d17 drew it and four cells one grid step (0.005 um) off, one in each direction
+(`tall_inv_1` +x, `cml_latch` -x, `tall_buf_1` +y, `cml_term50` -y): exactly those five fail, in each
+orientation, on the box and on the pins, and the `LEF pins` check fails each of them too. An
+emptied LEF and a GDS file holding another cell fail their macro alone; `FLOW_HOME` unset stops the
+check. A merge that died (the crashing `klayout` stand-in, after writing and before starting) is a
+tool error (`tests/test_toolruns.py`).
 
 ## Gates
 
@@ -206,8 +249,13 @@ tool, from the exit code, the logs and the outputs:
   tool error, never a figure).
 - **iverilog / vvp** (`check_iverilog`, `check_vvp`, in `stimuli.model_samples`): exit codes 0, the
   bench's `$finish called at` line, no `FATAL`/`ERROR` line, one sample per requested sample.
-- **OpenROAD** (`check_openroad`, in `openroad.run_openroad`): exit code 0, no `[ERROR` and no Tcl
-  `Error:` line, the flow's last mark (`SILINK-STEP done`).
+- **OpenROAD** (`check_openroad`, in `openroad.run_openroad` and `placement.placed_errors`): exit code
+  0, no `[ERROR` and no Tcl `Error:` line, the script's last mark (`SILINK-STEP done`).
+- **OpenROAD-flow-scripts' GDS merge** (`check_gds_merge`, in `placement`): not killed by a signal;
+  its first line (`[INFO] Reporting cells prior to loading DEF`); no `Traceback`, `ERROR:`, `Error:`
+  or `Signal number` line; the merged GDS written; an exit code equal to its count of `[ERROR] `
+  lines (`def2stream.py` exits with that count). Those lines (a LEF macro without a GDS cell, an
+  orphan cell) are faults of the library, failed `LEF placed` checks, not of the run.
 
 A kit DRC or LVS run that did not complete (KLayout 0.30.8 sometimes dies inside `sg13g2_maximal`)
 is run once more in a fresh folder (`<run folder>.retry`); a retry that completes is printed as a
@@ -498,10 +546,10 @@ either).
 | `layout/` | shared layout: `builder` (klayout.db placement, vias, tap rings, pins, prBoundary), `stack` (rows of devices with Metal3 track channels, routed from the schematic's nets), `array` (abutment arrays, the device-less cells' LVS wrapper) |
 | `cell.py` | what a cell is: typed parameters, a hand-written schematic, a layout recipe, a spec, its Verilog model beside its module |
 | `limits/` | every pass/fail limit: `gate` (the kinds of gate and the `Check` they make), `gates` (every gate; see Gates) |
-| `signoff/` | the kit's decks and the judging of every tool run: `toolrun` (the one place that says a run completed), `kitdrc` (also batched), `kitlvs`, `extraction` (Magic), `ringqa` (guard-ring QA; `python -m silink.signoff.ringqa GDS CELL`), `independence` (XOR against the kit's cells), `damage` (planted faults for the tests), `data/` (the kit's DRC categories) |
+| `signoff/` | the kit's decks and the judging of every tool run: `toolrun` (the one place that says a run completed), `kitdrc` (also batched), `kitlvs`, `extraction` (Magic), `ringqa` (guard-ring QA; `python -m silink.signoff.ringqa GDS CELL`), `independence` (XOR against the kit's cells), `placement` (the LEF views placed by OpenROAD and merged by OpenROAD-flow-scripts), `damage` (planted faults for the tests), `data/` (the kit's DRC categories) |
 | `crosscheck/` | the independent bench (below the characterizer, so it cannot import it): `spice` (its own ngspice runs, `.meas` results), `liberty_text` (its own Liberty reader), `inputs`, `compare` (a reported figure against its re-measurement, judged by the gates), `cml_figures`, `cml_quantities`, `liberty_timing`, `tall_figures` (the four parts), `run` (all of them, `reports/independent.csv`) |
 | `characterize/` | simulation and benches: `sim` (ngspice), `bench` (what every bench shares), `stimuli` (stimuli and the Verilog models' samples), `cml_bench` (buffer, bias, termination), `cml_function` (function and toggle rate of CML logic cells), `tall_function` (function checks and Liberty per tall cell), `tall_timing` (DCO and TDC benches), `nldm_method`, `nldm_decks`, `waves`, `nldm` (Liberty characterization), `boolean` (Liberty functions) |
-| `views/` | `abstract` (LEF), `liberty` (Liberty writer and reader), `csv_tables` (the measured tables' columns) |
+| `views/` | `abstract` (LEF and its pin check), `lef_text` (the one LEF reader, also the block flow's), `liberty` (Liberty writer and reader), `csv_tables` (the measured tables' columns) |
 | `cml/` | the CML library `silink_cml`: `levels` (its signal levels and bench conventions), `cell` (`CmlCell`, the shared stage), `cells/` (one module per cell, Verilog models beside them; `__init__` lists them), `kit_reference` (the kit's cells measured beside ours) |
 | `tall/` | the tall CMOS library `silink_tall`: `row` (the row template's numbers), `frame` (the template drawn), `circuits` (schematic blocks), `cell` (`TallCell`), `columns`, `route`, `layout` (the layout generator), `cells/` (one module per cell, found by scanning) |
 | `libraries.py` | every cell of every library by name (a next library, `ecl/`, is a folder beside `cml/` and `tall/` and one more entry here) |
@@ -533,6 +581,7 @@ each library by `tests/test_structure.py` (built as far as its schematic and lay
 ## Checked with
 
 magic 8.3.629, KLayout 0.30.8 (Python module klayout 0.30.12), ngspice-45, Icarus Verilog 13.0,
-OpenROAD 26Q2 (the tall library's block), Python 3.11, the ihp-sg13g2 kit 0.3.0 in `/opt/pdk`. ngspice runs with `.option rshunt=1e15`
+OpenROAD 26Q2 (the tall library's block, the LEF placement), OpenROAD-flow-scripts as installed in
+`/opt/orfs/flow` (no version stamp; its `util/def2stream.py` and `ihp-sg13g2` platform), Python 3.11, the ihp-sg13g2 kit 0.3.0 in `/opt/pdk`. ngspice runs with `.option rshunt=1e15`
 (1 fA at 1 V): without it the initial operating point of some larger extracted netlists came out
 NaN; it changes no result.
