@@ -219,6 +219,8 @@ def merged_errors(def_file: Path, top: str, lef_files: list[Path], gds_files: li
                   run_dir: Path) -> dict[str, list[str]]:
     """A DEF placed elsewhere: OpenROAD reads it with the LEF files and reports its placed pins and
     boxes; ORFS merges it with the GDS files; master -> its errors, as placed_errors."""
+    if not def_file.is_file():
+        raise SilinkError(f"no DEF file {def_file}")
     run_dir = toolrun.fresh_dir(run_dir.resolve())
     local = run_dir / def_file.name
     local.write_text(def_file.read_text())
