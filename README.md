@@ -289,24 +289,27 @@ the cost, both measured here:
   the batch of them 41 (47 with system time), measured alone on an idle machine. The merged TDC block, with nothing else running beside it, is checked with the deck's
   tables on every core (`--mp` = cores).
 
-Measured, `.ci/run` on a fresh clone of main (at 94a4a2b), pinned to cores 0 and 1 with nothing
-else running on the machine (163 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
+Measured, `.ci/run` on a fresh clone of main (at 8647715), pinned to cores 0 and 1 with nothing
+else running on the machine (171 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
 venv included; CPU is `make test`'s own count, user plus system, children included, from
 `build/ci_time.md`):
 
 | machine | command | wall | CPU |
 |---|---|---|---|
-| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1989 s (33 min 9 s) | 58 CPU-minutes |
+| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1586 s (26 min 26 s) | 46 CPU-minutes |
 
-Of it the shared build took 1466 s (cells 1014 s, the slowest `cml_bbpd` at 391 s; the batched DRC
-139 s beside them; kit references 58 s; block 119 s; the independent bench 270 s), the crash
-stand-in tests (`tests.test_toolruns.KitDrcCrashes`) 149 s, the stub block flow 95 s, the planted
-faults of the independent bench 8 s (their decks are the build's, run once per process). The same
-`.ci/run` at 87c7bf0 took 992 s on 2 cores; this machine is slower than it was then: the build of
-main before the issue "Figures a library user would measure..." (at 02de59d) took 1056 s wall and
-51 CPU-minutes with `python -m silink build --jobs 3` on cores 2 to 4 while the build at 94a4a2b
-took 1287 s and 61 CPU-minutes beside it on cores 5 to 7 (+20 % CPU: the independent bench, the
-longer clock-to-Q and setup/hold decks, the divide-by-two searches).
+Of it the shared build took 1170 s (cells 824 s, the slowest `cml_bbpd` at 272 s of benches; the
+batched DRC 118 s beside them; kit references 52 s; block 88 s; the LEF placement and merge 3 s;
+the independent bench 199 s), the crash stand-in tests (`tests.test_toolruns.KitDrcCrashes`) 125 s,
+the stub block flow 61 s, the LEF views in a user's flow (`tests.test_views`, three OpenROAD and
+merge runs and the case) 11 s, the crashed merges 3 s. The run before the issue "CML LEF abstracts
+put every layout off its abstract..." (at 94a4a2b, 163 tests) took 1989 s and 58 CPU-minutes the
+same way; the machine's speed varies between sessions (the same `.ci/run` at 87c7bf0 took 992 s),
+so the two are not a measure of the change, whose own cost is the 3 s stage and the 14 s of tests
+above. Earlier: the build of main before the issue "Figures a library user would measure..." (at
+02de59d) took 1056 s wall and 51 CPU-minutes with `python -m silink build --jobs 3` on cores 2 to 4
+while the build at 94a4a2b took 1287 s and 61 CPU-minutes beside it on cores 5 to 7 (+20 % CPU: the
+independent bench, the longer clock-to-Q and setup/hold decks, the divide-by-two searches).
 
 `make` and `make test` leave `git status` clean (checked on both clones). The stage times of the last
 `.ci/run` are in `build/ci_time.md` of its clone.
