@@ -6,7 +6,6 @@ from __future__ import annotations
 
 import os
 import unittest
-from pathlib import Path
 from unittest import mock
 
 import klayout.db
@@ -19,7 +18,8 @@ from silink.views import abstract
 
 from .support import library, workdir
 
-FIXTURES = Path(__file__).parent / "fixtures"
+# the shared case c-lef-origin: one cml_buf at (20, 20) um, orientation N
+CASE = {"u1": ("cml_buf", 20.0, 20.0, "N")}
 GRID = tech.rule("grid")
 # planted: cell -> how its layout is moved (um); each other cell stays as built. cml_buf as 9e49d17
 # drew it (prBoundary corner at (-3.16, -0.96)); four cells one grid step off, one per direction.
@@ -47,24 +47,27 @@ class LefPlacement(unittest.TestCase):
                     self.assertEqual(got[0].gates, (gates.LEF_PINS.name,))
 
     def test_case_c_lef_origin(self):
-        """The shared case: its DEF (one cml_buf FIXED at (20, 20), N), the committed LEF and the built
-        GDS; OpenROAD's placed INP and box are the case's numbers, and the merged layout has them."""
+        """The shared case c-lef-origin, made as the case was: OpenROAD reads the technology LEF and
+        the committed lib/cml_buf.lef and places one cml_buf with `place_inst -location {20 20}`, N;
+        ORFS merges the built GDS. OpenROAD's placed INP and box are the case's numbers, and the
+        merged layout has INP's pin shape there."""
         run = self.dir / "case"
-        errors = placement.merged_errors(FIXTURES / "c-lef-origin" / "top.def", "top", [self.out / "lib/cml_buf.lef"],
-                                         [self.gds["cml_buf"]], run)
+        errors = placement.placed_errors([self.out / "lib/cml_buf.lef"], {"cml_buf": self.gds["cml_buf"]}, run,
+                                         at=CASE)
         self.assertEqual(errors, {"cml_buf": []})
         insts, pins = placement.report(run)
         self.assertEqual(insts["u1"], ("cml_buf", "R0", (20.0, 20.0, 26.32, 37.44)))
         self.assertIn(("INP", "Metal3", (21.545, 29.59, 22.585, 29.79)), pins["u1"])
+        self.assertRegex((run / "placed.def").read_text(), r"- u1 cml_buf \+ \w+ \( 20000 20000 \) N ;")
         ly = klayout.db.Layout()
         ly.read(str(run / "merged.gds"))
-        pin = klayout.db.Region(ly.cell("top").begin_shapes_rec(ly.find_layer(*tech.layer("Metal3.pin"))))
+        pin = klayout.db.Region(ly.cell(placement.TOP).begin_shapes_rec(ly.find_layer(*tech.layer("Metal3.pin"))))
         self.assertIn(klayout.db.DBox(21.545, 29.59, 22.585, 29.79),
                       [p.bbox().to_dtype(ly.dbu) for p in pin.each()])
-        # the same DEF with the layout as 9e49d17 drew it: every pin and the box off by (-3.16, -0.96)
+        # the same placement with the layout as 9e49d17 drew it: every pin and the box off by (-3.16, -0.96)
         old = damage.move_layout(self.gds["cml_buf"], self.dir / "cml_buf_9e49d17.gds", *MOVED["cml_buf"])
-        errors = placement.merged_errors(FIXTURES / "c-lef-origin" / "top.def", "top", [self.out / "lib/cml_buf.lef"],
-                                         [old], self.dir / "case_old")
+        errors = placement.placed_errors([self.out / "lib/cml_buf.lef"], {"cml_buf": old}, self.dir / "case_old",
+                                         at=CASE)
         self.assertEqual(len(errors["cml_buf"]), 1 + len(pins["u1"]), errors)
 
     def test_layouts_off_their_origin_fail_alone(self):

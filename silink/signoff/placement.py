@@ -3,7 +3,8 @@ OpenROAD-flow-scripts.
 
 `placed_errors()` runs OpenROAD on the technology LEF of OpenROAD-flow-scripts' ihp-sg13g2 platform
 and the given LEF files, places one instance of every macro asked for in each DEF orientation N, FS,
-FN and S (`place_inst -location`: the lower left of the placed SIZE box) and writes the DEF; OpenROAD
+FN and S, or where it is asked to (`place_inst -location`: the lower left of the placed SIZE box),
+and writes the DEF; OpenROAD
 itself reports where each placed pin rectangle and bounding box lies. ORFS's own GDS merge
 (`util/def2stream.py`, with a KLayout technology made from the platform's `sg13g2.lyt` by ORFS's
 `util/generate_klayout_tech.py`, the LEF list and the platform's `sg13g2.map`) then loads each
@@ -12,8 +13,6 @@ pin-purpose shape of the same metal under a label of the same net, and every pla
 an instance's prBoundary. Nothing of the LEF is read here: where the pins and boxes are is what
 OpenROAD says, where the layout is what the merge made (the build's own pin check is
 views.abstract.lef_pin_errors).
-
-`merged_errors()` is the second half alone, for a DEF placed elsewhere (OpenROAD reads it).
 """
 from __future__ import annotations
 
@@ -170,40 +169,55 @@ def _with_faults(errors: dict[str, list[str]], faults: list[str]) -> dict[str, l
     return errors
 
 
-def placed_errors(lef_files: list[Path], gds: dict[str, Path], run_dir: Path) -> dict[str, list[str]]:
-    """Every macro of `gds` (name -> its GDS file), defined in `lef_files`, placed by OpenROAD in the
-    orientations N, FS, FN, S and merged by ORFS: macro -> its errors (empty: every placed pin on its
-    labelled pin shape and the box on the prBoundary, in every orientation). A run that did not
-    complete raises toolrun.ToolError."""
+def placed_errors(lef_files: list[Path], gds: dict[str, Path], run_dir: Path,
+                  at: dict[str, tuple[str, float, float, str]] | None = None) -> dict[str, list[str]]:
+    """Every macro of `gds` (name -> its GDS file), defined in `lef_files`, placed by OpenROAD and
+    merged by ORFS: macro -> its errors (empty: every placed pin on its labelled pin shape and the
+    box on the prBoundary, in every placement). Placed in the orientations N, FS, FN and S, one
+    column a macro, GAP_UM apart; or, with `at` (instance -> (macro, x, y, DEF orientation), um),
+    just there. A run that did not complete raises toolrun.ToolError."""
     run_dir = toolrun.fresh_dir(run_dir.resolve())
     names = sorted(gds)
     no_gds = [n for n in names if not Path(gds[n]).is_file()]
     if no_gds:
         raise SilinkError(f"no GDS file for {no_gds}: {[str(gds[n]) for n in no_gds]}")
+    if at is not None and ({m for m, *_ in at.values()} - set(names) or set(names) - {m for m, *_ in at.values()}):
+        raise SilinkError(f"the placements {at} do not place exactly the macros {names}")
     verilog = run_dir / "top.v"
     verilog.write_text(f"module {TOP} ();\nendmodule\n")
     tcl = [f"read_lef {{{tech.orfs_file('tech_lef')}}}", *[f"read_lef {{{Path(f).resolve()}}}" for f in lef_files],
            f"read_verilog {{{verilog}}}", f"link_design {TOP}",
            "set db [ord::get_db]", "set block [ord::get_db_block]", "set u [$block getDefUnits]",
-           "set x0 0", "set ymax 0",
-           # one column per macro, its four orientations stacked, GAP_UM between every two boxes
-           "foreach m {" + " ".join(names) + "} {",
+           # an instance of macro m at (x, y) um (the lower left of its placed box) in orientation o
+           "proc place {inst m x y o} {",
+           "  global db block",
            "  set mm [$db findMaster $m]",
-           "  if {$mm eq \"NULL\"} { puts \"SILINK-MISSING $m\"; continue }",
-           "  set w [expr {[$mm getWidth] / double($u)}]; set h [expr {[$mm getHeight] / double($u)}]",
-           "  set y 0",
-           "  foreach {d o} {" + " ".join(f"{d} {o}" for d, o in ORIENTS.items()) + "} {",
-           "    odb::dbInst_create $block $mm ${m}__$d",
-           f"    place_inst -name ${{m}}__$d -location [list [expr {{$x0 + {GAP_UM}}}] [expr {{$y + {GAP_UM}}}]] "
-           "-orientation $o -status FIRM",
-           f"    set y [expr {{$y + $h + {GAP_UM}}}]",
-           "  }",
-           f"  set x0 [expr {{$x0 + $w + {GAP_UM}}}]",
-           "  if {$y > $ymax} { set ymax $y }",
-           "}",
-           f"$block setDieArea [odb::Rect die_area 0 0 [expr {{int(($x0 + {GAP_UM}) * $u)}}] "
-           f"[expr {{int(($ymax + {GAP_UM}) * $u)}}]]",
-           f"write_def {{{run_dir / 'placed.def'}}}"]
+           "  if {$mm eq \"NULL\"} { puts \"SILINK-MISSING $m\"; return }",
+           "  odb::dbInst_create $block $mm $inst",
+           "  place_inst -name $inst -location [list $x $y] -orientation $o -status FIRM",
+           "}"]
+    if at is None:      # one column per macro, its four orientations stacked, GAP_UM between every two boxes
+        tcl += ["set x0 0",
+                "foreach m {" + " ".join(names) + "} {",
+                "  set mm [$db findMaster $m]",
+                "  if {$mm eq \"NULL\"} { puts \"SILINK-MISSING $m\"; continue }",
+                "  set y 0",
+                "  foreach {d o} {" + " ".join(f"{d} {o}" for d, o in ORIENTS.items()) + "} {",
+                f"    place ${{m}}__$d $m [expr {{$x0 + {GAP_UM}}}] [expr {{$y + {GAP_UM}}}] $o",
+                f"    set y [expr {{$y + [$mm getHeight] / double($u) + {GAP_UM}}}]",
+                "  }",
+                f"  set x0 [expr {{$x0 + [$mm getWidth] / double($u) + {GAP_UM}}}]",
+                "}"]
+    else:
+        tcl += [f"place {inst} {m} {x} {y} {ORIENTS[o]}" for inst, (m, x, y, o) in sorted(at.items())]
+    tcl += ["set x2 0; set y2 0",
+            "foreach inst [$block getInsts] {",
+            "  set b [$inst getBBox]",
+            "  set x2 [expr {max($x2, [$b xMax])}]; set y2 [expr {max($y2, [$b yMax])}]",
+            "}",
+            f"$block setDieArea [odb::Rect die_area 0 0 [expr {{$x2 + int({GAP_UM} * $u)}}] "
+            f"[expr {{$y2 + int({GAP_UM} * $u)}}]]",
+            f"write_def {{{run_dir / 'placed.def'}}}"]
     insts, pins = _openroad(tcl + _tcl_report(), run_dir)
     missing = re.findall(r"^SILINK-MISSING (\S+)$", (run_dir / "openroad.log").read_text(), re.M)
     merged, faults = _merge(run_dir / "placed.def", TOP, lef_files, [gds[n] for n in names if n not in missing], run_dir)
@@ -213,21 +227,3 @@ def placed_errors(lef_files: list[Path], gds: dict[str, Path], run_dir: Path) ->
             errors[n] = [f"{n}: the LEF files define no macro {n}"]
         errors.setdefault(n, [f"{n}: OpenROAD placed no instance of it"])
     return _with_faults(errors, faults)
-
-
-def merged_errors(def_file: Path, top: str, lef_files: list[Path], gds_files: list[Path],
-                  run_dir: Path) -> dict[str, list[str]]:
-    """A DEF placed elsewhere: OpenROAD reads it with the LEF files and reports its placed pins and
-    boxes; ORFS merges it with the GDS files; master -> its errors, as placed_errors."""
-    if not def_file.is_file():
-        raise SilinkError(f"no DEF file {def_file}")
-    run_dir = toolrun.fresh_dir(run_dir.resolve())
-    local = run_dir / def_file.name
-    local.write_text(def_file.read_text())
-    tcl = [f"read_lef {{{tech.orfs_file('tech_lef')}}}", *[f"read_lef {{{Path(f).resolve()}}}" for f in lef_files],
-           f"read_def {{{local}}}"]
-    insts, pins = _openroad(tcl + _tcl_report(), run_dir)
-    if not insts:
-        raise SilinkError(f"the DEF {def_file} places no instance")
-    merged, faults = _merge(local, top, lef_files, gds_files, run_dir)
-    return _with_faults(_judge(insts, pins, merged, top), faults)

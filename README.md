@@ -165,8 +165,9 @@ look at it, both decided by the `LEF pins` gate:
   from the LEF, or a GDS without the macro's cell (the merge's own `[ERROR]` line), fails that cell.
   It costs one OpenROAD run and one KLayout run, about 4 s for the whole library.
 
-`tests/test_views.py` runs the shared case `c-lef-origin` (`tests/fixtures/c-lef-origin/top.def`:
-one `cml_buf` FIXED at (20, 20) um, N; OpenROAD reports INP at (21.545, 29.590)-(22.585, 29.790)
+`tests/test_views.py` runs the shared case `c-lef-origin` as the case was made (OpenROAD places one
+`cml_buf` with `place_inst -location {20 20}`, N, from the committed `lib/cml_buf.lef` and writes
+the DEF, which is not committed; OpenROAD reports INP at (21.545, 29.590)-(22.585, 29.790)
 and the box (20, 20)-(26.32, 37.44), and the merged layout has INP's pin shape there; with the
 layout moved back to where 9e49d17 drew it, every pin and the box fail) and plants layouts off their
 origin (`damage.move_layout`, on copies): in one run beside every other macro as built, `cml_buf`
