@@ -17,7 +17,6 @@ views.abstract.lef_pin_errors).
 from __future__ import annotations
 
 import re
-import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -31,6 +30,7 @@ from silink.signoff import toolrun
 ORIENTS = {"N": "R0", "FS": "MX", "FN": "MY", "S": "R180"}      # DEF name -> OpenROAD's
 GAP_UM = 10.0            # between placed instances: no shape of one instance can meet another's
 TOP = "lef_placement"
+TIMEOUT_S = 600          # an OpenROAD or merge run still going after this is stopped: a tool error
 DONE = re.compile(r"^SILINK-STEP done$", re.M)
 
 
@@ -60,15 +60,9 @@ def _openroad(tcl: list[str], run_dir: Path) -> tuple[dict, dict]:
     """Run the script; (instance -> (master, orient, box), instance -> [(pin, layer, box)])."""
     script = run_dir / "place.tcl"
     script.write_text("\n".join(tcl) + "\n")
-    try:
-        res = subprocess.run([tech.tool("openroad"), "-no_init", "-no_splash", "-exit", str(script)], cwd=run_dir,
-                             env=tech.tool_env(run_dir / "tmp"), capture_output=True, text=True, timeout=600,
-                             stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise toolrun.ToolError(f"OpenROAD placing the LEF macros did not finish in 600 s (run folder {run_dir})")
-    text = res.stdout + res.stderr
-    (run_dir / "openroad.log").write_text(text)
-    toolrun.check_openroad(run_dir, res.returncode, text, DONE)
+    code, text = toolrun.run_tool([tech.tool("openroad"), "-no_init", "-no_splash", "-exit", str(script)], run_dir,
+                                  timeout=TIMEOUT_S, log_name="openroad.log", cwd=run_dir)
+    toolrun.check_openroad(run_dir, code, text, DONE)
     return report(run_dir)
 
 
@@ -88,28 +82,21 @@ def _merge(def_file: Path, top: str, lef_files: list[Path], gds_files: list[Path
     """ORFS's GDS merge of the DEF with the GDS files; returns the merged GDS and the merge's own
     [ERROR] lines (a LEF macro without a GDS cell, an orphan cell): faults of the library, not of the run."""
     lyt = run_dir / "klayout.lyt"
-    gen = subprocess.run([sys.executable, str(tech.orfs_file("generate_lyt")), "--template", str(tech.orfs_file("lyt")),
-                          "--output", str(lyt), "--lef-files", str(tech.orfs_file("tech_lef")), *map(str, lef_files),
-                          "--reference-dir", str(def_file.parent), "--map-files", str(tech.orfs_file("map"))],
-                         capture_output=True, text=True)
-    if gen.returncode != 0 or not lyt.is_file():
-        raise toolrun.ToolError(f"ORFS's generate_klayout_tech.py failed (run folder {run_dir}): {gen.stderr[-300:]}")
+    code, text = toolrun.run_tool([sys.executable, str(tech.orfs_file("generate_lyt")), "--template",
+                                   str(tech.orfs_file("lyt")), "--output", str(lyt), "--lef-files",
+                                   str(tech.orfs_file("tech_lef")), *map(str, lef_files), "--reference-dir",
+                                   str(def_file.parent), "--map-files", str(tech.orfs_file("map"))],
+                                  run_dir, timeout=TIMEOUT_S, log_name="generate_lyt.log")
+    if code != 0 or not lyt.is_file():
+        raise toolrun.ToolError(f"ORFS's generate_klayout_tech.py failed (run folder {run_dir}): {text[-300:]}")
     out = run_dir / "merged.gds"
-    env = tech.tool_env(run_dir / "tmp")
-    env["KLAYOUT_HOME"] = str(run_dir / "klayout_home")
-    env.pop("GDS_ALLOW_EMPTY", None)           # no macro may be empty
-    (run_dir / "klayout_home").mkdir(parents=True, exist_ok=True)
     cmd = [tech.tool("klayout"), "-zz", "-rd", f"design_name={top}", "-rd", f"in_def={def_file}",
            "-rd", "in_files=" + " ".join(dict.fromkeys(map(str, gds_files))), "-rd", "seal_file=", "-rd", f"out_file={out}",
            "-rd", f"tech_file={lyt}", "-rd", "layer_map=", "-r", str(tech.orfs_file("def2stream"))]
-    try:
-        res = subprocess.run(cmd, cwd=run_dir, env=env, capture_output=True, text=True, timeout=600,
-                             stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise toolrun.ToolError(f"ORFS's GDS merge did not finish in 600 s (run folder {run_dir})")
-    text = res.stdout + res.stderr
-    (run_dir / "merge.log").write_text(text)
-    return out, toolrun.check_gds_merge(run_dir, res.returncode, text, out)
+    # the .lyt names the LEF files relative to the DEF's folder; no macro may be let off empty
+    code, text = toolrun.run_tool(cmd, run_dir, timeout=TIMEOUT_S, log_name="merge.log", cwd=def_file.parent,
+                                  unset=("GDS_ALLOW_EMPTY",))
+    return out, toolrun.check_gds_merge(run_dir, code, text, out)
 
 
 def _shapes(gds: Path, top: str, layers: set[str]) -> tuple[dict[str, set], dict[str, list], set]:

@@ -60,17 +60,20 @@ def fatal_lines(pattern: re.Pattern, texts: dict[str, str], said: str = "") -> l
 
 
 def run_tool(cmd: list[str], run_dir: Path, timeout: int = TIMEOUT_S, fatal: re.Pattern | None = None,
-             log_name: str = "run.log") -> tuple[int, str]:
-    """Run a kit script in its own process group; its stdout and stderr go to run_dir/log_name.
-    The group is stopped (SIGKILL) when the run exceeds `timeout` or, with `fatal`, at the first
-    output line matching it: such a run is a tool error whatever else it does (run_drc.py with
-    --mp > 1 would go on through every other table after one crashed). Returns (exit code, output);
-    a stopped run gets a 'silink: stopped ...' line at the end of its output."""
+             log_name: str = "run.log", cwd: Path | None = None, unset: tuple[str, ...] = ()) -> tuple[int, str]:
+    """Run a tool (a kit script, OpenROAD, KLayout) in its own process group, in `cwd` (default:
+    this process's), without the environment variables `unset`; its stdout and stderr go to
+    run_dir/log_name. The group is stopped (SIGKILL) when the run exceeds `timeout` or, with `fatal`,
+    at the first output line matching it: such a run is a tool error whatever else it does
+    (run_drc.py with --mp > 1 would go on through every other table after one crashed). Returns
+    (exit code, output); a stopped run gets a 'silink: stopped ...' line at the end of its output."""
     env = tech.tool_env(run_dir / "tmp")
     env["KLAYOUT_HOME"] = str(run_dir / "klayout_home")     # KLayout's own files and crash logs, not $HOME
+    for name in unset:
+        env.pop(name, None)
     (run_dir / "klayout_home").mkdir(parents=True, exist_ok=True)
     proc = subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, env=env, text=True,
-                            errors="replace", start_new_session=True)
+                            errors="replace", start_new_session=True, cwd=cwd)
     why: list[str] = []
 
     def stop(reason: str) -> None:
