@@ -186,7 +186,7 @@ def placed(res: build.Result, stage: Path, build_dir: Path) -> None:
     OpenROAD in the four orientations and merged by OpenROAD-flow-scripts (signoff.placement): a
     check per cell."""
     t0 = time.monotonic()
-    lefs = sorted(p for p in (stage / "lib").glob("*.lef"))
+    lefs = sorted((stage / "lib").glob("*.lef"))
     errors = placement.placed_errors(lefs, {n: ph.gds for n, ph in res.phys.items()}, build_dir / "lef_placed")
     for name, errs in errors.items():
         res.add(name, abstract.lef_placed_check(errs))

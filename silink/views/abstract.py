@@ -99,14 +99,18 @@ def lef_pin_errors(text: str, gds: Path, cell: str) -> list[str]:
     elif pr.empty() or pr != size:
         got = "none" if pr.empty() else str(pr.to_dtype(ly.dbu))
         errors.append(f"{cell}: SIZE box (0,0;{mac.width},{mac.height}) is not the layout's prBoundary ({got})")
+    layers = {layer for pin in mac.pins.values() for layer, *_ in pin.shapes}
+    pin_shapes, labels = {}, {}          # per metal, read once: its pin shapes, its labels
+    for layer in layers:
+        li = ly.find_layer(*tech.layer(f"{layer}.pin"))
+        ti = ly.find_layer(*tech.layer(f"{layer}.text"))
+        pin_shapes[layer] = {s.bbox() for s in top.shapes(li).each()} if li is not None else set()
+        labels[layer] = [(s.text_string, db.Point(s.text.x, s.text.y)) for s in top.shapes(ti).each()
+                         if s.is_text()] if ti is not None else []
     for pin in mac.pins.values():
         for layer, x1, y1, x2, y2 in pin.shapes:
             want = db.Box(tech.um(x1), tech.um(y1), tech.um(x2), tech.um(y2))
-            li = ly.find_layer(*tech.layer(f"{layer}.pin"))
-            ti = ly.find_layer(*tech.layer(f"{layer}.text"))
-            shapes = [s.bbox() for s in top.shapes(li).each()] if li is not None else []
-            texts = [(s.text_string, db.Point(s.text.x, s.text.y)) for s in top.shapes(ti).each()
-                     if s.is_text()] if ti is not None else []
+            shapes, texts = pin_shapes[layer], labels[layer]
             if want not in shapes:
                 errors.append(f"{cell} pin {pin.name}: LEF RECT {x1} {y1} {x2} {y2} on {layer} is no pin shape")
             elif not any(t == pin.name and want.contains(p) for t, p in texts):
