@@ -109,7 +109,7 @@ class Targets(unittest.TestCase):
 class Sources(unittest.TestCase):
     def test_every_row_names_its_source_by_title_and_only_open_issue_numbers(self):
         open_numbers = {i.number for i in targets.ISSUES if i.open}
-        titles = [i.title for i in targets.ISSUES] + ["paper 000", targets.ECL]
+        titles = [i.title for i in targets.ISSUES] + [targets.SANO, targets.ECL]
         rows = [t.row("x") for t in targets.targets()] + [p.row("x") for p in product.parts()]
         for r in rows:
             with self.subTest(r["figure"]):

@@ -48,7 +48,8 @@ SPEED = Issue(24, "CML cells at the area and speed the process allows: compact m
 PAPERS = Issue(25, "The papers' circuits tuned and compared honestly, the decision circuit's sensitivity and "
                    "phase margin, and offset under mismatch")
 ISSUES = (FIGURES, CORNERS, TALL, NOISE, CHIP1, CHIP2, SPEED, PAPERS)
-ECL = 'the product ("5. Next release: npn13G2 ECL latch and DFF"), circuits of paper 001'
+ECL = 'the product ("5. Next release: npn13G2 ECL latch and DFF"), circuits of Konczykowska et al., IV IC Design'
+SANO = "Sano et al."     # High-speed GaAs MESFET Digital IC Design for Optical Communication Systems
 
 # the kit's corner names, as every table will name them (issue #12 names the corners so)
 TYP, SLOW, FAST = "typ", "slow", "fast"
@@ -160,14 +161,14 @@ def targets() -> list[Target]:
                decided_by=gates.SLACK),
         Target("tdc_block worst hold slack at fast_1p32V_m40C with min RC", ">=", 0.0, "ns", str(TALL), slack,
                decided_by=gates.SLACK),
-        Target("cml_dffm / cml_dff toggle-rate ratio at tt", ">=", 1.0, "", f"{PAPERS}; paper 000 claims 1.10",
+        Target("cml_dffm / cml_dff toggle-rate ratio at tt", ">=", 1.0, "", f"{PAPERS}; {SANO}, II.B Static Decision IC, claims 1.10",
                variants, lambda t: t.ratio("cml_dffm", "tt")),
         Target("cml_dffm / cml_dff toggle-rate ratio at slow_1p08V_125C", ">=", 1.0, "",
-               f"{PAPERS}; paper 000 claims 1.10", variants),
+               f"{PAPERS}; {SANO}, II.B Static Decision IC, claims 1.10", variants),
         Target("cml_mux2fb / cml_mux2 toggle-rate ratio at tt", ">=", 1.10, "",
-               f"paper 000 (new selector >10 % faster); {PAPERS}", variants, lambda t: t.ratio("cml_mux2fb", "tt")),
+               f"{SANO}, II.A Selector IC (new selector >10 % faster); {PAPERS}", variants, lambda t: t.ratio("cml_mux2fb", "tt")),
         Target("cml_mux2fb / cml_mux2 toggle-rate ratio at slow_1p08V_125C", ">=", 1.10, "",
-               f"paper 000 (new selector >10 % faster); {PAPERS}", variants),
+               f"{SANO}, II.A Selector IC (new selector >10 % faster); {PAPERS}", variants),
         Target("cml_dff area", "<=", 200.0, "um2", str(SPEED), cml, lambda t: t.cml_value("cml_dff", "tt", "area_um2")),
     ]
     out += [Target(f"{c} area (at most half of its {a:g} um2 at commit 6aac3fc)", "<=", round(a / 2, 3),

@@ -1,4 +1,4 @@
-"""cml_dffm: merged-clock CML D flip-flop after Sano et al. (shared/refs, paper 000, Fig. 5).
+"""cml_dffm: merged-clock CML D flip-flop after Sano et al. (Sano et al., II.B Static Decision IC, Fig. 5).
 
 The master-read pair MR (M1, M2) and the slave-latch pair SL (M3, M4) share one source, node A;
 the master-latch pair ML (M5, M6) and the slave-read pair SR (M8, M9) share node B; the two

@@ -1,5 +1,5 @@
 """cml_mux2fb: 2:1 selector with a parallel-feedback circuit on its clock (select) path, after
-Sano et al. (shared/refs, paper 000, Fig. 2; the technique of their ref. [5], Ishihara).
+Sano et al. (Sano et al., II.A Selector IC, Fig. 2; the technique of their ref. [5], Ishihara).
 
 Stated interpretation: a cross-coupled pair MF1/MF2 across the outputs, in parallel with the
 select pair on the same tail node: its sources reach TAIL through R_F (RF1 + RF2), so the tail

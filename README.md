@@ -323,7 +323,7 @@ independent bench, the longer clock-to-Q and setup/hold decks, the divide-by-two
 | `cml_bias` | tail-bias reference: rppd (3 x 9 um) into a diode-connected unit (1.5/0.3 um); every tail mirrors it | I_ref 75 uA +-20 % |
 | `cml_latch` | D latch, transparent while CK high | 300..400 mV |
 | `cml_dff` | master-slave D flip-flop of two latches (separate clock pairs), rising edge | 300..400 mV |
-| `cml_dffm` | merged-clock DFF after Sano et al. (refs, paper 000, Fig. 5): MR+SL and ML+SR share sources, one clock pair; level-shift element: a resistor RLS from VDD to the slave's loads, which lowers the SL gates below the MR gates, so I1 > I3 = I4 > I2 | slave (Q) >= 150 mV; I3 = I4 within 10 %; slave hold swing <= 80 % of the master's |
+| `cml_dffm` | merged-clock DFF after Sano et al. (II.B Static Decision IC, Fig. 5): MR+SL and ML+SR share sources, one clock pair; level-shift element: a resistor RLS from VDD to the slave's loads, which lowers the SL gates below the MR gates, so I1 > I3 = I4 > I2 | slave (Q) >= 150 mV; I3 = I4 within 10 %; slave hold swing <= 80 % of the master's |
 | `cml_mux2` | 2:1 selector, Z = S ? A : B | 300..400 mV |
 | `cml_mux2fb` | selector with parallel feedback on the select path (see below) | 300..400 mV; R_F at the DC-gain optimum |
 | `cml_xor2` | XOR, Z = A ^ B (B on the lower pair) | 300..400 mV |
