@@ -59,10 +59,13 @@ class KitRef:
         return Path(__file__).parent / "cells" / f"{self.model}.v"
 
     def output_load(self, k: int, port: Port, ctx):
-        """Fan-out of one identical (extracted) cell: its first input on the output, the others held."""
+        """Fan-out of one identical (extracted) cell: its first input on the output, the others held,
+        the pins the bench ties (RESET_B) tied alike; every other pin (its outputs: Q, Q_N) on a net of
+        its own, never on a net of the cell under test."""
         netlist = ctx.netlist(self.name)
         held = {p.p: "0" for p in self.inputs[1:]}
-        conns = {self.inputs[0].p: f"o_{port.p}", **held, **self.bench_pins, "VDD": "vdd", "VSS": "0"}
+        tied = {pin: net for pin, net in self.bench_pins.items() if net in ("vdd", "0")}
+        conns = {self.inputs[0].p: f"o_{port.p}", **held, **tied, "VDD": "vdd", "VSS": "0"}
         ports = sim.subckt_ports(netlist, self.name)
         conns = {p: conns.get(p, f"load{k}_{p}") for p in ports}
         return ({str(netlist)}, [sim.instance(f"load{k}", netlist, self.name, conns),
