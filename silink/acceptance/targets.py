@@ -60,6 +60,11 @@ class NotJudged(LookupError):
     """A figure this build could not evaluate (e.g. the block did not run)."""
 
 
+class Undefined(ValueError):
+    """A figure this build measured that has no value: a ratio over a rate of 0 (no rate met the
+    criterion). Its row says why."""
+
+
 @dataclass
 class Tables:
     """What a target reads: the final tables of the build (rows of cells not rebuilt included), and
@@ -73,7 +78,15 @@ class Tables:
         return _value(self.cml, cell, corner, column)
 
     def ratio(self, cell: str, corner: str) -> float | None:
-        return _value(self.variants, cell, corner, "fmax_ratio")
+        """fmax_ratio of a variant; Undefined when its conventional cell's rate is 0 (the table leaves
+        the ratio empty), None when the row or a rate is missing."""
+        r = _value(self.variants, cell, corner, "fmax_ratio")
+        if r is None:
+            conv = next((v["conventional"] for v in self.variants if v["cell"] == cell and v["corner"] == corner), None)
+            a, b = self.cml_value(cell, corner, "fmax_ghz"), self.cml_value(conv, corner, "fmax_ghz") if conv else None
+            if a is not None and b == 0:
+                raise Undefined(f"{conv} meets its rate criterion at no rate at {corner} (fmax_ghz 0; {cell}: {a:g})")
+        return r
 
     def block_slack(self, kind: str) -> float | None:
         if not self.block_ran:
@@ -164,11 +177,12 @@ def targets() -> list[Target]:
         Target("cml_dffm / cml_dff toggle-rate ratio at tt", ">=", 1.0, "", f"{PAPERS}; {SANO}, II.B Static Decision IC, claims 1.10",
                variants, lambda t: t.ratio("cml_dffm", "tt")),
         Target("cml_dffm / cml_dff toggle-rate ratio at slow_1p08V_125C", ">=", 1.0, "",
-               f"{PAPERS}; {SANO}, II.B Static Decision IC, claims 1.10", variants),
+               f"{PAPERS}; {SANO}, II.B Static Decision IC, claims 1.10", variants, lambda t: t.ratio("cml_dffm", "ss")),
         Target("cml_mux2fb / cml_mux2 toggle-rate ratio at tt", ">=", 1.10, "",
                f"{SANO}, II.A Selector IC (new selector >10 % faster); {PAPERS}", variants, lambda t: t.ratio("cml_mux2fb", "tt")),
         Target("cml_mux2fb / cml_mux2 toggle-rate ratio at slow_1p08V_125C", ">=", 1.10, "",
-               f"{SANO}, II.A Selector IC (new selector >10 % faster); {PAPERS}", variants),
+               f"{SANO}, II.A Selector IC (new selector >10 % faster); {PAPERS}", variants,
+               lambda t: t.ratio("cml_mux2fb", "ss")),
         Target("cml_dff area", "<=", 200.0, "um2", str(SPEED), cml, lambda t: t.cml_value("cml_dff", "tt", "area_um2")),
     ]
     out += [Target(f"{c} area (at most half of its {a:g} um2 at commit 6aac3fc)", "<=", round(a / 2, 3),
@@ -177,12 +191,13 @@ def targets() -> list[Target]:
     out += [
         Target("cml_buf delay at tt", "<=", 18.0, "ps", str(SPEED), cml,
                lambda t: t.cml_value("cml_buf", "tt", "delay_ps")),
-        Target("cml_buf delay at slow_1p08V_125C", "<=", 21.0, "ps", str(SPEED), cml),
+        Target("cml_buf delay at slow_1p08V_125C", "<=", 21.0, "ps", str(SPEED), cml,
+               lambda t: t.cml_value("cml_buf", "ss", "delay_ps")),
         # fmax_ghz of a flip-flop is its divide-by-two toggle rate (README, the definitions)
         Target("cml_dff divide-by-two toggle rate at typ", ">=", 5.5, "GHz", f"{SPEED}; definition: {FIGURES}", cml,
                lambda t: t.cml_value("cml_dff", "tt", "fmax_ghz")),
         Target("cml_dff divide-by-two toggle rate at slow_1p08V_125C", ">=", 4.3, "GHz",
-               f"{SPEED}; definition: {FIGURES}", cml),
+               f"{SPEED}; definition: {FIGURES}", cml, lambda t: t.cml_value("cml_dff", "ss", "fmax_ghz")),
         Target("cml_dff supply current at tt (its divide-by-two figure at no more than 1.3 mA)", "<=", 1300.0, "uA",
                str(SPEED), cml, lambda t: t.cml_value("cml_dff", "tt", "tail_ua")),
         # the selector's toggle-rate search clocks S: its output carries two bits per select period
@@ -192,8 +207,8 @@ def targets() -> list[Target]:
         Target("cml_xor2 input data rate at tt (fmax_ghz: a new bit per input per period)", ">=", 10.0, "Gb/s",
                str(SPEED), cml, lambda t: t.cml_value("cml_xor2", "tt", "fmax_ghz")),
     ]
-    out += [Target(f"{c.name} single-ended swing at slow_1p08V_125C (its stated minimum)", ">=", c.stated_swing_mv,
-                   "mV", str(CORNERS), cml) for c in cml_cells()]
+    # the stated swing at slow_1p08V_125C is no target: the swing check runs there (the CML bench corner ss,
+    # kit.corners.CML) and a miss is a failed check of the cell, a row of the list
     return out
 
 

@@ -3,7 +3,8 @@ printed last by `make test`; `make release` refuses while it holds a row). Its r
 
   - **targets** (acceptance.targets): a figure a source states, with its limit. A row when the
     build measures it and misses; `not measured` when no bench measures it yet; `not measured (no
-    value in this build)` when its row or value is missing from this build's final tables.
+    value in this build)` when its row or value is missing from this build's final tables; `undefined:
+    <why>` when it has none (a ratio over a rate of 0).
   - **parts** (acceptance.product): a part of the product, with the evidence that shows it built.
     `not built` while any of that evidence is missing; `not built (failed: ...)` while a check it
     names fails. A part leaves the list only when all its evidence is there and every check it
@@ -25,7 +26,7 @@ from typing import Callable
 
 from silink.acceptance.product import BUILT, MISSING, Part, UNJUDGED, check_row, check_subject, parts
 from silink.acceptance.targets import (Build, COLUMNS, NOT_BUILT, NOT_MEASURED, NO_VALUE, NotJudged, Tables,
-                                       Target, UNMET, fmt, targets)
+                                       Target, UNMET, Undefined, fmt, targets)
 from silink.errors import SilinkError
 
 
@@ -50,6 +51,9 @@ def target_rows(tables: Tables, old: list[dict] | None = None, declared: list[Ta
             v = t.read(tables)
         except NotJudged as e:
             rows += _not_judged(t.figure, t.row, old, prev, f"{NOT_MEASURED} (not evaluated in this build: {e})")
+            continue
+        except Undefined as e:
+            rows.append(t.row(f"undefined: {e}"))
             continue
         if v is None:
             rows.append(t.row(NO_VALUE))

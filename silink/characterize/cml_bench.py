@@ -16,6 +16,7 @@ from silink.characterize import sim, stimuli
 from silink.characterize.bench import RATE_CORNERS, Context, Measured, max_rate_ghz, over_corners
 from silink.cml import levels
 from silink.errors import SilinkError
+from silink.kit import corners
 from silink.limits import gate, gates
 from silink.limits.gate import Check
 
@@ -29,7 +30,7 @@ def bias_point(ctx: Context, corner: str) -> dict[str, float]:
     """Extracted cml_bias alone: VBN and its reference current."""
     pex = ctx.netlist("cml_bias")
     deck = (sim.header(corner) + _includes(ctx, ["cml_bias"]) +
-            f"Vdd vdd 0 {sim.VDD}\n" + sim.instance("b", pex, "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"})
+            f"Vdd vdd 0 {sim.vdd(corner)}\n" + sim.instance("b", pex, "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"})
             + "\n.op\n")
     o = sim.run(deck, ctx.workdir / corner, "bias_op", ["v(vbn)", "i(vdd)"])
     return {"vbn": float(o["v(vbn)"][0]), "iref_ua": float(-o["i(vdd)"][0] * 1e6)}
@@ -48,7 +49,7 @@ def _buffer_deck(ctx: Context, cell, corner: str, source: str, analysis: str, dr
                                                     "OUTN": f"{o}n", "VBN": "vbn", "VDD": vdd, "VSS": "0"})
     return "\n".join([
         sim.header(corner) + _includes(ctx, [cell.name, "cml_bias"]).rstrip(),
-        f"Vdd vdd 0 {sim.VDD}", f"Vdut vdut 0 {sim.VDD}",
+        f"Vdd vdd 0 {sim.vdd(corner)}", f"Vdut vdut 0 {sim.vdd(corner)}",
         sim.instance("bias", bias, "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"}),
         source,
         buf("drv", "in", "a", "vdd") if driver else "", buf("dut", "a", "b", "vdut"), buf("load", "b", "c", "vdd"),
@@ -56,9 +57,9 @@ def _buffer_deck(ctx: Context, cell, corner: str, source: str, analysis: str, dr
         analysis, ""])
 
 
-def _diff_source(swing: float, kind: str, f: float = 0.0, net: str = "in") -> str:
+def _diff_source(vdd: float, swing: float, kind: str, f: float = 0.0, net: str = "in") -> str:
     """Differential CML-level input on nets <net>p / <net>n: high = VDD, low = VDD - swing."""
-    hi, lo = sim.VDD, sim.VDD - swing
+    hi, lo = levels.levels(1, vdd, swing)
     p, n = f"{net}p", f"{net}n"
     if kind == "high":
         return f"Vip {p} 0 {hi}\nVin {n} 0 {lo}"
@@ -78,7 +79,7 @@ def buffer_swing(ctx: Context, cell, corner: str) -> dict[str, float]:
     supply current) and polarity."""
     st = {}
     for state in ("high", "low"):
-        deck = _buffer_deck(ctx, cell, corner, _diff_source(cell.stated_swing_mv / 1000, state, net="a"), ".op",
+        deck = _buffer_deck(ctx, cell, corner, _diff_source(sim.vdd(corner), cell.stated_swing(corner) / 1000, state, net="a"), ".op",
                             driver=False)
         o = sim.run(deck, ctx.workdir / corner, f"buf_dc_{state}", ["v(bp)", "v(bn)", "i(vdut)"])
         st[state] = {k: float(v[0]) for k, v in o.items()}
@@ -94,7 +95,7 @@ def buffer_delay(ctx: Context, cell, corner: str, f: float = 1e9) -> dict[str, f
     """Rising and falling delay (ps), DUT differential input to differential output zero crossing,
     each the mean over the run after its first period; "rise" is the output's upward crossing."""
     per = 1 / f
-    deck = _buffer_deck(ctx, cell, corner, _diff_source(cell.stated_swing_mv / 1000, "pulse", f),
+    deck = _buffer_deck(ctx, cell, corner, _diff_source(sim.vdd(corner), cell.stated_swing(corner) / 1000, "pulse", f),
                         f".tran {per / 1000:.4g} {3 * per:.4g}")
     o = sim.run(deck, ctx.workdir / corner, "buf_delay", ["v(ap)", "v(an)", "v(bp)", "v(bn)"])
     t = o["time"]
@@ -118,7 +119,7 @@ def buffer_eye_ok(ctx: Context, cell, corner: str, f: float, bits: int = 10) -> 
     per, edge = 1 / f, levels.EDGE_PS * 1e-12
     seq = stimuli.prbs7(bits)
     ev = stimuli.bits(per, 0.0, seq)
-    hi, lo = levels.levels(1, cell.stated_swing_mv / 1000)
+    hi, lo = levels.levels(1, sim.vdd(corner), cell.stated_swing(corner) / 1000)
     src = (f"Vip ap 0 {stimuli.pwl(ev, hi, lo, edge, False)}\n"
            f"Vin an 0 {stimuli.pwl(ev, hi, lo, edge, True)}")
     deck = _buffer_deck(ctx, cell, corner, src, f".tran {per / 100:.4g} {bits * per:.6g}", driver=False)
@@ -126,18 +127,29 @@ def buffer_eye_ok(ctx: Context, cell, corner: str, f: float, bits: int = 10) -> 
     at = [(k + 1) * per for k in range(2, bits)]
     v = np.interp(at, o["time"], o["v(bp)"] - o["v(bn)"]) * 1000
     signed = np.array([x if b else -x for x, b in zip(v, seq[2:])])
-    return bool(np.all(signed >= levels.SETTLE_FRACTION * cell.stated_swing_mv))
+    return bool(np.all(signed >= levels.SETTLE_FRACTION * cell.stated_swing(corner)))
 
 
 def swing_check(cell, corner: str, smallest: float, largest: float | None = None, measured: str = "") -> Check:
     """The stated swing (gates.swing): every swing from `smallest` to `largest` (default: the one
-    value `smallest`) at least stated_swing_mv and at most swing_max_mv single-ended. `measured`
-    says what was measured (default: the value, single-ended)."""
-    g = gates.swing(cell)
+    value `smallest`) at least the stated swing at `corner` and at most swing_max_mv single-ended.
+    `measured` says what was measured (default: the value, single-ended)."""
+    g = gates.swing(cell, corner)
     largest = smallest if largest is None else largest
     measured = measured or f"{smallest:.1f} mV single-ended"
     return Check(f"swing {corner}", g.span(smallest, largest),
-                 f"{measured}; stated {g.low:.0f} mV minimum, {g.high:.0f} mV maximum", (g.name,))
+                 f"{measured} at {corners.cml(corner).opcond}; stated {g.low:.0f} mV minimum, {g.high:.0f} mV maximum"
+                 + _outside(g, smallest, largest, "mV"), (g.name,))
+
+
+def _outside(g: gate.Limit, smallest: float, largest: float, unit: str) -> str:
+    """How far the values lie outside the limit (nothing when inside)."""
+    out = ""
+    if g.low is not None and not g.passes(smallest) and smallest < g.low:
+        out += f"; {g.low - smallest:.1f} {unit} below the minimum"
+    if g.high is not None and not g.passes(largest) and largest > g.high:
+        out += f"; {largest - g.high:.1f} {unit} above the maximum"
+    return out
 
 
 def polarity_check(corner: str, polarity_mv: float) -> Check:
@@ -146,19 +158,17 @@ def polarity_check(corner: str, polarity_mv: float) -> Check:
 
 
 def cml_buffer(ctx: Context, cell) -> Measured:
-    stated = cell.stated_swing_mv
-
     def one(corner: str) -> Measured:
         m = Measured()
         dc = buffer_swing(ctx, cell, corner)
         delay = buffer_delay(ctx, cell, corner)
         fmax = max_rate_ghz(lambda f: buffer_eye_ok(ctx, cell, corner, f)) if corner in RATE_CORNERS else None
-        m.rows.append({"corner": corner, "swing_mv": dc["swing_mv"], "stated_swing_mv": stated,
+        m.rows.append({"corner": corner, "swing_mv": dc["swing_mv"], "stated_swing_mv": cell.stated_swing(corner),
                        "tail_ua": dc["tail_ua"], "delay_ps": max(delay.values()), "fmax_ghz": fmax})
         m.dc += [{"corner": corner, "quantity": f"delay_IN_{d}_ps", "value": v, "low": None, "high": None,
                   "pass": None} for d, v in delay.items()]
         # differential peak to peak: twice the single-ended swing, held to the same gate
-        g = gates.swing(cell)
+        g = gates.swing(cell, corner)
         m.dc.append({"corner": corner, "quantity": "diff_swing_pp_mv", "value": dc["diff_pp_mv"],
                      "low": 2 * g.low, "high": 2 * g.high, "pass": g.passes(dc["diff_pp_mv"] / 2)})
         m.checks.append(swing_check(cell, corner, dc["swing_mv"]))
@@ -169,8 +179,9 @@ def cml_buffer(ctx: Context, cell) -> Measured:
 
 def iref_check(cell, corner: str, iref_ua: float) -> Check:
     """The reference current against the stated I_ref (gates.iref)."""
-    return gates.iref(cell).check(f"iref {corner}", f"{iref_ua:.1f} uA, stated {cell.stated_iref_ua:.0f} uA "
-                                  f"+/-{cell.iref_tol:.0%}", iref_ua)
+    g = gates.iref(cell)
+    return g.check(f"iref {corner}", f"{iref_ua:.1f} uA at {corners.cml(corner).opcond}, stated "
+                   f"{cell.stated_iref_ua:.0f} uA +/-{cell.iref_tol:.0%}" + _outside(g, iref_ua, iref_ua, "uA"), iref_ua)
 
 
 def cml_bias(ctx: Context, cell) -> Measured:

@@ -107,14 +107,15 @@ def deck(ctx, cell, corner: str, stim: Stimulus, edge: float, fed: dict[str, str
     fed = fed or {}
     conns.update(fed)
     includes = {str(pex), str(ctx.netlist("cml_bias"))}
-    lines = [f"Vdd vdd 0 {sim.VDD}", f"Vdut vdut 0 {sim.VDD}",
+    vdd = sim.vdd(corner)
+    lines = [f"Vdd vdd 0 {vdd}", f"Vdut vdut 0 {vdd}",
              sim.instance("bias", ctx.netlist("cml_bias"), "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"})]
     signals = []
     for port in cell.inputs:
         if port.p in fed:
             continue
         ev = stim.events[port.name]
-        hi, lo = levels.levels(port.level) if port.n else (sim.VDD, 0.0)      # CML or CMOS levels
+        hi, lo = levels.levels(port.level, vdd) if port.n else (vdd, 0.0)      # CML or CMOS levels
         lines.append(f"V{port.p} i_{port.p} 0 {pwl(ev, hi, lo, edge, False)}")
         conns[port.p] = f"i_{port.p}"
         signals.append(f"v(i_{port.p})")
@@ -148,39 +149,77 @@ def run(ctx, cell, corner: str, stim: Stimulus, tag: str, extra: tuple[str, ...]
     o = sim.run(text, wd, tag, meta["signals"] + list(extra))
     t = o["time"]
     samples = sample_times(stim)
-    expected = verilog_expect(cell, stim, samples, wd / f"{tag}_v")
+    # one model run gives the compared samples and the model's outputs just before every input event
+    # (the grid on which _delays finds the event that changed each output)
+    grid = event_grid(stim)
+    times = np.array(sorted(set(samples.tolist()) | set(grid.tolist())))
+    model = verilog_expect(cell, stim, times, wd / f"{tag}_v")
+    at_sample, at_grid = np.isin(times, samples), np.isin(times, grid)
+    expected = {o_: [v for v, k in zip(vals, at_sample) if k] for o_, vals in model.items()}
+    changes = model_changes(stim, grid, {o_: [v for v, k in zip(vals, at_grid) if k] for o_, vals in model.items()})
     # differential outputs: v(p) - v(n); CMOS outputs: 2 (v - VDD/2), so a full-rail output reads
     # +-VDD like a differential one of VDD swing
-    vd = {p.name: o[f"v(o_{p.p})"] - o[f"v(o_{p.n})"] if p.n else 2 * (o[f"v(o_{p.p})"] - sim.VDD / 2)
+    vd = {p.name: o[f"v(o_{p.p})"] - o[f"v(o_{p.n})"] if p.n else 2 * (o[f"v(o_{p.p})"] - sim.vdd(corner) / 2)
           for p in cell.outputs}
     at = {n: np.interp(samples, t, v) for n, v in vd.items()}
     res = Run(samples, expected, at, -sim.time_average(t, o["i(vdut)"]) * 1e6,
               waves={"time": t, **{f"out_{n}": v for n, v in vd.items()}, **{x: o[x] for x in extra}})
-    res.edges_ps = _delays(t, vd, stim, edge)
+    res.edges_ps = _delays(t, vd, changes, stim, edge)
     return res
 
 
-def _delays(t, vd, stim: Stimulus, edge: float) -> dict[str, dict[str, float]]:
-    """For each output zero crossing after the skip time, the input event just before it is its
-    cause; delay = crossing - (event + edge / 2). Mean per input and output direction (an upward
-    crossing of the differential output: rise)."""
-    events = sorted((te + edge / 2, name) for name, ev in stim.events.items() for te, _ in ev[1:])
-    times = np.array([e[0] for e in events])
+def event_grid(stim: Stimulus) -> np.ndarray:
+    """Every time at which an input changes (after t = 0), and the end of the run: the model read
+    just before each (stimuli.model_samples reads 1 ps before a sample time)."""
+    return np.array(sorted({te for ev in stim.events.values() for (_, v0), (te, v) in zip(ev, ev[1:]) if v != v0}
+                           | {stim.stop}))
+
+
+def model_changes(stim: Stimulus, grid: np.ndarray, before: dict[str, list[str]]) -> dict[str, list[tuple]]:
+    """output -> [(time of the input event that changed it, that input, new value '0'/'1')]: the
+    model's output just before grid[j + 1] differs from the one just before grid[j], so the input
+    that changed at grid[j] changed it (left out when several inputs change at once, or an unknown
+    value is involved)."""
+    movers = {}
+    for name, ev in stim.events.items():
+        for (_, v0), (te, v) in zip(ev, ev[1:]):
+            if v != v0:
+                movers.setdefault(te, []).append(name)
+    out: dict[str, list[tuple]] = {}
+    for o, vals in before.items():
+        for j in range(len(grid) - 1):
+            a, b = vals[j], vals[j + 1]
+            if a != b and a in "01" and b in "01" and len(movers.get(grid[j], [])) == 1:
+                out.setdefault(o, []).append((float(grid[j]), movers[grid[j]][0], b))
+    return out
+
+
+def _delays(t, vd, changes: dict[str, list[tuple]], stim: Stimulus, edge: float) -> dict[str, dict[str, float]]:
+    """For each output zero crossing after the skip time, its cause is the input event that last
+    changed the model's output before it, in the crossing's direction (model_changes: an input event
+    that leaves the output as it is causes nothing, however close before the crossing it lies);
+    delay = crossing - (event + edge / 2), within one unit interval. Mean per input and output
+    direction (an upward crossing of the differential output: rise)."""
     per: dict[str, dict[str, list[float]]] = {}
-    for v in vd.values():
+    for o, v in vd.items():
+        moves = [(te + edge / 2, name, b) for te, name, b in changes.get(o, [])]
         for direction, cross in zip(("rise", "fall"), sim.crossings(t, v)):
             for tc in cross:
                 if tc < stim.skip:
                     continue
-                k = np.searchsorted(times, tc) - 1
-                if k >= 0 and tc - times[k] < stim.period:
-                    per.setdefault(events[k][1], {}).setdefault(direction, []).append(tc - times[k])
+                before = [m for m in moves if m[0] < tc]
+                if not before:
+                    continue
+                t50, name, b = before[-1]
+                if b == ("1" if direction == "rise" else "0") and tc - t50 < stim.period:
+                    per.setdefault(name, {}).setdefault(direction, []).append(tc - t50)
     return {k: {d: float(np.mean(x)) / PS for d, x in v.items()} for k, v in per.items()}
 
 
 # --------------------------------------------------------------------------- the standard measurement
 SLOW_PERIOD = 1e-9       # function and swing are checked at this unit interval
-HOLD_PERIOD = 4e-9       # and again at this one: a static cell must hold its state
+HOLD_PERIOD = 8e-9       # and again at this period, every clock phase 4 ns: a static cell must hold its state,
+HOLD_CYCLES = 6          # and the swing is read where it has settled (a held CML state decays at the slow corner)
 RESIM_PERIOD = 1.25e-9   # the table's delay re-simulated at this unit interval (CmlCell.resim_delay_ps);
                          # compared within gates.CML_RESIM
 CYCLES = 12              # periods of a function run
@@ -202,16 +241,15 @@ def function_check(cell, corner: str, compared: list[int], errs: list[str]):
 def measure(ctx, cell):
     """Function (Verilog model), swing, supply current and delays at a slow rate; then the
     highest rate at which the outputs are still right with an eye of 90 % of the stated swing."""
-    stated = cell.stated_swing_mv
-
     def one(corner: str) -> Measured:
         m = Measured()
         slow = run(ctx, cell, corner, cell.function_stimulus(SLOW_PERIOD), "slow")
-        hold = run(ctx, cell, corner, cell.function_stimulus(HOLD_PERIOD), "hold")
+        hold = run(ctx, cell, corner, cell.function_stimulus(HOLD_PERIOD, HOLD_CYCLES), "hold")
         m.checks.append(function_check(cell, corner, [slow.compared(), hold.compared()],
                                        slow.errors() + hold.errors()))
         # the stated swing is a settled swing: read it where the outputs have settled, in the run at
-        # the long unit interval (the short one checks the function; the toggle-rate search the eye)
+        # the long period, every state held 4 ns (the short one checks the function; the toggle-rate
+        # search the eye)
         eye = hold.worst_eye_mv()
         peak = max(float(np.max(np.abs(v))) for r in (slow, hold) for v in r.vdiff.values()) * 1000
         m.checks.append(swing_check(cell, corner, eye, peak,
@@ -219,7 +257,7 @@ def measure(ctx, cell):
                                     f"{peak:.1f} mV at most"))
 
         fmax = toggle_rate_ghz(ctx, cell, corner) if corner in RATE_CORNERS else None
-        m.rows.append({"corner": corner, "swing_mv": eye, "stated_swing_mv": stated, "tail_ua": slow.supply_ua,
+        m.rows.append({"corner": corner, "swing_mv": eye, "stated_swing_mv": cell.stated_swing(corner), "tail_ua": slow.supply_ua,
                        "delay_ps": slow.delays_ps.get(cell.delay_from), "fmax_ghz": fmax})
         m.dc += delay_rows(corner, slow)
         extra = cell.corner_extras(ctx, corner)
@@ -244,7 +282,7 @@ def toggle_rate_ghz(ctx, cell, corner: str) -> float:
 
     def ok_at(f: float) -> bool:
         r = run(ctx, cell, corner, cell.stimulus(cell.rate_to_period(f), RATE_CYCLES), "rate")
-        return not r.errors() and r.worst_eye_mv() >= levels.SETTLE_FRACTION * cell.stated_swing_mv
+        return not r.errors() and r.worst_eye_mv() >= levels.SETTLE_FRACTION * cell.stated_swing(corner)
     return max_rate_ghz(ok_at)
 
 
@@ -259,7 +297,7 @@ def divide_samples(ctx, cell, corner: str, f: float, tag: str = "divide") -> np.
     stim = Stimulus({clock.name: stimuli.clock(per, DIVIDE_PERIODS)}, stop=(DIVIDE_PERIODS + 0.5) * per, period=per)
     text, meta = deck(ctx, cell, corner, stim, edge, fed=cell.divide_fed)
     o = sim.run(text, ctx.workdir / corner, tag, meta["signals"])
-    v = o[f"v(o_{q.p})"] - o[f"v(o_{q.n})"] if q.n else 2 * (o[f"v(o_{q.p})"] - sim.VDD / 2)
+    v = o[f"v(o_{q.p})"] - o[f"v(o_{q.n})"] if q.n else 2 * (o[f"v(o_{q.p})"] - sim.vdd(corner) / 2)
     at = [(k * per) + edge / 2 for k in range(DIVIDE_SKIP + 1, DIVIDE_PERIODS + 1)]
     return np.interp(at, o["time"], v)
 
@@ -273,4 +311,4 @@ def divides(samples: np.ndarray, stated_mv: float) -> bool:
 
 
 def divide_ok_at(ctx, cell, corner: str, f: float) -> bool:
-    return divides(divide_samples(ctx, cell, corner, f), cell.stated_swing_mv)
+    return divides(divide_samples(ctx, cell, corner, f), cell.stated_swing(corner))

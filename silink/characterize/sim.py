@@ -12,13 +12,21 @@ from silink.errors import SilinkError
 from silink.kit import corners, tech
 from silink.signoff import toolrun
 
-# the CML benches' corners: the kit's model sections (kit.corners.SECTIONS) at VDD and 27 C
+# the kit's model sections (kit.corners.SECTIONS); the CML benches' PVT points: kit.corners.CML
 CORNERS = corners.SECTIONS
-VDD = 1.2
 
 
-def header(corner: str, temp: float = 27) -> str:
-    """Model sections of `corner` at `temp` degrees C (27 unless asked: the CML benches' temperature)."""
+def vdd(corner: str) -> float:
+    """The supply of a CML bench corner (kit.corners.CML: 1.08 V at ss)."""
+    return corners.cml(corner).vdd
+
+
+def header(corner: str, temp: float | None = None) -> str:
+    """Model sections and temperature. Without `temp`, `corner` is a CML bench corner (kit.corners.CML:
+    its models at its temperature); with it, `corner` names the model sections (kit.corners.SECTIONS)."""
+    if temp is None:
+        pvt = corners.cml(corner)
+        corner, temp = pvt.models, pvt.temp
     if corner not in CORNERS:
         raise SilinkError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
     mos, res, cap = CORNERS[corner]

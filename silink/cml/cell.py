@@ -8,8 +8,9 @@ from dataclasses import dataclass
 from typing import ClassVar
 
 from silink.cell import Cell, Params
-from silink.characterize import cml_function
+from silink.characterize import cml_function, sim
 from silink.characterize.bench import Measured
+from silink.cml import levels
 from silink.cml.levels import STATED_SWING_MV, SWING_MAX_MV, WIRE_CAP_FF
 from silink.layout import stack
 from silink.layout.builder import CellBuilder
@@ -47,10 +48,17 @@ class CmlCell(Cell):
     """
     stated_swing_mv: ClassVar[float] = STATED_SWING_MV
     swing_max_mv: ClassVar[float] = SWING_MAX_MV
+    cmos_output: ClassVar[bool] = False     # a rail-to-rail output: its stated swing follows VDD
     wire_cap_ff: ClassVar[float] = WIRE_CAP_FF
     inputs: ClassVar[tuple] = ()
     outputs: ClassVar[tuple] = ()
     extra_pins: ClassVar[dict[str, str]] = {}
+
+    @classmethod
+    def stated_swing(cls, corner: str) -> float:
+        """The stated single-ended swing (mV) at a CML corner: stated_swing_mv, or for a CMOS output
+        levels.CMOS_SWING of the corner's VDD (1026 mV at ss's 1.08 V)."""
+        return levels.cmos_swing_mv(sim.vdd(corner)) if cls.cmos_output else cls.stated_swing_mv
 
     @property
     def pins(self) -> dict[str, str]:
@@ -72,10 +80,11 @@ class CmlCell(Cell):
     def draw(self, b: CellBuilder, dev) -> None:
         stack.draw(b, self.sch, dev, self.rows, self.pins)
 
-    def function_stimulus(self, period: float):
-        """The stimulus of the function check; by default the cell's `stimulus`. A cell whose
-        toggle-rate pattern leaves input combinations out checks its function with another."""
-        return self.stimulus(period)
+    def function_stimulus(self, period: float, n: int | None = None):
+        """The stimulus of the function check (n periods; default: the stimulus's own count); by
+        default the cell's `stimulus`. A cell whose toggle-rate pattern leaves input combinations
+        out checks its function with another."""
+        return self.stimulus(period) if n is None else self.stimulus(period, n)
 
     @staticmethod
     def rate_to_period(f: float) -> float:

@@ -40,11 +40,15 @@ class KitRef:
     delay_from: str
     bench_pins: dict = field(default_factory=dict)
     divide_fed: dict = field(default_factory=dict)      # as CmlCell.divide_fed: a flip-flop divides by two
-    stated_swing_mv: float = levels.CMOS_SWING_MV
 
     @staticmethod
     def rate_to_period(f: float) -> float:
         return 1 / f
+
+    @staticmethod
+    def stated_swing(corner: str) -> float:
+        """A CMOS output's stated swing: levels.CMOS_SWING of the corner's VDD."""
+        return levels.cmos_swing_mv(sim.vdd(corner))
 
     @property
     def name(self) -> str:

@@ -14,16 +14,14 @@ from pathlib import Path
 from silink.crosscheck import spice
 from silink.crosscheck.inputs import Inputs
 from silink.errors import SilinkError
-from silink.kit import tech
+from silink.kit import corners, tech
 
 PS = 1e-12
-VDD = 1.2
-TEMP = 27.0
 EDGE = 15e-12                   # 0-100 % edge of every ideal source; its 50 % point is EDGE / 2 after the event
 SWING = 0.300                   # the library's stated swing: level 1 = VDD .. VDD - SWING
 SHIFT = 0.2                     # level 2 = level 1 shifted down
 WIRE = "5f"                     # wire capacitance per output line
-CMOS_STATED_MV = 0.95 * VDD * 1000
+CMOS_STATED = 0.95              # a CMOS output's stated swing: 0.95 x the corner's VDD
 SETTLE = 0.9                    # rate criterion: every |sample| >= SETTLE x the stated swing
 SKIP = 2                        # periods skipped before any sample
 # the README's definitions names no seed for a second data input nor the flip-flops' data phase: the bench takes
@@ -50,7 +48,7 @@ class Kind:
     model: str                  # latch, dff, mux, xor, bbpd, wire
     pattern: str                # clocked:<phase>, serial, pair, bits
     delay_from: str
-    stated_mv: float = SWING * 1000
+    stated_mv: float | None = SWING * 1000      # None: a CMOS output (CMOS_STATED x VDD)
     sample_on: str = "all"      # all (before every event), S (before each S edge), CK+ (each rising CK edge)
     fixed: dict = field(default_factory=dict)    # further pins of the DUT -> net
     cml: bool = True            # CML levels, cml_buf loads; False: kit cell (CMOS levels, itself as its load)
@@ -71,15 +69,15 @@ KINDS = {
     "cml_bbpd": Kind("cml_bbpd", (_D, _CK), (Port("EARLY", "EP", "EN"), Port("LATE", "LP", "LN")), "bbpd",
                      "clocked:0.25", "CK", sample_on="CK+"),
     "cml_c2c": Kind("cml_c2c", (Port("IN", "INP", "INN"),), (Port("OUT", "OUT"),), "wire", "bits", "IN",
-                    stated_mv=CMOS_STATED_MV),
+                    stated_mv=None),
     "cml_buf": Kind("cml_buf", (Port("IN", "INP", "INN"),), (Port("OUT", "OUTP", "OUTN"),), "wire", "bits", "IN"),
     # kit references: the same benches at CMOS levels (mux2: X = S ? A1 : A0)
     "sg13g2_mux2_1": Kind("ref_sg13g2_mux2_1", (Port("A", "A1"), Port("B", "A0"), Port("S", "S")),
-                          (Port("Z", "X"),), "mux", "serial", "S", CMOS_STATED_MV, "S", cml=False),
+                          (Port("Z", "X"),), "mux", "serial", "S", None, "S", cml=False),
     "sg13g2_xor2_1": Kind("ref_sg13g2_xor2_1", (Port("A", "A"), Port("B", "B")), (Port("Z", "X"),), "xor", "pair",
-                          "A", CMOS_STATED_MV, cml=False),
+                          "A", None, cml=False),
     "sg13g2_dfrbp_1": Kind("ref_sg13g2_dfrbp_1", (Port("D", "D"), Port("CK", "CLK")), (Port("Q", "Q"),), "dff",
-                           "clocked:0.5", "CK", CMOS_STATED_MV, fixed={"RESET_B": "vdd", "Q_N": "o_q_n"},
+                           "clocked:0.5", "CK", None, fixed={"RESET_B": "vdd", "Q_N": "o_q_n"},
                            cml=False, divider=True),
 }
 
@@ -207,8 +205,10 @@ class Deck:
 
     def __init__(self, inp: Inputs, cell: str, corner: str):
         self.inp, self.cell, self.corner = inp, cell, corner
+        self.pvt = corners.cml(corner)         # models, supply and temperature of the corner
+        self.vdd = self.pvt.vdd
         self.includes: list[str] = []
-        self.lines: list[str] = [f"Vdd vdd 0 {VDD}", f"Vdut vdut 0 {VDD}"]
+        self.lines: list[str] = [f"Vdd vdd 0 {self.vdd:g}", f"Vdut vdut 0 {self.vdd:g}"]
         self.meas: list[str] = []
 
     def netlist(self, subckt: str) -> Path:
@@ -258,7 +258,8 @@ class Deck:
             self.lines.append(f"Cw{k}p {op} 0 {WIRE}")
 
     def source(self, port: Port, cml: bool, events: list[tuple[float, int]], node: str = "i") -> None:
-        hi, lo = (VDD - (port.level - 1) * SHIFT, VDD - SWING - (port.level - 1) * SHIFT) if cml else (VDD, 0.0)
+        v = self.vdd
+        hi, lo = (v - (port.level - 1) * SHIFT, v - SWING - (port.level - 1) * SHIFT) if cml else (v, 0.0)
         for pin, inv in ((port.p, False), (port.n, True)):
             if pin:
                 lvl = lambda b: (lo if b else hi) if inv else (hi if b else lo)
@@ -301,7 +302,7 @@ class Deck:
             raise SilinkError(f"{self.cell} {self.corner}: a deck without .meas")
         # the run ends a fraction of a step after `stop`: a stop on the grid of maximum steps can leave a
         # last step of rounding size (ngspice: "Timestep too small" at the stop time)
-        head = spice.header(self.corner, TEMP).rstrip()
+        head = spice.header(self.pvt.models, self.pvt.temp).rstrip()
         return "\n".join([head] + [f".include {p}" for p in self.includes] + self.lines
                          + [f".tran {step:.4g} {stop + 0.37 * step:.6g}"] + self.meas) + "\n"
 
@@ -312,10 +313,15 @@ def vout(port: Port) -> str:
     return f"v(d_{port.p.lower()})" if port.n else f"v(o_{port.p.lower()})"
 
 
-def zero(port: Port) -> float:
-    return 0.0 if port.n else VDD / 2
+def zero(port: Port, vdd: float) -> float:
+    return 0.0 if port.n else vdd / 2
 
 
-def level(port: Port, v: float) -> float:
+def level(port: Port, v: float, vdd: float) -> float:
     """A read output in volts on the differential scale (a CMOS output as 2 (v - VDD/2))."""
-    return v if port.n else 2 * (v - VDD / 2)
+    return v if port.n else 2 * (v - vdd / 2)
+
+
+def stated_mv(kind: Kind, vdd: float) -> float:
+    """The stated swing of the cell's outputs (mV) on a supply of `vdd` volts."""
+    return CMOS_STATED * vdd * 1000 if kind.stated_mv is None else kind.stated_mv

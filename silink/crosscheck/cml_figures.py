@@ -4,8 +4,8 @@ tail_ua, delay_ps, fmax_ghz, area_um2) and the kit references' of reports/compar
 crosscheck.cml_decks, at tt and ss, and compared by the gates of the independent bench.
 
 Runs per cell and corner (the README's definitions, "CML library"):
-  slow   the function pattern at a 4 ns unit interval, 2 + 4 periods: swing_mv (smallest |output| at
-         the samples after the skip)
+  slow   the function pattern at an 8 ns period (every clock phase, every state held 4 ns), 2 + 4
+         periods: swing_mv (smallest |output| at the samples after the skip)
   fast   the function pattern at 1 ns, 13 periods (12 clock edges after the first period): tail_ua
          (time average of the supply over the whole run; a kit reference's ref_supply_ua_at_1ghz: the
          same run as its CML counterpart's tail_ua), delay_ps (every output crossing after the skip,
@@ -27,7 +27,7 @@ from typing import Callable
 
 from silink.crosscheck import spice
 from silink.crosscheck.cml_decks import (EDGE, KINDS, PS, SETTLE, SKIP, WIRE, Deck, Kind, Port, clock, edges,
-                                         expected, level, pattern, vout, zero)
+                                         expected, level, pattern, stated_mv, vout, zero)
 from silink.crosscheck.compare import Comparison
 from silink.crosscheck.inputs import Inputs, layout_area_um2
 from silink.errors import SilinkError
@@ -37,7 +37,7 @@ from silink.limits import gates
 CML = "reports/cml.csv"
 COMPARE = "reports/compare.csv"
 REFS = ("sg13g2_dfrbp_1", "sg13g2_mux2_1", "sg13g2_xor2_1")
-SLOW_T, SLOW_N = 4e-9, 6         # swing: 2 skipped periods + 4
+SLOW_T, SLOW_N = 8e-9, 6         # swing: every clock phase 4 ns; 2 skipped periods + 4
 FAST_T, FAST_N = 1e-9, 13        # tail and delay (12 clock periods after the first)
 RATE_N = SKIP + 8                # rate criterion: 8 periods after the skip
 STEPS = 50                       # maximum time step: a period / STEPS
@@ -85,7 +85,7 @@ def swing_job(inp: Inputs, cell: str, kind: Kind, corner: str) -> Job:
     got = _samples(d, kind, pat.samples, expected(kind, pat.events, pat.samples))
 
     def read(r: dict) -> float:
-        return min(abs(level(p, r[n])) for n, p, _ in got) * 1000
+        return min(abs(level(p, r[n], d.vdd)) for n, p, _ in got) * 1000
     return Job(cell, corner, "slow", d.text(SLOW_T / STEPS, pat.stop), read)
 
 
@@ -103,7 +103,7 @@ def rate_job(inp: Inputs, cell: str, kind: Kind, corner: str, f_ghz: float) -> J
         raise SilinkError(f"{_where(cell, corner)}: the rate pattern at {f_ghz:g} GHz gives no sample to compare")
 
     def read(r: dict) -> bool:
-        return all(level(p, r[n]) * (1 if b else -1) >= SETTLE * kind.stated_mv / 1000 for n, p, b in got)
+        return all(level(p, r[n], d.vdd) * (1 if b else -1) >= SETTLE * stated_mv(kind, d.vdd) / 1000 for n, p, b in got)
     return Job(cell, corner, f"rate_{f_ghz:.4g}".replace(".", "p"), d.text(T / STEPS, pat.stop), read)
 
 
@@ -122,15 +122,18 @@ def divider_job(inp: Inputs, cell: str, kind: Kind, corner: str, f_ghz: float) -
     stop = (DIV_N + 0.25) * T
 
     def read(r: dict) -> bool:
-        v = [level(q, r[n]) for n in names]
-        return all(a * b < 0 for a, b in zip(v, v[1:])) and min(map(abs, v)) >= SETTLE * kind.stated_mv / 1000
+        v = [level(q, r[n], d.vdd) for n in names]
+        return all(a * b < 0 for a, b in zip(v, v[1:])) and min(map(abs, v)) >= SETTLE * stated_mv(kind, d.vdd) / 1000
     return Job(cell, corner, f"rate_{f_ghz:.4g}".replace(".", "p"), d.text(T / STEPS, stop), read)
 
 
 def fast_job(inp: Inputs, cell: str, kind: Kind, corner: str) -> Job:
     """tail_ua and delay_ps at the 1 ns unit interval. Every output crossing after the first point at
-    which the model knows every output is read (WHEN ... CROSS=k), each must fall in the interval in
-    which the model's output changes, and the last crossing of the run must be the last one expected."""
+    which the model knows every output is read (WHEN ... CROSS=k): the k-th must follow the k-th change
+    of the model's output and come before its next change (or the end), its cause the one input edge
+    in the interval in which the model's output changed (an edge that leaves the output as it is, even
+    one between the cause and the crossing, is none), and the last crossing of the run must be the
+    last one expected."""
     pat = pattern(kind, FAST_T, FAST_N)
     d = Deck(inp, cell, corner)
     d.logic(kind, pat.events)
@@ -141,30 +144,29 @@ def fast_job(inp: Inputs, cell: str, kind: Kind, corner: str) -> Job:
                   and all(exp[p.name][i] is not None for p in kind.outputs)), None)
     if start is None:
         raise SilinkError(f"{_where(cell, corner)}: the model never knows every output in the 1 ns run")
-    plan = []                       # (port, meas name, interval low, interval high, rising)
-    for port in kind.outputs:
-        k = 0
-        for i in range(start, len(checks) - 1):
-            a, b = exp[port.name][i], exp[port.name][i + 1]
-            if a != b:
-                k += 1
-                name = f"x_{port.name.lower()}_{k}"
-                d.meas.append(f".meas tran {name} WHEN {vout(port)}={zero(port):g} TD={checks[start]:.6g} CROSS={k}")
-                plan.append((port, name, checks[i], checks[i + 1], b == 1))
-        if k:
-            d.meas.append(f".meas tran xl_{port.name.lower()} WHEN {vout(port)}={zero(port):g} CROSS=LAST")
     cause = edges(pat.events)
+    plan = []           # (port, meas name, its model change's interval low and high, the next change, rising, cause)
+    for port in kind.outputs:
+        moves = [i for i in range(start, len(checks) - 1) if exp[port.name][i] != exp[port.name][i + 1]]
+        for k, i in enumerate(moves, start=1):
+            name = f"x_{port.name.lower()}_{k}"
+            d.meas.append(f".meas tran {name} WHEN {vout(port)}={zero(port, d.vdd):g} TD={checks[start]:.6g} CROSS={k}")
+            nxt = checks[moves[k]] if k < len(moves) else pat.stop
+            src = [e for e in cause if checks[i] < e[0] < checks[i + 1]]
+            plan.append((port, name, checks[i], checks[i + 1], nxt, exp[port.name][i + 1] == 1,
+                         src[0] if len(src) == 1 else None))
+        if moves:
+            d.meas.append(f".meas tran xl_{port.name.lower()} WHEN {vout(port)}={zero(port, d.vdd):g} CROSS=LAST")
 
     def read(r: dict) -> tuple[float, float]:
         rise, fall = [], []
-        for port, name, lo, hi, up in plan:
+        for port, name, lo, hi, nxt, up, src in plan:
             t = r[name]
-            if not lo < t < hi:
+            if not lo < t < max(hi, nxt):
                 raise SilinkError(f"{_where(cell, corner)}: output {port.name} crosses at {t / PS:.1f} ps, outside "
-                                  f"the interval {lo / PS:.0f} .. {hi / PS:.0f} ps in which its model changes")
-            before = [e for e in cause if e[0] < t]
-            if before and before[-1][1] == kind.delay_from and t - before[-1][0] < FAST_T:
-                (rise if up else fall).append(t - before[-1][0])
+                                  f"{lo / PS:.0f} .. {max(hi, nxt) / PS:.0f} ps: from its model's change to the next")
+            if src is not None and src[1] == kind.delay_from and 0 < t - src[0] < FAST_T:
+                (rise if up else fall).append(t - src[0])
         for port in kind.outputs:
             last = [r[n] for p, n, *_ in plan if p is port]
             if last and abs(r[f"xl_{port.name.lower()}"] - last[-1]) > 0.01 * PS:

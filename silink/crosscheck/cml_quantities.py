@@ -1,10 +1,11 @@
 """The independent bench of reports/cml_dc.csv: every row at tt and ss measured again by decks
 written here (own stimuli, loads, `.meas` lines) and compared with the file's value.
 
-The CML bench (the README's definitions, "CML library"): the extracted cell on its own 1.2 V source `Vdut`, VBN
-from one extracted cml_bias, ideal differential PWL inputs (level 1: 1.2 / 0.9 V, level 2: 1.0 /
-0.7 V, 15 ps edges), a differential output loaded by one extracted cml_buf + 5 fF per line, a CMOS
-output by 4 kit sg13g2_inv_1 + 5 fF; vP - vN read through an E-source, a CMOS output at VDD / 2.
+The CML bench (the README's definitions, "CML library"): the extracted cell on its own source `Vdut` at the
+corner's VDD (kit.corners.CML: 1.2 V at tt, 1.08 V at ss), VBN from one extracted cml_bias, ideal differential
+PWL inputs (level 1: VDD / VDD - 0.3 V, level 2: 0.2 V lower, 15 ps edges), a differential output loaded
+by one extracted cml_buf + 5 fF per line, a CMOS output by 4 kit sg13g2_inv_1 + 5 fF; vP - vN read through
+an E-source, a CMOS output at VDD / 2.
 Delays (delay_meas): input zero crossing (the cause of an expected output change) to the output's,
 rise and fall apart (the buffer's: cml_figures' run); probed dffm currents; R_F sweep: gain_deck.
 """
@@ -21,11 +22,11 @@ from silink.crosscheck.cml_decks import prbs7
 from silink.crosscheck.compare import Comparison
 from silink.crosscheck.inputs import Inputs
 from silink.errors import SilinkError
-from silink.kit import tech
+from silink.kit import corners, tech
 from silink.limits import gates
 
 SOURCE = "reports/cml_dc.csv"
-VDD, TEMP, SWING, SHIFT, EDGE, WIRE_F, T = 1.2, 27.0, 0.3, 0.2, 15e-12, 5e-15, 1e-9
+SWING, SHIFT, EDGE, WIRE_F, T = 0.3, 0.2, 15e-12, 5e-15, 1e-9
 STEP, SIGN_STEP = 10e-12, 25e-12        # largest time step: timed runs, sign runs (read at settled samples)
 CMOS_LOADS = 4
 BBPD_PHASE = {"data_early": 0.35, "data_late": 0.65}      # D changes at this fraction of the period
@@ -134,7 +135,9 @@ class Bench:
 
     def __init__(self, inp: Inputs, cell: str, corner: str):
         self.inp, self.cell, self.corner, self.files, self.k, self.dut = inp, cell, corner, set(), 0, []
-        self.lines = [f"Vdd vdd 0 {VDD}", f"Vdut vdut 0 {VDD}",
+        self.pvt = corners.cml(corner)         # the corner's models, supply and temperature
+        self.vdd = self.pvt.vdd
+        self.lines = [f"Vdd vdd 0 {self.vdd:g}", f"Vdut vdut 0 {self.vdd:g}",
                       inst("bias", self.include("cml_bias"), "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"})]
 
     def include(self, cell: str) -> list[str]:
@@ -170,7 +173,7 @@ class Bench:
         self.lines.append(f"Cw{self.k}p {p} 0 {WIRE_F:g}")
 
     def text(self, analysis: str, meas: list[str]) -> str:
-        head = [spice.header(self.corner, TEMP).rstrip()] + [f".include {f}" for f in sorted(map(str, self.files))]
+        head = [spice.header(self.pvt.models, self.pvt.temp).rstrip()] + [f".include {f}" for f in sorted(map(str, self.files))]
         return "\n".join([*head, *self.dut, *self.lines, analysis, *meas]) + "\n"
 
 
@@ -183,7 +186,7 @@ def logic_bench(inp: Inputs, cell: str, corner: str, events: dict, dut=None) -> 
     ins, outs = PORTS[cell]
     conns = {"VBN": "vbn", "VDD": "vdut", "VSS": "0", **(dut[3] if dut else {})}
     for nm, p, n, lv in ins:
-        hi = VDD - (SHIFT if lv == 2 else 0.0)
+        hi = b.vdd - (SHIFT if lv == 2 else 0.0)
         b.pwl(f"i_{p}", events[nm], hi, hi - SWING)
         b.pwl(f"i_{n}", [(t, 1 - v) for t, v in events[nm]], hi, hi - SWING)
         b.diff(f"i_{p}", f"i_{n}")
@@ -199,14 +202,14 @@ def logic_bench(inp: Inputs, cell: str, corner: str, events: dict, dut=None) -> 
     return b
 
 
-def delay_meas(cell: str, changes):
+def delay_meas(cell: str, changes, vdd: float):
     """A TRIG/TARG `.meas` per expected output change, and the reader of their results:
     delay_<in>_rise_ps and delay_<in>_fall_ps (means)."""
     ins, outs = {i[0]: i[1] for i in PORTS[cell][0]}, {o[0]: o for o in PORTS[cell][1]}
     meas, keys = [], []
     for j, (t, cause, cbit, out, obit) in enumerate(changes):
         _, p, n = outs[out]
-        node, th = (f"d_o_{p}", 0.0) if n else (f"o_{p}", VDD / 2)
+        node, th = (f"d_o_{p}", 0.0) if n else (f"o_{p}", vdd / 2)
         meas.append(f".meas tran dl{j} TRIG v(d_i_{ins[cause]}) VAL=0 TD={t:.6g} {'RISE' if cbit else 'FALL'}=1 "
                     f"TARG v({node}) VAL={th:g} TD={t:.6g} {'RISE' if obit else 'FALL'}=1")
         keys.append((f"dl{j}", f"delay_{cause}", "rise" if obit else "fall"))
@@ -262,7 +265,7 @@ def logic_deck(inp: Inputs, cell: str, corner: str, label: str = ""):
         meas = [f".meas tran s{o}{j} FIND v(d_o_{o}P) AT={t:.6g}" for j, t in enumerate(ts) for o in "EL"]
         return (logic_bench(inp, cell, corner, events).text(f".tran 1p {stop:.6g} 0 {SIGN_STEP:g}", meas),
                 lambda r: {f"{label}_sign": SIGN[tuple(any(r[f"s{o}{j}"] > 0 for j in range(len(ts))) for o in "el")]})
-    meas, delays = delay_meas(cell, expected_changes(cell, events, skip))
+    meas, delays = delay_meas(cell, expected_changes(cell, events, skip), corners.cml(corner).vdd)
     tran = f".tran 1p {stop:.6g} 0 {STEP:g}"
     if cell != "cml_dffm":
         return logic_bench(inp, cell, corner, events).text(tran, meas), delays
@@ -287,7 +290,7 @@ def duty_deck(inp: Inputs, corner: str, ghz: float):
     """cml_c2c: high time of OUT (VDD / 2 crossings) over the period for a 50 % clock on IN, 10
     periods, the highs that start at the 3rd rising edge and later."""
     per, n = 1e-9 / ghz, 10
-    ks, th = range(3, n + 1), f"{VDD / 2:g}"
+    ks, th = range(3, n + 1), f"{corners.cml(corner).vdd / 2:g}"
     meas = [f".meas tran h{k} TRIG v(o_OUT) VAL={th} TD={k * per:.6g} RISE=1 TARG v(o_OUT) VAL={th} "
             f"TD={(k + 0.5) * per:.6g} FALL=1" for k in ks]
     return (logic_bench(inp, "cml_c2c", corner, {"IN": _clock(n, per)}).text(
@@ -302,7 +305,7 @@ def dco_deck(inp: Inputs, corner: str, ua: float, label: str):
     b.lines += [f"Ictl vdd ictl DC {ua:g}u",
                 inst("dut", b.include("cml_dco4"), "cml_dco4", {"OUTP": "o_p", "OUTN": "o_n", "ICTL": "ictl",
                                                                 "VBN": "vbn", "VDD": "vdut", "VSS": "0"}, corner),
-                f".ic v(o_p)={VDD:g} v(o_n)={VDD - SWING / 2:g}"]
+                f".ic v(o_p)={b.vdd:g} v(o_n)={b.vdd - SWING / 2:g}"]
     b.diff("o_p", "o_n")
     b.load("o_p", "o_n")
     w, td = f"FROM={DCO_FROM:.6g} TO={DCO_STOP:.6g}", f"TD={DCO_FROM:.6g}"
@@ -322,7 +325,7 @@ def buf_deck(inp: Inputs, corner: str):
     high minus low; its load buffer and wire capacitance."""
     b = Bench(inp, "cml_buf", corner)
     ports = b.include("cml_buf")
-    b.lines += ["Vd sd 0 0", f"Vcm cm 0 {VDD - SWING / 2:g}", "Eip in_p cm sd 0 0.5", "Ein in_n cm sd 0 -0.5"]
+    b.lines += ["Vd sd 0 0", f"Vcm cm 0 {b.vdd - SWING / 2:g}", "Eip in_p cm sd 0 0.5", "Ein in_n cm sd 0 -0.5"]
     b.lines.append(inst("dut", ports, "cml_buf", {"INP": "in_p", "INN": "in_n", "OUTP": "o_p", "OUTN": "o_n",
                                                   "VBN": "vbn", "VDD": "vdut", "VSS": "0"}, corner))
     b.diff("o_p", "o_n")
@@ -345,7 +348,8 @@ def term_deck(inp: Inputs, cell: str, corner: str, q: str):
     path = inp.netlist(cell)
     hi, lo, opened = TERM[q]
     line = inst("t", subckt(path, cell)[0], cell, {"VSS": "0", hi: "a", lo: "0", opened: "open"}, corner, (hi, lo))
-    deck = [spice.header(corner, TEMP).rstrip(), f".include {path}", "Va a 0 0.1", line, ".dc Va 0.1 0.2 0.1",
+    pvt = corners.cml(corner)
+    deck = [spice.header(pvt.models, pvt.temp).rstrip(), f".include {path}", "Va a 0 0.1", line, ".dc Va 0.1 0.2 0.1",
             ".meas dc ia FIND i(va) AT=0.1"]
     return "\n".join(deck) + "\n", lambda r: {q: 0.1 / abs(r["ia"])}
 
@@ -385,7 +389,7 @@ def gain_deck(inp: Inputs, corner: str, rows: list[str]):
     ln = rf[0][3]["l"] if rf else "0"                     # '0.5u' (extracted)
     drawn = float(ln[:-1]) if ln.endswith("u") else float(ln) * 1e6
     sch = inp.netlist("cml_mux2fb").parent.parent / "cml_mux2fb.sp"
-    b.lines += ["Vs sd 0 0", f"Vcm scm 0 {VDD - SHIFT - SWING / 2:g}", f"Vah ah 0 {VDD:g}", f"Val al 0 {VDD - SWING:g}"]
+    b.lines += ["Vs sd 0 0", f"Vcm scm 0 {b.vdd - SHIFT - SWING / 2:g}", f"Vah ah 0 {b.vdd:g}", f"Val al 0 {b.vdd - SWING:g}"]
     tags = {q: re.sub(r"\W", "", q.replace("select_dc_gain_", "")).lower() for q in rows}
     for q, tag in tags.items():
         m = re.fullmatch(r"select_dc_gain_rf_([\d.]+)um", q)

@@ -4,6 +4,11 @@
 sections of cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib); `CORNERS` the two PVT points of the
 tall library's Liberty files and benches (typical: tt at 1.2 V, 25 C; slow: ss at 1.08 V, 125 C);
 `library_name` names a Liberty library after its corner (`silink_tall_typ_1p20V_25C`).
+
+`CML` holds the CML benches' three corners: `tt` and `ff` at 1.2 V and 27 C (the project's own
+points: the kit's typical and fast PVT are not these), `ss` the kit's slow corner itself (mos_ss,
+res_wcs, cap_wcs at 1.08 V and 125 C, the corner of the slow Liberty), so that a CML figure "at
+ss" is the figure at the corner the mission's acceptance names.
 """
 from __future__ import annotations
 
@@ -39,6 +44,16 @@ def _volt(v: float) -> str:
 
 CORNERS = {"typical": Corner("typ", "tt", 1.2, 25.0), "slow": Corner("slow", "ss", 1.08, 125.0)}
 CORNERS["typ"] = CORNERS["typical"]
+
+# the CML benches' corners (key -> PVT); ss is the kit's slow corner, not mos_ss at 1.2 V
+CML = {"tt": Corner("tt", "tt", 1.2, 27.0), "ss": CORNERS["slow"], "ff": Corner("ff", "ff", 1.2, 27.0)}
+
+
+def cml(corner: str) -> Corner:
+    """The PVT of a CML bench corner (`tt`, `ss`, `ff`)."""
+    if corner not in CML:
+        raise SilinkError(f"unknown CML corner '{corner}' (known: {', '.join(CML)})")
+    return CML[corner]
 
 
 def corner_of(corner: str | Corner) -> Corner:

@@ -155,10 +155,11 @@ STATIC = (DRC, LVS, RING, LEF_PINS, INDEPENDENT, CML_LEVEL, TALL_LEVEL, MISMATCH
 
 
 # =========================================================================== per-cell gates
-def swing(cell) -> Limit:
-    """The cell's stated single-ended swing: at least stated_swing_mv, at most swing_max_mv."""
+def swing(cell, corner: str = "tt") -> Limit:
+    """The cell's stated single-ended swing at a CML corner: at least cell.stated_swing(corner) (its
+    stated_swing_mv; a CMOS output's 0.95 VDD), at most swing_max_mv."""
     return Limit(key="swing", subject=cell.name, judges="single-ended output swing (settled minimum, peak maximum)",
-                 unit="mV", low=cell.stated_swing_mv, high=cell.swing_max_mv,
+                 unit="mV", low=cell.stated_swing(corner), high=cell.swing_max_mv,
                  where="cml_bench.swing_check (cml_buf: DC states, and its diff_swing_pp_mv row; logic cells: "
                        "cml_function.measure; cml_dco4: each control current)")
 

@@ -15,7 +15,6 @@ import numpy as np
 from silink.characterize import cml_function, sim, stimuli
 from silink.characterize.bench import Measured
 from silink.characterize.cml_function import Port
-from silink.cml import levels
 from silink.cml.cell import CmlCell, CmlParams, tail
 from silink.limits import gates
 from silink.limits.gate import Check
@@ -40,7 +39,8 @@ class CmlC2c(CmlCell):
     inputs = (Port("IN", "INP", "INN"),)
     outputs = (Port("OUT", "OUT", ""),)
     delay_from = "IN"
-    stated_swing_mv = levels.CMOS_SWING_MV   # the bench reads a CMOS output as 2 (v - VDD/2)
+    stated_swing_mv = None           # a CMOS output: CmlCell.stated_swing, levels.CMOS_SWING x the corner's VDD
+    cmos_output = True               # the bench reads a CMOS output as 2 (v - VDD/2)
     swing_max_mv = 1300.0
     duty_ghz = 1.0                   # duty-cycle error is measured on a clock of this frequency
     duty_tol = 0.05                  # stated: |high time / period - 1/2| at most 5 %

@@ -83,7 +83,7 @@ MC ICTL ICTL VSS VSS sg13_lv_nmos w={p.w_unit}u l={p.l_tail}u ng=1
         pex, buf = ctx.netlist(self.name), ctx.netlist("cml_buf")
         deck = "\n".join([
             sim.header(corner).rstrip(), f".include {pex}", f".include {buf}", f".include {ctx.netlist('cml_bias')}",
-            f"Vdd vdd 0 {sim.VDD}", f"Vdut vdut 0 {sim.VDD}",
+            f"Vdd vdd 0 {sim.vdd(corner)}", f"Vdut vdut 0 {sim.vdd(corner)}",
             sim.instance("bias", ctx.netlist("cml_bias"), "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"}),
             f"Ictl vdd ictl DC {ictl_ua}u",
             "Ikick 0 outp PULSE(0 20u 10p 5p 5p 20p 1)",          # a kick off the balanced state
@@ -140,7 +140,7 @@ MC ICTL ICTL VSS VSS sg13_lv_nmos w={p.w_unit}u l={p.l_tail}u ng=1
             m.checks.append(self.tuning_check(corner, f))
             m.checks.append(self.swing_check(corner, [r["swing_mv"] for r in res]))
             mid = res[1]
-            m.rows.append({"corner": corner, "swing_mv": mid["swing_mv"], "stated_swing_mv": self.stated_swing_mv,
+            m.rows.append({"corner": corner, "swing_mv": mid["swing_mv"], "stated_swing_mv": self.stated_swing(corner),
                            "tail_ua": mid["supply_ua"],
                            "delay_ps": self.stage_delay_ps(mid["freq_ghz"]),
                            "fmax_ghz": f[0]})

@@ -90,14 +90,14 @@ def select_gain(netlist_text: str, name: str, workdir, corner: str, bias_netlist
     workdir.mkdir(parents=True, exist_ok=True)
     nl = workdir / f"{tag}.cir"
     nl.write_text(netlist_text)
-    ah, al = levels.levels(1)
-    sh, sl = levels.levels(2)
+    ah, al = levels.levels(1, sim.vdd(corner))
+    sh, sl = levels.levels(2, sim.vdd(corner))
     cm = (sh + sl) / 2
     out = {}
     for way, (a, b) in (("up", (-0.15, 0.15)), ("down", (0.15, -0.15))):
         deck = "\n".join([
             sim.header(corner).rstrip(), f".include {nl}", f".include {bias_netlist}",
-            f"Vdd vdd 0 {sim.VDD}",
+            f"Vdd vdd 0 {sim.vdd(corner)}",
             sim.instance("bias", bias_netlist, "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"}),
             f"Vap ap 0 {ah}", f"Van an 0 {al}", f"Vbp bp 0 {al}", f"Vbn bn 0 {ah}",
             "Vs sd 0 0", f"Esp sp 0 VOL='{cm} + V(sd) / 2'", f"Esn sn 0 VOL='{cm} - V(sd) / 2'",
