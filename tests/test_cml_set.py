@@ -1,21 +1,43 @@
-"""The CML set's acceptance checks (issue 3), and damaged copies that each check must catch."""
+"""The CML set's acceptance checks (issue 3), the swing at the kit's slow corner (the shared case
+c-cml-slow-swing), and damaged copies that each check must catch."""
 from __future__ import annotations
 
+import csv
+import re
 import unittest
+from pathlib import Path
 
+from silink import libraries
+from silink.acceptance import product, unmet
 from silink.characterize import bench, cml_function
 from silink.cml.cells.cml_dffm import CmlDffm
 from silink.cml.cells.cml_mux2 import CmlMux2
 from silink.flow import build
+from silink.kit import corners
+from silink.limits import gates
 from silink.signoff import damage, extraction
 
-from .support import library, workdir
+from .support import ROOT, library, workdir
 
 LOGIC = ("cml_latch", "cml_dff", "cml_dffm", "cml_mux2", "cml_xor2", "cml_bbpd")
+SLOW_CASE = Path(__file__).parent / "fixtures" / "c-cml-slow-swing"     # copied from ../shared/cases
 
 
 def checks(res, cell):
     return {c.name: c for c in res.measured[cell].checks}
+
+
+def listed(test, out: Path, cell: str, check) -> None:
+    """A failed check is a row of reports/unmet.csv, the regenerated one and the committed one alike:
+    it stays in the list (and does not fail CI) until it passes."""
+    row = product.check_row(cell, check)["figure"]
+    for where, path in (("regenerated", out / "reports" / "unmet.csv"), ("committed", ROOT / "reports" / "unmet.csv")):
+        test.assertIn(row, [r["figure"] for r in unmet.read(path)], f"{where} list lacks the failed check {row}")
+
+
+def passes_or_listed(test, out: Path, cell: str, check) -> None:
+    if not check.passed:
+        listed(test, out, cell, check)
 
 
 class Acceptance(unittest.TestCase):
@@ -23,18 +45,22 @@ class Acceptance(unittest.TestCase):
     def setUpClass(cls):
         cls.out, cls.res = library()
 
-    def test_every_cml_cell_reaches_its_swing_at_tt_and_ss(self):
+    def test_every_cml_cell_reaches_its_swing_at_tt_and_ff_and_is_judged_at_ss(self):
+        """At tt and ff (1.2 V, 27 C) every swing check passes; at ss, the kit's slow corner, every cell
+        has its swing check too, and one that fails is a row of the list (class SlowCorner)."""
         for cell, m in self.res.measured.items():
-            if not cell.startswith("cml_"):          # the tall CMOS library: tests/test_tall.py
-                continue
+            if not cell.startswith("cml_") or cell.startswith(("cml_term", "cml_bias")):
+                continue                             # the tall CMOS library: tests/test_tall.py
             names = checks(self.res, cell)
-            for corner in ("tt", "ss"):
+            for corner in ("tt", "ff", "ss"):
                 swing = [c for n, c in names.items() if n.startswith("swing") and n.endswith(corner)]
-                if cell.startswith(("cml_term", "cml_bias")):
-                    continue
                 with self.subTest(cell=cell, corner=corner):
                     self.assertTrue(swing, "no swing check")
-                    self.assertTrue(all(c.passed for c in swing), [c.detail for c in swing])
+                    for c in swing:
+                        if corner == "ss":
+                            passes_or_listed(self, self.out, cell, c)
+                        else:
+                            self.assertTrue(c.passed, c.detail)
 
     def test_logic_cells_match_their_verilog_models(self):
         for cell in LOGIC:
@@ -65,9 +91,10 @@ class Acceptance(unittest.TestCase):
 
     def test_dco_oscillates_and_tunes_at_tt_and_ss(self):
         for corner in ("tt", "ss"):
-            for name in (f"oscillates {corner}", f"tuning {corner}", f"swing {corner}"):
+            for name in (f"oscillates {corner}", f"tuning {corner}"):
                 c = checks(self.res, "cml_dco4")[name]
                 self.assertTrue(c.passed, c.detail)
+        self.assertTrue(checks(self.res, "cml_dco4")["swing tt"].passed)      # at ss: SlowCorner
 
     def test_c2c_duty_cycle(self):
         for corner in ("tt", "ss"):
@@ -89,6 +116,70 @@ class Acceptance(unittest.TestCase):
         for ref, m in self.res.references.items():
             for c in m.checks:
                 self.assertTrue(c.passed, f"{ref}: {c.detail}")
+
+
+class SlowCorner(unittest.TestCase):
+    """The shared case c-cml-slow-swing: the CML bench corner ss is the kit's slow corner (mos_ss,
+    res_wcs, cap_wcs at 1.08 V and 125 C), every CML bench deck at ss runs there, and the swing and
+    I_ref checks at ss give the case's verdicts on values within 5 % of its independent measurement
+    (made on the layouts this design still draws); a miss is a row of the list."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.out, cls.res = library()
+        with open(SLOW_CASE / "expected.csv", newline="") as f:
+            cls.case = list(csv.DictReader(f))
+
+    def test_ss_is_the_kit_slow_corner(self):
+        ss = corners.CML["ss"]
+        self.assertEqual((corners.SECTIONS[ss.models], ss.vdd, ss.temp),
+                         (("mos_ss", "res_wcs", "cap_wcs"), 1.08, 125.0))
+        self.assertEqual(ss, corners.CORNERS["slow"])        # the slow Liberty's corner
+
+    def test_every_ss_deck_runs_at_the_slow_corner(self):
+        """Every deck the CML benches and the independent bench wrote at ss: the slow models at 125 C,
+        every supply source at 1.08 V."""
+        build_dir = self.out / "build"
+        decks = [p for c in self.res.measured if c.startswith("cml_") for p in (build_dir / c / "sim" / "ss").glob("*.sp")]
+        decks += [p for p in (build_dir / "independent").glob("cml_*/ss/*/*.sp")]
+        self.assertGreater(len(decks), 50)
+        for p in decks:
+            text = p.read_text()
+            with self.subTest(deck=str(p.relative_to(build_dir))):
+                self.assertIn(".lib cornerMOSlv.lib mos_ss", text)
+                self.assertIn(".temp 125\n", text)
+                supplies = re.findall(r"^V(?:dd|dut)\s+\S+\s+0\s+(\S+)", text, re.M | re.I)
+                self.assertTrue(supplies, "no supply source")
+                self.assertEqual({float(v) for v in supplies}, {1.08})
+
+    def _measured(self, cell: str, condition: str) -> float:
+        rows = self.res.measured[cell]
+        if cell == "cml_dco4":
+            ua = re.search(r"ICTL (\d+) uA", condition).group(1)
+            got = [r["value"] for r in rows.dc if r["corner"] == "ss" and re.fullmatch(
+                rf"swing_mv_ctl_\w+_{ua}ua", r["quantity"])]
+        else:
+            got = [r["swing_mv" if cell != "cml_bias" else "tail_ua"] for r in rows.rows if r["corner"] == "ss"]
+        self.assertEqual(len(got), 1, f"{cell} {condition}: no single value at ss")
+        return got[0]
+
+    def test_the_case_verdicts_at_the_slow_corner(self):
+        for row in self.case:
+            cell = row["cell"]
+            cls = libraries.CELLS[cell]
+            g = gates.iref(cls) if cell == "cml_bias" else gates.swing(cls, "ss")
+            with self.subTest(cell=cell, condition=row["condition"]):
+                got = self._measured(cell, row["condition"])
+                want = float(row["measured"])
+                self.assertLessEqual(abs(got - want), 0.05 * want, f"{got:.1f} against the case's {want}")
+                self.assertEqual(g.low, float(row["stated_min (mV unless said)"]))
+                self.assertEqual("holds" if g.passes(got) else "fails", row["verdict"], f"{got:.1f}")
+                check = checks(self.res, cell)["iref ss" if cell == "cml_bias" else "swing ss"]
+                if row["verdict"] == "fails":
+                    self.assertFalse(check.passed, check.detail)
+                    self.assertIn("slow_1p08V_125C", check.detail)
+                    self.assertIn("below the minimum", check.detail)
+                passes_or_listed(self, self.out, cell, check)
 
 
 class DamagedCopies(unittest.TestCase):

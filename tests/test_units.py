@@ -1,4 +1,5 @@
-"""Fast checks: schematic handling, bad input, determinism, the toggle-rate search."""
+"""Fast checks: schematic handling, bad input, determinism, the toggle-rate search, the cause of a
+delay, the CML corners."""
 from __future__ import annotations
 
 import os
@@ -9,11 +10,14 @@ import unittest
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from silink import libraries
-from silink.characterize import bench
+from silink.characterize import bench, cml_function, sim
+from silink.characterize.stimuli import Stimulus
 from silink.errors import SilinkError
 from silink.flow import build
-from silink.kit import netlist, tech
+from silink.kit import corners, netlist, tech
 
 from .support import ROOT, library
 
@@ -112,6 +116,48 @@ class ToggleSearch(unittest.TestCase):
         self.assertEqual(len(asked), 2 + bench.RATE_STEPS)          # both ends, then the steps: a count
         self.assertEqual(bench.max_rate_ghz(lambda f: False), 0.0)
         self.assertEqual(bench.max_rate_ghz(lambda f: True), hi / 1e9)
+
+
+class DelayCause(unittest.TestCase):
+    """A delay longer than the gap to the next input event (the kit's sg13g2_mux2_1 at the slow
+    corner: about 320 ps from S, with B changing 250 ps after S): the crossing's cause is the event
+    that changed the model's output, never the later event that left it as it was."""
+    EDGE = 15e-12
+
+    def delays(self, cross_at: float, before: list[str]) -> dict:
+        stim = Stimulus({"S": [(0.0, 0), (1e-9, 1)], "B": [(0.0, 0), (1.25e-9, 1)]}, stop=2e-9, period=1e-9)
+        grid = cml_function.event_grid(stim)
+        self.assertEqual(grid.tolist(), [1e-9, 1.25e-9, 2e-9])
+        changes = cml_function.model_changes(stim, grid, {"Z": before})
+        t = np.linspace(0, 2e-9, 2001)
+        return cml_function._delays(t, {"Z": np.where(t < cross_at, -0.3, 0.3)}, changes, stim, self.EDGE)
+
+    def test_a_long_delay_is_charged_to_the_event_that_changed_the_output(self):
+        got = self.delays(1.318e-9, ["0", "1", "1"])        # S sets Z; B's later edge leaves it
+        self.assertEqual(set(got), {"S"})
+        self.assertAlmostEqual(got["S"]["rise"], 318 - self.EDGE / 2 / 1e-12, delta=1.0)
+
+    def test_the_other_event_when_it_is_the_one_that_changed_the_output(self):
+        got = self.delays(1.318e-9, ["0", "0", "1"])        # B sets Z
+        self.assertEqual(set(got), {"B"})
+        self.assertAlmostEqual(got["B"]["rise"], 68 - self.EDGE / 2 / 1e-12, delta=1.0)
+
+    def test_a_crossing_against_the_model_has_no_cause(self):
+        self.assertEqual(self.delays(1.318e-9, ["1", "0", "0"]), {})
+
+
+class CmlCorners(unittest.TestCase):
+    def test_the_bench_corners(self):
+        """tt and ff at 1.2 V, 27 C; ss the kit's slow corner at 1.08 V, 125 C, in every deck header."""
+        self.assertEqual([(c, corners.cml(c).vdd, corners.cml(c).temp) for c in ("tt", "ss", "ff")],
+                         [("tt", 1.2, 27.0), ("ss", 1.08, 125.0), ("ff", 1.2, 27.0)])
+        head = sim.header("ss")
+        for line in (".lib cornerMOSlv.lib mos_ss", ".lib cornerRES.lib res_wcs", ".lib cornerCAP.lib cap_wcs",
+                     ".temp 125"):
+            self.assertIn(line, head)
+        self.assertEqual(sim.vdd("ss"), 1.08)
+        with self.assertRaises(SilinkError):
+            corners.cml("nokit")
 
 
 if __name__ == "__main__":

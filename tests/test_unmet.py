@@ -99,6 +99,16 @@ class Targets(unittest.TestCase):
                     got = by_figure(unmet.target_rows(tables(cml=cml), prev))
                     self.assertEqual(got[BUF_DELAY]["measured"], targets.NO_VALUE)
 
+    def test_a_ratio_over_a_zero_rate_is_undefined_and_says_why(self):
+        fig = "cml_dffm / cml_dff toggle-rate ratio at slow_1p08V_125C"
+        variants = [{"cell": "cml_dffm", "conventional": "cml_dff", "corner": "ss", "fmax_ratio": ""}]
+        cml = [{"cell": "cml_dffm", "corner": "ss", "fmax_ghz": "2.32"}, {"cell": "cml_dff", "corner": "ss", "fmax_ghz": "0"}]
+        got = by_figure(unmet.target_rows(tables(cml=cml, variants=variants)))[fig]["measured"]
+        self.assertEqual(got, "undefined: cml_dff meets its rate criterion at no rate at ss (fmax_ghz 0; cml_dffm: 2.32)")
+        cml[1]["fmax_ghz"] = ""                    # a missing rate is no value, never undefined
+        self.assertEqual(by_figure(unmet.target_rows(tables(cml=cml, variants=variants)))[fig]["measured"],
+                         targets.NO_VALUE)
+
     def test_not_measured_targets_are_listed(self):
         nm = [r for r in unmet.target_rows(tables()) if r["measured"] == targets.NOT_MEASURED]
         self.assertTrue(any("slow_1p08V_125C" in r["figure"] for r in nm))
