@@ -140,17 +140,23 @@ class SlowCorner(unittest.TestCase):
         """Every deck the CML benches and the independent bench wrote at ss: the slow models at 125 C,
         every supply source at 1.08 V."""
         build_dir = self.out / "build"
-        decks = [p for c in self.res.measured if c.startswith("cml_") for p in (build_dir / c / "sim" / "ss").glob("*.sp")]
-        decks += [p for p in (build_dir / "independent").glob("cml_*/ss/*/*.sp")]
-        self.assertGreater(len(decks), 50)
+        decks = [p for c in self.res.measured if c.startswith("cml_") for p in (build_dir / c / "sim").rglob("ss/*.sp")]
+        decks += list((build_dir / "ref").glob("*/sim/ss/*.sp"))                   # the kit references
+        ind = build_dir / "independent"
+        decks += list(ind.glob("*/ss/*/*.sp")) + list(ind.glob("*_ss_*/*.sp"))
+        self.assertGreater(len(decks), 100)
+        supplied = 0
         for p in decks:
             text = p.read_text()
             with self.subTest(deck=str(p.relative_to(build_dir))):
                 self.assertIn(".lib cornerMOSlv.lib mos_ss", text)
+                self.assertIn(".lib cornerRES.lib res_wcs", text)
                 self.assertIn(".temp 125\n", text)
                 supplies = re.findall(r"^V(?:dd|dut)\s+\S+\s+0\s+(\S+)", text, re.M | re.I)
-                self.assertTrue(supplies, "no supply source")
-                self.assertEqual({float(v) for v in supplies}, {1.08})
+                if supplies:                                 # a termination deck has no supply
+                    supplied += 1
+                    self.assertEqual({float(v) for v in supplies}, {1.08})
+        self.assertGreater(supplied, 100)
 
     def _measured(self, cell: str, condition: str) -> float:
         rows = self.res.measured[cell]

@@ -47,8 +47,8 @@ the build's own results. Its rows, in this order:
 
 - **Targets** (`targets()`): a figure with its limit. A row when the build measures it and misses
   (the block's slack at the DCO's period, the papers' toggle-rate ratios, areas, `cml_buf`'s delay,
-  `cml_dff`'s divide-by-two toggle rate, the selector's and XOR's data rates); `not measured` when no
-  bench measures it yet (the kit's slow corner, the block at slow and fast); `not measured (no value in this
+  `cml_dff`'s divide-by-two toggle rate, the selector's and XOR's data rates, at tt and at the kit's
+  slow corner); `not measured` when no bench measures it yet (the block at slow and fast); `not measured (no value in this
   build)` when its row or value is missing from this build's tables, never an older number. A
   target leaves only by being met.
 - **Parts of the product not yet built** (`parts()`), `measured` = `not built`: supply-noise
@@ -111,7 +111,10 @@ this build)`; a part whose report is missing staying `not built`, one whose chec
 | `build/ci_time.md` | written by `make test` (`tests/run.py`): its wall and CPU time, seconds per stage of its full build, seconds per test class (run-dependent, not committed) | no |
 | `build/` | run folders: devices, DRC/LVS runs, extraction, ngspice decks and data, Verilog benches | no |
 
-`make` exits non-zero when any check fails (a DRC violation, an LVS mismatch, a stated swing,
+`make` exits non-zero when any check fails (today it does: the CML cells' swing and `cml_bias`'s
+I_ref at the kit's slow corner, see "At the kit's slow corner" below; each failed check is a row of
+`reports/unmet.csv`, and `make test` fails when a failed check is missing from the committed list)
+(a DRC violation, an LVS mismatch, a stated swing,
 current, resistance, function or duty cycle not met, a LEF pin that is not a pin shape of the
 layout or a SIZE box that is not its prBoundary, both read in the layout's own frame and again as a
 user's flow places them (below), a cell equal to a kit cell, a DRC violation in the abutment array of all cells, as drawn
@@ -315,7 +318,7 @@ independent bench, the longer clock-to-Q and setup/hold decks, the divide-by-two
 `make` and `make test` leave `git status` clean (checked on both clones). The stage times of the last
 `.ci/run` are in `build/ci_time.md` of its clone.
 
-## Cells (CML library, sg13_lv devices, VDD 1.2 V)
+## Cells (CML library, sg13_lv devices; stated at tt, ss and ff, see the definitions)
 
 | cell | what | stated |
 |---|---|---|
@@ -333,9 +336,48 @@ independent bench, the longer clock-to-Q and setup/hold decks, the divide-by-two
 | `cml_term100` | 100 ohm differential termination: two 50 ohm rsil legs to a centre tap | 100 ohm +-5 % at tt, inside the kit's rsil spread |
 | `cml_term50` | 50 ohm single-ended termination (one rsil leg, P to CM) | 50 ohm +-5 % at tt, inside the kit's spread |
 
+### At the kit's slow corner the CML cells miss their stated swing
+
+The stated figures above hold at tt and ff (1.2 V, 27 C). **At the kit's slow corner (ss: mos_ss,
+res_wcs, cap_wcs, 1.08 V, 125 C) most CML cells do not reach their stated swing, and `cml_bias`
+misses its I_ref.** The cause is the bias: an rppd resistor from VDD into a diode-connected unit
+sets I_ref = (VDD - V_GS) / R_b, which falls with the supply, and every tail mirrors it. At 1.08 V
+and 125 C it gives 54 uA, against 77 uA at tt. The rppd loads at res_wcs do not make up the loss.
+It takes the low supply and the heat together. The latches' and flip-flops' held state decays
+further while they hold. No design change in this release mends it: a bias that holds the swing
+over supply and temperature is the open issue "The CML set at the kit's own corners: a bias that
+holds the swing over supply and temperature, every cell working at 1.08 V and 125 C".
+
+Measured by `python3 -m silink build --jobs 6` at 51f2dc9 (8 cores), `reports/cml.csv`, corner ss:
+
+| cell | measured at ss | stated minimum | short by |
+|---|---|---|---|
+| `cml_buf` | 255.5 mV | 300 mV | 44.5 mV |
+| `cml_latch` | 119.9 mV (held; about 235 mV transparent) | 300 mV | 180.1 mV |
+| `cml_dff` | 116.1 mV | 300 mV | 183.9 mV |
+| `cml_mux2` | 226.4 mV | 300 mV | 73.6 mV |
+| `cml_mux2fb` | 208.8 mV | 300 mV | 91.2 mV |
+| `cml_xor2` | 226.4 mV | 300 mV | 73.6 mV |
+| `cml_bbpd` | 10.9 mV (its EARLY/LATE outputs still have the right sign) | 300 mV | 289.1 mV |
+| `cml_dco4` | 136.2 mV at ICTL 20 uA (224.4 at 40, 280.7 at 60) | 200 mV | 63.8 mV |
+| `cml_bias` | I_ref 54.1 uA | 60 uA (75 uA - 20 %) | 5.9 uA |
+
+They hold at ss: `cml_dffm` (197.7 mV, stated 150 mV) and `cml_c2c` (1079.9 mV, stated 95 % of VDD,
+1026 mV at 1.08 V). Every cell still matches its Verilog model at ss. But where the eye never reaches
+90 % of the stated swing, no rate meets the toggle-rate criterion: `fmax_ghz` is 0 at ss for every
+cell but `cml_dffm`, `cml_dco4` and `cml_c2c`.
+
+Each miss is a failed check of the build (`<cell>: swing ss failed: ...`, `cml_bias: iref ss
+failed: ...`) and a row of `reports/unmet.csv`. So `make` exits 1 while the misses stand. `make test`
+passes with them listed, and fails if one is missing from the committed list. The shared case
+`c-cml-slow-swing` (its expected verdicts in `tests/fixtures/c-cml-slow-swing/`) is run by
+`tests/test_cml_set.py` (`SlowCorner`): every verdict agrees with the case's, and every value lies
+within 5 % of the case's independent measurement.
+
 Signal levels (`silink/cml/levels.py`): level 1 (upper inputs and all outputs) is VDD high and
 VDD - 300 mV low; level 2 (clock, select and the XOR's B, the lower pair of a two-level stack) is
-level 1 shifted down by 0.2 V so that the lower pair keeps drain-source headroom at 1.2 V. Inside
+level 1 shifted down by 0.2 V so that the lower pair keeps drain-source headroom; both hang from
+the corner's VDD (1.2 V, 1.08 V at ss). Inside
 `cml_bbpd` the flip-flop that feeds both XORs' B inputs hangs its slave loads from a level-shift
 resistor (about 0.13 V).
 
@@ -436,18 +478,22 @@ cells only (`python -m silink build tall_inv_1 ...`) does not run it and says so
 
 One definition per figure, used by every bench, ours and the kit references alike, and by the
 independent bench that re-measures them (`silink/crosscheck/`, below). All on the Magic-extracted
-netlists (parasitic C, `ext2spice cthresh 0`). CML corners: tt (mos_tt/res_typ/cap_typ), ss
-(mos_ss/res_wcs/cap_wcs), ff (mos_ff/res_bcs/cap_bcs), 27 C, VDD 1.2 V (`silink/kit/corners.py`,
-`SECTIONS`). Tall corners: the Liberty files' typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C).
+netlists (parasitic C, `ext2spice cthresh 0`). CML corners (`silink/kit/corners.py`, `CML`): tt
+(mos_tt/res_typ/cap_typ, 1.2 V, 27 C), **ss the kit's slow corner** (mos_ss/res_wcs/cap_wcs, 1.08 V,
+125 C: the slow Liberty's `slow_1p08V_125C`), ff (mos_ff/res_bcs/cap_bcs, 1.2 V, 27 C). tt and ff
+are the project's own points, not the kit's typical and fast PVT; the CML cells at the kit's fast
+corner (1.32 V, -40 C) are a row of `reports/unmet.csv`. Every CML deck takes its supply (and the
+input levels, which hang from VDD) and its temperature from the corner. Tall corners: the Liberty
+files' typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C).
 Every CML tail mirrors one extracted `cml_bias`; the cell under test has its own supply source (its
 current is the cell's). A CML level-1 signal is VDD / VDD - 300 mV, level 2 (clock, select, the
 XOR's B) 0.2 V lower; ideal sources have 15 ps edges (0-100 %).
 
 | figure | definition | stimulus | load | threshold |
 |---|---|---|---|---|
-| `swing_mv` (CML) | smallest \|V(p) - V(n)\| of the outputs at the end of every unit interval (settled = single-ended swing); buffer: OUTP high minus low in DC; DCO: single-ended p-p at its middle control | the cell's function pattern at a 4 ns unit interval (buffer: input held high, then low); ideal sources at the library's level on the cell itself, as in every bench but the buffer's delay | one extracted `cml_buf` + 5 fF per line (CMOS output: 4 x `sg13g2_inv_1` + 5 fF) | - |
+| `swing_mv` (CML) | smallest \|V(p) - V(n)\| of the outputs at the end of every unit interval (settled = single-ended swing); buffer: OUTP high minus low in DC; DCO: single-ended p-p at its middle control | the cell's function pattern at an 8 ns period, every clock phase (every state of a latch or flip-flop) held 4 ns, 6 periods of which 2 are skipped: a held CML state decays at ss (cml_latch about 235 mV transparent, 120 mV after 4 ns) and is read where it has settled (buffer: input held high, then low); ideal sources at the library's level on the cell itself, as in every bench but the buffer's delay | one extracted `cml_buf` + 5 fF per line (CMOS output: 4 x `sg13g2_inv_1` + 5 fF) | - |
 | `tail_ua` (CML) | mean supply current of the cell over the run | function pattern at 1 ns (buffer: mean of the two DC states) | as above | - |
-| delays (CML, kit references: `delay_ps`, `ref_delay_ps`, `delay_<in>_rise_ps` / `_fall_ps`) | input 50 % (event + 7.5 ps) to the output's differential zero crossing (CMOS output: VDD/2), the input event just before each crossing its cause; rise (output going up) and fall apart, each the mean over the run; **`delay_ps` is the worse of the two** (flip-flops: clock-to-Q; selectors: S; XOR: A; phase detector: CK) | function pattern at 1 ns (buffer: a driver `cml_buf` from a 1 GHz pulse) | as above | 50 % / zero crossing |
+| delays (CML, kit references: `delay_ps`, `ref_delay_ps`, `delay_<in>_rise_ps` / `_fall_ps`) | input 50 % (event + 7.5 ps) to the output's differential zero crossing (CMOS output: VDD/2); a crossing's cause is the input event that last changed the Verilog model's output before it, in the crossing's direction (an event that leaves the output as it is causes nothing, even one between the cause and the crossing: the kit's `sg13g2_mux2_1` at ss takes longer from S than the 250 ps to the next data edge); rise (output going up) and fall apart, each the mean over the run; **`delay_ps` is the worse of the two** (flip-flops: clock-to-Q; selectors: S; XOR: A; phase detector: CK) | function pattern at 1 ns (buffer: a driver `cml_buf` from a 1 GHz pulse) | as above | 50 % / zero crossing |
 | `fmax_ghz`, flip-flops (`cml_dff`, `cml_dffm`, kit `sg13g2_dfrbp_1`) | **divide-by-two toggle rate**: the highest clock frequency at which Q divides correctly | D fed from QN (CML: DP from QN, DN from QP); a square clock (15 ps edges) for 16 periods; Q sampled at every rising clock edge's 50 % point from the 7th on | Q: as above (dfrbp: one identical dfrbp + 5 fF) | consecutive samples alternate in sign, each >= 90 % of the stated swing (CMOS: of 95 % of VDD) |
 | `fmax_ghz`, latch, selectors, XOR, buffer, `cml_c2c`, phase detector | **maximum data rate**: the highest rate at which the output is right at every sample with an eye of 90 % | PRBS7 (x^7 + x^6 + 1, seed 0x5A): latch: a clock at f, one data bit per period; selectors: the select clock at f (the select rate; the output carries two bits per period, sampled before each S edge); XOR: each input a new bit every period; buffer and `cml_c2c`: a bit rate of f (Gb/s); phase detector: clock at f; 8 periods after a skip of 2, sampled at the end of every unit interval | as above | every sample on the model's side, \|sample\| >= 90 % of the stated swing |
 | rate search (all of the above) | bisection on a log scale over 0.5 .. 16 GHz, **9 steps** (resolution 0.7 %): the low end of the last bracket (0: fails at 0.5 GHz) | at tt and ss (ff: function and swing) | | |
@@ -463,7 +509,7 @@ XOR's B) 0.2 V lower; ideal sources have 15 ps edges (0-100 %).
 | DCO frequency, TDC LSB (`tall_dc.csv`) | rising VDD/2 crossings after 5 ns of a 30 ns run (EN low for 1 ns); the middle stage of three in a chain, rising and falling averaged (vernier: slow line minus fast line) | codes 0..7 at VBN 0.7 V, VBN 0.55 / 0.7 / 0.9 V at code 0; 50 ps edges | 10 fF; the neighbouring stages | VDD/2 |
 
 Further, per cell: the function checks (Verilog models in Icarus on the same events, samples just
-before every input event, at 1 ns and 4 ns unit intervals for CML cells; the selectors' function
+before every input event, at a 1 ns period and at the 8 ns period of the swing for CML cells; the selectors' function
 pattern changes A, B and S one at a time), the phase detector's sign (data edges at 0.35 T and
 0.65 T), the merged DFF's branch currents, the R_F sweep of `cml_mux2fb` (schematic netlists) and
 `cml_c2c`'s duty cycle at 1 GHz, in `reports/cml_dc.csv`. Kit references are copied out of the kit
@@ -471,17 +517,15 @@ GDS into the run folder (read only, never placed in the library) and extracted t
 
 Toggle rates by these definitions, `reports/cml.csv` and `reports/compare.csv` (`make`):
 
-| flip-flop | divide-by-two toggle rate, tt | ss (mos_ss/res_wcs, 1.2 V, 27 C) | the search's criterion |
+| flip-flop | divide-by-two toggle rate, tt | ss (the kit's slow corner, 1.08 V, 125 C) | the search's criterion |
 |---|---|---|---|
-| `cml_dff` | 4.33 GHz | 3.49 GHz | Q >= 270 mV (90 % of 300 mV) |
-| `cml_dffm` | 3.33 GHz | 3.09 GHz | Q >= 135 mV (90 % of its own stated 150 mV; the library's 300 mV it does not reach: its settled swing is 265 mV) |
-| `sg13g2_dfrbp_1` (kit) | 2.68 GHz | 2.10 GHz | 2 \|Q - VDD/2\| >= 1026 mV (90 % of 95 % of VDD): Q within 87 mV of its rail |
+| `cml_dff` | 4.33 GHz | 0 (none: its Q never reaches 270 mV there) | Q >= 270 mV (90 % of 300 mV) |
+| `cml_dffm` | 3.33 GHz | 2.32 GHz | Q >= 135 mV (90 % of its own stated 150 mV; the library's 300 mV it does not reach: its settled swing is 265 mV at tt) |
+| `sg13g2_dfrbp_1` (kit) | 2.68 GHz | 1.63 GHz | 2 \|Q - VDD/2\| >= 90 % of 95 % of VDD (1026 mV at 1.2 V, 923 mV at 1.08 V) |
 
-Under the old definition (Q settled within half a clock period with PRBS data on D) the same
-cells gave 3.17 / 2.63, 2.62 / 2.31 and 1.88 / 1.54 GHz: it penalised the CMOS flip-flop more
-than the CML ones. The ss column is the CML library's model corner at the nominal supply; the kit's
-slow corner (1.08 V, 125 C) is the issue "The CML set at the kit's own corners..." (a row of
-`reports/unmet.csv`).
+(`python3 -m silink build --jobs 6` at 51f2dc9, 8 cores.) Under the old definition (Q settled within half a clock
+period with PRBS data on D) the same cells gave 3.17, 2.62 and 1.88 GHz at tt: it penalised the
+CMOS flip-flop more than the CML ones.
 
 ### The independent bench
 

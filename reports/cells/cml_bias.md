@@ -33,6 +33,6 @@ Regenerate: `make` (all cells) or `python -m silink build cml_bias`.
 
 | check | result | detail |
 |---|---|---|
-| iref tt | pass | 76.7 uA, stated 75 uA +/-20% |
-| iref ss | pass | 65.7 uA, stated 75 uA +/-20% |
-| iref ff | pass | 89.5 uA, stated 75 uA +/-20% |
+| iref tt | pass | 76.7 uA at tt_1p20V_27C, stated 75 uA +/-20% |
+| iref ss | FAIL | 54.1 uA at slow_1p08V_125C, stated 75 uA +/-20%; 5.9 uA below the minimum |
+| iref ff | pass | 89.5 uA at ff_1p20V_27C, stated 75 uA +/-20% |

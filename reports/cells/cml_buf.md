@@ -37,9 +37,9 @@ Regenerate: `make` (all cells) or `python -m silink build cml_buf`.
 
 | check | result | detail |
 |---|---|---|
-| swing tt | pass | 336.4 mV single-ended; stated 300 mV minimum, 400 mV maximum |
+| swing tt | pass | 336.4 mV single-ended at tt_1p20V_27C; stated 300 mV minimum, 400 mV maximum |
 | polarity tt | pass | INP high gives OUTP high |
-| swing ss | pass | 319.1 mV single-ended; stated 300 mV minimum, 400 mV maximum |
+| swing ss | FAIL | 255.5 mV single-ended at slow_1p08V_125C; stated 300 mV minimum, 400 mV maximum; 44.5 mV below the minimum |
 | polarity ss | pass | INP high gives OUTP high |
-| swing ff | pass | 352.6 mV single-ended; stated 300 mV minimum, 400 mV maximum |
+| swing ff | pass | 352.6 mV single-ended at ff_1p20V_27C; stated 300 mV minimum, 400 mV maximum |
 | polarity ff | pass | INP high gives OUTP high |

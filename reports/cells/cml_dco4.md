@@ -69,10 +69,10 @@ Regenerate: `make` (all cells) or `python -m silink build cml_dco4`.
 |---|---|---|
 | oscillates tt | pass | frequencies 2.18, 1.99, 1.82 GHz at ICTL 20, 40, 60 uA |
 | tuning tt | pass | frequency falls as ICTL rises |
-| swing tt | pass | 234.5 .. 336.5 mV p-p single-ended over the control currents (smallest, largest); stated 200 mV minimum, 400 mV maximum |
-| oscillates ss | pass | frequencies 1.99, 1.78, 1.62 GHz at ICTL 20, 40, 60 uA |
+| swing tt | pass | 234.5 .. 336.5 mV p-p single-ended over the control currents (smallest, largest) at tt_1p20V_27C; stated 200 mV minimum, 400 mV maximum |
+| oscillates ss | pass | frequencies 1.76, 1.57, 1.42 GHz at ICTL 20, 40, 60 uA |
 | tuning ss | pass | frequency falls as ICTL rises |
-| swing ss | pass | 227.3 .. 332.4 mV p-p single-ended over the control currents (smallest, largest); stated 200 mV minimum, 400 mV maximum |
+| swing ss | FAIL | 136.2 .. 280.7 mV p-p single-ended over the control currents (smallest, largest) at slow_1p08V_125C; stated 200 mV minimum, 400 mV maximum; 63.8 mV below the minimum |
 | oscillates ff | pass | frequencies 2.43, 2.23, 2.06 GHz at ICTL 20, 40, 60 uA |
 | tuning ff | pass | frequency falls as ICTL rises |
-| swing ff | pass | 245.4 .. 341.6 mV p-p single-ended over the control currents (smallest, largest); stated 200 mV minimum, 400 mV maximum |
+| swing ff | pass | 245.4 .. 341.6 mV p-p single-ended over the control currents (smallest, largest) at ff_1p20V_27C; stated 200 mV minimum, 400 mV maximum |

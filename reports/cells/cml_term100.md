@@ -28,12 +28,12 @@ Regenerate: `make` (all cells) or `python -m silink build cml_term100`.
 
 | check | result | detail |
 |---|---|---|
-| r_diff_ohm tt | pass | 100.14 ohm, schematic 100.14 ohm (1 %); kit spread 87.38..112.90; stated 100 ohm +/-5 % |
-| r_leg_p_ohm tt | pass | 50.07 ohm, schematic 50.07 ohm (1 %); kit spread 43.69..56.45; stated 50 ohm +/-5 % |
-| r_leg_n_ohm tt | pass | 50.07 ohm, schematic 50.07 ohm (1 %); kit spread 43.69..56.45; stated 50 ohm +/-5 % |
-| r_diff_ohm ss | pass | 112.90 ohm, schematic 112.90 ohm (1 %) |
-| r_leg_p_ohm ss | pass | 56.45 ohm, schematic 56.45 ohm (1 %) |
-| r_leg_n_ohm ss | pass | 56.45 ohm, schematic 56.45 ohm (1 %) |
+| r_diff_ohm tt | pass | 100.14 ohm, schematic 100.14 ohm (1 %); kit spread 87.38..147.52; stated 100 ohm +/-5 % |
+| r_leg_p_ohm tt | pass | 50.07 ohm, schematic 50.07 ohm (1 %); kit spread 43.69..73.76; stated 50 ohm +/-5 % |
+| r_leg_n_ohm tt | pass | 50.07 ohm, schematic 50.07 ohm (1 %); kit spread 43.69..73.76; stated 50 ohm +/-5 % |
+| r_diff_ohm ss | pass | 147.52 ohm, schematic 147.52 ohm (1 %) |
+| r_leg_p_ohm ss | pass | 73.76 ohm, schematic 73.76 ohm (1 %) |
+| r_leg_n_ohm ss | pass | 73.76 ohm, schematic 73.76 ohm (1 %) |
 | r_diff_ohm ff | pass | 87.38 ohm, schematic 87.38 ohm (1 %) |
 | r_leg_p_ohm ff | pass | 43.69 ohm, schematic 43.69 ohm (1 %) |
 | r_leg_n_ohm ff | pass | 43.69 ohm, schematic 43.69 ohm (1 %) |

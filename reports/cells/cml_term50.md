@@ -27,6 +27,6 @@ Regenerate: `make` (all cells) or `python -m silink build cml_term50`.
 
 | check | result | detail |
 |---|---|---|
-| r_leg_p_ohm tt | pass | 50.07 ohm, schematic 50.07 ohm (1 %); kit spread 43.69..56.45; stated 50 ohm +/-5 % |
-| r_leg_p_ohm ss | pass | 56.45 ohm, schematic 56.45 ohm (1 %) |
+| r_leg_p_ohm tt | pass | 50.07 ohm, schematic 50.07 ohm (1 %); kit spread 43.69..73.76; stated 50 ohm +/-5 % |
+| r_leg_p_ohm ss | pass | 73.76 ohm, schematic 73.76 ohm (1 %) |
 | r_leg_p_ohm ff | pass | 43.69 ohm, schematic 43.69 ohm (1 %) |
