@@ -248,8 +248,14 @@ class PlantedFaults(unittest.TestCase):
                            "cml_latch", "swing_mv")
 
     def test_cml_fmax_halved(self):
-        self.assert_caught(self._cml("fmax", "reports/cml.csv", "cml_dff", "ss", "fmax_ghz", 0.5),
-                           "cml_dff", "fmax_ghz")
+        self.assert_caught(self._cml("fmax", "reports/cml.csv", "cml_dffm", "ss", "fmax_ghz", 0.5),
+                           "cml_dffm", "fmax_ghz")
+
+    def test_cml_fmax_zeroed(self):
+        """A rate written as 0 (what the search gives when no rate holds, as cml_dff's at ss) where the
+        criterion holds at 0.5 GHz."""
+        self.assert_caught(self._cml("fmax0", "reports/cml.csv", "cml_dffm", "ss", "fmax_ghz", 0.0),
+                           "cml_dffm", "fmax_ghz")
 
     def test_kit_reference_delay_halved(self):
         self.assert_caught(self._cml("refdelay", "reports/compare.csv", "cml_xor2", "tt", "ref_delay_ps", 0.5),

@@ -400,11 +400,13 @@ class SharedBuild(unittest.TestCase):
                     self.assertTrue(listed[p.name]["measured"].startswith(targets.NOT_BUILT))
 
     def test_parts_on_the_real_build(self):
-        built = product.Part("p", "s", (product.File("reports/cells/cml_buf.md"), product.Passed("cml_buf")))
+        # cml_term50: every check of it passes (cml_buf's swing at ss does not)
+        built = product.Part("p", "s", (product.File("reports/cells/cml_term50.md"), product.Passed("cml_term50")))
         self.assertEqual(built.judge(self.b), (product.BUILT, ""))
-        no_report = product.Part("p", "s", (product.File("reports/cells/cml_none.md"), product.Passed("cml_buf")))
+        no_report = product.Part("p", "s", (product.File("reports/cells/cml_none.md"), product.Passed("cml_term50")))
         self.assertEqual(no_report.judge(self.b)[0], product.MISSING)
-        failing = targets.Build(self.b.tables, {**self.b.checks, "cml_buf": self.b.checks["cml_buf"] + [bad("swing tt")]},
+        failing = targets.Build(self.b.tables, {**self.b.checks,
+                                                "cml_term50": self.b.checks["cml_term50"] + [bad("swing tt")]},
                                 self.b.judged, self.b.file, self.b.subjects)
         self.assertEqual(built.judge(failing)[0], product.FAILED)
 
