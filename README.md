@@ -293,25 +293,25 @@ the cost, both measured here:
   the batch of them 41 (47 with system time), measured alone on an idle machine. The merged TDC block, with nothing else running beside it, is checked with the deck's
   tables on every core (`--mp` = cores).
 
-Measured, `.ci/run` on a fresh clone of main (at 8647715), pinned to cores 0 and 1 with nothing
-else running on the machine (171 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
+Measured, `.ci/run` on a fresh clone of main (at 7a4db8e), pinned to cores 0 and 1 with nothing
+else running on the machine (180 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
 venv included; CPU is `make test`'s own count, user plus system, children included, from
 `build/ci_time.md`):
 
 | machine | command | wall | CPU |
 |---|---|---|---|
-| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1586 s (26 min 26 s) | 46 CPU-minutes |
+| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1388 s (23 min 8 s) | 40 CPU-minutes |
 
-Of it the shared build took 1170 s (cells 824 s, the slowest `cml_bbpd` at 272 s of benches; the
-batched DRC 118 s beside them; kit references 52 s; block 88 s; the LEF placement and merge 3 s;
-the independent bench 199 s), the crash stand-in tests (`tests.test_toolruns.KitDrcCrashes`) 125 s,
-the stub block flow 61 s, the LEF views in a user's flow (`tests.test_views`, three OpenROAD and
-merge runs and the case) 11 s, the crashed merges 3 s. The run before the issue "CML LEF abstracts
-put every layout off its abstract..." (at 94a4a2b, 163 tests) took 1989 s and 58 CPU-minutes the
-same way; the machine's speed varies between sessions (the same `.ci/run` at 87c7bf0 took 992 s),
-so the two are not a measure of the change, whose own cost is the 3 s stage and the 14 s of tests
-above. Earlier: the build of main before the issue "Figures a library user would measure..." (at
-02de59d) took 1056 s wall and 51 CPU-minutes with `python -m silink build --jobs 3` on cores 2 to 4
+Of it the shared build took 1029 s (cells 720 s, the slowest `cml_bbpd` at 206 s of benches; the
+batched DRC 111 s beside them; kit references 43 s; block 80 s; the LEF placement and merge 3 s;
+the independent bench 179 s), the crash stand-in tests (`tests.test_toolruns.KitDrcCrashes`) 95 s,
+the stub block flow 61 s, the LEF views in a user's flow (`tests.test_views`) 9 s. The run before
+the issue "CML cells miss their stated swing at the kit's slow corner..." (at 8647715, 171 tests)
+took 1586 s and 46 CPU-minutes the same way. With ss at the kit's slow corner most rate searches
+there end at their first step (no rate at 0.5 GHz meets the criterion), which pays for the longer
+swing runs (8 ns periods) and the tests of the case; the machine's speed varies between sessions,
+so the two are not an exact measure of the change. Earlier: the build of main before the issue
+"Figures a library user would measure..." (at 02de59d) took 1056 s wall and 51 CPU-minutes with `python -m silink build --jobs 3` on cores 2 to 4
 while the build at 94a4a2b took 1287 s and 61 CPU-minutes beside it on cores 5 to 7 (+20 % CPU: the
 independent bench, the longer clock-to-Q and setup/hold decks, the divide-by-two searches).
 
@@ -343,17 +343,18 @@ res_wcs, cap_wcs, 1.08 V, 125 C) most CML cells do not reach their stated swing,
 misses its I_ref.** The cause is the bias: an rppd resistor from VDD into a diode-connected unit
 sets I_ref = (VDD - V_GS) / R_b, which falls with the supply, and every tail mirrors it. At 1.08 V
 and 125 C it gives 54 uA, against 77 uA at tt. The rppd loads at res_wcs do not make up the loss.
-It takes the low supply and the heat together. The latches' and flip-flops' held state decays
-further while they hold. No design change in this release mends it: a bias that holds the swing
-over supply and temperature is the open issue "The CML set at the kit's own corners: a bias that
-holds the swing over supply and temperature, every cell working at 1.08 V and 125 C".
+The issue's independent decks found that the loss needs both the low supply and the heat; this
+build has not run the two apart. The latches' and flip-flops' held state decays further while they
+hold. No design change in this release mends it: a bias that holds the swing over supply and
+temperature is the open issue "The CML set at the kit's own corners: a bias that holds the swing
+over supply and temperature, every cell working at 1.08 V and 125 C".
 
 Measured by `python3 -m silink build --jobs 6` at 51f2dc9 (8 cores), `reports/cml.csv`, corner ss:
 
 | cell | measured at ss | stated minimum | short by |
 |---|---|---|---|
 | `cml_buf` | 255.5 mV | 300 mV | 44.5 mV |
-| `cml_latch` | 119.9 mV (held; about 235 mV transparent) | 300 mV | 180.1 mV |
+| `cml_latch` | 119.9 mV held 4 ns (231.8 mV at most) | 300 mV | 180.1 mV |
 | `cml_dff` | 116.1 mV | 300 mV | 183.9 mV |
 | `cml_mux2` | 226.4 mV | 300 mV | 73.6 mV |
 | `cml_mux2fb` | 208.8 mV | 300 mV | 91.2 mV |
@@ -491,7 +492,7 @@ XOR's B) 0.2 V lower; ideal sources have 15 ps edges (0-100 %).
 
 | figure | definition | stimulus | load | threshold |
 |---|---|---|---|---|
-| `swing_mv` (CML) | smallest \|V(p) - V(n)\| of the outputs at the end of every unit interval (settled = single-ended swing); buffer: OUTP high minus low in DC; DCO: single-ended p-p at its middle control | the cell's function pattern at an 8 ns period, every clock phase (every state of a latch or flip-flop) held 4 ns, 6 periods of which 2 are skipped: a held CML state decays at ss (cml_latch about 235 mV transparent, 120 mV after 4 ns) and is read where it has settled (buffer: input held high, then low); ideal sources at the library's level on the cell itself, as in every bench but the buffer's delay | one extracted `cml_buf` + 5 fF per line (CMOS output: 4 x `sg13g2_inv_1` + 5 fF) | - |
+| `swing_mv` (CML) | smallest \|V(p) - V(n)\| of the outputs at the end of every unit interval (settled = single-ended swing); buffer: OUTP high minus low in DC; DCO: single-ended p-p at its middle control | the cell's function pattern at an 8 ns period, every clock phase (every state of a latch or flip-flop) held 4 ns, 6 periods of which 2 are skipped: a held CML state decays at ss (cml_latch 131 mV after 2 ns, 120 mV after 4 ns) and is read where it has settled (buffer: input held high, then low); ideal sources at the library's level on the cell itself, as in every bench but the buffer's delay | one extracted `cml_buf` + 5 fF per line (CMOS output: 4 x `sg13g2_inv_1` + 5 fF) | - |
 | `tail_ua` (CML) | mean supply current of the cell over the run | function pattern at 1 ns (buffer: mean of the two DC states) | as above | - |
 | delays (CML, kit references: `delay_ps`, `ref_delay_ps`, `delay_<in>_rise_ps` / `_fall_ps`) | input 50 % (event + 7.5 ps) to the output's differential zero crossing (CMOS output: VDD/2); a crossing's cause is the input event that last changed the Verilog model's output before it, in the crossing's direction (an event that leaves the output as it is causes nothing, even one between the cause and the crossing: the kit's `sg13g2_mux2_1` at ss takes longer from S than the 250 ps to the next data edge); rise (output going up) and fall apart, each the mean over the run; **`delay_ps` is the worse of the two** (flip-flops: clock-to-Q; selectors: S; XOR: A; phase detector: CK) | function pattern at 1 ns (buffer: a driver `cml_buf` from a 1 GHz pulse) | as above | 50 % / zero crossing |
 | `fmax_ghz`, flip-flops (`cml_dff`, `cml_dffm`, kit `sg13g2_dfrbp_1`) | **divide-by-two toggle rate**: the highest clock frequency at which Q divides correctly | D fed from QN (CML: DP from QN, DN from QP); a square clock (15 ps edges) for 16 periods; Q sampled at every rising clock edge's 50 % point from the 7th on | Q: as above (dfrbp: one identical dfrbp + 5 fF) | consecutive samples alternate in sign, each >= 90 % of the stated swing (CMOS: of 95 % of VDD) |
