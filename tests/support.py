@@ -36,6 +36,16 @@ def built() -> build.Result | None:
     return _state["lib"][1] if "lib" in _state else None
 
 
+def assert_listed(test, out: Path, figures: list[str]) -> None:
+    """Each figure (a failed check's text) is a row of reports/unmet.csv, the regenerated one under
+    `out` and the committed one alike: a failed check stays in the list (and does not fail CI)."""
+    from silink.acceptance import unmet
+    for where, base in (("regenerated", out), ("committed", ROOT)):
+        rows = {r["figure"] for r in unmet.read(base / "reports" / "unmet.csv")}
+        for figure in figures:
+            test.assertIn(figure, rows, f"the {where} reports/unmet.csv lacks a failed check")
+
+
 def assert_committed_equal(test, out: Path, names: list[str]) -> None:
     """Each committed file (path relative to the repository) equals its regenerated copy under `out`."""
     for rel in names:

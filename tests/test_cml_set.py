@@ -8,7 +8,7 @@ import unittest
 from pathlib import Path
 
 from silink import libraries
-from silink.acceptance import product, unmet
+from silink.acceptance import product
 from silink.characterize import bench, cml_function
 from silink.cml.cells.cml_dffm import CmlDffm
 from silink.cml.cells.cml_mux2 import CmlMux2
@@ -17,7 +17,7 @@ from silink.kit import corners
 from silink.limits import gates
 from silink.signoff import damage, extraction
 
-from .support import ROOT, library, workdir
+from .support import assert_listed, library, workdir
 
 LOGIC = ("cml_latch", "cml_dff", "cml_dffm", "cml_mux2", "cml_xor2", "cml_bbpd")
 SLOW_CASE = Path(__file__).parent / "fixtures" / "c-cml-slow-swing"     # copied from ../shared/cases
@@ -27,17 +27,10 @@ def checks(res, cell):
     return {c.name: c for c in res.measured[cell].checks}
 
 
-def listed(test, out: Path, cell: str, check) -> None:
-    """A failed check is a row of reports/unmet.csv, the regenerated one and the committed one alike:
-    it stays in the list (and does not fail CI) until it passes."""
-    row = product.check_row(cell, check)["figure"]
-    for where, path in (("regenerated", out / "reports" / "unmet.csv"), ("committed", ROOT / "reports" / "unmet.csv")):
-        test.assertIn(row, [r["figure"] for r in unmet.read(path)], f"{where} list lacks the failed check {row}")
-
-
 def passes_or_listed(test, out: Path, cell: str, check) -> None:
+    """A check passes, or it is a row of the list (support.assert_listed)."""
     if not check.passed:
-        listed(test, out, cell, check)
+        assert_listed(test, out, [product.check_text(cell, check)])
 
 
 class Acceptance(unittest.TestCase):

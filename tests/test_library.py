@@ -8,7 +8,6 @@ from concurrent.futures import ThreadPoolExecutor
 
 import klayout.db
 
-from silink.acceptance import unmet
 from silink.characterize import bench, cml_bench
 from silink.cml.cells.cml_buf import CmlBuf
 from silink.flow import build
@@ -17,7 +16,7 @@ from silink.signoff import damage, extraction, independence, kitdrc, kitlvs
 from silink.tall import row
 from silink.views import abstract, csv_tables
 
-from .support import ROOT, assert_committed_equal, library, workdir
+from .support import assert_committed_equal, assert_listed, library, workdir
 
 
 def cml(res) -> dict:
@@ -33,11 +32,7 @@ class Library(unittest.TestCase):
     def test_every_check_passes_or_is_a_row_of_the_list(self):
         """A failed check (today: the CML swing and I_ref at the kit's slow corner) stays in as a row
         of reports/unmet.csv, regenerated and committed alike: `make` exits 1 while it fails, CI does not."""
-        rows = {where: {r["figure"] for r in unmet.read(base / "reports" / "unmet.csv")}
-                for where, base in (("regenerated", self.out), ("committed", ROOT))}
-        for failure in self.res.failures():
-            for where, figures in rows.items():
-                self.assertIn(failure, figures, f"the {where} reports/unmet.csv lacks a failed check")
+        assert_listed(self, self.out, self.res.failures())
         for name, ph in self.res.phys.items():
             self.assertEqual(ph.drc.violations, 0, name)
             self.assertTrue(ph.lvs_pass, name)

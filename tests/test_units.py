@@ -126,9 +126,10 @@ class DelayCause(unittest.TestCase):
 
     def delays(self, cross_at: float, before: list[str]) -> dict:
         stim = Stimulus({"S": [(0.0, 0), (1e-9, 1)], "B": [(0.0, 0), (1.25e-9, 1)]}, stop=2e-9, period=1e-9)
-        grid = cml_function.event_grid(stim)
+        movers = cml_function.input_changes(stim)
+        grid = cml_function.event_grid(stim, movers)
         self.assertEqual(grid.tolist(), [1e-9, 1.25e-9, 2e-9])
-        changes = cml_function.model_changes(stim, grid, {"Z": before})
+        changes = cml_function.model_changes(movers, grid, {"Z": before})
         t = np.linspace(0, 2e-9, 2001)
         return cml_function._delays(t, {"Z": np.where(t < cross_at, -0.3, 0.3)}, changes, stim, self.EDGE)
 

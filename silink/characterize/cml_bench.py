@@ -145,9 +145,9 @@ def swing_check(cell, corner: str, smallest: float, largest: float | None = None
 def _outside(g: gate.Limit, smallest: float, largest: float, unit: str) -> str:
     """How far the values lie outside the limit (nothing when inside)."""
     out = ""
-    if g.low is not None and not g.passes(smallest) and smallest < g.low:
+    if g.low is not None and smallest < g.low:
         out += f"; {g.low - smallest:.1f} {unit} below the minimum"
-    if g.high is not None and not g.passes(largest) and largest > g.high:
+    if g.high is not None and largest > g.high:
         out += f"; {largest - g.high:.1f} {unit} above the maximum"
     return out
 

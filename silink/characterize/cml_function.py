@@ -151,12 +151,13 @@ def run(ctx, cell, corner: str, stim: Stimulus, tag: str, extra: tuple[str, ...]
     samples = sample_times(stim)
     # one model run gives the compared samples and the model's outputs just before every input event
     # (the grid on which _delays finds the event that changed each output)
-    grid = event_grid(stim)
+    movers = input_changes(stim)
+    grid = event_grid(stim, movers)
     times = np.array(sorted(set(samples.tolist()) | set(grid.tolist())))
     model = verilog_expect(cell, stim, times, wd / f"{tag}_v")
     at_sample, at_grid = np.isin(times, samples), np.isin(times, grid)
     expected = {o_: [v for v, k in zip(vals, at_sample) if k] for o_, vals in model.items()}
-    changes = model_changes(stim, grid, {o_: [v for v, k in zip(vals, at_grid) if k] for o_, vals in model.items()})
+    changes = model_changes(movers, grid, {o_: [v for v, k in zip(vals, at_grid) if k] for o_, vals in model.items()})
     # differential outputs: v(p) - v(n); CMOS outputs: 2 (v - VDD/2), so a full-rail output reads
     # +-VDD like a differential one of VDD swing
     vd = {p.name: o[f"v(o_{p.p})"] - o[f"v(o_{p.n})"] if p.n else 2 * (o[f"v(o_{p.p})"] - sim.vdd(corner) / 2)
@@ -168,23 +169,27 @@ def run(ctx, cell, corner: str, stim: Stimulus, tag: str, extra: tuple[str, ...]
     return res
 
 
-def event_grid(stim: Stimulus) -> np.ndarray:
-    """Every time at which an input changes (after t = 0), and the end of the run: the model read
-    just before each (stimuli.model_samples reads 1 ps before a sample time)."""
-    return np.array(sorted({te for ev in stim.events.values() for (_, v0), (te, v) in zip(ev, ev[1:]) if v != v0}
-                           | {stim.stop}))
-
-
-def model_changes(stim: Stimulus, grid: np.ndarray, before: dict[str, list[str]]) -> dict[str, list[tuple]]:
-    """output -> [(time of the input event that changed it, that input, new value '0'/'1')]: the
-    model's output just before grid[j + 1] differs from the one just before grid[j], so the input
-    that changed at grid[j] changed it (left out when several inputs change at once, or an unknown
-    value is involved)."""
-    movers = {}
+def input_changes(stim: Stimulus) -> dict[float, list[str]]:
+    """time -> the inputs that change value then (after t = 0; an event repeating a value is none)."""
+    movers: dict[float, list[str]] = {}
     for name, ev in stim.events.items():
         for (_, v0), (te, v) in zip(ev, ev[1:]):
             if v != v0:
                 movers.setdefault(te, []).append(name)
+    return movers
+
+
+def event_grid(stim: Stimulus, movers: dict[float, list[str]]) -> np.ndarray:
+    """Every time at which an input changes (input_changes), and the end of the run: the model read
+    just before each (stimuli.model_samples reads 1 ps before a sample time)."""
+    return np.array(sorted(set(movers) | {stim.stop}))
+
+
+def model_changes(movers: dict[float, list[str]], grid: np.ndarray, before: dict[str, list[str]]) -> dict[str, list[tuple]]:
+    """output -> [(time of the input event that changed it, that input, new value '0'/'1')]: the
+    model's output just before grid[j + 1] differs from the one just before grid[j], so the input
+    that changed at grid[j] (movers) changed it (left out when several inputs change at once, or an
+    unknown value is involved)."""
     out: dict[str, list[tuple]] = {}
     for o, vals in before.items():
         for j in range(len(grid) - 1):

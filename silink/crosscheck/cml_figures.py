@@ -145,7 +145,7 @@ def fast_job(inp: Inputs, cell: str, kind: Kind, corner: str) -> Job:
     if start is None:
         raise SilinkError(f"{_where(cell, corner)}: the model never knows every output in the 1 ns run")
     cause = edges(pat.events)
-    plan = []           # (port, meas name, its model change's interval low and high, the next change, rising, cause)
+    plan = []           # (port, meas name, its model change's time, the next change's (or the end), rising, cause)
     for port in kind.outputs:
         moves = [i for i in range(start, len(checks) - 1) if exp[port.name][i] != exp[port.name][i + 1]]
         for k, i in enumerate(moves, start=1):
@@ -153,18 +153,17 @@ def fast_job(inp: Inputs, cell: str, kind: Kind, corner: str) -> Job:
             d.meas.append(f".meas tran {name} WHEN {vout(port)}={zero(port, d.vdd):g} TD={checks[start]:.6g} CROSS={k}")
             nxt = checks[moves[k]] if k < len(moves) else pat.stop
             src = [e for e in cause if checks[i] < e[0] < checks[i + 1]]
-            plan.append((port, name, checks[i], checks[i + 1], nxt, exp[port.name][i + 1] == 1,
-                         src[0] if len(src) == 1 else None))
+            plan.append((port, name, checks[i], nxt, exp[port.name][i + 1] == 1, src[0] if len(src) == 1 else None))
         if moves:
             d.meas.append(f".meas tran xl_{port.name.lower()} WHEN {vout(port)}={zero(port, d.vdd):g} CROSS=LAST")
 
     def read(r: dict) -> tuple[float, float]:
         rise, fall = [], []
-        for port, name, lo, hi, nxt, up, src in plan:
+        for port, name, lo, nxt, up, src in plan:
             t = r[name]
-            if not lo < t < max(hi, nxt):
+            if not lo < t < nxt:
                 raise SilinkError(f"{_where(cell, corner)}: output {port.name} crosses at {t / PS:.1f} ps, outside "
-                                  f"{lo / PS:.0f} .. {max(hi, nxt) / PS:.0f} ps: from its model's change to the next")
+                                  f"{lo / PS:.0f} .. {nxt / PS:.0f} ps: from its model's change to the next")
             if src is not None and src[1] == kind.delay_from and 0 < t - src[0] < FAST_T:
                 (rise if up else fall).append(t - src[0])
         for port in kind.outputs:
