@@ -79,7 +79,7 @@ SITES = {
                               _named(output.block_checks(_block(lvs_pass=ok)), "kit LVS")],
     "guard-ring breaks": lambda g, n: [build.physical_checks(_drc(0), True, "PASS", ["break"] * n)[2]],
     "LEF pins": lambda g, n: [abstract.lef_pin_check(["pin error"] * n), abstract.lef_placed_check(["pin error"] * n)],
-    "independence": lambda g, v: [independence.check(independence.Match("c", "sg13g2_inv_1", v))],
+    "independence": lambda g, v: [independence.check(independence.Match("c", "sg13g2_inv_1", "R0", v))],
     "CML logic level": lambda g, mv: [_run("1", mv / 1000).errors() == [], _run("0", -mv / 1000).errors() == []],
     "tall logic level": lambda g, f: [tall_function.level_ok(f * vdd, 0, vdd) for vdd in (1.2, 1.08)]
                                      + [tall_function.level_ok(vdd * (1 - f), 1, vdd) for vdd in (1.2, 1.08)],

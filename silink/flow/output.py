@@ -163,7 +163,7 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
             _merge(out / "reports" / "compare.csv", COMPARE_COLUMNS, compare_rows(rows, refs, ref_areas), rebuilt))
     (stage / "reports" / "independence.csv").write_text(_merge(
         out / "reports" / "independence.csv", independence.COLUMNS,
-        [{"cell": m.cell, "closest_kit_cell": m.closest, "xor_fraction": m.xor_fraction} for m in matches],
+        [independence.row(m) for m in matches],
         rebuilt))
     (stage / "reports" / "cml_variants.csv").write_text(
         _merge(out / "reports" / "cml_variants.csv", VARIANT_COLUMNS, variant_rows(rows), rebuilt))

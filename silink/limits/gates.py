@@ -35,9 +35,11 @@ LEF_PINS = none_allowed("LEF pins", "LEF pin rectangles that are not a labelled 
                         boundary="a LEF pin moved by one grid step (0.005 um) fails (tests/test_library.py); a "
                                  "layout whose prBoundary corner is off its origin fails both checks "
                                  "(tests/test_views.py)")
-INDEPENDENT = Limit(key="independence", judges="XOR area of Activ/GatPoly/Metal1 against the closest kit cell, "
-                    "as a fraction of the union (0: a copy)", unit="fraction", low=1e-6, low_strict=True,
-                    where="independence.check (output.build_and_write)")
+INDEPENDENT = Limit(key="independence", judges="XOR area of Activ/GatPoly/Metal1 against the closest kit cell "
+                    "in any of the eight orientations, as a fraction of the union (0: a copy)", unit="fraction",
+                    low=1e-6, low_strict=True, where="independence.check (output.build_and_write)",
+                    boundary="every kit cell in every orientation, moved and as an instance, fails; a shape "
+                             "added to a copy is its share of the union (tests/test_kitcopy.py)")
 # ---- logic function
 CML_LEVEL = Limit(key="CML logic level", judges="a compared sample's differential output (CMOS: 2 (v - VDD/2)) "
                   "in the direction of the model's bit", unit="mV", low=0, low_strict=True, resolution=0.1,

@@ -1,10 +1,15 @@
 """Proof that no cell of ours is a kit cell: a KLayout XOR of Activ, GatPoly and Metal1 against
 every cell of the kit's sg13g2_stdcell library and, where sizes allow (both sides within a factor
-SIZE_FACTOR of ours), of its sg13g2_io library, origins aligned at the lower-left corners.
+SIZE_FACTOR of ours), of its sg13g2_io library, each kit cell in every one of the eight
+orientations a placer can give it (ORIENTATIONS).
 
-For each of our cells the closest kit cell is reported with the XOR area as a fraction of the
-union area of the three layers; 0 means the same drawing (a copy), which is an error: a fraction
-must exceed gates.INDEPENDENT's minimum.
+The two drawings are aligned by the box around their three layers (other layers, a boundary or a
+well, do not move it), at each of its four corners in turn: a copy that was moved, or grew shapes
+beyond one side, still lands on its kit cell at the opposite corner; and by the cells' own boxes
+(lower left). For each of our cells the
+closest kit cell is reported with its orientation and the XOR area as a fraction of the union area
+of the three layers; 0 means the same drawing (a copy), which is an error: a fraction must exceed
+gates.INDEPENDENT's minimum.
 """
 from __future__ import annotations
 
@@ -20,31 +25,83 @@ from silink.limits import gate, gates
 LAYERS = ("Activ", "GatPoly", "Metal1")
 SIZE_FACTOR = 2.0       # an IO cell is compared when its width and height are within this of ours
 KIT_LIBS = ("sg13g2_stdcell", "sg13g2_io")
-COLUMNS = ["cell", "closest_kit_cell", "xor_fraction"]
+COLUMNS = ["cell", "closest_kit_cell", "orientation", "xor_fraction"]
+# OpenDB's names of the eight orientations (a DEF's N, W, S, E, FS, FE, FN, FW) as KLayout
+# transformations of a kit cell: rotation in quarter turns counter-clockwise, applied after an
+# optional mirror about the x axis
+ORIENTATIONS = {"R0": db.Trans(0, False, 0, 0), "R90": db.Trans(1, False, 0, 0),
+                "R180": db.Trans(2, False, 0, 0), "R270": db.Trans(3, False, 0, 0),
+                "MX": db.Trans(0, True, 0, 0),        # (x, y) -> (x, -y)
+                "MXR90": db.Trans(1, True, 0, 0),     # (x, y) -> (y, x)
+                "MY": db.Trans(2, True, 0, 0),        # (x, y) -> (-x, y)
+                "MYR90": db.Trans(3, True, 0, 0)}     # (x, y) -> (-y, -x)
 
 
 @dataclass
 class Match:
     cell: str
     closest: str
+    orientation: str
     xor_fraction: float
 
 
-def _regions(ly: db.Layout, cell: db.Cell) -> dict[str, db.Region]:
-    out = {}
+@dataclass
+class Drawing:
+    """A cell's three layers, merged, moved so that the box around them starts at (0, 0); frame:
+    the cell's own box, moved with them."""
+    regions: dict[str, db.Region]
+    frame: db.Box
+    width: int
+    height: int
+    areas: dict[str, int]
+
+    @classmethod
+    def of(cls, regions: dict[str, db.Region], frame: db.Box) -> "Drawing":
+        box = db.Box()
+        for r in regions.values():
+            box += r.bbox()
+        if box.empty():
+            return cls({n: db.Region() for n in regions}, frame, 0, 0, {n: 0 for n in regions})
+        moved = {n: r.moved(-box.left, -box.bottom) for n, r in regions.items()}
+        return cls(moved, frame.moved(-box.left, -box.bottom), box.width(), box.height(),
+                   {n: r.area() for n, r in moved.items()})
+
+    def transformed(self, t: db.Trans) -> "Drawing":
+        return Drawing.of({n: r.transformed(t) for n, r in self.regions.items()}, self.frame.transformed(t))
+
+
+def _drawing(ly: db.Layout, cell: db.Cell) -> Drawing:
+    regions = {}
     for name in LAYERS:
         li = ly.find_layer(*tech.layer(name))
-        out[name] = db.Region(cell.begin_shapes_rec(li)).merged() if li is not None else db.Region()
-    bb = cell.bbox()
-    for r in out.values():
-        r.move(-bb.left, -bb.bottom)
-    return out
+        regions[name] = db.Region(cell.begin_shapes_rec(li)).merged() if li is not None else db.Region()
+    return Drawing.of(regions, cell.bbox())
 
 
-def _fraction(a: dict[str, db.Region], b: dict[str, db.Region]) -> float:
-    xor = sum((a[n] ^ b[n]).area() for n in LAYERS)
-    union = sum((a[n] + b[n]).merged().area() for n in LAYERS)
-    return xor / union if union else 0.0
+def _fraction_from(total: int, common: int) -> float:
+    """XOR over union, given the sum of both sides' areas and the area they share."""
+    union = total - common
+    return (total - 2 * common) / union if union else 0.0
+
+
+def _lower_bound(a: Drawing, b: Drawing) -> float:
+    """No alignment gives a smaller fraction: the shared area of a layer is at most the smaller of
+    its two areas."""
+    return _fraction_from(sum(a.areas[n] + b.areas[n] for n in LAYERS), sum(min(a.areas[n], b.areas[n]) for n in LAYERS))
+
+
+def _offsets(mine: Drawing, kit: Drawing) -> list[db.Vector]:
+    """The kit drawing's shifts that put its box's corners on ours (lower left, lower right, upper
+    left, upper right) and its cell box's lower left on ours; one shift when they coincide."""
+    dx, dy = mine.width - kit.width, mine.height - kit.height
+    frames = mine.frame.p1 - kit.frame.p1
+    return list(dict.fromkeys([db.Vector(x, y) for x in (0, dx) for y in (0, dy)] + [frames]))
+
+
+def _fraction(mine: Drawing, kit: Drawing, shift: db.Vector) -> float:
+    total = sum(mine.areas[n] + kit.areas[n] for n in LAYERS)
+    common = sum((mine.regions[n] & kit.regions[n].moved(shift)).area() for n in LAYERS)
+    return _fraction_from(total, common)
 
 
 def kit_cells() -> list[tuple[str, db.Layout, db.Cell]]:
@@ -63,9 +120,12 @@ def _comparable(a: db.Box, b: db.Box) -> bool:
 
 
 def closest(gds: dict[str, Path]) -> list[Match]:
-    """Our cell name -> its GDS; the closest kit cell of each, at 1 nm (stdcells always, IO cells
-    of a comparable size)."""
-    kit = [(lib, c.name, c.bbox(), _regions(ly, c), ly.dbu) for lib, ly, c in kit_cells()]
+    """Our cell name -> its GDS; the closest kit cell of each over the eight orientations and the
+    four corner alignments, at 1 nm (stdcells always, IO cells of a comparable size)."""
+    kit = []
+    for lib, ly, c in kit_cells():
+        r0 = _drawing(ly, c)
+        kit.append((lib, c.name, c.bbox(), ly.dbu, {o: r0.transformed(t) for o, t in ORIENTATIONS.items()}))
     out = []
     for name, path in sorted(gds.items()):
         ly = db.Layout()
@@ -73,22 +133,35 @@ def closest(gds: dict[str, Path]) -> list[Match]:
         cell = ly.cell(name)
         if cell is None:
             raise SilinkError(f"{path.name}: no cell {name}")
+        mine = _drawing(ly, cell)
+        if not any(mine.areas.values()):
+            raise SilinkError(f"{path.name}: cell {name} has no shape on {', '.join(LAYERS)}")
         cands = []
-        mine = _regions(ly, cell)
-        for lib, kn, kbox, kreg, kdbu in kit:
+        for lib, kn, kbox, kdbu, drawn in kit:
             if abs(ly.dbu - kdbu) > 1e-12:
                 raise SilinkError(f"{path.name}: database unit {ly.dbu} differs from the kit's {kdbu}")
             if lib == "sg13g2_io" and not _comparable(cell.bbox(), kbox):
                 continue
-            cands.append((_fraction(mine, kreg), kn))
-        best = min(cands, key=lambda x: (x[0], x[1]))
-        out.append(Match(name, best[1], best[0]))
+            cands.append((_lower_bound(mine, drawn["R0"]), kn, drawn))
+        best = (float("inf"), "", 0)
+        for bound, kn, drawn in sorted(cands, key=lambda x: (x[0], x[1])):
+            if bound > best[0]:
+                break               # no kit cell from here on can come closer
+            for i, k in enumerate(drawn.values()):
+                for shift in _offsets(mine, k):
+                    best = min(best, (_fraction(mine, k, shift), kn, i))
+        out.append(Match(name, best[1], list(ORIENTATIONS)[best[2]], best[0]))
     return out
+
+
+def row(m: Match) -> dict:
+    """m as a row of reports/independence.csv (COLUMNS)."""
+    return {"cell": m.cell, "closest_kit_cell": m.closest, "orientation": m.orientation, "xor_fraction": m.xor_fraction}
 
 
 def check(m: Match) -> gate.Check:
     """A cell's independence check: its XOR fraction against the closest kit cell, by gates.INDEPENDENT."""
     ok = gates.INDEPENDENT.passes(m.xor_fraction)
-    return gates.INDEPENDENT.check("independence", f"closest kit cell {m.closest}, XOR fraction {m.xor_fraction:.4g}"
-                                   + ("" if ok else f": its Activ/GatPoly/Metal1 equal kit cell {m.closest}"),
-                                   m.xor_fraction)
+    return gates.INDEPENDENT.check("independence", f"closest kit cell {m.closest} in {m.orientation}, XOR fraction "
+                                   f"{m.xor_fraction:.4g}" + ("" if ok else f": its Activ/GatPoly/Metal1 equal kit "
+                                                              f"cell {m.closest} in {m.orientation}"), m.xor_fraction)

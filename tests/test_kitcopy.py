@@ -1,0 +1,157 @@
+"""The independence check against kit cells copied under our names: the shared case
+c-kit-copy-mirrored (a kit cell as it is, rotated by 180 degrees, mirrored) and copies of kit cells
+in each of the eight orientations, moved, placed as an instance, stripped of the layers the check
+does not compare, or with a shape added. No build needed: the inputs are drawn here from the
+kit's own GDS."""
+from __future__ import annotations
+
+import unittest
+from pathlib import Path
+
+import klayout.db as db
+
+from silink.errors import SilinkError
+from silink.kit import tech
+from silink.signoff import independence
+
+from .support import workdir
+
+CASE = Path(__file__).parent / "fixtures" / "c-kit-copy-mirrored"     # copied from ../shared/cases
+KIT = {c.name: (ly, c) for _, ly, c in independence.kit_cells()}
+
+
+def flat_copy(kit_cell: str, name: str, trans: db.Trans = db.Trans(), keep=None) -> db.Layout:
+    """A layout holding one flat cell `name`: the kit cell's shapes under `trans` (on the layers
+    `keep` only, when given)."""
+    src_ly, src = KIT[kit_cell]
+    ly = db.Layout()
+    ly.dbu = src_ly.dbu
+    cell = ly.create_cell(name)
+    cell.copy_tree(src)
+    cell.flatten(True)
+    cell.transform(trans)
+    if keep is not None:
+        for li in ly.layer_indexes():
+            info = ly.get_info(li)
+            if (info.layer, info.datatype) not in keep:
+                cell.shapes(li).clear()
+    return ly
+
+
+def write(ly: db.Layout, name: str) -> Path:
+    folder = workdir() / "kitcopy"
+    folder.mkdir(exist_ok=True)
+    path = folder / f"{name}.gds"
+    ly.write(str(path))
+    return path
+
+
+def about_centre(kit_cell: str, t: db.Trans) -> db.Trans:
+    """t applied about the kit cell's bounding-box centre (the case's 'rotated about its centre')."""
+    box = KIT[kit_cell][1].bbox()
+    c = db.Vector((box.left + box.right) // 2, (box.bottom + box.top) // 2)
+    return db.Trans(c) * t * db.Trans(-c)
+
+
+class Case(unittest.TestCase):
+    """c-kit-copy-mirrored: each of the three is its kit cell and fails."""
+
+    def test_the_three_copies_fail(self):
+        self.assertTrue((CASE / "README.md").exists())
+        inputs = {"tall_copy_r0": ("sg13g2_dfrbp_1", db.Trans.R0, "R0"),
+                  "tall_copy_r180": ("sg13g2_dfrbp_1", db.Trans.R180, "R180"),
+                  "tall_copy_my": ("sg13g2_nand2_1", db.Trans.M90, "MY")}
+        gds = {n: write(flat_copy(k, n, about_centre(k, db.Trans(t))), n) for n, (k, t, _) in inputs.items()}
+        got = {m.cell: m for m in independence.closest(gds)}
+        for name, (kit_cell, _, orient) in inputs.items():
+            with self.subTest(name):
+                m = got[name]
+                self.assertEqual((m.closest, m.xor_fraction), (kit_cell, 0.0))
+                check = independence.check(m)
+                self.assertFalse(check.passed)
+                self.assertIn(f"equal kit cell {kit_cell}", check.detail)
+        # which of the equal orientations is named: the first of ORIENTATIONS that matches
+        self.assertEqual(got["tall_copy_r180"].orientation, "R180")
+        for m in got.values():          # the report's row says all of it
+            r = independence.row(m)
+            self.assertEqual(list(r), independence.COLUMNS)
+            self.assertTrue(all(str(v) for v in r.values()), r)
+
+
+class Orientations(unittest.TestCase):
+    """Kit cells in every orientation, moved by an arbitrary step, flat or as an instance."""
+
+    CELLS = ("sg13g2_a21oi_1", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1")   # none of them symmetric
+
+    def test_every_orientation_moved_and_placed_is_caught(self):
+        gds, want = {}, {}
+        for k in self.CELLS:
+            for o, t in independence.ORIENTATIONS.items():
+                moved = db.Trans(db.Vector(1234, -567)) * t
+                flat = f"ours_{k}_{o}_flat"
+                gds[flat] = write(flat_copy(k, flat, moved), flat)
+                ly = db.Layout()                            # the kit cell placed as an instance
+                ly.dbu = KIT[k][0].dbu
+                top = ly.create_cell(f"ours_{k}_{o}_inst")
+                inner = ly.create_cell(f"inner_{k}")
+                inner.copy_tree(KIT[k][1])
+                top.insert(db.CellInstArray(inner.cell_index(), moved))
+                gds[top.name] = write(ly, top.name)
+                want[flat] = want[top.name] = (k, o)
+        got = {m.cell: m for m in independence.closest(gds)}
+        for name, (k, o) in want.items():
+            with self.subTest(name):
+                self.assertEqual((got[name].closest, got[name].orientation, got[name].xor_fraction), (k, o, 0.0))
+                self.assertFalse(independence.check(got[name]).passed)
+
+    def test_a_copy_of_the_compared_layers_alone_is_caught(self):
+        """Dropping the boundary, wells and implants changes the cell's box, not its drawing."""
+        keep = {tech.layer(n) for n in independence.LAYERS}
+        gds = {}
+        for o in ("R0", "MY", "R180"):
+            name = f"bare_{o}"
+            gds[name] = write(flat_copy("sg13g2_dfrbp_1", name, independence.ORIENTATIONS[o], keep), name)
+        for m in independence.closest(gds):
+            with self.subTest(m.cell):
+                self.assertEqual((m.closest, m.xor_fraction), ("sg13g2_dfrbp_1", 0.0))
+                self.assertFalse(independence.check(m).passed)
+
+    def test_a_shape_added_beyond_one_side_keeps_the_alignment(self):
+        """A Metal1 square added left of and below a mirrored copy: aligned at the upper right, the
+        fraction is the square's share of the union (reported; the gate fails only a zero)."""
+        ly = flat_copy("sg13g2_nand2_1", "grown", db.Trans.M90)
+        cell = ly.cell("grown")
+        box = cell.bbox()
+        square = db.Box(box.left - 2000, box.bottom - 2000, box.left - 1000, box.bottom - 1000)
+        cell.shapes(ly.layer(*tech.layer("Metal1"))).insert(square)
+        m, = independence.closest({"grown": write(ly, "grown")})
+        kit = independence._drawing(*KIT["sg13g2_nand2_1"])
+        union = sum(kit.areas.values()) + square.area()
+        self.assertEqual((m.closest, m.orientation), ("sg13g2_nand2_1", "MY"))
+        self.assertAlmostEqual(m.xor_fraction, square.area() / union, places=9)
+
+
+class Unreadable(unittest.TestCase):
+    """Input the check cannot judge fails it (an error naming the cell), never a pass."""
+
+    def test_a_cell_without_the_compared_layers(self):
+        ly = db.Layout()
+        ly.dbu = 0.001
+        ly.create_cell("empty").shapes(ly.layer(*tech.layer("NWell"))).insert(db.Box(0, 0, 1000, 1000))
+        with self.assertRaisesRegex(SilinkError, "no shape on Activ, GatPoly, Metal1"):
+            independence.closest({"empty": write(ly, "empty")})
+
+    def test_a_missing_cell(self):
+        ly = flat_copy("sg13g2_inv_1", "other")
+        with self.assertRaisesRegex(SilinkError, "no cell absent"):
+            independence.closest({"absent": write(ly, "absent")})
+
+    def test_another_database_unit(self):
+        ly = flat_copy("sg13g2_inv_1", "coarse")
+        ly.dbu = 0.005
+        with self.assertRaisesRegex(SilinkError, "database unit"):
+            independence.closest({"coarse": write(ly, "coarse")})
+
+
+if __name__ == "__main__":
+    unittest.main()
