@@ -100,7 +100,7 @@ this build)`; a part whose report is missing staying `not built`, one whose chec
 | `reports/compare.csv` | each CML logic cell beside the kit cell doing the same job (area, delay, toggle rate, supply current at 1 GHz) | yes |
 | `reports/cml_variants.csv` | the papers' circuits beside their conventional versions (toggle-rate ratio, swing, current) | yes |
 | `reports/independent.csv` | the independent bench (`silink/crosscheck/`): every figure of the tables and every Liberty entry type re-measured by its own decks at tt and the slow corner: `source,subject,corner,entry,reported,independent,unit,gate,pass` (a full build only) | yes |
-| `reports/independence.csv` | for each cell the closest kit standard cell by an XOR of Activ, GatPoly and Metal1 (origins aligned) and the XOR area as a fraction of the union; 0 would be a copy | yes |
+| `reports/independence.csv` | for each cell the closest kit cell (standard cells; IO cells of a comparable size) by an XOR of Activ, GatPoly and Metal1 in any of the eight orientations (below), the orientation, and the XOR area as a fraction of the union: `cell,closest_kit_cell,orientation,xor_fraction`; 0 would be a copy | yes |
 | `reports/cells/<cell>.md` | per cell: parameters, which generator drew each device, DRC/LVS outcome, every check | yes |
 | `lib/silink_tall.lef` | the tall library's LEF: header, `SITE silink_tall_site` (0.48 x 6.30 um, CLASS CORE), every `tall_*` macro (CLASS CORE; tap WELLTAP, fills SPACER, ties TIEHIGH/TIELOW), pins on their pin shapes, OBS | yes |
 | `lib/silink_tall_typ_1p20V_25C.lib`, `lib/silink_tall_slow_1p08V_125C.lib` | NLDM Liberty of every tall cell with devices, typical (mos_tt, 1.2 V, 25 C) and slow (mos_ss/res_wcs, 1.08 V, 125 C), written by code from ngspice runs on the extracted netlists | yes |
@@ -130,7 +130,7 @@ is 0.18), while the same pair cut to 0.180 um passes (both checked in one batche
 the intact cell, which stays clean), a removed gate contact (LVS), a cut tail node (LVS), a
 buffer with half its tail (swing), `cml_dffm` without its level shift (swing ratio and currents),
 a selector with select and data swapped (function), a LEF pin moved by one grid step, 0.005 um
-(pin check), layouts moved off their origin by one grid step (both LEF checks, below), a kit cell copied under our name (independence), `cml_buf`'s delay halved in a copy of
+(pin check), layouts moved off their origin by one grid step (both LEF checks, below), a kit cell copied under our name, and kit cells in each of the eight orientations (independence, below), `cml_buf`'s delay halved in a copy of
 `reports/cml.csv` (re-simulation); for the tall library (`tests/test_tall.py`): a ring gap of one
 grid step (guard-ring QA), a Liberty delay halved (re-simulation, 10 %), `tall_dff_samp` with D and CLK
 swapped inside the extracted netlist (function), a fill with its VDD rail cut (wrapper LVS). Every
@@ -180,6 +180,33 @@ orientation, on the box and on the pins, and the `LEF pins` check fails each of 
 emptied LEF and a GDS file holding another cell fail their macro alone; `FLOW_HOME` unset stops the
 check. A merge that died (the crashing `klayout` stand-in, after writing and before starting) is a
 tool error (`tests/test_toolruns.py`).
+
+### Independence from the kit's cells
+
+`signoff/independence.py` compares each cell's Activ, GatPoly and Metal1 with every cell of the
+kit's `sg13g2_stdcell` library and the `sg13g2_io` cells within a factor 2 of its size, each kit
+cell in all eight orientations (R0, R90, R180, R270, MX, MY, MXR90, MYR90: the ones OpenDB and a
+DEF can give an instance), aligned by the box around the three layers at each of its four corners
+and by the cells' own boxes. The closest kit cell, its orientation and the XOR area as a fraction
+of the union go into `reports/independence.csv`; a fraction of 0 (the same drawing) fails the
+`independence` gate. A cell of ours that cannot be read (missing, no shape on the three layers,
+another database unit) stops the build with an error naming it.
+
+(Until the issue "The independence check passes a kit cell that is rotated or mirrored" the kit
+cell was compared in one orientation only, aligned at the cells' lower-left corners: the shared
+case `c-kit-copy-mirrored`'s sg13g2_dfrbp_1 rotated by 180 degrees passed with 0.7345 against
+sg13g2_dfrbpq_2 and sg13g2_nand2_1 mirrored passed with 0.0434.) `tests/test_kitcopy.py` draws
+the case's three cells from the kit's GDS (its `README.md` is in `tests/fixtures/`) and sees each
+fail with fraction 0 against its kit cell; it also fails three kit cells that no orientation maps
+onto themselves in each of the eight orientations, moved by (1.234, -0.567) um, flat and as an
+instance, and sg13g2_dfrbp_1 stripped of every other layer.
+
+What the gate does not decide: a kit cell with a shape added or removed on the three layers is no
+longer the same drawing, so its fraction is above 0 and it passes; the report gives its fraction
+(a Metal1 square added beyond one corner of a mirrored sg13g2_nand2_1 is reported as exactly the
+square's share of the union, `tests/test_kitcopy.py`). Our cells' fractions lie between 0.745
+(`cml_term50` against sg13g2_sdfrbpq_1 in R90) and 0.913 (`reports/independence.csv` as regenerated
+at 7f87767 from the layouts of `python3 -m silink build --jobs 6`, 8 cores).
 
 ## Gates
 
