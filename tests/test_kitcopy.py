@@ -131,6 +131,47 @@ class Orientations(unittest.TestCase):
         self.assertAlmostEqual(m.xor_fraction, square.area() / union, places=9)
 
 
+class Search(unittest.TestCase):
+    """The closest kit cell is the least fraction over every kit cell, orientation and alignment,
+    whatever order the kit's cells come in (the bounds skip nothing that could come closer)."""
+
+    KIT_SUBSET = ("sg13g2_nand2_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_inv_1", "sg13g2_xor2_1")
+
+    def exhaustive(self, mine_gds: Path, name: str) -> tuple[float, str, str]:
+        ly = db.Layout()
+        ly.read(str(mine_gds))
+        mine = independence._drawing(ly, ly.cell(name))
+        out = []
+        for k in self.KIT_SUBSET:
+            for i, (o, t) in enumerate(independence.ORIENTATIONS.items()):
+                d = independence._drawing(*KIT[k]).transformed(t)
+                out += [(independence._fraction(mine, d, s), k, i, o) for s in independence._offsets(mine, d)]
+        best = min(out)
+        return best[0], best[1], best[3]
+
+    def test_least_fraction_in_both_orders(self):
+        ly = flat_copy("sg13g2_nand2_1", "near", db.Trans.M90)       # a near copy: one extra square
+        cell = ly.cell("near")
+        cell.shapes(ly.layer(*tech.layer("Metal1"))).insert(db.Box(-3000, -3000, -2000, -2000))
+        gds = {"near": write(ly, "near"), "other": write(flat_copy("sg13g2_nor2b_1", "other", db.Trans.R90), "other")}
+        subset = [(lib, ly_, c) for lib, ly_, c in independence.kit_cells() if c.name in self.KIT_SUBSET]
+        original = independence.kit_cells
+        for order in (subset, subset[::-1]):
+            independence.kit_cells = lambda order=order: order
+            try:
+                got = {m.cell: m for m in independence.closest(gds)}
+            finally:
+                independence.kit_cells = original
+            for name, path in gds.items():
+                with self.subTest(name=name, first=order[0][2].name):
+                    want = self.exhaustive(path, name)
+                    m = got[name]
+                    self.assertEqual(m.closest, want[1])
+                    self.assertEqual(m.orientation, want[2])
+                    self.assertAlmostEqual(m.xor_fraction, want[0], places=12)
+        self.assertGreater(got["other"].xor_fraction, got["near"].xor_fraction)
+
+
 class Unreadable(unittest.TestCase):
     """Input the check cannot judge fails it (an error naming the cell), never a pass."""
 

@@ -4,12 +4,12 @@ SIZE_FACTOR of ours), of its sg13g2_io library, each kit cell in every one of th
 orientations a placer can give it (ORIENTATIONS).
 
 The two drawings are aligned by the box around their three layers (other layers, a boundary or a
-well, do not move it), at each of its four corners in turn: a copy that was moved, or grew shapes
-beyond one side, still lands on its kit cell at the opposite corner; and by the cells' own boxes
-(lower left). For each of our cells the
-closest kit cell is reported with its orientation and the XOR area as a fraction of the union area
-of the three layers; 0 means the same drawing (a copy), which is an error: a fraction must exceed
-gates.INDEPENDENT's minimum.
+well, do not move it) at each of its four corners in turn, so that a copy that was moved, or grew
+shapes beyond one side, still lands on its kit cell at the opposite corner; and by the cells' own
+boxes (lower left). For each of our cells the closest kit cell is reported with its orientation
+and the XOR area as a fraction of the union area of the three layers; 0 means the same drawing (a
+copy), which is an error: a fraction must exceed gates.INDEPENDENT's minimum. The search skips
+only what cannot come closer than the best found so far (_area_bound, _bound).
 """
 from __future__ import annotations
 
@@ -84,12 +84,6 @@ def _fraction_from(total: int, common: int) -> float:
     return (total - 2 * common) / union if union else 0.0
 
 
-def _lower_bound(a: Drawing, b: Drawing) -> float:
-    """No alignment gives a smaller fraction: the shared area of a layer is at most the smaller of
-    its two areas."""
-    return _fraction_from(sum(a.areas[n] + b.areas[n] for n in LAYERS), sum(min(a.areas[n], b.areas[n]) for n in LAYERS))
-
-
 def _offsets(mine: Drawing, kit: Drawing) -> list[db.Vector]:
     """The kit drawing's shifts that put its box's corners on ours (lower left, lower right, upper
     left, upper right) and its cell box's lower left on ours; one shift when they coincide."""
@@ -98,10 +92,28 @@ def _offsets(mine: Drawing, kit: Drawing) -> list[db.Vector]:
     return list(dict.fromkeys([db.Vector(x, y) for x in (0, dx) for y in (0, dy)] + [frames]))
 
 
-def _fraction(mine: Drawing, kit: Drawing, shift: db.Vector) -> float:
+def _area_bound(mine: Drawing, kit: Drawing) -> float:
+    """No alignment in any orientation gives a smaller fraction: a layer shares at most the smaller
+    of its two areas."""
+    return _fraction_from(sum(mine.areas[n] + kit.areas[n] for n in LAYERS),
+                          sum(min(mine.areas[n], kit.areas[n]) for n in LAYERS))
+
+
+def _bound(mine: Drawing, kit: Drawing, shift: db.Vector) -> float:
+    """No smaller fraction is possible with the kit drawing moved by shift: the shapes the two share
+    lie where their boxes overlap, so a layer shares at most the smaller of their areas there."""
     total = sum(mine.areas[n] + kit.areas[n] for n in LAYERS)
-    common = sum((mine.regions[n] & kit.regions[n].moved(shift)).area() for n in LAYERS)
-    return _fraction_from(total, common)
+    overlap = db.Box(0, 0, mine.width, mine.height) & db.Box(0, 0, kit.width, kit.height).moved(shift)
+    if overlap.empty():
+        return _fraction_from(total, 0)
+    return _fraction_from(total, sum(min(mine.regions[n].area(overlap), kit.regions[n].area(overlap.moved(-shift)))
+                                     for n in LAYERS))
+
+
+def _fraction(mine: Drawing, kit: Drawing, shift: db.Vector) -> float:
+    """The XOR fraction with the kit drawing moved by shift."""
+    return _fraction_from(sum(mine.areas[n] + kit.areas[n] for n in LAYERS),
+                          sum((mine.regions[n] & kit.regions[n].moved(shift)).area() for n in LAYERS))
 
 
 def kit_cells() -> list[tuple[str, db.Layout, db.Cell]]:
@@ -142,14 +154,15 @@ def closest(gds: dict[str, Path]) -> list[Match]:
                 raise SilinkError(f"{path.name}: database unit {ly.dbu} differs from the kit's {kdbu}")
             if lib == "sg13g2_io" and not _comparable(cell.bbox(), kbox):
                 continue
-            cands.append((_lower_bound(mine, drawn["R0"]), kn, drawn))
+            cands.append((_area_bound(mine, drawn["R0"]), kn, drawn))
         best = (float("inf"), "", 0)
         for bound, kn, drawn in sorted(cands, key=lambda x: (x[0], x[1])):
             if bound > best[0]:
                 break               # no kit cell from here on can come closer
             for i, k in enumerate(drawn.values()):
                 for shift in _offsets(mine, k):
-                    best = min(best, (_fraction(mine, k, shift), kn, i))
+                    if _bound(mine, k, shift) <= best[0]:
+                        best = min(best, (_fraction(mine, k, shift), kn, i))
         out.append(Match(name, best[1], list(ORIENTATIONS)[best[2]], best[0]))
     return out
 

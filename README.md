@@ -199,7 +199,11 @@ sg13g2_dfrbpq_2 and sg13g2_nand2_1 mirrored passed with 0.0434.) `tests/test_kit
 the case's three cells from the kit's GDS (its `README.md` is in `tests/fixtures/`) and sees each
 fail with fraction 0 against its kit cell; it also fails three kit cells that no orientation maps
 onto themselves in each of the eight orientations, moved by (1.234, -0.567) um, flat and as an
-instance, and sg13g2_dfrbp_1 stripped of every other layer.
+instance, and sg13g2_dfrbp_1 stripped of every other layer. The search skips an alignment only
+when a bound (each layer shares at most the smaller of its two areas inside the boxes' overlap)
+says it cannot come closer than the best found; a test compares its answer with every alignment
+computed, the kit's cells given in both orders. It takes about 15 s for the library on one core
+(2.5 s in one orientation).
 
 What the gate does not decide: a kit cell with a shape added or removed on the three layers is no
 longer the same drawing, so its fraction is above 0 and it passes; the report gives its fraction
