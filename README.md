@@ -202,8 +202,9 @@ onto themselves in each of the eight orientations, moved by (1.234, -0.567) um, 
 instance, and sg13g2_dfrbp_1 stripped of every other layer. The search skips an alignment only
 when a bound (each layer shares at most the smaller of its two areas inside the boxes' overlap)
 says it cannot come closer than the best found; a test compares its answer with every alignment
-computed, the kit's cells given in both orders. It takes about 15 s for the library on one core
-(2.5 s in one orientation).
+computed, the kit's cells given in both orders. `independence.closest` over the 27 layouts of
+that build took 15.7 s on one core at 28095f2 (2.5 s at 263ba09, one orientation), nothing else
+running on the 8-core machine.
 
 What the gate does not decide: a kit cell with a shape added or removed on the three layers is no
 longer the same drawing, so its fraction is above 0 and it passes; the report gives its fraction
@@ -324,19 +325,24 @@ the cost, both measured here:
   the batch of them 41 (47 with system time), measured alone on an idle machine. The merged TDC block, with nothing else running beside it, is checked with the deck's
   tables on every core (`--mp` = cores).
 
-Measured, `.ci/run` on a fresh clone of main (at 7a4db8e), pinned to cores 0 and 1 with nothing
-else running on the machine (180 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
+Measured, `.ci/run` on a fresh clone of main (at 28095f2), pinned to cores 0 and 1 with nothing
+else running on the machine (188 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
 venv included; CPU is `make test`'s own count, user plus system, children included, from
 `build/ci_time.md`):
 
 | machine | command | wall | CPU |
 |---|---|---|---|
-| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1388 s (23 min 8 s) | 40 CPU-minutes |
+| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1552 s (25 min 52 s) | 44 CPU-minutes |
 
-Of it the shared build took 1029 s (cells 720 s, the slowest `cml_bbpd` at 206 s of benches; the
-batched DRC 111 s beside them; kit references 43 s; block 80 s; the LEF placement and merge 3 s;
-the independent bench 179 s), the crash stand-in tests (`tests.test_toolruns.KitDrcCrashes`) 95 s,
-the stub block flow 61 s, the LEF views in a user's flow (`tests.test_views`) 9 s. The run before
+Of it the shared build took 1115 s (cells 753 s, the slowest `cml_bbpd` at 238 s of benches; the
+batched DRC 113 s beside them; kit references 58 s; block 105 s; the LEF placement and merge 4 s;
+the independent bench 182 s), the crash stand-in tests (`tests.test_toolruns.KitDrcCrashes`) 121 s,
+the stub block flow 53 s, the LEF views in a user's flow (`tests.test_views`) 11 s.
+The same run at 7a4db8e took 1388 s and 40 CPU-minutes (180 tests). What the issue "The
+independence check passes a kit cell that is rotated or mirrored" added costs about 20 s (the
+eight-orientation search in the build, about 15 s; `tests.test_kitcopy`, 4 s); the rest of the
+difference is in stages it did not touch (the cells' stage 753 s wall against 720 s, the kit
+references 58 s against 43 s). The run before
 the issue "CML cells miss their stated swing at the kit's slow corner..." (at 8647715, 171 tests)
 took 1586 s and 46 CPU-minutes the same way. With ss at the kit's slow corner most rate searches
 there end at their first step (no rate at 0.5 GHz meets the criterion), which pays for the longer
