@@ -6,7 +6,9 @@ kit's own GDS."""
 from __future__ import annotations
 
 import unittest
+from functools import cache
 from pathlib import Path
+from unittest import mock
 
 import klayout.db as db
 
@@ -17,13 +19,18 @@ from silink.signoff import independence
 from .support import workdir
 
 CASE = Path(__file__).parent / "fixtures" / "c-kit-copy-mirrored"     # copied from ../shared/cases
-KIT = {c.name: (ly, c) for _, ly, c in independence.kit_cells()}
+
+
+@cache
+def kit() -> dict[str, tuple[db.Layout, db.Cell]]:
+    """The kit's cells by name (read once, when a test first asks)."""
+    return {c.name: (ly, c) for _, ly, c in independence.kit_cells()}
 
 
 def flat_copy(kit_cell: str, name: str, trans: db.Trans = db.Trans(), keep=None) -> db.Layout:
     """A layout holding one flat cell `name`: the kit cell's shapes under `trans` (on the layers
     `keep` only, when given)."""
-    src_ly, src = KIT[kit_cell]
+    src_ly, src = kit()[kit_cell]
     ly = db.Layout()
     ly.dbu = src_ly.dbu
     cell = ly.create_cell(name)
@@ -48,7 +55,7 @@ def write(ly: db.Layout, name: str) -> Path:
 
 def about_centre(kit_cell: str, t: db.Trans) -> db.Trans:
     """t applied about the kit cell's bounding-box centre (the case's 'rotated about its centre')."""
-    box = KIT[kit_cell][1].bbox()
+    box = kit()[kit_cell][1].bbox()
     c = db.Vector((box.left + box.right) // 2, (box.bottom + box.top) // 2)
     return db.Trans(c) * t * db.Trans(-c)
 
@@ -91,10 +98,10 @@ class Orientations(unittest.TestCase):
                 flat = f"ours_{k}_{o}_flat"
                 gds[flat] = write(flat_copy(k, flat, moved), flat)
                 ly = db.Layout()                            # the kit cell placed as an instance
-                ly.dbu = KIT[k][0].dbu
+                ly.dbu = kit()[k][0].dbu
                 top = ly.create_cell(f"ours_{k}_{o}_inst")
                 inner = ly.create_cell(f"inner_{k}")
-                inner.copy_tree(KIT[k][1])
+                inner.copy_tree(kit()[k][1])
                 top.insert(db.CellInstArray(inner.cell_index(), moved))
                 gds[top.name] = write(ly, top.name)
                 want[flat] = want[top.name] = (k, o)
@@ -125,8 +132,8 @@ class Orientations(unittest.TestCase):
         square = db.Box(box.left - 2000, box.bottom - 2000, box.left - 1000, box.bottom - 1000)
         cell.shapes(ly.layer(*tech.layer("Metal1"))).insert(square)
         m, = independence.closest({"grown": write(ly, "grown")})
-        kit = independence._drawing(*KIT["sg13g2_nand2_1"])
-        union = sum(kit.areas.values()) + square.area()
+        drawn = independence._drawing(*kit()["sg13g2_nand2_1"])
+        union = sum(drawn.areas.values()) + square.area()
         self.assertEqual((m.closest, m.orientation), ("sg13g2_nand2_1", "MY"))
         self.assertAlmostEqual(m.xor_fraction, square.area() / union, places=9)
 
@@ -143,8 +150,9 @@ class Search(unittest.TestCase):
         mine = independence._drawing(ly, ly.cell(name))
         out = []
         for k in self.KIT_SUBSET:
+            r0 = independence._drawing(*kit()[k])
             for i, (o, t) in enumerate(independence.ORIENTATIONS.items()):
-                d = independence._drawing(*KIT[k]).transformed(t)
+                d = r0.transformed(t)
                 out += [(independence._fraction(mine, d, s), k, i, o) for s in independence._offsets(mine, d)]
         best = min(out)
         return best[0], best[1], best[3]
@@ -154,21 +162,17 @@ class Search(unittest.TestCase):
         cell = ly.cell("near")
         cell.shapes(ly.layer(*tech.layer("Metal1"))).insert(db.Box(-3000, -3000, -2000, -2000))
         gds = {"near": write(ly, "near"), "other": write(flat_copy("sg13g2_nor2b_1", "other", db.Trans.R90), "other")}
-        subset = [(lib, ly_, c) for lib, ly_, c in independence.kit_cells() if c.name in self.KIT_SUBSET]
-        original = independence.kit_cells
+        subset = [("sg13g2_stdcell", *kit()[n]) for n in self.KIT_SUBSET]
+        want = {name: self.exhaustive(path, name) for name, path in gds.items()}
         for order in (subset, subset[::-1]):
-            independence.kit_cells = lambda order=order: order
-            try:
+            with mock.patch.object(independence, "kit_cells", lambda order=order: order):
                 got = {m.cell: m for m in independence.closest(gds)}
-            finally:
-                independence.kit_cells = original
-            for name, path in gds.items():
+            for name in gds:
                 with self.subTest(name=name, first=order[0][2].name):
-                    want = self.exhaustive(path, name)
                     m = got[name]
-                    self.assertEqual(m.closest, want[1])
-                    self.assertEqual(m.orientation, want[2])
-                    self.assertAlmostEqual(m.xor_fraction, want[0], places=12)
+                    self.assertEqual(m.closest, want[name][1])
+                    self.assertEqual(m.orientation, want[name][2])
+                    self.assertAlmostEqual(m.xor_fraction, want[name][0], places=12)
         self.assertGreater(got["other"].xor_fraction, got["near"].xor_fraction)
 
 
@@ -186,6 +190,12 @@ class Unreadable(unittest.TestCase):
         ly = flat_copy("sg13g2_inv_1", "other")
         with self.assertRaisesRegex(SilinkError, "no cell absent"):
             independence.closest({"absent": write(ly, "absent")})
+
+    def test_no_kit_cell_to_compare_with(self):
+        gds = {"lonely": write(flat_copy("sg13g2_inv_1", "lonely"), "lonely")}
+        with mock.patch.object(independence, "kit_cells", lambda: []):
+            with self.assertRaisesRegex(SilinkError, "no kit cell to compare lonely with"):
+                independence.closest(gds)
 
     def test_another_database_unit(self):
         ly = flat_copy("sg13g2_inv_1", "coarse")

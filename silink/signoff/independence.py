@@ -92,17 +92,21 @@ def _offsets(mine: Drawing, kit: Drawing) -> list[db.Vector]:
     return list(dict.fromkeys([db.Vector(x, y) for x in (0, dx) for y in (0, dy)] + [frames]))
 
 
+def _total(mine: Drawing, kit: Drawing) -> int:
+    """The two drawings' areas summed over the three layers."""
+    return sum(mine.areas[n] + kit.areas[n] for n in LAYERS)
+
+
 def _area_bound(mine: Drawing, kit: Drawing) -> float:
     """No alignment in any orientation gives a smaller fraction: a layer shares at most the smaller
     of its two areas."""
-    return _fraction_from(sum(mine.areas[n] + kit.areas[n] for n in LAYERS),
-                          sum(min(mine.areas[n], kit.areas[n]) for n in LAYERS))
+    return _fraction_from(_total(mine, kit), sum(min(mine.areas[n], kit.areas[n]) for n in LAYERS))
 
 
 def _bound(mine: Drawing, kit: Drawing, shift: db.Vector) -> float:
     """No smaller fraction is possible with the kit drawing moved by shift: the shapes the two share
     lie where their boxes overlap, so a layer shares at most the smaller of their areas there."""
-    total = sum(mine.areas[n] + kit.areas[n] for n in LAYERS)
+    total = _total(mine, kit)
     overlap = db.Box(0, 0, mine.width, mine.height) & db.Box(0, 0, kit.width, kit.height).moved(shift)
     if overlap.empty():
         return _fraction_from(total, 0)
@@ -112,7 +116,7 @@ def _bound(mine: Drawing, kit: Drawing, shift: db.Vector) -> float:
 
 def _fraction(mine: Drawing, kit: Drawing, shift: db.Vector) -> float:
     """The XOR fraction with the kit drawing moved by shift."""
-    return _fraction_from(sum(mine.areas[n] + kit.areas[n] for n in LAYERS),
+    return _fraction_from(_total(mine, kit),
                           sum((mine.regions[n] & kit.regions[n].moved(shift)).area() for n in LAYERS))
 
 
@@ -133,11 +137,11 @@ def _comparable(a: db.Box, b: db.Box) -> bool:
 
 def closest(gds: dict[str, Path]) -> list[Match]:
     """Our cell name -> its GDS; the closest kit cell of each over the eight orientations and the
-    four corner alignments, at 1 nm (stdcells always, IO cells of a comparable size)."""
+    alignments of _offsets, at 1 nm (stdcells always, IO cells of a comparable size)."""
     kit = []
     for lib, ly, c in kit_cells():
         r0 = _drawing(ly, c)
-        kit.append((lib, c.name, c.bbox(), ly.dbu, {o: r0.transformed(t) for o, t in ORIENTATIONS.items()}))
+        kit.append((lib, c.name, ly.dbu, {o: r0.transformed(t) for o, t in ORIENTATIONS.items()}))
     out = []
     for name, path in sorted(gds.items()):
         ly = db.Layout()
@@ -149,10 +153,10 @@ def closest(gds: dict[str, Path]) -> list[Match]:
         if not any(mine.areas.values()):
             raise SilinkError(f"{path.name}: cell {name} has no shape on {', '.join(LAYERS)}")
         cands = []
-        for lib, kn, kbox, kdbu, drawn in kit:
+        for lib, kn, kdbu, drawn in kit:
             if abs(ly.dbu - kdbu) > 1e-12:
                 raise SilinkError(f"{path.name}: database unit {ly.dbu} differs from the kit's {kdbu}")
-            if lib == "sg13g2_io" and not _comparable(cell.bbox(), kbox):
+            if lib == "sg13g2_io" and not _comparable(mine.frame, drawn["R0"].frame):
                 continue
             cands.append((_area_bound(mine, drawn["R0"]), kn, drawn))
         best = (float("inf"), "", 0)
@@ -163,6 +167,8 @@ def closest(gds: dict[str, Path]) -> list[Match]:
                 for shift in _offsets(mine, k):
                     if _bound(mine, k, shift) <= best[0]:
                         best = min(best, (_fraction(mine, k, shift), kn, i))
+        if not best[1]:
+            raise SilinkError(f"{path.name}: no kit cell to compare {name} with (kit libraries {', '.join(KIT_LIBS)})")
         out.append(Match(name, best[1], list(ORIENTATIONS)[best[2]], best[0]))
     return out
 
