@@ -190,7 +190,8 @@ DEF can give an instance), aligned by the box around the three layers at each of
 and by the cells' own boxes. The closest kit cell, its orientation and the XOR area as a fraction
 of the union go into `reports/independence.csv`; a fraction of 0 (the same drawing) fails the
 `independence` gate. A cell of ours that cannot be read (missing, no shape on the three layers,
-another database unit) stops the build with an error naming it.
+another database unit), or a kit without a cell to compare it with, stops the build with an error
+naming it.
 
 (Until the issue "The independence check passes a kit cell that is rotated or mirrored" the kit
 cell was compared in one orientation only, aligned at the cells' lower-left corners: the shared
