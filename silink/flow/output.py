@@ -136,7 +136,8 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
     res.seconds["kit references"] = time.monotonic() - t1
     # views checked against the layout they describe, and the library checked against the kit's
     for name, ph in res.phys.items():
-        res.add(name, abstract.lef_pin_check(abstract.lef_pin_errors(abstract.lef_library([ph.lef]), ph.gds, name)))
+        res.add(name, abstract.lef_pin_check(abstract.lef_pin_errors(abstract.lef_library([ph.lef]), ph.gds, name,
+                                                                     ph.cell.sch.ports)))
     matches = independence.closest({n: ph.gds for n, ph in res.phys.items()})
     for m in matches:
         res.add(m.cell, independence.check(m))
@@ -187,7 +188,8 @@ def placed(res: build.Result, stage: Path, build_dir: Path) -> None:
     check per cell."""
     t0 = time.monotonic()
     lefs = sorted((stage / "lib").glob("*.lef"))
-    errors = placement.placed_errors(lefs, {n: ph.gds for n, ph in res.phys.items()}, build_dir / "lef_placed")
+    errors = placement.placed_errors(lefs, {n: ph.gds for n, ph in res.phys.items()}, build_dir / "lef_placed",
+                                     ports={n: ph.cell.sch.ports for n, ph in res.phys.items()})
     for name, errs in errors.items():
         res.add(name, abstract.lef_placed_check(errs))
     res.seconds["LEF placed by OpenROAD, merged by ORFS"] = time.monotonic() - t0

@@ -26,6 +26,7 @@ import klayout.db as db
 from silink.errors import SilinkError
 from silink.kit import tech
 from silink.signoff import toolrun
+from silink.views import abstract
 
 ORIENTS = {"N": "R0", "FS": "MX", "FN": "MY", "S": "R180"}      # DEF name -> OpenROAD's
 GAP_UM = 10.0            # between placed instances: no shape of one instance can meet another's
@@ -128,8 +129,9 @@ def _shapes(gds: Path, top: str, layers: set[str]) -> tuple[dict[str, set], dict
     return pins, labels, set(boxes("prBoundary.boundary"))
 
 
-def _judge(insts: dict, pins: dict, merged: Path, top: str) -> dict[str, list[str]]:
-    """master -> its errors over every placed instance."""
+def _judge(insts: dict, pins: dict, merged: Path, top: str, ports: dict[str, set[str]]) -> dict[str, list[str]]:
+    """master -> its errors over every placed instance; `ports`: master -> the pins each of its
+    instances must have (no fewer, no other)."""
     layers = {layer for ps in pins.values() for _, layer, _ in ps}
     shapes, labels, bounds = _shapes(merged, top, layers)
     errors: dict[str, list[str]] = {master: [] for master, _, _ in insts.values()}
@@ -142,9 +144,26 @@ def _judge(insts: dict, pins: dict, merged: Path, top: str) -> dict[str, list[st
                 errors[master].append(f"{where} pin {pin}: no {layer} pin shape of the merged layout at {r}")
             elif not any(t == pin and r[0] <= x <= r[2] and r[1] <= y <= r[3] for t, (x, y) in labels[layer]):
                 errors[master].append(f"{where} pin {pin}: the {layer} pin shape at {r} carries no {pin} label")
-        if not pins.get(inst):
-            errors[master].append(f"{where}: OpenROAD placed no pin of it")
+        placed = {pin for pin, _, _ in pins.get(inst, [])}
+        want = ports.get(master, set())
+        if not want:
+            errors[master].append(f"{where}: no pin to compare with (no port given, no labelled pin shape in the layout)")
+        if want - placed:
+            errors[master].append(f"{where}: no placed rectangle of pin {', '.join(sorted(want - placed))}")
+        if placed - want:
+            errors[master].append(f"{where}: pin {', '.join(sorted(placed - want))} is no pin of the cell "
+                                  f"({' '.join(sorted(want))})")
     return errors
+
+
+def _cell_pins(gds: Path, name: str) -> set[str]:
+    """The labelled pins of the layout of cell `name` in `gds` (abstract.layout_pins)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(name)
+    if cell is None:
+        raise SilinkError(f"{gds} has no cell {name}")
+    return abstract.layout_pins(ly, cell)
 
 
 def _with_faults(errors: dict[str, list[str]], faults: list[str]) -> dict[str, list[str]]:
@@ -157,12 +176,15 @@ def _with_faults(errors: dict[str, list[str]], faults: list[str]) -> dict[str, l
 
 
 def placed_errors(lef_files: list[Path], gds: dict[str, Path], run_dir: Path,
-                  at: dict[str, tuple[str, float, float, str]] | None = None) -> dict[str, list[str]]:
+                  at: dict[str, tuple[str, float, float, str]] | None = None,
+                  ports: dict[str, list[str]] | None = None) -> dict[str, list[str]]:
     """Every macro of `gds` (name -> its GDS file), defined in `lef_files`, placed by OpenROAD and
-    merged by ORFS: macro -> its errors (empty: every placed pin on its labelled pin shape and the
-    box on the prBoundary, in every placement). Placed in the orientations N, FS, FN and S, one
-    column a macro, GAP_UM apart; or, with `at` (instance -> (macro, x, y, DEF orientation), um),
-    just there. A run that did not complete raises toolrun.ToolError."""
+    merged by ORFS: macro -> its errors (empty: every pin of the cell placed, each placed pin on its
+    labelled pin shape and the box on the prBoundary, in every placement). The cell's pins: `ports`
+    (macro -> its schematic's ports; the build gives them) and every labelled pin of its layout
+    (abstract.layout_pins). Placed in the orientations N, FS, FN and S, one column a macro, GAP_UM
+    apart; or, with `at` (instance -> (macro, x, y, DEF orientation), um), just there. A run that did
+    not complete raises toolrun.ToolError."""
     run_dir = toolrun.fresh_dir(run_dir.resolve())
     names = sorted(gds)
     no_gds = [n for n in names if not Path(gds[n]).is_file()]
@@ -208,7 +230,7 @@ def placed_errors(lef_files: list[Path], gds: dict[str, Path], run_dir: Path,
     insts, pins = _openroad(tcl + _tcl_report(), run_dir)
     missing = re.findall(r"^SILINK-MISSING (\S+)$", (run_dir / "openroad.log").read_text(), re.M)
     merged, faults = _merge(run_dir / "placed.def", TOP, lef_files, [gds[n] for n in names if n not in missing], run_dir)
-    errors = _judge(insts, pins, merged, TOP)
+    errors = _judge(insts, pins, merged, TOP, {n: _cell_pins(gds[n], n) | set((ports or {}).get(n, ())) for n in names})
     for n in names:
         if n in missing:
             errors[n] = [f"{n}: the LEF files define no macro {n}"]

@@ -1,6 +1,7 @@
 """Abstract LEF of a built cell (and of a library), and the check of its pins against the layout's."""
 from __future__ import annotations
 
+from collections.abc import Iterable
 from pathlib import Path
 
 import klayout.db as db
@@ -66,7 +67,21 @@ def lef_library(macros: list[str], sites: tuple[str, ...] = ()) -> str:
     return head + "".join(s + "\n" for s in sites) + "\n".join(macros) + "\nEND LIBRARY\n"
 
 
-def lef_pin_errors(text: str, gds: Path, cell: str) -> list[str]:
+def layout_pins(ly: db.Layout, top: db.Cell) -> set[str]:
+    """The layout's pins: the labels on a metal's text layer (LEF_LAYERS) that lie on a pin-purpose
+    shape of the same metal."""
+    out = set()
+    for layer in LEF_LAYERS:
+        li, ti = ly.find_layer(*tech.layer(f"{layer}.pin")), ly.find_layer(*tech.layer(f"{layer}.text"))
+        if li is None or ti is None:
+            continue
+        shapes = [s.bbox() for s in top.shapes(li).each()]
+        out |= {s.text_string for s in top.shapes(ti).each()
+                if s.is_text() and any(b.contains(db.Point(s.text.x, s.text.y)) for b in shapes)}
+    return out
+
+
+def lef_pin_errors(text: str, gds: Path, cell: str, ports: Iterable[str] | None = None) -> list[str]:
     """The LEF macro `cell` read as a placement tool reads it, against the layout in `gds`.
 
     A placement puts the GDS cell named by FOREIGN with its origin at the macro's origin (LEF/DEF:
@@ -74,17 +89,40 @@ def lef_pin_errors(text: str, gds: Path, cell: str) -> list[str]:
     geometry and the GDS cell from there). Our LEF gives both as 0 0 (an offset is an error here: the
     tools differ on its sign), so the macro's frame is the GDS cell's own, and with nothing
     subtracted: the SIZE box must be the prBoundary, and every pin rectangle a pin-purpose shape of
-    the layout on the same metal under a label of the same net."""
+    the layout on the same metal under a label of the same net.
+
+    The LEF's pins must be the cell's: `ports` (the build gives its schematic's .SUBCKT ports), and
+    every labelled pin of the layout (layout_pins); each pin with at least one rectangle, and no
+    other pin. A LEF the reader cannot read (views.lef_text: an unknown or malformed statement) is
+    an error, not an empty macro."""
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(cell)
     if top is None:
         return [f"{cell}: no cell {cell} in {gds}"]
-    macros, _ = lef_text.read_lef_text(text)
+    try:
+        macros, _ = lef_text.read_lef_text(text)
+    except SilinkError as e:
+        return [f"{cell}: the LEF cannot be read: {e}"]
     mac = macros.get(cell)
     if mac is None:
         return [f"{cell}: the LEF has no MACRO {cell}"]
     errors = []
+    want = set(ports if ports is not None else ()) | layout_pins(ly, top)
+    if not want:
+        errors.append(f"{cell}: no pin to compare with (no port given and no labelled pin shape in the layout)")
+    missing = sorted(want - set(mac.pins))
+    if missing:
+        errors.append(f"{cell}: the LEF lacks PIN {', '.join(missing)} (the cell's pins: {' '.join(sorted(want))})")
+    extra = sorted(set(mac.pins) - want)
+    if extra:
+        errors.append(f"{cell}: LEF PIN {', '.join(extra)} is no pin of the cell (its pins: {' '.join(sorted(want))})")
+    errors += [f"{cell} pin {p.name}: no RECT in the LEF" for p in mac.pins.values() if not p.shapes]
+    named = {layer for p in mac.pins.values() for layer, *_ in p.shapes} | mac.obs_layers
+    if named - set(LEF_LAYERS):
+        errors.append(f"{cell}: LEF LAYER {', '.join(sorted(named - set(LEF_LAYERS)))} is none of the metals "
+                      f"{', '.join(LEF_LAYERS)}")
+        return errors
     if mac.origin not in (None, (0.0, 0.0)):
         errors.append(f"{cell}: ORIGIN {mac.origin[0]} {mac.origin[1]}, not 0 0")
     if mac.foreign is None:
