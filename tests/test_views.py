@@ -5,7 +5,9 @@ merge (signoff.placement), the shared case c-lef-origin, and planted layouts off
 from __future__ import annotations
 
 import os
+import re
 import unittest
+from pathlib import Path
 from unittest import mock
 
 import klayout.db
@@ -13,8 +15,8 @@ import klayout.db
 from silink.errors import SilinkError
 from silink.kit import tech
 from silink.limits import gates
-from silink.signoff import damage, placement
-from silink.views import abstract
+from silink.signoff import damage, placement, toolrun
+from silink.views import abstract, lef_text
 
 from .support import library, workdir
 
@@ -120,3 +122,244 @@ class LefPlacement(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+GARBLED = Path(__file__).parent / "fixtures" / "c-gates-garbled"     # copied from ../shared/cases
+# the case's four LEFs (copies of lib/cml_buf.lef at 9e49d17) -> what the pin check must say
+GARBLED_CASES = {"cml_buf_empty.lef": "the LEF has no MACRO cml_buf",
+                 "cml_buf_no_pins.lef": "the LEF lacks PIN INN, INP, OUTN, OUTP, VBN, VDD, VSS",
+                 "cml_buf_rect_unreadable.lef": "the LEF cannot be read: LEF line 12: unknown statement 'DIRECTXION'",
+                 "cml_buf_inn_missing.lef": "the LEF lacks PIN INN "}
+# planted in one placement run beside every other macro as built: cell -> the pin its LEF loses
+# (an input, a second output, a supply, a clock, the tall library's LEF and a CML cell's own)
+PIN_LOST = {"cml_buf": "INN", "tall_arb": "QB", "tall_tdc_vn": "OUTF", "cml_dffm": "VDD", "tall_dff_samp": "CLK",
+            "tall_fill_1": "VSS"}
+
+
+def without_pin(text: str, macro: str, pin: str) -> str:
+    """The LEF text with PIN `pin` of MACRO `macro` removed."""
+    m = re.search(rf"^MACRO {macro}\n.*?^END {macro}\n", text, re.S | re.M)
+    body = re.sub(rf"^  PIN {pin}\n.*?^  END {pin}\n", "", m.group(0), count=1, flags=re.S | re.M)
+    assert body != m.group(0), (macro, pin)
+    return text[:m.start()] + body + text[m.end():]
+
+
+class UnreadableLef(unittest.TestCase):
+    """Issue "The LEF pin check passes an empty LEF, a LEF without pins and a LEF it cannot read":
+    both LEF checks fail a LEF they cannot read or that lacks a pin of the cell."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.out, cls.res = library()
+        cls.dir = workdir() / "lef_unreadable"
+        cls.lefs = sorted((cls.out / "lib").glob("*.lef"))
+        cls.gds = {n: cls.out / "lib" / f"{n}.gds" for n in cls.res.phys}
+
+    def _text(self, name: str) -> str:
+        path = self.out / "lib" / f"{name}.lef"
+        return path.read_text() if path.exists() else (self.out / "lib" / "silink_tall.lef").read_text()
+
+    def _errors(self, text: str, name: str, ports=None) -> list[str]:
+        errors = abstract.lef_pin_errors(text, self.gds[name], name, ports)
+        self.assertEqual(abstract.lef_pin_check(errors).passed, not errors)
+        return errors
+
+    def test_case_c_gates_garbled(self):
+        """The shared case's four LEFs against the built cml_buf, as the issue ran them (no ports
+        given: the layout's labelled pins) and as the build runs them (the schematic's ports): each
+        fails, saying why; the built LEF passes."""
+        ports = self.res.phys["cml_buf"].cell.sch.ports
+        self.assertEqual(sorted(ports), ["INN", "INP", "OUTN", "OUTP", "VBN", "VDD", "VSS"])
+        self.assertEqual(self._errors(self._text("cml_buf"), "cml_buf"), [])
+        self.assertEqual(self._errors(self._text("cml_buf"), "cml_buf", ports), [])
+        for case, said in GARBLED_CASES.items():
+            for given in (None, ports):
+                with self.subTest(case, ports=given):
+                    errors = self._errors((GARBLED / case).read_text(), "cml_buf", given)
+                    self.assertEqual(len(errors), 1, errors)
+                    self.assertIn(said, errors[0])
+
+    def test_each_pin_of_each_cell_removed_fails(self):
+        """Every built cell's LEF with one of its pins removed, each pin in turn: fails naming the pin."""
+        n = 0
+        for name, ph in self.res.phys.items():
+            text = self._text(name)
+            for pin in ph.cell.sch.ports:
+                with self.subTest(name, pin=pin):
+                    errors = self._errors(without_pin(text, name, pin), name, ph.cell.sch.ports)
+                    self.assertEqual(errors, [f"{name}: the LEF lacks PIN {pin} (the cell's pins: "
+                                              f"{' '.join(sorted(ph.cell.sch.ports))})"])
+                    n += 1
+        self.assertGreater(n, 100)
+
+    def test_a_pin_of_no_port_fails(self):
+        """A port missing from the schematic's list, or a LEF pin renamed: the LEF has a pin that is no pin
+        of the cell."""
+        ph = self.res.phys["cml_buf"]
+        errors = self._errors(self._text("cml_buf"), "cml_buf", ["X"] + [p for p in ph.cell.sch.ports])
+        self.assertEqual(errors, ["cml_buf: the LEF lacks PIN X (the cell's pins: INN INP OUTN OUTP VBN VDD VSS X)"])
+        renamed = self._text("cml_buf").replace("PIN INN\n", "PIN INX\n").replace("END INN\n", "END INX\n")
+        errors = self._errors(renamed, "cml_buf", ph.cell.sch.ports)
+        self.assertIn("cml_buf: the LEF lacks PIN INN", errors[0])
+        self.assertIn("cml_buf: LEF PIN INX is no pin of the cell", errors[1])
+
+    def test_every_token_garbled_or_the_text_cut_fails(self):
+        """cml_buf's LEF with any one word changed (an X appended), or cut after any line before the
+        macro's END: fails; no garbling crashes the check."""
+        lines = self._text("cml_buf").splitlines()
+        end = lines.index("END cml_buf")
+        n = 0
+        for i, line in enumerate(lines):
+            for m in re.finditer(r"[^\s;]+", line):
+                bad = lines[:i] + [line[:m.end()] + "X" + line[m.end():]] + lines[i + 1:]
+                with self.subTest(line=i + 1, garbled=bad[i]):
+                    self.assertNotEqual(self._errors("\n".join(bad) + "\n", "cml_buf"), [])
+                    n += 1
+        for i in range(end + 1):
+            with self.subTest(cut_after=i):
+                self.assertNotEqual(self._errors("\n".join(lines[:i]) + "\n", "cml_buf"), [])
+        self.assertGreater(n, 200)
+
+    def test_only_the_rect_keyword_garbled_fails_every_cell(self):
+        """Every RECT written RECTX (the case's garbling, without its side effect on DIRECTION), in
+        each cell's LEF: the LEF cannot be read."""
+        for name in self.res.phys:
+            bad = re.sub(r"^(\s*)RECT ", r"\1RECTX ", self._text(name), flags=re.M)
+            with self.subTest(name):
+                errors = self._errors(bad, name)
+                self.assertEqual(len(errors), 1, errors)
+                self.assertRegex(errors[0], r"the LEF cannot be read: LEF line \d+: unknown statement 'RECTX'")
+
+    def test_placed_pins_lost_fail_alone(self):
+        """Planted (PIN_LOST): in one OpenROAD placement and ORFS merge with every other macro as built,
+        exactly the cells whose LEF lost a pin fail, in each orientation, naming the pin."""
+        texts = {p: p.read_text() for p in self.lefs}
+        for name, pin in PIN_LOST.items():
+            path = next(p for p in self.lefs if f"MACRO {name}\n" in texts[p])
+            texts[path] = without_pin(texts[path], name, pin)
+        lefs = []
+        for p, text in texts.items():
+            lefs.append(self.dir / "pins_lost" / p.name)
+            lefs[-1].parent.mkdir(parents=True, exist_ok=True)
+            lefs[-1].write_text(text)
+        ports = {n: ph.cell.sch.ports for n, ph in self.res.phys.items()}
+        errors = placement.placed_errors(lefs, self.gds, self.dir / "placed_pins_lost", ports=ports)
+        self.assertEqual(sorted(n for n, e in errors.items() if e), sorted(PIN_LOST), errors)
+        for name, pin in PIN_LOST.items():
+            with self.subTest(name, pin=pin):
+                self.assertEqual(len(errors[name]), len(placement.ORIENTS), errors[name])
+                for e in errors[name]:
+                    self.assertTrue(e.endswith(f": no placed rectangle of pin {pin}"), e)
+                self.assertFalse(abstract.lef_placed_check(errors[name]).passed)
+        # without the schematic's ports, the layout's labelled pins name the same pins
+        errors = placement.placed_errors(lefs, {n: self.gds[n] for n in PIN_LOST}, self.dir / "placed_no_ports")
+        self.assertEqual({n: len(e) for n, e in errors.items()}, {n: len(placement.ORIENTS) for n in PIN_LOST})
+
+    def test_a_lef_openroad_cannot_read_stops_the_placement(self):
+        """RECTX in cml_buf's LEF: OpenROAD discards the file (ODB-0292); the run is a tool error."""
+        bad = self.dir / "rectx" / "cml_buf.lef"
+        bad.parent.mkdir(parents=True, exist_ok=True)
+        bad.write_text(re.sub(r"^(\s*)RECT ", r"\1RECTX ", self._text("cml_buf"), flags=re.M))
+        with self.assertRaisesRegex(toolrun.ToolError, "OpenROAD did not complete"):
+            placement.placed_errors([bad], {"cml_buf": self.gds["cml_buf"]}, self.dir / "placed_rectx")
+
+
+_LEF = """VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO c
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN c 0 0 ;
+  SIZE 2.000 BY 3.000 ;
+  SYMMETRY X Y ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.100 0.200 0.300 0.400 ;
+    END
+  END A
+  OBS
+    LAYER Metal1 ;
+      RECT 0.000 0.000 2.000 0.100 ;
+  END
+END c
+END LIBRARY
+"""
+# one statement of _LEF replaced -> what the reader's error says
+_BROKEN = {("RECT 0.100 0.200 0.300 0.400 ;", "RECT 0.100 0.200 0.300 ;"): "RECT takes 4 numbers",
+           ("RECT 0.100 0.200 0.300 0.400 ;", "RECT 0.100 0.200 0.300 0.4x0 ;"): "'0.4x0' is not a number",
+           ("RECT 0.100 0.200 0.300 0.400 ;", "POLYGON 0 0 1 0 1 1 ;"): "a POLYGON shape, which this reader",
+           ("LAYER Metal2 ;", "LAYERX Metal2 ;"): "unknown statement 'LAYERX' in a PORT of PIN A",
+           ("DIRECTION INPUT ;", "DIRECTION IN ;"): "DIRECTION 'IN' is none of",
+           ("USE SIGNAL ;", "USE SIGNAL POWER ;"): "USE 'SIGNAL POWER' is none of",
+           ("END A", "END B"): "END B where END A closes the block",
+           ("END c\n", "END d\n"): "END d where END c closes the block",
+           ("SIZE 2.000 BY 3.000 ;", "SIZE 2.000 3.000 ;"): "is not one 'SIZE w BY h'",
+           ("ORIGIN 0 0 ;", "ORIGIN 0 ;"): "ORIGIN takes 2 numbers",
+           ("FOREIGN c 0 0 ;", "FOREIGN c 0 ;"): "FOREIGN 'c 0' is not one",
+           ("CLASS BLOCK ;", "CLASS BLOCKS ;"): "CLASS 'BLOCKS' is none of",
+           ("SYMMETRY X Y ;", "SYMMETRY X Z ;"): "SYMMETRY 'X Z' is not made of",
+           ("VERSION 5.8 ;", "VERSION 5.8X ;"): "VERSION '5.8X' is malformed",
+           ('BUSBITCHARS "[]" ;', 'BUSBITCHARS "[]" X ;'): "BUSBITCHARS '\"[]\" X' is malformed",
+           ('DIVIDERCHAR "/" ;', 'DIVIDERCHAR "/ ;'): "unterminated string",
+           ("  OBS\n", "  OBSX\n"): "unknown statement 'OBSX' in MACRO c",
+           ("END LIBRARY", "END LIBRARY\nMACRO d"): "text after END LIBRARY",
+           ("  PIN A\n", "  PIN A\n    PIN A\n"): "unknown statement 'PIN' in PIN A",
+           ("    PORT\n", "    PORTS\n"): "unknown statement 'PORTS' in PIN A",
+           ("END c\nEND LIBRARY\n", ""): "LEF ends inside MACRO c",
+           ("      LAYER Metal2 ;\n", ""): "RECT before any LAYER"}
+
+
+class LefReader(unittest.TestCase):
+    """views.lef_text reads every statement of a LEF and refuses what it cannot read (no build)."""
+
+    def test_a_small_lef(self):
+        macros, sites = lef_text.read_lef_text(_LEF)
+        self.assertEqual(sites, {})
+        mac = macros["c"]
+        self.assertEqual((mac.cls, mac.width, mac.height, mac.origin, mac.foreign), ("BLOCK", 2.0, 3.0, (0.0, 0.0),
+                                                                                    ("c", 0.0, 0.0)))
+        self.assertEqual(mac.pins["A"], lef_text.LefPin("A", "INPUT", "SIGNAL", [("Metal2", 0.1, 0.2, 0.3, 0.4)]))
+        self.assertEqual(mac.obs_layers, {"Metal1"})
+        # keywords in any case; END LIBRARY may be left out (the spec allows it)
+        self.assertEqual(lef_text.read_lef_text(_LEF.replace("RECT", "rect").replace("END LIBRARY\n", ""))[0], macros)
+
+    def test_each_broken_statement_is_refused(self):
+        for (was, now), said in _BROKEN.items():
+            with self.subTest(now):
+                self.assertIn(was, _LEF)
+                with self.assertRaisesRegex(SilinkError, r"LEF (line \d+|ends)") as got:
+                    lef_text.read_lef_text(_LEF.replace(was, now, 1))
+                self.assertIn(said, str(got.exception))
+
+    def test_two_pins_or_macros_of_one_name_are_refused(self):
+        pin = re.search(r"  PIN A\n.*?  END A\n", _LEF, re.S).group(0)
+        with self.assertRaisesRegex(SilinkError, "a second PIN A in MACRO c"):
+            lef_text.read_lef_text(_LEF.replace(pin, pin + pin))
+        mac = re.search(r"MACRO c\n.*?END c\n", _LEF, re.S).group(0)
+        with self.assertRaisesRegex(SilinkError, "a second MACRO c"):
+            lef_text.read_lef_text(_LEF.replace(mac, mac + mac))
+
+    def test_the_kits_lef_files_are_read(self):
+        """The kit's standard-cell, technology and I/O LEF files (statements this library does not
+        write: LAYER, VIA, SITE, ANTENNA*, PROPERTY, ...) are read, every macro with its pins."""
+        for parts in (("sg13g2_stdcell", "lef", "sg13g2_stdcell.lef"), ("sg13g2_stdcell", "lef", "sg13g2_tech.lef"),
+                      ("sg13g2_io", "lef", "sg13g2_io.lef")):
+            path = tech.kit_path("libs.ref", *parts)
+            with self.subTest(path.name):
+                text = path.read_text()
+                macros, _ = lef_text.read_lef_text(text)
+                self.assertEqual(sorted(macros), sorted(re.findall(r"^MACRO (\S+)", text, re.M)))
+                pins = sum(len(re.findall(r"^\s*PIN \S+", m.group(0), re.M))
+                           for m in re.finditer(r"^MACRO (\S+)\n.*?^END \1\b", text, re.S | re.M))
+                self.assertEqual(sum(len(m.pins) for m in macros.values()), pins)
+
+    def test_a_file_it_cannot_read_is_named(self):
+        bad = workdir() / "lef_reader" / "bad.lef"
+        bad.parent.mkdir(parents=True, exist_ok=True)
+        bad.write_text(_LEF.replace("RECT ", "RECTX "))
+        with self.assertRaisesRegex(SilinkError, rf"{re.escape(str(bad))}: LEF line 15: unknown statement 'RECTX'"):
+            lef_text.read_lef([bad])

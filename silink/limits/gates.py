@@ -27,13 +27,16 @@ LVS = Verdict(key="kit LVS", judges="the kit LVS (run_lvs.py) says the layout ma
 RING = none_allowed("guard-ring breaks", "breaks of a tall cell's ptap/ntap rings (ringqa.ring_breaks)",
                     "build.physical_checks, the ringqa column of reports/tall.csv",
                     boundary="a ring gap of one grid step (0.005 um) is reported (tests/test_ringqa.py)")
-LEF_PINS = none_allowed("LEF pins", "LEF pin rectangles that are not a labelled pin shape of the layout, and "
-                        "SIZE boxes that are not its prBoundary, in the layout's frame (abstract.lef_pin_errors) "
+LEF_PINS = none_allowed("LEF pins", "LEF pin rectangles that are not a labelled pin shape of the layout, SIZE "
+                        "boxes that are not its prBoundary, pins of the cell (its schematic's ports, the layout's "
+                        "labelled pins) missing from the LEF and LEF pins that are none of them, in the layout's "
+                        "frame (abstract.lef_pin_errors; a LEF the reader views.lef_text cannot read is one error) "
                         "and placed by OpenROAD and merged by OpenROAD-flow-scripts in N, FS, FN and S "
                         "(placement.placed_errors)", "abstract.lef_pin_check, abstract.lef_placed_check "
                         "(output.build_and_write)",
                         boundary="a LEF pin moved by one grid step (0.005 um) fails (tests/test_library.py); a "
-                                 "layout whose prBoundary corner is off its origin fails both checks "
+                                 "layout whose prBoundary corner is off its origin fails both checks; each pin of "
+                                 "each cell removed from its LEF, each word of a LEF garbled, fails "
                                  "(tests/test_views.py)")
 INDEPENDENT = Limit(key="independence", judges="XOR area of Activ/GatPoly/Metal1 against the closest kit cell "
                     "in any of the eight orientations, as a fraction of the union (0: a copy)", unit="fraction",

@@ -158,12 +158,13 @@ def lef_pin_errors(text: str, gds: Path, cell: str, ports: Iterable[str] | None 
 
 def lef_pin_check(errors: list[str]) -> gate.Check:
     """One cell's LEF pin check (its lef_pin_errors), decided by gates.LEF_PINS."""
-    return gates.LEF_PINS.check("LEF pins", "; ".join(errors) or "every LEF pin on a labelled pin shape", len(errors))
+    return gates.LEF_PINS.check("LEF pins", "; ".join(errors) or "every pin of the cell in the LEF, each LEF pin on a "
+                                "labelled pin shape", len(errors))
 
 
 def lef_placed_check(errors: list[str]) -> gate.Check:
     """One cell's LEF as a user's flow places it (signoff.placement.placed_errors: OpenROAD, then
     OpenROAD-flow-scripts' GDS merge, four orientations), decided by gates.LEF_PINS."""
     shown = "; ".join(errors[:6]) + (f"; ... {len(errors)} in all" if len(errors) > 6 else "")
-    return gates.LEF_PINS.check("LEF placed", shown or "every placed LEF pin on a labelled pin shape of the merged "
-                                "layout and the box on its prBoundary, in N, FS, FN and S", len(errors))
+    return gates.LEF_PINS.check("LEF placed", shown or "every pin of the cell placed, each on a labelled pin shape of "
+                                "the merged layout, and the box on its prBoundary, in N, FS, FN and S", len(errors))

@@ -155,7 +155,15 @@ look at it, both decided by the `LEF pins` gate:
 - **`LEF pins`** (`abstract.lef_pin_errors`): the macro read as a placement tool reads it, in the
   layout's frame with nothing subtracted: ORIGIN and FOREIGN must be 0 0 (an offset is refused:
   the tools differ on its sign), FOREIGN must name the cell, the SIZE box must be the prBoundary and
-  every pin rectangle a pin-purpose shape on the same metal under a label of the same net.
+  every pin rectangle a pin-purpose shape on the same metal under a label of the same net. The
+  macro's pins must be the cell's: each port of its schematic's `.SUBCKT` line (the build gives
+  them) and each labelled pin shape of the layout, each with a rectangle, and no other; pins and
+  OBS name only Metal1 to TopMetal1. The LEF is read by `views.lef_text`, the project's one LEF
+  reader, which knows the form of every statement of the LEF 5.8 library, SITE, MACRO, PIN, PORT
+  and OBS (the kit's standard-cell, technology and I/O LEF files read with it) and refuses a
+  statement it does not know or cannot parse (a misspelt keyword, a RECT without four numbers, a
+  DIRECTION or USE that is no LEF value, an END of another block, a PORT shape other than RECT,
+  text that ends inside a block), naming the line: such a LEF is one error of the check.
 - **`LEF placed`** (`signoff.placement.placed_errors`, `output.placed`): the LEF files as staged
   (each CML cell's, the tall library's) read by OpenROAD with the technology LEF of
   OpenROAD-flow-scripts' `ihp-sg13g2` platform; one instance of every cell built placed with
@@ -164,8 +172,11 @@ look at it, both decided by the `LEF pins` gate:
   from the platform's `sg13g2.lyt` by its `util/generate_klayout_tech.py` (the LEF list) and its
   `sg13g2.map`, as the flow's `make gds` does. Where each placed pin rectangle and bounding box
   lies is what OpenROAD reports (the check reads no LEF); in the merged layout each must be a
-  labelled pin shape of the same net and metal, each box an instance's prBoundary. A macro missing
-  from the LEF, or a GDS without the macro's cell (the merge's own `[ERROR]` line), fails that cell.
+  labelled pin shape of the same net and metal, each box an instance's prBoundary, and each
+  placed instance must have a rectangle of every pin of its cell (as above) and of no other. A
+  macro missing from the LEF, or a GDS without the macro's cell (the merge's own `[ERROR]` line),
+  fails that cell; a LEF OpenROAD cannot read (it discards the file, ODB-0292) stops the build as a
+  tool error.
   It costs one OpenROAD run and one KLayout run, about 4 s for the whole library.
 
 `tests/test_views.py` runs the shared case `c-lef-origin` as the case was made (OpenROAD places one
@@ -180,6 +191,19 @@ orientation, on the box and on the pins, and the `LEF pins` check fails each of 
 emptied LEF and a GDS file holding another cell fail their macro alone; `FLOW_HOME` unset stops the
 check. A merge that died (the crashing `klayout` stand-in, after writing and before starting) is a
 tool error (`tests/test_toolruns.py`).
+
+Until the issue "The LEF pin check passes an empty LEF, a LEF without pins and a LEF it cannot
+read" both checks judged only the pin rectangles they found, and the LEF reader skipped what it did
+not know: the shared case `c-gates-garbled` (copies of `lib/cml_buf.lef` with every PIN removed,
+PIN INN removed, every `RECT` written `RECTX`) passed the `LEF pins` check. `tests/test_views.py`
+(`UnreadableLef`) runs the case's four LEFs (in `tests/fixtures/`) against the built `cml_buf`,
+with and without the schematic's ports: each fails, saying why. It also removes each pin of each
+cell's LEF in turn (every one fails, naming the pin), appends a letter to each word of
+`cml_buf`'s LEF in turn and cuts it after each line before the macro's END (each fails, none
+crashes the check), writes every RECT of every cell's LEF as RECTX, and places, in one OpenROAD
+run beside every other macro as built, six cells each lacking one pin (an input, a second output,
+a clock, a supply, in the tall library's LEF and in CML cells' own): exactly those fail, in each
+orientation, naming the pin. `LefReader` tries the reader alone on 22 broken statements.
 
 ### Independence from the kit's cells
 
