@@ -14,6 +14,7 @@ from pathlib import Path
 
 from silink.crosscheck import cml_figures, compare, liberty_text, liberty_timing, tall_figures
 from silink.crosscheck.inputs import Inputs
+from silink.errors import SilinkError
 from silink.kit import tech
 
 from .support import ROOT, assert_committed_equal, library, workdir
@@ -212,6 +213,23 @@ class PlantedFaults(unittest.TestCase):
         comps = [c for c in liberty_timing.comparisons(inputs(root, "setup")) if c.source == TYP]
         self.assert_caught(comps, "tall_dff_samp", "setup rise_constraint")
 
+    def test_liberty_tables_removed(self):
+        """tall_inv_1's cell_fall and tall_dff_samp's setup fall_constraint removed: each is a failed
+        entry (reported none), and nothing else fails (before, an arc without a table was not compared)."""
+        def drop(name: str, after: str = ""):
+            def fn(block: str) -> str:
+                start = block.index(after) if after else 0
+                m = re.search(r"^ +%s \(scalar\) \{[^\n]*\}\n" % name, block[start:], re.M)
+                a, b = (m.start(), m.end()) if m else table_body(block[start:], name)
+                return block[:start + a] + block[start + b:]
+            return fn
+        root = damaged("tables", {TYP: lambda t: in_cell("tall_dff_samp", drop("fall_constraint", "setup_rising"))(
+            in_cell("tall_inv_1", drop("cell_fall"))(t))})
+        comps = [c for c in liberty_timing.comparisons(inputs(root, "tables")) if c.source == TYP]
+        bad = failing(comps)
+        self.assertEqual(sorted((c.subject, c.entry.split()[0] + " " + c.entry.split()[1], c.reported) for c in bad),
+                         [("tall_dff_samp", "setup fall_constraint", None), ("tall_inv_1", "cell_fall A->Y", None)])
+
     def test_liberty_pin_capacitance_doubled(self):
         root = damaged("cap", {TYP: in_cell("tall_inv_1", lambda b: re.sub(
             r"(\n      capacitance : )([\d.e-]+);", lambda m: f"{m.group(1)}{float(m.group(2)) * 2:g};", b, count=1))})
@@ -256,6 +274,49 @@ class PlantedFaults(unittest.TestCase):
         criterion holds at 0.5 GHz."""
         self.assert_caught(self._cml("fmax0", "reports/cml.csv", "cml_dffm", "ss", "fmax_ghz", 0.0),
                            "cml_dffm", "fmax_ghz")
+
+    def test_cml_figures_left_empty(self):
+        """Issue "The LEF pin check passes an empty LEF, ..." (every gate on input it cannot read): a
+        figure the cell has, left empty (cml_buf's delay at tt, a kit reference's rate at ss in every
+        row that repeats it), fails as a comparison of nothing, and only it; one the cell has not
+        (cml_term50's delay) is not compared."""
+        def empty(rel_key: str, subject: str, corner: str, col: str):
+            def fn(text: str) -> str:
+                rows = _rows(text)
+                for r in rows:
+                    if r[rel_key] == subject and r["corner"] == corner:
+                        r[col] = ""
+                buf = io.StringIO()
+                w = csv.DictWriter(buf, fieldnames=list(rows[0]), lineterminator="\n")
+                w.writeheader()
+                w.writerows(rows)
+                return buf.getvalue()
+            return fn
+        root = damaged("emptied", {"reports/cml.csv": empty("cell", "cml_buf", "tt", "delay_ps"),
+                                   "reports/compare.csv": empty("reference", "sg13g2_xor2_1", "ss", "ref_fmax_ghz")})
+        comps = cml_figures.comparisons(inputs(root, "emptied"))
+        bad = failing(comps)
+        self.assertEqual(sorted((c.subject, c.corner, c.entry, c.reported, c.independent) for c in bad),
+                         [("cml_buf", "tt", "delay_ps", None, None), ("sg13g2_xor2_1", "ss", "ref_fmax_ghz", None, None)])
+        self.assertIn("reports/cml.csv cml_term50 tt delay_ps", cml_figures.NOT_COMPARED)
+        self.assertNotIn("reports/cml.csv cml_buf tt delay_ps", cml_figures.NOT_COMPARED)
+        self.assertIn("reported none, independent none", " ".join(c.check().detail for c in bad))
+
+    def test_cml_figures_unreadable(self):
+        """reports/cml.csv with a figure that is no number, a column renamed, a built cell's rows
+        removed, or no row at all: the bench stops with an error naming it."""
+        def sub(a: str, b: str, count: int = 1):
+            return lambda text: text.replace(a, b, count)
+        cases = {"number": (sub("\ncml_buf,tt,", "\ncml_buf,tt,x"), "cml_buf tt swing_mv: 'x[0-9.]+' is not a number"),
+                 "column": (sub("delay_ps", "delay_pss"), "has no column delay_ps"),
+                 "rows": (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("cml_latch,")) + "\n",
+                          "has no row for cml_latch"),
+                 "header only": (lambda t: t.splitlines()[0] + "\n", "holds no row")}
+        for tag, (fn, said) in cases.items():
+            with self.subTest(tag):
+                with self.assertRaisesRegex(SilinkError, said):
+                    cml_figures.comparisons(inputs(damaged(f"unreadable_{tag}", {"reports/cml.csv": fn}),
+                                                   f"unreadable_{tag}"))
 
     def test_kit_reference_delay_halved(self):
         self.assert_caught(self._cml("refdelay", "reports/compare.csv", "cml_xor2", "tt", "ref_delay_ps", 0.5),

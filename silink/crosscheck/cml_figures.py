@@ -14,8 +14,9 @@ Runs per cell and corner (the README's definitions, "CML library"):
   rate   the rate criterion at the two trial rates of gates.XC_RATE (flip-flops: divide-by-two)
 cml_buf: a DC run, a run behind a driving cml_buf, the rate runs; cml_dco4: runs at its smallest
 and middle control current; cml_bias: its reference current; areas: the prBoundary of the GDS
-(kit references: of the kit's GDS). A figure the file leaves empty is not compared (NOT_COMPARED
-lists them). Every value is a `.meas` result of spice.run; runs go to workdir/<cell>/<corner>/<tag>.
+(kit references: of the kit's GDS). A figure the file leaves empty is not compared when the cell
+has no such figure (FIGURES; NOT_COMPARED lists them); one the cell has, left empty, is a
+comparison that fails (reported and independent "none"). Every value is a `.meas` result of spice.run; runs go to workdir/<cell>/<corner>/<tag>.
 """
 from __future__ import annotations
 
@@ -50,6 +51,14 @@ COLUMNS = {"swing_mv": gates.XC_LEVEL, "tail_ua": gates.XC_CURRENT, "delay_ps": 
 REF_COLUMNS = {"ref_delay_ps": gates.XC_DELAY, "ref_fmax_ghz": gates.XC_RATE,
                "ref_supply_ua_at_1ghz": gates.XC_CURRENT, "ref_area_um2": gates.XC_AREA}
 NOT_COMPARED: list[str] = []     # "<source> <cell> <corner> <column>" left empty by the file (last call)
+# the figures a cell has, where not every column of its file: the terminations only their area, the
+# bias cell its reference current (tail_ua) and area
+FIGURES = {"cml_term100": ("area_um2",), "cml_term50": ("area_um2",), "cml_bias": ("tail_ua", "area_um2")}
+
+
+def has(cell: str, col: str) -> bool:
+    """Whether `cell` has the figure `col` (a column of reports/cml.csv or compare.csv)."""
+    return col in FIGURES.get(cell, tuple(COLUMNS) + tuple(REF_COLUMNS))
 
 
 @dataclass
@@ -278,15 +287,22 @@ def comparisons(inp: Inputs, corners=("tt", "ss")) -> list[Comparison]:
     every CML cell, reports/compare.csv's of the kit references."""
     corners = tuple(corners)
     cml = _rows(inp, CML, "cell", corners, COLUMNS)
+    absent = sorted(n for n in inp.layouts if n.startswith("cml_") and n not in {c for c, _ in cml})
+    if absent:
+        raise SilinkError(f"{CML} has no row for {', '.join(absent)}, built (its layout is an input)")
     ref = _rows(inp, COMPARE, "reference", corners, REF_COLUMNS)
     NOT_COMPARED.clear()
     wanted: list[tuple] = []        # (source, subject, corner, column, reported)
-    for (cell, corner), rows in sorted(cml.items()):
-        for col in COLUMNS:
-            wanted += [(CML, cell, corner, col, v) for v in _values(rows, col, CML, cell, corner)]
-    for (cell, corner), rows in sorted(ref.items()):
-        for col in REF_COLUMNS:
-            wanted += [(COMPARE, cell, corner, col, v) for v in _values(rows, col, COMPARE, cell, corner)]
+    empty: list[Comparison] = []    # figures the cell has, left empty in a row: failed
+    for src, table, columns in ((CML, cml, COLUMNS), (COMPARE, ref, REF_COLUMNS)):
+        for (cell, corner), rows in sorted(table.items()):
+            for col in columns:
+                vals, blank = _values(rows, col, src, cell, corner)
+                wanted += [(src, cell, corner, col, v) for v in vals]
+                if blank and has(cell, col):
+                    empty.append(Comparison(src, cell, corner, col, None, None, columns[col]))
+                elif blank:
+                    NOT_COMPARED.append(f"{src} {cell} {corner} {col}")
 
     jobs: dict[tuple, Job] = {}
 
@@ -304,20 +320,20 @@ def comparisons(inp: Inputs, corners=("tt", "ss")) -> list[Comparison]:
         gate = gates.XC_FREQUENCY if (cell, col) == ("cml_dco4", "fmax_ghz") else (COLUMNS | REF_COLUMNS)[col]
         reported = v * 1000 if gate is gates.XC_FREQUENCY else v
         out.append(Comparison(src, cell, corner, col, reported, get(res), gate))
-    return out
+    return out + empty
 
 
-def _values(rows: list[dict], col: str, src: str, cell: str, corner: str) -> list[float]:
+def _values(rows: list[dict], col: str, src: str, cell: str, corner: str) -> tuple[list[float], bool]:
     """The distinct values of a column over the rows of one subject and corner (compare.csv repeats a
-    reference beside each CML cell); an empty one is not compared."""
-    vals = []
+    reference beside each CML cell), and whether a row leaves it empty."""
+    vals, blank = [], False
     for r in rows:
         v = _number(r[col], f"{src} {cell} {corner} {col}")
         if v is None:
-            NOT_COMPARED.append(f"{src} {cell} {corner} {col}")
+            blank = True
         elif v not in vals:
             vals.append(v)
-    return vals
+    return vals, blank
 
 
 def _plan(inp: Inputs, w: tuple, need) -> Callable[[dict], object]:
@@ -330,7 +346,7 @@ def _plan(inp: Inputs, w: tuple, need) -> Callable[[dict], object]:
             raise SilinkError(f"{cell}: the independent bench needs its layout (GDS), which the inputs do not name")
         a = layout_area_um2(Path(gds), cell)
         return lambda res: a
-    if cell in ("cml_term100", "cml_term50") or (cell == "cml_bias" and col != "tail_ua"):
+    if not has(cell, col):
         raise SilinkError(f"{CML} {cell} {corner}: {col} is filled, but the cell has no such figure")
     if cell == "cml_bias":
         k = need((cell, corner, "iref"), lambda: bias_job(inp, corner))

@@ -29,7 +29,7 @@ class Comparison:
 
     def args(self) -> tuple:
         if isinstance(self.gate, Bracket):
-            return tuple(self.independent)
+            return (None, None) if self.independent is None else tuple(self.independent)
         if isinstance(self.gate, Verdict):
             return (self.reported == self.independent,)
         return (self.reported, self.independent)
@@ -39,7 +39,7 @@ class Comparison:
         return self.gate.passes(*self.args())
 
     def independent_text(self) -> str:
-        if isinstance(self.gate, Bracket):
+        if isinstance(self.gate, Bracket) and self.independent is not None:
             lo, hi = self.gate.trial_rates(float(self.reported))
             below, above = self.independent
             return f"{'holds' if below else 'fails'} at {lo:.4g}, {'holds' if above else 'fails'} at {hi:.4g}"

@@ -396,11 +396,10 @@ def _cell_comparisons(lib: Lib, cname: str, g, tm: Timing | None, searches: dict
                 if attr in t.attrs or attr == "timing_type":
                     out.append(comp(f"{attr} {arc}", t.attrs.get(attr, "combinational"),
                                     err or obs.get(attr, "not observed"), gates.XC_AGREES))
-            for tname, gate in TABLES.items():
+            for tname, gate in TABLES.items():       # an arc without one of the four tables: a failed entry
                 tb = t.find(tname)
-                if tb is not None:
-                    out.append(comp(f"{tname} {arc} {ENTRY_POINT}", lt.lookup(lib.lib, tb, ld.SLEW, ld.LOAD) * 1000.0,
-                                    obs.get(tname), gate))
+                out.append(comp(f"{tname} {arc} {ENTRY_POINT}", None if tb is None else
+                                lt.lookup(lib.lib, tb, ld.SLEW, ld.LOAD) * 1000.0, obs.get(tname), gate))
     return out
 
 
@@ -411,12 +410,11 @@ def _constraint_comparisons(lib, cname, pin, rel, kind, t, searches, err) -> lis
     why = next((s.note for s in found if s is not None and s.note), "no boundary observed")
     out = [Comparison(lib.rel, cname, lib.corner, f"timing_type {kind} {pin}/{rel}", kind,
                       err or (f"{short}_rising" if measured else why), gates.XC_AGREES)]
-    for s, tname in zip(found, ("rise_constraint", "fall_constraint")):
+    for s, tname in zip(found, ("rise_constraint", "fall_constraint")):    # a missing table: a failed entry
         tb = t.find(tname)
-        if tb is not None:
-            out.append(Comparison(lib.rel, cname, lib.corner, f"{short} {tname} {pin}/{rel}",
-                                  lt.lookup(lib.lib, tb, ld.CON_SLEW, ld.CON_SLEW) * 1000.0, s.value if s else None,
-                                  gates.XC_CONSTRAINT))
+        out.append(Comparison(lib.rel, cname, lib.corner, f"{short} {tname} {pin}/{rel}",
+                              None if tb is None else lt.lookup(lib.lib, tb, ld.CON_SLEW, ld.CON_SLEW) * 1000.0,
+                              s.value if s else None, gates.XC_CONSTRAINT))
     return out
 
 

@@ -15,6 +15,22 @@ from silink.kit.tech import rule, um
 
 GRID = rule("grid")
 
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")     # the kit's routing metals
+
+
+def layout_pins(ly: db.Layout, top: db.Cell) -> set[str]:
+    """A layout's pins: the labels on a metal's text layer (METALS) that lie on a pin-purpose shape of
+    the same metal, in the cell itself (as CellBuilder.pin draws them)."""
+    out = set()
+    for layer in METALS:
+        li, ti = ly.find_layer(*tech.layer(f"{layer}.pin")), ly.find_layer(*tech.layer(f"{layer}.text"))
+        if li is None or ti is None:
+            continue
+        shapes = [s.bbox() for s in top.shapes(li).each()]
+        out |= {s.text_string for s in top.shapes(ti).each()
+                if s.is_text() and any(b.contains(db.Point(s.text.x, s.text.y)) for b in shapes)}
+    return out
+
 
 def snap(x: float) -> float:
     return round(round(x / GRID) * GRID, 6)

@@ -25,8 +25,8 @@ import klayout.db as db
 
 from silink.errors import SilinkError
 from silink.kit import tech
+from silink.layout.builder import layout_pins
 from silink.signoff import toolrun
-from silink.views import abstract
 
 ORIENTS = {"N": "R0", "FS": "MX", "FN": "MY", "S": "R180"}      # DEF name -> OpenROAD's
 GAP_UM = 10.0            # between placed instances: no shape of one instance can meet another's
@@ -157,13 +157,13 @@ def _judge(insts: dict, pins: dict, merged: Path, top: str, ports: dict[str, set
 
 
 def _cell_pins(gds: Path, name: str) -> set[str]:
-    """The labelled pins of the layout of cell `name` in `gds` (abstract.layout_pins)."""
+    """The labelled pins of the layout of cell `name` in `gds` (layout.builder.layout_pins)."""
     ly = db.Layout()
     ly.read(str(gds))
     cell = ly.cell(name)
     if cell is None:
         raise SilinkError(f"{gds} has no cell {name}")
-    return abstract.layout_pins(ly, cell)
+    return layout_pins(ly, cell)
 
 
 def _with_faults(errors: dict[str, list[str]], faults: list[str]) -> dict[str, list[str]]:
@@ -182,7 +182,7 @@ def placed_errors(lef_files: list[Path], gds: dict[str, Path], run_dir: Path,
     merged by ORFS: macro -> its errors (empty: every pin of the cell placed, each placed pin on its
     labelled pin shape and the box on the prBoundary, in every placement). The cell's pins: `ports`
     (macro -> its schematic's ports; the build gives them) and every labelled pin of its layout
-    (abstract.layout_pins). Placed in the orientations N, FS, FN and S, one column a macro, GAP_UM
+    (layout.builder.layout_pins). Placed in the orientations N, FS, FN and S, one column a macro, GAP_UM
     apart; or, with `at` (instance -> (macro, x, y, DEF orientation), um), just there. A run that did
     not complete raises toolrun.ToolError."""
     run_dir = toolrun.fresh_dir(run_dir.resolve())

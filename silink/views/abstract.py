@@ -8,11 +8,11 @@ import klayout.db as db
 
 from silink.errors import SilinkError
 from silink.kit import tech
-from silink.layout.builder import Box, CellBuilder
+from silink.layout.builder import METALS, Box, CellBuilder, layout_pins
 from silink.limits import gate, gates
 from silink.views import lef_text
 
-LEF_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+LEF_LAYERS = METALS         # the metals a LEF names: pins and OBS
 LEF_DIR = {"input": ("INPUT", "SIGNAL"), "output": ("OUTPUT", "SIGNAL"), "inout": ("INOUT", "SIGNAL"),
            "power": ("INOUT", "POWER"), "ground": ("INOUT", "GROUND")}
 
@@ -67,20 +67,6 @@ def lef_library(macros: list[str], sites: tuple[str, ...] = ()) -> str:
     return head + "".join(s + "\n" for s in sites) + "\n".join(macros) + "\nEND LIBRARY\n"
 
 
-def layout_pins(ly: db.Layout, top: db.Cell) -> set[str]:
-    """The layout's pins: the labels on a metal's text layer (LEF_LAYERS) that lie on a pin-purpose
-    shape of the same metal."""
-    out = set()
-    for layer in LEF_LAYERS:
-        li, ti = ly.find_layer(*tech.layer(f"{layer}.pin")), ly.find_layer(*tech.layer(f"{layer}.text"))
-        if li is None or ti is None:
-            continue
-        shapes = [s.bbox() for s in top.shapes(li).each()]
-        out |= {s.text_string for s in top.shapes(ti).each()
-                if s.is_text() and any(b.contains(db.Point(s.text.x, s.text.y)) for b in shapes)}
-    return out
-
-
 def lef_pin_errors(text: str, gds: Path, cell: str, ports: Iterable[str] | None = None) -> list[str]:
     """The LEF macro `cell` read as a placement tool reads it, against the layout in `gds`.
 
@@ -92,7 +78,7 @@ def lef_pin_errors(text: str, gds: Path, cell: str, ports: Iterable[str] | None 
     the layout on the same metal under a label of the same net.
 
     The LEF's pins must be the cell's: `ports` (the build gives its schematic's .SUBCKT ports), and
-    every labelled pin of the layout (layout_pins); each pin with at least one rectangle, and no
+    every labelled pin of the layout (builder.layout_pins); each pin with at least one rectangle, and no
     other pin. A LEF the reader cannot read (views.lef_text: an unknown or malformed statement) is
     an error, not an empty macro."""
     ly = db.Layout()
