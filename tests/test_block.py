@@ -10,7 +10,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from silink.blocks import lef_read, merged, stub, tdc, tdc_flow
+from silink.blocks import lef_read, merged, openroad, stub, tdc, tdc_flow
 from silink.errors import SilinkError
 from silink.tall import row
 
@@ -192,6 +192,98 @@ class StubFlow(unittest.TestCase):
         from silink.signoff import kitdrc
         drc = kitdrc.drc(self.res.gds, tdc.TOP, self.res.build_dir / "drc", mp=tech.cores())
         self.assertEqual(drc.violations, 0, drc.by_rule)
+
+
+DEF = """VERSION 5.8 ;
+DESIGN tdc_block ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 20000 10000 ) ;
+COMPONENTS 3 ;
+    - u1 tall_inv_1 + PLACED ( 1000 2000 ) N ;
+    - u2 tall_buf_1 + SOURCE DIST + FIXED ( 3000 2000 ) FS ;
+    - f1 tall_fill_1 + SOURCE DIST + PLACED ( 5000 2000 ) N ;
+END COMPONENTS
+END DESIGN
+"""
+
+class UnreadableBlockInput(unittest.TestCase):
+    """The readers behind the block's gates (unplaced instances, block connectivity, route violations,
+    block slack) on small hand-written files: an intact file reads as before; a removed or garbled
+    one raises SilinkError naming it, never a zero or an empty list (issue #38)."""
+
+    def setUp(self):
+        self.tmp = Path(tempfile.mkdtemp(prefix="silink-unreadable-"))
+        self.addCleanup(shutil.rmtree, self.tmp, True)
+
+    def _file(self, name: str, text: str) -> Path:
+        p = self.tmp / name
+        p.write_text(text)
+        return p
+
+    # ---- DEF COMPONENTS (unplaced instances; the placements connectivity probes)
+    def test_intact_def_reads(self):
+        f = self._file("ok.def", DEF)
+        comps, unplaced = openroad.def_components(f)
+        self.assertEqual(comps, {"u1": "tall_inv_1", "u2": "tall_buf_1", "f1": "tall_fill_1"})
+        self.assertEqual(unplaced, [])
+        places = merged.def_placements(f)
+        self.assertEqual(places["u2"], ("tall_buf_1", 3.0, 2.0, "FS"))
+        self.assertEqual(len(places), 3)
+
+    def test_unplaced_entries_are_counted(self):
+        f = self._file("unplaced.def", DEF.replace("+ PLACED ( 1000 2000 ) N", "+ UNPLACED")
+                       .replace(" + SOURCE DIST + PLACED ( 5000 2000 ) N", " + SOURCE DIST"))
+        self.assertEqual(openroad.def_components(f)[1], ["u1", "f1"])
+        self.assertEqual(set(merged.def_placements(f)), {"u2"})
+
+    def test_def_without_components_raises(self):
+        removed = re.sub(r"COMPONENTS 3 ;.*?END COMPONENTS\n", "", DEF, flags=re.S)
+        for name, text in (("removed", removed), ("misspelt", DEF.replace("COMPONENTS 3 ;", "COMPONENT 3 ;")),
+                           ("no count", DEF.replace("COMPONENTS 3 ;", "COMPONENTS three ;")),
+                           ("no end", DEF.replace("END COMPONENTS", "END COMPONENT"))):
+            with self.subTest(name), self.assertRaisesRegex(SilinkError, r"COMPONENT"):
+                openroad.def_components(self._file(f"{name}.def", text))
+        with self.assertRaisesRegex(SilinkError, r"DEF .*gone\.def is missing"):
+            openroad.def_components(self.tmp / "gone.def")
+
+    def test_def_count_differs_raises(self):
+        f = self._file("count.def", re.sub(r"^ *- f1 .*\n", "", DEF, flags=re.M))
+        with self.assertRaisesRegex(SilinkError, r"declares 3 entries, the section holds 2"):
+            openroad.def_components(f)
+
+    def test_def_garbled_entry_raises(self):
+        for name, old, new in (("no dash", "- u1 tall_inv_1", "u1 tall_inv_1"),
+                               ("no master", "- u1 tall_inv_1 +", "- u1 +"),
+                               ("half a location", "( 1000 2000 ) N", "( 1000 ) N"),
+                               ("bad orientation", "( 1000 2000 ) N", "( 1000 2000 ) X"),
+                               ("garbled status", "+ PLACED ( 1000", "+ PLACD ( 1000"),
+                               ("no plus", "tall_inv_1 + PLACED", "tall_inv_1 PLACED"),
+                               ("two statuses", "+ FIXED ( 3000 2000 ) FS", "+ FIXED ( 3000 2000 ) FS + UNPLACED"),
+                               ("stray semicolon", "( 1000 2000 ) N ;", "( 1000 2000 ) N ; ;"),
+                               ("no semicolon", "( 5000 2000 ) N ;", "( 5000 2000 ) N"),
+                               ("twice", "- u2 tall_buf_1", "- u1 tall_buf_1")):
+            with self.subTest(name):
+                self.assertIn(old, DEF)
+                with self.assertRaisesRegex(SilinkError, r"line \d+: .*COMPONENTS entry"):
+                    openroad.def_components(self._file("garbled.def", DEF.replace(old, new, 1)))
+        with self.assertRaisesRegex(SilinkError, r"UNITS DISTANCE MICRONS"):
+            merged.def_placements(self._file("units.def", DEF.replace("UNITS DISTANCE MICRONS 1000 ;\n", "")))
+
+    def test_empty_block_is_not_all_placed(self):
+        design = tdc.Design(tdc.TOP, [], [], [tdc.Inst("u1", "tall_inv_1", {}), tdc.Inst("u2", "tall_buf_1", {})])
+        fp = tdc.Floorplan(rows=1, core=(4.8, 6.3, 43.2, 12.6), die=(0, 0, 48, 18.9), tap_columns=[4.8, 43.2],
+                           taps_per_column=1, column_w=0.96, tap_pitch=38.4, utilization=0.45)
+        full = {"u1": "tall_inv_1", "u2": "tall_buf_1", "tap_r0_c0_0": tdc.TAP, "tap_r0_c1_0": tdc.TAP,
+                "f1": "tall_fill_1"}
+        self.assertEqual(openroad.missing_components(full, design, fp), [])
+        empty = self._file("empty.def", re.sub(r"COMPONENTS 3 ;.*?END COMPONENTS",
+                                               "COMPONENTS 0 ;\nEND COMPONENTS", DEF, flags=re.S))
+        comps, unplaced = openroad.def_components(empty)
+        self.assertEqual((comps, unplaced), ({}, []))
+        self.assertEqual(len(openroad.missing_components(comps, design, fp)), 4)
+        wrong = dict(full, u2="tall_inv_1", extra="tall_buf_1")
+        self.assertEqual(openroad.missing_components(wrong, design, fp),
+                         ["u2: tall_inv_1 in the DEF, not tall_buf_1", "extra (tall_buf_1): not in the design"])
 
 
 class RealLibrary(unittest.TestCase):

@@ -13,7 +13,7 @@ import time
 from pathlib import Path
 
 from silink.blocks.lef_read import SUPPLY_PINS, read_lef
-from silink.blocks.openroad import def_components, tech_lef
+from silink.blocks.openroad import PLACED, def_components, read_components, tech_lef
 from silink.blocks.tdc import BlockResult, TOP
 from silink.errors import SilinkError
 from silink.kit import tech
@@ -90,14 +90,15 @@ def merge_gds(def_file: Path, lef_files: list[Path], cell_gds: list[Path], out: 
 
 
 def def_placements(def_file: Path) -> dict[str, tuple[str, float, float, str]]:
-    """DEF COMPONENTS: instance -> (master, x, y, orient), um."""
+    """DEF COMPONENTS: instance -> (master, x, y, orient), um, of every placed instance (read by
+    openroad.read_components: a DEF it cannot read is an error)."""
     text = def_file.read_text()
-    units = float(re.search(r"^UNITS DISTANCE MICRONS (\d+)", text, re.M).group(1))
-    out = {}
-    for name, master, x, y, orient in re.findall(
-            r"^\s*- (\S+) (\S+) .*?\+ (?:PLACED|FIXED|FIRM|COVER) \( (-?\d+) (-?\d+) \) (\w+)", text, re.M):
-        out[name] = (master, int(x) / units, int(y) / units, orient)
-    return out
+    m = re.search(r"^\s*UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
+    if not m or int(m.group(1)) <= 0:
+        raise SilinkError(f"{def_file}: no 'UNITS DISTANCE MICRONS n ;' line")
+    units = float(m.group(1))
+    return {c.name: (c.master, c.x / units, c.y / units, c.orient) for c in read_components(def_file)
+            if c.status in PLACED}
 
 
 def _place(orient: str, w: float, h: float, x: float, y: float, px: float, py: float) -> tuple[float, float]:

@@ -3,7 +3,9 @@
 `flow_tcl()` writes `flow.tcl` (kit tech LEF + library LEF + Liberty, floorplan, tracks, tap
 columns, power grid, pin placement, placement, fillers, global and detailed routing, DEF /
 Verilog / ODB, timing); `run_openroad()` runs it and judges the run (signoff.toolrun);
-`def_components`, `route_violations` and `worst_slack` read its outputs. The power design is
+`read_components` / `def_components`, `route_violations` and `worst_slack` read its outputs (a
+file the flow always writes that is missing or cannot be read is an error, never a pass), and
+`missing_components` compares the DEF with what the flow put into the block. The power design is
 described in blocks.tdc_flow.
 """
 from __future__ import annotations
@@ -11,10 +13,12 @@ from __future__ import annotations
 import re
 import subprocess
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from silink.blocks.lef_read import SUPPLY_PINS
-from silink.blocks.tdc import FILLERS, Floorplan, PLACE_DENSITY, ROUTING_LAYERS, TAP, TOP, TRACKS, grid_round
+from silink.blocks.tdc import (Design, FILLERS, Floorplan, PLACE_DENSITY, ROUTING_LAYERS, TAP, TOP, TRACKS,
+                               grid_round)
 from silink.errors import SilinkError
 from silink.kit import tech
 from silink.signoff import toolrun
@@ -32,6 +36,7 @@ M4_STRAP_GAP_SITES = 2                   # VBN and VDDQ centres two tracks apart
 # every supply strap piece (and via) over them, grown by CUT_MARGIN, is cut away
 CUT_LAYERS = ("Metal4", "Metal5")
 CUT_MARGIN = 0.6
+TAP_NAME = "tap_r{r}_c{c}_{k}"           # the tap of row r, power column c, k-th of the column
 
 
 # ---------------------------------------------------------------------------------------------
@@ -84,7 +89,8 @@ def flow_tcl(fp: Floorplan, tech_lef: Path, lef_files: list[Path], lib_files: li
     a("  set ci 0")
     a("  foreach x $tap_columns {")
     a(f"    for {{set k 0}} {{$k < {fp.taps_per_column}}} {{incr k}} {{")
-    a(f"      place_inst -name tap_r${{ri}}_c${{ci}}_$k -cell {TAP} -location [list [expr {{$x + $k * $tap_w}}] [lindex $r 0]] "
+    tap = TAP_NAME.format(r="${ri}", c="${ci}", k="$k")
+    a(f"      place_inst -name {tap} -cell {TAP} -location [list [expr {{$x + $k * $tap_w}}] [lindex $r 0]] "
       "-orientation [lindex $r 1] -status FIRM")
     a("    }")
     a("    incr ci")
@@ -299,18 +305,115 @@ def run_openroad(tcl: Path, log: Path, timeout: int = 1800) -> dict[str, float]:
     return seconds
 
 
-def def_components(def_file: Path) -> tuple[dict[str, str], list[str]]:
-    """DEF COMPONENTS: instance -> master, and the instances not PLACED / FIXED / FIRM... (COVER too)."""
-    text = def_file.read_text()
-    m = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.S | re.M)
-    comps, unplaced = {}, []
-    for entry in (m.group(1) if m else "").split(";"):
+def _read(path: Path, what: str) -> str:
+    """The text of a file the flow always writes: missing, it is an error naming it."""
+    if not Path(path).is_file():
+        raise SilinkError(f"{what} {path} is missing")
+    return Path(path).read_text()
+
+
+@dataclass(frozen=True)
+class Component:
+    """One entry of a DEF COMPONENTS section (location in DEF database units)."""
+    name: str
+    master: str
+    status: str | None                      # PLACED / FIXED / COVER / UNPLACED; None: the entry gives none
+    x: int | None = None
+    y: int | None = None
+    orient: str | None = None
+
+
+PLACED = ("PLACED", "FIXED", "COVER")
+# the options a DEF COMPONENTS entry may carry (DEF 5.8); any other word after a '+' is an error
+COMPONENT_OPTIONS = {"EEQMASTER", "GENERATE", "SOURCE", "FIXED", "COVER", "PLACED", "UNPLACED", "HALO", "ROUTEHALO",
+                     "WEIGHT", "REGION", "PROPERTY", "MASKSHIFT"}
+ORIENTS = ("N", "S", "E", "W", "FN", "FS", "FE", "FW")
+
+
+def read_components(def_file: Path) -> list[Component]:
+    """Every entry of the DEF's COMPONENTS section. The section must be there once, its declared
+    count must equal its entries, and every entry must read `- inst master [+ OPTION ...] ;` with at
+    most one placement status, a location `( x y ) orient` after PLACED / FIXED / COVER: anything
+    else is an error naming the line (a DEF that cannot be read never counts as placed)."""
+    text = _read(def_file, "DEF")
+    line = lambda pos: text.count("\n", 0, pos) + 1
+    heads = list(re.finditer(r"^[ \t]*COMPONENTS\b([^\n]*)", text, re.M))
+    if len(heads) != 1:
+        raise SilinkError(f"{def_file}: {len(heads)} COMPONENTS sections, not one")
+    head = heads[0]
+    m = re.fullmatch(r"\s*(\d+)\s*;\s*", head.group(1))
+    if not m:
+        raise SilinkError(f"{def_file} line {line(head.start())}: cannot read the header "
+                          f"'{head.group(0).strip()}' (COMPONENTS n ;)")
+    declared = int(m.group(1))
+    end = re.compile(r"^[ \t]*END[ \t]+COMPONENTS[ \t]*$", re.M).search(text, head.end())
+    if not end:
+        raise SilinkError(f"{def_file}: the COMPONENTS section of line {line(head.start())} has no END COMPONENTS")
+    out: list[Component] = []
+    seen: set[str] = set()
+    n_line = line(head.end())
+    pieces = text[head.end():end.start()].split(";")
+    for k, entry in enumerate(pieces):
+        at = n_line + entry[:len(entry) - len(entry.lstrip())].count("\n")
+        n_line += entry.count("\n")
         tok = entry.split()
-        if len(tok) >= 3 and tok[0] == "-":
-            comps[tok[1]] = tok[2]
-            if not any(t in ("PLACED", "FIXED", "COVER") for t in tok):
-                unplaced.append(tok[1])
-    return comps, unplaced
+        if not tok:
+            if k == len(pieces) - 1:
+                continue
+            raise SilinkError(f"{def_file} line {at}: an empty COMPONENTS entry (a stray ';')")
+        bad = lambda why: SilinkError(f"{def_file} line {at}: cannot read the COMPONENTS entry "
+                                      f"'{' '.join(tok)[:80]}': {why}")
+        if k == len(pieces) - 1:
+            raise bad("no ';' before END COMPONENTS")
+        if len(tok) < 3 or tok[0] != "-" or "+" in tok[1:3]:
+            raise bad("not '- inst master ...'")
+        if tok[1] in seen:
+            raise bad(f"instance {tok[1]} listed twice")
+        seen.add(tok[1])
+        if len(tok) > 3 and tok[3] != "+":
+            raise bad(f"'{tok[3]}' where a '+ OPTION' belongs")
+        status, loc = None, (None, None, None)
+        groups = " ".join(tok[3:]).split("+")[1:]
+        for g in groups:
+            gt = g.split()
+            if not gt or gt[0] not in COMPONENT_OPTIONS:
+                raise bad(f"unknown option '+ {g.strip()[:20]}'")
+            if gt[0] in PLACED or gt[0] == "UNPLACED":
+                if status is not None:
+                    raise bad(f"two placement statuses ({status}, {gt[0]})")
+                status = gt[0]
+                if gt[0] == "UNPLACED":
+                    if len(gt) != 1:
+                        raise bad("UNPLACED takes no location")
+                    continue
+                if (len(gt) != 6 or gt[1] != "(" or gt[4] != ")" or gt[5] not in ORIENTS
+                        or not all(re.fullmatch(r"-?\d+", v) for v in gt[2:4])):
+                    raise bad(f"{gt[0]} needs '( x y ) orient'")
+                loc = (int(gt[2]), int(gt[3]), gt[5])
+        out.append(Component(tok[1], tok[2], status, *loc))
+    if len(out) != declared:
+        raise SilinkError(f"{def_file}: COMPONENTS declares {declared} entries, the section holds {len(out)}")
+    return out
+
+
+def def_components(def_file: Path) -> tuple[dict[str, str], list[str]]:
+    """DEF COMPONENTS: instance -> master, and the instances not PLACED / FIXED / COVER (UNPLACED, or
+    no status). Read by read_components (a DEF it cannot read is an error)."""
+    comps = read_components(def_file)
+    return {c.name: c.master for c in comps}, [c.name for c in comps if c.status not in PLACED]
+
+
+def missing_components(comps: dict[str, str], design: Design, fp: Floorplan) -> list[str]:
+    """What the flow put into the block (the design's instances, the tap columns' taps) that the DEF
+    lacks or holds as another cell, and instances the DEF adds beyond those and the fillers: an empty
+    DEF cannot pass as 'nothing unplaced'."""
+    want = {i.name: i.cell for i in design.insts}
+    want.update({TAP_NAME.format(r=r, c=c, k=k): TAP for r in range(fp.rows) for c in range(len(fp.tap_columns))
+                 for k in range(fp.taps_per_column)})
+    errors = [f"{n} ({cell}): not in the DEF" if n not in comps else f"{n}: {comps[n]} in the DEF, not {cell}"
+              for n, cell in want.items() if comps.get(n) != cell]
+    errors += [f"{n} ({m}): not in the design" for n, m in comps.items() if n not in want and m not in FILLERS]
+    return errors
 
 
 def route_violations(log_text: str, drc_report: Path) -> int:

@@ -46,8 +46,8 @@ from pathlib import Path
 
 from silink.blocks.lef_read import PIN_ROLES, read_lef, resolve_pins
 from silink.blocks.merged import block_cdl, connectivity, merge_gds
-from silink.blocks.openroad import (def_components, flow_tcl, route_violations, run_openroad, tech_lef,
-                                    worst_slack)
+from silink.blocks.openroad import (def_components, flow_tcl, missing_components, route_violations, run_openroad,
+                                    tech_lef, worst_slack)
 from silink.blocks.stub import stub_library
 from silink.blocks.tdc import (BlockResult, CELLS, DCO_PERIOD_NS, Design, TOP, floorplan, sdc, tdc_design,
                                verilog)
@@ -105,6 +105,10 @@ def run(build_dir: Path, lef_files: list[Path], lib_files: list[Path], cell_gds:
     res.routed_verilog = build_dir / f"{TOP}_routed.v"
     res.timing = build_dir / "timing.rpt"
     res.components, res.unplaced = def_components(res.def_file)
+    wrong = missing_components(res.components, design, fp)
+    if wrong:
+        raise SilinkError(f"{res.def_file} is not the block the flow placed ({len(wrong)} instances): "
+                          + "; ".join(wrong[:10]))
     res.route_violations = route_violations(res.log.read_text(), build_dir / "route_drc.rpt")
     res.slack_max, res.slack_min = worst_slack(res.timing, "max"), worst_slack(res.timing, "min")
     if cell_gds:
