@@ -206,6 +206,27 @@ END COMPONENTS
 END DESIGN
 """
 
+# as OpenROAD's write_verilog writes it (one port a line, one connection a line, fillers with no pins)
+VERILOG = """module tdc_block (a,
+    y,
+    VDD);
+ input a;
+ output y;
+ inout VDD;
+ wire n1;
+ wire [2:0] c;
+
+ // a comment: what follows it is read
+ tall_inv_1 u1 (.A(a),
+    .Y(n1));
+ tall_buf_1 u2 (.A(n1),
+    .Y(y),
+    .VDD(VDD));
+ tall_dco_cs dco (.C({zero, code1, code0}));
+ tall_fill_1 f1 ();
+endmodule
+"""
+
 class UnreadableBlockInput(unittest.TestCase):
     """The readers behind the block's gates (unplaced instances, block connectivity, route violations,
     block slack) on small hand-written files: an intact file reads as before; a removed or garbled
@@ -284,6 +305,77 @@ class UnreadableBlockInput(unittest.TestCase):
         wrong = dict(full, u2="tall_inv_1", extra="tall_buf_1")
         self.assertEqual(openroad.missing_components(wrong, design, fp),
                          ["u2: tall_inv_1 in the DEF, not tall_buf_1", "extra (tall_buf_1): not in the design"])
+
+    # ---- routed Verilog (block connectivity, the block's CDL)
+    def test_intact_verilog_reads(self):
+        ports, insts = merged.parse_verilog_netlist(VERILOG)
+        self.assertEqual(ports, ["a", "y", "VDD"])
+        self.assertEqual(insts, {"u1": ("tall_inv_1", {"A": "a", "Y": "n1"}),
+                                 "u2": ("tall_buf_1", {"A": "n1", "Y": "y", "VDD": "VDD"}),
+                                 "dco": ("tall_dco_cs", {"C[0]": "code0", "C[1]": "code1", "C[2]": "zero"}),
+                                 "f1": ("tall_fill_1", {})})
+
+    def test_garbled_verilog_raises(self):
+        for name, old, new in (("no comma", ".A(a),\n    .Y(n1)", ".A(a)\n    .Y(n1)"),
+                               ("positional", "(.A(a),\n    .Y(n1))", "(a, n1)"),
+                               ("no parentheses", "u1 (.A(a),\n    .Y(n1))", "u1 .A(a), .Y(n1)"),
+                               ("garbled pin", ".Y(n1))", ".Y n1)"),
+                               ("trailing comma", ".Y(n1))", ".Y(n1),)"),
+                               ("pin twice", ".Y(n1))", ".Y(n1), .A(a))"),
+                               ("assign", " wire n1;", " wire n1;\n assign y = n1;"),
+                               ("keyword", " wire n1;", " wirre n1;"),
+                               ("named twice", "tall_buf_1 u2", "tall_buf_1 u1"),
+                               ("after endmodule", "endmodule\n", "endmodule\nmodule x ();\nendmodule\n")):
+            with self.subTest(name):
+                self.assertIn(old, VERILOG)
+                with self.assertRaisesRegex(SilinkError, r"routed\.v"):
+                    merged.parse_verilog_netlist(VERILOG.replace(old, new, 1), "routed.v")
+        # the error names the line
+        with self.assertRaisesRegex(SilinkError, r"routed\.v line 11 \(u1\): cannot read the connection"):
+            merged.parse_verilog_netlist(VERILOG.replace(" tall_inv_1 u1 (", " tall_inv_1 u1 ((", 1), "routed.v")
+        with self.assertRaisesRegex(SilinkError, r"routed\.v line 7: cannot read the statement 'wirre n1'"):
+            merged.parse_verilog_netlist(VERILOG.replace(" wire n1;", " wirre n1;", 1), "routed.v")
+
+    def test_verilog_without_instances_raises(self):
+        text = re.sub(r"^ tall_\w+ \w+ \(.*?\);\n", "", VERILOG, flags=re.S | re.M)
+        self.assertNotIn("tall_", text)
+        with self.assertRaisesRegex(SilinkError, r"has no instance"):
+            merged.parse_verilog_netlist(text)
+        with self.assertRaisesRegex(SilinkError, r"no 'module name \(ports\);'"):
+            merged.parse_verilog_netlist(VERILOG.replace("module tdc_block", "modul tdc_block"))
+
+    def test_connectivity_pins_are_all_checked(self):
+        from silink.views.lef_text import LefMacro, LefPin
+        box = [("Metal1", 0.0, 0.0, 0.2, 0.2)]
+        pin = lambda n, use="SIGNAL": LefPin(n, use=use, shapes=list(box))
+        macros = {"tall_inv_1": LefMacro("tall_inv_1", pins={"A": pin("A"), "Y": pin("Y"), "VDD": pin("VDD", "POWER")}),
+                  "tall_buf_1": LefMacro("tall_buf_1", pins={"A": pin("A"), "Y": pin("Y"), "VDD": pin("VDD", "POWER")})}
+        _, insts = merged.parse_verilog_netlist(VERILOG)
+        insts = {n: insts[n] for n in ("u1", "u2")}
+        places = {"u1": ("tall_inv_1", 1.0, 2.0, "N"), "u2": ("tall_buf_1", 3.0, 2.0, "FS")}
+        self.assertEqual(merged.expected_pins(insts, macros, places),
+                         {("u1", "A"): "a", ("u1", "Y"): "n1", ("u1", "VDD"): "VDD",
+                          ("u2", "A"): "n1", ("u2", "Y"): "y", ("u2", "VDD"): "VDD"})
+        cases = {"a LEF pin the Verilog lacks": (r"u1: LEF pins \['Y'\] of tall_inv_1 have no net",
+                                                 dict(insts, u1=("tall_inv_1", {"A": "a"})), macros, places),
+                 "a Verilog pin the LEF lacks": (r"u1: Verilog pins \['B'\] are not pins",
+                                                 dict(insts, u1=("tall_inv_1", {"A": "a", "Y": "n1", "B": "x"})),
+                                                 macros, places),
+                 "a cell the LEF lacks": (r"u2: cell tall_buf_1 is not in the LEF", insts,
+                                          {"tall_inv_1": macros["tall_inv_1"]}, places),
+                 "an instance the DEF lacks": (r"u2: not placed in the DEF", insts, macros, {"u1": places["u1"]}),
+                 "another cell in the DEF": (r"u2: tall_inv_1 in the DEF", insts, macros,
+                                             dict(places, u2=("tall_inv_1", 3.0, 2.0, "FS"))),
+                 "a supply on another net": (r"supply pin VDD on net n1",
+                                             dict(insts, u2=("tall_buf_1", {"A": "n1", "Y": "y", "VDD": "n1"})),
+                                             macros, places)}
+        for name, (pattern, i, m, pl) in cases.items():
+            with self.subTest(name), self.assertRaisesRegex(SilinkError, pattern):
+                merged.expected_pins(i, m, pl)
+        bare = dict(macros, tall_inv_1=LefMacro("tall_inv_1", pins={"A": LefPin("A"), "Y": pin("Y"),
+                                                                     "VDD": pin("VDD", "POWER")}))
+        with self.assertRaisesRegex(SilinkError, r"pin A of tall_inv_1 has no rectangle"):
+            merged.expected_pins(insts, bare, places)
 
 
 class RealLibrary(unittest.TestCase):

@@ -114,6 +114,48 @@ def _place(orient: str, w: float, h: float, x: float, y: float, px: float, py: f
     raise SilinkError(f"placement orientation {orient} is not handled")
 
 
+def expected_pins(insts: dict[str, tuple[str, dict[str, str]]], macros: dict, places: dict
+                  ) -> dict[tuple[str, str], str]:
+    """(instance, LEF pin) -> net the routed netlist asks for, every LEF pin of every instance: a supply
+    pin on the block net of its name, a signal pin on its Verilog net. A cell the LEF lacks, an
+    instance the DEF does not place (or places as another cell), a pin of one side the other lacks,
+    a pin without a rectangle, or a supply pin the Verilog puts on another net is an error listing
+    them all (no pin is left out of the check)."""
+    expected: dict[tuple[str, str], str] = {}
+    errors = []
+    for name, (cell, pins) in sorted(insts.items()):
+        mac = macros.get(cell)
+        if mac is None:
+            errors.append(f"{name}: cell {cell} is not in the LEF")
+            continue
+        if name not in places:
+            errors.append(f"{name}: not placed in the DEF")
+        elif places[name][0] != cell:
+            errors.append(f"{name}: {places[name][0]} in the DEF, {cell} in the Verilog")
+        lef = {_norm(p): p for p in mac.pins}
+        extra = sorted(set(pins) - set(lef))
+        if extra:
+            errors.append(f"{name}: Verilog pins {extra} are not pins of {cell} in the LEF")
+        unconnected = []
+        for q, pin in lef.items():
+            if not mac.pins[pin].shapes:
+                errors.append(f"{name}: pin {pin} of {cell} has no rectangle in the LEF")
+            if q in SUPPLY_PINS:
+                if pins.get(q, q) != q:
+                    errors.append(f"{name}: supply pin {pin} on net {pins[q]} in the Verilog, not {q}")
+                expected[(name, pin)] = q
+            elif q in pins:
+                expected[(name, pin)] = pins[q]
+            else:
+                unconnected.append(pin)
+        if unconnected:
+            errors.append(f"{name}: LEF pins {unconnected} of {cell} have no net in the Verilog")
+    if errors:
+        raise SilinkError(f"the routed netlist, the LEF and the DEF disagree ({len(errors)}): "
+                          + "; ".join(errors[:10]))
+    return expected
+
+
 def connectivity(gds: Path, def_file: Path, routed_verilog: Path, lef_files: list[Path]) -> list[str]:
     """Metal-only LVS of the merged GDS: KLayout extracts the nets of Metal1..Metal5 (flat, through the
     kit's via layers), every instance pin is probed at the centre of its first LEF pin rectangle, and
@@ -121,8 +163,9 @@ def connectivity(gds: Path, def_file: Path, routed_verilog: Path, lef_files: lis
     block-wide net). Independent of devices: it checks the routing and the merge on the stub cells."""
     import klayout.db as db
     macros, _ = read_lef(lef_files)
-    _, insts = parse_verilog_netlist(routed_verilog.read_text())
+    _, insts = parse_verilog_netlist(routed_verilog.read_text(), str(routed_verilog))
     places = def_placements(def_file)
+    expected = expected_pins(insts, macros, places)
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(TOP)
@@ -137,12 +180,6 @@ def connectivity(gds: Path, def_file: Path, routed_verilog: Path, lef_files: lis
         l2n.connect(reg[metals[k]], reg[v])
         l2n.connect(reg[v], reg[metals[k + 1]])
     l2n.extract_netlist()
-    expected: dict[tuple[str, str], str] = {}
-    for name, (cell, pins) in insts.items():
-        for pin in macros[cell].pins:
-            net = _norm(pin) if _norm(pin) in SUPPLY_PINS else pins.get(pin)
-            if net:
-                expected[(name, pin)] = net
     errors = []
     got: dict[tuple[str, str], object] = {}
     for (name, pin), net in expected.items():
@@ -195,37 +232,96 @@ def _norm(pin: str) -> str:
     return pin.replace("<", "[").replace(">", "]")
 
 
-def parse_verilog_netlist(text: str) -> tuple[list[str], dict[str, tuple[str, dict[str, str]]]]:
-    """A flat structural netlist (as OpenROAD writes it): ports, inst -> (cell, LEF pin -> net)."""
-    text = re.sub(r"//.*|/\*.*?\*/", "", text, flags=re.S)
-    m = re.search(r"module\s+\S+\s*\((.*?)\);(.*?)endmodule", text, re.S)
+# a simple or escaped Verilog identifier (an escaped one ends at white space), a bit of a bus
+_ID = r"(?:\\\S+(?=\s|$)|[A-Za-z_][\w$]*)"
+_BIT = rf"{_ID}(?:\s*\[\s*\d+\s*\])?"
+_NET = rf"{_BIT}|\{{\s*{_BIT}(?:\s*,\s*{_BIT})*\s*\}}"
+_KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "assign", "reg", "supply0", "supply1"}
+
+
+def _name(ident: str) -> str:
+    """An identifier as a name: the escape and white space dropped."""
+    return re.sub(r"\s+", "", ident).lstrip("\\")
+
+
+def _connections(conns: str, where: str) -> dict[str, str]:
+    """`.pin(net), ...` of an instance -> LEF pin -> net (bus pins bit by bit, `pin[i]`); a pin left
+    empty `.pin()` is not listed. Anything else (a positional or garbled connection) is an error."""
+    pins: dict[str, str] = {}
+    seen: set[str] = set()
+    pos, text = 0, conns.strip()
+    item = re.compile(rf"\.\s*({_ID})\s*\(\s*({_NET})?\s*\)\s*(,\s*|$)", re.S)
+    while pos < len(text):
+        m = item.match(text, pos)
+        if not m or (m.group(3) and m.end() == len(text)):
+            raise SilinkError(f"{where}: cannot read the connection '{text[pos:pos + 40]}' (.pin(net))")
+        pin, net = _name(m.group(1)), m.group(2)
+        if pin in seen:
+            raise SilinkError(f"{where}: pin {pin} connected twice")
+        seen.add(pin)
+        if net and net.startswith("{"):
+            bits = [_name(b) for b in re.findall(_BIT, net.strip("{}"))]
+            pins.update({f"{pin}[{i}]": b for i, b in enumerate(reversed(bits))})
+        elif net:
+            pins[pin] = _name(net)
+        pos = m.end()
+    return pins
+
+
+def parse_verilog_netlist(text: str, source: str = "the routed Verilog"
+                          ) -> tuple[list[str], dict[str, tuple[str, dict[str, str]]]]:
+    """A flat structural netlist (as OpenROAD writes it): ports, inst -> (cell, LEF pin -> net). One
+    module; each of its statements a declaration (input / output / inout / wire) or an instance
+    `cell name (.pin(net), ...)`: anything else (an assign, a garbled line) is an error naming its
+    line, and so is a module without instances or an instance named twice."""
+    # comments out, their line breaks kept (error lines stay right)
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", lambda c: "\n" * c.group(0).count("\n"), text, flags=re.S)
+    line = lambda pos: text.count("\n", 0, pos) + 1
+    m = re.match(rf"\s*module\s+({_ID})\s*\(([^;]*?)\)\s*;", text, re.S)
     if not m:
-        raise SilinkError("no module in the routed Verilog")
-    ports = [p.strip() for p in m.group(1).split(",") if p.strip()]
-    body = m.group(2)
-    insts = {}
-    for cell, name, conns in re.findall(r"^\s*(\w+)\s+(\\\S+|\w+)\s*\((.*?)\)\s*;", body, re.S | re.M):
-        if cell in ("input", "output", "wire", "inout", "assign"):
+        raise SilinkError(f"{source}: no 'module name (ports);' at its start")
+    raw = m.group(2).split(",") if m.group(2).strip() else []
+    bad = [p.strip() for p in raw if not re.fullmatch(rf"\s*{_ID}\s*", p)]
+    if bad:
+        raise SilinkError(f"{source} line {line(m.start(2))}: cannot read the ports {bad}")
+    ports = [_name(p) for p in raw]
+    end = re.compile(r"\bendmodule\b").search(text, m.end())
+    if not end:
+        raise SilinkError(f"{source}: module {_name(m.group(1))} has no endmodule")
+    if text[end.end():].strip():
+        raise SilinkError(f"{source} line {line(end.end())}: text after endmodule (one flat module expected)")
+    decl = re.compile(rf"(input|output|inout|wire)\s+(?:\[\s*\d+\s*:\s*\d+\s*\]\s*)?{_ID}(?:\s*,\s*{_ID})*", re.S)
+    inst = re.compile(rf"({_ID})\s+({_ID})\s*\((.*)\)", re.S)
+    insts: dict[str, tuple[str, dict[str, str]]] = {}
+    for st in re.finditer(r"[^;]*;|[^;]+$", text[m.end():end.start()]):
+        body = st.group(0)
+        start = m.end() + st.start() + len(body) - len(body.lstrip())
+        where = f"{source} line {line(start)}"
+        body = body.strip()
+        if not body:
             continue
-        pins = {}
-        for pin, net in re.findall(r"\.(\\\S+|\w+)\s*\((.*?)\)\s*(?=,|$)", conns.strip(), re.S):
-            net = net.strip()
-            pin = pin.lstrip("\\")
-            if net.startswith("{"):
-                bits = [b.strip().lstrip("\\").strip() for b in net.strip("{}").split(",")]
-                for i, b in enumerate(reversed(bits)):
-                    if b:
-                        pins[f"{pin}[{i}]"] = b
-            elif net:
-                pins[pin] = net.lstrip("\\").strip()
-        insts[name.lstrip("\\")] = (cell, pins)
+        if not body.endswith(";"):
+            raise SilinkError(f"{where}: '{body[:40]}' has no ';' before endmodule")
+        body = body[:-1].strip()
+        if decl.fullmatch(body):
+            continue
+        i = inst.fullmatch(body)
+        if not i or _name(i.group(1)) in _KEYWORDS:
+            raise SilinkError(f"{where}: cannot read the statement '{body[:60]}' (a declaration or an instance "
+                              "with named connections)")
+        cell, name = _name(i.group(1)), _name(i.group(2))
+        if name in insts:
+            raise SilinkError(f"{where}: instance {name} named twice")
+        insts[name] = (cell, _connections(i.group(3), f"{where} ({name})"))
+    if not insts:
+        raise SilinkError(f"{source}: module {_name(m.group(1))} has no instance")
     return ports, insts
 
 
 def block_cdl(routed_verilog: Path, def_file: Path, cell_cdl: list[Path], out: Path) -> Path:
     """The block's CDL: the routed netlist's instances (physical-only ones from the DEF) as X lines
     bound to the cells' subcircuit ports by name; supply pins on the nets of the same name."""
-    ports, insts = parse_verilog_netlist(routed_verilog.read_text())
+    ports, insts = parse_verilog_netlist(routed_verilog.read_text(), str(routed_verilog))
     comps, _ = def_components(def_file)
     for name, master in comps.items():
         insts.setdefault(name, (master, {}))
