@@ -227,6 +227,14 @@ VERILOG = """module tdc_block (a,
 endmodule
 """
 
+TIMING = """# OpenSTA in OpenROAD after global routing
+wns max -0.30
+tns max -0.44
+worst slack max -0.30
+worst slack min 0.86
+"""
+
+
 class UnreadableBlockInput(unittest.TestCase):
     """The readers behind the block's gates (unplaced instances, block connectivity, route violations,
     block slack) on small hand-written files: an intact file reads as before; a removed or garbled
@@ -376,6 +384,39 @@ class UnreadableBlockInput(unittest.TestCase):
                                                                      "VDD": pin("VDD", "POWER")}))
         with self.assertRaisesRegex(SilinkError, r"pin A of tall_inv_1 has no rectangle"):
             merged.expected_pins(insts, bare, places)
+
+    # ---- the router's violations
+    def test_route_violations(self):
+        log = "[INFO DRT-0199]   Number of violations = 3.\n[INFO DRT-0199]   Number of violations = 0.\n"
+        self.assertEqual(openroad.route_violations(log, self._file("empty.rpt", "")), 0)
+        rpt = "  violation type: Short\n    srcs: net1 net2\n  violation type: Metal2.Spacing\n    srcs: net3\n"
+        self.assertEqual(openroad.route_violations(log, self._file("two.rpt", rpt)), 2)
+        with self.assertRaisesRegex(SilinkError, r"DRC report .*gone\.rpt is missing"):
+            openroad.route_violations(log, self.tmp / "gone.rpt")
+        with self.assertRaisesRegex(SilinkError, r"no 'violation type' entry"):
+            openroad.route_violations(log, self._file("garbled.rpt", rpt.replace("violation type", "violaton typ")))
+        with self.assertRaisesRegex(SilinkError, r"no violation count"):
+            openroad.route_violations("Number of violatons = 0.\n", self._file("empty.rpt", ""))
+
+    # ---- the block's slack
+    def test_slack_reads_every_number_form(self):
+        for text, want in (("-0.30", -0.30), ("0.86", 0.86), ("-1.25e-01", -0.125), ("1.25e-01", 0.125),
+                           ("+2.5E+00", 2.5), ("-3", -3.0), (".5", 0.5)):
+            with self.subTest(text):
+                f = self._file("t.rpt", TIMING.replace("worst slack max -0.30", f"worst slack max {text}"))
+                self.assertEqual(openroad.worst_slack(f, "max"), want)
+        f = self._file("ok.rpt", TIMING)
+        self.assertEqual((openroad.worst_slack(f, "max"), openroad.worst_slack(f, "min")), (-0.30, 0.86))
+
+    def test_unreadable_slack_raises(self):
+        for name, new in (("garbled number", "worst slack max -0.3x"), ("no number", "worst slack max"),
+                          ("INF", "worst slack max INF"), ("two numbers", "worst slack max -0.3 0.1"),
+                          ("twice", "worst slack max -0.30\nworst slack max 0.1"), ("removed", ""),
+                          ("garbled keyword", "worst slak max -0.30")):
+            with self.subTest(name), self.assertRaisesRegex(SilinkError, r"t\.rpt.*'worst slack max"):
+                openroad.worst_slack(self._file("t.rpt", TIMING.replace("worst slack max -0.30", new)), "max")
+        with self.assertRaisesRegex(SilinkError, r"timing report .*gone\.rpt is missing"):
+            openroad.worst_slack(self.tmp / "gone.rpt", "min")
 
 
 class RealLibrary(unittest.TestCase):

@@ -417,15 +417,33 @@ def missing_components(comps: dict[str, str], design: Design, fp: Floorplan) -> 
 
 
 def route_violations(log_text: str, drc_report: Path) -> int:
-    """The detailed router's final violation count, cross-checked with its DRC report."""
+    """The detailed router's final violation count, cross-checked with its DRC report. The flow always
+    asks for the report (detailed_route -output_drc) and the router writes it, empty with no
+    violation: a missing report, or a non-empty one with no 'violation type' entry, is an error."""
     counts = re.findall(r"Number of violations = (\d+)", log_text)
-    n_log = int(counts[-1]) if counts else None
-    n_rpt = len(re.findall(r"^\s*violation type", drc_report.read_text(), re.M)) if drc_report.exists() else 0
-    if n_log is None:
+    if not counts:
         raise SilinkError("the detailed router printed no violation count")
-    return max(n_log, n_rpt)
+    rpt = _read(drc_report, "the detailed router's DRC report")
+    n_rpt = len(re.findall(r"^\s*violation type", rpt, re.M))
+    if rpt.strip() and n_rpt == 0:
+        raise SilinkError(f"{drc_report}: not empty, but no 'violation type' entry can be read in it")
+    return max(int(counts[-1]), n_rpt)
 
 
-def worst_slack(timing: Path, kind: str) -> float | None:
-    m = re.findall(rf"^worst slack {kind}\s+(-?[\d.]+)", timing.read_text(), re.M)
-    return float(m[-1]) if m else None
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def worst_slack(timing: Path, kind: str) -> float:
+    """The `worst slack max|min` line of the timing report (report_worst_slack, always written by
+    the flow): ns. Missing, twice, or not a number (an INF of no constrained path too) is an error."""
+    if kind not in ("max", "min"):
+        raise SilinkError(f"worst slack: kind '{kind}' is neither max nor min")
+    text = _read(timing, "timing report")
+    lines = [(text.count("\n", 0, m.start()) + 1, m.group(1))
+             for m in re.finditer(rf"^worst slack {kind}\b(.*)$", text, re.M)]
+    if len(lines) != 1:
+        raise SilinkError(f"{timing}: {len(lines)} 'worst slack {kind}' lines, not one")
+    at, value = lines[0]
+    if not re.fullmatch(rf"\s*{NUMBER}\s*", value):
+        raise SilinkError(f"{timing} line {at}: cannot read the slack in 'worst slack {kind}{value}'")
+    return float(value)
