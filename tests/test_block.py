@@ -10,7 +10,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from silink.blocks import lef_read, merged, stub, tdc, tdc_flow
+from silink.blocks import lef_read, merged, openroad, stub, tdc, tdc_flow
 from silink.errors import SilinkError
 from silink.tall import row
 
@@ -192,6 +192,231 @@ class StubFlow(unittest.TestCase):
         from silink.signoff import kitdrc
         drc = kitdrc.drc(self.res.gds, tdc.TOP, self.res.build_dir / "drc", mp=tech.cores())
         self.assertEqual(drc.violations, 0, drc.by_rule)
+
+
+DEF = """VERSION 5.8 ;
+DESIGN tdc_block ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 20000 10000 ) ;
+COMPONENTS 3 ;
+    - u1 tall_inv_1 + PLACED ( 1000 2000 ) N ;
+    - u2 tall_buf_1 + SOURCE DIST + FIXED ( 3000 2000 ) FS ;
+    - f1 tall_fill_1 + SOURCE DIST + PLACED ( 5000 2000 ) N ;
+END COMPONENTS
+END DESIGN
+"""
+
+# as OpenROAD's write_verilog writes it (one port a line, one connection a line, fillers with no pins)
+VERILOG = """module tdc_block (a,
+    y,
+    VDD);
+ input a;
+ output y;
+ inout VDD;
+ wire n1;
+ wire [2:0] c;
+
+ // a comment: what follows it is read
+ tall_inv_1 u1 (.A(a),
+    .Y(n1));
+ tall_buf_1 u2 (.A(n1),
+    .Y(y),
+    .VDD(VDD));
+ tall_dco_cs dco (.C({zero, code1, code0}));
+ tall_fill_1 f1 ();
+endmodule
+"""
+
+TIMING = """# OpenSTA in OpenROAD after global routing
+wns max -0.30
+tns max -0.44
+worst slack max -0.30
+worst slack min 0.86
+"""
+
+
+class UnreadableBlockInput(unittest.TestCase):
+    """The readers behind the block's gates (unplaced instances, block connectivity, route violations,
+    block slack) on small hand-written files: an intact file reads as before; a removed or garbled
+    one raises SilinkError naming it, never a zero or an empty list (issue #38)."""
+
+    def setUp(self):
+        self.tmp = Path(tempfile.mkdtemp(prefix="silink-unreadable-"))
+        self.addCleanup(shutil.rmtree, self.tmp, True)
+
+    def _file(self, name: str, text: str) -> Path:
+        p = self.tmp / name
+        p.write_text(text)
+        return p
+
+    # ---- DEF COMPONENTS (unplaced instances; the placements connectivity probes)
+    def test_intact_def_reads(self):
+        f = self._file("ok.def", DEF)
+        comps, unplaced = openroad.def_components(f)
+        self.assertEqual(comps, {"u1": "tall_inv_1", "u2": "tall_buf_1", "f1": "tall_fill_1"})
+        self.assertEqual(unplaced, [])
+        places = merged.def_placements(f)
+        self.assertEqual(places["u2"], ("tall_buf_1", 3.0, 2.0, "FS"))
+        self.assertEqual(len(places), 3)
+
+    def test_unplaced_entries_are_counted(self):
+        f = self._file("unplaced.def", DEF.replace("+ PLACED ( 1000 2000 ) N", "+ UNPLACED")
+                       .replace(" + SOURCE DIST + PLACED ( 5000 2000 ) N", " + SOURCE DIST"))
+        self.assertEqual(openroad.def_components(f)[1], ["u1", "f1"])
+        self.assertEqual(set(merged.def_placements(f)), {"u2"})
+
+    def test_def_without_components_raises(self):
+        removed = re.sub(r"COMPONENTS 3 ;.*?END COMPONENTS\n", "", DEF, flags=re.S)
+        for name, text in (("removed", removed), ("misspelt", DEF.replace("COMPONENTS 3 ;", "COMPONENT 3 ;")),
+                           ("no count", DEF.replace("COMPONENTS 3 ;", "COMPONENTS three ;")),
+                           ("no end", DEF.replace("END COMPONENTS", "END COMPONENT"))):
+            with self.subTest(name), self.assertRaisesRegex(SilinkError, r"COMPONENT"):
+                openroad.def_components(self._file(f"{name}.def", text))
+        with self.assertRaisesRegex(SilinkError, r"DEF .*gone\.def is missing"):
+            openroad.def_components(self.tmp / "gone.def")
+
+    def test_def_count_differs_raises(self):
+        f = self._file("count.def", re.sub(r"^ *- f1 .*\n", "", DEF, flags=re.M))
+        with self.assertRaisesRegex(SilinkError, r"declares 3 entries, the section holds 2"):
+            openroad.def_components(f)
+
+    def test_def_garbled_entry_raises(self):
+        for name, old, new in (("no dash", "- u1 tall_inv_1", "u1 tall_inv_1"),
+                               ("no master", "- u1 tall_inv_1 +", "- u1 +"),
+                               ("half a location", "( 1000 2000 ) N", "( 1000 ) N"),
+                               ("bad orientation", "( 1000 2000 ) N", "( 1000 2000 ) X"),
+                               ("garbled status", "+ PLACED ( 1000", "+ PLACD ( 1000"),
+                               ("no plus", "tall_inv_1 + PLACED", "tall_inv_1 PLACED"),
+                               ("two statuses", "+ FIXED ( 3000 2000 ) FS", "+ FIXED ( 3000 2000 ) FS + UNPLACED"),
+                               ("stray semicolon", "( 1000 2000 ) N ;", "( 1000 2000 ) N ; ;"),
+                               ("no semicolon", "( 5000 2000 ) N ;", "( 5000 2000 ) N"),
+                               ("twice", "- u2 tall_buf_1", "- u1 tall_buf_1")):
+            with self.subTest(name):
+                self.assertIn(old, DEF)
+                with self.assertRaisesRegex(SilinkError, r"line \d+: .*COMPONENTS entry"):
+                    openroad.def_components(self._file("garbled.def", DEF.replace(old, new, 1)))
+        with self.assertRaisesRegex(SilinkError, r"UNITS DISTANCE MICRONS"):
+            merged.def_placements(self._file("units.def", DEF.replace("UNITS DISTANCE MICRONS 1000 ;\n", "")))
+
+    def test_empty_block_is_not_all_placed(self):
+        design = tdc.Design(tdc.TOP, [], [], [tdc.Inst("u1", "tall_inv_1", {}), tdc.Inst("u2", "tall_buf_1", {})])
+        fp = tdc.Floorplan(rows=1, core=(4.8, 6.3, 43.2, 12.6), die=(0, 0, 48, 18.9), tap_columns=[4.8, 43.2],
+                           taps_per_column=1, column_w=0.96, tap_pitch=38.4, utilization=0.45)
+        full = {"u1": "tall_inv_1", "u2": "tall_buf_1", "tap_r0_c0_0": tdc.TAP, "tap_r0_c1_0": tdc.TAP,
+                "f1": "tall_fill_1"}
+        self.assertEqual(openroad.missing_components(full, design, fp), [])
+        empty = self._file("empty.def", re.sub(r"COMPONENTS 3 ;.*?END COMPONENTS",
+                                               "COMPONENTS 0 ;\nEND COMPONENTS", DEF, flags=re.S))
+        comps, unplaced = openroad.def_components(empty)
+        self.assertEqual((comps, unplaced), ({}, []))
+        self.assertEqual(len(openroad.missing_components(comps, design, fp)), 4)
+        wrong = dict(full, u2="tall_inv_1", extra="tall_buf_1")
+        self.assertEqual(openroad.missing_components(wrong, design, fp),
+                         ["u2: tall_inv_1 in the DEF, not tall_buf_1", "extra (tall_buf_1): not in the design"])
+
+    # ---- routed Verilog (block connectivity, the block's CDL)
+    def test_intact_verilog_reads(self):
+        ports, insts = merged.parse_verilog_netlist(VERILOG)
+        self.assertEqual(ports, ["a", "y", "VDD"])
+        self.assertEqual(insts, {"u1": ("tall_inv_1", {"A": "a", "Y": "n1"}),
+                                 "u2": ("tall_buf_1", {"A": "n1", "Y": "y", "VDD": "VDD"}),
+                                 "dco": ("tall_dco_cs", {"C[0]": "code0", "C[1]": "code1", "C[2]": "zero"}),
+                                 "f1": ("tall_fill_1", {})})
+
+    def test_garbled_verilog_raises(self):
+        for name, old, new in (("no comma", ".A(a),\n    .Y(n1)", ".A(a)\n    .Y(n1)"),
+                               ("positional", "(.A(a),\n    .Y(n1))", "(a, n1)"),
+                               ("no parentheses", "u1 (.A(a),\n    .Y(n1))", "u1 .A(a), .Y(n1)"),
+                               ("garbled pin", ".Y(n1))", ".Y n1)"),
+                               ("trailing comma", ".Y(n1))", ".Y(n1),)"),
+                               ("pin twice", ".Y(n1))", ".Y(n1), .A(a))"),
+                               ("assign", " wire n1;", " wire n1;\n assign y = n1;"),
+                               ("keyword", " wire n1;", " wirre n1;"),
+                               ("named twice", "tall_buf_1 u2", "tall_buf_1 u1"),
+                               ("after endmodule", "endmodule\n", "endmodule\nmodule x ();\nendmodule\n")):
+            with self.subTest(name):
+                self.assertIn(old, VERILOG)
+                with self.assertRaisesRegex(SilinkError, r"routed\.v"):
+                    merged.parse_verilog_netlist(VERILOG.replace(old, new, 1), "routed.v")
+        # the error names the line
+        with self.assertRaisesRegex(SilinkError, r"routed\.v line 11 \(u1\): cannot read the connection"):
+            merged.parse_verilog_netlist(VERILOG.replace(" tall_inv_1 u1 (", " tall_inv_1 u1 ((", 1), "routed.v")
+        with self.assertRaisesRegex(SilinkError, r"routed\.v line 7: cannot read the statement 'wirre n1'"):
+            merged.parse_verilog_netlist(VERILOG.replace(" wire n1;", " wirre n1;", 1), "routed.v")
+
+    def test_verilog_without_instances_raises(self):
+        text = re.sub(r"^ tall_\w+ \w+ \(.*?\);\n", "", VERILOG, flags=re.S | re.M)
+        self.assertNotIn("tall_", text)
+        with self.assertRaisesRegex(SilinkError, r"has no instance"):
+            merged.parse_verilog_netlist(text)
+        with self.assertRaisesRegex(SilinkError, r"no 'module name \(ports\);'"):
+            merged.parse_verilog_netlist(VERILOG.replace("module tdc_block", "modul tdc_block"))
+
+    def test_connectivity_pins_are_all_checked(self):
+        from silink.views.lef_text import LefMacro, LefPin
+        box = [("Metal1", 0.0, 0.0, 0.2, 0.2)]
+        pin = lambda n, use="SIGNAL": LefPin(n, use=use, shapes=list(box))
+        macros = {"tall_inv_1": LefMacro("tall_inv_1", pins={"A": pin("A"), "Y": pin("Y"), "VDD": pin("VDD", "POWER")}),
+                  "tall_buf_1": LefMacro("tall_buf_1", pins={"A": pin("A"), "Y": pin("Y"), "VDD": pin("VDD", "POWER")})}
+        _, insts = merged.parse_verilog_netlist(VERILOG)
+        insts = {n: insts[n] for n in ("u1", "u2")}
+        places = {"u1": ("tall_inv_1", 1.0, 2.0, "N"), "u2": ("tall_buf_1", 3.0, 2.0, "FS")}
+        self.assertEqual(merged.expected_pins(insts, macros, places),
+                         {("u1", "A"): "a", ("u1", "Y"): "n1", ("u1", "VDD"): "VDD",
+                          ("u2", "A"): "n1", ("u2", "Y"): "y", ("u2", "VDD"): "VDD"})
+        cases = {"a LEF pin the Verilog lacks": (r"u1: LEF pins \['Y'\] of tall_inv_1 have no net",
+                                                 dict(insts, u1=("tall_inv_1", {"A": "a"})), macros, places),
+                 "a Verilog pin the LEF lacks": (r"u1: Verilog pins \['B'\] are not pins",
+                                                 dict(insts, u1=("tall_inv_1", {"A": "a", "Y": "n1", "B": "x"})),
+                                                 macros, places),
+                 "a cell the LEF lacks": (r"u2: cell tall_buf_1 is not in the LEF", insts,
+                                          {"tall_inv_1": macros["tall_inv_1"]}, places),
+                 "an instance the DEF lacks": (r"u2: not placed in the DEF", insts, macros, {"u1": places["u1"]}),
+                 "another cell in the DEF": (r"u2: tall_inv_1 in the DEF", insts, macros,
+                                             dict(places, u2=("tall_inv_1", 3.0, 2.0, "FS"))),
+                 "a supply on another net": (r"supply pin VDD on net n1",
+                                             dict(insts, u2=("tall_buf_1", {"A": "n1", "Y": "y", "VDD": "n1"})),
+                                             macros, places)}
+        for name, (pattern, i, m, pl) in cases.items():
+            with self.subTest(name), self.assertRaisesRegex(SilinkError, pattern):
+                merged.expected_pins(i, m, pl)
+        bare = dict(macros, tall_inv_1=LefMacro("tall_inv_1", pins={"A": LefPin("A"), "Y": pin("Y"),
+                                                                     "VDD": pin("VDD", "POWER")}))
+        with self.assertRaisesRegex(SilinkError, r"pin A of tall_inv_1 has no rectangle"):
+            merged.expected_pins(insts, bare, places)
+
+    # ---- the router's violations
+    def test_route_violations(self):
+        log = "[INFO DRT-0199]   Number of violations = 3.\n[INFO DRT-0199]   Number of violations = 0.\n"
+        self.assertEqual(openroad.route_violations(log, self._file("empty.rpt", "")), 0)
+        rpt = "  violation type: Short\n    srcs: net1 net2\n  violation type: Metal2.Spacing\n    srcs: net3\n"
+        self.assertEqual(openroad.route_violations(log, self._file("two.rpt", rpt)), 2)
+        with self.assertRaisesRegex(SilinkError, r"DRC report .*gone\.rpt is missing"):
+            openroad.route_violations(log, self.tmp / "gone.rpt")
+        with self.assertRaisesRegex(SilinkError, r"no 'violation type' entry"):
+            openroad.route_violations(log, self._file("garbled.rpt", rpt.replace("violation type", "violaton typ")))
+        with self.assertRaisesRegex(SilinkError, r"no violation count"):
+            openroad.route_violations("Number of violatons = 0.\n", self._file("empty.rpt", ""))
+
+    # ---- the block's slack
+    def test_slack_reads_every_number_form(self):
+        for text, want in (("-0.30", -0.30), ("0.86", 0.86), ("-1.25e-01", -0.125), ("1.25e-01", 0.125),
+                           ("+2.5E+00", 2.5), ("-3", -3.0), (".5", 0.5)):
+            with self.subTest(text):
+                f = self._file("t.rpt", TIMING.replace("worst slack max -0.30", f"worst slack max {text}"))
+                self.assertEqual(openroad.worst_slack(f, "max"), want)
+        f = self._file("ok.rpt", TIMING)
+        self.assertEqual((openroad.worst_slack(f, "max"), openroad.worst_slack(f, "min")), (-0.30, 0.86))
+
+    def test_unreadable_slack_raises(self):
+        for name, new in (("garbled number", "worst slack max -0.3x"), ("no number", "worst slack max"),
+                          ("INF", "worst slack max INF"), ("two numbers", "worst slack max -0.3 0.1"),
+                          ("twice", "worst slack max -0.30\nworst slack max 0.1"), ("removed", ""),
+                          ("garbled keyword", "worst slak max -0.30")):
+            with self.subTest(name), self.assertRaisesRegex(SilinkError, r"t\.rpt.*'worst slack max"):
+                openroad.worst_slack(self._file("t.rpt", TIMING.replace("worst slack max -0.30", new)), "max")
+        with self.assertRaisesRegex(SilinkError, r"timing report .*gone\.rpt is missing"):
+            openroad.worst_slack(self.tmp / "gone.rpt", "min")
 
 
 class RealLibrary(unittest.TestCase):
