@@ -1,5 +1,6 @@
 """Guard-ring QA (silink.signoff.ringqa): clean tall cells have closed, strapped rings; planted gaps and an
-unstrapped side are found where they were made."""
+unstrapped side are found where they were made; a cell that cannot show a ring it must carry (empty, a
+ring layer gone) fails."""
 from __future__ import annotations
 
 import shutil
@@ -11,11 +12,13 @@ from pathlib import Path
 
 import klayout.db as db
 
+from silink.errors import SilinkError
 from silink.flow import build
 from silink.kit import tech
 from silink.signoff import ringqa
+from silink.tall.cells import TALL_CELLS
 from silink.tall.cells.tall_inv import TallBuf1, TallInv1
-from silink.tall.cells.tall_phys import TallTap
+from silink.tall.cells.tall_phys import TallFill1, TallTap
 
 CELLS = (TallInv1, TallBuf1, TallTap)
 PLACES = ("ptap_side", "ntap_top", "ptap_mid")
@@ -30,11 +33,34 @@ def _activ_at(gds: Path, cell: str, x: float, y: float) -> bool:
     return not (reg & db.Region(p)).is_empty()
 
 
+def _edited(src: Path, cell: str, dst: Path, layer: str, keep: db.Box | None = None, drop: bool = False) -> Path:
+    """A copy of `cell` with `layer`'s shapes cleared (those inside `keep` left), or with the layer
+    itself dropped from the layout (`drop`)."""
+    ly = db.Layout()
+    ly.read(str(src))
+    top = ly.cell(cell)
+    top.flatten(True)
+    li = ly.find_layer(*tech.layer(layer))
+    if drop:
+        ly.delete_layer(li)
+    else:
+        left = db.Region(top.shapes(li)) & db.Region(keep) if keep else db.Region()
+        top.shapes(li).clear()
+        top.shapes(li).insert(left)
+    ly.write(str(dst))
+    return dst
+
+
+def _kinds(breaks) -> list[tuple[str, str]]:
+    return [(b.ring, b.kind) for b in breaks]
+
+
 class RingQA(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.tmp = Path(tempfile.mkdtemp(prefix="ringqa-"))
         cls.gds = {c.name: build.layout(c(), cls.tmp / c.name).gds for c in CELLS}
+        cls.fill = build.layout(TallFill1(), cls.tmp / TallFill1.name).gds
 
     @classmethod
     def tearDownClass(cls):
@@ -98,6 +124,54 @@ class RingQA(unittest.TestCase):
                 self.assertIn("left strip", breaks[0].detail)
                 self.assertLessEqual(abs(breaks[0].x - 0.17), 0.5)
 
+    def test_empty_cell_has_no_ring(self):
+        for name in self.gds:
+            with self.subTest(cell=name):
+                ly = db.Layout()
+                ly.dbu = tech.DBU
+                ly.create_cell(name)
+                out = self.tmp / f"{name}_empty.gds"
+                ly.write(str(out))
+                breaks = ringqa.ring_breaks(out, name)
+                self.assertEqual(_kinds(breaks), [("ptap", "no ring"), ("ntap", "no ring")])
+                self.assertIn("layout has no Activ, pSD layer", breaks[0].detail)
+
+    def test_ring_layer_removed_is_no_ring(self):
+        """Activ (both rings) or one ring's implant dropped from the layout, or Activ's shapes cleared
+        with the layer left: every ring it takes is a break."""
+        cases = (("Activ", True, ["ptap", "ntap"]), ("Activ", False, ["ptap", "ntap"]),
+                 ("pSD", True, ["ptap"]), ("nSD", True, ["ntap"]))
+        for name, gds in self.gds.items():
+            for layer, drop, rings in cases:
+                with self.subTest(cell=name, layer=layer, drop=drop):
+                    out = _edited(gds, name, self.tmp / f"{name}_no_{layer}_{drop}.gds", layer, drop=drop)
+                    breaks = ringqa.ring_breaks(out, name)
+                    self.assertEqual(sorted({b.ring for b in breaks}), sorted(rings), [str(b) for b in breaks])
+                    for ring in rings:       # each lost ring is "no ring" (around the devices, or the cell's own)
+                        self.assertIn((ring, "no ring"), _kinds(breaks))
+                    if drop:
+                        self.assertIn(f"no {layer}", " ".join(b.detail for b in breaks))
+
+    def test_tap_cell_with_one_plain_strip_is_no_ring(self):
+        """tall_tap's Activ cut down to its VSS rail strip: a plain rectangle, no loop; the ntap is gone."""
+        out = _edited(self.gds["tall_tap"], "tall_tap", self.tmp / "tap_rail_only.gds", "Activ",
+                      keep=db.Box(-1000, -1000, 10000, 100))
+        breaks = ringqa.ring_breaks(out, "tall_tap")
+        self.assertEqual(_kinds(breaks), [("ptap", "no ring"), ("ntap", "no ring")])
+        self.assertIn("enclose nothing", breaks[0].detail)
+
+    def test_tapless_cells_are_declared(self):
+        """The fills are the only tall cells without the row template's rings; a fill's layout passes
+        as tapless and fails where rings are expected."""
+        self.assertEqual(sorted(c.name for c in TALL_CELLS if c.rings != ringqa.RINGS),
+                         ["tall_fill_1", "tall_fill_2", "tall_fill_4"])
+        self.assertTrue(all(c.rings == () for c in TALL_CELLS if c.rings != ringqa.RINGS))
+        self.assertEqual(ringqa.ring_breaks(self.fill, TallFill1.name, TallFill1.rings), [])
+        self.assertEqual(_kinds(ringqa.ring_breaks(self.fill, TallFill1.name)),
+                         [("ptap", "no ring"), ("ntap", "no ring")])
+        with self.assertRaises(SilinkError):
+            ringqa.ring_breaks(self.fill, TallFill1.name, ("ptap", "nwell"))
+
     def test_cli_exit_status(self):
         name = "tall_inv_1"
         ok = subprocess.run([sys.executable, "-m", "silink.signoff.ringqa", str(self.gds[name]), name],
@@ -109,6 +183,14 @@ class RingQA(unittest.TestCase):
                              cwd=ROOT, capture_output=True, text=True)
         self.assertEqual(bad.returncode, 1, bad.stdout + bad.stderr)
         self.assertIn("ntap ring: gap", bad.stdout)
+        fill = subprocess.run([sys.executable, "-m", "silink.signoff.ringqa", str(self.fill), TallFill1.name],
+                              cwd=ROOT, capture_output=True, text=True)       # tapless by its declaration
+        self.assertEqual(fill.returncode, 0, fill.stdout + fill.stderr)
+        bare = _edited(self.gds[name], name, self.tmp / "cli_no_activ.gds", "Activ", drop=True)
+        bare = subprocess.run([sys.executable, "-m", "silink.signoff.ringqa", str(bare), name],
+                              cwd=ROOT, capture_output=True, text=True)
+        self.assertEqual(bare.returncode, 1, bare.stdout + bare.stderr)
+        self.assertIn("ptap ring: no ring", bare.stdout)
 
 
 if __name__ == "__main__":

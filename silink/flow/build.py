@@ -167,7 +167,7 @@ def checked(ph: Physical) -> Physical:
     ph.pex = extraction.extract(ph.gds, cell.name, workdir / "pex", canonical=is_tall(cell))
     t2 = time.monotonic()
     if is_tall(cell):
-        ph.ring = ringqa.ring_breaks(ph.gds, cell.name)
+        ph.ring = ringqa.ring_breaks(ph.gds, cell.name, cell.rings)
     ph.seconds.update({"lvs": t1 - t0, "pex": t2 - t1, "ring": time.monotonic() - t2})
     return ph
 

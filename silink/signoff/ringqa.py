@@ -33,9 +33,16 @@ what remains (measured: a 3 um cut of a 1.83 um side is reported 0.38 um off its
 
 Cells without transistors (tap, fill): each hole of a tap polygon is checked as a ring (strapping).
 A tap kind that has no hole and is not one plain rectangle is taken to be a broken ring: its
-frame is searched from the centre of its bounding box. Fill cells (no tap at all) report nothing.
+frame is searched from the centre of its bounding box.
+
+Expected rings (`rings`, the row template's ptap and ntap rings unless the cell is declared
+tapless, `TallCell.rings`): a ring kind with no tap at all (a missing layer, an empty cell), or one
+whose tap has no hole and nothing else reports on it (no device outside a hole, one plain
+rectangle), is a ``no ring`` break, so a layout that cannot show its ring fails. A tapless cell
+(fill) reports only on the tap it has (none: nothing).
 
 CLI: ``python -m silink.signoff.ringqa GDS CELL`` prints the breaks; exit status 1 when there are any.
+The rings expected are the cell's declaration when CELL is a library cell, else both.
 Also `plant_ring_gap`, which cuts a gap through one ring strip of a copy of a layout (for tests).
 """
 from __future__ import annotations
@@ -51,6 +58,8 @@ from silink.errors import SilinkError
 from silink.kit import tech
 
 RING_OF = {"ptap": "nmos", "ntap": "pmos"}
+RINGS = ("ptap", "ntap")         # the row template's rings, both in every cell that is not tapless
+LAYERS_OF = {"ptap": ("Activ", "pSD"), "ntap": ("Activ", "nSD", "NWell")}   # what a ring is made of
 
 
 @dataclass(frozen=True)
@@ -93,10 +102,13 @@ class Shapes:
         if top is None:
             raise SilinkError(f"{gds}: no cell '{cell}'")
         self.dbu = ly.dbu
+        self.bbox = top.bbox()
+        self.missing: list[str] = []        # layers the layout does not hold (read as empty)
 
         def get(name: str) -> db.Region:
             li = ly.find_layer(*tech.layer(name))
             if li is None:
+                self.missing.append(name)
                 return db.Region()
             return db.Region(top.begin_shapes_rec(li)).merged()
         act, psd, nsd, nw, poly = (get(n) for n in ("Activ", "pSD", "nSD", "NWell", "GatPoly"))
@@ -198,8 +210,26 @@ def _gaps(sh: Shapes, ring: str, fr: Frame) -> list[Break]:
     return out
 
 
-def ring_breaks(gds: Path, cell: str) -> list[Break]:
-    """Every break of the ptap and ntap rings of `cell` in `gds` (see the module docstring)."""
+def _absent(sh: Shapes, ring: str) -> str:
+    """The layers of `ring` the layout does not hold, as words ("" when it holds them all)."""
+    missing = [n for n in LAYERS_OF[ring] if n in sh.missing]
+    return f"layout has no {', '.join(missing)} layer" if missing else ""
+
+
+def _no_ring(sh: Shapes, ring: str) -> Break:
+    """An expected ring of which the layout shows no closed loop, at the cell's centre."""
+    c = sh.bbox.center()
+    why = _absent(sh, ring) or (f"no {ring} shapes" if sh.tap[ring].is_empty() else
+                                f"the {ring} shapes enclose nothing")
+    return Break(ring, "no ring", sh.um(c.x), sh.um(c.y), f"(the cell must carry its {ring} ring: {why})")
+
+
+def ring_breaks(gds: Path, cell: str, rings: tuple[str, ...] = RINGS) -> list[Break]:
+    """Every break of the ptap and ntap rings of `cell` in `gds` (see the module docstring); `rings`
+    are the kinds the cell must carry (none for a tapless cell)."""
+    bad = [r for r in rings if r not in RING_OF]
+    if bad:
+        raise SilinkError(f"unknown ring kind(s) {bad}: of {sorted(RING_OF)}")
     sh = Shapes(Path(gds), cell)
     out: list[Break] = []
     for ring in ("ptap", "ntap"):
@@ -219,12 +249,15 @@ def ring_breaks(gds: Path, cell: str) -> list[Break]:
                     next(tap.each()).num_points() != 4:
                 c = tap.bbox().center()
                 seeds.append((db.Box(c.x - 1, c.y - 1, c.x + 1, c.y + 1), False))
+        if ring in rings and not seeds:
+            out.append(_no_ring(sh, ring))
         for seed, closed in seeds:
             fr = _frame(tap, seed)
             if fr is None:
                 c = seed.center()
+                why = _absent(sh, ring)
                 out.append(Break(ring, "no ring", sh.um(c.x), sh.um(c.y),
-                                 f"(no {ring} around the {RING_OF[ring]} devices)"))
+                                 f"(no {ring} around the {RING_OF[ring]} devices{': ' + why if why else ''})"))
                 continue
             gaps = [] if closed else _gaps(sh, ring, fr)
             out += gaps
@@ -310,7 +343,8 @@ def main(argv: list[str] | None = None) -> int:
         print("usage: python -m silink.signoff.ringqa GDS CELL", file=sys.stderr)
         return 2
     try:
-        breaks = ring_breaks(Path(argv[0]), argv[1])
+        from silink import libraries
+        breaks = ring_breaks(Path(argv[0]), argv[1], getattr(libraries.CELLS.get(argv[1]), "rings", RINGS))
     except SilinkError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

@@ -23,6 +23,8 @@ class TallCell(Cell):
     caps: ClassVar[list[str]] = []
     # pins pinned on a reserved row track rather than the pin grid
     min_sites: ClassVar[int] = 1
+    # the row template's rings the cell carries (guard-ring QA, ringqa.ring_breaks): () = tapless
+    rings: ClassVar[tuple[str, ...]] = ("ptap", "ntap")
 
     def device_options(self) -> dict[str, dict]:
         return device_options(self.sch, self.columns)

@@ -37,6 +37,7 @@ class _Fill(TallCell):
     summary = "fill cell (tapless): rails, NWell, reserved tracks"
     pins = {"VDD": "power", "VSS": "ground"}
     sites = 1
+    rings = ()
 
     def schematic(self) -> str:
         return f".SUBCKT {self.name} VDD VSS\n.ENDS {self.name}\n"

@@ -461,7 +461,8 @@ Each tall cell, in every build (`silink/flow/build.py`, `silink/characterize/tal
   extraction (parasitic C; the capacitor lines sorted, because Magic writes them in a different
   order from run to run and the simulator's sums then move in the 10th digit);
 - guard-ring QA (`silink/signoff/ringqa.py`): every break of a ptap/ntap ring (gap, unstrapped side, device
-  outside its ring); zero required;
+  outside its ring, and a ring the cell must carry but does not show: no tap, a missing ring layer, an
+  empty cell; only the fills are declared tapless, `TallCell.rings`); zero required;
 - function at tt (mos_tt/res_typ, 1.2 V, 25 C) and ss (mos_ss/res_wcs, 1.08 V, 125 C), the PVT of
   the two Liberty files: ngspice on the extracted netlist, full-swing PWL inputs (50 ps edges),
   every output loaded by 10 fF, against the cell's Verilog model `silink/tall/cells/<cell>.v` in
