@@ -1,7 +1,8 @@
 """The tall CMOS library `silink_tall` as `make` builds it (the shared build of tests/support.py):
 committed LEF, Liberty and reports equal the regenerated ones; every cell is DRC/LVS clean, has
 closed rings and works against its model; the Liberty tables agree with fresh simulations; the
-abutment array and the TDC block are clean; and the checks fail on damaged copies."""
+abutment array and the TDC block are clean; and the checks fail on damaged copies. DevicelessExtraction
+(no shared build): the device-less check reads its extracted netlist strictly."""
 from __future__ import annotations
 
 import re
@@ -12,11 +13,12 @@ from silink import libraries
 from silink.blocks import lef_read
 from silink.characterize import nldm, tall_function
 from silink.characterize.bench import Context
+from silink.errors import SilinkError
 from silink.flow import build
 from silink.kit import corners, tech
 from silink.layout import array
 from silink.layout.builder import Box
-from silink.signoff import damage, kitlvs, ringqa
+from silink.signoff import damage, extraction, kitlvs, ringqa
 from silink.tall import row
 from silink.views import liberty
 
@@ -186,6 +188,73 @@ class TallLibrary(unittest.TestCase):
         self.assertTrue(b.lvs_pass, b.lvs_outcome)
         self.assertEqual(b.route_violations, 0)
         self.assertTrue((self.out / "reports/tall_block.md").exists())
+
+
+class DevicelessExtraction(unittest.TestCase):
+    """tall_function.deviceless_check on the Magic extractions of tall_tap and tall_fill_1 drawn here (no
+    shared build), intact and edited: a netlist it cannot read is an error, never no devices."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.dir = workdir() / "deviceless"
+        cls.pex = {}
+        for n in ("tall_tap", "tall_fill_1"):
+            gds = build.layout(libraries.get(n)(), cls.dir / n).gds
+            cls.pex[n] = extraction.extract(gds, n, cls.dir / n / "pex", canonical=True)
+
+    def check(self, n: str, text: str | None = None):
+        net = self.pex[n]
+        if text is not None:
+            net = self.dir / f"{n}_{self.id().split('.')[-1]}.spice"
+            net.write_text(text)
+        return tall_function.deviceless_check(Context({n: net}, self.dir / "work"), libraries.get(n)())
+
+    def edited(self, n: str, body: str) -> str:
+        """The intact extraction with `body` lines put just before its `.ends`."""
+        text = self.pex[n].read_text()
+        self.assertEqual(text.count("\n.ends"), 1)
+        return text.replace("\n.ends", f"\n{body}\n.ends")
+
+    def test_intact_extraction_passes(self):
+        for n in self.pex:
+            with self.subTest(n):
+                text = self.pex[n].read_text()
+                self.assertRegex(text, r"\nC0 VDD VSS ")       # Magic's parasitic capacitors are there
+                c = self.check(n)
+                self.assertTrue(c.passed, c.detail)
+                self.assertIn("0 devices, ports VSS VDD", c.detail)
+
+    def test_cut_before_ends_raises(self):
+        for n in self.pex:
+            with self.subTest(n):
+                text = self.pex[n].read_text()
+                with self.assertRaisesRegex(SilinkError, "no .ends"):
+                    self.check(n, text[:text.index(".ends")])
+        with self.assertRaisesRegex(SilinkError, "'.subckt tall_tap' lines"):
+            self.check("tall_tap", self.pex["tall_tap"].read_text().replace(".subckt tall_tap", ".subckt other"))
+
+    def test_blank_comment_and_continuation_lines_are_no_device(self):
+        c = self.check("tall_tap", self.edited("tall_tap", "\n   \n* a comment\nC99 VDD\n+ VSS 0.1f $ **FLOATING\n"))
+        self.assertTrue(c.passed, c.detail)
+        self.assertIn("0 devices", c.detail)
+
+    def test_garbled_line_raises(self):
+        for bad in ("0.1f VDD VSS", "%% garbled", "X1 VDD", ".include other.spice", "$ VDD VSS", ".ends other"):
+            with self.subTest(bad):
+                with self.assertRaisesRegex(SilinkError, re.escape(bad)):
+                    self.check("tall_tap", self.edited("tall_tap", bad))
+
+    def test_every_element_line_counts_as_a_device(self):
+        """A transistor (X, and one split over a + line), a MOS, a resistor with a plain value, a C with a
+        model (a cap_cmim), an inductor, a diode: each one device; a parasitic C none."""
+        for line in ("X9 VDD VSS VSS VSS sg13_lv_nmos w=0.74u l=0.13u", "X9 VDD VSS\n+ VSS VSS sg13_lv_nmos",
+                     "M1 VDD VSS VSS VSS sg13_lv_pmos w=1u l=0.13u", "R1 VDD VSS 0.01", "C9 VDD VSS cap_cmim w=1u l=1u",
+                     "L1 VDD VSS 1n", "D1 VSS VDD dantenna"):
+            for n in self.pex:
+                with self.subTest(cell=n, line=line):
+                    c = self.check(n, self.edited(n, line))
+                    self.assertFalse(c.passed, c.detail)
+                    self.assertIn("1 devices", c.detail)
 
 
 if __name__ == "__main__":

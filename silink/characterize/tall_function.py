@@ -17,7 +17,8 @@ ss = mos_ss/res_wcs at 1.08 V, 125 C; the PVT of the typical and the slow Libert
 - constant cells (ties: outputs but no inputs): DC operating point, each output against the
   model's constant (within gates.TALL_LEVEL of VDD).
 - device-less cells (tap, fills): nothing to simulate. Recorded check: the extracted netlist
-  holds no device and VDD and VSS are separate nets in it. (Their LVS is run on a wrapper, see
+  (read strictly, `extracted_devices`: its `.ends` required, an unknown line an error) holds no
+  device but Magic's parasitic capacitors, and VDD and VSS are separate nets in it. (Their LVS is run on a wrapper, see
   `array.lvs_wrapper`.)
 - Liberty: `nldm.characterize` at "typical" and "slow" with the cell's CharSpec
   (`char_spec`), then one arc re-simulated off the table grid (RESIM_POINT) against the written
@@ -296,14 +297,51 @@ def deviceless_verdict(devices: int, ports: list[str]) -> Check:
                           (gates.DEVICELESS, (devices,)), (gates.SUPPLIES_APART, (missing,)))
 
 
+_NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*")      # a SPICE value: 0.41698f, 0, 1e-15
+
+
+def extracted_devices(net: Path, name: str) -> tuple[list[str], list[str]]:
+    """The ports and the device lines of `.subckt name` in a Magic-extracted netlist, read strictly:
+    the subcircuit and its `.ends` are required; blank lines, `*` comments and ` $` tail comments
+    are skipped and `+` lines joined. A parasitic capacitor (`C<n> a b <value>`, what Magic writes for
+    every cell) is no device; every other element line (any letter: X, M, R, C with a model, L, ...)
+    is one. Any other line (a dot line but `.ends`, an element with fewer than two nodes, a line not
+    starting with a letter) is a SilinkError naming it."""
+    lines: list[tuple[int, str]] = []           # (line number, logical line)
+    for k, raw in enumerate(net.read_text().splitlines(), 1):
+        line = re.split(r"\s\$", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise SilinkError(f"{net}:{k}: continuation line with nothing to continue: {raw!r}")
+            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:]}")
+        else:
+            lines.append((k, line))
+    starts = [i for i, (_, l) in enumerate(lines)
+              if l.split()[0].lower() == ".subckt" and len(l.split()) > 1 and l.split()[1].lower() == name.lower()]
+    if len(starts) != 1:
+        raise SilinkError(f"{net}: {len(starts)} '.subckt {name}' lines (one required)")
+    ports = lines[starts[0]][1].split()[2:]
+    devices = []
+    for k, line in lines[starts[0] + 1:]:
+        tok = line.split()
+        if tok[0].lower() == ".ends":
+            if len(tok) > 1 and tok[1].lower() != name.lower():
+                raise SilinkError(f"{net}:{k}: '.subckt {name}' closed by {line!r}")
+            return ports, devices
+        if not tok[0][0].isalpha() or len(tok) < 3:
+            raise SilinkError(f"{net}:{k}: not an element line of '.subckt {name}': {line!r}")
+        if not (tok[0][0] in "Cc" and len(tok) == 4 and _NUMBER.fullmatch(tok[3])):
+            devices.append(line)
+    raise SilinkError(f"{net}: '.subckt {name}' has no .ends (the netlist is cut short)")
+
+
 def deviceless_check(ctx: Context, cell) -> Check:
-    """Nothing to simulate: the extraction holds no device, and VDD and VSS are separate nets."""
-    net = ctx.netlist(cell.name)
-    text = net.read_text()
-    m = re.search(r"^\.subckt\s+%s\b(.*?)^\.ends" % re.escape(cell.name), text, re.S | re.M | re.I)
-    body = m.group(1).splitlines()[1:] if m else []
-    devices = [l for l in body if l[:1].upper() in "XMRQD"]
-    return deviceless_verdict(len(devices), sim.subckt_ports(net, cell.name))
+    """Nothing to simulate: the extraction holds no device (extracted_devices), and VDD and VSS are
+    separate nets."""
+    ports, devices = extracted_devices(ctx.netlist(cell.name), cell.name)
+    return deviceless_verdict(len(devices), ports)
 
 
 # --------------------------------------------------------------------------- Liberty

@@ -497,7 +497,9 @@ their A/Y labels renamed A1/Y1, A2/Y2), so that VDD and VSS are named only on th
 against the schematic of the two inverters on VDD/VSS. It passes only if the cell's rails carry
 both supplies from one inverter to the other and keep them apart (a cut rail fails: tested). They
 have nothing to simulate: the recorded check is that their extraction holds no device and VDD and
-VSS are separate nets in it. They are physical-only cells: not in the Liberty files.
+VSS are separate nets in it (read strictly: its `.subckt` and `.ends` required; every element line but
+Magic's parasitic capacitors `C<n> a b <value>` is a device; a line it does not know is an error).
+They are physical-only cells: not in the Liberty files.
 
 **Library-wide** (every build of the tall cells): the tall abutment array (`array.tall_abutment`):
 a sequence in which every cell stands beside every cell (itself included) once, in four rows as
