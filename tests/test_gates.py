@@ -14,6 +14,7 @@ import numpy as np
 from silink import libraries
 from silink.acceptance import gate_table, targets, unmet
 from silink.characterize import cml_bench, cml_function, nldm, tall_function, tall_timing
+from silink.cml import kit_reference
 from silink.cml.cells import cml_mux2fb
 from silink.crosscheck import compare
 from silink.flow import build, output
@@ -55,6 +56,18 @@ def _run(expected: str, volts: float) -> cml_function.Run:
     return cml_function.Run(np.array([1e-9]), {"Z": [expected]}, {"Z": np.array([volts])}, 0.0)
 
 
+def _ref_run(right: int, wrong: int) -> cml_function.Run:
+    """A kit reference's run (CMOS output, 2 (v - VDD/2)): `right` samples on the model's side, `wrong`
+    against it, and one the model leaves x (never compared)."""
+    exp = ["1"] * (right + wrong) + ["x"]
+    volts = [0.3] * right + [-0.3] * wrong + [0.3]
+    return cml_function.Run(np.arange(1, len(exp) + 1) * 1e-9, {"Z": exp}, {"Z": np.array(volts)}, 0.0)
+
+
+def _ref_check(right: int, wrong: int):
+    return kit_reference.function_check(kit_reference.references()["sg13g2_mux2_1"], "tt", _ref_run(right, wrong))
+
+
 def _currents(order: str, a, b):
     """cml_dffm's (i1, i2, i3, i4) putting the pair (a, b) of one current gate under test, the other two
     gates comfortably passing."""
@@ -86,10 +99,12 @@ SITES = {
     "function mismatches": lambda g, n: [
         cml_function.function_check(_cell("cml_latch"), "tt", [10, 10], ["mismatch"] * n),
         tall_function.function_verdict(_cell("tall_inv_1"), "tt", 10, ["mismatch"] * n),
+        _ref_check(10, n),
         tall_function.constant_verdict("tt", {"Y": (1.2, "1"), **{f"Z{k}": (0.6, "1") for k in range(n)}}),
         libraries.get("cml_bbpd").sign_check("data_early", "tt", 0.35, "LATE", {"LATE": 3, "EARLY": 0}, ["x"] * n)],
     "function samples": lambda g, n: [cml_function.function_check(_cell("cml_latch"), "tt", [n, n], []),
-                                      tall_function.function_verdict(_cell("tall_inv_1"), "tt", n, [])],
+                                      tall_function.function_verdict(_cell("tall_inv_1"), "tt", n, []),
+                                      _ref_check(n, 0)],
     "buffer polarity": lambda g, mv: [cml_bench.polarity_check("tt", mv)],
     "bbpd wanted pulses": lambda g, n: [libraries.get("cml_bbpd").sign_check("data_early", "tt", 0.35, "LATE",
                                                                              {"LATE": n, "EARLY": 0}, [])],
@@ -183,6 +198,17 @@ class BoundaryCases(unittest.TestCase):
             self.assertEqual(cml_bench.resim_verdict(100.0, 100.0 * f).passed, ok, f)
         self.assertFalse(cml_bench.resim_verdict(None, 100.0).passed)       # a cell without a table delay
         self.assertEqual(g.tol, gates.LIBERTY_RESIM.tol)
+
+    def test_kit_reference_model_all_x_fails(self):
+        """A kit reference whose Verilog model gives only x compares nothing: no mismatch, yet a failure
+        (gates.SAMPLES), whatever the circuit did."""
+        run = cml_function.Run(np.arange(1, 6) * 1e-9, {"Z": ["x"] * 5}, {"Z": np.array([0.3, -0.3] * 2 + [0.0])}, 0.0)
+        self.assertEqual((run.errors(), run.compared()), ([], 0))
+        c = kit_reference.function_check(kit_reference.references()["sg13g2_xor2_1"], "ss", run)
+        self.assertFalse(c.passed, c.detail)
+        self.assertIn("0 samples against cml_xor2.v", c.detail)
+        self.assertEqual(c.gates, (gates.MISMATCHES.name, gates.SAMPLES.name, gates.CML_LEVEL.name))
+        self.assertTrue(_ref_check(1, 0).passed)
 
     def test_dco4_swing_holds_every_control_current(self):
         """All three swings inside [stated minimum, maximum]: the largest is held to the maximum (it

@@ -134,18 +134,25 @@ def run_all(cells_built: list[str], pex: dict[str, Path], build_dir: Path,
     return measured, areas, netlists
 
 
+def function_check(ref: KitRef, corner: str, run: cml_function.Run) -> gate.Check:
+    """A kit reference's function at one corner (one run at cml_function.SLOW_PERIOD): no sample
+    against the model wrong (gates.MISMATCHES, each by gates.CML_LEVEL) and at least one compared
+    (gates.SAMPLES: a model that answers only x compares nothing)."""
+    errs = run.errors()
+    return gate.check_all(f"function {corner}", f"{run.compared()} samples against {ref.model}.v"
+                          + (f"; first mismatch: {errs[0]}" if errs else ""),
+                          (gates.MISMATCHES, (len(errs),)), (gates.SAMPLES, (run.compared(),)), also=(gates.CML_LEVEL,))
+
+
 def measure(ref: KitRef, ctx: Context) -> Measured:
-    """Function, delay (the worse of rise and fall), toggle rate (the same definition as its CML
+    """Function (function_check), delay (the worse of rise and fall), toggle rate (the same definition as its CML
     counterpart: the flip-flop's divide-by-two, the others' data rate with an eye of 90 % of the
     stated swing) and the supply current averaged over a run at SUPPLY_RATE_GHZ."""
 
     def one(corner: str) -> Measured:
         m = Measured()
         slow = cml_function.run(ctx, ref, corner, ref.function_stimulus(cml_function.SLOW_PERIOD), "slow")
-        errs = slow.errors()
-        m.checks.append(gate.check_all(f"function {corner}", f"{slow.compared()} samples against {ref.model}.v"
-                                       + (f"; first mismatch: {errs[0]}" if errs else ""),
-                                       (gates.MISMATCHES, (len(errs),)), also=(gates.CML_LEVEL,)))
+        m.checks.append(function_check(ref, corner, slow))
 
         fmax = cml_function.toggle_rate_ghz(ctx, ref, corner)
         at = cml_function.run(ctx, ref, corner, ref.stimulus(ref.rate_to_period(SUPPLY_RATE_GHZ * 1e9)), "supply")
