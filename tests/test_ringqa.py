@@ -183,9 +183,10 @@ class RingQA(unittest.TestCase):
                              cwd=ROOT, capture_output=True, text=True)
         self.assertEqual(bad.returncode, 1, bad.stdout + bad.stderr)
         self.assertIn("ntap ring: gap", bad.stdout)
-        fill = subprocess.run([sys.executable, "-m", "silink.signoff.ringqa", str(self.fill), TallFill1.name],
-                              cwd=ROOT, capture_output=True, text=True)       # tapless by its declaration
-        self.assertEqual(fill.returncode, 0, fill.stdout + fill.stderr)
+        for args, status in (([], 1), (["--tapless"], 0)):        # a fill: tapless only when told
+            fill = subprocess.run([sys.executable, "-m", "silink.signoff.ringqa", str(self.fill), TallFill1.name, *args],
+                                  cwd=ROOT, capture_output=True, text=True)
+            self.assertEqual(fill.returncode, status, fill.stdout + fill.stderr)
         bare = _edited(self.gds[name], name, self.tmp / "cli_no_activ.gds", "Activ", drop=True)
         bare = subprocess.run([sys.executable, "-m", "silink.signoff.ringqa", str(bare), name],
                               cwd=ROOT, capture_output=True, text=True)

@@ -41,8 +41,8 @@ whose tap has no hole and nothing else reports on it (no device outside a hole, 
 rectangle), is a ``no ring`` break, so a layout that cannot show its ring fails. A tapless cell
 (fill) reports only on the tap it has (none: nothing).
 
-CLI: ``python -m silink.signoff.ringqa GDS CELL`` prints the breaks; exit status 1 when there are any.
-The rings expected are the cell's declaration when CELL is a library cell, else both.
+CLI: ``python -m silink.signoff.ringqa GDS CELL [--tapless]`` prints the breaks; exit status 1 when
+there are any. Both rings are expected unless ``--tapless`` (a fill) is given.
 Also `plant_ring_gap`, which cuts a gap through one ring strip of a copy of a layout (for tests).
 """
 from __future__ import annotations
@@ -339,12 +339,11 @@ def plant_ring_gap(src_gds: Path, cell: str, dst_gds: Path, where: str = "ptap_s
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m silink.signoff.ringqa GDS CELL", file=sys.stderr)
+    if len(argv) not in (2, 3) or argv[2:] not in ([], ["--tapless"]):
+        print("usage: python -m silink.signoff.ringqa GDS CELL [--tapless]", file=sys.stderr)
         return 2
     try:
-        from silink import libraries
-        breaks = ring_breaks(Path(argv[0]), argv[1], getattr(libraries.CELLS.get(argv[1]), "rings", RINGS))
+        breaks = ring_breaks(Path(argv[0]), argv[1], () if argv[2:] else RINGS)
     except SilinkError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

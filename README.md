@@ -636,7 +636,7 @@ either).
 | `layout/` | shared layout: `builder` (klayout.db placement, vias, tap rings, pins, prBoundary), `stack` (rows of devices with Metal3 track channels, routed from the schematic's nets), `array` (abutment arrays, the device-less cells' LVS wrapper) |
 | `cell.py` | what a cell is: typed parameters, a hand-written schematic, a layout recipe, a spec, its Verilog model beside its module |
 | `limits/` | every pass/fail limit: `gate` (the kinds of gate and the `Check` they make), `gates` (every gate; see Gates) |
-| `signoff/` | the kit's decks and the judging of every tool run: `toolrun` (the one place that says a run completed), `kitdrc` (also batched), `kitlvs`, `extraction` (Magic), `ringqa` (guard-ring QA; `python -m silink.signoff.ringqa GDS CELL`), `independence` (XOR against the kit's cells), `placement` (the LEF views placed by OpenROAD and merged by OpenROAD-flow-scripts), `damage` (planted faults for the tests), `data/` (the kit's DRC categories) |
+| `signoff/` | the kit's decks and the judging of every tool run: `toolrun` (the one place that says a run completed), `kitdrc` (also batched), `kitlvs`, `extraction` (Magic), `ringqa` (guard-ring QA; `python -m silink.signoff.ringqa GDS CELL [--tapless]`), `independence` (XOR against the kit's cells), `placement` (the LEF views placed by OpenROAD and merged by OpenROAD-flow-scripts), `damage` (planted faults for the tests), `data/` (the kit's DRC categories) |
 | `crosscheck/` | the independent bench (below the characterizer, so it cannot import it): `spice` (its own ngspice runs, `.meas` results), `liberty_text` (its own Liberty reader), `inputs`, `compare` (a reported figure against its re-measurement, judged by the gates), `cml_figures`, `cml_quantities`, `liberty_timing`, `tall_figures` (the four parts), `run` (all of them, `reports/independent.csv`) |
 | `characterize/` | simulation and benches: `sim` (ngspice), `bench` (what every bench shares), `stimuli` (stimuli and the Verilog models' samples), `cml_bench` (buffer, bias, termination), `cml_function` (function and toggle rate of CML logic cells), `tall_function` (function checks and Liberty per tall cell), `tall_timing` (DCO and TDC benches), `nldm_method`, `nldm_decks`, `waves`, `nldm` (Liberty characterization), `boolean` (Liberty functions) |
 | `views/` | `abstract` (LEF and its pin check), `lef_text` (the one LEF reader, also the block flow's), `liberty` (Liberty writer and reader), `csv_tables` (the measured tables' columns) |
