@@ -485,7 +485,8 @@ Each tall cell, in every build (`silink/flow/build.py`, `silink/characterize/tal
   extraction (parasitic C; the capacitor lines sorted, because Magic writes them in a different
   order from run to run and the simulator's sums then move in the 10th digit);
 - guard-ring QA (`silink/signoff/ringqa.py`): every break of a ptap/ntap ring (gap, unstrapped side, device
-  outside its ring); zero required;
+  outside its ring, and a ring the cell must carry but does not show: no tap, a missing ring layer, an
+  empty cell; only the fills are declared tapless, `TallCell.rings`); zero required;
 - function at tt (mos_tt/res_typ, 1.2 V, 25 C) and ss (mos_ss/res_wcs, 1.08 V, 125 C), the PVT of
   the two Liberty files: ngspice on the extracted netlist, full-swing PWL inputs (50 ps edges),
   every output loaded by 10 fF, against the cell's Verilog model `silink/tall/cells/<cell>.v` in
@@ -520,7 +521,9 @@ their A/Y labels renamed A1/Y1, A2/Y2), so that VDD and VSS are named only on th
 against the schematic of the two inverters on VDD/VSS. It passes only if the cell's rails carry
 both supplies from one inverter to the other and keep them apart (a cut rail fails: tested). They
 have nothing to simulate: the recorded check is that their extraction holds no device and VDD and
-VSS are separate nets in it. They are physical-only cells: not in the Liberty files.
+VSS are separate nets in it (read strictly: its `.subckt` and `.ends` required; every element line but
+Magic's parasitic capacitors `C<n> a b <value>` is a device; a line it does not know is an error).
+They are physical-only cells: not in the Liberty files.
 
 **Library-wide** (every build of the tall cells): the tall abutment array (`array.tall_abutment`):
 a sequence in which every cell stands beside every cell (itself included) once, in four rows as
@@ -657,7 +660,7 @@ either).
 | `layout/` | shared layout: `builder` (klayout.db placement, vias, tap rings, pins, prBoundary), `stack` (rows of devices with Metal3 track channels, routed from the schematic's nets), `array` (abutment arrays, the device-less cells' LVS wrapper) |
 | `cell.py` | what a cell is: typed parameters, a hand-written schematic, a layout recipe, a spec, its Verilog model beside its module |
 | `limits/` | every pass/fail limit: `gate` (the kinds of gate and the `Check` they make), `gates` (every gate; see Gates) |
-| `signoff/` | the kit's decks and the judging of every tool run: `toolrun` (the one place that says a run completed), `kitdrc` (also batched), `kitlvs`, `extraction` (Magic), `ringqa` (guard-ring QA; `python -m silink.signoff.ringqa GDS CELL`), `independence` (XOR against the kit's cells), `placement` (the LEF views placed by OpenROAD and merged by OpenROAD-flow-scripts), `damage` (planted faults for the tests), `data/` (the kit's DRC categories) |
+| `signoff/` | the kit's decks and the judging of every tool run: `toolrun` (the one place that says a run completed), `kitdrc` (also batched), `kitlvs`, `extraction` (Magic), `ringqa` (guard-ring QA; `python -m silink.signoff.ringqa GDS CELL [--tapless]`), `independence` (XOR against the kit's cells), `placement` (the LEF views placed by OpenROAD and merged by OpenROAD-flow-scripts), `damage` (planted faults for the tests), `data/` (the kit's DRC categories) |
 | `crosscheck/` | the independent bench (below the characterizer, so it cannot import it): `spice` (its own ngspice runs, `.meas` results), `liberty_text` (its own Liberty reader), `inputs`, `compare` (a reported figure against its re-measurement, judged by the gates), `cml_figures`, `cml_quantities`, `liberty_timing`, `tall_figures` (the four parts), `run` (all of them, `reports/independent.csv`) |
 | `characterize/` | simulation and benches: `sim` (ngspice), `bench` (what every bench shares), `stimuli` (stimuli and the Verilog models' samples), `cml_bench` (buffer, bias, termination), `cml_function` (function and toggle rate of CML logic cells), `tall_function` (function checks and Liberty per tall cell), `tall_timing` (DCO and TDC benches), `nldm_method`, `nldm_decks`, `waves`, `nldm` (Liberty characterization), `boolean` (Liberty functions) |
 | `views/` | `abstract` (LEF and its pin check), `lef_text` (the one LEF reader, also the block flow's), `liberty` (Liberty writer and reader), `csv_tables` (the measured tables' columns) |
