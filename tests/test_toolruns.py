@@ -3,7 +3,9 @@ stopped early is a tool error (toolrun.ToolError, naming its run folder), never 
 
 Crashes are made by stand-ins first on PATH (tests/cases/standin): `klayout` runs the real one and
 kills itself for one chosen deck run (SILINK_CRASH_*), or cuts that run's report (SILINK_TRUNCATE_DECK);
-`ngspice` runs the real one and cuts its data file (SILINK_NGSPICE_CUT). Each crashed DRC case uses a
+`ngspice` runs the real one and cuts its data file (SILINK_NGSPICE_CUT); `magic`, `iverilog`, `vvp`
+and `openroad` (links to silink-standin) run the real one and, for the tool named by
+SILINK_CRASH_TOOL, die of a signal or exit non-zero after it or at once. Each crashed DRC case uses a
 layout whose only violation the crashed deck run finds, so a count taken from what the run left would
 be 0 (or would lack that rule). The SEGV cases kill after the real run: the deck's log, its
 completion line and its report are on disk, and only the exit status tells (what run_drc.py makes of
@@ -13,7 +15,8 @@ the retry, so each must end in the error naming both run folders.
 
 Cost (kept modest for CI on 2 cores): one intact --mp=1 run shared by the judge tests, seven more
 --mp=1 runs of which four stop at once, two --mp=2 pairs stopped at their first fatal line (verify
-stops run_drc.py there rather than running the other tables), seven short LVS runs, five tiny decks.
+stops run_drc.py there rather than running the other tables), seven short LVS runs, five tiny decks,
+about ten Magic extractions of under a second each.
 """
 from __future__ import annotations
 
@@ -29,12 +32,12 @@ import klayout.db as kdb
 
 from silink.characterize import sim
 from silink.kit import tech
-from silink.signoff import kitdrc, kitlvs, placement, toolrun
+from silink.signoff import extraction, kitdrc, kitlvs, placement, toolrun
 from silink.signoff.toolrun import ToolError
 
 STANDIN = Path(__file__).resolve().parent / "cases" / "standin"
 SWITCHES = ("SILINK_CRASH_DECK", "SILINK_CRASH_SIGNAL", "SILINK_CRASH_WHEN", "SILINK_CRASH_ONCE",
-            "SILINK_TRUNCATE_DECK", "SILINK_NGSPICE_CUT")
+            "SILINK_TRUNCATE_DECK", "SILINK_NGSPICE_CUT", "SILINK_CRASH_TOOL", "SILINK_CRASH_EXIT")
 
 
 def standin_env() -> mock._patch_dict:
@@ -86,8 +89,8 @@ class KitDrcCrashes(StandInCase):
     """Kit DRC through the crashing stand-in: --mp=1 and --mp=2, SIGSEGV and SIGKILL."""
 
     def test_stand_in_in_front(self):
-        self.assertEqual(shutil.which("klayout"), str(STANDIN / "klayout"))
-        self.assertEqual(shutil.which("ngspice"), str(STANDIN / "ngspice"))
+        for name in ("klayout", "ngspice", "magic", "iverilog", "vvp", "openroad"):
+            self.assertEqual(shutil.which(name), str(STANDIN / name))
 
     def crashed(self, rule: str, mp: int, **switch) -> str:
         """kitdrc.drc at `mp` on a probe holding only `rule`, the stand-in switched as given: the
@@ -319,6 +322,90 @@ class NgspiceRuns(StandInCase):
     def test_missing_vector(self):
         with self.assertRaisesRegex(ToolError, r"no such vector|lacks the vectors"):
             sim.run(RC_DECK, self.dir / "novec", "rc", ["v(a)", "v(nosuch)"])
+
+
+
+def edited(src: Path, dest: Path, edit) -> Path:
+    """A copy of the file `src` at `dest`, its text passed through `edit` (None: no file at dest)."""
+    text = edit(src.read_text())
+    if text is not None:
+        dest.write_text(text)
+    return dest
+
+
+def cut_before(marker: str):
+    """An edit keeping the text before the first `marker` (which must be in it)."""
+    def edit(text: str) -> str:
+        assert marker in text, marker
+        return text[:text.index(marker)]
+    return edit
+
+
+def half(text: str) -> str:
+    return text[:len(text) // 2]
+
+
+class MagicExtractionRuns(StandInCase):
+    """Magic extraction (signoff.extraction) of the kit's sg13g2_inv_1 through the stand-in `magic`:
+    killed after it wrote the netlist (only the exit status tells: Magic exits 0 on its own
+    failures), killed before it started, an exit code; a cell the GDS lacks; and the judge
+    (check_extraction) on the intact run's log and netlist, each cut or lost."""
+    TOP = "sg13g2_inv_1"
+
+    def setUp(self):
+        super().setUp()
+        self.gds = kit_inv(self.dir / "inv.gds")
+
+    def extract(self, top: str = TOP) -> Path:
+        return extraction.extract(self.gds, top, self.dir / "pex")
+
+    def test_intact(self):
+        text = self.extract().read_text()
+        self.assertRegex(text, r"(?m)^\.subckt sg13g2_inv_1 ")
+        self.assertEqual(len(re.findall(r"(?m)^X\d+ .* sg13_lv_[np]mos ", text)), 2)
+
+    def test_crash_after_it_wrote(self):
+        self.switch(crash_tool="magic", crash_signal="SEGV")
+        with self.assertRaisesRegex(ToolError, r"Magic extraction of sg13g2_inv_1 did not complete "
+                                               r"\(run folder .*\): magic died of signal 11$"):
+            self.extract()
+        self.assertIn("\n.ends", (self.dir / "pex" / "sg13g2_inv_1_pex.spice").read_text())   # it had written it
+
+    def test_killed_before_it_started(self):
+        self.switch(crash_tool="magic", crash_signal="KILL", crash_when="before")
+        with self.assertRaisesRegex(ToolError, r"magic died of signal 9; extract.log lacks 'Extracting .*"
+                                               r"no sg13g2_inv_1_pex.spice"):
+            self.extract()
+
+    def test_exit_code(self):
+        self.switch(crash_tool="magic", crash_exit="1")
+        with self.assertRaisesRegex(ToolError, r"\): exit code 1$"):
+            self.extract()
+
+    def test_cell_not_in_the_gds(self):
+        # Magic exits 0; it says it made a new (empty) cell
+        with self.assertRaisesRegex(ToolError, r"extract.log says 'Creating new cell'.*no sg13g2_nosuch_pex.spice"):
+            self.extract("sg13g2_nosuch")
+
+    def test_judge(self):
+        net = self.extract()
+        run_dir = net.parent
+        log = (run_dir / "extract.log").read_text()
+        extraction.check_extraction(run_dir, self.TOP, 0, log, net)
+        for said, log_edit in [("lacks 'exttospice finished.'", cut_before("exttospice finished.")),
+                               ("lacks 'Extracting sg13g2_inv_1 into", cut_before("Extracting ")),
+                               ("says 'Error while reading cell", lambda t: t + "Error while reading cell\n")]:
+            with self.subTest(said):
+                with self.assertRaisesRegex(ToolError, re.escape(said)):
+                    extraction.check_extraction(run_dir, self.TOP, 0, log_edit(log), net)
+        for name, edit, said in [("lost", lambda t: None, "no lost.spice"), ("empty", lambda t: "", "empty.spice is empty"),
+                                 ("no_ends", cut_before(".ends"), "no_ends.spice: '.subckt sg13g2_inv_1' has no '.ends'"),
+                                 ("half", half, "half.spice: '.subckt sg13g2_inv_1' has no '.ends'"),
+                                 ("head", cut_before(".subckt"), "head.spice holds no '.subckt sg13g2_inv_1'")]:
+            with self.subTest(name):
+                cut = edited(net, self.dir / f"{name}.spice", edit)
+                with self.assertRaisesRegex(ToolError, re.escape(said)):
+                    extraction.check_extraction(run_dir, self.TOP, 0, log, cut)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import subprocess
 from pathlib import Path
 
 from silink.kit import tech
-from silink.signoff.toolrun import ToolError, fatal_lines, raise_problems
+from silink.signoff.toolrun import ToolError, exit_problems, fatal_lines, raise_problems
 
 
 # =========================================================================== Magic extraction
@@ -24,17 +24,17 @@ def check_extraction(run_dir: Path, top: str, returncode: int, log_text: str, ne
     line (MAGIC_ERRORS: 'Cannot open ...', 'Cell ... couldn't be read', 'Creating new cell',
     'There is nothing here to extract', any 'error'); the netlist holds `.subckt <top>` and its
     `.ends`. Raises ToolError listing every problem."""
-    problems = []
-    if returncode != 0:
-        problems.append(f"exit code {returncode}")
+    problems = exit_problems("magic", returncode)
     for need in (f"Extracting {top} into {top}.ext:", "exttospice finished."):
         if need not in log_text:
             problems.append(f"extract.log lacks '{need}'")
     problems += fatal_lines(MAGIC_ERRORS, {"extract.log": log_text})
-    text = netlist.read_text() if netlist.exists() else ""
+    text = netlist.read_text(errors="replace") if netlist.exists() else ""
     m = re.search(r"^\.subckt %s\b" % re.escape(top), text, re.M)
     if not netlist.exists():
         problems.append(f"no {netlist.name}")
+    elif not text.strip():
+        problems.append(f"{netlist.name} is empty")
     elif not m:
         problems.append(f"{netlist.name} holds no '.subckt {top}'")
     elif not re.search(r"^\.ends\b", text[m.end():], re.M):

@@ -44,6 +44,14 @@ def raise_problems(what: str, run_dir: Path, problems: list[str]) -> None:
         raise ToolError(f"{what} did not complete (run folder {run_dir}): " + "; ".join(shown))
 
 
+def exit_problems(tool: str, returncode: int) -> list[str]:
+    """What a run's exit status says is wrong: '<tool> died of signal N' (a crash, a kill), 'exit
+    code N', nothing for 0."""
+    if returncode < 0:
+        return [f"{tool} died of signal {-returncode}"]
+    return [f"exit code {returncode}"] if returncode != 0 else []
+
+
 def fatal_lines(pattern: re.Pattern, texts: dict[str, str], said: str = "") -> list[str]:
     """'<where> says <line>' for the first line of each text that matches `pattern`; a line said
     already (in `said`, or by an earlier text) is not repeated."""

@@ -274,7 +274,7 @@ tool, from the exit code, the logs and the outputs:
 - **Magic extraction** (`check_extraction`): exit code 0 (Magic exits 0 even when it could not read
   the GDS); `Extracting <top> into <top>.ext:` and `exttospice finished.` in its log, no error line
   (`Cannot open`, `couldn't be read`, `Creating new cell`, `nothing here to extract`, any `error`);
-  the netlist holds `.subckt <top>` and its `.ends`.
+  the netlist is not empty and holds `.subckt <top>` and its `.ends`.
 - **ngspice** (`check_ngspice_run`, every `sim.run`): exit code 0; no `Timestep too small`,
   `doAnalyses:`, `simulation(s) aborted`, `solution failed`, `could not be simulated`, `no
   convergence`, `op failed`, `no such vector` or `Error` line (what ngspice-45 prints when a
@@ -301,7 +301,10 @@ second failure is the tool error naming both folders. `tests/test_toolruns.py` p
 stand-ins first on `PATH` (`tests/cases/standin/`): a `klayout` that kills itself with SIGSEGV or
 SIGKILL for one chosen deck run (the main deck, the table `metal1`, `sg13g2_maximal`, the LVS deck),
 with `--mp=1` and `--mp=2`, on a layout whose only violation that run finds; one that cuts a report
-in half; an `ngspice` that exits 0 with its data cut; an LVS log cut before its outcome.
+in half; an `ngspice` that exits 0 with its data cut; an LVS log cut before its outcome; a `magic`
+that dies of SIGSEGV after the real run (all written: only the exit status tells), of SIGKILL before
+it, or exits 1; and the judge on its intact run's log and outputs with the completion line cut, an
+output lost, emptied or cut (`MagicExtractionRuns`, a few seconds).
 
 ## Run time
 
