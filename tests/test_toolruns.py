@@ -16,7 +16,7 @@ the retry, so each must end in the error naming both run folders.
 Cost (kept modest for CI on 2 cores): one intact --mp=1 run shared by the judge tests, seven more
 --mp=1 runs of which four stop at once, two --mp=2 pairs stopped at their first fatal line (verify
 stops run_drc.py there rather than running the other tables), seven short LVS runs, five tiny decks,
-about ten Magic extractions of under a second each.
+about ten Magic extractions and Icarus Verilog runs of under a second each.
 """
 from __future__ import annotations
 
@@ -30,7 +30,7 @@ from unittest import mock
 
 import klayout.db as kdb
 
-from silink.characterize import sim
+from silink.characterize import sim, stimuli
 from silink.kit import tech
 from silink.signoff import extraction, kitdrc, kitlvs, placement, toolrun
 from silink.signoff.toolrun import ToolError
@@ -406,6 +406,98 @@ class MagicExtractionRuns(StandInCase):
                 cut = edited(net, self.dir / f"{name}.spice", edit)
                 with self.assertRaisesRegex(ToolError, re.escape(said)):
                     extraction.check_extraction(run_dir, self.TOP, 0, log, cut)
+
+
+# a model with two outputs, three samples
+BUF2_V = "module buf2 (input A, input B, output Y, output Z);\n  assign Y = A & B;\n  assign Z = ~A;\nendmodule\n"
+BUF2_EVENTS = {"A": [(0.0, 0), (1e-9, 1)], "B": [(0.0, 1), (2e-9, 0)]}
+BUF2_SAMPLES = [0.5e-9, 1.5e-9, 2.5e-9]
+BUF2_OUT = {"Y": ["0", "1", "0"], "Z": ["1", "0", "0"]}
+
+
+class IcarusRuns(StandInCase):
+    """Icarus Verilog as stimuli.model_samples runs it (iverilog compiles the bench, vvp runs it)
+    through the stand-ins: each killed after it wrote, killed before it started, an exit code; a
+    model that does not compile; and the judges (check_iverilog, check_vvp) on the intact run's
+    compiled bench, log and sample rows, each cut, lost or garbled."""
+
+    def samples(self, source: str = BUF2_V, bench: str = "bench") -> dict[str, list[str]]:
+        model = self.dir / "buf2.v"
+        model.write_text(source)
+        return stimuli.model_samples(model, "buf2", ["A", "B"], ["Y", "Z"], BUF2_EVENTS, BUF2_SAMPLES,
+                                     self.dir / bench)
+
+    def test_intact(self):
+        self.assertEqual(self.samples(), BUF2_OUT)
+
+    def test_does_not_compile(self):
+        with self.assertRaisesRegex(ToolError, r"(?s)iverilog on buf2.v did not complete .*exit code \d+: .*syntax error"):
+            self.samples(BUF2_V.replace("~A;", "~A"))
+
+    def test_crashes(self):
+        for tool, switch, said in [
+                ("iverilog", dict(crash_signal="SEGV"), r"iverilog died of signal 11$"),
+                ("iverilog", dict(crash_signal="KILL", crash_when="before"), r"iverilog died of signal 9; no compiled bench tb.vvp$"),
+                ("iverilog", dict(crash_exit="1"), r"\): exit code 1$"),
+                ("vvp", dict(crash_signal="SEGV"), r"vvp on the bench of buf2.v did not complete .*\): vvp died of signal 11$"),
+                ("vvp", dict(crash_signal="KILL", crash_when="before"),
+                 r"vvp died of signal 9; no '\$finish called at' line.*; 0 samples, expected 3$"),
+                ("vvp", dict(crash_exit="1"), r"\): exit code 1$")]:
+            with self.subTest(tool=tool, **switch):
+                self.switch(crash_tool=tool, **switch)
+                with self.assertRaisesRegex(ToolError, said):
+                    self.samples(bench=f"{tool}_{'_'.join(switch.values())}")
+                for k in SWITCHES:
+                    os.environ.pop(k, None)
+
+    def test_earlier_bench_does_not_count(self):
+        # the folder of a completed run: a compiled bench left there is not taken for this run's
+        self.samples()
+        self.switch(crash_tool="iverilog", crash_signal="KILL", crash_when="before")
+        with self.assertRaisesRegex(ToolError, r"iverilog died of signal 9; no compiled bench tb.vvp$"):
+            self.samples()
+
+    def test_iverilog_judge(self):
+        self.samples()
+        bench = self.dir / "bench"
+        exe = bench / "tb.vvp"
+        toolrun.check_iverilog(bench, "buf2.v", 0, "", exe)
+        text = exe.read_text()
+        table = text.index(":file_names ")
+        cut_table = "'s ':file_names 5;' table is not 5 whole name lines ending the file (cut)"
+        for name, edit, said in [("lost", lambda t: None, "no compiled bench lost.vvp"),
+                                 ("empty", lambda t: "", "empty.vvp is not a vvp script"),
+                                 ("half", half, "half.vvp lacks its closing ':file_names' table"),
+                                 ("no_table", lambda t: t[:table], "no_table.vvp lacks its closing ':file_names' table"),
+                                 ("names", lambda t: t[:-30], "names.vvp" + cut_table),
+                                 ("line", lambda t: t[:-1], "line.vvp" + cut_table),
+                                 ("more", lambda t: t + '    "x.v";\n', "more.vvp" + cut_table)]:
+            with self.subTest(name):
+                with self.assertRaisesRegex(ToolError, re.escape(said)):
+                    toolrun.check_iverilog(bench, "buf2.v", 0, "", edited(exe, bench / f"{name}.vvp", edit))
+
+    def test_vvp_judge(self):
+        self.samples()
+        bench = self.dir / "bench"
+        log = (bench / "vvp.log").read_text()
+
+        def judge(text: str) -> None:
+            rows = [l.split() for l in text.splitlines() if re.match(r"^\d+ ", l)]
+            toolrun.check_vvp(bench, "buf2.v", 0, text, rows, len(BUF2_SAMPLES), 3)
+        judge(log)
+        first = log.splitlines(True)[0]
+        for said, edit in [("no '$finish called at' line", cut_before("$finish")),
+                           ("): 2 samples, expected 3", lambda t: t.replace(first, "")),
+                           ("0 samples, expected 3", cut_before(first)),
+                           ("1 sample rows are not a time and 2 values, the first '499000 0'",
+                            lambda t: t.replace(first, first[:first.rindex(" ")] + "\n")),
+                           ("1 sample rows are not a time and 2 values, the first '499000 0 1 1'",
+                            lambda t: t.replace(first, first.rstrip() + " 1\n")),
+                           ("the first '499000 0 ?'", lambda t: t.replace(first, first[:-2] + "?\n")),
+                           ("vvp.log says 'ERROR: tb.v:3: no such net'", lambda t: "ERROR: tb.v:3: no such net\n" + t)]:
+            with self.subTest(said):
+                with self.assertRaisesRegex(ToolError, re.escape(said)):
+                    judge(edit(log))
 
 
 if __name__ == "__main__":

@@ -100,17 +100,18 @@ def model_samples(model: Path, module: str, ins: list[str], outs: list[str], eve
            "  initial begin", *body, "    $finish;", "  end", "endmodule", ""]
     (workdir / "tb.v").write_text("\n".join(tb))
     exe = workdir / "tb.vvp"
+    exe.unlink(missing_ok=True)         # an earlier run's bench is not this one's
     r = subprocess.run([tech.tool("iverilog"), "-g2012", "-o", str(exe), str(model), str(workdir / "tb.v")],
                        env=tech.tool_env(), capture_output=True, text=True, timeout=300,
                        stdin=subprocess.DEVNULL)
     (workdir / "iverilog.log").write_text(r.stdout + r.stderr)
-    toolrun.check_iverilog(workdir, model.name, r.returncode, r.stdout + r.stderr)
+    toolrun.check_iverilog(workdir, model.name, r.returncode, r.stdout + r.stderr, exe)
     r = subprocess.run([tech.tool("vvp"), "-n", str(exe)], env=tech.tool_env(), capture_output=True,
                        text=True, timeout=300, stdin=subprocess.DEVNULL)
     (workdir / "vvp.log").write_text(r.stdout + r.stderr)
     rows = [l.split() for l in r.stdout.splitlines() if re.match(r"^\d+ ", l)]
-    # judged complete: exit code, the bench's $finish reached, no FATAL/ERROR line, every sample
-    toolrun.check_vvp(workdir, model.name, r.returncode, r.stdout + r.stderr, len(rows), len(samples))
+    # judged complete: exit code, the bench's $finish reached, no FATAL/ERROR line, every sample whole
+    toolrun.check_vvp(workdir, model.name, r.returncode, r.stdout + r.stderr, rows, len(samples), 1 + len(outs))
     return {o: [row[1 + i].lower() for row in rows] for i, o in enumerate(outs)}
 
 

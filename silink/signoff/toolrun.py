@@ -259,21 +259,45 @@ VVP_FATAL = re.compile(r"^(FATAL|ERROR|Error|VVP error|internal error)|[Ss]egmen
 VVP_DONE = re.compile(r"\$finish called at", re.M)
 
 
-def check_iverilog(workdir: Path, model: str, returncode: int, log_text: str) -> None:
-    """iverilog compiled the bench: exit code 0 (it writes no file on an error)."""
-    raise_problems(f"iverilog on {model}", workdir,
-                   [f"exit code {returncode}: {log_text.strip()[:300]}"] if returncode != 0 else [])
+def check_iverilog(workdir: Path, model: str, returncode: int, log_text: str, exe: Path) -> None:
+    """iverilog compiled the bench: exit code 0 (it writes no file on an error) and the compiled
+    bench `exe` whole: a vvp script ('#!' first line) ending with the table Icarus Verilog 13 writes
+    last (':file_names <n>;' and n lines of one quoted name each, the last ending the file)."""
+    problems = exit_problems("iverilog", returncode)
+    if problems and log_text.strip():
+        problems[0] += f": {log_text.strip()[:300]}"
+    if not exe.is_file():
+        problems.append(f"no compiled bench {exe.name}")
+    else:
+        text = exe.read_text(errors="replace")
+        table = list(re.finditer(r"^:file_names (\d+);\n", text, re.M))
+        names = text[table[-1].end():].split("\n") if table else []
+        if not text.startswith("#!"):
+            problems.append(f"{exe.name} is not a vvp script (no '#!' first line)")
+        elif not table:
+            problems.append(f"{exe.name} lacks its closing ':file_names' table (cut)")
+        elif names[-1] != "" or len(names) - 1 != int(table[-1].group(1)) or \
+                not all(re.fullmatch(r'\s*".*";', n) for n in names[:-1]):
+            problems.append(f"{exe.name}'s ':file_names {table[-1].group(1)};' table is not "
+                            f"{table[-1].group(1)} whole name lines ending the file (cut)")
+    raise_problems(f"iverilog on {model}", workdir, problems)
 
 
-def check_vvp(workdir: Path, model: str, returncode: int, log_text: str, rows: int, expected: int) -> None:
+def check_vvp(workdir: Path, model: str, returncode: int, log_text: str, rows: list[list[str]], expected: int,
+              width: int) -> None:
     """vvp ran the bench to its end: exit code 0, its '$finish called at' line (the bench ends with
-    $finish after the last sample), no FATAL/ERROR line, and one sample row per requested sample."""
-    problems = [f"exit code {returncode}"] if returncode != 0 else []
+    $finish after the last sample), no FATAL/ERROR line, and one sample row per requested sample,
+    each of `width` fields: the time and one value (0, 1, x or z) per output."""
+    problems = exit_problems("vvp", returncode)
     if not VVP_DONE.search(log_text):
         problems.append("no '$finish called at' line: the bench did not reach its end")
     problems += fatal_lines(VVP_FATAL, {"vvp.log": log_text})
-    if rows != expected:
-        problems.append(f"{rows} samples, expected {expected}")
+    if len(rows) != expected:
+        problems.append(f"{len(rows)} samples, expected {expected}")
+    bad = [r for r in rows if len(r) != width or not all(re.fullmatch(r"[01xzXZ]+", v) for v in r[1:])]
+    if bad:
+        problems.append(f"{len(bad)} sample rows are not a time and {width - 1} values, the first "
+                        f"'{' '.join(bad[0])[:80]}'")
     raise_problems(f"vvp on the bench of {model}", workdir, problems)
 
 

@@ -284,8 +284,10 @@ tool, from the exit code, the logs and the outputs:
 - **ngspice for the independent bench** (`crosscheck/spice.py`): exit code 0, no failure line (the
   same list), and a value for every `.meas` the deck names (a `.meas` that found no crossing is a
   tool error, never a figure).
-- **iverilog / vvp** (`check_iverilog`, `check_vvp`, in `stimuli.model_samples`): exit codes 0, the
-  bench's `$finish called at` line, no `FATAL`/`ERROR` line, one sample per requested sample.
+- **iverilog / vvp** (`check_iverilog`, `check_vvp`, in `stimuli.model_samples`): exit codes 0; the
+  compiled bench written in this run and whole (it ends with the `:file_names <n>;` table and its n
+  name lines); the bench's `$finish called at` line, no `FATAL`/`ERROR` line, one sample row per
+  requested sample, each a time and one value (0, 1, x, z) per output.
 - **OpenROAD** (`check_openroad`, in `openroad.run_openroad` and `placement.placed_errors`): exit code
   0, no `[ERROR` and no Tcl `Error:` line, the script's last mark (`SILINK-STEP done`).
 - **OpenROAD-flow-scripts' GDS merge** (`check_gds_merge`, in `placement`): not killed by a signal;
@@ -301,10 +303,11 @@ second failure is the tool error naming both folders. `tests/test_toolruns.py` p
 stand-ins first on `PATH` (`tests/cases/standin/`): a `klayout` that kills itself with SIGSEGV or
 SIGKILL for one chosen deck run (the main deck, the table `metal1`, `sg13g2_maximal`, the LVS deck),
 with `--mp=1` and `--mp=2`, on a layout whose only violation that run finds; one that cuts a report
-in half; an `ngspice` that exits 0 with its data cut; an LVS log cut before its outcome; a `magic`
-that dies of SIGSEGV after the real run (all written: only the exit status tells), of SIGKILL before
-it, or exits 1; and the judge on its intact run's log and outputs with the completion line cut, an
-output lost, emptied or cut (`MagicExtractionRuns`, a few seconds).
+in half; an `ngspice` that exits 0 with its data cut; an LVS log cut before its outcome; a `magic`,
+`iverilog` and `vvp` that die of SIGSEGV after the real run (all written: only the exit status
+tells), of SIGKILL before it, or exit 1; and each judge on its intact run's log and outputs with the
+completion line cut, an output lost, emptied or cut (`MagicExtractionRuns`, `IcarusRuns`, a few
+seconds each).
 
 ## Run time
 
