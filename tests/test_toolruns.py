@@ -16,7 +16,8 @@ the retry, so each must end in the error naming both run folders.
 Cost (kept modest for CI on 2 cores): one intact --mp=1 run shared by the judge tests, seven more
 --mp=1 runs of which four stop at once, two --mp=2 pairs stopped at their first fatal line (verify
 stops run_drc.py there rather than running the other tables), seven short LVS runs, five tiny decks,
-about ten Magic extractions and Icarus Verilog runs of under a second each.
+about ten Magic extractions, Icarus Verilog and OpenROAD runs of under a second each, one OpenROAD
+placement with its GDS merge.
 """
 from __future__ import annotations
 
@@ -30,6 +31,7 @@ from unittest import mock
 
 import klayout.db as kdb
 
+from silink.blocks import openroad
 from silink.characterize import sim, stimuli
 from silink.kit import tech
 from silink.signoff import extraction, kitdrc, kitlvs, placement, toolrun
@@ -498,6 +500,77 @@ class IcarusRuns(StandInCase):
             with self.subTest(said):
                 with self.assertRaisesRegex(ToolError, re.escape(said)):
                     judge(edit(log))
+
+
+class OpenroadRuns(StandInCase):
+    """OpenROAD as signoff.placement runs it (placed_errors on the kit's sg13g2_inv_1) through the
+    stand-in: killed after it wrote, killed before it started, an exit code; the judge
+    (check_openroad) on the intact run's log and DEF, each cut or lost; and the block flow's
+    run_openroad on a script of its own."""
+
+    def setUp(self):
+        super().setUp()
+        self.gds = {"sg13g2_inv_1": kit_inv(self.dir / "inv.gds")}
+        self.lef = [tech.kit_path("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")]
+
+    def place(self) -> dict[str, list[str]]:
+        return placement.placed_errors(self.lef, self.gds, self.dir / "placed")
+
+    def test_crashes(self):
+        placed_def = self.dir / "placed" / "placed.def"
+        for switch, said, wrote in [
+                (dict(crash_signal="SEGV"), r"OpenROAD did not complete \(run folder .*\): openroad died of signal 11$", True),
+                (dict(crash_signal="KILL", crash_when="before"),
+                 r"openroad died of signal 9; openroad.log lacks the script's last line .*; no placed.def written$", False),
+                (dict(crash_exit="1"), r"\): exit code 1$", True)]:
+            with self.subTest(**switch):
+                self.switch(crash_tool="openroad", **switch)
+                with self.assertRaisesRegex(ToolError, said):
+                    self.place()
+                self.assertEqual(placed_def.is_file(), wrote)
+                for k in SWITCHES:
+                    os.environ.pop(k, None)
+
+    def test_judge(self):
+        self.assertEqual(set(self.place()), {"sg13g2_inv_1"})       # a completed run (the kit cell's own pin faults)
+        run_dir = self.dir / "placed"
+        log = (run_dir / "openroad.log").read_text()
+        placed_def = run_dir / "placed.def"
+        toolrun.check_openroad(run_dir, 0, log, placement.DONE, [placed_def])
+        for said, edit in [("openroad.log lacks the script's last line", cut_before("SILINK-STEP done")),
+                           ("openroad.log lacks the script's last line", half),
+                           ("openroad.log says '[ERROR ORD-0001] x.lef does not exist.'",
+                            lambda t: "[ERROR ORD-0001] x.lef does not exist.\n" + t),
+                           ("openroad.log says 'Error: place.tcl, 2 ORD-0001'", lambda t: t + "Error: place.tcl, 2 ORD-0001\n")]:
+            with self.subTest(said):
+                with self.assertRaisesRegex(ToolError, re.escape(said)):
+                    toolrun.check_openroad(run_dir, 0, edit(log), placement.DONE, [placed_def])
+        for name, edit in [("lost", lambda t: None), ("empty", lambda t: ""), ("half", half),
+                           ("no_end", cut_before("END DESIGN"))]:
+            with self.subTest(name):
+                said = f"no {name}.def written" if name == "lost" else f"{name}.def does not end with 'END DESIGN' (cut)"
+                with self.assertRaisesRegex(ToolError, re.escape(said)):
+                    toolrun.check_openroad(run_dir, 0, log, placement.DONE,
+                                           [edited(placed_def, self.dir / f"{name}.def", edit)])
+
+    def test_block_flow_run(self):
+        # blocks.openroad.run_openroad: its SILINK-STEP marks, its outputs, the step a failed run reached
+        tcl = self.dir / "flow.tcl"
+        out_def, out_v = self.dir / "b.def", self.dir / "b.v"
+        tcl.write_text("proc step {name} { puts \"SILINK-STEP $name [clock milliseconds]\" }\nstep write\n"
+                       f"set f [open {{{out_def}}} w]; puts $f \"END DESIGN\"; close $f\n"
+                       f"set f [open {{{out_v}}} w]; puts $f \"endmodule\"; close $f\nstep done\n")
+        log = self.dir / "openroad.log"
+        self.assertIn("write", openroad.run_openroad(tcl, log, outputs=(out_def, out_v)))
+        with self.assertRaisesRegex(ToolError, r"no c.rpt written \(last step reached: 'done'"):
+            openroad.run_openroad(tcl, log, outputs=(out_def, out_v, self.dir / "c.rpt"))
+        self.switch(crash_tool="openroad", crash_signal="SEGV")
+        with self.assertRaisesRegex(ToolError, r"openroad died of signal 11 \(last step reached: 'done'"):
+            openroad.run_openroad(tcl, log, outputs=(out_def, out_v))
+        self.switch(crash_signal="KILL", crash_when="before")
+        with self.assertRaisesRegex(ToolError, r"openroad died of signal 9; .*lacks the script's last line.*"
+                                               r"\(last step reached: 'start'"):
+            openroad.run_openroad(tcl, log)
 
 
 if __name__ == "__main__":

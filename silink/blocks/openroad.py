@@ -265,9 +265,11 @@ def tech_lef() -> Path:
     return tech.kit_path(*TECH_LEF)
 
 
-def run_openroad(tcl: Path, log: Path, timeout: int = 1800) -> dict[str, float]:
+def run_openroad(tcl: Path, log: Path, timeout: int = 1800, outputs: tuple[Path, ...] | list[Path] = ()
+                 ) -> dict[str, float]:
     """openroad -exit on the script; seconds per step (from the SILINK-STEP marks). A run that did
-    not complete (exit code, '[ERROR', 'Error:', no final 'SILINK-STEP done' mark) raises
+    not complete (exit code, '[ERROR', 'Error:', no final 'SILINK-STEP done' mark, a file of `outputs`
+    missing or a DEF / Verilog of them cut) raises
     toolrun.ToolError (toolrun.check_openroad); the flow's own design checks (a Verilog pin the cell
     lacks, LEF and Liberty disagreeing on a signal pin) raise SilinkError."""
     exe = tech.tool("openroad")
@@ -285,7 +287,8 @@ def run_openroad(tcl: Path, log: Path, timeout: int = 1800) -> dict[str, float]:
     seconds["openroad_total"] = time.monotonic() - t0
     last = marks[-1][0] if marks else "start"
     try:
-        toolrun.check_openroad(log.parent, res.returncode, text, re.compile(r"^SILINK-STEP done \d+", re.M))
+        toolrun.check_openroad(log.parent, res.returncode, text, re.compile(r"^SILINK-STEP done \d+", re.M),
+                               outputs)
     except toolrun.ToolError as e:
         raise toolrun.ToolError(f"{e} (last step reached: '{last}'; see {log})") from None
     errors = re.findall(r"^SILINK: .*$", text, re.M)

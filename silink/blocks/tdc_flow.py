@@ -100,10 +100,13 @@ def run(build_dir: Path, lef_files: list[Path], lib_files: list[Path], cell_gds:
     res = BlockResult(build_dir, design, pins, fp, v, s, tcl, build_dir / "openroad.log")
     res.period_ns = period_ns
     res.seconds["prepare"] = time.monotonic() - t0
-    res.seconds.update(run_openroad(tcl, res.log))
     res.def_file = build_dir / f"{TOP}.def"
     res.routed_verilog = build_dir / f"{TOP}_routed.v"
     res.timing = build_dir / "timing.rpt"
+    # the flow's files read below: the run is complete only with each of them written (route_drc.rpt
+    # is empty when the router left no violation)
+    res.seconds.update(run_openroad(tcl, res.log, outputs=(res.def_file, res.routed_verilog, res.timing,
+                                                           build_dir / "route_drc.rpt")))
     res.components, res.unplaced = def_components(res.def_file)
     res.route_violations = route_violations(res.log.read_text(), build_dir / "route_drc.rpt")
     res.slack_max, res.slack_min = worst_slack(res.timing, "max"), worst_slack(res.timing, "min")

@@ -58,12 +58,13 @@ def _tcl_report() -> list[str]:
 
 
 def _openroad(tcl: list[str], run_dir: Path) -> tuple[dict, dict]:
-    """Run the script; (instance -> (master, orient, box), instance -> [(pin, layer, box)])."""
+    """Run the script (it writes run_dir/placed.def); (instance -> (master, orient, box), instance ->
+    [(pin, layer, box)])."""
     script = run_dir / "place.tcl"
     script.write_text("\n".join(tcl) + "\n")
     code, text = toolrun.run_tool([tech.tool("openroad"), "-no_init", "-no_splash", "-exit", str(script)], run_dir,
                                   timeout=TIMEOUT_S, log_name="openroad.log", cwd=run_dir)
-    toolrun.check_openroad(run_dir, code, text, DONE)
+    toolrun.check_openroad(run_dir, code, text, DONE, [run_dir / "placed.def"])
     return report(run_dir)
 
 

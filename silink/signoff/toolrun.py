@@ -305,16 +305,32 @@ def check_vvp(workdir: Path, model: str, returncode: int, log_text: str, rows: l
 OPENROAD_FATAL = re.compile(r"\[ERROR|^Error: ", re.M)
 
 
-def check_openroad(run_dir: Path, returncode: int, log_text: str, done: re.Pattern) -> None:
+def check_openroad(run_dir: Path, returncode: int, log_text: str, done: re.Pattern,
+                   outputs: tuple[Path, ...] | list[Path] = ()) -> None:
     """OpenROAD ran its script to the end: exit code 0, no '[ERROR ...]' and no Tcl 'Error: ' line
     (OpenROAD 26Q2 prints e.g. '[ERROR ORD-0001] x.lef does not exist.' then
-    'Error: flow.tcl, 2 ORD-0001' and exits 1), and the script's own last line (`done`)."""
-    problems = [f"exit code {returncode}"] if returncode != 0 else []
+    'Error: flow.tcl, 2 ORD-0001' and exits 1), the script's own last line (`done`), and every
+    file of `outputs` written, a DEF ending with 'END DESIGN', a Verilog netlist with 'endmodule'."""
+    problems = exit_problems("openroad", returncode)
     problems += [f"openroad.log says '{l.strip()[:160]}'" for l in log_text.splitlines()
                  if OPENROAD_FATAL.search(l)][:5]
     if not done.search(log_text):
         problems.append(f"openroad.log lacks the script's last line (/{done.pattern}/)")
+    for out in outputs:
+        end = {".def": "END DESIGN", ".v": "endmodule"}.get(out.suffix)
+        if not out.is_file():
+            problems.append(f"no {out.name} written")
+        elif end and _last_line(out) != end:
+            problems.append(f"{out.name} does not end with '{end}' (cut)")
     raise_problems("OpenROAD", run_dir, problems)
+
+
+def _last_line(path: Path) -> str:
+    """The last line of a text file that is not blank, stripped ('' for none)."""
+    with path.open("rb") as f:
+        f.seek(max(0, f.seek(0, os.SEEK_END) - 4096))
+        lines = [l.strip() for l in f.read().decode(errors="replace").splitlines() if l.strip()]
+    return lines[-1] if lines else ""
 
 
 # =========================================================================== OpenROAD-flow-scripts' GDS merge

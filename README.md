@@ -289,7 +289,9 @@ tool, from the exit code, the logs and the outputs:
   name lines); the bench's `$finish called at` line, no `FATAL`/`ERROR` line, one sample row per
   requested sample, each a time and one value (0, 1, x, z) per output.
 - **OpenROAD** (`check_openroad`, in `openroad.run_openroad` and `placement.placed_errors`): exit code
-  0, no `[ERROR` and no Tcl `Error:` line, the script's last mark (`SILINK-STEP done`).
+  0, no `[ERROR` and no Tcl `Error:` line, the script's last mark (`SILINK-STEP done`), and the files
+  read after it written (`placed.def`; the block's DEF, routed Verilog, `timing.rpt`,
+  `route_drc.rpt`), a DEF ending with `END DESIGN`, a Verilog netlist with `endmodule`.
 - **OpenROAD-flow-scripts' GDS merge** (`check_gds_merge`, in `placement`): not killed by a signal;
   its first line (`[INFO] Reporting cells prior to loading DEF`); no `Traceback`, `ERROR:`, `Error:`
   or `Signal number` line; the merged GDS written; an exit code equal to its count of `[ERROR] `
@@ -304,10 +306,10 @@ stand-ins first on `PATH` (`tests/cases/standin/`): a `klayout` that kills itsel
 SIGKILL for one chosen deck run (the main deck, the table `metal1`, `sg13g2_maximal`, the LVS deck),
 with `--mp=1` and `--mp=2`, on a layout whose only violation that run finds; one that cuts a report
 in half; an `ngspice` that exits 0 with its data cut; an LVS log cut before its outcome; a `magic`,
-`iverilog` and `vvp` that die of SIGSEGV after the real run (all written: only the exit status
-tells), of SIGKILL before it, or exit 1; and each judge on its intact run's log and outputs with the
-completion line cut, an output lost, emptied or cut (`MagicExtractionRuns`, `IcarusRuns`, a few
-seconds each).
+`iverilog`, `vvp` and `openroad` that die of SIGSEGV after the real run (all written: only the exit
+status tells), of SIGKILL before it, or exit 1; and each judge on its intact run's log and outputs
+with the completion line cut, an output lost, emptied or cut (`MagicExtractionRuns`, `IcarusRuns`,
+`OpenroadRuns`, a few seconds each).
 
 ## Run time
 
