@@ -3,7 +3,9 @@ stopped early is a tool error (toolrun.ToolError, naming its run folder), never 
 
 Crashes are made by stand-ins first on PATH (tests/cases/standin): `klayout` runs the real one and
 kills itself for one chosen deck run (SILINK_CRASH_*), or cuts that run's report (SILINK_TRUNCATE_DECK);
-`ngspice` runs the real one and cuts its data file (SILINK_NGSPICE_CUT). Each crashed DRC case uses a
+`ngspice` runs the real one and cuts its data file (SILINK_NGSPICE_CUT); `magic`, `iverilog`, `vvp`
+and `openroad` (links to silink-standin) run the real one and, for the tool named by
+SILINK_CRASH_TOOL, die of a signal or exit non-zero after it or at once. Each crashed DRC case uses a
 layout whose only violation the crashed deck run finds, so a count taken from what the run left would
 be 0 (or would lack that rule). The SEGV cases kill after the real run: the deck's log, its
 completion line and its report are on disk, and only the exit status tells (what run_drc.py makes of
@@ -13,7 +15,9 @@ the retry, so each must end in the error naming both run folders.
 
 Cost (kept modest for CI on 2 cores): one intact --mp=1 run shared by the judge tests, seven more
 --mp=1 runs of which four stop at once, two --mp=2 pairs stopped at their first fatal line (verify
-stops run_drc.py there rather than running the other tables), seven short LVS runs, five tiny decks.
+stops run_drc.py there rather than running the other tables), seven short LVS runs, five tiny decks,
+about ten Magic extractions, Icarus Verilog and OpenROAD runs of under a second each, one OpenROAD
+placement with its GDS merge.
 """
 from __future__ import annotations
 
@@ -27,14 +31,15 @@ from unittest import mock
 
 import klayout.db as kdb
 
-from silink.characterize import sim
+from silink.blocks import openroad
+from silink.characterize import sim, stimuli
 from silink.kit import tech
-from silink.signoff import kitdrc, kitlvs, placement, toolrun
+from silink.signoff import extraction, kitdrc, kitlvs, placement, toolrun
 from silink.signoff.toolrun import ToolError
 
 STANDIN = Path(__file__).resolve().parent / "cases" / "standin"
 SWITCHES = ("SILINK_CRASH_DECK", "SILINK_CRASH_SIGNAL", "SILINK_CRASH_WHEN", "SILINK_CRASH_ONCE",
-            "SILINK_TRUNCATE_DECK", "SILINK_NGSPICE_CUT")
+            "SILINK_TRUNCATE_DECK", "SILINK_NGSPICE_CUT", "SILINK_CRASH_TOOL", "SILINK_CRASH_EXIT")
 
 
 def standin_env() -> mock._patch_dict:
@@ -86,8 +91,8 @@ class KitDrcCrashes(StandInCase):
     """Kit DRC through the crashing stand-in: --mp=1 and --mp=2, SIGSEGV and SIGKILL."""
 
     def test_stand_in_in_front(self):
-        self.assertEqual(shutil.which("klayout"), str(STANDIN / "klayout"))
-        self.assertEqual(shutil.which("ngspice"), str(STANDIN / "ngspice"))
+        for name in ("klayout", "ngspice", "magic", "iverilog", "vvp", "openroad"):
+            self.assertEqual(shutil.which(name), str(STANDIN / name))
 
     def crashed(self, rule: str, mp: int, **switch) -> str:
         """kitdrc.drc at `mp` on a probe holding only `rule`, the stand-in switched as given: the
@@ -319,6 +324,253 @@ class NgspiceRuns(StandInCase):
     def test_missing_vector(self):
         with self.assertRaisesRegex(ToolError, r"no such vector|lacks the vectors"):
             sim.run(RC_DECK, self.dir / "novec", "rc", ["v(a)", "v(nosuch)"])
+
+
+
+def edited(src: Path, dest: Path, edit) -> Path:
+    """A copy of the file `src` at `dest`, its text passed through `edit` (None: no file at dest)."""
+    text = edit(src.read_text())
+    if text is not None:
+        dest.write_text(text)
+    return dest
+
+
+def cut_before(marker: str):
+    """An edit keeping the text before the first `marker` (which must be in it)."""
+    def edit(text: str) -> str:
+        assert marker in text, marker
+        return text[:text.index(marker)]
+    return edit
+
+
+def half(text: str) -> str:
+    return text[:len(text) // 2]
+
+
+class MagicExtractionRuns(StandInCase):
+    """Magic extraction (signoff.extraction) of the kit's sg13g2_inv_1 through the stand-in `magic`:
+    killed after it wrote the netlist (only the exit status tells: Magic exits 0 on its own
+    failures), killed before it started, an exit code; a cell the GDS lacks; and the judge
+    (check_extraction) on the intact run's log and netlist, each cut or lost."""
+    TOP = "sg13g2_inv_1"
+
+    def setUp(self):
+        super().setUp()
+        self.gds = kit_inv(self.dir / "inv.gds")
+
+    def extract(self, top: str = TOP) -> Path:
+        return extraction.extract(self.gds, top, self.dir / "pex")
+
+    def test_intact(self):
+        text = self.extract().read_text()
+        self.assertRegex(text, r"(?m)^\.subckt sg13g2_inv_1 ")
+        self.assertEqual(len(re.findall(r"(?m)^X\d+ .* sg13_lv_[np]mos ", text)), 2)
+
+    def test_crash_after_it_wrote(self):
+        self.switch(crash_tool="magic", crash_signal="SEGV")
+        with self.assertRaisesRegex(ToolError, r"Magic extraction of sg13g2_inv_1 did not complete "
+                                               r"\(run folder .*\): magic died of signal 11$"):
+            self.extract()
+        self.assertIn("\n.ends", (self.dir / "pex" / "sg13g2_inv_1_pex.spice").read_text())   # it had written it
+
+    def test_killed_before_it_started(self):
+        self.switch(crash_tool="magic", crash_signal="KILL", crash_when="before")
+        with self.assertRaisesRegex(ToolError, r"magic died of signal 9; extract.log lacks 'Extracting .*"
+                                               r"no sg13g2_inv_1_pex.spice"):
+            self.extract()
+
+    def test_exit_code(self):
+        self.switch(crash_tool="magic", crash_exit="1")
+        with self.assertRaisesRegex(ToolError, r"\): exit code 1$"):
+            self.extract()
+
+    def test_cell_not_in_the_gds(self):
+        # Magic exits 0; it says it made a new (empty) cell
+        with self.assertRaisesRegex(ToolError, r"extract.log says 'Creating new cell'.*no sg13g2_nosuch_pex.spice"):
+            self.extract("sg13g2_nosuch")
+
+    def test_judge(self):
+        net = self.extract()
+        run_dir = net.parent
+        log = (run_dir / "extract.log").read_text()
+        extraction.check_extraction(run_dir, self.TOP, 0, log, net)
+        for said, log_edit in [("lacks 'exttospice finished.'", cut_before("exttospice finished.")),
+                               ("lacks 'Extracting sg13g2_inv_1 into", cut_before("Extracting ")),
+                               ("says 'Error while reading cell", lambda t: t + "Error while reading cell\n")]:
+            with self.subTest(said):
+                with self.assertRaisesRegex(ToolError, re.escape(said)):
+                    extraction.check_extraction(run_dir, self.TOP, 0, log_edit(log), net)
+        for name, edit, said in [("lost", lambda t: None, "no lost.spice"), ("empty", lambda t: "", "empty.spice is empty"),
+                                 ("no_ends", cut_before(".ends"), "no_ends.spice: '.subckt sg13g2_inv_1' has no '.ends'"),
+                                 ("half", half, "half.spice: '.subckt sg13g2_inv_1' has no '.ends'"),
+                                 ("head", cut_before(".subckt"), "head.spice holds no '.subckt sg13g2_inv_1'")]:
+            with self.subTest(name):
+                cut = edited(net, self.dir / f"{name}.spice", edit)
+                with self.assertRaisesRegex(ToolError, re.escape(said)):
+                    extraction.check_extraction(run_dir, self.TOP, 0, log, cut)
+
+
+# a model with two outputs, three samples
+BUF2_V = "module buf2 (input A, input B, output Y, output Z);\n  assign Y = A & B;\n  assign Z = ~A;\nendmodule\n"
+BUF2_EVENTS = {"A": [(0.0, 0), (1e-9, 1)], "B": [(0.0, 1), (2e-9, 0)]}
+BUF2_SAMPLES = [0.5e-9, 1.5e-9, 2.5e-9]
+BUF2_OUT = {"Y": ["0", "1", "0"], "Z": ["1", "0", "0"]}
+
+
+class IcarusRuns(StandInCase):
+    """Icarus Verilog as stimuli.model_samples runs it (iverilog compiles the bench, vvp runs it)
+    through the stand-ins: each killed after it wrote, killed before it started, an exit code; a
+    model that does not compile; and the judges (check_iverilog, check_vvp) on the intact run's
+    compiled bench, log and sample rows, each cut, lost or garbled."""
+
+    def samples(self, source: str = BUF2_V, bench: str = "bench") -> dict[str, list[str]]:
+        model = self.dir / "buf2.v"
+        model.write_text(source)
+        return stimuli.model_samples(model, "buf2", ["A", "B"], ["Y", "Z"], BUF2_EVENTS, BUF2_SAMPLES,
+                                     self.dir / bench)
+
+    def test_intact(self):
+        self.assertEqual(self.samples(), BUF2_OUT)
+
+    def test_does_not_compile(self):
+        with self.assertRaisesRegex(ToolError, r"(?s)iverilog on buf2.v did not complete .*exit code \d+: .*syntax error"):
+            self.samples(BUF2_V.replace("~A;", "~A"))
+
+    def test_crashes(self):
+        for tool, switch, said in [
+                ("iverilog", dict(crash_signal="SEGV"), r"iverilog died of signal 11$"),
+                ("iverilog", dict(crash_signal="KILL", crash_when="before"), r"iverilog died of signal 9; no compiled bench tb.vvp$"),
+                ("iverilog", dict(crash_exit="1"), r"\): exit code 1$"),
+                ("vvp", dict(crash_signal="SEGV"), r"vvp on the bench of buf2.v did not complete .*\): vvp died of signal 11$"),
+                ("vvp", dict(crash_signal="KILL", crash_when="before"),
+                 r"vvp died of signal 9; no '\$finish called at' line.*; 0 samples, expected 3$"),
+                ("vvp", dict(crash_exit="1"), r"\): exit code 1$")]:
+            with self.subTest(tool=tool, **switch):
+                self.switch(crash_tool=tool, **switch)
+                with self.assertRaisesRegex(ToolError, said):
+                    self.samples(bench=f"{tool}_{'_'.join(switch.values())}")
+                for k in SWITCHES:
+                    os.environ.pop(k, None)
+
+    def test_earlier_bench_does_not_count(self):
+        # the folder of a completed run: a compiled bench left there is not taken for this run's
+        self.samples()
+        self.switch(crash_tool="iverilog", crash_signal="KILL", crash_when="before")
+        with self.assertRaisesRegex(ToolError, r"iverilog died of signal 9; no compiled bench tb.vvp$"):
+            self.samples()
+
+    def test_iverilog_judge(self):
+        self.samples()
+        bench = self.dir / "bench"
+        exe = bench / "tb.vvp"
+        toolrun.check_iverilog(bench, "buf2.v", 0, "", exe)
+        text = exe.read_text()
+        table = text.index(":file_names ")
+        cut_table = "'s ':file_names 5;' table is not 5 whole name lines ending the file (cut)"
+        for name, edit, said in [("lost", lambda t: None, "no compiled bench lost.vvp"),
+                                 ("empty", lambda t: "", "empty.vvp is not a vvp script"),
+                                 ("half", half, "half.vvp lacks its closing ':file_names' table"),
+                                 ("no_table", lambda t: t[:table], "no_table.vvp lacks its closing ':file_names' table"),
+                                 ("names", lambda t: t[:-30], "names.vvp" + cut_table),
+                                 ("line", lambda t: t[:-1], "line.vvp" + cut_table),
+                                 ("more", lambda t: t + '    "x.v";\n', "more.vvp" + cut_table)]:
+            with self.subTest(name):
+                with self.assertRaisesRegex(ToolError, re.escape(said)):
+                    toolrun.check_iverilog(bench, "buf2.v", 0, "", edited(exe, bench / f"{name}.vvp", edit))
+
+    def test_vvp_judge(self):
+        self.samples()
+        bench = self.dir / "bench"
+        log = (bench / "vvp.log").read_text()
+
+        def judge(text: str) -> None:
+            rows = [l.split() for l in text.splitlines() if re.match(r"^\d+ ", l)]
+            toolrun.check_vvp(bench, "buf2.v", 0, text, rows, len(BUF2_SAMPLES), 3)
+        judge(log)
+        first = log.splitlines(True)[0]
+        for said, edit in [("no '$finish called at' line", cut_before("$finish")),
+                           ("): 2 samples, expected 3", lambda t: t.replace(first, "")),
+                           ("0 samples, expected 3", cut_before(first)),
+                           ("1 sample rows are not a time and 2 values, the first '499000 0'",
+                            lambda t: t.replace(first, first[:first.rindex(" ")] + "\n")),
+                           ("1 sample rows are not a time and 2 values, the first '499000 0 1 1'",
+                            lambda t: t.replace(first, first.rstrip() + " 1\n")),
+                           ("the first '499000 0 ?'", lambda t: t.replace(first, first[:-2] + "?\n")),
+                           ("vvp.log says 'ERROR: tb.v:3: no such net'", lambda t: "ERROR: tb.v:3: no such net\n" + t)]:
+            with self.subTest(said):
+                with self.assertRaisesRegex(ToolError, re.escape(said)):
+                    judge(edit(log))
+
+
+class OpenroadRuns(StandInCase):
+    """OpenROAD as signoff.placement runs it (placed_errors on the kit's sg13g2_inv_1) through the
+    stand-in: killed after it wrote, killed before it started, an exit code; the judge
+    (check_openroad) on the intact run's log and DEF, each cut or lost; and the block flow's
+    run_openroad on a script of its own."""
+
+    def setUp(self):
+        super().setUp()
+        self.gds = {"sg13g2_inv_1": kit_inv(self.dir / "inv.gds")}
+        self.lef = [tech.kit_path("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")]
+
+    def place(self) -> dict[str, list[str]]:
+        return placement.placed_errors(self.lef, self.gds, self.dir / "placed")
+
+    def test_crashes(self):
+        placed_def = self.dir / "placed" / "placed.def"
+        for switch, said, wrote in [
+                (dict(crash_signal="SEGV"), r"OpenROAD did not complete \(run folder .*\): openroad died of signal 11$", True),
+                (dict(crash_signal="KILL", crash_when="before"),
+                 r"openroad died of signal 9; openroad.log lacks the script's last line .*; no placed.def written$", False),
+                (dict(crash_exit="1"), r"\): exit code 1$", True)]:
+            with self.subTest(**switch):
+                self.switch(crash_tool="openroad", **switch)
+                with self.assertRaisesRegex(ToolError, said):
+                    self.place()
+                self.assertEqual(placed_def.is_file(), wrote)
+                for k in SWITCHES:
+                    os.environ.pop(k, None)
+
+    def test_judge(self):
+        self.assertEqual(set(self.place()), {"sg13g2_inv_1"})       # a completed run (the kit cell's own pin faults)
+        run_dir = self.dir / "placed"
+        log = (run_dir / "openroad.log").read_text()
+        placed_def = run_dir / "placed.def"
+        toolrun.check_openroad(run_dir, 0, log, placement.DONE, [placed_def])
+        for said, edit in [("openroad.log lacks the script's last line", cut_before("SILINK-STEP done")),
+                           ("openroad.log lacks the script's last line", half),
+                           ("openroad.log says '[ERROR ORD-0001] x.lef does not exist.'",
+                            lambda t: "[ERROR ORD-0001] x.lef does not exist.\n" + t),
+                           ("openroad.log says 'Error: place.tcl, 2 ORD-0001'", lambda t: t + "Error: place.tcl, 2 ORD-0001\n")]:
+            with self.subTest(said):
+                with self.assertRaisesRegex(ToolError, re.escape(said)):
+                    toolrun.check_openroad(run_dir, 0, edit(log), placement.DONE, [placed_def])
+        for name, edit in [("lost", lambda t: None), ("empty", lambda t: ""), ("half", half),
+                           ("no_end", cut_before("END DESIGN"))]:
+            with self.subTest(name):
+                said = f"no {name}.def written" if name == "lost" else f"{name}.def does not end with 'END DESIGN' (cut)"
+                with self.assertRaisesRegex(ToolError, re.escape(said)):
+                    toolrun.check_openroad(run_dir, 0, log, placement.DONE,
+                                           [edited(placed_def, self.dir / f"{name}.def", edit)])
+
+    def test_block_flow_run(self):
+        # blocks.openroad.run_openroad: its SILINK-STEP marks, its outputs, the step a failed run reached
+        tcl = self.dir / "flow.tcl"
+        out_def, out_v = self.dir / "b.def", self.dir / "b.v"
+        tcl.write_text("proc step {name} { puts \"SILINK-STEP $name [clock milliseconds]\" }\nstep write\n"
+                       f"set f [open {{{out_def}}} w]; puts $f \"END DESIGN\"; close $f\n"
+                       f"set f [open {{{out_v}}} w]; puts $f \"endmodule\"; close $f\nstep done\n")
+        log = self.dir / "openroad.log"
+        self.assertIn("write", openroad.run_openroad(tcl, log, outputs=(out_def, out_v)))
+        with self.assertRaisesRegex(ToolError, r"no c.rpt written \(last step reached: 'done'"):
+            openroad.run_openroad(tcl, log, outputs=(out_def, out_v, self.dir / "c.rpt"))
+        self.switch(crash_tool="openroad", crash_signal="SEGV")
+        with self.assertRaisesRegex(ToolError, r"openroad died of signal 11 \(last step reached: 'done'"):
+            openroad.run_openroad(tcl, log, outputs=(out_def, out_v))
+        self.switch(crash_signal="KILL", crash_when="before")
+        with self.assertRaisesRegex(ToolError, r"openroad died of signal 9; .*lacks the script's last line.*"
+                                               r"\(last step reached: 'start'"):
+            openroad.run_openroad(tcl, log)
 
 
 if __name__ == "__main__":

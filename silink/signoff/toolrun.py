@@ -44,6 +44,14 @@ def raise_problems(what: str, run_dir: Path, problems: list[str]) -> None:
         raise ToolError(f"{what} did not complete (run folder {run_dir}): " + "; ".join(shown))
 
 
+def exit_problems(tool: str, returncode: int) -> list[str]:
+    """What a run's exit status says is wrong: '<tool> died of signal N' (a crash, a kill), 'exit
+    code N', nothing for 0."""
+    if returncode < 0:
+        return [f"{tool} died of signal {-returncode}"]
+    return [f"exit code {returncode}"] if returncode != 0 else []
+
+
 def fatal_lines(pattern: re.Pattern, texts: dict[str, str], said: str = "") -> list[str]:
     """'<where> says <line>' for the first line of each text that matches `pattern`; a line said
     already (in `said`, or by an earlier text) is not repeated."""
@@ -251,21 +259,45 @@ VVP_FATAL = re.compile(r"^(FATAL|ERROR|Error|VVP error|internal error)|[Ss]egmen
 VVP_DONE = re.compile(r"\$finish called at", re.M)
 
 
-def check_iverilog(workdir: Path, model: str, returncode: int, log_text: str) -> None:
-    """iverilog compiled the bench: exit code 0 (it writes no file on an error)."""
-    raise_problems(f"iverilog on {model}", workdir,
-                   [f"exit code {returncode}: {log_text.strip()[:300]}"] if returncode != 0 else [])
+def check_iverilog(workdir: Path, model: str, returncode: int, log_text: str, exe: Path) -> None:
+    """iverilog compiled the bench: exit code 0 (it writes no file on an error) and the compiled
+    bench `exe` whole: a vvp script ('#!' first line) ending with the table Icarus Verilog 13 writes
+    last (':file_names <n>;' and n lines of one quoted name each, the last ending the file)."""
+    problems = exit_problems("iverilog", returncode)
+    if problems and log_text.strip():
+        problems[0] += f": {log_text.strip()[:300]}"
+    if not exe.is_file():
+        problems.append(f"no compiled bench {exe.name}")
+    else:
+        text = exe.read_text(errors="replace")
+        table = list(re.finditer(r"^:file_names (\d+);\n", text, re.M))
+        names = text[table[-1].end():].split("\n") if table else []
+        if not text.startswith("#!"):
+            problems.append(f"{exe.name} is not a vvp script (no '#!' first line)")
+        elif not table:
+            problems.append(f"{exe.name} lacks its closing ':file_names' table (cut)")
+        elif names[-1] != "" or len(names) - 1 != int(table[-1].group(1)) or \
+                not all(re.fullmatch(r'\s*".*";', n) for n in names[:-1]):
+            problems.append(f"{exe.name}'s ':file_names {table[-1].group(1)};' table is not "
+                            f"{table[-1].group(1)} whole name lines ending the file (cut)")
+    raise_problems(f"iverilog on {model}", workdir, problems)
 
 
-def check_vvp(workdir: Path, model: str, returncode: int, log_text: str, rows: int, expected: int) -> None:
+def check_vvp(workdir: Path, model: str, returncode: int, log_text: str, rows: list[list[str]], expected: int,
+              width: int) -> None:
     """vvp ran the bench to its end: exit code 0, its '$finish called at' line (the bench ends with
-    $finish after the last sample), no FATAL/ERROR line, and one sample row per requested sample."""
-    problems = [f"exit code {returncode}"] if returncode != 0 else []
+    $finish after the last sample), no FATAL/ERROR line, and one sample row per requested sample,
+    each of `width` fields: the time and one value (0, 1, x or z) per output."""
+    problems = exit_problems("vvp", returncode)
     if not VVP_DONE.search(log_text):
         problems.append("no '$finish called at' line: the bench did not reach its end")
     problems += fatal_lines(VVP_FATAL, {"vvp.log": log_text})
-    if rows != expected:
-        problems.append(f"{rows} samples, expected {expected}")
+    if len(rows) != expected:
+        problems.append(f"{len(rows)} samples, expected {expected}")
+    bad = [r for r in rows if len(r) != width or not all(re.fullmatch(r"[01xzXZ]+", v) for v in r[1:])]
+    if bad:
+        problems.append(f"{len(bad)} sample rows are not a time and {width - 1} values, the first "
+                        f"'{' '.join(bad[0])[:80]}'")
     raise_problems(f"vvp on the bench of {model}", workdir, problems)
 
 
@@ -273,16 +305,32 @@ def check_vvp(workdir: Path, model: str, returncode: int, log_text: str, rows: i
 OPENROAD_FATAL = re.compile(r"\[ERROR|^Error: ", re.M)
 
 
-def check_openroad(run_dir: Path, returncode: int, log_text: str, done: re.Pattern) -> None:
+def check_openroad(run_dir: Path, returncode: int, log_text: str, done: re.Pattern,
+                   outputs: tuple[Path, ...] | list[Path] = ()) -> None:
     """OpenROAD ran its script to the end: exit code 0, no '[ERROR ...]' and no Tcl 'Error: ' line
     (OpenROAD 26Q2 prints e.g. '[ERROR ORD-0001] x.lef does not exist.' then
-    'Error: flow.tcl, 2 ORD-0001' and exits 1), and the script's own last line (`done`)."""
-    problems = [f"exit code {returncode}"] if returncode != 0 else []
+    'Error: flow.tcl, 2 ORD-0001' and exits 1), the script's own last line (`done`), and every
+    file of `outputs` written, a DEF ending with 'END DESIGN', a Verilog netlist with 'endmodule'."""
+    problems = exit_problems("openroad", returncode)
     problems += [f"openroad.log says '{l.strip()[:160]}'" for l in log_text.splitlines()
                  if OPENROAD_FATAL.search(l)][:5]
     if not done.search(log_text):
         problems.append(f"openroad.log lacks the script's last line (/{done.pattern}/)")
+    for out in outputs:
+        end = {".def": "END DESIGN", ".v": "endmodule"}.get(out.suffix)
+        if not out.is_file():
+            problems.append(f"no {out.name} written")
+        elif end and _last_line(out) != end:
+            problems.append(f"{out.name} does not end with '{end}' (cut)")
     raise_problems("OpenROAD", run_dir, problems)
+
+
+def _last_line(path: Path) -> str:
+    """The last line of a text file that is not blank, stripped ('' for none)."""
+    with path.open("rb") as f:
+        f.seek(max(0, f.seek(0, os.SEEK_END) - 4096))
+        lines = [l.strip() for l in f.read().decode(errors="replace").splitlines() if l.strip()]
+    return lines[-1] if lines else ""
 
 
 # =========================================================================== OpenROAD-flow-scripts' GDS merge
