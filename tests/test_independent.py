@@ -300,7 +300,8 @@ class PlantedFaults(unittest.TestCase):
                          [("cml_buf", "tt", "delay_ps", None, None), ("sg13g2_xor2_1", "ss", "ref_fmax_ghz", None, None)])
         self.assertIn("reports/cml.csv cml_term50 tt delay_ps", cml_figures.NOT_COMPARED)
         self.assertNotIn("reports/cml.csv cml_buf tt delay_ps", cml_figures.NOT_COMPARED)
-        self.assertIn("reported none, independent none", " ".join(c.check().detail for c in bad))
+        self.assertEqual(sorted(c.check().detail.split(" (")[0] for c in bad),
+                         ["reports/cml.csv: none, independent none ps", "reports/compare.csv: none, independent none GHz"])
 
     def test_cml_figures_unreadable(self):
         """reports/cml.csv with a figure that is no number, a column renamed, a built cell's rows
