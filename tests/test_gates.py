@@ -230,6 +230,32 @@ class BoundaryCases(unittest.TestCase):
                 self.assertIn(f"swing[{n}]", self.gates)
 
 
+class UnreadableValues(unittest.TestCase):
+    """Every registered gate refuses a value that was not read (None) or not a number (NaN) in place
+    of any one of its arguments, in each of its boundary cases (issue "The LEF pin check passes an
+    empty LEF, ...": a check on input it cannot read fails)."""
+
+    def test_none_and_nan_fail_every_gate(self):
+        n = 0
+        for key, g in gate_table.registry().items():
+            for case in g.cases():
+                for i, arg in enumerate(case.args):
+                    for bad in (None, float("nan")):
+                        if isinstance(arg, (list, tuple)):       # an ordering's points, a confirmation's trials
+                            variants = [arg[:j] + type(arg)([bad if not isinstance(x, tuple) else (bad, x[1])])
+                                        + arg[j + 1:] for j, x in enumerate(arg)]
+                        elif isinstance(arg, bool):
+                            variants = [None] if bad is None else []
+                        else:
+                            variants = [bad]
+                        for v in variants:
+                            args = case.args[:i] + (v,) + case.args[i + 1:]
+                            with self.subTest(key, case=case.what, args=args):
+                                self.assertFalse(g.passes(*args))
+                                n += 1
+        self.assertGreater(n, 300)
+
+
 class Table(unittest.TestCase):
     def test_readme_states_the_count_and_the_command(self):
         text = (ROOT / "README.md").read_text()

@@ -283,6 +283,8 @@ class Confirmation(Gate):
 
     def passes(self, value, trials) -> bool:
         trials = list(trials)
+        if value is None or math.isnan(float(value)) or any(x is None or math.isnan(float(x)) for x, _ in trials):
+            return False
         return any(x > value for x, _ in trials) and all(bool(ok) == (x > value) for x, ok in trials)
 
     def cases(self) -> list[Case]:
