@@ -335,6 +335,39 @@ status tells), of SIGKILL before it, or exit 1; and each judge on its intact run
 with the completion line cut, an output lost, emptied or cut (`MagicExtractionRuns`, `IcarusRuns`,
 `OpenroadRuns`, a few seconds each).
 
+## Input a check cannot read
+
+A run that finished can still leave a file that a check cannot read. Each check's reader refuses
+it, and each refusal is tested. A refusal is an error that names the file and line, or a failed
+check; it is never a pass, a zero or an empty list. Each test removes or garbles its reader's input
+and must see the refusal. (Issue "The LEF pin check passes an empty LEF, a LEF without pins and a
+LEF it cannot read": before it, the readers marked with * below skipped what they could not read,
+and the check passed.)
+
+| gate | input and its reader | refused | test |
+|---|---|---|---|
+| `LEF pins`* | the LEF (`views.lef_text`); the layout's labelled pins (`layout.builder.layout_pins`) | a statement it does not know or cannot parse; a pin of the cell missing, a pin of no port, a pin without a RECT; placed: a pin OpenROAD did not place | `test_views.UnreadableLef`, `LefReader` |
+| `kit DRC`, `kit LVS` | the decks' reports and logs (`kitdrc`, `kitlvs`) | see "Tool runs that must finish" | `test_toolruns.KitDrcCrashes`, `KitDrcJudge`, `KitLvsRuns` |
+| `guard-ring breaks`* | the layout (`signoff.ringqa`) | a ring the cell must carry (`TallCell.rings`) without a tap, a closed loop or a ring layer; an empty cell | `test_ringqa.RingQA` |
+| `device-less: devices`, `device-less: supplies`* | Magic's netlist (`tall_function.extracted_devices`) | no `.subckt` or `.ends`; a line it does not know | `test_tall.DevicelessExtraction` |
+| `independence` | the layouts (`signoff.independence`) | a missing cell, no shape on the three layers, another database unit, no kit cell | `test_kitcopy.Unreadable` |
+| the function gates; at the kit references* | ngspice data (`check_ngspice_run`); the model's samples (`check_vvp`*) | a cut or garbled sample row; a model giving only x compares nothing and fails `function samples` (before, at the kit references, it passed) | `test_toolruns.NgspiceRuns`, `IcarusRuns`; `test_gates.BoundaryCases` |
+| every other bench gate (swing, I_ref, terminations, polarity, phase detector, oscillation, hysteresis, R_F, LSB, duty cycle, currents, tuning, re-simulation) | figures read from ngspice's data (`check_ngspice_run`) | a missing vector, a cut line, a run that stops short; a figure that is None or NaN fails every gate | `test_toolruns.NgspiceRuns`; `test_gates.UnreadableValues` (every gate, each argument) |
+| `unplaced instances`* | the block's DEF (`blocks.openroad.read_components`) | no COMPONENTS section, a count that differs from its entries, an entry it cannot parse; an instance of the design missing | `test_block.UnreadableBlockInput` |
+| `block connectivity`* | the routed Verilog (`blocks.merged.parse_verilog_netlist`), DEF, LEF | a statement that is neither a declaration nor an instance with named connections; no instance; a pin one side lacks | `test_block.UnreadableBlockInput` |
+| `route violations`, `block slack`* | OpenROAD's `route_drc.rpt` and `timing.rpt` (`blocks.openroad`) | a missing report; a slack line missing, twice or not a number (`-1.25e-01` was read as -1.25) | `test_block.UnreadableBlockInput` |
+| `independent: ...`* | the build's tables and Liberty files (`crosscheck`) | `reports/cml.csv`, `compare.csv`: a number it cannot read, a missing column, a built cell or a corner without a row (an error); a figure the cell has but the file leaves empty (a failed entry; before, not compared). The Liberty files: an arc or a setup/hold group without one of its tables (a failed entry; before, not compared) | `test_independent.PlantedFaults` |
+
+Not yet mended: the independent bench's reading of `reports/tall.csv` and `tall_dc.csv`. An empty
+`vdd_v` or `temp_c` there (a failed measurement) stops the bench with a ValueError, and another
+empty figure is not compared. That is the open issue "A failed tall-cell measurement ends the build
+in a ValueError and writes nothing".
+
+The tool-run judges (above) are tested the same way: `test_toolruns.MagicExtractionRuns`,
+`IcarusRuns` and `OpenroadRuns`. Two of those judges let a run with a lost or cut output pass
+before this issue: iverilog/vvp (the compiled bench, a cut sample row) and OpenROAD (its DEF and
+reports).
+
 ## Run time
 
 `make test` (what `.ci/run` calls) is `python -m tests.run`: one full build shared by every test
