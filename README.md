@@ -130,7 +130,8 @@ is 0.18), while the same pair cut to 0.180 um passes (both checked in one batche
 the intact cell, which stays clean), a removed gate contact (LVS), a cut tail node (LVS), a
 buffer with half its tail (swing), `cml_dffm` without its level shift (swing ratio and currents),
 a selector with select and data swapped (function), a LEF pin moved by one grid step, 0.005 um
-(pin check), layouts moved off their origin by one grid step (both LEF checks, below), a kit cell copied under our name, and kit cells in each of the eight orientations (independence, below), `cml_buf`'s delay halved in a copy of
+(pin check), a LEF lacking a pin or with a word garbled (both LEF checks; "Input a check cannot
+read" below lists each check's unreadable-input tests), layouts moved off their origin by one grid step (both LEF checks, below), a kit cell copied under our name, and kit cells in each of the eight orientations (independence, below), `cml_buf`'s delay halved in a copy of
 `reports/cml.csv` (re-simulation); for the tall library (`tests/test_tall.py`): a ring gap of one
 grid step (guard-ring QA), a Liberty delay halved (re-simulation, 10 %), `tall_dff_samp` with D and CLK
 swapped inside the extracted netlist (function), a fill with its VDD rail cut (wrapper LVS). Every
