@@ -145,8 +145,8 @@ def _geometry(toks: _Tokens, inside: str, shapes: list | None, layers: set[str] 
                 raise SilinkError(f"LEF line {line}: RECT before any LAYER in {inside}")
             if shapes is not None:
                 shapes.append((layer, *box))
-        elif key in ("POLYGON", "PATH", "VIA", "WIDTH", "CLASS", "DESIGNRULEWIDTH") and shapes is None:
-            continue        # obstruction geometry: not read
+        elif key in ("WIDTH", "CLASS", "DESIGNRULEWIDTH") or (key in ("POLYGON", "PATH", "VIA") and shapes is None):
+            continue        # a path width, a port class; obstruction shapes: not read
         else:
             what = (f"a {key} shape, which this reader does not read (pins are RECTs)"
                     if key in ("POLYGON", "PATH", "VIA") else f"unknown statement '{key}'")
