@@ -111,6 +111,10 @@ class LefPlacement(unittest.TestCase):
         self.assertEqual(sorted(n for n, e in errors.items() if e), ["cml_buf", "cml_term50"], errors)
         self.assertIn("define no macro cml_buf", errors["cml_buf"][0])
         self.assertTrue(any("no matching GDS" in e for e in errors["cml_term50"]), errors["cml_term50"])
+        ports = {n: ph.cell.sch.ports for n, ph in self.res.phys.items()}      # as the build runs it
+        errors = placement.placed_errors(lefs, wrong, self.dir / "garbled_ports", ports=ports)
+        self.assertEqual(sorted(n for n, e in errors.items() if e), ["cml_buf", "cml_term50"], errors)
+        self.assertTrue(any("no matching GDS" in e for e in errors["cml_term50"]), errors["cml_term50"])
         with mock.patch.dict(os.environ, {"FLOW_HOME": ""}):
             with self.assertRaisesRegex(SilinkError, "FLOW_HOME is not set"):
                 placement.placed_errors(self.lefs, self.gds, self.dir / "no_orfs")

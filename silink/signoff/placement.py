@@ -158,13 +158,12 @@ def _judge(insts: dict, pins: dict, merged: Path, top: str, ports: dict[str, set
 
 
 def _cell_pins(gds: Path, name: str) -> set[str]:
-    """The labelled pins of the layout of cell `name` in `gds` (layout.builder.layout_pins)."""
+    """The labelled pins of the layout of cell `name` in `gds` (layout.builder.layout_pins); none
+    when the file holds no such cell (the merge's own [ERROR] line then fails that macro)."""
     ly = db.Layout()
     ly.read(str(gds))
     cell = ly.cell(name)
-    if cell is None:
-        raise SilinkError(f"{gds} has no cell {name}")
-    return layout_pins(ly, cell)
+    return set() if cell is None else layout_pins(ly, cell)
 
 
 def _with_faults(errors: dict[str, list[str]], faults: list[str]) -> dict[str, list[str]]:
