@@ -392,19 +392,24 @@ the cost, both measured here:
   the batch of them 41 (47 with system time), measured alone on an idle machine. The merged TDC block, with nothing else running beside it, is checked with the deck's
   tables on every core (`--mp` = cores).
 
-Measured, `.ci/run` on a fresh clone of main (at 28095f2), pinned to cores 0 and 1 with nothing
-else running on the machine (188 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
+Measured, `.ci/run` on a fresh clone of main (at f685e1f), pinned to cores 0 and 1 with nothing
+else running on the machine (243 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
 venv included; CPU is `make test`'s own count, user plus system, children included, from
 `build/ci_time.md`):
 
 | machine | command | wall | CPU |
 |---|---|---|---|
-| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1552 s (25 min 52 s) | 44 CPU-minutes |
+| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1429 s (23 min 49 s) | 39 CPU-minutes |
 
-Of it the shared build took 1115 s (cells 753 s, the slowest `cml_bbpd` at 238 s of benches; the
-batched DRC 113 s beside them; kit references 58 s; block 105 s; the LEF placement and merge 4 s;
-the independent bench 182 s), the crash stand-in tests (`tests.test_toolruns.KitDrcCrashes`) 121 s,
-the stub block flow 53 s, the LEF views in a user's flow (`tests.test_views`) 11 s.
+Of it the shared build took 889 s (cells 571 s, the slowest `cml_bbpd` at 166 s of benches; the
+batched DRC 92 s beside them; kit references 40 s; block 82 s; the LEF placement and merge 4 s;
+the independent bench 182 s), the crash stand-in tests (`tests.test_toolruns.KitDrcCrashes`) 138 s,
+the stub block flow 70 s, the LEF views in a user's flow (`tests.test_views`) 24 s, of which the
+unreadable-LEF tests 9 s; the other unreadable-input tests of the issue "The LEF pin check passes
+an empty LEF, ..." (Magic, Icarus Verilog, OpenROAD, the ring, device-less and block readers, the
+independent bench's emptied entries) 2 to 4 s each. The cells' stage ran faster than in the run
+before (571 s against 753 s, code it did not change): the machine's speed varies between
+sessions. At 28095f2 the same run took 1552 s and 44 CPU-minutes (188 tests).
 The same run at 7a4db8e took 1388 s and 40 CPU-minutes (180 tests). What the issue "The
 independence check passes a kit cell that is rotated or mirrored" added costs about 20 s (the
 eight-orientation search in the build, about 15 s; `tests.test_kitcopy`, 4 s); the rest of the
