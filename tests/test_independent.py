@@ -230,6 +230,32 @@ class PlantedFaults(unittest.TestCase):
         self.assertEqual(sorted((c.subject, c.entry.split()[0] + " " + c.entry.split()[1], c.reported) for c in bad),
                          [("tall_dff_samp", "setup fall_constraint", None), ("tall_inv_1", "cell_fall A->Y", None)])
 
+    def test_liberty_timing_groups_removed(self):
+        """tall_tdc_vn's INF->OUTF arc (a second output) and tall_arb's hold group removed whole, tables
+        and all: each is a failed entry (timing arc ..., reported none), nothing else fails (before,
+        the arcs were planned from the file, and a missing group went unseen)."""
+        def drop(pin: str, related: str, kind: str):
+            def fn(block: str) -> str:
+                p = block.index(f"    pin ({pin}) {{")
+                for m in re.finditer(r"^      timing \(\) \{\n", block[p:], re.M):
+                    a = p + m.start()
+                    depth, b = 0, a
+                    for b in range(a, len(block)):
+                        depth += {"{": 1, "}": -1}.get(block[b], 0)
+                        if depth == 0 and block[b] == "}":
+                            break
+                    group = block[a:b + 2]
+                    if f'related_pin : "{related}";' in group and f"timing_type : {kind};" in group:
+                        return block[:a] + block[b + 2:]
+                raise AssertionError((pin, related, kind))
+            return fn
+        root = damaged("groups", {TYP: lambda t: in_cell("tall_arb", drop("B", "A", "hold_rising"))(
+            in_cell("tall_tdc_vn", drop("OUTF", "INF", "combinational"))(t))})
+        comps = [c for c in liberty_timing.comparisons(inputs(root, "groups")) if c.source == TYP]
+        self.assertEqual(sorted((c.subject, c.entry, c.reported) for c in failing(comps)),
+                         [("tall_arb", "timing arc A->B hold_rising", "none"),
+                          ("tall_tdc_vn", "timing arc INF->OUTF combinational", "none")])
+
     def test_liberty_pin_capacitance_doubled(self):
         root = damaged("cap", {TYP: in_cell("tall_inv_1", lambda b: re.sub(
             r"(\n      capacitance : )([\d.e-]+);", lambda m: f"{m.group(1)}{float(m.group(2)) * 2:g};", b, count=1))})

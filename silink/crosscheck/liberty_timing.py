@@ -364,8 +364,43 @@ def comparisons(inp: Inputs) -> list[Comparison]:
     for lib in libs:
         for cname, g in lib.groups.items():
             out += _cell_comparisons(lib, cname, g, timing.get((lib.rel, cname)), searches)
+            out += _arc_comparisons(lib, cname, g)
     out += _dc_comparisons(inp, libs, searches)
     return out
+
+
+def expected_arcs(g) -> set[tuple[str, str, str]]:
+    """(related pin, pin, timing_type) that a Liberty cell group's functions call for: an output's
+    function of inputs an arc from each (combinational); of the flip-flop's state an arc from its
+    clock (rising_edge, falling_edge for a clock written '!CLK'); each input of its next_state a
+    setup and a hold group against the clock."""
+    ffg = g.find("ff")
+    state = set(ffg.args) if ffg else set()
+    clocked = ffg.attrs.get("clocked_on", "") if ffg else ""
+    clocks, edge = ld.variables(clocked), "falling" if clocked.strip().startswith("!") else "rising"
+    ins = {p.args[0] for p in g.all("pin") if p.attrs.get("direction") == "input"}
+    out = set()
+    for p in g.all("pin"):
+        if p.attrs.get("direction") == "output" and "function" in p.attrs:
+            used = ld.variables(p.attrs["function"])
+            out |= {(c, p.args[0], f"{edge}_edge") for c in clocks if used & state}
+            out |= {(x, p.args[0], "combinational") for x in used & ins}
+    if ffg:
+        out |= {(c, d, f"{k}_{edge}") for d in ld.variables(ffg.attrs.get("next_state", "")) & ins
+                for c in clocks for k in ("setup", "hold")}
+    return out
+
+
+def _arc_comparisons(lib: Lib, cname: str, g) -> list[Comparison]:
+    """The cell's timing groups against expected_arcs: one the functions call for and the file lacks,
+    or one they do not call for, is a failed entry (the arcs are otherwise planned from the file, so
+    a missing group would go unseen)."""
+    have = {(t.attrs.get("related_pin", ""), p.args[0], t.attrs.get("timing_type", "combinational"))
+            for p in g.all("pin") for t in p.all("timing")}
+    want = expected_arcs(g)
+    return [Comparison(lib.rel, cname, lib.corner, f"timing arc {rel}->{pin} {kind}",
+                       kind if a in have else "none", kind if a in want else "not called for by the functions",
+                       gates.XC_AGREES) for a in sorted(have ^ want) for rel, pin, kind in (a,)]
 
 
 def _cell_comparisons(lib: Lib, cname: str, g, tm: Timing | None, searches: dict) -> list[Comparison]:

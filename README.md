@@ -357,7 +357,7 @@ and the check passed.)
 | `unplaced instances`* | the block's DEF (`blocks.openroad.read_components`) | no COMPONENTS section, a count that differs from its entries, an entry it cannot parse; an instance of the design missing | `test_block.UnreadableBlockInput` |
 | `block connectivity`* | the routed Verilog (`blocks.merged.parse_verilog_netlist`), DEF, LEF | a statement that is neither a declaration nor an instance with named connections; no instance; a pin one side lacks | `test_block.UnreadableBlockInput` |
 | `route violations`, `block slack`* | OpenROAD's `route_drc.rpt` and `timing.rpt` (`blocks.openroad`) | a missing report; a slack line missing, twice or not a number (`-1.25e-01` was read as -1.25) | `test_block.UnreadableBlockInput` |
-| `independent: ...`* | the build's tables and Liberty files (`crosscheck`) | `reports/cml.csv`, `compare.csv`: a number it cannot read, a missing column, a built cell or a corner without a row (an error); a figure the cell has but the file leaves empty (a failed entry; before, not compared). The Liberty files: an arc or a setup/hold group without one of its tables (a failed entry; before, not compared) | `test_independent.PlantedFaults` |
+| `independent: ...`* | the build's tables and Liberty files (`crosscheck`) | `reports/cml.csv`, `compare.csv`: a number it cannot read, a missing column, a built cell or a corner without a row (an error); a figure the cell has but the file leaves empty (a failed entry; before, not compared). The Liberty files: an arc or a setup/hold group without one of its tables, a timing group that the cell's functions call for missing or one they do not call for (`liberty_timing.expected_arcs`; each a failed entry; before, not compared) | `test_independent.PlantedFaults` |
 
 Not yet mended: the independent bench's reading of `reports/tall.csv` and `tall_dc.csv`. An empty
 `vdd_v` or `temp_c` there (a failed measurement) stops the bench with a ValueError, and another
