@@ -367,3 +367,8 @@ class LefReader(unittest.TestCase):
         bad.write_text(_LEF.replace("RECT ", "RECTX "))
         with self.assertRaisesRegex(SilinkError, rf"{re.escape(str(bad))}: LEF line 15: unknown statement 'RECTX'"):
             lef_text.read_lef([bad])
+        # a malformed statement is named by its own line, not the next one's
+        with self.assertRaisesRegex(SilinkError, r"LEF line 15: RECT takes 4 numbers"):
+            lef_text.read_lef_text(_LEF.replace("0.300 0.400 ;", "0.300 ;"))
+        with self.assertRaisesRegex(SilinkError, r"LEF line 8: SIZE: '3.0x0' is not a number"):
+            lef_text.read_lef_text(_LEF.replace("BY 3.000", "BY 3.0x0"))

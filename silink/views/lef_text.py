@@ -92,44 +92,62 @@ class _Tokens:
             out.append(t)
         return out
 
-    def error(self, what: str, inside: str) -> SilinkError:
-        return SilinkError(f"LEF line {self.line()}: {what} in {inside}")
-
     def skip_to_end(self, name: str, inside: str) -> None:
         """Past `END name`."""
         while True:
             if self.key(inside) == "END" and self.next(inside) == name:
                 return
 
+    def statements(self, inside: str, name: str | None = None):
+        """(line, keyword) of each statement of a block, up to its END (consumed; `END name` when the
+        block is named, another name an error)."""
+        while True:
+            line = self.line()
+            key = self.key(inside)
+            if key == "END":
+                if name is not None and (got := self.next(inside)) != name:
+                    raise SilinkError(f"LEF line {line}: END {got} where END {name} closes the block in {inside}")
+                return
+            yield line, key
 
-def _num(tok: str, what: str, toks: _Tokens, inside: str) -> float:
-    try:
-        return float(tok)
-    except ValueError:
-        raise toks.error(f"{what}: '{tok}' is not a number", inside) from None
 
-
-def _nums(args: list[str], n: int, what: str, toks: _Tokens, inside: str) -> list[float]:
+def _nums(args: list[str], n: int, what: str, line: int, inside: str) -> list[float]:
     if len(args) != n:
-        raise toks.error(f"{what} takes {n} numbers, got '{' '.join(args)}'", inside)
-    return [_num(a, what, toks, inside) for a in args]
+        raise SilinkError(f"LEF line {line}: {what} takes {n} numbers, got '{' '.join(args)}' in {inside}")
+    out = []
+    for a in args:
+        try:
+            out.append(float(a))
+        except ValueError:
+            raise SilinkError(f"LEF line {line}: {what}: '{a}' is not a number in {inside}") from None
+    return out
 
 
-def _end(toks: _Tokens, name: str, inside: str) -> None:
-    got = toks.next(inside)
-    if got != name:
-        raise toks.error(f"END {got} where END {name} closes the block", inside)
+def _choice(key: str, args: list[str], choices: tuple[str, ...], line: int, inside: str, alone: bool = False) -> str:
+    """The statement's first word (upper case), which must be one of `choices` (and, `alone`, its only one)."""
+    if not args or args[0].upper() not in choices or (alone and len(args) != 1):
+        raise SilinkError(f"LEF line {line}: {key} '{' '.join(args)}' is none of {choices} in {inside}")
+    return args[0].upper()
+
+
+def _size(args: list[str], line: int, inside: str) -> tuple[float, float]:
+    """SIZE w BY h."""
+    if len(args) != 3 or args[1].upper() != "BY":
+        raise SilinkError(f"LEF line {line}: SIZE '{' '.join(args)}' is not one 'SIZE w BY h' in {inside}")
+    w, h = _nums([args[0], args[2]], 2, "SIZE", line, inside)
+    return w, h
+
+
+def _symmetry(args: list[str], line: int, inside: str) -> None:
+    if not args or any(a.upper() not in SYMMETRIES for a in args):
+        raise SilinkError(f"LEF line {line}: SYMMETRY '{' '.join(args)}' is not made of {SYMMETRIES} in {inside}")
 
 
 def _geometry(toks: _Tokens, inside: str, shapes: list | None, layers: set[str] | None = None) -> None:
     """A PORT's (`shapes`: its RECTs appended as (layer, x1, y1, x2, y2)) or OBS's (`layers`: the
     layers it names, added) statements up to its END."""
     layer = None
-    while True:
-        line = toks.line()
-        key = toks.key(inside)
-        if key == "END":
-            return
+    for line, key in toks.statements(inside):
         args = toks.statement(inside)
         if key == "LAYER":
             if not args:
@@ -140,7 +158,7 @@ def _geometry(toks: _Tokens, inside: str, shapes: list | None, layers: set[str] 
         elif key == "RECT":
             if [a.upper() for a in args[:1]] == ["MASK"]:
                 args = args[2:]
-            box = _nums(args, 4, "RECT", toks, inside)
+            box = _nums(args, 4, "RECT", line, inside)
             if layer is None:
                 raise SilinkError(f"LEF line {line}: RECT before any LAYER in {inside}")
             if shapes is not None:
@@ -155,36 +173,23 @@ def _geometry(toks: _Tokens, inside: str, shapes: list | None, layers: set[str] 
 
 def _pin(toks: _Tokens, name: str, macro: str) -> LefPin:
     pin, inside = LefPin(name), f"PIN {name} of MACRO {macro}"
-    while True:
-        line = toks.line()
-        key = toks.key(inside)
-        if key == "END":
-            _end(toks, name, inside)
-            return pin
+    for line, key in toks.statements(inside, name):
         if key == "PORT":
             _geometry(toks, f"a PORT of {inside}", pin.shapes)
             continue
         args = toks.statement(inside)
         if key == "DIRECTION":
-            if not args or args[0].upper() not in DIRECTIONS:
-                raise SilinkError(f"LEF line {line}: DIRECTION '{' '.join(args)}' is none of {DIRECTIONS} in {inside}")
-            pin.direction = args[0].upper()
+            pin.direction = _choice(key, args, DIRECTIONS, line, inside)
         elif key == "USE":
-            if len(args) != 1 or args[0].upper() not in USES:
-                raise SilinkError(f"LEF line {line}: USE '{' '.join(args)}' is none of {USES} in {inside}")
-            pin.use = args[0].upper()
+            pin.use = _choice(key, args, USES, line, inside, alone=True)
         elif key not in _PIN_SIMPLE and not key.startswith("ANTENNA"):
             raise SilinkError(f"LEF line {line}: unknown statement '{key}' in {inside}")
+    return pin
 
 
 def _macro(toks: _Tokens, name: str) -> LefMacro:
     mac, inside = LefMacro(name), f"MACRO {name}"
-    while True:
-        line = toks.line()
-        key = toks.key(inside)
-        if key == "END":
-            _end(toks, name, inside)
-            return mac
+    for line, key in toks.statements(inside, name):
         if key == "PIN":
             pname = toks.next(inside)
             if pname in mac.pins:
@@ -199,25 +204,24 @@ def _macro(toks: _Tokens, name: str) -> LefMacro:
             continue
         args = toks.statement(inside)
         if key == "CLASS":
-            if not args or args[0].upper() not in CLASSES:
-                raise SilinkError(f"LEF line {line}: CLASS '{' '.join(args)}' is none of {CLASSES} in {inside}")
+            _choice(key, args, CLASSES, line, inside)
             mac.cls = " ".join(args)
         elif key == "SYMMETRY":
             _symmetry(args, line, inside)
         elif key == "SIZE":
-            if len(args) != 3 or args[1].upper() != "BY" or mac.size_given:
-                raise SilinkError(f"LEF line {line}: SIZE '{' '.join(args)}' is not one 'SIZE w BY h' in {inside}")
-            mac.width, mac.height = _nums([args[0], args[2]], 2, "SIZE", toks, inside)
+            if mac.size_given:
+                raise SilinkError(f"LEF line {line}: a second SIZE in {inside}")
+            mac.width, mac.height = _size(args, line, inside)
             mac.size_given = True
         elif key == "ORIGIN":
             if mac.origin is not None:
                 raise SilinkError(f"LEF line {line}: a second ORIGIN in {inside}")
-            mac.origin = tuple(_nums(args, 2, "ORIGIN", toks, inside))
+            mac.origin = tuple(_nums(args, 2, "ORIGIN", line, inside))
         elif key == "FOREIGN":
             if mac.foreign is not None or not args or len(args) not in (1, 3, 4):
                 raise SilinkError(f"LEF line {line}: FOREIGN '{' '.join(args)}' is not one 'FOREIGN cell [x y "
                                   f"[orient]]' in {inside}")
-            xy = _nums(args[1:3], 2, "FOREIGN", toks, inside) if len(args) > 1 else [0.0, 0.0]
+            xy = _nums(args[1:3], 2, "FOREIGN", line, inside) if len(args) > 1 else [0.0, 0.0]
             mac.foreign = (args[0], *xy)
         elif key == "SITE":
             if not args:
@@ -225,11 +229,7 @@ def _macro(toks: _Tokens, name: str) -> LefMacro:
             mac.site = args[0]
         elif key not in _MACRO_SIMPLE:
             raise SilinkError(f"LEF line {line}: unknown statement '{key}' in {inside}")
-
-
-def _symmetry(args: list[str], line: int, inside: str) -> None:
-    if not args or any(a.upper() not in SYMMETRIES for a in args):
-        raise SilinkError(f"LEF line {line}: SYMMETRY '{' '.join(args)}' is not made of {SYMMETRIES} in {inside}")
+    return mac
 
 
 def _header(key: str, args: list[str], line: int) -> None:
@@ -245,21 +245,15 @@ def _header(key: str, args: list[str], line: int) -> None:
 
 def _site(toks: _Tokens, name: str) -> tuple[float, float] | None:
     inside, size = f"SITE {name}", None
-    while True:
-        line = toks.line()
-        key = toks.key(inside)
-        if key == "END":
-            _end(toks, name, inside)
-            return size
+    for line, key in toks.statements(inside, name):
         args = toks.statement(inside)
         if key == "SIZE":
-            if len(args) != 3 or args[1].upper() != "BY":
-                raise SilinkError(f"LEF line {line}: SIZE '{' '.join(args)}' is not 'SIZE w BY h' in {inside}")
-            size = tuple(_nums([args[0], args[2]], 2, "SIZE", toks, inside))
+            size = _size(args, line, inside)
         elif key == "SYMMETRY":
             _symmetry(args, line, inside)
         elif key != "CLASS" and key not in _SITE_SIMPLE:
             raise SilinkError(f"LEF line {line}: unknown statement '{key}' in {inside}")
+    return size
 
 
 def read_lef_text(text: str) -> tuple[dict[str, LefMacro], dict[str, tuple[float, float]]]:
