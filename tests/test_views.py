@@ -29,13 +29,25 @@ MOVED = {"cml_buf": (-3.16, -0.96), "tall_inv_1": (GRID, 0.0), "cml_term50": (0.
          "cml_latch": (-GRID, 0.0), "tall_buf_1": (0.0, GRID)}
 
 
-class LefPlacement(unittest.TestCase):
+class _BuiltLefs(unittest.TestCase):
+    """The shared build's LEF files and layouts; runs in workdir()/DIR."""
+    DIR = ""
+
     @classmethod
     def setUpClass(cls):
         cls.out, cls.res = library()
-        cls.dir = workdir() / "lef_placement"
+        cls.dir = workdir() / cls.DIR
         cls.lefs = sorted((cls.out / "lib").glob("*.lef"))
         cls.gds = {n: cls.out / "lib" / f"{n}.gds" for n in cls.res.phys}
+
+    def _lef(self, name: str) -> str:
+        """The text of the LEF file that defines `name` (its own, or the tall library's)."""
+        path = self.out / "lib" / f"{name}.lef"
+        return path.read_text() if path.exists() else (self.out / "lib" / "silink_tall.lef").read_text()
+
+
+class LefPlacement(_BuiltLefs):
+    DIR = "lef_placement"
 
     def test_the_build_placed_and_merged_every_cell(self):
         """The build's check (output.placed) ran on every cell and passed; the pin check too."""
@@ -119,13 +131,6 @@ class LefPlacement(unittest.TestCase):
             with self.assertRaisesRegex(SilinkError, "FLOW_HOME is not set"):
                 placement.placed_errors(self.lefs, self.gds, self.dir / "no_orfs")
 
-    def _lef(self, name: str) -> str:
-        path = self.out / "lib" / f"{name}.lef"
-        return path.read_text() if path.exists() else (self.out / "lib" / "silink_tall.lef").read_text()
-
-
-if __name__ == "__main__":
-    unittest.main()
 
 
 GARBLED = Path(__file__).parent / "fixtures" / "c-gates-garbled"     # copied from ../shared/cases
@@ -148,20 +153,10 @@ def without_pin(text: str, macro: str, pin: str) -> str:
     return text[:m.start()] + body + text[m.end():]
 
 
-class UnreadableLef(unittest.TestCase):
+class UnreadableLef(_BuiltLefs):
     """Issue "The LEF pin check passes an empty LEF, a LEF without pins and a LEF it cannot read":
     both LEF checks fail a LEF they cannot read or that lacks a pin of the cell."""
-
-    @classmethod
-    def setUpClass(cls):
-        cls.out, cls.res = library()
-        cls.dir = workdir() / "lef_unreadable"
-        cls.lefs = sorted((cls.out / "lib").glob("*.lef"))
-        cls.gds = {n: cls.out / "lib" / f"{n}.gds" for n in cls.res.phys}
-
-    def _text(self, name: str) -> str:
-        path = self.out / "lib" / f"{name}.lef"
-        return path.read_text() if path.exists() else (self.out / "lib" / "silink_tall.lef").read_text()
+    DIR = "lef_unreadable"
 
     def _errors(self, text: str, name: str, ports=None) -> list[str]:
         errors = abstract.lef_pin_errors(text, self.gds[name], name, ports)
@@ -174,8 +169,8 @@ class UnreadableLef(unittest.TestCase):
         fails, saying why; the built LEF passes."""
         ports = self.res.phys["cml_buf"].cell.sch.ports
         self.assertEqual(sorted(ports), ["INN", "INP", "OUTN", "OUTP", "VBN", "VDD", "VSS"])
-        self.assertEqual(self._errors(self._text("cml_buf"), "cml_buf"), [])
-        self.assertEqual(self._errors(self._text("cml_buf"), "cml_buf", ports), [])
+        self.assertEqual(self._errors(self._lef("cml_buf"), "cml_buf"), [])
+        self.assertEqual(self._errors(self._lef("cml_buf"), "cml_buf", ports), [])
         for case, said in GARBLED_CASES.items():
             for given in (None, ports):
                 with self.subTest(case, ports=given):
@@ -187,7 +182,7 @@ class UnreadableLef(unittest.TestCase):
         """Every built cell's LEF with one of its pins removed, each pin in turn: fails naming the pin."""
         n = 0
         for name, ph in self.res.phys.items():
-            text = self._text(name)
+            text = self._lef(name)
             for pin in ph.cell.sch.ports:
                 with self.subTest(name, pin=pin):
                     errors = self._errors(without_pin(text, name, pin), name, ph.cell.sch.ports)
@@ -200,9 +195,9 @@ class UnreadableLef(unittest.TestCase):
         """A port missing from the schematic's list, or a LEF pin renamed: the LEF has a pin that is no pin
         of the cell."""
         ph = self.res.phys["cml_buf"]
-        errors = self._errors(self._text("cml_buf"), "cml_buf", ["X"] + [p for p in ph.cell.sch.ports])
+        errors = self._errors(self._lef("cml_buf"), "cml_buf", ["X"] + [p for p in ph.cell.sch.ports])
         self.assertEqual(errors, ["cml_buf: the LEF lacks PIN X (the cell's pins: INN INP OUTN OUTP VBN VDD VSS X)"])
-        renamed = self._text("cml_buf").replace("PIN INN\n", "PIN INX\n").replace("END INN\n", "END INX\n")
+        renamed = self._lef("cml_buf").replace("PIN INN\n", "PIN INX\n").replace("END INN\n", "END INX\n")
         errors = self._errors(renamed, "cml_buf", ph.cell.sch.ports)
         self.assertIn("cml_buf: the LEF lacks PIN INN", errors[0])
         self.assertIn("cml_buf: LEF PIN INX is no pin of the cell", errors[1])
@@ -210,7 +205,7 @@ class UnreadableLef(unittest.TestCase):
     def test_every_token_garbled_or_the_text_cut_fails(self):
         """cml_buf's LEF with any one word changed (an X appended), or cut after any line before the
         macro's END: fails; no garbling crashes the check."""
-        lines = self._text("cml_buf").splitlines()
+        lines = self._lef("cml_buf").splitlines()
         end = lines.index("END cml_buf")
         n = 0
         for i, line in enumerate(lines):
@@ -228,7 +223,7 @@ class UnreadableLef(unittest.TestCase):
         """Every RECT written RECTX (the case's garbling, without its side effect on DIRECTION), in
         each cell's LEF: the LEF cannot be read."""
         for name in self.res.phys:
-            bad = re.sub(r"^(\s*)RECT ", r"\1RECTX ", self._text(name), flags=re.M)
+            bad = re.sub(r"^(\s*)RECT ", r"\1RECTX ", self._lef(name), flags=re.M)
             with self.subTest(name):
                 errors = self._errors(bad, name)
                 self.assertEqual(len(errors), 1, errors)
@@ -263,7 +258,7 @@ class UnreadableLef(unittest.TestCase):
         """RECTX in cml_buf's LEF: OpenROAD discards the file (ODB-0292); the run is a tool error."""
         bad = self.dir / "rectx" / "cml_buf.lef"
         bad.parent.mkdir(parents=True, exist_ok=True)
-        bad.write_text(re.sub(r"^(\s*)RECT ", r"\1RECTX ", self._text("cml_buf"), flags=re.M))
+        bad.write_text(re.sub(r"^(\s*)RECT ", r"\1RECTX ", self._lef("cml_buf"), flags=re.M))
         with self.assertRaisesRegex(toolrun.ToolError, "OpenROAD did not complete"):
             placement.placed_errors([bad], {"cml_buf": self.gds["cml_buf"]}, self.dir / "placed_rectx")
 
@@ -372,3 +367,7 @@ class LefReader(unittest.TestCase):
             lef_text.read_lef_text(_LEF.replace("0.300 0.400 ;", "0.300 ;"))
         with self.assertRaisesRegex(SilinkError, r"LEF line 8: SIZE: '3.0x0' is not a number"):
             lef_text.read_lef_text(_LEF.replace("BY 3.000", "BY 3.0x0"))
+
+
+if __name__ == "__main__":
+    unittest.main()
