@@ -398,9 +398,12 @@ def _arc_comparisons(lib: Lib, cname: str, g) -> list[Comparison]:
     have = {(t.attrs.get("related_pin", ""), p.args[0], t.attrs.get("timing_type", "combinational"))
             for p in g.all("pin") for t in p.all("timing")}
     want = expected_arcs(g)
-    return [Comparison(lib.rel, cname, lib.corner, f"timing arc {rel}->{pin} {kind}",
-                       kind if a in have else "none", kind if a in want else "not called for by the functions",
-                       gates.XC_AGREES) for a in sorted(have ^ want) for rel, pin, kind in (a,)]
+    out = []
+    for rel, pin, kind in sorted(have ^ want):
+        called = (rel, pin, kind) in want
+        out.append(Comparison(lib.rel, cname, lib.corner, f"timing arc {rel}->{pin} {kind}", "none" if called else kind,
+                              kind if called else "not called for by the functions", gates.XC_AGREES))
+    return out
 
 
 def _cell_comparisons(lib: Lib, cname: str, g, tm: Timing | None, searches: dict) -> list[Comparison]:
