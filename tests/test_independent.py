@@ -37,6 +37,22 @@ def inputs(root: Path, tag: str) -> Inputs:
                   tech.cores())
 
 
+def csv_edit(key: str, subject: str, corner: str, col: str, new):
+    """An edit of a table's text: column `col` of every row whose `key` column is `subject` at
+    `corner` becomes new(its value)."""
+    def fn(text: str) -> str:
+        rows = _rows(text)
+        for r in rows:
+            if r[key] == subject and r["corner"] == corner:
+                r[col] = new(r[col])
+        buf = io.StringIO()
+        w = csv.DictWriter(buf, fieldnames=list(rows[0]), lineterminator="\n")
+        w.writeheader()
+        w.writerows(rows)
+        return buf.getvalue()
+    return fn
+
+
 def damaged(tag: str, edits: dict) -> Path:
     """A copy of the build's reports/ and lib/ with `edits` (path -> text -> text) applied; each edit
     must change its file."""
@@ -275,16 +291,7 @@ class PlantedFaults(unittest.TestCase):
         self.assert_caught(comps, "tall_dff_samp", "cell_leakage_power")
 
     def _cml(self, tag: str, rel: str, cell: str, corner: str, col: str, k: float) -> list:
-        def fn(text: str) -> str:
-            rows = _rows(text)
-            for r in rows:
-                if r["cell"] == cell and r["corner"] == corner:
-                    r[col] = f"{float(r[col]) * k:.2f}"
-            buf = io.StringIO()
-            w = csv.DictWriter(buf, fieldnames=list(rows[0]), lineterminator="\n")
-            w.writeheader()
-            w.writerows(rows)
-            return buf.getvalue()
+        fn = csv_edit("cell", cell, corner, col, lambda v: f"{float(v) * k:.2f}")
         return cml_figures.comparisons(inputs(damaged(tag, {rel: fn}), tag))
 
     def test_cml_swing_doubled(self):
@@ -306,18 +313,8 @@ class PlantedFaults(unittest.TestCase):
         figure the cell has, left empty (cml_buf's delay at tt, a kit reference's rate at ss in every
         row that repeats it), fails as a comparison of nothing, and only it; one the cell has not
         (cml_term50's delay) is not compared."""
-        def empty(rel_key: str, subject: str, corner: str, col: str):
-            def fn(text: str) -> str:
-                rows = _rows(text)
-                for r in rows:
-                    if r[rel_key] == subject and r["corner"] == corner:
-                        r[col] = ""
-                buf = io.StringIO()
-                w = csv.DictWriter(buf, fieldnames=list(rows[0]), lineterminator="\n")
-                w.writeheader()
-                w.writerows(rows)
-                return buf.getvalue()
-            return fn
+        def empty(key: str, subject: str, corner: str, col: str):
+            return csv_edit(key, subject, corner, col, lambda v: "")
         root = damaged("emptied", {"reports/cml.csv": empty("cell", "cml_buf", "tt", "delay_ps"),
                                    "reports/compare.csv": empty("reference", "sg13g2_xor2_1", "ss", "ref_fmax_ghz")})
         comps = cml_figures.comparisons(inputs(root, "emptied"))
