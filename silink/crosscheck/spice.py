@@ -77,7 +77,7 @@ def run(deck: str, workdir: Path, tag: str) -> dict[str, float]:
         raise toolrun.ToolError(f"ngspice deck {tag} did not finish in {TIMEOUT_S} s (run folder {workdir})") from None
     log = res.stdout + res.stderr
     (workdir / f"{tag}.log").write_text(log)
-    problems = [] if res.returncode == 0 else [f"exit code {res.returncode}"]
+    problems = toolrun.exit_problems("ngspice", res.returncode)
     problems += toolrun.fatal_lines(toolrun.NGSPICE_FATAL, {f"{tag}.log": log})
     got = {m.group(1).lower(): float(m.group(2)) for m in _VALUE.finditer(log)}
     missing = [n for n in names if n not in got]

@@ -11,7 +11,8 @@ from pathlib import Path
 
 from silink.kit import tech
 from silink.signoff.kitdrc import KLAYOUT_FATAL
-from silink.signoff.toolrun import TIMEOUT_S, fatal_lines, kit_script, raise_problems, run_tool, with_retry
+from silink.signoff.toolrun import (TIMEOUT_S, exit_problems, fatal_lines, kit_script, raise_problems, run_tool,
+                                    with_retry)
 
 
 @dataclass
@@ -38,8 +39,7 @@ def check_lvs_run(run_dir: Path, gds: Path, returncode: int, output: str) -> Lvs
     was read from; the .lvsdb and the extracted netlist exist; no log and not its output holds a
     fatal line (KLAYOUT_FATAL). Returns the outcome; raises ToolError listing every problem."""
     problems = re.findall(r"^silink: stopped .*$", output, re.M)      # run_tool stopped it: say so first
-    if returncode != 0:
-        problems.append(f"exit code {returncode}")
+    problems += exit_problems("run_lvs.py", returncode)
     stem = os.path.basename(str(gds)).split(".")[0]         # as run_lvs.py names its files
     texts = {"run_lvs.py's output": output}
     own = sorted(run_dir.glob("lvs_run_*.log"))

@@ -202,9 +202,7 @@ def check_ngspice_run(workdir: Path, tag: str, deck: str, returncode: int, log_t
     stop value (to half a step), an operating point is one row. Returns vector -> array (with the
     scale column); raises ToolError."""
     import numpy as np
-    problems = []
-    if returncode != 0:
-        problems.append(f"exit code {returncode}")
+    problems = exit_problems("ngspice", returncode)
     problems += fatal_lines(NGSPICE_FATAL, {f"{tag}.log": log_text})
     kind, args = deck_analysis(deck)
     out: dict = {}
