@@ -20,7 +20,6 @@ comparison that fails (reported and independent "none"). Every value is a `.meas
 """
 from __future__ import annotations
 
-import functools
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -30,7 +29,7 @@ from silink.crosscheck import spice
 from silink.crosscheck.cml_decks import (EDGE, KINDS, PS, SETTLE, SKIP, WIRE, Deck, Kind, Port, clock, edges,
                                          expected, level, pattern, stated_mv, vout, zero)
 from silink.crosscheck.compare import Comparison
-from silink.crosscheck.inputs import Inputs, layout_area_um2
+from silink.crosscheck.inputs import Inputs, layout_area_um2, number
 from silink.errors import SilinkError
 from silink.kit import tech
 from silink.limits import gates
@@ -252,45 +251,16 @@ def bias_job(inp: Inputs, corner: str) -> Job:
     return Job("cml_bias", corner, "iref", d.text(10e-12, 1e-9), lambda r: -r["iref"] * 1e6)
 
 
-# =========================================================================== areas
-@functools.lru_cache(maxsize=None)
 # =========================================================================== the comparisons
-def _number(text: str, what: str) -> float | None:
-    if text is None or text.strip() == "":
-        return None
-    try:
-        return float(text)
-    except ValueError:
-        raise SilinkError(f"{what}: '{text}' is not a number") from None
-
-
-def _rows(inp: Inputs, rel: str, key: str, corners, columns) -> dict:
-    """(subject, corner) -> [row, ...] of the file; every subject it names must have a row at every corner."""
-    rows = inp.rows(rel)
-    if not rows:
-        raise SilinkError(f"{rel} in {inp.root} holds no row")
-    lack = sorted((set(columns) | {key, "corner"}) - set(rows[0]))
-    if lack:
-        raise SilinkError(f"{rel} has no column {', '.join(lack)}")
-    out: dict = {}
-    for r in rows:
-        if r["corner"] in corners:
-            out.setdefault((r[key], r["corner"]), []).append(r)
-    missing = [f"{n} {c}" for n in sorted({r[key] for r in rows}) for c in corners if (n, c) not in out]
-    if missing:
-        raise SilinkError(f"{rel} has no row for {', '.join(missing)}")
-    return out
-
-
 def comparisons(inp: Inputs, corners=("tt", "ss")) -> list[Comparison]:
     """One Comparison per (cell, corner, column) that the file fills: reports/cml.csv's figures of
     every CML cell, reports/compare.csv's of the kit references."""
     corners = tuple(corners)
-    cml = _rows(inp, CML, "cell", corners, COLUMNS)
+    cml = inp.table(CML, "cell", corners, COLUMNS)
     absent = sorted(n for n in inp.layouts if n.startswith("cml_") and n not in {c for c, _ in cml})
     if absent:
         raise SilinkError(f"{CML} has no row for {', '.join(absent)}, built (its layout is an input)")
-    ref = _rows(inp, COMPARE, "reference", corners, REF_COLUMNS)
+    ref = inp.table(COMPARE, "reference", corners, REF_COLUMNS)
     NOT_COMPARED.clear()
     wanted: list[tuple] = []        # (source, subject, corner, column, reported)
     empty: list[Comparison] = []    # figures the cell has, left empty in a row: failed
@@ -328,7 +298,7 @@ def _values(rows: list[dict], col: str, src: str, cell: str, corner: str) -> tup
     reference beside each CML cell), and whether a row leaves it empty."""
     vals, blank = [], False
     for r in rows:
-        v = _number(r[col], f"{src} {cell} {corner} {col}")
+        v = number(r[col], f"{src} {cell} {corner} {col}")
         if v is None:
             blank = True
         elif v not in vals:

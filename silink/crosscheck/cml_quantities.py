@@ -20,7 +20,7 @@ import numpy as np
 from silink.crosscheck import cml_figures, spice
 from silink.crosscheck.cml_decks import prbs7
 from silink.crosscheck.compare import Comparison
-from silink.crosscheck.inputs import Inputs
+from silink.crosscheck.inputs import Inputs, number
 from silink.errors import SilinkError
 from silink.kit import corners, tech
 from silink.limits import gates
@@ -456,8 +456,8 @@ def _values(cell: str, corner: str, q: str, value: str, table: dict, got: dict) 
         if m:
             n = [float(table[(cell, corner, f"{m.group(1)}_{o}_pulses")]) > 0 for o in ("early", "late")]
             return SIGN[tuple(n)], got.get(f"{m.group(1)}_sign")
-        v = got.get(q)
-        return float(value) * k, None if v is None else float(v) * (1 if q == "vbn_v" else k)
+        v, mine = got.get(q), number(value, f"{SOURCE} {cell} {corner} {q}")     # empty: not measured, fails
+        return None if mine is None else mine * k, None if v is None else float(v) * (1 if q == "vbn_v" else k)
     except (KeyError, ValueError):
         raise SilinkError(f"{cell} {corner}: {SOURCE} has no number for {q} (or its pair)") from None
 

@@ -31,11 +31,41 @@ class Inputs:
     def rows(self, rel: str) -> list[dict]:
         return list(csv.DictReader(io.StringIO(self.text(rel))))
 
+    def table(self, rel: str, key: str, corners, columns) -> dict:
+        """(subject, corner) -> [row, ...] of a build table, read strictly: it must hold a row, the
+        columns `key`, corner and `columns`, and a row at every corner of `corners` for every subject
+        it names (rows at other corners are left out)."""
+        rows = self.rows(rel)
+        if not rows:
+            raise SilinkError(f"{rel} in {self.root} holds no row")
+        lack = sorted((set(columns) | {key, "corner"}) - set(rows[0]))
+        if lack:
+            raise SilinkError(f"{rel} has no column {', '.join(lack)}")
+        out: dict = {}
+        for r in rows:
+            if r["corner"] in corners:
+                out.setdefault((r[key], r["corner"]), []).append(r)
+        missing = [f"{n} {c}" for n in sorted({r[key] for r in rows}) for c in corners if (n, c) not in out]
+        if missing:
+            raise SilinkError(f"{rel} has no row for {', '.join(missing)}")
+        return out
+
     def netlist(self, cell: str) -> Path:
         try:
             return self.netlists[cell]
         except KeyError:
             raise SilinkError(f"the independent bench needs the extracted netlist of {cell}") from None
+
+
+def number(text: str | None, what: str) -> float | None:
+    """A table's figure: None where the row leaves it empty (a figure not measured), else a number;
+    any other text is a SilinkError naming it (`what`: file, subject, corner and column)."""
+    if text is None or text.strip() == "":
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        raise SilinkError(f"{what}: '{text}' is not a number") from None
 
 
 def layout_area_um2(gds: Path, cell: str) -> float:

@@ -29,7 +29,7 @@ from silink.crosscheck import liberty_decks as ld
 from silink.crosscheck import liberty_text as lt
 from silink.crosscheck import spice
 from silink.crosscheck.compare import Comparison
-from silink.crosscheck.inputs import Inputs
+from silink.crosscheck.inputs import Inputs, number
 from silink.errors import SilinkError
 from silink.kit import corners
 from silink.limits import gates
@@ -45,7 +45,7 @@ ENTRY_POINT = f"@{ld.SLEW:g}ns/{ld.LOAD:g}pF"
 TABLES = {"cell_rise": gates.XC_DELAY, "cell_fall": gates.XC_DELAY,
           "rise_transition": gates.XC_TRANSITION, "fall_transition": gates.XC_TRANSITION}
 _VMAP = re.compile(r"voltage_map\s*\(\s*([\w\[\]]+)\s*,\s*([-+\d.eE]+)\s*\)")
-_DC_ROW = re.compile(r"^(setup|hold)_(\w+)_(rise|fall)_ps$")
+DC_ROW = re.compile(r"^(setup|hold)_(\w+)_(rise|fall)_ps$")
 
 
 def liberty_files() -> list[str]:
@@ -459,11 +459,15 @@ def _constraint_comparisons(lib, cname, pin, rel, kind, t, searches, err) -> lis
 def _dc_comparisons(inp: Inputs, libs: list[Lib], searches: dict) -> list[Comparison]:
     out = []
     by_model = {lib.model: lib for lib in libs}
-    for row in inp.rows("reports/tall_dc.csv"):
-        m = _DC_ROW.match(row["quantity"])
-        if not m or row["corner"] not in by_model:
-            continue
+    src = "reports/tall_dc.csv"
+    for row in inp.rows(src):
+        m = DC_ROW.match(row["quantity"])
+        if not m:
+            continue            # tall_figures' rows
+        what = f"{src} {row['cell']} {row['corner']} {row['quantity']}"
+        if row["corner"] not in by_model:
+            raise SilinkError(f"{what}: corner '{row['corner']}' is none of the Liberty files'")
         s = searches.get((by_model[row["corner"]].rel, row["cell"], f"{m.group(1)}_{m.group(2)}_{m.group(3)}"))
-        out.append(Comparison("reports/tall_dc.csv", row["cell"], row["corner"], row["quantity"], float(row["value"]),
+        out.append(Comparison(src, row["cell"], row["corner"], row["quantity"], number(row["value"], what),
                               s.value if s else None, gates.XC_CONSTRAINT))
     return out
