@@ -1,371 +1,63 @@
 """The independent bench of the tall library's static and power entries: pin capacitance, leakage and
 internal power of lib/silink_tall_*.lib, reports/tall.csv and reports/tall_dc.csv but its setup_/hold_
-rows, by decks written here from the README's definitions ("Tall library"), each result a `.meas`. Choices left open
-there: a corner's models from its library name (typ -> tt, slow -> ss), supply and temperature from the
-file; a flip-flop's (maybe metastable) DC state set by a clock pulse (WARM) first; capacitance counted
-over the ramp and the CAP_HOLD_NS after it; internal energy over [ramp start, next event], less the
-static power, less C_load VDD^2 per rising output, shared among the outputs that switch (tall_arb's Q
-and QB), data moved DATA_AFTER after the clock falls; a flip-flop's leakage per input state x captured
-0/1 (the clock's edge last: a clock high captures the state's data), from one 16 us run read at 2,
-4, 8 and 16 us: the first settled with the state still held counts; none: Unsettled (NOTES).
+rows, each against the decks of crosscheck.tall_decks, run at the conditions of the Liberty file of
+its corner (a reports/tall.csv row states its own: compared with them). An entry whose state does
+not settle has no independent value (NOTES says why).
 """
 from __future__ import annotations
 
-import itertools
 import re
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
-from pathlib import Path
-from typing import NamedTuple
 
 from silink.crosscheck import liberty_text as lt
-from silink.crosscheck import spice
 from silink.crosscheck.compare import Comparison
-from silink.crosscheck.inputs import Inputs, layout_area_um2
-from silink.crosscheck.liberty_decks import evaluate
+from silink.crosscheck.inputs import Inputs, layout_area_um2, number
+from silink.crosscheck.liberty_timing import DC_ROW
+from silink.crosscheck.tall_decks import (CHECK, CSV, DCO_VBN, Cell, Pvt, Unsettled, cell_of, clock_pin_power,
+                                          dco_mhz, dynamic, first_arc, leakage, library_corner, tdc_lsb_ps)
 from silink.errors import SilinkError
-from silink.kit import corners
 from silink.limits import gates
 
-RAMP = 1 / 0.6                 # full swing per unit of 20-80 % transition
-CHECK, CSV = (0.05, 0.02), (0.1, 0.01)     # (ns, pF): the Liberty tables off their grid; tall.csv's point
-OTHER_PF, CAP_SLEW, CAP_HOLD_NS = 0.01, 0.1, 1.5
-STATIC = (0.3, 0.02)           # static power: mean over [t - 0.3, t - 0.02] ns before a window's ends
-WARM, T0, WIN = (0.2, 1.2), 3.0, 3.0       # clock pulse; first event; combinational windows (ns)
-HIGH, LOW, DATA_AFTER, CLK_FALL_WIN = 2.5, 3.0, 1.5, 1.4   # clocked instances (ns)
-DYN_MAXSTEP = 0.01
-LEAK_RUN_NS, LEAK_DOUBLINGS, SETTLE_REL, SETTLE_ABS_NW = 2000.0, 3, 0.01, 0.001
-LEAK_DATA_T, EARLY_NS = 7.0, (2.0, 3.0)    # inputs moved to the state; the old unsettled reading
-DCO_VBN, DCO_EN_NS, DCO_SKIP_NS, DCO_RUN_NS, DCO_LOAD_PF, DCO_MAXSTEP = 0.7, 1.0, 5.0, 30.0, 0.01, 0.05
-TDC_EDGE_NS, TDC_T1, TDC_MAXSTEP = 0.05, 0.5, 0.005
 NOTES: list = []               # why an entry has no independent value (the last comparisons() run)
+TALL, DC = "reports/tall.csv", "reports/tall_dc.csv"
+COLUMNS = {"area_um2": gates.XC_AREA, "delay_ps": gates.XC_DELAY, "energy_fj": gates.XC_ENERGY,
+           "leakage_nw": gates.XC_LEAKAGE}      # the figures of reports/tall.csv
+# the figures a cell has, where not every column: the tap and fills (no device) only their area, the
+# ties and the DCO (no timing arc: an output without a function, or no input) their area and leakage
+FIGURES = {"tall_tap": ("area_um2",), "tall_fill_1": ("area_um2",), "tall_fill_2": ("area_um2",),
+           "tall_fill_4": ("area_um2",), "tall_tiehi": ("area_um2", "leakage_nw"),
+           "tall_tielo": ("area_um2", "leakage_nw"), "tall_dco_cs": ("area_um2", "leakage_nw")}
 
 
-class Unsettled(SilinkError):
-    """A flip-flop state whose supply power does not settle within the longest run."""
+def has(cell: str, col: str) -> bool:
+    """Whether `cell` has the figure `col` (a column of reports/tall.csv); leakage_nw: it has devices,
+    so a Liberty cell."""
+    return col in FIGURES.get(cell, tuple(COLUMNS))
 
 
-class Pvt(NamedTuple):
-    models: str; vdd: float; temp: float      # noqa: E702  (model corner, V, C)
-
-
-@dataclass
-class Cell:
-    name: str
-    netlist: Path
-    ports: list
-    inputs: list
-    outputs: list
-    functions: dict            # output -> Liberty function
-    ff: tuple | None           # (clocked_on, next_state)
-    supplies: dict             # pg pin -> volts (0: ground)
-
-
-def _cell(inp: Inputs, text: str, g: lt.Group, nom: float) -> Cell:
-    vmap = {n: float(v) for n, v in re.findall(r"voltage_map\s*\(\s*(\w+)\s*,\s*([-+\d.eE]+)\s*\)", text)}
-    sup = {pg.args[0]: 0.0 if "ground" in pg.attrs.get("pg_type", "") else
-           vmap.get(pg.attrs.get("voltage_name", pg.args[0]), nom) for pg in g.all("pg_pin")}
-    pins = {p.args[0]: p for p in g.all("pin")}
-    ins = [n for n, p in pins.items() if p.attrs.get("direction") == "input"]
-    outs = [n for n, p in pins.items() if p.attrs.get("direction") == "output"]
-    net = inp.netlist(g.args[0])
-    ports = spice.subckt_ports(net, g.args[0])
-    if not ports or set(ports) - set(ins + outs) - set(sup):
-        raise SilinkError(f"tall_figures: {g.args[0]}: ports {ports} of {net} are not the Liberty's pins")
-    ff = g.find("ff")
-    return Cell(g.args[0], net, ports, ins, outs, {o: pins[o].attrs.get("function", "") for o in outs},
-                (ff.attrs["clocked_on"], ff.attrs["next_state"]) if ff else None, sup)
-
-
-def _corner(lib: lt.Group) -> tuple:
-    """(corner key typ | slow, Pvt) of a Liberty library."""
-    key = next((c.key for c in corners.CORNERS.values() if c.library == lib.args[0] or f"_{c.key}_" in lib.args[0]),
-               None)
-    if key is None:
-        raise SilinkError(f"tall_figures: library {lib.args[0]} names no corner")
-    return key, Pvt(corners.corner_of(key).models, float(lib.attrs["nom_voltage"]),
-                    float(lib.attrs["nom_temperature"]))
-
-
-def _states(pins: list) -> list:
-    return [dict(zip(pins, bits)) for bits in itertools.product((0, 1), repeat=len(pins))]
-
-
-def _capture_inputs(c: Cell, q: int) -> dict | None:
-    """Non-clock inputs that make next_state == q whatever the state (None: a divider)."""
-    return next((st for st in _states([p for p in c.inputs if p != c.ff[0]])
-                 if all(evaluate(c.ff[1], {**st, "IQ": s, "IQN": 1 - s}) == q for s in (0, 1))), None)
-
-
-class Deck:
-    """Instances of cells, each on its own supply and input sources, and `.meas` lines."""
-
-    def __init__(self, pvt: Pvt):
-        self.pvt, self.nets, self.lines, self.meas, self.n = pvt, {}, [], [], 0
-
-    def add(self, c: Cell, inputs: dict, loads: dict, supplies: dict | None = None) -> int:
-        """inputs: pin -> (v0, [(ramp start ns, level, slew ns)]) (absent: low); loads: output -> pF."""
-        k, conns, self.n = self.n, {}, self.n + 1
-        self.nets[c.name] = c.netlist
-        for p, v in {**c.supplies, **(supplies or {})}.items():
-            conns[p] = f"{p.lower()}_{k}" if v else "0"
-            if v:
-                self.lines.append(f"V{p.lower()}_{k} {p.lower()}_{k} 0 {v:g}")
-        for p in c.inputs:
-            v0, edges = inputs.get(p, (0, []))
-            pts, cur = [(0.0, v0)], v0
-            for t, lvl, slew in edges:
-                if lvl != cur:
-                    pts, cur = pts + [(t, cur), (t + slew * RAMP, lvl)], lvl
-            conns[p] = f"{p.lower()}_{k}"
-            self.lines.append(f"Vi{p.lower()}_{k} {p.lower()}_{k} 0 PWL(" + " ".join(
-                f"{t:.6g}n {lv * self.pvt.vdd:.6g}" for t, lv in pts) + ")")
-        for p in c.outputs:
-            conns[p] = f"{p.lower()}_{k}"
-            self.lines.append(f"C{p.lower()}_{k} {p.lower()}_{k} 0 {loads.get(p, OTHER_PF):g}p")
-        self.lines.append(f"X{k} " + " ".join(conns[p] for p in c.ports) + f" {c.name}")
-        return k
-
-    def m(self, kind: str, name: str, body: str) -> str:
-        self.meas.append(f".meas {kind} {name.lower()} {body}")
-        return name.lower()
-
-    def run(self, inp: Inputs, what: str, tend: float, maxstep: float = 0.0) -> dict:
-        """A transient to tend ns (gear: the trapezoidal rule rings in a static supply current), or
-        with no maxstep an operating point (a one-point .dc)."""
-        an = (f".option method=gear\n", f".tran {maxstep / 2:.4g}n {tend:.6g}n 0 {maxstep:.4g}n") if maxstep else \
-            ("", "Vsweep sweep 0 0\n.dc Vsweep 0 0 1")
-        deck = (spice.header(self.pvt.models, self.pvt.temp) + an[0] + "".join(f".include {p}\n" for p in
-                self.nets.values()) + "\n".join(self.lines) + f"\n{an[1]}\n" + "\n".join(self.meas) + "\n")
-        tag = f"{what}_{self.pvt.models}_{self.pvt.vdd:g}V_{self.pvt.temp:g}C".replace(".", "p")
-        return spice.run(deck, inp.workdir / tag, tag)
-
-
-def _window(d: Deck, c: Cell, k: int, name: str, rel: str, rel_rises: bool, out: str | None, a: float,
-            e: float, loads: dict, share: bool):
-    """.meas of one event window [a, e] ns of instance k; returns a reader -> (delay ps | None, fJ, out rose)."""
-    h, parts = d.pvt.vdd / 2, []
-    for p, v in c.supplies.items():
-        if v:
-            s = f"i(v{p.lower()}_{k})"
-            parts.append((v, d.m("tran", f"{name}_{p}_q", f"INTEG {s} FROM={a:.6g}n TO={e:.6g}n"), *[
-                d.m("tran", f"{name}_{p}_s{j}", f"AVG {s} FROM={t - STATIC[0]:.6g}n TO={t - STATIC[1]:.6g}n")
-                for j, t in enumerate((a, e))]))
-    lv = {o: [d.m("tran", f"{name}_{o}_{j}", f"FIND v({o.lower()}_{k}) AT={t - 0.01:.6g}n")
-              for j, t in enumerate((a, e))] for o in c.outputs}
-    dl = out and d.m("tran", f"{name}_d", f"TRIG v({rel.lower()}_{k}) VAL={h:g} TD={a:.6g}n "
-                     f"{'RISE' if rel_rises else 'FALL'}=1 TARG v({out.lower()}_{k}) VAL={h:g} TD={a:.6g}n CROSS=1")
-
-    def read(r):
-        energy = sum(-v * (r[q] - 0.5 * (r[s0] + r[s1]) * (e - a) * 1e-9) for v, q, s0, s1 in parts)
-        moved, up = 0, None
-        for o, (x, y) in lv.items():
-            if max(min(r[z], d.pvt.vdd - r[z]) for z in (x, y)) > 0.1 * d.pvt.vdd:
-                raise SilinkError(f"tall_figures: {c.name} {o} not at a rail around window {name} ({d.pvt.models})")
-            if abs(r[y] - r[x]) > h:
-                moved += 1
-                energy -= (r[y] > r[x]) * loads.get(o, OTHER_PF) * 1e-12 * d.pvt.vdd ** 2
-                up = r[y] > r[x] if o == out else up
-        if out and up is None:
-            raise SilinkError(f"tall_figures: {c.name} {out} does not switch in window {name} ({d.pvt.models})")
-        return (r[dl] * 1e12 if out else None), energy / (max(1, moved) if share else 1) * 1e15, up
-    return read
-
-
-def _warm(c: Cell, ins: dict) -> dict:
-    """A clock pulse before T0 sets a flip-flop's state where its clock would stay low until then."""
-    v0, edges = ins.get(c.ff[0], (0, [])) if c.ff else (1, [])
-    if v0 == 0 and all(e[0] >= T0 for e in edges):
-        ins = {**ins, c.ff[0]: (0, [(WARM[0], 1, CAP_SLEW), (WARM[1], 0, CAP_SLEW)] + edges)}
-    return ins
-
-
-def _clocked(c: Cell, slew: float) -> tuple:
-    """Inputs of a clocked instance: a warm-up edge capturing 0, then edges capturing 1 and 0."""
-    clk, rises = c.ff[0], [T0 + i * (HIGH + LOW) for i in range(3)]
-    data = [_capture_inputs(c, q) or {} for q in (0, 1, 0)]
-    ins = {p: (data[0].get(p, 0), [(rises[i - 1] + HIGH + DATA_AFTER, data[i].get(p, 0), CAP_SLEW) for i in (1, 2)])
-           for p in c.inputs if p != clk}
-    ins[clk] = (0, [e for r in rises for e in ((r, 1, slew), (r + HIGH, 0, slew))])
-    return ins, rises
-
-
-def dynamic(inp: Inputs, c: Cell, pvt: Pvt, rel: str | None, out: str | None, clock_power: bool) -> dict:
-    """{"cap": {pin: (rise fF, fall fF)}, "arc": {(slew, load): {"rise"|"fall": (delay ps, fJ)}} of
-    rel -> out (clock-to-Q where rel is the clock), "clock_fall": fJ | None}: one deck."""
-    d, readers, span = Deck(pvt), [], CAP_SLEW * RAMP + CAP_HOLD_NS
-    for pin in c.inputs:
-        k = d.add(c, _warm(c, {pin: (0, [(T0, 1, CAP_SLEW), (T0 + span, 0, CAP_SLEW)])}), {})
-        q = [d.m("tran", f"cap{k}_{j}", f"INTEG i(vi{pin.lower()}_{k}) FROM={t:.6g}n TO={t + span:.6g}n")
-             for j, t in enumerate((T0, T0 + span))]
-        readers.append(lambda r, pin=pin, q=q: ("cap", pin, (-r[q[0]] / pvt.vdd * 1e15, r[q[1]] / pvt.vdd * 1e15)))
-    clocked, kc = c.ff is not None and rel == c.ff[0], None
-    for slew, load in ((CHECK, CSV) if rel else ()):
-        if clocked:
-            ins, rises = _clocked(c, slew)
-            kc = k = d.add(c, ins, {out: load})
-            ws = [_window(d, c, k, f"w{k}_{i}", rel, True, out, rises[i], rises[i] + HIGH, {out: load}, True)
-                  for i in (1, 2)]
-        else:
-            st = next((s for s in _states([p for p in c.inputs if p != rel])
-                       if len({evaluate(c.functions[out], {**s, rel: x}) for x in (0, 1)}) == 2), None)
-            if st is None:
-                raise SilinkError(f"tall_figures: {c.name}: no side state sensitizes {rel} -> {out}")
-            k = d.add(c, _warm(c, {**{p: (v, []) for p, v in st.items()},
-                                   rel: (0, [(T0, 1, slew), (T0 + WIN, 0, slew)])}), {out: load})
-            ws = [_window(d, c, k, f"w{k}_{i}", rel, i == 0, out, T0 + i * WIN, T0 + (i + 1) * WIN, {out: load},
-                          True) for i in (0, 1)]
-        readers.append(lambda r, ws=ws, key=(slew, load): ("arc", key, {
-            ("rise" if up else "fall"): (dl, en) for dl, en, up in (w(r) for w in ws)}))
-    if clock_power:            # the clock falling after capturing 1 and after capturing 0
-        ins, rises = _clocked(c, CSV[0])
-        kc = kc if kc is not None else d.add(c, ins, {})
-        ws = [_window(d, c, kc, f"cf{kc}_{i}", c.ff[0], False, None, rises[i] + HIGH, rises[i] + HIGH + CLK_FALL_WIN,
-                      {}, False) for i in (1, 2)]
-        readers.append(lambda r, ws=ws: ("clock_fall", None, sum(w(r)[1] for w in ws) / len(ws)))
-    tend = T0 + 2 * (HIGH + LOW) + HIGH + DATA_AFTER if clocked or clock_power else T0 + 2 * WIN
-    r = d.run(inp, f"{c.name}_dyn", tend, DYN_MAXSTEP)
-    res = {"cap": {}, "arc": {}, "clock_fall": None}
-    for kind, key, val in (f(r) for f in readers):
-        if kind == "arc" and set(val) != {"rise", "fall"}:
-            raise SilinkError(f"tall_figures: {c.name} {out} did not both rise and fall at {key} ({pvt.models})")
-        res[kind] = val if key is None else {**res[kind], key: val}
-    return res
-
-
-def _static_comb(inp: Inputs, c: Cell, pvt: Pvt) -> list:
-    """[(state, None, nW)] of a cell without a state: an operating point per input state."""
-    d, reads, sts = Deck(pvt), [], _states(c.inputs)
-    for st in sts:
-        k = d.add(c, {p: (v, []) for p, v in st.items()}, {})
-        reads.append([(v, d.m("dc", f"i{k}_{p}", f"MAX i(v{p.lower()}_{k})")) for p, v in c.supplies.items() if v])
-    r = d.run(inp, f"{c.name}_op", 0.0)
-    return [(st, None, -sum(v * r[n] for v, n in rd) * 1e9) for st, rd in zip(sts, reads)]
-
-
-def _flop_run(inp: Inputs, c: Cell, pvt: Pvt, early: bool = False) -> list:
-    """[(input state, captured, nW | None)] of a flip-flop, settled (module docstring); early: the mean
-    over EARLY_NS after the last edge of a short run (the old unsettled reading)."""
-    clk, full = c.ff[0], CAP_SLEW * RAMP
-    qout = next(o for o in c.outputs if c.functions[o] in ("IQ", "IQN"))     # a Liberty ff's state output
-    d, items, t_last = Deck(pvt), [], LEAK_DATA_T + 1.0 + full
-    for st in _states(c.inputs):
-        for q in (0, 1):
-            pre, cedges = _capture_inputs(c, q), [(T0, 1, CAP_SLEW)]
-            if pre is None:         # a divider: q + 1 rising edges from its DC state, read at the end
-                pre, cedges = {}, cedges + ([(T0 + 1.5, 0, CAP_SLEW), (T0 + 3.0, 1, CAP_SLEW)] if q else [])
-            cedges.append((cedges[-1][0] + 1.5, 0, CAP_SLEW))
-            cedges += [(LEAK_DATA_T + 1.0, 1, CAP_SLEW)] if st[clk] else []     # the clock's edge last
-            ins = {p: (pre.get(p, 0), [(LEAK_DATA_T, st[p], CAP_SLEW)]) for p in c.inputs if p != clk}
-            items.append((st, q, d.add(c, {**ins, clk: (0, cedges)}, {})))
-    runs = [LEAK_RUN_NS * 2 ** i for i in range(LEAK_DOUBLINGS + 1)]
-    wins = [(t_last + EARLY_NS[0], t_last + EARLY_NS[1])] if early else \
-        [(t_last + f * r, t_last + (f + 0.2) * r) for r in runs for f in (0.6, 0.8)]
-    ends = [wins[-1][1]] if early else [t_last + r for r in runs]
-    reads = [([[(v, d.m("tran", f"p{k}_{j}_{p}", f"AVG i(v{p.lower()}_{k}) FROM={a:.6g}n TO={b:.6g}n"))
-                for p, v in c.supplies.items() if v] for j, (a, b) in enumerate(wins)],
-              [d.m("tran", f"q{k}_{j}", f"FIND v({qout.lower()}_{k}) AT={t - 0.01:.6g}n") for j, t in enumerate(ends)])
-             for *_, k in items]
-    tag = f"{c.name}_leak{'early' if early else ''}"
-    r = d.run(inp, tag, ends[-1] + (0.5 if early else 0), DYN_MAXSTEP if early else runs[0] / 100)
-    out = []
-    for (st, q, k), (ws, qm) in zip(items, reads):
-        held = [int(r[x] > pvt.vdd / 2) ^ (c.functions[qout] == "IQN") for x in qm]
-        q = (evaluate(c.ff[1], {**st, "IQ": q, "IQN": 1 - q}) if st[clk] else q) if _capture_inputs(c, q) is not None \
-            else held[0]            # captured again at a last edge; a divider: the state it was left in
-        p = [-sum(v * r[n] for v, n in w) * 1e9 for w in ws]
-        val = p[0] if early else next((b for a, b, g in zip(p[::2], p[1::2], held)
-                                       if g == q and abs(b - a) <= max(SETTLE_REL * abs(b), SETTLE_ABS_NW)), None)
-        out.append((st, q, val))
-    if {x[1] for x in out} != {0, 1}:
-        raise SilinkError(f"tall_figures: {c.name}: the runs did not leave both states ({tag})")
-    return out
-
-
-def _leakage(inp: Inputs, c: Cell, pvt: Pvt, whens: tuple, early: bool = False) -> tuple:
-    """([nW per `when`: mean over its states], cell_leakage_power, [(input state, captured, nW)])."""
-    res = _static_comb(inp, c, pvt) if c.ff is None else _flop_run(inp, c, pvt, early)
-
-    def mean(sel: list) -> float:
-        bad = [f"{' '.join(f'{p}={v}' for p, v in st.items())} captured {q}" for st, q, v in sel if v is None]
-        if bad or not sel:
-            why = f"supply power not settled within {LEAK_RUN_NS * 2 ** LEAK_DOUBLINGS:g} ns (or the state lost) in "
-            raise Unsettled(f"{c.name} at {pvt.models}: " + (why + "; ".join(bad) if bad else "no state"))
-        return sum(v for *_, v in sel) / len(sel)
-    env = [{**st, "IQ": q or 0, "IQN": 1 - (q or 0)} for st, q, _ in res]     # a `when` may name an output (Q)
-    env = [{**e, **{o: evaluate(c.functions[o], e) for o in c.outputs if c.functions.get(o)}} for e in env]
-    per = [mean([x for x, e in zip(res, env) if evaluate(w, e)]) for w in whens]
-    return per, (sum(per) / len(per) if per else mean(res)), res
-
-
-def settled_leakage_nw(inp: Inputs, cell: str, corner: str = "typ", early: bool = False) -> tuple:
-    """(cell_leakage_power nW, [(input state, captured | None, nW | None)]) of `cell` at the corner of
-    lib/silink_tall_<corner>_*.lib; early=True: a flip-flop's supply power EARLY_NS after its last
-    edge instead (the old, unsettled reading). Raises Unsettled where a state does not settle."""
-    path = next(iter(sorted((inp.root / "lib").glob(f"silink_tall_{corner}_*.lib"))), None)
-    if path is None:
-        raise SilinkError(f"tall_figures: no lib/silink_tall_{corner}_*.lib in {inp.root}")
-    lib, pvt = lt.library(path.read_text()), _corner(lt.library(path.read_text()))[1]
-    g = lib.need("cell", cell)
-    whens = tuple(x.attrs["when"] for x in g.all("leakage_power") if "when" in x.attrs)
-    return _leakage(inp, _cell(inp, path.read_text(), g, pvt.vdd), pvt, whens, early)[1:]
-
-
-def dco_mhz(inp: Inputs, c: Cell, pvt: Pvt, code: int, vbn: float) -> float:
-    """EN low DCO_EN_NS then high, C<k> the code's bits, VDDQ = VDD, OUT 10 fF: rising VDD/2 crossings
-    after DCO_SKIP_NS of a DCO_RUN_NS run (how many: from the first period)."""
-    d, h = Deck(pvt), pvt.vdd / 2
-    ins = {p: ((code >> int(p[1:])) & 1, []) for p in c.inputs if re.fullmatch(r"C\d+", p)}
-    d.add(c, {**ins, "EN": (0, [(DCO_EN_NS, 1, 0.03)])}, {"OUT": DCO_LOAD_PF}, {"VBN": vbn, "VDDQ": pvt.vdd})
-    a, b, z = (d.m("tran", f"t{n}", f"WHEN v(out_0)={h:g} RISE={n} TD={DCO_SKIP_NS}n") for n in ("1", "2", "LAST"))
-    r = d.run(inp, f"{c.name}_dco{code}_{vbn:g}", DCO_RUN_NS, DCO_MAXSTEP)
-    return round((r[z] - r[a]) / (r[b] - r[a])) / (r[z] - r[a]) / 1e6
-
-
-def tdc_lsb_ps(inp: Inputs, c: Cell, pvt: Pvt) -> float:
-    """Middle stage of three in a chain, 50 ps edges, rise and fall averaged; a vernier: its slow line
-    (the flip-flop's data) minus its fast line (its clock), the stop edge 0.1 ns after the start."""
-    lines = sorted(((c.functions[o], o) for o in c.outputs if c.functions[o] in c.inputs),
-                   key=lambda io: c.ff is not None and io[0] != c.ff[1])
-    d, h, ms = Deck(pvt), pvt.vdd / 2, {}
-    d.nets, d.lines = {c.name: c.netlist}, [f"Vdd vdd 0 {pvt.vdd:g}"]
-    for j, (pin, _) in enumerate(lines):
-        t = TDC_T1 + 0.1 * j
-        d.lines.append(f"Vsrc{j} {pin.lower()}0 0 PWL(0 0 {t:g}n 0 {t + TDC_EDGE_NS:g}n {pvt.vdd:g} "
-                       f"{t + 2.5:g}n {pvt.vdd:g} {t + 2.5 + TDC_EDGE_NS:g}n 0)")
-        ms[pin] = [d.m("tran", f"d_{pin}_{e}", f"TRIG v({pin.lower()}1) VAL={h:g} {e}=1 "
-                       f"TARG v({pin.lower()}2) VAL={h:g} CROSS={n}") for n, e in ((1, "RISE"), (2, "FALL"))]
-    for s in range(3):
-        conns = {**{p: ("vdd" if v else "0") for p, v in c.supplies.items()}, **{p: "0" for p in c.inputs},
-                 **{o: f"nc{s}_{o.lower()}" for o in c.outputs}}
-        for pin, o in lines:
-            conns[pin], conns[o] = f"{pin.lower()}{s}", f"{pin.lower()}{s + 1}"
-        d.lines.append(f"X{s} " + " ".join(conns[p] for p in c.ports) + f" {c.name}")
-    r = d.run(inp, f"{c.name}_tdc", TDC_T1 + 5.0, TDC_MAXSTEP)
-    dl = [sum(r[x] for x in ms[pin]) / 2 * 1e12 for pin, _ in lines]
-    return dl[0] - sum(dl[1:])
-
-
-def _arc(g: lt.Group) -> tuple | None:
-    """(related pin, output) of the cell's first output with internal power."""
-    return next(((ip.attrs["related_pin"], p.args[0]) for p in g.all("pin") if p.attrs.get("direction") == "output"
-                 for ip in p.all("internal_power") if "related_pin" in ip.attrs), None)
-
-
-def _clock_power(g: lt.Group) -> tuple | None:
-    """(input pin, its fall_power table) where an input carries internal power (a flip-flop's clock)."""
-    return next(((p.args[0], ip.find("fall_power")) for p in g.all("pin") if p.attrs.get("direction") == "input"
-                 for ip in p.all("internal_power") if ip.find("fall_power") is not None), None)
+def _conditions(vdd: float | None, temp: float | None) -> str | None:
+    """A row's stated supply and temperature as text (None: the row leaves one empty)."""
+    return None if vdd is None or temp is None else f"{vdd:g} V, {temp:g} C"
 
 
 def comparisons(inp: Inputs) -> list[Comparison]:
     """Every static and power entry of lib/silink_tall_*.lib, reports/tall.csv and the rows of
-    reports/tall_dc.csv but setup_/hold_ against this bench. An entry whose state does not settle
-    comes back with no independent value (a failed comparison) and a line in NOTES."""
+    reports/tall_dc.csv but setup_/hold_ against this bench, each simulated at its corner's conditions
+    as the Liberty file of that corner states them; a tall.csv row's own vdd_v and temp_c compared with
+    those (XC_AGREES). An entry whose state does not settle comes back with no independent value (a
+    failed comparison) and a line in NOTES. Failed entries too: a figure the cell has (FIGURES) left
+    empty (reported and independent none: what the build writes for a cell whose measurement failed),
+    a built cell with devices that a Liberty file lacks, a figure of a cell no Liberty file holds (no
+    independent value). A SilinkError: a figure that is no number, a missing column, a built cell
+    without rows, a corner or quantity the bench does not know, a figure the cell has not."""
     paths = sorted((inp.root / "lib").glob("silink_tall_*.lib"))
     if not paths:
         raise SilinkError(f"tall_figures: no lib/silink_tall_*.lib in {inp.root}")
     pool, futs, todo, cells = ThreadPoolExecutor(max_workers=max(1, inp.jobs)), {}, [], {}
+    conditions: dict[str, tuple] = {}       # model corner (tt, ss) -> (Liberty file, its Pvt)
+    in_lib: dict[str, tuple] = {}           # Liberty file -> (corner key, its cells)
+    unmeasured: list[Comparison] = []       # entries judged without a run: a row's conditions, a figure
+    #                                         left empty, a cell a Liberty file lacks or no Liberty file holds
     NOTES.clear()
 
     def get(fn, c: Cell, pvt: Pvt, *args):
@@ -374,36 +66,44 @@ def comparisons(inp: Inputs) -> list[Comparison]:
             futs[key] = pool.submit(fn, inp, c, pvt, *args)
         return futs[key]
 
-    def add(src, name, corner, entry, reported, gate, fut, pick=lambda r: r):
-        todo.append((src, name, corner, entry, float(reported), gate, lambda: pick(fut.result())))
+    def add(src, name, corner, entry, reported, gate, fut, pick=lambda r: r, scale=1.0):
+        """An entry to compare: `reported` a number, or the file's text (read strictly, times scale)."""
+        if isinstance(reported, str):
+            reported = number(reported, f"{src} {name} {corner} {entry}")
+        todo.append((src, name, corner, entry, None if reported is None else reported * scale, gate,
+                     lambda: pick(fut.result())))
 
     def cap(pin: str, i: int | None):
         return lambda r: r["cap"][pin][i] if i is not None else sum(r["cap"][pin]) / 2
 
     def dyn_of(c: Cell, g: lt.Group, pvt: Pvt, arc=None):
-        arc = arc or _arc(g) or (None, None)
-        return get(dynamic, c, pvt, *arc, _clock_power(g) is not None and arc == (_arc(g) or (None, None)))
+        arc = arc or first_arc(g) or (None, None)
+        return get(dynamic, c, pvt, *arc, clock_pin_power(g) is not None and arc == (first_arc(g) or (None, None)))
 
     def leak_of(c: Cell, g: lt.Group, pvt: Pvt):
-        return get(_leakage, c, pvt, tuple(x.attrs["when"] for x in g.all("leakage_power") if "when" in x.attrs))
+        return get(leakage, c, pvt, tuple(x.attrs["when"] for x in g.all("leakage_power") if "when" in x.attrs))
 
     for path in paths:
         src, text = f"lib/{path.name}", inp.text(f"lib/{path.name}")
         lib = lt.library(text)
-        key, pvt = _corner(lib)
+        key, pvt = library_corner(lib)
+        if pvt.models in conditions:
+            raise SilinkError(f"tall_figures: {conditions[pvt.models][0]} and {src} are both of corner {pvt.models}")
+        conditions[pvt.models] = (src, pvt)
+        in_lib[src] = (key, {g.args[0] for g in lib.all("cell")})
         unit = lib.complex.get("capacitive_load_unit", ["1", "pf"])
         f = float(unit[0]) * {"pf": 1e3, "ff": 1.0}[unit[1].lower()]       # -> fF, and pJ -> fJ
         if lib.attrs.get("leakage_power_unit", "1nW") != "1nW":
             raise SilinkError(f"tall_figures: {path.name}: leakage_power_unit is not 1nW")
         for g in lib.all("cell"):
-            c = _cell(inp, text, g, pvt.vdd)
+            c = cell_of(inp, text, g, pvt.vdd)
             cells.setdefault((c.name, pvt.models), (c, g))
-            arc, cp, dyn = _arc(g), _clock_power(g), c.inputs and dyn_of(c, g, pvt)
+            arc, cp, dyn = first_arc(g), clock_pin_power(g), c.inputs and dyn_of(c, g, pvt)
             for p in (p for p in g.all("pin") if p.attrs.get("direction") == "input"):
                 for attr, i in (("rise_capacitance", 0), ("fall_capacitance", 1), ("capacitance", None)):
                     if attr in p.attrs:
-                        add(src, c.name, key, f"{p.args[0]} {attr}", float(p.attrs[attr]) * f, gates.XC_CAPACITANCE,
-                            dyn, cap(p.args[0], i))
+                        add(src, c.name, key, f"{p.args[0]} {attr}", p.attrs[attr], gates.XC_CAPACITANCE,
+                            dyn, cap(p.args[0], i), f)
             ip = arc and next(x for x in g.need("pin", arc[1]).all("internal_power")
                               if x.attrs.get("related_pin") == arc[0])
             for e in (e for e in ("rise", "fall") if arc and ip.find(f"{e}_power") is not None):
@@ -420,49 +120,98 @@ def comparisons(inp: Inputs) -> list[Comparison]:
                     add(src, c.name, key, entry, v, gates.XC_LEAKAGE, leak_of(c, g, pvt),
                         lambda r, i=i: r[1] if i is None else r[0][i])
 
-    def cell_at(name: str, models: str) -> tuple:       # (Cell, Liberty group), of that corner where there is one
-        return cells.get((name, models)) or next(v for (n, _), v in cells.items() if n == name)
+    built = sorted(n for n in inp.layouts if n.startswith("tall_"))
+    for src, (key, names) in in_lib.items():       # a built cell with devices lacks no Liberty file
+        unmeasured += [Comparison(src, n, key, "cell_leakage_power", None, None, gates.XC_LEAKAGE)
+                       for n in built if has(n, "leakage_nw") and n not in names]
 
-    tall, src = inp.rows("reports/tall.csv"), "reports/tall.csv"
-    pvts = {r["corner"]: Pvt(r["corner"], float(r["vdd_v"]), float(r["temp_c"])) for r in tall}
-    for row in tall:
-        name, corner, pvt = row["cell"], row["corner"], pvts[row["corner"]]
-        if row.get("area_um2"):
-            if name not in inp.layouts:
-                raise SilinkError(f"tall_figures: no layout of {name}")
-            add(src, name, corner, "area_um2", row["area_um2"], gates.XC_AREA, pool.submit(layout_area_um2, inp.layouts[name], name),
-                lambda r, n=len(row["area_um2"].partition(".")[2]): round(r, n))     # at the file's precision
-        if any(row.get(k) for k in ("delay_ps", "energy_fj", "leakage_nw")):
-            c, g = cell_at(name, corner)
-        for col, gate, pick in (("delay_ps", gates.XC_DELAY, lambda a: max(a["rise"][0], a["fall"][0])),
-                                ("energy_fj", gates.XC_ENERGY, lambda a: (a["rise"][1] + a["fall"][1]) / 2)):
-            if row.get(col):
-                add(src, name, corner, f"{col} ({row['delay_arc']})", row[col], gate,
-                    dyn_of(c, g, pvt, tuple(row["delay_arc"].split("->"))), lambda r, p=pick: p(r["arc"][CSV]))
-        if row.get("leakage_nw"):
-            add(src, name, corner, "leakage_nw", row["leakage_nw"], gates.XC_LEAKAGE, leak_of(c, g, pvt),
-                lambda r: r[1])
-    src = "reports/tall_dc.csv"
-    for row in inp.rows(src):
+    def cell_at(name: str, models: str) -> tuple | None:    # (Cell, Liberty group), of that corner where there is one
+        return cells.get((name, models)) or next((v for (n, _), v in cells.items() if n == name), None)
+
+    def without_liberty(src, name, corner, entry, reported, gate):
+        NOTES.append(f"{src} {name} {corner} {entry}: no Liberty file holds {name}: nothing to simulate")
+        unmeasured.append(Comparison(src, name, corner, entry, reported, None, gate))
+
+    stray = sorted({r["corner"] for r in inp.rows(TALL) if "corner" in r} - set(conditions))
+    if stray:
+        raise SilinkError(f"tall_figures: {TALL} has rows at corner {', '.join(stray)}, of which no Liberty file is")
+    table = inp.table(TALL, "cell", tuple(sorted(conditions)), ("vdd_v", "temp_c", "delay_arc", *COLUMNS))
+    absent = [n for n in built if n not in {n for n, _ in table}]
+    if absent:
+        raise SilinkError(f"{TALL} has no row for {', '.join(absent)}, built (its layout is an input)")
+    for (name, corner), rows in sorted(table.items()):
+        lib_src, pvt = conditions[corner]
+        for row in rows:
+            what = f"{TALL} {name} {corner}"
+            stated = [number(row[k], f"{what} {k}") for k in ("vdd_v", "temp_c")]
+            unmeasured.append(Comparison(TALL, name, corner, f"vdd_v, temp_c (as {lib_src})", _conditions(*stated),
+                                         _conditions(pvt.vdd, pvt.temp), gates.XC_AGREES))
+            for col, gate in COLUMNS.items():
+                v = number(row[col], f"{what} {col}")
+                if v is None:
+                    if has(name, col):      # a figure the cell has, left empty: a failed entry
+                        unmeasured.append(Comparison(TALL, name, corner, col, None, None, gate))
+                    continue
+                if not has(name, col):
+                    raise SilinkError(f"{what}: {col} is filled, but the cell has no such figure")
+                if col == "area_um2":
+                    if name not in inp.layouts:
+                        raise SilinkError(f"tall_figures: no layout of {name}")
+                    add(TALL, name, corner, col, v, gate, pool.submit(layout_area_um2, inp.layouts[name], name),
+                        lambda r, n=len(row[col].partition(".")[2]): round(r, n))     # at the file's precision
+                    continue
+                entry = f"{col} ({row['delay_arc']})" if col in ("delay_ps", "energy_fj") else col
+                if cell_at(name, corner) is None:
+                    without_liberty(TALL, name, corner, entry, v, gate)
+                    continue
+                c, g = cell_at(name, corner)
+                if col == "leakage_nw":
+                    add(TALL, name, corner, entry, v, gate, leak_of(c, g, pvt), lambda r: r[1])
+                    continue
+                arc = tuple(row["delay_arc"].split("->"))
+                if len(arc) != 2 or arc[0] not in c.inputs or arc[1] not in c.outputs:
+                    raise SilinkError(f"{what}: delay_arc '{row['delay_arc']}' is no arc of {name}'s Liberty pins")
+                pick = ((lambda a: max(a["rise"][0], a["fall"][0])) if col == "delay_ps" else
+                        (lambda a: (a["rise"][1] + a["fall"][1]) / 2))
+                add(TALL, name, corner, entry, v, gate, dyn_of(c, g, pvt, arc), lambda r, p=pick: p(r["arc"][CSV]))
+    dc = inp.rows(DC)
+    lack = sorted({"cell", "corner", "quantity", "value"} - set(dc[0] if dc else ()))
+    if dc and lack:
+        raise SilinkError(f"{DC} has no column {', '.join(lack)}")
+    for row in dc:
         name, corner, q = row["cell"], row["corner"], row["quantity"]
+        if DC_ROW.fullmatch(q):
+            continue            # setup_/hold_ rows: liberty_timing's
         m = re.fullmatch(r"cap_(\w+)_ff|f_code(\d+)_mhz|f_vbn([\d.]+)_mhz|lsb_ps|lsb_ratio", q)
         if not m:
-            continue            # setup_/hold_ rows: another bench's
-        if q == "lsb_ratio":
-            a, b = corner.split("/")
-            fa, fb = (get(tdc_lsb_ps, cell_at(name, x)[0], pvts[x]) for x in (a, b))
-            add(src, name, corner, q, row["value"], gates.XC_RATIO, fa, lambda r, fb=fb: r / fb.result())
+            raise SilinkError(f"{DC} {name} {corner}: quantity '{q}' is none that the independent bench knows")
+        gate = (gates.XC_RATIO if q == "lsb_ratio" else gates.XC_CAPACITANCE if m.group(1) else
+                gates.XC_DELAY if q == "lsb_ps" else gates.XC_FREQUENCY)
+        at = corner.split("/") if q == "lsb_ratio" else [corner]
+        if q == "lsb_ratio" and len(at) != 2 or any(x not in conditions for x in at):
+            raise SilinkError(f"tall_figures: {DC} {name}: corner '{corner}' is not "
+                              f"{'two corners a/b ' if q == 'lsb_ratio' else ''}of tall.csv's and the Liberty files'")
+        v = number(row["value"], f"{DC} {name} {corner} {q}")
+        if v is None:
+            unmeasured.append(Comparison(DC, name, corner, q, None, None, gate))
             continue
-        if corner not in pvts:
-            raise SilinkError(f"tall_figures: tall_dc.csv corner '{corner}' is not one of tall.csv's")
-        c, g, pvt = *cell_at(name, corner), pvts[corner]
+        if any(cell_at(name, x) is None for x in at):
+            without_liberty(DC, name, corner, q, v, gate)
+            continue
+        if q == "lsb_ratio":
+            fa, fb = (get(tdc_lsb_ps, cell_at(name, x)[0], conditions[x][1]) for x in at)
+            add(DC, name, corner, q, v, gate, fa, lambda r, fb=fb: r / fb.result())
+            continue
+        (c, g), pvt = cell_at(name, corner), conditions[corner][1]
         if m.group(1):
-            add(src, name, corner, q, row["value"], gates.XC_CAPACITANCE, dyn_of(c, g, pvt), cap(m.group(1), None))
+            if m.group(1) not in c.inputs:
+                raise SilinkError(f"{DC} {name} {corner}: {q}: {m.group(1)} is no input pin of {name}'s Liberty cell")
+            add(DC, name, corner, q, v, gate, dyn_of(c, g, pvt), cap(m.group(1), None))
         elif q == "lsb_ps":
-            add(src, name, corner, q, row["value"], gates.XC_DELAY, get(tdc_lsb_ps, c, pvt))
+            add(DC, name, corner, q, v, gate, get(tdc_lsb_ps, c, pvt))
         else:
             point = (int(m.group(2)), DCO_VBN) if m.group(2) else (0, float(m.group(3)))
-            add(src, name, corner, q, row["value"], gates.XC_FREQUENCY, get(dco_mhz, c, pvt, *point))
+            add(DC, name, corner, q, v, gate, get(dco_mhz, c, pvt, *point))
     out = []
     try:
         for src, name, corner, entry, rep, gate, value in todo:
@@ -474,4 +223,4 @@ def comparisons(inp: Inputs) -> list[Comparison]:
             out.append(Comparison(src, name, corner, entry, rep, None if val is None else float(val), gate))
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
-    return out
+    return out + unmeasured

@@ -146,7 +146,8 @@ XC_AREA = Relative(key="independent: area", judges="a cell area against its prBo
 XC_RATE = Bracket(key="independent: rate", judges="a toggle or data rate (fmax_ghz): its criterion holds 10 % "
                   "below the figure and fails 10 % above it", unit="GHz", tol=0.10, where=_XC)
 XC_AGREES = Verdict(key="independent: agrees", judges="a stated kind (timing_sense, timing_type, function, the sign "
-                    "of a phase detector's output) as the independent bench observes it", unit="-", where=_XC)
+                    "of a phase detector's output) as the independent bench observes it; a tall.csv row's supply "
+                    "and temperature as its corner's Liberty file states them", unit="-", where=_XC)
 CROSSCHECK = (XC_DELAY, XC_TRANSITION, XC_CONSTRAINT, XC_ENERGY, XC_CAPACITANCE, XC_LEAKAGE, XC_LEVEL, XC_CURRENT,
               XC_RESISTANCE, XC_FREQUENCY, XC_RATIO, XC_AREA, XC_RATE, XC_AGREES)
 
