@@ -1,6 +1,6 @@
 """What every bench shares: the `Context` of a cell's measurement (extracted netlists, a work
 folder, the corners), what it returns (`Measured`: table rows, DC rows, checks), the corners run
-in parallel (`over_corners`), and the search for the highest rate a criterion holds at
+in parallel (`over_corners`), a measurement that failed (`failed`), and the search for the highest rate a criterion holds at
 (`max_rate_ghz`).
 """
 from __future__ import annotations
@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from silink.errors import SilinkError
+from silink.limits import gates
 from silink.limits.gate import Check
 
 
@@ -41,6 +42,13 @@ class Measured:
     rows: list[dict] = field(default_factory=list)      # reports/cml.csv rows
     dc: list[dict] = field(default_factory=list)        # reports/cml_dc.csv rows
     checks: list[Check] = field(default_factory=list)
+
+
+def failed(error: Exception, corners: tuple) -> Measured:
+    """A cell whose bench could not measure it (a SilinkError, a run that timed out; a tool run that
+    did not complete stops the build instead): a failed `measure` check naming the error (gates.RAN:
+    the build's output and reports/unmet.csv) and a row per corner with every figure left empty."""
+    return Measured(rows=[{"corner": c} for c in corners], checks=[gates.RAN.check("measure", str(error), False)])
 
 
 def over_corners(ctx: Context, one_corner) -> Measured:

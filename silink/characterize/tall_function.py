@@ -25,7 +25,12 @@ ss = mos_ss/res_wcs at 1.08 V, 125 C; the PVT of the typical and the slow Libert
   table: within liberty's 10 %. Ties are not characterized by liberty (it needs an input): their
   leakage is measured with liberty's own leakage bench and they get no timing.
 - `cell.extra_measure(ctx)` when the cell has it: its Measured's `dc` rows (cell quantities
-  such as a DCO's frequency per code or a TDC stage's LSB) and checks are added.
+  such as a DCO's frequency per code or a TDC stage's LSB) and checks are added (an error in it:
+  a failed `extra_measure` check).
+
+A bench that stops with an error (a SilinkError, a time-out) fails the whole measurement:
+flow.build.measure_cell records `failed(error)`, a failed `measure` check and rows that state
+their corner's conditions (`conditions`) and leave every figure empty.
 
 The CharSpec of a cell: `cell.char_spec()` when the cell defines it; otherwise derived from
 `cell.pins` (signal inputs and outputs; VDD/VSS supplies), `cell.function` (output -> Liberty
@@ -388,25 +393,39 @@ def resim_check(cell, spec, res: dict, netlist: Path, corner: str, workdir: Path
 
 
 # --------------------------------------------------------------------------- the measurement
+def conditions(corner: str) -> dict:
+    """The start of a reports/tall.csv row: the corner and its supply and temperature (every row
+    states them, a measurement that failed too: they are the conditions it was tried at)."""
+    c = CORNERS[corner]
+    return {"corner": corner, "vdd_v": c.vdd, "temp_c": c.temp}
+
+
+def failed(error: Exception) -> TallMeasured:
+    """A cell whose measurement could not be made (a bench's SilinkError, a run that timed out): a
+    failed `measure` check naming the error (gates.RAN: the build's output and reports/unmet.csv),
+    function FAIL and a row per corner with its conditions and every figure left empty (no Liberty
+    cell: nothing was characterized)."""
+    m = TallMeasured()
+    m.checks.append(gates.RAN.check("measure", str(error), False))
+    for corner in CORNERS:
+        m.function[corner] = "FAIL"
+        m.rows.append({**conditions(corner), "function": "FAIL"})
+    return m
+
+
 def measure(ctx: Context, cell, area: float = 0.0) -> TallMeasured:
+    """The cell at both corners (module docstring). A SilinkError or time-out of its benches is left to
+    the caller (flow.build.measure_cell: `failed`); only `extra_measure`'s is a failed check here."""
     corners = tuple(CORNERS)
     m = TallMeasured()
     if not has_devices(cell):
         m.checks.append(deviceless_check(ctx, cell))
         for corner in corners:
-            c = CORNERS[corner]
             m.function[corner] = "n/a"
-            m.rows.append({"corner": corner, "vdd_v": c.vdd, "temp_c": c.temp, "function": "n/a"})
+            m.rows.append({**conditions(corner), "function": "n/a"})
         return m
-    try:
-        spec = char_spec(cell, area)
-        cell.verilog_path()
-    except SilinkError as e:
-        m.checks.append(gates.RAN.check("measure", str(e), False))
-        for corner in corners:
-            m.function[corner] = "FAIL"
-            m.rows.append({"corner": corner, "function": "FAIL"})
-        return m
+    spec = char_spec(cell, area)
+    cell.verilog_path()
     m.spec = spec
     netlist = ctx.netlist(cell.name)
 
@@ -416,29 +435,16 @@ def measure(ctx: Context, cell, area: float = 0.0) -> TallMeasured:
         res = characterize(cell, spec, netlist, corner, wd)
         rc = resim_check(cell, spec, res, netlist, corner, ctx.workdir / "resim") if spec.arcs else None
         return fc, res, rc
-    try:
-        with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-            parts = dict(zip(corners, pool.map(one, corners)))
-    except ToolError:
-        raise                   # a tool run that did not complete stops the build, as everywhere
-    except (SilinkError, subprocess.TimeoutExpired) as e:   # a cell that cannot be simulated fails its
-        #                                                 measurement, not the whole build
-        m.checks.append(gates.RAN.check("measure", str(e), False))
-        for corner in corners:
-            m.function[corner] = "FAIL"
-            m.rows.append({"corner": corner, "function": "FAIL"})
-        m.spec = None
-        return m
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        parts = dict(zip(corners, pool.map(one, corners)))
     for corner in corners:
         fc, res, rc = parts[corner]
-        c = CORNERS[corner]
         m.checks.append(fc)
         if rc:
             m.checks.append(rc)
         m.function[corner] = "pass" if fc.passed else "FAIL"
         m.liberty[corner] = res
-        r = {"corner": corner, "vdd_v": c.vdd, "temp_c": c.temp, "leakage_nw": res["leakage_avg"],
-             "function": m.function[corner]}
+        r = {**conditions(corner), "leakage_nw": res["leakage_avg"], "function": m.function[corner]}
         if res["arcs"]:
             a = res["arcs"][0]
             r["delay_arc"] = f"{a['arc'].related}->{a['arc'].pin}"

@@ -5,6 +5,7 @@ requested cell got through, so a bad input leaves nothing half-written there.
 """
 from __future__ import annotations
 
+import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -21,6 +22,7 @@ from silink.layout import array
 from silink.layout.builder import CellBuilder
 from silink.limits import gate, gates
 from silink.signoff import extraction, kitdrc, kitlvs, ringqa
+from silink.signoff.toolrun import ToolError
 from silink.tall import row
 from silink.views import abstract
 
@@ -211,6 +213,7 @@ class Result:
     phys: dict[str, Physical]
     measured: dict[str, bench.Measured]
     references: dict[str, bench.Measured] = field(default_factory=dict)   # kit cells, measured only
+    reference_areas: dict[str, float] = field(default_factory=dict)       # their prBoundary areas (um2)
     more_checks: dict[str, list[gate.Check]] = field(default_factory=dict)   # subject -> checks beside the
     #                                                    cells' own: LEF pins, independence, the abutment arrays
     seconds: dict[str, float] = field(default_factory=dict)   # wall time of the library-wide stages
@@ -270,6 +273,20 @@ class Result:
         return out
 
 
+def measure_cell(c: Cell, ctx: bench.Context, area_um2: float) -> bench.Measured:
+    """A tall cell measured by the library's bench (characterize.tall_function), a CML cell by its own.
+    A cell that cannot be measured (a SilinkError, a run that timed out) fails its measurement, not
+    the whole build: its `measure` check fails and its rows leave every figure empty
+    (tall_function.failed, bench.failed). A tool run that did not complete stops the build, as
+    everywhere."""
+    try:
+        return tall_function.measure(ctx, c, area_um2) if is_tall(c) else c.measure(ctx)
+    except ToolError:
+        raise
+    except (SilinkError, subprocess.TimeoutExpired) as e:
+        return tall_function.failed(e) if is_tall(c) else bench.failed(e, ctx.corners)
+
+
 def resolve(names: list[str] | None) -> list[Cell]:
     """Cell names -> cell objects with their default parameters; all dependencies of benches added."""
     names = list(names or libraries.names())
@@ -303,8 +320,7 @@ def run(cells: list[Cell], build_dir: Path, corners=("tt", "ss", "ff"), jobs: in
         def measure(c: Cell) -> bench.Measured:
             t0 = time.monotonic()
             ctx = bench.Context(pex, build_dir / c.name / "sim", tuple(corners), sch)
-            # a tall cell is measured by the library's bench (characterize.tall_function), a CML cell by its own
-            m = tall_function.measure(ctx, c, phys[c.name].area_um2) if is_tall(c) else c.measure(ctx)
+            m = measure_cell(c, ctx, phys[c.name].area_um2)
             phys[c.name].seconds["measure"] = time.monotonic() - t0
             return m
         # the largest benches first: the longest job then starts at once rather than last

@@ -102,9 +102,9 @@ def compare_rows(rows: list[dict], refs: dict, ref_areas: dict) -> list[dict]:
             if r is None:
                 continue
             out.append({"cell": cell, "reference": ref, "corner": rr["corner"], "area_um2": r["area_um2"],
-                        "ref_area_um2": ref_areas[ref], "delay_ps": r["delay_ps"], "ref_delay_ps": rr["delay_ps"],
-                        "fmax_ghz": r["fmax_ghz"], "ref_fmax_ghz": rr["fmax_ghz"],
-                        "supply_ua_at_1ghz": r["tail_ua"], "ref_supply_ua_at_1ghz": rr["supply_ua"]})
+                        "ref_area_um2": ref_areas[ref], "delay_ps": r.get("delay_ps"), "ref_delay_ps": rr.get("delay_ps"),
+                        "fmax_ghz": r.get("fmax_ghz"), "ref_fmax_ghz": rr.get("fmax_ghz"),
+                        "supply_ua_at_1ghz": r.get("tail_ua"), "ref_supply_ua_at_1ghz": rr.get("supply_ua")})
     return out
 
 
@@ -119,10 +119,26 @@ def variant_rows(rows: list[dict]) -> list[dict]:
                 continue
             ratio = a["fmax_ghz"] / b["fmax_ghz"] if a.get("fmax_ghz") and b.get("fmax_ghz") else None
             out.append({"cell": cell, "conventional": conv, "corner": corner, "fmax_ratio": ratio,
-                        "swing_mv": a["swing_mv"], "conventional_swing_mv": b["swing_mv"],
-                        "tail_ua": a["tail_ua"], "conventional_tail_ua": b["tail_ua"],
-                        "tail_ratio": a["tail_ua"] / b["tail_ua"]})
+                        "swing_mv": a.get("swing_mv"), "conventional_swing_mv": b.get("swing_mv"),
+                        "tail_ua": a.get("tail_ua"), "conventional_tail_ua": b.get("tail_ua"),
+                        "tail_ratio": a["tail_ua"] / b["tail_ua"] if a.get("tail_ua") and b.get("tail_ua") else None})
     return out
+
+
+def cml_tables(res: build.Result, out: Path) -> dict[str, str]:
+    """The CML library's measured tables, by their path under `out`: reports/cml.csv, cml_dc.csv,
+    compare.csv (where kit references were measured) and cml_variants.csv (the cells this build did
+    not rebuild kept from `out`)."""
+    rows, dc = table_rows(res)
+    rebuilt = set(res.phys)
+    files = {"reports/cml.csv": _merge(out / "reports" / "cml.csv", csv_tables.CML_COLUMNS, rows, rebuilt),
+             "reports/cml_dc.csv": _merge(out / "reports" / "cml_dc.csv", csv_tables.DC_COLUMNS, dc, rebuilt)}
+    if res.references:
+        files["reports/compare.csv"] = _merge(out / "reports" / "compare.csv", COMPARE_COLUMNS,
+                                              compare_rows(rows, res.references, res.reference_areas), rebuilt)
+    files["reports/cml_variants.csv"] = _merge(out / "reports" / "cml_variants.csv", VARIANT_COLUMNS,
+                                               variant_rows(rows), rebuilt)
+    return files
 
 
 def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4) -> build.Result:
@@ -132,7 +148,7 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
     t1 = time.monotonic()
     refs, ref_areas, ref_netlists = kit_reference.run_all(list(res.phys), {n: p.pex for n, p in res.phys.items()},
                                                           build_dir.resolve())
-    res.references = refs
+    res.references, res.reference_areas = refs, ref_areas
     res.seconds["kit references"] = time.monotonic() - t1
     # views checked against the layout they describe, and the library checked against the kit's
     for name, ph in res.phys.items():
@@ -154,20 +170,12 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
             (stage / "reports" / "cells" / f"{name}.md").write_text(cell_report(ph, res.measured[name]))
     write_tall(res, out, stage, build_dir)
     placed(res, stage, build_dir)
-    rows, dc = table_rows(res)
-    rebuilt = set(res.phys)
-    (stage / "reports" / "cml.csv").write_text(_merge(out / "reports" / "cml.csv", csv_tables.CML_COLUMNS, rows, rebuilt))
-    (stage / "reports" / "cml_dc.csv").write_text(
-        _merge(out / "reports" / "cml_dc.csv", csv_tables.DC_COLUMNS, dc, rebuilt))
-    if refs:
-        (stage / "reports" / "compare.csv").write_text(
-            _merge(out / "reports" / "compare.csv", COMPARE_COLUMNS, compare_rows(rows, refs, ref_areas), rebuilt))
+    for rel, text in cml_tables(res, out).items():
+        (stage / rel).write_text(text)
     (stage / "reports" / "independence.csv").write_text(_merge(
         out / "reports" / "independence.csv", independence.COLUMNS,
         [independence.row(m) for m in matches],
-        rebuilt))
-    (stage / "reports" / "cml_variants.csv").write_text(
-        _merge(out / "reports" / "cml_variants.csv", VARIANT_COLUMNS, variant_rows(rows), rebuilt))
+        set(res.phys)))
     if set(res.phys) == set(libraries.CELLS):      # a full build: every table and Liberty file is staged
         independent(res, stage, ref_netlists, build_dir, jobs)
     # the list, judged on the output as this build leaves it: staged files over those already there
@@ -451,6 +459,17 @@ def tall_block(res: build.Result, build_dir: Path, lef: Path, lib: Path) -> str 
     return "\n".join(lines)
 
 
+def tall_tables(res: build.Result, out: Path) -> dict[str, str]:
+    """The tall library's measured views, by their path under `out`: both Liberty files,
+    reports/tall.csv and tall_dc.csv (the cells this build did not rebuild kept from `out`)."""
+    rows, dc = tall_rows(res)
+    rebuilt = set(_tall_names(res))
+    files = {f"lib/{fname}": tall_liberty(res, corner, out / "lib" / fname) for corner, fname in TALL_LIB.items()}
+    files["reports/tall.csv"] = _merge(out / "reports" / "tall.csv", csv_tables.TALL_COLUMNS, rows, rebuilt)
+    files["reports/tall_dc.csv"] = _merge(out / "reports" / "tall_dc.csv", csv_tables.DC_COLUMNS, dc, rebuilt)
+    return files
+
+
 def write_tall(res: build.Result, out: Path, stage: Path, build_dir: Path) -> None:
     """Stage the tall library's views and reports (nothing is written when no tall cell was built)."""
     names = _tall_names(res)
@@ -461,13 +480,8 @@ def write_tall(res: build.Result, out: Path, stage: Path, build_dir: Path) -> No
         (stage / "reports" / "cells" / f"{name}.md").write_text(tall_cell_report(ph, m))
     lef = stage / "lib" / TALL_LEF
     lef.write_text(tall_lef(res, out / "lib" / TALL_LEF))
-    for corner, fname in TALL_LIB.items():
-        (stage / "lib" / fname).write_text(tall_liberty(res, corner, out / "lib" / fname))
-    rows, dc = tall_rows(res)
-    rebuilt = set(names)
-    (stage / "reports" / "tall.csv").write_text(_merge(out / "reports" / "tall.csv", csv_tables.TALL_COLUMNS, rows, rebuilt))
-    (stage / "reports" / "tall_dc.csv").write_text(
-        _merge(out / "reports" / "tall_dc.csv", csv_tables.DC_COLUMNS, dc, rebuilt))
+    for rel, text in tall_tables(res, out).items():
+        (stage / rel).write_text(text)
     report = tall_block(res, build_dir, lef, stage / "lib" / TALL_LIB["tt"])
     if report is not None:
         (stage / "reports" / "tall_block.md").write_text(report)
