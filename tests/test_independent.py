@@ -5,6 +5,7 @@ each on a damaged copy of the build's output, are caught (a deck whose text a da
 not run again: the comparisons re-use the shared build's runs)."""
 from __future__ import annotations
 
+import copy
 import csv
 import io
 import re
@@ -12,9 +13,12 @@ import shutil
 import unittest
 from pathlib import Path
 
-from silink.crosscheck import cml_figures, compare, liberty_text, liberty_timing, tall_figures
+from silink.characterize import bench, tall_function
+from silink.crosscheck import cml_figures, compare, liberty_text, liberty_timing, tall_decks, tall_figures
+from silink.crosscheck import run as crosscheck
 from silink.crosscheck.inputs import Inputs
 from silink.errors import SilinkError
+from silink.flow import output
 from silink.kit import tech
 
 from .support import ROOT, assert_committed_equal, library, workdir
@@ -282,8 +286,8 @@ class PlantedFaults(unittest.TestCase):
         """tall_dff_samp's cell_leakage_power replaced by the old method's reading (the supply power
         2-3 ns after the last clock edge, measured here by the bench's own early reading)."""
         out, _ = library()
-        early, _ = tall_figures.settled_leakage_nw(inputs(out, "early"), "tall_dff_samp", "typ", early=True)
-        settled, _ = tall_figures.settled_leakage_nw(inputs(out, "early"), "tall_dff_samp", "typ")
+        early, _ = tall_decks.settled_leakage_nw(inputs(out, "early"), "tall_dff_samp", "typ", early=True)
+        settled, _ = tall_decks.settled_leakage_nw(inputs(out, "early"), "tall_dff_samp", "typ")
         self.assertGreater(early, 4 * settled)              # the transient, not the leakage
         root = damaged("leak", {TYP: in_cell("tall_dff_samp", lambda b: re.sub(
             r"cell_leakage_power : [\d.e-]+;", f"cell_leakage_power : {early:.5g};", b))})
@@ -345,6 +349,176 @@ class PlantedFaults(unittest.TestCase):
     def test_kit_reference_delay_halved(self):
         self.assert_caught(self._cml("refdelay", "reports/compare.csv", "cml_xor2", "tt", "ref_delay_ps", 0.5),
                            "sg13g2_xor2_1", "ref_delay_ps")
+
+
+
+def fault(name: str) -> SilinkError:
+    return SilinkError(f"deliberate test fault: the bench cannot measure {name}")
+
+
+def failed_measurements(tag: str, tall: tuple = (), cml: tuple = (), refs: tuple = ()) -> tuple[Path, object]:
+    """(a copy of the shared build's output, its Result) as the build leaves them when the benches of
+    the tall cells `tall`, the CML cells `cml` and the kit references `refs` raise a SilinkError: their
+    measurements are what flow.build.measure_cell and kit_reference.run_all then return
+    (tall_function.failed, bench.failed), the tables and Liberty files written from them by the
+    build's own writers (output.tall_tables, output.cml_tables)."""
+    out, res = library()
+    r = copy.copy(res)
+    r.measured = {**res.measured, **{n: tall_function.failed(fault(n)) for n in tall},
+                  **{n: bench.failed(fault(n), ("tt", "ss", "ff")) for n in cml}}
+    r.references = {**res.references, **{n: bench.failed(fault(n), bench.RATE_CORNERS) for n in refs}}
+    files = {**output.tall_tables(r, out), **output.cml_tables(r, out)}
+    return damaged(tag, {rel: (lambda _, t=text: t) for rel, text in files.items()
+                         if text != (out / rel).read_text()}), r
+
+
+def empty_figures(source: str, subject: str, corners, columns) -> list[tuple]:
+    return [(source, subject, c, col, None, None) for c in corners for col in columns]
+
+
+class FailedMeasurement(unittest.TestCase):
+    """Issue "A failed tall-cell measurement ends the build in a ValueError and writes nothing": a
+    cell whose bench fails is a failed `measure` check of the cell (the build's output and
+    reports/unmet.csv); its rows state their corner's conditions and leave every figure empty; the
+    independent bench reads them and fails exactly the figures the cell has (left empty) and its
+    Liberty cells (missing), and nothing else."""
+
+    def expected(self, name: str) -> list[tuple]:
+        """The failed entries of a tall cell whose measurement failed."""
+        figures = [c for c in tall_figures.COLUMNS if c != "area_um2" and tall_figures.has(name, c)]
+        libs = [(TYP, name, "typ", "cell_leakage_power", None, None), (SLOW, name, "slow", "cell_leakage_power", None, None)]
+        return empty_figures("reports/tall.csv", name, CORNERS, figures) + (libs if figures else [])
+
+    @staticmethod
+    def failed_entries(comps: list) -> list[tuple]:
+        return sorted((c.source, c.subject, c.corner, c.entry, c.reported, c.independent) for c in failing(comps))
+
+    def test_each_tall_cell_failed_alone(self):
+        """Every tall cell in turn (the device-less ones too: their deviceless check is their
+        measurement): the build writes its rows with the corner's conditions, and the bench fails
+        exactly its figures (none for a cell with only an area), all other entries pass."""
+        _, res = library()
+        for name in [n for n in res.phys if n.startswith("tall_")]:
+            with self.subTest(name):
+                root, r = failed_measurements(f"failed_{name}", tall=(name,))
+                rows = [x for x in _rows((root / "reports/tall.csv").read_text()) if x["cell"] == name]
+                self.assertEqual([(x["corner"], x["vdd_v"], x["temp_c"], x["function"]) for x in rows],
+                                 [("tt", "1.20", "25", "FAIL"), ("ss", "1.08", "125", "FAIL")])
+                self.assertEqual([x for x in rows if any(x[c] for c in ("delay_ps", "energy_fj", "leakage_nw"))], [])
+                self.assertIn(f"{name}: measure failed: {fault(name)}", r.failures())
+                comps = tall_figures.comparisons(inputs(root, f"failed_{name}"))
+                self.assertEqual(self.failed_entries(comps), sorted(self.expected(name)))
+
+    def test_cells_of_both_libraries_and_a_kit_reference_failed_together(self):
+        """A flip-flop, a tie, the DCO (its tall_dc.csv rows gone), a CML latch, a CML flip-flop (in
+        compare.csv and cml_variants.csv too) and the kit reference sg13g2_xor2_1 failed in one build:
+        every part of the bench runs and fails exactly their figures; the build's failures and
+        reports/unmet.csv name each failed measurement."""
+        tall, cml, refs = ("tall_dff_samp", "tall_tiehi", "tall_dco_cs"), ("cml_latch", "cml_dff"), ("sg13g2_xor2_1",)
+        root, r = failed_measurements("failed_together", tall, cml, refs)
+        comps = crosscheck.comparisons(inputs(root, "failed_together"), say=lambda _: None)
+        want = [e for n in tall for e in self.expected(n)]
+        want += [e for n in cml for e in empty_figures("reports/cml.csv", n, CORNERS,
+                                                       ("swing_mv", "tail_ua", "delay_ps", "fmax_ghz"))]
+        want += empty_figures("reports/compare.csv", "sg13g2_xor2_1", CORNERS,
+                              ("ref_delay_ps", "ref_fmax_ghz", "ref_supply_ua_at_1ghz"))
+        self.assertEqual(self.failed_entries(comps), sorted(want))
+        unmet_text = output.unmet_text(r, lambda rel: (root / rel).read_text() if (root / rel).is_file() else None,
+                                       library()[0])
+        for n in tall + cml + refs:
+            self.assertIn(f"{n}: measure failed: {fault(n)}", r.failures())
+            self.assertIn(f"{n}: measure failed: {fault(n)}", unmet_text)
+
+    def test_the_rows_of_the_issue(self):
+        """The rows the build wrote before (vdd_v and temp_c empty too, as
+        `tall_dff_samp,tt,,,105.84,,,,,0,pass,clean,FAIL`) for tall_dff_samp, tall_arb and tall_div2,
+        their Liberty cells gone: no error; their conditions, figures and Liberty cells fail."""
+        cells = ("tall_dff_samp", "tall_arb", "tall_div2")
+
+        def rows(text: str) -> str:
+            for name in cells:
+                for col in ("vdd_v", "temp_c", "delay_arc", "delay_ps", "energy_fj", "leakage_nw"):
+                    for corner in CORNERS:
+                        text = csv_edit("cell", name, corner, col, lambda v: "")(text)
+            return text
+        edits = {"reports/tall.csv": rows,
+                 "reports/tall_dc.csv": lambda t: "".join(x for x in t.splitlines(True) if x.split(",")[0] not in cells)}
+        for lib in (TYP, SLOW):
+            edits[lib] = lambda t: re.sub(r"^  cell \((%s)\) \{\n.*?^  \}\n" % "|".join(cells), "", t, flags=re.S | re.M)
+        root = damaged("issue_rows", edits)
+        self.assertIn("\ntall_dff_samp,tt,,,105.84,,,,,0,pass,clean,pass\n", (root / "reports/tall.csv").read_text())
+        comps = tall_figures.comparisons(inputs(root, "issue_rows"))
+        want = [e for n in cells for e in self.expected(n)]
+        want += [("reports/tall.csv", n, c, f"vdd_v, temp_c (as {lib})", None, cond)
+                 for n in cells for c, lib, cond in (("tt", TYP, "1.2 V, 25 C"), ("ss", SLOW, "1.08 V, 125 C"))]
+        self.assertEqual(self.failed_entries(comps), sorted(want))
+
+    def test_one_row_or_value_just_off(self):
+        """One item off, the rest as built: each fails alone. A row's supply or temperature one step
+        (the file's precision) above or below its corner's; a figure the cell has left empty; a
+        tall_dc.csv value left empty (tall_figures' and liberty_timing's rows)."""
+        cases = {"vdd high": ("reports/tall.csv", csv_edit("cell", "tall_inv_1", "tt", "vdd_v", lambda v: "1.21"),
+                              "tall_inv_1", "tt", "vdd_v, temp_c"),
+                 "vdd low": ("reports/tall.csv", csv_edit("cell", "tall_arb", "ss", "vdd_v", lambda v: "1.07"),
+                             "tall_arb", "ss", "vdd_v, temp_c"),
+                 "temp high": ("reports/tall.csv", csv_edit("cell", "tall_div2", "ss", "temp_c", lambda v: "126"),
+                               "tall_div2", "ss", "vdd_v, temp_c"),
+                 "temp low": ("reports/tall.csv", csv_edit("cell", "tall_tielo", "tt", "temp_c", lambda v: "24"),
+                              "tall_tielo", "tt", "vdd_v, temp_c"),
+                 "energy empty": ("reports/tall.csv", csv_edit("cell", "tall_tdc_vn", "ss", "energy_fj", lambda v: ""),
+                                  "tall_tdc_vn", "ss", "energy_fj"),
+                 "leakage empty": ("reports/tall.csv", csv_edit("cell", "tall_tiehi", "tt", "leakage_nw", lambda v: ""),
+                                   "tall_tiehi", "tt", "leakage_nw")}
+        for tag, (rel, fn, subject, corner, entry) in cases.items():
+            with self.subTest(tag):
+                comps = tall_figures.comparisons(inputs(damaged(f"off_{tag}", {rel: fn}), f"off_{tag}"))
+                self.assertEqual([(c.subject, c.corner, c.entry.split(" (")[0]) for c in failing(comps)],
+                                 [(subject, corner, entry)])
+        for tag, (quantity, part) in {"dco": ("f_code3_mhz", tall_figures.comparisons),
+                                      "setup": ("setup_D_rise_ps", liberty_timing.comparisons)}.items():
+            with self.subTest(f"{tag} value empty"):
+                cell = "tall_dco_cs" if tag == "dco" else "tall_dff_samp"
+                root = damaged(f"dc_{tag}", {"reports/tall_dc.csv": lambda t, q=quantity, c=cell: re.sub(
+                    r"^(%s,ss,%s,)[^,]*," % (c, q), r"\1,", t, flags=re.M)})
+                self.assertEqual([(c.source, c.subject, c.corner, c.entry, c.reported) for c in failing(
+                    part(inputs(root, f"dc_{tag}")))], [("reports/tall_dc.csv", cell, "ss", quantity, None)])
+
+    def test_tables_it_cannot_read(self):
+        """reports/tall.csv or tall_dc.csv that the bench cannot read: an error naming it."""
+        sub = lambda a, b: (lambda t: t.replace(a, b, 1))      # noqa: E731
+        tall = {"number": (sub("\ntall_inv_1,tt,1.20,25,15.12,A->Y,", "\ntall_inv_1,tt,1.20,25,15.12,A->Y,x"),
+                           "tall_inv_1 tt delay_ps: 'x[0-9.]+' is not a number"),
+                "conditions": (sub("\ntall_inv_1,tt,1.20,", "\ntall_inv_1,tt,1.2O,"), "vdd_v: '1.2O' is not a number"),
+                "column": (sub("energy_fj", "energy_fjx"), "has no column energy_fj"),
+                "rows": (lambda t: "".join(x for x in t.splitlines(True) if not x.startswith("tall_buf_1,")),
+                         "has no row for tall_buf_1, built"),
+                "corner": (lambda t: "".join(x for x in t.splitlines(True) if not x.startswith("tall_inv_1,ss,")),
+                           "has no row for tall_inv_1 ss$"),
+                "stray corner": (lambda t: t + "tall_inv_1,ff,1.32,-40,15.12,,,,,0,pass,clean,pass\n",
+                                 "rows at corner ff, of which no Liberty file is"),
+                "figure it has not": (sub("\ntall_tap,tt,1.20,25,9.07,,", "\ntall_tap,tt,1.20,25,9.07,,1.0"),
+                                      "tall_tap tt: delay_ps is filled, but the cell has no such figure"),
+                "arc": (sub("\ntall_inv_1,tt,1.20,25,15.12,A->Y,", "\ntall_inv_1,tt,1.20,25,15.12,A->Q,"),
+                        "delay_arc 'A->Q' is no arc"),
+                "header only": (lambda t: t.splitlines(True)[0], "holds no row")}
+        dc = {"quantity": (sub(",cap_A_ff,", ",cap_A_fF,"), "quantity 'cap_A_fF' is none"),
+              "value": (sub(",f_code3_mhz,", ",f_code3_mhz,~"), "f_code3_mhz: '~[0-9.]+' is not a number"),
+              "corner": (sub("\ntall_dco_cs,ss,f_code3", "\ntall_dco_cs,fs,f_code3"), "corner 'fs' is not"),
+              "ratio corners": (lambda t: re.sub(r",ss/tt,lsb_ratio,", ",ss,lsb_ratio,", t, count=1),
+                                "corner 'ss' is not two corners"),
+              "pin": (sub("tall_buf_1,tt,cap_A_ff", "tall_buf_1,tt,cap_Y_ff"), "Y is no input pin"),
+              "column": (sub("quantity", "quantiti"), "has no column quantity")}
+        for rel, cases in (("reports/tall.csv", tall), ("reports/tall_dc.csv", dc)):
+            for tag, (fn, said) in cases.items():
+                with self.subTest(f"{rel} {tag}"):
+                    root = damaged(f"unread_{tag}", {rel: fn})
+                    with self.assertRaisesRegex(SilinkError, said):
+                        tall_figures.comparisons(inputs(root, f"unread_{tag}"))
+        with self.subTest("tall_dc.csv setup row at an unknown corner"):
+            root = damaged("unread_setup", {"reports/tall_dc.csv": sub("\ntall_dff_samp,tt,setup_D_rise_ps,",
+                                                                       "\ntall_dff_samp,fs,setup_D_rise_ps,")})
+            with self.assertRaisesRegex(SilinkError, "corner 'fs' is none of the Liberty files'"):
+                liberty_timing.comparisons(inputs(root, "unread_setup"))
 
 
 if __name__ == "__main__":

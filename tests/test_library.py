@@ -3,16 +3,21 @@ and each check is shown to fail on a damaged copy."""
 from __future__ import annotations
 
 import re
+import subprocess
 import unittest
 from concurrent.futures import ThreadPoolExecutor
+from unittest import mock
 
 import klayout.db
 
-from silink.characterize import bench, cml_bench
+from silink.characterize import bench, cml_bench, tall_function
+from silink.cml import kit_reference
 from silink.cml.cells.cml_buf import CmlBuf
 from silink.flow import build
+from silink.errors import SilinkError
 from silink.kit import tech
 from silink.signoff import damage, extraction, independence, kitdrc, kitlvs
+from silink.signoff.toolrun import ToolError
 from silink.tall import row
 from silink.views import abstract, csv_tables
 
@@ -200,6 +205,75 @@ class PlantedFaults(unittest.TestCase):
             bad = cml_bench.swing_check(half, corner, cml_bench.buffer_swing(
                 bench.Context(half_pex, self.dir / "half" / "sim"), half, corner)["swing_mv"])
             self.assertFalse(bad.passed, bad.detail)
+
+
+class FailedMeasurement(unittest.TestCase):
+    """Issue "A failed tall-cell measurement ends the build in a ValueError and writes nothing": a
+    bench that stops with an error fails the cell's `measure` check (flow.build.measure_cell, and
+    kit_reference.run_all for a kit reference) and leaves its rows' figures empty, whatever raised
+    it and wherever; a tool run that did not complete still stops the build. Each fault is raised by
+    the test (a mock), never by the product."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.out, cls.res = library()
+        cls.dir = workdir() / "failed_measurement"
+
+    def ctx(self, cell: str, pex: dict | None = None) -> bench.Context:
+        return bench.Context({**{n: ph.pex for n, ph in self.res.phys.items()}, **(pex or {})}, self.dir / cell,
+                             ("tt", "ss", "ff"), {n: ph.workdir / f"{n}.sp" for n, ph in self.res.phys.items()})
+
+    def assert_failed(self, m, error: str, rows: list[dict]):
+        self.assertEqual([(c.name, c.passed, c.detail) for c in m.checks], [("measure", False, error)])
+        self.assertEqual(m.rows, rows)
+        self.assertEqual(m.dc, [])
+
+    def test_a_cml_bench_error_or_time_out(self):
+        ph = self.res.phys["cml_latch"]
+        for raised in (SilinkError("deliberate test fault: no crossing"), subprocess.TimeoutExpired(["ngspice"], 600)):
+            with self.subTest(type(raised).__name__), mock.patch.object(type(ph.cell), "measure", side_effect=raised):
+                m = build.measure_cell(ph.cell, self.ctx("cml_latch"), ph.area_um2)
+                self.assert_failed(m, str(raised), [{"corner": c} for c in ("tt", "ss", "ff")])
+
+    def test_a_tool_run_that_did_not_complete_still_stops_the_build(self):
+        ph = self.res.phys["cml_latch"]
+        with mock.patch.object(type(ph.cell), "measure", side_effect=ToolError("deliberate test fault: ngspice died")):
+            with self.assertRaisesRegex(ToolError, "ngspice died"):
+                build.measure_cell(ph.cell, self.ctx("cml_latch"), ph.area_um2)
+
+    def test_a_tall_bench_error(self):
+        """tall_dff_samp's bench raising inside the corners' runs (as its leakage bench did at the slow
+        corner in the issue): both corners' rows state their conditions and FAIL; no Liberty; the
+        check says why."""
+        ph = self.res.phys["tall_dff_samp"]
+        with mock.patch.object(tall_function, "function_check",
+                               side_effect=SilinkError("deliberate test fault: leakage not settled")):
+            m = build.measure_cell(ph.cell, self.ctx("tall_dff_samp"), ph.area_um2)
+        self.assert_failed(m, "deliberate test fault: leakage not settled",
+                           [{"corner": "tt", "vdd_v": 1.2, "temp_c": 25.0, "function": "FAIL"},
+                            {"corner": "ss", "vdd_v": 1.08, "temp_c": 125.0, "function": "FAIL"}])
+        self.assertEqual((m.spec, m.liberty, m.function), (None, {}, {"tt": "FAIL", "ss": "FAIL"}))
+
+    def test_a_device_less_cell_whose_extraction_cannot_be_read(self):
+        """tall_fill_1's extracted netlist cut before its .ends: its measurement (the device-less
+        check) fails, not the build."""
+        ph = self.res.phys["tall_fill_1"]
+        cut = self.dir / "tall_fill_1_cut.spice"
+        cut.parent.mkdir(parents=True, exist_ok=True)
+        cut.write_text(re.sub(r"(?im)^\.ends.*\n?", "", ph.pex.read_text()))
+        m = build.measure_cell(ph.cell, self.ctx("tall_fill_1", {"tall_fill_1": cut}), ph.area_um2)
+        self.assertIn("has no .ends", m.checks[0].detail)
+        self.assertEqual([r["function"] for r in m.rows], ["FAIL", "FAIL"])
+
+    def test_a_kit_reference_bench_error(self):
+        """sg13g2_xor2_1's bench raising: run_all returns its measurement failed, rows at its corners
+        with every figure empty."""
+        with mock.patch.object(kit_reference, "measure", side_effect=SilinkError("deliberate test fault: ref")):
+            measured, areas, _ = kit_reference.run_all(["cml_xor2"], {}, self.dir / "ref")
+        self.assertEqual(list(measured), ["sg13g2_xor2_1"])
+        self.assert_failed(measured["sg13g2_xor2_1"], "deliberate test fault: ref", [{"corner": "tt"}, {"corner": "ss"}])
+        self.assertGreater(areas["sg13g2_xor2_1"], 0)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -120,9 +120,24 @@ layout or a SIZE box that is not its prBoundary, both read in the layout's own f
 user's flow places them (below), a cell equal to a kit cell, a DRC violation in the abutment array of all cells, as drawn
 and mirrored; for the tall library also a guard-ring break, a function mismatch, a Liberty table
 more than 10 % off a fresh simulation, a DRC violation in the tall abutment array, a block that is
-not DRC/LVS clean or could not be built); the reports still say which. Every file is written into
-a staging folder and moved into place only when the build got through (no tool error); a failed
-check does not hold the files back (the reports carry the FAIL).
+not DRC/LVS clean or could not be built, a cell its bench could not measure); the reports still
+say which. Every file is written into a staging folder and moved into place only when the build got
+through (no tool error); a failed check does not hold the files back (the reports carry the FAIL).
+A cell, or a kit reference, whose bench stops with an error (a figure it cannot read, a leakage that
+does not settle, a run that times out) fails its `measure` check, which names the error
+(`<cell>: measure failed: ...` in the build's output and in `reports/unmet.csv`). Its rows in
+`reports/cml.csv`, `tall.csv` or `compare.csv` leave every figure empty (a tall row still states its
+corner's `vdd_v` and `temp_c`, the conditions it was tried at); it has no Liberty cell and no
+`*_dc.csv` row; the independent bench fails each figure the cell has, and the other cells are
+built, measured and written as usual. A tool run that did not complete still stops the build.
+Tests: `test_library.FailedMeasurement` (errors and a time-out raised into a CML, a tall and a
+device-less cell's bench and a kit reference's; a tool error still stops) and
+`test_independent.FailedMeasurement` (every tall cell failed in turn, and five cells of both
+libraries with a kit reference failed together, their tables and Liberty files written by the
+build's own writers: the bench fails exactly their figures and the unmet list names each).
+(Issue "A failed tall-cell measurement ends the build in a ValueError and writes nothing": before
+it, the independent bench stopped with a ValueError on such a tall row, and a CML cell's or kit
+reference's bench error stopped the build; nothing was written.)
 `make test` rebuilds everything from source into a temporary folder (nothing is cached between
 runs), checks that the committed LEF and reports equal the regenerated ones, and proves each check
 can fail on a damaged copy: a Metal1 spacing cut to one grid step below the rule, 0.175 um (M1.b
@@ -357,12 +372,7 @@ and the check passed.)
 | `unplaced instances`* | the block's DEF (`blocks.openroad.read_components`) | no COMPONENTS section, a count that differs from its entries, an entry it cannot parse; an instance of the design missing | `test_block.UnreadableBlockInput` |
 | `block connectivity`* | the routed Verilog (`blocks.merged.parse_verilog_netlist`), DEF, LEF | a statement that is neither a declaration nor an instance with named connections; no instance; a pin one side lacks | `test_block.UnreadableBlockInput` |
 | `route violations`, `block slack`* | OpenROAD's `route_drc.rpt` and `timing.rpt` (`blocks.openroad`) | a missing report; a slack line missing, twice or not a number (`-1.25e-01` was read as -1.25) | `test_block.UnreadableBlockInput` |
-| `independent: ...`* | the build's tables and Liberty files (`crosscheck`) | `reports/cml.csv`, `compare.csv`: a number it cannot read, a missing column, a built cell or a corner without a row (an error); a figure the cell has but the file leaves empty (a failed entry; before, not compared). The Liberty files: an arc or a setup/hold group without one of its tables, a timing group that the cell's functions call for missing or one they do not call for (`liberty_timing.expected_arcs`; each a failed entry; before, not compared) | `test_independent.PlantedFaults` |
-
-Not yet mended: the independent bench's reading of `reports/tall.csv` and `tall_dc.csv`. An empty
-`vdd_v` or `temp_c` there (a failed measurement) stops the bench with a ValueError, and another
-empty figure is not compared. That is the open issue "A failed tall-cell measurement ends the build
-in a ValueError and writes nothing".
+| `independent: ...`* | the build's tables and Liberty files (`crosscheck`) | `reports/cml.csv`, `compare.csv`, `tall.csv`: a number it cannot read, a missing column, a built cell or a corner without a row, a corner of no Liberty file, a figure filled that the cell has not, a `delay_arc` that is no arc of the cell (an error); a figure the cell has but the file leaves empty (a failed entry; before, not compared; in `tall.csv` an empty `vdd_v` or `temp_c` stopped the bench with a ValueError). `tall.csv`'s `vdd_v` and `temp_c`: compared with the Liberty file of the same corner (`independent: agrees`). `cml_dc.csv`, `tall_dc.csv`: a value left empty (a failed entry); a quantity no part of the bench knows, a corner of no Liberty file, a capacitance of no input pin (an error; before, `tall_dc.csv` rows it did not know were passed over). The Liberty files: a built tall cell with devices that a file lacks (a failed `cell_leakage_power` entry), an arc or a setup/hold group without one of its tables, a timing group that the cell's functions call for missing or one they do not call for (`liberty_timing.expected_arcs`; each a failed entry; before, not compared) | `test_independent.PlantedFaults`, `FailedMeasurement` |
 
 The tool-run judges (above) are tested the same way: `test_toolruns.MagicExtractionRuns`,
 `IcarusRuns` and `OpenroadRuns`. Two of those judges let a run with a lost or cut output pass
@@ -559,7 +569,8 @@ Each tall cell, in every build (`silink/flow/build.py`, `silink/characterize/tal
 clock-to-Q for flip-flops) worse of rise and fall delay and mean of rise and fall energy at the
 table centre (0.1 ns transition, 10 fF),
 `leakage_nw` the Liberty `cell_leakage_power`, `lvs` "pass (wrapper)" for device-less cells,
-`ringqa` "clean" or the number of breaks, `function` pass / FAIL / n/a (no devices).
+`ringqa` "clean" or the number of breaks, `function` pass / FAIL / n/a (no devices); a cell whose
+measurement failed has `function` FAIL and every figure empty (its `vdd_v` and `temp_c` stated).
 
 **Device-less cells** (`tall_tap`, `tall_fill_*`): the kit LVS cannot compare an empty circuit
 (it says "netlists do not match"). Their LVS is the kit LVS of a wrapper: the cell abutted between
@@ -669,8 +680,11 @@ check of the subject `independent bench` (a row of `reports/unmet.csv`). Four pa
 - `tall_figures`: every input pin's `capacitance`, `rise_capacitance`, `fall_capacitance`, every
   `leakage_power` and `cell_leakage_power` (settled: a 16 us run read at 2, 4, 8 and 16 us), the
   `rise_power` / `fall_power` of every arc and a clock pin's fall energy at 0.05 ns / 20 fF,
-  `reports/tall.csv` (area, delay, energy, leakage) and the rest of `reports/tall_dc.csv` (pin
-  capacitances, the DCO's frequencies, the TDC stages' LSB and its spread).
+  `reports/tall.csv` (area, delay, energy, leakage; each row's `vdd_v` and `temp_c` against the
+  Liberty file of its corner, whose supply and temperature every tall deck runs at) and the rest of
+  `reports/tall_dc.csv` (pin capacitances, the DCO's frequencies, the TDC stages' LSB and its
+  spread). Which figures a cell has: every one but the tap's and fills' (their area only) and the
+  ties' and DCO's (area and leakage: no timing arc) (`tall_figures.FIGURES`).
 
 A rate is confirmed by two runs of its criterion, 10 % below the figure (must hold) and 10 % above
 it (must fail), not searched again. Tolerances, one gate per kind (`python -m silink gates`, the
@@ -679,7 +693,7 @@ it (must fail), not searched again. Tolerances, one gate per kind (`python -m si
 10 ps: the push-out is flat near the boundary), energies 25 % (or 0.5 fJ: a difference of two
 supply integrals), capacitance 10 %, leakage 25 % (or 5 pW), levels and currents 5 %, resistance
 2 %, frequency 5 %, ratios 5 %, area 0.1 %; a stated kind (sense, type, function, pins, sign) must
-be the one observed. A rise/fall swap is caught where rise and fall differ by more than the delay
+be the one observed, and a `tall.csv` row's `vdd_v` and `temp_c` those of its corner's Liberty file. A rise/fall swap is caught where rise and fall differ by more than the delay
 tolerance (the inverter, the flip-flops, the divider, the arbiter); a CML stage's differential
 rise and fall, and the buffer's and delay lines' edges, lie within a few % of each other.
 `tests/test_independent.py` checks that every figure and entry type is compared, and plants the
@@ -708,7 +722,7 @@ either).
 | `cell.py` | what a cell is: typed parameters, a hand-written schematic, a layout recipe, a spec, its Verilog model beside its module |
 | `limits/` | every pass/fail limit: `gate` (the kinds of gate and the `Check` they make), `gates` (every gate; see Gates) |
 | `signoff/` | the kit's decks and the judging of every tool run: `toolrun` (the one place that says a run completed), `kitdrc` (also batched), `kitlvs`, `extraction` (Magic), `ringqa` (guard-ring QA; `python -m silink.signoff.ringqa GDS CELL [--tapless]`), `independence` (XOR against the kit's cells), `placement` (the LEF views placed by OpenROAD and merged by OpenROAD-flow-scripts), `damage` (planted faults for the tests), `data/` (the kit's DRC categories) |
-| `crosscheck/` | the independent bench (below the characterizer, so it cannot import it): `spice` (its own ngspice runs, `.meas` results), `liberty_text` (its own Liberty reader), `inputs`, `compare` (a reported figure against its re-measurement, judged by the gates), `cml_figures`, `cml_quantities`, `liberty_timing`, `tall_figures` (the four parts), `run` (all of them, `reports/independent.csv`) |
+| `crosscheck/` | the independent bench (below the characterizer, so it cannot import it): `spice` (its own ngspice runs, `.meas` results), `liberty_text` (its own Liberty reader), `inputs`, `compare` (a reported figure against its re-measurement, judged by the gates), `cml_figures`, `cml_quantities`, `liberty_timing`, `tall_figures` (the four parts; `cml_decks`, `liberty_decks`, `tall_decks` their decks), `run` (all of them, `reports/independent.csv`) |
 | `characterize/` | simulation and benches: `sim` (ngspice), `bench` (what every bench shares), `stimuli` (stimuli and the Verilog models' samples), `cml_bench` (buffer, bias, termination), `cml_function` (function and toggle rate of CML logic cells), `tall_function` (function checks and Liberty per tall cell), `tall_timing` (DCO and TDC benches), `nldm_method`, `nldm_decks`, `waves`, `nldm` (Liberty characterization), `boolean` (Liberty functions) |
 | `views/` | `abstract` (LEF and its pin check), `lef_text` (the one LEF reader, also the block flow's), `liberty` (Liberty writer and reader), `csv_tables` (the measured tables' columns) |
 | `cml/` | the CML library `silink_cml`: `levels` (its signal levels and bench conventions), `cell` (`CmlCell`, the shared stage), `cells/` (one module per cell, Verilog models beside them; `__init__` lists them), `kit_reference` (the kit's cells measured beside ours) |
