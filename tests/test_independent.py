@@ -14,7 +14,8 @@ import unittest
 from pathlib import Path
 
 from silink.characterize import bench, tall_function
-from silink.crosscheck import cml_figures, compare, liberty_text, liberty_timing, tall_decks, tall_figures
+from silink.crosscheck import (cml_figures, cml_quantities, compare, liberty_text, liberty_timing, tall_decks,
+                               tall_figures)
 from silink.crosscheck import run as crosscheck
 from silink.crosscheck.inputs import Inputs
 from silink.errors import SilinkError
@@ -386,7 +387,7 @@ class FailedMeasurement(unittest.TestCase):
     def expected(self, name: str) -> list[tuple]:
         """The failed entries of a tall cell whose measurement failed."""
         figures = [c for c in tall_figures.COLUMNS if c != "area_um2" and tall_figures.has(name, c)]
-        libs = [(TYP, name, "typ", "cell_leakage_power", None, None), (SLOW, name, "slow", "cell_leakage_power", None, None)]
+        libs = [(lib, name, key, "cell_leakage_power", None, None) for lib, key in ((TYP, "typ"), (SLOW, "slow"))]
         return empty_figures("reports/tall.csv", name, CORNERS, figures) + (libs if figures else [])
 
     @staticmethod
@@ -442,9 +443,11 @@ class FailedMeasurement(unittest.TestCase):
                         text = csv_edit("cell", name, corner, col, lambda v: "")(text)
             return text
         edits = {"reports/tall.csv": rows,
-                 "reports/tall_dc.csv": lambda t: "".join(x for x in t.splitlines(True) if x.split(",")[0] not in cells)}
+                 "reports/tall_dc.csv": lambda t: "".join(x for x in t.splitlines(True)
+                                                          if x.split(",")[0] not in cells)}
         for lib in (TYP, SLOW):
-            edits[lib] = lambda t: re.sub(r"^  cell \((%s)\) \{\n.*?^  \}\n" % "|".join(cells), "", t, flags=re.S | re.M)
+            edits[lib] = lambda t: re.sub(r"^  cell \((%s)\) \{\n.*?^  \}\n" % "|".join(cells), "", t,
+                                          flags=re.S | re.M)
         root = damaged("issue_rows", edits)
         self.assertIn("\ntall_dff_samp,tt,,,105.84,,,,,0,pass,clean,pass\n", (root / "reports/tall.csv").read_text())
         comps = tall_figures.comparisons(inputs(root, "issue_rows"))
@@ -456,7 +459,7 @@ class FailedMeasurement(unittest.TestCase):
     def test_one_row_or_value_just_off(self):
         """One item off, the rest as built: each fails alone. A row's supply or temperature one step
         (the file's precision) above or below its corner's; a figure the cell has left empty; a
-        tall_dc.csv value left empty (tall_figures' and liberty_timing's rows)."""
+        tall_dc.csv value left empty (tall_figures' and liberty_timing's rows), a cml_dc.csv one."""
         cases = {"vdd high": ("reports/tall.csv", csv_edit("cell", "tall_inv_1", "tt", "vdd_v", lambda v: "1.21"),
                               "tall_inv_1", "tt", "vdd_v, temp_c"),
                  "vdd low": ("reports/tall.csv", csv_edit("cell", "tall_arb", "ss", "vdd_v", lambda v: "1.07"),
@@ -474,14 +477,15 @@ class FailedMeasurement(unittest.TestCase):
                 comps = tall_figures.comparisons(inputs(damaged(f"off_{tag}", {rel: fn}), f"off_{tag}"))
                 self.assertEqual([(c.subject, c.corner, c.entry.split(" (")[0]) for c in failing(comps)],
                                  [(subject, corner, entry)])
-        for tag, (quantity, part) in {"dco": ("f_code3_mhz", tall_figures.comparisons),
-                                      "setup": ("setup_D_rise_ps", liberty_timing.comparisons)}.items():
+        for tag, (rel, cell, quantity, part) in {
+                "dco": ("reports/tall_dc.csv", "tall_dco_cs", "f_code3_mhz", tall_figures.comparisons),
+                "setup": ("reports/tall_dc.csv", "tall_dff_samp", "setup_D_rise_ps", liberty_timing.comparisons),
+                "cml": ("reports/cml_dc.csv", "cml_latch", "delay_CK_fall_ps", cml_quantities.comparisons)}.items():
             with self.subTest(f"{tag} value empty"):
-                cell = "tall_dco_cs" if tag == "dco" else "tall_dff_samp"
-                root = damaged(f"dc_{tag}", {"reports/tall_dc.csv": lambda t, q=quantity, c=cell: re.sub(
+                root = damaged(f"dc_{tag}", {rel: lambda t, q=quantity, c=cell: re.sub(
                     r"^(%s,ss,%s,)[^,]*," % (c, q), r"\1,", t, flags=re.M)})
                 self.assertEqual([(c.source, c.subject, c.corner, c.entry, c.reported) for c in failing(
-                    part(inputs(root, f"dc_{tag}")))], [("reports/tall_dc.csv", cell, "ss", quantity, None)])
+                    part(inputs(root, f"dc_{tag}")))], [(rel, cell, "ss", quantity, None)])
 
     def test_tables_it_cannot_read(self):
         """reports/tall.csv or tall_dc.csv that the bench cannot read: an error naming it."""

@@ -271,7 +271,8 @@ class FailedMeasurement(unittest.TestCase):
         with mock.patch.object(kit_reference, "measure", side_effect=SilinkError("deliberate test fault: ref")):
             measured, areas, _ = kit_reference.run_all(["cml_xor2"], {}, self.dir / "ref")
         self.assertEqual(list(measured), ["sg13g2_xor2_1"])
-        self.assert_failed(measured["sg13g2_xor2_1"], "deliberate test fault: ref", [{"corner": "tt"}, {"corner": "ss"}])
+        self.assert_failed(measured["sg13g2_xor2_1"], "deliberate test fault: ref",
+                           [{"corner": "tt"}, {"corner": "ss"}])
         self.assertGreater(areas["sg13g2_xor2_1"], 0)
 
 

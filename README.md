@@ -693,7 +693,8 @@ it (must fail), not searched again. Tolerances, one gate per kind (`python -m si
 10 ps: the push-out is flat near the boundary), energies 25 % (or 0.5 fJ: a difference of two
 supply integrals), capacitance 10 %, leakage 25 % (or 5 pW), levels and currents 5 %, resistance
 2 %, frequency 5 %, ratios 5 %, area 0.1 %; a stated kind (sense, type, function, pins, sign) must
-be the one observed, and a `tall.csv` row's `vdd_v` and `temp_c` those of its corner's Liberty file. A rise/fall swap is caught where rise and fall differ by more than the delay
+be the one observed, and a `tall.csv` row's `vdd_v` and `temp_c` those of its corner's Liberty
+file. A rise/fall swap is caught where rise and fall differ by more than the delay
 tolerance (the inverter, the flip-flops, the divider, the arbiter); a CML stage's differential
 rise and fall, and the buffer's and delay lines' edges, lie within a few % of each other.
 `tests/test_independent.py` checks that every figure and entry type is compared, and plants the
