@@ -402,24 +402,25 @@ the cost, both measured here:
   the batch of them 41 (47 with system time), measured alone on an idle machine. The merged TDC block, with nothing else running beside it, is checked with the deck's
   tables on every core (`--mp` = cores).
 
-Measured, `.ci/run` on a fresh clone of main (at f685e1f), pinned to cores 0 and 1 with nothing
-else running on the machine (243 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
+Measured, `.ci/run` on a fresh clone of main (at 1198b27), pinned to cores 0 and 1 with nothing
+else running on the machine (254 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
 venv included; CPU is `make test`'s own count, user plus system, children included, from
 `build/ci_time.md`):
 
 | machine | command | wall | CPU |
 |---|---|---|---|
-| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1429 s (23 min 49 s) | 39 CPU-minutes |
+| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1084 s (18 min 4 s) | 30 CPU-minutes |
 
-Of it the shared build took 889 s (cells 571 s, the slowest `cml_bbpd` at 166 s of benches; the
-batched DRC 92 s beside them; kit references 40 s; block 82 s; the LEF placement and merge 4 s;
-the independent bench 182 s), the crash stand-in tests (`tests.test_toolruns.KitDrcCrashes`) 138 s,
-the stub block flow 70 s, the LEF views in a user's flow (`tests.test_views`) 24 s, of which the
-unreadable-LEF tests 9 s; the other unreadable-input tests of the issue "The LEF pin check passes
-an empty LEF, ..." (Magic, Icarus Verilog, OpenROAD, the ring, device-less and block readers, the
-independent bench's emptied entries) 2 to 4 s each. The cells' stage ran faster than in the run
-before (571 s against 753 s, code it did not change): the machine's speed varies between
-sessions. At 28095f2 the same run took 1552 s and 44 CPU-minutes (188 tests).
+Of it the shared build took 739 s (cells 494 s, the slowest `cml_bbpd` at 148 s of benches; the
+batched DRC 74 s beside them; kit references 36 s; block 65 s; the LEF placement and merge 2 s;
+the independent bench 131 s), the crash stand-in tests (`tests.test_toolruns.KitDrcCrashes`) 89 s,
+the stub block flow 46 s. The tests of the issue "A failed tall-cell measurement ends the build in a
+ValueError and writes nothing" take 3 s (`test_independent.FailedMeasurement`: the bench re-reads
+damaged copies, every deck already run by the shared build) and under 1 s
+(`test_library.FailedMeasurement`). The run before, at f685e1f (243 tests), took 1429 s and 39
+CPU-minutes the same way (its cells' stage 571 s, the independent bench 182 s); the machine's speed
+varies between sessions, so the difference is not a measure of the change. At f685e1f the cells'
+stage ran faster than in the run before it (571 s against 753 s, code it did not change). At 28095f2 the same run took 1552 s and 44 CPU-minutes (188 tests).
 The same run at 7a4db8e took 1388 s and 40 CPU-minutes (180 tests). What the issue "The
 independence check passes a kit cell that is rotated or mirrored" added costs about 20 s (the
 eight-orientation search in the build, about 15 s; `tests.test_kitcopy`, 4 s); the rest of the
