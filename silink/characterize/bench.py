@@ -1,7 +1,7 @@
 """What every bench shares: the `Context` of a cell's measurement (extracted netlists, a work
-folder, the corners), what it returns (`Measured`: table rows, DC rows, checks), the corners run
-in parallel (`over_corners`), a measurement that failed (`failed`), and the search for the highest rate a criterion holds at
-(`max_rate_ghz`).
+folder, the corners), what it returns (`Measured`: table rows, DC rows, checks), a measurement
+that failed (`failed`), the corners run in parallel (`over_corners`), and the search for the
+highest rate a criterion holds at (`max_rate_ghz`).
 """
 from __future__ import annotations
 
