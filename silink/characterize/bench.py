@@ -1,19 +1,22 @@
 """What every bench shares: the `Context` of a cell's measurement (extracted netlists, a work
 folder, the corners), what it returns (`Measured`: table rows, DC rows, checks), a measurement
-that failed (`failed`), the corners run in parallel (`over_corners`), and the search for the
+that stops with an error (`attempt`, `failed`), the corners run in parallel (`over_corners`), and the search for the
 highest rate a criterion holds at (`max_rate_ghz`).
 """
 from __future__ import annotations
 
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
 import numpy as np
 
 from silink.errors import SilinkError
 from silink.limits import gates
 from silink.limits.gate import Check
+from silink.signoff.toolrun import ToolError
 
 
 @dataclass
@@ -44,11 +47,23 @@ class Measured:
     checks: list[Check] = field(default_factory=list)
 
 
-def failed(error: Exception, corners: tuple) -> Measured:
-    """A cell whose bench could not measure it (a SilinkError, a run that timed out; a tool run that
-    did not complete stops the build instead): a failed `measure` check naming the error (gates.RAN:
-    the build's output and reports/unmet.csv) and a row per corner with every figure left empty."""
-    return Measured(rows=[{"corner": c} for c in corners], checks=[gates.RAN.check("measure", str(error), False)])
+def failed(error: Exception, corners: tuple, step: str = "measure") -> Measured:
+    """A cell whose bench could not measure it (see `attempt`): a failed check of the step (gates.RAN,
+    naming the error: the build's output and reports/unmet.csv) and a row per corner with every
+    figure left empty."""
+    return Measured(rows=[{"corner": c} for c in corners], checks=[gates.RAN.check(step, str(error), False)])
+
+
+def attempt(run: Callable[[], Measured], on_error: Callable[[Exception], Measured]) -> Measured:
+    """run(), or on_error(e) where a bench stops with an error (a SilinkError, a run that timed
+    out): the cell fails its measurement, not the whole build. A tool run that did not complete
+    (toolrun.ToolError) stops the build, as everywhere."""
+    try:
+        return run()
+    except ToolError:
+        raise
+    except (SilinkError, subprocess.TimeoutExpired) as e:
+        return on_error(e)
 
 
 def over_corners(ctx: Context, one_corner) -> Measured:

@@ -42,7 +42,6 @@ from __future__ import annotations
 
 import itertools
 import re
-import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -50,14 +49,13 @@ from pathlib import Path
 
 import numpy as np
 
-from silink.characterize import boolean, nldm, nldm_decks, nldm_method, sim, stimuli
+from silink.characterize import bench, boolean, nldm, nldm_decks, nldm_method, sim, stimuli
 from silink.characterize.bench import Context, Measured
 from silink.characterize.stimuli import PS
 from silink.errors import SilinkError
 from silink.kit import corners as kit_corners, tech
 from silink.limits import gate, gates
 from silink.limits.gate import Check
-from silink.signoff.toolrun import ToolError
 from silink.tall import row
 from silink.views import liberty
 
@@ -405,12 +403,8 @@ def failed(error: Exception) -> TallMeasured:
     failed `measure` check naming the error (gates.RAN: the build's output and reports/unmet.csv),
     function FAIL and a row per corner with its conditions and every figure left empty (no Liberty
     cell: nothing was characterized)."""
-    m = TallMeasured()
-    m.checks.append(gates.RAN.check("measure", str(error), False))
-    for corner in CORNERS:
-        m.function[corner] = "FAIL"
-        m.rows.append({**conditions(corner), "function": "FAIL"})
-    return m
+    return TallMeasured(rows=[{**conditions(c), "function": "FAIL"} for c in CORNERS],
+                        checks=bench.failed(error, ()).checks, function={c: "FAIL" for c in CORNERS})
 
 
 def measure(ctx: Context, cell, area: float = 0.0) -> TallMeasured:
@@ -454,13 +448,7 @@ def measure(ctx: Context, cell, area: float = 0.0) -> TallMeasured:
     extra = getattr(cell, "extra_measure", None)
     if callable(extra):
         tctx = TallContext(ctx.pex, ctx.workdir / "extra", corners, ctx.schematics, spec, dict(m.liberty))
-        try:
-            x = extra(tctx)
-        except ToolError:
-            raise
-        except (SilinkError, subprocess.TimeoutExpired) as e:
-            m.checks.append(gates.RAN.check("extra_measure", str(e), False))
-            return m
+        x = bench.attempt(lambda: extra(tctx), lambda e: bench.failed(e, (), "extra_measure"))
         m.dc += x.dc
         m.checks += x.checks
     return m

@@ -7,7 +7,6 @@ Its load is one identical kit cell (on the input named first) plus the library's
 """
 from __future__ import annotations
 
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
@@ -25,7 +24,6 @@ from silink.errors import SilinkError
 from silink.kit import tech
 from silink.limits import gate, gates
 from silink.signoff import extraction
-from silink.signoff.toolrun import ToolError
 
 SUPPLY_RATE_GHZ = 1.0           # the supply current is averaged over a run at this toggle rate
 
@@ -129,12 +127,8 @@ def run_all(cells_built: list[str], pex: dict[str, Path], build_dir: Path,
     def one(name: str):
         netlist, area = extract_kit_cell(name, build_dir / "ref" / name)
         ctx = Context({**pex, refs[name].name: netlist}, build_dir / "ref" / name / "sim", corners)
-        try:
-            return name, measure(refs[name], ctx), area, netlist
-        except ToolError:
-            raise               # a tool run that did not complete stops the build, as everywhere
-        except (SilinkError, subprocess.TimeoutExpired) as e:    # its measurement fails, not the build
-            return name, bench.failed(e, corners), area, netlist
+        # a bench's error fails the reference's measurement, not the build (bench.attempt)
+        return name, bench.attempt(lambda: measure(refs[name], ctx), lambda e: bench.failed(e, corners)), area, netlist
     with ThreadPoolExecutor(max_workers=max(1, len(wanted))) as pool:
         for name, m, area, netlist in pool.map(one, wanted):
             measured[name], areas[name], netlists[refs[name].name] = m, area, netlist

@@ -5,7 +5,6 @@ requested cell got through, so a bad input leaves nothing half-written there.
 """
 from __future__ import annotations
 
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -22,7 +21,6 @@ from silink.layout import array
 from silink.layout.builder import CellBuilder
 from silink.limits import gate, gates
 from silink.signoff import extraction, kitdrc, kitlvs, ringqa
-from silink.signoff.toolrun import ToolError
 from silink.tall import row
 from silink.views import abstract
 
@@ -277,14 +275,11 @@ def measure_cell(c: Cell, ctx: bench.Context, area_um2: float) -> bench.Measured
     """A tall cell measured by the library's bench (characterize.tall_function), a CML cell by its own.
     A cell that cannot be measured (a SilinkError, a run that timed out) fails its measurement, not
     the whole build: its `measure` check fails and its rows leave every figure empty
-    (tall_function.failed, bench.failed). A tool run that did not complete stops the build, as
-    everywhere."""
-    try:
-        return tall_function.measure(ctx, c, area_um2) if is_tall(c) else c.measure(ctx)
-    except ToolError:
-        raise
-    except (SilinkError, subprocess.TimeoutExpired) as e:
-        return tall_function.failed(e) if is_tall(c) else bench.failed(e, ctx.corners)
+    (tall_function.failed, bench.failed; bench.attempt). A tool run that did not complete stops the
+    build, as everywhere."""
+    if is_tall(c):
+        return bench.attempt(lambda: tall_function.measure(ctx, c, area_um2), tall_function.failed)
+    return bench.attempt(lambda: c.measure(ctx), lambda e: bench.failed(e, ctx.corners))
 
 
 def resolve(names: list[str] | None) -> list[Cell]:
