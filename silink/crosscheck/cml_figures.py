@@ -256,10 +256,7 @@ def comparisons(inp: Inputs, corners=("tt", "ss")) -> list[Comparison]:
     """One Comparison per (cell, corner, column) that the file fills: reports/cml.csv's figures of
     every CML cell, reports/compare.csv's of the kit references."""
     corners = tuple(corners)
-    cml = inp.table(CML, "cell", corners, COLUMNS)
-    absent = sorted(n for n in inp.layouts if n.startswith("cml_") and n not in {c for c, _ in cml})
-    if absent:
-        raise SilinkError(f"{CML} has no row for {', '.join(absent)}, built (its layout is an input)")
+    cml = inp.table(CML, "cell", corners, COLUMNS, inp.built("cml_"))
     ref = inp.table(COMPARE, "reference", corners, REF_COLUMNS)
     NOT_COMPARED.clear()
     wanted: list[tuple] = []        # (source, subject, corner, column, reported)

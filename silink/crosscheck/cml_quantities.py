@@ -20,7 +20,7 @@ import numpy as np
 from silink.crosscheck import cml_figures, spice
 from silink.crosscheck.cml_decks import prbs7
 from silink.crosscheck.compare import Comparison
-from silink.crosscheck.inputs import Inputs, number
+from silink.crosscheck.inputs import DC_COLUMNS, Inputs, number
 from silink.errors import SilinkError
 from silink.kit import corners, tech
 from silink.limits import gates
@@ -465,7 +465,7 @@ def _values(cell: str, corner: str, q: str, value: str, table: dict, got: dict) 
 def comparisons(inp: Inputs, corners=("tt", "ss")) -> list[Comparison]:
     """One Comparison per row of reports/cml_dc.csv at `corners`: the file's value against the
     independent bench's, in the gate's unit (an entry whose run failed is none: it fails)."""
-    rows = [r for r in inp.rows(SOURCE) if r.get("corner") in corners]
+    rows = [r for r in inp.rows(SOURCE, DC_COLUMNS) if r["corner"] in corners]
     if not rows:
         raise SilinkError(f"{SOURCE} holds no row at {', '.join(corners)}")
     table = {(r["cell"], r["corner"], r["quantity"]): r["value"] for r in rows}

@@ -13,6 +13,9 @@ from silink.errors import SilinkError
 from silink.kit import tech
 
 
+DC_COLUMNS = ("cell", "corner", "quantity", "value")     # what the bench reads of reports/*_dc.csv
+
+
 @dataclass
 class Inputs:
     root: Path                      # holds reports/*.csv and lib/*.lib as the build leaves them
@@ -28,19 +31,25 @@ class Inputs:
             raise SilinkError(f"the independent bench needs {rel}, which is not in {self.root}")
         return p.read_text()
 
-    def rows(self, rel: str) -> list[dict]:
-        return list(csv.DictReader(io.StringIO(self.text(rel))))
-
-    def table(self, rel: str, key: str, corners, columns) -> dict:
-        """(subject, corner) -> [row, ...] of a build table, read strictly: it must hold a row, the
-        columns `key`, corner and `columns`, and a row at every corner of `corners` for every subject
-        it names (rows at other corners are left out)."""
-        rows = self.rows(rel)
-        if not rows:
-            raise SilinkError(f"{rel} in {self.root} holds no row")
-        lack = sorted((set(columns) | {key, "corner"}) - set(rows[0]))
+    def rows(self, rel: str, columns=()) -> list[dict]:
+        """The rows of a table; a header that lacks one of `columns` is an error (an empty file has
+        no rows)."""
+        reader = csv.DictReader(io.StringIO(self.text(rel)))
+        lack = sorted(set(columns) - set(reader.fieldnames or columns))
         if lack:
             raise SilinkError(f"{rel} has no column {', '.join(lack)}")
+        return list(reader)
+
+    def table(self, rel: str, key: str, corners, columns, built=()) -> dict:
+        """(subject, corner) -> [row, ...] of a build table, read strictly: it must hold a row, the
+        columns `key`, corner and `columns`, and a row at every corner of `corners` for every subject
+        it names and every cell of `built` (rows at other corners are left out)."""
+        rows = self.rows(rel, {*columns, key, "corner"})
+        if not rows:
+            raise SilinkError(f"{rel} in {self.root} holds no row")
+        absent = sorted(set(built) - {r[key] for r in rows})
+        if absent:
+            raise SilinkError(f"{rel} has no row for {', '.join(absent)}, built (its layout is an input)")
         out: dict = {}
         for r in rows:
             if r["corner"] in corners:
@@ -49,6 +58,10 @@ class Inputs:
         if missing:
             raise SilinkError(f"{rel} has no row for {', '.join(missing)}")
         return out
+
+    def built(self, prefix: str) -> list[str]:
+        """The cells whose layouts are inputs, of one library (their names' prefix)."""
+        return sorted(n for n in self.layouts if n.startswith(prefix))
 
     def netlist(self, cell: str) -> Path:
         try:

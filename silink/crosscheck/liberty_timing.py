@@ -29,7 +29,7 @@ from silink.crosscheck import liberty_decks as ld
 from silink.crosscheck import liberty_text as lt
 from silink.crosscheck import spice
 from silink.crosscheck.compare import Comparison
-from silink.crosscheck.inputs import Inputs, number
+from silink.crosscheck.inputs import DC_COLUMNS, Inputs, number
 from silink.errors import SilinkError
 from silink.kit import corners
 from silink.limits import gates
@@ -460,7 +460,7 @@ def _dc_comparisons(inp: Inputs, libs: list[Lib], searches: dict) -> list[Compar
     out = []
     by_model = {lib.model: lib for lib in libs}
     src = "reports/tall_dc.csv"
-    for row in inp.rows(src):
+    for row in inp.rows(src, DC_COLUMNS):
         m = DC_ROW.match(row["quantity"])
         if not m:
             continue            # tall_figures' rows

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from silink.crosscheck import liberty_text as lt
 from silink.crosscheck.compare import Comparison
-from silink.crosscheck.inputs import Inputs, layout_area_um2, number
+from silink.crosscheck.inputs import DC_COLUMNS, Inputs, layout_area_um2, number
 from silink.crosscheck.liberty_timing import DC_ROW
 from silink.crosscheck.tall_decks import (CHECK, CSV, DCO_VBN, Cell, Pvt, Unsettled, cell_of, clock_pin_power,
                                           dco_mhz, dynamic, first_arc, leakage, library_corner, tdc_lsb_ps)
@@ -120,7 +120,7 @@ def comparisons(inp: Inputs) -> list[Comparison]:
                     add(src, c.name, key, entry, v, gates.XC_LEAKAGE, leak_of(c, g, pvt),
                         lambda r, i=i: r[1] if i is None else r[0][i])
 
-    built = sorted(n for n in inp.layouts if n.startswith("tall_"))
+    built = inp.built("tall_")
     for src, (key, names) in in_lib.items():       # a built cell with devices lacks no Liberty file
         unmeasured += [Comparison(src, n, key, "cell_leakage_power", None, None, gates.XC_LEAKAGE)
                        for n in built if has(n, "leakage_nw") and n not in names]
@@ -132,13 +132,10 @@ def comparisons(inp: Inputs) -> list[Comparison]:
         NOTES.append(f"{src} {name} {corner} {entry}: no Liberty file holds {name}: nothing to simulate")
         unmeasured.append(Comparison(src, name, corner, entry, reported, None, gate))
 
-    stray = sorted({r["corner"] for r in inp.rows(TALL) if "corner" in r} - set(conditions))
+    stray = sorted({r["corner"] for r in inp.rows(TALL, ("corner",))} - set(conditions))
     if stray:
         raise SilinkError(f"tall_figures: {TALL} has rows at corner {', '.join(stray)}, of which no Liberty file is")
-    table = inp.table(TALL, "cell", tuple(sorted(conditions)), ("vdd_v", "temp_c", "delay_arc", *COLUMNS))
-    absent = [n for n in built if n not in {n for n, _ in table}]
-    if absent:
-        raise SilinkError(f"{TALL} has no row for {', '.join(absent)}, built (its layout is an input)")
+    table = inp.table(TALL, "cell", tuple(sorted(conditions)), ("vdd_v", "temp_c", "delay_arc", *COLUMNS), built)
     for (name, corner), rows in sorted(table.items()):
         lib_src, pvt = conditions[corner]
         for row in rows:
@@ -161,10 +158,11 @@ def comparisons(inp: Inputs) -> list[Comparison]:
                         lambda r, n=len(row[col].partition(".")[2]): round(r, n))     # at the file's precision
                     continue
                 entry = f"{col} ({row['delay_arc']})" if col in ("delay_ps", "energy_fj") else col
-                if cell_at(name, corner) is None:
+                found = cell_at(name, corner)
+                if found is None:
                     without_liberty(TALL, name, corner, entry, v, gate)
                     continue
-                c, g = cell_at(name, corner)
+                c, g = found
                 if col == "leakage_nw":
                     add(TALL, name, corner, entry, v, gate, leak_of(c, g, pvt), lambda r: r[1])
                     continue
@@ -174,11 +172,7 @@ def comparisons(inp: Inputs) -> list[Comparison]:
                 pick = ((lambda a: max(a["rise"][0], a["fall"][0])) if col == "delay_ps" else
                         (lambda a: (a["rise"][1] + a["fall"][1]) / 2))
                 add(TALL, name, corner, entry, v, gate, dyn_of(c, g, pvt, arc), lambda r, p=pick: p(r["arc"][CSV]))
-    dc = inp.rows(DC)
-    lack = sorted({"cell", "corner", "quantity", "value"} - set(dc[0] if dc else ()))
-    if dc and lack:
-        raise SilinkError(f"{DC} has no column {', '.join(lack)}")
-    for row in dc:
+    for row in inp.rows(DC, DC_COLUMNS):
         name, corner, q = row["cell"], row["corner"], row["quantity"]
         if DC_ROW.fullmatch(q):
             continue            # setup_/hold_ rows: liberty_timing's

@@ -372,7 +372,7 @@ and the check passed.)
 | `unplaced instances`* | the block's DEF (`blocks.openroad.read_components`) | no COMPONENTS section, a count that differs from its entries, an entry it cannot parse; an instance of the design missing | `test_block.UnreadableBlockInput` |
 | `block connectivity`* | the routed Verilog (`blocks.merged.parse_verilog_netlist`), DEF, LEF | a statement that is neither a declaration nor an instance with named connections; no instance; a pin one side lacks | `test_block.UnreadableBlockInput` |
 | `route violations`, `block slack`* | OpenROAD's `route_drc.rpt` and `timing.rpt` (`blocks.openroad`) | a missing report; a slack line missing, twice or not a number (`-1.25e-01` was read as -1.25) | `test_block.UnreadableBlockInput` |
-| `independent: ...`* | the build's tables and Liberty files (`crosscheck`) | `reports/cml.csv`, `compare.csv`, `tall.csv`: a number it cannot read, a missing column, a built cell or a corner without a row, a corner of no Liberty file, a figure filled that the cell has not, a `delay_arc` that is no arc of the cell (an error); a figure the cell has but the file leaves empty (a failed entry; before, not compared; in `tall.csv` an empty `vdd_v` or `temp_c` stopped the bench with a ValueError). `tall.csv`'s `vdd_v` and `temp_c`: compared with the Liberty file of the same corner (`independent: agrees`). `cml_dc.csv`, `tall_dc.csv`: a value left empty (a failed entry); a quantity no part of the bench knows, a corner of no Liberty file, a capacitance of no input pin (an error; before, `tall_dc.csv` rows it did not know were passed over). The Liberty files: a built tall cell with devices that a file lacks (a failed `cell_leakage_power` entry), an arc or a setup/hold group without one of its tables, a timing group that the cell's functions call for missing or one they do not call for (`liberty_timing.expected_arcs`; each a failed entry; before, not compared) | `test_independent.PlantedFaults`, `FailedMeasurement` |
+| `independent: ...`* | the build's tables and Liberty files (`crosscheck`) | `reports/cml.csv`, `compare.csv`, `tall.csv`: a number it cannot read, a missing column, a built cell or a corner without a row, a corner of no Liberty file, a figure filled that the cell has not, a `delay_arc` that is no arc of the cell (an error); a figure the cell has but the file leaves empty (a failed entry; before, not compared; in `tall.csv` an empty `vdd_v` or `temp_c` stopped the bench with a ValueError). `tall.csv`'s `vdd_v` and `temp_c`: compared with the Liberty file of the same corner (`independent: agrees`). `cml_dc.csv`, `tall_dc.csv`: a value left empty (a failed entry); a missing column, a quantity no part of the bench knows, a corner of no Liberty file, a capacitance of no input pin (an error; before, `tall_dc.csv` rows it did not know were passed over). The Liberty files: a built tall cell with devices that a file lacks (a failed `cell_leakage_power` entry), an arc or a setup/hold group without one of its tables, a timing group that the cell's functions call for missing or one they do not call for (`liberty_timing.expected_arcs`; each a failed entry; before, not compared) | `test_independent.PlantedFaults`, `FailedMeasurement` |
 
 The tool-run judges (above) are tested the same way: `test_toolruns.MagicExtractionRuns`,
 `IcarusRuns` and `OpenroadRuns`. Two of those judges let a run with a lost or cut output pass
