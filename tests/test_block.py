@@ -249,7 +249,17 @@ class UnreadableBlockInput(unittest.TestCase):
         p.write_text(text)
         return p
 
+    def assert_each_refused(self, text: str, cases, pattern: str, read):
+        """Each (name, old, new) of `cases`: `text` with its first `old` (which it holds) made `new`,
+        given to read(), must raise a SilinkError matching `pattern`."""
+        for name, old, new in cases:
+            with self.subTest(name):
+                self.assertIn(old, text)
+                with self.assertRaisesRegex(SilinkError, pattern):
+                    read(text.replace(old, new, 1))
+
     # ---- DEF COMPONENTS (unplaced instances; the placements connectivity probes)
+
     def test_intact_def_reads(self):
         f = self._file("ok.def", DEF)
         comps, unplaced = openroad.def_components(f)
@@ -281,20 +291,18 @@ class UnreadableBlockInput(unittest.TestCase):
             openroad.def_components(f)
 
     def test_def_garbled_entry_raises(self):
-        for name, old, new in (("no dash", "- u1 tall_inv_1", "u1 tall_inv_1"),
-                               ("no master", "- u1 tall_inv_1 +", "- u1 +"),
-                               ("half a location", "( 1000 2000 ) N", "( 1000 ) N"),
-                               ("bad orientation", "( 1000 2000 ) N", "( 1000 2000 ) X"),
-                               ("garbled status", "+ PLACED ( 1000", "+ PLACD ( 1000"),
-                               ("no plus", "tall_inv_1 + PLACED", "tall_inv_1 PLACED"),
-                               ("two statuses", "+ FIXED ( 3000 2000 ) FS", "+ FIXED ( 3000 2000 ) FS + UNPLACED"),
-                               ("stray semicolon", "( 1000 2000 ) N ;", "( 1000 2000 ) N ; ;"),
-                               ("no semicolon", "( 5000 2000 ) N ;", "( 5000 2000 ) N"),
-                               ("twice", "- u2 tall_buf_1", "- u1 tall_buf_1")):
-            with self.subTest(name):
-                self.assertIn(old, DEF)
-                with self.assertRaisesRegex(SilinkError, r"line \d+: .*COMPONENTS entry"):
-                    openroad.def_components(self._file("garbled.def", DEF.replace(old, new, 1)))
+        cases = (("no dash", "- u1 tall_inv_1", "u1 tall_inv_1"),
+                 ("no master", "- u1 tall_inv_1 +", "- u1 +"),
+                 ("half a location", "( 1000 2000 ) N", "( 1000 ) N"),
+                 ("bad orientation", "( 1000 2000 ) N", "( 1000 2000 ) X"),
+                 ("garbled status", "+ PLACED ( 1000", "+ PLACD ( 1000"),
+                 ("no plus", "tall_inv_1 + PLACED", "tall_inv_1 PLACED"),
+                 ("two statuses", "+ FIXED ( 3000 2000 ) FS", "+ FIXED ( 3000 2000 ) FS + UNPLACED"),
+                 ("stray semicolon", "( 1000 2000 ) N ;", "( 1000 2000 ) N ; ;"),
+                 ("no semicolon", "( 5000 2000 ) N ;", "( 5000 2000 ) N"),
+                 ("twice", "- u2 tall_buf_1", "- u1 tall_buf_1"))
+        self.assert_each_refused(DEF, cases, r"line \d+: .*COMPONENTS entry",
+                                 lambda t: openroad.def_components(self._file("garbled.def", t)))
         with self.assertRaisesRegex(SilinkError, r"UNITS DISTANCE MICRONS"):
             merged.def_placements(self._file("units.def", DEF.replace("UNITS DISTANCE MICRONS 1000 ;\n", "")))
 
@@ -324,20 +332,17 @@ class UnreadableBlockInput(unittest.TestCase):
                                  "f1": ("tall_fill_1", {})})
 
     def test_garbled_verilog_raises(self):
-        for name, old, new in (("no comma", ".A(a),\n    .Y(n1)", ".A(a)\n    .Y(n1)"),
-                               ("positional", "(.A(a),\n    .Y(n1))", "(a, n1)"),
-                               ("no parentheses", "u1 (.A(a),\n    .Y(n1))", "u1 .A(a), .Y(n1)"),
-                               ("garbled pin", ".Y(n1))", ".Y n1)"),
-                               ("trailing comma", ".Y(n1))", ".Y(n1),)"),
-                               ("pin twice", ".Y(n1))", ".Y(n1), .A(a))"),
-                               ("assign", " wire n1;", " wire n1;\n assign y = n1;"),
-                               ("keyword", " wire n1;", " wirre n1;"),
-                               ("named twice", "tall_buf_1 u2", "tall_buf_1 u1"),
-                               ("after endmodule", "endmodule\n", "endmodule\nmodule x ();\nendmodule\n")):
-            with self.subTest(name):
-                self.assertIn(old, VERILOG)
-                with self.assertRaisesRegex(SilinkError, r"routed\.v"):
-                    merged.parse_verilog_netlist(VERILOG.replace(old, new, 1), "routed.v")
+        cases = (("no comma", ".A(a),\n    .Y(n1)", ".A(a)\n    .Y(n1)"),
+                 ("positional", "(.A(a),\n    .Y(n1))", "(a, n1)"),
+                 ("no parentheses", "u1 (.A(a),\n    .Y(n1))", "u1 .A(a), .Y(n1)"),
+                 ("garbled pin", ".Y(n1))", ".Y n1)"),
+                 ("trailing comma", ".Y(n1))", ".Y(n1),)"),
+                 ("pin twice", ".Y(n1))", ".Y(n1), .A(a))"),
+                 ("assign", " wire n1;", " wire n1;\n assign y = n1;"),
+                 ("keyword", " wire n1;", " wirre n1;"),
+                 ("named twice", "tall_buf_1 u2", "tall_buf_1 u1"),
+                 ("after endmodule", "endmodule\n", "endmodule\nmodule x ();\nendmodule\n"))
+        self.assert_each_refused(VERILOG, cases, r"routed\.v", lambda t: merged.parse_verilog_netlist(t, "routed.v"))
         # the error names the line
         with self.assertRaisesRegex(SilinkError, r"routed\.v line 11 \(u1\): cannot read the connection"):
             merged.parse_verilog_netlist(VERILOG.replace(" tall_inv_1 u1 (", " tall_inv_1 u1 ((", 1), "routed.v")
