@@ -56,16 +56,28 @@ def _run(expected: str, volts: float) -> cml_function.Run:
     return cml_function.Run(np.array([1e-9]), {"Z": [expected]}, {"Z": np.array([volts])}, 0.0)
 
 
-def _ref_run(right: int, wrong: int) -> cml_function.Run:
-    """A kit reference's run (CMOS output, 2 (v - VDD/2)): `right` samples on the model's side, `wrong`
-    against it, and one the model leaves x (never compared)."""
-    exp = ["1"] * (right + wrong) + ["x"]
-    volts = [0.3] * right + [-0.3] * wrong + [0.3]
-    return cml_function.Run(np.arange(1, len(exp) + 1) * 1e-9, {"Z": exp}, {"Z": np.array(volts)}, 0.0)
+def _logic_run(right: dict[str, int], wrong: dict[str, int] | None = None) -> cml_function.Run:
+    """A run of a CML cell or kit reference (a CMOS output reads 2 (v - VDD/2)): per output, `right[o]`
+    samples on the model's side, `wrong[o]` against it, and at least one the model leaves x (never
+    compared)."""
+    wrong = wrong or {}
+    n = max(right[o] + wrong.get(o, 0) for o in right) + 1
+    exp = {o: ["1"] * (right[o] + wrong.get(o, 0)) + ["x"] * (n - right[o] - wrong.get(o, 0)) for o in right}
+    volts = {o: np.array([0.3] * right[o] + [-0.3] * wrong.get(o, 0) + [0.3] * (n - right[o] - wrong.get(o, 0)))
+             for o in right}
+    return cml_function.Run(np.arange(1, n + 1) * 1e-9, exp, volts, 0.0, period=1e-9)
 
 
 def _ref_check(right: int, wrong: int):
-    return kit_reference.function_check(kit_reference.references()["sg13g2_mux2_1"], "tt", _ref_run(right, wrong))
+    return cml_function.function_check(kit_reference.references()["sg13g2_mux2_1"], "tt",
+                                       [_logic_run({"Z": right}, {"Z": wrong})])
+
+
+def _each_place(n: int, outs=("EARLY", "LATE"), runs: int = 2) -> list[list[cml_function.Run]]:
+    """The runs of a two-output cell with `n` samples compared on one output of one run and 10 on every
+    other: each output and each run in turn (a least taken over outputs and runs, in every order)."""
+    return [[_logic_run({o: (n if (o, k) == (out, at) else 10) for o in outs}) for k in range(runs)]
+            for out in outs for at in range(runs)]
 
 
 def _currents(order: str, a, b):
@@ -97,14 +109,21 @@ SITES = {
     "tall logic level": lambda g, f: [tall_function.level_ok(f * vdd, 0, vdd) for vdd in (1.2, 1.08)]
                                      + [tall_function.level_ok(vdd * (1 - f), 1, vdd) for vdd in (1.2, 1.08)],
     "function mismatches": lambda g, n: [
-        cml_function.function_check(_cell("cml_latch"), "tt", [10, 10], ["mismatch"] * n),
-        tall_function.function_verdict(_cell("tall_inv_1"), "tt", 10, ["mismatch"] * n),
+        *[cml_function.function_check(_cell("cml_bbpd"), "tt", runs)
+          for out in ("EARLY", "LATE") for runs in ([_logic_run({"EARLY": 10, "LATE": 10}, {out: n}),
+                                                     _logic_run({"EARLY": 10, "LATE": 10})],
+                                                    [_logic_run({"EARLY": 10, "LATE": 10}),
+                                                     _logic_run({"EARLY": 10, "LATE": 10}, {out: n})])],
+        *[tall_function.function_verdict(_cell("tall_arb"), "tt", {"Q": 10, "QB": 10}, [f"{out} at 1 ps"] * n)
+          for out in ("Q", "QB")],
         _ref_check(10, n),
         tall_function.constant_verdict("tt", {"Y": (1.2, "1"), **{f"Z{k}": (0.6, "1") for k in range(n)}}),
         libraries.get("cml_bbpd").sign_check("data_early", "tt", 0.35, "LATE", {"LATE": 3, "EARLY": 0}, ["x"] * n)],
-    "function samples": lambda g, n: [cml_function.function_check(_cell("cml_latch"), "tt", [n, n], []),
-                                      tall_function.function_verdict(_cell("tall_inv_1"), "tt", n, []),
-                                      _ref_check(n, 0)],
+    "function samples": lambda g, n: [
+        *[cml_function.function_check(_cell("cml_bbpd"), "tt", runs) for runs in _each_place(n)],
+        tall_function.function_verdict(_cell("tall_arb"), "tt", {"Q": n, "QB": 10}, []),
+        tall_function.function_verdict(_cell("tall_arb"), "tt", {"Q": 10, "QB": n}, []),
+        _ref_check(n, 0)],
     "buffer polarity": lambda g, mv: [cml_bench.polarity_check("tt", mv)],
     "bbpd wanted pulses": lambda g, n: [libraries.get("cml_bbpd").sign_check("data_early", "tt", 0.35, "LATE",
                                                                              {"LATE": n, "EARLY": 0}, [])],
@@ -202,9 +221,10 @@ class BoundaryCases(unittest.TestCase):
     def test_kit_reference_model_all_x_fails(self):
         """A kit reference whose Verilog model gives only x compares nothing: no mismatch, yet a failure
         (gates.SAMPLES), whatever the circuit did."""
-        run = cml_function.Run(np.arange(1, 6) * 1e-9, {"Z": ["x"] * 5}, {"Z": np.array([0.3, -0.3] * 2 + [0.0])}, 0.0)
+        run = cml_function.Run(np.arange(1, 6) * 1e-9, {"Z": ["x"] * 5}, {"Z": np.array([0.3, -0.3] * 2 + [0.0])}, 0.0,
+                               period=1e-9)
         self.assertEqual((run.errors(), run.compared()), ([], 0))
-        c = kit_reference.function_check(kit_reference.references()["sg13g2_xor2_1"], "ss", run)
+        c = cml_function.function_check(kit_reference.references()["sg13g2_xor2_1"], "ss", [run])
         self.assertFalse(c.passed, c.detail)
         self.assertIn("0 samples against cml_xor2.v", c.detail)
         self.assertEqual(c.gates, (gates.MISMATCHES.name, gates.SAMPLES.name, gates.CML_LEVEL.name))

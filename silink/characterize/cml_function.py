@@ -8,7 +8,8 @@ times at which it takes each value. The same events drive
   - Icarus Verilog: the cell's behavioural model `<cell>.v` (module named as the cell, ports
     named as the logical ports).
 Outputs are compared at the end of every stable interval, i.e. just before each input event
-(and at the end of the run), skipping samples where the model still says x.
+(and at the end of the run), skipping samples where the model still says x; every output must be
+compared at least once in every run (function_check).
 """
 from __future__ import annotations
 
@@ -20,10 +21,11 @@ import numpy as np
 from silink.characterize import sim, stimuli
 from silink.characterize.bench import RATE_CORNERS, Measured, max_rate_ghz, over_corners
 from silink.characterize.cml_bench import swing_check
-from silink.characterize.stimuli import PS, Stimulus, model_samples, pwl, sample_times
+from silink.characterize.stimuli import PS, Stimulus, by_output, model_samples, per_output, pwl, sample_times
 from silink.cml import levels
 from silink.kit import tech
 from silink.limits import gate, gates
+from silink.limits.gate import Check
 
 
 @dataclass(frozen=True)
@@ -46,6 +48,8 @@ class Run:
     # input -> {"rise": ps, "fall": ps}: mean delay to an output rising / falling (differential zero crossing)
     edges_ps: dict[str, dict[str, float]] = field(default_factory=dict)
     waves: dict[str, np.ndarray] = field(default_factory=dict)
+    model: str = ""                                 # the Verilog file compared with (its name)
+    period: float = 0.0                             # the stimulus's unit interval (s)
 
     @property
     def delays_ps(self) -> dict[str, float]:
@@ -67,13 +71,19 @@ class Run:
                 for e, v in zip(exp, self.vdiff[o]) if e in "01"]
         return float(min(vals)) * 1000 if vals else 0.0
 
+    def compared_per_output(self) -> dict[str, int]:
+        """output -> samples compared (those the model gives as 0 or 1)."""
+        return {o: sum(e in "01" for e in exp) for o, exp in self.expected.items()}
+
     def compared(self) -> int:
-        return sum(e in "01" for exp in self.expected.values() for e in exp)
+        return sum(self.compared_per_output().values())
 
 
-def verilog_expect(cell, stim: Stimulus, samples: np.ndarray, workdir: Path) -> dict[str, list[str]]:
-    """Run the cell's Verilog model on the same events; the model's outputs 1 ps before each sample."""
-    return model_samples(cell.verilog_path(), cell.model_name, [p.name for p in cell.inputs],
+def verilog_expect(cell, stim: Stimulus, samples: np.ndarray, workdir: Path,
+                   model: Path | None = None) -> dict[str, list[str]]:
+    """Run the Verilog model `model` (default: the cell's own, `cell.verilog_path()`) on the same
+    events; the model's outputs 1 ps before each sample."""
+    return model_samples(model or cell.verilog_path(), cell.model_name, [p.name for p in cell.inputs],
                          [p.name for p in cell.outputs], stim.events, samples, workdir)
 
 
@@ -140,9 +150,11 @@ def deck(ctx, cell, corner: str, stim: Stimulus, edge: float, fed: dict[str, str
     return "\n".join(head + lines) + "\n", {"signals": outs + signals + ["i(vdut)"]}
 
 
-def run(ctx, cell, corner: str, stim: Stimulus, tag: str, extra: tuple[str, ...] = ()) -> Run:
-    """Simulate and compare. `extra` names more vectors to keep (e.g. v(xdut.net), @n.xdut...[ids]);
-    they come back in Run.waves."""
+def run(ctx, cell, corner: str, stim: Stimulus, tag: str, extra: tuple[str, ...] = (),
+        model: Path | None = None) -> Run:
+    """Simulate and compare with `model` (default: the cell's Verilog model). `extra` names more
+    vectors to keep (e.g. v(xdut.net), @n.xdut...[ids]); they come back in Run.waves."""
+    model = model or cell.verilog_path()
     edge = levels.EDGE_PS * PS
     text, meta = deck(ctx, cell, corner, stim, edge)
     wd = ctx.workdir / corner
@@ -154,17 +166,18 @@ def run(ctx, cell, corner: str, stim: Stimulus, tag: str, extra: tuple[str, ...]
     movers = input_changes(stim)
     grid = event_grid(stim, movers)
     times = np.array(sorted(set(samples.tolist()) | set(grid.tolist())))
-    model = verilog_expect(cell, stim, times, wd / f"{tag}_v")
+    said = verilog_expect(cell, stim, times, wd / f"{tag}_v", model)
     at_sample, at_grid = np.isin(times, samples), np.isin(times, grid)
-    expected = {o_: [v for v, k in zip(vals, at_sample) if k] for o_, vals in model.items()}
-    changes = model_changes(movers, grid, {o_: [v for v, k in zip(vals, at_grid) if k] for o_, vals in model.items()})
+    expected = {o_: [v for v, k in zip(vals, at_sample) if k] for o_, vals in said.items()}
+    changes = model_changes(movers, grid, {o_: [v for v, k in zip(vals, at_grid) if k] for o_, vals in said.items()})
     # differential outputs: v(p) - v(n); CMOS outputs: 2 (v - VDD/2), so a full-rail output reads
     # +-VDD like a differential one of VDD swing
     vd = {p.name: o[f"v(o_{p.p})"] - o[f"v(o_{p.n})"] if p.n else 2 * (o[f"v(o_{p.p})"] - sim.vdd(corner) / 2)
           for p in cell.outputs}
     at = {n: np.interp(samples, t, v) for n, v in vd.items()}
     res = Run(samples, expected, at, -sim.time_average(t, o["i(vdut)"]) * 1e6,
-              waves={"time": t, **{f"out_{n}": v for n, v in vd.items()}, **{x: o[x] for x in extra}})
+              waves={"time": t, **{f"out_{n}": v for n, v in vd.items()}, **{x: o[x] for x in extra}},
+              model=model.name, period=stim.period)
     res.edges_ps = _delays(t, vd, changes, stim, edge)
     return res
 
@@ -233,14 +246,29 @@ DIVIDE_PERIODS = 16      # clock periods of each run of the divide-by-two search
 DIVIDE_SKIP = 6          # of which the first are not judged (the flip-flop starts from its operating point)
 
 
-def function_check(cell, corner: str, compared: list[int], errs: list[str]):
+def function_check(cell, corner: str, runs: list[Run]) -> Check:
     """The function at one corner: no sample against the model wrong (gates.MISMATCHES, each sample
-    by gates.CML_LEVEL), and every run (`compared`: samples per run) compared at least one
-    (gates.SAMPLES)."""
-    return gate.check_all(f"function {corner}", f"{sum(compared)} samples against {cell.verilog_path().name} "
-                          f"at {SLOW_PERIOD / PS:.0f} and {HOLD_PERIOD / PS:.0f} ps"
-                          + (f"; first mismatch: {errs[0]}" if errs else ""),
-                          (gates.MISMATCHES, (len(errs),)), (gates.SAMPLES, (min(compared),)), also=(gates.CML_LEVEL,))
+    by gates.CML_LEVEL), and every output compared at least once in every run (gates.SAMPLES, the
+    least over the runs and outputs). The detail names the model and counts per output."""
+    errs = [e for r in runs for e in r.errors()]
+    each = [r.compared_per_output() for r in runs]
+    outs = list(dict.fromkeys(o for c in each for o in c))
+    total = {o: sum(c.get(o, 0) for c in each) for o in outs}
+    model = runs[0].model if runs and runs[0].model else cell.verilog_path().name
+    at = " and ".join(f"{r.period / PS:.0f}" for r in runs)
+    wrong = f"; {len(errs)} mismatches ({per_output(by_output(outs, errs))}), first: {errs[0]}" if errs else ""
+    return gate.check_all(f"function {corner}", f"{sum(total.values())} samples against {model} ({per_output(total)}) "
+                          f"at {at} ps{wrong}",
+                          (gates.MISMATCHES, (len(errs),)),
+                          (gates.SAMPLES, (min((n for c in each for n in c.values()), default=0),)),
+                          also=(gates.CML_LEVEL,))
+
+
+def function_runs(ctx, cell, corner: str, model: Path | None = None) -> tuple[Run, Run]:
+    """The two function runs against `model` (default: the cell's own): at SLOW_PERIOD and, every
+    state held, at HOLD_PERIOD."""
+    return (run(ctx, cell, corner, cell.function_stimulus(SLOW_PERIOD), "slow", model=model),
+            run(ctx, cell, corner, cell.function_stimulus(HOLD_PERIOD, HOLD_CYCLES), "hold", model=model))
 
 
 def measure(ctx, cell):
@@ -248,10 +276,8 @@ def measure(ctx, cell):
     highest rate at which the outputs are still right with an eye of 90 % of the stated swing."""
     def one(corner: str) -> Measured:
         m = Measured()
-        slow = run(ctx, cell, corner, cell.function_stimulus(SLOW_PERIOD), "slow")
-        hold = run(ctx, cell, corner, cell.function_stimulus(HOLD_PERIOD, HOLD_CYCLES), "hold")
-        m.checks.append(function_check(cell, corner, [slow.compared(), hold.compared()],
-                                       slow.errors() + hold.errors()))
+        slow, hold = function_runs(ctx, cell, corner)
+        m.checks.append(function_check(cell, corner, [slow, hold]))
         # the stated swing is a settled swing: read it where the outputs have settled, in the run at
         # the long period, every state held 4 ns (the short one checks the function; the toggle-rate
         # search the eye)

@@ -138,3 +138,14 @@ def serializer(period: float, sel: str, first: str, second: str, n: int = 12) ->
               second: bits(period, 0.25, prbs7(n + 1, seed=0x33))}
     edges = [t for t, _ in events[sel][1:]] + [(n + 1) * period]
     return Stimulus(events, stop=(n + 1) * period + 1e-12, period=period, skip=2 * period, samples=edges)
+
+
+def per_output(counts: dict[str, int]) -> str:
+    """"Q 48, QB 48": a count per output, in the cell's order (a function check's detail)."""
+    return ", ".join(f"{o} {k}" for o, k in counts.items())
+
+
+def by_output(outputs, errs: list[str]) -> dict[str, int]:
+    """A function check's mismatches (each "<output> at ...") counted per output."""
+    named = [e.split(" ", 1)[0] for e in errs]
+    return {o: named.count(o) for o in outputs}

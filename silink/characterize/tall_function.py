@@ -5,9 +5,10 @@ ss = mos_ss/res_wcs at 1.08 V, 125 C; the PVT of the typical and the slow Libert
 
 - function: ngspice on the Magic-extracted netlist, full-swing CMOS PWL sources (EDGE_PS from
   rail to rail) on the inputs, every output loaded by LOAD_PF; the same events drive the cell's
-  Verilog model `silink/cells/<name>.v` in Icarus Verilog, and every output is compared just
+  Verilog model `silink/tall/cells/<name>.v` in Icarus Verilog, and every output is compared just
   before each input event (and at the end): it must sit within gates.TALL_LEVEL (a fraction of
-  VDD) of the model's rail (x samples of the model are skipped). Run at two unit intervals (PERIODS_NS): the long one
+  VDD) of the model's rail (x samples of the model are skipped), and every output must be compared
+  at least once (gates.SAMPLES, per output). Run at two unit intervals (PERIODS_NS): the long one
   shows that the cell holds its state. A model with a parameter INIT (a cell without reset, e.g.
   the divider) is given the state the circuit powered up in, read from its first output before
   the first input event; it must be a rail, and every later sample is compared.
@@ -165,10 +166,11 @@ def _has_init(model: Path) -> bool:
 
 
 def verilog_expect(cell, ins: list[str], outs: list[str], stim: stimuli.Stimulus | None, samples: list[float],
-                   workdir: Path, init: int | None = None) -> dict[str, list[str]]:
-    """The model's outputs 1 ps before each sample (Icarus), the inputs driven by `stim`'s events."""
-    return stimuli.model_samples(cell.verilog_path(), cell.name, ins, outs, stim.events if stim else {}, samples,
-                                 workdir, f" #(.INIT(1'b{init}))" if init is not None else "")
+                   workdir: Path, init: int | None = None, model: Path | None = None) -> dict[str, list[str]]:
+    """The model's outputs 1 ps before each sample (Icarus), the inputs driven by `stim`'s events;
+    `model`: the Verilog file (default: the cell's own, `cell.verilog_path()`)."""
+    return stimuli.model_samples(model or cell.verilog_path(), cell.name, ins, outs, stim.events if stim else {},
+                                 samples, workdir, f" #(.INIT(1'b{init}))" if init is not None else "")
 
 
 # --------------------------------------------------------------------------- function benches
@@ -219,9 +221,11 @@ def level_ok(v: float, bit: int, vdd: float) -> bool:
 
 
 def function_run(ctx: Context, cell, spec, corner: str, period: float, tag: str,
-                 netlist: Path | None = None) -> tuple[int, list[str]]:
-    """One transient against the model: (samples compared, mismatches)."""
+                 netlist: Path | None = None, model: Path | None = None) -> tuple[dict[str, int], list[str]]:
+    """One transient of `netlist` (default: the cell's extracted netlist) against `model` (default:
+    the cell's Verilog model): (samples compared per output, mismatches)."""
     netlist = netlist or ctx.netlist(cell.name)
+    model = model or cell.verilog_path()
     vdd = CORNERS[corner].vdd
     stim = default_stimulus(cell, spec, period)
     text, signals = _deck(cell, spec, netlist, corner, stim, f".tran {period / 200:.4g} {stim.stop:.6g}")
@@ -230,7 +234,7 @@ def function_run(ctx: Context, cell, spec, corner: str, period: float, tag: str,
     t = o["time"]
     samples = stimuli.sample_times(stim)
     init = None
-    if _has_init(cell.verilog_path()):
+    if _has_init(model):
         t0 = min(te for ev in stim.events.values() for te, _ in ev if te > 0)
         v0 = float(np.interp(0.9 * t0, t, o[f"v(o_{spec.outputs[0].lower()})"]))
         if level_ok(v0, 1, vdd):
@@ -238,38 +242,46 @@ def function_run(ctx: Context, cell, spec, corner: str, period: float, tag: str,
         elif level_ok(v0, 0, vdd):
             init = 0
         else:
-            return 0, [f"{spec.outputs[0]} powers up at {v0 * 1000:.0f} mV, not at a rail"]
-    exp = verilog_expect(cell, list(spec.inputs), list(spec.outputs), stim, list(samples), wd / f"{tag}_v", init)
-    errs, n = [], 0
+            return dict.fromkeys(spec.outputs, 0), [f"{spec.outputs[0]} powers up at {v0 * 1000:.0f} mV, not at a rail"]
+    exp = verilog_expect(cell, list(spec.inputs), list(spec.outputs), stim, list(samples), wd / f"{tag}_v", init, model)
+    errs, n = [], dict.fromkeys(spec.outputs, 0)
     for out in spec.outputs:
         v = np.interp(samples, t, o[f"v(o_{out.lower()})"])
         for ts, e, x in zip(samples, exp[out], v):
             if e not in "01":
                 continue
-            n += 1
+            n[out] += 1
             if not level_ok(x, int(e), vdd):
                 errs.append(f"{out} at {ts / PS:.0f} ps: model {e}, circuit {x * 1000:.0f} mV")
     return n, errs
 
 
-def function_verdict(cell, corner: str, total: int, errs: list[str]) -> Check:
-    """No sample wrong (gates.MISMATCHES, each by gates.TALL_LEVEL) and at least one compared
-    (gates.SAMPLES)."""
+def function_verdict(cell, corner: str, samples: dict[str, int], errs: list[str], model: str = "") -> Check:
+    """No sample wrong (gates.MISMATCHES, each by gates.TALL_LEVEL) and every output compared at least
+    once (gates.SAMPLES, the least over the outputs). `samples`: output -> samples compared; `model`:
+    the Verilog file's name (default `<cell>.v`)."""
     c = CORNERS[corner]
-    return gate.check_all(f"function {corner}", f"{total} samples against {cell.name}.v at "
-                          f"{', '.join(f'{p:g}' for p in PERIODS_NS)} ns unit intervals, {c.vdd:g} V {c.temp:g} C, "
-                          f"within {gates.TALL_LEVEL.high:.0%} of VDD"
-                          + (f"; {len(errs)} mismatches, first: {errs[0]}" if errs else ""),
-                          (gates.MISMATCHES, (len(errs),)), (gates.SAMPLES, (total,)), also=(gates.TALL_LEVEL,))
+    wrong = (f"; {len(errs)} mismatches ({stimuli.per_output(stimuli.by_output(samples, errs))}), first: {errs[0]}"
+             if errs else "")
+    return gate.check_all(f"function {corner}", f"{sum(samples.values())} samples against {model or cell.name + '.v'} "
+                          f"({stimuli.per_output(samples)}) at {', '.join(f'{p:g}' for p in PERIODS_NS)} ns unit "
+                          f"intervals, {c.vdd:g} V {c.temp:g} C, within {gates.TALL_LEVEL.high:.0%} of VDD"
+                          + wrong,
+                          (gates.MISMATCHES, (len(errs),)), (gates.SAMPLES, (min(samples.values(), default=0),)),
+                          also=(gates.TALL_LEVEL,))
 
 
-def function_check(ctx: Context, cell, spec, corner: str, netlist: Path | None = None) -> Check:
-    total, errs = 0, []
+def function_check(ctx: Context, cell, spec, corner: str, netlist: Path | None = None,
+                   model: Path | None = None) -> Check:
+    """The function at `corner`: the runs at every unit interval (PERIODS_NS) of `netlist` (default:
+    the extracted one) against `model` (default: the cell's own), judged by function_verdict."""
+    model = model or cell.verilog_path()
+    total, errs = dict.fromkeys(spec.outputs, 0), []
     for per in PERIODS_NS:
-        n, e = function_run(ctx, cell, spec, corner, per * 1e-9, f"func_{per:g}ns", netlist)
-        total += n
+        n, e = function_run(ctx, cell, spec, corner, per * 1e-9, f"func_{per:g}ns", netlist, model)
+        total = {o: total[o] + n[o] for o in total}
         errs += e
-    return function_verdict(cell, corner, total, errs)
+    return function_verdict(cell, corner, total, errs, model.name)
 
 
 def constant_verdict(corner: str, outputs: dict[str, tuple[float, str]]) -> Check:

@@ -22,7 +22,6 @@ from silink.cml.cells.cml_mux2 import CmlMux2
 from silink.cml.cells.cml_xor2 import CmlXor2
 from silink.errors import SilinkError
 from silink.kit import tech
-from silink.limits import gate, gates
 from silink.signoff import extraction
 
 SUPPLY_RATE_GHZ = 1.0           # the supply current is averaged over a run at this toggle rate
@@ -135,25 +134,16 @@ def run_all(cells_built: list[str], pex: dict[str, Path], build_dir: Path,
     return measured, areas, netlists
 
 
-def function_check(ref: KitRef, corner: str, run: cml_function.Run) -> gate.Check:
-    """A kit reference's function at one corner (one run at cml_function.SLOW_PERIOD): no sample
-    against the model wrong (gates.MISMATCHES, each by gates.CML_LEVEL) and at least one compared
-    (gates.SAMPLES: a model that answers only x compares nothing)."""
-    errs = run.errors()
-    return gate.check_all(f"function {corner}", f"{run.compared()} samples against {ref.model}.v"
-                          + (f"; first mismatch: {errs[0]}" if errs else ""),
-                          (gates.MISMATCHES, (len(errs),)), (gates.SAMPLES, (run.compared(),)), also=(gates.CML_LEVEL,))
-
-
 def measure(ref: KitRef, ctx: Context) -> Measured:
-    """Function (function_check), delay (the worse of rise and fall), toggle rate (the same definition as its CML
-    counterpart: the flip-flop's divide-by-two, the others' data rate with an eye of 90 % of the
-    stated swing) and the supply current averaged over a run at SUPPLY_RATE_GHZ."""
+    """Function (cml_function.function_check of one run at cml_function.SLOW_PERIOD), delay (the worse
+    of rise and fall), toggle rate (the same definition as its CML counterpart: the flip-flop's
+    divide-by-two, the others' data rate with an eye of 90 % of the stated swing) and the supply
+    current averaged over a run at SUPPLY_RATE_GHZ."""
 
     def one(corner: str) -> Measured:
         m = Measured()
         slow = cml_function.run(ctx, ref, corner, ref.function_stimulus(cml_function.SLOW_PERIOD), "slow")
-        m.checks.append(function_check(ref, corner, slow))
+        m.checks.append(cml_function.function_check(ref, corner, [slow]))
 
         fmax = cml_function.toggle_rate_ghz(ctx, ref, corner)
         at = cml_function.run(ctx, ref, corner, ref.stimulus(ref.rate_to_period(SUPPLY_RATE_GHZ * 1e9)), "supply")

@@ -51,11 +51,11 @@ TALL_LEVEL = Limit(key="tall logic level", judges="a compared sample's distance 
                    "(tall cells, ties)", unit="x VDD", high=0.10,
                    where="tall_function.level_ok (function_check, constant_check, the divider's power-up state)")
 MISMATCHES = none_allowed("function mismatches", "samples where the circuit disagrees with its Verilog model",
-                          "cml_function.function_check, kit_reference.function_check, cml_bbpd sign_check, "
+                          "cml_function.function_check (CML cells, kit references), cml_bbpd sign_check, "
                           "tall_function.function_verdict, tall_function.constant_verdict")
-SAMPLES = Limit(key="function samples", judges="samples compared with the Verilog model", unit="count", low=1,
-                resolution=1, floor=0,
-                where="cml_function.function_check, kit_reference.function_check, tall_function.function_verdict")
+SAMPLES = Limit(key="function samples", judges="samples compared with the Verilog model, per output (and per run "
+                "of a CML cell): the least", unit="count", low=1, resolution=1, floor=0,
+                where="cml_function.function_check (CML cells, kit references), tall_function.function_verdict")
 POLARITY = Limit(key="buffer polarity", judges="cml_buf's differential output in the direction of its input "
                  "(the smaller of the two DC states)", unit="mV", low=0, low_strict=True, resolution=0.1,
                  where="cml_bench.polarity_check (cml_bench.cml_buffer)")

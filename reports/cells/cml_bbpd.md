@@ -129,15 +129,15 @@ Regenerate: `make` (all cells) or `python -m silink build cml_bbpd`.
 
 | check | result | detail |
 |---|---|---|
-| function tt | pass | 32 samples against cml_bbpd.v at 1000 and 8000 ps |
+| function tt | pass | 32 samples against cml_bbpd.v (EARLY 16, LATE 16) at 1000 and 8000 ps |
 | swing tt | pass | 325.1 mV single-ended at the samples (worst) at 8000 ps, 355.9 mV at most at tt_1p20V_27C; stated 300 mV minimum, 400 mV maximum |
 | sign data_early tt | pass | D edges at 0.35 T: LATE high at 6 samples, EARLY at 0 |
 | sign data_late tt | pass | D edges at 0.65 T: EARLY high at 6 samples, LATE at 0 |
-| function ss | pass | 32 samples against cml_bbpd.v at 1000 and 8000 ps |
+| function ss | pass | 32 samples against cml_bbpd.v (EARLY 16, LATE 16) at 1000 and 8000 ps |
 | swing ss | FAIL | 10.9 mV single-ended at the samples (worst) at 8000 ps, 134.7 mV at most at slow_1p08V_125C; stated 300 mV minimum, 400 mV maximum; 289.1 mV below the minimum |
 | sign data_early ss | pass | D edges at 0.35 T: LATE high at 6 samples, EARLY at 0 |
 | sign data_late ss | pass | D edges at 0.65 T: EARLY high at 6 samples, LATE at 0 |
-| function ff | pass | 32 samples against cml_bbpd.v at 1000 and 8000 ps |
+| function ff | pass | 32 samples against cml_bbpd.v (EARLY 16, LATE 16) at 1000 and 8000 ps |
 | swing ff | pass | 324.3 mV single-ended at the samples (worst) at 8000 ps, 386.3 mV at most at ff_1p20V_27C; stated 300 mV minimum, 400 mV maximum |
 | sign data_early ff | pass | D edges at 0.35 T: LATE high at 6 samples, EARLY at 0 |
 | sign data_late ff | pass | D edges at 0.65 T: EARLY high at 6 samples, LATE at 0 |

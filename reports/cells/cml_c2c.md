@@ -47,12 +47,12 @@ Regenerate: `make` (all cells) or `python -m silink build cml_c2c`.
 
 | check | result | detail |
 |---|---|---|
-| function tt | pass | 18 samples against cml_c2c.v at 1000 and 8000 ps |
+| function tt | pass | 18 samples against cml_c2c.v (OUT 18) at 1000 and 8000 ps |
 | swing tt | pass | 1199.8 mV single-ended at the samples (worst) at 8000 ps, 1200.0 mV at most at tt_1p20V_27C; stated 1140 mV minimum, 1300 mV maximum |
 | duty cycle tt | pass | 0.524 of the period high at 1 GHz; stated error at most 5% |
-| function ss | pass | 18 samples against cml_c2c.v at 1000 and 8000 ps |
+| function ss | pass | 18 samples against cml_c2c.v (OUT 18) at 1000 and 8000 ps |
 | swing ss | pass | 1079.9 mV single-ended at the samples (worst) at 8000 ps, 1080.0 mV at most at slow_1p08V_125C; stated 1026 mV minimum, 1300 mV maximum |
 | duty cycle ss | pass | 0.514 of the period high at 1 GHz; stated error at most 5% |
-| function ff | pass | 18 samples against cml_c2c.v at 1000 and 8000 ps |
+| function ff | pass | 18 samples against cml_c2c.v (OUT 18) at 1000 and 8000 ps |
 | swing ff | pass | 1200.0 mV single-ended at the samples (worst) at 8000 ps, 1200.0 mV at most at ff_1p20V_27C; stated 1140 mV minimum, 1300 mV maximum |
 | duty cycle ff | pass | 0.524 of the period high at 1 GHz; stated error at most 5% |

@@ -52,9 +52,9 @@ Regenerate: `make` (all cells) or `python -m silink build cml_dff`.
 
 | check | result | detail |
 |---|---|---|
-| function tt | pass | 35 samples against cml_dff.v at 1000 and 8000 ps |
+| function tt | pass | 35 samples against cml_dff.v (Q 35) at 1000 and 8000 ps |
 | swing tt | pass | 330.4 mV single-ended at the samples (worst) at 8000 ps, 356.9 mV at most at tt_1p20V_27C; stated 300 mV minimum, 400 mV maximum |
-| function ss | pass | 35 samples against cml_dff.v at 1000 and 8000 ps |
+| function ss | pass | 35 samples against cml_dff.v (Q 35) at 1000 and 8000 ps |
 | swing ss | FAIL | 116.1 mV single-ended at the samples (worst) at 8000 ps, 191.4 mV at most at slow_1p08V_125C; stated 300 mV minimum, 400 mV maximum; 183.9 mV below the minimum |
-| function ff | pass | 35 samples against cml_dff.v at 1000 and 8000 ps |
+| function ff | pass | 35 samples against cml_dff.v (Q 35) at 1000 and 8000 ps |
 | swing ff | pass | 348.8 mV single-ended at the samples (worst) at 8000 ps, 389.1 mV at most at ff_1p20V_27C; stated 300 mV minimum, 400 mV maximum |

@@ -56,15 +56,15 @@ Regenerate: `make` (all cells) or `python -m silink build cml_dffm`.
 
 | check | result | detail |
 |---|---|---|
-| function tt | pass | 35 samples against cml_dff.v at 1000 and 8000 ps |
+| function tt | pass | 35 samples against cml_dff.v (Q 35) at 1000 and 8000 ps |
 | swing tt | pass | 265.3 mV single-ended at the samples (worst) at 8000 ps, 375.1 mV at most at tt_1p20V_27C; stated 150 mV minimum, 400 mV maximum |
 | currents tt | pass | I1 240.3 > I3 202.5 = I4 201.1 (within 10%) > I2 155.4 uA |
 | swing ratio tt | pass | slave holds 252.2 mV, master at least 388.5 mV (at most 80% of it) |
-| function ss | pass | 35 samples against cml_dff.v at 1000 and 8000 ps |
+| function ss | pass | 35 samples against cml_dff.v (Q 35) at 1000 and 8000 ps |
 | swing ss | pass | 197.7 mV single-ended at the samples (worst) at 8000 ps, 273.6 mV at most at slow_1p08V_125C; stated 150 mV minimum, 400 mV maximum |
 | currents ss | pass | I1 144.8 > I3 127.5 = I4 133.5 (within 10%) > I2 111.0 uA |
 | swing ratio ss | pass | slave holds 193.8 mV, master at least 267.6 mV (at most 80% of it) |
-| function ff | pass | 35 samples against cml_dff.v at 1000 and 8000 ps |
+| function ff | pass | 35 samples against cml_dff.v (Q 35) at 1000 and 8000 ps |
 | swing ff | pass | 234.4 mV single-ended at the samples (worst) at 8000 ps, 386.0 mV at most at ff_1p20V_27C; stated 150 mV minimum, 400 mV maximum |
 | currents ff | pass | I1 287.9 > I3 246.9 = I4 230.2 (within 10%) > I2 177.2 uA |
 | swing ratio ff | pass | slave holds 244.4 mV, master at least 434.5 mV (at most 80% of it) |

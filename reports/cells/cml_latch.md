@@ -43,9 +43,9 @@ Regenerate: `make` (all cells) or `python -m silink build cml_latch`.
 
 | check | result | detail |
 |---|---|---|
-| function tt | pass | 48 samples against cml_latch.v at 1000 and 8000 ps |
+| function tt | pass | 48 samples against cml_latch.v (Q 48) at 1000 and 8000 ps |
 | swing tt | pass | 328.9 mV single-ended at the samples (worst) at 8000 ps, 360.4 mV at most at tt_1p20V_27C; stated 300 mV minimum, 400 mV maximum |
-| function ss | pass | 48 samples against cml_latch.v at 1000 and 8000 ps |
+| function ss | pass | 48 samples against cml_latch.v (Q 48) at 1000 and 8000 ps |
 | swing ss | FAIL | 119.9 mV single-ended at the samples (worst) at 8000 ps, 231.8 mV at most at slow_1p08V_125C; stated 300 mV minimum, 400 mV maximum; 180.1 mV below the minimum |
-| function ff | pass | 48 samples against cml_latch.v at 1000 and 8000 ps |
+| function ff | pass | 48 samples against cml_latch.v (Q 48) at 1000 and 8000 ps |
 | swing ff | pass | 347.8 mV single-ended at the samples (worst) at 8000 ps, 391.8 mV at most at ff_1p20V_27C; stated 300 mV minimum, 400 mV maximum |

@@ -42,9 +42,9 @@ Regenerate: `make` (all cells) or `python -m silink build cml_mux2`.
 
 | check | result | detail |
 |---|---|---|
-| function tt | pass | 54 samples against cml_mux2.v at 1000 and 8000 ps |
+| function tt | pass | 54 samples against cml_mux2.v (Z 54) at 1000 and 8000 ps |
 | swing tt | pass | 322.2 mV single-ended at the samples (worst) at 8000 ps, 343.8 mV at most at tt_1p20V_27C; stated 300 mV minimum, 400 mV maximum |
-| function ss | pass | 54 samples against cml_mux2.v at 1000 and 8000 ps |
+| function ss | pass | 54 samples against cml_mux2.v (Z 54) at 1000 and 8000 ps |
 | swing ss | FAIL | 226.4 mV single-ended at the samples (worst) at 8000 ps, 240.8 mV at most at slow_1p08V_125C; stated 300 mV minimum, 400 mV maximum; 73.6 mV below the minimum |
-| function ff | pass | 54 samples against cml_mux2.v at 1000 and 8000 ps |
+| function ff | pass | 54 samples against cml_mux2.v (Z 54) at 1000 and 8000 ps |
 | swing ff | pass | 333.3 mV single-ended at the samples (worst) at 8000 ps, 365.1 mV at most at ff_1p20V_27C; stated 300 mV minimum, 400 mV maximum |

@@ -49,10 +49,10 @@ Regenerate: `make` (all cells) or `python -m silink build cml_mux2fb`.
 
 | check | result | detail |
 |---|---|---|
-| function tt | pass | 54 samples against cml_mux2.v at 1000 and 8000 ps |
+| function tt | pass | 54 samples against cml_mux2.v (Z 54) at 1000 and 8000 ps |
 | swing tt | pass | 354.6 mV single-ended at the samples (worst) at 8000 ps, 360.9 mV at most at tt_1p20V_27C; stated 300 mV minimum, 400 mV maximum |
-| function ss | pass | 54 samples against cml_mux2.v at 1000 and 8000 ps |
+| function ss | pass | 54 samples against cml_mux2.v (Z 54) at 1000 and 8000 ps |
 | swing ss | FAIL | 208.8 mV single-ended at the samples (worst) at 8000 ps, 214.4 mV at most at slow_1p08V_125C; stated 300 mV minimum, 400 mV maximum; 91.2 mV below the minimum |
-| function ff | pass | 54 samples against cml_mux2.v at 1000 and 8000 ps |
+| function ff | pass | 54 samples against cml_mux2.v (Z 54) at 1000 and 8000 ps |
 | swing ff | pass | 385.2 mV single-ended at the samples (worst) at 8000 ps, 392.2 mV at most at ff_1p20V_27C; stated 300 mV minimum, 400 mV maximum |
 | R_F at the DC-gain optimum | pass | sweep optimum 0.5 um per half (no hysteresis at tt, ss, ff); drawn 0.5 um |

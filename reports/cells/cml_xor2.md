@@ -42,9 +42,9 @@ Regenerate: `make` (all cells) or `python -m silink build cml_xor2`.
 
 | check | result | detail |
 |---|---|---|
-| function tt | pass | 36 samples against cml_xor2.v at 1000 and 8000 ps |
+| function tt | pass | 36 samples against cml_xor2.v (Z 36) at 1000 and 8000 ps |
 | swing tt | pass | 322.2 mV single-ended at the samples (worst) at 8000 ps, 322.4 mV at most at tt_1p20V_27C; stated 300 mV minimum, 400 mV maximum |
-| function ss | pass | 36 samples against cml_xor2.v at 1000 and 8000 ps |
+| function ss | pass | 36 samples against cml_xor2.v (Z 36) at 1000 and 8000 ps |
 | swing ss | FAIL | 226.4 mV single-ended at the samples (worst) at 8000 ps, 226.5 mV at most at slow_1p08V_125C; stated 300 mV minimum, 400 mV maximum; 73.6 mV below the minimum |
-| function ff | pass | 36 samples against cml_xor2.v at 1000 and 8000 ps |
+| function ff | pass | 36 samples against cml_xor2.v (Z 36) at 1000 and 8000 ps |
 | swing ff | pass | 333.3 mV single-ended at the samples (worst) at 8000 ps, 333.5 mV at most at ff_1p20V_27C; stated 300 mV minimum, 400 mV maximum |

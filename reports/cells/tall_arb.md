@@ -68,7 +68,7 @@ At the grid centre (0.1 ns input transition, 0.01 pF load).
 
 | check | result | detail |
 |---|---|---|
-| function tt | pass | 96 samples against tall_arb.v at 3, 12 ns unit intervals, 1.2 V 25 C, within 10% of VDD |
+| function tt | pass | 96 samples against tall_arb.v (Q 48, QB 48) at 3, 12 ns unit intervals, 1.2 V 25 C, within 10% of VDD |
 | liberty resim tt | pass | A->Q at 0.05 ns, 0.02 pF: cell_rise 414.7 ps (table) vs 419.0 ps (fresh); cell_fall 773.0 ps (table) vs 777.2 ps (fresh) (10 %) |
-| function ss | pass | 96 samples against tall_arb.v at 3, 12 ns unit intervals, 1.08 V 125 C, within 10% of VDD |
+| function ss | pass | 96 samples against tall_arb.v (Q 48, QB 48) at 3, 12 ns unit intervals, 1.08 V 125 C, within 10% of VDD |
 | liberty resim ss | pass | A->Q at 0.05 ns, 0.02 pF: cell_rise 672.0 ps (table) vs 677.6 ps (fresh); cell_fall 1279.2 ps (table) vs 1284.1 ps (fresh) (10 %) |

@@ -50,7 +50,7 @@ At the grid centre (0.1 ns input transition, 0.01 pF load).
 
 | check | result | detail |
 |---|---|---|
-| function tt | pass | 24 samples against tall_buf_1.v at 3, 12 ns unit intervals, 1.2 V 25 C, within 10% of VDD |
+| function tt | pass | 24 samples against tall_buf_1.v (Y 24) at 3, 12 ns unit intervals, 1.2 V 25 C, within 10% of VDD |
 | liberty resim tt | pass | A->Y at 0.05 ns, 0.02 pF: cell_rise 141.5 ps (table) vs 141.6 ps (fresh); cell_fall 142.5 ps (table) vs 143.0 ps (fresh) (10 %) |
-| function ss | pass | 24 samples against tall_buf_1.v at 3, 12 ns unit intervals, 1.08 V 125 C, within 10% of VDD |
+| function ss | pass | 24 samples against tall_buf_1.v (Y 24) at 3, 12 ns unit intervals, 1.08 V 125 C, within 10% of VDD |
 | liberty resim ss | pass | A->Y at 0.05 ns, 0.02 pF: cell_rise 215.1 ps (table) vs 215.4 ps (fresh); cell_fall 217.5 ps (table) vs 218.2 ps (fresh) (10 %) |

@@ -73,8 +73,8 @@ At the grid centre (0.1 ns input transition, 0.01 pF load).
 
 | check | result | detail |
 |---|---|---|
-| function tt | pass | 6 samples against tall_dco_cs.v at 3, 12 ns unit intervals, 1.2 V 25 C, within 10% of VDD |
-| function ss | pass | 6 samples against tall_dco_cs.v at 3, 12 ns unit intervals, 1.08 V 125 C, within 10% of VDD |
+| function tt | pass | 6 samples against tall_dco_cs.v (OUT 6) at 3, 12 ns unit intervals, 1.2 V 25 C, within 10% of VDD |
+| function ss | pass | 6 samples against tall_dco_cs.v (OUT 6) at 3, 12 ns unit intervals, 1.08 V 125 C, within 10% of VDD |
 | oscillates at every code (tt) | pass | 166..239 MHz |
 | frequency falls with the code (tt) | pass | 239 > 218 > 201 > 193 > 183 > 174 > 170 > 166 MHz |
 | frequency rises with VBN (tt) | pass | 132 < 239 < 312 MHz |

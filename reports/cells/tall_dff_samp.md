@@ -70,7 +70,7 @@ At the grid centre (0.1 ns input transition, 0.01 pF load).
 
 | check | result | detail |
 |---|---|---|
-| function tt | pass | 48 samples against tall_dff_samp.v at 3, 12 ns unit intervals, 1.2 V 25 C, within 10% of VDD |
+| function tt | pass | 48 samples against tall_dff_samp.v (Q 48) at 3, 12 ns unit intervals, 1.2 V 25 C, within 10% of VDD |
 | liberty resim tt | pass | CLK->Q at 0.05 ns, 0.02 pF: cell_rise 465.8 ps (table) vs 466.4 ps (fresh); cell_fall 572.0 ps (table) vs 573.5 ps (fresh) (10 %) |
-| function ss | pass | 48 samples against tall_dff_samp.v at 3, 12 ns unit intervals, 1.08 V 125 C, within 10% of VDD |
+| function ss | pass | 48 samples against tall_dff_samp.v (Q 48) at 3, 12 ns unit intervals, 1.08 V 125 C, within 10% of VDD |
 | liberty resim ss | pass | CLK->Q at 0.05 ns, 0.02 pF: cell_rise 746.8 ps (table) vs 747.9 ps (fresh); cell_fall 924.7 ps (table) vs 926.9 ps (fresh) (10 %) |

@@ -70,7 +70,7 @@ At the grid centre (0.1 ns input transition, 0.01 pF load).
 
 | check | result | detail |
 |---|---|---|
-| function tt | pass | 48 samples against tall_div2.v at 3, 12 ns unit intervals, 1.2 V 25 C, within 10% of VDD |
+| function tt | pass | 48 samples against tall_div2.v (Q 48) at 3, 12 ns unit intervals, 1.2 V 25 C, within 10% of VDD |
 | liberty resim tt | pass | CLK->Q at 0.05 ns, 0.02 pF: cell_rise 533.8 ps (table) vs 535.4 ps (fresh); cell_fall 628.3 ps (table) vs 631.4 ps (fresh) (10 %) |
-| function ss | pass | 48 samples against tall_div2.v at 3, 12 ns unit intervals, 1.08 V 125 C, within 10% of VDD |
+| function ss | pass | 48 samples against tall_div2.v (Q 48) at 3, 12 ns unit intervals, 1.08 V 125 C, within 10% of VDD |
 | liberty resim ss | pass | CLK->Q at 0.05 ns, 0.02 pF: cell_rise 858.3 ps (table) vs 861.0 ps (fresh); cell_fall 1014.7 ps (table) vs 1019.3 ps (fresh) (10 %) |

@@ -46,7 +46,7 @@ At the grid centre (0.1 ns input transition, 0.01 pF load).
 
 | check | result | detail |
 |---|---|---|
-| function tt | pass | 24 samples against tall_inv_1.v at 3, 12 ns unit intervals, 1.2 V 25 C, within 10% of VDD |
+| function tt | pass | 24 samples against tall_inv_1.v (Y 24) at 3, 12 ns unit intervals, 1.2 V 25 C, within 10% of VDD |
 | liberty resim tt | pass | A->Y at 0.05 ns, 0.02 pF: cell_rise 93.9 ps (table) vs 93.9 ps (fresh); cell_fall 81.0 ps (table) vs 81.0 ps (fresh) (10 %) |
-| function ss | pass | 24 samples against tall_inv_1.v at 3, 12 ns unit intervals, 1.08 V 125 C, within 10% of VDD |
+| function ss | pass | 24 samples against tall_inv_1.v (Y 24) at 3, 12 ns unit intervals, 1.08 V 125 C, within 10% of VDD |
 | liberty resim ss | pass | A->Y at 0.05 ns, 0.02 pF: cell_rise 136.3 ps (table) vs 136.4 ps (fresh); cell_fall 120.8 ps (table) vs 120.9 ps (fresh) (10 %) |

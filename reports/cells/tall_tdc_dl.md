@@ -76,9 +76,9 @@ At the grid centre (0.1 ns input transition, 0.01 pF load).
 
 | check | result | detail |
 |---|---|---|
-| function tt | pass | 96 samples against tall_tdc_dl.v at 3, 12 ns unit intervals, 1.2 V 25 C, within 10% of VDD |
+| function tt | pass | 96 samples against tall_tdc_dl.v (OUT 48, Q 48) at 3, 12 ns unit intervals, 1.2 V 25 C, within 10% of VDD |
 | liberty resim tt | pass | IN->OUT at 0.05 ns, 0.02 pF: cell_rise 189.0 ps (table) vs 189.1 ps (fresh); cell_fall 178.9 ps (table) vs 178.8 ps (fresh) (10 %) |
-| function ss | pass | 96 samples against tall_tdc_dl.v at 3, 12 ns unit intervals, 1.08 V 125 C, within 10% of VDD |
+| function ss | pass | 96 samples against tall_tdc_dl.v (OUT 48, Q 48) at 3, 12 ns unit intervals, 1.08 V 125 C, within 10% of VDD |
 | liberty resim ss | pass | IN->OUT at 0.05 ns, 0.02 pF: cell_rise 288.8 ps (table) vs 288.7 ps (fresh); cell_fall 280.0 ps (table) vs 280.1 ps (fresh) (10 %) |
 | LSB positive (tt) | pass | 139.24 ps |
 | LSB positive (ss) | pass | 225.30 ps |

@@ -83,9 +83,9 @@ At the grid centre (0.1 ns input transition, 0.01 pF load).
 
 | check | result | detail |
 |---|---|---|
-| function tt | pass | 144 samples against tall_tdc_vn.v at 3, 12 ns unit intervals, 1.2 V 25 C, within 10% of VDD |
+| function tt | pass | 144 samples against tall_tdc_vn.v (OUTS 48, OUTF 48, Q 48) at 3, 12 ns unit intervals, 1.2 V 25 C, within 10% of VDD |
 | liberty resim tt | pass | INS->OUTS at 0.05 ns, 0.02 pF: cell_rise 255.4 ps (table) vs 257.0 ps (fresh); cell_fall 244.4 ps (table) vs 247.4 ps (fresh) (10 %) |
-| function ss | pass | 144 samples against tall_tdc_vn.v at 3, 12 ns unit intervals, 1.08 V 125 C, within 10% of VDD |
+| function ss | pass | 144 samples against tall_tdc_vn.v (OUTS 48, OUTF 48, Q 48) at 3, 12 ns unit intervals, 1.08 V 125 C, within 10% of VDD |
 | liberty resim ss | pass | INS->OUTS at 0.05 ns, 0.02 pF: cell_rise 391.9 ps (table) vs 394.7 ps (fresh); cell_fall 376.3 ps (table) vs 382.5 ps (fresh) (10 %) |
 | LSB positive (tt) | pass | 31.51 ps |
 | LSB positive (ss) | pass | 46.58 ps |
