@@ -1,6 +1,8 @@
-"""Planted faults, made by code on a copy of a built layout, for tests that prove a check can fail."""
+"""Planted faults, made by code on a copy of a built layout, netlist or Verilog model, for tests that
+prove a check can fail."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -97,3 +99,34 @@ def move_layout(gds: Path, out: Path, dx: float, dy: float) -> Path:
     ly, top = _load(gds)
     top.transform(db.Trans(db.Vector(tech.um(dx), tech.um(dy))))
     return _save(ly, out)
+
+
+WRONG_OUTPUT = {"inverted": "~{}", "unknown": "1'bx"}     # how model_output makes its output wrong
+
+
+def model_output(model: Path, out: Path, module: str, inputs: list[str], outputs: list[str], wrong: str,
+                 how: str = "inverted") -> Path:
+    """A copy of the Verilog model `model` in which output `wrong` of `module` is wrong and every other
+    output right: the model's module renamed `<module>_right`, wrapped by a module `<module>` with the
+    same ports (and its parameter INIT passed on, when it has one) that passes each output through
+    but `wrong`: inverted ("inverted") or never known ("unknown", 1'bx). The copy's first lines say it
+    is a deliberate test bug."""
+    if wrong not in outputs or how not in WRONG_OUTPUT:
+        raise SilinkError(f"{model.name}: no way to make output {wrong!r} {how!r} (outputs {outputs})")
+    text, n = re.subn(rf"\bmodule\s+{re.escape(module)}\b", f"module {module}_right", model.read_text())
+    if n != 1:
+        raise SilinkError(f"{model.name}: {n} modules named {module}, not one")
+    has_init = re.search(r"\bparameter\s+INIT\b", text) is not None
+    ports = [f"input {p}" for p in inputs] + [f"output {p}" for p in outputs]
+    conns = ", ".join([f".{p}({p})" for p in inputs] + [f".{p}({p}_right)" for p in outputs])
+    wrap = [f"// A DELIBERATE TEST BUG: a damaged copy of {model.name} (a test input, never a product model);",
+            f"// output {wrong} is made {how}, every other output passes through.",
+            f"module {module}" + (" #(parameter INIT = 1'b0)" if has_init else "") + f" ({', '.join(ports)});",
+            f"  wire {', '.join(f'{p}_right' for p in outputs)};",
+            f"  {module}_right" + (" #(.INIT(INIT))" if has_init else "") + f" right ({conns});",
+            *[f"  assign {p} = {WRONG_OUTPUT[how].format(p + '_right') if p == wrong else p + '_right'};"
+              for p in outputs],
+            "endmodule", ""]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(wrap) + text)
+    return out

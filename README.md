@@ -144,7 +144,12 @@ can fail on a damaged copy: a Metal1 spacing cut to one grid step below the rule
 is 0.18), while the same pair cut to 0.180 um passes (both checked in one batched DRC run beside
 the intact cell, which stays clean), a removed gate contact (LVS), a cut tail node (LVS), a
 buffer with half its tail (swing), `cml_dffm` without its level shift (swing ratio and currents),
-a selector with select and data swapped (function), a LEF pin moved by one grid step, 0.005 um
+a selector with select and data swapped (function), each output of every cell with more than one
+(`tall_arb`, `tall_tdc_dl`, `tall_tdc_vn` at tt and ss, `cml_bbpd` at tt) wrong in a copy of its
+Verilog model while the others stay right, inverted (the function check fails with every sample of
+that output a mismatch and no other) and never known (it fails with no sample of that output
+compared), and the shared case `c-function-second-output`'s two models with a wrong second output
+(`tests/test_function.py`), a LEF pin moved by one grid step, 0.005 um
 (pin check), a LEF lacking a pin or with a word garbled (both LEF checks; "Input a check cannot
 read" below lists each check's unreadable-input tests), layouts moved off their origin by one grid step (both LEF checks, below), a kit cell copied under our name, and kit cells in each of the eight orientations (independence, below), `cml_buf`'s delay halved in a copy of
 `reports/cml.csv` (re-simulation); for the tall library (`tests/test_tall.py`): a ring gap of one
@@ -367,7 +372,7 @@ and the check passed.)
 | `guard-ring breaks`* | the layout (`signoff.ringqa`) | a ring the cell must carry (`TallCell.rings`) without a tap, a closed loop or a ring layer; an empty cell | `test_ringqa.RingQA` |
 | `device-less: devices`, `device-less: supplies`* | Magic's netlist (`tall_function.extracted_devices`) | no `.subckt` or `.ends`; a line it does not know | `test_tall.DevicelessExtraction` |
 | `independence` | the layouts (`signoff.independence`) | a missing cell, no shape on the three layers, another database unit, no kit cell | `test_kitcopy.Unreadable` |
-| the function gates; at the kit references* | ngspice data (`check_ngspice_run`); the model's samples (`check_vvp`*) | a cut or garbled sample row; a model giving only x compares nothing and fails `function samples` (before, at the kit references, it passed) | `test_toolruns.NgspiceRuns`, `IcarusRuns`; `test_gates.BoundaryCases` |
+| the function gates; at the kit references* | ngspice data (`check_ngspice_run`); the model's samples (`check_vvp`*) | a cut or garbled sample row; a model giving only x compares nothing and fails `function samples` (before, at the kit references, it passed), and so does a model giving only x on any one of its outputs (before issue "No planted fault on a cell's second output", the least was taken over the runs, not the outputs) | `test_toolruns.NgspiceRuns`, `IcarusRuns`; `test_gates.BoundaryCases`; `test_function` (a copy of each model with one output never known) |
 | every other bench gate (swing, I_ref, terminations, polarity, phase detector, oscillation, hysteresis, R_F, LSB, duty cycle, currents, tuning, re-simulation) | figures read from ngspice's data (`check_ngspice_run`) | a missing vector, a cut line, a run that stops short; a figure that is None or NaN fails every gate | `test_toolruns.NgspiceRuns`; `test_gates.UnreadableValues` (every gate, each argument) |
 | `unplaced instances`* | the block's DEF (`blocks.openroad.read_components`) | no COMPONENTS section, a count that differs from its entries, an entry it cannot parse; an instance of the design missing | `test_block.UnreadableBlockInput` |
 | `block connectivity`* | the routed Verilog (`blocks.merged.parse_verilog_netlist`), DEF, LEF | a statement that is neither a declaration nor an instance with named connections; no instance; a pin one side lacks | `test_block.UnreadableBlockInput` |
@@ -549,7 +554,9 @@ Each tall cell, in every build (`silink/flow/build.py`, `silink/characterize/tal
   the two Liberty files: ngspice on the extracted netlist, full-swing PWL inputs (50 ps edges),
   every output loaded by 10 fF, against the cell's Verilog model `silink/tall/cells/<cell>.v` in
   Icarus on the same events; each output compared just before every input event, within 10 % of
-  VDD of the model's rail, at unit intervals of 3 ns and 12 ns (a flip-flop's data changes half a
+  VDD of the model's rail, and every output compared at least once (the check fails on an output
+  the model leaves x throughout; its detail counts the samples and mismatches per output), at unit
+  intervals of 3 ns and 12 ns (a flip-flop's data changes half a
   period after the clock edge, clock-to-Q at ss is under 1 ns). The divider has no reset: its
   model takes the state the circuit powered up in (read before the first clock edge), every
   later sample is compared. Ties: DC operating point against the model's constant. The DCO's
@@ -634,7 +641,8 @@ XOR's B) 0.2 V lower; ideal sources have 15 ps edges (0-100 %).
 | DCO frequency, TDC LSB (`tall_dc.csv`) | rising VDD/2 crossings after 5 ns of a 30 ns run (EN low for 1 ns); the middle stage of three in a chain, rising and falling averaged (vernier: slow line minus fast line) | codes 0..7 at VBN 0.7 V, VBN 0.55 / 0.7 / 0.9 V at code 0; 50 ps edges | 10 fF; the neighbouring stages | VDD/2 |
 
 Further, per cell: the function checks (Verilog models in Icarus on the same events, samples just
-before every input event, at a 1 ns period and at the 8 ns period of the swing for CML cells; the selectors' function
+before every input event, at a 1 ns period and at the 8 ns period of the swing for CML cells, every
+output compared at least once in each run; the selectors' function
 pattern changes A, B and S one at a time), the phase detector's sign (data edges at 0.35 T and
 0.65 T), the merged DFF's branch currents, the R_F sweep of `cml_mux2fb` (schematic netlists) and
 `cml_c2c`'s duty cycle at 1 GHz, in `reports/cml_dc.csv`. Kit references are copied out of the kit
