@@ -204,9 +204,8 @@ class DamagedCopies(unittest.TestCase):
         ctx = bench.Context(dict(self.pex, cml_mux2=bad), self.dir / "mux_swap")
         r = cml_function.run(ctx, mux, "tt", mux.function_stimulus(cml_function.SLOW_PERIOD), "swapped")
         self.assertTrue(r.errors(), "the swapped selector still matched its model")
-        good = cml_function.run(bench.Context(self.pex, self.dir / "mux_good"), mux, "tt",
-                                mux.function_stimulus(cml_function.SLOW_PERIOD), "good")
-        self.assertEqual(good.errors(), [])
+        good = checks(self.res, "cml_mux2")["function tt"]      # the build's own run of the intact cell
+        self.assertTrue(good.passed, good.detail)
 
 
 if __name__ == "__main__":
