@@ -407,22 +407,29 @@ the cost, both measured here:
   the batch of them 41 (47 with system time), measured alone on an idle machine. The merged TDC block, with nothing else running beside it, is checked with the deck's
   tables on every core (`--mp` = cores).
 
-Measured, `.ci/run` on a fresh clone of main (at 1198b27), pinned to cores 0 and 1 with nothing
-else running on the machine (254 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
+Measured, `.ci/run` on a fresh clone of main (at bad7a87), pinned to cores 0 and 1 with nothing
+else running on the machine (259 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
 venv included; CPU is `make test`'s own count, user plus system, children included, from
 `build/ci_time.md`):
 
 | machine | command | wall | CPU |
 |---|---|---|---|
-| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1084 s (18 min 4 s) | 30 CPU-minutes |
+| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1430 s (23 min 50 s) | 40 CPU-minutes |
 
-Of it the shared build took 739 s (cells 494 s, the slowest `cml_bbpd` at 148 s of benches; the
-batched DRC 74 s beside them; kit references 36 s; block 65 s; the LEF placement and merge 2 s;
-the independent bench 131 s), the crash stand-in tests (`tests.test_toolruns.KitDrcCrashes`) 89 s,
-the stub block flow 46 s. The tests of the issue "A failed tall-cell measurement ends the build in a
-ValueError and writes nothing" take 3 s (`test_independent.FailedMeasurement`: the bench re-reads
-damaged copies, every deck already run by the shared build) and under 1 s
-(`test_library.FailedMeasurement`). The run before, at f685e1f (243 tests), took 1429 s and 39
+Of it the shared build took 953 s (cells 678 s, the slowest `cml_bbpd` at 210 s of benches; the
+batched DRC 110 s beside them; kit references 42 s; block 78 s; the LEF placement and merge 3 s;
+the independent bench 141 s), the crash stand-in tests (`tests.test_toolruns.KitDrcCrashes`) 107 s,
+the stub block flow 50 s. The tests of the issue "No planted fault on a cell's second output" take
+41 s (`test_function.TallOutputs`: 28 function checks of the tall cells with several outputs and 4
+of the shared case, each simulating its cell afresh) and 21 s (`test_function.CmlOutputs`: 4 of
+`cml_bbpd` at tt); `test_cml_set.DamagedCopies` no longer simulates the intact selector again. The
+run before, at 1198b27 (254 tests), took 1084 s and 30 CPU-minutes the same way; every stage ran
+slower in this one, those the issue did not touch too (the cells' LVS 119 s summed over cells against 92 s,
+the batched DRC 110 s against 83 s, `KitDrcCrashes` 107 s against 84 s), so the difference is the
+machine's speed more than the change. The tests of the issue "A failed tall-cell measurement ends
+the build in a ValueError and writes nothing" take 4 s (`test_independent.FailedMeasurement`: the
+bench re-reads damaged copies, every deck already run by the shared build) and under 1 s
+(`test_library.FailedMeasurement`). At f685e1f (243 tests) the run took 1429 s and 39
 CPU-minutes the same way (its cells' stage 571 s, the independent bench 182 s); the machine's speed
 varies between sessions, so the difference is not a measure of the change. At f685e1f the cells'
 stage ran faster than in the run before it (571 s against 753 s, code it did not change). At 28095f2 the same run took 1552 s and 44 CPU-minutes (188 tests).
