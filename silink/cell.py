@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import dataclasses
 import functools
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,6 +20,12 @@ from silink.kit import netlist
 from silink.layout.builder import CellBuilder
 
 PIN_KINDS = ("input", "output", "inout", "power", "ground")
+
+
+def has_init(model: Path) -> bool:
+    """A Verilog model with a parameter INIT: a cell without reset, given the state its circuit
+    powered up in (tall_function reads it; damage.model_output passes it on)."""
+    return re.search(r"\bparameter\s+INIT\b", model.read_text()) is not None
 
 
 @dataclass(frozen=True)

@@ -21,7 +21,7 @@ import numpy as np
 from silink.characterize import sim, stimuli
 from silink.characterize.bench import RATE_CORNERS, Measured, max_rate_ghz, over_corners
 from silink.characterize.cml_bench import swing_check
-from silink.characterize.stimuli import PS, Stimulus, by_output, model_samples, per_output, pwl, sample_times
+from silink.characterize.stimuli import PS, Stimulus, compared_text, model_samples, pwl, sample_times
 from silink.cml import levels
 from silink.kit import tech
 from silink.limits import gate, gates
@@ -256,9 +256,7 @@ def function_check(cell, corner: str, runs: list[Run]) -> Check:
     total = {o: sum(c.get(o, 0) for c in each) for o in outs}
     model = runs[0].model if runs and runs[0].model else cell.verilog_path().name
     at = " and ".join(f"{r.period / PS:.0f}" for r in runs)
-    wrong = f"; {len(errs)} mismatches ({per_output(by_output(outs, errs))}), first: {errs[0]}" if errs else ""
-    return gate.check_all(f"function {corner}", f"{sum(total.values())} samples against {model} ({per_output(total)}) "
-                          f"at {at} ps{wrong}",
+    return gate.check_all(f"function {corner}", compared_text(total, model, f"at {at} ps", errs),
                           (gates.MISMATCHES, (len(errs),)),
                           (gates.SAMPLES, (min((n for c in each for n in c.values()), default=0),)),
                           also=(gates.CML_LEVEL,))

@@ -140,12 +140,11 @@ def serializer(period: float, sel: str, first: str, second: str, n: int = 12) ->
     return Stimulus(events, stop=(n + 1) * period + 1e-12, period=period, skip=2 * period, samples=edges)
 
 
-def per_output(counts: dict[str, int]) -> str:
-    """"Q 48, QB 48": a count per output, in the cell's order (a function check's detail)."""
-    return ", ".join(f"{o} {k}" for o, k in counts.items())
-
-
-def by_output(outputs, errs: list[str]) -> dict[str, int]:
-    """A function check's mismatches (each "<output> at ...") counted per output."""
+def compared_text(samples: dict[str, int], model: str, where: str, errs: list[str]) -> str:
+    """A function check's detail: "96 samples against tall_arb.v (Q 48, QB 48) <where>", then, when a
+    sample is wrong, "; 48 mismatches (Q 0, QB 48), first: <the first>" (each mismatch "<output> at ...")."""
+    def each(counts: dict[str, int]) -> str:
+        return ", ".join(f"{o} {k}" for o, k in counts.items())
     named = [e.split(" ", 1)[0] for e in errs]
-    return {o: named.count(o) for o in outputs}
+    wrong = f"; {len(errs)} mismatches ({each({o: named.count(o) for o in samples})}), first: {errs[0]}" if errs else ""
+    return f"{sum(samples.values())} samples against {model} ({each(samples)}) {where}{wrong}"

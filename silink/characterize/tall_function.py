@@ -52,6 +52,7 @@ import numpy as np
 
 from silink.characterize import bench, boolean, nldm, nldm_decks, nldm_method, sim, stimuli
 from silink.characterize.bench import Context, Measured
+from silink.cell import has_init
 from silink.characterize.stimuli import PS
 from silink.errors import SilinkError
 from silink.kit import corners as kit_corners, tech
@@ -161,10 +162,6 @@ def char_spec(cell, area: float = 0.0) -> nldm_method.CharSpec:
 
 
 # --------------------------------------------------------------------------- Verilog side
-def _has_init(model: Path) -> bool:
-    return re.search(r"\bparameter\s+INIT\b", model.read_text()) is not None
-
-
 def verilog_expect(cell, ins: list[str], outs: list[str], stim: stimuli.Stimulus | None, samples: list[float],
                    workdir: Path, init: int | None = None, model: Path | None = None) -> dict[str, list[str]]:
     """The model's outputs 1 ps before each sample (Icarus), the inputs driven by `stim`'s events;
@@ -234,7 +231,7 @@ def function_run(ctx: Context, cell, spec, corner: str, period: float, tag: str,
     t = o["time"]
     samples = stimuli.sample_times(stim)
     init = None
-    if _has_init(model):
+    if has_init(model):
         t0 = min(te for ev in stim.events.values() for te, _ in ev if te > 0)
         v0 = float(np.interp(0.9 * t0, t, o[f"v(o_{spec.outputs[0].lower()})"]))
         if level_ok(v0, 1, vdd):
@@ -261,12 +258,9 @@ def function_verdict(cell, corner: str, samples: dict[str, int], errs: list[str]
     once (gates.SAMPLES, the least over the outputs). `samples`: output -> samples compared; `model`:
     the Verilog file's name (default `<cell>.v`)."""
     c = CORNERS[corner]
-    wrong = (f"; {len(errs)} mismatches ({stimuli.per_output(stimuli.by_output(samples, errs))}), first: {errs[0]}"
-             if errs else "")
-    return gate.check_all(f"function {corner}", f"{sum(samples.values())} samples against {model or cell.name + '.v'} "
-                          f"({stimuli.per_output(samples)}) at {', '.join(f'{p:g}' for p in PERIODS_NS)} ns unit "
-                          f"intervals, {c.vdd:g} V {c.temp:g} C, within {gates.TALL_LEVEL.high:.0%} of VDD"
-                          + wrong,
+    where = (f"at {', '.join(f'{p:g}' for p in PERIODS_NS)} ns unit intervals, {c.vdd:g} V {c.temp:g} C, "
+             f"within {gates.TALL_LEVEL.high:.0%} of VDD")
+    return gate.check_all(f"function {corner}", stimuli.compared_text(samples, model or cell.name + ".v", where, errs),
                           (gates.MISMATCHES, (len(errs),)), (gates.SAMPLES, (min(samples.values(), default=0),)),
                           also=(gates.TALL_LEVEL,))
 

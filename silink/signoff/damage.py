@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from silink.cell import has_init
 from silink.errors import SilinkError
 from silink.kit import tech
 from silink.layout.builder import Box
@@ -116,14 +117,14 @@ def model_output(model: Path, out: Path, module: str, inputs: list[str], outputs
     text, n = re.subn(rf"\bmodule\s+{re.escape(module)}\b", f"module {module}_right", model.read_text())
     if n != 1:
         raise SilinkError(f"{model.name}: {n} modules named {module}, not one")
-    has_init = re.search(r"\bparameter\s+INIT\b", text) is not None
+    init = has_init(model)
     ports = [f"input {p}" for p in inputs] + [f"output {p}" for p in outputs]
     conns = ", ".join([f".{p}({p})" for p in inputs] + [f".{p}({p}_right)" for p in outputs])
     wrap = [f"// A DELIBERATE TEST BUG: a damaged copy of {model.name} (a test input, never a product model);",
             f"// output {wrong} is made {how}, every other output passes through.",
-            f"module {module}" + (" #(parameter INIT = 1'b0)" if has_init else "") + f" ({', '.join(ports)});",
+            f"module {module}" + (" #(parameter INIT = 1'b0)" if init else "") + f" ({', '.join(ports)});",
             f"  wire {', '.join(f'{p}_right' for p in outputs)};",
-            f"  {module}_right" + (" #(.INIT(INIT))" if has_init else "") + f" right ({conns});",
+            f"  {module}_right" + (" #(.INIT(INIT))" if init else "") + f" right ({conns});",
             *[f"  assign {p} = {WRONG_OUTPUT[how].format(p + '_right') if p == wrong else p + '_right'};"
               for p in outputs],
             "endmodule", ""]
