@@ -73,11 +73,14 @@ def _ref_check(right: int, wrong: int):
                                        [_logic_run({"Z": right}, {"Z": wrong})])
 
 
-def _each_place(n: int, outs=("EARLY", "LATE"), runs: int = 2) -> list[list[cml_function.Run]]:
-    """The runs of a two-output cell with `n` samples compared on one output of one run and 10 on every
-    other: each output and each run in turn (a least taken over outputs and runs, in every order)."""
-    return [[_logic_run({o: (n if (o, k) == (out, at) else 10) for o in outs}) for k in range(runs)]
-            for out in outs for at in range(runs)]
+TWO = ("EARLY", "LATE")      # the outputs of a two-output CML cell (cml_bbpd)
+
+
+def _each_place(run_with) -> list[list[cml_function.Run]]:
+    """The two runs of a two-output cell, the case on one output of one run: `run_with(output)` makes
+    that run, `run_with(None)` the other; each output and each run in turn (a count taken over
+    outputs and runs, in every order)."""
+    return [[run_with(out if k == at else None) for k in range(2)] for out in TWO for at in range(2)]
 
 
 def _currents(order: str, a, b):
@@ -110,17 +113,15 @@ SITES = {
                                      + [tall_function.level_ok(vdd * (1 - f), 1, vdd) for vdd in (1.2, 1.08)],
     "function mismatches": lambda g, n: [
         *[cml_function.function_check(_cell("cml_bbpd"), "tt", runs)
-          for out in ("EARLY", "LATE") for runs in ([_logic_run({"EARLY": 10, "LATE": 10}, {out: n}),
-                                                     _logic_run({"EARLY": 10, "LATE": 10})],
-                                                    [_logic_run({"EARLY": 10, "LATE": 10}),
-                                                     _logic_run({"EARLY": 10, "LATE": 10}, {out: n})])],
+          for runs in _each_place(lambda out: _logic_run(dict.fromkeys(TWO, 10), {out: n} if out else {}))],
         *[tall_function.function_verdict(_cell("tall_arb"), "tt", {"Q": 10, "QB": 10}, [f"{out} at 1 ps"] * n)
           for out in ("Q", "QB")],
         _ref_check(10, n),
         tall_function.constant_verdict("tt", {"Y": (1.2, "1"), **{f"Z{k}": (0.6, "1") for k in range(n)}}),
         libraries.get("cml_bbpd").sign_check("data_early", "tt", 0.35, "LATE", {"LATE": 3, "EARLY": 0}, ["x"] * n)],
     "function samples": lambda g, n: [
-        *[cml_function.function_check(_cell("cml_bbpd"), "tt", runs) for runs in _each_place(n)],
+        *[cml_function.function_check(_cell("cml_bbpd"), "tt", runs)
+          for runs in _each_place(lambda out: _logic_run({o: n if o == out else 10 for o in TWO}))],
         tall_function.function_verdict(_cell("tall_arb"), "tt", {"Q": n, "QB": 10}, []),
         tall_function.function_verdict(_cell("tall_arb"), "tt", {"Q": 10, "QB": n}, []),
         _ref_check(n, 0)],
