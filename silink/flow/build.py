@@ -40,7 +40,7 @@ class Physical:
     lvs_outcome: str = ""
     pex: Path | None = None
     lef: str = ""
-    lvs_method: str = "kit LVS (run_lvs.py) of the cell against its schematic"
+    lvs_method: str = ""            # how the LVS verdict was made (cell_lvs)
     ring: list | None = None        # tall cells: guard-ring QA breaks (ringqa.ring_breaks)
     notes: list[str] = field(default_factory=list)   # a kit LVS run that took a retry (printed, not reported)
     seconds: dict[str, float] = field(default_factory=dict)
@@ -130,17 +130,31 @@ def lef_class(cell: Cell, b: CellBuilder) -> str:
     return f"CORE {sub}" if sub else "CORE"
 
 
-def wrapper_lvs(ph: Physical, workdir: Path) -> None:
-    """A device-less tall cell: kit LVS of `inverter | cell | inverter` with VDD/VSS named only on
-    the cell (array.lvs_wrapper); the kit LVS cannot compare an empty circuit."""
+def cell_lvs(ph: Physical, cdl: Path, run_dir: Path, gds: Path | None = None) -> tuple[kitlvs.LvsResult, str]:
+    """The LVS of a drawn cell as the build runs it, against the schematic `cdl` (the build's own,
+    ph.cdl, or a test's damaged copy) and the layout `gds` (default ph.gds): the schematic's .SUBCKT
+    ports in the cell's declared pin order (kitlvs.port_order_problem; the deck pairs ports by
+    name; when they are not, the verdict fails without a kit run), then the kit LVS of the cell or,
+    for a device-less tall cell, of its wrapper `inverter | cell | inverter` (array.lvs_wrapper; the
+    kit LVS cannot compare an empty circuit), whose schematic holds the cell's by position. Returns the verdict and how it was made."""
+    cell, gds = ph.cell, gds or ph.gds
+    wrapped = is_tall(cell) and not cell.sch.devices
+    kit_of = (f"a wrapper, {cell.name} abutted between two {WRAP_INV}, supply labels only on {cell.name}, against the "
+              f"two inverters' schematic and {cell.name}'s" if wrapped else "the cell against its schematic")
+    method = (("no devices: " if wrapped else "")
+              + f"its schematic's .SUBCKT ports in the cell's pin order, then kit LVS (run_lvs.py) of {kit_of}")
+    problem = kitlvs.port_order_problem(cdl.read_text(), cell.name, list(cell.pins))
+    if problem:
+        return kitlvs.LvsResult(False, f"{problem}; the kit LVS was not run"), method
+    if not wrapped:
+        return kitlvs.lvs(gds, cdl, cell.name, run_dir / "lvs"), method
     inv = libraries.get(WRAP_INV)()
-    iph = layout(inv, workdir / "inv")
-    gds, cdl, top = array.lvs_wrapper(ph.gds, ph.cell.name, iph.gds, inv.name, inv.sch.text, workdir)
-    lvs = kitlvs.lvs(gds, cdl, top, workdir / "lvs")
-    ph.lvs_pass, ph.lvs_outcome = lvs.passed, f"wrapper {WRAP_INV} | {ph.cell.name} | {WRAP_INV}: {lvs.outcome}"
-    ph.notes += [lvs.retried] if lvs.retried else []
-    ph.lvs_method = (f"no devices: kit LVS (run_lvs.py) of a wrapper, {ph.cell.name} abutted between two "
-                     f"{WRAP_INV}, supply labels only on {ph.cell.name}, against the two inverters' schematic")
+    iph = layout(inv, run_dir / "wrap" / "inv")
+    wgds, wcdl, top = array.lvs_wrapper(gds, cell.name, iph.gds, inv.name, inv.sch.text, run_dir / "wrap",
+                                        cdl.read_text(), list(cell.pins))
+    kit = kitlvs.lvs(wgds, wcdl, top, run_dir / "wrap" / "lvs")
+    kit.outcome = f"wrapper {WRAP_INV} | {cell.name} | {WRAP_INV}: {kit.outcome}"
+    return kit, method
 
 
 def drawn(cell: Cell, workdir: Path) -> Physical:
@@ -153,16 +167,13 @@ def drawn(cell: Cell, workdir: Path) -> Physical:
 
 
 def checked(ph: Physical) -> Physical:
-    """Kit LVS, extraction and (tall cells) guard-ring QA of a drawn cell; its kit DRC runs with the
-    library's (library_drc)."""
+    """LVS (cell_lvs), extraction and (tall cells) guard-ring QA of a drawn cell; its kit DRC runs
+    with the library's (library_drc)."""
     cell, workdir = ph.cell, ph.workdir
     t0 = time.monotonic()
-    if is_tall(cell) and not cell.sch.devices:
-        wrapper_lvs(ph, workdir / "lvs_wrap")
-    else:
-        lvs = kitlvs.lvs(ph.gds, ph.cdl, cell.name, workdir / "lvs")
-        ph.lvs_pass, ph.lvs_outcome = lvs.passed, lvs.outcome
-        ph.notes += [lvs.retried] if lvs.retried else []
+    lvs, ph.lvs_method = cell_lvs(ph, ph.cdl, workdir)
+    ph.lvs_pass, ph.lvs_outcome = lvs.passed, lvs.outcome
+    ph.notes += [lvs.retried] if lvs.retried else []
     t1 = time.monotonic()
     ph.pex = extraction.extract(ph.gds, cell.name, workdir / "pex", canonical=is_tall(cell))
     t2 = time.monotonic()

@@ -76,7 +76,7 @@ def cell_report(ph: build.Physical, m) -> str:
               f"- size {ph.builder.bbox.w:.2f} x {ph.builder.bbox.h:.2f} um, area {ph.area_um2:.2f} um2",
               f"- kit DRC (run_drc.py --no_density): {ph.drc.violations} violations"
               + (f" {ph.drc.by_rule}" if ph.drc.violations else ""),
-              f"- kit LVS (run_lvs.py): {ph.lvs_outcome}",
+              f"- LVS: {ph.lvs_method}: {ph.lvs_outcome}",
               f"- extraction: Magic, parasitic C (`ext2spice cthresh 0`); simulated with ngspice", "",
               "## Checks", "", "| check | result | detail |", "|---|---|---|"]
     lines += [f"| {k.name} | {'pass' if k.passed else 'FAIL'} | {k.detail} |" for k in m.checks]

@@ -76,6 +76,13 @@ def _join_continuations(text: str) -> list[str]:
     return lines
 
 
+def subckt_headers(text: str) -> list[tuple[str, list[str]]]:
+    """(name, ports) of every .SUBCKT line of a SPICE or CDL text, in order (continuation lines
+    joined, comments and `$` tails dropped, as `parse` reads them)."""
+    return [(t[1], t[2:]) for t in (line.split() for line in _join_continuations(text))
+            if t[0].lower() == ".subckt" and len(t) > 1]
+
+
 def parse(text: str) -> Subckt:
     """Parse one .SUBCKT of device-letter SPICE."""
     sub: Subckt | None = None

@@ -111,13 +111,15 @@ def tall_abutment(gds: dict[str, Path], order: list[str], out: Path, row_height:
     return out, seq
 
 
-def lvs_wrapper(cell_gds: Path, cell: str, inv_gds: Path, inv: str, inv_cdl: str, out_dir: Path
-                ) -> tuple[Path, Path, str]:
+def lvs_wrapper(cell_gds: Path, cell: str, inv_gds: Path, inv: str, inv_cdl: str, out_dir: Path,
+                cell_cdl: str, cell_pins: list[str]) -> tuple[Path, Path, str]:
     """A device-less cell between two inverters, for the kit LVS (which cannot compare an empty
     circuit): one flat GDS `inv | cell | inv` (abutted) in which the inverters' supply labels are
     removed and their signal labels renamed A1/Y1, A2/Y2, so that VDD and VSS are named only on
-    the cell under test; and the CDL of the two inverters on VDD/VSS. LVS passes only if the
-    cell's rails carry VDD and VSS from one inverter to the other and keep them apart.
+    the cell under test; and the CDL of the two inverters on VDD/VSS beside one instance of the
+    cell's own schematic `cell_cdl`, connected by position in the order of `cell_pins` (its pins
+    are the wrapper's supplies), so that whatever that schematic holds is compared too. LVS passes
+    only if the cell's rails carry VDD and VSS from one inverter to the other and keep them apart.
     Returns (gds, cdl, top cell name)."""
     top = f"lvs_{cell}"
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -163,7 +165,7 @@ def lvs_wrapper(cell_gds: Path, cell: str, inv_gds: Path, inv: str, inv_cdl: str
             if tok and tok[0][0] in "Mm":
                 nets = [{"A": f"A{k}", "Y": f"Y{k}"}.get(n, n) for n in tok[1:5]]
                 lines.append(" ".join([f"{tok[0]}_{k}", *nets, *tok[5:]]))
-    lines.append(f".ENDS {top}")
+    lines += [f"X{cell} {' '.join(cell_pins)} {cell}", f".ENDS {top}", cell_cdl.rstrip()]
     cdl = out_dir / f"{top}.cdl"
     cdl.write_text("\n".join(lines) + "\n")
     return gds, cdl, top

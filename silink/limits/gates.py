@@ -21,9 +21,16 @@ DRC = none_allowed("kit DRC", "violations of the kit DRC (run_drc.py --no_densit
                    "build.physical_checks, build.drc_check (both abutment arrays), output.block_checks",
                    boundary="a Metal1 spacing cut to 0.175 um fails (M1.b), 0.180 um passes, in one batched "
                             "run beside the intact cell (tests/test_library.py)")
-LVS = Verdict(key="kit LVS", judges="the kit LVS (run_lvs.py) says the layout matches its schematic",
-              unit="-", where="build.physical_checks (cells, device-less cells' wrapper), output.block_checks, the lvs "
-                    "column of reports/cml.csv and tall.csv")
+LVS = Verdict(key="kit LVS", judges="the kit LVS (run_lvs.py) says the layout matches its schematic (it compares "
+              "MOS W and L, resistor W and L, MIM area and perimeter exactly, and pairs ports by name); for a cell, "
+              "also its schematic's .SUBCKT ports in the cell's declared pin order (kitlvs.port_order_problem), "
+              "the order a positional instance connects by", unit="-",
+              where="build.cell_lvs, build.physical_checks (cells, device-less cells' wrapper), output.block_checks, "
+                    "the lvs column of reports/cml.csv and tall.csv",
+              boundary="on every cell of both libraries, a copy of its schematic with its first two ports swapped "
+                       "in the .SUBCKT line fails, and one with the W, then the L, of the first device of each "
+                       "model one grid step (0.005 um) above, and on one cell per model below, fails "
+                       "(tests/test_lvs.py); the shared case c-lvs-only-faults fails")
 RING = none_allowed("guard-ring breaks", "breaks of a tall cell's ptap/ntap rings (ringqa.ring_breaks)",
                     "build.physical_checks, the ringqa column of reports/tall.csv",
                     boundary="a ring gap of one grid step (0.005 um) is reported (tests/test_ringqa.py)")

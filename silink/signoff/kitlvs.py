@@ -1,6 +1,11 @@
 """The kit's LVS (`run_lvs.py`), run and judged complete: the outcome is read from the log, and
 only after the run was judged complete. A run that did not complete is retried once in a fresh
 run folder (`LvsResult.retried`).
+
+The deck pairs a cell's ports with the layout's pins by name, so it cannot see a schematic whose
+.SUBCKT line lists the ports in another order than every positional instance of the cell uses
+(a bench, a block netlist, a user's SPICE or CDL). The project's LVS of a cell therefore also
+checks that order against the cell's declared pins (`port_order_problem`).
 """
 from __future__ import annotations
 
@@ -9,7 +14,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from silink.kit import tech
+from silink.kit import netlist, tech
 from silink.signoff.kitdrc import KLAYOUT_FATAL
 from silink.signoff.toolrun import (TIMEOUT_S, exit_problems, fatal_lines, kit_script, raise_problems, run_tool,
                                     with_retry)
@@ -86,3 +91,27 @@ def lvs(gds: Path, cdl: Path, top: str, run_dir: Path, run_mode: str | None = No
     res, note = with_retry(f"kit LVS of {top}", run_dir, once)
     res.retried = note
     return res
+
+
+# =========================================================================== port order
+def port_order_problem(schematic: str, top: str, pins: list[str]) -> str:
+    """What is wrong with the .SUBCKT line of `top` in the schematic text, against the cell's
+    declared pins in their order (the order a positional instance connects by); '' when it is
+    defined once with exactly those ports in that order. Names compare as SPICE does, in any case."""
+    found = [ports for name, ports in netlist.subckt_headers(schematic) if name.upper() == top.upper()]
+    if len(found) != 1:
+        return f"the schematic defines .SUBCKT {top} {len(found)} times, not once"
+    got, want = [p.upper() for p in found[0]], [p.upper() for p in pins]
+    if got == want:
+        return ""
+    if sorted(got) != sorted(want):
+        missing, extra = sorted(set(want) - set(got)), sorted(set(got) - set(want))
+        dup = sorted({p for p in got if got.count(p) > 1})
+        parts = ([f"lacks {' '.join(missing)}"] if missing else []) + ([f"has {' '.join(extra)} too"] if extra else [])
+        parts += [f"lists {' '.join(dup)} twice"] if dup else []
+        return f"the schematic's .SUBCKT {top} ({' '.join(found[0])}) {', '.join(parts)}, against the cell's pins"
+    moved = [f"{g} where the cell has {w}" for g, w in zip(found[0], pins) if g.upper() != w.upper()]
+    return (f"the schematic's .SUBCKT {top} lists its ports out of the cell's pin order "
+            f"({' '.join(found[0])} against {' '.join(pins)}: {', '.join(moved)}); a positional instance "
+            f"would connect them crossed, which the kit deck cannot see (it pairs ports by name)")
+

@@ -21,7 +21,7 @@ Regenerate: `make` (all cells) or `python -m silink build cml_term100`.
 
 - size 7.24 x 16.13 um, area 116.78 um2
 - kit DRC (run_drc.py --no_density): 0 violations
-- kit LVS (run_lvs.py): Comparison mode: PASS (netlists match).
+- LVS: its schematic's .SUBCKT ports in the cell's pin order, then kit LVS (run_lvs.py) of the cell against its schematic: Comparison mode: PASS (netlists match).
 - extraction: Magic, parasitic C (`ext2spice cthresh 0`); simulated with ngspice
 
 ## Checks

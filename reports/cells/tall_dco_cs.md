@@ -53,7 +53,7 @@ Rails, NWell, reserved Metal3 tracks (and, in cells that carry them, the tap rin
 
 - size 24.00 x 6.30 um (50 sites), area 151.20 um2; LEF CLASS CORE
 - kit DRC (run_drc.py --no_density): 0 violations
-- LVS: kit LVS (run_lvs.py) of the cell against its schematic: Comparison mode: PASS (netlists match).
+- LVS: its schematic's .SUBCKT ports in the cell's pin order, then kit LVS (run_lvs.py) of the cell against its schematic: Comparison mode: PASS (netlists match).
 - guard-ring QA (silink.signoff.ringqa): no breaks
 - extraction: Magic, parasitic C (`ext2spice cthresh 0`), capacitors sorted; simulated with ngspice
 

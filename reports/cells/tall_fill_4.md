@@ -18,7 +18,7 @@ Rails, NWell, reserved Metal3 tracks (and, in cells that carry them, the tap rin
 
 - size 1.92 x 6.30 um (4 sites), area 12.10 um2; LEF CLASS CORE SPACER
 - kit DRC (run_drc.py --no_density): 0 violations
-- LVS: no devices: kit LVS (run_lvs.py) of a wrapper, tall_fill_4 abutted between two tall_inv_1, supply labels only on tall_fill_4, against the two inverters' schematic: wrapper tall_inv_1 | tall_fill_4 | tall_inv_1: Comparison mode: PASS (netlists match).
+- LVS: no devices: its schematic's .SUBCKT ports in the cell's pin order, then kit LVS (run_lvs.py) of a wrapper, tall_fill_4 abutted between two tall_inv_1, supply labels only on tall_fill_4, against the two inverters' schematic and tall_fill_4's: wrapper tall_inv_1 | tall_fill_4 | tall_inv_1: Comparison mode: PASS (netlists match).
 - guard-ring QA (silink.signoff.ringqa): no breaks
 - extraction: Magic, parasitic C (`ext2spice cthresh 0`), capacitors sorted (nothing to simulate)
 
