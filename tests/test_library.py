@@ -16,7 +16,7 @@ from silink.cml.cells.cml_buf import CmlBuf
 from silink.flow import build
 from silink.errors import SilinkError
 from silink.kit import tech
-from silink.signoff import damage, extraction, independence, kitdrc, kitlvs
+from silink.signoff import damage, extraction, independence, kitdrc
 from silink.signoff.toolrun import ToolError
 from silink.tall import row
 from silink.views import abstract, csv_tables
@@ -138,7 +138,7 @@ class PlantedFaults(unittest.TestCase):
         gate = self.buf.builder.devices["M1"].term("G")
         bad = self.dir / "cml_buf_nocont.gds"
         self.assertEqual(damage.remove_shapes(self.buf.gds, bad, "Cont", [gate.grow(0.05)], 1), 1)
-        ok, outcome = kitlvs.lvs(bad, self.buf.cdl, "cml_buf", self.dir / "lvs_cont")
+        ok, outcome = build.cell_lvs(self.buf, self.buf.cdl, self.dir / "lvs_cont", gds=bad)[0]
         self.assertFalse(ok, outcome)
         self.assertIn("FAIL", outcome)
 
@@ -147,7 +147,7 @@ class PlantedFaults(unittest.TestCase):
         cols = self.buf.builder.devices["M7"].terms["S"]
         bad = self.dir / "cml_buf_tailcut.gds"
         self.assertGreater(damage.remove_shapes(self.buf.gds, bad, "Via1", [c.grow(0.1) for c in cols]), 0)
-        ok, outcome = kitlvs.lvs(bad, self.buf.cdl, "cml_buf", self.dir / "lvs_tail")
+        ok, outcome = build.cell_lvs(self.buf, self.buf.cdl, self.dir / "lvs_tail", gds=bad)[0]
         self.assertFalse(ok, outcome)
         self.assertIn("FAIL", outcome)
 

@@ -18,7 +18,7 @@ from silink.flow import build
 from silink.kit import corners, tech
 from silink.layout import array
 from silink.layout.builder import Box
-from silink.signoff import damage, extraction, kitlvs, ringqa
+from silink.signoff import damage, extraction, ringqa
 from silink.tall import row
 from silink.views import liberty
 
@@ -164,10 +164,9 @@ class TallLibrary(unittest.TestCase):
         # the fill's VDD rail (Metal1 along its top edge) removed
         self.assertEqual(damage.remove_shapes(ph.gds, bad, "Metal1",
                                               [Box(-0.1, row.HEIGHT - 0.3, ph.builder.bbox.w + 0.1, row.HEIGHT + 0.3)]), 1)
-        inv = self.res.phys[build.WRAP_INV]
-        gds, cdl, top = array.lvs_wrapper(bad, n, inv.gds, inv.cell.name, inv.cell.sch.text, self.dir / "wrap_cut")
-        ok, outcome = kitlvs.lvs(gds, cdl, top, self.dir / "wrap_cut" / "lvs")
+        ok, outcome = build.cell_lvs(ph, ph.cdl, self.dir / "wrap_cut", gds=bad)[0]
         self.assertFalse(ok, outcome)
+        self.assertIn("wrapper", outcome)
 
     def test_abutment_array_is_drc_clean(self):
         self.assertIsNotNone(self.res.tall_abutment)

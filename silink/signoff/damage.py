@@ -10,6 +10,7 @@ import klayout.db as db
 from silink.cell import has_init
 from silink.errors import SilinkError
 from silink.kit import tech
+from silink.kit.netlist import value
 from silink.layout.builder import Box
 
 
@@ -131,3 +132,65 @@ def model_output(model: Path, out: Path, module: str, inputs: list[str], outputs
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(wrap) + text)
     return out
+
+
+def _schematic_copy(cdl: Path, out: Path, what: str, index: int, line: str) -> Path:
+    """`cdl` with line `index` replaced by `line`, headed by two comment lines saying it is a
+    deliberate test bug and what was changed."""
+    lines = cdl.read_text().splitlines()
+    lines[index] = line
+    head = [f"* A DELIBERATE TEST BUG: a damaged copy of {cdl.name} (a test input, never a product schematic);",
+            f"* {what}."]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(head + lines) + "\n")
+    return out
+
+
+def schematic_ports_swapped(cdl: Path, out: Path, cell: str, a: str, b: str) -> Path:
+    """A copy of a schematic (CDL) with ports `a` and `b` exchanged in the .SUBCKT line of `cell`
+    only, its body unchanged: the ports keep their nets, only their order changes, which is what a
+    positional instance of the cell connects by."""
+    lines = cdl.read_text().splitlines()
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if len(tok) > 1 and tok[0].lower() == ".subckt" and tok[1].lower() == cell.lower():
+            if tok.count(a) != 1 or tok.count(b) != 1 or a == b:
+                raise SilinkError(f"{cdl.name}: the .SUBCKT {cell} line does not list {a} and {b} once each: '{line}'")
+            swap = {a: b, b: a}
+            return _schematic_copy(cdl, out, f"ports {a} and {b} swapped in the .SUBCKT {cell} line", i,
+                                   " ".join(tok[:2] + [swap.get(t, t) for t in tok[2:]]))
+    raise SilinkError(f"{cdl.name}: no .SUBCKT {cell} line")
+
+
+def schematic_device_stepped(cdl: Path, out: Path, device: str, key: str, step_um: float) -> Path:
+    """A copy of a schematic (CDL) with one size `key` (w or l) of one device changed by `step_um`
+    (a grid step above or below), every other line unchanged."""
+    lines = cdl.read_text().splitlines()
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if tok and tok[0] == device:
+            found = [k for k, t in enumerate(tok) if t.lower().startswith(f"{key.lower()}=")]
+            if len(found) != 1:
+                raise SilinkError(f"{cdl.name}: device {device} has {len(found)} '{key}=' values, not one: '{line}'")
+            old = value(tok[found[0]].split("=", 1)[1]) * 1e6
+            new = round(old + step_um, 6)
+            if new <= 0:
+                raise SilinkError(f"{cdl.name}: {device} {key} {old:g} um cannot be stepped by {step_um:+g} um")
+            tok[found[0]] = f"{key}={new:g}u"
+            return _schematic_copy(cdl, out, f"{device}'s {key} {old:g}u -> {new:g}u ({step_um * 1e3:+g} nm)", i,
+                                   " ".join(tok))
+    raise SilinkError(f"{cdl.name}: no device {device}")
+
+
+def schematic_line_added(cdl: Path, out: Path, cell: str, line: str) -> Path:
+    """A copy of a schematic (CDL) with one more line (a device) in subcircuit `cell`, just before
+    its .ENDS: what a device drawn into the schematic but not the layout is."""
+    lines = cdl.read_text().splitlines()
+    inside = False
+    for i, text in enumerate(lines):
+        tok = text.split()
+        if len(tok) > 1 and tok[0].lower() == ".subckt" and tok[1].lower() == cell.lower():
+            inside = True
+        elif inside and tok and tok[0].lower() == ".ends":
+            return _schematic_copy(cdl, out, f"'{line}' added to {cell}", i, f"{line}\n{text}")
+    raise SilinkError(f"{cdl.name}: no .SUBCKT {cell} ... .ENDS")
