@@ -142,7 +142,8 @@ reference's bench error stopped the build; nothing was written.)
 runs), checks that the committed LEF and reports equal the regenerated ones, and proves each check
 can fail on a damaged copy: a Metal1 spacing cut to one grid step below the rule, 0.175 um (M1.b
 is 0.18), while the same pair cut to 0.180 um passes (both checked in one batched DRC run beside
-the intact cell, which stays clean), a removed gate contact (LVS), a cut tail node (LVS), a
+the intact cell, which stays clean), a removed gate contact (LVS), a cut tail node (LVS), a fixed
+list of schematic faults on every cell of both libraries (LVS, see "LVS of a cell" below), a
 buffer with half its tail (swing), `cml_dffm` without its level shift (swing ratio and currents),
 a selector with select and data swapped (function), each output of every cell with more than one
 (`tall_arb`, `tall_tdc_dl`, `tall_tdc_vn` at tt and ss, `cml_bbpd` at tt) wrong in a copy of its
@@ -259,6 +260,48 @@ square's share of the union, `tests/test_kitcopy.py`). Our cells' fractions lie 
 (`cml_term50` against sg13g2_sdfrbpq_1 in R90) and 0.913 (`reports/independence.csv` as regenerated
 at 7f87767 from the layouts of `python3 -m silink build --jobs 6`, 8 cores).
 
+### LVS of a cell
+
+The kit's deck (`run_lvs.py`, default options, as the build runs it) compares each MOS's W and L,
+each resistor's W and L and each MIM capacitor's area and perimeter exactly: in a scratch run of
+`run_lvs.py` on the layouts of `python3 -m silink build --jobs 6` at c50098d (8 cores), each of 14
+copies of a schematic with one such value changed failed, from 5 nm down to 0.1 nm (`cml_buf`'s M1
+at W 8.0001 um, RL1 at W 1.5001 um), on `cml_buf`'s M1 and RL1, `cml_term50`'s R1, `tall_dco_cs`'s
+C0b and `tall_inv_1`'s MN and MP. It does not compare a MOS's finger count: `cml_buf`'s M1 at
+`ng=1` instead of 2, the same total W, passed. And it pairs the schematic's ports with the layout's pins
+by name, so a schematic whose `.SUBCKT` line lists the ports in another order passes it, although
+every positional instance of the cell (a bench's `X` line, the block's netlist, a user's SPICE or
+CDL) would connect them crossed.
+
+The LVS the build runs on a cell (`build.cell_lvs`) therefore first reads the schematic's `.SUBCKT`
+line and compares it with the cell's declared pins in their order (`Cell.pins`;
+`signoff/kitlvs.port_order_problem`): the cell defined once, with exactly those ports in that order
+(names in any case, continuation lines read). Otherwise the cell's LVS fails, naming each port out
+of place, a port missing, added or listed twice, and the kit deck is not run. Then the kit deck
+runs on the cell, or on a device-less cell's wrapper (below), whose schematic now holds the cell's
+own by position.
+
+`tests/test_lvs.py` plants a fixed list of faults in copies of the schematics (`signoff/damage`:
+each copy's first lines say it is a deliberate test bug) and runs each through `build.cell_lvs` on
+the shared build's layouts, for every cell of both libraries (27): the first two ports swapped in
+the `.SUBCKT` line only (27, each failing by the port order); the W, then the L, of the first
+device of each model a cell holds one grid step (0.005 um) longer (90, each failing by the deck);
+on the first cell holding each model (`cml_buf`'s M1 and RL1, `cml_term100`'s R1, `cml_c2c`'s MP1,
+`tall_dco_cs`'s C0b) the same one grid step shorter (10); a device added to each device-less cell's
+schematic (4, failing by the wrapper). The intact schematic of every cell passes (the build's own
+LVS), so the one changed item is what fails. `PortOrder` swaps every pair of ports of every cell
+in the port-order check alone and gives it the schematics above that it must refuse. The shared
+case `c-lvs-only-faults` (its `README.md` in `tests/fixtures/`): `cml_buf`'s schematic with INP and
+INN swapped in the `.SUBCKT` line, M1's W 8.005 um, RL1's L 4.605 um; each differs from the
+schematic the build writes in that one line and fails, and the kit deck alone passes the swap.
+(Until the issue "No fault that only LVS can catch is planted, and a port swap in a cell's .SUBCKT
+line passes LVS" the swap passed the build's LVS, and no test planted a W or L step or a port
+swap.)
+
+What the LVS does not decide: a schematic with another finger count and the same total W passes
+(above); the cells' layouts are generated from their schematics' fingers, so the two agree by
+construction, but a hand-edited schematic is not checked for it.
+
 ## Gates
 
 Every pass/fail decision of a check is made by a gate registered in `silink/limits/gates.py`: what it
@@ -368,7 +411,7 @@ and the check passed.)
 | gate | input and its reader | refused | test |
 |---|---|---|---|
 | `LEF pins`* | the LEF (`views.lef_text`); the layout's labelled pins (`layout.builder.layout_pins`) | a statement it does not know or cannot parse; a pin of the cell missing, a pin of no port, a pin without a RECT; placed: a pin OpenROAD did not place | `test_views.UnreadableLef`, `LefReader` |
-| `kit DRC`, `kit LVS` | the decks' reports and logs (`kitdrc`, `kitlvs`) | see "Tool runs that must finish" | `test_toolruns.KitDrcCrashes`, `KitDrcJudge`, `KitLvsRuns` |
+| `kit DRC`, `kit LVS` | the decks' reports and logs (`kitdrc`, `kitlvs`); a cell's schematic's `.SUBCKT` line (`kitlvs.port_order_problem`) | see "Tool runs that must finish"; the cell not defined, defined twice, a port missing, added, renamed or listed twice, the ports out of order | `test_toolruns.KitDrcCrashes`, `KitDrcJudge`, `KitLvsRuns`; `test_lvs.PortOrder` |
 | `guard-ring breaks`* | the layout (`signoff.ringqa`) | a ring the cell must carry (`TallCell.rings`) without a tap, a closed loop or a ring layer; an empty cell | `test_ringqa.RingQA` |
 | `device-less: devices`, `device-less: supplies`* | Magic's netlist (`tall_function.extracted_devices`) | no `.subckt` or `.ends`; a line it does not know | `test_tall.DevicelessExtraction` |
 | `independence` | the layouts (`signoff.independence`) | a missing cell, no shape on the three layers, another database unit, no kit cell | `test_kitcopy.Unreadable` |
@@ -551,7 +594,8 @@ cell of the library (`silink/tall/cells/__init__.py` scans the package; order: c
 
 Each tall cell, in every build (`silink/flow/build.py`, `silink/characterize/tall_function.py`, `silink/flow/output.py`):
 
-- generated layout, kit DRC (zero violations), kit LVS against the hand-written schematic, Magic
+- generated layout, kit DRC (zero violations), LVS against the hand-written schematic (its port
+  order, then the kit deck: "LVS of a cell" above), Magic
   extraction (parasitic C; the capacitor lines sorted, because Magic writes them in a different
   order from run to run and the simulator's sums then move in the 10th digit);
 - guard-ring QA (`silink/signoff/ringqa.py`): every break of a ptap/ntap ring (gap, unstrapped side, device
@@ -591,8 +635,11 @@ measurement failed has `function` FAIL and every figure empty (its `vdd_v` and `
 (it says "netlists do not match"). Their LVS is the kit LVS of a wrapper: the cell abutted between
 two `tall_inv_1`, flattened into one GDS in which the inverters' VDD/VSS labels are removed (and
 their A/Y labels renamed A1/Y1, A2/Y2), so that VDD and VSS are named only on the cell under test,
-against the schematic of the two inverters on VDD/VSS. It passes only if the cell's rails carry
-both supplies from one inverter to the other and keep them apart (a cut rail fails: tested). They
+against the schematic of the two inverters on VDD/VSS beside an instance of the cell's own
+schematic, connected by its declared pins. It passes only if the cell's rails carry both supplies
+from one inverter to the other and keep them apart (a cut rail fails: tested), and only if the
+cell's schematic holds nothing the layout lacks (a device added to it fails: tested); the order of
+its two ports is checked as every cell's is. They
 have nothing to simulate: the recorded check is that their extraction holds no device and VDD and
 VSS are separate nets in it (read strictly: its `.subckt` and `.ends` required; every element line but
 Magic's parasitic capacitors `C<n> a b <value>` is a device; a line it does not know is an error).
