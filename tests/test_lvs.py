@@ -7,8 +7,8 @@ against the shared build's layouts (tests/support.py).
   step above; and, on the first cell holding each model, the same two one grid step below; a
   device-less cell's schematic with a device added (its wrapper's schematic holds the cell's).
   Each must fail, the W and L faults and the added device by the kit deck (which compares W and L
-  exactly), the port swap by the port-order check (the deck pairs ports by name). The intact schematic of each cell passes (the
-  build's own LVS), so the one changed item is what fails.
+  exactly), the port swap by the port-order check (the deck pairs ports by name). The intact
+  schematic of each cell passes (the build's own LVS), so the one changed item is what fails.
 - The port-order check alone (no LVS run) on every pair of ports of every cell, and on schematics
   it cannot accept: a port missing, added or listed twice, the cell defined twice or not at all.
 - The shared case c-lvs-only-faults (tests/fixtures, copied from ../shared/cases): cml_buf's
@@ -79,7 +79,8 @@ class LvsOnlyFaults(unittest.TestCase):
         plan = faults()
         self.assertEqual({n for n, _ in plan}, set(libraries.CELLS), "a cell without its faults")
         models = {d.model for c in libraries.CELLS.values() for d in c().sch.devices}
-        below = {self.res.phys[n].cell.sch.device(f[1]).model for (n, _), f in plan.items() if f[0] == "size" and f[3] < 0}
+        below = {self.res.phys[n].cell.sch.device(f[1]).model
+                 for (n, _), f in plan.items() if f[0] == "size" and f[3] < 0}
         self.assertEqual(below, models, "a model without its below-side faults")
         copies = {}
         for (name, fault), f in plan.items():
@@ -145,7 +146,8 @@ class PortOrder(unittest.TestCase):
                 with self.subTest(cell=name, pair=(pins[i], pins[j])):
                     got = kitlvs.port_order_problem(text.replace(head, f".SUBCKT {name} {' '.join(order)}"), name, pins)
                     self.assertIn(ORDER, got)
-                    self.assertIn(f"{pins[j]} where the cell has {pins[i]}, {pins[i]} where the cell has {pins[j]}", got)
+                    a, b = pins[i], pins[j]
+                    self.assertIn(f"{b} where the cell has {a}, {a} where the cell has {b}", got)
 
     def test_schematics_it_cannot_accept_fail(self):
         pins = ["INP", "INN", "OUTP", "OUTN", "VBN", "VDD", "VSS"]

@@ -136,7 +136,8 @@ def cell_lvs(ph: Physical, cdl: Path, run_dir: Path, gds: Path | None = None) ->
     ports in the cell's declared pin order (kitlvs.port_order_problem; the deck pairs ports by
     name; when they are not, the verdict fails without a kit run), then the kit LVS of the cell or,
     for a device-less tall cell, of its wrapper `inverter | cell | inverter` (array.lvs_wrapper; the
-    kit LVS cannot compare an empty circuit), whose schematic holds the cell's by position. Returns the verdict and how it was made."""
+    kit LVS cannot compare an empty circuit), whose schematic holds the cell's by position.
+    Returns the verdict and how it was made."""
     cell, gds = ph.cell, gds or ph.gds
     wrapped = is_tall(cell) and not cell.sch.devices
     kit_of = (f"a wrapper, {cell.name} abutted between two {WRAP_INV}, supply labels only on {cell.name}, against the "

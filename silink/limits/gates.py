@@ -29,8 +29,9 @@ LVS = Verdict(key="kit LVS", judges="the kit LVS (run_lvs.py) says the layout ma
                     "the lvs column of reports/cml.csv and tall.csv",
               boundary="on every cell of both libraries, a copy of its schematic with its first two ports swapped "
                        "in the .SUBCKT line fails, and one with the W, then the L, of the first device of each "
-                       "model one grid step (0.005 um) above, and on one cell per model below, fails "
-                       "(tests/test_lvs.py); the shared case c-lvs-only-faults fails")
+                       "model one grid step (0.005 um) above, and on one cell per model below, fails; so does "
+                       "a device-less cell's with a device added (tests/test_lvs.py); the shared case "
+                       "c-lvs-only-faults fails")
 RING = none_allowed("guard-ring breaks", "breaks of a tall cell's ptap/ntap rings (ringqa.ring_breaks)",
                     "build.physical_checks, the ringqa column of reports/tall.csv",
                     boundary="a ring gap of one grid step (0.005 um) is reported (tests/test_ringqa.py)")

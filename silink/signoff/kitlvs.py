@@ -114,4 +114,3 @@ def port_order_problem(schematic: str, top: str, pins: list[str]) -> str:
     return (f"the schematic's .SUBCKT {top} lists its ports out of the cell's pin order "
             f"({' '.join(found[0])} against {' '.join(pins)}: {', '.join(moved)}); a positional instance "
             f"would connect them crossed, which the kit deck cannot see (it pairs ports by name)")
-
