@@ -450,18 +450,25 @@ the cost, both measured here:
   the batch of them 41 (47 with system time), measured alone on an idle machine. The merged TDC block, with nothing else running beside it, is checked with the deck's
   tables on every core (`--mp` = cores).
 
-Measured, `.ci/run` on a fresh clone of main (at bad7a87), pinned to cores 0 and 1 with nothing
-else running on the machine (259 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
+Measured, `.ci/run` on a fresh clone of main (at df7c2b3), pinned to cores 0 and 1 with nothing
+else running on the machine (263 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
 venv included; CPU is `make test`'s own count, user plus system, children included, from
 `build/ci_time.md`):
 
 | machine | command | wall | CPU |
 |---|---|---|---|
-| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1430 s (23 min 50 s) | 40 CPU-minutes |
+| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1530 s (25 min 30 s) | 43 CPU-minutes |
 
-Of it the shared build took 953 s (cells 678 s, the slowest `cml_bbpd` at 210 s of benches; the
-batched DRC 110 s beside them; kit references 42 s; block 78 s; the LEF placement and merge 3 s;
-the independent bench 141 s), the crash stand-in tests (`tests.test_toolruns.KitDrcCrashes`) 107 s,
+Of it the shared build took 841 s (cells 567 s, the slowest `cml_bbpd` at 174 s of benches, the
+cells' LVS 109 s summed over cells; the batched DRC 100 s beside them; kit references 39 s; block
+73 s; the LEF placement and merge 2 s; the independent bench 149 s), the crash stand-in tests
+(`tests.test_toolruns.KitDrcCrashes`) 116 s, the stub block flow 49 s. The tests of the issue "No
+fault that only LVS can catch is planted, and a port swap in a cell's .SUBCKT line passes LVS"
+take 201 s (`test_lvs.LvsOnlyFaults`: 100 kit LVS runs of the W and L faults, 4 of the device-less
+cells' wrappers, 2 of the shared case and 1 of the kit deck alone; the 27 port swaps fail before
+any kit run) and under 1 s (`test_lvs.PortOrder`): the run before, at c50098d (259 tests), took
+1350 s and 38 CPU-minutes the same way. At bad7a87 (259 tests) it took 1430 s and 40 CPU-minutes;
+of it the shared build took 953 s, KitDrcCrashes 107 s,
 the stub block flow 50 s. The tests of the issue "No planted fault on a cell's second output" take
 41 s (`test_function.TallOutputs`: 28 function checks of the tall cells with several outputs and 4
 of the shared case, each simulating its cell afresh) and 21 s (`test_function.CmlOutputs`: 4 of
@@ -785,7 +792,7 @@ either).
 | `layout/` | shared layout: `builder` (klayout.db placement, vias, tap rings, pins, prBoundary), `stack` (rows of devices with Metal3 track channels, routed from the schematic's nets), `array` (abutment arrays, the device-less cells' LVS wrapper) |
 | `cell.py` | what a cell is: typed parameters, a hand-written schematic, a layout recipe, a spec, its Verilog model beside its module |
 | `limits/` | every pass/fail limit: `gate` (the kinds of gate and the `Check` they make), `gates` (every gate; see Gates) |
-| `signoff/` | the kit's decks and the judging of every tool run: `toolrun` (the one place that says a run completed), `kitdrc` (also batched), `kitlvs`, `extraction` (Magic), `ringqa` (guard-ring QA; `python -m silink.signoff.ringqa GDS CELL [--tapless]`), `independence` (XOR against the kit's cells), `placement` (the LEF views placed by OpenROAD and merged by OpenROAD-flow-scripts), `damage` (planted faults for the tests), `data/` (the kit's DRC categories) |
+| `signoff/` | the kit's decks and the judging of every tool run: `toolrun` (the one place that says a run completed), `kitdrc` (also batched), `kitlvs` (and the port order of a cell's schematic, which the deck does not compare), `extraction` (Magic), `ringqa` (guard-ring QA; `python -m silink.signoff.ringqa GDS CELL [--tapless]`), `independence` (XOR against the kit's cells), `placement` (the LEF views placed by OpenROAD and merged by OpenROAD-flow-scripts), `damage` (planted faults for the tests), `data/` (the kit's DRC categories) |
 | `crosscheck/` | the independent bench (below the characterizer, so it cannot import it): `spice` (its own ngspice runs, `.meas` results), `liberty_text` (its own Liberty reader), `inputs`, `compare` (a reported figure against its re-measurement, judged by the gates), `cml_figures`, `cml_quantities`, `liberty_timing`, `tall_figures` (the four parts; `cml_decks`, `liberty_decks`, `tall_decks` their decks), `run` (all of them, `reports/independent.csv`) |
 | `characterize/` | simulation and benches: `sim` (ngspice), `bench` (what every bench shares), `stimuli` (stimuli and the Verilog models' samples), `cml_bench` (buffer, bias, termination), `cml_function` (function and toggle rate of CML logic cells), `tall_function` (function checks and Liberty per tall cell), `tall_timing` (DCO and TDC benches), `nldm_method`, `nldm_decks`, `waves`, `nldm` (Liberty characterization), `boolean` (Liberty functions) |
 | `views/` | `abstract` (LEF and its pin check), `lef_text` (the one LEF reader, also the block flow's), `liberty` (Liberty writer and reader), `csv_tables` (the measured tables' columns) |
