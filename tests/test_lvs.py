@@ -95,7 +95,7 @@ class LvsOnlyFaults(unittest.TestCase):
                 self.assertEqual(len(netlist.parse(bad.read_text()).devices), len(ph.cell.sch.devices) + 1, fault)
             else:
                 damage.schematic_device_stepped(ph.cdl, bad, f[1], f[2], f[3])
-                was, now = (netlist.parse(t).device(f[1]).params[f[2]] for t in (ph.cdl.read_text(), bad.read_text()))
+                was, now = (s.device(f[1]).params[f[2]] for s in (ph.cell.sch, netlist.parse(bad.read_text())))
                 self.assertAlmostEqual((now - was) * 1e6, f[3], places=9, msg=f"{name}: {fault}")
             copies[(name, fault)] = bad
         with ThreadPoolExecutor(tech.cores()) as pool:

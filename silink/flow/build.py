@@ -144,7 +144,8 @@ def cell_lvs(ph: Physical, cdl: Path, run_dir: Path, gds: Path | None = None) ->
               f"two inverters' schematic and {cell.name}'s" if wrapped else "the cell against its schematic")
     method = (("no devices: " if wrapped else "")
               + f"its schematic's .SUBCKT ports in the cell's pin order, then kit LVS (run_lvs.py) of {kit_of}")
-    problem = kitlvs.port_order_problem(cdl.read_text(), cell.name, list(cell.pins))
+    schematic = cdl.read_text()
+    problem = kitlvs.port_order_problem(schematic, cell.name, list(cell.pins))
     if problem:
         return kitlvs.LvsResult(False, f"{problem}; the kit LVS was not run"), method
     if not wrapped:
@@ -152,7 +153,7 @@ def cell_lvs(ph: Physical, cdl: Path, run_dir: Path, gds: Path | None = None) ->
     inv = libraries.get(WRAP_INV)()
     iph = layout(inv, run_dir / "wrap" / "inv")
     wgds, wcdl, top = array.lvs_wrapper(gds, cell.name, iph.gds, inv.name, inv.sch.text, run_dir / "wrap",
-                                        cdl.read_text(), list(cell.pins))
+                                        schematic, list(cell.pins))
     kit = kitlvs.lvs(wgds, wcdl, top, run_dir / "wrap" / "lvs")
     kit.outcome = f"wrapper {WRAP_INV} | {cell.name} | {WRAP_INV}: {kit.outcome}"
     return kit, method

@@ -134,16 +134,20 @@ def model_output(model: Path, out: Path, module: str, inputs: list[str], outputs
     return out
 
 
-def _schematic_copy(cdl: Path, out: Path, what: str, index: int, line: str) -> Path:
-    """`cdl` with line `index` replaced by `line`, headed by two comment lines saying it is a
-    deliberate test bug and what was changed."""
-    lines = cdl.read_text().splitlines()
-    lines[index] = line
+def _schematic_copy(cdl: Path, lines: list[str], out: Path, what: str, index: int, line: str) -> Path:
+    """`cdl`'s `lines` with line `index` replaced by `line`, headed by two comment lines saying it is
+    a deliberate test bug and what was changed."""
+    lines = lines[:index] + [line] + lines[index + 1:]
     head = [f"* A DELIBERATE TEST BUG: a damaged copy of {cdl.name} (a test input, never a product schematic);",
             f"* {what}."]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(head + lines) + "\n")
     return out
+
+
+def _opens(tok: list[str], cell: str) -> bool:
+    """The tokens of a line are `.SUBCKT cell ...` (any case)."""
+    return len(tok) > 1 and tok[0].lower() == ".subckt" and tok[1].lower() == cell.lower()
 
 
 def schematic_ports_swapped(cdl: Path, out: Path, cell: str, a: str, b: str) -> Path:
@@ -153,11 +157,11 @@ def schematic_ports_swapped(cdl: Path, out: Path, cell: str, a: str, b: str) -> 
     lines = cdl.read_text().splitlines()
     for i, line in enumerate(lines):
         tok = line.split()
-        if len(tok) > 1 and tok[0].lower() == ".subckt" and tok[1].lower() == cell.lower():
+        if _opens(tok, cell):
             if tok.count(a) != 1 or tok.count(b) != 1 or a == b:
                 raise SilinkError(f"{cdl.name}: the .SUBCKT {cell} line does not list {a} and {b} once each: '{line}'")
             swap = {a: b, b: a}
-            return _schematic_copy(cdl, out, f"ports {a} and {b} swapped in the .SUBCKT {cell} line", i,
+            return _schematic_copy(cdl, lines, out, f"ports {a} and {b} swapped in the .SUBCKT {cell} line", i,
                                    " ".join(tok[:2] + [swap.get(t, t) for t in tok[2:]]))
     raise SilinkError(f"{cdl.name}: no .SUBCKT {cell} line")
 
@@ -177,8 +181,8 @@ def schematic_device_stepped(cdl: Path, out: Path, device: str, key: str, step_u
             if new <= 0:
                 raise SilinkError(f"{cdl.name}: {device} {key} {old:g} um cannot be stepped by {step_um:+g} um")
             tok[found[0]] = f"{key}={new:g}u"
-            return _schematic_copy(cdl, out, f"{device}'s {key} {old:g}u -> {new:g}u ({step_um * 1e3:+g} nm)", i,
-                                   " ".join(tok))
+            return _schematic_copy(cdl, lines, out, f"{device}'s {key} {old:g}u -> {new:g}u ({step_um * 1e3:+g} nm)",
+                                   i, " ".join(tok))
     raise SilinkError(f"{cdl.name}: no device {device}")
 
 
@@ -189,8 +193,8 @@ def schematic_line_added(cdl: Path, out: Path, cell: str, line: str) -> Path:
     inside = False
     for i, text in enumerate(lines):
         tok = text.split()
-        if len(tok) > 1 and tok[0].lower() == ".subckt" and tok[1].lower() == cell.lower():
+        if _opens(tok, cell):
             inside = True
         elif inside and tok and tok[0].lower() == ".ends":
-            return _schematic_copy(cdl, out, f"'{line}' added to {cell}", i, f"{line}\n{text}")
+            return _schematic_copy(cdl, lines, out, f"'{line}' added to {cell}", i, f"{line}\n{text}")
     raise SilinkError(f"{cdl.name}: no .SUBCKT {cell} ... .ENDS")
