@@ -1,5 +1,5 @@
 """Fast checks: schematic handling, bad input, determinism, the toggle-rate search, the cause of a
-delay, the CML corners."""
+delay, the CML corners, the damage functions' refusals."""
 from __future__ import annotations
 
 import os
@@ -10,6 +10,7 @@ import unittest
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import klayout.db as db
 import numpy as np
 
 from silink import libraries
@@ -18,6 +19,7 @@ from silink.characterize.stimuli import Stimulus
 from silink.errors import SilinkError
 from silink.flow import build
 from silink.kit import corners, netlist, tech
+from silink.signoff import damage
 
 from .support import ROOT, library
 
@@ -90,6 +92,59 @@ class BadInput(unittest.TestCase):
             libraries.get("cml_buf")(wpair=3.0)
         with self.assertRaisesRegex(SilinkError, "must be int"):
             libraries.get("cml_buf")(tail_units=2.5)
+
+
+class DamageRefusals(unittest.TestCase):
+    """A damage that cannot be made as asked raises, naming why, and writes nothing: a test that
+    plants it then fails rather than running on an intact copy."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.tmp = Path(tempfile.mkdtemp(prefix="silink-damage-"))
+        cls.ph = build.layout(libraries.get("cml_dffm")(), cls.tmp / "cml_dffm")
+
+    @classmethod
+    def tearDownClass(cls):
+        import shutil
+        shutil.rmtree(cls.tmp, True)
+
+    def test_device_bypassed(self):
+        rls = self.ph.builder.devices["RLS"]
+        with self.assertRaisesRegex(SilinkError, "M1 is not a two-terminal device"):
+            damage.device_bypassed(self.ph.gds, self.tmp / "m1.gds", self.ph.builder.devices["M1"])
+        once = self.tmp / "once.gds"
+        damage.device_bypassed(self.ph.gds, once, rls)
+        with self.assertRaisesRegex(SilinkError, "RLS's terminals are not two separate Metal1 shapes"):
+            damage.device_bypassed(once, self.tmp / "twice.gds", rls)
+        # a Metal1 island over the resistor's body, touching neither end: a strap would short it
+        ly = db.Layout()
+        ly.read(str(self.ph.gds))
+        mid = rls.term("A").union(rls.term("B"))
+        island = (mid.cx - 0.2, mid.cy - 0.2, mid.cx + 0.2, mid.cy + 0.2)
+        ly.top_cell().shapes(ly.find_layer(*tech.layer("Metal1"))).insert(db.DBox(*island))
+        crossed = self.tmp / "crossed.gds"
+        ly.write(str(crossed))
+        with self.assertRaisesRegex(SilinkError, "would touch other Metal1"):
+            damage.device_bypassed(crossed, self.tmp / "crossed_cut.gds", rls)
+        self.assertEqual(sorted(p.name for p in self.tmp.glob("*.gds")), ["crossed.gds", "once.gds"])
+
+    def test_fingers_removed(self):
+        text = ".subckt t VBN VSS OUT\n" + "".join(
+            f"X{k} OUT VBN VSS VSS sg13_lv_nmos w=1u l=0.3u\n" for k in range(4)) + ".ends\n"
+        src = self.tmp / "t.spice"
+        src.write_text(text)
+        for cell, gate, count, said in (("t", "VBN", 4, "has 4 MOS fingers gated by VBN; cannot take out 4"),
+                                        ("t", "VBN", 0, "cannot take out 0"),
+                                        ("t", "OUT", 1, "has 0 MOS fingers gated by OUT"),
+                                        ("u", "VBN", 1, "u has 0 MOS fingers")):
+            with self.subTest(cell=cell, gate=gate, count=count):
+                with self.assertRaisesRegex(SilinkError, said):
+                    damage.fingers_removed(src, self.tmp / "bad.spice", cell, gate, count)
+                self.assertFalse((self.tmp / "bad.spice").exists())
+        out = damage.fingers_removed(src, self.tmp / "half.spice", "t", "VBN", 2)
+        lines = out.read_text().splitlines()
+        self.assertTrue(lines[0].startswith("* A DELIBERATE TEST BUG"))
+        self.assertEqual([x.split()[0] for x in lines if x.startswith("X")], ["X2", "X3"])
 
 
 class Determinism(unittest.TestCase):

@@ -11,7 +11,7 @@ from silink.cell import has_init
 from silink.errors import SilinkError
 from silink.kit import tech
 from silink.kit.netlist import value
-from silink.layout.builder import Box
+from silink.layout.builder import Box, Placed
 
 
 def _load(gds: Path) -> tuple[db.Layout, db.Cell]:
@@ -70,6 +70,57 @@ def remove_shapes(gds: Path, out: Path, layer: str, inside: list[Box], count: in
         top.shapes(li).erase(s)
     _save(ly, out)
     return len(hits)
+
+
+def device_bypassed(gds: Path, out: Path, device: Placed) -> Box:
+    """A copy of a built layout in which a two-terminal device (a resistor) is bypassed: a Metal1
+    strap over its body joins its two terminals A and B (the builder's record of the device,
+    `CellBuilder.devices`), so that whatever hung on one end now sits on the other's net, the
+    device itself left in place. Refused when the strap would touch any Metal1 but the two
+    terminals', or when they are already joined. Returns the strap."""
+    if set(device.terms) != {"A", "B"} or any(len(v) != 1 for v in device.terms.values()):
+        raise SilinkError(f"{gds.name}: {device.name} is not a two-terminal device (terminals {sorted(device.terms)})")
+    a, b = device.term("A"), device.term("B")
+    strap = a.union(b)
+    ly, top = _load(gds)
+    li = ly.find_layer(*tech.layer("Metal1"))
+    m1 = db.Region(top.begin_shapes_rec(li)).merged()
+    ends = [m1.interacting(db.Region(t.dbox())) for t in (a, b)]
+    if any(e.count() != 1 for e in ends) or (ends[0] ^ ends[1]).is_empty():
+        raise SilinkError(f"{gds.name}: {device.name}'s terminals are not two separate Metal1 shapes")
+    others = m1.interacting(db.Region(strap.dbox())) - ends[0] - ends[1]
+    if not others.is_empty():
+        raise SilinkError(f"{gds.name}: a strap over {device.name} ({strap}) would touch other Metal1 at "
+                          f"{[str(p.bbox()) for p in others.each()]}")
+    top.shapes(li).insert(strap.dbox())
+    _save(ly, out)
+    return strap
+
+
+def fingers_removed(netlist: Path, out: Path, cell: str, gate: str, count: int) -> Path:
+    """A copy of an extracted netlist in which `count` of the MOS fingers of subcircuit `cell` whose
+    gate is net `gate` (e.g. a CML cell's tail, gated by VBN) are taken out, the first ones in the
+    file, every other line unchanged: what a tail drawn with fewer fingers conducts. The copy's
+    first lines say it is a deliberate test bug. Refused unless at least one such finger stays."""
+    lines = netlist.read_text().splitlines()
+    inside, found = False, []
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if _opens(tok, cell):
+            inside = True
+        elif inside and tok and tok[0].lower() == ".ends":
+            break
+        elif inside and len(tok) > 5 and tok[0][0] in "XxMm" and "mos" in tok[5].lower() and tok[2] == gate:
+            found.append(i)
+    if not 0 < count < len(found):
+        raise SilinkError(f"{netlist.name}: {cell} has {len(found)} MOS fingers gated by {gate}; "
+                          f"cannot take out {count} and leave one")
+    gone = set(found[:count])
+    head = [f"* A DELIBERATE TEST BUG: a damaged copy of {netlist.name} (a test input, never a product netlist);",
+            f"* {count} of the {len(found)} MOS fingers of {cell} gated by {gate} taken out."]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(head + [x for i, x in enumerate(lines) if i not in gone]) + "\n")
+    return out
 
 
 def swap_ports(netlist: Path, out: Path, cell: str, swaps: dict[str, str]) -> Path:
