@@ -10,9 +10,7 @@ from pathlib import Path
 from silink import libraries
 from silink.acceptance import product
 from silink.characterize import bench, cml_function
-from silink.cml.cells.cml_dffm import CmlDffm
 from silink.cml.cells.cml_mux2 import CmlMux2
-from silink.flow import build
 from silink.kit import corners
 from silink.limits import gates
 from silink.signoff import damage, extraction
@@ -25,6 +23,18 @@ SLOW_CASE = Path(__file__).parent / "fixtures" / "c-cml-slow-swing"     # copied
 
 def checks(res, cell):
     return {c.name: c for c in res.measured[cell].checks}
+
+
+def nets(netlist: Path) -> set[str]:
+    """The nets the devices of an extracted netlist connect (the tokens between an X line's name and
+    its model)."""
+    out = set()
+    for line in netlist.read_text().splitlines():
+        tok = line.split()
+        if tok and tok[0].startswith("X"):
+            k = next(i for i, t in enumerate(tok) if "=" in t)
+            out |= set(tok[1:k - 1])
+    return out
 
 
 def passes_or_listed(test, out: Path, cell: str, check) -> None:
@@ -188,14 +198,25 @@ class DamagedCopies(unittest.TestCase):
         cls.pex = {n: p.pex for n, p in cls.res.phys.items()}
         cls.dir = workdir() / "cml_damage"
 
-    def test_dffm_without_its_raised_bias_fails_the_swing_check(self):
-        cut = CmlDffm(level_shift=False)
-        ph = build.layout(cut, self.dir / "dffm_cut")
-        pex = dict(self.pex, cml_dffm=extraction.extract(ph.gds, "cml_dffm", self.dir / "dffm_cut" / "pex"))
-        m = cut.corner_extras(bench.Context(pex, self.dir / "dffm_cut" / "sim"), "tt")
-        got = {c.name: c for c in m.checks}
-        self.assertFalse(got["swing ratio tt"].passed, got["swing ratio tt"].detail)
-        self.assertFalse(got["currents tt"].passed, got["currents tt"].detail)
+    def test_dffm_with_its_raised_bias_cut_fails_the_swing_check(self):
+        """The mission's acceptance, "cutting the raised-bias connection must fail the swing check",
+        on the built cml_dffm: a copy of its layout with RLS bypassed (a Metal1 strap over it joins
+        its two ends, damage.device_bypassed: the slave loads straight on VDD, the cut as the cell's
+        docstring defines it), extracted as the build extracts. At every corner the swing-ratio and
+        current checks fail it, where the build's own runs of the intact cell pass them."""
+        built, d = self.res.phys["cml_dffm"], self.dir / "dffm_cut"
+        d.mkdir(parents=True, exist_ok=True)
+        cut = d / "cml_dffm.gds"
+        damage.device_bypassed(built.gds, cut, built.builder.devices["RLS"])
+        pex = dict(self.pex, cml_dffm=extraction.extract(cut, "cml_dffm", d / "pex"))
+        self.assertEqual(len(nets(pex["cml_dffm"])), len(nets(built.pex)) - 1)     # VSL is now VDD
+        ctx = bench.Context(pex, d / "sim")
+        for corner in corners.CML:
+            got = {c.name: c for c in built.cell.corner_extras(ctx, corner).checks}
+            for name in (f"swing ratio {corner}", f"currents {corner}"):
+                with self.subTest(corner=corner, check=name):
+                    self.assertTrue(checks(self.res, "cml_dffm")[name].passed, "the intact cell fails it")
+                    self.assertFalse(got[name].passed, got[name].detail)
 
     def test_selector_with_select_and_data_swapped_fails_the_function_check(self):
         mux = CmlMux2()

@@ -7,7 +7,9 @@ outputs), so I3 = I4. The master-read pair's gate bias stands higher than the sl
 here the level-shift element is a resistor RLS between VDD and the slave's loads, which lowers
 the slave outputs (the SL gates) by I_slave x R_LS while D (the MR gates) keeps the library's
 level 1. So I1 > I3 = I4 > I2, and the slave holds with the small current I2: its swing shrinks.
-With `level_shift=False` the slave loads go straight to VDD (the raised bias cut).
+Cutting the raised bias means RLS bypassed, the slave loads straight on VDD: tests/test_cml_set.py
+draws that on a copy of the built layout (signoff.damage.device_bypassed) and the swing-ratio and
+current checks must fail it.
 """
 from __future__ import annotations
 
@@ -34,7 +36,6 @@ class CmlDffmParams(CmlParams):
     l_clock: float = 0.2     # less leakage through the off clock device, which the held slave feels
     w_ls: float = 1.5        # level-shift resistor RLS (rppd)
     l_ls: float = 4.0
-    level_shift: bool = True
     # each pair carries about half the tail: loads of about twice cml_latch's resistance
     w_load: float = 1.0
     l_load: float = 7.0
@@ -54,22 +55,21 @@ class CmlDffm(CmlDff):
 
     @property
     def rows(self):
-        top = ["RL1M", "RL2M"] + (["RLS"] if self.p.level_shift else []) + ["RL1S", "RL2S"]
-        return [["M7"], ["MA", "MB"], ["M1", "M2", "M3", "M4", "M5", "M6", "M8", "M9"], top]
+        return [["M7"], ["MA", "MB"], ["M1", "M2", "M3", "M4", "M5", "M6", "M8", "M9"],
+                ["RL1M", "RL2M", "RLS", "RL1S", "RL2S"]]
 
     def schematic(self) -> str:
         p = self.p
         mos = f"l={p.l}u ng={p.ng}"
-        vsl = "VSL" if p.level_shift else "VDD"
-        ls = (f"* level shift: lowers the slave outputs (SL gates) below D (MR gates)\n"
-              f"RLS VDD VSL VSS rppd w={p.w_ls}u l={p.l_ls}u b=0\n") if p.level_shift else ""
         return f"""\
 * Merged-clock CML DFF: master reads while CK low, slave reads while CK high.
 .SUBCKT cml_dffm DP DN CKP CKN QP QN VBN VDD VSS
 * master loads
 {loads(p, "M", "VDD", "MP", "MN")}
-{ls}* slave loads
-{loads(p, "S", vsl, "QP", "QN")}
+* level shift: lowers the slave outputs (SL gates) below D (MR gates)
+RLS VDD VSL VSS rppd w={p.w_ls}u l={p.l_ls}u b=0
+* slave loads
+{loads(p, "S", "VSL", "QP", "QN")}
 * node A: master read (MR) and slave latch (SL)
 M1 MN DP A VSS sg13_lv_nmos w={p.w_read}u {mos}
 M2 MP DN A VSS sg13_lv_nmos w={p.w_read}u {mos}

@@ -21,7 +21,6 @@ Regenerate: `make` (all cells) or `python -m silink build cml_dffm`.
 - l_clock = 0.2
 - w_ls = 1.5
 - l_ls = 4.0
-- level_shift = True
 
 ## Devices and their generators
 
