@@ -12,11 +12,10 @@ import klayout.db
 
 from silink.characterize import bench, cml_bench, tall_function
 from silink.cml import kit_reference
-from silink.cml.cells.cml_buf import CmlBuf
 from silink.flow import build
 from silink.errors import SilinkError
 from silink.kit import tech
-from silink.signoff import damage, extraction, independence, kitdrc
+from silink.signoff import damage, independence, kitdrc
 from silink.signoff.toolrun import ToolError
 from silink.tall import row
 from silink.views import abstract, csv_tables
@@ -194,17 +193,22 @@ class PlantedFaults(unittest.TestCase):
         self.assertTrue(independence.check(got["cml_buf"]).passed)
 
     def test_swing_check_fails_with_halved_tail(self):
-        good, half = CmlBuf(), CmlBuf(tail_units=CmlBuf().p.tail_units // 2)
+        """The built cml_buf's extracted netlist, copied with half the fingers of its tail (the MOS
+        gated by VBN) taken out (damage.fingers_removed): the swing check fails it at tt and ff,
+        where the build's own runs of the intact buffer pass (at ss the intact buffer misses too:
+        tests/test_cml_set.py)."""
         pex = {n: p.pex for n, p in self.res.phys.items()}
-        ph = build.layout(half, self.dir / "half")
-        half_pex = dict(pex, cml_buf=extraction.extract(ph.gds, "cml_buf", self.dir / "half" / "pex"))
-        for corner in ("tt", "ff"):          # at ss the intact buffer misses too (tests/test_cml_set.py)
-            ok = cml_bench.swing_check(good, corner, cml_bench.buffer_swing(
-                bench.Context(pex, self.dir / "good"), good, corner)["swing_mv"])
-            self.assertTrue(ok.passed, ok.detail)
-            bad = cml_bench.swing_check(half, corner, cml_bench.buffer_swing(
-                bench.Context(half_pex, self.dir / "half" / "sim"), half, corner)["swing_mv"])
-            self.assertFalse(bad.passed, bad.detail)
+        tail = self.buf.cell.p.tail_units
+        half = damage.fingers_removed(pex["cml_buf"], self.dir / "half" / "cml_buf_pex.spice", "cml_buf", "VBN",
+                                      tail // 2)
+        ctx = bench.Context(dict(pex, cml_buf=half), self.dir / "half" / "sim")
+        for corner in ("tt", "ff"):
+            with self.subTest(corner=corner):
+                ok = next(c for c in self.res.measured["cml_buf"].checks if c.name == f"swing {corner}")
+                self.assertTrue(ok.passed, ok.detail)
+                bad = cml_bench.swing_check(self.buf.cell, corner,
+                                            cml_bench.buffer_swing(ctx, self.buf.cell, corner)["swing_mv"])
+                self.assertFalse(bad.passed, bad.detail)
 
 
 class FailedMeasurement(unittest.TestCase):
