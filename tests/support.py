@@ -3,12 +3,18 @@ between runs: it lives in a temporary folder)."""
 from __future__ import annotations
 
 import atexit
+import importlib.util
+import os
 import shutil
+import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
 from silink.flow import build, output
 from silink.kit import tech
+
+TEST_BUG = "A DELIBERATE TEST BUG"     # the first words of every patch a test plants in the product's code
 
 ROOT = Path(__file__).resolve().parent.parent
 _state: dict = {}
@@ -54,3 +60,32 @@ def assert_committed_equal(test, out: Path, names: list[str]) -> None:
             test.assertTrue(committed.exists(), f"{rel} is not committed")
             test.assertEqual((out / rel).read_text(), committed.read_text(),
                              f"{rel} differs from the regenerated one: run make and commit")
+
+
+def patched_module(module: str, patch: Path, where: Path):
+    """A copy of the package's module `module` (e.g. "silink.crosscheck.tall_decks") with `patch`
+    applied by `git apply`, imported under a name of its own: how a test plants a fault in the
+    product's code, never in the product itself. `patch` (under tests/cases/) is a unified diff
+    against the module's file, paths from the repository root; its first line must begin with
+    TEST_BUG. A patch that does not apply, or changes nothing, fails the test."""
+    first = patch.read_text().splitlines()[:1]
+    if not first or not first[0].startswith(TEST_BUG):
+        raise AssertionError(f"{patch.name}: its first line does not say it is a deliberate test bug")
+    rel = Path(*module.split(".")).with_suffix(".py")
+    if where.exists():
+        shutil.rmtree(where)
+    (where / rel).parent.mkdir(parents=True)
+    shutil.copyfile(ROOT / rel, where / rel)
+    # outside any repository: git apply patches the copy's files, as `patch -p1` would
+    r = subprocess.run(["git", "apply", "--verbose", str(patch.resolve())], cwd=where, capture_output=True,
+                       text=True, env={**os.environ, "GIT_CEILING_DIRECTORIES": str(where.parent)})
+    if r.returncode:
+        raise AssertionError(f"{patch.name} does not apply to a copy of {rel}: {r.stderr.strip()}")
+    if (where / rel).read_bytes() == (ROOT / rel).read_bytes():
+        raise AssertionError(f"{patch.name} changed nothing in {rel}")
+    name = f"{module}__{patch.stem}"
+    spec = importlib.util.spec_from_file_location(name, where / rel)
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[name] = mod             # its dataclasses look their module up while they are made
+    spec.loader.exec_module(mod)
+    return mod

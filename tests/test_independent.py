@@ -14,7 +14,7 @@ import unittest
 from pathlib import Path
 
 from silink.characterize import bench, tall_function
-from silink.crosscheck import (cml_figures, cml_quantities, compare, liberty_text, liberty_timing, tall_decks,
+from silink.crosscheck import (cml_figures, cml_quantities, compare, liberty_text, liberty_timing,
                                tall_figures)
 from silink.crosscheck import run as crosscheck
 from silink.crosscheck.inputs import Inputs
@@ -22,7 +22,7 @@ from silink.errors import SilinkError
 from silink.flow import output
 from silink.kit import tech
 
-from .support import ROOT, assert_committed_equal, library, workdir
+from .support import ROOT, assert_committed_equal, library, patched_module, workdir
 
 TYP, SLOW = "lib/silink_tall_typ_1p20V_25C.lib", "lib/silink_tall_slow_1p08V_125C.lib"
 CORNERS = ("tt", "ss")          # the bench's corners in the tables; typ and slow in the Liberty files
@@ -284,12 +284,16 @@ class PlantedFaults(unittest.TestCase):
         self.assert_caught(comps, "tall_inv_1", "A capacitance")
 
     def test_leakage_read_from_an_unsettled_transient(self):
-        """tall_dff_samp's cell_leakage_power replaced by the old method's reading (the supply power
-        2-3 ns after the last clock edge, measured here by the bench's own early reading)."""
+        """tall_dff_samp's cell_leakage_power replaced by the old method's reading, the supply power
+        2.0-2.5 ns after the last clock edge taken as settled: read by a copy of the bench's code with
+        the patch tests/cases/unsettled_leakage.patch (a deliberate test bug) applied by this test."""
         out, _ = library()
-        early, _ = tall_decks.settled_leakage_nw(inputs(out, "early"), "tall_dff_samp", "typ", early=True)
-        settled, _ = tall_decks.settled_leakage_nw(inputs(out, "early"), "tall_dff_samp", "typ")
-        self.assertGreater(early, 4 * settled)              # the transient, not the leakage
+        bug = patched_module("silink.crosscheck.tall_decks", ROOT / "tests" / "cases" / "unsettled_leakage.patch",
+                             workdir() / "patched" / "unsettled_leakage")
+        early, _ = bug.settled_leakage_nw(inputs(out, "unsettled"), "tall_dff_samp", "typ")
+        a, b = cell_block((out / TYP).read_text(), "tall_dff_samp")
+        built = float(re.search(r"cell_leakage_power : ([\d.e-]+);", (out / TYP).read_text()[a:b]).group(1))
+        self.assertGreater(early, 4 * built)              # the transient, not the settled leakage
         root = damaged("leak", {TYP: in_cell("tall_dff_samp", lambda b: re.sub(
             r"cell_leakage_power : [\d.e-]+;", f"cell_leakage_power : {early:.5g};", b))})
         comps = [c for c in tall_figures.comparisons(inputs(root, "leak")) if c.source == TYP]

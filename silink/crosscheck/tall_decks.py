@@ -32,7 +32,7 @@ WARM, T0, WIN = (0.2, 1.2), 3.0, 3.0       # clock pulse; first event; combinati
 HIGH, LOW, DATA_AFTER, CLK_FALL_WIN = 2.5, 3.0, 1.5, 1.4   # clocked instances (ns)
 DYN_MAXSTEP = 0.01
 LEAK_RUN_NS, LEAK_DOUBLINGS, SETTLE_REL, SETTLE_ABS_NW = 2000.0, 3, 0.01, 0.001
-LEAK_DATA_T, EARLY_NS = 7.0, (2.0, 3.0)    # inputs moved to the state; the old unsettled reading
+LEAK_DATA_T = 7.0             # inputs moved to the state (ns)
 DCO_VBN, DCO_EN_NS, DCO_SKIP_NS, DCO_RUN_NS, DCO_LOAD_PF, DCO_MAXSTEP = 0.7, 1.0, 5.0, 30.0, 0.01, 0.05
 TDC_EDGE_NS, TDC_T1, TDC_MAXSTEP = 0.05, 0.5, 0.005
 
@@ -239,9 +239,8 @@ def _static_comb(inp: Inputs, c: Cell, pvt: Pvt) -> list:
     return [(st, None, -sum(v * r[n] for v, n in rd) * 1e9) for st, rd in zip(sts, reads)]
 
 
-def _flop_run(inp: Inputs, c: Cell, pvt: Pvt, early: bool = False) -> list:
-    """[(input state, captured, nW | None)] of a flip-flop, settled (module docstring); early: the mean
-    over EARLY_NS after the last edge of a short run (the old unsettled reading)."""
+def _flop_run(inp: Inputs, c: Cell, pvt: Pvt) -> list:
+    """[(input state, captured, nW | None)] of a flip-flop, settled (module docstring)."""
     clk, full = c.ff[0], CAP_SLEW * RAMP
     qout = next(o for o in c.outputs if c.functions[o] in ("IQ", "IQN"))     # a Liberty ff's state output
     d, items, t_last = Deck(pvt), [], LEAK_DATA_T + 1.0 + full
@@ -255,32 +254,31 @@ def _flop_run(inp: Inputs, c: Cell, pvt: Pvt, early: bool = False) -> list:
             ins = {p: (pre.get(p, 0), [(LEAK_DATA_T, st[p], CAP_SLEW)]) for p in c.inputs if p != clk}
             items.append((st, q, d.add(c, {**ins, clk: (0, cedges)}, {})))
     runs = [LEAK_RUN_NS * 2 ** i for i in range(LEAK_DOUBLINGS + 1)]
-    wins = [(t_last + EARLY_NS[0], t_last + EARLY_NS[1])] if early else \
-        [(t_last + f * r, t_last + (f + 0.2) * r) for r in runs for f in (0.6, 0.8)]
-    ends = [wins[-1][1]] if early else [t_last + r for r in runs]
+    wins = [(t_last + f * r, t_last + (f + 0.2) * r) for r in runs for f in (0.6, 0.8)]
+    ends = [t_last + r for r in runs]
     reads = [([[(v, d.m("tran", f"p{k}_{j}_{p}", f"AVG i(v{p.lower()}_{k}) FROM={a:.6g}n TO={b:.6g}n"))
                 for p, v in c.supplies.items() if v] for j, (a, b) in enumerate(wins)],
               [d.m("tran", f"q{k}_{j}", f"FIND v({qout.lower()}_{k}) AT={t - 0.01:.6g}n") for j, t in enumerate(ends)])
              for *_, k in items]
-    tag = f"{c.name}_leak{'early' if early else ''}"
-    r = d.run(inp, tag, ends[-1] + (0.5 if early else 0), DYN_MAXSTEP if early else runs[0] / 100)
+    tag = f"{c.name}_leak"
+    r = d.run(inp, tag, ends[-1], runs[0] / 100)
     out = []
     for (st, q, k), (ws, qm) in zip(items, reads):
         held = [int(r[x] > pvt.vdd / 2) ^ (c.functions[qout] == "IQN") for x in qm]
         q = (evaluate(c.ff[1], {**st, "IQ": q, "IQN": 1 - q}) if st[clk] else q) if _capture_inputs(c, q) is not None \
             else held[0]            # captured again at a last edge; a divider: the state it was left in
         p = [-sum(v * r[n] for v, n in w) * 1e9 for w in ws]
-        val = p[0] if early else next((b for a, b, g in zip(p[::2], p[1::2], held)
-                                       if g == q and abs(b - a) <= max(SETTLE_REL * abs(b), SETTLE_ABS_NW)), None)
+        val = next((b for a, b, g in zip(p[::2], p[1::2], held)
+                    if g == q and abs(b - a) <= max(SETTLE_REL * abs(b), SETTLE_ABS_NW)), None)
         out.append((st, q, val))
     if {x[1] for x in out} != {0, 1}:
         raise SilinkError(f"tall_figures: {c.name}: the runs did not leave both states ({tag})")
     return out
 
 
-def leakage(inp: Inputs, c: Cell, pvt: Pvt, whens: tuple, early: bool = False) -> tuple:
+def leakage(inp: Inputs, c: Cell, pvt: Pvt, whens: tuple) -> tuple:
     """([nW per `when`: mean over its states], cell_leakage_power, [(input state, captured, nW)])."""
-    res = _static_comb(inp, c, pvt) if c.ff is None else _flop_run(inp, c, pvt, early)
+    res = _static_comb(inp, c, pvt) if c.ff is None else _flop_run(inp, c, pvt)
 
     def mean(sel: list) -> float:
         bad = [f"{' '.join(f'{p}={v}' for p, v in st.items())} captured {q}" for st, q, v in sel if v is None]
@@ -294,17 +292,16 @@ def leakage(inp: Inputs, c: Cell, pvt: Pvt, whens: tuple, early: bool = False) -
     return per, (sum(per) / len(per) if per else mean(res)), res
 
 
-def settled_leakage_nw(inp: Inputs, cell: str, corner: str = "typ", early: bool = False) -> tuple:
+def settled_leakage_nw(inp: Inputs, cell: str, corner: str = "typ") -> tuple:
     """(cell_leakage_power nW, [(input state, captured | None, nW | None)]) of `cell` at the corner of
-    lib/silink_tall_<corner>_*.lib; early=True: a flip-flop's supply power EARLY_NS after its last
-    edge instead (the old, unsettled reading). Raises Unsettled where a state does not settle."""
+    lib/silink_tall_<corner>_*.lib. Raises Unsettled where a state does not settle."""
     path = next(iter(sorted((inp.root / "lib").glob(f"silink_tall_{corner}_*.lib"))), None)
     if path is None:
         raise SilinkError(f"tall_figures: no lib/silink_tall_{corner}_*.lib in {inp.root}")
     lib, pvt = lt.library(path.read_text()), library_corner(lt.library(path.read_text()))[1]
     g = lib.need("cell", cell)
     whens = tuple(x.attrs["when"] for x in g.all("leakage_power") if "when" in x.attrs)
-    return leakage(inp, cell_of(inp, path.read_text(), g, pvt.vdd), pvt, whens, early)[1:]
+    return leakage(inp, cell_of(inp, path.read_text(), g, pvt.vdd), pvt, whens)[1:]
 
 
 def dco_mhz(inp: Inputs, c: Cell, pvt: Pvt, code: int, vbn: float) -> float:
