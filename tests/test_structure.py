@@ -175,6 +175,94 @@ class Sizes(unittest.TestCase):
         self.assertEqual(too_long(root), [f"silink.kit.long: {MAX_LINES + 1} lines"])
 
 
+# --------------------------------------------------------------------------- switches only tests turn
+# Issue "Planted faults are switches in the product": a fault planted to prove a check is a damaged
+# copy or a patch that the test applies to a copy (signoff/damage, tests/support.patched_module),
+# never a switch in the shipped package that any caller can turn. A switch here: a function's
+# parameter, or a class's (dataclass) field, whose default is True or False.
+def _trees(folder: Path) -> list[tuple[str, ast.AST]]:
+    return [(f"{p.parent.name}/{p.name}", ast.parse(p.read_text(), str(p))) for p in sorted(folder.rglob("*.py"))]
+
+
+def switches(trees: list[tuple[str, ast.AST]]) -> dict[tuple[str, str, int], str]:
+    """(function or class, name, positional index or -1) -> where, of every switch."""
+    out = {}
+    for path, tree in trees:
+        for n in ast.walk(tree):
+            if isinstance(n, (ast.FunctionDef, ast.AsyncFunctionDef)):
+                a = n.args
+                pos = a.posonlyargs + a.args
+                pairs = [(x, d, pos.index(x)) for x, d in zip(pos[len(pos) - len(a.defaults):], a.defaults)]
+                pairs += [(x, d, -1) for x, d in zip(a.kwonlyargs, a.kw_defaults)]
+                for x, d, i in pairs:
+                    if isinstance(d, ast.Constant) and isinstance(d.value, bool):
+                        out[(n.name, x.arg, i)] = f"{n.name}({x.arg}={d.value}) at {path}:{n.lineno}"
+            elif isinstance(n, ast.ClassDef):
+                for b in n.body:
+                    if isinstance(b, ast.AnnAssign) and isinstance(b.target, ast.Name) and \
+                            isinstance(b.value, ast.Constant) and isinstance(b.value.value, bool):
+                        out[(n.name, b.target.id, -1)] = \
+                            f"{n.name}.{b.target.id} = {b.value.value} at {path}:{b.lineno}"
+    return out
+
+
+def turned(trees: list[tuple[str, ast.AST]]) -> tuple[set[str], dict[str, int]]:
+    """(names given a value by keyword or by assignment to an attribute, function name -> the most
+    positional arguments a call of it passes: a method's `self` is not counted, so a method's calls
+    are over-counted by one, which can only take a switch for turned)."""
+    names, most = set(), {}
+    for _, tree in trees:
+        for n in ast.walk(tree):
+            if isinstance(n, ast.Call):
+                names |= {k.arg for k in n.keywords if k.arg}
+                f = n.func.attr if isinstance(n.func, ast.Attribute) else getattr(n.func, "id", None)
+                if f and not any(isinstance(a, ast.Starred) for a in n.args):
+                    most[f] = max(most.get(f, 0), len(n.args))
+            elif isinstance(n, (ast.Assign, ast.AugAssign, ast.AnnAssign)):
+                for t in (n.targets if isinstance(n, ast.Assign) else [n.target]):
+                    names |= {x.attr for x in ast.walk(t) if isinstance(x, ast.Attribute)}
+    return names, most
+
+
+def switches_only_tests_turn(root: Path, tests: Path) -> list[str]:
+    """Every switch of the package under `root` that the tests under `tests` turn and no code of
+    the package does: a planted fault's switch (or a dead one a test keeps alive)."""
+    product = _trees(root / PACKAGE)
+    (pn, pm), (tn, tm) = turned(product), turned(_trees(tests))
+
+    def by(names, most, key):
+        owner, name, i = key
+        return name in names or (i >= 0 and most.get(owner, 0) > i)
+    return sorted(where for key, where in switches(product).items() if by(tn, tm, key) and not by(pn, pm, key))
+
+
+class Switches(unittest.TestCase):
+    def test_no_switch_that_only_tests_turn(self):
+        self.assertEqual(switches_only_tests_turn(ROOT, ROOT / "tests"), [])
+
+    def test_planted_switches_are_found(self):
+        """A copy of the package with the two switches of the issue put back, and three more; tests
+        (written into the copy) turn them by keyword, by position and on a field; a switch the
+        package itself turns is not reported."""
+        root = copy_package(workdir() / "planted_switch")
+        decks = root / PACKAGE / "crosscheck" / "tall_decks.py"
+        decks.write_text(decks.read_text() + "\n\ndef _early(x, early: bool = False):\n    return x\n"
+                         "\n\ndef _late(x, late: bool = False):\n    return x\n"
+                         "\n\ndef _used(x, used: bool = False):\n    return x\n\n\n_used(1, used=True)\n")
+        dffm = root / PACKAGE / "cml" / "cells" / "cml_dffm.py"
+        dffm.write_text(dffm.read_text().replace("    l_ls: float = 4.0\n",
+                                                 "    l_ls: float = 4.0\n    level_shift: bool = True\n"))
+        tests = root / "tests"
+        tests.mkdir()
+        (tests / "test_x.py").write_text("CmlDffm(level_shift=False)\n_early(1, early=True)\nt._late(1, True)\n"
+                                         "_used(2, used=False)\n")
+        got = switches_only_tests_turn(root, tests)
+        self.assertEqual([g.split(" at ")[0] for g in got],
+                         ["CmlDffmParams.level_shift = True", "_early(early=False)", "_late(late=False)"])
+        (tests / "test_x.py").write_text("_late(1)\n")              # a call that leaves it at its default
+        self.assertEqual(switches_only_tests_turn(root, tests), [])
+
+
 # --------------------------------------------------------------------------- adding a cell
 # The README's "Adding a cell" steps, followed in a copy of the package: a new CML cell and two new
 # tall cells, each module written as a newcomer would start one (from a cell of its library,
