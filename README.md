@@ -144,19 +144,34 @@ can fail on a damaged copy: a Metal1 spacing cut to one grid step below the rule
 is 0.18), while the same pair cut to 0.180 um passes (both checked in one batched DRC run beside
 the intact cell, which stays clean), a removed gate contact (LVS), a cut tail node (LVS), a fixed
 list of schematic faults on every cell of both libraries (LVS, see "LVS of a cell" below), a
-buffer with half its tail (swing), `cml_dffm` without its level shift (swing ratio and currents),
-a selector with select and data swapped (function), each output of every cell with more than one
-(`tall_arb`, `tall_tdc_dl`, `tall_tdc_vn` at tt and ss, `cml_bbpd` at tt) wrong in a copy of its
-Verilog model while the others stay right, inverted (the function check fails with every sample of
-that output a mismatch and no other) and never known (it fails with no sample of that output
-compared), and the shared case `c-function-second-output`'s two models with a wrong second output
-(`tests/test_function.py`), a LEF pin moved by one grid step, 0.005 um
-(pin check), a LEF lacking a pin or with a word garbled (both LEF checks; "Input a check cannot
-read" below lists each check's unreadable-input tests), layouts moved off their origin by one grid step (both LEF checks, below), a kit cell copied under our name, and kit cells in each of the eight orientations (independence, below), `cml_buf`'s delay halved in a copy of
-`reports/cml.csv` (re-simulation); for the tall library (`tests/test_tall.py`): a ring gap of one
-grid step (guard-ring QA), a Liberty delay halved (re-simulation, 10 %), `tall_dff_samp` with D and CLK
-swapped inside the extracted netlist (function), a fill with its VDD rail cut (wrapper LVS). Every
-gate is also tried just past and just inside its limit (see Gates below).
+buffer with half its tail (swing: 3 of the 6 tail fingers, the MOS gated by VBN, taken out of a copy
+of the built `cml_buf`'s extracted netlist), `cml_dffm` with its raised bias cut (swing ratio and
+currents, failing at tt, ss and ff where the intact cell passes: a copy of the built layout with RLS
+bypassed by a Metal1 strap joining its two ends, so that the slave loads sit on VDD, then extracted
+as the build extracts), a selector with select and data swapped (function), each output of every
+cell with more than one (`tall_arb`, `tall_tdc_dl`, `tall_tdc_vn` at tt and ss, `cml_bbpd` at tt)
+wrong in a copy of its Verilog model while the others stay right, inverted (the function check fails
+with every sample of that output a mismatch and no other) and never known (it fails with no sample
+of that output compared), and the shared case `c-function-second-output`'s two models with a wrong
+second output (`tests/test_function.py`), a LEF pin moved by one grid step, 0.005 um (pin check), a
+LEF lacking a pin or with a word garbled (both LEF checks; "Input a check cannot read" below lists
+each check's unreadable-input tests), layouts moved off their origin by one grid step (both LEF
+checks, below), a kit cell copied under our name, and kit cells in each of the eight orientations
+(independence, below), `cml_buf`'s delay halved in a copy of `reports/cml.csv` (re-simulation); for
+the tall library (`tests/test_tall.py`): a ring gap of one grid step (guard-ring QA), a Liberty
+delay halved (re-simulation, 10 %), `tall_dff_samp` with D and CLK swapped inside the extracted
+netlist (function), a fill with its VDD rail cut (wrapper LVS). Every gate is also tried just past
+and just inside its limit (see Gates below). Each planted fault is made by the test: on a copy of
+what the build made (layout, extracted netlist, schematic, Verilog model, table, Liberty file) by
+the functions of `signoff/damage`, `ringqa.plant_ring_gap` or the test's own text edits; by a mock
+or a stand-in tool that the test puts in place (`FailedMeasurement`, `test_toolruns`); or by a patch
+under `tests/cases/` applied to a copy of the product's code (`tests/support.patched_module`, with
+`git apply`; the patch's first line says it is a deliberate test bug). No parameter of the package
+exists to plant one: `tests/test_structure.Switches` fails on a switch (a parameter or field
+defaulting to True or False) that tests turn and the package never does. (Until the issue "Planted
+faults are switches in the product", `CmlDffm` had a `level_shift=False` that drew another cell
+without RLS, the independent bench an `early=True` reading, and the halved tail was another buffer
+drawn with 3 tail units.)
 Re-simulation: every timed cell has one arc simulated afresh off the point its table was measured
 at and compared within 10 %: a tall cell's first Liberty arc at 0.05 ns / 0.02 pF (off the 3 x 3
 grid), a CML cell's `delay_ps` at tt with a 1.25 ns unit interval instead of 1 ns (the buffer: a
@@ -772,9 +787,10 @@ faults it must catch, each on a damaged copy of the build's output: `cell_rise` 
 swapped (`tall_inv_1`), `timing_sense` flipped, a `rise_transition` table halved
 (`tall_dff_samp`), a pin capacitance doubled, the setup of the data rising replaced by the smaller
 value of the data falling (a minimum where the maximum belongs: our constraints have no side
-inputs beyond the data's own edge), `tall_dff_samp`'s leakage read 2-3 ns after its last edge (the
-old method), a swing doubled and an `fmax_ghz` halved in `reports/cml.csv`, a kit reference's delay
-halved in `reports/compare.csv`.
+inputs beyond the data's own edge), `tall_dff_samp`'s leakage read 2.0-2.5 ns after its last
+edge, unsettled (the old method; read by a copy of the bench's code with
+`tests/cases/unsettled_leakage.patch` applied, a deliberate test bug), a swing doubled and an
+`fmax_ghz` halved in `reports/cml.csv`, a kit reference's delay halved in `reports/compare.csv`.
 
 ## Layout of the code
 
@@ -783,7 +799,7 @@ part imports only from the parts above it, with two stated exceptions: the bench
 library's conventions (`cml/levels.py`, `tall/row.py`), never its cells, and the Liberty
 characterizer's checks re-read the Liberty view it writes. No module imports another in a
 circle, and `kit`, `layout` and `cell` never import a library (`tests/test_structure.py` fails on
-either).
+either, and on a switch of the package that only tests turn).
 
 | part | what is inside |
 |---|---|
