@@ -465,16 +465,26 @@ the cost, both measured here:
   the batch of them 41 (47 with system time), measured alone on an idle machine. The merged TDC block, with nothing else running beside it, is checked with the deck's
   tables on every core (`--mp` = cores).
 
-Measured, `.ci/run` on a fresh clone of main (at df7c2b3), pinned to cores 0 and 1 with nothing
-else running on the machine (263 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
+Measured, `.ci/run` on a fresh clone of main (at d66dba3), pinned to cores 0 and 1 with nothing
+else running on the machine (267 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
 venv included; CPU is `make test`'s own count, user plus system, children included, from
 `build/ci_time.md`):
 
 | machine | command | wall | CPU |
 |---|---|---|---|
-| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1530 s (25 min 30 s) | 43 CPU-minutes |
+| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1416 s (23 min 36 s) | 41 CPU-minutes |
 
-Of it the shared build took 841 s (cells 567 s, the slowest `cml_bbpd` at 174 s of benches, the
+Of it the shared build took 768 s (cells 519 s, the slowest `cml_bbpd` at 169 s of benches; the
+batched DRC 83 s; kit references 37 s; block 65 s; the independent bench 134 s). The tests of the
+issue "Planted faults are switches in the product" cost little: `test_cml_set.DamagedCopies` 4 s
+(the cut `cml_dffm` extracted once and simulated at three corners), the whole of
+`test_library.PlantedFaults` 23 s and of `test_independent.PlantedFaults` 16 s (the halved tail no
+longer draws and extracts another buffer or simulates the intact one again; the unsettled leakage
+no longer runs a second settled simulation), `test_structure.Switches` 3 s,
+`test_units.DamageRefusals` 4 s. The machine's speed varies by about a fifth between runs: the run
+at df7c2b3 (263 tests) took 1530 s and 43 CPU-minutes, its shared build 841 s.
+
+At df7c2b3 the shared build took 841 s (cells 567 s, the slowest `cml_bbpd` at 174 s of benches, the
 cells' LVS 109 s summed over cells; the batched DRC 100 s beside them; kit references 39 s; block
 73 s; the LEF placement and merge 2 s; the independent bench 149 s), the crash stand-in tests
 (`tests.test_toolruns.KitDrcCrashes`) 116 s, the stub block flow 49 s. The tests of the issue "No
