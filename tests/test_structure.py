@@ -185,14 +185,16 @@ def _trees(folder: Path) -> list[tuple[str, ast.AST]]:
 
 
 def switches(trees: list[tuple[str, ast.AST]]) -> dict[tuple[str, str, int], str]:
-    """(function or class, name, positional index or -1) -> where, of every switch."""
+    """(function or class, name, index among a call's positional arguments or -1) -> where, of every
+    switch; a method's index does not count its `self` or `cls`, which its calls do not pass."""
     out = {}
     for path, tree in trees:
         for n in ast.walk(tree):
             if isinstance(n, (ast.FunctionDef, ast.AsyncFunctionDef)):
                 a = n.args
                 pos = a.posonlyargs + a.args
-                pairs = [(x, d, pos.index(x)) for x, d in zip(pos[len(pos) - len(a.defaults):], a.defaults)]
+                bound = 1 if pos and pos[0].arg in ("self", "cls") else 0
+                pairs = [(x, d, pos.index(x) - bound) for x, d in zip(pos[len(pos) - len(a.defaults):], a.defaults)]
                 pairs += [(x, d, -1) for x, d in zip(a.kwonlyargs, a.kw_defaults)]
                 for x, d, i in pairs:
                     if isinstance(d, ast.Constant) and isinstance(d.value, bool):
@@ -207,9 +209,8 @@ def switches(trees: list[tuple[str, ast.AST]]) -> dict[tuple[str, str, int], str
 
 
 def turned(trees: list[tuple[str, ast.AST]]) -> tuple[set[str], dict[str, int]]:
-    """(names given a value by keyword or by assignment to an attribute, function name -> the most
-    positional arguments a call of it passes: a method's `self` is not counted, so a method's calls
-    are over-counted by one, which can only take a switch for turned)."""
+    """(names given a value by keyword or by assignment to an attribute, function or method name ->
+    the most positional arguments a call of it passes)."""
     names, most = set(), {}
     for _, tree in trees:
         for n in ast.walk(tree):
@@ -241,13 +242,15 @@ class Switches(unittest.TestCase):
         self.assertEqual(switches_only_tests_turn(ROOT, ROOT / "tests"), [])
 
     def test_planted_switches_are_found(self):
-        """A copy of the package with the two switches of the issue put back, and three more; tests
-        (written into the copy) turn them by keyword, by position and on a field; a switch the
-        package itself turns is not reported."""
+        """A copy of the package with the two switches of the issue put back, and four more; tests
+        (written into the copy) turn them by keyword, by position (of a function and of a method)
+        and on a field; a switch the package itself turns, or calls that leave a switch at its
+        default, are not reported."""
         root = copy_package(workdir() / "planted_switch")
         decks = root / PACKAGE / "crosscheck" / "tall_decks.py"
         decks.write_text(decks.read_text() + "\n\ndef _early(x, early: bool = False):\n    return x\n"
                          "\n\ndef _late(x, late: bool = False):\n    return x\n"
+                         "\n\nclass _Bench:\n    def go(self, x, flip: bool = False):\n        return x\n"
                          "\n\ndef _used(x, used: bool = False):\n    return x\n\n\n_used(1, used=True)\n")
         dffm = root / PACKAGE / "cml" / "cells" / "cml_dffm.py"
         dffm.write_text(dffm.read_text().replace("    l_ls: float = 4.0\n",
@@ -255,11 +258,12 @@ class Switches(unittest.TestCase):
         tests = root / "tests"
         tests.mkdir()
         (tests / "test_x.py").write_text("CmlDffm(level_shift=False)\n_early(1, early=True)\nt._late(1, True)\n"
-                                         "_used(2, used=False)\n")
+                                         "_used(2, used=False)\n_Bench().go(1, True)\n")
         got = switches_only_tests_turn(root, tests)
         self.assertEqual([g.split(" at ")[0] for g in got],
-                         ["CmlDffmParams.level_shift = True", "_early(early=False)", "_late(late=False)"])
-        (tests / "test_x.py").write_text("_late(1)\n")              # a call that leaves it at its default
+                         ["CmlDffmParams.level_shift = True", "_early(early=False)", "_late(late=False)",
+                          "go(flip=False)"])
+        (tests / "test_x.py").write_text("_late(1)\n_Bench().go(1)\n")     # calls that leave them at their defaults
         self.assertEqual(switches_only_tests_turn(root, tests), [])
 
 
