@@ -103,24 +103,15 @@ def fingers_removed(netlist: Path, out: Path, cell: str, gate: str, count: int) 
     file, every other line unchanged: what a tail drawn with fewer fingers conducts. The copy's
     first lines say it is a deliberate test bug. Refused unless at least one such finger stays."""
     lines = netlist.read_text().splitlines()
-    inside, found = False, []
-    for i, line in enumerate(lines):
-        tok = line.split()
-        if _opens(tok, cell):
-            inside = True
-        elif inside and tok and tok[0].lower() == ".ends":
-            break
-        elif inside and len(tok) > 5 and tok[0][0] in "XxMm" and "mos" in tok[5].lower() and tok[2] == gate:
-            found.append(i)
+    span = _body(lines, cell)
+    found = [i for i in range(*span) if len(tok := lines[i].split()) > 5 and tok[0][0] in "XxMm"
+             and "mos" in tok[5].lower() and tok[2] == gate] if span else []
     if not 0 < count < len(found):
         raise SilinkError(f"{netlist.name}: {cell} has {len(found)} MOS fingers gated by {gate}; "
                           f"cannot take out {count} and leave one")
     gone = set(found[:count])
-    head = [f"* A DELIBERATE TEST BUG: a damaged copy of {netlist.name} (a test input, never a product netlist);",
-            f"* {count} of the {len(found)} MOS fingers of {cell} gated by {gate} taken out."]
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(head + [x for i, x in enumerate(lines) if i not in gone]) + "\n")
-    return out
+    return _headed_copy(netlist, [x for i, x in enumerate(lines) if i not in gone], out, "netlist",
+                        f"{count} of the {len(found)} MOS fingers of {cell} gated by {gate} taken out")
 
 
 def swap_ports(netlist: Path, out: Path, cell: str, swaps: dict[str, str]) -> Path:
@@ -185,20 +176,32 @@ def model_output(model: Path, out: Path, module: str, inputs: list[str], outputs
     return out
 
 
-def _schematic_copy(cdl: Path, lines: list[str], out: Path, what: str, index: int, line: str) -> Path:
-    """`cdl`'s `lines` with line `index` replaced by `line`, headed by two comment lines saying it is
-    a deliberate test bug and what was changed."""
-    lines = lines[:index] + [line] + lines[index + 1:]
-    head = [f"* A DELIBERATE TEST BUG: a damaged copy of {cdl.name} (a test input, never a product schematic);",
+def _headed_copy(src: Path, lines: list[str], out: Path, kind: str, what: str) -> Path:
+    """`lines` (from `src`) written to `out`, headed by two comment lines saying it is a deliberate
+    test bug, a damaged copy never a product `kind`, and what was changed."""
+    head = [f"* A DELIBERATE TEST BUG: a damaged copy of {src.name} (a test input, never a product {kind});",
             f"* {what}."]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(head + lines) + "\n")
     return out
 
 
+def _schematic_copy(cdl: Path, lines: list[str], out: Path, what: str, index: int, line: str) -> Path:
+    """`cdl`'s `lines` with line `index` replaced by `line`, headed as a deliberate test bug."""
+    return _headed_copy(cdl, lines[:index] + [line] + lines[index + 1:], out, "schematic", what)
+
+
 def _opens(tok: list[str], cell: str) -> bool:
     """The tokens of a line are `.SUBCKT cell ...` (any case)."""
     return len(tok) > 1 and tok[0].lower() == ".subckt" and tok[1].lower() == cell.lower()
+
+
+def _body(lines: list[str], cell: str) -> tuple[int, int] | None:
+    """(index of the `.SUBCKT cell` line, index of its `.ENDS`) in `lines`; None when there is none."""
+    start = next((i for i, text in enumerate(lines) if _opens(text.split(), cell)), None)
+    end = None if start is None else next((i for i in range(start + 1, len(lines))
+                                           if [w.lower() for w in lines[i].split()[:1]] == [".ends"]), None)
+    return None if end is None else (start, end)
 
 
 def schematic_ports_swapped(cdl: Path, out: Path, cell: str, a: str, b: str) -> Path:
@@ -241,11 +244,8 @@ def schematic_line_added(cdl: Path, out: Path, cell: str, line: str) -> Path:
     """A copy of a schematic (CDL) with one more line (a device) in subcircuit `cell`, just before
     its .ENDS: what a device drawn into the schematic but not the layout is."""
     lines = cdl.read_text().splitlines()
-    inside = False
-    for i, text in enumerate(lines):
-        tok = text.split()
-        if _opens(tok, cell):
-            inside = True
-        elif inside and tok and tok[0].lower() == ".ends":
-            return _schematic_copy(cdl, lines, out, f"'{line}' added to {cell}", i, f"{line}\n{text}")
-    raise SilinkError(f"{cdl.name}: no .SUBCKT {cell} ... .ENDS")
+    span = _body(lines, cell)
+    if span is None:
+        raise SilinkError(f"{cdl.name}: no .SUBCKT {cell} ... .ENDS")
+    end = span[1]
+    return _schematic_copy(cdl, lines, out, f"'{line}' added to {cell}", end, f"{line}\n{lines[end]}")
