@@ -10,6 +10,7 @@ from pathlib import Path
 from silink import libraries
 from silink.acceptance import product
 from silink.characterize import bench, cml_function
+from silink.crosscheck import cml_quantities
 from silink.cml.cells.cml_mux2 import CmlMux2
 from silink.kit import corners
 from silink.limits import gates
@@ -25,16 +26,10 @@ def checks(res, cell):
     return {c.name: c for c in res.measured[cell].checks}
 
 
-def nets(netlist: Path) -> set[str]:
-    """The nets the devices of an extracted netlist connect (the tokens between an X line's name and
-    its model)."""
-    out = set()
-    for line in netlist.read_text().splitlines():
-        tok = line.split()
-        if tok and tok[0].startswith("X"):
-            k = next(i for i, t in enumerate(tok) if "=" in t)
-            out |= set(tok[1:k - 1])
-    return out
+def nets(netlist: Path, cell: str) -> set[str]:
+    """The nets the devices of subcircuit `cell` of an extracted netlist connect (read by the
+    independent bench's own netlist reader)."""
+    return {n for line in cml_quantities.subckt(netlist, cell)[1] if (d := cml_quantities._device(line)) for n in d[1]}
 
 
 def passes_or_listed(test, out: Path, cell: str, check) -> None:
@@ -209,7 +204,8 @@ class DamagedCopies(unittest.TestCase):
         cut = d / "cml_dffm.gds"
         damage.device_bypassed(built.gds, cut, built.builder.devices["RLS"])
         pex = dict(self.pex, cml_dffm=extraction.extract(cut, "cml_dffm", d / "pex"))
-        self.assertEqual(len(nets(pex["cml_dffm"])), len(nets(built.pex)) - 1)     # VSL is now VDD
+        intact, bypassed = (len(nets(p, "cml_dffm")) for p in (built.pex, pex["cml_dffm"]))
+        self.assertEqual(bypassed, intact - 1)          # VSL is now VDD
         ctx = bench.Context(pex, d / "sim")
         for corner in corners.CML:
             got = {c.name: c for c in built.cell.corner_extras(ctx, corner).checks}

@@ -291,9 +291,8 @@ class PlantedFaults(unittest.TestCase):
         bug = patched_module("silink.crosscheck.tall_decks", ROOT / "tests" / "cases" / "unsettled_leakage.patch",
                              workdir() / "patched" / "unsettled_leakage")
         early, _ = bug.settled_leakage_nw(inputs(out, "unsettled"), "tall_dff_samp", "typ")
-        text = (out / TYP).read_text()
-        a, b = cell_block(text, "tall_dff_samp")
-        built = float(re.search(r"cell_leakage_power : ([\d.e-]+);", text[a:b]).group(1))
+        built = float(liberty_text.library((out / TYP).read_text()).need("cell", "tall_dff_samp")
+                      .attrs["cell_leakage_power"])
         self.assertGreater(early, 4 * built)              # the transient, not the settled leakage
         root = damaged("leak", {TYP: in_cell("tall_dff_samp", lambda b: re.sub(
             r"cell_leakage_power : [\d.e-]+;", f"cell_leakage_power : {early:.5g};", b))})

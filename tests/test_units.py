@@ -3,6 +3,7 @@ delay, the CML corners, the damage functions' refusals."""
 from __future__ import annotations
 
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -105,7 +106,6 @@ class DamageRefusals(unittest.TestCase):
 
     @classmethod
     def tearDownClass(cls):
-        import shutil
         shutil.rmtree(cls.tmp, True)
 
     def test_device_bypassed(self):
