@@ -1,10 +1,13 @@
-"""The independence check against kit cells copied under our names: the shared case
-c-kit-copy-mirrored (a kit cell as it is, rotated by 180 degrees, mirrored) and copies of kit cells
-in each of the eight orientations, moved, placed as an instance, stripped of the layers the check
-does not compare, or with a shape added. No build needed: the inputs are drawn here from the
-kit's own GDS."""
+"""The independence check against kit cells copied under our names: the shared cases
+c-kit-copy-mirrored (a kit cell as it is, rotated by 180 degrees, mirrored) and
+c-kit-copy-io-rotated (kit IO cells turned by a quarter turn), and copies of kit cells in each of
+the eight orientations (every IO cell among them), moved, placed as an instance, under a larger
+frame, stripped of the layers the check does not compare, or with a shape added. No build needed:
+the inputs are drawn here from the kit's own GDS."""
 from __future__ import annotations
 
+import csv
+import hashlib
 import unittest
 from functools import cache
 from pathlib import Path
@@ -19,6 +22,7 @@ from silink.signoff import independence
 from .support import workdir
 
 CASE = Path(__file__).parent / "fixtures" / "c-kit-copy-mirrored"     # copied from ../shared/cases
+IO_CASE = Path(__file__).parent / "fixtures" / "c-kit-copy-io-rotated"  # its README; inputs.csv below
 
 
 @cache
@@ -53,6 +57,21 @@ def write(ly: db.Layout, name: str) -> Path:
     return path
 
 
+def shapes_digest(ly: db.Layout, cell: db.Cell) -> str:
+    """SHA-256 of a cell's drawing: on every layer (by number), its merged polygons and its texts,
+    each sorted; two layouts with the same digest hold the same shapes, whatever their hierarchy."""
+    h = hashlib.sha256()
+    for li in sorted(ly.layer_indexes(), key=lambda i: (ly.get_info(i).layer, ly.get_info(i).datatype)):
+        polygons = db.Region(cell.begin_shapes_rec(li)).merged()
+        if polygons.is_empty():
+            continue
+        info = ly.get_info(li)
+        h.update(f"{info.layer}/{info.datatype}:".encode())
+        h.update("\n".join(sorted(str(p) for p in polygons.each())).encode())
+        h.update("\n".join(sorted(str(t) for t in db.Texts(cell.begin_shapes_rec(li)).each())).encode())
+    return h.hexdigest()
+
+
 def about_centre(kit_cell: str, t: db.Trans) -> db.Trans:
     """t applied about the kit cell's bounding-box centre (the case's 'rotated about its centre')."""
     box = kit()[kit_cell][1].bbox()
@@ -85,6 +104,33 @@ class Case(unittest.TestCase):
             self.assertTrue(all(str(v) for v in r.values()), r)
 
 
+class IoCase(unittest.TestCase):
+    """c-kit-copy-io-rotated: sg13g2_io_inv_x1 as it is, turned by 90 degrees, and sg13g2_LevelUp
+    turned by 270 degrees (about the origin), each the kit cell's tree copied, turned, flattened.
+    The case's GDS files are not committed (no GDS is): each input is drawn here from the kit and
+    must hold the same shapes as the case's file, by inputs.csv's digest (shapes_digest, read
+    from each file of ../shared/cases/c-kit-copy-io-rotated)."""
+
+    def test_the_three_inputs_fail_against_their_kit_cell(self):
+        self.assertTrue((IO_CASE / "README.md").exists())
+        with open(IO_CASE / "inputs.csv", newline="") as f:
+            inputs = list(csv.DictReader(f))
+        self.assertEqual([r["file"] for r in inputs], ["io_inv_x1_as_is.gds", "io_inv_x1_r90.gds", "levelup_r270.gds"])
+        gds = {}
+        for r in inputs:
+            ly = flat_copy(r["kit_cell"], r["cell"], independence.ORIENTATIONS[r["trans"]])
+            self.assertEqual(shapes_digest(ly, ly.cell(r["cell"])), r["shapes_sha256"], r["file"])
+            gds[r["cell"]] = write(ly, r["cell"])
+        got = {m.cell: m for m in independence.closest(gds)}
+        for r in inputs:
+            with self.subTest(r["file"]):
+                m = got[r["cell"]]
+                self.assertEqual((m.closest, m.orientation, m.xor_fraction), (r["kit_cell"], r["trans"], 0.0))
+                check = independence.check(m)
+                self.assertFalse(check.passed)
+                self.assertIn(f"equal kit cell {r['kit_cell']} in {r['trans']}", check.detail)
+
+
 class Orientations(unittest.TestCase):
     """Kit cells in every orientation, moved by an arbitrary step, flat or as an instance."""
 
@@ -110,6 +156,43 @@ class Orientations(unittest.TestCase):
             with self.subTest(name):
                 self.assertEqual((got[name].closest, got[name].orientation, got[name].xor_fraction), (k, o, 0.0))
                 self.assertFalse(independence.check(got[name]).passed)
+
+    def test_every_io_cell_in_every_orientation_is_caught(self):
+        """No kit cell is left out for its size or shape: each cell of sg13g2_io, pads and corner
+        included, in each orientation, moved; a copy equal to a kit cell on the three layers in
+        some orientation (a symmetric cell, sg13g2_DCPDiode's are sg13g2_DCNDiode's) may be named
+        by that one, at fraction 0."""
+        gds = {}
+        for lib, _, c in independence.kit_cells():
+            if lib != "sg13g2_io":
+                continue
+            for o, t in independence.ORIENTATIONS.items():
+                name = f"io_{c.name}_{o}"
+                gds[name] = write(flat_copy(c.name, name, db.Trans(db.Vector(1234, -567)) * t), name)
+        self.assertGreater(len(gds), 8 * 40)
+        for m in independence.closest(gds):
+            with self.subTest(m.cell):
+                self.assertEqual(m.xor_fraction, 0.0)
+                self.assertFalse(independence.check(m).passed)
+
+    def test_an_io_cell_under_a_larger_frame_is_caught(self):
+        """A frame (prBoundary) three times the kit cell's size each way changes the cell's box,
+        not its drawing; turned and not."""
+        gds, want = {}, {}
+        for k, o in (("sg13g2_io_nand2_x1", "R0"), ("sg13g2_LevelDown", "MXR90"), ("sg13g2_GateDecode", "R270")):
+            name = f"framed_{k}_{o}"
+            want[name] = (k, o)
+            ly = flat_copy(k, name, independence.ORIENTATIONS[o])
+            cell = ly.cell(name)
+            box = cell.bbox()
+            cell.shapes(ly.layer(*tech.layer("prBoundary"))).insert(
+                db.Box(box.left - box.width(), box.bottom - box.height(), box.right + box.width(),
+                       box.top + box.height()))
+            gds[name] = write(ly, name)
+        for m in independence.closest(gds):
+            with self.subTest(m.cell):
+                self.assertEqual((m.closest, m.orientation, m.xor_fraction), (*want[m.cell], 0.0))
+                self.assertFalse(independence.check(m).passed)
 
     def test_a_copy_of_the_compared_layers_alone_is_caught(self):
         """Dropping the boundary, wells and implants changes the cell's box, not its drawing."""

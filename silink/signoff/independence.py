@@ -1,7 +1,8 @@
 """Proof that no cell of ours is a kit cell: a KLayout XOR of Activ, GatPoly and Metal1 against
-every cell of the kit's sg13g2_stdcell library and, where sizes allow (both sides within a factor
-SIZE_FACTOR of ours), of its sg13g2_io library, each kit cell in every one of the eight
-orientations a placer can give it (ORIENTATIONS).
+every cell of the kit's sg13g2_stdcell and sg13g2_io libraries, each kit cell in every one of the
+eight orientations a placer can give it (ORIENTATIONS). No kit cell is left out for its size: a
+size filter would have to hold in every orientation and under any frame, and the bounds below
+already skip a kit cell whose area keeps it from coming closer.
 
 The two drawings are aligned by the box around their three layers (other layers, a boundary or a
 well, do not move it) at each of its four corners in turn, so that a copy that was moved, or grew
@@ -23,7 +24,6 @@ from silink.kit import tech
 from silink.limits import gate, gates
 
 LAYERS = ("Activ", "GatPoly", "Metal1")
-SIZE_FACTOR = 2.0       # an IO cell is compared when its width and height are within this of ours
 KIT_LIBS = ("sg13g2_stdcell", "sg13g2_io")
 COLUMNS = ["cell", "closest_kit_cell", "orientation", "xor_fraction"]
 # OpenDB's names of the eight orientations (a DEF's N, W, S, E, FS, FE, FN, FW) as KLayout
@@ -130,18 +130,13 @@ def kit_cells() -> list[tuple[str, db.Layout, db.Cell]]:
     return out
 
 
-def _comparable(a: db.Box, b: db.Box) -> bool:
-    return all(max(x, y) <= SIZE_FACTOR * min(x, y) for x, y in ((a.width(), b.width()), (a.height(), b.height()))
-               if min(x, y) > 0)
-
-
 def closest(gds: dict[str, Path]) -> list[Match]:
     """Our cell name -> its GDS; the closest kit cell of each over the eight orientations and the
-    alignments of _offsets, at 1 nm (stdcells always, IO cells of a comparable size)."""
+    alignments of _offsets, at 1 nm, over every cell of KIT_LIBS."""
     kit = []
-    for lib, ly, c in kit_cells():
+    for _, ly, c in kit_cells():
         r0 = _drawing(ly, c)
-        kit.append((lib, c.name, ly.dbu, {o: r0.transformed(t) for o, t in ORIENTATIONS.items()}))
+        kit.append((c.name, ly.dbu, {o: r0.transformed(t) for o, t in ORIENTATIONS.items()}))
     out = []
     for name, path in sorted(gds.items()):
         ly = db.Layout()
@@ -153,11 +148,9 @@ def closest(gds: dict[str, Path]) -> list[Match]:
         if not any(mine.areas.values()):
             raise SilinkError(f"{path.name}: cell {name} has no shape on {', '.join(LAYERS)}")
         cands = []
-        for lib, kn, kdbu, drawn in kit:
+        for kn, kdbu, drawn in kit:
             if abs(ly.dbu - kdbu) > 1e-12:
                 raise SilinkError(f"{path.name}: database unit {ly.dbu} differs from the kit's {kdbu}")
-            if lib == "sg13g2_io" and not _comparable(mine.frame, drawn["R0"].frame):
-                continue
             cands.append((_area_bound(mine, drawn["R0"]), kn, drawn))
         best = (float("inf"), "", 0)
         for bound, kn, drawn in sorted(cands, key=lambda x: (x[0], x[1])):
