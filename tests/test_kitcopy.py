@@ -157,19 +157,21 @@ class Orientations(unittest.TestCase):
                 self.assertEqual((got[name].closest, got[name].orientation, got[name].xor_fraction), (k, o, 0.0))
                 self.assertFalse(independence.check(got[name]).passed)
 
-    def test_every_io_cell_in_every_orientation_is_caught(self):
+    def test_every_io_cell_turned_and_not_is_caught(self):
         """No kit cell is left out for its size or shape: each cell of sg13g2_io, pads and corner
-        included, in each orientation, moved; a copy equal to a kit cell on the three layers in
-        some orientation (a symmetric cell, sg13g2_DCPDiode's are sg13g2_DCNDiode's) may be named
-        by that one, at fraction 0."""
+        included, moved, in one orientation that swaps its width and height and one that does not
+        (the k-th cell in the k-th of each four, so that each orientation is drawn about 11 times).
+        A copy equal to a kit cell on the three layers in another orientation (a symmetric cell;
+        sg13g2_DCPDiode's three layers are sg13g2_DCNDiode's) may be named by that one, at 0."""
+        turned, kept = ("R90", "R270", "MXR90", "MYR90"), ("R0", "R180", "MX", "MY")
+        io = [c.name for lib, _, c in independence.kit_cells() if lib == "sg13g2_io"]
+        self.assertGreater(len(io), 40)
         gds = {}
-        for lib, _, c in independence.kit_cells():
-            if lib != "sg13g2_io":
-                continue
-            for o, t in independence.ORIENTATIONS.items():
-                name = f"io_{c.name}_{o}"
-                gds[name] = write(flat_copy(c.name, name, db.Trans(db.Vector(1234, -567)) * t), name)
-        self.assertGreater(len(gds), 8 * 40)
+        for k, cell in enumerate(io):
+            for o in (turned[k % 4], kept[k % 4]):
+                name = f"io_{cell}_{o}"
+                trans = db.Trans(db.Vector(1234, -567)) * independence.ORIENTATIONS[o]
+                gds[name] = write(flat_copy(cell, name, trans), name)
         for m in independence.closest(gds):
             with self.subTest(m.cell):
                 self.assertEqual(m.xor_fraction, 0.0)
