@@ -100,7 +100,7 @@ this build)`; a part whose report is missing staying `not built`, one whose chec
 | `reports/compare.csv` | each CML logic cell beside the kit cell doing the same job (area, delay, toggle rate, supply current at 1 GHz) | yes |
 | `reports/cml_variants.csv` | the papers' circuits beside their conventional versions (toggle-rate ratio, swing, current) | yes |
 | `reports/independent.csv` | the independent bench (`silink/crosscheck/`): every figure of the tables and every Liberty entry type re-measured by its own decks at tt and the slow corner: `source,subject,corner,entry,reported,independent,unit,gate,pass` (a full build only) | yes |
-| `reports/independence.csv` | for each cell the closest kit cell (standard cells; IO cells of a comparable size) by an XOR of Activ, GatPoly and Metal1 in any of the eight orientations (below), the orientation, and the XOR area as a fraction of the union: `cell,closest_kit_cell,orientation,xor_fraction`; 0 would be a copy | yes |
+| `reports/independence.csv` | for each cell the closest kit cell (every cell of the kit's `sg13g2_stdcell` and `sg13g2_io` libraries) by an XOR of Activ, GatPoly and Metal1 in any of the eight orientations (below), the orientation, and the XOR area as a fraction of the union: `cell,closest_kit_cell,orientation,xor_fraction`; 0 would be a copy | yes |
 | `reports/cells/<cell>.md` | per cell: parameters, which generator drew each device, DRC/LVS outcome, every check | yes |
 | `lib/silink_tall.lef` | the tall library's LEF: header, `SITE silink_tall_site` (0.48 x 6.30 um, CLASS CORE), every `tall_*` macro (CLASS CORE; tap WELLTAP, fills SPACER, ties TIEHIGH/TIELOW), pins on their pin shapes, OBS | yes |
 | `lib/silink_tall_typ_1p20V_25C.lib`, `lib/silink_tall_slow_1p08V_125C.lib` | NLDM Liberty of every tall cell with devices, typical (mos_tt, 1.2 V, 25 C) and slow (mos_ss/res_wcs, 1.08 V, 125 C), written by code from ngspice runs on the extracted netlists | yes |
@@ -156,8 +156,8 @@ of that output compared), and the shared case `c-function-second-output`'s two m
 second output (`tests/test_function.py`), a LEF pin moved by one grid step, 0.005 um (pin check), a
 LEF lacking a pin or with a word garbled (both LEF checks; "Input a check cannot read" below lists
 each check's unreadable-input tests), layouts moved off their origin by one grid step (both LEF
-checks, below), a kit cell copied under our name, and kit cells in each of the eight orientations
-(independence, below), `cml_buf`'s delay halved in a copy of `reports/cml.csv` (re-simulation); for
+checks, below), a kit cell copied under our name, and kit cells in each of the eight orientations,
+every `sg13g2_io` cell among them, and IO cells under a larger frame (independence, below), `cml_buf`'s delay halved in a copy of `reports/cml.csv` (re-simulation); for
 the tall library (`tests/test_tall.py`): a ring gap of one grid step (guard-ring QA), a Liberty
 delay halved (re-simulation, 10 %), `tall_dff_samp` with D and CLK swapped inside the extracted
 netlist (function), a fill with its VDD rail cut (wrapper LVS). Every gate is also tried just past
@@ -245,7 +245,7 @@ orientation, naming the pin. `LefReader` tries the reader alone on 22 broken sta
 ### Independence from the kit's cells
 
 `signoff/independence.py` compares each cell's Activ, GatPoly and Metal1 with every cell of the
-kit's `sg13g2_stdcell` library and the `sg13g2_io` cells within a factor 2 of its size, each kit
+kit's `sg13g2_stdcell` and `sg13g2_io` libraries, whatever their size, each kit
 cell in all eight orientations (R0, R90, R180, R270, MX, MY, MXR90, MYR90: the ones OpenDB and a
 DEF can give an instance), aligned by the box around the three layers at each of its four corners
 and by the cells' own boxes. The closest kit cell, its orientation and the XOR area as a fraction
@@ -257,23 +257,42 @@ naming it.
 (Until the issue "The independence check passes a kit cell that is rotated or mirrored" the kit
 cell was compared in one orientation only, aligned at the cells' lower-left corners: the shared
 case `c-kit-copy-mirrored`'s sg13g2_dfrbp_1 rotated by 180 degrees passed with 0.7345 against
-sg13g2_dfrbpq_2 and sg13g2_nand2_1 mirrored passed with 0.0434.) `tests/test_kitcopy.py` draws
-the case's three cells from the kit's GDS (its `README.md` is in `tests/fixtures/`) and sees each
-fail with fraction 0 against its kit cell; it also fails three kit cells that no orientation maps
-onto themselves in each of the eight orientations, moved by (1.234, -0.567) um, flat and as an
-instance, and sg13g2_dfrbp_1 stripped of every other layer. The search skips an alignment only
-when a bound (each layer shares at most the smaller of its two areas inside the boxes' overlap)
-says it cannot come closer than the best found; a test compares its answer with every alignment
-computed, the kit's cells given in both orders. `independence.closest` over the 27 layouts of
-that build took 15.7 s on one core at 28095f2 (2.5 s at 263ba09, one orientation), nothing else
-running on the 8-core machine.
+sg13g2_dfrbpq_2 and sg13g2_nand2_1 mirrored passed with 0.0434. Until the issue "The independence
+check still passes a kit IO cell that is turned by a quarter turn" an `sg13g2_io` cell was left
+out unless its width and height, unturned, were within a factor 2 of our cell's box: an IO cell
+turned by a quarter turn, or under a frame more than twice its size, was never compared. The
+shared case `c-kit-copy-io-rotated`'s sg13g2_io_inv_x1 turned by 90 degrees passed with 0.7952
+against sg13g2_nor2_1 in MYR90, and sg13g2_LevelUp turned by 270 degrees passed with 0.8057
+against sg13g2_ebufn_8 in MX. No size filter is left; the bounds below skip a kit cell whose
+area keeps it from coming closer.)
+
+`tests/test_kitcopy.py` draws the inputs of both cases from the kit's GDS (their `README.md` files
+are in `tests/fixtures/`; no GDS is committed, so each drawn input of `c-kit-copy-io-rotated` must
+hold the same shapes as the case's file, by a digest of every layer read from it, `inputs.csv`)
+and sees each fail with fraction 0 against its kit cell in the orientation it was drawn in. It also
+fails three kit cells that no orientation maps onto themselves in each of the eight orientations,
+moved by (1.234, -0.567) um, flat and as an instance; every `sg13g2_io` cell, pads and corner
+included, moved the same way, in one orientation that swaps its width and height and one that does
+not; three IO cells under a frame three times their size each way, turned and not; and
+sg13g2_dfrbp_1 stripped of every other layer. With the size filter back (a copy of the module,
+not on main) 43 of the 45 turned IO cells, the case's two turned inputs and the three framed cells
+pass; with a filter that allows every orientation, the three framed cells still pass. The search
+skips an alignment only when a bound (each layer shares at most the smaller of its two areas inside
+the boxes' overlap) says it cannot come closer than the best found; a test compares its answer with
+every alignment computed, the kit's cells given in both orders. `independence.closest` over the 27 layouts of
+`python3 -m silink build --jobs 6` at d1924ce took 14.1 s on one core (`taskset -c 0`) at 8b1112f,
+every IO cell compared, against 12.1 s with the size filter (d1924ce), nothing else running on the
+8-core machine (15.7 s at 28095f2 and 2.5 s at 263ba09, one orientation, in earlier sessions).
 
 What the gate does not decide: a kit cell with a shape added or removed on the three layers is no
 longer the same drawing, so its fraction is above 0 and it passes; the report gives its fraction
 (a Metal1 square added beyond one corner of a mirrored sg13g2_nand2_1 is reported as exactly the
-square's share of the union, `tests/test_kitcopy.py`). Our cells' fractions lie between 0.745
-(`cml_term50` against sg13g2_sdfrbpq_1 in R90) and 0.913 (`reports/independence.csv` as regenerated
-at 7f87767 from the layouts of `python3 -m silink build --jobs 6`, 8 cores).
+square's share of the union, `tests/test_kitcopy.py`). Our cells' fractions lie between 0.744
+(`tall_inv_1` against sg13g2_SecondaryProtection in R90) and 0.900 (`tall_fill_4` against
+sg13g2_io_tie in R0) (`reports/independence.csv` as regenerated at 8b1112f by `python3 -m silink
+build --jobs 6`, 8 cores). Six cells (`cml_dff`, `cml_dffm`, `tall_inv_1`, `tall_tdc_vn`,
+`tall_tiehi`, `tall_tielo`) name an IO cell that the size filter had left out, closer than the
+standard cell named before.
 
 ### LVS of a cell
 
