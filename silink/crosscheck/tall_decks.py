@@ -4,7 +4,9 @@ corner's models from its library name (typ -> tt, slow -> ss), supply and temper
 Liberty file of that corner; a flip-flop's (maybe metastable) DC state set by a clock pulse (WARM)
 first; capacitance counted over the ramp and the CAP_HOLD_NS after it; internal energy over [ramp
 start, next event], less the static power, less C_load VDD^2 per rising output, shared among the
-outputs that switch (tall_arb's Q and QB), data moved DATA_AFTER after the clock falls; a
+outputs that switch (tall_arb's Q and QB), data moved DATA_AFTER after the clock falls, an arc
+clocked where its output reads the flip-flop's state and its related pin is the clock (`clocked`),
+every arc of a cell and corner an instance of one deck (`dynamic`); a
 flip-flop's leakage per input state x captured 0/1 (the clock's edge last: a clock high captures the
 state's data), from one 16 us run read at 2, 4, 8 and 16 us: the first settled with the state still
 held counts; none: Unsettled.
@@ -186,20 +188,34 @@ def _clocked(c: Cell, slew: float) -> tuple:
     return ins, rises
 
 
-def dynamic(inp: Inputs, c: Cell, pvt: Pvt, rel: str | None, out: str | None, clock_power: bool) -> dict:
-    """{"cap": {pin: (rise fF, fall fF)}, "arc": {(slew, load): {"rise"|"fall": (delay ps, fJ)}} of
-    rel -> out (clock-to-Q where rel is the clock), "clock_fall": fJ | None}: one deck."""
+def clocked(c: Cell, rel: str, out: str) -> bool:
+    """Whether rel -> out is a clocked arc: `out` reads the flip-flop's state (IQ, IQN) and `rel` is its
+    clock; otherwise combinational (a vernier stage's fast line from its clock pin). A SilinkError where
+    rel is no input or out no output of the cell, or out reads the state and rel is not the clock."""
+    if rel not in c.inputs or out not in c.outputs:
+        raise SilinkError(f"tall_figures: {c.name}: {rel} -> {out} is no arc of its Liberty pins")
+    state = re.search(r"\bIQN?\b", c.functions[out]) is not None
+    if state and (c.ff is None or rel != c.ff[0]):
+        raise SilinkError(f"tall_figures: {c.name}: {out} reads the state, but {rel} is not the flip-flop's clock")
+    return state
+
+
+def dynamic(inp: Inputs, c: Cell, pvt: Pvt, points: tuple, clock_power: bool) -> dict:
+    """{"cap": {pin: (rise fF, fall fF)}, "arc": {(rel, out, slew, load): {"rise"|"fall": (delay ps, fJ)}}
+    of each point (rel, out, slew ns, load pF) of `points` (clock-to-Q where the arc is clocked), and
+    "clock_fall": fJ | None}: one deck, an instance per input and per point."""
     d, readers, span = Deck(pvt), [], CAP_SLEW * RAMP + CAP_HOLD_NS
     for pin in c.inputs:
         k = d.add(c, _warm(c, {pin: (0, [(T0, 1, CAP_SLEW), (T0 + span, 0, CAP_SLEW)])}), {})
         q = [d.m("tran", f"cap{k}_{j}", f"INTEG i(vi{pin.lower()}_{k}) FROM={t:.6g}n TO={t + span:.6g}n")
              for j, t in enumerate((T0, T0 + span))]
         readers.append(lambda r, pin=pin, q=q: ("cap", pin, (-r[q[0]] / pvt.vdd * 1e15, r[q[1]] / pvt.vdd * 1e15)))
-    clocked, kc = c.ff is not None and rel == c.ff[0], None
-    for slew, load in ((CHECK, CSV) if rel else ()):
-        if clocked:
+    kc, long = None, clock_power       # an instance clocked at tall.csv's point; a run of clocked length
+    for rel, out, slew, load in points:
+        if clocked(c, rel, out):
             ins, rises = _clocked(c, slew)
-            kc = k = d.add(c, ins, {out: load})
+            k, long = d.add(c, ins, {out: load}), True
+            kc = k if kc is None and (slew, load) == CSV else kc
             ws = [_window(d, c, k, f"w{k}_{i}", rel, True, out, rises[i], rises[i] + HIGH, {out: load}, True)
                   for i in (1, 2)]
         else:
@@ -211,7 +227,7 @@ def dynamic(inp: Inputs, c: Cell, pvt: Pvt, rel: str | None, out: str | None, cl
                                    rel: (0, [(T0, 1, slew), (T0 + WIN, 0, slew)])}), {out: load})
             ws = [_window(d, c, k, f"w{k}_{i}", rel, i == 0, out, T0 + i * WIN, T0 + (i + 1) * WIN, {out: load},
                           True) for i in (0, 1)]
-        readers.append(lambda r, ws=ws, key=(slew, load): ("arc", key, {
+        readers.append(lambda r, ws=ws, key=(rel, out, slew, load): ("arc", key, {
             ("rise" if up else "fall"): (dl, en) for dl, en, up in (w(r) for w in ws)}))
     if clock_power:            # the clock falling after capturing 1 and after capturing 0
         ins, rises = _clocked(c, CSV[0])
@@ -219,12 +235,13 @@ def dynamic(inp: Inputs, c: Cell, pvt: Pvt, rel: str | None, out: str | None, cl
         ws = [_window(d, c, kc, f"cf{kc}_{i}", c.ff[0], False, None, rises[i] + HIGH, rises[i] + HIGH + CLK_FALL_WIN,
                       {}, False) for i in (1, 2)]
         readers.append(lambda r, ws=ws: ("clock_fall", None, sum(w(r)[1] for w in ws) / len(ws)))
-    tend = T0 + 2 * (HIGH + LOW) + HIGH + DATA_AFTER if clocked or clock_power else T0 + 2 * WIN
+    tend = T0 + 2 * (HIGH + LOW) + HIGH + DATA_AFTER if long else T0 + 2 * WIN
     r = d.run(inp, f"{c.name}_dyn", tend, DYN_MAXSTEP)
     res = {"cap": {}, "arc": {}, "clock_fall": None}
     for kind, key, val in (f(r) for f in readers):
         if kind == "arc" and set(val) != {"rise", "fall"}:
-            raise SilinkError(f"tall_figures: {c.name} {out} did not both rise and fall at {key} ({pvt.models})")
+            raise SilinkError(f"tall_figures: {c.name} {key[1]} did not both rise and fall from {key[0]} at "
+                              f"{key[2]:g} ns/{key[3]:g} pF ({pvt.models})")
         res[kind] = val if key is None else {**res[kind], key: val}
     return res
 
@@ -337,15 +354,3 @@ def tdc_lsb_ps(inp: Inputs, c: Cell, pvt: Pvt) -> float:
     r = d.run(inp, f"{c.name}_tdc", TDC_T1 + 5.0, TDC_MAXSTEP)
     dl = [sum(r[x] for x in ms[pin]) / 2 * 1e12 for pin, _ in lines]
     return dl[0] - sum(dl[1:])
-
-
-def first_arc(g: lt.Group) -> tuple | None:
-    """(related pin, output) of the cell's first output with internal power."""
-    return next(((ip.attrs["related_pin"], p.args[0]) for p in g.all("pin") if p.attrs.get("direction") == "output"
-                 for ip in p.all("internal_power") if "related_pin" in ip.attrs), None)
-
-
-def clock_pin_power(g: lt.Group) -> tuple | None:
-    """(input pin, its fall_power table) where an input carries internal power (a flip-flop's clock)."""
-    return next(((p.args[0], ip.find("fall_power")) for p in g.all("pin") if p.attrs.get("direction") == "input"
-                 for ip in p.all("internal_power") if ip.find("fall_power") is not None), None)

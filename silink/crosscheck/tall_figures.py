@@ -13,8 +13,8 @@ from silink.crosscheck import liberty_text as lt
 from silink.crosscheck.compare import Comparison
 from silink.crosscheck.inputs import DC_COLUMNS, Inputs, layout_area_um2, number
 from silink.crosscheck.liberty_timing import DC_ROW
-from silink.crosscheck.tall_decks import (CHECK, CSV, DCO_VBN, Cell, Pvt, Unsettled, cell_of, clock_pin_power,
-                                          dco_mhz, dynamic, first_arc, leakage, library_corner, tdc_lsb_ps)
+from silink.crosscheck.tall_decks import (CHECK, CSV, DCO_VBN, Cell, Pvt, Unsettled, cell_of, clocked, dco_mhz,
+                                          dynamic, leakage, library_corner, tdc_lsb_ps)
 from silink.errors import SilinkError
 from silink.limits import gates
 
@@ -35,6 +35,34 @@ def has(cell: str, col: str) -> bool:
     return col in FIGURES.get(cell, tuple(COLUMNS))
 
 
+def power_tables(c: Cell, g: lt.Group) -> list[tuple]:
+    """Every table of the cell's internal_power groups, as (pin, related pin | None, "rise" | "fall",
+    table): an output's rise_power and fall_power (its arc from related_pin), the flip-flop's clock
+    pin's fall_power (the clock falling). A SilinkError on one the bench has no measurement of: a
+    group with a `when`, with no table or another table, an output's without related_pin, an input's
+    but the clock's fall_power."""
+    out = []
+    for p in g.all("pin"):
+        for ip in p.all("internal_power"):
+            pin, rel, names = p.args[0], ip.attrs.get("related_pin"), [t.name for t in ip.groups]
+            where = f"tall_figures: {c.name} pin {pin} internal_power ({rel or 'no related_pin'})"
+            if "when" in ip.attrs:
+                raise SilinkError(f"{where}: when '{ip.attrs['when']}': the bench measures no state-dependent power")
+            if not names or set(names) - {"rise_power", "fall_power"} or len(set(names)) < len(names):
+                raise SilinkError(f"{where}: tables {names or 'none'}: the bench measures one rise_power and "
+                                  f"one fall_power")
+            if p.attrs.get("direction") == "output" and rel is not None:
+                clocked(c, rel, pin)        # an arc the cell has
+                out += [(pin, rel, t.name.split("_")[0], t) for t in ip.groups]
+            elif p.attrs.get("direction") == "input" and c.ff and pin == c.ff[0] and rel is None and \
+                    names == ["fall_power"]:
+                out.append((pin, None, "fall", ip.groups[0]))
+            else:
+                raise SilinkError(f"{where}: the bench measures an output's power from its related_pin and an input's "
+                                  f"only as the flip-flop's clock falling (a fall_power)")
+    return out
+
+
 def _conditions(vdd: float | None, temp: float | None) -> str | None:
     """A row's stated supply and temperature as text (None: the row leaves one empty)."""
     return None if vdd is None or temp is None else f"{vdd:g} V, {temp:g} C"
@@ -53,7 +81,7 @@ def comparisons(inp: Inputs) -> list[Comparison]:
     paths = sorted((inp.root / "lib").glob("silink_tall_*.lib"))
     if not paths:
         raise SilinkError(f"tall_figures: no lib/silink_tall_*.lib in {inp.root}")
-    pool, futs, todo, cells = ThreadPoolExecutor(max_workers=max(1, inp.jobs)), {}, [], {}
+    pool, futs, todo, cells, dyn = ThreadPoolExecutor(max_workers=max(1, inp.jobs)), {}, [], {}, {}
     conditions: dict[str, tuple] = {}       # model corner (tt, ss) -> (Liberty file, its Pvt)
     in_lib: dict[str, tuple] = {}           # Liberty file -> (corner key, its cells)
     unmeasured: list[Comparison] = []       # entries judged without a run: a row's conditions, a figure
@@ -66,6 +94,14 @@ def comparisons(inp: Inputs) -> list[Comparison]:
             futs[key] = pool.submit(fn, inp, c, pvt, *args)
         return futs[key]
 
+    class Later:
+        """The dynamic deck of a cell at a corner, run once every entry has named its points."""
+        def __init__(self, key):
+            self.key = key
+
+        def result(self):
+            return futs[self.key].result()
+
     def add(src, name, corner, entry, reported, gate, fut, pick=lambda r: r, scale=1.0):
         """An entry to compare: `reported` a number, or the file's text (read strictly, times scale)."""
         if isinstance(reported, str):
@@ -76,9 +112,13 @@ def comparisons(inp: Inputs) -> list[Comparison]:
     def cap(pin: str, i: int | None):
         return lambda r: r["cap"][pin][i] if i is not None else sum(r["cap"][pin]) / 2
 
-    def dyn_of(c: Cell, g: lt.Group, pvt: Pvt, arc=None):
-        arc = arc or first_arc(g) or (None, None)
-        return get(dynamic, c, pvt, *arc, clock_pin_power(g) is not None and arc == (first_arc(g) or (None, None)))
+    def dyn_of(c: Cell, g: lt.Group, pvt: Pvt, *point):
+        """The cell's one dynamic deck at pvt, with `point` (rel, out, slew, load) among its arcs."""
+        key = ("dynamic", c.name, pvt)
+        clock = any(rel is None for _, rel, *_ in power_tables(c, g))
+        points = dyn.setdefault(key, (c, set(), clock))[1]
+        points.update([point] if point else [])
+        return Later(key)
 
     def leak_of(c: Cell, g: lt.Group, pvt: Pvt):
         return get(leakage, c, pvt, tuple(x.attrs["when"] for x in g.all("leakage_power") if "when" in x.attrs))
@@ -98,21 +138,19 @@ def comparisons(inp: Inputs) -> list[Comparison]:
         for g in lib.all("cell"):
             c = cell_of(inp, text, g, pvt.vdd)
             cells.setdefault((c.name, pvt.models), (c, g))
-            arc, cp, dyn = first_arc(g), clock_pin_power(g), c.inputs and dyn_of(c, g, pvt)
             for p in (p for p in g.all("pin") if p.attrs.get("direction") == "input"):
                 for attr, i in (("rise_capacitance", 0), ("fall_capacitance", 1), ("capacitance", None)):
                     if attr in p.attrs:
                         add(src, c.name, key, f"{p.args[0]} {attr}", p.attrs[attr], gates.XC_CAPACITANCE,
-                            dyn, cap(p.args[0], i), f)
-            ip = arc and next(x for x in g.need("pin", arc[1]).all("internal_power")
-                              if x.attrs.get("related_pin") == arc[0])
-            for e in (e for e in ("rise", "fall") if arc and ip.find(f"{e}_power") is not None):
-                add(src, c.name, key, f"{arc[1]} {e}_power ({arc[0]}) at {CHECK[0]:g} ns/{CHECK[1]:g} pF",
-                    lt.lookup(lib, ip.find(f"{e}_power"), *CHECK) * f, gates.XC_ENERGY, dyn,
-                    lambda r, e=e: r["arc"][CHECK][e][1])
-            if cp:
-                add(src, c.name, key, f"{cp[0]} fall_power (clock falling)", lt.lookup(lib, cp[1], 0, 0) * f,
-                    gates.XC_ENERGY, dyn, lambda r: r["clock_fall"])
+                            dyn_of(c, g, pvt), cap(p.args[0], i), f)
+            for pin, rel, e, t in power_tables(c, g):       # every internal_power table
+                if rel is None:
+                    add(src, c.name, key, f"{pin} fall_power (clock falling)", lt.lookup(lib, t, 0, 0) * f,
+                        gates.XC_ENERGY, dyn_of(c, g, pvt), lambda r: r["clock_fall"])
+                else:
+                    add(src, c.name, key, f"{pin} {e}_power ({rel}) at {CHECK[0]:g} ns/{CHECK[1]:g} pF",
+                        lt.lookup(lib, t, *CHECK) * f, gates.XC_ENERGY, dyn_of(c, g, pvt, rel, pin, *CHECK),
+                        lambda r, k=(rel, pin, *CHECK), e=e: r["arc"][k][e][1])
             leak = [(f"leakage_power when {x.attrs['when']}", x.attrs["value"], i) for i, x in
                     enumerate(x for x in g.all("leakage_power") if "when" in x.attrs)]
             for entry, v, i in leak + [("cell_leakage_power", g.attrs.get("cell_leakage_power"), None)]:
@@ -171,7 +209,8 @@ def comparisons(inp: Inputs) -> list[Comparison]:
                     raise SilinkError(f"{what}: delay_arc '{row['delay_arc']}' is no arc of {name}'s Liberty pins")
                 pick = ((lambda a: max(a["rise"][0], a["fall"][0])) if col == "delay_ps" else
                         (lambda a: (a["rise"][1] + a["fall"][1]) / 2))
-                add(TALL, name, corner, entry, v, gate, dyn_of(c, g, pvt, arc), lambda r, p=pick: p(r["arc"][CSV]))
+                add(TALL, name, corner, entry, v, gate, dyn_of(c, g, pvt, *arc, *CSV),
+                    lambda r, p=pick, k=(*arc, *CSV): p(r["arc"][k]))
     for row in inp.rows(DC, DC_COLUMNS):
         name, corner, q = row["cell"], row["corner"], row["quantity"]
         if DC_ROW.fullmatch(q):
@@ -206,6 +245,8 @@ def comparisons(inp: Inputs) -> list[Comparison]:
         else:
             point = (int(m.group(2)), DCO_VBN) if m.group(2) else (0, float(m.group(3)))
             add(DC, name, corner, q, v, gate, get(dco_mhz, c, pvt, *point))
+    for key, (c, points, clock) in dyn.items():     # every point named: one deck per cell and corner
+        futs[key] = pool.submit(dynamic, inp, c, key[2], tuple(sorted(points)), clock)
     out = []
     try:
         for src, name, corner, entry, rep, gate, value in todo:
