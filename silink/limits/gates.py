@@ -132,8 +132,9 @@ XC_CONSTRAINT = Relative(key="independent: setup/hold", judges="a setup or hold 
                          "zero: the push-out is a flat function of the data time near the boundary)", unit="ps",
                          tol=0.15, floor=10.0, where=_XC)
 XC_ENERGY = Relative(key="independent: energy", judges="an internal energy (rise_power/fall_power, energy_fj) "
-                     "against the independent bench's (25 %: a small difference of two supply integrals)",
-                     unit="fJ", tol=0.25, floor=0.5, where=_XC)
+                     "against the independent bench's (25 %: a small difference of two supply integrals; or 0.1 fJ "
+                     "near zero, so that a factor of 2 is caught down to 0.2 fJ: the inverter's fall energy is "
+                     "-0.6 fJ at slow)", unit="fJ", tol=0.25, floor=0.1, where=_XC)
 XC_CAPACITANCE = Relative(key="independent: capacitance", judges="an input pin capacitance against the "
                           "independent bench's", unit="fF", tol=0.10, floor=0.1, where=_XC)
 XC_LEAKAGE = Relative(key="independent: leakage", judges="a settled leakage power (per state, their mean) "
