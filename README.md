@@ -797,8 +797,13 @@ check of the subject `independent bench` (a row of `reports/unmet.csv`). Four pa
   instances at spread data times and a reference, the 10 % push-out interpolated), and the
   setup/hold rows of `reports/tall_dc.csv`;
 - `tall_figures`: every input pin's `capacitance`, `rise_capacitance`, `fall_capacitance`, every
-  `leakage_power` and `cell_leakage_power` (settled: a 16 us run read at 2, 4, 8 and 16 us), the
-  `rise_power` / `fall_power` of every arc and a clock pin's fall energy at 0.05 ns / 20 fF,
+  `leakage_power` and `cell_leakage_power` (settled: a 16 us run read at 2, 4, 8 and 16 us), every
+  table of every `internal_power` group at 0.05 ns / 20 fF: each output's `rise_power` /
+  `fall_power` per related pin (a second output too: `tall_arb`'s QB, the vernier's OUTF and Q, the
+  delay line's Q; the arc clocked where the output reads the flip-flop's state and the related pin
+  is its clock) and a clock pin's `fall_power` (the clock falling); a group it has no measurement
+  of (a `when`, another table, an input's power but the clock's) is an error, not a skip. All of a
+  cell's arcs at a corner are instances of one deck. Then
   `reports/tall.csv` (area, delay, energy, leakage; each row's `vdd_v` and `temp_c` against the
   Liberty file of its corner, whose supply and temperature every tall deck runs at) and the rest of
   `reports/tall_dc.csv` (pin capacitances, the DCO's frequencies, the TDC stages' LSB and its
@@ -809,8 +814,11 @@ A rate is confirmed by two runs of its criterion, 10 % below the figure (must ho
 it (must fail), not searched again. Tolerances, one gate per kind (`python -m silink gates`, the
 `independent:` rows), each catching a factor of 2 and a minimum written for a maximum: delays 10 %
 (or 1 ps), transitions 15 % (or 2 ps: read between two slow-moving points), setup/hold 15 % (or
-10 ps: the push-out is flat near the boundary), energies 25 % (or 0.5 fJ: a difference of two
-supply integrals), capacitance 10 %, leakage 25 % (or 5 pW), levels and currents 5 %, resistance
+10 ps: the push-out is flat near the boundary), energies 25 % (or 0.1 fJ near zero: a factor of 2
+is caught down to 0.2 fJ, below the smallest entry, the inverter's fall energy of -0.6 fJ at slow;
+it was 0.5 fJ, under which that entry's halving passed), capacitance 10 %, leakage 25 % (or 5 pW:
+a factor of 2 is caught above 10 pW; **not** on the ties' leakage at slow, 2.5 and 3.8 pW, which
+lies under it), levels and currents 5 %, resistance
 2 %, frequency 5 %, ratios 5 %, area 0.1 %; a stated kind (sense, type, function, pins, sign) must
 be the one observed, and a `tall.csv` row's `vdd_v` and `temp_c` those of its corner's Liberty
 file. A rise/fall swap is caught where rise and fall differ by more than the delay
@@ -825,6 +833,14 @@ inputs beyond the data's own edge), `tall_dff_samp`'s leakage read 2.0-2.5 ns af
 edge, unsettled (the old method; read by a copy of the bench's code with
 `tests/cases/unsettled_leakage.patch` applied, a deliberate test bug), a swing doubled and an
 `fmax_ghz` halved in `reports/cml.csv`, a kit reference's delay halved in `reports/compare.csv`.
+`tests/test_independent_power.py` checks that every `internal_power` table of both Liberty files
+has its row in `reports/independent.csv`; runs the shared case `c-second-arc-power` (its README and
+three patches in `tests/fixtures/`: `tall_tdc_vn` OUTF, `tall_arb` QB and `tall_tdc_dl` Q halved,
+each applied by `git apply` to a copy of the build's Liberty files), each of which must fail exactly
+its group's `rise_power` and `fall_power` at both corners and nothing else (before, only each
+cell's first arc and the clock pins were compared, 19 of the 27 tables of each file, and the three
+passed); and halves each of the 16 `internal_power` groups alone in both files, each failing
+exactly its own entries at both corners.
 
 ## Layout of the code
 
