@@ -484,20 +484,27 @@ the cost, both measured here:
   the batch of them 41 (47 with system time), measured alone on an idle machine. The merged TDC block, with nothing else running beside it, is checked with the deck's
   tables on every core (`--mp` = cores).
 
-Measured, `.ci/run` on a fresh clone of main (at 96cc19e), pinned to cores 0 and 1 with nothing
-else running on the machine (270 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
+Measured, `.ci/run` on a fresh clone of main (at d409958), pinned to cores 0 and 1 with nothing
+else running on the machine (275 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
 venv included; CPU is `make test`'s own count, user plus system, children included, from
 `build/ci_time.md`):
 
 | machine | command | wall | CPU |
 |---|---|---|---|
-| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1631 s (27 min 11 s) | 47 CPU-minutes |
+| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1536 s (25 min 36 s) | 44 CPU-minutes |
 
-Of it the shared build took 917 s (cells 630 s, the slowest `cml_bbpd` at 189 s of benches; the
-batched DRC 97 s; kit references 42 s; block 76 s; the independent bench 153 s). What the issue
-"The independence check still passes a kit IO cell that is turned by a quarter turn" added costs
-about 6 s: `tests.test_kitcopy` 8.2 s against 4.1 s and the build's `independence.closest` 14.1 s
-against 12.1 s, each measured on one core of an idle machine. The rest of the difference from the
+Of it the shared build took 858 s (cells 572 s, the slowest `cml_bbpd` at 197 s of benches; the
+batched DRC 86 s; kit references 40 s; block 76 s; the independent bench 155 s). What the issue
+"The independent bench compares the internal power of each cell's first arc only" added costs
+about 10 CPU-seconds: the bench's decks of `tall_arb`, `tall_tdc_dl` and `tall_tdc_vn` carry an
+instance per arc more (a cell's arcs at a corner are still one deck), each 0.7 to 2.5 s longer,
+9.0 s in all at both corners (the six decks as the bench writes them before and after the change, run one by one
+on one core of an idle machine), and `tests.test_independent_power` takes about 1 s (every deck it
+needs is the shared build's). The run at 96cc19e, before it, took 1631 s and 47 CPU-minutes (270 tests, its shared
+build 917 s, cells 630 s, the independent bench 153 s): the difference is the machine's speed more
+than the change. The issue "The independence check still passes a kit IO cell that is turned by a
+quarter turn" added about 6 s: `tests.test_kitcopy` 8.2 s against 4.1 s and the build's
+`independence.closest` 14.1 s against 12.1 s, each measured on one core of an idle machine. The rest of the difference from the
 run at d66dba3 (267 tests, 1416 s and 41 CPU-minutes, its shared build 768 s, cells 519 s) lies in
 stages the change does not touch. In that run the tests of the issue "Planted faults are switches
 in the product" cost little: `test_cml_set.DamagedCopies` 4 s
