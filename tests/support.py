@@ -62,25 +62,31 @@ def assert_committed_equal(test, out: Path, names: list[str]) -> None:
                              f"{rel} differs from the regenerated one: run make and commit")
 
 
+def apply_test_bug(patch: Path, where: Path) -> None:
+    """`patch` (its first line must begin with TEST_BUG) applied by `git apply` to the files under
+    `where` (paths from the repository root), as `patch -p1` would; one that does not apply fails."""
+    first = patch.read_text().splitlines()[:1]
+    if not first or not first[0].startswith(TEST_BUG):
+        raise AssertionError(f"{patch.name}: its first line does not say it is a deliberate test bug")
+    # outside any repository: git apply patches the copy's files
+    r = subprocess.run(["git", "apply", "--verbose", str(patch.resolve())], cwd=where, capture_output=True,
+                       text=True, env={**os.environ, "GIT_CEILING_DIRECTORIES": str(where.parent)})
+    if r.returncode:
+        raise AssertionError(f"{patch.name} does not apply to the copy in {where}: {r.stderr.strip()}")
+
+
 def patched_module(module: str, patch: Path, where: Path):
     """A copy of the package's module `module` (e.g. "silink.crosscheck.tall_decks") with `patch`
     applied by `git apply`, imported under a name of its own: how a test plants a fault in the
     product's code, never in the product itself. `patch` (under tests/cases/) is a unified diff
     against the module's file, paths from the repository root; its first line must begin with
     TEST_BUG. A patch that does not apply, or changes nothing, fails the test."""
-    first = patch.read_text().splitlines()[:1]
-    if not first or not first[0].startswith(TEST_BUG):
-        raise AssertionError(f"{patch.name}: its first line does not say it is a deliberate test bug")
     rel = Path(*module.split(".")).with_suffix(".py")
     if where.exists():
         shutil.rmtree(where)
     (where / rel).parent.mkdir(parents=True)
     shutil.copyfile(ROOT / rel, where / rel)
-    # outside any repository: git apply patches the copy's files, as `patch -p1` would
-    r = subprocess.run(["git", "apply", "--verbose", str(patch.resolve())], cwd=where, capture_output=True,
-                       text=True, env={**os.environ, "GIT_CEILING_DIRECTORIES": str(where.parent)})
-    if r.returncode:
-        raise AssertionError(f"{patch.name} does not apply to a copy of {rel}: {r.stderr.strip()}")
+    apply_test_bug(patch, where)
     if (where / rel).read_bytes() == (ROOT / rel).read_bytes():
         raise AssertionError(f"{patch.name} changed nothing in {rel}")
     name = f"{module}__{patch.stem}"

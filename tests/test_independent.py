@@ -99,12 +99,16 @@ def table_body(block: str, name: str) -> tuple[int, int]:
     return m.start(), m.end()
 
 
+def scale_values(text: str, k: float) -> str:
+    """Every number of every `values (...)` of a Liberty text times k."""
+    return re.sub(r'values \((.*?)\);', lambda m: "values (" + re.sub(
+        r"-?\d+\.?\d*(?:e-?\d+)?", lambda x: f"{float(x.group()) * k:.6g}", m.group(1)) + ");", text, flags=re.S)
+
+
 def scale_table(name: str, k: float):
     def fn(block: str) -> str:
         a, b = table_body(block, name)
-        body = re.sub(r'values \((.*?)\);', lambda m: "values (" + re.sub(
-            r"-?\d+\.?\d*(?:e-?\d+)?", lambda x: f"{float(x.group()) * k:.6g}", m.group(1)) + ");", block[a:b], flags=re.S)
-        return block[:a] + body + block[b:]
+        return block[:a] + scale_values(block[a:b], k) + block[b:]
     return fn
 
 

@@ -5,26 +5,27 @@ internal_power table of both Liberty files is compared, and a halved group fails
   a flip-flop clock pin's fall_power) of both Liberty files has its row in the build's
   reports/independent.csv. Before, only each cell's first arc and the clock pins were compared (19 of
   the 27 tables of each file).
-- The shared case c-second-arc-power (tests/fixtures, copied from ../shared/cases): each of its three
-  patches, applied by `git apply` to a copy of the build's lib/, fails exactly the halved group's
-  rise_power and fall_power at both corners, and nothing else; each patch is the edit `halved` makes.
+- The shared case c-second-arc-power (tests/fixtures, copied from ../shared/cases, each patch under a
+  header saying it is a deliberate test bug; below it the case's file, by inputs.csv's SHA-256): each
+  of its three patches, applied by `git apply` to a copy of the build's lib/, fails exactly the halved
+  group's rise_power and fall_power at both corners, and nothing else; each patch is the edit
+  `halved` makes.
 - Every internal_power group of the library, halved alone in both files (the case's edit on every
   other group): its entries fail at both corners and nothing else does.
 """
 from __future__ import annotations
 
 import csv
-import os
+import hashlib
 import re
-import subprocess
 import unittest
 from pathlib import Path
 
 from silink.crosscheck import liberty_text, tall_figures
 from silink.errors import SilinkError
 
-from .support import library
-from .test_independent import SLOW, TYP, damaged, failing, in_cell, inputs
+from .support import apply_test_bug, library
+from .test_independent import SLOW, TYP, _rows, damaged, failing, in_cell, inputs, scale_values
 
 CASE = Path(__file__).parent / "fixtures" / "c-second-arc-power"
 PATCHES = {"tdc_vn_OUTF_INF_halved.patch": ("tall_tdc_vn", "OUTF", "INF"),
@@ -53,10 +54,7 @@ def halved(pin: str, related: str | None):
             rel = re.search(r'related_pin : "(\w+)";', m.group(1))
             if (rel and rel.group(1)) == related or (rel is None and related is None):
                 a, b = start + m.start(), start + m.end()
-                body = re.sub(r"values \((.*?)\);", lambda v: "values (" + re.sub(
-                    r"-?\d+\.?\d*(?:e-?\d+)?", lambda x: f"{float(x.group()) * 0.5:.6g}", v.group(1)) + ");",
-                    block[a:b], flags=re.S)
-                return block[:a] + body + block[b:]
+                return block[:a] + scale_values(block[a:b], 0.5) + block[b:]       # its tables' values only
         raise AssertionError(f"no internal_power group of pin {pin} with related_pin {related}")
     return fn
 
@@ -72,8 +70,8 @@ def expected(cell: str, pin: str, related: str | None, tables: list) -> list[tup
 class Compared(unittest.TestCase):
     def test_every_internal_power_table_of_both_files(self):
         out, _ = library()
-        rows = {(r["source"], r["subject"], r["entry"]) for r in
-                csv.DictReader((out / "reports" / "independent.csv").read_text().splitlines())}
+        built = _rows((out / "reports" / "independent.csv").read_text())
+        rows = {(r["source"], r["subject"], r["entry"]) for r in built}
         for src in (TYP, SLOW):
             with self.subTest(src):
                 found = groups((out / src).read_text())
@@ -85,6 +83,17 @@ class Compared(unittest.TestCase):
 
 class SecondArcCase(unittest.TestCase):
     """The shared case c-second-arc-power: each patch fails its group's entries at both corners."""
+
+    def test_each_patch_is_the_case_file_under_its_header(self):
+        with open(CASE / "inputs.csv", newline="") as f:
+            digests = {r["file"]: r["sha256"] for r in csv.DictReader(f)}
+        self.assertEqual(sorted(digests), sorted(PATCHES))
+        self.assertTrue((CASE / "README.md").exists())
+        for name, digest in digests.items():
+            with self.subTest(name):
+                text = (CASE / name).read_text()
+                body = text[text.index("--- a/"):]      # the header ends where the case's file begins
+                self.assertEqual(hashlib.sha256(body.encode()).hexdigest(), digest)
 
     def test_each_patch_is_the_halving_of_one_group(self):
         out, _ = library()
@@ -103,9 +112,7 @@ class SecondArcCase(unittest.TestCase):
     def patched(self, name: str) -> Path:
         """A copy of the build's reports/ and lib/ with the case's patch applied (it must apply)."""
         root = damaged(f"case_{name}", {})
-        r = subprocess.run(["git", "apply", "--verbose", str((CASE / name).resolve())], cwd=root, capture_output=True,
-                           text=True, env={**os.environ, "GIT_CEILING_DIRECTORIES": str(root.parent)})
-        self.assertEqual(r.returncode, 0, f"{name} does not apply to the build's Liberty files: {r.stderr.strip()}")
+        apply_test_bug(CASE / name, root)
         return root
 
 
