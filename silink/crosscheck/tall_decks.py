@@ -22,7 +22,7 @@ from typing import NamedTuple
 from silink.crosscheck import liberty_text as lt
 from silink.crosscheck import spice
 from silink.crosscheck.inputs import Inputs
-from silink.crosscheck.liberty_decks import evaluate
+from silink.crosscheck.liberty_decks import evaluate, variables
 from silink.errors import SilinkError
 from silink.kit import corners
 
@@ -194,7 +194,7 @@ def clocked(c: Cell, rel: str, out: str) -> bool:
     rel is no input or out no output of the cell, or out reads the state and rel is not the clock."""
     if rel not in c.inputs or out not in c.outputs:
         raise SilinkError(f"tall_figures: {c.name}: {rel} -> {out} is no arc of its Liberty pins")
-    state = re.search(r"\bIQN?\b", c.functions[out]) is not None
+    state = bool(variables(c.functions[out]) & {"IQ", "IQN"})
     if state and (c.ff is None or rel != c.ff[0]):
         raise SilinkError(f"tall_figures: {c.name}: {out} reads the state, but {rel} is not the flip-flop's clock")
     return state

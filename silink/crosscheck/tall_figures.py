@@ -115,9 +115,9 @@ def comparisons(inp: Inputs) -> list[Comparison]:
     def dyn_of(c: Cell, g: lt.Group, pvt: Pvt, *point):
         """The cell's one dynamic deck at pvt, with `point` (rel, out, slew, load) among its arcs."""
         key = ("dynamic", c.name, pvt)
-        clock = any(rel is None for _, rel, *_ in power_tables(c, g))
-        points = dyn.setdefault(key, (c, set(), clock))[1]
-        points.update([point] if point else [])
+        if key not in dyn:          # (Cell, its points, whether it has a clock pin's power)
+            dyn[key] = (c, set(), any(rel is None for _, rel, *_ in power_tables(c, g)))
+        dyn[key][1].update([point] if point else [])
         return Later(key)
 
     def leak_of(c: Cell, g: lt.Group, pvt: Pvt):
