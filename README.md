@@ -843,7 +843,8 @@ edge, unsettled (the old method; read by a copy of the bench's code with
 `tests/test_independent_power.py` checks that every `internal_power` table of both Liberty files
 has its row in `reports/independent.csv`; runs the shared case `c-second-arc-power` (its README and
 three patches in `tests/fixtures/`: `tall_tdc_vn` OUTF, `tall_arb` QB and `tall_tdc_dl` Q halved,
-each applied by `git apply` to a copy of the build's Liberty files), each of which must fail exactly
+each under a header saying it is a deliberate test bug, the case's file below it as its SHA-256 in
+`inputs.csv` says, applied by `git apply` to a copy of the build's Liberty files), each of which must fail exactly
 its group's `rise_power` and `fall_power` at both corners and nothing else (before, only each
 cell's first arc and the clock pins were compared, 19 of the 27 tables of each file, and the three
 passed); and halves each of the 16 `internal_power` groups alone in both files, each failing
