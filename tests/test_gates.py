@@ -145,8 +145,10 @@ SITES = {
     "oscillates": lambda g, mhz: [_cell("cml_dco4").oscillation_check("tt", [mhz / 1000] * 3),
                                   _cell("tall_dco_cs").tuning_checks("tt", [mhz] * 8, [1.0, 2.0, 3.0])[0]],
     "select-path hysteresis": lambda g, mv: [
-        cml_mux2fb.best_rf([{"corner": "tt", "rf_l_um": 0.5, "gain": 2.0, "hysteresis_mv": mv}]) == 0.5],
-    "R_F at the sweep optimum": lambda g, best, drawn: [libraries.get("cml_mux2fb")(rf_l=drawn).rf_check(best, ("tt",))],
+        cml_mux2fb.best_rf([{"corner": "tt", "rf": (1.0, 0.5), "gain": 2.0, "hysteresis_mv": mv}]) == (1.0, 0.5)],
+    "R_F at the sweep optimum": lambda g, best, drawn: [      # the drawn width, then the drawn length
+        libraries.get("cml_mux2fb")(rf_w=drawn, rf_l=0.5).rf_check(None if best is None else (best, 0.5), ("tt",)),
+        libraries.get("cml_mux2fb")(rf_w=4.0, rf_l=drawn).rf_check(None if best is None else (4.0, best), ("tt",))],
     "TDC LSB": lambda g, ps: [tall_timing.lsb_check("tt", ps)],
     "device-less: devices": lambda g, n: [tall_function.deviceless_verdict(n, ["VDD", "VSS"])],
     "device-less: supplies": lambda g, n: [tall_function.deviceless_verdict(0, ["VDD", "VSS"][n:])],

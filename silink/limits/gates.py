@@ -97,9 +97,9 @@ OSCILLATES = Limit(key="oscillates", judges="a DCO's frequency at each setting (
 HYSTERESIS = Limit(key="select-path hysteresis", judges="largest up/down difference of a selector's DC transfer "
                    "(R_F sweep)", unit="mV", high=5.0, high_strict=True,
                    where="cml_mux2fb.best_rf, cml_mux2fb dc rows")
-RF_OPTIMUM = Equal(key="R_F at the sweep optimum", judges="cml_mux2fb's drawn R_F length against the sweep's "
-                   "highest-gain length free of hysteresis", unit="um", resolution=0.1, example=0.5,
-                   where="cml_mux2fb.rf_check")
+RF_OPTIMUM = Equal(key="R_F at the sweep optimum", judges="cml_mux2fb's drawn R_F width and length, each against "
+                   "the sweep's point with the highest DC gain free of hysteresis", unit="um", resolution=0.005,
+                   example=0.5, where="cml_mux2fb.rf_check")
 LSB = Limit(key="TDC LSB", judges="a TDC stage's LSB (delay-line stage delay; vernier slow minus fast)", unit="ps",
             low=0, low_strict=True, resolution=0.01, where="tall_timing.lsb_check")
 DEVICELESS = none_allowed("device-less: devices", "devices in the extraction of a tap or fill cell",

@@ -5,13 +5,16 @@ Stated interpretation: a cross-coupled pair MF1/MF2 across the outputs, in paral
 select pair on the same tail node: its sources reach TAIL through R_F (RF1 + RF2), so the tail
 current is shared between the select pair and the feedback pair and the total equals cml_mux2's.
 The pair adds a negative conductance in parallel with the loads, which raises the low-frequency
-gain of the select-to-output path, but the current it takes is lost to the switching path: a
-small R_F takes too much, a large one gives too little feedback. R_F is chosen at the maximum
-of that DC gain, free of hysteresis; `rf_sweep` measures it and a test holds the default to it.
+gain of the select-to-output path: the smaller R_F, the more feedback and the higher that DC gain,
+until the pair's loop gain reaches 1 and the selector latches (hysteresis). R_F is chosen for the
+highest DC gain free of hysteresis at every corner: `rf_sweep` searches a ladder of R_F sizes
+(widths at the kit's shortest rppd, lengths at 1 um) and `rf_check` holds the drawn size to its
+optimum. So the drawn R_F sits within one step of the ladder's resolution of latching at tt.
 No inductors are used (the paper's peaking inductors are not part of this cell).
 """
 from __future__ import annotations
 
+import dataclasses
 from dataclasses import dataclass
 
 import numpy as np
@@ -20,18 +23,19 @@ from silink.characterize import sim
 from silink.cml import levels
 from silink.cml.cell import tail
 from silink.cml.cells.cml_mux2 import CmlMux2, CmlMux2Params, core
-from silink.kit import netlist
+from silink.errors import SilinkError
+from silink.kit import netlist, tech
 from silink.limits import gate, gates
-
-RF_SWEEP_L = (0.0, 0.5, 0.8, 1.2, 1.8, 2.7, 4.0, 6.0, 9.0, 13.0)   # um of each RF half (rppd); 0 = joined
 
 
 @dataclass(frozen=True)
 class CmlMux2FbParams(CmlMux2Params):
     w_fb: float = 4.0
-    l_load: float = 5.1      # the swing range is wider than cml_mux2's: the feedback completes the switching
-    rf_w: float = 1.0
-    rf_l: float = 0.5        # each half of R_F; chosen by rf_sweep (maximum DC gain, no hysteresis)
+    # shorter than cml_mux2's 5.2: feedback near its optimum raises the swing (5.1 with R_F 4.4 x 0.5 um: 400.6 mV
+    # at ff, over the 400 mV maximum); 4.9 keeps it in its window at tt and ff
+    l_load: float = 4.9
+    rf_w: float = 6.44       # each half of R_F (rppd, um): the point of rf_sweep's ladder with the highest
+    rf_l: float = 0.5        # DC gain free of hysteresis at every corner (rf_check holds it to the sweep)
 
 
 class CmlMux2Fb(CmlMux2):
@@ -58,17 +62,23 @@ MF2 ZP ZN {"SF2" if p.rf_l else "TAIL"} VSS sg13_lv_nmos w={p.w_fb}u l={p.l}u ng
     def measure(self, ctx):
         m = super().measure(ctx)
         rows = rf_sweep(self, ctx.workdir / "rf_sweep", ctx.netlist("cml_bias"), ctx.corners)
-        for r in rows:
-            label = "conventional" if r["rf_l_um"] is None else f"rf_{r['rf_l_um']:g}um"
-            m.dc.append({"corner": r["corner"], "quantity": f"select_dc_gain_{label}", "value": r["gain"],
-                         "low": None, "high": None, "pass": gates.HYSTERESIS.passes(r["hysteresis_mv"])})
-        m.checks.append(self.rf_check(best_rf(rows), ctx.corners))
+        for r in rows:       # a selector that latches has no DC gain: its hysteresis row alone
+            label, free = rf_label(r["rf"]), gates.HYSTERESIS.passes(r["hysteresis_mv"])
+            m.dc.append({"corner": r["corner"], "quantity": f"select_hysteresis_mv_{label}",
+                         "value": r["hysteresis_mv"], "low": None, "high": gates.HYSTERESIS.high, "pass": free})
+            m.dc += [{"corner": r["corner"], "quantity": f"select_dc_gain_{label}", "value": r["gain"], "low": None,
+                      "high": None, "pass": True}] if free else []
+        m.checks.append(self.rf_check(best_rf(rows), ctx.corners, len({r["rf"] for r in rows} - {None})))
         return m
 
-    def rf_check(self, best: float | None, corners) -> gate.Check:
-        """The drawn R_F is the sweep's optimum (gates.RF_OPTIMUM)."""
-        return gates.RF_OPTIMUM.check("R_F at the DC-gain optimum", f"sweep optimum {best} um per half (no "
-                                      f"hysteresis at {', '.join(corners)}); drawn {self.p.rf_l} um", best, self.p.rf_l)
+    def rf_check(self, best: tuple[float, float] | None, corners, points: int = 1) -> gate.Check:
+        """The drawn R_F (w and l of each half) is the sweep's optimum (gates.RF_OPTIMUM)."""
+        (w, l), (bw, bl) = drawn_rf(self.p), best or (None, None)
+        found = "none free of hysteresis" if best is None else f"{bw:g} x {bl:g} um"
+        return gate.check_all("R_F at the DC-gain optimum", f"sweep optimum (w x l per half, the highest DC gain at tt "
+                              f"of {points} R_F values, to {2 ** RF_FINEST - 1:.1%} of R_F, free of hysteresis at "
+                              f"{', '.join(corners)}): {found}; drawn {w:g} x {l:g} um",
+                              (gates.RF_OPTIMUM, (w, bw)), (gates.RF_OPTIMUM, (l, bl)))
 
     def _rf(self) -> str:
         p = self.p
@@ -83,61 +93,112 @@ MF2 ZP ZN {"SF2" if p.rf_l else "TAIL"} VSS sg13_lv_nmos w={p.w_fb}u l={p.l}u ng
         return [["M7"], ["M5", "M6"] + rf, ["M1", "M2", "M3", "M4", "MF1", "MF2"], ["RL1", "RL2"]]
 
 
-def select_gain(netlist_text: str, name: str, workdir, corner: str, bias_netlist, tag: str) -> dict:
-    """DC gain of the select-to-output path of a selector subcircuit: A held high, B low, the
-    select input swept across its switching point upwards and downwards. Returns the largest
-    slope d(Zdiff)/d(Sdiff) and the hysteresis (largest up/down difference of Zdiff)."""
+# The R_F ladder: each half of R_F is one rppd of n squares (l / w). From the split (the kit's shortest
+# rppd, Rppd.e, at RF_W_LONG wide) down, the shortest length at a larger width; above it, RF_W_LONG
+# wide and longer. A point of the ladder is its octave from the split: n = split * 2 ** octave.
+RF_W_LONG = 1.0                                  # um
+RF_COARSE = [k / 2 for k in range(-6, 11)]       # octaves: w 8 um at the shortest length .. l 16 um
+RF_FINEST = 1 / 32                               # the last refinement step (octave): R_F to 2.2 %
+JOINED = (0.0, 0.0)                              # R_F = 0: the feedback pair's sources joined
+SWEEP_V, STEP_V, SPAN_V = 0.15, 0.0005, 0.002    # S_diff swept +-SWEEP_V; gain: slope over SPAN_V
+
+
+def rf_geometry(octave: float) -> tuple[float, float]:
+    """(w, l) in um of each R_F half at `octave` on the ladder, on the kit's grid."""
+    lmin, grid = tech.rule("Rppd_e"), tech.rule("grid")
+    n = lmin / RF_W_LONG * 2 ** octave
+
+    def snap(x: float) -> float:
+        return round(round(x / grid) * grid, 4)
+    return (snap(lmin / n), lmin) if octave < 0 else (RF_W_LONG, snap(n * RF_W_LONG))
+
+
+def rf_label(rf: tuple[float, float] | None) -> str:
+    """A sweep point's name in reports/cml_dc.csv (select_dc_gain_<label>)."""
+    if rf is None:
+        return "conventional"
+    return "rf_joined" if rf == JOINED else f"rf_{rf[0]:g}x{rf[1]:g}um"
+
+
+def drawn_rf(p: CmlMux2FbParams) -> tuple[float, float]:
+    return (p.rf_w, p.rf_l) if p.rf_l else JOINED
+
+
+def select_gains(cells: dict[str, netlist.Subckt], workdir, corner: str, bias_netlist, tag: str) -> dict[str, dict]:
+    """DC gain and hysteresis of the select-to-output path of each selector (label -> its schematic),
+    one run each (a selector that latches could flip another in the same run where the solver
+    starts afresh at its fold): A held high, B low (level 1); two copies of the selector, one with
+    S_diff = +Vs (swept up) and one with -Vs (swept down), Vs from -SWEEP_V to +SWEEP_V in STEP_V
+    steps about the level-2 common mode; the circuit's symmetry makes both copies fold at one Vs.
+    Gain: the largest slope of Zdiff over any SPAN_V of S_diff (swept up); hysteresis: the largest
+    up/down difference of Zdiff at one S_diff (mV)."""
+    return {lb: _select_path(c, workdir, corner, bias_netlist, f"{tag}_{i}") for i, (lb, c) in enumerate(cells.items())}
+
+
+def _select_path(cell: netlist.Subckt, workdir, corner: str, bias_netlist, tag: str) -> dict:
     workdir.mkdir(parents=True, exist_ok=True)
-    nl = workdir / f"{tag}.cir"
-    nl.write_text(netlist_text)
     ah, al = levels.levels(1, sim.vdd(corner))
-    sh, sl = levels.levels(2, sim.vdd(corner))
-    cm = (sh + sl) / 2
-    out = {}
-    for way, (a, b) in (("up", (-0.15, 0.15)), ("down", (0.15, -0.15))):
-        deck = "\n".join([
-            sim.header(corner).rstrip(), f".include {nl}", f".include {bias_netlist}",
-            f"Vdd vdd 0 {sim.vdd(corner)}",
-            sim.instance("bias", bias_netlist, "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"}),
-            f"Vap ap 0 {ah}", f"Van an 0 {al}", f"Vbp bp 0 {al}", f"Vbn bn 0 {ah}",
-            "Vs sd 0 0", f"Esp sp 0 VOL='{cm} + V(sd) / 2'", f"Esn sn 0 VOL='{cm} - V(sd) / 2'",
-            sim.instance("x", nl, name, {"AP": "ap", "AN": "an", "BP": "bp", "BN": "bn", "SP": "sp", "SN": "sn",
-                                         "ZP": "zp", "ZN": "zn", "VBN": "vbn", "VDD": "vdd", "VSS": "0"}),
-            f".dc Vs {a} {b} {0.002 if b > a else -0.002}", ""])
-        o = sim.run(deck, workdir / corner, f"{tag}_{way}", ["v(sd)", "v(zp)", "v(zn)"])
-        order = np.argsort(o["v(sd)"])
-        out[way] = (o["v(sd)"][order], (o["v(zp)"] - o["v(zn)"])[order])
-    s, up = out["up"]
-    _, down = out["down"]
-    return {"gain": float(np.max(np.diff(up) / np.diff(s))), "hysteresis_mv": float(np.max(np.abs(up - down))) * 1000}
+    cm = sum(levels.levels(2, sim.vdd(corner))) / 2
+    nl = workdir / f"{tag}.cir"
+    nl.write_text(netlist.to_ngspice(dataclasses.replace(cell, name="sel")))
+    lines = [sim.header(corner).rstrip(), f".include {nl}", f".include {bias_netlist}", f"Vdd vdd 0 {sim.vdd(corner)}",
+             sim.instance("bias", bias_netlist, "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"}),
+             f"Vah ah 0 {ah}", f"Val al 0 {al}", "Vs sd 0 0"]
+    for way, sign in (("u", 1), ("d", -1)):
+        lines += [f"Esp{way} sp{way} 0 VOL='{cm} + {sign} * V(sd) / 2'",
+                  f"Esn{way} sn{way} 0 VOL='{cm} - {sign} * V(sd) / 2'",
+                  sim.instance(way, nl, "sel", {"AP": "ah", "AN": "al", "BP": "al", "BN": "ah", "SP": f"sp{way}",
+                                               "SN": f"sn{way}", "ZP": f"zp{way}", "ZN": f"zn{way}", "VBN": "vbn",
+                                               "VDD": "vdd", "VSS": "0"})]
+    # each copy starts in the state its first S_diff selects (up: B, low; down: A, high), which a
+    # selector that latches would otherwise leave to the first operating point's solver
+    lines.append(f".nodeset v(zpu)={al} v(znu)={ah} v(zpd)={ah} v(znd)={al}")
+    steps = round(2 * SWEEP_V / STEP_V)
+    lines.append(f".dc Vs {-SWEEP_V} {SWEEP_V} {2 * SWEEP_V / steps}\n")
+    o = sim.run("\n".join(lines), workdir / corner, tag, ["v(sd)", "v(zpu)", "v(znu)", "v(zpd)", "v(znd)"])
+    s, k = o["v(sd)"], round(SPAN_V / STEP_V)
+    if len(s) != steps + 1 or not np.allclose(s, -s[::-1], atol=STEP_V / 100):
+        raise SilinkError(f"{tag} {corner}: the sweep of S_diff is not the {steps + 1} points from {-SWEEP_V} "
+                          f"to {SWEEP_V} V")
+    up = o["v(zpu)"] - o["v(znu)"]
+    down = (o["v(zpd)"] - o["v(znd)"])[::-1]              # the copy at -Vs, read at S_diff = s
+    return {"gain": float(np.max((up[k:] - up[:-k]) / (s[k:] - s[:-k]))),
+            "hysteresis_mv": float(np.max(np.abs(up - down))) * 1000}
 
 
 def rf_sweep(cell: CmlMux2Fb, workdir, bias_netlist, corners=("tt",)) -> list[dict]:
-    """DC gain of the select path against R_F (schematic netlists, the kit's models), plus the
-    conventional selector (no feedback) as the reference row."""
-    rows = []
-    for corner in corners:
-        conv = CmlMux2()
-        g = select_gain(netlist.to_ngspice(conv.sch), conv.name, workdir, corner, bias_netlist, "conv")
-        rows.append({"corner": corner, "rf_l_um": None, "rf_ohm": None, **g})
-        for l in RF_SWEEP_L:
-            c = CmlMux2Fb(**{**vars(cell.p), "rf_l": l})
-            g = select_gain(netlist.to_ngspice(c.sch), c.name, workdir, corner, bias_netlist, f"rf{l:g}")
-            ohm = 2 * rppd_ohm(cell.p.rf_w, l, corner, workdir) if l else 0.0
-            rows.append({"corner": corner, "rf_l_um": l, "rf_ohm": ohm, **g})
-    return rows
+    """DC gain and hysteresis of the select path over the R_F ladder (schematic netlists, the kit's
+    models), beside the conventional selector (cml_mux2): the joined sources and the coarse ladder
+    (RF_COARSE), then, about the best point so far (best_rf), the points half the last step either
+    side, until the step is RF_FINEST. Rows: corner, rf ((w, l); None: cml_mux2), octave (None:
+    cml_mux2, joined), gain, hysteresis_mv; the conventional and joined first, then by R_F."""
+    rows, octaves = [], {}
+
+    def measure(points: dict, rnd: int) -> None:
+        if not points:
+            return
+        cells = {rf_label(rf): (CmlMux2() if rf is None else CmlMux2Fb(**{**vars(cell.p), "rf_w": rf[0] or cell.p.rf_w,
+                                                                         "rf_l": rf[1]})).sch
+                 for rf in points}
+        for corner in corners:
+            got = select_gains(cells, workdir, corner, bias_netlist, f"rf_round{rnd}")
+            rows.extend({"corner": corner, "rf": rf, "octave": o, **got[rf_label(rf)]} for rf, o in points.items())
+        octaves.update({rf: o for rf, o in points.items() if rf is not None})
+
+    measure({None: None, JOINED: None, **{rf_geometry(o): o for o in RF_COARSE}}, 0)
+    step, rnd = 0.5, 0
+    while step > RF_FINEST and (best := best_rf(rows)) not in (None, JOINED):
+        step, rnd = step / 2, rnd + 1
+        new = {rf_geometry(octaves[best] + d): octaves[best] + d for d in (-step, step)}
+        measure({rf: o for rf, o in new.items() if rf not in octaves}, rnd)
+    order = {rf: i for i, rf in enumerate(sorted(octaves, key=lambda rf: -1e9 if rf == JOINED else octaves[rf]))}
+    return sorted(rows, key=lambda r: (corners.index(r["corner"]), -1 if r["rf"] is None else order[r["rf"]]))
 
 
-def rppd_ohm(w: float, l: float, corner: str, workdir) -> float:
-    deck = f"{sim.header(corner)}Vt t 0 0.1\nXR t 0 0 rppd w={w}u l={l}u\n.op\n"
-    o = sim.run(deck, workdir / corner, f"rppd_{l:g}", ["i(vt)"])
-    return 0.1 / -float(o["i(vt)"][0])
-
-
-def best_rf(rows: list[dict]) -> float | None:
-    """The R_F length with the highest DC gain at tt among the lengths free of hysteresis
-    (gates.HYSTERESIS) at every corner swept."""
-    lengths = {r["rf_l_um"] for r in rows if r["rf_l_um"] is not None}
-    clean = [l for l in lengths if all(gates.HYSTERESIS.passes(r["hysteresis_mv"]) for r in rows if r["rf_l_um"] == l)]
-    tt = {r["rf_l_um"]: r["gain"] for r in rows if r["corner"] == "tt"}
-    return max(clean, key=lambda l: tt[l]) if clean else None
+def best_rf(rows: list[dict]) -> tuple[float, float] | None:
+    """The R_F (w, l) with the highest DC gain at tt among those free of hysteresis (gates.HYSTERESIS)
+    at every corner swept; None where none is."""
+    points = list(dict.fromkeys(r["rf"] for r in rows if r["rf"] is not None))
+    clean = [rf for rf in points if all(gates.HYSTERESIS.passes(r["hysteresis_mv"]) for r in rows if r["rf"] == rf)]
+    tt = {r["rf"]: r["gain"] for r in rows if r["corner"] == "tt" and r["rf"] is not None}
+    return max(clean, key=lambda rf: tt[rf]) if clean else None
