@@ -10,7 +10,8 @@ from pathlib import Path
 from silink import libraries
 from silink.acceptance import product
 from silink.characterize import bench, cml_function
-from silink.crosscheck import cml_quantities
+from silink.crosscheck import cml_common
+from silink.cml.cells import cml_mux2fb
 from silink.cml.cells.cml_mux2 import CmlMux2
 from silink.kit import corners
 from silink.limits import gates
@@ -29,7 +30,7 @@ def checks(res, cell):
 def nets(netlist: Path, cell: str) -> set[str]:
     """The nets the devices of subcircuit `cell` of an extracted netlist connect (read by the
     independent bench's own netlist reader)."""
-    return {n for line in cml_quantities.subckt(netlist, cell)[1] if (d := cml_quantities._device(line)) for n in d[1]}
+    return {n for line in cml_common.subckt(netlist, cell)[1] if (d := cml_common.x_device(line)) for n in d[1]}
 
 
 def passes_or_listed(test, out: Path, cell: str, check) -> None:
@@ -84,7 +85,7 @@ class Acceptance(unittest.TestCase):
         c = checks(self.res, "cml_mux2fb")["R_F at the DC-gain optimum"]
         self.assertTrue(c.passed, c.detail)
         gains = {r["quantity"]: r["value"] for r in self.res.measured["cml_mux2fb"].dc if r["corner"] == "tt"}
-        drawn = f"select_dc_gain_rf_{self.res.phys['cml_mux2fb'].cell.p.rf_l:g}um"
+        drawn = f"select_dc_gain_{cml_mux2fb.rf_label(cml_mux2fb.drawn_rf(self.res.phys['cml_mux2fb'].cell.p))}"
         self.assertGreater(gains[drawn], gains["select_dc_gain_conventional"])
 
     def test_dco_oscillates_and_tunes_at_tt_and_ss(self):

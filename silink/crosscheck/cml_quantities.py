@@ -7,7 +7,7 @@ PWL inputs (level 1: VDD / VDD - 0.3 V, level 2: 0.2 V lower, 15 ps edges), a di
 by one extracted cml_buf + 5 fF per line, a CMOS output by 4 kit sg13g2_inv_1 + 5 fF; vP - vN read through
 an E-source, a CMOS output at VDD / 2.
 Delays (delay_meas): input zero crossing (the cause of an expected output change) to the output's,
-rise and fall apart (the buffer's: cml_figures' run); probed dffm currents; R_F sweep: gain_deck.
+rise and fall apart (the buffer's: cml_figures' run); probed dffm currents; R_F sweep: cml_select.
 """
 from __future__ import annotations
 
@@ -17,18 +17,18 @@ from pathlib import Path
 
 import numpy as np
 
-from silink.crosscheck import cml_figures, spice
+from silink.crosscheck import cml_figures, cml_select, spice
+from silink.crosscheck.cml_common import SHIFT, SWING, Bench, inst, subckt, x_device
 from silink.crosscheck.cml_decks import prbs7
 from silink.crosscheck.compare import Comparison
 from silink.crosscheck.inputs import DC_COLUMNS, Inputs, number
 from silink.errors import SilinkError
-from silink.kit import corners, tech
+from silink.kit import corners
 from silink.limits import gates
 
 SOURCE = "reports/cml_dc.csv"
-SWING, SHIFT, EDGE, WIRE_F, T = 0.3, 0.2, 15e-12, 5e-15, 1e-9
+T = 1e-9
 STEP, SIGN_STEP = 10e-12, 25e-12        # largest time step: timed runs, sign runs (read at settled samples)
-CMOS_LOADS = 4
 BBPD_PHASE = {"data_early": 0.35, "data_late": 0.65}      # D changes at this fraction of the period
 DCO_STOP, DCO_FROM = 8e-9, 4e-9                             # DCO run, and the start of its read window
 
@@ -96,87 +96,6 @@ def expected_changes(cell: str, events: dict, skip: float) -> list[tuple[float, 
     return res
 
 
-# --------------------------------------------------------------------------- netlists
-def subckt(path: Path, name: str) -> tuple[list[str], list[str]]:
-    """(ports, the lines from .subckt to .ends, continuations joined) of subcircuit `name` in `path`."""
-    if not path.is_file():
-        raise SilinkError(f"{name}: netlist {path} is missing")
-    lines: list[str] = []
-    for raw in path.read_text().splitlines():
-        lines[-1:] = [lines[-1] + " " + raw[1:]] if raw.startswith("+") and lines else lines[-1:] + [raw]
-    key = lambda l: [w.lower() for w in l.split()[:2]]
-    head = next((i for i, l in enumerate(lines) if key(l) == [".subckt", name.lower()]), None)
-    end = next((j for j in range(head or 0, len(lines)) if key(lines[j])[:1] == [".ends"]), None)
-    if head is None or end is None:
-        raise SilinkError(f"{name}: no complete .subckt {name} in {path}")
-    return [p for p in lines[head].split()[2:] if "=" not in p], lines[head:end + 1]
-
-
-def _device(line: str) -> tuple[str, list[str], str, dict] | None:
-    """An X line as (name, nets, model, parameters); None for anything else."""
-    t = line.split()
-    if not t or not t[0].upper().startswith("X"):
-        return None
-    pos = [w for w in t[1:] if "=" not in w]
-    return t[0], [n.upper() for n in pos[:-1]], pos[-1].lower(), dict(w.lower().split("=", 1) for w in t if "=" in w)
-
-
-def inst(name: str, ports: list[str], cell: str, conns: dict, corner: str = "", need=()) -> str:
-    """An instance line by pin name; every port needs a net and every pin of `need` must be a port."""
-    missing = [p for p in ports if p.upper() not in conns] + sorted(set(need) - {p.upper() for p in ports})
-    if missing:
-        raise SilinkError(f"{cell} {corner}: pin(s) {', '.join(missing)} missing from the bench or the netlist")
-    return f"X{name} " + " ".join(conns[p.upper()] for p in ports) + f" {cell}"
-
-
-# --------------------------------------------------------------------------- the common bench
-class Bench:
-    """Supplies, bias, stimuli and loads of one deck; `lines` collects the circuit."""
-
-    def __init__(self, inp: Inputs, cell: str, corner: str):
-        self.inp, self.cell, self.corner, self.files, self.k, self.dut = inp, cell, corner, set(), 0, []
-        self.pvt = corners.cml(corner)         # the corner's models, supply and temperature
-        self.vdd = self.pvt.vdd
-        self.lines = [f"Vdd vdd 0 {self.vdd:g}", f"Vdut vdut 0 {self.vdd:g}",
-                      inst("bias", self.include("cml_bias"), "cml_bias", {"VBN": "vbn", "VDD": "vdd", "VSS": "0"})]
-
-    def include(self, cell: str) -> list[str]:
-        """Include the extracted `cell`; its ports."""
-        ports = subckt(p := self.inp.netlist(cell), cell)[0]
-        self.files.add(p)
-        return ports
-
-    def pwl(self, node: str, events: list[tuple[float, int]], hi: float, lo: float) -> None:
-        lv = lambda b: hi if b else lo
-        pts = [(0.0, lv(events[0][1]))]
-        for (_, b0), (t, b) in zip(events, events[1:]):
-            pts += [(t, lv(b0)), (t + EDGE, lv(b))] if b != b0 else []
-        self.lines.append(f"V{node} {node} 0 PWL(" + " ".join(f"{t:.6g} {v:.4f}" for t, v in pts) + ")")
-
-    def diff(self, p: str, n: str) -> None:
-        """An E-source reading vP - vN on node d_<p>."""
-        self.lines.append(f"Ed_{p} d_{p} 0 {p} {n} 1")
-
-    def load(self, p: str, n: str = "") -> None:
-        """A differential output's cml_buf, or a CMOS output's inverters; 5 fF per line."""
-        self.k += 1
-        if n:
-            self.lines += [inst(f"load{self.k}", self.include("cml_buf"), "cml_buf",
-                                {"INP": p, "INN": n, "OUTP": f"lp{self.k}", "OUTN": f"ln{self.k}", "VBN": "vbn",
-                                 "VDD": "vdd", "VSS": "0"}), f"Cw{self.k}n {n} 0 {WIRE_F:g}"]
-        else:
-            lib = tech.kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
-            self.files.add(lib)
-            ports = subckt(lib, "sg13g2_inv_1")[0]
-            self.lines += [inst(f"inv{self.k}_{i}", ports, "sg13g2_inv_1", {"A": p, "Y": f"y{self.k}_{i}", "VDD": "vdd",
-                                                                            "VSS": "0"}) for i in range(CMOS_LOADS)]
-        self.lines.append(f"Cw{self.k}p {p} 0 {WIRE_F:g}")
-
-    def text(self, analysis: str, meas: list[str]) -> str:
-        head = [spice.header(self.pvt.models, self.pvt.temp).rstrip()] + [f".include {f}" for f in sorted(map(str, self.files))]
-        return "\n".join([*head, *self.dut, *self.lines, analysis, *meas]) + "\n"
-
-
 def logic_bench(inp: Inputs, cell: str, corner: str, events: dict, dut=None) -> Bench:
     """The function bench of a logic cell; `dut` = (subckt name, its ports, its lines, extra pin -> net)
     replaces the extracted netlist (cml_dffm's probed copy)."""
@@ -227,7 +146,7 @@ def dffm_probed(path: Path, cell: str = "cml_dffm"):
     Q, ML / SR: on the master outputs, drains on them / on Q) on a net of their own, joined to the pair's
     common source by a 0 V probe outside the cell: (subckt name, ports, lines, extra pin -> net, probes)."""
     ports, body = subckt(path, cell)
-    devs = [d for d in map(_device, body[1:-1]) if d and "nmos" in d[2] and len(d[1]) >= 3]
+    devs = [d for d in map(x_device, body[1:-1]) if d and "nmos" in d[2] and len(d[1]) >= 3]
     ends = lambda d: {d[1][0], d[1][2]}
     common = lambda ds: set.intersection(*[ends(d) for d in ds]) if ds else set()
     q, mr = {"QP", "QN"}, [d for d in devs if d[1][1] in ("DP", "DN")]
@@ -241,7 +160,7 @@ def dffm_probed(path: Path, cell: str = "cml_dffm"):
     src = {k: next(iter(s)) for k, s in src.items()}
     names, lines = {d[0]: k for k, v in pairs.items() for d in v}, []
     for line in body[1:-1]:
-        d = _device(line)
+        d = x_device(line)
         if d and d[0] in names:
             t, k = line.split(), names[d[0]]
             t[1:4] = [f"PS_{k}" if n.upper() == src[k] else n for n in t[1:4]]
@@ -354,71 +273,11 @@ def term_deck(inp: Inputs, cell: str, corner: str, q: str):
     return "\n".join(deck) + "\n", lambda r: {q: 0.1 / abs(r["ia"])}
 
 
-# --------------------------------------------------------------------------- cml_mux2fb: select gain
-def _rf_devices(devs) -> tuple[list, set[str]]:
-    """The R_F resistors (rppd on the sources of the feedback pair: gated by ZP / ZN), those sources."""
-    srcs = {n for d in devs if "nmos" in d[2] and d[1][1] in ("ZP", "ZN") for n in (d[1][0], d[1][2])} - {"ZP", "ZN"}
-    return [d for d in devs if d[2] == "rppd" and set(d[1][:2]) & srcs], srcs
-
-
-def rf_variant(path: Path, l_um: float, cell: str = "cml_mux2fb") -> tuple[str, list[str], list[str]]:
-    """The hand schematic with each R_F device `l_um` long (0: shorted), renamed: (name, ports, lines)."""
-    ports, body = subckt(path, cell)
-    rf, _ = _rf_devices([d for d in map(_device, body) if d])
-    if not rf:
-        raise SilinkError(f"{cell}: no R_F device in its schematic {path}")
-    name, names, out = f"{cell}_rf{l_um:g}".replace(".", "p"), {d[0] for d in rf}, []
-    for line in body[1:-1]:
-        d = _device(line)
-        if d and d[0] in names:
-            line = f"V{d[0]} {d[1][0]} {d[1][1]} 0" if l_um == 0 else re.sub(r"(?i)\bl=\S+", f"l={l_um:g}u", line)
-        out.append(line)
-    return name, ports, [f".subckt {name} " + " ".join(ports), *out, f".ends {name}"]
-
-
-def gain_deck(inp: Inputs, corner: str, rows: list[str]):
-    """One DC sweep for every gain row: A high, B low (level 1), S = 0.85 V +- Sdiff / 2 (level 2),
-    Sdiff from -0.15 V up in 1 mV steps; gain: the largest 2 mV finite difference of Zdiff over Sdiff,
-    from two copies of each selector, the second's Sdiff 2 mV ahead. The conventional row on the
-    extracted cml_mux2, the drawn R_F on the extracted cml_mux2fb, other R_F lengths (not in the built
-    cell) on its hand schematic (build/<cell>/<cell>.sp) with the R_F devices' length changed."""
-    b = Bench(inp, "cml_mux2fb", corner)
-    rf, srcs = _rf_devices([d for d in map(_device, subckt(inp.netlist("cml_mux2fb"), "cml_mux2fb")[1]) if d])
-    if not srcs:
-        raise SilinkError(f"cml_mux2fb {corner}: no feedback pair (devices gated by ZP / ZN) in its netlist")
-    ln = rf[0][3]["l"] if rf else "0"                     # '0.5u' (extracted)
-    drawn = float(ln[:-1]) if ln.endswith("u") else float(ln) * 1e6
-    sch = inp.netlist("cml_mux2fb").parent.parent / "cml_mux2fb.sp"
-    b.lines += ["Vs sd 0 0", f"Vcm scm 0 {b.vdd - SHIFT - SWING / 2:g}", f"Vah ah 0 {b.vdd:g}", f"Val al 0 {b.vdd - SWING:g}"]
-    tags = {q: re.sub(r"\W", "", q.replace("select_dc_gain_", "")).lower() for q in rows}
-    for q, tag in tags.items():
-        m = re.fullmatch(r"select_dc_gain_rf_([\d.]+)um", q)
-        if q == "select_dc_gain_conventional" or (m and abs(float(m.group(1)) - drawn) < 1e-6):
-            name = "cml_mux2" if not m else "cml_mux2fb"
-            ports = b.include(name)
-        elif m and sch.is_file():
-            name, ports, lines = rf_variant(sch, float(m.group(1)))
-            b.dut += lines
-        else:
-            raise SilinkError(f"cml_mux2fb {corner}: {q} is neither the conventional selector nor the drawn R_F "
-                              f"({drawn:g} um) and needs the hand schematic {sch}")
-        for c, ahead in ((1, 0.0), (2, 0.002)):
-            s = f"{tag}{c}"
-            b.lines += [f"Vq_{s} sq_{s} sd {ahead:g}", f"Esp_{s} sp_{s} scm sq_{s} 0 0.5",
-                        f"Esn_{s} sn_{s} scm sq_{s} 0 -0.5",
-                        inst(s, ports, name, {"AP": "ah", "AN": "al", "BP": "al", "BN": "ah", "SP": f"sp_{s}",
-                                              "SN": f"sn_{s}", "ZP": f"zp_{s}", "ZN": f"zn_{s}", "VBN": "vbn",
-                                              "VDD": "vdd", "VSS": "0"}, corner)]
-        b.lines.append(f"Bg_{tag} g_{tag} 0 V=(v(zp_{tag}2)-v(zn_{tag}2)-v(zp_{tag}1)+v(zn_{tag}1))/0.002")
-    meas = [f".meas dc g_{t} MAX v(g_{t})" for t in tags.values()]
-    return b.text(".dc Vs -0.15 0.148 0.001", meas), lambda r: {q: r[f"g_{t}"] for q, t in tags.items()}
-
-
 # --------------------------------------------------------------------------- the comparisons
 GATES = ((r"delay_\w+_ps", gates.XC_DELAY), (r"iref_ua|I\d_\w+_ua|supply_ua_\w+", gates.XC_CURRENT),
          (r"vbn_v|\w*swing\w*_mv\w*", gates.XC_LEVEL), (r"r_\w+_ohm", gates.XC_RESISTANCE),
          (r"freq_ghz_\w+", gates.XC_FREQUENCY), (r"select_dc_gain_[\w.]+|duty_cycle_at_[\d.]+ghz", gates.XC_RATIO),
-         (r"data_(early|late)_(early|late)_pulses", gates.XC_AGREES))
+         (r"data_(early|late)_(early|late)_pulses|select_hysteresis_mv_[\w.]+", gates.XC_AGREES))
 
 
 def gate_of(cell: str, corner: str, q: str):
@@ -445,17 +304,23 @@ def plan(inp: Inputs, cell: str, corner: str, qs: list[str]) -> list[tuple]:
     ctl = sorted({m.groups() for q in qs if (m := re.fullmatch(r"\w+?_(ctl_\w+?_([\d.]+)ua)", q))})
     out += [(f"dco_{lb}", *dco_deck(inp, corner, float(ua), lb)) for lb, ua in ctl]
     gains = [q for q in qs if q.startswith("select_dc_gain_")]
-    out += [("select_gain", *gain_deck(inp, corner, gains))] if gains else []
+    out += [("select_gain", *cml_select.gain_deck(inp, corner, gains))] if gains else []
+    out += [(f"select_{q[7:]}", *cml_select.hysteresis_deck(inp, corner, q)) for q in qs
+            if q.startswith("select_hysteresis_mv_")]
     return out
 
 
 def _values(cell: str, corner: str, q: str, value: str, table: dict, got: dict) -> tuple:
-    """(the file's value, the bench's) in the gate's unit; a phase detector's row: the sign of its pair."""
+    """(the file's value, the bench's) in the gate's unit; a phase detector's row: the sign of its pair; a
+    selector's hysteresis: free of it or latching."""
     m, k = re.fullmatch(r"(data_early|data_late)_\w+_pulses", q), 1000 if q == "vbn_v" or q.startswith("freq_") else 1
     try:
         if m:
             n = [float(table[(cell, corner, f"{m.group(1)}_{o}_pulses")]) > 0 for o in ("early", "late")]
             return SIGN[tuple(n)], got.get(f"{m.group(1)}_sign")
+        if q.startswith("select_hysteresis_mv_"):      # the file's verdict (gates.HYSTERESIS) and the bench's
+            free = gates.HYSTERESIS.passes(number(value, f"{SOURCE} {cell} {corner} {q}"))
+            return cml_select.FREE if free else cml_select.LATCHES, got.get(q)
         v, mine = got.get(q), number(value, f"{SOURCE} {cell} {corner} {q}")     # empty: not measured, fails
         return None if mine is None else mine * k, None if v is None else float(v) * (1 if q == "vbn_v" else k)
     except (KeyError, ValueError):
