@@ -6,14 +6,14 @@ MACRO cml_mux2fb
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cml_mux2fb 0 0 ;
-  SIZE 12.840 BY 24.880 ;
+  SIZE 20.040 BY 25.100 ;
   SYMMETRY X Y ;
   PIN AN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 2.885 16.110 3.925 16.310 ;
+        RECT 6.485 16.530 7.525 16.730 ;
     END
   END AN
   PIN AP
@@ -21,7 +21,7 @@ MACRO cml_mux2fb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.965 16.110 2.005 16.310 ;
+        RECT 4.565 16.530 5.605 16.730 ;
     END
   END AP
   PIN BN
@@ -29,7 +29,7 @@ MACRO cml_mux2fb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 6.725 16.110 7.765 16.310 ;
+        RECT 10.325 16.530 11.365 16.730 ;
     END
   END BN
   PIN BP
@@ -37,7 +37,7 @@ MACRO cml_mux2fb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 4.805 16.110 5.845 16.310 ;
+        RECT 8.405 16.530 9.445 16.730 ;
     END
   END BP
   PIN SN
@@ -45,7 +45,7 @@ MACRO cml_mux2fb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 4.725 9.590 5.765 9.790 ;
+        RECT 2.885 9.590 3.925 9.790 ;
     END
   END SN
   PIN SP
@@ -53,7 +53,7 @@ MACRO cml_mux2fb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 2.805 9.590 3.845 9.790 ;
+        RECT 0.965 9.590 2.005 9.790 ;
     END
   END SP
   PIN VBN
@@ -61,7 +61,7 @@ MACRO cml_mux2fb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 4.235 3.490 5.275 3.690 ;
+        RECT 7.835 3.490 8.875 3.690 ;
     END
   END VBN
   PIN VDD
@@ -69,7 +69,7 @@ MACRO cml_mux2fb
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 0.110 23.445 12.730 24.880 ;
+        RECT 0.110 23.665 19.930 25.100 ;
     END
   END VDD
   PIN VSS
@@ -77,7 +77,7 @@ MACRO cml_mux2fb
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 0.000 12.840 0.360 ;
+        RECT 0.000 0.000 20.040 0.360 ;
     END
   END VSS
   PIN ZN
@@ -85,7 +85,7 @@ MACRO cml_mux2fb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 1.475 16.950 10.855 17.150 ;
+        RECT 5.075 17.370 14.455 17.570 ;
     END
   END ZN
   PIN ZP
@@ -93,133 +93,132 @@ MACRO cml_mux2fb
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 3.395 16.530 11.365 16.730 ;
+        RECT 6.995 16.950 14.965 17.150 ;
     END
   END ZP
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.000 12.840 0.360 ;
-      RECT 0.000 0.360 0.360 24.520 ;
-      RECT 4.250 0.360 4.510 2.570 ;
-      RECT 5.610 0.360 5.870 2.570 ;
-      RECT 6.970 0.360 7.230 2.570 ;
-      RECT 8.330 0.360 8.590 2.570 ;
-      RECT 12.480 0.360 12.840 24.520 ;
-      RECT 4.930 1.210 5.190 2.570 ;
-      RECT 6.290 1.210 6.550 2.570 ;
-      RECT 7.650 1.210 7.910 2.570 ;
-      RECT 4.235 2.750 4.525 2.780 ;
-      RECT 4.235 2.780 8.460 2.940 ;
-      RECT 4.235 2.940 4.525 3.040 ;
-      RECT 6.860 4.740 7.820 5.040 ;
-      RECT 8.860 4.740 9.820 5.040 ;
-      RECT 2.820 4.810 3.080 8.670 ;
-      RECT 3.330 4.810 3.590 8.670 ;
-      RECT 3.840 4.810 4.100 8.670 ;
-      RECT 4.740 4.810 5.000 8.670 ;
-      RECT 5.250 4.810 5.510 8.670 ;
-      RECT 5.760 4.810 6.020 8.670 ;
-      RECT 6.860 5.800 7.820 6.100 ;
-      RECT 8.860 5.800 9.820 6.100 ;
-      RECT 2.805 8.850 3.095 8.880 ;
-      RECT 4.725 8.850 5.015 8.880 ;
-      RECT 2.805 8.880 3.970 9.040 ;
-      RECT 4.725 8.880 5.890 9.040 ;
-      RECT 2.805 9.040 3.095 9.140 ;
-      RECT 4.725 9.040 5.015 9.140 ;
-      RECT 0.980 11.330 1.240 15.190 ;
-      RECT 1.490 11.330 1.750 15.190 ;
-      RECT 2.000 11.330 2.260 15.190 ;
-      RECT 2.900 11.330 3.160 15.190 ;
-      RECT 3.410 11.330 3.670 15.190 ;
-      RECT 3.920 11.330 4.180 15.190 ;
-      RECT 4.820 11.330 5.080 15.190 ;
-      RECT 5.330 11.330 5.590 15.190 ;
-      RECT 5.840 11.330 6.100 15.190 ;
-      RECT 6.740 11.330 7.000 15.190 ;
-      RECT 7.250 11.330 7.510 15.190 ;
-      RECT 7.760 11.330 8.020 15.190 ;
-      RECT 8.660 11.330 8.920 13.190 ;
-      RECT 9.170 11.330 9.430 13.190 ;
-      RECT 9.680 11.330 9.940 13.190 ;
-      RECT 10.580 11.330 10.840 13.190 ;
-      RECT 11.090 11.330 11.350 13.190 ;
-      RECT 11.600 11.330 11.860 13.190 ;
-      RECT 8.645 13.370 8.935 13.400 ;
-      RECT 10.565 13.370 10.855 13.400 ;
-      RECT 8.645 13.400 9.810 13.560 ;
-      RECT 10.565 13.400 11.730 13.560 ;
-      RECT 8.645 13.560 8.935 13.660 ;
-      RECT 10.565 13.560 10.855 13.660 ;
-      RECT 0.965 15.370 1.255 15.400 ;
-      RECT 2.885 15.370 3.175 15.400 ;
-      RECT 4.805 15.370 5.095 15.400 ;
-      RECT 6.725 15.370 7.015 15.400 ;
-      RECT 0.965 15.400 2.130 15.560 ;
-      RECT 2.885 15.400 4.050 15.560 ;
-      RECT 4.805 15.400 5.970 15.560 ;
-      RECT 6.725 15.400 7.890 15.560 ;
-      RECT 0.965 15.560 1.255 15.660 ;
-      RECT 2.885 15.560 3.175 15.660 ;
-      RECT 4.805 15.560 5.095 15.660 ;
-      RECT 6.725 15.560 7.015 15.660 ;
-      RECT 4.440 17.780 5.900 18.080 ;
-      RECT 6.940 17.780 8.400 18.080 ;
-      RECT 4.440 23.440 5.900 23.740 ;
-      RECT 6.940 23.440 8.400 23.740 ;
-      RECT 0.000 24.520 12.840 24.880 ;
+      RECT 0.000 0.000 20.040 0.360 ;
+      RECT 0.000 0.360 0.360 24.740 ;
+      RECT 7.850 0.360 8.110 2.570 ;
+      RECT 9.210 0.360 9.470 2.570 ;
+      RECT 10.570 0.360 10.830 2.570 ;
+      RECT 11.930 0.360 12.190 2.570 ;
+      RECT 19.680 0.360 20.040 24.740 ;
+      RECT 8.530 1.210 8.790 2.570 ;
+      RECT 9.890 1.210 10.150 2.570 ;
+      RECT 11.250 1.210 11.510 2.570 ;
+      RECT 7.835 2.750 8.125 2.780 ;
+      RECT 7.835 2.780 12.060 2.940 ;
+      RECT 7.835 2.940 8.125 3.040 ;
+      RECT 5.020 4.740 11.420 5.040 ;
+      RECT 12.460 4.740 18.860 5.040 ;
+      RECT 0.980 4.810 1.240 8.670 ;
+      RECT 1.490 4.810 1.750 8.670 ;
+      RECT 2.000 4.810 2.260 8.670 ;
+      RECT 2.900 4.810 3.160 8.670 ;
+      RECT 3.410 4.810 3.670 8.670 ;
+      RECT 3.920 4.810 4.180 8.670 ;
+      RECT 5.020 5.800 11.420 6.100 ;
+      RECT 12.460 5.800 18.860 6.100 ;
+      RECT 0.965 8.850 1.255 8.880 ;
+      RECT 2.885 8.850 3.175 8.880 ;
+      RECT 0.965 8.880 2.130 9.040 ;
+      RECT 2.885 8.880 4.050 9.040 ;
+      RECT 0.965 9.040 1.255 9.140 ;
+      RECT 2.885 9.040 3.175 9.140 ;
+      RECT 4.580 11.750 4.840 15.610 ;
+      RECT 5.090 11.750 5.350 15.610 ;
+      RECT 5.600 11.750 5.860 15.610 ;
+      RECT 6.500 11.750 6.760 15.610 ;
+      RECT 7.010 11.750 7.270 15.610 ;
+      RECT 7.520 11.750 7.780 15.610 ;
+      RECT 8.420 11.750 8.680 15.610 ;
+      RECT 8.930 11.750 9.190 15.610 ;
+      RECT 9.440 11.750 9.700 15.610 ;
+      RECT 10.340 11.750 10.600 15.610 ;
+      RECT 10.850 11.750 11.110 15.610 ;
+      RECT 11.360 11.750 11.620 15.610 ;
+      RECT 12.260 11.750 12.520 13.610 ;
+      RECT 12.770 11.750 13.030 13.610 ;
+      RECT 13.280 11.750 13.540 13.610 ;
+      RECT 14.180 11.750 14.440 13.610 ;
+      RECT 14.690 11.750 14.950 13.610 ;
+      RECT 15.200 11.750 15.460 13.610 ;
+      RECT 12.245 13.790 12.535 13.820 ;
+      RECT 14.165 13.790 14.455 13.820 ;
+      RECT 12.245 13.820 13.410 13.980 ;
+      RECT 14.165 13.820 15.330 13.980 ;
+      RECT 12.245 13.980 12.535 14.080 ;
+      RECT 14.165 13.980 14.455 14.080 ;
+      RECT 4.565 15.790 4.855 15.820 ;
+      RECT 6.485 15.790 6.775 15.820 ;
+      RECT 8.405 15.790 8.695 15.820 ;
+      RECT 10.325 15.790 10.615 15.820 ;
+      RECT 4.565 15.820 5.730 15.980 ;
+      RECT 6.485 15.820 7.650 15.980 ;
+      RECT 8.405 15.820 9.570 15.980 ;
+      RECT 10.325 15.820 11.490 15.980 ;
+      RECT 4.565 15.980 4.855 16.080 ;
+      RECT 6.485 15.980 6.775 16.080 ;
+      RECT 8.405 15.980 8.695 16.080 ;
+      RECT 10.325 15.980 10.615 16.080 ;
+      RECT 8.040 18.200 9.500 18.500 ;
+      RECT 10.540 18.200 12.000 18.500 ;
+      RECT 8.040 23.660 9.500 23.960 ;
+      RECT 10.540 23.660 12.000 23.960 ;
+      RECT 0.000 24.740 20.040 25.100 ;
     LAYER Metal2 ;
-      RECT 4.960 2.280 5.160 3.865 ;
-      RECT 6.320 2.280 6.520 4.155 ;
-      RECT 7.680 2.280 7.880 3.865 ;
-      RECT 4.280 2.750 4.480 3.735 ;
-      RECT 2.850 3.865 3.050 5.100 ;
-      RECT 3.870 3.865 4.070 5.100 ;
-      RECT 4.770 3.865 5.160 4.155 ;
-      RECT 5.790 3.865 5.990 5.100 ;
-      RECT 7.555 3.865 7.880 4.155 ;
-      RECT 9.555 3.865 9.755 5.035 ;
-      RECT 4.770 4.155 4.970 5.100 ;
-      RECT 7.555 4.155 7.755 5.035 ;
-      RECT 7.305 5.805 7.505 10.255 ;
-      RECT 9.205 5.805 9.405 10.675 ;
-      RECT 3.360 8.380 3.560 10.675 ;
-      RECT 5.280 8.380 5.480 10.675 ;
-      RECT 2.850 8.850 3.050 9.835 ;
-      RECT 4.770 8.850 4.970 9.835 ;
-      RECT 8.690 9.965 8.890 11.620 ;
-      RECT 9.710 9.965 9.910 11.620 ;
-      RECT 1.010 10.385 1.210 11.620 ;
-      RECT 2.030 10.385 2.230 11.620 ;
-      RECT 2.930 10.385 3.130 11.620 ;
-      RECT 3.950 10.385 4.150 11.620 ;
-      RECT 4.850 10.385 5.050 11.620 ;
-      RECT 5.870 10.385 6.070 11.620 ;
-      RECT 6.770 10.385 6.970 11.620 ;
-      RECT 7.790 10.385 7.990 11.620 ;
-      RECT 10.610 10.385 10.810 11.620 ;
-      RECT 11.630 10.385 11.830 11.620 ;
-      RECT 9.200 12.900 9.400 17.195 ;
-      RECT 11.120 12.900 11.320 16.775 ;
-      RECT 8.690 13.370 8.890 16.775 ;
-      RECT 10.610 13.370 10.810 17.195 ;
-      RECT 1.520 14.900 1.720 17.195 ;
-      RECT 3.440 14.900 3.640 16.775 ;
-      RECT 5.360 14.900 5.560 16.905 ;
-      RECT 7.280 14.900 7.480 16.775 ;
-      RECT 1.010 15.370 1.210 16.355 ;
-      RECT 2.930 15.370 3.130 16.355 ;
-      RECT 4.850 15.370 5.050 16.355 ;
-      RECT 6.770 15.370 6.970 16.355 ;
-      RECT 7.985 16.485 8.185 18.075 ;
-      RECT 5.360 16.905 5.835 17.195 ;
-      RECT 5.635 17.195 5.835 18.075 ;
+      RECT 8.560 2.280 8.760 4.155 ;
+      RECT 9.920 2.280 10.120 4.155 ;
+      RECT 11.280 2.280 11.480 3.865 ;
+      RECT 7.880 2.750 8.080 3.735 ;
+      RECT 1.010 3.865 1.210 5.100 ;
+      RECT 2.030 3.865 2.230 5.100 ;
+      RECT 2.930 3.865 3.130 5.100 ;
+      RECT 3.950 3.865 4.150 5.100 ;
+      RECT 11.165 3.865 11.480 4.155 ;
+      RECT 17.805 3.865 18.005 5.035 ;
+      RECT 11.165 4.155 11.365 5.035 ;
+      RECT 5.115 5.805 5.315 10.255 ;
+      RECT 18.605 5.805 18.805 11.095 ;
+      RECT 1.520 8.380 1.720 11.095 ;
+      RECT 3.440 8.380 3.640 10.675 ;
+      RECT 1.010 8.850 1.210 9.835 ;
+      RECT 2.930 8.850 3.130 9.835 ;
+      RECT 12.290 9.965 12.490 12.040 ;
+      RECT 13.310 9.965 13.510 12.040 ;
+      RECT 8.450 10.385 8.650 12.040 ;
+      RECT 9.470 10.385 9.670 12.040 ;
+      RECT 10.370 10.385 10.570 12.040 ;
+      RECT 11.390 10.385 11.590 12.040 ;
+      RECT 4.610 10.805 4.810 12.040 ;
+      RECT 5.630 10.805 5.830 12.040 ;
+      RECT 6.530 10.805 6.730 12.040 ;
+      RECT 7.550 10.805 7.750 12.040 ;
+      RECT 14.210 10.805 14.410 12.040 ;
+      RECT 15.230 10.805 15.430 12.040 ;
+      RECT 12.800 13.320 13.000 17.615 ;
+      RECT 14.720 13.320 14.920 17.195 ;
+      RECT 12.290 13.790 12.490 17.195 ;
+      RECT 14.210 13.790 14.410 17.615 ;
+      RECT 5.120 15.320 5.320 17.615 ;
+      RECT 7.040 15.320 7.240 17.195 ;
+      RECT 8.960 15.320 9.160 17.325 ;
+      RECT 10.880 15.320 11.080 17.195 ;
+      RECT 4.610 15.790 4.810 16.775 ;
+      RECT 6.530 15.790 6.730 16.775 ;
+      RECT 8.450 15.790 8.650 16.775 ;
+      RECT 10.370 15.790 10.570 16.775 ;
+      RECT 11.585 16.905 11.785 18.495 ;
+      RECT 8.960 17.325 9.435 17.615 ;
+      RECT 9.235 17.615 9.435 18.495 ;
     LAYER Metal3 ;
-      RECT 2.805 3.910 9.800 4.110 ;
-      RECT 7.260 10.010 9.955 10.210 ;
-      RECT 0.965 10.430 4.195 10.630 ;
-      RECT 4.805 10.430 8.035 10.630 ;
-      RECT 9.160 10.430 11.875 10.630 ;
+      RECT 0.965 3.910 18.050 4.110 ;
+      RECT 5.070 10.010 13.555 10.210 ;
+      RECT 3.395 10.430 11.635 10.630 ;
+      RECT 1.475 10.850 7.795 11.050 ;
+      RECT 14.165 10.850 18.850 11.050 ;
   END
 END cml_mux2fb
 

@@ -12,11 +12,11 @@ Regenerate: `make` (all cells) or `python -m silink build cml_mux2fb`.
 - l_tail = 0.3
 - tail_units = 6
 - w_load = 1.5
-- l_load = 5.1
+- l_load = 4.9
 - w_data = 8.0
 - w_sel = 8.0
 - w_fb = 4.0
-- rf_w = 1.0
+- rf_w = 6.44
 - rf_l = 0.5
 
 ## Devices and their generators
@@ -40,7 +40,7 @@ Regenerate: `make` (all cells) or `python -m silink build cml_mux2fb`.
 
 ## Verification
 
-- size 12.84 x 24.88 um, area 319.46 um2
+- size 20.04 x 25.10 um, area 503.00 um2
 - kit DRC (run_drc.py --no_density): 0 violations
 - LVS: its schematic's .SUBCKT ports in the cell's pin order, then kit LVS (run_lvs.py) of the cell against its schematic: Comparison mode: PASS (netlists match).
 - extraction: Magic, parasitic C (`ext2spice cthresh 0`); simulated with ngspice
@@ -50,9 +50,9 @@ Regenerate: `make` (all cells) or `python -m silink build cml_mux2fb`.
 | check | result | detail |
 |---|---|---|
 | function tt | pass | 54 samples against cml_mux2.v (Z 54) at 1000 and 8000 ps |
-| swing tt | pass | 354.6 mV single-ended at the samples (worst) at 8000 ps, 360.9 mV at most at tt_1p20V_27C; stated 300 mV minimum, 400 mV maximum |
+| swing tt | pass | 352.9 mV single-ended at the samples (worst) at 8000 ps, 357.8 mV at most at tt_1p20V_27C; stated 300 mV minimum, 400 mV maximum |
 | function ss | pass | 54 samples against cml_mux2.v (Z 54) at 1000 and 8000 ps |
-| swing ss | FAIL | 208.8 mV single-ended at the samples (worst) at 8000 ps, 214.4 mV at most at slow_1p08V_125C; stated 300 mV minimum, 400 mV maximum; 91.2 mV below the minimum |
+| swing ss | FAIL | 209.5 mV single-ended at the samples (worst) at 8000 ps, 214.9 mV at most at slow_1p08V_125C; stated 300 mV minimum, 400 mV maximum; 90.5 mV below the minimum |
 | function ff | pass | 54 samples against cml_mux2.v (Z 54) at 1000 and 8000 ps |
-| swing ff | pass | 385.2 mV single-ended at the samples (worst) at 8000 ps, 392.2 mV at most at ff_1p20V_27C; stated 300 mV minimum, 400 mV maximum |
-| R_F at the DC-gain optimum | pass | sweep optimum 0.5 um per half (no hysteresis at tt, ss, ff); drawn 0.5 um |
+| swing ff | pass | 383.6 mV single-ended at the samples (worst) at 8000 ps, 388.8 mV at most at ff_1p20V_27C; stated 300 mV minimum, 400 mV maximum |
+| R_F at the DC-gain optimum | pass | sweep optimum (w x l per half, the highest DC gain at tt of 26 R_F values, to 2.2% of R_F, free of hysteresis at tt, ss, ff): 6.44 x 0.5 um; drawn 6.44 x 0.5 um |
