@@ -566,7 +566,7 @@ independent bench, the longer clock-to-Q and setup/hold decks, the divide-by-two
 | `cml_dff` | master-slave D flip-flop of two latches (separate clock pairs), rising edge | 300..400 mV |
 | `cml_dffm` | merged-clock DFF after Sano et al. (II.B Static Decision IC, Fig. 5): MR+SL and ML+SR share sources, one clock pair; level-shift element: a resistor RLS from VDD to the slave's loads, which lowers the SL gates below the MR gates, so I1 > I3 = I4 > I2 | slave (Q) >= 150 mV; I3 = I4 within 10 %; slave hold swing <= 80 % of the master's |
 | `cml_mux2` | 2:1 selector, Z = S ? A : B | 300..400 mV |
-| `cml_mux2fb` | selector with parallel feedback on the select path (see below) | 300..400 mV; R_F at the DC-gain optimum |
+| `cml_mux2fb` | selector with parallel feedback on the select path (see below) | 300..400 mV; R_F at the highest DC gain free of hysteresis, to 2.2 % |
 | `cml_xor2` | XOR, Z = A ^ B (B on the lower pair) | 300..400 mV |
 | `cml_bbpd` | Alexander bang-bang phase detector: 4 flip-flops, 2 XORs; EARLY/LATE | 300..400 mV; only LATE for data edges before the edge sample, only EARLY after |
 | `cml_dco4` | 4-stage ring of CML delay cells; control current ICTL into the latch-pair tails (20, 40, 60 uA = min, mid, max) | oscillates and slows as ICTL rises; swing >= 200 mV |
@@ -595,7 +595,7 @@ Measured by `python3 -m silink build --jobs 6` at 51f2dc9 (8 cores), `reports/cm
 | `cml_latch` | 119.9 mV held 4 ns (231.8 mV at most) | 300 mV | 180.1 mV |
 | `cml_dff` | 116.1 mV | 300 mV | 183.9 mV |
 | `cml_mux2` | 226.4 mV | 300 mV | 73.6 mV |
-| `cml_mux2fb` | 208.8 mV | 300 mV | 91.2 mV |
+| `cml_mux2fb` | 209.5 mV (R_F 6.44 x 0.5 um; the same command at 8f9ead9) | 300 mV | 90.5 mV |
 | `cml_xor2` | 226.4 mV | 300 mV | 73.6 mV |
 | `cml_bbpd` | 10.9 mV (its EARLY/LATE outputs still have the right sign) | 300 mV | 289.1 mV |
 | `cml_dco4` | 136.2 mV at ICTL 20 uA (224.4 at 40, 280.7 at 60) | 200 mV | 63.8 mV |
@@ -622,11 +622,35 @@ resistor (about 0.13 V).
 
 `cml_mux2fb`, stated interpretation of the paper's "parallel feedback circuit" (its ref. [5]): a
 cross-coupled pair across the outputs, in parallel with the select pair on the same tail node,
-its sources reaching the tail through R_F (RF1 + RF2). It raises the DC gain of the
-select-to-output path; R_F is swept (schematic netlists, tt/ss/ff, `reports/cml_dc.csv`
-`select_dc_gain_*`) and the drawn R_F is the one with the highest DC gain free of hysteresis at all
-three corners; a check holds the drawn value to the sweep. No inductors are used. Measured after
-extraction, the gain comes at the cost of speed: see `reports/cml_variants.csv`.
+its sources reaching the tail through R_F (RF1 + RF2, one rppd each). It raises the DC gain of the
+select-to-output path (Sano et al., II.A Selector IC: "R_F was designed so as to maximize the DC
+gain"). R_F is swept on schematic netlists at tt, ss and ff (`reports/cml_dc.csv`,
+`select_dc_gain_*` and `select_hysteresis_mv_*`; definitions below) over a ladder of every size the
+kit allows, in squares of each half (l / w): the sources joined; the kit's shortest rppd (0.5 um,
+Rppd.e) from 8 um down to 1 um wide; 1 um wide from 0.5 um up to 16 um long; half-octave steps.
+About the best point the step is then halved five times, to 1/32 octave (2.2 % of R_F's squares).
+The drawn R_F is the ladder's point with the highest DC gain at tt among those free of hysteresis
+(under 5 mV) at all three corners, and the check `R_F at the DC-gain optimum` holds the drawn width
+and length to it. The shared case `c-rf-optimum` (two R_F widths the old sweep of lengths at 1 um
+never tried, with far more gain than the R_F drawn then, 1 x 0.5 um) is run by
+`tests/test_rf_optimum.py`: its netlists measure as the case says (within 5 %); its sizes, the old
+one, and the R_F one and two steps either side of the drawn one, each put into the built cell's
+schematic, have no more DC gain than the drawn R_F at tt, ss or ff unless they latch or lie within
+one step of it.
+
+What that optimum is, said plainly: in this interpretation the DC gain has no maximum short of
+latching. It rises as R_F falls until the pair's loop gain reaches 1 and the selector latches, at
+tt first (at ss the sources can be joined without hysteresis). So the optimum is the onset of
+hysteresis at tt, found to the ladder's step: the drawn R_F, 6.44 x 0.5 um per half, has a DC gain
+of 67.0 at tt (25.5 at ff, 1.44 at ss; 0.15 mV hysteresis), the ladder's next point, 6.585 x 0.5 um,
+latches (7.0 mV), and 6.58 x 0.5 um is still free of it with 70.2 (`tests/test_rf_optimum.py`). The DC gain there is the slope
+over 2 mV of S_diff and grows with a finer span. The cell thus lies within 2.2 % of R_F of latching
+at tt; mismatch is not simulated. The feedback at this R_F raises the swing: with the load of
+5.1 um the selector reached 400.6 mV at ff (R_F 4.4 x 0.5 um), over the 400 mV maximum, so its loads
+are 4.9 um long. Measured after extraction, the gain costs speed and area: at tt the delay from S
+is 185.7 ps and `fmax_ghz` 1.48 GHz, against 146.4 ps and 1.67 GHz with R_F 1 x 0.5 um, and the
+cell is 503.0 um2 against 319.5 (`reports/cml.csv`, `reports/cml_variants.csv`; `python3 -m silink
+build --jobs 6` at 8f9ead9, 8 cores). No inductors are used.
 
 ## The tall CMOS library `silink_tall`
 
@@ -747,6 +771,7 @@ XOR's B) 0.2 V lower; ideal sources have 15 ps edges (0-100 %).
 | `fmax_ghz`, latch, selectors, XOR, buffer, `cml_c2c`, phase detector | **maximum data rate**: the highest rate at which the output is right at every sample with an eye of 90 % | PRBS7 (x^7 + x^6 + 1, seed 0x5A): latch: a clock at f, one data bit per period; selectors: the select clock at f (the select rate; the output carries two bits per period, sampled before each S edge); XOR: each input a new bit every period; buffer and `cml_c2c`: a bit rate of f (Gb/s); phase detector: clock at f; 8 periods after a skip of 2, sampled at the end of every unit interval | as above | every sample on the model's side, \|sample\| >= 90 % of the stated swing |
 | rate search (all of the above) | bisection on a log scale over 0.5 .. 16 GHz, **9 steps** (resolution 0.7 %): the low end of the last bracket (0: fails at 0.5 GHz) | at tt and ss (ff: function and swing) | | |
 | `cml_dco4` `fmax_ghz` | the oscillation frequency at the smallest control current (its highest); `delay_ps` the stage delay 1 / (8 f) at the middle one | zero crossings in the second half of an 8 ns run | the ring's own stages | - |
+| `cml_mux2fb` R_F sweep (`select_dc_gain_<R_F>`, `select_hysteresis_mv_<R_F>`; `<R_F>`: `conventional` (`cml_mux2`), `rf_joined`, `rf_<w>x<l>um` of each half) | DC gain: the largest slope of ZP - ZN over S_diff = SP - SN across any 2 mV of S_diff, swept up; defined only for a selector free of hysteresis (a latching one has no gain row); hysteresis: the largest difference of ZP - ZN between the sweep up and the sweep down at one S_diff | A held high, B low (level 1); S_diff swept over +-0.15 V in 0.5 mV steps about the level-2 common mode, up and down (two copies of the selector in a run of its own, one at -S_diff: the circuit's symmetry folds both at one point), each starting in the state its first S_diff selects (`.nodeset`); hand schematics, tails from the extracted `cml_bias` | outputs open | hysteresis under 5 mV (`select-path hysteresis`) |
 | terminations, `cml_bias` | DC: 0.1 V across each stated resistance (differential with CM open, each leg to CM); I_ref of one mirror unit | operating points | - | kit spread: the schematic at res_bcs .. res_wcs |
 | `compare.csv` (kit references) | the same benches and definitions as the CML counterpart at CMOS levels (0 / 1.2 V, same edges); supply current the mean over a run of the rate pattern at 1 GHz | as the counterpart's | one identical kit cell + 5 fF | as above |
 | Liberty delay, transition (tall) | input 50 % to output 50 %; output 20 %-80 % | PWL ramps rail to rail over slew / 0.6; 3 x 3 tables (0.02, 0.1, 0.4 ns; 2, 10, 40 fF) | the table's load | 50 %, 20 %, 80 % |
@@ -761,7 +786,7 @@ Further, per cell: the function checks (Verilog models in Icarus on the same eve
 before every input event, at a 1 ns period and at the 8 ns period of the swing for CML cells, every
 output compared at least once in each run; the selectors' function
 pattern changes A, B and S one at a time), the phase detector's sign (data edges at 0.35 T and
-0.65 T), the merged DFF's branch currents, the R_F sweep of `cml_mux2fb` (schematic netlists) and
+0.65 T), the merged DFF's branch currents, the R_F sweep of `cml_mux2fb` (schematic netlists, above) and
 `cml_c2c`'s duty cycle at 1 GHz, in `reports/cml_dc.csv`. Kit references are copied out of the kit
 GDS into the run folder (read only, never placed in the library) and extracted the same way.
 
@@ -795,8 +820,12 @@ check of the subject `independent bench` (a row of `reports/unmet.csv`). Four pa
 - `cml_quantities`: every row of `reports/cml_dc.csv` (differential swing, I_ref and VBN,
   termination resistances, delays per input rise and fall, the DCO's frequency, swing and supply
   per control current, the merged DFF's branch currents (each pair's sources moved onto a 0 V
-  probe) and swings, the R_F sweep's DC gains, the converter's duty cycle, the phase detector's
-  sign);
+  probe) and swings, the R_F sweep's DC gains and hysteresis, the converter's duty cycle, the phase
+  detector's sign). The R_F sweep's decks are `cml_select`'s: the gains of every point in one run
+  (two copies 2 mV apart, 1 mV steps); each point's hysteresis in a run of its own, read at every
+  point of the definition's grid by `.meas FIND ... AT`, compared as a verdict (free of hysteresis
+  or latching, the 5 mV gate on both); the conventional and the drawn R_F on the extractions,
+  every other R_F on the cell's hand schematic with its R_F devices resized;
 - `liberty_timing`: for every cell and arc of both Liberty files, `cell_rise`, `cell_fall`,
   `rise_transition`, `fall_transition` at 0.05 ns / 20 fF (not a grid point; the table
   interpolated), `timing_sense` and `timing_type` as observed, every pin list and `function`
