@@ -96,7 +96,8 @@ OSCILLATES = Limit(key="oscillates", judges="a DCO's frequency at each setting (
                          "block's clock)")
 HYSTERESIS = Limit(key="select-path hysteresis", judges="largest up/down difference of a selector's DC transfer "
                    "(R_F sweep)", unit="mV", high=5.0, high_strict=True,
-                   where="cml_mux2fb.best_rf, cml_mux2fb dc rows")
+                   where="cml_mux2fb.best_rf, cml_mux2fb dc rows, crosscheck.cml_select.hysteresis_deck and "
+                         "cml_quantities._values (a row's verdict)")
 RF_OPTIMUM = Equal(key="R_F at the sweep optimum", judges="cml_mux2fb's drawn R_F width and length, each against "
                    "the sweep's point with the highest DC gain free of hysteresis", unit="um", resolution=0.005,
                    example=0.5, where="cml_mux2fb.rf_check")

@@ -174,7 +174,7 @@ def rf_sweep(cell: CmlMux2Fb, workdir, bias_netlist, corners=("tt",)) -> list[di
     cml_mux2, joined), gain, hysteresis_mv; the conventional and joined first, then by R_F."""
     rows, octaves = [], {}
 
-    def measure(points: dict, rnd: int) -> None:
+    def run_points(points: dict, rnd: int) -> None:
         if not points:
             return
         cells = {rf_label(rf): (CmlMux2() if rf is None else CmlMux2Fb(**{**vars(cell.p), "rf_w": rf[0] or cell.p.rf_w,
@@ -185,12 +185,12 @@ def rf_sweep(cell: CmlMux2Fb, workdir, bias_netlist, corners=("tt",)) -> list[di
             rows.extend({"corner": corner, "rf": rf, "octave": o, **got[rf_label(rf)]} for rf, o in points.items())
         octaves.update({rf: o for rf, o in points.items() if rf is not None})
 
-    measure({None: None, JOINED: None, **{rf_geometry(o): o for o in RF_COARSE}}, 0)
+    run_points({None: None, JOINED: None, **{rf_geometry(o): o for o in RF_COARSE}}, 0)
     step, rnd = 0.5, 0
     while step > RF_FINEST and (best := best_rf(rows)) not in (None, JOINED):
         step, rnd = step / 2, rnd + 1
         new = {rf_geometry(octaves[best] + d): octaves[best] + d for d in (-step, step)}
-        measure({rf: o for rf, o in new.items() if rf not in octaves}, rnd)
+        run_points({rf: o for rf, o in new.items() if rf not in octaves}, rnd)
     order = {rf: i for i, rf in enumerate(sorted(octaves, key=lambda rf: -1e9 if rf == JOINED else octaves[rf]))}
     return sorted(rows, key=lambda r: (corners.index(r["corner"]), -1 if r["rf"] is None else order[r["rf"]]))
 
