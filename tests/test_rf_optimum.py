@@ -38,7 +38,9 @@ def octave(rf: tuple[float, float]) -> float:
 
 def with_rf(cell, w: float, l: float) -> netlist.Subckt:
     """The built cell's own schematic with RF1 and RF2 w x l, nothing else changed."""
-    text = re.sub(r"(?m)^(RF[12] \S+ \S+ \S+ rppd) w=\S+ l=\S+", rf"\1 w={w:g}u l={l:g}u", cell.schematic())
+    text, n = re.subn(r"(?m)^(RF[12] \S+ \S+ \S+ rppd) w=\S+ l=\S+", rf"\1 w={w:g}u l={l:g}u", cell.schematic())
+    if n != 2:
+        raise AssertionError(f"{cell.name}: its schematic has {n} R_F lines, not RF1 and RF2")
     return netlist.parse(text)
 
 
