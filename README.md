@@ -484,14 +484,23 @@ the cost, both measured here:
   the batch of them 41 (47 with system time), measured alone on an idle machine. The merged TDC block, with nothing else running beside it, is checked with the deck's
   tables on every core (`--mp` = cores).
 
-Measured, `.ci/run` on a fresh clone of main (at d409958), pinned to cores 0 and 1 with nothing
-else running on the machine (275 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
+Measured, `.ci/run` on a fresh clone of main (at e1d9c09), pinned to cores 0 and 1 with nothing
+else running on those cores (280 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
 venv included; CPU is `make test`'s own count, user plus system, children included, from
 `build/ci_time.md`):
 
 | machine | command | wall | CPU |
 |---|---|---|---|
-| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1536 s (25 min 36 s) | 44 CPU-minutes |
+| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1491 s (24 min 51 s) | 43 CPU-minutes |
+
+Of it the shared build took 877 s (cells 596 s; the independent bench 154 s). What the issue
+"cml_mux2fb's R_F is the best of a coarse length grid" added: the R_F sweep runs 87 decks (27
+points at three corners, each point's up and down sweep in one run) where it ran 66 and 30
+resistor operating points, 20.6 CPU-seconds against 11.5 (`rf_sweep` of the built cell, old and
+new code, on one core beside the run above); the independent bench's 54 hysteresis decks take
+14.7 CPU-seconds (run one by one on one core); `tests.test_rf_optimum` takes 8 s (30 selector runs;
+its planted rows reuse the shared build's decks). The run at d409958 took 1536 s and 44
+CPU-minutes (275 tests).
 
 Of it the shared build took 858 s (cells 572 s, the slowest `cml_bbpd` at 197 s of benches; the
 batched DRC 86 s; kit references 40 s; block 76 s; the independent bench 155 s). What the issue
