@@ -6,14 +6,13 @@ gain"), to the sweep's stated resolution."""
 from __future__ import annotations
 
 import csv
-import math
 import re
 import unittest
 from pathlib import Path
 
 from silink.cml.cells import cml_mux2fb
 from silink.crosscheck import cml_quantities
-from silink.kit import corners, netlist, tech
+from silink.kit import corners, netlist
 from silink.limits import gates
 
 from .support import library, workdir
@@ -29,11 +28,6 @@ def rf_of(sch: netlist.Subckt) -> tuple[float, float]:
     if len(rf) != 2 or rf[0] != rf[1]:
         raise AssertionError(f"{sch.name}: RF1 and RF2 are not two equal rppd: {rf}")
     return rf[0]
-
-
-def octave(rf: tuple[float, float]) -> float:
-    """Where an R_F (w, l) lies on the sweep's ladder (cml_mux2fb.rf_geometry, before the grid)."""
-    return math.log2(rf[1] / rf[0] * cml_mux2fb.RF_W_LONG / tech.rule("Rppd_e"))
 
 
 def with_rf(cell, w: float, l: float) -> netlist.Subckt:
@@ -84,7 +78,7 @@ class RfOptimumCase(unittest.TestCase):
         drawn = cml_mux2fb.drawn_rf(self.cell.p)
         steps = (-2, -1, 1, 2)
         sizes = {rf_of(s) for s in self.case.values()} | {(1.0, 0.5)}
-        sizes |= {cml_mux2fb.rf_geometry(octave(drawn) + k * cml_mux2fb.RF_FINEST) for k in steps}
+        sizes |= {cml_mux2fb.rf_geometry(cml_mux2fb.rf_octave(drawn) + k * cml_mux2fb.RF_FINEST) for k in steps}
         self.assertEqual(len(sizes), 3 + len(steps))
         cells = {"drawn": self.cell.sch, **{rf: with_rf(self.cell, *rf) for rf in sizes}}
         got = self.gains(cells, "sizes")
@@ -96,7 +90,8 @@ class RfOptimumCase(unittest.TestCase):
             beats = [k for k, g in got[rf].items() if g["gain"] > got["drawn"][k]["gain"]]
             with self.subTest(rf=rf, beats=beats, measured=got[rf]):
                 if clean(rf) and beats:
-                    self.assertLessEqual(abs(octave(rf) - octave(drawn)), cml_mux2fb.RF_FINEST + 0.002)
+                    self.assertLessEqual(abs(cml_mux2fb.rf_octave(rf) - cml_mux2fb.rf_octave(drawn)),
+                                         cml_mux2fb.RF_FINEST + 0.002)
 
     def test_the_build_holds_the_drawn_r_f_to_the_sweep(self):
         check = {c.name: c for c in self.res.measured["cml_mux2fb"].checks}["R_F at the DC-gain optimum"]

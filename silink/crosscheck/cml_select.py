@@ -20,6 +20,7 @@ from pathlib import Path
 from silink.crosscheck.cml_common import SHIFT, SWING, Bench, inst, subckt, x_device
 from silink.crosscheck.inputs import Inputs
 from silink.errors import SilinkError
+from silink.kit import netlist
 from silink.limits import gates
 
 SWEEP_V, STEP_V = 0.15, 0.0005        # the definitions' sweep of S_diff (hysteresis)
@@ -49,18 +50,13 @@ def rf_variant(path: Path, w_um: float, l_um: float, cell: str = "cml_mux2fb") -
     return name, ports, [f".subckt {name} " + " ".join(ports), *out, f".ends {name}"]
 
 
-def _um(text: str) -> float:
-    """A device size as the extraction writes it ('0.5u') or in metres ('5e-07'), in um."""
-    return float(text[:-1]) if text.lower().endswith("u") else float(text) * 1e6
-
-
 def _setup(inp: Inputs, corner: str) -> tuple[Bench, tuple[float, float], Path]:
     """The bench with the select path's sources, the drawn R_F (w, l; 0 x 0: joined), the hand schematic."""
     b = Bench(inp, "cml_mux2fb", corner)
     rf, srcs = _rf_devices([d for d in map(x_device, subckt(inp.netlist("cml_mux2fb"), "cml_mux2fb")[1]) if d])
     if not srcs:
         raise SilinkError(f"cml_mux2fb {corner}: no feedback pair (devices gated by ZP / ZN) in its netlist")
-    drawn = (_um(rf[0][3]["w"]), _um(rf[0][3]["l"])) if rf else (0.0, 0.0)
+    drawn = (netlist.value(rf[0][3]["w"]) * 1e6, netlist.value(rf[0][3]["l"]) * 1e6) if rf else (0.0, 0.0)
     b.lines += [f"Vcm scm 0 {b.vdd - SHIFT - SWING / 2:g}", f"Vah ah 0 {b.vdd:g}", f"Val al 0 {b.vdd - SWING:g}"]
     return b, drawn, inp.netlist("cml_mux2fb").parent.parent / "cml_mux2fb.sp"
 

@@ -15,6 +15,7 @@ No inductors are used (the paper's peaking inductors are not part of this cell).
 from __future__ import annotations
 
 import dataclasses
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -111,6 +112,11 @@ def rf_geometry(octave: float) -> tuple[float, float]:
     def snap(x: float) -> float:
         return round(round(x / grid) * grid, 4)
     return (snap(lmin / n), lmin) if octave < 0 else (RF_W_LONG, snap(n * RF_W_LONG))
+
+
+def rf_octave(rf: tuple[float, float]) -> float:
+    """Where an R_F (w, l) of each half lies on the ladder: the inverse of rf_geometry, before the grid."""
+    return math.log2(rf[1] / rf[0] * RF_W_LONG / tech.rule("Rppd_e"))
 
 
 def rf_label(rf: tuple[float, float] | None) -> str:

@@ -652,8 +652,8 @@ latching. It rises as R_F falls until the pair's loop gain reaches 1 and the sel
 tt first (at ss the sources can be joined without hysteresis). So the optimum is the onset of
 hysteresis at tt, found to the ladder's step: the drawn R_F, 6.44 x 0.5 um per half, has a DC gain
 of 67.0 at tt (25.5 at ff, 1.44 at ss; 0.15 mV hysteresis), the ladder's next point, 6.585 x 0.5 um,
-latches (7.0 mV), and 6.58 x 0.5 um is still free of it with 70.2 (`tests/test_rf_optimum.py`). The DC gain there is the slope
-over 2 mV of S_diff and grows with a finer span. The cell thus lies within 2.2 % of R_F of latching
+latches (7.0 mV), and 6.58 x 0.5 um is still free of it with 70.2 (`tests/test_rf_optimum.py`).
+The DC gain there is the slope over 2 mV of S_diff and grows with a finer span. The cell thus lies within 2.2 % of R_F of latching
 at tt; mismatch is not simulated. The feedback at this R_F raises the swing: with the load of
 5.1 um the selector reached 400.6 mV at ff (R_F 4.4 x 0.5 um), over the 400 mV maximum, so its loads
 are 4.9 um long. Measured after extraction, the gain costs speed and area: at tt the delay from S
