@@ -1,0 +1,5 @@
+create_clock -name dco -period 4.182 [get_pins {dco/OUT}]
+create_generated_clock -name clk_div -source [get_pins {div/CLK}] -divide_by 2 [get_pins {div/Q}]
+set_input_delay 0 -clock dco [get_ports {ref code*}]
+set_output_delay 0 -clock dco [get_ports {q_* ovf}]
+set_load 0.005 [all_outputs]

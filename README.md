@@ -361,7 +361,36 @@ relative tolerance fails 1 % of itself past in both directions and passes 1 % in
 and 10.1 % low fail, 9.9 % both ways pass, for the 10 % re-simulation); an ordering fails with an
 equal or a swapped neighbour pair and passes 0.1 % apart; the setup/hold confirmation passes only
 "inside fails, outside passes" (the inside trial may be left out at the search interval's end). The geometric gates are tried on real geometry of the
-shared build too (above). Over the shared build a test checks that every check of every cell, kit
+shared build too (above).
+
+**The spec: `silink/limits/spec.csv`.** Every value a check applies is written down there once,
+with its source (a section of this README, the kit, a paper's section, an issue, or the spec
+itself where nothing else states it): each gate's limit(s) as the gate states them (`python -m
+silink gates`, the "limit(s)" column) and its unit, each CML cell's swing at tt, ss and ff; the
+Liberty and CML corners' model sections, supply and temperature; the conditions the benches and
+the independent bench measure under (levels, edges, loads, unit intervals and runs, the rate
+search, the Liberty tables' axes and thresholds, the setup/hold push-out and search, the leakage's
+settling, the boundary tests' steps); and the TDC block's SDC and timing set-up (its clock period,
+the rule being 1000 / `f_code0_mhz` of `tall_dco_cs` at tt in the same build's `tall_dc.csv`, to
+1 ps; the generated clock, input and output delays, load; the Liberty file and wire-RC layers
+OpenSTA uses). Where this README states a value, the row quotes the README's words as a template
+filled from the code's value (`{high*100}` is the gate's maximum in %). `tests/test_spec.py`
+(`silink/acceptance/spec.py`) fails when the code applies a value the spec does not say (a gate,
+a corner, a constant of a bench or of the independent bench, each site apart), when the spec has
+a row no code applies or lacks one (every registered gate is collected, so a new gate without a
+row fails), when the README does not say what a row quotes, and when the shared build's SDC or
+flow differs from the block's rows; a line of the SDC it does not read, a missing SDC, flow or
+DCO frequency, and a garbled spec file are errors. So a limit, a tolerance, a window, a corner
+or the SDC changes only together with its row (and the README's words where it states them).
+Planted in the tests: the case of the issue "A loosened pass/fail limit lands green: nothing
+compares the gates' limits with the values the README states" (`tall logic level` at 0.45 of VDD), every deciding field
+of every gate moved 1 % (a zero by one step), every constant moved, every corner's supply,
+temperature and models, every row changed or removed, every quoted README number changed, and
+damaged copies of the block's SDC and flow (`tests/cases/spec_block`: the period doubled and 1 ps
+off, the divider, delays, load, the slow Liberty, another wire-RC layer). Not in the spec: the
+benches' other run lengths, time steps, settle times and retries, which no check judges against
+and this README does not state, and the targets of `reports/unmet.csv`, which
+`silink/acceptance/targets.py` states with their sources. Over the shared build a test checks that every check of every cell, kit
 reference and the block names registered gates, and another that the count stated here is the
 registry's.
 
@@ -903,7 +932,7 @@ either, and on a switch of the package that only tests turn).
 | `kit/` | the kit: `tech` (paths, layers from `sg13g2.lyp`, rules from the DRC deck's `sg13g2_tech_default.json`, tools), `corners` (the kit's model sections per corner and the Liberty PVT corners), `netlist` (the hand-written CDL with the kit's device names, and its ngspice X form), `devices` (the kit's device generators: one batch Magic session per cell calling `sg13g2::<device>_draw`; the SG13_dev PCells under `klayout -zz` for rppd and rsil) |
 | `layout/` | shared layout: `builder` (klayout.db placement, vias, tap rings, pins, prBoundary), `stack` (rows of devices with Metal3 track channels, routed from the schematic's nets), `array` (abutment arrays, the device-less cells' LVS wrapper) |
 | `cell.py` | what a cell is: typed parameters, a hand-written schematic, a layout recipe, a spec, its Verilog model beside its module |
-| `limits/` | every pass/fail limit: `gate` (the kinds of gate and the `Check` they make), `gates` (every gate; see Gates) |
+| `limits/` | every pass/fail limit: `gate` (the kinds of gate and the `Check` they make), `gates` (every gate; see Gates), `spec.csv` (the spec: every value a check applies, with its source; see Gates) |
 | `signoff/` | the kit's decks and the judging of every tool run: `toolrun` (the one place that says a run completed), `kitdrc` (also batched), `kitlvs` (and the port order of a cell's schematic, which the deck does not compare), `extraction` (Magic), `ringqa` (guard-ring QA; `python -m silink.signoff.ringqa GDS CELL [--tapless]`), `independence` (XOR against the kit's cells), `placement` (the LEF views placed by OpenROAD and merged by OpenROAD-flow-scripts), `damage` (planted faults for the tests), `data/` (the kit's DRC categories) |
 | `crosscheck/` | the independent bench (below the characterizer, so it cannot import it): `spice` (its own ngspice runs, `.meas` results), `liberty_text` (its own Liberty reader), `inputs`, `compare` (a reported figure against its re-measurement, judged by the gates), `cml_figures`, `cml_quantities`, `liberty_timing`, `tall_figures` (the four parts; `cml_decks`, `liberty_decks`, `tall_decks` their decks), `run` (all of them, `reports/independent.csv`) |
 | `characterize/` | simulation and benches: `sim` (ngspice), `bench` (what every bench shares), `stimuli` (stimuli and the Verilog models' samples), `cml_bench` (buffer, bias, termination), `cml_function` (function and toggle rate of CML logic cells), `tall_function` (function checks and Liberty per tall cell), `tall_timing` (DCO and TDC benches), `nldm_method`, `nldm_decks`, `waves`, `nldm` (Liberty characterization), `boolean` (Liberty functions) |
@@ -912,7 +941,7 @@ either, and on a switch of the package that only tests turn).
 | `tall/` | the tall CMOS library `silink_tall`: `row` (the row template's numbers), `frame` (the template drawn), `circuits` (schematic blocks), `cell` (`TallCell`), `columns`, `route`, `layout` (the layout generator), `cells/` (one module per cell, found by scanning) |
 | `libraries.py` | every cell of every library by name (a next library, `ecl/`, is a folder beside `cml/` and `tall/` and one more entry here) |
 | `blocks/` | the TDC block: `tdc` (netlist and floorplan), `lef_read`, `openroad` (the script and its results), `merged` (sign-off of the merged GDS), `stub` (a stub library), `tdc_flow` (the whole flow) |
-| `acceptance/` | `targets`, `product` (the parts and their evidence), `unmet` (the one list of what is not met), `gate_table` (every gate with each cell's own) |
+| `acceptance/` | `targets`, `product` (the parts and their evidence), `unmet` (the one list of what is not met), `gate_table` (every gate with each cell's own), `spec` (the spec against the code, the block's SDC and the README) |
 | `flow/` | `build` (schematic -> devices -> layout -> DRC, LVS, extraction -> LEF -> benches), `output` (writing a build's results), `release` (`make release`) |
 | `__main__.py` | the command line |
 
