@@ -292,7 +292,7 @@ def block_stated(block_dir: Path, tall_dc: Path) -> dict[tuple[str, str], Stated
             period, want = _number(m[2], what), dco_period_ns(tall_dc)
             put(f"clock {m[1]}: source pin", m[3], "-", what)
             put(f"clock {m[1]}: period", PERIOD_RULE if period == want else
-                f"{period:g} ns, where the rule gives {want:g} ns", "ns", what)
+                f"{period:g}, where the rule gives {want:g}", "ns", what)
         elif cmd == "create_generated_clock":
             put(f"clock {m[1]}: master pin", m[2], "-", what)
             put(f"clock {m[1]}: divided by", _number(m[3], what), "count", what)
