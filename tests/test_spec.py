@@ -7,6 +7,7 @@ Each planted fault is a damaged copy: a gate, a corner or a constant replaced fo
 from __future__ import annotations
 
 import dataclasses
+import re
 import shutil
 import unittest
 from pathlib import Path
@@ -68,6 +69,13 @@ class SpecHolds(unittest.TestCase):
     def test_every_row_names_its_source(self):
         for key, r in spec.read().items():
             self.assertTrue(r.source.strip(), key)
+
+    def test_every_readme_section_a_source_names_is_a_heading(self):
+        headings = [h.strip() for h in re.findall(r"^#+ (.+)$", README, re.M)]
+        for key, r in spec.read().items():
+            for section in re.findall(r'README "([^"]+)"', r.source):
+                with self.subTest(row=key, section=section):
+                    self.assertTrue(any(h.startswith(section) for h in headings), f"no README section '{section}'")
 
     def test_liberty_corners_are_the_kits(self):
         """The spec's sources of the typical and slow corners: the kit's own Liberty files of that PVT."""
