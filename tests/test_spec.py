@@ -52,8 +52,8 @@ def _block_copy(name: str) -> Path:
     return d
 
 
-def _block_problems(d: Path) -> list[str]:
-    return spec.problems(spec.read(), spec.block_stated(d, d / "tall_dc.csv"), README, ("block",))
+def _block_problems(d: Path, tall_dc: Path | None = None) -> list[str]:
+    return spec.problems(spec.read(), spec.block_stated(d, tall_dc or d / "tall_dc.csv"), README, ("block",))
 
 
 class SpecHolds(unittest.TestCase):
@@ -88,9 +88,7 @@ class SpecHolds(unittest.TestCase):
 
     def test_the_shared_builds_block_holds_to_the_spec(self):
         out, _ = library()
-        self.assertEqual(spec.problems(spec.read(), spec.block_stated(out / "build" / "block",
-                                                                       out / "reports" / "tall_dc.csv"),
-                                       README, ("block",)), [])
+        self.assertEqual(_block_problems(out / "build" / "block", out / "reports" / "tall_dc.csv"), [])
 
     def test_the_block_case_holds_to_the_spec(self):
         self.assertEqual(_block_problems(_block_copy("intact")), [])
@@ -113,10 +111,7 @@ class CodeChangedAlone(unittest.TestCase):
         applied = spec.stated()
         rows = spec.read()
         n = 0
-        for (kind, name), a in applied.items():
-            if kind != "gate":
-                continue
-            g = _gate(name)
+        for name, (g, extra) in spec.gates_applied().items():
             skip = spec.NOT_DECIDING | spec.CASES_ONLY.get(type(g).__name__, set())
             moves = [(f.name, _moved(getattr(g, f.name))) for f in dataclasses.fields(g)
                      if f.name not in skip and getattr(g, f.name) is not None
@@ -124,8 +119,8 @@ class CodeChangedAlone(unittest.TestCase):
             moves.append(("unit", g.unit + "x"))
             for field, v in moves:
                 with self.subTest(gate=name, field=field):
-                    moved = spec._gate_stated(dataclasses.replace(g, **{field: v}))
-                    found = spec.problems(rows, {**applied, (kind, name): moved}, README, ("gate",))
+                    moved = spec._gate_stated(dataclasses.replace(g, **{field: v}), extra)
+                    found = spec.problems(rows, {**applied, ("gate", name): moved}, README, ("gate",))
                     self.assertTrue(any(f"'{name}'" in p for p in found), f"{field} -> {v} passed")
                     n += 1
         self.assertGreater(n, 100)
@@ -152,21 +147,6 @@ class CodeChangedAlone(unittest.TestCase):
                     self.assertTrue(any(f"'{name}'" in p for p in found), found)
 
 
-def _gate(name: str):
-    """The gate behind a spec name (a swing gate's ' at <corner>' included)."""
-    from silink import libraries
-    reg = gate_table.registry()
-    if name in reg:
-        return reg[name]
-    if " at " in name:
-        base, corner = name.rsplit(" at ", 1)
-        cell = libraries.get(base[len("swing["):-1])()
-        return gates.swing(cell, corner)
-    cell_name = name[name.index("[") + 1:name.index("]")].split(".")[0]
-    cell = libraries.get(cell_name)()
-    return next(g for g in gates.cell_gates(cell) + [gates.duty(cell)] if g.name == name)
-
-
 class SpecOrReadmeChangedAlone(unittest.TestCase):
     def test_every_row_changed_removed_or_added(self):
         rows, applied = spec.read(), spec.stated()
@@ -186,6 +166,7 @@ class SpecOrReadmeChangedAlone(unittest.TestCase):
         """Each value the README states (a row's template), its first number changed in a copy of the
         README."""
         rows, applied = spec.read(), spec.stated()
+        text = spec.readme_text(README)
         n = 0
         for key, r in rows.items():
             if not r.readme or key[0] == "block":
@@ -195,7 +176,6 @@ class SpecOrReadmeChangedAlone(unittest.TestCase):
             part = next((p for p in parts if any(ch.isdigit() for ch in p)), max(parts, key=len))
             i = next((k for k, ch in enumerate(part) if ch.isdigit()), len(part) - 1)
             wrong = part[:i] + ("1" if part[i] != "1" else "2") + part[i + 1:]
-            text = spec.readme_text(README)
             self.assertIn(part, text, key)
             with self.subTest(row=key):
                 found = _problems(applied, rows, text.replace(part, wrong))
@@ -277,13 +257,13 @@ class BlockChangedAlone(unittest.TestCase):
     def test_unreadable_block_input_is_an_error(self):
         sdc = "tdc_block.sdc"
         cases = {"unknown sdc line": lambda d: self._sub(d / sdc, "set_load", "set_timing_derate -late 1.1\nset_load"),
-                 "garbled period": lambda d: self._sub(d / "tdc_block.sdc", "-period 4.182", "-period 4.1x2"),
-                 "sdc missing": lambda d: (d / "tdc_block.sdc").unlink(),
+                 "garbled period": lambda d: self._sub(d / sdc, "-period 4.182", "-period 4.1x2"),
+                 "sdc missing": lambda d: (d / sdc).unlink(),
                  "flow missing": lambda d: (d / "flow.tcl").unlink(),
                  "tall_dc missing": lambda d: (d / "tall_dc.csv").unlink(),
                  "no f_code0 at tt": lambda d: self._sub(d / "tall_dc.csv", "tt,f_code0_mhz", "tt,f_codeX_mhz"),
                  "f_code0 not a number": lambda d: self._sub(d / "tall_dc.csv", "239.124", "nan"),
-                 "set twice": lambda d: self._sub(d / "tdc_block.sdc", "set_load 0.005 [all_outputs]",
+                 "set twice": lambda d: self._sub(d / sdc, "set_load 0.005 [all_outputs]",
                                                   "set_load 0.005 [all_outputs]\nset_load 0.005 [all_outputs]")}
         for what, edit in cases.items():
             with self.subTest(what):

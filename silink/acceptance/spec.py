@@ -82,8 +82,7 @@ def read(path: Path = SPEC) -> dict[tuple[str, str], Row]:
     error naming each."""
     if not path.is_file():
         raise SilinkError(f"the spec {path} is missing")
-    lines = path.read_text().splitlines(keepends=True)
-    rd = csv.reader(io.StringIO("".join(lines)))
+    rd = csv.reader(io.StringIO(path.read_text()))
     header = next(rd, None)
     if header != COLUMNS:
         raise SilinkError(f"{path.name}: the header is {header}, not {COLUMNS}")
@@ -115,27 +114,28 @@ def _gate_stated(g, extra: dict | None = None) -> Stated:
     return Stated(g.limits(), g.unit, {**fields, **(extra or {})}, g.where)
 
 
-def gate_stated() -> dict[tuple[str, str], Stated]:
-    """Every registered gate (acceptance.gate_table.registry), a cell's swing gate at every CML
-    corner (the registry holds it at tt); a per-cell gate's fields also carry the cell's stated
-    figure and tolerance, which the README quotes."""
-    # a swing gate is stated at every CML corner (a CMOS output's at each corner's VDD)
-    out = {("gate", name): _gate_stated(g) for name, g in registry().items() if g.key != "swing"}
+def gates_applied() -> dict[str, tuple[gate.Gate, dict]]:
+    """Every gate the checks apply, by its spec name, with the numbers a README template may quote
+    beyond the gate's own fields: the registered gates (acceptance.gate_table.registry), each swing
+    gate at every CML corner instead of at tt alone (a CMOS output's at each corner's VDD), and a
+    per-cell gate's stated figure and tolerance."""
+    out = {name: (g, {}) for name, g in registry().items() if g.key != "swing"}
     for cell in (c() for c in libraries.CELLS.values()):
+        stated = []
         if hasattr(cell, "stated_iref_ua"):
-            g = gates.iref(cell)
-            out[("gate", g.name)] = _gate_stated(g, {"stated": cell.stated_iref_ua, "tol": cell.iref_tol})
-        for q in getattr(cell, "stated_ohm", {}):
-            g = gates.ohms(cell, q)
-            out[("gate", g.name)] = _gate_stated(g, {"stated": cell.stated_ohm[q], "tol": cell.ohm_tol})
+            stated.append((gates.iref(cell), {"stated": cell.stated_iref_ua, "tol": cell.iref_tol}))
+        stated += [(gates.ohms(cell, q), {"stated": s, "tol": cell.ohm_tol})
+                   for q, s in getattr(cell, "stated_ohm", {}).items()]
         if hasattr(cell, "duty_tol"):
-            g = gates.duty(cell)
-            out[("gate", g.name)] = _gate_stated(g, {"tol": cell.duty_tol})
+            stated.append((gates.duty(cell), {"tol": cell.duty_tol}))
+        out.update({g.name: (g, extra) for g, extra in stated})
         if hasattr(cell, "swing_max_mv"):
-            for c in corners.CML:
-                g = gates.swing(cell, c)
-                out[("gate", f"{g.name} at {c}")] = _gate_stated(g)
+            out.update({f"swing[{cell.name}] at {c}": (gates.swing(cell, c), {}) for c in corners.CML})
     return out
+
+
+def gate_stated() -> dict[tuple[str, str], Stated]:
+    return {("gate", name): _gate_stated(g, extra) for name, (g, extra) in gates_applied().items()}
 
 
 def corner_stated() -> dict[tuple[str, str], Stated]:
@@ -145,8 +145,8 @@ def corner_stated() -> dict[tuple[str, str], Stated]:
                    [(f"CML {k}", c) for k, c in corners.CML.items()]:
         mos, res, cap = corners.SECTIONS[c.models]
         out[("corner", name)] = Stated(f"{mos}/{res}/{cap}, {render(c.vdd)} V, {render(c.temp)} C", "-",
-                                       {"mos": mos, "res": res, "cap": cap, "vdd": c.vdd, "temp": c.temp,
-                                        "library": c.library}, "kit.corners")
+                                       {"mos": mos, "res": res, "cap": cap, "vdd": c.vdd, "temp": c.temp},
+                                       "kit.corners")
     return out
 
 
