@@ -10,6 +10,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
+from silink.acceptance import spec
 from silink.blocks import lef_read, merged, openroad, stub, tdc, tdc_flow
 from silink.errors import SilinkError
 from silink.tall import row
@@ -165,6 +166,8 @@ class StubFlow(unittest.TestCase):
         text = self.res.timing.read_text()
         self.assertIn("worst slack max", text)
         self.assertIsNotNone(self.res.slack_max)
+        # what OpenSTA timed with: the SDC's period, and the divider's clock at twice it
+        self.assertEqual(self.res.clocks, {tdc.CLOCK: tdc.DCO_PERIOD_NS, "clk_div": 2 * tdc.DCO_PERIOD_NS})
 
     def test_merged_gds_connectivity(self):
         self.assertIsNotNone(self.res.gds)
@@ -232,6 +235,8 @@ wns max -0.30
 tns max -0.44
 worst slack max -0.30
 worst slack min 0.86
+timed clock dco period 4.182000
+timed clock clk_div period 8.364000
 """
 
 
@@ -423,6 +428,26 @@ class UnreadableBlockInput(unittest.TestCase):
         with self.assertRaisesRegex(SilinkError, r"timing report .*gone\.rpt is missing"):
             openroad.worst_slack(self.tmp / "gone.rpt", "min")
 
+    # ---- the clocks OpenSTA timed the block with
+    def test_clocks_read(self):
+        self.assertEqual(openroad.sta_clocks(self._file("ok.rpt", TIMING)), {"dco": 4.182, "clk_div": 8.364})
+        f = self._file("e.rpt", TIMING.replace("4.182000", "4.182e+00"))
+        self.assertEqual(openroad.sta_clocks(f)["dco"], 4.182)
+
+    def test_unreadable_clocks_raise(self):
+        line = "timed clock dco period 4.182000"
+        for name, new, want in (("garbled period", "timed clock dco period 4.18x", "cannot read"),
+                                ("no period", "timed clock dco period", "cannot read"),
+                                ("zero period", "timed clock dco period 0.000000", "cannot read"),
+                                ("no name", "timed clock period 4.182", "cannot read"),
+                                ("twice", f"{line}\n{line}", "clock dco timed twice")):
+            with self.subTest(name), self.assertRaisesRegex(SilinkError, rf"t\.rpt line \d+: .*{want}"):
+                openroad.sta_clocks(self._file("t.rpt", TIMING.replace(line, new)))
+        with self.assertRaisesRegex(SilinkError, r"t\.rpt: no 'timed clock' line"):
+            openroad.sta_clocks(self._file("t.rpt", re.sub(r"^timed clock.*\n", "", TIMING, flags=re.M)))
+        with self.assertRaisesRegex(SilinkError, r"timing report .*gone\.rpt is missing"):
+            openroad.sta_clocks(self.tmp / "gone.rpt")
+
 
 class RealLibrary(unittest.TestCase):
     """The block of the shared build (tests/support.library(): the library as `make` builds it)."""
@@ -446,6 +471,12 @@ class RealLibrary(unittest.TestCase):
         text = (self.out / "reports" / "tall_block.md").read_text()
         self.assertIn(f"worst setup slack {self.res.block.slack_max:.3f} ns", text)
         self.assertIn(f"worst hold slack {self.res.block.slack_min:.3f} ns", text)
+        # the period the report states is the one OpenSTA timed with, and it is the DCO's
+        want = spec.dco_period_ns(self.out / "reports" / "tall_dc.csv")
+        self.assertEqual(openroad.sta_clocks(self.res.block.timing)[tdc.CLOCK], want)
+        self.assertIn(f"- clock {tdc.CLOCK} timed at {want:g} ns", text)
+        self.assertIn(f"- the DCO's measured period at code 0, tt: {want:g} ns", text)
+        self.assertIn("| clock period | pass |", text)
         self.assertNotIn("seconds", text)          # run times are run-dependent: build/block/timing.md
 
 

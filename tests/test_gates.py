@@ -13,11 +13,12 @@ import numpy as np
 
 from silink import libraries
 from silink.acceptance import gate_table, targets, unmet
+from silink.blocks import tdc
 from silink.characterize import cml_bench, cml_function, nldm, tall_function, tall_timing
 from silink.cml import kit_reference
 from silink.cml.cells import cml_mux2fb
 from silink.crosscheck import compare
-from silink.flow import build, output
+from silink.flow import block, build
 from silink.limits import gate, gates
 from silink.signoff import independence
 from silink.signoff.kitdrc import DrcResult
@@ -33,10 +34,13 @@ def _cell(name: str):
 
 
 def _block(**kw):
-    """A block result with every check passing, except what `kw` sets."""
+    """A block result with every check passing, except what `kw` sets (its period and slack verdicts
+    are the real ones: tdc.BlockResult.period_problem, slack_problem)."""
     class B:
         route_violations, unplaced, connectivity_errors, lvs_pass, lvs_outcome = 0, [], [], True, "PASS"
         drc = DrcResult(0)
+        clocks, dco_period_ns, slack_max, slack_min, constraint_problems = {tdc.CLOCK: 2.0}, 2.0, 1.0, 1.0, []
+        period_problem, slack_problem = tdc.BlockResult.period_problem, tdc.BlockResult.slack_problem
     b = B()
     for k, v in kw.items():
         setattr(b, k, v)
@@ -90,21 +94,25 @@ def _currents(order: str, a, b):
     return {"I1 > I3": (a, lo, b, b), "I3 = I4": (hi, lo, a, b), "I3, I4 > I2": (hi, b, a, a)}[order]
 
 
-def _slack_met(ns: float, which: str) -> bool:
-    """The block's setup or hold slack target met (no row in the unmet list) at a slack of `ns`."""
-    class Block:
-        slack_max = slack_min = ns
-    rows = unmet.target_rows(targets.Tables([], [], Block(), True))
+def _slack_met(ns: float, which: str, **kw) -> bool:
+    """The block's setup or hold slack target met (no row in the unmet list) at a slack of `ns` (and
+    the block's other fields as `kw` sets them)."""
+    rows = unmet.target_rows(targets.Tables([], [], _block(**{"slack_max": ns, "slack_min": ns, **kw}), True))
     return not any(f"worst {which} slack at the DCO" in r["figure"] for r in rows)
+
+
+def _timed_at(period, reference) -> dict:
+    return {"clocks": {} if period is None else {tdc.CLOCK: period, "clk_div": 2 * reference},
+            "dco_period_ns": reference}
 
 
 # gate key -> f(gate, *case args) -> the outcomes of its check functions (Check, or bool where the
 # function answers yes/no)
 SITES = {
     "kit DRC": lambda g, n: [build.physical_checks(_drc(n), True, "PASS", None)[0], build.drc_check("array", _drc(n)),
-                             _named(output.block_checks(_block(drc=_drc(n))), "kit DRC")],
+                             _named(block.block_checks(_block(drc=_drc(n))), "kit DRC")],
     "kit LVS": lambda g, ok: [build.physical_checks(_drc(0), ok, "x", None)[1],
-                              _named(output.block_checks(_block(lvs_pass=ok)), "kit LVS")],
+                              _named(block.block_checks(_block(lvs_pass=ok)), "kit LVS")],
     "guard-ring breaks": lambda g, n: [build.physical_checks(_drc(0), True, "PASS", ["break"] * n)[2]],
     "LEF pins": lambda g, n: [abstract.lef_pin_check(["pin error"] * n), abstract.lef_placed_check(["pin error"] * n)],
     "independence": lambda g, v: [independence.check(independence.Match("c", "sg13g2_inv_1", "R0", v))],
@@ -153,12 +161,20 @@ SITES = {
     "device-less: devices": lambda g, n: [tall_function.deviceless_verdict(n, ["VDD", "VSS"])],
     "device-less: supplies": lambda g, n: [tall_function.deviceless_verdict(0, ["VDD", "VSS"][n:])],
     "ran": lambda g, ok: [g.check("measure", "a bench", ok)],
-    "route violations": lambda g, n: [_named(output.block_checks(_block(route_violations=n)),
+    "route violations": lambda g, n: [_named(block.block_checks(_block(route_violations=n)),
                                              "detailed-route violations")],
-    "unplaced instances": lambda g, n: [_named(output.block_checks(_block(unplaced=["i"] * n)), "unplaced instances")],
-    "block connectivity": lambda g, n: [_named(output.block_checks(_block(connectivity_errors=["e"] * n)),
+    "unplaced instances": lambda g, n: [_named(block.block_checks(_block(unplaced=["i"] * n)), "unplaced instances")],
+    "block connectivity": lambda g, n: [_named(block.block_checks(_block(connectivity_errors=["e"] * n)),
                                                "metal connectivity of the merged GDS")],
     "block slack": lambda g, ns: [_slack_met(ns, "setup"), _slack_met(ns, "hold")],
+    # the build's check, and the slack targets (a slack that meets them is judged only at the DCO's period)
+    "block clock period": lambda g, v, ref: [_named(block.block_checks(_block(**_timed_at(v, ref))), "clock period"),
+                                             _slack_met(1.0, "setup", **_timed_at(v, ref)),
+                                             _slack_met(1.0, "hold", **_timed_at(v, ref))],
+    "block constraints": lambda g, n: [_named(block.block_checks(_block(constraint_problems=["x"] * n)),
+                                              "constraints against the spec"),
+                                       _slack_met(1.0, "setup", constraint_problems=["x"] * n),
+                                       _slack_met(1.0, "hold", constraint_problems=["x"] * n)],
     "swing": lambda g, mv: [cml_bench.swing_check(_cell(g.subject), "tt", mv)]
                            + ([_cell(g.subject).swing_check("tt", [mv] * 3)] if g.subject == "cml_dco4" else []),
     "I_ref": lambda g, ua: [cml_bench.iref_check(_cell(g.subject), "tt", ua)],
@@ -295,6 +311,15 @@ class Table(unittest.TestCase):
         self.assertTrue(r.stdout.startswith(f"{len(reg)} gates"))
         rows = [l for l in r.stdout.splitlines() if l.startswith("| ") and not l.startswith("| gate ")]
         self.assertEqual([l.split(" | ")[0][2:].replace("\\|", "|") for l in rows], list(reg))
+
+
+class BlockLimits(unittest.TestCase):
+    def test_the_limits_a_build_compares_are_the_gates_that_judge_the_block(self):
+        """flow.block.LIMITS (compared with the spec in every build) are exactly the gates of the
+        block's checks and of its slack targets."""
+        asked = {n for c in block.block_checks(_block()) for n in c.gates}
+        asked |= {t.gate.name for t in targets.targets() if t.figure.startswith("tdc_block")}
+        self.assertEqual({g.name for g in block.LIMITS}, asked)
 
 
 class BuildChecks(unittest.TestCase):

@@ -15,6 +15,7 @@ from unittest import mock
 
 from silink.acceptance import gate_table, spec
 from silink.errors import SilinkError
+from silink.flow import block
 from silink.kit import corners, tech
 from silink.limits import gates
 
@@ -250,13 +251,64 @@ class BlockChangedAlone(unittest.TestCase):
                                        ("signal rc", "-signal -layer Metal3", "-signal -layer Metal2",
                                         "'wire RC, signal'"),
                                        ("clock rc", "-clock -layer Metal4", "-clock -layer Metal5", "'wire RC, clock'"),
-                                       ("no clock rc", "set_wire_rc -clock -layer Metal4\n", "", "'wire RC, clock'")):
+                                       ("no clock rc", "set_wire_rc -clock -layer Metal4\n", "", "'wire RC, clock'"),
+                                       ("clocks ideal", "set_propagated_clock [all_clocks]\n", "",
+                                        "'flow: set_propagated_clock'"),
+                                       ("placement parasitics", "estimate_parasitics -global_routing",
+                                        "estimate_parasitics -placement", "'flow: estimate_parasitics'"),
+                                       ("another sdc", "tdc_block.sdc}", "other.sdc}", "'SDC files'"),
+                                       ("a second sdc", "read_sdc {", "read_sdc {/x/other.sdc}\nread_sdc {",
+                                        "'SDC files'")):
             with self.subTest(what):
                 self._fails(what.replace(" ", "_"), lambda d: self._sub(d / "flow.tcl", old, new), expect)
 
+    def test_what_a_build_compares(self):
+        """spec.block_problems, as every build calls it (flow.block): the block's rows and the limits of
+        the gates that judge the block; one of those limits loosened fails, naming it."""
+        d = _block_copy("build_compares")
+        self.assertEqual(spec.block_problems(d, d / "tall_dc.csv", block.LIMITS), [])
+        for g, field, value in ((gates.SLACK, "low", -0.5), (gates.ROUTE, "high", 1), (gates.PERIOD, "resolution", 1.0)):
+            loose = dataclasses.replace(g, **{field: value})
+            limits = tuple(loose if x is g else x for x in block.LIMITS)
+            found = spec.block_problems(d, d / "tall_dc.csv", limits)
+            with self.subTest(g.name):
+                if field == "resolution":               # a boundary case's step, not a deciding field
+                    self.assertEqual(found, [])
+                else:
+                    self.assertTrue(any(f"gate '{g.name}'" in p for p in found), found)
+        self._sub(d / "tdc_block.sdc", "-period 4.182", "-period 8.364")
+        self.assertTrue(any("'clock dco: period'" in p for p in spec.block_problems(d, d / "tall_dc.csv", block.LIMITS)))
+        (d / "tdc_block.sdc").unlink()
+        with self.assertRaises(SilinkError):
+            spec.block_problems(d, d / "tall_dc.csv", block.LIMITS)
+
+    def test_a_derate_in_the_sdc_or_the_flow(self):
+        for what, where in (("sdc", "tdc_block.sdc"), ("flow", "flow.tcl")):
+            for derate in ("-late 1.1", "-early 0.9"):
+                with self.subTest(what, derate=derate):
+                    anchor = "set_load" if where.endswith(".sdc") else "estimate_parasitics"
+                    self._fails(f"derate_{what}", lambda d: self._sub(d / where, anchor, f"set_timing_derate {derate}\n{anchor}"),
+                                "'timing derates'", derate)
+
+    def test_a_timing_command_in_the_flow_is_read_or_an_error(self):
+        """The issue's period doubled where the flow script, not the SDC, sets it, and the other
+        commands that would change the timing from the flow script: each is an error."""
+        for what, line in (("clock redefined", "create_clock -name dco -period 8.364 [get_pins {dco/OUT}]"),
+                           ("derate in a block", "if {1} {set_timing_derate -early 0.9}"),
+                           ("uncertainty", "set_clock_uncertainty 0.1 [all_clocks]"),
+                           ("false path", "set_false_path -from [get_ports ref]"), ("sourced", "source {/x/more.tcl}"),
+                           ("max delay", "set_max_delay 5 -to [all_outputs]"), ("corners", "define_corners typ slow"),
+                           ("parasitics read", "read_spef {/x/tdc_block.spef}"),
+                           ("constraints removed", "unset_timing_derate")):
+            with self.subTest(what):
+                d = _block_copy(what.replace(" ", "_"))
+                self._sub(d / "flow.tcl", "estimate_parasitics", f"{line}\nestimate_parasitics")
+                with self.assertRaisesRegex(SilinkError, r"flow\.tcl line \d+: .* timing command"):
+                    spec.block_stated(d, d / "tall_dc.csv")
+
     def test_unreadable_block_input_is_an_error(self):
         sdc = "tdc_block.sdc"
-        cases = {"unknown sdc line": lambda d: self._sub(d / sdc, "set_load", "set_timing_derate -late 1.1\nset_load"),
+        cases = {"unknown sdc line": lambda d: self._sub(d / sdc, "set_load", "set_clock_uncertainty 0.1 [all_clocks]\nset_load"),
                  "garbled period": lambda d: self._sub(d / sdc, "-period 4.182", "-period 4.1x2"),
                  "sdc missing": lambda d: (d / sdc).unlink(),
                  "flow missing": lambda d: (d / "flow.tcl").unlink(),

@@ -13,6 +13,7 @@ from pathlib import Path
 from unittest import mock
 
 from silink.acceptance import product, targets, unmet
+from silink.blocks import tdc
 from silink.errors import SilinkError
 from silink.flow import output, release
 from silink.limits import gate
@@ -53,8 +54,15 @@ def check_row(subject: str, name: str) -> dict:
 
 
 class Block:
-    def __init__(self, setup, hold):
+    """A block result: its slacks, timed at `period` ns where the DCO's period is `dco` ns, with its
+    constraints' differences from the spec `found` (the real verdicts of tdc.BlockResult)."""
+    period_problem, slack_problem = tdc.BlockResult.period_problem, tdc.BlockResult.slack_problem
+
+    def __init__(self, setup, hold, period=4.182, dco=4.182, found=()):
         self.slack_max, self.slack_min = setup, hold
+        self.clocks = {} if period is None else {tdc.CLOCK: period}
+        self.dco_period_ns = dco
+        self.constraint_problems = None if found is None else list(found)
 
 
 def by_figure(rows: list[dict]) -> dict[str, dict]:
@@ -79,6 +87,30 @@ class Targets(unittest.TestCase):
         rows = by_figure(unmet.target_rows(tables(block=Block(-0.001, 0.001), block_ran=True)))
         self.assertEqual(rows[SETUP]["measured"], "-0.001")
         self.assertFalse(any("hold slack at the DCO" in f for f in rows))
+
+    def test_block_slack_not_at_the_dcos_period_stays_listed(self):
+        """The issue "Nothing checks the TDC block's SDC" (#56): the block timed at twice the DCO's
+        period met its slack, and the setup row left the list. Timed at any other period (double,
+        1 ps either side, none), met or not, before or after the DCO's, both rows stay, not measured."""
+        hold = "tdc_block worst hold slack at the DCO's period (typical Liberty)"
+        cases = [((8.364, 4.182, ()), "OpenSTA timed the block with clock dco at 8.364 ns"),
+                 ((4.183, 4.182, ()), "clock dco at 4.183 ns"), ((4.181, 4.182, ()), "clock dco at 4.181 ns"),
+                 ((4.182, 8.364, ()), "code 0, tt: 8.364 ns"), ((None, 4.182, ()), "with no clock dco"),
+                 ((4.182, None, ()), "no DCO period given"),
+                 ((4.182, 4.182, ["block 'set_load [all_outputs]': the spec says 0.005"]), "constraints differ"),
+                 ((4.182, 4.182, None), "not compared with the spec")]
+        for (period, dco, found), why in cases:
+            for slack in (1.79, -0.3):
+                for old in (None, [], [targets.targets()[0].row("-0.3")]):
+                    with self.subTest(why, slack=slack, old=old):
+                        rows = by_figure(unmet.target_rows(tables(block=Block(slack, slack, period, dco, found),
+                                                                  block_ran=True), old))
+                        for figure in (SETUP, hold):
+                            self.assertTrue(rows[figure]["measured"].startswith(targets.NOT_MEASURED + " ("),
+                                            rows.get(figure))
+                            self.assertIn(why, rows[figure]["measured"])
+        rows = by_figure(unmet.target_rows(tables(block=Block(1.79, 1.79, 4.182, 4.182), block_ran=True)))
+        self.assertNotIn(SETUP, rows)                       # at the DCO's period a met slack leaves the list
 
     def test_a_target_not_evaluated_keeps_its_old_row_and_only_that(self):
         old = [targets.targets()[0].row("-0.26")]

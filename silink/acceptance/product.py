@@ -241,8 +241,12 @@ def _tall_parts() -> list[Part]:
             out.append(Part(f"library view lib/{lib}.{ext}: {what}", str(TALL),
                             (File(f"lib/{lib}.{ext}", pattern), Passed("library views", f"{lib}.{ext}"))))
     out += [
-        Part("tdc_block spec file (block/spec.*): SDC, derates, limits and corner/RC pairs, compared with what the "
-             "flow used", str(TALL), (File("reports/tall_block.md", r"spec"), Passed("block", "spec"))),
+        # the one spec of the project (silink/limits/spec.csv: the block rows, the block's gates) is the
+        # block's spec; every build compares it with what the flow used (flow.block)
+        Part("tdc_block spec (silink/limits/spec.csv: its block rows and the gates that judge the block): SDC, "
+             "derates, limits and corner/RC pairs, compared with what the flow used", str(TALL),
+             (File("reports/tall_block.md", r"^\| constraints against the spec \| pass \|"),
+              Passed("block", "constraints against the spec"))),
         Part("TDC block of 32 vernier stages with the DCO and divider, placed and routed, with its run time",
              str(TALL), (File("reports/tall_block_large.md"), Passed("block_large"))),
     ]

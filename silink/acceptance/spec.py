@@ -238,7 +238,21 @@ _SDC = [("create_clock", re.compile(r"create_clock -name (\S+) -period (\S+) \[g
                                               r"-divide_by (\S+) \[get_pins \{(\S+)\}\]$")),
         ("set_input_delay", re.compile(r"set_input_delay (\S+) -clock (\S+) \[get_ports \{([^}]+)\}\]$")),
         ("set_output_delay", re.compile(r"set_output_delay (\S+) -clock (\S+) \[get_ports \{([^}]+)\}\]$")),
-        ("set_load", re.compile(r"set_load (\S+) \[(all_outputs)\]$"))]
+        ("set_load", re.compile(r"set_load (\S+) \[(all_outputs)\]$")),
+        ("set_timing_derate", re.compile(r"set_timing_derate (.+)$"))]
+# a flow-script line that sets up timing (OpenSTA's SDC, parasitics and library commands, or a sourced
+# script that could): each must be one that _FLOW reads, so a derate or a clock set in the flow fails
+_TIMING = re.compile(r"(?<![\w$-])(?:read_(?:liberty|sdc|spef|sdf|db)|source|set_(?:wire|layer)_rc|"
+                     r"set_propagated_clock|estimate_parasitics|define_corners|set_timing_derate|set_clock_\w+|create_(?:generated_)?clock|"
+                     r"set_(?:input|output)_\w+|set_load|set_driving_cell|set_max_\w+|set_min_\w+|set_false_path|"
+                     r"set_multicycle_path|set_disable_timing|set_case_analysis|set_operating_conditions|"
+                     r"set_wire_load\w*|set_resistance|set_annotated_\w+|group_path|set_sense|set_data_check|set_pvt|"
+                     r"set_ideal_\w+|set_logic_\w+|set_fanout_load|set_port_fanout_number|unset_\w+|remove_\w+)\b")
+_FLOW = [("read_liberty", re.compile(r"read_liberty \{(\S+)\}$")), ("read_sdc", re.compile(r"read_sdc \{(\S+)\}$")),
+         ("set_wire_rc", re.compile(r"set_wire_rc -(signal|clock) -layer (\S+)$")),
+         ("set_propagated_clock", re.compile(r"set_propagated_clock \[(all_clocks)\]$")),
+         ("estimate_parasitics", re.compile(r"estimate_parasitics -(\S+)$")),
+         ("set_timing_derate", re.compile(r"set_timing_derate (.+)$"))]
 
 
 def _number(text: str, what: str) -> float:
@@ -251,15 +265,22 @@ def _number(text: str, what: str) -> float:
     return v
 
 
-def dco_period_ns(tall_dc: Path) -> float:
-    """The period the block's clock must carry: PERIOD_RULE applied to a build's tall_dc.csv."""
+def dco_mhz(tall_dc: Path) -> float:
+    """tall_dco_cs's f_code0_mhz at tt in a build's tall_dc.csv: one row with a number, else an error."""
     if not tall_dc.is_file():
         raise SilinkError(f"{tall_dc} is missing: no DCO frequency for the block's clock")
     f = [r["value"] for r in csv.DictReader(io.StringIO(tall_dc.read_text()))
          if (r.get("cell"), r.get("corner"), r.get("quantity")) == ("tall_dco_cs", "tt", "f_code0_mhz")]
     if len(f) != 1:
         raise SilinkError(f"{tall_dc.name}: {len(f)} rows of tall_dco_cs f_code0_mhz at tt, not one")
-    mhz = _number(f[0], f"{tall_dc.name}: tall_dco_cs f_code0_mhz at tt")
+    return _number(f[0], f"{tall_dc.name}: tall_dco_cs f_code0_mhz at tt")
+
+
+def dco_period_ns(tall_dc: Path) -> float:
+    """The period the block's clock must carry: PERIOD_RULE applied to a build's tall_dc.csv. The
+    build judges OpenSTA's clock against it, the tests the SDC. It is the check's own, written apart
+    from the expression that makes the SDC's period (flow.block.tall_block)."""
+    mhz = dco_mhz(tall_dc)
     if mhz <= 0:
         raise SilinkError(f"{tall_dc.name}: tall_dco_cs f_code0_mhz at tt is {mhz:g}, no period")
     return round(1e3 / mhz, 3)
@@ -267,17 +288,20 @@ def dco_period_ns(tall_dc: Path) -> float:
 
 def block_stated(block_dir: Path, tall_dc: Path) -> dict[tuple[str, str], Stated]:
     """What a build handed the block flow: every line of its SDC (a line this does not read is an
-    error), the clock period against PERIOD_RULE on the same build's tall_dc.csv, and the flow's
-    Liberty files and wire-RC layers (its one corner-RC pair)."""
+    error), the clock period against PERIOD_RULE on the same build's tall_dc.csv, and every timing
+    line of the flow script (_TIMING; one _FLOW does not read is an error): its Liberty and SDC
+    files, wire-RC layers (its one corner-RC pair), propagated clocks and parasitics; and the
+    timing derates of either file."""
     sdc, tcl = block_dir / f"{TOP}.sdc", block_dir / "flow.tcl"
     for f in (sdc, tcl):
         if not f.is_file():
             raise SilinkError(f"the block's {f.name} is missing from {block_dir}")
     out: dict[tuple[str, str], Stated] = {}
+    derates: list[str] = []
 
     def put(name, value, unit, where):
         if ("block", name) in out:
-            raise SilinkError(f"{sdc.name}: '{name}' is set twice")
+            raise SilinkError(f"{where}: '{name}' is set twice")
         out[("block", name)] = Stated(render(value), unit, {"value": value}, where)
 
     for n, line in enumerate(sdc.read_text().splitlines(), start=1):
@@ -297,17 +321,44 @@ def block_stated(block_dir: Path, tall_dc: Path) -> dict[tuple[str, str], Stated
             put(f"clock {m[1]}: master pin", m[2], "-", what)
             put(f"clock {m[1]}: divided by", _number(m[3], what), "count", what)
             put(f"clock {m[1]}: pin", m[4], "-", what)
+        elif cmd == "set_timing_derate":
+            derates.append(f"{m[1]} ({what})")
         elif cmd in ("set_input_delay", "set_output_delay"):
             put(f"{cmd} {{{m[3]}}}", _number(m[1], what), "ns", what)
             put(f"{cmd} {{{m[3]}}}: clock", m[2], "-", what)
         else:
             put(f"set_load [{m[2]}]", _number(m[1], what), "pF", what)
-    text = tcl.read_text()
-    libs = tuple(Path(p).name for p in re.findall(r"^read_liberty \{(\S+)\}$", text, re.M))
-    put("Liberty files", libs, "-", tcl.name)
-    for kind, layer in re.findall(r"^set_wire_rc -(\w+) -layer (\S+)$", text, re.M):
-        put(f"wire RC, {kind}", layer, "-", tcl.name)
+    libs, sdcs = [], []
+    for n, line in enumerate(tcl.read_text().splitlines(), start=1):
+        what, line = f"{tcl.name} line {n}", line.strip()
+        if not _TIMING.search(line):
+            continue
+        hit = [(cmd, m) for cmd, rx in _FLOW if (m := rx.match(line))]
+        if not hit:
+            raise SilinkError(f"{what}: '{line}' is a timing command this check does not read")
+        cmd, m = hit[0]
+        if cmd in ("read_liberty", "read_sdc"):
+            (libs if cmd == "read_liberty" else sdcs).append(Path(m[1]).name)
+        elif cmd == "set_wire_rc":
+            put(f"wire RC, {m[1]}", m[2], "-", what)
+        elif cmd == "set_timing_derate":
+            derates.append(f"{m[1]} ({what})")
+        else:
+            put(f"flow: {cmd}", m[1], "-", what)
+    put("Liberty files", tuple(libs), "-", tcl.name)
+    put("SDC files", tuple(sdcs), "-", tcl.name)
+    put("timing derates", tuple(derates) or "none", "-", f"{sdc.name}, {tcl.name}")
     return out
+
+
+def block_problems(block_dir: Path, tall_dc: Path, limits: tuple[gate.Gate, ...]) -> list[str]:
+    """What the block flow used against the spec, as a build judges it: its SDC and the timing lines
+    of its flow script against the spec's block rows, and the gates that judge the block (`limits`)
+    against their gate rows; every difference (problems(), without the README's words). An SDC,
+    flow or tall_dc.csv that cannot be read is an error."""
+    applied = {**block_stated(block_dir, tall_dc), **{("gate", g.name): _gate_stated(g) for g in limits}}
+    rows = {k: r for k, r in read().items() if k[0] == "block" or k in applied}
+    return problems(rows, applied, None, ("block", "gate"))
 
 
 # =========================================================================== the comparison
@@ -342,12 +393,12 @@ def says(readme: str, phrase: str) -> bool:
     return re.search("[^\n]*?".join(parts), readme) is not None
 
 
-def problems(rows: dict[tuple[str, str], Row], applied: dict[tuple[str, str], Stated], readme: str,
+def problems(rows: dict[tuple[str, str], Row], applied: dict[tuple[str, str], Stated], readme: str | None,
              kinds: tuple[str, ...] = KINDS) -> list[str]:
     """Every difference between the spec's rows of `kinds` and what the code applies, and every
-    README template the README does not say."""
+    README template the README does not say (readme None: the README's words are not compared)."""
     out = []
-    text = readme_text(readme)
+    text = None if readme is None else readme_text(readme)
     for key in sorted(set(rows) | set(applied)):
         if key[0] not in kinds:
             continue
@@ -362,7 +413,7 @@ def problems(rows: dict[tuple[str, str], Row], applied: dict[tuple[str, str], St
         if (r.value, r.unit) != (a.value, a.unit):
             out.append(f"{kind} '{name}': the spec (line {r.line}) says {r.value} {r.unit}, the code applies "
                        f"{a.value} {a.unit} ({a.where})")
-        if r.readme and a.fields is not None:
+        if r.readme and a.fields is not None and text is not None:
             try:
                 phrase = quote(r.readme, a.fields)
             except (KeyError, IndexError, TypeError) as e:

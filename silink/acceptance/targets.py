@@ -60,6 +60,12 @@ class NotJudged(LookupError):
     """A figure this build could not evaluate (e.g. the block did not run)."""
 
 
+class NotMeasuredHere(ValueError):
+    """A figure this build did not measure as the target states it (the block's slack at a clock
+    other than the DCO's period, or under constraints the spec does not state). Its row says why;
+    it never leaves the list."""
+
+
 class Undefined(ValueError):
     """A figure this build measured that has no value: a ratio over a rate of 0 (no rate met the
     criterion). Its row says why."""
@@ -89,9 +95,16 @@ class Tables:
         return r
 
     def block_slack(self, kind: str) -> float | None:
+        """The block's worst slack (`slack_max` or `slack_min`) at the DCO's period under the spec's
+        constraints (NotMeasuredHere otherwise)."""
         if not self.block_ran:
             raise NotJudged("the block did not run in this build")
-        return None if self.block is None else getattr(self.block, kind)
+        if self.block is None:
+            return None
+        problem = self.block.slack_problem()
+        if problem:
+            raise NotMeasuredHere(problem)
+        return getattr(self.block, kind)
 
 
 def _value(rows: list[dict], cell: str, corner: str, column: str) -> float | None:

@@ -3,8 +3,9 @@ printed last by `make test`; `make release` refuses while it holds a row). Its r
 
   - **targets** (acceptance.targets): a figure a source states, with its limit. A row when the
     build measures it and misses; `not measured` when no bench measures it yet; `not measured (no
-    value in this build)` when its row or value is missing from this build's final tables; `undefined:
-    <why>` when it has none (a ratio over a rate of 0).
+    value in this build)` when its row or value is missing from this build's final tables; `not
+    measured (<why>)` when the build measured it otherwise than the target states (the block's slack
+    at a clock that is not the DCO's period); `undefined: <why>` when it has none (a ratio over a rate of 0).
   - **parts** (acceptance.product): a part of the product, with the evidence that shows it built.
     `not built` while any of that evidence is missing; `not built (failed: ...)` while a check it
     names fails. A part leaves the list only when all its evidence is there and every check it
@@ -25,8 +26,8 @@ import io
 from typing import Callable
 
 from silink.acceptance.product import BUILT, MISSING, Part, UNJUDGED, check_row, check_subject, parts
-from silink.acceptance.targets import (Build, COLUMNS, NOT_BUILT, NOT_MEASURED, NO_VALUE, NotJudged, Tables,
-                                       Target, UNMET, Undefined, fmt, targets)
+from silink.acceptance.targets import (Build, COLUMNS, NOT_BUILT, NOT_MEASURED, NO_VALUE, NotJudged,
+                                       NotMeasuredHere, Tables, Target, UNMET, Undefined, fmt, targets)
 from silink.errors import SilinkError
 
 
@@ -51,6 +52,9 @@ def target_rows(tables: Tables, old: list[dict] | None = None, declared: list[Ta
             v = t.read(tables)
         except NotJudged as e:
             rows += _not_judged(t.figure, t.row, old, prev, f"{NOT_MEASURED} (not evaluated in this build: {e})")
+            continue
+        except NotMeasuredHere as e:
+            rows.append(t.row(f"{NOT_MEASURED} ({e})"))
             continue
         except Undefined as e:
             rows.append(t.row(f"undefined: {e}"))

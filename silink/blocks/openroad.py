@@ -3,7 +3,7 @@
 `flow_tcl()` writes `flow.tcl` (kit tech LEF + library LEF + Liberty, floorplan, tracks, tap
 columns, power grid, pin placement, placement, fillers, global and detailed routing, DEF /
 Verilog / ODB, timing); `run_openroad()` runs it and judges the run (signoff.toolrun);
-`read_components` / `def_components`, `route_violations` and `worst_slack` read its outputs (a
+`read_components` / `def_components`, `route_violations`, `worst_slack` and `sta_clocks` read its outputs (a
 file the flow always writes that is missing or cannot be read is an error, never a pass), and
 `missing_components` compares the DEF with what the flow put into the block. The power design is
 described in blocks.tdc_flow.
@@ -134,6 +134,10 @@ def flow_tcl(fp: Floorplan, tech_lef: Path, lef_files: list[Path], lib_files: li
     a(f"report_tns >> {{{out / 'timing.rpt'}}}")
     a(f"report_worst_slack -max >> {{{out / 'timing.rpt'}}}")
     a(f"report_worst_slack -min >> {{{out / 'timing.rpt'}}}")
+    # the clocks as OpenSTA timed the block (read back by sta_clocks: the period the slack is at)
+    a(f"set f [open {{{out / 'timing.rpt'}}} a]")
+    a('foreach c [all_clocks] { puts $f "timed clock [get_property $c name] period [get_property $c period]" }')
+    a("close $f")
 
     a("step drt")
     a(f"set_thread_count {threads}")
@@ -450,3 +454,22 @@ def worst_slack(timing: Path, kind: str) -> float:
     if not re.fullmatch(rf"\s*{NUMBER}\s*", value):
         raise SilinkError(f"{timing} line {at}: cannot read the slack in 'worst slack {kind}{value}'")
     return float(value)
+
+
+def sta_clocks(timing: Path) -> dict[str, float]:
+    """The clocks OpenSTA timed the block with, by name: their periods, ns, from the flow's
+    `timed clock <name> period <ns>` lines of the timing report (written after the slack). None,
+    a clock twice, or a period that is not a positive number is an error."""
+    text = _read(timing, "timing report")
+    out: dict[str, float] = {}
+    for m in re.finditer(r"^timed clock\b(.*)$", text, re.M):
+        at = text.count("\n", 0, m.start()) + 1
+        got = re.fullmatch(rf" (\S+) period ({NUMBER})\s*", m.group(1))
+        if got is None or float(got.group(2)) <= 0:
+            raise SilinkError(f"{timing} line {at}: cannot read a clock and its period in '{m.group(0)}'")
+        if got.group(1) in out:
+            raise SilinkError(f"{timing} line {at}: clock {got.group(1)} timed twice")
+        out[got.group(1)] = float(got.group(2))
+    if not out:
+        raise SilinkError(f"{timing}: no 'timed clock' line: the clocks OpenSTA timed the block with are unknown")
+    return out

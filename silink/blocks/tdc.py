@@ -14,6 +14,7 @@ from pathlib import Path
 
 from silink.blocks.lef_read import LefMacro
 from silink.errors import SilinkError
+from silink.limits import gates
 from silink.tall import row
 
 TOP = "tdc_block"
@@ -40,6 +41,7 @@ PLACE_DENSITY = 0.60
 
 DCO_PERIOD_NS = 2.0                      # the clock constraint when the build gives none (stub runs);
 #                                          the build passes the DCO's measured period at code 0, tt
+CLOCK = "dco"                            # the SDC's master clock: the DCO's output
 
 
 # ---------------------------------------------------------------------------------------------
@@ -157,11 +159,11 @@ def sdc(design: Design, pins: dict[str, dict[str, str]], period_ns: float = DCO_
     div = next(i for i in design.insts if i.cell == "tall_div2")
     out_pin = pins["tall_dco_cs"]["out"]
     return "\n".join([
-        f"create_clock -name dco -period {period_ns} [get_pins {{{dco.name}/{out_pin}}}]",
+        f"create_clock -name {CLOCK} -period {period_ns} [get_pins {{{dco.name}/{out_pin}}}]",
         f"create_generated_clock -name clk_div -source [get_pins {{{div.name}/{pins['tall_div2']['clk']}}}] "
         f"-divide_by 2 [get_pins {{{div.name}/{pins['tall_div2']['q']}}}]",
-        "set_input_delay 0 -clock dco [get_ports {ref code*}]",
-        "set_output_delay 0 -clock dco [get_ports {q_* ovf}]",
+        f"set_input_delay 0 -clock {CLOCK} [get_ports {{ref code*}}]",
+        f"set_output_delay 0 -clock {CLOCK} [get_ports {{q_* ovf}}]",
         "set_load 0.005 [all_outputs]",
         ""])
 
@@ -241,7 +243,10 @@ class BlockResult:
     tcl: Path
     log: Path
     def_file: Path | None = None
-    period_ns: float = DCO_PERIOD_NS           # the DCO clock constraint of the run
+    period_ns: float = DCO_PERIOD_NS           # the DCO clock constraint the run was handed (its SDC)
+    clocks: dict[str, float] = field(default_factory=dict)   # clock -> period, ns, as OpenSTA timed the block
+    dco_period_ns: float | None = None         # the period its clock must carry: the DCO's (set by the build)
+    constraint_problems: list[str] | None = None   # its SDC and flow against the spec (set by the build)
     routed_verilog: Path | None = None
     timing: Path | None = None
     gds: Path | None = None
@@ -260,3 +265,26 @@ class BlockResult:
 
     def masters(self) -> set[str]:
         return set(self.components.values())
+
+    def period_problem(self) -> str | None:
+        """Why the block's slack is not its slack at the DCO's period (gates.PERIOD): the period
+        OpenSTA timed clock `CLOCK` with against `dco_period_ns`. None: it is."""
+        got = self.clocks.get(CLOCK)
+        if gates.PERIOD.passes(got, self.dco_period_ns):
+            return None
+        said = "no clock " + CLOCK if got is None else f"clock {CLOCK} at {got:g} ns"
+        want = "no DCO period given" if self.dco_period_ns is None else f"{self.dco_period_ns:g} ns"
+        return f"OpenSTA timed the block with {said}; the DCO's measured period at code 0, tt: {want}"
+
+    def slack_problem(self) -> str | None:
+        """Why the block's slack is not the slack its targets state (at the DCO's period, under the
+        spec's constraints: gates.PERIOD, gates.CONSTRAINTS). None: it is."""
+        period = self.period_problem()
+        if period:
+            return period
+        found = self.constraint_problems
+        if found is None:
+            return "the block's constraints were not compared with the spec"
+        if not gates.CONSTRAINTS.passes(len(found)):
+            return f"the block's constraints differ from the spec ({len(found)}): " + "; ".join(found[:3])
+        return None

@@ -47,7 +47,7 @@ from pathlib import Path
 from silink.blocks.lef_read import PIN_ROLES, read_lef, resolve_pins
 from silink.blocks.merged import block_cdl, connectivity, merge_gds
 from silink.blocks.openroad import (def_components, flow_tcl, missing_components, route_violations, run_openroad,
-                                    tech_lef, worst_slack)
+                                    sta_clocks, tech_lef, worst_slack)
 from silink.blocks.stub import stub_library
 from silink.blocks.tdc import (BlockResult, CELLS, DCO_PERIOD_NS, Design, TOP, floorplan, sdc, tdc_design,
                                verilog)
@@ -114,6 +114,7 @@ def run(build_dir: Path, lef_files: list[Path], lib_files: list[Path], cell_gds:
                           + "; ".join(wrong[:10]))
     res.route_violations = route_violations(res.log.read_text(), build_dir / "route_drc.rpt")
     res.slack_max, res.slack_min = worst_slack(res.timing, "max"), worst_slack(res.timing, "min")
+    res.clocks = sta_clocks(res.timing)
     if cell_gds:
         t1 = time.monotonic()
         res.gds = merge_gds(res.def_file, lef_files, [Path(p) for p in cell_gds], build_dir / f"{TOP}.gds")

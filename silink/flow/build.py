@@ -233,7 +233,7 @@ class Result:
     tall_abutment_cells: int = 0                       # cells per row of that array
     block: object | None = None                        # tdc.BlockResult of the TDC block, when run
     block_ran: bool = False                            # the block stage ran in this build (passed or not)
-    block_checks: list = field(default_factory=list)   # its checks (output.block_checks)
+    block_checks: list = field(default_factory=list)   # its checks (block.block_checks)
     notes: list[str] = field(default_factory=list)     # stages not run in a partial build, tool runs that
     #                                                    took a retry (not failures; not in the reports)
 

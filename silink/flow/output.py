@@ -1,6 +1,6 @@
 """Write a build's results: lib/<cell>.gds and .lef, reports/cml.csv, cml_dc.csv, cells/<cell>.md;
 for the tall library lib/silink_tall.lef, its two Liberty files, reports/tall.csv, tall_dc.csv,
-tall_block.md and cells/tall_*.md (`write_tall`).
+cells/tall_*.md and the block's tall_block.md (`write_tall`; the block: flow.block).
 
 Results are written to a staging folder and moved into place only after every cell was built
 and measured; rows of cells not rebuilt are kept in the tables.
@@ -18,18 +18,15 @@ from pathlib import Path
 
 from silink import libraries
 from silink.acceptance import targets, unmet
-from silink.blocks import merged, tdc, tdc_flow
 from silink.characterize import nldm_method, tall_function
 from silink.characterize.sim import CORNERS
 from silink.cml import kit_reference
 from silink.crosscheck import compare, run as crosscheck
 from silink.crosscheck.inputs import Inputs
-from silink.errors import SilinkError
-from silink.flow import build
+from silink.flow import block, build
 from silink.kit import corners, netlist
-from silink.limits import gate, gates
+from silink.limits import gates
 from silink.signoff import independence, placement
-from silink.signoff.toolrun import ToolError
 from silink.tall import row
 from silink.views import abstract, csv_tables, liberty
 
@@ -386,79 +383,6 @@ def tall_cell_report(ph: build.Physical, m) -> str:
     return "\n".join(lines) + "\n"
 
 
-def block_checks(b) -> list[gate.Check]:
-    """The TDC block's checks (a tdc.BlockResult): no routing violation, every instance placed,
-    metal connectivity, kit DRC, kit LVS."""
-    conn = b.connectivity_errors or []
-    return [gates.ROUTE.check("detailed-route violations", str(b.route_violations), b.route_violations),
-            gates.UNPLACED.check("unplaced instances", ", ".join(b.unplaced) or "none", len(b.unplaced)),
-            gates.CONNECTIVITY.check("metal connectivity of the merged GDS", "; ".join(conn[:3]) or "no error",
-                                     len(conn)),
-            gates.DRC.check("kit DRC", f"{b.drc.violations} violations"
-                            + (f" {b.drc.by_rule}" if b.drc.violations else ""), b.drc.violations),
-            gates.LVS.check("kit LVS", b.lvs_outcome, b.lvs_pass)]
-
-
-def tall_block(res: build.Result, build_dir: Path, lef: Path, lib: Path) -> str | None:
-    """The OpenROAD TDC block on the built library, then its kit DRC and LVS. Returns the report
-    text, or None when the block was not run (cells of it not built in this run)."""
-    missing = [c for c in tdc.CELLS if c not in libraries.CELLS]
-    if missing:
-        res.block_checks = [gates.RAN.check("block", f"not built: the library lacks cells {missing}", False)]
-        return (f"# {tdc.TOP}\n\nNot built: the library lacks cells the block needs: {', '.join(missing)}.\n")
-    unbuilt = [c for c in tdc.CELLS if c not in res.phys]
-    if unbuilt:
-        res.notes.append(f"block: not run (cells not built in this run: {', '.join(unbuilt)})")
-        return None
-    t0 = time.monotonic()
-    res.block_ran = True
-    try:
-        # the clock constraint: the DCO's own measured period at its fastest code, typical corner
-        f = [r["value"] for r in res.measured["tall_dco_cs"].dc
-             if r.get("quantity") == "f_code0_mhz" and r.get("corner") == "tt"]
-        if not f or not gates.OSCILLATES.passes(f[0]):
-            raise SilinkError("the DCO's frequency at code 0 (tt) was not measured: no clock for the block")
-        b = tdc_flow.run(build_dir / "block", [lef], [lib], [res.phys[c].gds for c in tdc.CELLS],
-                         [res.phys[c].cdl for c in tdc.CELLS], period_ns=round(1e3 / f[0], 3))
-        merged.verify_block(b)
-    except ToolError:
-        raise                   # a tool run that did not complete stops the build: nothing is written
-    except SilinkError as e:
-        res.block_checks = [gates.RAN.check("block", str(e), False)]
-        res.seconds["block"] = time.monotonic() - t0
-        return f"# {tdc.TOP}\n\nFAILED: {e}\n"
-    res.block = b
-    res.notes += b.notes
-    res.seconds["block"] = time.monotonic() - t0
-    res.block_checks = checks = block_checks(b)
-    counts: dict[str, int] = {}
-    for master in b.components.values():
-        counts[master] = counts.get(master, 0) + 1
-    fp = b.floorplan
-    die_w, die_h = fp.die[2] - fp.die[0], fp.die[3] - fp.die[1]
-    cell_area = sum(res.phys[m].area_um2 * n for m, n in counts.items() if m in res.phys)
-    ns = lambda v: "-" if v is None else f"{v:.3f} ns"
-    lines = [f"# {tdc.TOP}: the TDC block on `{row.LIBRARY}`", "",
-             "Placed and routed by `silink.blocks.tdc_flow` (plain OpenROAD Tcl) on the library as built "
-             f"(`lib/{lef.name}`, `lib/{lib.name}`), the cells' own GDS merged by KLayout, then kit DRC and "
-             "kit LVS of the merged GDS against the routed netlist expanded with the cells' schematics.", "",
-             "## Instances", "", "| cell | count |", "|---|---|"]
-    lines += [f"| {m} | {n} |" for m, n in sorted(counts.items())]
-    lines += [f"| total | {sum(counts.values())} |", "", "## Area", "",
-              f"- die {die_w:.2f} x {die_h:.2f} um = {die_w * die_h:.1f} um2; core {fp.core_w:.2f} x {fp.core_h:.2f} um, "
-              f"{fp.rows} rows", f"- cell area {cell_area:.1f} um2 (fillers and taps included)",
-              "", "## Timing (OpenSTA in OpenROAD after global routing, typical Liberty)", "",
-              f"- worst setup slack {ns(b.slack_max)}", f"- worst hold slack {ns(b.slack_min)}",
-              f"- DCO clock period constraint {b.period_ns:g} ns (the DCO's measured period at code 0, tt)",
-              "", "## Checks", "",
-              "| check | result | detail |", "|---|---|---|"]
-    lines += [f"| {c.name} | {'pass' if c.passed else 'FAIL'} | {c.detail} |" for c in checks]
-    lines += ["", f"Run times of the steps (run-dependent, not committed): `build/block/timing.md` after `make`.", ""]
-    (b.build_dir / "timing.md").write_text("\n".join(["| step | seconds |", "|---|---|"]
-                                                     + [f"| {k} | {v:.0f} |" for k, v in b.seconds.items()]) + "\n")
-    return "\n".join(lines)
-
-
 def tall_tables(res: build.Result, out: Path) -> dict[str, str]:
     """The tall library's measured views, by their path under `out`: both Liberty files,
     reports/tall.csv and tall_dc.csv (the cells this build did not rebuild kept from `out`)."""
@@ -482,6 +406,6 @@ def write_tall(res: build.Result, out: Path, stage: Path, build_dir: Path) -> No
     lef.write_text(tall_lef(res, out / "lib" / TALL_LEF))
     for rel, text in tall_tables(res, out).items():
         (stage / rel).write_text(text)
-    report = tall_block(res, build_dir, lef, stage / "lib" / TALL_LIB["tt"])
+    report = block.tall_block(res, build_dir, lef, stage / "lib" / TALL_LIB["tt"], stage / "reports" / "tall_dc.csv")
     if report is not None:
         (stage / "reports" / "tall_block.md").write_text(report)

@@ -18,14 +18,14 @@ from silink.limits.gate import (Between, Bracket, Confirmation, Equal, Gate, Lim
 # =========================================================================== static gates
 # ---- physical, every cell and array
 DRC = none_allowed("kit DRC", "violations of the kit DRC (run_drc.py --no_density, both decks)",
-                   "build.physical_checks, build.drc_check (both abutment arrays), output.block_checks",
+                   "build.physical_checks, build.drc_check (both abutment arrays), block.block_checks",
                    boundary="a Metal1 spacing cut to 0.175 um fails (M1.b), 0.180 um passes, in one batched "
                             "run beside the intact cell (tests/test_library.py)")
 LVS = Verdict(key="kit LVS", judges="the kit LVS (run_lvs.py) says the layout matches its schematic (it compares "
               "MOS W and L, resistor W and L, MIM area and perimeter exactly, and pairs ports by name); for a cell, "
               "also its schematic's .SUBCKT ports in the cell's declared pin order (kitlvs.port_order_problem), "
               "the order a positional instance connects by", unit="-",
-              where="build.cell_lvs, build.physical_checks (cells, device-less cells' wrapper), output.block_checks, "
+              where="build.cell_lvs, build.physical_checks (cells, device-less cells' wrapper), block.block_checks, "
                     "the lvs column of reports/cml.csv and tall.csv",
               boundary="on every cell of both libraries, a copy of its schematic with its first two ports swapped "
                        "in the .SUBCKT line fails, and one with the W, then the L, of the first device of each "
@@ -92,7 +92,7 @@ TERM_SPREAD = Between(key="termination kit spread", judges="a termination's extr
                       where="cml_bench.termination_check")
 OSCILLATES = Limit(key="oscillates", judges="a DCO's frequency at each setting (cml_dco4: each control current; "
                    "tall_dco_cs: each code and VBN)", unit="MHz", low=0, low_strict=True, resolution=0.001, floor=0,
-                   where="cml_dco4.oscillation_check, tall_dco_cs.tuning_checks and its dc rows, output.tall_block (the "
+                   where="cml_dco4.oscillation_check, tall_dco_cs.tuning_checks and its dc rows, block.tall_block (the "
                          "block's clock)")
 HYSTERESIS = Limit(key="select-path hysteresis", judges="largest up/down difference of a selector's DC transfer "
                    "(R_F sweep)", unit="mV", high=5.0, high_strict=True,
@@ -108,12 +108,21 @@ DEVICELESS = none_allowed("device-less: devices", "devices in the extraction of 
 SUPPLIES_APART = none_allowed("device-less: supplies", "of VDD and VSS, ports missing from a device-less "
                               "cell's extraction (a short merges them)", "tall_function.deviceless_verdict")
 RAN = Verdict(key="ran", judges="a bench or flow ran to its end (an error in it fails the check)", unit="-",
-              where="tall_function.measure, output.tall_block")
+              where="tall_function.measure, block.tall_block")
 # ---- the TDC block
-ROUTE = none_allowed("route violations", "the detailed router's violations (OpenROAD)", "output.block_checks")
-UNPLACED = none_allowed("unplaced instances", "block instances not placed", "output.block_checks")
+ROUTE = none_allowed("route violations", "the detailed router's violations (OpenROAD)", "block.block_checks")
+UNPLACED = none_allowed("unplaced instances", "block instances not placed", "block.block_checks")
+PERIOD = Equal(key="block clock period", judges="the period OpenSTA timed the block's clock dco with (the flow's "
+               "'timed clock' lines of timing.rpt) against the DCO's measured period at code 0, tt (1000 / "
+               "f_code0_mhz of the build's tall_dc.csv, to 1 ps); the block's slack targets are judged only when "
+               "it holds", unit="ns", resolution=0.001, example=2.0,
+               where="tdc.BlockResult.period_problem (block.block_checks; the block's slack targets)")
+CONSTRAINTS = none_allowed("block constraints", "differences between the block's SDC and the timing lines of its "
+                           "flow script and the spec's block rows (acceptance.spec.block_problems; one that "
+                           "cannot be read is one); the block's slack targets are judged only when there is none",
+                           "block.block_checks; the block's slack targets (tdc.BlockResult.slack_problem)")
 CONNECTIVITY = none_allowed("block connectivity", "metal-only net errors of the merged block GDS",
-                            "output.block_checks")
+                            "block.block_checks")
 
 # ---- the independent bench (silink.crosscheck): a reported figure or Liberty entry against the same quantity
 # measured afresh by decks written apart from the characterizer. Each tolerance catches a factor of 2, a
@@ -162,13 +171,15 @@ CROSSCHECK = (XC_DELAY, XC_TRANSITION, XC_CONSTRAINT, XC_ENERGY, XC_CAPACITANCE,
               XC_RESISTANCE, XC_FREQUENCY, XC_RATIO, XC_AREA, XC_RATE, XC_AGREES)
 
 # a target, not a check: a miss is a row of reports/unmet.csv (make release refuses), not a failed build
-SLACK = Limit(key="block slack", judges="the TDC block's worst setup and hold slack at its stated clock (a target: "
-              "a miss is a row of reports/unmet.csv)", unit="ns", low=0, resolution=0.001,
+SLACK = Limit(key="block slack", judges="the TDC block's worst setup and hold slack at the DCO's period (a "
+              "target: a miss is a row of reports/unmet.csv; judged only where block clock period and block "
+              "constraints hold)", unit="ns", low=0, resolution=0.001,
               where="targets.Target.met (the block's slack targets)")
 
 STATIC = (DRC, LVS, RING, LEF_PINS, INDEPENDENT, CML_LEVEL, TALL_LEVEL, MISMATCHES, SAMPLES, POLARITY,
           BBPD_WANTED, BBPD_OTHER, CML_RESIM, LIBERTY_RESIM, SETUP_HOLD, TERM_SCHEMATIC, TERM_SPREAD, OSCILLATES,
-          HYSTERESIS, RF_OPTIMUM, LSB, DEVICELESS, SUPPLIES_APART, RAN, ROUTE, UNPLACED, CONNECTIVITY, SLACK) + CROSSCHECK
+          HYSTERESIS, RF_OPTIMUM, LSB, DEVICELESS, SUPPLIES_APART, RAN, ROUTE, UNPLACED, PERIOD, CONSTRAINTS,
+          CONNECTIVITY, SLACK) + CROSSCHECK
 
 
 # =========================================================================== per-cell gates

@@ -49,8 +49,9 @@ the build's own results. Its rows, in this order:
   (the block's slack at the DCO's period, the papers' toggle-rate ratios, areas, `cml_buf`'s delay,
   `cml_dff`'s divide-by-two toggle rate, the selector's and XOR's data rates, at tt and at the kit's
   slow corner); `not measured` when no bench measures it yet (the block at slow and fast); `not measured (no value in this
-  build)` when its row or value is missing from this build's tables, never an older number. A
-  target leaves only by being met.
+  build)` when its row or value is missing from this build's tables, never an older number; `not
+  measured (<why>)` when the build measured it otherwise than the target states (the block's slack
+  timed at a clock that is not the DCO's period). A target leaves only by being met.
 - **Parts of the product not yet built** (`parts()`), `measured` = `not built`: supply-noise
   evidence, the test chip, the ECL release, the decision-circuit figures, the tall library's
   missing cells, corner and views, the CML corners, bias and headroom, the
@@ -342,11 +343,11 @@ Every pass/fail decision of a check is made by a gate registered in `silink/limi
 judges, its limit(s) and side(s) (each inclusive or strict), its unit and the check functions that
 ask it; every check records the gates that made it. (Criteria inside a measurement, such as the
 toggle-rate search's 90 % eye or the Liberty characterizer's settling levels, define measured
-figures; they are not gates.) There are 65 gates: the static ones (kit DRC,
+figures; they are not gates.) There are 67 gates: the static ones (kit DRC,
 LVS and guard-ring counts, LEF pins, independence, function levels and mismatches, re-simulation,
 setup/hold confirmation, terminations against schematic and kit spread, DCO oscillation, hysteresis,
-TDC LSB, the block's routing, placement and connectivity, the block's slack, which decides a
-target of `reports/unmet.csv` rather than the build, ...) and one per limit a cell states (the
+TDC LSB, the block's routing, placement, clock period, constraints and connectivity, the block's
+slack, which decides a target of `reports/unmet.csv` rather than the build, ...) and one per limit a cell states (the
 swing window of every CML cell kind, I_ref, each termination resistance, the duty cycle,
 `cml_dffm`'s currents and swing ratio, the DCOs' tuning orderings). The table:
 
@@ -372,8 +373,10 @@ the independent bench measure under (levels, edges, loads, unit intervals and ru
 search, the Liberty tables' axes and thresholds, the setup/hold push-out and search, the leakage's
 settling, the boundary tests' steps); and the TDC block's SDC and timing set-up (its clock period,
 the rule being 1000 / `f_code0_mhz` of `tall_dco_cs` at tt in the same build's `tall_dc.csv`, to
-1 ps; the generated clock, input and output delays, load; the Liberty file and wire-RC layers
-OpenSTA uses). Where this README states a value, the row quotes the README's words as a template
+1 ps; the generated clock, input and output delays, load; the Liberty and SDC files, wire-RC
+layers, propagated clocks and parasitics of the flow script; timing derates, none; any other
+timing command in the SDC or the flow script, a clock or an uncertainty set in the script say, is
+an error). Where this README states a value, the row quotes the README's words as a template
 filled from the code's value (`{high*100}` is the gate's maximum in %). `tests/test_spec.py`
 (`silink/acceptance/spec.py`) fails when the code applies a value the spec does not say (a gate,
 a corner, a constant of a bench or of the independent bench, each site apart), when the spec has
@@ -382,12 +385,17 @@ row fails), when the README does not say what a row quotes, and when the shared 
 flow differs from the block's rows; a line of the SDC it does not read, a missing SDC, flow or
 DCO frequency, and a garbled spec file are errors. So a limit, a tolerance, a window, a corner
 or the SDC changes only together with its row (and the README's words where it states them).
+Every build compares its block too (`block constraints`, below "The tall CMOS library"): the SDC
+and flow script it ran against the block rows, and the limits of the gates that judge the block
+(`flow.block.LIMITS`) against their rows.
 Planted in the tests: the case of the issue "A loosened pass/fail limit lands green: nothing
 compares the gates' limits with the values the README states" (`tall logic level` at 0.45 of VDD), every deciding field
 of every gate moved 1 % (a zero by one step), every constant moved, every corner's supply,
 temperature and models, every row changed or removed, every quoted README number changed, and
 damaged copies of the block's SDC and flow (`tests/cases/spec_block`: the period doubled and 1 ps
-off, the divider, delays, load, the slow Liberty, another wire-RC layer). Not in the spec: the
+off, the divider, delays, load, the slow Liberty, another wire-RC layer or SDC, ideal clocks,
+placement parasitics, a derate in either file; a clock redefined, an uncertainty, a false path, a
+sourced script in the flow script are errors). Not in the spec: the
 benches' other run lengths, time steps, settle times and retries, which no check judges against
 and this README does not state, and the targets of `reports/unmet.csv`, which
 `silink/acceptance/targets.py` states with their sources. Over the shared build a test checks that every check of every cell, kit
@@ -481,8 +489,9 @@ and the check passed.)
 | the function gates; at the kit references* | ngspice data (`check_ngspice_run`); the model's samples (`check_vvp`*) | a cut or garbled sample row; a model giving only x compares nothing and fails `function samples` (before, at the kit references, it passed), and so does a model giving only x on any one of its outputs (before issue "No planted fault on a cell's second output", the least was taken over the runs, not the outputs) | `test_toolruns.NgspiceRuns`, `IcarusRuns`; `test_gates.BoundaryCases`; `test_function` (a copy of each model with one output never known) |
 | every other bench gate (swing, I_ref, terminations, polarity, phase detector, oscillation, hysteresis, R_F, LSB, duty cycle, currents, tuning, re-simulation) | figures read from ngspice's data (`check_ngspice_run`) | a missing vector, a cut line, a run that stops short; a figure that is None or NaN fails every gate | `test_toolruns.NgspiceRuns`; `test_gates.UnreadableValues` (every gate, each argument) |
 | `unplaced instances`* | the block's DEF (`blocks.openroad.read_components`) | no COMPONENTS section, a count that differs from its entries, an entry it cannot parse; an instance of the design missing | `test_block.UnreadableBlockInput` |
+| `block constraints` | the block's SDC and flow script (`acceptance.spec.block_stated`) | an SDC line it does not read, a timing command of the flow script it does not read, a value set twice or not a number; a missing SDC, flow or DCO frequency (each one difference, the check fails) | `test_spec.BlockChangedAlone` |
 | `block connectivity`* | the routed Verilog (`blocks.merged.parse_verilog_netlist`), DEF, LEF | a statement that is neither a declaration nor an instance with named connections; no instance; a pin one side lacks | `test_block.UnreadableBlockInput` |
-| `route violations`, `block slack`* | OpenROAD's `route_drc.rpt` and `timing.rpt` (`blocks.openroad`) | a missing report; a slack line missing, twice or not a number (`-1.25e-01` was read as -1.25) | `test_block.UnreadableBlockInput` |
+| `route violations`, `block slack`*, `block clock period` | OpenROAD's `route_drc.rpt` and `timing.rpt` (`blocks.openroad`) | a missing report; a slack line missing, twice or not a number (`-1.25e-01` was read as -1.25); no `timed clock` line, a clock twice, a period that is not a positive number | `test_block.UnreadableBlockInput` |
 | `independent: ...`* | the build's tables and Liberty files (`crosscheck`) | `reports/cml.csv`, `compare.csv`, `tall.csv`: a number it cannot read, a missing column, a built cell or a corner without a row, a corner of no Liberty file, a figure filled that the cell has not, a `delay_arc` that is no arc of the cell (an error); a figure the cell has but the file leaves empty (a failed entry; before, not compared; in `tall.csv` an empty `vdd_v` or `temp_c` stopped the bench with a ValueError). `tall.csv`'s `vdd_v` and `temp_c`: compared with the Liberty file of the same corner (`independent: agrees`). `cml_dc.csv`, `tall_dc.csv`: a value left empty (a failed entry); a missing column, a quantity no part of the bench knows, a corner of no Liberty file, a capacitance of no input pin (an error; before, `tall_dc.csv` rows it did not know were passed over). The Liberty files: a built tall cell with devices that a file lacks (a failed `cell_leakage_power` entry), an arc or a setup/hold group without one of its tables, a timing group that the cell's functions call for missing or one they do not call for (`liberty_timing.expected_arcs`; each a failed entry; before, not compared) | `test_independent.PlantedFaults`, `FailedMeasurement` |
 
 The tool-run judges (above) are tested the same way: `test_toolruns.MagicExtractionRuns`,
@@ -782,7 +791,17 @@ kit DRC zero. Then the TDC block (`silink/blocks/tdc_flow.py`, plain OpenROAD Tc
 site, tap columns, power grid, placement, fillers, routing, OpenSTA with the typical Liberty) on
 the library LEF, the typical Liberty and the cells' GDS and schematics, then kit DRC and kit LVS
 of the merged block: `reports/tall_block.md`. The clock constraint is the DCO's own measured period
-at code 0, typical corner. The DCO carries Metal4 pads and Metal5/TopMetal1 capacitor plates: after
+at code 0, typical corner: 1000 / `f_code0_mhz` of `tall_dco_cs` at tt in the same build's
+`tall_dc.csv`, to 1 ps (`acceptance.spec.dco_period_ns`), written into the block's SDC. After
+the slack the flow has OpenSTA write the period of each clock it timed with (`timed clock dco
+period ...` in `build/block/timing.rpt`); the block's check `clock period` (gate `block clock
+period`) compares the period of `dco` with the DCO's, and the report states both. The check
+`constraints against the spec` (gate `block constraints`) compares the SDC and the timing lines of
+the flow script (delays, load, generated clock, Liberty, wire RC, derates) and the limits of the
+gates that judge the block with the spec's rows (see Gates); an SDC or flow it cannot read is a
+difference. The slack targets of `reports/unmet.csv` ("at the DCO's period") are judged only when
+both checks hold: timed at any other period or under other constraints, met or not, they stay in
+the list as `not measured (...)`, saying why. The DCO carries Metal4 pads and Metal5/TopMetal1 capacitor plates: after
 detailed placement every supply strap, strap via and block-pin shape within 0.6 um of it is cut away
 (the straps keep their pieces on either side; without the cut the Metal5 VDD/VSS straps and the
 Metal4 VBN/VDDQ straps shorted through its plates). The block runs only when every cell it uses is
@@ -946,7 +965,7 @@ either, and on a switch of the package that only tests turn).
 | `libraries.py` | every cell of every library by name (a next library, `ecl/`, is a folder beside `cml/` and `tall/` and one more entry here) |
 | `blocks/` | the TDC block: `tdc` (netlist and floorplan), `lef_read`, `openroad` (the script and its results), `merged` (sign-off of the merged GDS), `stub` (a stub library), `tdc_flow` (the whole flow) |
 | `acceptance/` | `targets`, `product` (the parts and their evidence), `unmet` (the one list of what is not met), `gate_table` (every gate with each cell's own), `spec` (the spec against the code, the block's SDC and the README) |
-| `flow/` | `build` (schematic -> devices -> layout -> DRC, LVS, extraction -> LEF -> benches), `output` (writing a build's results), `release` (`make release`) |
+| `flow/` | `build` (schematic -> devices -> layout -> DRC, LVS, extraction -> LEF -> benches), `output` (writing a build's results), `block` (the TDC block of a build: its run, checks and report), `release` (`make release`) |
 | `__main__.py` | the command line |
 
 ## Adding a cell
