@@ -31,7 +31,10 @@ Placed and routed by `silink.blocks.tdc_flow` (plain OpenROAD Tcl) on the librar
 
 - worst setup slack -0.300 ns
 - worst hold slack -0.860 ns
-- DCO clock period constraint 4.182 ns (the DCO's measured period at code 0, tt)
+- clock dco timed at 4.182 ns
+- clock clk_div timed at 8.364 ns
+- the DCO's measured period at code 0, tt: 4.182 ns (1000 / `f_code0_mhz` of `reports/tall_dc.csv`)
+- the slack is at the DCO's period under the spec's constraints (checks `clock period`, `constraints against the spec`; `silink/limits/spec.csv`, kind `block`)
 
 ## Checks
 
@@ -39,6 +42,8 @@ Placed and routed by `silink.blocks.tdc_flow` (plain OpenROAD Tcl) on the librar
 |---|---|---|
 | detailed-route violations | pass | 0 |
 | unplaced instances | pass | none |
+| clock period | pass | clock dco timed at 4.182 ns, the DCO's measured period |
+| constraints against the spec | pass | as the spec's block rows |
 | metal connectivity of the merged GDS | pass | no error |
 | kit DRC | pass | 0 violations |
 | kit LVS | pass | Comparison mode: PASS (netlists match). |
