@@ -477,6 +477,8 @@ class RealLibrary(unittest.TestCase):
         self.assertIn(f"- clock {tdc.CLOCK} timed at {want:g} ns", text)
         self.assertIn(f"- the DCO's measured period at code 0, tt: {want:g} ns", text)
         self.assertIn("| clock period | pass |", text)
+        self.assertIn("| constraints against the spec | pass |", text)
+        self.assertEqual(self.res.block.constraint_problems, [])
         self.assertNotIn("seconds", text)          # run times are run-dependent: build/block/timing.md
 
 

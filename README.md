@@ -801,8 +801,10 @@ the flow script (delays, load, generated clock, Liberty, wire RC, derates) and t
 gates that judge the block with the spec's rows (see Gates); an SDC or flow it cannot read is a
 difference. The slack targets of `reports/unmet.csv` ("at the DCO's period") are judged only when
 both checks hold: timed at any other period or under other constraints, met or not, they stay in
-the list as `not measured (...)`, saying why. The DCO carries Metal4 pads and Metal5/TopMetal1 capacitor plates: after
-detailed placement every supply strap, strap via and block-pin shape within 0.6 um of it is cut away
+the list as `not measured (...)`, saying why. (Before the issue "Nothing checks the TDC block's
+SDC: a clock constrained at twice the DCO's period lands green", the report called whatever period
+the flow was handed the DCO's, and a slack met at twice the period left the list.) The DCO
+carries Metal4 pads and Metal5/TopMetal1 capacitor plates: after detailed placement every supply strap, strap via and block-pin shape within 0.6 um of it is cut away
 (the straps keep their pieces on either side; without the cut the Metal5 VDD/VSS straps and the
 Metal4 VBN/VDDQ straps shorted through its plates). The block runs only when every cell it uses is
 registered, else the build fails with "block: skipped, missing cells [...]"; a build of some
