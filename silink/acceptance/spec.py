@@ -393,6 +393,11 @@ def says(readme: str, phrase: str) -> bool:
     return re.search("[^\n]*?".join(parts), readme) is not None
 
 
+def _with_unit(x) -> str:
+    """A row's or an applied value with its unit (none for '-')."""
+    return x.value if x.unit == "-" else f"{x.value} {x.unit}"
+
+
 def problems(rows: dict[tuple[str, str], Row], applied: dict[tuple[str, str], Stated], readme: str | None,
              kinds: tuple[str, ...] = KINDS) -> list[str]:
     """Every difference between the spec's rows of `kinds` and what the code applies, and every
@@ -405,14 +410,14 @@ def problems(rows: dict[tuple[str, str], Row], applied: dict[tuple[str, str], St
         kind, name = key
         r, a = rows.get(key), applied.get(key)
         if r is None:
-            out.append(f"{kind} '{name}': the code applies {a.value} {a.unit} ({a.where}); the spec has no row")
+            out.append(f"{kind} '{name}': the code applies {_with_unit(a)} ({a.where}); the spec has no row")
             continue
         if a is None:
             out.append(f"{kind} '{name}' (spec line {r.line}): no code applies it")
             continue
         if (r.value, r.unit) != (a.value, a.unit):
-            out.append(f"{kind} '{name}': the spec (line {r.line}) says {r.value} {r.unit}, the code applies "
-                       f"{a.value} {a.unit} ({a.where})")
+            out.append(f"{kind} '{name}': the spec (line {r.line}) says {_with_unit(r)}, the code applies "
+                       f"{_with_unit(a)} ({a.where})")
         if r.readme and a.fields is not None and text is not None:
             try:
                 phrase = quote(r.readme, a.fields)
