@@ -278,9 +278,14 @@ class BlockChangedAlone(unittest.TestCase):
                     self.assertTrue(any(f"gate '{g.name}'" in p for p in found), found)
         self._sub(d / "tdc_block.sdc", "-period 4.182", "-period 8.364")
         self.assertTrue(any("'clock dco: period'" in p for p in spec.block_problems(d, d / "tall_dc.csv", block.LIMITS)))
+        self.assertEqual(len(block.constraint_problems(d, d / "tall_dc.csv")), 1)
         (d / "tdc_block.sdc").unlink()
         with self.assertRaises(SilinkError):
             spec.block_problems(d, d / "tall_dc.csv", block.LIMITS)
+        # the build's check: what it cannot read is one difference, so the check fails
+        found = block.constraint_problems(d, d / "tall_dc.csv")
+        self.assertEqual(len(found), 1)
+        self.assertIn("cannot be compared: the block's tdc_block.sdc is missing", found[0])
 
     def test_a_derate_in_the_sdc_or_the_flow(self):
         for what, where in (("sdc", "tdc_block.sdc"), ("flow", "flow.tcl")):

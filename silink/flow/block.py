@@ -22,6 +22,15 @@ LIMITS = (gates.ROUTE, gates.UNPLACED, gates.PERIOD, gates.CONSTRAINTS, gates.CO
           gates.SLACK)
 
 
+def constraint_problems(block_dir: Path, tall_dc: Path) -> list[str]:
+    """The block's SDC, flow and limits against the spec (spec.block_problems); input it cannot read
+    is one problem, never none."""
+    try:
+        return spec.block_problems(block_dir, tall_dc, LIMITS)
+    except SilinkError as e:
+        return [f"cannot be compared: {e}"]
+
+
 def block_checks(b) -> list[gate.Check]:
     """The TDC block's checks (a tdc.BlockResult): no routing violation, every instance placed, timed
     at the DCO's period, constraints as the spec states them, metal connectivity, kit DRC, kit LVS."""
@@ -66,10 +75,7 @@ def tall_block(res: build.Result, build_dir: Path, lef: Path, lib: Path, tall_dc
         # what OpenSTA timed with is judged against the spec's own rule on the table this build writes,
         # not against the value handed above
         b.dco_period_ns = spec.dco_period_ns(tall_dc)
-        try:
-            b.constraint_problems = spec.block_problems(b.build_dir, tall_dc, LIMITS)
-        except SilinkError as e:
-            b.constraint_problems = [f"cannot be compared: {e}"]
+        b.constraint_problems = constraint_problems(b.build_dir, tall_dc)
         merged.verify_block(b)
     except ToolError:
         raise                   # a tool run that did not complete stops the build: nothing is written
