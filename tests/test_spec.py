@@ -267,7 +267,8 @@ class BlockChangedAlone(unittest.TestCase):
         the gates that judge the block; one of those limits loosened fails, naming it."""
         d = _block_copy("build_compares")
         self.assertEqual(spec.block_problems(d, d / "tall_dc.csv", block.LIMITS), [])
-        for g, field, value in ((gates.SLACK, "low", -0.5), (gates.ROUTE, "high", 1), (gates.PERIOD, "resolution", 1.0)):
+        for g, field, value in ((gates.SLACK, "low", -0.5), (gates.ROUTE, "high", 1),
+                                (gates.PERIOD, "resolution", 1.0)):
             loose = dataclasses.replace(g, **{field: value})
             limits = tuple(loose if x is g else x for x in block.LIMITS)
             found = spec.block_problems(d, d / "tall_dc.csv", limits)
@@ -277,7 +278,8 @@ class BlockChangedAlone(unittest.TestCase):
                 else:
                     self.assertTrue(any(f"gate '{g.name}'" in p for p in found), found)
         self._sub(d / "tdc_block.sdc", "-period 4.182", "-period 8.364")
-        self.assertTrue(any("'clock dco: period'" in p for p in spec.block_problems(d, d / "tall_dc.csv", block.LIMITS)))
+        found = spec.block_problems(d, d / "tall_dc.csv", block.LIMITS)
+        self.assertTrue(any("'clock dco: period'" in p for p in found), found)
         self.assertEqual(len(block.constraint_problems(d, d / "tall_dc.csv")), 1)
         (d / "tdc_block.sdc").unlink()
         with self.assertRaises(SilinkError):
@@ -292,7 +294,8 @@ class BlockChangedAlone(unittest.TestCase):
             for derate in ("-late 1.1", "-early 0.9"):
                 with self.subTest(what, derate=derate):
                     anchor = "set_load" if where.endswith(".sdc") else "estimate_parasitics"
-                    self._fails(f"derate_{what}", lambda d: self._sub(d / where, anchor, f"set_timing_derate {derate}\n{anchor}"),
+                    self._fails(f"derate_{what}",
+                                lambda d: self._sub(d / where, anchor, f"set_timing_derate {derate}\n{anchor}"),
                                 "'timing derates'", derate)
 
     def test_a_timing_command_in_the_flow_is_read_or_an_error(self):
@@ -313,7 +316,8 @@ class BlockChangedAlone(unittest.TestCase):
 
     def test_unreadable_block_input_is_an_error(self):
         sdc = "tdc_block.sdc"
-        cases = {"unknown sdc line": lambda d: self._sub(d / sdc, "set_load", "set_clock_uncertainty 0.1 [all_clocks]\nset_load"),
+        cases = {"unknown sdc line": lambda d: self._sub(d / sdc, "set_load",
+                                                         "set_clock_uncertainty 0.1 [all_clocks]\nset_load"),
                  "garbled period": lambda d: self._sub(d / sdc, "-period 4.182", "-period 4.1x2"),
                  "sdc missing": lambda d: (d / sdc).unlink(),
                  "flow missing": lambda d: (d / "flow.tcl").unlink(),

@@ -243,8 +243,8 @@ _SDC = [("create_clock", re.compile(r"create_clock -name (\S+) -period (\S+) \[g
 # a flow-script line that sets up timing (OpenSTA's SDC, parasitics and library commands, or a sourced
 # script that could): each must be one that _FLOW reads, so a derate or a clock set in the flow fails
 _TIMING = re.compile(r"(?<![\w$-])(?:read_(?:liberty|sdc|spef|sdf|db)|source|set_(?:wire|layer)_rc|"
-                     r"set_propagated_clock|estimate_parasitics|define_corners|set_timing_derate|set_clock_\w+|create_(?:generated_)?clock|"
-                     r"set_(?:input|output)_\w+|set_load|set_driving_cell|set_max_\w+|set_min_\w+|set_false_path|"
+                     r"set_propagated_clock|estimate_parasitics|define_corners|set_timing_derate|set_clock_\w+|"
+                     r"create_(?:generated_)?clock|set_(?:input|output)_\w+|set_load|set_driving_cell|set_max_\w+|set_min_\w+|set_false_path|"
                      r"set_multicycle_path|set_disable_timing|set_case_analysis|set_operating_conditions|"
                      r"set_wire_load\w*|set_resistance|set_annotated_\w+|group_path|set_sense|set_data_check|set_pvt|"
                      r"set_ideal_\w+|set_logic_\w+|set_fanout_load|set_port_fanout_number|unset_\w+|remove_\w+)\b")
