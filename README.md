@@ -522,19 +522,25 @@ the cost, both measured here:
   the batch of them 41 (47 with system time), measured alone on an idle machine. The merged TDC block, with nothing else running beside it, is checked with the deck's
   tables on every core (`--mp` = cores).
 
-Measured, `.ci/run` on a fresh clone of main (at af2116e), pinned to cores 0 and 1 with nothing
-else running on those cores (298 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
+Measured, `.ci/run` on a fresh clone of main (at 812beb2), pinned to cores 0 and 1 with nothing
+else running on those cores (306 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
 venv included; CPU is `make test`'s own count, user plus system, children included, from
 `build/ci_time.md`):
 
 | machine | command | wall | CPU |
 |---|---|---|---|
-| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1432 s (23 min 52 s) | 41 CPU-minutes |
+| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1438 s (23 min 58 s) | 41 CPU-minutes |
 
-Of it the shared build took 858 s (cells 579 s; the independent bench 151 s). What the issue "A
-loosened pass/fail limit lands green: nothing compares the gates' limits with the values the README
-states" added: `tests.test_spec` 8 s (no simulation: the spec against the code, the README and the
-shared build's block files, and its planted faults). The run at e1d9c09, before it, took 1491 s
+Of it the shared build took 840 s (cells 565 s; the block 70 s; the independent bench 152 s). What
+the issue "Nothing checks the TDC block's SDC: a clock constrained at twice the DCO's period lands
+green" added costs under a second: OpenSTA's clock lines and the build's comparison of the block
+with the spec, and 8 tests (the slack targets, the two gates' boundary cases, the flow script's
+timing lines, the clock reader), none of them a simulation. The run at af2116e, before it, took
+1432 s and 41 CPU-minutes (298 tests; shared build 858 s, cells 579 s, the independent bench
+151 s). What the issue "A loosened pass/fail limit lands green: nothing compares the gates' limits
+with the values the README states" added: `tests.test_spec` 8 s (no simulation: the spec against
+the code, the README and the shared build's block files, and its planted faults). The run at
+e1d9c09, before it, took 1491 s
 and 43 CPU-minutes (280 tests; shared build 877 s, cells 596 s, the independent bench 154 s). What the issue
 "cml_mux2fb's R_F is the best of a coarse length grid" added: the R_F sweep runs 87 decks (27
 points at three corners, each point's up and down sweep in one run) where it ran 66 and 30
