@@ -534,7 +534,7 @@ venv included; CPU is `make test`'s own count, user plus system, children includ
 Of it the shared build took 840 s (cells 565 s; the block 70 s; the independent bench 152 s). What
 the issue "Nothing checks the TDC block's SDC: a clock constrained at twice the DCO's period lands
 green" added costs under a second: OpenSTA's clock lines and the build's comparison of the block
-with the spec, and 8 tests (the slack targets, the two gates' boundary cases, the flow script's
+with the spec, and 7 tests (the slack targets, the two gates' boundary cases, the flow script's
 timing lines, the clock reader), none of them a simulation. The run at af2116e, before it, took
 1432 s and 41 CPU-minutes (298 tests; shared build 858 s, cells 579 s, the independent bench
 151 s). What the issue "A loosened pass/fail limit lands green: nothing compares the gates' limits
