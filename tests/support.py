@@ -11,13 +11,31 @@ import sys
 import tempfile
 from pathlib import Path
 
+from silink.blocks import tdc
 from silink.flow import build, output
 from silink.kit import tech
+from silink.signoff.kitdrc import DrcResult
 
 TEST_BUG = "A DELIBERATE TEST BUG"     # the first words of every patch a test plants in the product's code
 
 ROOT = Path(__file__).resolve().parent.parent
 _state: dict = {}
+
+
+def fake_block(**kw):
+    """A stand-in for a tdc.BlockResult: every check passing, slack 1 ns, timed at the DCO's period
+    (2 ns) under the spec's constraints, except what `kw` sets. Its verdicts are BlockResult's own."""
+    class Block:
+        route_violations, unplaced, connectivity_errors, lvs_pass, lvs_outcome = 0, [], [], True, "PASS"
+        drc = DrcResult(0)
+        clocks, dco_period_ns, slack_max, slack_min, constraint_problems = {tdc.CLOCK: 2.0}, 2.0, 1.0, 1.0, []
+        period_problem = tdc.BlockResult.period_problem
+        constraints_problem = tdc.BlockResult.constraints_problem
+        slack_problem = tdc.BlockResult.slack_problem
+    b = Block()
+    for k, v in kw.items():
+        setattr(b, k, v)
+    return b
 
 
 def workdir() -> Path:

@@ -24,27 +24,13 @@ from silink.signoff import independence
 from silink.signoff.kitdrc import DrcResult
 from silink.views import abstract
 
-from .support import ROOT, library
+from .support import ROOT, fake_block, library
 
 TERM = "r_diff_ohm"          # a 100 ohm quantity of cml_term100: the kit-spread gate's example sits around it
 
 
 def _cell(name: str):
     return libraries.get(name)()
-
-
-def _block(**kw):
-    """A block result with every check passing, except what `kw` sets (its period and slack verdicts
-    are the real ones: tdc.BlockResult.period_problem, slack_problem)."""
-    class B:
-        route_violations, unplaced, connectivity_errors, lvs_pass, lvs_outcome = 0, [], [], True, "PASS"
-        drc = DrcResult(0)
-        clocks, dco_period_ns, slack_max, slack_min, constraint_problems = {tdc.CLOCK: 2.0}, 2.0, 1.0, 1.0, []
-        period_problem, slack_problem = tdc.BlockResult.period_problem, tdc.BlockResult.slack_problem
-    b = B()
-    for k, v in kw.items():
-        setattr(b, k, v)
-    return b
 
 
 def _named(checks, name):
@@ -97,7 +83,7 @@ def _currents(order: str, a, b):
 def _slack_met(ns: float, which: str, **kw) -> bool:
     """The block's setup or hold slack target met (no row in the unmet list) at a slack of `ns` (and
     the block's other fields as `kw` sets them)."""
-    rows = unmet.target_rows(targets.Tables([], [], _block(**{"slack_max": ns, "slack_min": ns, **kw}), True))
+    rows = unmet.target_rows(targets.Tables([], [], fake_block(**{"slack_max": ns, "slack_min": ns, **kw}), True))
     return not any(f"worst {which} slack at the DCO" in r["figure"] for r in rows)
 
 
@@ -110,9 +96,9 @@ def _timed_at(period, reference) -> dict:
 # function answers yes/no)
 SITES = {
     "kit DRC": lambda g, n: [build.physical_checks(_drc(n), True, "PASS", None)[0], build.drc_check("array", _drc(n)),
-                             _named(block.block_checks(_block(drc=_drc(n))), "kit DRC")],
+                             _named(block.block_checks(fake_block(drc=_drc(n))), "kit DRC")],
     "kit LVS": lambda g, ok: [build.physical_checks(_drc(0), ok, "x", None)[1],
-                              _named(block.block_checks(_block(lvs_pass=ok)), "kit LVS")],
+                              _named(block.block_checks(fake_block(lvs_pass=ok)), "kit LVS")],
     "guard-ring breaks": lambda g, n: [build.physical_checks(_drc(0), True, "PASS", ["break"] * n)[2]],
     "LEF pins": lambda g, n: [abstract.lef_pin_check(["pin error"] * n), abstract.lef_placed_check(["pin error"] * n)],
     "independence": lambda g, v: [independence.check(independence.Match("c", "sg13g2_inv_1", "R0", v))],
@@ -161,17 +147,19 @@ SITES = {
     "device-less: devices": lambda g, n: [tall_function.deviceless_verdict(n, ["VDD", "VSS"])],
     "device-less: supplies": lambda g, n: [tall_function.deviceless_verdict(0, ["VDD", "VSS"][n:])],
     "ran": lambda g, ok: [g.check("measure", "a bench", ok)],
-    "route violations": lambda g, n: [_named(block.block_checks(_block(route_violations=n)),
+    "route violations": lambda g, n: [_named(block.block_checks(fake_block(route_violations=n)),
                                              "detailed-route violations")],
-    "unplaced instances": lambda g, n: [_named(block.block_checks(_block(unplaced=["i"] * n)), "unplaced instances")],
-    "block connectivity": lambda g, n: [_named(block.block_checks(_block(connectivity_errors=["e"] * n)),
+    "unplaced instances": lambda g, n: [_named(block.block_checks(fake_block(unplaced=["i"] * n)),
+                                               "unplaced instances")],
+    "block connectivity": lambda g, n: [_named(block.block_checks(fake_block(connectivity_errors=["e"] * n)),
                                                "metal connectivity of the merged GDS")],
     "block slack": lambda g, ns: [_slack_met(ns, "setup"), _slack_met(ns, "hold")],
     # the build's check, and the slack targets (a slack that meets them is judged only at the DCO's period)
-    "block clock period": lambda g, v, ref: [_named(block.block_checks(_block(**_timed_at(v, ref))), "clock period"),
+    "block clock period": lambda g, v, ref: [_named(block.block_checks(fake_block(**_timed_at(v, ref))),
+                                                    "clock period"),
                                              _slack_met(1.0, "setup", **_timed_at(v, ref)),
                                              _slack_met(1.0, "hold", **_timed_at(v, ref))],
-    "block constraints": lambda g, n: [_named(block.block_checks(_block(constraint_problems=["x"] * n)),
+    "block constraints": lambda g, n: [_named(block.block_checks(fake_block(constraint_problems=["x"] * n)),
                                               "constraints against the spec"),
                                        _slack_met(1.0, "setup", constraint_problems=["x"] * n),
                                        _slack_met(1.0, "hold", constraint_problems=["x"] * n)],
@@ -314,10 +302,10 @@ class Table(unittest.TestCase):
 
 
 class BlockLimits(unittest.TestCase):
-    def test_the_limits_a_build_compares_are_the_gates_that_judge_the_block(self):
+    def test_the_limits_a_build_compares_are_the_gates_that_judge_thefake_block(self):
         """flow.block.LIMITS (compared with the spec in every build) are exactly the gates of the
         block's checks and of its slack targets."""
-        asked = {n for c in block.block_checks(_block()) for n in c.gates}
+        asked = {n for c in block.block_checks(fake_block()) for n in c.gates}
         asked |= {t.gate.name for t in targets.targets() if t.figure.startswith("tdc_block")}
         self.assertEqual({g.name for g in block.LIMITS}, asked)
 

@@ -54,7 +54,7 @@ def _block_copy(name: str) -> Path:
 
 
 def _block_problems(d: Path, tall_dc: Path | None = None) -> list[str]:
-    return spec.problems(spec.read(), spec.block_stated(d, tall_dc or d / "tall_dc.csv"), README, ("block",))
+    return spec.block_problems(d, tall_dc or d / "tall_dc.csv", block.LIMITS, README)
 
 
 class SpecHolds(unittest.TestCase):

@@ -19,7 +19,7 @@ from silink.flow import output, release
 from silink.limits import gate
 from silink.views import csv_tables
 
-from .support import ROOT, library, workdir
+from .support import ROOT, fake_block, library, workdir
 
 HEADER = ",".join(targets.COLUMNS) + "\n"
 
@@ -53,16 +53,11 @@ def check_row(subject: str, name: str) -> dict:
     return product.check_row(subject, bad(name))
 
 
-class Block:
-    """A block result: its slacks, timed at `period` ns where the DCO's period is `dco` ns, with its
-    constraints' differences from the spec `found` (the real verdicts of tdc.BlockResult)."""
-    period_problem, slack_problem = tdc.BlockResult.period_problem, tdc.BlockResult.slack_problem
-
-    def __init__(self, setup, hold, period=4.182, dco=4.182, found=()):
-        self.slack_max, self.slack_min = setup, hold
-        self.clocks = {} if period is None else {tdc.CLOCK: period}
-        self.dco_period_ns = dco
-        self.constraint_problems = None if found is None else list(found)
+def block(setup: float, hold: float, period: float | None = 4.182, dco: float | None = 4.182, found=()):
+    """A block result (support.fake_block): its slacks, timed at `period` ns where the DCO's period is
+    `dco` ns, with its constraints' differences from the spec `found` (None: not compared)."""
+    return fake_block(slack_max=setup, slack_min=hold, clocks={} if period is None else {tdc.CLOCK: period},
+                      dco_period_ns=dco, constraint_problems=None if found is None else list(found))
 
 
 def by_figure(rows: list[dict]) -> dict[str, dict]:
@@ -84,7 +79,7 @@ class Targets(unittest.TestCase):
                 self.assertTrue(t.met(t.limit))
 
     def test_block_slack_rows(self):
-        rows = by_figure(unmet.target_rows(tables(block=Block(-0.001, 0.001), block_ran=True)))
+        rows = by_figure(unmet.target_rows(tables(block=block(-0.001, 0.001), block_ran=True)))
         self.assertEqual(rows[SETUP]["measured"], "-0.001")
         self.assertFalse(any("hold slack at the DCO" in f for f in rows))
 
@@ -103,13 +98,13 @@ class Targets(unittest.TestCase):
             for slack in (1.79, -0.3):
                 for old in (None, [], [targets.targets()[0].row("-0.3")]):
                     with self.subTest(why, slack=slack, old=old):
-                        rows = by_figure(unmet.target_rows(tables(block=Block(slack, slack, period, dco, found),
+                        rows = by_figure(unmet.target_rows(tables(block=block(slack, slack, period, dco, found),
                                                                   block_ran=True), old))
                         for figure in (SETUP, hold):
                             self.assertTrue(rows[figure]["measured"].startswith(targets.NOT_MEASURED + " ("),
                                             rows.get(figure))
                             self.assertIn(why, rows[figure]["measured"])
-        rows = by_figure(unmet.target_rows(tables(block=Block(1.79, 1.79, 4.182, 4.182), block_ran=True)))
+        rows = by_figure(unmet.target_rows(tables(block=block(1.79, 1.79, 4.182, 4.182), block_ran=True)))
         self.assertNotIn(SETUP, rows)                       # at the DCO's period a met slack leaves the list
 
     def test_a_target_not_evaluated_keeps_its_old_row_and_only_that(self):

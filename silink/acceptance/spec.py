@@ -351,14 +351,15 @@ def block_stated(block_dir: Path, tall_dc: Path) -> dict[tuple[str, str], Stated
     return out
 
 
-def block_problems(block_dir: Path, tall_dc: Path, limits: tuple[gate.Gate, ...]) -> list[str]:
-    """What the block flow used against the spec, as a build judges it: its SDC and the timing lines
-    of its flow script against the spec's block rows, and the gates that judge the block (`limits`)
-    against their gate rows; every difference (problems(), without the README's words). An SDC,
-    flow or tall_dc.csv that cannot be read is an error."""
+def block_problems(block_dir: Path, tall_dc: Path, limits: tuple[gate.Gate, ...], readme: str | None = None
+                   ) -> list[str]:
+    """What the block flow used against the spec: its SDC and the timing lines of its flow script
+    against the spec's block rows, and the gates that judge the block (`limits`) against their gate
+    rows; every difference (problems(); the README's words too when `readme` is given, as the tests
+    give it, not the build). An SDC, flow or tall_dc.csv that cannot be read is an error."""
     applied = {**block_stated(block_dir, tall_dc), **{("gate", g.name): _gate_stated(g) for g in limits}}
     rows = {k: r for k, r in read().items() if k[0] == "block" or k in applied}
-    return problems(rows, applied, None, ("block", "gate"))
+    return problems(rows, applied, readme, ("block", "gate"))
 
 
 # =========================================================================== the comparison

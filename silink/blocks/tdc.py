@@ -243,7 +243,6 @@ class BlockResult:
     tcl: Path
     log: Path
     def_file: Path | None = None
-    period_ns: float = DCO_PERIOD_NS           # the DCO clock constraint the run was handed (its SDC)
     clocks: dict[str, float] = field(default_factory=dict)   # clock -> period, ns, as OpenSTA timed the block
     dco_period_ns: float | None = None         # the period its clock must carry: the DCO's (set by the build)
     constraint_problems: list[str] | None = None   # its SDC and flow against the spec (set by the build)
@@ -276,15 +275,17 @@ class BlockResult:
         want = "no DCO period given" if self.dco_period_ns is None else f"{self.dco_period_ns:g} ns"
         return f"OpenSTA timed the block with {said}; the DCO's measured period at code 0, tt: {want}"
 
-    def slack_problem(self) -> str | None:
-        """Why the block's slack is not the slack its targets state (at the DCO's period, under the
-        spec's constraints: gates.PERIOD, gates.CONSTRAINTS). None: it is."""
-        period = self.period_problem()
-        if period:
-            return period
+    def constraints_problem(self) -> str | None:
+        """Why the block's constraints are not the spec's (gates.CONSTRAINTS on `constraint_problems`).
+        None: they are."""
         found = self.constraint_problems
         if found is None:
             return "the block's constraints were not compared with the spec"
-        if not gates.CONSTRAINTS.passes(len(found)):
-            return f"the block's constraints differ from the spec ({len(found)}): " + "; ".join(found[:3])
-        return None
+        if gates.CONSTRAINTS.passes(len(found)):
+            return None
+        return f"the block's constraints differ from the spec ({len(found)}): " + "; ".join(found[:3])
+
+    def slack_problem(self) -> str | None:
+        """Why the block's slack is not the slack its targets state (at the DCO's period, under the
+        spec's constraints). None: it is."""
+        return self.period_problem() or self.constraints_problem()

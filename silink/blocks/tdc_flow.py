@@ -98,7 +98,6 @@ def run(build_dir: Path, lef_files: list[Path], lib_files: list[Path], cell_gds:
     tcl.write_text(flow_tcl(fp, tech_lef(), lef_files, lib_files, v, s, build_dir,
                             threads=threads or tech.cores(), dco_name=dco))
     res = BlockResult(build_dir, design, pins, fp, v, s, tcl, build_dir / "openroad.log")
-    res.period_ns = period_ns
     res.seconds["prepare"] = time.monotonic() - t0
     res.def_file = build_dir / f"{TOP}.def"
     res.routed_verilog = build_dir / f"{TOP}_routed.v"

@@ -40,9 +40,8 @@ def block_checks(b) -> list[gate.Check]:
             gates.UNPLACED.check("unplaced instances", ", ".join(b.unplaced) or "none", len(b.unplaced)),
             gates.PERIOD.check("clock period", b.period_problem() or f"clock {tdc.CLOCK} timed at {period:g} ns, "
                                "the DCO's measured period", period, b.dco_period_ns),
-            gates.CONSTRAINTS.check("constraints against the spec", "not compared" if found is None else
-                                    "; ".join(found[:3]) or "as the spec's block rows", None if found is None
-                                    else len(found)),
+            gates.CONSTRAINTS.check("constraints against the spec", b.constraints_problem() or
+                                    "as the spec's block rows", None if found is None else len(found)),
             gates.CONNECTIVITY.check("metal connectivity of the merged GDS", "; ".join(conn[:3]) or "no error",
                                      len(conn)),
             gates.DRC.check("kit DRC", f"{b.drc.violations} violations"
