@@ -19,7 +19,27 @@ from silink.errors import SilinkError
 from silink.kit import netlist
 from silink.layout.builder import CellBuilder
 
-PIN_KINDS = ("input", "output", "inout", "power", "ground")
+
+
+@dataclass(frozen=True)
+class PinKind:
+    """What a declared pin kind means in each view a user's tool reads: the LEF pin's DIRECTION and
+    USE (LEF/DEF 5.8: USE POWER / GROUND for a pin of the power distribution network, SIGNAL for the
+    rest), the Liberty group and its direction or pg_type, and the Verilog model's port (None: not a
+    port; a behavioural model has no supplies). The views' pin checks judge by this table; the
+    writers keep their own (views.abstract.LEF_DIR, views.liberty), so a writer that goes wrong is
+    not judged by its own mistake."""
+    lef_direction: str
+    lef_use: str
+    liberty: str            # "direction : <x>" of a pin group, or "pg_type : <x>" of a pg_pin group
+    verilog: str | None
+
+
+PIN_KINDS = {"input": PinKind("INPUT", "SIGNAL", "direction : input", "input"),
+             "output": PinKind("OUTPUT", "SIGNAL", "direction : output", "output"),
+             "inout": PinKind("INOUT", "SIGNAL", "direction : inout", "inout"),
+             "power": PinKind("INOUT", "POWER", "pg_type : primary_power", None),
+             "ground": PinKind("INOUT", "GROUND", "pg_type : primary_ground", None)}
 
 
 def has_init(model: Path) -> bool:
@@ -103,3 +123,46 @@ class Cell:
         if not path.exists():
             raise SilinkError(f"{self.name}: no Verilog model {path.name}")
         return path
+
+
+_A_KIND = {"input": "an input", "output": "an output", "inout": "an inout pin", "power": "a power pin",
+           "ground": "a ground pin"}
+
+
+def lef_kind_errors(cell: str, stated: dict[str, tuple[str, str]], kinds: dict[str, str] | None,
+                    reader: str = "the LEF") -> list[str]:
+    """Each LEF pin's DIRECTION and USE as `reader` read them (pin -> (direction, use); "" for no
+    DIRECTION statement) against the kind the cell declares (`kinds`, PIN_KINDS' meaning). A pin of
+    no declared kind, or no declaration at all, is an error: then nothing could be judged."""
+    if kinds is None:
+        return [f"{cell}: no cell named {cell} declares its pins (cell.declared_pins): DIRECTION and USE of "
+                f"{reader} cannot be checked"]
+    errors = []
+    for pin, (direction, use) in sorted(stated.items()):
+        kind = PIN_KINDS.get(kinds.get(pin, ""))
+        if kind is None:
+            errors.append(f"{cell} pin {pin}: the cell declares no kind of pin {pin} (its declared pins: "
+                          f"{' '.join(sorted(kinds))}); DIRECTION and USE of {reader} cannot be checked")
+            continue
+        said = f"the cell declares {pin} {_A_KIND[kinds[pin]]}"
+        if direction != kind.lef_direction:
+            got = f"DIRECTION {direction}" if direction else "no DIRECTION"
+            errors.append(f"{cell} pin {pin}: {got} in {reader}; {said}: DIRECTION {kind.lef_direction}")
+        if use != kind.lef_use:
+            errors.append(f"{cell} pin {pin}: USE {use} in {reader}; {said}: USE {kind.lef_use}")
+    return errors
+
+
+def declared_pins(name: str) -> dict[str, str] | None:
+    """The pins (name -> kind) the cell class named `name` declares (its default instance's `pins`);
+    None when no class of a module imported so far is named so. Two classes of that name declaring
+    different pins is an error."""
+    found, todo = [], list(Cell.__subclasses__())
+    while todo:
+        cls = todo.pop()
+        todo += cls.__subclasses__()
+        if cls.__dict__.get("name") == name:
+            found.append(dict(cls().pins))          # (a property of some cells: their default instance's)
+    if any(f != found[0] for f in found[1:]):
+        raise SilinkError(f"{name}: {len(found)} cell classes of that name declare different pins: {found}")
+    return found[0] if found else None

@@ -22,7 +22,7 @@ from silink.flow import block, build
 from silink.limits import gate, gates
 from silink.signoff import independence
 from silink.signoff.kitdrc import DrcResult
-from silink.views import abstract
+from silink.views import abstract, pins
 
 from .support import ROOT, fake_block, library
 
@@ -101,6 +101,7 @@ SITES = {
                               _named(block.block_checks(fake_block(lvs_pass=ok)), "kit LVS")],
     "guard-ring breaks": lambda g, n: [build.physical_checks(_drc(0), True, "PASS", ["break"] * n)[2]],
     "LEF pins": lambda g, n: [abstract.lef_pin_check(["pin error"] * n), abstract.lef_placed_check(["pin error"] * n)],
+    "view pins": lambda g, n: [pins.view_pins_check(["pin error"] * n)],
     "independence": lambda g, v: [independence.check(independence.Match("c", "sg13g2_inv_1", "R0", v))],
     "CML logic level": lambda g, mv: [_run("1", mv / 1000).errors() == [], _run("0", -mv / 1000).errors() == []],
     "tall logic level": lambda g, f: [tall_function.level_ok(f * vdd, 0, vdd) for vdd in (1.2, 1.08)]

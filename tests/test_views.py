@@ -293,6 +293,8 @@ _BROKEN = {("RECT 0.100 0.200 0.300 0.400 ;", "RECT 0.100 0.200 0.300 ;"): "RECT
            ("RECT 0.100 0.200 0.300 0.400 ;", "POLYGON 0 0 1 0 1 1 ;"): "a POLYGON shape, which this reader",
            ("LAYER Metal2 ;", "LAYERX Metal2 ;"): "unknown statement 'LAYERX' in a PORT of PIN A",
            ("DIRECTION INPUT ;", "DIRECTION IN ;"): "DIRECTION 'IN' is none of",
+           ("DIRECTION INPUT ;", "DIRECTION INPUT TRISTATE ;"): "DIRECTION 'INPUT TRISTATE' is none of",
+           ("DIRECTION INPUT ;", "DIRECTION OUTPUT TRISTATE X ;"): "DIRECTION 'OUTPUT TRISTATE X' is none of",
            ("USE SIGNAL ;", "USE SIGNAL POWER ;"): "USE 'SIGNAL POWER' is none of",
            ("END A", "END B"): "END B where END A closes the block",
            ("END c\n", "END d\n"): "END d where END c closes the block",
@@ -322,6 +324,10 @@ class LefReader(unittest.TestCase):
         self.assertEqual((mac.cls, mac.width, mac.height, mac.origin, mac.foreign), ("BLOCK", 2.0, 3.0, (0.0, 0.0),
                                                                                     ("c", 0.0, 0.0)))
         self.assertEqual(mac.pins["A"], lef_text.LefPin("A", "INPUT", "SIGNAL", [("Metal2", 0.1, 0.2, 0.3, 0.4)]))
+        # OUTPUT TRISTATE is read in full, a missing DIRECTION as none (the pin check refuses both here)
+        for was, now, said in (("DIRECTION INPUT ;", "DIRECTION output tristate ;", "OUTPUT TRISTATE"),
+                               ("    DIRECTION INPUT ;\n", "", "")):
+            self.assertEqual(lef_text.read_lef_text(_LEF.replace(was, now))[0]["c"].pins["A"].direction, said)
         self.assertEqual(mac.obs_layers, {"Metal1"})
         # keywords in any case; END LIBRARY may be left out (the spec allows it)
         self.assertEqual(lef_text.read_lef_text(_LEF.replace("RECT", "rect").replace("END LIBRARY\n", ""))[0], macros)

@@ -77,7 +77,7 @@ def device_requests(cell: Cell) -> tuple[netlist.Subckt, dict[str, devices.Devic
         raise SilinkError(f"{cell.name}: schematic ports {sch.ports} differ from declared pins {list(cell.pins)}")
     bad = [k for k, v in cell.pins.items() if v not in PIN_KINDS]
     if bad:
-        raise SilinkError(f"{cell.name}: pins {bad} have no kind among {PIN_KINDS}")
+        raise SilinkError(f"{cell.name}: pins {bad} have no kind among {tuple(PIN_KINDS)}")
     opts = cell.device_options()
     unknown = set(opts) - {d.name for d in sch.devices}
     if unknown:

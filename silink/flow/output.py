@@ -23,12 +23,13 @@ from silink.characterize.sim import CORNERS
 from silink.cml import kit_reference
 from silink.crosscheck import compare, run as crosscheck
 from silink.crosscheck.inputs import Inputs
+from silink.errors import SilinkError
 from silink.flow import block, build
 from silink.kit import corners, netlist
 from silink.limits import gates
 from silink.signoff import independence, placement
 from silink.tall import row
-from silink.views import abstract, csv_tables, liberty
+from silink.views import abstract, csv_tables, liberty, pins
 
 PEX = "magic-C"   # what the pex column says: Magic extraction, parasitic C (cthresh 0)
 
@@ -150,7 +151,7 @@ def build_and_write(names: list[str], out: Path, build_dir: Path, jobs: int = 4)
     # views checked against the layout they describe, and the library checked against the kit's
     for name, ph in res.phys.items():
         res.add(name, abstract.lef_pin_check(abstract.lef_pin_errors(abstract.lef_library([ph.lef]), ph.gds, name,
-                                                                     ph.cell.sch.ports)))
+                                                                     ph.cell.sch.ports, ph.cell.pins)))
     matches = independence.closest({n: ph.gds for n, ph in res.phys.items()})
     for m in matches:
         res.add(m.cell, independence.check(m))
@@ -194,7 +195,8 @@ def placed(res: build.Result, stage: Path, build_dir: Path) -> None:
     t0 = time.monotonic()
     lefs = sorted((stage / "lib").glob("*.lef"))
     errors = placement.placed_errors(lefs, {n: ph.gds for n, ph in res.phys.items()}, build_dir / "lef_placed",
-                                     ports={n: ph.cell.sch.ports for n, ph in res.phys.items()})
+                                     ports={n: ph.cell.sch.ports for n, ph in res.phys.items()},
+                                     kinds={n: ph.cell.pins for n, ph in res.phys.items()})
     for name, errs in errors.items():
         res.add(name, abstract.lef_placed_check(errs))
     res.seconds["LEF placed by OpenROAD, merged by ORFS"] = time.monotonic() - t0
@@ -394,6 +396,26 @@ def tall_tables(res: build.Result, out: Path) -> dict[str, str]:
     return files
 
 
+def view_pin_errors(cells: list, lib: Path) -> dict[str, list[str]]:
+    """Tall cells' pins in the Liberty files under `lib` (each corner's) and in their Verilog models,
+    against their declared kinds (views.pins): cell name -> its errors."""
+    errors: dict[str, list[str]] = {c.name: [] for c in cells}
+    for corner, fname in TALL_LIB.items():
+        path = lib / fname
+        found = pins.liberty_pin_errors({c.name: c.pins for c in cells}, path.read_text(), f"{fname} ({corner})") \
+            if path.is_file() else {c.name: [f"{c.name}: no Liberty file {fname}"] for c in cells}
+        for name, errs in found.items():
+            errors[name] += errs
+    for c in cells:
+        try:
+            model = c.verilog_path()
+        except SilinkError:
+            model = None
+        errors[c.name] += pins.verilog_pin_errors(c.name, c.pins, model.read_text() if model else None,
+                                                  c.model_name, model.name if model else "the Verilog model")
+    return errors
+
+
 def write_tall(res: build.Result, out: Path, stage: Path, build_dir: Path) -> None:
     """Stage the tall library's views and reports (nothing is written when no tall cell was built)."""
     names = _tall_names(res)
@@ -406,6 +428,8 @@ def write_tall(res: build.Result, out: Path, stage: Path, build_dir: Path) -> No
     lef.write_text(tall_lef(res, out / "lib" / TALL_LEF))
     for rel, text in tall_tables(res, out).items():
         (stage / rel).write_text(text)
+    for name, errors in view_pin_errors([res.phys[n].cell for n in names], stage / "lib").items():
+        res.add(name, pins.view_pins_check(errors))
     report = block.tall_block(res, build_dir, lef, stage / "lib" / TALL_LIB["tt"], stage / "reports" / "tall_dc.csv")
     if report is not None:
         (stage / "reports" / "tall_block.md").write_text(report)

@@ -37,15 +37,26 @@ RING = none_allowed("guard-ring breaks", "breaks of a tall cell's ptap/ntap ring
                     boundary="a ring gap of one grid step (0.005 um) is reported (tests/test_ringqa.py)")
 LEF_PINS = none_allowed("LEF pins", "LEF pin rectangles that are not a labelled pin shape of the layout, SIZE "
                         "boxes that are not its prBoundary, pins of the cell (its schematic's ports, the layout's "
-                        "labelled pins) missing from the LEF and LEF pins that are none of them, in the layout's "
-                        "frame (abstract.lef_pin_errors; a LEF the reader views.lef_text cannot read is one error) "
-                        "and placed by OpenROAD and merged by OpenROAD-flow-scripts in N, FS, FN and S "
-                        "(placement.placed_errors)", "abstract.lef_pin_check, abstract.lef_placed_check "
-                        "(output.build_and_write)",
+                        "labelled pins, its declared pins) missing from the LEF and LEF pins that are none of "
+                        "them, a pin's DIRECTION or USE other than its declared kind's (cell.PIN_KINDS), in the "
+                        "layout's frame (abstract.lef_pin_errors; a LEF the reader views.lef_text cannot read is "
+                        "one error) and placed by OpenROAD and merged by OpenROAD-flow-scripts in N, FS, FN and S, "
+                        "DIRECTION and USE as OpenROAD read them (placement.placed_errors)",
+                        "abstract.lef_pin_check, abstract.lef_placed_check (output.build_and_write)",
                         boundary="a LEF pin moved by one grid step (0.005 um) fails (tests/test_library.py); a "
                                  "layout whose prBoundary corner is off its origin fails both checks; each pin of "
                                  "each cell removed from its LEF, each word of a LEF garbled, fails "
-                                 "(tests/test_views.py)")
+                                 "(tests/test_views.py); each pin given each other DIRECTION and USE, or none, "
+                                 "fails alone, in OpenROAD's reading too; the shared case c-lef-direction fails "
+                                 "(tests/test_pins.py)")
+VIEW_PINS = none_allowed("view pins", "pins of a tall cell's Liberty cell (each corner's file) and ports of its "
+                         "Verilog model that are not those of its declared kinds (cell.PIN_KINDS): a pin missing or "
+                         "other, a Liberty direction or pg_type, a Verilog direction, a supply as a port; a file "
+                         "either reader cannot read is one error (views.pins)",
+                         "pins.view_pins_check (output.write_tall)",
+                         boundary="each pin of each tall cell given another kind's Liberty group or direction, "
+                                  "removed, and each port of each model given another direction, removed, a supply "
+                                  "added, fails alone (tests/test_pins.py)")
 INDEPENDENT = Limit(key="independence", judges="XOR area of Activ/GatPoly/Metal1 against the closest kit cell "
                     "in any of the eight orientations, as a fraction of the union (0: a copy)", unit="fraction",
                     low=1e-6, low_strict=True, where="independence.check (output.build_and_write)",
@@ -176,7 +187,7 @@ SLACK = Limit(key="block slack", judges="the TDC block's worst setup and hold sl
               "constraints hold)", unit="ns", low=0, resolution=0.001,
               where="targets.Target.met (the block's slack targets)")
 
-STATIC = (DRC, LVS, RING, LEF_PINS, INDEPENDENT, CML_LEVEL, TALL_LEVEL, MISMATCHES, SAMPLES, POLARITY,
+STATIC = (DRC, LVS, RING, LEF_PINS, VIEW_PINS, INDEPENDENT, CML_LEVEL, TALL_LEVEL, MISMATCHES, SAMPLES, POLARITY,
           BBPD_WANTED, BBPD_OTHER, CML_RESIM, LIBERTY_RESIM, SETUP_HOLD, TERM_SCHEMATIC, TERM_SPREAD, OSCILLATES,
           HYSTERESIS, RF_OPTIMUM, LSB, DEVICELESS, SUPPLIES_APART, RAN, ROUTE, UNPLACED, PERIOD, CONSTRAINTS,
           CONNECTIVITY, SLACK) + CROSSCHECK

@@ -10,8 +10,9 @@ itself reports where each placed pin rectangle and bounding box lies. ORFS's own
 `util/generate_klayout_tech.py`, the LEF list and the platform's `sg13g2.map`) then loads each
 macro's GDS into the placement. In the merged layout every placed pin rectangle must be a
 pin-purpose shape of the same metal under a label of the same net, and every placed bounding box
-an instance's prBoundary. Nothing of the LEF is read here: where the pins and boxes are is what
-OpenROAD says, where the layout is what the merge made (the build's own pin check is
+an instance's prBoundary, and each pin's DIRECTION and USE as OpenROAD read them those of the
+kind the cell declares. Nothing of the LEF is read here: where the pins and boxes are, and what
+each pin is, is what OpenROAD says, where the layout is what the merge made (the build's own pin check is
 views.abstract.lef_pin_errors).
 """
 from __future__ import annotations
@@ -23,6 +24,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from silink.cell import declared_pins, lef_kind_errors
 from silink.errors import SilinkError
 from silink.kit import tech
 from silink.layout.builder import layout_pins
@@ -36,7 +38,9 @@ DONE = re.compile(r"^SILINK-STEP done$", re.M)
 
 
 def _tcl_report() -> list[str]:
-    """Tcl printing every instance (master, orientation, bounding box) and placed pin rectangle, um."""
+    """Tcl printing every instance (master, orientation, bounding box), each of its pins' DIRECTION and
+    USE as OpenROAD read them from the LEF (dbMTerm io and signal type), and every placed pin
+    rectangle, um."""
     return [
         "set block [ord::get_db_block]",
         "set u [expr {double([$block getDefUnits])}]",
@@ -46,6 +50,8 @@ def _tcl_report() -> list[str]:
         "  puts \"SILINK-INST [$inst getName] [[$inst getMaster] getName] [$inst getOrient] "
         "[um [$b xMin]] [um [$b yMin]] [um [$b xMax]] [um [$b yMax]]\"",
         "  foreach it [$inst getITerms] {",
+        "    set mt [$it getMTerm]",
+        "    puts \"SILINK-TERM [$inst getName] [$mt getName] [$mt getIoType] [$mt getSigType]\"",
         "    foreach lr [$it getGeometries] {",
         "      lassign $lr l r",
         "      puts \"SILINK-PIN [$inst getName] [[$it getMTerm] getName] [$l getName] "
@@ -57,9 +63,8 @@ def _tcl_report() -> list[str]:
     ]
 
 
-def _openroad(tcl: list[str], run_dir: Path) -> tuple[dict, dict]:
-    """Run the script (it writes run_dir/placed.def); (instance -> (master, orient, box), instance ->
-    [(pin, layer, box)])."""
+def _openroad(tcl: list[str], run_dir: Path) -> tuple[dict, dict, dict]:
+    """Run the script (it writes run_dir/placed.def); what it reported (`report`)."""
     script = run_dir / "place.tcl"
     script.write_text("\n".join(tcl) + "\n")
     code, text = toolrun.run_tool([tech.tool("openroad"), "-no_init", "-no_splash", "-exit", str(script)], run_dir,
@@ -68,16 +73,19 @@ def _openroad(tcl: list[str], run_dir: Path) -> tuple[dict, dict]:
     return report(run_dir)
 
 
-def report(run_dir: Path) -> tuple[dict, dict]:
-    """What the OpenROAD run in `run_dir` reported: instance -> (master, orientation, box), and
-    instance -> [(pin, layer, box)]; boxes (x1, y1, x2, y2) in um."""
+def report(run_dir: Path) -> tuple[dict, dict, dict]:
+    """What the OpenROAD run in `run_dir` reported: instance -> (master, orientation, box), instance
+    -> [(pin, layer, box)], and instance -> pin -> (DIRECTION, USE) as OpenROAD read them; boxes (x1,
+    y1, x2, y2) in um."""
     text = (run_dir / "openroad.log").read_text()
-    insts, pins = {}, defaultdict(list)
+    insts, pins, terms = {}, defaultdict(list), defaultdict(dict)
     for m in re.finditer(r"^SILINK-INST (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$", text, re.M):
         insts[m.group(1)] = (m.group(2), m.group(3), tuple(float(v) for v in m.groups()[3:]))
     for m in re.finditer(r"^SILINK-PIN (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$", text, re.M):
         pins[m.group(1)].append((m.group(2), m.group(3), tuple(float(v) for v in m.groups()[3:])))
-    return insts, dict(pins)
+    for m in re.finditer(r"^SILINK-TERM (\S+) (\S+) (\S+) (\S+)$", text, re.M):
+        terms[m.group(1)][m.group(2)] = (m.group(3), m.group(4))
+    return insts, dict(pins), dict(terms)
 
 
 def _merge(def_file: Path, top: str, lef_files: list[Path], gds_files: list[Path], run_dir: Path) -> tuple[Path, list[str]]:
@@ -130,12 +138,16 @@ def _shapes(gds: Path, top: str, layers: set[str]) -> tuple[dict[str, set], dict
     return pins, labels, set(boxes("prBoundary.boundary"))
 
 
-def _judge(insts: dict, pins: dict, merged: Path, top: str, ports: dict[str, set[str]]) -> dict[str, list[str]]:
+def _judge(insts: dict, pins: dict, terms: dict, merged: Path, top: str, ports: dict[str, set[str]],
+           kinds: dict[str, dict[str, str] | None]) -> dict[str, list[str]]:
     """master -> its errors over every placed instance; `ports`: master -> the pins each of its
-    instances must have (no fewer, no other)."""
+    instances must have (no fewer, no other); `kinds`: master -> its declared pin kinds, which the
+    DIRECTION and USE OpenROAD read for each pin must be (cell.lef_kind_errors), judged on the
+    master's first instance."""
     layers = {layer for ps in pins.values() for _, layer, _ in ps}
     shapes, labels, bounds = _shapes(merged, top, layers)
     errors: dict[str, list[str]] = {master: [] for master, _, _ in insts.values()}
+    judged: set[str] = set()
     for inst, (master, orient, box) in sorted(insts.items()):
         where = f"{master} placed {orient} ({inst})"
         if box not in bounds:
@@ -146,6 +158,13 @@ def _judge(insts: dict, pins: dict, merged: Path, top: str, ports: dict[str, set
             elif not any(t == pin and r[0] <= x <= r[2] and r[1] <= y <= r[3] for t, (x, y) in labels[layer]):
                 errors[master].append(f"{where} pin {pin}: the {layer} pin shape at {r} carries no {pin} label")
         placed = {pin for pin, _, _ in pins.get(inst, [])}
+        if master not in judged:             # what OpenROAD read of the master, once
+            judged.add(master)
+            stated = terms.get(inst, {})
+            errors[master] += lef_kind_errors(master, stated, kinds.get(master), "the LEF as OpenROAD read it")
+            if placed - set(stated):
+                errors[master].append(f"{where}: OpenROAD reported no DIRECTION and USE of pin "
+                                      f"{', '.join(sorted(placed - set(stated)))}")
         want = ports.get(master, set())
         if not want:
             errors[master].append(f"{where}: no pin to compare with (no port given, no labelled pin shape in the layout)")
@@ -177,12 +196,15 @@ def _with_faults(errors: dict[str, list[str]], faults: list[str]) -> dict[str, l
 
 def placed_errors(lef_files: list[Path], gds: dict[str, Path], run_dir: Path,
                   at: dict[str, tuple[str, float, float, str]] | None = None,
-                  ports: dict[str, list[str]] | None = None) -> dict[str, list[str]]:
+                  ports: dict[str, list[str]] | None = None,
+                  kinds: dict[str, dict[str, str]] | None = None) -> dict[str, list[str]]:
     """Every macro of `gds` (name -> its GDS file), defined in `lef_files`, placed by OpenROAD and
     merged by ORFS: macro -> its errors (empty: every pin of the cell placed, each placed pin on its
     labelled pin shape and the box on the prBoundary, in every placement). The cell's pins: `ports`
     (macro -> its schematic's ports; the build gives them) and every labelled pin of its layout
-    (layout.builder.layout_pins). Placed in the orientations N, FS, FN and S, one column a macro, GAP_UM
+    (layout.builder.layout_pins). Each pin's DIRECTION and USE as OpenROAD read them must be those of
+    its declared kind (`kinds`: macro -> pin -> kind; by default the cell's, cell.declared_pins).
+    Placed in the orientations N, FS, FN and S, one column a macro, GAP_UM
     apart; or, with `at` (instance -> (macro, x, y, DEF orientation), um), just there. A run that did
     not complete raises toolrun.ToolError."""
     run_dir = toolrun.fresh_dir(run_dir.resolve())
@@ -227,10 +249,13 @@ def placed_errors(lef_files: list[Path], gds: dict[str, Path], run_dir: Path,
             f"$block setDieArea [odb::Rect die_area 0 0 [expr {{$x2 + int({GAP_UM} * $u)}}] "
             f"[expr {{$y2 + int({GAP_UM} * $u)}}]]",
             f"write_def {{{run_dir / 'placed.def'}}}"]
-    insts, pins = _openroad(tcl + _tcl_report(), run_dir)
+    insts, pins, terms = _openroad(tcl + _tcl_report(), run_dir)
     missing = re.findall(r"^SILINK-MISSING (\S+)$", (run_dir / "openroad.log").read_text(), re.M)
     merged, faults = _merge(run_dir / "placed.def", TOP, lef_files, [gds[n] for n in names if n not in missing], run_dir)
-    errors = _judge(insts, pins, merged, TOP, {n: _cell_pins(gds[n], n) | set((ports or {}).get(n, ())) for n in names})
+    kinds = {n: (kinds or {}).get(n) or declared_pins(n) for n in names}
+    errors = _judge(insts, pins, terms, merged, TOP,
+                    {n: _cell_pins(gds[n], n) | set((ports or {}).get(n, ())) | set(kinds[n] or ()) for n in names},
+                    kinds)
     for n in names:
         if n in missing:
             errors[n] = [f"{n}: the LEF files define no macro {n}"]

@@ -1,11 +1,12 @@
 """Abstract LEF of a built cell (and of a library), and the check of its pins against the layout's."""
 from __future__ import annotations
 
-from collections.abc import Iterable
+from collections.abc import Iterable, Mapping
 from pathlib import Path
 
 import klayout.db as db
 
+from silink.cell import declared_pins, lef_kind_errors
 from silink.errors import SilinkError
 from silink.kit import tech
 from silink.layout.builder import METALS, Box, CellBuilder, layout_pins
@@ -13,6 +14,7 @@ from silink.limits import gate, gates
 from silink.views import lef_text
 
 LEF_LAYERS = METALS         # the metals a LEF names: pins and OBS
+# the writer's own DIRECTION and USE of each declared kind (the checks judge by cell.PIN_KINDS)
 LEF_DIR = {"input": ("INPUT", "SIGNAL"), "output": ("OUTPUT", "SIGNAL"), "inout": ("INOUT", "SIGNAL"),
            "power": ("INOUT", "POWER"), "ground": ("INOUT", "GROUND")}
 
@@ -67,7 +69,8 @@ def lef_library(macros: list[str], sites: tuple[str, ...] = ()) -> str:
     return head + "".join(s + "\n" for s in sites) + "\n".join(macros) + "\nEND LIBRARY\n"
 
 
-def lef_pin_errors(text: str, gds: Path, cell: str, ports: Iterable[str] | None = None) -> list[str]:
+def lef_pin_errors(text: str, gds: Path, cell: str, ports: Iterable[str] | None = None,
+                   kinds: Mapping[str, str] | None = None) -> list[str]:
     """The LEF macro `cell` read as a placement tool reads it, against the layout in `gds`.
 
     A placement puts the GDS cell named by FOREIGN with its origin at the macro's origin (LEF/DEF:
@@ -80,7 +83,13 @@ def lef_pin_errors(text: str, gds: Path, cell: str, ports: Iterable[str] | None 
     The LEF's pins must be the cell's: `ports` (the build gives its schematic's .SUBCKT ports), and
     every labelled pin of the layout (builder.layout_pins); each pin with at least one rectangle, and no
     other pin. A LEF the reader cannot read (views.lef_text: an unknown or malformed statement) is
-    an error, not an empty macro."""
+    an error, not an empty macro.
+
+    Each pin's DIRECTION and USE must be those of the kind the cell declares it (`kinds`: pin ->
+    kind, by default the declaration of the cell class named `cell`, cell.declared_pins), by the
+    checks' own table cell.PIN_KINDS (LEF/DEF 5.8: a supply USE POWER / GROUND, a signal USE SIGNAL
+    and DIRECTION INPUT, OUTPUT or INOUT as declared); a pin without a DIRECTION statement fails. No
+    declaration to compare with is an error too. The declared pins are pins of the cell as well."""
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(cell)
@@ -93,8 +102,9 @@ def lef_pin_errors(text: str, gds: Path, cell: str, ports: Iterable[str] | None 
     mac = macros.get(cell)
     if mac is None:
         return [f"{cell}: the LEF has no MACRO {cell}"]
-    errors = []
-    want = set(ports if ports is not None else ()) | layout_pins(ly, top)
+    kinds = dict(kinds) if kinds is not None else declared_pins(cell)
+    errors = lef_kind_errors(cell, {p.name: (p.direction, p.use) for p in mac.pins.values()}, kinds)
+    want = set(ports if ports is not None else ()) | layout_pins(ly, top) | set(kinds or ())
     if not want:
         errors.append(f"{cell}: no pin to compare with (no port given and no labelled pin shape in the layout)")
     missing = sorted(want - set(mac.pins))
@@ -145,7 +155,7 @@ def lef_pin_errors(text: str, gds: Path, cell: str, ports: Iterable[str] | None 
 def lef_pin_check(errors: list[str]) -> gate.Check:
     """One cell's LEF pin check (its lef_pin_errors), decided by gates.LEF_PINS."""
     return gates.LEF_PINS.check("LEF pins", "; ".join(errors) or "every pin of the cell in the LEF, each LEF pin on a "
-                                "labelled pin shape", len(errors))
+                                "labelled pin shape, with the DIRECTION and USE of its declared kind", len(errors))
 
 
 def lef_placed_check(errors: list[str]) -> gate.Check:

@@ -35,8 +35,8 @@ _NAMED_BLOCKS = {"LAYER", "VIA", "VIARULE", "NONDEFAULTRULE"}
 @dataclass
 class LefPin:
     name: str
-    direction: str = "INPUT"
-    use: str = "SIGNAL"
+    direction: str = ""         # as stated ("OUTPUT TRISTATE" in full); "" when the PIN states none
+    use: str = "SIGNAL"         # LEF 5.8's default
     shapes: list[tuple[str, float, float, float, float]] = field(default_factory=list)
 
 
@@ -179,7 +179,9 @@ def _pin(toks: _Tokens, name: str, macro: str) -> LefPin:
             continue
         args = toks.statement(inside)
         if key == "DIRECTION":
-            pin.direction = _choice(key, args, DIRECTIONS, line, inside)
+            tristate = [a.upper() for a in args] == ["OUTPUT", "TRISTATE"]        # the one two-word form
+            _choice(key, args, DIRECTIONS, line, inside, alone=not tristate)
+            pin.direction = " ".join(args).upper()
         elif key == "USE":
             pin.use = _choice(key, args, USES, line, inside, alone=True)
         elif key not in _PIN_SIMPLE and not key.startswith("ANTENNA"):

@@ -6,6 +6,12 @@ from it, so VBN sets the stage current (the coarse tune). The starved stages run
 row's quiet supply VDDQ. Three code bits C0..C2 switch 1, 2 and 4 unit caps (cap_cmim, one
 unit = UNIT_W x UNIT_L um) from node n2 to VSS (the fine tune): the frequency falls as the
 code rises. OUT is n4 through an inverter.
+
+VBN, like VDDQ, is a supply of the cell (kind "power"): a row-wide rail on a reserved track that
+the block's power grid feeds (blocks.openroad), a `pg_pin` at its bias voltage in the Liberty
+files, no port of the Verilog model, and in the LEF `DIRECTION INOUT ; USE POWER`. (Until the issue
+"Nothing checks a LEF pin's DIRECTION or USE" it was declared an input, and the LEF alone said
+`DIRECTION INPUT ; USE SIGNAL`.)
 """
 from __future__ import annotations
 
@@ -37,7 +43,7 @@ class TallDcoCs(TallBlockCell):
     summary = "current-starved 5-stage ring DCO, VBN-tuned, 3-bit cap_cmim bank on n2, enable"
     Params = DcoParams
     pins = {"EN": "input", **{f"C{k}": "input" for k in range(BITS)}, "OUT": "output",
-            "VBN": "input", "VDDQ": "power", "VDD": "power", "VSS": "ground"}
+            "VBN": "power", "VDDQ": "power", "VDD": "power", "VSS": "ground"}
     caps = [f"C{k}b" for k in range(BITS)]
 
     note = "current-starved ring DCO: EN NAND + 4 starved inverters, cap bank on n2"

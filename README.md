@@ -343,8 +343,9 @@ Every pass/fail decision of a check is made by a gate registered in `silink/limi
 judges, its limit(s) and side(s) (each inclusive or strict), its unit and the check functions that
 ask it; every check records the gates that made it. (Criteria inside a measurement, such as the
 toggle-rate search's 90 % eye or the Liberty characterizer's settling levels, define measured
-figures; they are not gates.) There are 67 gates: the static ones (kit DRC,
-LVS and guard-ring counts, LEF pins, independence, function levels and mismatches, re-simulation,
+figures; they are not gates.) There are 68 gates: the static ones (kit DRC,
+LVS and guard-ring counts, LEF pins, the tall cells' Liberty and Verilog pins, independence,
+function levels and mismatches, re-simulation,
 setup/hold confirmation, terminations against schematic and kit spread, DCO oscillation, hysteresis,
 TDC LSB, the block's routing, placement, clock period, constraints and connectivity, the block's
 slack, which decides a target of `reports/unmet.csv` rather than the build, ...) and one per limit a cell states (the

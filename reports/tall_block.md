@@ -11,9 +11,9 @@ Placed and routed by `silink.blocks.tdc_flow` (plain OpenROAD Tcl) on the librar
 | tall_dco_cs | 1 |
 | tall_dff_samp | 17 |
 | tall_div2 | 1 |
-| tall_fill_1 | 41 |
-| tall_fill_2 | 20 |
-| tall_fill_4 | 506 |
+| tall_fill_1 | 39 |
+| tall_fill_2 | 23 |
+| tall_fill_4 | 505 |
 | tall_inv_1 | 2 |
 | tall_tap | 64 |
 | tall_tdc_dl | 8 |
@@ -29,8 +29,8 @@ Placed and routed by `silink.blocks.tdc_flow` (plain OpenROAD Tcl) on the librar
 
 ## Timing (OpenSTA in OpenROAD after global routing, typical Liberty)
 
-- worst setup slack -0.300 ns
-- worst hold slack -0.860 ns
+- worst setup slack -0.280 ns
+- worst hold slack -0.850 ns
 - clock dco timed at 4.182 ns
 - clock clk_div timed at 8.364 ns
 - the DCO's measured period at code 0, tt: 4.182 ns (1000 / `f_code0_mhz` of `reports/tall_dc.csv`)
