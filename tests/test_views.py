@@ -69,7 +69,7 @@ class LefPlacement(_BuiltLefs):
         errors = placement.placed_errors([self.out / "lib/cml_buf.lef"], {"cml_buf": self.gds["cml_buf"]}, run,
                                          at=CASE)
         self.assertEqual(errors, {"cml_buf": []})
-        insts, pins = placement.report(run)
+        insts, pins, _ = placement.report(run)
         self.assertEqual(insts["u1"], ("cml_buf", "R0", (20.0, 20.0, 26.32, 37.44)))
         self.assertIn(("INP", "Metal3", (21.545, 29.59, 22.585, 29.79)), pins["u1"])
         self.assertRegex((run / "placed.def").read_text(), r"- u1 cml_buf \+ \w+ \( 20000 20000 \) N ;")

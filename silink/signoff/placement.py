@@ -161,7 +161,8 @@ def _judge(insts: dict, pins: dict, terms: dict, merged: Path, top: str, ports: 
         if master not in judged:             # what OpenROAD read of the master, once
             judged.add(master)
             stated = terms.get(inst, {})
-            errors[master] += lef_kind_errors(master, stated, kinds.get(master), "the LEF as OpenROAD read it")
+            errors[master] += lef_kind_errors(master, {p: t for p, t in stated.items() if p in ports.get(master, ())},
+                                              kinds.get(master), "the LEF as OpenROAD read it")
             if placed - set(stated):
                 errors[master].append(f"{where}: OpenROAD reported no DIRECTION and USE of pin "
                                       f"{', '.join(sorted(placed - set(stated)))}")

@@ -103,8 +103,9 @@ def lef_pin_errors(text: str, gds: Path, cell: str, ports: Iterable[str] | None 
     if mac is None:
         return [f"{cell}: the LEF has no MACRO {cell}"]
     kinds = dict(kinds) if kinds is not None else declared_pins(cell)
-    errors = lef_kind_errors(cell, {p.name: (p.direction, p.use) for p in mac.pins.values()}, kinds)
     want = set(ports if ports is not None else ()) | layout_pins(ly, top) | set(kinds or ())
+    # each pin of the cell (one that is none is an error below)
+    errors = lef_kind_errors(cell, {p.name: (p.direction, p.use) for p in mac.pins.values() if p.name in want}, kinds)
     if not want:
         errors.append(f"{cell}: no pin to compare with (no port given and no labelled pin shape in the layout)")
     missing = sorted(want - set(mac.pins))

@@ -201,7 +201,14 @@ look at it, both decided by the `LEF pins` gate:
   and OBS (the kit's standard-cell, technology and I/O LEF files read with it) and refuses a
   statement it does not know or cannot parse (a misspelt keyword, a RECT without four numbers, a
   DIRECTION or USE that is no LEF value, an END of another block, a PORT shape other than RECT,
-  text that ends inside a block), naming the line: such a LEF is one error of the check.
+  text that ends inside a block), naming the line: such a LEF is one error of the check. Each pin's
+  `DIRECTION` and `USE` must be those of the kind the cell declares it (its `pins`, the one place
+  a cell says what each pin is): an input `DIRECTION INPUT`, an output `OUTPUT`, an inout `INOUT`,
+  each `USE SIGNAL`; a power or ground pin `DIRECTION INOUT` with `USE POWER` or `USE GROUND` (LEF/DEF
+  5.8: POWER and GROUND for the pins the power distribution network connects). A pin without a
+  `DIRECTION`, `OUTPUT TRISTATE` for a plain output, or a cell with no declaration to compare with,
+  fails too. The check judges by its own table (`cell.PIN_KINDS`), not the writer's
+  (`abstract.LEF_DIR`), so a writer that goes wrong is not judged by its own mistake.
 - **`LEF placed`** (`signoff.placement.placed_errors`, `output.placed`): the LEF files as staged
   (each CML cell's, the tall library's) read by OpenROAD with the technology LEF of
   OpenROAD-flow-scripts' `ihp-sg13g2` platform; one instance of every cell built placed with
@@ -211,7 +218,9 @@ look at it, both decided by the `LEF pins` gate:
   `sg13g2.map`, as the flow's `make gds` does. Where each placed pin rectangle and bounding box
   lies is what OpenROAD reports (the check reads no LEF); in the merged layout each must be a
   labelled pin shape of the same net and metal, each box an instance's prBoundary, and each
-  placed instance must have a rectangle of every pin of its cell (as above) and of no other. A
+  placed instance must have a rectangle of every pin of its cell (as above) and of no other. Each
+  pin's `DIRECTION` and `USE` as OpenROAD read them (its `dbMTerm` I/O and signal types) must be
+  those of the pin's declared kind, as above. A
   macro missing from the LEF, or a GDS without the macro's cell (the merge's own `[ERROR]` line),
   fails that cell; a LEF OpenROAD cannot read (it discards the file, ODB-0292) stops the build as a
   tool error.
@@ -241,7 +250,39 @@ cell's LEF in turn (every one fails, naming the pin), appends a letter to each w
 crashes the check), writes every RECT of every cell's LEF as RECTX, and places, in one OpenROAD
 run beside every other macro as built, six cells each lacking one pin (an input, a second output,
 a clock, a supply, in the tall library's LEF and in CML cells' own): exactly those fail, in each
-orientation, naming the pin. `LefReader` tries the reader alone on 22 broken statements.
+orientation, naming the pin. `LefReader` tries the reader alone on 24 broken statements.
+
+Until the issue "Nothing checks a LEF pin's DIRECTION or USE: LEF files with every input marked
+OUTPUT land green" no check read a pin's `DIRECTION` or `USE`: a LEF writer that swapped INPUT and
+OUTPUT passed `.ci/run`, and so did the shared case `c-lef-direction` (copies of `lib/cml_buf.lef`
+with INP `DIRECTION OUTPUT`, and with VDD `USE SIGNAL`). `tall_dco_cs`'s VBN was declared an
+input, and its LEF said `DIRECTION INPUT ; USE SIGNAL`, while both Liberty files made it a
+`pg_pin` at 0.7 V, its Verilog model had no such port and the block flow connected it as a power
+net. VBN is the row's tail bias on a reserved track, fed by the block's power grid, so it is now
+declared a supply (kind `power`) and the LEF says `DIRECTION INOUT ; USE POWER`; with it, OpenROAD
+placed the TDC block a little differently (39 / 23 / 505 fills of 1 / 2 / 4 sites where it placed
+41 / 20 / 506; worst slack -0.280 / -0.850 ns where it was -0.300 / -0.860 ns). A third check,
+**`view pins`** (`views.pins`, in every build for each tall cell), compares each tall cell's
+Liberty cell in both corners' files (a `pin` with `direction : input / output / inout` for each
+signal, a `pg_pin` with `pg_type : primary_power / primary_ground` for each supply, no other) and
+its Verilog model's ANSI header (each signal a port of its direction, no supply) with the same
+declaration, so the LEF, the Liberty files and the model agree because each agrees with it.
+`tests/test_pins.py`:
+- runs the case's two LEFs (in `tests/fixtures/`) against the built `cml_buf`, with and without the
+  schematic's ports: each fails with one error, naming the pin and what it should say;
+- reads every committed LEF macro, Liberty cell and model: each pin of its declared kind;
+- gives each pin of each committed macro each other `DIRECTION` (`OUTPUT TRISTATE` too), none, and
+  each other `USE` (each fails alone, naming it), and one such fault of each sort in each built
+  cell through `abstract.lef_pin_errors`;
+- changes the writer's table in a copy (`mock.patch`, a deliberate test bug): INPUT and OUTPUT
+  swapped as in the issue, then power written `USE SIGNAL`; every cell with such a pin fails,
+  naming each;
+- places, in one OpenROAD run beside every other macro as built, six cells with a wrong
+  `DIRECTION` or `USE` (an input, an inout, an output, a power pin, a ground pin, and
+  `tall_dco_cs`'s VBN as it was before): exactly those fail, on what OpenROAD read;
+- gives each pin of each tall cell's Liberty group each other direction, the other group or
+  `pg_type`, or removes it, and each port of each model each other direction, removes it or adds a
+  supply: each fails that cell alone; Liberty and Verilog text it cannot read fails.
 
 ### Independence from the kit's cells
 
@@ -482,7 +523,8 @@ and the check passed.)
 
 | gate | input and its reader | refused | test |
 |---|---|---|---|
-| `LEF pins`* | the LEF (`views.lef_text`); the layout's labelled pins (`layout.builder.layout_pins`) | a statement it does not know or cannot parse; a pin of the cell missing, a pin of no port, a pin without a RECT; placed: a pin OpenROAD did not place | `test_views.UnreadableLef`, `LefReader` |
+| `LEF pins`* | the LEF (`views.lef_text`); the layout's labelled pins (`layout.builder.layout_pins`); the cell's declared pins (`cell.declared_pins`) | a statement it does not know or cannot parse; a pin of the cell missing, a pin of no port, a pin without a RECT, a pin without DIRECTION; no declaration of the cell's pins, a pin of no declared kind; placed: a pin OpenROAD did not place, or did not report the DIRECTION and USE of | `test_views.UnreadableLef`, `LefReader`; `test_pins.CommittedViews` |
+| `view pins` | a tall cell's Liberty files (`views.liberty.parse_liberty`) and Verilog model (`views.pins.verilog_ports`) | a Liberty file that does not parse or ends inside a group, missing, without a cell that has signal pins, with the cell twice or a pin twice, a pin without direction or pg_type; a model missing, without the module's ANSI header, a port without a direction, a bus, a port twice | `test_pins.LibertyAndVerilog` |
 | `kit DRC`, `kit LVS` | the decks' reports and logs (`kitdrc`, `kitlvs`); a cell's schematic's `.SUBCKT` line (`kitlvs.port_order_problem`) | see "Tool runs that must finish"; the cell not defined, defined twice, a port missing, added, renamed or listed twice, the ports out of order | `test_toolruns.KitDrcCrashes`, `KitDrcJudge`, `KitLvsRuns`; `test_lvs.PortOrder` |
 | `guard-ring breaks`* | the layout (`signoff.ringqa`) | a ring the cell must carry (`TallCell.rings`) without a tap, a closed loop or a ring layer; an empty cell | `test_ringqa.RingQA` |
 | `device-less: devices`, `device-less: supplies`* | Magic's netlist (`tall_function.extracted_devices`) | no `.subckt` or `.ends`; a line it does not know | `test_tall.DevicelessExtraction` |
@@ -717,7 +759,8 @@ A second library for the TDC and its DCO, in a tall CMOS row: site `silink_tall_
 number of the row: VSS rail (a ptap strip) on the bottom edge, VDD rail (an ntap strip) on the top
 edge, both shared with flipped neighbour rows; the nmos region closed by a ptap ring, the pmos
 region (in an NWell running past the top edge) by an ntap ring; two row-wide Metal3 tracks
-reserved for `VBN` (over VSS) and `VDDQ` (over VDD) that join by abutment; signal pins on Metal2 on
+reserved for `VBN` (over VSS) and `VDDQ` (over VDD) that join by abutment (both supplies of the
+cells that use them: `USE POWER` in the LEF, `pg_pin`s in Liberty); signal pins on Metal2 on
 the 0.48 um grid. `silink/tall/layout.py` draws a cell from its schematic and a list of (nmos, pmos)
 columns: devices from the kit's Magic generators, one routing channel between the rows.
 
@@ -968,7 +1011,7 @@ either, and on a switch of the package that only tests turn).
 | `signoff/` | the kit's decks and the judging of every tool run: `toolrun` (the one place that says a run completed), `kitdrc` (also batched), `kitlvs` (and the port order of a cell's schematic, which the deck does not compare), `extraction` (Magic), `ringqa` (guard-ring QA; `python -m silink.signoff.ringqa GDS CELL [--tapless]`), `independence` (XOR against the kit's cells), `placement` (the LEF views placed by OpenROAD and merged by OpenROAD-flow-scripts), `damage` (planted faults for the tests), `data/` (the kit's DRC categories) |
 | `crosscheck/` | the independent bench (below the characterizer, so it cannot import it): `spice` (its own ngspice runs, `.meas` results), `liberty_text` (its own Liberty reader), `inputs`, `compare` (a reported figure against its re-measurement, judged by the gates), `cml_figures`, `cml_quantities`, `liberty_timing`, `tall_figures` (the four parts; `cml_decks`, `liberty_decks`, `tall_decks` their decks), `run` (all of them, `reports/independent.csv`) |
 | `characterize/` | simulation and benches: `sim` (ngspice), `bench` (what every bench shares), `stimuli` (stimuli and the Verilog models' samples), `cml_bench` (buffer, bias, termination), `cml_function` (function and toggle rate of CML logic cells), `tall_function` (function checks and Liberty per tall cell), `tall_timing` (DCO and TDC benches), `nldm_method`, `nldm_decks`, `waves`, `nldm` (Liberty characterization), `boolean` (Liberty functions) |
-| `views/` | `abstract` (LEF and its pin check), `lef_text` (the one LEF reader, also the block flow's), `liberty` (Liberty writer and reader), `csv_tables` (the measured tables' columns) |
+| `views/` | `abstract` (LEF and its pin check), `lef_text` (the one LEF reader, also the block flow's), `liberty` (Liberty writer and reader), `pins` (a tall cell's Liberty and Verilog pins against its declared kinds), `csv_tables` (the measured tables' columns) |
 | `cml/` | the CML library `silink_cml`: `levels` (its signal levels and bench conventions), `cell` (`CmlCell`, the shared stage), `cells/` (one module per cell, Verilog models beside them; `__init__` lists them), `kit_reference` (the kit's cells measured beside ours) |
 | `tall/` | the tall CMOS library `silink_tall`: `row` (the row template's numbers), `frame` (the template drawn), `circuits` (schematic blocks), `cell` (`TallCell`), `columns`, `route`, `layout` (the layout generator), `cells/` (one module per cell, found by scanning) |
 | `libraries.py` | every cell of every library by name (a next library, `ecl/`, is a folder beside `cml/` and `tall/` and one more entry here) |
