@@ -20,7 +20,6 @@ from silink.kit import netlist
 from silink.layout.builder import CellBuilder
 
 
-
 @dataclass(frozen=True)
 class PinKind:
     """What a declared pin kind means in each view a user's tool reads: the LEF pin's DIRECTION and

@@ -12,8 +12,8 @@ macro's GDS into the placement. In the merged layout every placed pin rectangle 
 pin-purpose shape of the same metal under a label of the same net, and every placed bounding box
 an instance's prBoundary, and each pin's DIRECTION and USE as OpenROAD read them those of the
 kind the cell declares. Nothing of the LEF is read here: where the pins and boxes are, and what
-each pin is, is what OpenROAD says, where the layout is what the merge made (the build's own pin check is
-views.abstract.lef_pin_errors).
+each pin is, is what OpenROAD says, where the layout is what the merge made (the build's own pin
+check is views.abstract.lef_pin_errors).
 """
 from __future__ import annotations
 
