@@ -565,16 +565,23 @@ the cost, both measured here:
   the batch of them 41 (47 with system time), measured alone on an idle machine. The merged TDC block, with nothing else running beside it, is checked with the deck's
   tables on every core (`--mp` = cores).
 
-Measured, `.ci/run` on a fresh clone of main (at 812beb2), pinned to cores 0 and 1 with nothing
-else running on those cores (306 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
+Measured, `.ci/run` on a fresh clone of main (at 5061ff9), pinned to cores 0 and 1 with nothing
+else running on those cores (319 tests passed, 0 skipped; wall is the whole `.ci/run`, set-up of the
 venv included; CPU is `make test`'s own count, user plus system, children included, from
 `build/ci_time.md`):
 
 | machine | command | wall | CPU |
 |---|---|---|---|
-| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1438 s (23 min 58 s) | 41 CPU-minutes |
+| 2 cores (cores 0 and 1, one thread each) | `taskset -c 0,1 bash .ci/run` | 1501 s (25 min 1 s) | 42 CPU-minutes |
 
-Of it the shared build took 840 s (cells 565 s; the block 70 s; the independent bench 152 s). What
+Of it the shared build took 808 s (cells 549 s; the block 65 s; the independent bench 145 s). What
+the issue "Nothing checks a LEF pin's DIRECTION or USE: LEF files with every input marked OUTPUT
+land green" added costs about 5 s: `tests.test_pins` (13 tests; 3 s for the built cells' LEFs,
+one OpenROAD placement and ORFS merge among them, 2 s for the planted Liberty and Verilog faults,
+none a simulation), and in the build milliseconds (the DIRECTION and USE comparisons, the Liberty
+and Verilog pins). The run at 812beb2, before it, took 1438 s and 41 CPU-minutes (306 tests;
+shared build 840 s, cells 565 s, the block 70 s, the independent bench 152 s); wall times on this
+machine vary by about 200 s between runs. What
 the issue "Nothing checks the TDC block's SDC: a clock constrained at twice the DCO's period lands
 green" added costs under a second: OpenSTA's clock lines and the build's comparison of the block
 with the spec, and 7 tests (the slack targets, the two gates' boundary cases, the flow script's
