@@ -30,15 +30,15 @@ class PinKind:
     not judged by its own mistake."""
     lef_direction: str
     lef_use: str
-    liberty: str            # "direction : <x>" of a pin group, or "pg_type : <x>" of a pg_pin group
+    liberty: tuple[str, str, str]   # (group, attribute, value): a pin's direction, a pg_pin's pg_type
     verilog: str | None
 
 
-PIN_KINDS = {"input": PinKind("INPUT", "SIGNAL", "direction : input", "input"),
-             "output": PinKind("OUTPUT", "SIGNAL", "direction : output", "output"),
-             "inout": PinKind("INOUT", "SIGNAL", "direction : inout", "inout"),
-             "power": PinKind("INOUT", "POWER", "pg_type : primary_power", None),
-             "ground": PinKind("INOUT", "GROUND", "pg_type : primary_ground", None)}
+PIN_KINDS = {"input": PinKind("INPUT", "SIGNAL", ("pin", "direction", "input"), "input"),
+             "output": PinKind("OUTPUT", "SIGNAL", ("pin", "direction", "output"), "output"),
+             "inout": PinKind("INOUT", "SIGNAL", ("pin", "direction", "inout"), "inout"),
+             "power": PinKind("INOUT", "POWER", ("pg_pin", "pg_type", "primary_power"), None),
+             "ground": PinKind("INOUT", "GROUND", ("pg_pin", "pg_type", "primary_ground"), None)}
 
 
 def has_init(model: Path) -> bool:

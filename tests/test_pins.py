@@ -16,7 +16,9 @@ from silink.signoff import placement
 from silink.tall import row
 from silink.views import abstract, lef_text, pins
 
-from .support import ROOT, library, workdir
+from .support import ROOT
+from .test_independent import cell_block
+from .test_views import _BuiltLefs
 
 CASE = Path(__file__).parent / "fixtures" / "c-lef-direction"      # copied from ../shared/cases
 # the case's two LEFs (copies of lib/cml_buf.lef at d1924ce, one word changed) -> the one error each must give
@@ -112,29 +114,12 @@ class CommittedViews(unittest.TestCase):
         self.assertIn("cml_buf pin INN: the cell declares no kind of pin INN", errors[0])
 
 
-def _liberty_cell(text: str, cell: str) -> tuple[int, int]:
-    """The span of `cell (<cell>) { ... }` in Liberty text."""
-    start = text.index(f"  cell ({cell}) {{")
-    return start, _close(text, text.index("{", start))
-
-
-def _close(text: str, brace: int) -> int:
-    depth = 0
-    for i in range(brace, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[i], 0)
-        if depth == 0:
-            return i + 1
-    raise AssertionError("unbalanced braces")
-
-
 def _pin_groups(text: str, cell: str) -> dict[str, tuple[int, int, str]]:
-    """pin -> (start, end, kind) of each pin / pg_pin group of the cell."""
-    a, b = _liberty_cell(text, cell)
-    out = {}
-    for m in re.finditer(r"^    (pin|pg_pin) \((\S+)\) \{", text[a:b], re.M):
-        s = a + m.start()
-        out[m.group(2)] = (s, _close(text, a + m.end() - 1), m.group(1))
-    return out
+    """pin -> (start, end, kind) of each pin / pg_pin group of the cell (its text ends with the group's
+    closing line)."""
+    a, b = cell_block(text, cell)
+    return {m.group(2): (a + m.start(), a + m.end(), m.group(1))
+            for m in re.finditer(r"^    (pin|pg_pin) \((\S+)\) \{\n.*?^    \}\n", text[a:b], re.S | re.M)}
 
 
 def liberty_faults(text: str, cell: str) -> list[tuple[str, str, str]]:
@@ -149,12 +134,12 @@ def liberty_faults(text: str, cell: str) -> list[tuple[str, str, str]]:
             variants += [(f"direction {o}", group.replace(f"direction : {d};", f"direction : {o};"))
                          for o in ("input", "output", "inout") if o != d]
             variants.append(("made a pg_pin", f"    pg_pin ({pin}) {{\n      voltage_name : {pin};\n"
-                                              f"      pg_type : primary_power;\n    }}"))
+                                              f"      pg_type : primary_power;\n    }}\n"))
         else:
             t = re.search(r"pg_type : (\w+);", group).group(1)
             other = "primary_ground" if t == "primary_power" else "primary_power"
             variants += [(other, group.replace(t, other)),
-                         ("made a pin", f"    pin ({pin}) {{\n      direction : input;\n    }}")]
+                         ("made a pin", f"    pin ({pin}) {{\n      direction : input;\n    }}\n")]
         out += [(pin, what, text[:s] + v + text[e:]) for what, v in variants]
     return out
 
@@ -225,7 +210,7 @@ class LibertyAndVerilog(unittest.TestCase):
     def test_input_it_cannot_read_fails(self):
         text = TALL_LIBS[0].read_text()
         kinds = {"tall_inv_1": libraries.get("tall_inv_1")().pins}
-        a, b = _liberty_cell(text, "tall_inv_1")
+        a, b = cell_block(text, "tall_inv_1")
         group = text[a:b]
         for what, bad, said in [("cut in half", text[:len(text) // 2], "cannot be read"),
                                 ("its last brace lost", text[:text.rindex("}")], "cannot be read"),
@@ -258,24 +243,9 @@ class LibertyAndVerilog(unittest.TestCase):
                          {"a": "input", "b": "input", "x": "output"})
 
 
-class BuiltLefs(unittest.TestCase):
+class BuiltLefs(_BuiltLefs):
     """The shared build's LEF files and layouts, through abstract.lef_pin_errors and OpenROAD."""
-
-    @classmethod
-    def setUpClass(cls):
-        cls.out, cls.res = library()
-        cls.dir = workdir() / "pin_kinds"
-        cls.gds = {n: cls.out / "lib" / f"{n}.gds" for n in cls.res.phys}
-        cls.lefs = sorted((cls.out / "lib").glob("*.lef"))
-
-    def _lef(self, name: str) -> str:
-        path = self.out / "lib" / f"{name}.lef"
-        return path.read_text() if path.exists() else (self.out / "lib" / f"{row.LIBRARY}.lef").read_text()
-
-    def _errors(self, text: str, name: str, ports=None) -> list[str]:
-        errors = abstract.lef_pin_errors(text, self.gds[name], name, ports)
-        self.assertEqual(abstract.lef_pin_check(errors).passed, not errors)
-        return errors
+    DIR = "pin_kinds"
 
     def test_case_c_lef_direction(self):
         """The shared case's two LEFs against the built cml_buf, with the schematic's ports (as the

@@ -45,6 +45,12 @@ class _BuiltLefs(unittest.TestCase):
         path = self.out / "lib" / f"{name}.lef"
         return path.read_text() if path.exists() else (self.out / "lib" / "silink_tall.lef").read_text()
 
+    def _errors(self, text: str, name: str, ports=None) -> list[str]:
+        """The build's pin check of `text` against the built layout of `name`; its verdict, the gate's."""
+        errors = abstract.lef_pin_errors(text, self.gds[name], name, ports)
+        self.assertEqual(abstract.lef_pin_check(errors).passed, not errors)
+        return errors
+
 
 class LefPlacement(_BuiltLefs):
     DIR = "lef_placement"
@@ -157,11 +163,6 @@ class UnreadableLef(_BuiltLefs):
     """Issue "The LEF pin check passes an empty LEF, a LEF without pins and a LEF it cannot read":
     both LEF checks fail a LEF they cannot read or that lacks a pin of the cell."""
     DIR = "lef_unreadable"
-
-    def _errors(self, text: str, name: str, ports=None) -> list[str]:
-        errors = abstract.lef_pin_errors(text, self.gds[name], name, ports)
-        self.assertEqual(abstract.lef_pin_check(errors).passed, not errors)
-        return errors
 
     def test_case_c_gates_garbled(self):
         """The shared case's four LEFs against the built cml_buf, as the issue ran them (no ports

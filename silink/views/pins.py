@@ -59,6 +59,11 @@ def liberty_pin_errors(cells: Mapping[str, Mapping[str, str]], text: str,
     return {cell: _liberty_cell(cell, kinds, lib, where) for cell, kinds in cells.items()}
 
 
+def _group(pin: str, group: str, attr: str, value: str | None) -> str:
+    """A Liberty pin group as the messages name it: `pin (A) with direction : input`."""
+    return f"{group} ({pin}) with {attr} : {value}" if value is not None else f"{group} ({pin}) without {attr}"
+
+
 def _liberty_cell(cell: str, kinds: Mapping[str, str], lib, where: str) -> list[str]:
     groups = lib.find("cell", cell)
     if len(groups) > 1:
@@ -72,13 +77,10 @@ def _liberty_cell(cell: str, kinds: Mapping[str, str], lib, where: str) -> list[
             continue
         name = g.args[0] if len(g.args) == 1 else " ".join(g.args)
         attr = "direction" if g.kind == "pin" else "pg_type"
-        said = f"{g.kind} ({name}) with {attr} : {g.attrs[attr]}" if attr in g.attrs else f"{g.kind} ({name}) " \
-               f"without {attr}"
         if name in stated:
             errors.append(f"{cell} pin {name}: {where} has it twice")
-        stated[name] = said
-    want = {p: f"{'pin' if PIN_KINDS[k].verilog else 'pg_pin'} ({p}) with {PIN_KINDS[k].liberty}"
-            for p, k in kinds.items() if k in PIN_KINDS}
+        stated[name] = _group(name, g.kind, attr, g.attrs.get(attr))
+    want = {p: _group(p, *PIN_KINDS[k].liberty) for p, k in kinds.items() if k in PIN_KINDS}
     return errors + _compare(cell, stated, kinds, want, where)
 
 
